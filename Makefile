@@ -1,0 +1,58 @@
+# CITRAL receiver slice
+
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+RTL := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: all venv rtl test signoff check lane model logic gmid plots clean
+
+all: rtl
+
+# set up python
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# build the logic
+rtl: build/rtl/citral_logic.json
+build/rtl/citral_logic.json: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/citral_logic.vvp $(RTL)
+	yosys -q -p "read_slang $(RTL); synth -top citral_logic; stat; write_json $@" > build/rtl/synth.log
+	@echo "rtl: compiled and synthesised"
+
+# unit tests
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# sign-off
+signoff: venv rtl
+	signoff run signoff/citral.toml
+
+check: test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# transistor lane at tt through 50 m
+lane: venv rtl
+	signoff sim signoff/citral.toml lane --corner tt
+
+model: venv rtl
+	signoff sim signoff/citral.toml model --corner tt
+
+logic: venv rtl
+	$(PYTHON) benches/logic.py
+
+# design tables
+gmid: venv
+	$(PYTHON) tools/gmid.py --corner tt
+	$(PYTHON) tools/gmid.py --corner ss
+	$(PYTHON) tools/gmid.py --corner ff
+
+clean:
+	rm -rf build
