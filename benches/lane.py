@@ -27,6 +27,7 @@ GAINS = (0, 1)
 ADAPT_CODE = 8
 DARK_DAC = 32
 SETTLE_BITS = 40
+CLOCK_EDGE = 50e-12
 COMPARED_BITS = 127
 LENGTHS = (10, 50)
 SPICEINIT = """set num_threads=1
@@ -272,7 +273,8 @@ def measure_aperture(setting, folder, steps=10):
                 f"vsupply vdd 0 dc {vdd}",
                 f"vrstb rstb_drive 0 pwl(0 0 0.2n 0 0.3n {vdd})",
                 "rrstb rstb_drive rstb 1k",
-                f"vclock clock_drive 0 pulse(0 {vdd} {edge - 25e-12} 50p 50p {UI / 2 - 50e-12} {UI})",
+                f"vclock clock_drive 0 pulse(0 {vdd} {edge - CLOCK_EDGE / 2} {CLOCK_EDGE} {CLOCK_EDGE} "
+                f"{UI / 2 - CLOCK_EDGE} {UI})",
                 "rclock clock_drive clk_in 50",
                 "xclock clk_in clk_bit rstb vdd 0 clock_buffer",
                 "xdemux q clk_bit rstb b0 b1 b2 b3 b4 b5 b6 b7 word vdd 0 demux",
@@ -348,7 +350,7 @@ def train_lengths(model_dir, work):
 
 # transistor lane
 
-def lane_run(setting, work, trained, result):
+def lane_run(setting, work, trained, result, scalars):
     vdd = float(setting["SIGNOFF_VDD"])
     length = 50
     codes = trained[length]
@@ -360,7 +362,8 @@ def lane_run(setting, work, trained, result):
     folder.mkdir(parents=True, exist_ok=True)
     pwl = folder / "photocurrent.pwl"
     photocurrent.write_pwl(str(pwl), bits, length, BIT_RATE, start, UI / 16)
-    clock_delay = phase % UI
+    # the pulse source crosses vdd/2 half an edge after its delay
+    clock_delay = (start + phase - CLOCK_EDGE / 2) % UI
     stop = start + (total_bits + 2) * UI
     levels = code_levels(codes["dac"], codes["code"], codes["gain"])
     save = ("v(xlane.post_outp) v(xlane.post_outm) v(byte0) v(byte1) v(byte2) v(byte3) v(byte4) "
@@ -370,7 +373,8 @@ def lane_run(setting, work, trained, result):
             f"vsupply vdd 0 dc {vdd}",
             f"vrstb rstb_drive 0 pwl(0 0 1n 0 1.1n {vdd})",
             "rrstb rstb_drive rstb 1k",
-            f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} 50p 50p {UI / 2 - 50e-12} {UI})",
+            f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} {CLOCK_EDGE} {CLOCK_EDGE} "
+            f"{UI / 2 - CLOCK_EDGE} {UI})",
             "rclock clock_drive clk_in 50",
             "rcmp adapt_cmp 0 100k",
             control_sources(vdd, levels),
@@ -388,42 +392,48 @@ def lane_run(setting, work, trained, result):
     say(f"transistor lane: {total_bits} bits, clock phase {clock_delay * 1e12:.0f} ps")
     spice("\n".join(deck), folder, "lane")
     vectors = lane_measure.read_vectors(folder / "lane.txt")
-    return measure_lane(vectors, bits, start, vdd, clock_delay, result, codes, setting, folder)
+    sample_time = clock_delay + CLOCK_EDGE / 2 + scalars["clock_delay_s"]
+    return measure_lane(vectors, bits, start, vdd, sample_time, result, codes, setting, folder)
 
 
-def measure_lane(vectors, bits, start, vdd, clock_delay, result, codes, setting, folder):
+def measure_lane(vectors, bits, start, vdd, sample_time, result, codes, setting, folder):
     timebase = vectors["time"]
     byte_signals = [vectors[f"v(byte{bit})"] for bit in range(8)]
     received, captures = lane_measure.bits_from_demux(timebase, byte_signals, vectors["v(word_clk)"], vdd)
+
+    # compare after settling
     settle_time = start + SETTLE_BITS * UI
-    skip = 0
-    for capture in captures:
-        if capture[0] < settle_time + 16 * UI:
-            skip += 8
+    skip = 8 * sum(1 for capture_s, _ in captures if capture_s < settle_time + 16 * UI)
     comparison = lane_measure.compare(received, prbs.prbs7(127), skip)
     say(f"compared {comparison['bits']} bits, {comparison['errors']} errors")
 
+    # eye at the slicer input
     vdiff = vectors["v(xlane.post_outp)"] - vectors["v(xlane.post_outm)"]
     window = timebase >= settle_time
     delay = lane_measure.chain_delay(timebase[window], vdiff[window], start, UI, bits)
-    shift = int(round(delay / UI))
-    sent = bits
-    eye = lane_measure.eye_height(timebase[window], vdiff[window], start + shift * UI, UI, sent)
+    eye = lane_measure.eye_height(timebase[window], vdiff[window], start + delay, UI, bits)
     lane_eye_mv = eye["height_v"] * 1e3
     model_eye = model_corner.eye_at(result, 50, codes["code"], codes["gain"])
-    eye_error = abs(model_eye["eye_mv"] - lane_eye_mv) / abs(lane_eye_mv) * 100 if lane_eye_mv else 1e3
+    if lane_eye_mv <= 0:
+        eye_error = 1000.0
+    else:
+        eye_error = abs(model_eye["eye_mv"] - lane_eye_mv) / lane_eye_mv * 100
 
-    sample_time = clock_delay + result_delay(setting)
-    model_centre = model_eye["centre_s"] if "centre_s" in model_eye else model_eye["centre_ui"] * UI
-    sample_error = lane_measure.sample_error_ui(sample_time, model_centre, UI)
-    centre_error = lane_measure.sample_error_ui(eye["centre_s"] + shift * UI, model_centre, UI)
+    # sampling instant against the model's eye centre, both from the photodiode edge of a bit
+    sample_phase = (sample_time - start) % UI
+    model_centre = model_eye["centre_ui"] * UI
+    lane_centre = (delay + eye["centre_s"]) % UI
+    sample_error = lane_measure.sample_error_ui(sample_phase, model_centre, UI)
+    centre_error = lane_measure.sample_error_ui(lane_centre, model_centre, UI)
 
-    latency = lane_measure.word_latency(comparison, captures, start, UI, timebase, vectors["v(word_clk)"], vdd)
-    supply = vectors["i(vsupply)"]
-    energy = lane_measure.energy_pj_per_bit(timebase, supply, vdd, BIT_RATE, settle_time, timebase[-1])
-    lane_measure.plot_eye(timebase[window], vdiff[window], UI, start + shift * UI,
+    # latency and energy
+    edges = [start + index * UI for index in range(len(bits))]
+    latency = lane_measure.word_latency(captures, skip, comparison["offset"], edges, UI)
+    energy = lane_measure.energy_pj_per_bit(timebase, vectors["i(vsupply)"], vdd, BIT_RATE,
+                                            settle_time, timebase[-1])
+    lane_measure.plot_eye(timebase[window], vdiff[window], UI, start + delay + eye["centre_s"] - UI,
                           str(folder.parent.parent / "eye_50m.png"),
-                          f"slicer input, 50 m, {setting['SIGNOFF_CORNER']}, schematic")
+                          f"Slicer input, 50 m, {setting['SIGNOFF_CORNER']}, schematic")
     return {
         "errors": comparison["errors"],
         "bits": comparison["bits"],
@@ -436,10 +446,6 @@ def measure_lane(vectors, bits, start, vdd, clock_delay, result, codes, setting,
         "centre_error_ui": abs(centre_error),
         "bits_simulated": len(bits),
     }
-
-
-def result_delay(setting):
-    return 0.0
 
 
 # entry point
@@ -465,7 +471,7 @@ def main():
             figures[f"optimum_code_{length}m"] = trained[length].get("optimum", float("nan"))
             figures[f"trained_code_{length}m"] = trained[length]["code"]
         if mode == "lane":
-            figures.update(lane_run(setting, work, trained, result))
+            figures.update(lane_run(setting, work, trained, result, scalars))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
         figures["wall_seconds"] = time.time() - started
