@@ -475,7 +475,7 @@ def main():
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
         figures["wall_seconds"] = time.time() - started
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except Exception as error:  # every failure must end the bench non-zero
         print(f"[lane] failed: {error}", file=sys.stderr, flush=True)
         return 1
     print(lane_measure.text_figures(figures), flush=True)

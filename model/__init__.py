@@ -1,0 +1,1 @@
+"""CITRAL lane model."""

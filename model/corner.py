@@ -1,0 +1,236 @@
+"""Model run at one corner."""
+
+import argparse
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+from . import adapt, budget, channel, eye, plots, tables
+from .blocks import CTLE_CODES, GAINS, Measurements, MeasurementError
+from .chain import Chain
+from .prbs import prbs7
+
+LENGTHS = (10, 50)
+SAMPLES_PER_BIT = 64
+DAC_STEP_A = 2e-6
+GAIN_LOW_ABOVE_CODES = 60
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+def choose_gain(length_m):
+    """Gain the logic picks from the calibration spread: low above 60 DAC codes."""
+    low, high = channel.levels(length_m)
+    spread = (high - low) / DAC_STEP_A
+    return (0 if spread > GAIN_LOW_ABOVE_CODES else 1), spread
+
+
+def _eye_entry(chain, bits, length_m, code, gain, bit_rate):
+    unit = 1.0 / bit_rate
+    pulse = chain.pulse(length_m, code, gain, bit_rate, SAMPLES_PER_BIT)
+    waveform = chain.pattern(bits, length_m, code, gain, bit_rate, SAMPLES_PER_BIT)
+    found = eye.pattern_eye(waveform, bits, SAMPLES_PER_BIT)
+    centre = found["centre_index"]
+    delay_ui = centre / SAMPLES_PER_BIT
+    entry = {
+        "code": code,
+        "eye_mv": 1e3 * found["height"],
+        "pda_mv": 1e3 * eye.pda_from_pulse(pulse, SAMPLES_PER_BIT, centre),
+        "centre_ui": delay_ui % 1.0,
+        "delay_ui": delay_ui,
+        "centre_s": delay_ui * unit,
+        "width_ui": found["width_samples"] / SAMPLES_PER_BIT,
+    }
+    return entry, pulse, waveform, found
+
+
+def _length(chain, balance, measurements, bits, length_m, bit_rate, out_dir, corner, make_plots):
+    chosen, spread_dac = choose_gain(length_m)
+    low, high = channel.levels(length_m)
+    scalars = measurements.scalars
+    noise = scalars.get("noise_v_rms")
+    record = {"gain": chosen, "low_a": low, "high_a": high, "gains": {}}
+    cursors_na, spreads, kept = [], [], {}
+
+    # Measure eyes at every code and gain
+    for gain in GAINS:
+        entries = []
+        for code in range(CTLE_CODES):
+            entry, pulse, waveform, found = _eye_entry(chain, bits, length_m, code, gain, bit_rate)
+            entries.append(entry)
+            if gain != chosen:
+                continue
+            dc_gain = chain.dc_gain(code, gain)
+            row = eye.cursors_at(pulse, SAMPLES_PER_BIT, found["centre_index"],
+                                 tables.CURSOR_FIRST, tables.CURSOR_LAST)
+            cursors_na.append((row / dc_gain * 1e9).tolist())
+            levels_a = found["levels"] / dc_gain
+            spreads.append(float(np.quantile(levels_a, 0.75) - np.quantile(levels_a, 0.25))
+                           / DAC_STEP_A)
+            kept[code] = (waveform, found, dc_gain)
+        record["gains"][str(gain)] = entries
+        log(f"{length_m} m gain {gain}: eye mV by code "
+            + " ".join(f"{entry['eye_mv']:.1f}" for entry in entries))
+
+    # Pick the eye-height optimum
+    entries = record["gains"][str(chosen)]
+    optimum = eye.optimum_code([entry["eye_mv"] for entry in entries],
+                               [entry["width_ui"] for entry in entries])
+    record["optimum_code"] = optimum
+    log(f"{length_m} m: gain {chosen}, eye-height optimum at code {optimum}")
+
+    # Balance the spectrum at the chosen gain
+    rows = [balance.evaluate(length_m, code, chosen) for code in range(CTLE_CODES)]
+    up_random = [row["up_random"] for row in rows]
+    code, at_limit = adapt.balance_code(up_random)
+    record["balance"] = rows
+    record["balance_code"] = code
+    record["balance_at_limit"] = at_limit
+    record["balance_sign_changes"] = adapt.sign_changes(up_random)
+    log(f"{length_m} m: P_LPF/P_band by code "
+        + " ".join(f"{row['ratio_random']:.3f}" for row in rows))
+    log(f"{length_m} m: balance code {code}{' (end stop)' if at_limit else ''}")
+
+    # Budget the optimum and the balance code
+    for key, budget_code in (("budget", optimum), ("budget_at_balance", code)):
+        waveform, found, dc_gain = kept[budget_code]
+        summary = budget.budget(waveform, bits, SAMPLES_PER_BIT, bit_rate, found, dc_gain, noise)
+        jitter_ui = budget.DEFAULT_JITTER_S_RMS * bit_rate
+        scale = budget.sensitivity_scale(waveform, bits, SAMPLES_PER_BIT, found,
+                                         summary["noise_mv_rms"] / 1e3, jitter_ui)
+        power = channel.optical_power_dbm(length_m)
+        summary["optical_power_dbm"] = power
+        summary["sensitivity_dbm_estimate"] = \
+            None if math.isnan(scale) else power + 10 * math.log10(scale)
+        summary["code"] = budget_code
+        summary["gain"] = chosen
+        record[key] = summary
+    summary = record["budget"]
+    waveform, found, _ = kept[optimum]
+    exponent = summary["log10_error_rate_estimate"]
+    rate = f"1e{exponent:.1f}" if exponent > -40 else "below 1e-40"
+    log(f"{length_m} m: error rate estimate {rate} "
+        f"with {summary['noise_mv_rms']:.2f} mV rms noise ({summary['noise_source']}) "
+        f"and {summary['jitter_ps_rms']:.1f} ps rms clock jitter")
+
+    # Write the logic tables
+    record["spread_codes_dac"] = spread_dac
+    record["spread_codes"] = spreads[optimum]
+    up = [(1000 * row["up_prbs7"], 1000 * row["up_random"]) for row in rows]
+    name = f"tables_{int(length_m)}m.txt"
+    tables.write_tables(out_dir / name, corner, length_m, low, cursors_na, up, optimum,
+                        spreads[optimum])
+    record["tables"] = name
+
+    if make_plots:
+        title = f"{corner}, {length_m} m, code {optimum}, gain {chosen}"
+        plots.eye_png(out_dir / f"eye_{int(length_m)}m.png", waveform, SAMPLES_PER_BIT,
+                      bit_rate, found["centre_index"], title)
+    return record
+
+
+def run(measure_dir, out_dir, corner, bit_rate=1.25e9, make_plots=True):
+    """Model of the lane at one corner from its block measurements.
+
+    Eye centres are delays after the ideal edge of the bit at the photodiode
+    source, the instants that write_pwl gives each bit (start_s + i/bit_rate).
+    """
+    measurements = Measurements(measure_dir)
+    if str(measurements.scalars["corner"]) != str(corner):
+        raise MeasurementError(f"scalars.json is for corner {measurements.scalars['corner']}, "
+                               f"not {corner}")
+    out_dir = pathlib.Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    log(f"corner {corner}, measurements from {measure_dir}")
+
+    # Plots need matplotlib, which the model itself does not
+    if make_plots:
+        try:
+            plots.channel_loss_png(out_dir / "channel_loss.png")
+        except ImportError:
+            log("matplotlib missing, no plots written")
+            make_plots = False
+
+    chain = Chain(measurements)
+    balance = adapt.Balance(chain, measurements, bit_rate)
+    bits = prbs7(127)
+    result = {
+        "corner": corner,
+        "bit_rate": bit_rate,
+        "samples_per_bit": SAMPLES_PER_BIT,
+        "clock_delay_s": float(measurements.scalars["clock_delay_s"]),
+        "scalars": measurements.scalars,
+        "detector": balance.detector,
+        "integrator_f": balance.integrator_f,
+        "sinc2_gain": adapt.sinc2_gain(),
+        "lengths": {},
+    }
+    for length_m in LENGTHS:
+        result["lengths"][str(length_m)] = _length(chain, balance, measurements, bits, length_m,
+                                                   bit_rate, out_dir, corner, make_plots)
+    result["optimum_codes"] = {key: value["optimum_code"]
+                               for key, value in result["lengths"].items()}
+    result["balance_codes"] = {key: value["balance_code"]
+                               for key, value in result["lengths"].items()}
+    result["plots"] = make_plots
+
+    (out_dir / "model.json").write_text(json.dumps(result, indent=1))
+    log(f"wrote {out_dir / 'model.json'}")
+    return result
+
+
+def _load(result_or_dir):
+    if isinstance(result_or_dir, dict):
+        return result_or_dir
+    path = pathlib.Path(result_or_dir)
+    if path.is_dir():
+        path = path / "model.json"
+    return json.loads(path.read_text())
+
+
+def _entry(result, length_m, code, gain):
+    try:
+        record = result["lengths"][str(int(length_m))]
+        return record["gains"][str(int(gain))][int(code)]
+    except (KeyError, IndexError) as error:
+        raise KeyError(f"no model eye for {length_m} m, code {code}, gain {gain}") from error
+
+
+def eye_at(result_or_dir, length_m, code, gain):
+    """PRBS7 eye height (mV) and eye centre (UI after the bit's edge) of one setting."""
+    entry = _entry(_load(result_or_dir), length_m, code, gain)
+    return {key: entry[key] for key in ("eye_mv", "centre_ui", "centre_s", "pda_mv", "width_ui")}
+
+
+def clock_phase_s(result, length_m, code, gain):
+    """Bench clock delay after a bit's edge at the photodiode, modulo one UI.
+
+    The slicer decides clock_delay_s after the clock pin edge, so the pin
+    leads the eye centre by that much.
+    """
+    result = _load(result)
+    entry = _entry(result, length_m, code, gain)
+    unit = 1.0 / result["bit_rate"]
+    return (entry["centre_s"] - result["clock_delay_s"]) % unit
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="CITRAL model at one corner")
+    parser.add_argument("measure_dir")
+    parser.add_argument("out_dir")
+    parser.add_argument("corner")
+    parser.add_argument("--bit-rate", type=float, default=1.25e9)
+    parser.add_argument("--no-plots", action="store_true")
+    arguments = parser.parse_args(argv)
+    run(arguments.measure_dir, arguments.out_dir, arguments.corner, arguments.bit_rate,
+        not arguments.no_plots)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,373 @@
+"""CITRAL model tests."""
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from model import adapt, blocks, budget, channel, corner, eye, photocurrent, prbs, tables  # noqa: E402
+
+BIT_RATE = 1.25e9
+UNIT = 1 / BIT_RATE
+
+
+def report(message):
+    print(f"test_model: {message}", flush=True)
+
+
+# Synthetic block measurements
+
+def ctle_zero_hz(code):
+    return 2.0e9 * (150e6 / 2.0e9) ** (code / 15)
+
+
+def ctle_response(freq, code):
+    zero = ctle_zero_hz(code)
+    return -0.7 * (1 + 1j * freq / zero) / ((1 + 1j * freq / (4 * zero)) * (1 + 1j * freq / 3e9))
+
+
+def write_response(path, freq, value):
+    rows = ["freq_hz,re,im"] + [f"{f:.6e},{v.real:.9e},{v.imag:.9e}" for f, v in zip(freq, value)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_synthetic(folder, scalars=None):
+    """One-pole TIA of 560 ohm at 600 MHz, a CTLE zero that moves with code, flat postamp."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    freq = np.logspace(5, np.log10(2e10), 241)
+    write_response(folder / "frontend.csv", freq, -560 / (1 + 1j * freq / 600e6))
+    for code in range(16):
+        write_response(folder / f"ctle_code{code}.csv", freq, ctle_response(freq, code))
+    for gain, value in ((0, 10 ** (10 / 20)), (1, 10 ** (16 / 20))):
+        write_response(folder / f"postamp_gain{gain}.csv", freq, value + 0 * freq)
+    coupling = (1j * freq / 1e6) / (1 + 1j * freq / 1e6)
+    write_response(folder / "filter_lp.csv", freq, 1.271 * coupling / (1 + 1j * freq / 250e6))
+    write_response(folder / "filter_band.csv", freq, coupling / (1 + 1j * freq / 625e6))
+    vin = np.linspace(-0.3, 0.3, 61)
+    rows = ["vin_v,iout_a"] + [f"{v:.6e},{1e-4 * v * v:.9e}" for v in vin]
+    (folder / "detector.csv").write_text("\n".join(rows) + "\n")
+    values = {"clock_delay_s": 150e-12, "comparator_offset_v": 2e-3, "noise_v_rms": 2e-3,
+              "slicer_offset_v": 3e-3, "corner": "tt", "vdd": 1.8, "temp": 27}
+    values.update(scalars or {})
+    (folder / "scalars.json").write_text(json.dumps(values))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def synthetic_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("synthetic")
+    measure = write_synthetic(folder / "measure")
+    report("running the model on synthetic blocks")
+    result = corner.run(measure, folder / "out", "tt", make_plots=False)
+    return result, folder / "out"
+
+
+# Channel and pattern
+
+def test_channel_loss_at_625_mhz():
+    report("channel loss at 625 MHz")
+    assert abs(channel.loss_db(625e6, 10) - 2.0) < 0.05
+    assert abs(channel.loss_db(625e6, 50) - 6.0) < 0.05
+    fibre = channel.loss_db(312.5e6, 50) - channel.loss_db(312.5e6, 0)
+    assert abs(fibre - 5.0 / 4) < 0.01
+
+
+def test_levels_and_optical_power():
+    report("photocurrent levels")
+    assert channel.levels(50) == (16.7e-6, 66.7e-6)
+    assert channel.levels(10) == (80e-6, 320e-6)
+    assert abs(channel.extinction_db(10) - 6.02) < 0.05
+    drop = channel.optical_power_dbm(10) - channel.optical_power_dbm(50)
+    assert abs(drop - 0.17 * 40) < 0.05
+
+
+def test_prbs7_period_and_weight():
+    report("PRBS7 period and ones")
+    bits = prbs.prbs7(381)
+    assert bits[:127] == bits[127:254] == bits[254:]
+    assert sum(bits[:127]) == 64
+    for period in (1, 7, 63):
+        assert bits[:127] != bits[period:period + 127]
+    longest = max(len(run) for run in "".join(map(str, bits[:127] * 2)).split("0"))
+    assert longest == 7
+    with pytest.raises(ValueError):
+        prbs.prbs7(10, seed=0)
+
+
+def fourier_reference(bits, length_m, times):
+    """Photocurrent by a direct Fourier series of the bits through the channel."""
+    low, high = channel.levels(length_m)
+    count = len(bits)
+    period = count * UNIT
+    harmonics = np.arange(1, 4 * count * 8)
+    omega = 2 * np.pi * harmonics / period
+    edges = np.arange(count) * UNIT
+    coefficient = ((np.exp(-1j * omega[:, None] * edges) - np.exp(-1j * omega[:, None] * (edges + UNIT)))
+                   / (1j * omega[:, None] * period)) @ np.asarray(bits, float)
+    coefficient *= (high - low) * channel.transfer(harmonics / period, length_m)
+    mean = low + (high - low) * np.mean(bits)
+    phase = np.exp(1j * np.outer(times, omega))
+    return mean + 2 * (phase @ coefficient).real
+
+
+def read_pwl(path):
+    table = np.loadtxt(path)
+    return table[:, 0], table[:, 1]
+
+
+def test_pwl_matches_fourier_of_transfer(tmp_path):
+    report("PWL photocurrent against the channel's Fourier series")
+    bits = [0] * 8 + [1] * 8 + prbs.prbs7(24)
+    start = 20 * UNIT
+    path = photocurrent.write_pwl(tmp_path / "iphoto.pwl", bits, 50, BIT_RATE, start, UNIT / 32)
+    time, current = read_pwl(path)
+    low, high = channel.levels(50)
+
+    # Compare with the Fourier series of the framed pattern
+    frame = [0] * photocurrent.GUARD_BITS + bits + [0] * photocurrent.GUARD_BITS
+    origin = start - photocurrent.GUARD_BITS * UNIT
+    pick = np.arange(1, time.size, 37)
+    expected = fourier_reference(frame, 50, time[pick] - origin)
+    assert np.max(np.abs(current[pick] - expected)) < 1e-3 * (high - low)
+
+    # Check the start and the first rising edge
+    assert time[0] == 0 and abs(current[0] - low) < 1e-12
+    assert np.all(np.diff(time) > 0)
+    rising = start + 8 * UNIT
+    middle = 0.5 * (low + high)
+    window = (time > rising - UNIT) & (time < rising + UNIT)
+    crossing = np.interp(middle, current[window], time[window])
+    # The wide Gaussian moves the mid crossing near the source pole's mean delay
+    delay = 1 / (2 * math.pi * channel.SOURCE_POLE_HZ)
+    assert abs(crossing - rising - delay) < 15e-12
+
+
+def test_pwl_include_form(tmp_path):
+    report("PWL as an include")
+    path = photocurrent.write_pwl(tmp_path / "iphoto.inc", [1, 0, 1], 10, BIT_RATE, 20 * UNIT,
+                                  UNIT / 8, element="iphoto 0 pd")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "iphoto 0 pd pwl("
+    assert lines[-1] == "+ )"
+    assert all(line.startswith("+ ") for line in lines[1:])
+
+
+# Eyes
+
+def test_pda_eye_of_known_cursors():
+    report("peak-distortion eye of known cursors")
+    assert eye.pda_eye([0.1, 1.0, 0.3, -0.05], 1) == pytest.approx(1.0 - (0.1 + 0.3 + 0.05))
+    assert eye.pda_eye([0.3, 1.0, 0.1, -0.05], 1) == pytest.approx(0.55)
+    assert eye.pda_eye([0.2, 2.0, 0.6, -0.1], 1) == pytest.approx(1.1)
+
+
+def test_pda_agrees_with_prbs7_pattern_eye():
+    report("PRBS7 pattern eye against peak distortion")
+    cursors = np.array([0.1, 1.0, 0.3, -0.05])
+    bits = np.array(prbs.prbs7(127))
+    levels = sum(value * np.roll(bits, k - 1) for k, value in enumerate(cursors))
+    found = eye.pattern_eye(levels, bits, 1)
+    assert found["height"] == pytest.approx(0.55)
+    assert found["height"] == pytest.approx(eye.pda_eye(cursors, 1))
+    assert found["centre_index"] == 0
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_pattern_eye_worst_levels_in_both_orders(late):
+    report(f"pattern eye worst levels, late {late}")
+    bits = np.array([1, 0, 1, 0, 1, 1, 0, 0])
+    level = np.where(bits == 1, 1.0, 0.0)
+    ones, zeros = np.nonzero(bits)[0], np.nonzero(bits == 0)[0]
+    level[ones[-1] if late else ones[0]] = 0.7
+    level[zeros[0] if late else zeros[-1]] = 0.2
+    waveform = np.repeat(level, 4)
+    found = eye.pattern_eye(waveform, bits, 4)
+    assert found["height"] == pytest.approx(0.5)
+    assert found["width_samples"] == 4
+
+
+def test_eye_centre_of_delayed_nrz():
+    report("eye centre of a delayed NRZ")
+    bits = prbs.prbs7(127)
+    delay = 0.8 * UNIT
+    samples = 32
+
+    def response(freq):
+        return np.exp(-2j * np.pi * freq * delay) * np.exp(-(freq / 2.5e9) ** 2)
+
+    waveform = photocurrent.periodic_waveform(bits, BIT_RATE, samples, response, -1.0, 1.0)
+    found = eye.pattern_eye(waveform, bits, samples)
+    assert abs(found["centre_index"] / samples - 1.3) < 1.5 / samples
+    assert 1.5 < found["height"] <= 2.0
+
+    # Clock pin leads the decision by the clock delay
+    result = {"bit_rate": BIT_RATE, "clock_delay_s": 0.4 * UNIT,
+              "lengths": {"50": {"gains": {"1": [{"centre_s": found["centre_index"] / samples * UNIT}]}}}}
+    assert corner.clock_phase_s(result, 50, 0, 1) == pytest.approx(0.9 * UNIT, abs=1.5 * UNIT / samples)
+
+
+def test_optimum_picks_largest_in_both_orders():
+    report("optimum code order")
+    assert eye.optimum_code([1.0, 3.0, 2.0], [1, 1, 1]) == 1
+    assert eye.optimum_code([2.0, 3.0, 1.0], [1, 1, 1]) == 1
+    assert eye.optimum_code([3.0, 2.0, 1.0], [1, 1, 1]) == 0
+    assert eye.optimum_code([1.0, 2.0, 3.0], [1, 1, 1]) == 2
+    assert eye.optimum_code([100.0, 100.2, 100.1], [0.9, 0.8, 0.95]) == 2
+    assert eye.optimum_code([100.1, 100.2, 100.0], [0.95, 0.8, 0.9]) == 0
+
+
+def test_balance_code_and_end_stops():
+    report("balance code")
+    assert adapt.balance_code([1, 1, 0.9, 0.3, 0]) == (3, False)
+    assert adapt.balance_code([1, 0.6, 0.4, 0.1, 0]) == (2, False)
+    assert adapt.balance_code([1, 1, 1, 1]) == (3, True)
+    assert adapt.balance_code([0.2, 0, 0, 0]) == (0, True)
+    assert adapt.sign_changes([1, 1, 0.2, 0]) == 1
+    assert adapt.sign_changes([1, 0.2, 0.8, 0]) == 3
+
+
+def test_error_rate_of_known_eye():
+    report("error-rate estimate of a clean eye")
+    bits = np.array(prbs.prbs7(127))
+    waveform = np.repeat(np.where(bits == 1, 10e-3, -10e-3), 8)
+    found = eye.pattern_eye(waveform, bits, 8)
+    rate = budget.log10_error_rate(waveform, bits, 8, found["centre_index"], 0.0, 2e-3, 0.0)
+    assert rate == pytest.approx(math.log10(0.5 * math.erfc(5 / math.sqrt(2))), abs=1e-6)
+    assert budget.q_for(1e-12) == pytest.approx(7.034, abs=0.001)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_budget_takes_worse_side(swap):
+    report(f"voltage margin worst side, swap {swap}")
+    bits = np.array(prbs.prbs7(127))
+    ones, zeros = (20e-3, -10e-3) if not swap else (10e-3, -20e-3)
+    waveform = np.repeat(np.where(bits == 1, ones, zeros), 8)
+    found = eye.pattern_eye(waveform, bits, 8)
+    summary = budget.budget(waveform, bits, 8, BIT_RATE, found, 1000.0, 1e-3, 0.0)
+    assert summary["eye_mv"] == pytest.approx(30.0)
+    assert summary["voltage_margin_mv"] == pytest.approx(
+        min(summary["margin_one_mv"], summary["margin_zero_mv"]))
+    assert summary["margin_one_mv"] == pytest.approx(summary["margin_zero_mv"], abs=1e-9)
+
+
+# Adaptation pieces
+
+def test_sinc2_gain_over_band_path():
+    report("sinc^2 gain")
+    assert adapt.sinc2_gain() == pytest.approx(1.271, abs=0.001)
+    assert adapt.sinc2_gain(0.2, 1e9) == pytest.approx(1.524, abs=0.001)
+
+
+def test_square_law_fit():
+    report("detector square-law fit")
+    vin = np.linspace(-0.2, 0.2, 41)
+    fit = adapt.square_law(vin, 3e-6 + 1e-6 * vin + 2e-4 * vin ** 2)
+    assert fit["coefficient_a_per_v2"] == pytest.approx(2e-4, rel=1e-6)
+    assert fit["error_db"] < 1e-6
+    with pytest.raises(ValueError):
+        adapt.square_law(vin, -2e-4 * vin ** 2)
+
+
+def test_response_extrapolation():
+    report("response extrapolation")
+    freq = np.logspace(6, 9, 31)
+    value = -100 / (1 + 1j * freq / 1e8)
+    response = blocks.Response(freq, value)
+    inside = response(np.array([3e7]))[0]
+    assert abs(inside - (-100 / (1 + 1j * 0.3))) < 0.2
+    assert response(np.array([0.0]))[0] == pytest.approx(value[0].real)
+    above = response(np.array([1e10]))[0]
+    assert abs(above) == pytest.approx(abs(value[-1]) / 10, rel=1e-6)
+
+
+# Measurement folder faults
+
+def test_missing_measurement_raises(tmp_path):
+    report("missing measurement")
+    measure = write_synthetic(tmp_path / "measure")
+    (measure / "ctle_code7.csv").unlink()
+    with pytest.raises(blocks.MeasurementError, match="ctle_code7"):
+        blocks.Measurements(measure)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.Measurements(tmp_path / "nowhere")
+
+
+@pytest.mark.parametrize("name, text", [
+    ("frontend.csv", "freq_hz,re,im\n1e6,abc,0\n1e7,1,0\n"),
+    ("frontend.csv", "1e6,-560,0\n1e7,-560,0\n"),
+    ("frontend.csv", "freq_hz,re,im\n1e6,-560\n1e7,-560,0\n"),
+    ("frontend.csv", "freq_hz,re,im\n1e7,-560,0\n1e6,-560,0\n"),
+    ("frontend.csv", "freq_hz,re,im\n1e6,560,0\n1e7,560,0\n"),
+    ("postamp_gain1.csv", "freq_hz,re,im\n1e6,nan,0\n1e7,2,0\n"),
+    ("detector.csv", "vin,iout\n0,0\n0.1,1\n0.2,4\n0.3,9\n0.4,16\n"),
+    ("scalars.json", "{\"corner\": \"tt\"}"),
+    ("scalars.json", "{not json"),
+])
+def test_garbled_measurement_raises(tmp_path, name, text):
+    report(f"garbled {name}")
+    measure = write_synthetic(tmp_path / "measure")
+    (measure / name).write_text(text)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.Measurements(measure)
+
+
+def test_corner_mismatch_raises(tmp_path):
+    report("corner mismatch")
+    measure = write_synthetic(tmp_path / "measure", {"corner": "ss"})
+    with pytest.raises(blocks.MeasurementError, match="corner"):
+        corner.run(measure, tmp_path / "out", "tt", make_plots=False)
+
+
+# Synthetic end to end
+
+def test_synthetic_optimum_grows_with_length(synthetic_run):
+    result, _ = synthetic_run
+    codes = result["optimum_codes"]
+    report(f"optimum codes {codes}, balance codes {result['balance_codes']}")
+    assert codes["50"] > codes["10"]
+    assert result["lengths"]["10"]["gain"] == 0
+    assert result["lengths"]["50"]["gain"] == 1
+
+
+def test_synthetic_balance_changes_sign_once(synthetic_run):
+    result, _ = synthetic_run
+    for length in ("10", "50"):
+        record = result["lengths"][length]
+        ratios = [row["ratio_random"] for row in record["balance"]]
+        report(f"{length} m ratio {ratios[0]:.3f} .. {ratios[-1]:.3f}, balance {record['balance_code']}")
+        assert record["balance_sign_changes"] == 1
+        assert not record["balance_at_limit"]
+        assert np.all(np.diff(ratios) < 0)
+
+
+def test_synthetic_full_swing_eye(synthetic_run):
+    result, out = synthetic_run
+    swing = 240e-6 * 560 * 0.7 * 10 ** (10 / 20)
+    entry = corner.eye_at(out, 10, 15, 0)
+    report(f"10 m code 15 gain low eye {entry['eye_mv']:.1f} mV against {1e3 * swing:.1f} mV")
+    assert entry["eye_mv"] == pytest.approx(1e3 * swing, rel=0.01)
+    assert 0 <= entry["centre_ui"] < 1
+    assert corner.eye_at(result, 10, 15, 1)["eye_mv"] == pytest.approx(2 * entry["eye_mv"], rel=0.01)
+
+
+def test_synthetic_tables(synthetic_run):
+    result, out = synthetic_run
+    for length in (10, 50):
+        parsed = tables.read_tables(out / f"tables_{length}m.txt")
+        low, high = channel.levels(length)
+        report(f"{length} m tables, optimum {parsed['optimum']}")
+        assert parsed["corner"] == "tt" and parsed["length_m"] == length
+        assert parsed["low_na"] == round(low * 1e9)
+        assert len(parsed["cursor"]) == 16 * 9 and len(parsed["up"]) == 16
+        assert parsed["optimum"] == result["optimum_codes"][str(length)]
+        total = sum(parsed["cursor"][(0, k)] for k in range(-2, 7))
+        assert total == pytest.approx((high - low) * 1e9, rel=0.02)
+        main = parsed["cursor"][(0, 0)]
+        assert main > max(abs(parsed["cursor"][(0, k)]) for k in range(-2, 7) if k)
+        assert parsed["up"][0][1] > 500 > parsed["up"][15][1]
