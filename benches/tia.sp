@@ -1,0 +1,147 @@
+CITRAL TIA transimpedance, bandwidth and replica stability
+
+* Supply the front end and the bias separately
+vsupply vdd 0 {vdd}
+vsupply_bias vdd_bias 0 {vdd}
+vsupply_ctle vdd_ctle 0 {vdd}
+
+* Enable the reference and the front end
+* en is held high for the operating point and the AC runs, and rises at 5 ns in
+* the transient, so the replica starts from its idle state.
+vrstb rstb 0 {vdd}
+venable en 0 dc {vdd} pulse(0 {vdd} 5n 100p 100p 1 2)
+
+* Set the DAC to code 53 for the 50 m average of 41.7 uA
+* The DAC removes 2 uA x 53 - 64 uA = 42 uA.
+vdac0 dac0 0 {vdd}
+vdac1 dac1 0 0
+vdac2 dac2 0 {vdd}
+vdac3 dac3 0 0
+vdac4 dac4 0 {vdd}
+vdac5 dac5 0 {vdd}
+vdac6 dac6 0 0
+vdac7 dac7 0 0
+
+* Bench photodiode with its bond wire
+iphoto 0 diode dc 41.7u ac 1
+cphoto diode 0 3p
+lbond diode pd 1n
+
+* Front end and reference
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd_bias 0 bias
+xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
+
+* Load the unused references
+xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_det2 ib_det2 ib_det2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Load both outputs with the CTLE at a middle code
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 {vdd}
+xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd_ctle 0 ctle
+cpost_p ctle_outp 0 30f
+cpost_m ctle_outm 0 30f
+
+* Open replica for its loop gain
+* A standalone replica_core is opened between its amplifier output and its
+* feedback resistor. Two AC runs (voltage, then current injection) give the
+* loop gain by the method of Tian.
+vrep_en rep_en 0 {vdd}
+vrep_enb rep_enb 0 0
+xopen open_in open_fb open_amp open_out rep_en rep_enb vdd 0 replica_core
+vprobe open_fb open_amp dc 0 ac 1
+iprobe 0 open_fb dc 0 ac 0
+cload_open open_out 0 30f
+
+.control
+set num_threads=1
+
+* Report the bias point and power
+op
+let tia_out_v = v(tia_out)
+let rep_out_v = v(rep_out)
+let pd_v = v(pd)
+let power = -(i(vsupply)*v(vdd) + i(vsupply_bias)*v(vdd_bias))*1e3
+echo tia_out_v = $&tia_out_v
+echo rep_out_v = $&rep_out_v
+echo pd_v = $&pd_v
+echo power_mw = $&power
+
+* Sweep the transimpedance
+ac dec 100 1meg 20g
+let zt = db(v(tia_out))
+let zt_10meg = -1000
+meas ac zt_10meg find zt at=10meg
+if zt_10meg > -1000
+  echo zt_dbohm = $&zt_10meg
+  let limit = zt_10meg - 3
+  let bw_hz = -1
+  meas ac bw_hz when zt=limit fall=1
+  if bw_hz > 0
+    let bw = bw_hz/1e6
+    echo bw_mhz = $&bw
+  else
+    echo error: no -3 dB point below 20 GHz
+  end
+  let peak = -1000
+  meas ac peak max zt
+  let peaking = peak - zt_10meg
+  echo peaking_db = $&peaking
+else
+  echo error: transimpedance at 10 MHz not found
+end
+
+* Inject a voltage into the open replica loop
+* The plots are op1, ac1, ac2, ac3 and tran1 in this order.
+ac dec 100 1meg 20g
+let open_v1 = v(open_fb)
+let open_i1 = i(vprobe)
+alter vprobe acmag=0
+alter iprobe acmag=1
+
+* Inject a current into the open replica loop
+ac dec 100 1meg 20g
+let open_v2 = v(open_fb)
+let open_i2 = i(vprobe)
+let loop = -1/(1-1/(2*(ac2.open_i1*open_v2-ac2.open_v1*open_i2)+ac2.open_v1+open_i2))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let loop_dc = -1000
+meas ac loop_dc find loop_db at=1meg
+let crossing_deg = -1000
+meas ac crossing_deg find loop_deg when loop_db=0 fall=1
+if loop_dc > 0
+  if crossing_deg > -1000
+    let margin = 180 + crossing_deg
+    echo replica_loop_gain_db = $&loop_dc
+    echo replica_pm_deg = $&margin
+  else
+    echo error: replica loop gain never crosses 0 dB
+  end
+else
+  echo error: replica loop gain under 0 dB at 1 MHz
+end
+
+* Start the front end in the dark and watch rep_out
+alter iphoto dc=0
+tran 20p 600n
+let rep_max = -1
+let rep_min = -1
+meas tran rep_max max v(rep_out) from=400n to=600n
+meas tran rep_min min v(rep_out) from=400n to=600n
+if rep_max > 0
+  if rep_min > 0
+    let ripple = (rep_max - rep_min)*1e3
+    echo rep_ripple_mv = $&ripple
+  else
+    echo error: rep_out minimum not found
+  end
+else
+  echo error: rep_out maximum not found
+end
+.endc
+.end

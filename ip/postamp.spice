@@ -1,0 +1,59 @@
+* CITRAL postamplifier
+.subckt postamp inp inm outp outm gain en ib vdd vss
+
+* Bias reference
+* 20 uA at gm/ID 11, nfet L0.5 table
+XMref ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Stage 1 tails
+* 0.4 mA each, width ratio 18 because the tails run at lower drain voltage than the reference
+XMt1a t1a ib vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMt1b t1b ib vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* series switches, 10 mV drop with en high
+XMe1a s1a en t1a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMe1b s1b en t1b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Stage 1 pair
+* gm/ID 12 at 0.4 mA, nfet_lvt L0.15 table (25 uA/um)
+XM1a mid1m inp s1a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1b mid1p inm s1b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Stage 1 loads
+* 1 kOhm keeps the second pair at 1.4 V input common mode for tail headroom at ss
+XR1a vdd mid1m vss sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR1b vdd mid1p vss sky130_fd_pr__res_high_po w=1.41 l=3.13
+
+* Stage 1 degeneration and gain step
+* 1.05 kOhm alone gives the low gain
+XRs1 s1a s1b vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+* the switched branch brings the total to about 0.3 kOhm for the high gain
+XRg1a s1a g1a vss sky130_fd_pr__res_high_po w=5.73 l=1.8
+XRg1b g1b s1b vss sky130_fd_pr__res_high_po w=5.73 l=1.8
+XMg1 g1a gain g1b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Stage 2 tails
+* 0.6 mA each, width ratio 26
+XMt2a t2a ib vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58
+XMt2b t2b ib vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58
+* series switches
+XMe2a s2a en t2a vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMe2b s2b en t2b vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* Stage 2 pair
+* gm/ID 10 at 0.6 mA, nfet_lvt L0.15 table (27 uA/um)
+XM2a outm mid1p s2a vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XM2b outp mid1m s2b vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+
+* Stage 2 loads and degeneration
+* 833 Ohm sets 0.5 V drop at 0.6 mA, 1.3 V output common mode
+XR2a vdd outm vss sky130_fd_pr__res_high_po w=1.41 l=2.41
+XR2b vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.41
+* 160 Ohm with heads trims the total to 16 dB
+XRs2 s2a s2b vss sky130_fd_pr__res_high_po w=5.73 l=1.45
+
+* Wire loads
+Cwire_mid1p mid1p vss 5f
+Cwire_mid1m mid1m vss 5f
+Cwire_outp outp vss 10f
+Cwire_outm outm vss 10f
+.ends postamp

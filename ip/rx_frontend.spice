@@ -1,0 +1,137 @@
+* CITRAL receiver front end
+.subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd vss
+
+* enable inverter
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives about 0.4 pF of header gates within 2 ns
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4x the nfet, pfet L0.15 table gives a third of the current per um
+
+* main TIA
+xmain pd tia_out en enb vdd vss tia_amplifier scale=1
+xrf pd tia_out vss sky130_fd_pr__res_high_po w=2 l=2.4
+* R_F 680 Ohm at ss with heads (590 at tt), 55 dBOhm there
+
+* replica TIA and reference filter
+xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
+* The feedback end and the amplifier output are separate ports of replica_core,
+* so a testbench can open the replica loop between them.
+
+* pad ESD
+xesdn vss pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+* 10 x 10 um, half of the 150 fF at the pad bias
+xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
+* 10 x 10 um, the other half
+
+* input DAC bias
+xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ten units of 2 uA, 4 uA/um and gm/ID 10.9, nfet L1.0 table
+xpedn pedg ib_dac vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 20 uA into the pedestal mirror
+xpedd pedg pedg pedds vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* 3.1 uA/um, pfet_lvt L1.0 table, lvt for headroom at 1.71 V
+xpedr pedds vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* The always-on dummy copies the drop of the enable switch at 1/3.2 scale. Without
+* it the pedestal came out at 47 uA.
+xpeds peds enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* series enable, under 20 mV at 64 uA
+xpedm pd pedg peds vdd sky130_fd_pr__pfet_01v8_lvt w=20.48 l=1 ad=5.939 as=5.939 pd=41.54 ps=41.54
+* 3.2x the diode, 64 uA pedestal
+
+* input DAC switches
+xdacen pd en dsum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* series enable, under 60 mV at 510 uA at ss
+xdacs0 dsum dac0 dm0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width
+xdacs1 dsum dac1 dm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width
+xdacs2 dsum dac2 dm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width
+xdacs3 dsum dac3 dm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width
+xdacs4 dsum dac4 dm4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 4 um per 256 uA, scaled
+xdacs5 dsum dac5 dm5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um per 256 uA, scaled
+xdacs6 dsum dac6 dm6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um per 256 uA, scaled
+xdacs7 dsum dac7 dm7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* under 80 mV at 256 uA
+
+* input DAC binary mirrors
+xdacm0 dm0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* one unit, 2 uA
+xdacm1 dm1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two units
+xdacm2 dm2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four units
+xdacm3 dm3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eight units
+xdacm4 dm4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16 units
+xdacm5 dm5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 32 units
+xdacm6 dm6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 64 units
+xdacm7 dm7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
+* 128 units
+
+* wire estimates
+cwire_pd pd vss 15f
+cwire_tia_out tia_out vss 8f
+cwire_rep_in rep_in vss 5f
+cwire_rep_out rep_out vss 5f
+cwire_dsum dsum vss 5f
+cwire_ib_dac ib_dac vss 10f
+cwire_enb enb vss 20f
+.ends rx_frontend
+
+* CITRAL front-end inverter stage
+.subckt tia_stage in out en enb vdd vss wn=12 wp=60 load=0.34
+xan out in sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xap out in sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+
+* diode-connected inverter load
+* Its width ratio to the amplifying inverter sets the stage gain near 1/load and
+* holds every node at the inverter trip point.
+xln out out sn vss sky130_fd_pr__nfet_01v8 w={wn*load} l=0.15 ad={wn*load*0.29} as={wn*load*0.29} pd={2*(wn*load+0.29)} ps={2*(wn*load+0.29)}
+xlp out out sp vdd sky130_fd_pr__pfet_01v8 w={wp*load} l=0.15 ad={wp*load*0.29} as={wp*load*0.29} pd={2*(wp*load+0.29)} ps={2*(wp*load+0.29)}
+
+* series enable switches
+xsn sn en vss vss sky130_fd_pr__nfet_01v8 w={wn*(1+load)} l=0.15 ad={wn*(1+load)*0.29} as={wn*(1+load)*0.29} pd={2*(wn*(1+load)+0.29)} ps={2*(wn*(1+load)+0.29)}
+xsp sp enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp*(1+load)} l=0.15 ad={wp*(1+load)*0.29} as={wp*(1+load)*0.29} pd={2*(wp*(1+load)+0.29)} ps={2*(wp*(1+load)+0.29)}
+.ends tia_stage
+
+* CITRAL front-end amplifier
+.subckt tia_amplifier in out en enb vdd vss scale=1
+xs1 in n1 en enb vdd vss tia_stage wn={12*scale} wp={60*scale} load=0.34
+* 560 uA at 46 uA/um nfet and 8.8 uA/um pfet near 0.9 V, gm/ID near 8, L0.15 tables
+xs2 n1 n2 en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.34
+* 370 uA, two thirds of the first stage
+xs3 n2 out en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.34
+* 370 uA, drives R_F and the CTLE input
+cwire_n1 n1 vss {4e-15*scale}
+cwire_n2 n2 vss {4e-15*scale}
+.ends tia_amplifier
+
+* CITRAL replica TIA
+.subckt replica_core rep_in rep_fb rep_amp rep_out en enb vdd vss
+xamp rep_in rep_amp en enb vdd vss tia_amplifier scale=0.25
+xrf1 rep_in rf1 vss sky130_fd_pr__res_high_po w=2 l=2.4
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=2 l=2.4
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=2 l=2.4
+xrf4 rf3 rep_fb vss sky130_fd_pr__res_high_po w=2 l=2.4
+* four segments equal to R_F for matching
+
+* input capacitor
+* The 0.79 pF MIM gives the replica the input pole of the main TIA, so its loop
+* matches. Without it the replica oscillates near 1 GHz.
+xcin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+
+* output filter
+xrfilt rep_amp rep_out vss sky130_fd_pr__res_high_po w=1 l=30
+* 10 kOhm
+xcfilt rep_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 1 pF, 16 MHz pole settles within the wake time
+cwire_rep_amp rep_amp vss 3f
+.ends replica_core
