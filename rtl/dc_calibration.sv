@@ -1,0 +1,176 @@
+// Input DAC calibration
+
+module dc_calibration #(
+  parameter int SETTLE_WORDS = 4,
+  parameter int COUNT_WORDS  = 16,
+  parameter int LIGHT_SPREAD = 8
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        hold,
+  input  logic [15:0] word,
+  output logic [7:0]  dac,
+  output logic        busy,
+  output logic        done,
+  output logic        light,
+  output logic        failed,
+  output logic [7:0]  spread
+);
+
+  localparam int PROBE_WORDS = SETTLE_WORDS + COUNT_WORDS;
+  localparam int ONES_HIGH   = COUNT_WORDS * 16 * 3 / 4;
+  localparam int ONES_LOW    = COUNT_WORDS * 16 / 4;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    PROBE_BOTTOM,
+    PROBE_TOP,
+    SEARCH_HIGH,
+    SEARCH_LOW,
+    FINISH
+  } phase_t;
+
+  phase_t      phase;
+  logic [4:0]  word_count;
+  logic [8:0]  ones;
+  logic [2:0]  bit_index;
+  logic [7:0]  result;
+  logic [7:0]  crossing_high;
+  logic [7:0]  crossing_low;
+  logic        bottom_high, bottom_low;
+  logic        top_high, top_low;
+
+  logic [4:0]  word_ones;
+  logic [8:0]  ones_total;
+  logic        probe_end;
+  logic [7:0]  trial;
+  logic [8:0]  center_sum;
+  logic        found_both;
+
+  // Count ones in the word
+  always_comb begin
+    word_ones = '0;
+    for (int i = 0; i < 16; i++)
+      word_ones = word_ones + word[i];
+  end
+
+  assign ones_total = (word_count >= SETTLE_WORDS) ? ones + word_ones : ones;
+  assign probe_end  = (word_count == PROBE_WORDS - 1);
+  assign trial      = result | (8'd1 << bit_index);
+  assign center_sum = crossing_high + crossing_low + 9'd1;
+
+  // A level is crossed only if the bottom probe is above it and the top probe below it
+  assign found_both = bottom_high && !top_high && bottom_low && !top_low;
+
+  assign busy = (phase != IDLE);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase         <= IDLE;
+      word_count    <= '0;
+      ones          <= '0;
+      bit_index     <= '0;
+      result        <= '0;
+      crossing_high <= '0;
+      crossing_low  <= '0;
+      bottom_high   <= 1'b0;
+      bottom_low    <= 1'b0;
+      top_high      <= 1'b0;
+      top_low       <= 1'b0;
+      dac           <= 8'd32;
+      done          <= 1'b0;
+      light         <= 1'b0;
+      failed        <= 1'b0;
+      spread        <= '0;
+    end else begin
+      done <= 1'b0;
+
+      // Restart the probe window on leaving idle
+      if (hold) begin
+        word_count <= '0;
+        ones       <= '0;
+      end else begin
+        case (phase)
+          IDLE: begin
+            if (start) begin
+              phase      <= PROBE_BOTTOM;
+              dac        <= 8'd0;
+              word_count <= '0;
+              ones       <= '0;
+            end
+          end
+
+          FINISH: begin
+            if (crossing_low > crossing_high)
+              spread <= crossing_low - crossing_high;
+            else
+              spread <= '0;
+            dac    <= center_sum[8:1];
+            failed <= !found_both;
+            light  <= found_both && (crossing_low >= crossing_high + LIGHT_SPREAD);
+            done   <= 1'b1;
+            phase  <= IDLE;
+          end
+
+          default: begin
+            word_count <= probe_end ? '0 : word_count + 5'd1;
+            ones       <= probe_end ? '0 : ones_total;
+
+            if (probe_end) begin
+              case (phase)
+                PROBE_BOTTOM: begin
+                  bottom_high <= (ones_total >= ONES_HIGH);
+                  bottom_low  <= (ones_total >= ONES_LOW);
+                  phase       <= PROBE_TOP;
+                  dac         <= 8'd255;
+                end
+
+                PROBE_TOP: begin
+                  top_high  <= (ones_total >= ONES_HIGH);
+                  top_low   <= (ones_total >= ONES_LOW);
+                  phase     <= SEARCH_HIGH;
+                  result    <= '0;
+                  bit_index <= 3'd7;
+                  dac       <= 8'd128;
+                end
+
+                // Keep the largest code whose ones density is still at or above 75 %
+                SEARCH_HIGH: begin
+                  if (ones_total >= ONES_HIGH)
+                    result <= trial;
+                  if (bit_index == 0) begin
+                    crossing_high <= (ones_total >= ONES_HIGH) ? trial : result;
+                    phase         <= SEARCH_LOW;
+                    result        <= '0;
+                    bit_index     <= 3'd7;
+                    dac           <= 8'd128;
+                  end else begin
+                    bit_index <= bit_index - 3'd1;
+                    dac       <= ((ones_total >= ONES_HIGH) ? trial : result) | (8'd1 << (bit_index - 3'd1));
+                  end
+                end
+
+                // Same search at 25 %
+                SEARCH_LOW: begin
+                  if (ones_total >= ONES_LOW)
+                    result <= trial;
+                  if (bit_index == 0) begin
+                    crossing_low <= (ones_total >= ONES_LOW) ? trial : result;
+                    phase        <= FINISH;
+                  end else begin
+                    bit_index <= bit_index - 3'd1;
+                    dac       <= ((ones_total >= ONES_LOW) ? trial : result) | (8'd1 << (bit_index - 3'd1));
+                  end
+                end
+
+                default: phase <= IDLE;
+              endcase
+            end
+          end
+        endcase
+      end
+    end
+  end
+
+endmodule

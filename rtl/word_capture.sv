@@ -1,0 +1,28 @@
+// Final 1:2 and word register
+
+module word_capture (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [7:0]  byte_in,
+  output logic [15:0] word
+);
+
+  logic [7:0] early_byte;
+
+  // Capture the earlier byte on the falling edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      early_byte <= '0;
+    else
+      early_byte <= byte_in;
+  end
+
+  // Load the word with the later byte on top
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      word <= '0;
+    else
+      word <= {byte_in, early_byte};
+  end
+
+endmodule
