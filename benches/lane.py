@@ -182,7 +182,6 @@ def measure_chain(setting, folder):
         "print v(xlane.tia_out) v(xlane.rep_out) v(xlane.ctle_outp) v(xlane.ctle_outm) "
         "v(xlane.post_outp) v(xlane.post_outm) i(vsupply)",
         "noise v(xlane.post_outp,xlane.post_outm) iphoto dec 20 1e6 20e9 1",
-        "setplot noise2",
         "print onoise_total",
         ".endc", ".end", ""]
     log = spice("\n".join(deck), folder, "chain")
@@ -238,29 +237,33 @@ def complex_array(real, imag):
 
 
 def measure_detector(setting, folder):
-    """Square-law sweep of one power detector in the comparator's place."""
+    """Square-law sweep of one power detector at the filter's output bias."""
     vdd = float(setting["SIGNOFF_VDD"])
     deck = [preamble(setting, "CITRAL detector sweep"),
             f"vsupply vdd 0 dc {vdd}",
             f"vrstb rstb 0 dc {vdd}",
-            "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd 0 bias",
-            "rdac ib_dac 0 10k", "rctle ib_ctle 0 10k", "rpost ib_post 0 10k", "rfilt ib_filt 0 10k",
-            "rdet2 ib_det2 0 10k",
             f"ven en 0 dc {vdd}",
-            "vbias common 0 dc 0.9",
+            "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd 0 bias",
+            "rdac ib_dac 0 10k", "rctle ib_ctle 0 10k", "rpost ib_post 0 10k", "rdet2 ib_det2 0 10k",
+            "vpost post 0 dc 1.3",
+            "vtrim0 trim0 0 dc 0", "vtrim2 trim2 0 dc {vdd}".replace("{vdd}", str(vdd)),
+            "xfilter post post lpp lpm bandp bandm trim0 trim0 trim2 trim0 en ib_filt vdd 0 adapt_filter",
+            "ecommon common 0 xfilter.vbias 0 1",
             "vdiff plus common dc 0",
             "eminus minus common plus common -1",
             "xdetector plus minus out en ib_det1 vdd 0 power_detector",
-            "vout out 0 dc 0.9",
+            f"vout out 0 dc {0.45 * vdd}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            "dc vdiff -0.075 0.075 0.0025",
-            "let iout = -i(vout)",
+            "dc vdiff -0.05 0.05 0.0025",
+            "let iout = i(vout)",
             "let vin = 2*v(plus,common)",
             "wrdata detector.txt vin iout",
             ".endc", ".end", ""]
-    return deck
+    spice("\n".join(deck), folder, "detector")
+    sweep = lane_measure.read_vectors(folder / "detector.txt")
+    return sweep["vin"], sweep["iout"]
 
 
 def measure_aperture(setting, folder, steps=10):
@@ -311,12 +314,10 @@ def measure_blocks(setting, work):
     say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}")
     responses, operating = measure_chain(setting, runs / "chain")
     write_responses(responses, measure)
-    detector_deck = measure_detector(setting, runs / "detector")
-    spice("\n".join(detector_deck), runs / "detector", "detector")
-    sweep = lane_measure.read_vectors(runs / "detector" / "detector.txt")
+    vin_sweep, iout_sweep = measure_detector(setting, runs / "detector")
     with open(measure / "detector.csv", "w") as handle:
         handle.write("vin_v,iout_a\n")
-        for vin, iout in zip(sweep["vin"], sweep["iout"]):
+        for vin, iout in zip(vin_sweep, iout_sweep):
             handle.write(f"{vin:.6e},{iout:.6e}\n")
     delay = measure_aperture(setting, runs / "aperture")
     say(f"slicer samples {delay * 1e12:.1f} ps after the clock pin edge")
