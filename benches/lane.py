@@ -30,6 +30,8 @@ SETTLE_BITS = 40
 CLOCK_EDGE = 50e-12
 COMPARED_BITS = 127
 LENGTHS = (10, 50)
+# average photocurrent, gain and two DAC codes about the threshold, for the DC transfer
+DC_POINTS = {10: (200e-6, 0, (124, 140)), 50: (41.7e-6, 1, (45, 61))}
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -104,8 +106,9 @@ def control_sources(vdd, levels):
 def code_levels(dac, code, gain, en=1):
     levels = {f"dac{bit}": (dac >> bit) & 1 for bit in range(8)}
     levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
+    # hold the integrator in reset, as the logic does once the code has settled
     levels.update({"gain": gain, "en": en, "rc_trim0": 0, "rc_trim1": 0, "rc_trim2": 1, "half": 0,
-                   "det_swap": 0, "int_rst": 0, "strobe": 0})
+                   "det_swap": 0, "int_rst": 1, "strobe": 0})
     return levels
 
 
@@ -175,7 +178,19 @@ def measure_chain(setting, folder):
             deck.append(f"let {name}_im = imag({expression})")
         columns = " ".join(f"{name}_re {name}_im" for name in probes)
         deck.append(f"wrdata ac_code{code}_gain{gain}.txt {columns}")
+    for length, (current, gain, codes) in DC_POINTS.items():
+        deck.append(f"alter iphoto dc = {current}")
+        deck.append(f"alter v_gain dc = {vdd if gain else 0}")
+        for index, dac in enumerate(codes):
+            for bit in range(8):
+                deck.append(f"alter v_dac{bit} dc = {vdd if (dac >> bit) & 1 else 0}")
+            deck.append("op")
+            deck.append(f"let dc_{length}m_{index} = v(xlane.post_outp)-v(xlane.post_outm)")
+            deck.append(f"print dc_{length}m_{index}")
+    for bit in range(8):
+        deck.append(f"alter v_dac{bit} dc = {vdd if (dac_for(average) >> bit) & 1 else 0}")
     deck += [
+        f"alter iphoto dc = {average}",
         f"alter v_code0 dc = 0", f"alter v_code1 dc = 0", f"alter v_code2 dc = 0",
         f"alter v_code3 dc = {vdd}", f"alter v_gain dc = {vdd}",
         "op",
@@ -188,7 +203,7 @@ def measure_chain(setting, folder):
     operating = {}
     for line in log.splitlines():
         parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0].startswith(("v(", "i(", "onoise_total")):
+        if len(parts) == 2 and parts[0].startswith(("v(", "i(", "onoise_total", "dc_")):
             try:
                 operating[parts[0]] = float(parts[1])
             except ValueError:
@@ -266,7 +281,7 @@ def measure_detector(setting, folder):
     return sweep["vin"], sweep["iout"]
 
 
-def measure_aperture(setting, folder, steps=10):
+def measure_aperture(setting, folder, steps=8):
     """Sampling instant of the slicer after the clock pin edge, by bisection on a data step."""
     vdd = float(setting["SIGNOFF_VDD"])
     edge = 2e-9
@@ -330,6 +345,11 @@ def measure_blocks(setting, work):
         "slicer_offset_v": 0.0,
         "noise_v_rms": operating["onoise_total"],
         "supply_current_a": abs(operating.get("i(vsupply)", float("nan"))),
+        "dc_transfer": {
+            str(length): {"photocurrent_a": current, "gain": gain, "code": ADAPT_CODE,
+                          "dac_codes": list(codes),
+                          "vdiff_v": [operating[f"dc_{length}m_{index}"] for index in range(len(codes))]}
+            for length, (current, gain, codes) in DC_POINTS.items()},
         "operating_point": operating,
     }
     (measure / "scalars.json").write_text(json.dumps(scalars, indent=1))
@@ -356,7 +376,7 @@ def lane_run(setting, work, trained, result, scalars):
     length = 50
     codes = trained[length]
     phase = model_corner.clock_phase_s(result, length, codes["code"], codes["gain"])
-    start = 12e-9
+    start = 20e-9
     total_bits = SETTLE_BITS + COMPARED_BITS + 48
     bits = prbs.prbs7(total_bits)
     folder = work / "runs" / "lane"
@@ -383,7 +403,8 @@ def lane_run(setting, work, trained, result, scalars):
             "cbyte0 byte0 0 10f", "cbyte1 byte1 0 10f", "cbyte2 byte2 0 10f", "cbyte3 byte3 0 10f",
             "cbyte4 byte4 0 10f", "cbyte5 byte5 0 10f", "cbyte6 byte6 0 10f", "cbyte7 byte7 0 10f",
             "cword word_clk 0 10f",
-            f".tran 4p {stop} 0 4p",
+            ".option method=gear klu",
+            f".tran 4p {stop} 0 20p",
             ".control",
             "set wr_singlescale", "set wr_vecnames",
             f"save {save}",

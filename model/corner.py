@@ -16,6 +16,7 @@ from .prbs import prbs7
 LENGTHS = (10, 50)
 SAMPLES_PER_BIT = 64
 DAC_STEP_A = 2e-6
+DAC_PEDESTAL_A = 64e-6
 GAIN_LOW_ABOVE_CODES = 60
 
 
@@ -123,8 +124,12 @@ def _length(chain, balance, measurements, bits, length_m, bit_rate, out_dir, cor
     record["spread_codes"] = spreads[optimum]
     up = [(1000 * row["up_prbs7"], 1000 * row["up_random"]) for row in rows]
     name = f"tables_{int(length_m)}m.txt"
+    step, offset = dac_transfer(measurements.scalars, chain, length_m)
+    record["dac_step_a"] = step
+    record["threshold_offset_a"] = offset
+    log(f"{length_m} m: DAC step {step * 1e6:.3f} uA, threshold offset {offset * 1e6:+.2f} uA at the photodiode")
     tables.write_tables(out_dir / name, corner, length_m, low, cursors_na, up, optimum,
-                        spreads[optimum])
+                        spreads[optimum], step, offset)
     record["tables"] = name
 
     if make_plots:
@@ -199,6 +204,27 @@ def _entry(result, length_m, code, gain):
         return record["gains"][str(int(gain))][int(code)]
     except (KeyError, IndexError) as error:
         raise KeyError(f"no model eye for {length_m} m, code {code}, gain {gain}") from error
+
+
+def dac_transfer(scalars, chain, length_m):
+    """Input DAC step and threshold offset at the photodiode, from two operating points.
+
+    The slicer input is Z (I_photo - I_threshold) with Z the chain's DC gain, and
+    I_threshold = step * code - 64 uA + offset. Without a measured transfer
+    the nominal 2 uA step and no offset are returned.
+    """
+    point = scalars.get("dc_transfer", {}).get(str(int(length_m)))
+    if point is None:
+        return DAC_STEP_A, 0.0
+    gain_dc = chain.dc_gain(point["code"], point["gain"])
+    if not gain_dc > 0:
+        raise MeasurementError(f"chain DC gain {gain_dc} is not positive")
+    (first, second), (v_first, v_second) = point["dac_codes"], point["vdiff_v"]
+    step = (v_first - v_second) / (gain_dc * (second - first))
+    if not step > 0:
+        raise MeasurementError(f"the input DAC does not lower the slicer input ({step} A a code)")
+    threshold = point["photocurrent_a"] - v_first / gain_dc
+    return step, threshold - (step * first - DAC_PEDESTAL_A)
 
 
 def eye_at(result_or_dir, length_m, code, gain):

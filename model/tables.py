@@ -6,12 +6,16 @@ CURSOR_FIRST = -2
 CURSOR_LAST = 6
 
 
-def write_tables(path, corner, length_m, low_a, cursors_na, up_permille, optimum, spread_codes):
+def write_tables(path, corner, length_m, low_a, cursors_na, up_permille, optimum, spread_codes,
+                 dac_step_a=2e-6, offset_a=0.0):
     """Write tables_<L>m.txt.
 
     cursors_na[code][j] is the cursor k = CURSOR_FIRST + j, and
-    up_permille[code] is (PRBS7, random).
+    up_permille[code] is (PRBS7, random). The slicer threshold, referred to
+    the photodiode, is dac_step_a * code - 64 uA + offset_a.
     """
+    if dac_step_a <= 0:
+        raise ValueError("the DAC step must be positive")
     if len(cursors_na) != 16 or len(up_permille) != 16:
         raise ValueError("tables need 16 codes")
     count = CURSOR_LAST - CURSOR_FIRST + 1
@@ -20,6 +24,8 @@ def write_tables(path, corner, length_m, low_a, cursors_na, up_permille, optimum
         f"corner {corner}",
         f"length_m {int(round(length_m))}",
         f"low_na {int(round(low_a * 1e9))}",
+        f"dac_step_na {int(round(dac_step_a * 1e9))}",
+        f"offset_na {int(round(offset_a * 1e9))}",
         "# cursor <code> <k> <value_na>",
     ]
     for code, row in enumerate(cursors_na):
@@ -48,7 +54,7 @@ def read_tables(path):
         key, values = words[0], words[1:]
         if key == "corner":
             result["corner"] = values[0]
-        elif key in ("length_m", "low_na", "optimum", "spread_codes"):
+        elif key in ("length_m", "low_na", "optimum", "spread_codes", "dac_step_na", "offset_na"):
             result[key] = int(values[0])
         elif key == "cursor":
             code, k, value = (int(word) for word in values)

@@ -371,3 +371,45 @@ def test_synthetic_tables(synthetic_run):
         main = parsed["cursor"][(0, 0)]
         assert main > max(abs(parsed["cursor"][(0, k)]) for k in range(-2, 7) if k)
         assert parsed["up"][0][1] > 500 > parsed["up"][15][1]
+
+
+class _FlatChain:
+    def __init__(self, gain_dc):
+        self.gain_dc = gain_dc
+
+    def dc_gain(self, code, gain):
+        return self.gain_dc
+
+
+def _dc_point(step, offset, gain_dc, codes, photocurrent=41.7e-6):
+    volts = [gain_dc * (photocurrent - (step * code - 64e-6 + offset)) for code in codes]
+    return {"dc_transfer": {"50": {"photocurrent_a": photocurrent, "gain": 1, "code": 8,
+                                   "dac_codes": list(codes), "vdiff_v": volts}}}
+
+
+def test_dac_transfer_recovers_step_and_offset():
+    from model import corner
+    print("checking the DAC transfer on a known chain")
+    scalars = _dc_point(2.08e-6, 23e-6, 2200.0, (45, 61))
+    step, offset = corner.dac_transfer(scalars, _FlatChain(2200.0), 50)
+    assert abs(step - 2.08e-6) < 1e-12
+    assert abs(offset - 23e-6) < 1e-12
+
+    # codes given high first, and a negative offset
+    scalars = _dc_point(1.9e-6, -7e-6, 2200.0, (61, 45))
+    step, offset = corner.dac_transfer(scalars, _FlatChain(2200.0), 50)
+    assert abs(step - 1.9e-6) < 1e-12
+    assert abs(offset + 7e-6) < 1e-12
+
+
+def test_dac_transfer_rejects_wrong_signs_and_defaults():
+    from model import corner
+    from model.blocks import MeasurementError
+    print("checking the DAC transfer's refusals")
+    scalars = _dc_point(2e-6, 0.0, 2200.0, (45, 61))
+    with pytest.raises(MeasurementError):
+        corner.dac_transfer(scalars, _FlatChain(-2200.0), 50)
+    backwards = _dc_point(-2e-6, 0.0, 2200.0, (45, 61))
+    with pytest.raises(MeasurementError):
+        corner.dac_transfer(backwards, _FlatChain(2200.0), 50)
+    assert corner.dac_transfer({}, _FlatChain(2200.0), 10) == (2e-6, 0.0)

@@ -41,8 +41,12 @@ def read_table(path):
             if len(values) != 1:
                 raise TableError(f"line {line_number}: corner needs one name")
             table["corner"] = values[0]
-        elif key in ("length_m", "low_na", "optimum", "spread_codes"):
+        elif key in ("length_m", "low_na", "optimum", "spread_codes", "offset_na"):
             (table[key],) = _integers(values, 1, line_number)
+        elif key == "dac_step_na":
+            (table[key],) = _integers(values, 1, line_number)
+            if table[key] <= 0:
+                raise TableError(f"line {line_number}: dac_step_na must be positive")
         elif key == "cursor":
             code, tap, value = _integers(values, 3, line_number)
             if not 0 <= code < CODES or tap not in TAPS:

@@ -24,6 +24,8 @@ module lane_model #(
   int    up_prbs [16];
   int    up_random [16];
   int    optimum;
+  int    dac_step_na;
+  int    dac_offset_na;
   int    length_m;
   string corner;
 
@@ -55,6 +57,8 @@ module lane_model #(
     up_lines     = 0;
     have_low     = 0;
     have_optimum = 0;
+    dac_step_na   = 2000;
+    dac_offset_na = 0;
     for (int i = 0; i < 16; i++) begin
       up_prbs[i]   = -1;
       up_random[i] = -1;
@@ -100,6 +104,16 @@ module lane_model #(
         optimum      = value;
       end else if (key == "spread_codes") begin
         count = $sscanf(line, "%s %d", key, value) - 1;
+      end else if (key == "dac_step_na") begin
+        count       = $sscanf(line, "%s %d", key, value) - 1;
+        dac_step_na = value;
+        if (count != 1 || $isunknown(value) || value <= 0)
+          $fatal(1, "table %s: bad dac_step_na record: %s", path, line);
+      end else if (key == "offset_na") begin
+        count         = $sscanf(line, "%s %d", key, value) - 1;
+        dac_offset_na = value;
+        if (count != 1 || $isunknown(value))
+          $fatal(1, "table %s: bad offset_na record: %s", path, line);
       end else begin
         $fatal(1, "table %s: unknown record: %s", path, line);
       end
@@ -144,7 +158,7 @@ module lane_model #(
     for (int k = -2; k <= 6; k++)
       if (bits[k + 2])
         level += cursor[code_now][k + 2];
-    return level > (2000 * int'(dac_now) - 64000 + offset_na);
+    return level > (dac_step_na * int'(dac_now) - 64000 + dac_offset_na + offset_na);
   endfunction
 
   function automatic logic [7:0] next_byte();
