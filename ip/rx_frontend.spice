@@ -129,9 +129,10 @@ xrf4 rf3 rep_fb vss sky130_fd_pr__res_high_po w=2 l=2.4
 xcin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 
 * output filter
-xrfilt rep_amp rep_out vss sky130_fd_pr__res_high_po w=1 l=30
-* 10 kOhm
+* 2.5 kOhm with its head. A 10 kOhm first cut left rep_out 6 mV short 50 ns after
+* power-up, 28 mV at the slicer, so the pole sits at 64 MHz and settles in 25 ns.
+xrfilt rep_amp rep_out vss sky130_fd_pr__res_high_po w=1 l=6.6
+* about 1 pF
 xcfilt rep_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* about 1 pF, 16 MHz pole settles within the wake time
 cwire_rep_amp rep_amp vss 3f
 .ends replica_core

@@ -2,6 +2,7 @@
 
 module ctle_adaptation #(
   parameter logic [3:0] START_CODE      = 4'd8,
+  parameter logic [3:0] CAL_CODE        = 4'd0,
   parameter int         STEP_VOTES      = 4,
   parameter int         REVERSAL_WINDOW = 16,
   parameter int         LIMIT_DECISIONS = 16,
@@ -54,7 +55,9 @@ module ctle_adaptation #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code        <= START_CODE;
+      // Calibrate at the lowest peaking: overshoot at 10 m otherwise spreads the
+      // one levels past the top of the DAC at ss.
+      code        <= CAL_CODE;
       phase       <= '0;
       det_swap    <= 1'b0;
       int_rst     <= 1'b1;

@@ -164,7 +164,7 @@ module citral_tb;
       for (int i = 0; i < 127; i++) begin
         for (int k = 0; k < 9; k++)
           history[k] = pattern[i + 8 - k];
-        ones += model.decide(history, level[7:0], 4'd8);
+        ones += model.decide(history, level[7:0], 4'd0);
       end
       if (4 * ones >= 3 * 127)
         high_crossing = level;
@@ -265,7 +265,7 @@ module citral_tb;
     repeat (2) @(negedge word_clk);
     check(!$isunknown({word, dac, code, gain, rc_trim, half, det_swap, int_rst, cmp_strobe, en,
                        locked, no_light, cal_failed, adapt_timeout, code_at_limit, settled}) &&
-          !en && !locked && int_rst && !cmp_strobe && code == 8 &&
+          !en && !locked && int_rst && !cmp_strobe && code == 0 &&
           !no_light && !cal_failed && !adapt_timeout && !code_at_limit && !settled,
           "reset", $sformatf("en %0d, int_rst %0d, code %0d, flags %b", en, int_rst, code,
                              {no_light, cal_failed, adapt_timeout, code_at_limit, settled}));

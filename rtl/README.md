@@ -52,7 +52,7 @@ A level counts as crossed only when the probe at code 0 is at or above it and th
 
 ## CTLE adaptation
 
-The code starts at 8, and a decision is made every 32 words.
+The CTLE is held at code 0 while the DAC is calibrated, because at 10 m the overshoot of a mid-range code spreads the one levels past the top of the DAC at ss. The adaptation starts at code 8, and a decision is made every 32 words.
 
 | Word of the decision | `int_rst` | `cmp_strobe` |
 |---|---|---|
@@ -76,7 +76,7 @@ While `idle` is high, `en` and `locked` are low, every counter is paused, `int_r
 
 | Case | Pass condition |
 |---|---|
-| reset | every output known, `en` low, `int_rst` high, code 8, no flag |
+| reset | every output known, `en` low, `int_rst` high, code 0, no flag |
 | calibration, 10 and 50 m, offsets 0 and ±40 µA | DAC within one code of the midpoint of the crossings, no flag, expected gain |
 | one-sided table | `cal_failed` raised |
 | no light | `no_light` and `adapt_timeout` low at word 16000 and raised at word 16384 |
