@@ -42,26 +42,3 @@ def write_tables(path, corner, length_m, low_a, cursors_na, up_permille, optimum
     path = pathlib.Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def read_tables(path):
-    """Parse a table file back, as the logic's bench reads it."""
-    result = {"cursor": {}, "up": {}}
-    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        key, values = words[0], words[1:]
-        if key == "corner":
-            result["corner"] = values[0]
-        elif key in ("length_m", "low_na", "optimum", "spread_codes", "dac_step_na", "offset_na"):
-            result[key] = int(values[0])
-        elif key == "cursor":
-            code, k, value = (int(word) for word in values)
-            result["cursor"][(code, k)] = value
-        elif key == "up":
-            code, prbs, random = (int(word) for word in values)
-            result["up"][code] = (prbs, random)
-        else:
-            raise ValueError(f"{path}:{number}: unknown record {key}")
-    return result

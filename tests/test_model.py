@@ -10,7 +10,10 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model import adapt, blocks, budget, channel, corner, eye, photocurrent, prbs, tables  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+
+from model import adapt, blocks, budget, channel, corner, eye, photocurrent, prbs  # noqa: E402
+import train  # noqa: E402
 
 BIT_RATE = 1.25e9
 UNIT = 1 / BIT_RATE
@@ -359,7 +362,7 @@ def test_synthetic_full_swing_eye(synthetic_run):
 def test_synthetic_tables(synthetic_run):
     result, out = synthetic_run
     for length in (10, 50):
-        parsed = tables.read_tables(out / f"tables_{length}m.txt")
+        parsed = train.read_table(out / f"tables_{length}m.txt")
         low, high = channel.levels(length)
         report(f"{length} m tables, optimum {parsed['optimum']}")
         assert parsed["corner"] == "tt" and parsed["length_m"] == length

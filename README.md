@@ -13,7 +13,28 @@ CITRAL is a 1.25 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V, for the ele
 
 ## Results
 
-RESULTS
+Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations. Nothing is extracted from a layout yet. The lane figures come from `signoff sim signoff/citral.toml lane --corner C` (the `lane` bench of `benches/lane.py`), which compares 160 PRBS7 bits after 40 bits of settling at each corner. A run of 160 bits proves no low error rate. The model's error-rate estimates in `model.json` assume the integrated noise of the chain's `.noise` run and 5 ps rms of clock jitter.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | transistor lane, schematic |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 66.9 mV | 51.7 mV | 46.6 mV | transistor lane, schematic |
+| Eye height at the slicer input, 50 m | | 98.8 mV | 111.8 mV | 71.9 mV | model |
+| Model against transistor eye | ≤ 20 % | 47.6 % | 116 % | 54.4 % | lane bench |
+| Sampling instant minus model eye centre | ≤ 0.1 UI | 0.00 UI | 0.00 UI | 0.00 UI | lane bench |
+| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.3 UI | 21.2 UI | transistor lane, schematic |
+| Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 11.1 pJ/bit | 9.4 pJ/bit | 14.6 pJ/bit | transistor lane, schematic |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 1 | 9 | model, logic in Icarus |
+| Adapted code from the eye optimum, 50 m | ≤ 1 code | 4 | 4 | 1 | model, logic in Icarus |
+| Words to settle within one code, 10 m | < 4096 | 1311 | 1567 | never | model, logic in Icarus |
+| Words to settle within one code, 50 m | < 4096 | never | never | 1439 | model, logic in Icarus |
+| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 53.7 dBΩ | 55.3 dBΩ | 52.4 dBΩ | `tia` bench, schematic |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 826 MHz | 824 MHz | 981 MHz | `tia` bench, schematic |
+| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 0.92 dB | 1.22 dB | 0.47 dB | `ctle` bench, schematic |
+| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.19 dB | 9.65 dB | 7.64 dB | `ctle` bench, schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, RTL in Icarus |
+
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The eye of the transistor lane at 50 m and tt is in `doc/img/eye_50m_tt.png`, and the loss of the fibre with source in `doc/img/channel_loss.png`. Both were written by `make lane` (the lane bench at tt) and copied there.
 
 ## Using it
 

@@ -14,6 +14,8 @@ Each note records a design failure met while the first cut of the lane was built
 
 **DAC gain error (open).** The DAC sinks about 4 % more than its nominal 2 µA a code, because each binary branch is one device of its own width and falls in another model width bin. Calibration absorbs it. Equal unit cells would remove it.
 
+**Replica reference slow after power-up.** The first replica output filter (10 kΩ, 1 pF, 16 MHz) left ``rep_out`` about 6 mV short 50 ns after ``rstb`` rose, which drifted the slicer input by up to 28 mV through the first 60 bits of the tt lane run and closed the measured eye. The filter resistor is now 2.5 kΩ (64 MHz), which settles within 25 ns.
+
 **Replica offset (open).** ``rep_out`` sits 13, 24 and 28 mV above ``tia_out`` at tt, ss and ff, because the quarter-size devices trip at a slightly different point. The DC calibration trims it out.
 
 ## CTLE
@@ -61,6 +63,10 @@ Each note records a design failure met while the first cut of the lane was built
 **Settle window too slow.** With a window of 64 decisions, 2 of 80 seeded runs took over 4095 words, because the code wandered two codes away while waiting for its fourth reversal. The window now counts code steps (0 of 80 over, worst 3615 words on random data).
 
 ## Model and lane
+
+**DAC code from the model off by 14 codes.** The first tables assumed a threshold of exactly (2 µA × code − 64 µA). The replica offset and the DAC gain error moved the real threshold by −31.5 µA at tt, so the code the logic found on the model put the slicer input 45 mV off centre in the transistor lane. The lane bench now measures the chain's DC transfer at two DAC codes for each length, and the tables carry the measured DAC step and threshold offset.
+
+**Calibration failed at 10 m at ss.** With the CTLE at code 8 during calibration, the 10 m overshoot spread the one levels up to 439 µA, while the DAC reached only 381 µA at ss after the threshold offset. The 25 % crossing fell outside the range and the calibration-failed flag was raised. The logic now holds the CTLE at code 0 while it calibrates (one levels below 325 µA at ss) and starts the adaptation at code 8.
 
 **No PWL file source.** ngspice 45 refuses ``pwl file=`` on a plain current source. The lane writes the model's photocurrent points inline into the source.
 
