@@ -111,7 +111,9 @@ def test_training_at_50m(tmp_path):
     assert result["code_error"] <= 1
     assert result["settle_words"] < 4096
     assert not any(result["flags"].values())
-    assert result["trace"][0] == (0, 8)
+    # calibration runs at code 0, and the adaptation starts from code 8
+    assert result["trace"][0] == (0, 0)
+    assert result["trace"][1][1] == 8
 
 
 def test_training_refuses_a_garbled_table(tmp_path):
