@@ -2,7 +2,6 @@
 """CITRAL model and lane bench"""
 
 import json
-import math
 import os
 import pathlib
 import resource
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
+import kit  # noqa: E402
 import lane_measure  # noqa: E402
 import train  # noqa: E402
 from model import corner as model_corner  # noqa: E402
@@ -23,21 +23,13 @@ from model import photocurrent, prbs  # noqa: E402
 BIT_RATE = 1.25e9
 UI = 1.0 / BIT_RATE
 CODES = range(16)
-GAINS = (0, 1)
 ADAPT_CODE = 8
-DARK_DAC = 32
 SETTLE_BITS = 40
 CLOCK_EDGE = 50e-12
 COMPARED_BITS = 127
 LENGTHS = (10, 50)
 # average photocurrent, gain and two DAC codes about the threshold, for the DC transfer
 DC_POINTS = {10: (200e-6, 0, (124, 140)), 50: (41.7e-6, 1, (45, 61))}
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 LANE_PORTS = ("pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
               "gain rc_trim0 rc_trim1 rc_trim2 half det_swap int_rst strobe adapt_cmp "
               "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd 0")
@@ -67,7 +59,7 @@ def environment():
 def spice(deck, folder, name):
     """Run one deck with one thread in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     started = time.time()
@@ -191,7 +183,7 @@ def measure_chain(setting, folder):
         deck.append(f"alter v_dac{bit} dc = {vdd if (dac_for(average) >> bit) & 1 else 0}")
     deck += [
         f"alter iphoto dc = {average}",
-        f"alter v_code0 dc = 0", f"alter v_code1 dc = 0", f"alter v_code2 dc = 0",
+        "alter v_code0 dc = 0", "alter v_code1 dc = 0", "alter v_code2 dc = 0",
         f"alter v_code3 dc = {vdd}", f"alter v_gain dc = {vdd}",
         "op",
         "print v(xlane.tia_out) v(xlane.rep_out) v(xlane.ctle_outp) v(xlane.ctle_outm) "
