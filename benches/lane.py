@@ -406,11 +406,10 @@ def lane_run(setting, work, trained, result, scalars):
     say(f"transistor lane: {total_bits} bits, clock phase {clock_delay * 1e12:.0f} ps")
     spice("\n".join(deck), folder, "lane")
     vectors = lane_measure.read_vectors(folder / "lane.txt")
-    sample_time = clock_delay + CLOCK_EDGE / 2 + scalars["clock_delay_s"]
-    return measure_lane(vectors, bits, start, vdd, sample_time, result, codes, setting, folder)
+    return measure_lane(vectors, bits, start, vdd, scalars["clock_delay_s"], result, codes, setting, folder)
 
 
-def measure_lane(vectors, bits, start, vdd, sample_time, result, codes, setting, folder):
+def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, folder):
     timebase = vectors["time"]
     byte_signals = [vectors[f"v(byte{bit})"] for bit in range(8)]
     received, captures = lane_measure.bits_from_demux(timebase, byte_signals, vectors["v(word_clk)"], vdd)
@@ -434,7 +433,11 @@ def measure_lane(vectors, bits, start, vdd, sample_time, result, codes, setting,
         eye_error = abs(model_eye["eye_mv"] - lane_eye_mv) / lane_eye_mv * 100
 
     # sampling instant against the model's eye centre, both from the photodiode edge of a bit
-    sample_phase = (sample_time - start) % UI
+    clock_edges = lane_measure.crossings(timebase, vectors["v(clk_in)"], vdd / 2, rising=True)
+    clock_edges = clock_edges[clock_edges > settle_time]
+    if clock_edges.size == 0:
+        raise BenchError("no clock edge at the clock pin after settling")
+    sample_phase = (clock_edges[0] + aperture - start) % UI
     model_centre = model_eye["centre_ui"] * UI
     lane_centre = (delay + eye["centre_s"]) % UI
     sample_error = lane_measure.sample_error_ui(sample_phase, model_centre, UI)
