@@ -33,6 +33,7 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 0.92 dB | 1.22 dB | 0.47 dB | `ctle` bench, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.19 dB | 9.65 dB | 7.64 dB | `ctle` bench, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, RTL in Icarus |
+| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.8 % | 0.2 % | 2.0 % | `bias` bench, schematic |
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The eye of the transistor lane at 50 m and tt is in `doc/img/eye_50m_tt.png`, and the loss of the fibre with source in `doc/img/channel_loss.png`. Both were written by `make lane` (the lane bench at tt) and copied there.
 
@@ -55,7 +56,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The `tia` and `ctle` decks, the lane and model bench (`lane.py`), its measurements (`lane_measure.py`) and the logic bench (`logic.py`) |
+| `benches/` | The `tia`, `ctle` and `bias` decks, the lane and model bench (`lane.py`), its measurements (`lane_measure.py`) and the logic bench (`logic.py`) |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing and the training wrapper |
