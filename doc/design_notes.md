@@ -73,3 +73,5 @@ Each note records a design failure met while the first cut of the lane was built
 **Noise plot name.** The integrated noise of the block-response run is read from the plot that the ``noise`` command leaves current, because the plot number depends on how many analyses ran before it.
 
 **Detector sweep at the wrong bias.** The first detector sweep held the detector's gates at 0.9 V and read the output current with the wrong sign, so the model found no square law. The sweep now takes the common mode from the filter's own ``vbias`` and holds the output at the integrator's reset level (0.45 vdd).
+
+**Lane transient depends on the integration method (open).** The lane's AC response at its operating point agrees with the model within 0.05 dB from 1 MHz to 5 GHz, yet the transient eye at tt is 66.9 mV against the model's 98.8 mV. Runs of the same lane with the clock stopped give a TIA output swing of 24 mV pp with gear at 20 ps steps and 12 mV pp with trapezoidal integration at 5 ps, against about 28 mV from the AC gain, and the slicer input differs between them by a large part of the eye. The lane bench keeps gear at 20 ps, and the eye and agreement rows stay open until the cause is found.
