@@ -40,7 +40,7 @@ def run_bench(folder):
 
     # Compile
     print(f"compiling {len(SOURCES)} sources into {binary}", flush=True)
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in SOURCES],
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(RTL / "bench"), "-o", str(binary)] + [str(s) for s in SOURCES],
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")

@@ -109,7 +109,7 @@ def compile_bench(work_dir):
     work_dir = pathlib.Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
     binary = work_dir / "train_tb.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES]
+    command = ["iverilog", "-g2012", "-I", str(RTL / "bench"), "-o", str(binary)] + [str(source) for source in SOURCES]
     subprocess.run(command, check=True, capture_output=True, text=True)
     return binary
 
