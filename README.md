@@ -21,7 +21,7 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 66.9 mV | 51.7 mV | 46.6 mV | transistor lane, schematic |
 | Eye height at the slicer input, 50 m | | 98.8 mV | 111.8 mV | 71.9 mV | model |
 | Model against transistor eye | ≤ 20 % | 47.6 % | 116 % | 54.4 % | lane bench |
-| Sampling instant minus model eye centre | ≤ 0.1 UI | 0.00 UI | 0.00 UI | 0.00 UI | lane bench |
+| Sampling instant minus model eye centre | ≤ 0.1 UI | 0.002 UI | 0.002 UI | 0.002 UI | lane bench, schematic |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.3 UI | 21.2 UI | transistor lane, schematic |
 | Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 11.1 pJ/bit | 9.4 pJ/bit | 14.6 pJ/bit | transistor lane, schematic |
 | Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 1 | 9 | model, logic in Icarus |
