@@ -105,11 +105,13 @@ def code_levels(dac, code, gain, en=1):
 
 
 def photodiode(source):
-    """Bench photodiode: current source, 3 pF, 1 nH bond wire to the pad."""
+    """Bench photodiode: current source, 3 pF, 1 nH bond wire to the pad and its ESD."""
     return "\n".join([
         source,
         "cphotodiode pd_die 0 3p",
         "lbond pd_die pd 1n",
+        "xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
+        "xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
     ])
 
 

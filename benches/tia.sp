@@ -27,6 +27,12 @@ iphoto 0 diode dc 41.7u ac 1
 cphoto diode 0 3p
 lbond diode pd 1n
 
+* Pad ESD of the bench, 150 fF at the pad bias
+* The kit's _esd diodes scale the area by 1.54 and carry no internal series resistance.
+* The plain diodes' tiny resistance leaves pd ill-conditioned in transient.
+xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
+xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+
 * Front end and reference
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd_bias 0 bias
 xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend

@@ -17,12 +17,6 @@ xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * The feedback end and the amplifier output are separate ports of replica_core,
 * so a testbench can open the replica loop between them.
 
-* pad ESD
-xesdn vss pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
-* 10 x 10 um, half of the 150 fF at the pad bias
-xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
-* 10 x 10 um, the other half
-
 * input DAC bias
 xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ten units of 2 uA, 4 uA/um and gm/ID 10.9, nfet L1.0 table

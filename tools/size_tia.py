@@ -86,8 +86,8 @@ xrf in fb 0 sky130_fd_pr__res_high_po {feedback_resistor()}
 vprobe fb amp dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
 cphoto in 0 3p
-xesdn 0 in sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
-xesdp in vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
+xesdn 0 in sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
+xesdp in vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 cload amp 0 30f
 .control
 set num_threads=1
