@@ -2,10 +2,8 @@
 """CITRAL model and lane bench"""
 
 import json
-import os
 import pathlib
 import resource
-import subprocess
 import sys
 import time
 
@@ -14,9 +12,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
-import kit  # noqa: E402
 import lane_measure  # noqa: E402
+import runner  # noqa: E402
 import train  # noqa: E402
+from runner import BenchError, environment, preamble, say, spice  # noqa: E402
 from model import corner as model_corner  # noqa: E402
 from model import photocurrent, prbs  # noqa: E402
 
@@ -33,57 +32,6 @@ DC_POINTS = {10: (200e-6, 0, (124, 140)), 50: (41.7e-6, 1, (45, 61))}
 LANE_PORTS = ("pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
               "gain rc_trim0 rc_trim1 rc_trim2 half det_swap int_rst strobe adapt_cmp "
               "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd 0")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def say(text):
-    print(f"[lane] {text}", flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"run through signoff: {', '.join(missing)} not set")
-    setting = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not pathlib.Path(setting[name]).is_file():
-            raise BenchError(f"{name} names no file: {setting[name]}")
-    return setting
-
-
-def spice(deck, folder, name):
-    """Run one deck with one thread in its own folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    started = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = result.returncode != 0 or any(
-        mark in log for mark in ("simulation(s) aborted", "Error: ", "ERROR", "doAnalyses: ",
-                                 "timestep too small", "singular matrix"))
-    if failed:
-        tail = "\n".join(log.strip().splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {folder / name}.sp:\n{tail}")
-    say(f"{name} ran in {time.time() - started:.1f} s")
-    return log
-
-
-def preamble(setting, title):
-    return "\n".join([
-        title,
-        f".include {setting['SIGNOFF_HEADER']}",
-        f".include {setting['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'ip' / 'rx_lane.spice'}",
-        "",
-    ])
 
 
 def control_sources(vdd, levels):
@@ -470,6 +418,7 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
 # entry point
 
 def main():
+    runner.PREFIX = "lane"
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in ("model", "lane"):
         print("usage: lane.py model|lane", file=sys.stderr)
