@@ -24,6 +24,7 @@ vdac7 dac7 0 0
 
 * Bench photodiode with its bond wire
 iphoto 0 diode dc 41.7u ac 1
+istep 0 diode dc 0 pwl(0 0 150n 0 150.1n 25u)
 cphoto diode 0 3p
 lbond diode pd 1n
 
@@ -149,5 +150,37 @@ if rep_max > 0
 else
   echo error: rep_out maximum not found
 end
+
+* Step the photocurrent by 25 uA as the lane integrates
+* Both runs use the lane's gear method, at its 20 ps maximum step and at a fifth
+* of it, and each level must sit on its operating point.
+alter iphoto dc=41.7u
+op
+let level = v(tia_out)
+set op_low = $&level
+alter iphoto dc=66.7u
+op
+let level = v(tia_out)
+set op_high = $&level
+alter iphoto dc=41.7u
+set step_error = 0
+option method=gear
+foreach max_step 20p 4p
+  tran 4p 250n 0 $max_step
+  let level_low = -1
+  let level_high = -1
+  meas tran level_low avg v(tia_out) from=120n to=150n
+  meas tran level_high avg v(tia_out) from=220n to=250n
+  let op_step = $op_high - $op_low
+  let error_low = 100*abs(level_low - $op_low)/abs(op_step)
+  let error_high = 100*abs(level_high - $op_high)/abs(op_step)
+  let error_swing = 100*abs((level_high - level_low) - op_step)/abs(op_step)
+  let worst = max(max(error_low, error_high), max(error_swing, $step_error))
+  set step_error = $&worst
+  echo step at $max_step: low $&error_low %, high $&error_high %, swing $&error_swing %
+end
+let op_step_mv = 1e3*($op_high - $op_low)
+echo op_step_mv = $&op_step_mv
+echo step_error_pct = $step_error
 .endc
 .end
