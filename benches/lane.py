@@ -23,7 +23,9 @@ BIT_RATE = 1.25e9
 UI = 1.0 / BIT_RATE
 CODES = range(16)
 ADAPT_CODE = 8
-SETTLE_BITS = 40
+# Compare from 103 ns after rstb, past the specification's 100 ns wake time.
+# At ss the DAC reference and the pedestal mirror settle 80 ns after rstb.
+SETTLE_BITS = 104
 CLOCK_EDGE = 50e-12
 COMPARED_BITS = 127
 LENGTHS = (10, 50)
