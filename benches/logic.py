@@ -11,7 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SOURCES = sorted(RTL.glob("*.sv")) + [RTL / "bench" / "lane_model.sv", RTL / "bench" / "citral_tb.sv"]
 CASES = ROOT / "tests" / "cases"
-FIGURES = ("failures", "unknown_outputs", "dark_timeout", "cal_fail_flagged", "codes_held", "bits")
+FIGURES = ("failures", "unknown_outputs", "dark_timeout", "cal_fail_flagged", "codes_held",
+           "settle_words_10m", "settle_words_50m", "adapt_words_10m", "adapt_words_50m",
+           "adapt_timeout_words", "bits")
 
 
 def work_dir():
@@ -54,7 +56,7 @@ def run_bench(folder):
         for line in process.stdout:
             log.write(line)
             lines.append(line)
-            if line.startswith(("case ", "PASS ", "FAIL ")):
+            if line.startswith(("case ", "PASS ", "FAIL ", "missed ")):
                 print(f"  {line.rstrip()}", flush=True)
         process.wait()
     text = "".join(lines)

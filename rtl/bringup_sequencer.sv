@@ -5,88 +5,150 @@ module bringup_sequencer #(
   parameter int WAKE_WORDS     = 8,
   parameter int RETRY_WORDS    = 1024,
   parameter int DARK_WORDS     = 16384,
-  parameter int LOW_GAIN_ABOVE = 60
+  parameter int LOW_GAIN_ABOVE = 60,
+  parameter int MONITOR_SKIP   = 16,
+  parameter int MONITOR_WORDS  = 64
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       idle,
-  input  logic       cal_done,
-  input  logic       cal_light,
-  input  logic       cal_failed,
-  input  logic [7:0] cal_spread,
-  input  logic       adapt_settled,
-  output logic       en,
-  output logic       gain,
-  output logic       cal_start,
-  output logic       adapt_start,
-  output logic       no_light,
-  output logic       cal_failed_flag,
-  output logic       locked
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        idle,
+  input  logic        hold,
+  input  logic        half,
+  input  logic [15:0] word,
+  input  logic        trim_done,
+  input  logic        cal_done,
+  input  logic        cal_light,
+  input  logic        cal_failed,
+  input  logic [7:0]  cal_spread,
+  input  logic        adapt_settled,
+  output logic [3:0]  state,
+  output logic        en,
+  output logic        gain,
+  output logic        trim_start,
+  output logic        cal_start,
+  output logic        adapt_start,
+  output logic        adapt_park,
+  output logic        no_light,
+  output logic        cal_failed_flag,
+  output logic        locked
 );
 
-  typedef enum logic [2:0] {
-    WAIT,
-    WAKE,
-    CAL_FIRST,
-    CAL_SECOND,
-    RETRY,
-    ADAPT,
-    DONE
-  } state_t;
+  localparam logic [3:0] WAIT       = 4'd0;
+  localparam logic [3:0] WAKE       = 4'd1;
+  localparam logic [3:0] TRIM       = 4'd2;
+  localparam logic [3:0] CAL_FIRST  = 4'd3;
+  localparam logic [3:0] CAL_SECOND = 4'd4;
+  localparam logic [3:0] RETRY      = 4'd5;
+  localparam logic [3:0] ADAPT      = 4'd6;
+  localparam logic [3:0] LOCKED     = 4'd7;
 
-  state_t      state;
-  logic [9:0]  attempt_words;
-  logic [13:0] dark_timer;
+  localparam int MONITOR_END  = MONITOR_SKIP + MONITOR_WORDS;
+  localparam int ONES_LOW     = MONITOR_WORDS * 16 / 8;
+  localparam int ONES_HIGH    = MONITOR_WORDS * 16 * 7 / 8;
+
+  logic [9:0]  step_words;
+  logic [14:0] dark_words;
   logic        dark;
+  logic        rate;
+  logic [6:0]  monitor_count;
+  logic [10:0] monitor_ones;
+  logic [4:0]  word_ones;
+  logic [10:0] monitor_total;
 
   logic searching;
-  logic attempt_over;
+  logic retry_over;
+  logic light_lost;
 
-  assign searching    = (state == CAL_FIRST) || (state == CAL_SECOND) || (state == RETRY);
-  assign attempt_over = (attempt_words == RETRY_WORDS - 1);
+  assign searching  = (state == CAL_FIRST) || (state == CAL_SECOND) || (state == RETRY);
+  assign retry_over = (step_words == 10'(RETRY_WORDS - 1));
 
   assign en     = (state != WAIT) && !idle;
-  assign locked = (state == DONE) && !idle;
+  assign locked = (state == LOCKED) && !idle && !hold;
+
+  // Watch the ones density once locked
+  always_comb begin
+    word_ones = '0;
+    for (int i = 0; i < 16; i++)
+      word_ones = word_ones + 5'(word[i]);
+  end
+
+  assign monitor_total = monitor_ones + 11'(word_ones);
+  assign light_lost    = (monitor_count == 7'(MONITOR_END - 1)) &&
+                         (monitor_total < 11'(ONES_LOW) || monitor_total > 11'(ONES_HIGH));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= WAIT;
-      attempt_words   <= '0;
-      dark_timer      <= '0;
+      step_words      <= '0;
+      dark_words      <= '0;
       dark            <= 1'b0;
+      rate            <= 1'b0;
       gain            <= 1'b1;
+      trim_start      <= 1'b0;
       cal_start       <= 1'b0;
       adapt_start     <= 1'b0;
+      adapt_park      <= 1'b0;
       no_light        <= 1'b0;
       cal_failed_flag <= 1'b0;
+      monitor_count   <= '0;
+      monitor_ones    <= '0;
     end else begin
+      trim_start  <= 1'b0;
       cal_start   <= 1'b0;
       adapt_start <= 1'b0;
+      adapt_park  <= 1'b0;
 
-      if (!idle) begin
-        if (dark_timer != DARK_WORDS - 1)
-          dark_timer <= dark_timer + 14'd1;
+      if (!enable) begin
+        // Start over when enabled again
+        state           <= WAIT;
+        step_words      <= '0;
+        dark            <= 1'b0;
+        no_light        <= 1'b0;
+        cal_failed_flag <= 1'b0;
+        rate            <= half;
+      end else if (state != WAIT && half != rate) begin
+        // Repeat trim, calibration and adaptation at the new rate
+        rate       <= half;
+        state      <= WAKE;
+        step_words <= '0;
+        adapt_park <= 1'b1;
+      end else if (idle || hold) begin
+        monitor_count <= '0;
+        monitor_ones  <= '0;
+      end else begin
+        if (!retry_over)
+          step_words <= step_words + 10'd1;
 
-        if (!attempt_over)
-          attempt_words <= attempt_words + 10'd1;
-
-        // Give up on light at the time-out and keep retrying
-        if (searching && dark && dark_timer == DARK_WORDS - 1)
-          no_light <= 1'b1;
+        // Raise no_light when the calibration step finds none in time
+        if (searching) begin
+          if (dark_words == 15'(DARK_WORDS - 1))
+            no_light <= dark;
+          else
+            dark_words <= dark_words + 15'd1;
+        end
 
         case (state)
           WAIT: begin
-            if (attempt_words == START_WORDS - 1) begin
-              state         <= WAKE;
-              attempt_words <= '0;
+            rate <= half;
+            if (step_words == 10'(START_WORDS - 1)) begin
+              state      <= WAKE;
+              step_words <= '0;
             end
           end
 
           WAKE: begin
-            if (attempt_words == WAKE_WORDS - 1) begin
-              state         <= CAL_FIRST;
-              cal_start     <= 1'b1;
-              attempt_words <= '0;
+            if (step_words == 10'(WAKE_WORDS - 1)) begin
+              state      <= TRIM;
+              trim_start <= 1'b1;
+            end
+          end
+
+          TRIM: begin
+            if (trim_done) begin
+              state      <= CAL_FIRST;
+              cal_start  <= 1'b1;
+              dark_words <= '0;
             end
           end
 
@@ -94,6 +156,7 @@ module bringup_sequencer #(
             if (cal_done) begin
               if (cal_failed || !cal_light) begin
                 state           <= RETRY;
+                step_words      <= '0;
                 cal_failed_flag <= cal_failed;
                 dark            <= !cal_failed;
               end else begin
@@ -102,7 +165,7 @@ module bringup_sequencer #(
                 dark            <= 1'b0;
                 if (state == CAL_FIRST) begin
                   state     <= CAL_SECOND;
-                  gain      <= (cal_spread <= LOW_GAIN_ABOVE);
+                  gain      <= (cal_spread <= 8'(LOW_GAIN_ABOVE));
                   cal_start <= 1'b1;
                 end else begin
                   state       <= ADAPT;
@@ -113,19 +176,37 @@ module bringup_sequencer #(
           end
 
           RETRY: begin
-            if (attempt_over) begin
-              state         <= CAL_FIRST;
-              cal_start     <= 1'b1;
-              attempt_words <= '0;
+            if (retry_over) begin
+              state     <= CAL_FIRST;
+              cal_start <= 1'b1;
             end
           end
 
           ADAPT: begin
-            if (adapt_settled)
-              state <= DONE;
+            if (adapt_settled) begin
+              state         <= LOCKED;
+              monitor_count <= '0;
+              monitor_ones  <= '0;
+            end
           end
 
-          default: ;
+          LOCKED: begin
+            monitor_count <= (monitor_count == 7'(MONITOR_END - 1)) ? '0 : monitor_count + 7'd1;
+            if (monitor_count < 7'(MONITOR_SKIP) || monitor_count == 7'(MONITOR_END - 1))
+              monitor_ones <= '0;
+            else
+              monitor_ones <= monitor_total;
+
+            // Calibrate again when the data stops toggling
+            if (light_lost) begin
+              state      <= CAL_FIRST;
+              cal_start  <= 1'b1;
+              adapt_park <= 1'b1;
+              dark_words <= '0;
+            end
+          end
+
+          default: state <= WAIT;
         endcase
       end
     end

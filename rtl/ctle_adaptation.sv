@@ -11,25 +11,28 @@ module ctle_adaptation #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       park,
   input  logic       hold,
+  input  logic       track,
   input  logic       adapt_cmp,
   output logic [3:0] code,
   output logic       det_swap,
   output logic       int_rst,
   output logic       cmp_strobe,
-  output logic       active,
   output logic       settled,
   output logic       at_limit,
   output logic       timeout
 );
 
-  logic [4:0]  phase;
+  logic              active;
+  logic [4:0]        phase;
   logic signed [3:0] votes;
-  logic        last_up;
-  logic        have_step;
-  logic [4:0]  reversal_age [3];
-  logic [4:0]  limit_count;
-  logic [13:0] elapsed;
+  logic              last_up;
+  logic              have_step;
+  logic [4:0]        reversal_age [3];
+  logic [3:0]        reversal_code;
+  logic [4:0]        limit_count;
+  logic [13:0]       elapsed;
 
   logic              decide;
   logic signed [3:0] votes_next;
@@ -37,6 +40,7 @@ module ctle_adaptation #(
   logic              push_out;
   logic              reversal;
   logic              settle_now;
+  logic [4:0]        middle_sum;
 
   function automatic logic [4:0] older(input logic [4:0] age);
     return (age == '1) ? age : age + 5'd1;
@@ -53,39 +57,43 @@ module ctle_adaptation #(
   // Settle on the fourth reversal within the last REVERSAL_WINDOW code steps
   assign settle_now = reversal && (reversal_age[2] <= REVERSAL_WINDOW - 2);
 
+  // Turning points of the last two reversals, middle rounded down
+  assign middle_sum = {1'b0, reversal_code} + {1'b0, code};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       // Calibrate at the lowest peaking: overshoot at 10 m otherwise spreads the
       // one levels past the top of the DAC at ss.
-      code        <= CAL_CODE;
-      phase       <= '0;
-      det_swap    <= 1'b0;
-      int_rst     <= 1'b1;
-      cmp_strobe  <= 1'b0;
-      active      <= 1'b0;
-      settled     <= 1'b0;
-      at_limit    <= 1'b0;
-      timeout     <= 1'b0;
-      votes       <= '0;
-      last_up     <= 1'b0;
-      have_step   <= 1'b0;
-      limit_count <= '0;
-      elapsed     <= '0;
+      code          <= CAL_CODE;
+      phase         <= '0;
+      det_swap      <= 1'b0;
+      int_rst       <= 1'b1;
+      cmp_strobe    <= 1'b0;
+      active        <= 1'b0;
+      settled       <= 1'b0;
+      at_limit      <= 1'b0;
+      timeout       <= 1'b0;
+      votes         <= '0;
+      last_up       <= 1'b0;
+      have_step     <= 1'b0;
+      reversal_code <= '0;
+      limit_count   <= '0;
+      elapsed       <= '0;
       for (int i = 0; i < 3; i++)
         reversal_age[i] <= '1;
-    end else if (start) begin
-      code        <= START_CODE;
-      phase       <= '0;
-      int_rst     <= 1'b1;
-      cmp_strobe  <= 1'b0;
-      active      <= 1'b1;
-      settled     <= 1'b0;
-      at_limit    <= 1'b0;
-      timeout     <= 1'b0;
-      votes       <= '0;
-      have_step   <= 1'b0;
-      limit_count <= '0;
-      elapsed     <= '0;
+    end else if (start || park) begin
+      code          <= start ? START_CODE : CAL_CODE;
+      phase         <= '0;
+      int_rst       <= 1'b1;
+      cmp_strobe    <= 1'b0;
+      active        <= start;
+      settled       <= 1'b0;
+      at_limit      <= 1'b0;
+      timeout       <= 1'b0;
+      votes         <= '0;
+      have_step     <= 1'b0;
+      limit_count   <= '0;
+      elapsed       <= '0;
       for (int i = 0; i < 3; i++)
         reversal_age[i] <= '1;
     end else if (!active || hold) begin
@@ -100,10 +108,12 @@ module ctle_adaptation #(
       cmp_strobe <= (phase == 5'd30);
 
       // Flag a slow adaptation and go on
-      if (elapsed == TIMEOUT_WORDS - 1)
-        timeout <= 1'b1;
-      else
-        elapsed <= elapsed + 14'd1;
+      if (!settled) begin
+        if (elapsed == 14'(TIMEOUT_WORDS - 1))
+          timeout <= 1'b1;
+        else
+          elapsed <= elapsed + 14'd1;
+      end
 
       if (decide) begin
         // Step the code on a full count of votes
@@ -126,6 +136,7 @@ module ctle_adaptation #(
           reversal_age[0] <= '0;
           reversal_age[1] <= older(reversal_age[0]);
           reversal_age[2] <= older(reversal_age[1]);
+          reversal_code   <= code;
         end
 
         // Count decisions that push the code past an end stop
@@ -134,9 +145,17 @@ module ctle_adaptation #(
         else
           limit_count <= '0;
 
-        if (settle_now || (push_out && limit_count == LIMIT_DECISIONS - 1)) begin
-          settled    <= 1'b1;
-          at_limit   <= !settle_now;
+        if (settle_now) begin
+          settled  <= 1'b1;
+          at_limit <= 1'b0;
+          code     <= middle_sum[4:1];
+        end else if (push_out && limit_count == 5'(LIMIT_DECISIONS - 1)) begin
+          settled  <= 1'b1;
+          at_limit <= 1'b1;
+        end
+
+        // Hold the code once settled unless tracking
+        if ((settle_now || (push_out && limit_count == 5'(LIMIT_DECISIONS - 1))) && !track) begin
           active     <= 1'b0;
           int_rst    <= 1'b1;
           cmp_strobe <= 1'b0;

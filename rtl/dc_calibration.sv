@@ -1,7 +1,7 @@
 // Input DAC calibration
 
 module dc_calibration #(
-  parameter int SETTLE_WORDS = 4,
+  parameter int SETTLE_WORDS = 6,
   parameter int COUNT_WORDS  = 16,
   parameter int LIGHT_SPREAD = 8
 ) (
@@ -11,11 +11,11 @@ module dc_calibration #(
   input  logic        hold,
   input  logic [15:0] word,
   output logic [7:0]  dac,
-  output logic        busy,
   output logic        done,
   output logic        light,
   output logic        failed,
-  output logic [7:0]  spread
+  output logic [7:0]  spread,
+  output logic [8:0]  window_ones
 );
 
   localparam int PROBE_WORDS = SETTLE_WORDS + COUNT_WORDS;
@@ -63,8 +63,6 @@ module dc_calibration #(
   // A level is crossed only if the bottom probe is above it and the top probe below it
   assign found_both = bottom_high && !top_high && bottom_low && !top_low;
 
-  assign busy = (phase != IDLE);
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase         <= IDLE;
@@ -83,23 +81,22 @@ module dc_calibration #(
       light         <= 1'b0;
       failed        <= 1'b0;
       spread        <= '0;
+      window_ones   <= '0;
     end else begin
       done <= 1'b0;
 
-      // Restart the probe window on leaving idle
-      if (hold) begin
+      if (start) begin
+        phase      <= PROBE_BOTTOM;
+        dac        <= 8'd0;
+        word_count <= '0;
+        ones       <= '0;
+      end else if (hold) begin
+        // Restart the probe window on leaving idle
         word_count <= '0;
         ones       <= '0;
       end else begin
         case (phase)
-          IDLE: begin
-            if (start) begin
-              phase      <= PROBE_BOTTOM;
-              dac        <= 8'd0;
-              word_count <= '0;
-              ones       <= '0;
-            end
-          end
+          IDLE: ;
 
           FINISH: begin
             if (crossing_low > crossing_high)
@@ -118,6 +115,8 @@ module dc_calibration #(
             ones       <= probe_end ? '0 : ones_total;
 
             if (probe_end) begin
+              window_ones <= ones_total;
+
               case (phase)
                 PROBE_BOTTOM: begin
                   bottom_high <= (ones_total >= ONES_HIGH);

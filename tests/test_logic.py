@@ -1,6 +1,7 @@
-"""Tests of the logic testbench, the training wrapper and their readers."""
+"""Tests of the logic testbench, the training wrapper and their table readers."""
 
 import pathlib
+import random
 import subprocess
 import sys
 
@@ -15,6 +16,7 @@ import train  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TABLE_50M = CASES / "tables_50m.txt"
+TABLE_HALF = CASES / "tables_50m_625.txt"
 
 
 @pytest.fixture(scope="module")
@@ -32,26 +34,40 @@ def test_bench_raises_its_flags(bench_figures):
     assert bench_figures["dark_timeout"] == 1
     assert bench_figures["cal_fail_flagged"] == 1
     assert bench_figures["codes_held"] == 1
+    assert abs(bench_figures["adapt_timeout_words"] - 8192) <= 2
     assert bench_figures["bits"] > 1_000_000
 
 
 def test_figures_need_every_line():
-    text = "failures = 0\nunknown_outputs = 0\ndark_timeout = 1\ncal_fail_flagged = 1\ncodes_held = 1\nbits = 10\n"
-    assert logic.parse_figures(text)["bits"] == 10
+    text = "".join(f"{name} = {index}\n" for index, name in enumerate(logic.FIGURES))
+    assert logic.parse_figures(text)["bits"] == logic.FIGURES.index("bits")
     with pytest.raises(ValueError):
-        logic.parse_figures(text.replace("codes_held = 1\n", ""))
+        logic.parse_figures(text.replace("codes_held = ", "codes = "))
     with pytest.raises(ValueError):
         logic.parse_figures(text + "failures = 2\n")
     with pytest.raises(ValueError):
-        logic.parse_figures(text.replace("bits = 10", "bits = ten"))
+        logic.parse_figures(text.replace("bits = ", "bits = ten"))
 
 
 def test_table_reader_on_a_case():
     table = train.read_table(TABLE_50M)
     assert table["low_na"] == 16700
     assert table["optimum"] == 11
+    assert table["bit_rate_mbps"] == 1250
     assert len(table["cursor"]) == 144
-    assert table["up"][8][0] > 500 > table["up"][14][0]
+    # drift asks for a higher code below the balance and a lower one above it
+    assert table["drift"][11][0] > 0 > table["drift"][12][0]
+    ramps = [table["rc_ramp_ns"][trim] for trim in range(16)]
+    assert ramps == sorted(ramps)
+    assert train.read_table(TABLE_HALF)["bit_rate_mbps"] == 625
+
+
+def test_table_reader_takes_records_in_any_order(tmp_path):
+    lines = TABLE_50M.read_text().splitlines()
+    random.Random(5).shuffle(lines)
+    path = tmp_path / "shuffled.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert train.read_table(path) == train.read_table(TABLE_50M)
 
 
 def _garbled_tables(tmp_path):
@@ -59,13 +75,25 @@ def _garbled_tables(tmp_path):
     lines = text.splitlines()
     variants = {
         "letters": text.replace("cursor 3 0 ", "cursor 3 0 x", 1),
+        "fraction": text.replace("mismatch_uv 1500", "mismatch_uv 1500.5"),
+        "extra_field": text.replace("optimum 11", "optimum 11 12"),
         "no_optimum": "\n".join(line for line in lines if not line.startswith("optimum")),
+        "no_rate": "\n".join(line for line in lines if not line.startswith("bit_rate_mbps")),
+        "no_ramp": "\n".join(line for line in lines if not line.startswith("rc_ramp_ns 15 ")),
+        "no_drift": "\n".join(line for line in lines if not line.startswith("drift 0 ")),
         "short": "\n".join(lines[:60]),
-        "up_range": text.replace("up 4 ", "up 4 1200 ", 1),
-        "unknown": text + "\nslope 3\n",
+        "repeated": text + "cmp_offset_uv 700\n",
+        "repeated_drift": text + "drift 3 10 10 10\n",
+        "rate_range": text.replace("bit_rate_mbps 1250", "bit_rate_mbps 1000"),
+        "sigma_range": text.replace("drift 4 1899 1896 400", "drift 4 1899 1896 -400"),
+        "ramp_range": text.replace("rc_ramp_ns 3 2065", "rc_ramp_ns 16 2065"),
+        "ramp_zero": text.replace("rc_ramp_ns 3 2065", "rc_ramp_ns 3 0"),
+        "optimum_range": text.replace("optimum 11", "optimum 16"),
+        "old_up_record": text + "up 4 500 500\n",
         "empty": "",
     }
     for name, content in variants.items():
+        assert content != text, name
         path = tmp_path / f"{name}.txt"
         path.write_text(content)
         yield name, path
@@ -84,7 +112,7 @@ def test_testbench_reader_rejects_garbled_tables(tmp_path):
         print(f"garbled table {name} in the testbench", flush=True)
         run = subprocess.run(["vvp", "-n", str(binary), f"+table={path}", "+words=64"],
                              cwd=tmp_path, capture_output=True, text=True)
-        assert run.returncode != 0, name
+        assert run.returncode != 0 and "FATAL" in run.stdout, name
 
 
 def test_settle_words_from_above_and_below():
@@ -104,16 +132,38 @@ def test_settle_words_edges():
         train.settle_words([], 11, 8192)
 
 
+def test_trace_from_the_adaptation_start():
+    trace = [(0, 0), (2000, 8), (2128, 9), (2256, 10)]
+    assert train.trace_from(trace, 2000) == [(0, 8), (128, 9), (256, 10)]
+    assert train.trace_from(trace, 1999) == [(0, 0), (1, 8), (129, 9), (257, 10)]
+    assert train.settle_words(train.trace_from(trace, 2000), 11, 4000) == 256
+    with pytest.raises(ValueError):
+        train.trace_from(trace, -1)
+
+
 def test_training_at_50m(tmp_path):
     result = train.train(TABLE_50M, tmp_path, data="prbs7", seed=3)
     print(f"code {result['code']}, settle_words {result['settle_words']}", flush=True)
-    assert result["settled"]
+    assert result["settled"] and result["locked"]
     assert result["code_error"] <= 1
-    assert result["settle_words"] < 4096
+    assert 0 < result["settle_words"] < 4096
+    assert result["bringup_words"] == result["settle_words"] + result["adapt_start"]
     assert not any(result["flags"].values())
+    assert not any(result[key] for key in train.FLAGS)
+    assert result["rc_trim"] == 7 and result["half"] == 0
     # calibration runs at code 0, and the adaptation starts from code 8
     assert result["trace"][0] == (0, 0)
     assert result["trace"][1][1] == 8
+
+
+def test_training_stops_after_the_trim_at_half_rate(tmp_path):
+    result = train.train(TABLE_HALF, tmp_path, stop_after_trim=True)
+    print(f"rc_trim {result['rc_trim']} after {result['trim_end']} words", flush=True)
+    # the ramps are the full-rate table's, so the trim is the same at 100 half-rate words
+    assert result["rc_trim"] == 7
+    assert result["half"] == 1
+    assert result["adapt_start"] == -1 and not result["locked"]
+    assert result["trim_end"] < 1024
 
 
 def test_training_refuses_a_garbled_table(tmp_path):

@@ -10,9 +10,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SOURCES = sorted(RTL.glob("*.sv")) + [RTL / "bench" / "lane_model.sv", RTL / "bench" / "train_tb.sv"]
 CODES = 16
+TRIMS = 16
 TAPS = range(-2, 7)
-RESULT_KEYS = ("dac", "code", "gain", "rc_trim", "locked", "settled", "no_light", "cal_failed",
-               "adapt_timeout", "code_at_limit", "optimum", "words", "bits")
+SINGLE_RECORDS = ("corner", "length_m", "bit_rate_mbps", "low_na", "dac_step_na", "offset_na",
+                  "optimum", "spread_codes", "mismatch_uv", "cmp_offset_uv")
+RESULT_KEYS = ("dac", "code", "gain", "rc_trim", "half", "locked", "settled", "no_light", "cal_failed",
+               "adapt_timeout", "code_at_limit", "optimum", "trim_end", "adapt_start", "words", "bits")
+FLAGS = ("no_light", "cal_failed", "adapt_timeout", "code_at_limit")
 
 
 class TableError(ValueError):
@@ -28,9 +32,19 @@ def _integers(fields, count, line_number):
         raise TableError(f"line {line_number}: {error}") from None
 
 
+def _single(key, value, line_number):
+    limits = {"length_m": (0, None), "low_na": (0, None), "dac_step_na": (1, None),
+              "optimum": (0, CODES - 1), "spread_codes": (0, 255)}
+    if key == "bit_rate_mbps" and value not in (1250, 625):
+        raise TableError(f"line {line_number}: bit_rate_mbps must be 1250 or 625")
+    low, high = limits.get(key, (None, None))
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise TableError(f"line {line_number}: {key} {value} out of range")
+
+
 def read_table(path):
-    """Read a logic table and check that every record is present and in range."""
-    table = {"cursor": {}, "up": {}}
+    """Read a logic table; a missing, repeated, out-of-range or garbled record fails."""
+    table = {"cursor": {}, "drift": {}, "rc_ramp_ns": {}}
     for line_number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         fields = line.split("#", 1)[0].split()
         if not fields:
@@ -40,36 +54,46 @@ def read_table(path):
         if key == "corner":
             if len(values) != 1:
                 raise TableError(f"line {line_number}: corner needs one name")
-            table["corner"] = values[0]
-        elif key in ("length_m", "low_na", "optimum", "spread_codes", "offset_na"):
-            (table[key],) = _integers(values, 1, line_number)
-        elif key == "dac_step_na":
-            (table[key],) = _integers(values, 1, line_number)
-            if table[key] <= 0:
-                raise TableError(f"line {line_number}: dac_step_na must be positive")
+            value = values[0]
+        elif key in SINGLE_RECORDS:
+            (value,) = _integers(values, 1, line_number)
+            _single(key, value, line_number)
         elif key == "cursor":
             code, tap, value = _integers(values, 3, line_number)
             if not 0 <= code < CODES or tap not in TAPS:
                 raise TableError(f"line {line_number}: cursor {code} {tap} out of range")
-            table["cursor"][(code, tap)] = value
-        elif key == "up":
-            code, permille_prbs, permille_random = _integers(values, 3, line_number)
-            if not 0 <= code < CODES or not 0 <= permille_prbs <= 1000 or not 0 <= permille_random <= 1000:
-                raise TableError(f"line {line_number}: up record out of range")
-            table["up"][code] = (permille_prbs, permille_random)
+            index = (code, tap)
+        elif key == "drift":
+            code, prbs7_uv, random_uv, sigma_uv = _integers(values, 4, line_number)
+            if not 0 <= code < CODES or sigma_uv < 0:
+                raise TableError(f"line {line_number}: drift record out of range")
+            index, value = code, (prbs7_uv, random_uv, sigma_uv)
+        elif key == "rc_ramp_ns":
+            trim, value = _integers(values, 2, line_number)
+            if not 0 <= trim < TRIMS or value <= 0:
+                raise TableError(f"line {line_number}: rc_ramp_ns record out of range")
+            index = trim
         else:
             raise TableError(f"line {line_number}: unknown record {key}")
 
+        # Store, refusing a repeat
+        if key in ("cursor", "drift", "rc_ramp_ns"):
+            if index in table[key]:
+                raise TableError(f"line {line_number}: repeated {key} record")
+            table[key][index] = value
+        else:
+            if key in table:
+                raise TableError(f"line {line_number}: repeated {key} record")
+            table[key] = value
+
     # Check completeness
-    for key in ("low_na", "optimum"):
+    for key in SINGLE_RECORDS:
         if key not in table:
             raise TableError(f"{path}: no {key} record")
-    if not 0 <= table["optimum"] < CODES:
-        raise TableError(f"{path}: optimum {table['optimum']} out of range")
-    if len(table["cursor"]) != CODES * len(TAPS):
-        raise TableError(f"{path}: {len(table['cursor'])} cursor records, expected {CODES * len(TAPS)}")
-    if len(table["up"]) != CODES:
-        raise TableError(f"{path}: {len(table['up'])} up records, expected {CODES}")
+    expected = {"cursor": CODES * len(TAPS), "drift": CODES, "rc_ramp_ns": TRIMS}
+    for key, count in expected.items():
+        if len(table[key]) != count:
+            raise TableError(f"{path}: {len(table[key])} {key} records, expected {count}")
     return table
 
 
@@ -90,6 +114,19 @@ def settle_words(trace, optimum, total_words):
     return settle if inside else total_words + 1
 
 
+def trace_from(trace, start_word):
+    """The code trace with words counted from start_word, starting with the code then in force."""
+    if start_word < 0:
+        raise ValueError("the adaptation never started")
+    shifted = [(0, trace[0][1])]
+    for word, code in trace:
+        if word <= start_word:
+            shifted[0] = (0, code)
+        else:
+            shifted.append((word - start_word, code))
+    return shifted
+
+
 def parse_output(text):
     trace = []
     result = {}
@@ -98,6 +135,8 @@ def parse_output(text):
         if len(fields) == 3 and fields[0] == "trace":
             trace.append((int(fields[1]), int(fields[2])))
         elif len(fields) == 3 and fields[1] == "=" and fields[0] in RESULT_KEYS:
+            if fields[0] in result:
+                raise RuntimeError(f"training output repeats {fields[0]}")
             result[fields[0]] = int(fields[2])
     missing = [key for key in RESULT_KEYS if key not in result]
     if missing or not trace:
@@ -114,8 +153,11 @@ def compile_bench(work_dir):
     return binary
 
 
-def train(tables_path, work_dir, data="prbs7", seed=1, offset_na=0, words=8192):
-    """Train the logic on one table and return its codes, flags and settle figures."""
+def train(tables_path, work_dir, data="prbs7", seed=1, stop_after_trim=False, offset_na=0, words=8192):
+    """Train the logic on one table and return its codes, flags and settle figures.
+
+    settle_words counts from the start of the adaptation, and bringup_words from reset release.
+    """
     if data not in ("prbs7", "random"):
         raise ValueError(f"data must be prbs7 or random, not {data}")
     table = read_table(tables_path)
@@ -125,30 +167,47 @@ def train(tables_path, work_dir, data="prbs7", seed=1, offset_na=0, words=8192):
     # Run the training bench
     command = ["vvp", "-n", str(binary), f"+table={pathlib.Path(tables_path).resolve()}",
                f"+data={data}", f"+seed={int(seed)}", f"+offset={int(offset_na)}", f"+words={int(words)}"]
+    if stop_after_trim:
+        command.append("+stop_after_trim")
     run = subprocess.run(command, cwd=work_dir, capture_output=True, text=True)
     (work_dir / f"train_{data}_{seed}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
+    if run.returncode != 0 or "FATAL" in run.stdout:
         raise RuntimeError(f"training run failed ({run.returncode}): {run.stdout[-2000:]}{run.stderr[-2000:]}")
     result, trace = parse_output(run.stdout)
     if result["optimum"] != table["optimum"]:
         raise RuntimeError("the bench read a different optimum than the table holds")
+    if stop_after_trim and result["trim_end"] < 0:
+        raise RuntimeError("the trim did not finish within the training run")
 
-    flags = {key: bool(result[key]) for key in ("no_light", "cal_failed", "adapt_timeout", "code_at_limit")}
-    return {
+    flags = {key: bool(result[key]) for key in FLAGS}
+    summary = {
         "dac": result["dac"],
         "code": result["code"],
         "gain": result["gain"],
         "rc_trim": result["rc_trim"],
+        "half": result["half"],
         "settled": bool(result["settled"]),
         "locked": bool(result["locked"]),
-        "settle_words": settle_words(trace, table["optimum"], result["words"]),
-        "code_error": abs(result["code"] - table["optimum"]),
         "optimum": table["optimum"],
+        "code_error": abs(result["code"] - table["optimum"]),
         "flags": flags,
         "trace": trace,
+        "trim_end": result["trim_end"],
+        "adapt_start": result["adapt_start"],
         "words": result["words"],
         "bits": result["bits"],
     }
+    summary.update(flags)
+
+    # Settle figures once the adaptation has run
+    if result["adapt_start"] >= 0:
+        summary["settle_words"] = settle_words(trace_from(trace, result["adapt_start"]), table["optimum"],
+                                               result["words"] - result["adapt_start"])
+        summary["bringup_words"] = settle_words(trace, table["optimum"], result["words"])
+    else:
+        summary["settle_words"] = result["words"] + 1
+        summary["bringup_words"] = result["words"] + 1
+    return summary
 
 
 def main():
@@ -159,15 +218,15 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--offset-na", type=int, default=0)
     parser.add_argument("--words", type=int, default=8192)
+    parser.add_argument("--stop-after-trim", action="store_true")
     arguments = parser.parse_args()
 
     print(f"training on {arguments.table} ({arguments.data}, seed {arguments.seed})", flush=True)
     result = train(arguments.table, arguments.work_dir, arguments.data, arguments.seed,
-                   arguments.offset_na, arguments.words)
-    for key in ("dac", "code", "optimum", "code_error", "gain", "settled", "settle_words", "words", "bits"):
+                   arguments.stop_after_trim, arguments.offset_na, arguments.words)
+    for key in ("dac", "code", "optimum", "code_error", "gain", "rc_trim", "half", "settled", "locked",
+                "settle_words", "bringup_words", "adapt_start", "words", "bits") + FLAGS:
         print(f"{key} = {int(result[key])}")
-    for key, value in result["flags"].items():
-        print(f"{key} = {int(value)}")
     print("trace = " + " ".join(f"{word}:{code}" for word, code in result["trace"]))
     return 0
 

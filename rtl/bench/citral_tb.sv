@@ -4,68 +4,105 @@
 
 module citral_tb;
 
-  localparam int OUTPUT_COUNT = 16;
-  localparam int RUN_WORDS    = 8192;
+  localparam int OUTPUT_COUNT = 18;
+  localparam int LOCK_WORDS   = 8192;
+  localparam int SETTLE_LIMIT = 4096;
+  localparam int DARK_WORDS   = 16384;
+  localparam int ADAPT_WORDS  = 8192;
 
   `include "closed_loop.svh"
 
   string cases_dir;
   int    failures;
+  string missed;
   bit    unknown_seen [OUTPUT_COUNT];
   bit    check_known;
   bit    dark_timeout, cal_fail_flagged, codes_held;
+  int    settle_words_10m, settle_words_50m;
+  int    adapt_words_10m, adapt_words_50m;
+  int    adapt_timeout_words;
+  int    trim_changes;
+  bit    trace_states;
 
   // Words since reset release, which comes two edges after rstb rises
   int words;
-  int last_outside;
+
+  // Sequencer state as read from STATUS, and the word each state was last entered
+  logic [15:0] status;
+  int          state;
+  int          entered [16];
+  logic [4:0]  address_sampled;
+
+  // Code band of the current case
   int band_optimum;
+  int last_outside;
 
   string output_names [OUTPUT_COUNT] = '{
-    "word", "dac", "code", "gain", "rc_trim", "half", "det_swap", "int_rst",
+    "word", "dac", "code", "gain", "rc_trim", "rc_start", "half", "det_swap", "int_rst",
     "cmp_strobe", "en", "locked", "no_light", "cal_failed", "adapt_timeout",
-    "code_at_limit", "settled"
+    "code_at_limit", "settled", "reg_rdata"
   };
 
-  // Report a check
+  // Report a check, and list it when it fails
   task automatic check(input bit ok, input string name, input string detail);
     if (ok) begin
       $display("PASS %s: %s", name, detail);
     end else begin
       $display("FAIL %s: %s", name, detail);
       failures++;
+      missed = {missed, " ", name};
     end
   endtask
+
+  function automatic int distance(input int a, input int b);
+    return (a > b) ? a - b : b - a;
+  endfunction
 
   // Flag any unknown output on the falling edge, where every output is stable
   always @(negedge word_clk) begin
     if (check_known) begin
       logic unknown [OUTPUT_COUNT];
       unknown = '{$isunknown(word), $isunknown(dac), $isunknown(code), $isunknown(gain),
-                  $isunknown(rc_trim), $isunknown(half), $isunknown(det_swap),
-                  $isunknown(int_rst), $isunknown(cmp_strobe), $isunknown(en),
-                  $isunknown(locked), $isunknown(no_light), $isunknown(cal_failed),
-                  $isunknown(adapt_timeout), $isunknown(code_at_limit), $isunknown(settled)};
+                  $isunknown(rc_trim), $isunknown(rc_start), $isunknown(half), $isunknown(det_swap),
+                  $isunknown(int_rst), $isunknown(cmp_strobe), $isunknown(en), $isunknown(locked),
+                  $isunknown(no_light), $isunknown(cal_failed), $isunknown(adapt_timeout),
+                  $isunknown(code_at_limit), $isunknown(settled), $isunknown(reg_rdata)};
       for (int i = 0; i < OUTPUT_COUNT; i++)
         if (unknown[i] && !unknown_seen[i]) begin
           unknown_seen[i] = 1;
           $display("FAIL unknown_output: %s at %0t ps", output_names[i], $time);
           failures++;
+          missed = {missed, " unknown_", output_names[i]};
         end
     end
   end
 
-  // Track the words and the last word with the code out of band
+  // Count words and follow the sequencer through STATUS
+  always @(posedge word_clk) begin
+    if (rstb)
+      words <= words + 1;
+    address_sampled <= reg_addr;
+  end
+
   always @(negedge word_clk) begin
-    if (rstb) begin
+    if (rstb && words >= 0) begin
+      if (address_sampled == STATUS) begin
+        status = reg_rdata;
+        if (int'(reg_rdata[3:0]) != state) begin
+          state          = reg_rdata[3:0];
+          entered[state] = words;
+          if (trace_states)
+            $display("state %0d at word %0d, dac %0d, code %0d", state, words, dac, code);
+        end
+      end
       if (code > band_optimum + 1 || code + 1 < band_optimum)
         last_outside = words;
     end
   end
 
-  always @(posedge word_clk) begin
-    if (rstb)
-      words <= words + 1;
-  end
+  always @(posedge rc_trim[0] or negedge rc_trim[0] or posedge rc_trim[1] or negedge rc_trim[1] or
+           posedge rc_trim[2] or negedge rc_trim[2] or posedge rc_trim[3] or negedge rc_trim[3])
+    trim_changes++;
 
   // Compare the word with the two bytes seen at the last falling and rising edges
   logic [7:0] byte_seen [3];
@@ -82,18 +119,15 @@ module citral_tb;
     end
   end
 
-  // Load a table and hold the logic in reset, then release it
+  // Start a case from reset on a table
   task automatic start_case(input string table_name, input bit random, input int offset_na, input int unsigned seed);
-    model.load_table({cases_dir, "/", table_name});
-    model.configure(random, offset_na, seed);
-    idle = 1'b0;
-    rstb = 1'b0;
-    repeat (4) @(posedge word_clk);
-    band_optimum = model.optimum;
-    @(negedge word_clk);
-    rstb         = 1'b1;
     words        = -2;
+    state        = 0;
     last_outside = -1;
+    foreach (entered[i])
+      entered[i] = -1;
+    reset_lane({cases_dir, "/", table_name}, random, offset_na, seed);
+    band_optimum = model.optimum;
   endtask
 
   task automatic run_until(input int word_count);
@@ -101,17 +135,31 @@ module citral_tb;
       @(negedge word_clk);
   endtask
 
-  // Expected DAC from the full PRBS7 pattern at the start code
-  function automatic real expected_center();
-    logic [6:0]  state;
-    logic [8:0]  history;
-    bit          pattern [136];
-    int          ones, high_crossing, low_crossing;
+  task automatic run_words(input int count);
+    run_until(words + count);
+  endtask
 
-    state = 7'h7f;
+  task automatic run_to_state(input int target, input int word_limit);
+    while (state != target && words < word_limit)
+      @(negedge word_clk);
+  endtask
+
+  task automatic run_to_lock(input int word_limit);
+    while (!locked && words < word_limit)
+      @(negedge word_clk);
+  endtask
+
+  // Expected DAC and spread from the full PRBS7 pattern at calibration code 0
+  task automatic expected_crossings(output real center, output int spread);
+    logic [6:0] lfsr;
+    logic [8:0] history;
+    bit         pattern [136];
+    int         ones, high_crossing, low_crossing;
+
+    lfsr = 7'h7f;
     for (int i = 0; i < 136; i++) begin
-      pattern[i] = state[6] ^ state[5];
-      state      = {state[5:0], pattern[i]};
+      pattern[i] = lfsr[6] ^ lfsr[5];
+      lfsr       = {lfsr[5:0], pattern[i]};
     end
 
     high_crossing = -1;
@@ -128,34 +176,62 @@ module citral_tb;
       if (4 * ones >= 127)
         low_crossing = level;
     end
-    return (high_crossing + low_crossing + 1) / 2.0;
+    center = (high_crossing + low_crossing + 1) / 2.0;
+    spread = low_crossing - high_crossing;
+  endtask
+
+  // Trim is right if it is the table's nearest, or within one word period of it
+  function automatic bit trim_ok(input int trim);
+    int target_ps, error_found, error_best;
+    target_ps   = 200 * 12800;
+    error_found = distance(model.ramp_ns[trim] * 1000, target_ps);
+    error_best  = distance(model.ramp_ns[model.table_trim] * 1000, target_ps);
+    return (trim == model.table_trim) || (error_found - error_best < 12800);
   endfunction
 
-  // Check both calibrations and the gain choice
-  task automatic calibration_case(input string name, input string table_name, input int offset_na, input bit gain_high);
+  function automatic bit flags_clear();
+    return !no_light && !cal_failed && !adapt_timeout && !code_at_limit;
+  endfunction
+
+  // Bring the lane up on a table and check every trained code
+  task automatic bringup_case(input string name, input string table_name, input bit random,
+                              input int unsigned seed, input bit gain_high,
+                              output int settle_words, output int adapt_words);
     real center;
-    start_case(table_name, 0, offset_na, 1);
-    center = expected_center();
-    run_until(1000);
-    check((dac >= center - 1.0) && (dac <= center + 1.0) && !no_light && !cal_failed && en,
-          name, $sformatf("dac %0d, crossings' midpoint %.1f, no_light %0d, cal_failed %0d",
-                          dac, center, no_light, cal_failed));
-    check(gain == gain_high, {name, "_gain"}, $sformatf("gain %0d, expected %0d", gain, gain_high));
-  endtask
+    int  spread, error;
 
-  // Train on a table and report the settle words
-  task automatic adaptation_case(input string name, input string table_name, input bit random, input int unsigned seed);
-    int error, settle_words;
     start_case(table_name, random, 0, seed);
-    run_until(RUN_WORDS);
-    error        = (code > band_optimum) ? code - band_optimum : band_optimum - code;
+    expected_crossings(center, spread);
+    run_to_lock(LOCK_WORDS);
+    run_words(4);
+
+    error        = distance(code, band_optimum);
     settle_words = last_outside + 1;
-    check(error <= 1 && settle_words < 4096 && settled && !adapt_timeout, name,
-          $sformatf("code %0d, optimum %0d, code_error %0d, settle_words %0d, settled %0d, adapt_timeout %0d",
-                    code, band_optimum, error, settle_words, settled, adapt_timeout));
+    adapt_words  = (settle_words > entered[STATE_ADAPT]) ? settle_words - entered[STATE_ADAPT] : 0;
+    check(trim_ok(rc_trim), {name, "_trim"},
+          $sformatf("rc_trim %0d, nearest %0d", rc_trim, model.table_trim));
+    if (!random)
+      check(dac >= center - 1.0 && dac <= center + 1.0, {name, "_dac"},
+            $sformatf("dac %0d, crossings' midpoint %.1f", dac, center));
+    check(gain == gain_high, {name, "_gain"}, $sformatf("gain %0d, expected %0d", gain, gain_high));
+    check(locked && settled && error <= 1 && adapt_words < SETTLE_LIMIT && flags_clear(), name,
+          $sformatf("locked %0d, code %0d, optimum %0d, settle_words %0d, adapt_words %0d, flags %b",
+                    locked, code, band_optimum, settle_words, adapt_words,
+                    {no_light, cal_failed, adapt_timeout, code_at_limit}));
   endtask
 
-  int calibration_offsets [3] = '{0, 40000, -40000};
+  // Calibration alone with a threshold offset
+  task automatic calibration_case(input string name, input string table_name, input int offset_na,
+                                  input bit gain_high);
+    real center;
+    int  spread;
+    start_case(table_name, 0, offset_na, 1);
+    expected_crossings(center, spread);
+    run_to_state(STATE_ADAPT, 4000);
+    check(dac >= center - 1.0 && dac <= center + 1.0 && gain == gain_high && !no_light && !cal_failed,
+          name, $sformatf("dac %0d, crossings' midpoint %.1f, gain %0d, no_light %0d, cal_failed %0d",
+                          dac, center, gain, no_light, cal_failed));
+  endtask
 
   function automatic int unknown_count();
     int count = 0;
@@ -164,55 +240,81 @@ module citral_tb;
     return count;
   endfunction
 
-  // Enter idle once trained, leave it again, and compare the codes
-  task automatic idle_case(output bit held);
+  // Hold idle for a while and check that every code stays
+  task automatic idle_hold(input string name, input bit use_pin, output bit held);
     logic [7:0] dac_before;
-    logic [3:0] code_before;
-    logic [2:0] trim_before;
-    logic       gain_before;
+    logic [3:0] code_before, trim_before;
+    logic       gain_before, half_before;
     bit         ok;
+    int         fall_words;
 
-    start_case("tables_50m.txt", 0, 0, 6);
-    while (!locked && words < RUN_WORDS)
-      @(negedge word_clk);
-    check(locked, "idle_trained", $sformatf("locked %0d at word %0d", locked, words));
     dac_before  = dac;
     code_before = code;
     trim_before = rc_trim;
     gain_before = gain;
-    ok          = locked;
+    half_before = half;
 
-    idle = 1'b1;
-    repeat (2) @(negedge word_clk);
+    if (use_pin) begin
+      @(negedge word_clk);
+      idle = 1'b1;
+    end else begin
+      reg_write(CTRL, CTRL_ENABLE | CTRL_IDLE);
+    end
+    fall_words = 0;
+    while (en && fall_words < 8) begin
+      @(negedge word_clk);
+      fall_words++;
+    end
+    ok = !en && fall_words <= 3;
     repeat (256) begin
       @(negedge word_clk);
-      ok &= !en && !locked && dac == dac_before && code == code_before &&
-            rc_trim == trim_before && gain == gain_before;
+      ok &= !en && !locked && int_rst && !cmp_strobe && !rc_start && dac == dac_before &&
+            code == code_before && rc_trim == trim_before && gain == gain_before && half == half_before;
     end
-    check(ok, "idle_holds", $sformatf("en %0d, dac %0d, code %0d, gain %0d, rc_trim %0d",
-                                      en, dac, code, gain, rc_trim));
+    check(ok, {name, "_holds"}, $sformatf("en fell after %0d words, en %0d, dac %0d, code %0d, rc_trim %0d, gain %0d",
+                                         fall_words, en, dac, code, rc_trim, gain));
 
-    idle = 1'b0;
-    repeat (2) @(negedge word_clk);
-    repeat (64) begin
+    if (use_pin) begin
       @(negedge word_clk);
-      ok &= en && locked && dac == dac_before && code == code_before &&
-            rc_trim == trim_before && gain == gain_before;
+      idle = 1'b0;
+    end else begin
+      reg_write(CTRL, CTRL_ENABLE);
     end
-    check(ok, "idle_wake", $sformatf("en %0d, locked %0d, dac %0d (was %0d), code %0d (was %0d)",
-                                     en, locked, dac, dac_before, code, code_before));
+    repeat (4) @(negedge word_clk);
+    ok &= en && dac == dac_before && code == code_before && rc_trim == trim_before && gain == gain_before;
+    check(ok, {name, "_wake"}, $sformatf("en %0d, dac %0d (was %0d), code %0d (was %0d)",
+                                        en, dac, dac_before, code, code_before));
     held = ok;
   endtask
 
   initial begin
+    bit          held_pin, held_bit, ok;
+    logic [15:0] value;
+    int          start_word, flag_word, errors_expected, prbs_start, settle_scratch, adapt_scratch;
+    int          trims_before;
+    int          latency_words;
+    real         center;
+    int          spread;
+
+    trace_states = $test$plusargs("trace");
     if (!$value$plusargs("cases=%s", cases_dir))
       cases_dir = "tests/cases";
-    failures        = 0;
-    word_checks     = 0;
-    word_mismatches = 0;
-    check_known     = 0;
-    idle        = 1'b0;
-    rstb        = 1'b0;
+    failures         = 0;
+    missed           = "";
+    word_checks      = 0;
+    word_mismatches  = 0;
+    check_known      = 0;
+    trim_changes     = 0;
+    band_optimum     = 0;
+    dark_timeout     = 0;
+    cal_fail_flagged = 0;
+    codes_held       = 0;
+    idle             = 1'b0;
+    rstb             = 1'b0;
+    reg_addr         = STATUS;
+    reg_wdata        = '0;
+    reg_we           = 1'b0;
+    words            = -2;
 
     // Reset
     $display("case reset");
@@ -220,81 +322,244 @@ module citral_tb;
     repeat (2) @(posedge word_clk);
     check_known = 1;
     repeat (2) @(negedge word_clk);
-    check(!$isunknown({word, dac, code, gain, rc_trim, half, det_swap, int_rst, cmp_strobe, en,
-                       locked, no_light, cal_failed, adapt_timeout, code_at_limit, settled}) &&
-          !en && !locked && int_rst && !cmp_strobe && code == 0 &&
-          !no_light && !cal_failed && !adapt_timeout && !code_at_limit && !settled,
-          "reset", $sformatf("en %0d, int_rst %0d, code %0d, flags %b", en, int_rst, code,
-                             {no_light, cal_failed, adapt_timeout, code_at_limit, settled}));
+    check(!$isunknown({word, dac, code, gain, rc_trim, rc_start, half, det_swap, int_rst, cmp_strobe,
+                       en, locked, no_light, cal_failed, adapt_timeout, code_at_limit, settled,
+                       reg_rdata}) &&
+          !en && !locked && int_rst && !cmp_strobe && !rc_start && !half && code == 0 && flags_clear() &&
+          !settled && reg_rdata == 0,
+          "reset", $sformatf("en %0d, int_rst %0d, rc_start %0d, code %0d, flags %b", en, int_rst, rc_start,
+                             code, {no_light, cal_failed, adapt_timeout, code_at_limit, settled}));
 
-    // DC calibration with offsets
-    foreach (calibration_offsets[i]) begin
-      $display("case calibration at offset %0d nA", calibration_offsets[i]);
-      calibration_case($sformatf("calibration_10m_%0duA", calibration_offsets[i] / 1000),
-                       "tables_10m.txt", calibration_offsets[i], 0);
-      calibration_case($sformatf("calibration_50m_%0duA", calibration_offsets[i] / 1000),
-                       "tables_50m.txt", calibration_offsets[i], 1);
-    end
+    // Bring-up
+    $display("case bring-up at 50 m");
+    bringup_case("bringup_50m_prbs7", "tables_50m.txt", 0, 3, 1, settle_words_50m, adapt_words_50m);
+    bringup_case("bringup_50m_random", "tables_50m.txt", 1, 4, 1, settle_scratch, adapt_scratch);
+    if (settle_scratch > settle_words_50m) settle_words_50m = settle_scratch;
+    if (adapt_scratch > adapt_words_50m) adapt_words_50m = adapt_scratch;
+    $display("case bring-up at 10 m");
+    bringup_case("bringup_10m_prbs7", "tables_10m.txt", 0, 1, 0, settle_words_10m, adapt_words_10m);
+    bringup_case("bringup_10m_random", "tables_10m.txt", 1, 2, 0, settle_scratch, adapt_scratch);
+    if (settle_scratch > settle_words_10m) settle_words_10m = settle_scratch;
+    if (adapt_scratch > adapt_words_10m) adapt_words_10m = adapt_scratch;
+
+    // Calibration with a threshold offset
+    $display("case calibration with offsets");
+    calibration_case("calibration_10m_40uA", "tables_10m.txt", 40000, 0);
+    calibration_case("calibration_10m_-40uA", "tables_10m.txt", -40000, 0);
+    calibration_case("calibration_50m_40uA", "tables_50m.txt", 40000, 1);
+    calibration_case("calibration_50m_-40uA", "tables_50m.txt", -40000, 1);
 
     // One crossing only
-    $display("case one-sided table");
+    $display("case calibration that cannot succeed");
     start_case("tables_one_sided.txt", 0, 0, 1);
-    run_until(1000);
-    cal_fail_flagged = cal_failed && !no_light && !locked;
+    run_until(4000);
+    cal_fail_flagged = cal_failed && !no_light && !locked && !adapt_timeout;
     check(cal_fail_flagged, "calibration_failed",
-          $sformatf("cal_failed %0d, no_light %0d, locked %0d", cal_failed, no_light, locked));
+          $sformatf("cal_failed %0d, no_light %0d, locked %0d, adapt_timeout %0d",
+                    cal_failed, no_light, locked, adapt_timeout));
 
     // No light
     $display("case no light");
     start_case("tables_dark.txt", 0, 0, 1);
-    run_until(16000);
-    check(!no_light && !adapt_timeout, "no_light_waits",
-          $sformatf("no_light %0d, adapt_timeout %0d at word 16000", no_light, adapt_timeout));
-    run_until(16384);
-    dark_timeout = no_light && adapt_timeout && !locked;
+    run_to_state(STATE_CAL, 4000);
+    start_word = entered[STATE_CAL];
+    run_until(start_word + DARK_WORDS - 3);
+    ok = !no_light;
+    while (!no_light && words < start_word + DARK_WORDS + 8)
+      @(negedge word_clk);
+    flag_word    = words;
+    dark_timeout = ok && no_light && !adapt_timeout && !cal_failed && !locked &&
+                   distance(flag_word - start_word, DARK_WORDS) <= 2;
     check(dark_timeout, "no_light_timeout",
-          $sformatf("no_light %0d, adapt_timeout %0d at word 16384", no_light, adapt_timeout));
+          $sformatf("no_light after %0d words of calibration, adapt_timeout %0d, cal_failed %0d",
+                    flag_word - start_word, adapt_timeout, cal_failed));
+
+    // Light lost after lock, then back
+    $display("case light lost after lock");
+    start_case("tables_50m.txt", 0, 0, 5);
+    run_to_lock(LOCK_WORDS);
+    check(locked, "light_lost_trained", $sformatf("locked %0d at word %0d", locked, words));
+    model.light = 0;
+    start_word  = words;
+    run_to_state(STATE_CAL, words + 400);
+    check(!locked && state == STATE_CAL, "light_lost_detected",
+          $sformatf("locked %0d, state %0d after %0d words", locked, state, words - start_word));
+    start_word = entered[STATE_CAL];
+    while (!no_light && words < start_word + DARK_WORDS + 8)
+      @(negedge word_clk);
+    check(no_light && !adapt_timeout && distance(words - start_word, DARK_WORDS) <= 2, "light_lost_flagged",
+          $sformatf("no_light after %0d words, adapt_timeout %0d", words - start_word, adapt_timeout));
+    model.light = 1;
+    start_word  = words;
+    run_to_lock(words + 5000);
+    check(locked && !no_light && distance(code, band_optimum) <= 1, "light_back",
+          $sformatf("locked %0d after %0d words, no_light %0d, code %0d", locked, words - start_word,
+                    no_light, code));
+
+    // Comparator alternating every decision
+    $display("case adaptation time-out");
+    start_case("tables_50m.txt", 0, 0, 6);
+    model.alternate = 1;
+    run_to_state(STATE_ADAPT, 4000);
+    start_word = entered[STATE_ADAPT];
+    ok = 1;
+    while (!adapt_timeout && words < start_word + ADAPT_WORDS + 8) begin
+      @(negedge word_clk);
+      ok &= (code == 8) && !no_light;
+    end
+    adapt_timeout_words = words - start_word;
+    check(ok && adapt_timeout && !no_light && !locked && distance(adapt_timeout_words, ADAPT_WORDS) <= 2,
+          "adapt_timeout", $sformatf("adapt_timeout after %0d words, code held at 8 %0d, no_light %0d",
+                                     adapt_timeout_words, ok, no_light));
 
     // Comparator always up
     $display("case always up");
     start_case("tables_always_up.txt", 0, 0, 1);
-    run_until(RUN_WORDS);
-    check(code == 15 && code_at_limit && settled && !adapt_timeout, "settle_at_limit",
-          $sformatf("code %0d, code_at_limit %0d, settled %0d, adapt_timeout %0d",
-                    code, code_at_limit, settled, adapt_timeout));
+    run_to_lock(LOCK_WORDS);
+    run_words(64);
+    check(code == 15 && code_at_limit && settled && locked && !adapt_timeout && !no_light, "settle_at_limit",
+          $sformatf("code %0d, code_at_limit %0d, settled %0d, locked %0d, adapt_timeout %0d",
+                    code, code_at_limit, settled, locked, adapt_timeout));
 
-    // Adaptation
-    $display("case adaptation");
-    adaptation_case("adapt_10m_prbs7", "tables_10m.txt", 0, 1);
-    adaptation_case("adapt_10m_random", "tables_10m.txt", 1, 2);
-    adaptation_case("adapt_50m_prbs7", "tables_50m.txt", 0, 3);
-    adaptation_case("adapt_50m_random", "tables_50m.txt", 1, 4);
+    // Idle pin during adaptation, CTRL idle after training
+    $display("case idle and wake");
+    start_case("tables_50m.txt", 0, 0, 7);
+    run_to_state(STATE_ADAPT, 4000);
+    run_words(300);
+    idle_hold("idle_pin_adapting", 1, held_pin);
+    run_to_lock(LOCK_WORDS);
+    check(locked && distance(code, band_optimum) <= 1, "idle_resumes_adaptation",
+          $sformatf("locked %0d, code %0d, optimum %0d", locked, code, band_optimum));
+    idle_hold("idle_register_locked", 0, held_bit);
+    repeat (2) @(negedge word_clk);
+    check(locked, "idle_relocks", $sformatf("locked %0d", locked));
+    codes_held = held_pin && held_bit && locked;
 
-    // Idle in the middle of adaptation
-    $display("case idle during adaptation");
-    start_case("tables_50m.txt", 0, 0, 5);
-    run_until(1200);
-    idle = 1'b1;
-    run_until(1328);
-    check(!en && !cmp_strobe && int_rst, "idle_pauses_adaptation",
-          $sformatf("en %0d, cmp_strobe %0d, int_rst %0d", en, cmp_strobe, int_rst));
-    idle = 1'b0;
-    run_until(RUN_WORDS);
-    check(settled && (code + 1 >= band_optimum) && (code <= band_optimum + 1), "idle_resumes_adaptation",
-          $sformatf("code %0d, optimum %0d, settled %0d", code, band_optimum, settled));
+    // Half rate from the start, then full rate
+    $display("case half-rate start and change to full rate");
+    start_case("tables_50m_625.txt", 0, 0, 8);
+    run_words(4);
+    reg_write(CTRL, CTRL_ENABLE | CTRL_HALF);
+    run_to_lock(LOCK_WORDS);
+    check(locked && half && entered[STATE_TRIM] >= 0 && trim_ok(rc_trim) && distance(code, band_optimum) <= 1,
+          "half_rate_start", $sformatf("locked %0d, half %0d, rc_trim %0d (nearest %0d), code %0d, optimum %0d",
+                                       locked, half, rc_trim, model.table_trim, code, band_optimum));
+    model.load_table({cases_dir, "/tables_50m.txt"});
+    band_optimum = model.optimum;
+    trims_before = trim_changes;
+    start_word   = words;
+    reg_write(CTRL, CTRL_ENABLE);
+    run_to_state(STATE_TRIM, words + 64);
+    check(state == STATE_TRIM && !half, "rate_change_trims", $sformatf("state %0d, half %0d", state, half));
+    run_to_lock(words + LOCK_WORDS);
+    check(locked && trim_ok(rc_trim) && trim_changes > trims_before && distance(code, band_optimum) <= 1,
+          "full_rate_after_change",
+          $sformatf("locked %0d after %0d words, rc_trim %0d (nearest %0d), trim steps %0d, code %0d, optimum %0d",
+                    locked, words - start_word, rc_trim, model.table_trim, trim_changes - trims_before,
+                    code, band_optimum));
 
-    // Idle after training
-    $display("case idle after training");
-    idle_case(codes_held);
+    // Registers and manual codes, continuing locked at full rate
+    $display("case registers and manual codes");
+    expected_crossings(center, spread);
+    reg_read(CTRL, value);
+    check(value == CTRL_ENABLE, "register_ctrl", $sformatf("CTRL %h", value));
+    reg_read(STATUS, value);
+    check(value[3:0] == STATE_LOCKED && value[4] && value[5] && value[10:6] == 0, "register_status",
+          $sformatf("STATUS %h", value));
+    reg_read(DAC, value);
+    ok = (value == dac);
+    reg_read(CODE, value);
+    ok &= (value == code);
+    reg_read(TRIM, value);
+    ok &= (value == rc_trim);
+    reg_read(GAIN, value);
+    ok &= (value == gain);
+    check(ok, "register_codes", $sformatf("dac %0d, code %0d, rc_trim %0d, gain %0d", dac, code, rc_trim, gain));
+    reg_read(SPREAD, value);
+    check(distance(value, spread) <= 2, "register_spread", $sformatf("SPREAD %0d, expected %0d", value, spread));
+    reg_read(ONES, value);
+    check(value <= 256, "register_ones", $sformatf("ONES %0d", value));
+
+    reg_write(CTRL, CTRL_ENABLE | CTRL_MANUAL);
+    reg_write(DAC, 16'h0055);
+    reg_write(CODE, 16'h0003);
+    reg_write(TRIM, 16'h000c);
+    reg_write(GAIN, 16'h0000);
+    repeat (2) @(negedge word_clk);
+    ok = dac == 8'h55 && code == 3 && rc_trim == 12 && gain == 0 && !locked && int_rst;
+    reg_read(DAC, value);
+    ok &= (value == 16'h0055);
+    reg_read(CODE, value);
+    ok &= (value == 16'h0003);
+    reg_read(TRIM, value);
+    ok &= (value == 16'h000c);
+    reg_read(GAIN, value);
+    ok &= (value == 16'h0000);
+    check(ok, "manual_codes", $sformatf("dac %0d, code %0d, rc_trim %0d, gain %0d, locked %0d",
+                                        dac, code, rc_trim, gain, locked));
+
+    // Step the DAC from all zeros to all ones and count words to the first full word of ones
+    reg_write(DAC, 16'h00ff);
+    repeat (8) @(negedge word_clk);
+    reg_write(DAC, 16'h0000);
+    latency_words = 0;
+    while (word !== 16'hffff && latency_words < 16) begin
+      @(negedge word_clk);
+      latency_words++;
+    end
+    check(latency_words == 4 && latency_words <= dut.calibration.SETTLE_WORDS, "dac_latency",
+          $sformatf("%0d words from the DAC to the word register, calibration waits %0d",
+                    latency_words, dut.calibration.SETTLE_WORDS));
+
+    reg_write(CTRL, CTRL_ENABLE);
+    repeat (2) @(negedge word_clk);
+    check(locked && distance(code, band_optimum) <= 1 && gain == 1, "manual_release",
+          $sformatf("locked %0d, code %0d, gain %0d", locked, code, gain));
+
+    // PRBS checker with injected errors, then saturation
+    $display("case PRBS checker");
+    errors_expected = 37;
+    reg_write(CTRL, CTRL_ENABLE | CTRL_PRBS);
+    prbs_start = words;
+    model.inject_errors(errors_expected, 401);
+    run_words(errors_expected * 401 / 16 + 40);
+    reg_read(PRBS_ERRORS, value);
+    check(value == errors_expected && model.injected == errors_expected, "prbs_errors",
+          $sformatf("PRBS_ERRORS %0d, injected %0d", value, model.injected));
+    start_word = words;
+    reg_read(PRBS_WORDS, value);
+    check(distance(value, start_word - prbs_start) <= 4, "prbs_words",
+          $sformatf("PRBS_WORDS %0d over %0d words", value, start_word - prbs_start));
+
+    // Hold the DAC at its bottom so that every bit reads one
+    reg_write(CTRL, CTRL_ENABLE | CTRL_PRBS | CTRL_MANUAL);
+    reg_write(DAC, 16'h0000);
+    run_words(6000);
+    reg_read(PRBS_ERRORS, value);
+    check(value == 16'hffff, "prbs_errors_saturate", $sformatf("PRBS_ERRORS %h", value));
+    reg_write(CTRL, CTRL_ENABLE);
+    reg_write(PRBS_ERRORS, 16'h0000);
+    reg_read(PRBS_ERRORS, value);
+    check(value == 0, "prbs_clear", $sformatf("PRBS_ERRORS %h after a write", value));
 
     check(word_checks > 0 && word_mismatches == 0, "word_order",
           $sformatf("%0d of %0d words differ from the bytes in order", word_mismatches, word_checks));
+    check(model.control_faults == 0, "adaptation_controls",
+          $sformatf("%0d strobe, reset or swap faults", model.control_faults));
 
+    if (missed == "")
+      missed = " none";
+    $display("missed =%s", missed);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_count());
     $display("dark_timeout = %0d", dark_timeout);
     $display("cal_fail_flagged = %0d", cal_fail_flagged);
     $display("codes_held = %0d", codes_held);
+    $display("settle_words_10m = %0d", settle_words_10m);
+    $display("settle_words_50m = %0d", settle_words_50m);
+    $display("adapt_words_10m = %0d", adapt_words_10m);
+    $display("adapt_words_50m = %0d", adapt_words_50m);
+    $display("adapt_timeout_words = %0d", adapt_timeout_words);
     $display("bits = %0d", model.bits_sent);
     $finish;
   end

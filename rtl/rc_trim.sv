@@ -1,0 +1,153 @@
+// Filter trim from the RC timer
+
+module rc_trim #(
+  parameter int FULL_RATE_COUNT = 200,
+  parameter int COUNT_LIMIT     = 1023,
+  parameter int GAP_WORDS       = 4
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       hold,
+  input  logic       half,
+  input  logic       done_sync,
+  output logic [3:0] trim,
+  output logic       rc_start,
+  output logic       done,
+  output logic       failed
+);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    GAP,
+    RAMP,
+    SEARCH,
+    NEAR_LOW,
+    NEAR_HIGH
+  } phase_t;
+
+  phase_t      phase, next_phase;
+  logic [9:0]  count;
+  logic [9:0]  count_low;
+  logic [1:0]  bit_index;
+  logic [3:0]  result;
+  logic [2:0]  gap_count;
+  logic [9:0]  expected;
+  logic [9:0]  periods;
+  logic [9:0]  error_low, error_high;
+  logic        timed_out;
+  logic        fits;
+
+  assign expected = half ? 10'(FULL_RATE_COUNT / 2) : 10'(FULL_RATE_COUNT);
+
+  // Drop the synchronizer's extra word from the count
+  assign periods = (count == 0) ? 10'd0 : count - 10'd1;
+
+  assign timed_out = (count == 10'(COUNT_LIMIT));
+  assign fits      = !timed_out && (periods <= expected);
+
+  assign error_low  = (count_low > expected) ? count_low - expected : expected - count_low;
+  assign error_high = (periods > expected) ? periods - expected : expected - periods;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      next_phase <= IDLE;
+      trim       <= 4'd8;
+      rc_start   <= 1'b0;
+      done       <= 1'b0;
+      failed     <= 1'b0;
+      count      <= '0;
+      count_low  <= '0;
+      bit_index  <= '0;
+      result     <= '0;
+      gap_count  <= '0;
+    end else begin
+      done <= 1'b0;
+
+      if (start) begin
+        phase      <= GAP;
+        next_phase <= SEARCH;
+        failed     <= 1'b0;
+        result     <= '0;
+        bit_index  <= 2'd3;
+        trim       <= 4'd8;
+        rc_start   <= 1'b0;
+        gap_count  <= '0;
+      end else if (hold) begin
+        // Restart the ramp after idle because the timer was switched off
+        if (phase == RAMP) begin
+          phase     <= GAP;
+          gap_count <= '0;
+        end
+        rc_start <= 1'b0;
+      end else begin
+        case (phase)
+          // Let done fall before the next ramp
+          GAP: begin
+            gap_count <= gap_count + 3'd1;
+            if (gap_count == 3'(GAP_WORDS - 1) && !done_sync) begin
+              phase    <= RAMP;
+              rc_start <= 1'b1;
+              count    <= '0;
+            end
+          end
+
+          // Count word periods until done, or give up at the limit
+          RAMP: begin
+            if (done_sync || count == 10'(COUNT_LIMIT)) begin
+              if (!done_sync)
+                failed <= 1'b1;
+              rc_start <= 1'b0;
+              phase    <= next_phase;
+            end else begin
+              count <= count + 10'd1;
+            end
+          end
+
+          // Keep the bit while the ramp is no longer than expected
+          SEARCH: begin
+            if (fits)
+              result <= trim;
+            if (bit_index == 0) begin
+              trim       <= fits ? trim : result;
+              next_phase <= NEAR_LOW;
+            end else begin
+              trim       <= (fits ? trim : result) |
+                            (4'd1 << (bit_index - 2'd1));
+              bit_index  <= bit_index - 2'd1;
+              next_phase <= SEARCH;
+            end
+            phase     <= GAP;
+            gap_count <= '0;
+          end
+
+          // Ramp the code found, then its upper neighbour
+          NEAR_LOW: begin
+            count_low <= periods;
+            if (trim == 4'd15) begin
+              phase <= IDLE;
+              done  <= 1'b1;
+            end else begin
+              trim       <= trim + 4'd1;
+              next_phase <= NEAR_HIGH;
+              phase      <= GAP;
+              gap_count  <= '0;
+            end
+          end
+
+          // Keep the closer of the two, the lower one on a tie
+          NEAR_HIGH: begin
+            if (error_high >= error_low || timed_out)
+              trim <= trim - 4'd1;
+            phase <= IDLE;
+            done  <= 1'b1;
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
