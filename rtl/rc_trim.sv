@@ -1,9 +1,10 @@
 // Filter trim from the RC timer
 
 module rc_trim #(
-  parameter int FULL_RATE_COUNT = 200,
-  parameter int COUNT_LIMIT     = 1023,
-  parameter int GAP_WORDS       = 4
+  parameter int         FULL_RATE_COUNT = 200,
+  parameter int         COUNT_LIMIT     = 1023,
+  parameter int         GAP_WORDS       = 4,
+  parameter logic [3:0] NOMINAL_TRIM    = 4'd8
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -53,7 +54,7 @@ module rc_trim #(
     if (!rst_n) begin
       phase      <= IDLE;
       next_phase <= IDLE;
-      trim       <= 4'd8;
+      trim       <= NOMINAL_TRIM;
       rc_start   <= 1'b0;
       done       <= 1'b0;
       failed     <= 1'b0;
@@ -71,7 +72,7 @@ module rc_trim #(
         failed     <= 1'b0;
         result     <= '0;
         bit_index  <= 2'd3;
-        trim       <= 4'd8;
+        trim       <= 4'b1000;
         rc_start   <= 1'b0;
         gap_count  <= '0;
       end else if (hold) begin
@@ -86,7 +87,7 @@ module rc_trim #(
           // Let done fall before the next ramp
           GAP: begin
             gap_count <= gap_count + 3'd1;
-            if (gap_count == 3'(GAP_WORDS - 1) && !done_sync) begin
+            if (gap_count == 3'(GAP_WORDS - 1)) begin
               phase    <= RAMP;
               rc_start <= 1'b1;
               count    <= '0;
@@ -96,7 +97,8 @@ module rc_trim #(
           // Count word periods until done, or give up at the limit
           RAMP: begin
             if (done_sync || count == 10'(COUNT_LIMIT)) begin
-              if (!done_sync)
+              // A done that never fell is as broken as one that never rises
+              if (!done_sync || count < 10'd2)
                 failed <= 1'b1;
               rc_start <= 1'b0;
               phase    <= next_phase;
@@ -125,7 +127,11 @@ module rc_trim #(
           // Ramp the code found, then its upper neighbour
           NEAR_LOW: begin
             count_low <= periods;
-            if (trim == 4'd15) begin
+            if (failed) begin
+              trim  <= NOMINAL_TRIM;
+              phase <= IDLE;
+              done  <= 1'b1;
+            end else if (trim == 4'd15) begin
               phase <= IDLE;
               done  <= 1'b1;
             end else begin
@@ -138,7 +144,9 @@ module rc_trim #(
 
           // Keep the closer of the two, the lower one on a tie
           NEAR_HIGH: begin
-            if (error_high >= error_low || timed_out)
+            if (timed_out)
+              trim <= NOMINAL_TRIM;
+            else if (error_high >= error_low)
               trim <= trim - 4'd1;
             phase <= IDLE;
             done  <= 1'b1;

@@ -180,13 +180,16 @@ module citral_tb;
     spread = low_crossing - high_crossing;
   endtask
 
-  // Trim is right if it is the table's nearest, or within one word period of it
+  // Trim must be the search's pick and within one word period of the nearest ramp
   function automatic bit trim_ok(input int trim);
     int target_ps, error_found, error_best;
-    target_ps   = 200 * 12800;
+    target_ps  = 200 * 12800;
+    error_best = -1;
+    for (int t = 0; t < 16; t++)
+      if (error_best < 0 || distance(model.ramp_ns[t] * 1000, target_ps) < error_best)
+        error_best = distance(model.ramp_ns[t] * 1000, target_ps);
     error_found = distance(model.ramp_ns[trim] * 1000, target_ps);
-    error_best  = distance(model.ramp_ns[model.table_trim] * 1000, target_ps);
-    return (trim == model.table_trim) || (error_found - error_best < 12800);
+    return (trim == model.table_trim) && (error_found - error_best < ((model.bit_rate_mbps == 625) ? 25600 : 12800));
   endfunction
 
   function automatic bit flags_clear();
@@ -209,7 +212,7 @@ module citral_tb;
     settle_words = last_outside + 1;
     adapt_words  = (settle_words > entered[STATE_ADAPT]) ? settle_words - entered[STATE_ADAPT] : 0;
     check(trim_ok(rc_trim), {name, "_trim"},
-          $sformatf("rc_trim %0d, nearest %0d", rc_trim, model.table_trim));
+          $sformatf("rc_trim %0d, expected %0d", rc_trim, model.table_trim));
     if (!random)
       check(dac >= center - 1.0 && dac <= center + 1.0, {name, "_dac"},
             $sformatf("dac %0d, crossings' midpoint %.1f", dac, center));
@@ -396,6 +399,16 @@ module citral_tb;
           $sformatf("locked %0d after %0d words, no_light %0d, code %0d", locked, words - start_word,
                     no_light, code));
 
+    // RC timer whose done never rises
+    $display("case RC timer that never finishes");
+    start_case("tables_50m.txt", 0, 0, 9);
+    model.timer_stuck = 1;
+    run_to_state(STATE_CAL, 8000);
+    start_word = words;
+    reg_read(STATUS, value);
+    check(state == STATE_CAL && value[10] && rc_trim == 8 && start_word < 6 * 1030 + 100, "trim_time_out",
+          $sformatf("state %0d at word %0d, trim failed %0d, rc_trim %0d", state, start_word, value[10], rc_trim));
+
     // Comparator alternating every decision
     $display("case adaptation time-out");
     start_case("tables_50m.txt", 0, 0, 6);
@@ -442,7 +455,7 @@ module citral_tb;
     reg_write(CTRL, CTRL_ENABLE | CTRL_HALF);
     run_to_lock(LOCK_WORDS);
     check(locked && half && entered[STATE_TRIM] >= 0 && trim_ok(rc_trim) && distance(code, band_optimum) <= 1,
-          "half_rate_start", $sformatf("locked %0d, half %0d, rc_trim %0d (nearest %0d), code %0d, optimum %0d",
+          "half_rate_start", $sformatf("locked %0d, half %0d, rc_trim %0d (expected %0d), code %0d, optimum %0d",
                                        locked, half, rc_trim, model.table_trim, code, band_optimum));
     model.load_table({cases_dir, "/tables_50m.txt"});
     band_optimum = model.optimum;
@@ -454,7 +467,7 @@ module citral_tb;
     run_to_lock(words + LOCK_WORDS);
     check(locked && trim_ok(rc_trim) && trim_changes > trims_before && distance(code, band_optimum) <= 1,
           "full_rate_after_change",
-          $sformatf("locked %0d after %0d words, rc_trim %0d (nearest %0d), trim steps %0d, code %0d, optimum %0d",
+          $sformatf("locked %0d after %0d words, rc_trim %0d (expected %0d), trim steps %0d, code %0d, optimum %0d",
                     locked, words - start_word, rc_trim, model.table_trim, trim_changes - trims_before,
                     code, band_optimum));
 

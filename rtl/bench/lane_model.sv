@@ -23,7 +23,6 @@ module lane_model #(
 );
 
   localparam int FULL_HALF_WORD_PS = 6400;
-  localparam int TARGET_RAMP_PS    = 200 * 2 * FULL_HALF_WORD_PS;
   localparam int LOW_GAIN_SPREAD   = 60;
 
   // Table contents
@@ -51,6 +50,7 @@ module lane_model #(
   bit     random_data;
   bit     light;
   bit     alternate;
+  bit     timer_stuck;
   integer data_seed;
   integer drift_seed;
   integer garbage_seed;
@@ -229,24 +229,33 @@ module lane_model #(
 
     // The table was made at the gain and trim that the logic should choose
     table_gain = (spread_codes > LOW_GAIN_SPREAD) ? 0 : 1;
-    table_trim = nearest_trim();
+    table_trim = search_trim();
   endtask
 
-  // Trim whose ramp is nearest to 200 full-rate words, the lower one on a tie
-  function automatic int nearest_trim();
-    int best, error, best_error;
-    best       = 0;
-    best_error = -1;
-    for (int t = 0; t < 16; t++) begin
-      error = ramp_ns[t] * 1000 - TARGET_RAMP_PS;
-      if (error < 0)
-        error = -error;
-      if (best_error < 0 || error < best_error) begin
-        best       = t;
-        best_error = error;
-      end
+  // Word periods that the logic counts on a ramp; done rises 1 ps late so it never meets an edge
+  function automatic int ramp_count(input int trim, input bit half_rate);
+    int period_ps;
+    period_ps = half_rate ? 4 * FULL_HALF_WORD_PS : 2 * FULL_HALF_WORD_PS;
+    return (ramp_ns[trim] * 1000 + 1 + period_ps - 1) / period_ps;
+  endfunction
+
+  // Trim that the logic's search picks at the table's rate, where the table's drift holds
+  function automatic int search_trim();
+    bit half_rate;
+    int expected, found, error_found, error_next;
+    half_rate = (bit_rate_mbps == 625);
+    expected  = half_rate ? 100 : 200;
+    found     = 0;
+    for (int t = 0; t < 16; t++)
+      if (ramp_count(t, half_rate) <= expected)
+        found = t;
+    if (found < 15) begin
+      error_found = ramp_count(found, half_rate) - expected;
+      error_next  = ramp_count(found + 1, half_rate) - expected;
+      if ((error_next < 0 ? -error_next : error_next) < (error_found < 0 ? -error_found : error_found))
+        found++;
     end
-    return best;
+    return found;
   endfunction
 
   // Restart the data and comparator streams
@@ -258,6 +267,7 @@ module lane_model #(
     garbage_seed   = seed * 104729 + 3;
     light          = 1;
     alternate      = 0;
+    timer_stuck    = 0;
     inject_left    = 0;
     injected       = 0;
     prbs_state     = 7'h7f;
@@ -420,11 +430,11 @@ module lane_model #(
   // RC timer: done rises one ramp after start, at the trim of that moment
   always @(posedge rc_start) begin
     ramp_id++;
-    ramp_end <= #(ramp_ns[rc_trim] * 1000) ramp_id;
+    ramp_end <= #(ramp_ns[rc_trim] * 1000 + 1) ramp_id;
   end
 
   always @(ramp_end) begin
-    if (ramp_end == ramp_id && rc_start)
+    if (ramp_end == ramp_id && rc_start && !timer_stuck)
       rc_done = 1'b1;
   end
 
