@@ -1,58 +1,127 @@
 # CITRAL logic
 
-The logic runs on `word_clk` alone and is held in reset until `rstb` has been high for two rising edges of `word_clk`. It assembles the 16-bit words, brings the receiver up, calibrates the input DAC, chooses the postamplifier gain and adapts the CTLE code. The top level is `citral_logic` in `citral_logic.sv`, with one module a file.
+The logic runs on `word_clk` alone and is held in reset until `rstb` has been high for two rising edges of `word_clk`. It assembles the 16-bit words, brings the receiver up, trims the adaptation filter, calibrates the input DAC, chooses the postamplifier gain, adapts the CTLE code and checks PRBS7 data. A synchronous register port gives you control and status. The top level is `citral_logic` in `citral_logic.sv`, with one module a file.
 
 ## Ports
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| `word_clk` | in | 1 | word clock from the demultiplexer, 78.125 MHz |
+| `word_clk` | in | 1 | word clock from the demultiplexer, 78.125 MHz (39.0625 MHz at half rate) |
 | `rstb` | in | 1 | chip reset, active low |
 | `byte_in` | in | 8 | demultiplexer byte (`byte0` to `byte7`, bit 0 earliest) |
 | `adapt_cmp` | in | 1 | latched adaptation comparator, high asks for a higher code |
-| `idle` | in | 1 | idle request |
+| `idle` | in | 1 | idle request, asynchronous, ORed with the CTRL idle bit |
+| `rc_done` | in | 1 | `rc_timer` ramp finished, asynchronous |
+| `reg_addr` | in | 5 | register address |
+| `reg_wdata` | in | 16 | register write data |
+| `reg_we` | in | 1 | register write, taken on the rising edge |
+| `reg_rdata` | out | 16 | register read data, one word after the address |
 | `word` | out | 16 | word register, bit 0 earliest |
 | `dac` | out | 8 | input DAC code |
 | `code` | out | 4 | CTLE code |
 | `gain` | out | 1 | postamplifier gain, high when 1 |
-| `rc_trim` | out | 3 | filter trim, held at 4 |
-| `half` | out | 1 | half rate, held at 0 |
+| `rc_trim` | out | 4 | filter and timer trim |
+| `rc_start` | out | 1 | `rc_timer` start, high for one ramp |
+| `half` | out | 1 | half rate, from the CTRL register |
 | `det_swap` | out | 1 | detector swap, toggles every word while adapting |
 | `int_rst` | out | 1 | integrator reset |
 | `cmp_strobe` | out | 1 | adaptation comparator strobe |
 | `en` | out | 1 | data path enable |
-| `locked` | out | 1 | bring-up finished and not idle |
-| `no_light` | out | 1 | no light found within the time-out |
+| `locked` | out | 1 | bring-up finished, not idle and not in manual mode |
+| `no_light` | out | 1 | no light found within the calibration time-out |
 | `cal_failed` | out | 1 | DAC calibration found one crossing or none |
 | `adapt_timeout` | out | 1 | adaptation not settled within its time-out |
 | `code_at_limit` | out | 1 | adaptation settled at an end stop |
 | `settled` | out | 1 | adaptation settled |
 
-The RTL names the byte input `byte_in` because `byte` is a SystemVerilog keyword.
+The RTL names the byte input `byte_in` because `byte` is a SystemVerilog keyword. The `idle` pin and `rc_done` each pass through two synchronizer flops.
 
-## Word assembly
+## Registers
 
-The byte present at the falling edge of `word_clk` is the earlier one and goes to `word[7:0]`. On the rising edge the word register is loaded with the current byte in `word[15:8]` and the stored byte below it.
+A write takes effect on the rising edge where `reg_we` is high. A read returns the addressed register one rising edge after the address is applied. Unused addresses read 0.
+
+| Address | Name | Access | Contents | Reset |
+|---|---|---|---|---|
+| 0 | `CTRL` | read/write | control bits, below | 0x0001 |
+| 1 | `STATUS` | read | status bits, below | 0x0000 |
+| 2 | `DAC` | read, write in manual mode | `dac` in bits 7:0 | 0x0020 |
+| 3 | `CODE` | read, write in manual mode | `code` in bits 3:0 | 0x0000 |
+| 4 | `TRIM` | read, write in manual mode | `rc_trim` in bits 3:0 | 0x0008 |
+| 5 | `GAIN` | read, write in manual mode | `gain` in bit 0 | 0x0001 |
+| 6 | `PRBS_ERRORS` | read, write clears | bit errors of the PRBS checker, saturating at 0xFFFF | 0x0000 |
+| 7 | `PRBS_WORDS` | read, write clears | words compared by the PRBS checker, saturating at 0xFFFF | 0x0000 |
+| 8 | `ONES` | read | ones counted in the last calibration window (0 to 256) | 0x0000 |
+| 9 | `SPREAD` | read | DAC codes between the 75 % and 25 % crossings of the last calibration | 0x0000 |
+
+A write to either PRBS count clears both.
+
+| `CTRL` bit | Name | Function |
+|---|---|---|
+| 0 | enable | low holds the sequencer in its start wait with `en` low, and a rising edge starts a full bring-up |
+| 1 | idle | idle, ORed with the `idle` pin |
+| 2 | half | half rate, drives `half`; a change repeats the trim, the calibration and the adaptation |
+| 3 | track | the adaptation keeps running after it has settled |
+| 4 | manual | `dac`, `code`, `rc_trim` and `gain` come from their registers, and the sequencer pauses |
+| 5 | prbs | PRBS checker enable; a rising edge clears both counts |
+
+| `STATUS` bits | Contents |
+|---|---|
+| 3:0 | sequencer state, below |
+| 4 | `locked` |
+| 5 | `settled` |
+| 6 | `cal_failed` |
+| 7 | `no_light` |
+| 8 | `adapt_timeout` |
+| 9 | `code_at_limit` |
+| 10 | trim failed (a ramp reached the count limit, or `rc_done` never fell) |
+
+| State | Name | Step |
+|---|---|---|
+| 0 | wait | start wait, `en` low |
+| 1 | wake | `en` high, analog blocks settle |
+| 2 | trim | filter trim on `rc_timer` |
+| 3 | first calibration | DAC calibration at the reset gain |
+| 4 | second calibration | DAC calibration at the chosen gain |
+| 5 | retry | wait before the next calibration |
+| 6 | adapt | CTLE adaptation |
+| 7 | locked | running, light monitored |
+
+In manual mode the code registers hold the values that were in force when you set the manual bit, and your writes to `DAC`, `CODE`, `TRIM` and `GAIN` go straight to the outputs. When you clear the bit, the trained codes return and the sequencer resumes.
 
 ## Bring-up
 
-After reset release the sequencer waits 64 words, raises `en`, waits 8 words more for the analog blocks to wake, and runs the DC calibration. The spread it measures sets `gain` (low above 60 codes, high otherwise), and the calibration is run once more at that gain. The CTLE adaptation follows, and `locked` rises when it has settled.
+After reset release the sequencer waits 64 words, raises `en`, waits 8 words for the analog blocks to wake, and trims the filter. The DAC calibration follows. The spread that it measures sets `gain` (low above 60 codes, high otherwise), and the calibration is run once more at that gain. The CTLE adaptation comes last, and `locked` rises when it has settled.
+
+| Step | Limit | On the limit |
+|---|---|---|
+| start wait | 64 words | `en` rises |
+| wake | 8 words | trim starts |
+| trim, one ramp | 1023 word periods | ramp ends, trim failed flagged, nominal trim 8 kept |
+| calibration without light | retried every 1024 words | `no_light` raised 16384 words after the step began, retries go on |
+| calibration with one crossing or none | retried every 1024 words | `cal_failed` raised at once, retries go on |
+| adaptation | 8192 words | `adapt_timeout` raised, adaptation goes on |
+
+A later calibration that finds light clears `no_light` and `cal_failed`. `no_light` and `adapt_timeout` are separate, because a dark receiver never reaches the adaptation.
+
+## Filter trim
+
+The trim is a successive approximation on `rc_timer`, whose ramp time grows with the trim code. For each bit from the MSB down, the logic sets the trial code, raises `rc_start`, counts `word_clk` periods until the synchronized `rc_done`, and keeps the bit when the count is at most the expected count. It then ramps the code found and the code above it, and keeps the closer of the two (the lower one on a tie). The expected count is 200 at full rate and 100 at half rate, because `word_clk` halves while the target ramp time of 2560 ns stays. `rc_start` is low for 4 words between ramps so that `rc_done` can fall. A trim takes about 1250 words at full rate and 630 at half rate.
 
 ## DC calibration
 
-Each probe sets the DAC, lets 4 words pass for the change to reach the word register, and counts the ones of the next 16 words (256 bits). The DAC is first probed at codes 0 and 255. Two binary searches then find the highest code whose count is at least 192 (75 %) and the highest code whose count is at least 64 (25 %). A calibration takes about 360 words.
+The CTLE is held at code 0 while the DAC is calibrated, because at 10 m the overshoot of a mid-range code spreads the one levels past the top of the DAC at ss. Each probe sets the DAC, lets 6 words pass for the change to reach the word register, and counts the ones of the next 16 words (256 bits). The 6-word wait covers the transistor lane's measured latency of up to 3.5 words and the testbench's 4 words. The DAC is first probed at codes 0 and 255. Two binary searches then find the highest code whose count is at least 192 (75 %) and the highest code whose count is at least 64 (25 %). A calibration takes about 400 words.
 
 | Result | Condition | Action |
 |---|---|---|
-| light | both levels crossed and the spread is at least 8 codes | DAC set halfway between the two crossings |
+| light | both levels crossed and the spread is at least 8 codes | DAC set halfway between the two crossings, rounded up |
 | no light | both levels crossed, spread under 8 codes | retried every 1024 words |
 | failed | one level or neither is crossed between codes 0 and 255 | `cal_failed` raised, retried every 1024 words |
 
-A level counts as crossed only when the probe at code 0 is at or above it and the probe at code 255 below it. If no calibration has found light 16384 words after reset release, `no_light` and `adapt_timeout` are raised, and the retries go on. A later calibration that finds light clears `no_light` and `cal_failed`.
+A level counts as crossed only when the probe at code 0 is at or above it and the probe at code 255 below it.
 
 ## CTLE adaptation
 
-The CTLE is held at code 0 while the DAC is calibrated, because at 10 m the overshoot of a mid-range code spreads the one levels past the top of the DAC at ss. The adaptation starts at code 8, and a decision is made every 32 words.
+The adaptation starts at code 8 and makes a decision every 32 words.
 
 | Word of the decision | `int_rst` | `cmp_strobe` |
 |---|---|---|
@@ -60,29 +129,96 @@ The CTLE is held at code 0 while the DAC is calibrated, because at 10 m the over
 | 2 to 31 | low | low |
 | 32 | low | high |
 
-`det_swap` toggles every word, so the 30 integrating words hold 15 words in each swap state. The strobe rises at the start of word 32, one word before the next integrator reset, so the StrongARM never decides while the reset switch closes. The latched `adapt_cmp` is sampled on the edge that ends word 32.
+`det_swap` toggles every word, so the 30 integrating words hold 15 words in each swap state. The strobe rises at the start of word 32, one word before the next integrator reset, so the comparator never decides while the reset switch is closed. The latched `adapt_cmp` is sampled on the edge that ends word 32.
 
-Each decision adds one to an up/down count (`adapt_cmp` high) or subtracts one. The code steps up at +4 and down at -4, and the count is cleared on every step.
+Each decision adds one to an up/down count (`adapt_cmp` high) or subtracts one. The code steps up at +4 and down at -4, and the count is cleared on every step. A comparator that alternates on every decision therefore never steps the code.
 
-The code is settled on the step that completes four direction reversals within the last 16 code steps. At an end stop the count saturates at +4 or -4 instead of stepping, and 16 decisions in a row that leave the count on the outward side settle the code at its limit with `code_at_limit` raised. Once settled the code is held, `int_rst` stays high and the strobe stops. An adaptation that has run 8192 words without settling raises `adapt_timeout` and goes on.
+A reversal is a step against the direction of the step before it, and its turning point is the code it leaves. The code is settled on the step that completes four reversals within the last 16 code steps, and the settled code is the middle of the last two turning points, rounded down. At an end stop the count saturates at +4 or -4 instead of stepping, and 16 decisions in a row that push outward settle the code at its limit with `code_at_limit` raised. Once settled the code is held, `int_rst` stays high and the strobe stops, unless the CTRL track bit is set. An adaptation that has run 8192 words without settling raises `adapt_timeout` and goes on.
+
+## Light monitor
+
+While locked, the sequencer counts the ones of 64 words in every 80 (the first 16 words of each window are skipped). Fewer than 128 or more than 896 ones (1/8 or 7/8 of the bits) means that the data has stopped toggling. The sequencer then drops `locked`, parks the CTLE at code 0 and calibrates again, with the no-light time-out counted afresh.
+
+## Rate change
+
+Writing the CTRL half bit changes `half` at once, and the bench clock must follow it. The sequencer parks the CTLE, waits the 8 wake words, and repeats the trim, both calibrations and the adaptation at the new rate. A rate chosen during the start wait takes effect before the first trim.
 
 ## Idle
 
-While `idle` is high, `en` and `locked` are low, every counter is paused, `int_rst` is held high, and the codes, the gain and the trim stay in their registers. When `idle` falls, `en` rises with the held codes, and an interrupted probe or decision restarts from its first word.
+While idle (pin or CTRL bit) is high, `en` and `locked` are low, every counter is paused, `int_rst` is held high, `rc_start` is low, and the codes, the gain, the trim and the rate stay in their registers. When idle falls, `en` rises with the held codes, and an interrupted probe, ramp or decision restarts from its first word. `en` falls two words after the pin rises, because of the synchronizer.
+
+## PRBS checker
+
+The checker compares each word against the x^7 + x^6 + 1 sequence, oldest bit first. When you enable it, the first word seeds its generator from the last 7 received bits, and every later word is compared bit by bit. A word with more than 4 bit errors means that the checker is out of step, so it seeds again from that word. Every compared word adds to `PRBS_WORDS` and its bit errors to `PRBS_ERRORS`, both saturating. An isolated bit error counts exactly once.
+
+## Word assembly
+
+The byte present at the falling edge of `word_clk` is the earlier one and goes to `word[7:0]`. On the rising edge the word register is loaded with the current byte in `word[15:8]` and the stored byte below it.
 
 ## Testbench
 
-`python3 benches/logic.py` compiles the logic with the lane model (`rtl/bench/lane_model.sv`) and runs `rtl/bench/citral_tb.sv` in Icarus. The model turns PRBS7 or random bits into slicer decisions from the cursors of a logic table and the current DAC and CTLE codes, with a latency of 2 words, and answers each strobe with a draw against the table's `up` probability. The test tables are in `tests/cases/`.
+Run `python3 benches/logic.py`. It compiles the logic with the lane stand-in (`rtl/bench/lane_model.sv`) and runs `rtl/bench/citral_tb.sv` in Icarus, echoing each case and check as it runs. It ends with the figures below, the list of missed checks and its CPU seconds.
+
+The stand-in reads a logic table and generates `word_clk`, halving it while `half` is high. It turns PRBS7 or random bits into slicer decisions from the table's cursors and the DAC and CTLE codes, four words after the logic changes them. Bits are random when `half` does not match the table's rate, and zero while `en` is low. Its comparator integrates, once per word while `int_rst` is low, the table's drift at the current code plus `mismatch_uv`, whose sign follows `det_swap`. The drift is the PRBS7 mean, or a seeded Gaussian draw with the table's mean and sigma for random data. The comparator decides on the rising `cmp_strobe` against `cmp_offset_uv`. Its `rc_timer` raises `rc_done` `rc_ramp_ns` after `rc_start` rises, at the trim of that moment. Every control changes what the stand-in returns:
+
+| Control | Effect in the stand-in |
+|---|---|
+| `dac`, `code` | slicer threshold and cursors |
+| `en` | bits forced to zero, no drift |
+| `half` | clock period, and random bits against a table of the other rate |
+| `rc_trim`, `rc_start` | ramp time of the timer, and the drift read one code higher for each trim step above the trim that the table was made at |
+| `gain` | drift four times larger or smaller than at the gain that the table was made at (low gain above 60 spread codes) |
+| `det_swap`, `int_rst`, `cmp_strobe` | sign of the mismatch, integration window, decision |
+
+The stand-in fails a check when a strobe overlaps `int_rst`, or when a decision integrates unequal numbers of words in the two `det_swap` states.
+
+A table is a text file of records, one a line, and `#` starts a comment. Every record below is required, each once, as integers, in any order. A missing, repeated, unknown, out-of-range or unparsable record stops the run.
+
+| Record | Values |
+|---|---|
+| `corner` | corner name |
+| `length_m` | fibre length |
+| `bit_rate_mbps` | 1250 or 625 |
+| `low_na` | photocurrent of a long run of zeros, nA |
+| `dac_step_na`, `offset_na` | DAC step and threshold offset referred to the photodiode, nA |
+| `cursor <code> <k> <na>` | pulse cursor k (-2 to 6) at each code 0 to 15, nA |
+| `drift <code> <prbs7_uv> <random_uv> <sigma_uv>` | integrated plate voltage per word at each code, positive asks for a higher code |
+| `mismatch_uv` | plate voltage per word from mismatch with `det_swap` low |
+| `cmp_offset_uv` | comparator offset referred to the plates |
+| `rc_ramp_ns <trim> <ns>` | timer ramp at each trim 0 to 15 |
+| `optimum` | eye-height optimum code |
+| `spread_codes` | calibration spread that the model expects |
+
+The tables in `tests/cases/` are hand-made test inputs. The model writes tables in the same format for each run.
 
 | Case | Pass condition |
 |---|---|
-| reset | every output known, `en` low, `int_rst` high, code 0, no flag |
-| calibration, 10 and 50 m, offsets 0 and ±40 µA | DAC within one code of the midpoint of the crossings, no flag, expected gain |
-| one-sided table | `cal_failed` raised |
-| no light | `no_light` and `adapt_timeout` low at word 16000 and raised at word 16384 |
-| always up | code 15, `code_at_limit` and `settled` raised, no time-out |
-| adaptation, 10 and 50 m, PRBS7 and random | code within one of the optimum, under 4096 settle words, no time-out |
-| idle during adaptation and after training | adaptation resumes, codes held, `en` back high |
+| reset | every output known, `en` low, `int_rst` high, `rc_start` low, code 0, no flag |
+| bring-up, 10 and 50 m, PRBS7 and random | trim equal to the search's pick and within one word period of the nearest ramp, DAC within one code of the crossings' midpoint (PRBS7), expected gain, locked, code within one of the optimum, under 4096 words from the adaptation start, no flag |
+| calibration, 10 and 50 m, offsets of ±40 µA | DAC within one code of the midpoint, expected gain, no flag |
+| one-sided table | `cal_failed` raised, `no_light` and `adapt_timeout` low, not locked |
+| no light | `no_light` raised 16384 ± 2 words after the calibration step began and not before, `adapt_timeout` low |
+| light lost after lock | `locked` falls and the calibration restarts within 400 words, `no_light` 16384 ± 2 words later, relock when the light returns |
+| RC timer that never finishes | trim failed flagged, nominal trim 8, calibration reached |
+| adaptation time-out | comparator alternating on every decision, code held at 8, `adapt_timeout` 8192 ± 2 words after the adaptation starts, `no_light` low |
+| always up | code 15, `code_at_limit` and `locked`, no time-out |
+| idle and wake | pin during adaptation and CTRL bit after lock, `en` low within 3 words, every code held for 256 words, adaptation resumes and locks |
+| half rate, then full rate | locked at half rate with the same trim at 100 counts, the trim repeated after the change, locked at full rate |
+| registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
+| PRBS checker | exactly 37 injected errors counted, word count within 4, errors saturate at 0xFFFF, a write clears the counts |
 | word order | every word equals the two bytes in the order they arrived |
+| adaptation controls | no strobe during reset, equal words in both swap states in every decision |
 
-Word counts in the testbench start at reset release. `tools/train.py` runs the same model in `rtl/bench/train_tb.sv` for a bounded number of words and returns the codes, the flags and the code trace.
+| Figure | Meaning |
+|---|---|
+| `failures` | failed checks |
+| `unknown_outputs` | outputs seen unknown at any falling edge |
+| `dark_timeout` | no-light case passed |
+| `cal_fail_flagged` | one-sided case passed |
+| `codes_held` | both idle cases held every code and relocked |
+| `settle_words_10m`, `settle_words_50m` | worst words from reset release until the code stayed within one of the optimum |
+| `adapt_words_10m`, `adapt_words_50m` | the same from the adaptation start |
+| `adapt_timeout_words` | words from the adaptation start to `adapt_timeout` |
+| `bits` | bits generated by the stand-in |
+
+Word counts start at reset release. `tools/train.py` runs the same stand-in in `rtl/bench/train_tb.sv` for a bounded number of words and returns the codes, the flags and the code trace. Its `settle_words` counts from the adaptation start and `bringup_words` from reset release. With `stop_after_trim=True` the run ends once the trim is done. A 625 Mb/s table makes it select half rate during the start wait.
