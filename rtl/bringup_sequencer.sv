@@ -29,6 +29,7 @@ module bringup_sequencer #(
   output logic        cal_start,
   output logic        adapt_start,
   output logic        adapt_park,
+  output logic        abort,
   output logic        no_light,
   output logic        cal_failed_flag,
   output logic        locked
@@ -89,6 +90,7 @@ module bringup_sequencer #(
       cal_start       <= 1'b0;
       adapt_start     <= 1'b0;
       adapt_park      <= 1'b0;
+      abort           <= 1'b0;
       no_light        <= 1'b0;
       cal_failed_flag <= 1'b0;
       monitor_count   <= '0;
@@ -98,6 +100,7 @@ module bringup_sequencer #(
       cal_start   <= 1'b0;
       adapt_start <= 1'b0;
       adapt_park  <= 1'b0;
+      abort       <= 1'b0;
 
       if (!enable) begin
         // Start over when enabled again
@@ -107,12 +110,15 @@ module bringup_sequencer #(
         no_light        <= 1'b0;
         cal_failed_flag <= 1'b0;
         rate            <= half;
+        adapt_park      <= 1'b1;
+        abort           <= 1'b1;
       end else if (state != WAIT && half != rate) begin
         // Repeat trim, calibration and adaptation at the new rate
         rate       <= half;
         state      <= WAKE;
         step_words <= '0;
         adapt_park <= 1'b1;
+        abort      <= 1'b1;
       end else if (idle || hold) begin
         monitor_count <= '0;
         monitor_ones  <= '0;

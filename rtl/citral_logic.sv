@@ -39,7 +39,7 @@ module citral_logic (
   logic        cal_start, cal_done, cal_light, cal_failed_result;
   logic [7:0]  cal_spread;
   logic [8:0]  cal_ones;
-  logic        adapt_start, adapt_park;
+  logic        adapt_start, adapt_park, abort;
   logic [7:0]  trained_dac, manual_dac;
   logic [3:0]  trained_code, manual_code;
   logic [3:0]  trained_trim, manual_trim;
@@ -98,6 +98,7 @@ module citral_logic (
     .cal_start       (cal_start),
     .adapt_start     (adapt_start),
     .adapt_park      (adapt_park),
+    .abort           (abort),
     .no_light        (no_light),
     .cal_failed_flag (cal_failed),
     .locked          (locked)
@@ -107,6 +108,7 @@ module citral_logic (
     .clk       (word_clk),
     .rst_n     (rst_n),
     .start     (trim_start),
+    .abort     (abort),
     .hold      (idle_any || manual),
     .half      (half),
     .done_sync (rc_done_sync),
@@ -120,6 +122,7 @@ module citral_logic (
     .clk         (word_clk),
     .rst_n       (rst_n),
     .start       (cal_start),
+    .abort       (abort),
     .hold        (idle_any || manual),
     .word        (word),
     .dac         (trained_dac),

@@ -8,6 +8,7 @@ module dc_calibration #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        abort,
   input  logic        hold,
   input  logic [15:0] word,
   output logic [7:0]  dac,
@@ -90,6 +91,8 @@ module dc_calibration #(
         dac        <= 8'd0;
         word_count <= '0;
         ones       <= '0;
+      end else if (abort) begin
+        phase <= IDLE;
       end else if (hold) begin
         // Restart the probe window on leaving idle
         word_count <= '0;

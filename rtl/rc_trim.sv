@@ -9,6 +9,7 @@ module rc_trim #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       abort,
   input  logic       hold,
   input  logic       half,
   input  logic       done_sync,
@@ -75,6 +76,9 @@ module rc_trim #(
         trim       <= 4'b1000;
         rc_start   <= 1'b0;
         gap_count  <= '0;
+      end else if (abort) begin
+        phase    <= IDLE;
+        rc_start <= 1'b0;
       end else if (hold) begin
         // Restart the ramp after idle because the timer was switched off
         if (phase == RAMP) begin

@@ -555,6 +555,21 @@ module citral_tb;
     reg_read(PRBS_ERRORS, value);
     check(value == 0, "prbs_clear", $sformatf("PRBS_ERRORS %h after a write", value));
 
+    // Disable and enable again through CTRL
+    $display("case CTRL enable");
+    reg_write(CTRL, 16'h0000);
+    repeat (2) @(negedge word_clk);
+    reg_read(STATUS, value);
+    check(!en && !locked && !rc_start && int_rst && value[3:0] == 0, "disable",
+          $sformatf("en %0d, locked %0d, state %0d", en, locked, value[3:0]));
+    trims_before = trim_changes;
+    start_word   = words;
+    reg_write(CTRL, CTRL_ENABLE);
+    run_to_lock(words + LOCK_WORDS);
+    check(locked && trim_changes > trims_before && trim_ok(rc_trim) && distance(code, band_optimum) <= 1,
+          "enable_relocks", $sformatf("locked %0d after %0d words, rc_trim %0d, code %0d", locked,
+                                      words - start_word, rc_trim, code));
+
     check(word_checks > 0 && word_mismatches == 0, "word_order",
           $sformatf("%0d of %0d words differ from the bytes in order", word_mismatches, word_checks));
     check(model.control_faults == 0, "adaptation_controls",
