@@ -56,11 +56,17 @@ Each note records a design failure met while the first cut of the lane was built
 
 ## Logic
 
-**Keywords as names.** ``byte`` and ``table`` are SystemVerilog keywords, so the port is ``byte_in`` and the bench argument ``table_name``.
+**Keywords as names.** ``byte``, ``table`` and ``checker`` are SystemVerilog keywords, so the port is ``byte_in``, the bench argument ``table_name`` and the PRBS checker instance ``prbs``.
 
 **Garbled tables accepted.** ``$sscanf`` with ``%d`` read ``x123`` as unknown, and a two-state ``int`` turned it into 0. The reader now parses into four-state integers and fails on any unknown.
 
 **Settle window too slow.** With a window of 64 decisions, 2 of 80 seeded runs took over 4095 words, because the code wandered two codes away while waiting for its fourth reversal. The window now counts code steps (0 of 80 over, worst 3615 words on random data).
+
+**Trim hung on a stuck timer.** The first trim waited for ``rc_done`` to fall before each ramp, so a timer whose output stayed high held the sequencer in the trim step for good. Each ramp now starts after a fixed 4-word gap, a ``rc_done`` that is already high within two word periods counts as a failed ramp like one that reaches the 1023 limit, and a failed trim keeps the nominal code 8 with the flag in ``STATUS``.
+
+**Stand-in trim off by a code.** The lane stand-in first took the trim whose ramp was nearest 2560 ns as the one its table was made at. The logic counts whole word periods, so on a near tie it can pick the neighbour, and the stand-in would then read the drift one code away and move the balance, although the table was made at the logic's trim. The stand-in now applies the logic's own search rule, with the count quantization at the table's rate, and the bench checks the pick against the continuous nearest within one word period.
+
+**Calibration spread marginal at 50 m (open).** At code 0 the hand-made 50 m table gives a spread of 9 codes between the 25 % and 75 % crossings, against the no-light threshold of 8. With random data the second calibration read no light once and waited 1024 words for its retry, which put the settle from reset release at 4156 words (256 words from the adaptation start). The bench holds the 4096-word limit from the adaptation start and prints both counts. The spread at code 0 of the model's 50 m tables decides whether the threshold or the calibration code must change.
 
 ## Model and lane
 
