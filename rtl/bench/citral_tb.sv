@@ -100,6 +100,21 @@ module citral_tb;
     end
   end
 
+  // Compare every finished ramp's count with the word periods the stand-in's timer took
+  int ramp_checks, ramp_mismatches;
+
+  always @(negedge rc_start) begin
+    if (rc_done && !model.timer_stuck) begin
+      ramp_checks++;
+      if (dut.trim.periods != model.ramp_count(rc_trim, half)) begin
+        ramp_mismatches++;
+        if (ramp_mismatches <= 5)
+          $display("FAIL ramp_count: trim %0d counted %0d, timer took %0d periods", rc_trim,
+                   dut.trim.periods, model.ramp_count(rc_trim, half));
+      end
+    end
+  end
+
   always @(posedge rc_trim[0] or negedge rc_trim[0] or posedge rc_trim[1] or negedge rc_trim[1] or
            posedge rc_trim[2] or negedge rc_trim[2] or posedge rc_trim[3] or negedge rc_trim[3])
     trim_changes++;
@@ -305,6 +320,8 @@ module citral_tb;
     failures         = 0;
     missed           = "";
     word_checks      = 0;
+    ramp_checks      = 0;
+    ramp_mismatches  = 0;
     word_mismatches  = 0;
     check_known      = 0;
     trim_changes     = 0;
@@ -570,6 +587,8 @@ module citral_tb;
           "enable_relocks", $sformatf("locked %0d after %0d words, rc_trim %0d, code %0d", locked,
                                       words - start_word, rc_trim, code));
 
+    check(ramp_checks > 0 && ramp_mismatches == 0, "ramp_counts",
+          $sformatf("%0d of %0d ramp counts differ from the timer's word periods", ramp_mismatches, ramp_checks));
     check(word_checks > 0 && word_mismatches == 0, "word_order",
           $sformatf("%0d of %0d words differ from the bytes in order", word_mismatches, word_checks));
     check(model.control_faults == 0, "adaptation_controls",
@@ -577,7 +596,7 @@ module citral_tb;
 
     if (missed == "")
       missed = " none";
-    $display("missed =%s", missed);
+    $display("missed checks:%s", missed);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_count());
     $display("dark_timeout = %0d", dark_timeout);

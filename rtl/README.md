@@ -207,6 +207,7 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
 | PRBS checker | exactly 37 injected errors counted, word count within 4, errors saturate at 0xFFFF, a write clears the counts |
 | CTRL enable | `en` low and state 0 when cleared, a full bring-up with a new trim when set again |
+| ramp counts | every finished ramp counted in exactly the word periods that the stand-in's timer took |
 | word order | every word equals the two bytes in the order they arrived |
 | adaptation controls | no strobe during reset, equal words in both swap states in every decision |
 
