@@ -73,7 +73,7 @@ module lane_model #(
   int         ramp_id;
   int         ramp_end;
 
-  // Read one record field list; every field must be a known integer
+  // Check that a field parsed as a known integer
   function automatic bit known(input integer value);
     return !$isunknown(value);
   endfunction
@@ -232,7 +232,7 @@ module lane_model #(
     table_trim = search_trim();
   endtask
 
-  // Word periods that the logic counts on a ramp; done rises 1 ps late so it never meets an edge
+  // Count the word periods of a ramp. Done rises 1 ps late so that it never meets a clock edge.
   function automatic int ramp_count(input int trim, input bit half_rate);
     int period_ps;
     period_ps = half_rate ? 4 * FULL_HALF_WORD_PS : 2 * FULL_HALF_WORD_PS;
@@ -427,7 +427,7 @@ module lane_model #(
       control_fault("integrator reset during strobe");
   end
 
-  // RC timer: done rises one ramp after start, at the trim of that moment
+  // Raise done one ramp after start, at the trim of that moment
   always @(posedge rc_start) begin
     ramp_id++;
     ramp_end <= #(ramp_ns[rc_trim] * 1000 + 1) ramp_id;
