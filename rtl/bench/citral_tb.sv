@@ -508,7 +508,8 @@ module citral_tb;
     reg_read(SPREAD, value);
     check(distance(value, spread) <= 2, "register_spread", $sformatf("SPREAD %0d, expected %0d", value, spread));
     reg_read(ONES, value);
-    check(value <= 256, "register_ones", $sformatf("ONES %0d", value));
+    check(value <= 256 && value == dut.calibration.window_ones, "register_ones",
+          $sformatf("ONES %0d, last window %0d", value, dut.calibration.window_ones));
 
     reg_write(CTRL, CTRL_ENABLE | CTRL_MANUAL);
     reg_write(DAC, 16'h0055);
@@ -560,6 +561,12 @@ module citral_tb;
     reg_read(PRBS_WORDS, value);
     check(distance(value, start_word - prbs_start) <= 4, "prbs_words",
           $sformatf("PRBS_WORDS %0d over %0d words", value, start_word - prbs_start));
+
+    // Preload the word count near its top and run past it
+    dut.prbs.words = 16'hfff0;
+    run_words(40);
+    reg_read(PRBS_WORDS, value);
+    check(value == 16'hffff, "prbs_words_saturate", $sformatf("PRBS_WORDS %h 40 words after a preload of fff0", value));
 
     // Hold the DAC at its bottom so that every bit reads one
     reg_write(CTRL, CTRL_ENABLE | CTRL_PRBS | CTRL_MANUAL);

@@ -204,8 +204,8 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | always up | code 15, `code_at_limit` and `locked`, no time-out |
 | idle and wake | pin during adaptation and CTRL bit after lock, `en` low within 3 words, every code held for 256 words, adaptation resumes and locks |
 | half rate, then full rate | locked at half rate with the same trim at 100 counts, the trim repeated after the change, locked at full rate |
-| registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
-| PRBS checker | exactly 37 injected errors counted, word count within 4, errors saturate at 0xFFFF, a write clears the counts |
+| registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, ONES equal to the last calibration window, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
+| PRBS checker | exactly 37 injected errors counted, word count within 4, both counts saturate at 0xFFFF (the word count after a preload of 0xFFF0), a write clears the counts |
 | CTRL enable | `en` low and state 0 when cleared, a full bring-up with a new trim when set again |
 | ramp counts | every finished ramp counted in exactly the word periods that the stand-in's timer took |
 | word order | every word equals the two bytes in the order they arrived |
