@@ -28,28 +28,21 @@ module rc_trim #(
     NEAR_HIGH
   } phase_t;
 
-  phase_t      phase, next_phase;
-  logic [9:0]  count;
-  logic [9:0]  count_low;
-  logic [1:0]  bit_index;
-  logic [3:0]  result;
-  logic [2:0]  gap_count;
-  logic [9:0]  expected;
-  logic [9:0]  periods;
-  logic [9:0]  error_low, error_high;
-  logic        timed_out;
-  logic        fits;
+  phase_t             phase, next_phase;
+  logic [9:0]         count;
+  logic signed [10:0] margin;
+  logic [9:0]         error, error_low;
+  logic               fits;
+  logic [1:0]         bit_index;
+  logic [3:0]         result;
+  logic [2:0]         gap_count;
+  logic signed [10:0] expected;
 
-  assign expected = half ? 10'(FULL_RATE_COUNT / 2) : 10'(FULL_RATE_COUNT);
+  // Start one word above the expected count, because the count includes the synchronizer's word
+  localparam logic signed [10:0] FULL_START = 11'(FULL_RATE_COUNT + 1);
+  localparam logic signed [10:0] HALF_START = 11'(FULL_RATE_COUNT / 2 + 1);
 
-  // Drop the synchronizer's extra word from the count
-  assign periods = (count == 0) ? 10'd0 : count - 10'd1;
-
-  assign timed_out = (count == 10'(COUNT_LIMIT));
-  assign fits      = !timed_out && (periods <= expected);
-
-  assign error_low  = (count_low > expected) ? count_low - expected : expected - count_low;
-  assign error_high = (periods > expected) ? periods - expected : expected - periods;
+  assign expected = half ? HALF_START : FULL_START;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -60,7 +53,10 @@ module rc_trim #(
       done       <= 1'b0;
       failed     <= 1'b0;
       count      <= '0;
-      count_low  <= '0;
+      margin     <= '0;
+      error      <= '0;
+      error_low  <= '0;
+      fits       <= 1'b0;
       bit_index  <= '0;
       result     <= '0;
       gap_count  <= '0;
@@ -95,6 +91,7 @@ module rc_trim #(
               phase    <= RAMP;
               rc_start <= 1'b1;
               count    <= '0;
+              margin   <= expected;
             end
           end
 
@@ -104,10 +101,13 @@ module rc_trim #(
               // A done that never fell is as broken as one that never rises
               if (!done_sync || count < 10'd2)
                 failed <= 1'b1;
+              fits     <= done_sync && !margin[10];
+              error    <= margin[10] ? 10'(-margin) : 10'(margin);
               rc_start <= 1'b0;
               phase    <= next_phase;
             end else begin
-              count <= count + 10'd1;
+              count  <= count + 10'd1;
+              margin <= margin - 11'sd1;
             end
           end
 
@@ -119,8 +119,7 @@ module rc_trim #(
               trim       <= fits ? trim : result;
               next_phase <= NEAR_LOW;
             end else begin
-              trim       <= (fits ? trim : result) |
-                            (4'd1 << (bit_index - 2'd1));
+              trim       <= (fits ? trim : result) | (4'd1 << (bit_index - 2'd1));
               bit_index  <= bit_index - 2'd1;
               next_phase <= SEARCH;
             end
@@ -130,7 +129,7 @@ module rc_trim #(
 
           // Ramp the code found, then its upper neighbour
           NEAR_LOW: begin
-            count_low <= periods;
+            error_low <= error;
             if (failed) begin
               trim  <= NOMINAL_TRIM;
               phase <= IDLE;
@@ -148,9 +147,9 @@ module rc_trim #(
 
           // Keep the closer of the two, the lower one on a tie
           NEAR_HIGH: begin
-            if (timed_out)
+            if (failed)
               trim <= NOMINAL_TRIM;
-            else if (error_high >= error_low)
+            else if (error >= error_low)
               trim <= trim - 4'd1;
             phase <= IDLE;
             done  <= 1'b1;

@@ -9,13 +9,10 @@ module word_capture (
 
   logic [7:0] early_byte;
 
-  // Capture the earlier byte on the falling edge
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      early_byte <= '0;
-    else
-      early_byte <= byte_in;
-  end
+  // Capture the earlier byte on the falling edge. This register has no reset, so that
+  // the reset release has no half-cycle recovery path to the falling edge.
+  always_ff @(negedge clk)
+    early_byte <= byte_in;
 
   // Load the word with the later byte on top
   always_ff @(posedge clk or negedge rst_n) begin

@@ -106,11 +106,11 @@ module citral_tb;
   always @(negedge rc_start) begin
     if (rc_done && !model.timer_stuck) begin
       ramp_checks++;
-      if (dut.trim.periods != model.ramp_count(rc_trim, half)) begin
+      if ((dut.trim.count - 1) != model.ramp_count(rc_trim, half)) begin
         ramp_mismatches++;
         if (ramp_mismatches <= 5)
           $display("FAIL ramp_count: trim %0d counted %0d, timer took %0d periods", rc_trim,
-                   dut.trim.periods, model.ramp_count(rc_trim, half));
+                   (dut.trim.count - 1), model.ramp_count(rc_trim, half));
       end
     end
   end

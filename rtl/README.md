@@ -153,7 +153,7 @@ The checker compares each word against the x^7 + x^6 + 1 sequence, oldest bit fi
 
 ## Word assembly
 
-The byte present at the falling edge of `word_clk` is the earlier one and goes to `word[7:0]`. On the rising edge the word register is loaded with the current byte in `word[15:8]` and the stored byte below it.
+The byte present at the falling edge of `word_clk` is the earlier one and goes to `word[7:0]`. On the rising edge the word register is loaded with the current byte in `word[15:8]` and the stored byte below it. The falling-edge byte register has no reset, so every asynchronous reset in the logic is released against the rising edge.
 
 ## Testbench
 
