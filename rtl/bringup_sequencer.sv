@@ -158,9 +158,12 @@ module bringup_sequencer #(
             end
           end
 
+          // Judge the light on the first calibration only. The DAC sits at the TIA input,
+          // so the gain leaves the spread alone, and a repeat near 8 codes would only
+          // cost a retry.
           CAL_FIRST, CAL_SECOND: begin
             if (cal_done) begin
-              if (cal_failed || !cal_light) begin
+              if (cal_failed || (state == CAL_FIRST && !cal_light)) begin
                 state           <= RETRY;
                 step_words      <= '0;
                 cal_failed_flag <= cal_failed;

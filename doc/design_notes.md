@@ -66,7 +66,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Stand-in trim off by a code.** The lane stand-in first took the trim whose ramp was nearest 2560 ns as the one its table was made at. The logic counts whole word periods, so on a near tie it can pick the neighbour, and the stand-in would then read the drift one code away and move the balance, although the table was made at the logic's trim. The stand-in now applies the logic's own search rule, with the count quantization at the table's rate, and the bench checks the pick against the continuous nearest within one word period.
 
-**Calibration spread marginal at 50 m (open).** At code 0 the hand-made 50 m table gives a spread of 9 codes between the 25 % and 75 % crossings, against the no-light threshold of 8. With random data the second calibration read no light once and waited 1024 words for its retry, which put the settle from reset release at 4156 words (256 words from the adaptation start). The bench holds the 4096-word limit from the adaptation start and prints both counts. The spread at code 0 of the model's 50 m tables decides whether the threshold or the calibration code must change.
+**Second calibration read no light at 50 m.** At code 0 the hand-made 50 m table gives a spread of 9 codes between the 25 % and 75 % crossings, against the no-light threshold of 8. With random data the second calibration, at the chosen gain, read a spread under 8 once and waited 1024 words for its retry, which put the settle from reset release at 4156 words. The DAC sits at the TIA input, so the gain does not change the spread, and only the first calibration now judges the light. The second one retries only when a crossing is missing. The same case now settles 2334 words after reset release. The spread at code 0 of the model's 50 m tables still sets how close the first calibration comes to the threshold.
 
 ## Model and lane
 

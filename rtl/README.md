@@ -114,10 +114,10 @@ The CTLE is held at code 0 while the DAC is calibrated, because at 10 m the over
 | Result | Condition | Action |
 |---|---|---|
 | light | both levels crossed and the spread is at least 8 codes | DAC set halfway between the two crossings, rounded up |
-| no light | both levels crossed, spread under 8 codes | retried every 1024 words |
+| no light | both levels crossed, spread under 8 codes, first calibration only | retried every 1024 words |
 | failed | one level or neither is crossed between codes 0 and 255 | `cal_failed` raised, retried every 1024 words |
 
-A level counts as crossed only when the probe at code 0 is at or above it and the probe at code 255 below it.
+A level counts as crossed only when the probe at code 0 is at or above it and the probe at code 255 below it. The second calibration does not judge the light again, because the gain after the DAC leaves the spread unchanged, and a repeat that lands near 8 codes would only cost a retry.
 
 ## CTLE adaptation
 
