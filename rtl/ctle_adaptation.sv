@@ -101,6 +101,12 @@ module ctle_adaptation #(
       phase      <= '0;
       int_rst    <= 1'b1;
       cmp_strobe <= 1'b0;
+
+      // Resume deciding when tracking is switched on after the code settled
+      if (track && settled && !hold) begin
+        active <= 1'b1;
+        votes  <= '0;
+      end
     end else begin
       phase      <= phase + 5'd1;
       det_swap   <= ~det_swap;

@@ -311,6 +311,7 @@ module citral_tb;
     int          start_word, flag_word, errors_expected, prbs_start, settle_scratch, adapt_scratch;
     int          trims_before;
     int          latency_words;
+    int          strobes, quiet;
     real         center;
     int          spread;
 
@@ -546,6 +547,28 @@ module citral_tb;
     repeat (2) @(negedge word_clk);
     check(locked && distance(code, band_optimum) <= 1 && gain == 1, "manual_release",
           $sformatf("locked %0d, code %0d, gain %0d", locked, code, gain));
+
+    // Tracking after lock, then holding again
+    $display("case adaptation tracking");
+    strobes = 0;
+    ok      = 1;
+    reg_write(CTRL, CTRL_ENABLE | CTRL_TRACK);
+    repeat (1600) begin
+      @(negedge word_clk);
+      strobes += cmp_strobe;
+      ok      &= locked && distance(code, band_optimum) <= 1 && !adapt_timeout;
+    end
+    check(ok && strobes >= 45, "tracking", $sformatf("%0d decisions in 1600 words, code %0d, locked %0d",
+                                                     strobes, code, locked));
+    reg_write(CTRL, CTRL_ENABLE);
+    start_word = words;
+    quiet      = 0;
+    while (quiet < 64 && words < start_word + 4000) begin
+      @(negedge word_clk);
+      quiet = (cmp_strobe || !int_rst) ? 0 : quiet + 1;
+    end
+    check(quiet == 64 && locked && distance(code, band_optimum) <= 1, "tracking_off",
+          $sformatf("held again %0d words after tracking ended, code %0d", words - start_word - 64, code));
 
     // PRBS checker with injected errors, then saturation
     $display("case PRBS checker");

@@ -133,7 +133,7 @@ The adaptation starts at code 8 and makes a decision every 32 words.
 
 Each decision adds one to an up/down count (`adapt_cmp` high) or subtracts one. The code steps up at +4 and down at -4, and the count is cleared on every step. A comparator that alternates on every decision therefore never steps the code.
 
-A reversal is a step against the direction of the step before it, and its turning point is the code it leaves. The code is settled on the step that completes four reversals within the last 16 code steps, and the settled code is the middle of the last two turning points, rounded down. At an end stop the count saturates at +4 or -4 instead of stepping, and 16 decisions in a row that push outward settle the code at its limit with `code_at_limit` raised. Once settled the code is held, `int_rst` stays high and the strobe stops, unless the CTRL track bit is set. An adaptation that has run 8192 words without settling raises `adapt_timeout` and goes on.
+A reversal is a step against the direction of the step before it, and its turning point is the code it leaves. The code is settled on the step that completes four reversals within the last 16 code steps, and the settled code is the middle of the last two turning points, rounded down. At an end stop the count saturates at +4 or -4 instead of stepping, and 16 decisions in a row that push outward settle the code at its limit with `code_at_limit` raised. Once settled the code is held, `int_rst` stays high and the strobe stops, unless the CTRL track bit is set. With the track bit set the decisions go on, also when you set it after the code has settled, and the code is held again at the next settle after you clear it. An adaptation that has run 8192 words without settling raises `adapt_timeout` and goes on.
 
 ## Light monitor
 
@@ -205,6 +205,7 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | idle and wake | pin during adaptation and CTRL bit after lock, `en` low within 3 words, every code held for 256 words, adaptation resumes and locks |
 | half rate, then full rate | locked at half rate with the same trim at 100 counts, the trim repeated after the change, locked at full rate |
 | registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, ONES equal to the last calibration window, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
+| adaptation tracking | decisions go on while the track bit is set after lock, code within one of the optimum and locked throughout, the code held again after the bit is cleared |
 | PRBS checker | exactly 37 injected errors counted, word count within 4, both counts saturate at 0xFFFF (the word count after a preload of 0xFFF0), a write clears the counts |
 | CTRL enable | `en` low and state 0 when cleared, a full bring-up with a new trim when set again |
 | ramp counts | every finished ramp counted in exactly the word periods that the stand-in's timer took |
