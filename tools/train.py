@@ -153,7 +153,7 @@ def compile_bench(work_dir):
     return binary
 
 
-def train(tables_path, work_dir, data="prbs7", seed=1, stop_after_trim=False, offset_na=0, words=8192):
+def train(tables_path, work_dir, data="prbs7", seed=1, stop_after_trim=False, offset_na=0, words=12288):
     """Train the logic on one table and return its codes, flags and settle figures.
 
     settle_words counts from the start of the adaptation, and bringup_words from reset release.
@@ -217,7 +217,7 @@ def main():
     parser.add_argument("--data", choices=("prbs7", "random"), default="prbs7")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--offset-na", type=int, default=0)
-    parser.add_argument("--words", type=int, default=8192)
+    parser.add_argument("--words", type=int, default=12288)
     parser.add_argument("--stop-after-trim", action="store_true")
     arguments = parser.parse_args()
 

@@ -8,7 +8,7 @@ module train_tb;
 
   string       table_path, data;
   int          offset_na, word_limit, words;
-  int          adapt_start_word, trim_end_word;
+  int          adapt_start_word, trim_end_word, locked_word;
   int unsigned seed;
   bit          stop_after_trim, trimming;
   logic [3:0]  last_code;
@@ -23,7 +23,7 @@ module train_tb;
     if (!$value$plusargs("offset=%d", offset_na))
       offset_na = 0;
     if (!$value$plusargs("words=%d", word_limit))
-      word_limit = 8192;
+      word_limit = 12288;
     stop_after_trim = $test$plusargs("stop_after_trim");
     if (data != "prbs7" && data != "random")
       $fatal(1, "data must be prbs7 or random, not %s", data);
@@ -45,6 +45,7 @@ module train_tb;
 
     adapt_start_word = -1;
     trim_end_word    = -1;
+    locked_word      = -1;
     trimming         = 0;
     last_code        = code;
     $display("trace %0d %0d", (words < 0) ? 0 : words, code);
@@ -71,6 +72,12 @@ module train_tb;
         repeat (2) @(negedge word_clk);
         break;
       end
+
+      // End a run 256 words after lock, because the code is held from then on
+      if (locked && locked_word < 0)
+        locked_word = words;
+      if (locked_word >= 0 && words >= locked_word + 256)
+        break;
     end
 
     $display("dac = %0d", dac);
