@@ -27,6 +27,7 @@ ADAPT_CODE = 8
 # At ss the DAC reference and the pedestal mirror settle 80 ns after rstb.
 SETTLE_BITS = 104
 CLOCK_EDGE = 50e-12
+MAX_STEP = "20p"
 COMPARED_BITS = 127
 LENGTHS = (10, 50)
 # average photocurrent, gain and two DAC codes about the threshold, for the DC transfer
@@ -347,8 +348,10 @@ def lane_run(setting, work, trained, result, scalars):
             "cbyte0 byte0 0 10f", "cbyte1 byte1 0 10f", "cbyte2 byte2 0 10f", "cbyte3 byte3 0 10f",
             "cbyte4 byte4 0 10f", "cbyte5 byte5 0 10f", "cbyte6 byte6 0 10f", "cbyte7 byte7 0 10f",
             "cword word_clk 0 10f",
-            ".option method=gear klu",
-            f".tran 4p {stop} 0 20p",
+            # Integrate by the trapezoidal rule with at most 20 ps a step, under which the
+            # front end's step row holds; gear took 30 % more CPU for the same eye.
+            ".option method=trap klu",
+            f".tran 4p {stop} 0 {MAX_STEP}",
             ".control",
             "set wr_singlescale", "set wr_vecnames",
             f"save {save}",

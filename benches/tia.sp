@@ -152,8 +152,8 @@ else
 end
 
 * Step the photocurrent by 25 uA as the lane integrates
-* Both runs use the lane's gear method, at its 20 ps maximum step and at a fifth
-* of it, and each level must sit on its operating point.
+* Both runs use the lane's trapezoidal method, at its 20 ps maximum step and at a
+* fifth of it, and each level must sit on its operating point.
 alter iphoto dc=41.7u
 op
 let level = v(tia_out)
@@ -164,7 +164,7 @@ let level = v(tia_out)
 set op_high = $&level
 alter iphoto dc=41.7u
 set step_error = 0
-option method=gear
+option method=trap
 foreach max_step 20p 4p
   tran 4p 250n 0 $max_step
   let level_low = -1
