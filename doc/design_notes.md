@@ -78,7 +78,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 ## Benches
 
-**Residual offset at the DAC's major carries (open).** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up because the narrow low-order branches fall in other model width bins than the wide ones (the same cause as the DAC gain error above). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is in the front end, so it was left as it is here.
+**Residual offset at the DAC's major carries (open).** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is in the front end, so it was left as it is here.
 
 **Search state lost between runs.** Vectors made with `let` belong to the plot of the analysis that was current, so the first wake deck lost its supply level and band after the first transient. Both decks now keep their state in the first operating-point plot (`op1`), carry each run's result back in a shell variable, and drop the run's plot before the next one.
 
@@ -88,6 +88,6 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Final step too small in the swing runs.** A transient that stopped exactly on a point of the photocurrent PWL failed with a time step too small at the stop time, with gear and with trapezoidal integration. The stop time now lies 7 ps off the 50 ps grid of the photocurrent.
 
-**Integration method in the swing chain.** The swing bench's chain (front end to postamplifier, slicer clock held) gives the same CTLE output swing at ss with gear at 20 ps, gear at 10 ps and trapezoidal integration at 5 ps (395.5, 395.1 and 395.1 mVppd). The lane's dependence on the integration method therefore does not come from the data path up to the postamplifier alone.
+**Integration method in the swing chain.** The swing bench's chain (front end to postamplifier, slicer clock held) gives the same CTLE output swing at ss with gear at 20 ps, gear at 10 ps and trapezoidal integration at 5 ps (395.5, 395.1 and 395.1 mVppd). This chain differs from the lane by the adaptation path, the demultiplexer and the waveform (10 m at ss against 50 m at tt), so the lane's dependence on the integration method is to be looked for there.
 
 **Wake time set by the CTLE tail reference.** At ss the CTLE outputs stay near vdd for about 12 ns after `en` rises and reach the 5 mV band after 40 ns. When the tail switches close, the tail sources fall from 0.6 V to ground and pull the shared gate (`ib_ctle`) from 0.64 to 0.36 V through the tails' gate capacitance, and the 20 uA reference takes about 30 ns to recharge it. The row is met with 60 ns to spare, so nothing was changed.
