@@ -30,7 +30,7 @@ LENGTHS = (10, 50)
 # average photocurrent, gain and two DAC codes about the threshold, for the DC transfer
 DC_POINTS = {10: (200e-6, 0, (124, 140)), 50: (41.7e-6, 1, (45, 61))}
 LANE_PORTS = ("pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
-              "gain rc_trim0 rc_trim1 rc_trim2 half det_swap int_rst strobe adapt_cmp "
+              "gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half det_swap int_rst strobe adapt_cmp "
               "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd 0")
 
 
@@ -47,8 +47,10 @@ def code_levels(dac, code, gain, en=1):
     levels = {f"dac{bit}": (dac >> bit) & 1 for bit in range(8)}
     levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
     # hold the integrator in reset, as the logic does once the code has settled
-    levels.update({"gain": gain, "en": en, "rc_trim0": 0, "rc_trim1": 0, "rc_trim2": 1, "half": 0,
-                   "det_swap": 0, "int_rst": 1, "strobe": 0})
+    levels.update({"gain": gain, "en": en, "half": 0, "det_swap": 0, "int_rst": 1, "strobe": 0})
+    # hold the timer off and the filter at trim 6, its code on target at tt
+    levels.update({f"rc_trim{bit}": (6 >> bit) & 1 for bit in range(4)})
+    levels["rc_start"] = 0
     return levels
 
 

@@ -1,5 +1,5 @@
 * CITRAL adaptation filter
-.subckt adapt_filter inp inm lpp lpm bandp bandm rc_trim0 rc_trim1 rc_trim2 half en ib vdd vss
+.subckt adapt_filter inp inm lpp lpm bandp bandm rc_trim0 rc_trim1 rc_trim2 rc_trim3 half gain en ib vdd vss
 
 * Bias reference
 * 20 uA at gm/ID 11, nfet L0.5 table
@@ -34,99 +34,71 @@ XMbb dbp inm sbb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XRsl sla slb vss sky130_fd_pr__res_high_po w=1 l=1.5
 XRsb sba sbb vss sky130_fd_pr__res_high_po w=1 l=1.5
 
-* Loads
-* gain 1.271 and 1, set by the load ratio alone because the pairs match
-XRll vdd dlm vss sky130_fd_pr__res_high_po w=1 l=4.49
-XRlr vdd dlp vss sky130_fd_pr__res_high_po w=1 l=4.49
+* Band loads
+* unity gain reference of the balance
 XRbl vdd dbm vss sky130_fd_pr__res_high_po w=1 l=3.16
 XRbr vdd dbp vss sky130_fd_pr__res_high_po w=1 l=3.16
 
+* Low-pass loads
+* Two equal strings in parallel set the pole and a drain gain of about 1.55. Each string is
+* tapped for one gain setting, and the tap carries the drain signal times its share of the
+* string at every frequency. To change G_high or G_low, move length between the upper and
+* lower resistor of its own string and keep their sum, so the pole stays put.
+* G_high (gain=1): 1.322, the sinc2 gain over the band path times 1.04
+XRhup vdd thp vss sky130_fd_pr__res_high_po w=1 l=11.035
+XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.945
+XRhum vdd thm vss sky130_fd_pr__res_high_po w=1 l=11.035
+XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.945
+* G_low (gain=0): 1.322, the sinc2 gain over the band path times 1.04
+XRlup vdd tlp vss sky130_fd_pr__res_high_po w=1 l=11.035
+XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.945
+XRlum vdd tlm vss sky130_fd_pr__res_high_po w=1 l=11.035
+XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.945
+
+* Gain select
+XPgi gainb gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNgi gainb gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xshp thp gainb olp vdd filter_pswitch w=2
+Xshm thm gainb olm vdd filter_pswitch w=2
+Xslp tlp gain olp vdd filter_pswitch w=2
+Xslm tlm gain olm vdd filter_pswitch w=2
+* always on, so the band path sees the same switch as the low-pass path
+Xsbp dbp vss obp vdd filter_pswitch w=2
+Xsbm dbm vss obm vdd filter_pswitch w=2
+
 * Low-pass fixed capacitors
-XClfa dlp vss sky130_fd_pr__cap_mim_m3_1 w=7.33 l=7.33
-XClfb dlm vss sky130_fd_pr__cap_mim_m3_1 w=7.33 l=7.33
+XClfa dlp vss sky130_fd_pr__cap_mim_m3_1 w=8.64 l=8.64
+XClfb dlm vss sky130_fd_pr__cap_mim_m3_1 w=8.64 l=8.64
 
 * Low-pass trim bank
-* units of 12 % of the nominal pole capacitance, code 4 at tt, so codes 2 and 7 reach ss and ff
-XCl0a dlp cl0a sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-XCl0b dlm cl0b sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-XCl1a dlp cl1a sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
-XCl1b dlm cl1b sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
-XCl2a dlp cl2a sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCl2b dlm cl2b sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-* switch R*C under 10 ps against the 640 ps pole
-XSl0a cl0a rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSl0b cl0b rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSl1a cl1a rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSl1b cl1b rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSl2a cl2a rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSl2b cl2b rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlt0 dlp dlm rc_trim0 vss filter_trim_bit unit=2.465 count=1 w=0.42
+Xlt1 dlp dlm rc_trim1 vss filter_trim_bit unit=2.465 count=2 w=0.5
+Xlt2 dlp dlm rc_trim2 vss filter_trim_bit unit=2.465 count=4 w=1
+Xlt3 dlp dlm rc_trim3 vss filter_trim_bit unit=2.465 count=8 w=2
 
 * Low-pass half-rate bank
-* a copy of the fixed and trim capacitors behind a second switch, larger by the node parasitics
-XChla dlp chla sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-XChlb dlm chlb sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-XShla chla half vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XShlb chlb half vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCh0a dlp ch0a sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-XCh0b dlm ch0b sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-XCh1a dlp ch1a sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
-XCh1b dlm ch1b sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
-XCh2a dlp ch2a sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCh2b dlm ch2b sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XSh0a ch0a half hs0a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh0b ch0b half hs0b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTh0a hs0a rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTh0b hs0b rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh1a ch1a half hs1a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSh1b ch1b half hs1b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTh1a hs1a rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTh1b hs1b rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSh2a ch2a half hs2a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSh2b ch2b half hs2b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTh2a hs2a rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTh2b hs2b rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xlhf dlp dlm half vss filter_trim_bit unit=11.16 count=1 w=4
+Xlh0 dlp dlm half rc_trim0 vss filter_half_bit unit=2.465 count=1 w=0.84
+Xlh1 dlp dlm half rc_trim1 vss filter_half_bit unit=2.465 count=2 w=1
+Xlh2 dlp dlm half rc_trim2 vss filter_half_bit unit=2.465 count=4 w=2
+Xlh3 dlp dlm half rc_trim3 vss filter_half_bit unit=2.465 count=8 w=4
 
 * Band fixed capacitors
-XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
-XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
+XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
 
 * Band trim bank
-XCb0a dbp cb0a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-XCb0b dbm cb0b sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-XCb1a dbp cb1a sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCb1b dbm cb1b sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCb2a dbp cb2a sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85
-XCb2b dbm cb2b sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85
-XSb0a cb0a rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSb0b cb0b rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSb1a cb1a rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSb1b cb1b rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSb2a cb2a rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSb2b cb2b rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbt0 dbp dbm rc_trim0 vss filter_trim_bit unit=1.95 count=1 w=0.42
+Xbt1 dbp dbm rc_trim1 vss filter_trim_bit unit=1.95 count=2 w=0.42
+Xbt2 dbp dbm rc_trim2 vss filter_trim_bit unit=1.95 count=4 w=0.5
+Xbt3 dbp dbm rc_trim3 vss filter_trim_bit unit=1.95 count=8 w=1
 
 * Band half-rate bank
-XChba dbp chba sky130_fd_pr__cap_mim_m3_1 w=6.89 l=6.89
-XChbb dbm chbb sky130_fd_pr__cap_mim_m3_1 w=6.89 l=6.89
-XShba chba half vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XShbb chbb half vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCg0a dbp cg0a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-XCg0b dbm cg0b sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-XCg1a dbp cg1a sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCg1b dbm cg1b sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCg2a dbp cg2a sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85
-XCg2b dbm cg2b sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85
-XSg0a cg0a half gs0a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSg0b cg0b half gs0b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTg0a gs0a rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTg0b gs0b rc_trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSg1a cg1a half gs1a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSg1b cg1b half gs1b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTg1a gs1a rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTg1b gs1b rc_trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSg2a cg2a half gs2a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSg2b cg2b half gs2b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTg2a gs2a rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTg2b gs2b rc_trim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbhf dbp dbm half vss filter_trim_bit unit=8.74 count=1 w=2
+Xbh0 dbp dbm half rc_trim0 vss filter_half_bit unit=1.95 count=1 w=0.84
+Xbh1 dbp dbm half rc_trim1 vss filter_half_bit unit=1.95 count=2 w=0.84
+Xbh2 dbp dbm half rc_trim2 vss filter_half_bit unit=1.95 count=4 w=1
+Xbh3 dbp dbm half rc_trim3 vss filter_half_bit unit=1.95 count=8 w=2
 
 * Detector bias
 * 10 uA into a copy of the detector device at its own density (nfet L0.5, 1 uA/um), so the
@@ -140,10 +112,10 @@ XCvb vbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Output coupling
 * 1 pF and 160 kOhm put the high-pass corner at 1 MHz, under the 4.9 MHz first line of PRBS7 at half rate
-XCol dlp lpp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCom dlm lpm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCob dbp bandp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCoc dbm bandm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCol olp lpp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCom olm lpm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCob obp bandp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoc obm bandm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRol lpp vbias vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRom lpm vbias vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRob bandp vbias vss sky130_fd_pr__res_high_po w=0.35 l=160
@@ -162,3 +134,25 @@ cwire_inp inp vss 5f
 cwire_inm inm vss 5f
 
 .ends adapt_filter
+
+* Switched capacitor between the two sides
+* The switch sits at the virtual ground between two equal capacitors, so each side sees one
+* capacitor of count units for differential signals.
+.subckt filter_trim_bit p m g vss unit=2 count=1 w=0.42
+XCp p pp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+XCm m mm sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+XS pp g mm vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends filter_trim_bit
+
+* Half-rate copy of a trim capacitor
+.subckt filter_half_bit p m half trim vss unit=2 count=1 w=0.84
+XCp p pp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+XCm m mm sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+XSh pp half mid vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+XSt mid trim mm vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends filter_half_bit
+
+* Output select switch
+.subckt filter_pswitch a g b vdd w=2
+XP a g b vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends filter_pswitch

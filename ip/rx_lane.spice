@@ -1,6 +1,6 @@
 * CITRAL lane top level
 .subckt rx_lane pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3
-+ gain rc_trim0 rc_trim1 rc_trim2 half det_swap int_rst strobe adapt_cmp
++ gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half det_swap int_rst strobe adapt_cmp
 + byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd vss
 
 * references
@@ -17,7 +17,9 @@ xclock clk_in clk_bit rstb vdd vss clock_buffer
 xdemux q clk_bit rstb byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd vss demux
 
 * adaptation path
-xfilter post_outp post_outm lpp lpm bandp bandm rc_trim0 rc_trim1 rc_trim2 half en ib_filt vdd vss adapt_filter
+xfilter post_outp post_outm lpp lpm bandp bandm rc_trim0 rc_trim1 rc_trim2 rc_trim3 half gain en ib_filt vdd vss adapt_filter
+* The timer borrows the filter's reference while rc_start is high and draws nothing otherwise.
+xtimer rc_start rc_done rc_trim0 rc_trim1 rc_trim2 rc_trim3 ib_filt vdd vss rc_timer
 xcompare lpp lpm bandp bandm d1p d1m d2p d2m i1 i2 det_swap int_rst strobe adapt_cmp vdd vss adapt_comparator
 xdetector1 d1p d1m i1 en ib_det1 vdd vss power_detector
 xdetector2 d2p d2m i2 en ib_det2 vdd vss power_detector

@@ -1,0 +1,78 @@
+* CITRAL RC timer
+.subckt rc_timer start done rc_trim0 rc_trim1 rc_trim2 rc_trim3 ib vdd vss
+
+* Start inverter
+XPsi startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNsi startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Reference, switched by start
+* In the lane ib also feeds the filter's own reference diode, so this diode takes about half
+* of the 20 uA while start is high. The ramp time is a ratio of two mirrored currents and
+* does not depend on that share.
+XNrs ib start ibs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNrd ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNro ibs startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PMOS reference
+XNpm pg ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
+XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Threshold
+* 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C
+XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
+XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.0
+
+* Ramp
+XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Ramp capacitor
+* five copies of the low-pass filter capacitor, fixed part, node parasitics and trim units in
+* the same MIM geometry, so the ramp time follows the filter pole over the corners and codes
+XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.64 l=8.64 m=5
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+Xt0 ramp rc_trim0 vss timer_trim_bit unit=2.465 count=5
+Xt1 ramp rc_trim1 vss timer_trim_bit unit=2.465 count=10
+Xt2 ramp rc_trim2 vss timer_trim_bit unit=2.465 count=20
+Xt3 ramp rc_trim3 vss timer_trim_bit unit=2.465 count=40
+
+* Comparator
+XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPc2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Second stage
+XPs2 crossed c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNs2 crossed ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNs2o crossed startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Done, cleared by start
+XPna doneb crossed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPnb doneb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNna doneb crossed nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNnb nd start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPdo done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNdo done doneb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Wire estimates
+cwire_ramp ramp vss 5f
+cwire_vref vref vss 5f
+cwire_done done vss 5f
+
+.ends rc_timer
+
+* Trim capacitor with its bottom-plate switch
+.subckt timer_trim_bit top g vss unit=2 count=1
+XC top bottom sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+XS bottom g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends timer_trim_bit
