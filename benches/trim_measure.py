@@ -69,7 +69,7 @@ def ramp_time(time, start, done, vdd):
 
 
 def pole_frequency(freq, response):
-    """-3 dB frequency of a low-pass response, against its magnitude at REFERENCE_HZ."""
+    """-3 dB frequency of a low-pass response, from its magnitude at REFERENCE_HZ referred to DC."""
     freq = numpy.asarray(freq, dtype=float)
     magnitude = numpy.abs(numpy.asarray(response))
     if freq.ndim != 1 or freq.shape != magnitude.shape or freq.size < 2:
@@ -81,11 +81,19 @@ def pole_frequency(freq, response):
     if not freq[0] <= REFERENCE_HZ < freq[-1]:
         raise ValueError("the sweep does not hold the reference frequency")
 
-    # Find the first fall below the reference by 3 dB
     reference = numpy.interp(math.log(REFERENCE_HZ), numpy.log(freq), magnitude)
     if reference <= 0:
         raise ValueError("no response at the reference frequency")
-    target = reference / math.sqrt(2)
+
+    # Refer the reference to DC through the pole found, which settles in a few passes
+    pole = None
+    for _ in range(4):
+        passband = reference if pole is None else reference * math.hypot(1, REFERENCE_HZ / pole)
+        pole = _fall_by_3db(freq, magnitude, passband / math.sqrt(2))
+    return pole
+
+
+def _fall_by_3db(freq, magnitude, target):
     above = freq > REFERENCE_HZ
     low = numpy.flatnonzero(above & (magnitude < target))
     if low.size == 0:

@@ -14,10 +14,11 @@ XMela sla en tla vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMelb slb en tlb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Band tails
-XMtba tba ib vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMtbb tbb ib vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMeba sba en tba vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMebb sbb en tbb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* three times the low-pass tails, 360 uA each
+XMtba tba ib vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.5 ad=11.31 as=11.31 pd=78.58 ps=78.58
+XMtbb tbb ib vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.5 ad=11.31 as=11.31 pd=78.58 ps=78.58
+XMeba sba en tba vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMebb sbb en tbb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Low-pass pair
 * gm/ID 10 at 120 uA, nfet_lvt L0.15 table (30 uA/um), about 6 fF of gate each
@@ -25,19 +26,22 @@ XMla dlm inp sla vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XMlb dlp inm slb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Band pair
-* same devices and current as the low-pass pair, so both paths compress alike at 10 m
-XMba dbm inp sba vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbb dbp inm sbb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Three low-pass pairs in parallel at the same density and degeneration voltage, so both paths
+* compress alike at 10 m. The detector and comparator load on the filter outputs is about the
+* same on both paths, and at three times the width the band node needs enough MIM capacitance
+* that this load is a similar share of both poles, which then follow the trim alike.
+XMba dbm inp sba vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMbb dbp inm sbb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Degeneration
-* halves gm for +-150 mV of input at 10 m, same resistor in both pairs
+* halves gm for +-150 mV of input at 10 m, a third of the resistance in the band pair
 XRsl sla slb vss sky130_fd_pr__res_high_po w=1 l=1.5
-XRsb sba sbb vss sky130_fd_pr__res_high_po w=1 l=1.5
+XRsb sba sbb vss sky130_fd_pr__res_high_po w=3 l=1.5
 
 * Band loads
-* unity gain reference of the balance
-XRbl vdd dbm vss sky130_fd_pr__res_high_po w=1 l=3.16
-XRbr vdd dbp vss sky130_fd_pr__res_high_po w=1 l=3.16
+* unity gain, the reference of the balance
+XRbl vdd dbm vss sky130_fd_pr__res_high_po w=3 l=3.015
+XRbr vdd dbp vss sky130_fd_pr__res_high_po w=3 l=3.015
 
 * Low-pass loads
 * Two equal strings in parallel set the pole and a drain gain of about 1.55. Each string is
@@ -58,47 +62,53 @@ XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.945
 * Gain select
 XPgi gainb gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNgi gainb gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xshp thp gainb olp vdd filter_pswitch w=2
-Xshm thm gainb olm vdd filter_pswitch w=2
-Xslp tlp gain olp vdd filter_pswitch w=2
-Xslm tlm gain olm vdd filter_pswitch w=2
+Xshp thp gainb olp vdd filter_pswitch w=4
+Xshm thm gainb olm vdd filter_pswitch w=4
+Xslp tlp gain olp vdd filter_pswitch w=4
+Xslm tlm gain olm vdd filter_pswitch w=4
 * always on, so the band path sees the same switch as the low-pass path
-Xsbp dbp vss obp vdd filter_pswitch w=2
-Xsbm dbm vss obm vdd filter_pswitch w=2
+Xsbp dbp vss obp vdd filter_pswitch w=6
+Xsbm dbm vss obm vdd filter_pswitch w=6
 
 * Low-pass fixed capacitors
-XClfa dlp vss sky130_fd_pr__cap_mim_m3_1 w=8.64 l=8.64
-XClfb dlm vss sky130_fd_pr__cap_mim_m3_1 w=8.64 l=8.64
+* With the node parasitics they make 18.3 trim units at trim 0, so the first step is 5.5 %
+* and trim 6 puts the pole on 250 MHz at tt.
+XClfa dlp vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
+XClfb dlm vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 
 * Low-pass trim bank
-Xlt0 dlp dlm rc_trim0 vss filter_trim_bit unit=2.465 count=1 w=0.42
-Xlt1 dlp dlm rc_trim1 vss filter_trim_bit unit=2.465 count=2 w=0.5
-Xlt2 dlp dlm rc_trim2 vss filter_trim_bit unit=2.465 count=4 w=1
-Xlt3 dlp dlm rc_trim3 vss filter_trim_bit unit=2.465 count=8 w=2
+* Bit 0 is the unit and each higher bit one square of twice the area. Bits above the unit are
+* single plates, because small plates spread more over the corners with the MIM edge bias.
+Xlt0 dlp dlm rc_trim0 vss filter_trim_bit side=2.409 w=0.42
+Xlt1 dlp dlm rc_trim1 vss filter_trim_bit side=3.469 w=0.42
+Xlt2 dlp dlm rc_trim2 vss filter_trim_bit side=4.968 w=0.5
+Xlt3 dlp dlm rc_trim3 vss filter_trim_bit side=7.088 w=1
 
 * Low-pass half-rate bank
-Xlhf dlp dlm half vss filter_trim_bit unit=11.16 count=1 w=4
-Xlh0 dlp dlm half rc_trim0 vss filter_half_bit unit=2.465 count=1 w=0.84
-Xlh1 dlp dlm half rc_trim1 vss filter_half_bit unit=2.465 count=2 w=1
-Xlh2 dlp dlm half rc_trim2 vss filter_half_bit unit=2.465 count=4 w=2
-Xlh3 dlp dlm half rc_trim3 vss filter_half_bit unit=2.465 count=8 w=4
+* copies of the trim bits behind half, and one plate for the fixed part and the node parasitics
+Xlhf dlp dlm half vss filter_trim_bit side=10.84 w=2
+Xlh0 dlp dlm half rc_trim0 vss filter_half_bit side=2.409 w=0.84
+Xlh1 dlp dlm half rc_trim1 vss filter_half_bit side=3.469 w=0.84
+Xlh2 dlp dlm half rc_trim2 vss filter_half_bit side=4.968 w=1
+Xlh3 dlp dlm half rc_trim3 vss filter_half_bit side=7.088 w=2
 
 * Band fixed capacitors
-XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
-XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+* 17.5 trim units at trim 0 with the node parasitics, trim 6 on 625 MHz at tt
+XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
+XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
 
 * Band trim bank
-Xbt0 dbp dbm rc_trim0 vss filter_trim_bit unit=1.95 count=1 w=0.42
-Xbt1 dbp dbm rc_trim1 vss filter_trim_bit unit=1.95 count=2 w=0.42
-Xbt2 dbp dbm rc_trim2 vss filter_trim_bit unit=1.95 count=4 w=0.5
-Xbt3 dbp dbm rc_trim3 vss filter_trim_bit unit=1.95 count=8 w=1
+Xbt0 dbp dbm rc_trim0 vss filter_trim_bit side=3.281 w=0.5
+Xbt1 dbp dbm rc_trim1 vss filter_trim_bit side=4.702 w=0.75
+Xbt2 dbp dbm rc_trim2 vss filter_trim_bit side=6.712 w=1.5
+Xbt3 dbp dbm rc_trim3 vss filter_trim_bit side=9.554 w=3
 
 * Band half-rate bank
-Xbhf dbp dbm half vss filter_trim_bit unit=8.74 count=1 w=2
-Xbh0 dbp dbm half rc_trim0 vss filter_half_bit unit=1.95 count=1 w=0.84
-Xbh1 dbp dbm half rc_trim1 vss filter_half_bit unit=1.95 count=2 w=0.84
-Xbh2 dbp dbm half rc_trim2 vss filter_half_bit unit=1.95 count=4 w=1
-Xbh3 dbp dbm half rc_trim3 vss filter_half_bit unit=1.95 count=8 w=2
+Xbhf dbp dbm half vss filter_trim_bit side=14.57 w=3
+Xbh0 dbp dbm half rc_trim0 vss filter_half_bit side=3.281 w=1
+Xbh1 dbp dbm half rc_trim1 vss filter_half_bit side=4.702 w=1.5
+Xbh2 dbp dbm half rc_trim2 vss filter_half_bit side=6.712 w=3
+Xbh3 dbp dbm half rc_trim3 vss filter_half_bit side=9.554 w=6
 
 * Detector bias
 * 10 uA into a copy of the detector device at its own density (nfet L0.5, 1 uA/um), so the
@@ -137,17 +147,17 @@ cwire_inm inm vss 5f
 
 * Switched capacitor between the two sides
 * The switch sits at the virtual ground between two equal capacitors, so each side sees one
-* capacitor of count units for differential signals.
-.subckt filter_trim_bit p m g vss unit=2 count=1 w=0.42
-XCp p pp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
-XCm m mm sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+* of them for differential signals, and one switch serves both sides.
+.subckt filter_trim_bit p m g vss side=2 w=0.42
+XCp p pp sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCm m mm sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 XS pp g mm vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends filter_trim_bit
 
 * Half-rate copy of a trim capacitor
-.subckt filter_half_bit p m half trim vss unit=2 count=1 w=0.84
-XCp p pp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
-XCm m mm sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+.subckt filter_half_bit p m half trim vss side=2 w=0.84
+XCp p pp sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCm m mm sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 XSh pp half mid vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 XSt mid trim mm vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends filter_half_bit

@@ -19,30 +19,32 @@ XPpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 p
 XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Threshold
-* 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C
+* 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C.
+* Eight equal segments, 83 kOhm in all, keep the heads a small share of the resistance.
 XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
-XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.0
-XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.0
-XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.0
-XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.0
-XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.0
-XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.0
-XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.0
-XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.0
+XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.93
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Ramp capacitor
-* five copies of the low-pass filter capacitor, fixed part, node parasitics and trim units in
-* the same MIM geometry, so the ramp time follows the filter pole over the corners and codes
-XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.64 l=8.64 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
-Xt0 ramp rc_trim0 vss timer_trim_bit unit=2.465 count=5
-Xt1 ramp rc_trim1 vss timer_trim_bit unit=2.465 count=10
-Xt2 ramp rc_trim2 vss timer_trim_bit unit=2.465 count=20
-Xt3 ramp rc_trim3 vss timer_trim_bit unit=2.465 count=40
+* Five copies of the low-pass node, with its fixed plate and trim plates in the same MIM
+* geometry and a plate for five times its parasitics less the ramp node's own, so the ramp
+* time follows the filter poles over the corners and the trim codes.
+XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35 m=5
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=14.29 l=14.29
+Xt0 ramp rc_trim0 vss timer_trim_bit side=2.409 copies=5
+Xt1 ramp rc_trim1 vss timer_trim_bit side=3.469 copies=5
+Xt2 ramp rc_trim2 vss timer_trim_bit side=4.968 copies=5
+Xt3 ramp rc_trim3 vss timer_trim_bit side=7.088 copies=5
 
 * Comparator
 XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -50,6 +52,9 @@ XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPc2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Pull c1 up while start is low. Left floating it sits a threshold under vdd, and the second
+* stage then leaks about 0.5 uA at ff.
+XPc1o c1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Second stage
 XPs2 crossed c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,7 +77,7 @@ cwire_done done vss 5f
 .ends rc_timer
 
 * Trim capacitor with its bottom-plate switch
-.subckt timer_trim_bit top g vss unit=2 count=1
-XC top bottom sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={count}
+.subckt timer_trim_bit top g vss side=2 copies=5
+XC top bottom sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={copies}
 XS bottom g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends timer_trim_bit
