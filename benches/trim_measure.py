@@ -151,7 +151,7 @@ def rc_ramps(setting, folder):
     for trim in TRIMS:
         try:
             table = read_table(folder / f"ramp_{trim}.txt")
-            ramps.append(ramp_time(table["time"], table["v(start)"], table["v(done)"], vdd))
+            ramps.append(float(ramp_time(table["time"], table["v(start)"], table["v(done)"], vdd)))
         except (KeyError, ValueError) as error:
             raise BenchError(f"rc_timer ramp at trim {trim}: {error}") from None
         say(f"rc_timer trim {trim}: {ramps[-1] * 1e9:.1f} ns")
