@@ -68,6 +68,18 @@ def ramp_time(time, start, done, vdd):
     return end - begin
 
 
+def check_ramps(ramps):
+    """Ramp times must be finite, positive and rise with every trim step."""
+    values = numpy.asarray(ramps, dtype=float)
+    if values.shape != (len(TRIMS),):
+        raise ValueError(f"{values.size} ramp times for {len(TRIMS)} trims")
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise ValueError("a ramp time is not a positive number")
+    if numpy.any(numpy.diff(values) <= 0):
+        raise ValueError("the ramp time does not rise with the trim")
+    return [float(value) for value in values]
+
+
 def pole_frequency(freq, response):
     """-3 dB frequency of a low-pass response, from its magnitude at REFERENCE_HZ referred to DC."""
     freq = numpy.asarray(freq, dtype=float)
@@ -151,11 +163,14 @@ def rc_ramps(setting, folder):
     for trim in TRIMS:
         try:
             table = read_table(folder / f"ramp_{trim}.txt")
-            ramps.append(float(ramp_time(table["time"], table["v(start)"], table["v(done)"], vdd)))
+            ramps.append(ramp_time(table["time"], table["v(start)"], table["v(done)"], vdd))
         except (KeyError, ValueError) as error:
             raise BenchError(f"rc_timer ramp at trim {trim}: {error}") from None
         say(f"rc_timer trim {trim}: {ramps[-1] * 1e9:.1f} ns")
-    return ramps
+    try:
+        return check_ramps(ramps)
+    except ValueError as error:
+        raise BenchError(f"rc_timer ramps: {error}") from None
 
 
 def filter_poles(setting, folder, trim, half=0):

@@ -86,6 +86,27 @@ def test_ramp_rejects_garbled_waveforms():
         trim_measure.ramp_time(time[:-1], start, done, VDD)
 
 
+def test_ramps_rise_with_the_trim():
+    ramps = [1.9e-6 + 0.11e-6 * trim for trim in range(16)]
+    assert trim_measure.check_ramps(ramps) == pytest.approx(ramps)
+
+
+@pytest.mark.parametrize("index", [1, 8, 15])
+def test_ramps_out_of_order_fail(index):
+    print("two neighbouring trims swapped")
+    ramps = [1.9e-6 + 0.11e-6 * trim for trim in range(16)]
+    ramps[index - 1], ramps[index] = ramps[index], ramps[index - 1]
+    with pytest.raises(ValueError):
+        trim_measure.check_ramps(ramps)
+
+
+@pytest.mark.parametrize("ramps", [[2e-6] * 15, [float("nan")] + [2e-6 + 1e-7 * k for k in range(15)],
+                                   [-1e-6] + [2e-6 + 1e-7 * k for k in range(15)]])
+def test_ramps_garbled_fail(ramps):
+    with pytest.raises(ValueError):
+        trim_measure.check_ramps(ramps)
+
+
 # Pole frequency
 
 def test_pole_known_answer():
