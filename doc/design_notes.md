@@ -66,7 +66,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Pole read high at half rate.** Reading the −3 dB point against the response at 20 MHz read a 125 MHz pole 2.5 % high, because the response has already fallen there. The measurement now refers the 20 MHz value to DC through the pole it finds.
 
-**Timer reference (open).** The bias block has no spare 20 µA output, so `rc_timer` takes `ib_filt` together with the filter. While `start` is high its reference diode takes about half of the current, and the filter runs at reduced bias during the trim only. A separate `ib` output of the bias block would remove the sharing.
+**Timer reference (open).** The bias block has no spare 20 µA output, so `rc_timer` takes `ib_filt` together with the filter. While `start` is high its reference diode takes about half of the current, and the filter runs at reduced bias during the trim only. After `start` falls, the filter outputs return within 0.6 mV of their operating point in 1 µs at tt, and their difference stays under 0.1 mV throughout. A separate `ib` output of the bias block would remove the sharing.
 
 **Half-rate poles at ss and ff (open).** At half rate, with the code found at full rate, the low-pass and band poles are within 0.5 % of 125 and 312.5 MHz at tt, but 1.9 % and 4.0 % low at ss and 3.0 % and 5.8 % high at ff. The half-rate plate that stands for the node parasitics is MIM and spreads more than the parasitics it copies.
 
