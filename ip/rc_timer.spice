@@ -22,14 +22,14 @@ XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C.
 * Eight equal segments, 83 kOhm in all, keep the heads a small share of the resistance.
 XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
-XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.93
-XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.93
-XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.93
-XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.93
-XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.93
-XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.93
-XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.93
-XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.93
+XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.81
+XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.81
+XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.81
+XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.81
+XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.81
+XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.81
+XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.81
+XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.81
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -37,10 +37,12 @@ XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * Ramp capacitor
 * Five copies of the low-pass node, with its fixed plate and trim plates in the same MIM
-* geometry and a plate for five times its parasitics less the ramp node's own, so the ramp
-* time follows the filter poles over the corners and the trim codes.
+* geometry, so the ramp time follows the filter poles over the trim codes. The node's
+* parasitics, five times over less the ramp node's own, are copied by small plates. These
+* spread more over the corners than one large plate would, and that puts the ramp on the
+* codes that the filter poles need at ss and ff (code 0 and 15).
 XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=14.29 l=14.29
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 m=32
 Xt0 ramp rc_trim0 vss timer_trim_bit side=2.409 copies=5
 Xt1 ramp rc_trim1 vss timer_trim_bit side=3.469 copies=5
 Xt2 ramp rc_trim2 vss timer_trim_bit side=4.968 copies=5

@@ -50,17 +50,17 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Square law compressed.** The detector's output mirror ran short of headroom as the square-law current grew, compressing by 1.3 dB. A lower cascode bias (a PMOS diode, 0.35 V) fixed it.
 
-**Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. Steps of 12 % then left a die between two codes up to 6 % off. The trim now has 4 bits, and `rc_timer` finds the code by successive approximation. The first step moves the poles by 5.5 % (low-pass) and 5.7 % (band) at tt, the last by about 3 %, and the 16 codes span 1.84× and 1.82× in pole frequency. In the lane the poles need 1.81× (low-pass) and 1.86× (band) from ss to ff, so the range holds the three corners with no margin: the code found is 0 at ss and 15 at ff, and at ff the band pole would need more than code 15. R·C of res_high_po and a large MIM plate alone spreads 1.75× over these corners, so 4 binary bits of at most 6 % cannot hold it with more margin.
+**Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. Steps of 12 % then left a die between two codes up to 6 % off. The trim now has 4 bits, and `rc_timer` finds the code by successive approximation. The first step moves the poles by 5.5 % (low-pass) and 5.7 % (band) at tt, the last by about 3 %, and the 16 codes span 1.84× and 1.82× in pole frequency. In the lane the poles need 1.81× (low-pass) and 1.86× (band) from ss to ff, so the range holds the three corners with no margin: the code found is 0 at ss and 15 at ff, and at ff the band pole would need more than code 15. With the codes that the logic's search finds on the ramp times (6 at tt, 0 at ss, 15 at ff), both poles are within 2.0 % of their targets at the three corners. R·C of res_high_po and a large MIM plate alone spreads 1.75× over these corners, so 4 binary bits of at most 6 % cannot hold it with more margin.
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
-**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner.
+**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. With one large plate standing for the filter's node parasitics, the ramp put ff on code 15 by a margin of one count of `word_clk` only. That plate is now 32 unit plates, whose larger spread puts ff on code 15 with the count at 200.
 
 **Switch junctions in the bank.** Trim switches of 2 to 16 µm added about 100 fF of junction capacitance to the band node, most of it through the switches that were off. A switch only needs ωRC well under 1 at the pole, and the capacitance lost goes with its square, so the switches are now 0.42 to 6 µm. Each switch sits between the two plates of a bit, at the virtual ground of the differential signal, so one switch serves both sides. The trim capacitors no longer load the common mode, whose pole is now set by the fixed plates alone.
 
 **Filter transient cost.** The trim and half-rate banks were two thirds of the filter's own transient cost (100 bits at tt: 2.92 s with them, 1.01 s without them, no load on the outputs). Neither the filter nor its coupling nodes set the lane's time step: a 30-bit tt lane took 101.9 s with the filter and 89.9 s with the filter replaced by its input and output loads, with 5785 against 5775 time points and 21468 against 21388 iterations. The differential banks need 26 switches for the 4-bit trim and its half-rate copies, where single-ended banks would need 52. Run side by side, 100 bits of the filter with the bias start-up and both detectors took 9.21 s before and 9.00 s after, and the 30-bit lane 137.9 s before and 139.9 s after, so the fourth bit, the gain select and the wider band pair cost no more time than the old banks.
 
-**Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.04 %. At tt and both steps, `vref`, the reference mirrors and `ib_filt` at 1.5 µs agreed with the operating point with `start` high to 0.1 mV, and the probed nodes at 50 ns agreed with the operating point with `start` low.
+**Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. At tt the reference mirrors and `ib_filt` agreed as well, and the probed nodes at 50 ns agreed with the operating point with `start` low.
 
 **Timer leak while off.** With `start` low the comparator's output node floated a threshold under vdd, and its second stage drew 0.5 µA at ff. A pull-up on that node while `start` is low brings the timer's supply current under 3 nA at every corner.
 
