@@ -156,6 +156,10 @@ def rc_ramps(setting, folder):
             deck.append(f"alter v_{name} dc = {level}")
         deck += ["run", f"wrdata ramp_{trim}.txt v(start) v(done)", "destroy all"]
     deck += [".endc", ".end", ""]
+
+    # Clear old waveforms so that a ramp that was not written can't be read
+    for old in folder.glob("ramp_*.txt"):
+        old.unlink()
     spice("\n".join(deck), folder, "ramps")
 
     # Measure every ramp from its waveform
@@ -201,12 +205,13 @@ def filter_poles(setting, folder, trim, half=0):
             "let band = (v(xlane.bandp)-v(xlane.bandm))/post",
             "let lp_mag = mag(lp)",
             "let band_mag = mag(band)",
-            "wrdata poles.txt lp_mag band_mag",
+            f"wrdata poles_trim{trim}_half{half}.txt lp_mag band_mag",
             ".endc", ".end", ""]
     name = f"poles_trim{trim}_half{half}"
+    (folder / f"{name}.txt").unlink(missing_ok=True)
     spice("\n".join(deck), folder, name)
     try:
-        table = read_table(folder / "poles.txt")
+        table = read_table(folder / f"{name}.txt")
         poles = (pole_frequency(table["frequency"], table["lp_mag"]),
                  pole_frequency(table["frequency"], table["band_mag"]))
     except (KeyError, ValueError) as error:
