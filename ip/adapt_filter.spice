@@ -85,12 +85,14 @@ Xlt2 dlp dlm rc_trim2 vss filter_trim_bit side=4.968 w=0.5
 Xlt3 dlp dlm rc_trim3 vss filter_trim_bit side=7.088 w=1
 
 * Low-pass half-rate bank
-* copies of the trim bits behind half, and one plate for the fixed part and the node parasitics
-Xlhf dlp dlm half vss filter_trim_bit side=10.84 w=2
-Xlh0 dlp dlm half rc_trim0 vss filter_half_bit side=2.409 w=0.84
-Xlh1 dlp dlm half rc_trim1 vss filter_half_bit side=3.469 w=0.84
-Xlh2 dlp dlm half rc_trim2 vss filter_half_bit side=4.968 w=1
-Xlh3 dlp dlm half rc_trim3 vss filter_half_bit side=7.088 w=2
+* Copies of the trim bits behind half, and one plate for the fixed part and the node parasitics.
+* Behind two series switches a copy adds less than its trim plate, so the copies are larger by
+* 8 to 38 % (most on the small bits), sized for half to double the node at trims 0, 6 and 15.
+Xlhf dlp dlm half vss filter_trim_bit side=10.64 w=2
+Xlh0 dlp dlm half rc_trim0 vss filter_half_bit side=2.688 w=0.84
+Xlh1 dlp dlm half rc_trim1 vss filter_half_bit side=3.697 w=0.84
+Xlh2 dlp dlm half rc_trim2 vss filter_half_bit side=5.193 w=1
+Xlh3 dlp dlm half rc_trim3 vss filter_half_bit side=7.372 w=2
 
 * Band fixed capacitors
 * 17.5 trim units at trim 0 with the node parasitics, trim 6 on 625 MHz at tt
@@ -104,11 +106,11 @@ Xbt2 dbp dbm rc_trim2 vss filter_trim_bit side=6.712 w=1.5
 Xbt3 dbp dbm rc_trim3 vss filter_trim_bit side=9.554 w=3
 
 * Band half-rate bank
-Xbhf dbp dbm half vss filter_trim_bit side=14.57 w=3
-Xbh0 dbp dbm half rc_trim0 vss filter_half_bit side=3.281 w=1
-Xbh1 dbp dbm half rc_trim1 vss filter_half_bit side=4.702 w=1.5
-Xbh2 dbp dbm half rc_trim2 vss filter_half_bit side=6.712 w=3
-Xbh3 dbp dbm half rc_trim3 vss filter_half_bit side=9.554 w=6
+Xbhf dbp dbm half vss filter_trim_bit side=14.19 w=3
+Xbh0 dbp dbm half rc_trim0 vss filter_half_bit side=3.875 w=1
+Xbh1 dbp dbm half rc_trim1 vss filter_half_bit side=5.264 w=1.5
+Xbh2 dbp dbm half rc_trim2 vss filter_half_bit side=7.348 w=3
+Xbh3 dbp dbm half rc_trim3 vss filter_half_bit side=10.454 w=6
 
 * Detector bias
 * 10 uA into a copy of the detector device at its own density (nfet L0.5, 1 uA/um), so the

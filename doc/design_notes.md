@@ -68,7 +68,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Timer reference (open).** The bias block has no spare 20 µA output, so `rc_timer` takes `ib_filt` together with the filter. While `start` is high its reference diode takes about half of the current, and the filter runs at reduced bias during the trim only. After `start` falls, the filter outputs return within 0.6 mV of their operating point in 1 µs at tt, and their difference stays under 0.1 mV throughout. A separate `ib` output of the bias block would remove the sharing.
 
-**Half-rate poles at ss and ff (open).** At half rate, with the code found at full rate, the low-pass and band poles are within 0.5 % of 125 and 312.5 MHz at tt, but 1.9 % and 4.0 % low at ss and 3.0 % and 5.8 % high at ff. The half-rate plate that stands for the node parasitics is MIM and spreads more than the parasitics it copies.
+**Half-rate copies short.** Behind their two series switches, the half-rate copies of the trim plates added only 66 to 91 % of their trim plates' step, and the plate that stands for the fixed part and the node parasitics was 4 to 7 % too large. At half rate, with the code found at full rate, the poles were then up to 4.0 % off at ss and 5.8 % at ff. The copies are now larger by 8 to 38 % and the plate smaller, which puts both half-rate poles within 0.2 % of 125 and 312.5 MHz at tt, 1.3 % at ss and 2.4 % at ff.
 
 **First trim step at ss (open).** The first step is 6.0 % on the low-pass pole and 6.4 % on the band pole at ss, where the unit plate grows more than the rest of the node. Smaller steps would leave ff outside the range.
 
