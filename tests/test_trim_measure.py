@@ -171,3 +171,37 @@ def test_table_rejects_garbled_files(tmp_path, text):
 def test_table_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
         trim_measure.read_table(tmp_path / "absent.txt")
+
+
+# Trim search of the study
+
+def ramps_through(code_on_target, step=0.06):
+    """Ramp times that rise by step a code and pass 2560 ns at code_on_target."""
+    return [2560e-9 * (1 + step * (trim - code_on_target)) for trim in range(16)]
+
+
+@pytest.mark.parametrize("target", [0, 1, 6, 9, 14, 15])
+def test_search_finds_the_code_on_target(target):
+    import trim_study
+    print(f"ramps through 2560 ns at trim {target}")
+    assert trim_study.search(ramps_through(target)) == target
+
+
+def test_search_keeps_the_closer_neighbour():
+    import trim_study
+    ramps = [ramp - 0.7 * 0.06 * 2560e-9 for ramp in ramps_through(6)]
+    assert trim_study.search(ramps) == 7
+    ramps = [ramp + 0.6 * 0.06 * 2560e-9 for ramp in ramps_through(6)]
+    assert trim_study.search(ramps) == 5
+
+
+def test_search_stops_at_both_ends():
+    import trim_study
+    assert trim_study.search([5e-6 + 1e-7 * trim for trim in range(16)]) == 0
+    assert trim_study.search([1e-6 + 1e-8 * trim for trim in range(16)]) == 15
+
+
+def test_word_count_limit():
+    import trim_study
+    assert trim_study.word_count(2560e-9) == 200
+    assert trim_study.word_count(1e-3) == 1023

@@ -50,7 +50,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Square law compressed.** The detector's output mirror ran short of headroom as the square-law current grew, compressing by 1.3 dB. A lower cascode bias (a PMOS diode, 0.35 V) fixed it.
 
-**Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. Steps of 12 % then left a die between two codes up to 6 % off. The trim now has 4 bits, and `rc_timer` finds the code by successive approximation. The first step moves the poles by 5.5 % (low-pass) and 5.7 % (band) at tt, the last by about 3 %, and the 16 codes span 1.84× and 1.82× in pole frequency. In the lane the poles need 1.81× (low-pass) and 1.86× (band) from ss to ff, so the range holds the three corners with no margin: the code found is 0 at ss and 15 at ff, and at ff the band pole would need more than code 15. With the codes that the logic's search finds on the ramp times (6 at tt, 0 at ss, 15 at ff), both poles are within 2.0 % of their targets at the three corners. R·C of res_high_po and a large MIM plate alone spreads 1.75× over these corners, so 4 binary bits of at most 6 % cannot hold it with more margin.
+**Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. Steps of 12 % then left a die between two codes up to 6 % off. The trim now has 4 bits, and `rc_timer` finds the code by successive approximation. The first step moves the poles by 5.5 % (low-pass) and 5.7 % (band) at tt, the last by about 3 %, and the 16 codes span 1.84× and 1.82× in pole frequency. In the lane the poles need 1.81× (low-pass) and 1.86× (band) from ss to ff, so the range holds the three corners with no margin: the code found is 0 at ss and 15 at ff, and at ff the band pole would need more than code 15. With the codes that the logic's search finds on the ramp times (6 at tt, 0 at ss, 15 at ff), both poles are within 2.0 % of their targets at the three corners. You can repeat these figures with `python3 benches/trim_study.py --corner ss` (schematic), which prints the ramp times, the code that the search finds and both poles there at both rates. R·C of res_high_po and a large MIM plate alone spreads 1.75× over these corners, so 4 binary bits of at most 6 % cannot hold it with more margin.
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
