@@ -49,15 +49,15 @@ XRbr vdd dbp vss sky130_fd_pr__res_high_po w=3 l=3.015
 * string at every frequency. To change G_high or G_low, move length between the upper and
 * lower resistor of its own string and keep their sum, so the pole stays put.
 * G_high (gain=1): 1.322, the sinc2 gain over the band path times 1.04
-XRhup vdd thp vss sky130_fd_pr__res_high_po w=1 l=11.035
-XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.945
-XRhum vdd thm vss sky130_fd_pr__res_high_po w=1 l=11.035
-XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.945
+XRhup vdd thp vss sky130_fd_pr__res_high_po w=1 l=11.101
+XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.879
+XRhum vdd thm vss sky130_fd_pr__res_high_po w=1 l=11.101
+XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.879
 * G_low (gain=0): 1.322, the sinc2 gain over the band path times 1.04
-XRlup vdd tlp vss sky130_fd_pr__res_high_po w=1 l=11.035
-XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.945
-XRlum vdd tlm vss sky130_fd_pr__res_high_po w=1 l=11.035
-XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.945
+XRlup vdd tlp vss sky130_fd_pr__res_high_po w=1 l=11.101
+XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.879
+XRlum vdd tlm vss sky130_fd_pr__res_high_po w=1 l=11.101
+XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.879
 
 * Gain select
 XPgi gainb gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
