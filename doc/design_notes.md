@@ -50,7 +50,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Square law compressed.** The detector's output mirror ran short of headroom as the square-law current grew, compressing by 1.3 dB. A lower cascode bias (a PMOS diode, 0.35 V) fixed it.
 
-**Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. Steps of 12 % then left a die between two codes up to 6 % off. The trim now has 4 bits, and `rc_timer` finds the code by successive approximation. The first step moves the poles by 5.5 % (low-pass) and 5.7 % (band) at tt, the last by about 3 %, and the 16 codes span 1.84× and 1.82× in pole frequency. In the lane the poles need 1.81× (low-pass) and 1.86× (band) from ss to ff, so the range holds the three corners with no margin: the code found is 0 at ss and 15 at ff, and at ff the band pole would need more than code 15. With the codes that the logic's search finds on the ramp times (6 at tt, 0 at ss, 15 at ff), both poles are within 2.0 % of their targets at the three corners. You can repeat these figures with `python3 benches/trim_study.py --corner ss` (schematic), which prints the ramp times, the code that the search finds and both poles there at both rates. R·C of res_high_po and a large MIM plate alone spreads 1.75× over these corners, so 4 binary bits of at most 6 % cannot hold it with more margin.
+**Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. Steps of 12 % then left a die between two codes up to 6 % off. The trim now has 4 bits, and the logic finds the code by successive approximation on the ramp time of `rc_timer`. The first step moves the poles by 5.5 % (low-pass) and 5.7 % (band) at tt, the last by about 3 %, and the 16 codes span 1.84× and 1.82× in pole frequency. In the lane the poles need 1.81× (low-pass) and 1.86× (band) from ss to ff, while R·C of res_high_po and a large MIM plate alone spreads 1.75×, so 4 binary bits of at most 6 % hold the three corners with no margin. The code found is 0 at ss and 15 at ff, and at ff the band pole would need more than code 15. With the codes that the search finds on the ramp times (6 at tt, 0 at ss, 15 at ff), both poles are within 2.0 % of their targets at the three corners. You can repeat these figures with `python3 benches/trim_study.py --corner ss` (schematic), which prints the ramp times, the code found and both poles there at both rates.
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
@@ -58,7 +58,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Switch junctions in the bank.** Trim switches of 2 to 16 µm added about 100 fF of junction capacitance to the band node, most of it through the switches that were off. A switch only needs ωRC well under 1 at the pole, and the capacitance lost goes with its square, so the switches are now 0.42 to 6 µm. Each switch sits between the two plates of a bit, at the virtual ground of the differential signal, so one switch serves both sides. The trim capacitors no longer load the common mode, whose pole is now set by the fixed plates alone.
 
-**Filter transient cost.** The trim and half-rate banks were two thirds of the filter's own transient cost (100 bits at tt: 2.92 s with them, 1.01 s without them, no load on the outputs). Neither the filter nor its coupling nodes set the lane's time step: a 30-bit tt lane took 101.9 s with the filter and 89.9 s with the filter replaced by its input and output loads, with 5785 against 5775 time points and 21468 against 21388 iterations. The differential banks need 26 switches for the 4-bit trim and its half-rate copies, where single-ended banks would need 52. Run side by side three times, 100 bits of the filter with the bias start-up and both detectors took 8.0 s before and 7.9 s after on average, and the 30-bit lane 137.9 s before and 139.9 s after, so the fourth bit, the gain select and the wider band pair cost no more time than the old banks.
+**Filter transient cost.** In the 3-bit filter the trim and half-rate banks were two thirds of its own transient cost (100 bits at tt: 2.92 s with them, 1.01 s without them, no load on the outputs). Neither the filter nor its coupling nodes set the lane's time step: a 30-bit tt lane took 101.9 s with the filter and 89.9 s with the filter replaced by its input and output loads, with 5785 against 5775 time points and 21468 against 21388 iterations. The differential banks need 26 switches for the 4-bit trim and its half-rate copies, where single-ended banks would need 52. Run side by side three times, 100 bits of the filter with the bias start-up and both detectors took 8.0 s before and 7.9 s after on average, and the 30-bit lane 137.9 s before and 139.9 s after, so the fourth bit, the gain select and the wider band pair cost no more time than the old banks.
 
 **Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. At tt the reference mirrors and `ib_filt` agreed as well, and the probed nodes at 50 ns agreed with the operating point with `start` low.
 
