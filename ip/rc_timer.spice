@@ -15,24 +15,26 @@ XNro ibs startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * PMOS reference
 XNpm pg ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
+XPpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
 XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Threshold
 * 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C.
-* Eight equal segments, 83 kOhm in all, keep the heads a small share of the resistance.
-XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
-XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.81
-XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.81
-XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.81
-XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.81
-XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.81
-XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.81
-XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.81
-XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.81
+* The units are 16 um long, because the ratio of one unit to 20 sets the ramp time: units
+* 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1 %.
+* Eight equal segments, 81 kOhm in all, keep the heads a small share of the resistance.
+XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
+XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.02
 
 * Ramp
-XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Ramp capacitor
@@ -42,18 +44,19 @@ XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * spread more over the corners than one large plate would, and that puts the ramp on the
 * codes that the filter poles need at ss and ff (code 0 and 15).
 XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 m=32
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 m=24
 Xt0 ramp rc_trim0 vss timer_trim_bit side=2.409 copies=5
 Xt1 ramp rc_trim1 vss timer_trim_bit side=3.469 copies=5
 Xt2 ramp rc_trim2 vss timer_trim_bit side=4.968 copies=5
 Xt3 ramp rc_trim3 vss timer_trim_bit side=7.088 copies=5
 
 * Comparator
+* 4 um by 1 um inputs, whose offset is a few tenths of a percent of vref
 XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPc2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPc2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Pull c1 up while start is low. Left floating it sits a threshold under vdd, and the second
 * stage then leaks about 0.5 uA at ff.
 XPc1o c1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

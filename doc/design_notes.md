@@ -54,13 +54,15 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
-**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. With one large plate standing for the filter's node parasitics, the ramp put ff on code 15 by a margin of one count of `word_clk` only. That plate is now 32 unit plates, whose larger spread puts ff on code 15 with the count at 200.
+**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. The plate that stands for the filter's node parasitics is built of unit plates too, whose larger spread moves the ramp toward the codes that the poles need at ss and ff.
 
 **Switch junctions in the bank.** Trim switches of 2 to 16 µm added about 100 fF of junction capacitance to the band node, most of it through the switches that were off. A switch only needs ωRC well under 1 at the pole, and the capacitance lost goes with its square, so the switches are now 0.42 to 6 µm. Each switch sits between the two plates of a bit, at the virtual ground of the differential signal, so one switch serves both sides. The trim capacitors no longer load the common mode, whose pole is now set by the fixed plates alone.
 
 **Filter transient cost.** In the 3-bit filter the trim and half-rate banks were two thirds of its own transient cost (100 bits at tt: 2.92 s with them, 1.01 s without them, no load on the outputs). Neither the filter nor its coupling nodes set the lane's time step: a 30-bit tt lane took 101.9 s with the filter and 89.9 s with the filter replaced by its input and output loads, with 5785 against 5775 time points and 21468 against 21388 iterations. The differential banks need 26 switches for the 4-bit trim and its half-rate copies, where single-ended banks would need 52. Run side by side three times, 100 bits of the filter with the bias start-up and both detectors took 8.0 s before and 7.9 s after on average, and the 30-bit lane 137.9 s before and 139.9 s after, so the fourth bit, the gain select and the wider band pair cost no more time than the old banks.
 
 **Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. At tt the reference mirrors and `ib_filt` agreed as well, and the probed nodes at 50 ns agreed with the operating point with `start` low.
+
+**Timer mismatch.** The ramp time is set by the ratio of one pfet unit to 20, and with units of 0.5 by 1 µm it spread by 15 % (σ, 8 mismatch samples at tt and trim 6), about three trim codes. The units are now 0.5 by 16 µm and the comparator inputs 4 by 1 µm, which gives 0.8 % (12 samples). The larger gates delay the start of the ramp by about 200 ns, so the parasitic plate has 24 unit plates instead of 32 to keep the ramp on the trim law. At ff the search now takes code 15 by two counts of `word_clk` (202 against 196 at code 14), so a die near ff can land on code 14, where the poles are 3.8 % (low-pass) and 4.8 % (band) high.
 
 **Timer leak while off.** With `start` low the comparator's output node floated a threshold under vdd, and its second stage drew 0.5 µA at ff. A pull-up on that node while `start` is low brings the timer's supply current under 3 nA at every corner.
 
