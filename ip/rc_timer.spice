@@ -24,14 +24,14 @@ XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1 %.
 * Eight equal segments, 81 kOhm in all, keep the heads a small share of the resistance.
 XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
-XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=30.02
-XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=30.02
-XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=30.02
-XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=30.02
-XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30.02
-XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=30.02
-XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=30.02
-XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=30.02
+XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=29.94
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
