@@ -62,7 +62,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. At tt the reference mirrors and `ib_filt` agreed as well, and the probed nodes at 50 ns agreed with the operating point with `start` low.
 
-**Timer mismatch.** The ramp time is set by the ratio of one pfet unit to 20, and with units of 0.5 by 1 µm it spread by 15 % (σ, 8 mismatch samples at tt and trim 6), about three trim codes. The units are now 0.5 by 16 µm and the comparator inputs 4 by 1 µm, which gives 0.8 % (12 samples). The larger gates delay the start of the ramp by about 200 ns, so the parasitic plate has 24 unit plates instead of 32 to keep the ramp on the trim law. At ff the ramp is 2573 ns at code 15 and 2500 ns at code 14, so the search takes code 15 by less than five `word_clk` periods, and a die near ff can land on code 14, where the poles are 3.8 % (low-pass) and 4.8 % (band) high.
+**Timer mismatch.** The ramp time is set by the ratio of one pfet unit to 20, and with units of 0.5 by 1 µm it spread by 15 % (σ, 8 mismatch samples at tt and trim 6), about three trim codes. The units are now 0.5 by 16 µm and the comparator inputs 4 by 1 µm, which gives 0.8 % (12 samples). The larger gates delay the start of the ramp by about 200 ns, so the parasitic plate has 24 unit plates instead of 32 to keep the ramp on the trim law. At ff the ramp is 2573 ns at code 15 and 2500 ns at code 14, about one and five `word_clk` periods from the 2560 ns target, so a die near ff can land on code 14, where the poles are 3.8 % (low-pass) and 4.8 % (band) high.
 
 **Timer leak while off.** With `start` low the comparator's output node floated a threshold under vdd, and its second stage drew 0.5 µA at ff. A pull-up on that node while `start` is low brings the timer's supply current under 3 nA at every corner.
 
