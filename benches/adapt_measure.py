@@ -1,0 +1,370 @@
+"""Adaptation path measurements"""
+
+import pathlib
+import re
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane_measure  # noqa: E402
+from runner import BenchError, preamble, say, spice  # noqa: E402
+
+SWEEP_HALF_V = 0.075
+SWEEP_STEP_V = 0.0025
+POSTAMP_COMMON_V = 1.3
+
+# plate capacitance run
+CAP_CURRENT_A = 0.2e-6
+CAP_RELEASE_S = (100e-9, 200e-9)
+CAP_WINDOW_S = (5e-9, 30e-9)
+CAP_LENGTH_S = 40e-9
+
+# comparator offset run
+OFFSET_SEEDS = (101, 102, 103)
+OFFSET_SETTLE_S = 20e-9
+OFFSET_STROBE_S = 4e-9
+OFFSET_STROBES = 40
+OFFSET_RAMP_V = 0.01
+OFFSET_RESOLUTION_V = 0.6e-3
+OFFSET_DITHER_V = 2e-3
+OFFSET_INPUT_V = 0.65
+OFFSET_STANDING_A = 3e-6
+
+
+def subckt_ports(netlist_text, cell):
+    """Port names of one subcircuit, continuation lines included."""
+    lines = netlist_text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for follow in lines[number + 1:]:
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise BenchError(f"no subcircuit {cell} in the netlist")
+
+
+def instance(netlist_text, cell, name, nets, default=None):
+    """Instance line that wires ports by name, so added ports of a cell need no edit here."""
+    wired = []
+    for port in subckt_ports(netlist_text, cell):
+        net = nets.get(port) or (default(port) if default else None)
+        if net is None:
+            raise BenchError(f"{cell}: no net for port {port}")
+        wired.append(net)
+    return f"{name} {' '.join(wired)} {cell}"
+
+
+def logic_default(port):
+    """Trim, rate and gain inputs of the filter held at a fixed state."""
+    if port.startswith("rc_trim") or port == "half":
+        return "0"
+    if port == "gain":
+        return "logic_high"
+    return None
+
+
+def references(netlist_text):
+    """Bias block with the detector and filter references used and the others loaded."""
+    loads = []
+
+    def spare(port):
+        if port.startswith("ib_"):
+            loads.append(f"r_{port} spare_{port} 0 10k")
+            return f"spare_{port}"
+        return None
+
+    line = instance(netlist_text, "bias", "xbias",
+                    {"rstb": "logic_high", "ib_filt": "ib_filt", "ib_det1": "ib_det1", "ib_det2": "ib_det2",
+                     "vdd": "vdd", "vss": "0"}, spare)
+    return "\n".join([line] + loads)
+
+
+def control(vdd, levels):
+    """Logic outputs, each through the 1 kOhm of a logic driver."""
+    lines = [f"v_logic_high logic_high 0 dc {vdd}"]
+    for name, level in levels.items():
+        if isinstance(level, str):
+            lines.append(f"v_{name} {name}_drive 0 {level}")
+        else:
+            lines.append(f"v_{name} {name}_drive 0 dc {vdd if level else 0}")
+        lines.append(f"r_{name} {name}_drive {name} 1k")
+    return "\n".join(lines)
+
+
+def adaptation_path(setting, netlist_text, lp=("common", "common"), band=("common", "common"),
+                    out1="i1", out2="i2"):
+    """Filter for its output bias, the comparator, and both detectors wired as in the lane."""
+    return "\n".join([
+        references(netlist_text),
+        f"vpost post 0 dc {POSTAMP_COMMON_V}",
+        instance(netlist_text, "adapt_filter", "xfilter",
+                 {"inp": "post", "inm": "post", "lpp": "lpp_idle", "lpm": "lpm_idle", "bandp": "bandp_idle",
+                  "bandm": "bandm_idle", "en": "en", "ib": "ib_filt", "vdd": "vdd", "vss": "0"},
+                 logic_default),
+        "ecommon common 0 xfilter.vbias 0 1",
+        instance(netlist_text, "adapt_comparator", "xcompare",
+                 {"lpp": lp[0], "lpm": lp[1], "bandp": band[0], "bandm": band[1],
+                  "d1p": "d1p", "d1m": "d1m", "d2p": "d2p", "d2m": "d2m", "i1": "i1", "i2": "i2",
+                  "det_swap": "det_swap", "int_rst": "int_rst", "strobe": "strobe", "out": "adapt_cmp",
+                  "vdd": "vdd", "vss": "0"}),
+        instance(netlist_text, "power_detector", "xdetector1",
+                 {"inp": "d1p", "inm": "d1m", "out": out1, "en": "en", "ib": "ib_det1", "vdd": "vdd", "vss": "0"}),
+        instance(netlist_text, "power_detector", "xdetector2",
+                 {"inp": "d2p", "inm": "d2m", "out": out2, "en": "en", "ib": "ib_det2", "vdd": "vdd", "vss": "0"}),
+    ])
+
+
+def netlist_of(setting):
+    return pathlib.Path(setting["SIGNOFF_NETLIST"]).read_text()
+
+
+def read(path, names):
+    try:
+        vectors = lane_measure.read_vectors(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise BenchError(f"{path}: no vector {', '.join(missing)}")
+    return vectors
+
+
+def check_sweep(vin, iout):
+    """Reject a detector sweep that is short, unordered or not even in its input."""
+    vin = numpy.asarray(vin, dtype=float)
+    iout = numpy.asarray(iout, dtype=float)
+    if vin.size < 5 or vin.size != iout.size:
+        raise BenchError("detector sweep: too few points")
+    if not numpy.all(numpy.diff(vin) > 0):
+        raise BenchError("detector sweep: input does not rise")
+    if not numpy.all(numpy.isfinite(iout)):
+        raise BenchError("detector sweep: non-finite current")
+    middle = numpy.argmin(numpy.abs(vin))
+    if not (iout[0] > iout[middle] and iout[-1] > iout[middle]):
+        raise BenchError("detector sweep: current does not rise with the input's magnitude")
+    return vin, iout
+
+
+def detector_sweep(setting, folder):
+    """DC square-law sweep of detector 1, fed through the comparator's input switches."""
+    vdd = float(setting["SIGNOFF_VDD"])
+    netlist = netlist_of(setting)
+    deck = [preamble(setting, "CITRAL detector sweep", lane=False),
+            f"vsupply vdd 0 dc {vdd}",
+            control(vdd, {"en": 1, "det_swap": 0, "int_rst": 1, "strobe": 0}),
+            adaptation_path(setting, netlist, lp=("plus", "minus"), out1="out1"),
+            "vdiff plus common dc 0",
+            "eminus minus common plus common -1",
+            # Measure the current in a 0 V source, so the detector still feeds the cascode source
+            "vmeter out1 i1 dc 0",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"dc vdiff {-SWEEP_HALF_V} {SWEEP_HALF_V + SWEEP_STEP_V / 2} {SWEEP_STEP_V}",
+            "let iout = i(vmeter)",
+            "let vin = 2*v(plus,common)",
+            "let vsource = v(i1)",
+            "wrdata detector.txt vin iout vsource",
+            ".endc", ".end", ""]
+    spice("\n".join(deck), folder, "detector")
+    sweep = read(folder / "detector.txt", ("vin", "iout", "vsource"))
+    vin, iout = check_sweep(sweep["vin"], sweep["iout"])
+    source = sweep["vsource"]
+    say(f"detector sweep: {iout[numpy.argmin(numpy.abs(vin))] * 1e6:.2f} uA standing, "
+        f"{(iout[-1] - iout[numpy.argmin(numpy.abs(vin))]) * 1e6:.2f} uA at {vin[-1] * 1e3:.0f} mV, "
+        f"cascode source {source.min():.3f} to {source.max():.3f} V")
+    return vin, iout
+
+
+def ramp_slope(time, voltage, start, stop):
+    """Least-squares slope of a voltage over a time window, in V/s."""
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 4:
+        raise BenchError(f"fewer than 4 points between {start:.3g} and {stop:.3g} s")
+    slope, _ = numpy.polyfit(time[inside], voltage[inside], 1)
+    return float(slope)
+
+
+def capacitance_from_ramps(time, vdiff, current, releases, window):
+    """Plate capacitance from two differential ramps, +current then -current.
+
+    Each plate takes the current, so the plate difference moves by 2*current/C.
+    Taking the two signs apart removes any standing differential current.
+    """
+    rising = ramp_slope(time, vdiff, releases[0] + window[0], releases[0] + window[1])
+    falling = ramp_slope(time, vdiff, releases[1] + window[0], releases[1] + window[1])
+    if not (rising > 0 > falling):
+        raise BenchError(f"plate ramps do not follow the injected current ({rising:.3g}, {falling:.3g} V/s)")
+    return 4 * current / (rising - falling)
+
+
+def plate_capacitance(setting, folder):
+    """Capacitance of one integrator plate as the detector current sees it."""
+    vdd = float(setting["SIGNOFF_VDD"])
+    netlist = netlist_of(setting)
+    first, second = CAP_RELEASE_S
+    stop = second + CAP_LENGTH_S
+    reset = (f"pwl(0 {vdd} {first} {vdd} {first + 0.1e-9} 0 {first + CAP_LENGTH_S} 0 "
+             f"{first + CAP_LENGTH_S + 0.1e-9} {vdd} {second} {vdd} {second + 0.1e-9} 0)")
+    current = CAP_CURRENT_A
+    inject = (f"pwl(0 0 {first} 0 {first + 0.1e-9} {current} {first + CAP_LENGTH_S} {current} "
+              f"{first + CAP_LENGTH_S + 0.1e-9} 0 {second} 0 {second + 0.1e-9} {-current})")
+    deck = [preamble(setting, "CITRAL plate capacitance", lane=False),
+            f"vsupply vdd 0 dc {vdd}",
+            control(vdd, {"en": 1, "det_swap": 0, "int_rst": reset, "strobe": 0}),
+            adaptation_path(setting, netlist),
+            # Inject a differential current where the detectors' outputs meet the comparator
+            f"iplus 0 i1 {inject}",
+            f"iminus i2 0 {inject}",
+            f".tran 0.05n {stop}",
+            ".control", "run",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "let vdiff = v(xcompare.plp) - v(xcompare.pband)",
+            "linearize",
+            "wrdata plates.txt vdiff",
+            ".endc", ".end", ""]
+    spice("\n".join(deck), folder, "plates")
+    vectors = read(folder / "plates.txt", ("time", "vdiff"))
+    capacitance = capacitance_from_ramps(vectors["time"], vectors["vdiff"], current, CAP_RELEASE_S,
+                                         CAP_WINDOW_S)
+    say(f"plate capacitance {capacitance * 1e15:.1f} fF")
+    return capacitance
+
+
+def mismatch_header(text, seed):
+    """Corner header with the kit's mismatch switched on and a fixed seed."""
+    pattern = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.I | re.M)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError("corner header: no single MC_MM_SWITCH=0 line to switch")
+    text = pattern.sub(".param MC_MM_SWITCH=1", text)
+    text = re.sub(r"^\.option\s+seed\s*=\s*\d+", "*", text, flags=re.I | re.M)
+    return text + f".option seed={int(seed)}\n"
+
+
+def flip_voltage(vdiff, decisions):
+    """Plate difference between the down and the up decisions of a monotonic ramp.
+
+    It is the midpoint of the highest difference decided down and the lowest decided up. Near
+    that point a few decisions may dither, so the two may cross by up to OFFSET_DITHER_V.
+    """
+    vdiff = numpy.asarray(vdiff, dtype=float)
+    decisions = numpy.asarray(decisions, dtype=bool)
+    if vdiff.size < 3 or vdiff.size != decisions.size:
+        raise BenchError("offset ramp: too few decisions")
+    steps = numpy.diff(vdiff)
+    rising = bool(numpy.all(steps > 0))
+    if not (rising or numpy.all(steps < 0)):
+        raise BenchError("offset ramp: plate difference is not monotonic")
+    if numpy.abs(steps).max() > OFFSET_RESOLUTION_V:
+        raise BenchError("offset ramp: plate steps coarser than the resolution")
+    if decisions[0] == rising or decisions[-1] != rising:
+        raise BenchError("offset ramp: the decisions do not turn in the ramp's direction")
+    highest_down = vdiff[~decisions].max()
+    lowest_up = vdiff[decisions].min()
+    if highest_down - lowest_up > OFFSET_DITHER_V:
+        raise BenchError("offset ramp: the decisions dither over more than "
+                         f"{OFFSET_DITHER_V * 1e3:.1f} mV")
+    return 0.5 * (highest_down + lowest_up)
+
+
+def worst_offset(offsets):
+    """Largest magnitude among the samples' offsets."""
+    values = numpy.asarray(offsets, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise BenchError("comparator offset: no valid sample")
+    return float(numpy.abs(values).max())
+
+
+def offset_deck(setting, header_path, netlist):
+    """A slow ramp of the plate difference up through the decision point and back, strobed every 4 ns."""
+    vdd = float(setting["SIGNOFF_VDD"])
+    start = OFFSET_SETTLE_S
+    turn = start + OFFSET_STROBES * OFFSET_STROBE_S
+    stop = turn + OFFSET_STROBES * OFFSET_STROBE_S
+    strobe = (f"pulse(0 {vdd} {start + OFFSET_STROBE_S / 2} 0.1n 0.1n {OFFSET_STROBE_S / 2 - 0.1e-9} "
+              f"{OFFSET_STROBE_S})")
+    lines = [
+        "CITRAL comparator offset",
+        f".include {header_path}",
+        f".include {setting['SIGNOFF_NETLIST']}",
+        f"vsupply vdd 0 dc {vdd}",
+        control(vdd, {"det_swap": 0, "int_rst": 0, "strobe": strobe}),
+        # Leave out the filter and the detectors, because with the plates held nothing before
+        # them reaches the StrongARM. Bench currents stand in for the detectors' standing current.
+        f"vinputs inputs 0 dc {OFFSET_INPUT_V}",
+        instance(netlist, "adapt_comparator", "xcompare",
+                 {"lpp": "inputs", "lpm": "inputs", "bandp": "inputs", "bandm": "inputs",
+                  "d1p": "d1p", "d1m": "d1m", "d2p": "d2p", "d2m": "d2m", "i1": "i1", "i2": "i2",
+                  "det_swap": "det_swap", "int_rst": "int_rst", "strobe": "strobe", "out": "adapt_cmp",
+                  "vdd": "vdd", "vss": "0"}),
+        f"idetector1 0 i1 dc {OFFSET_STANDING_A}",
+        f"idetector2 0 i2 dc {OFFSET_STANDING_A}",
+        # Hold the plates at the integrator's reference plus and minus half the ramp. Driving the
+        # plates directly leaves out the mismatch of the sinks and cascodes, which the swap removes
+        # over a decision but which would swamp a slow ramp made by integrating current.
+        "ecommon_plate plate_common 0 xcompare.vref 0 1",
+        f"vramp ramp 0 pwl(0 {-OFFSET_RAMP_V} {start} {-OFFSET_RAMP_V} {turn} {OFFSET_RAMP_V} "
+        f"{stop} {-OFFSET_RAMP_V})",
+        "eplate_lp xcompare.plp plate_common ramp 0 0.5",
+        "eplate_band xcompare.pband plate_common ramp 0 -0.5",
+        f".tran 0.1n {stop}",
+        ".control", "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let vdiff = v(xcompare.plp) - v(xcompare.pband)",
+        "let decision = v(adapt_cmp)",
+        "linearize",
+        "wrdata ramp.txt vdiff decision",
+        ".endc", ".end", ""]
+    return "\n".join(lines), start, turn, stop
+
+
+def ramp_offset(vectors, vdd, start, turn, stop):
+    """Decision points of one strobed ramp, rising and then falling."""
+    time = numpy.asarray(vectors["time"], dtype=float)
+    vdiff = numpy.asarray(vectors["vdiff"], dtype=float)
+    decision = numpy.asarray(vectors["decision"], dtype=float)
+    if time.size < 2 or time[-1] < stop - OFFSET_STROBE_S:
+        raise BenchError("offset ramp: the run ends early")
+
+    # Read the plates just before each strobe edge and the decision just before the next
+    flips = []
+    for begin, end in ((start, turn), (turn, stop)):
+        edges = begin + OFFSET_STROBE_S / 2 + OFFSET_STROBE_S * numpy.arange(OFFSET_STROBES)
+        edges = edges[edges + OFFSET_STROBE_S < end]
+        before = numpy.interp(edges - 0.2e-9, time, vdiff)
+        decided = numpy.interp(edges + OFFSET_STROBE_S * 0.9, time, decision) > vdd / 2
+        flips.append(flip_voltage(before, decided))
+    return tuple(flips)
+
+
+def comparator_offset(setting, folder):
+    """Worst comparator offset over a few fixed-seed mismatch samples, in volts at the plates."""
+    header = pathlib.Path(setting["SIGNOFF_HEADER"]).read_text()
+    netlist = netlist_of(setting)
+    vdd = float(setting["SIGNOFF_VDD"])
+    offsets = []
+    for seed in OFFSET_SEEDS:
+        sample = folder / f"seed{seed}"
+        sample.mkdir(parents=True, exist_ok=True)
+        header_path = sample / "header.spice"
+        header_path.write_text(mismatch_header(header, seed))
+        deck, start, turn, stop = offset_deck(setting, header_path, netlist)
+        spice(deck, sample, "offset")
+        vectors = read(sample / "ramp.txt", ("time", "vdiff", "decision"))
+        rising, falling = ramp_offset(vectors, vdd, start, turn, stop)
+        say(f"comparator offset, seed {seed}: {rising * 1e3:+.2f} mV rising, {falling * 1e3:+.2f} mV falling")
+        offsets += [rising, falling]
+    worst = worst_offset(offsets)
+    say(f"comparator offset over {len(OFFSET_SEEDS)} samples: mean {numpy.mean(offsets) * 1e3:+.2f} mV, "
+        f"sigma {numpy.std(offsets, ddof=1) * 1e3:.2f} mV, worst {worst * 1e3:.2f} mV")
+    return worst
