@@ -26,8 +26,9 @@ CAP_LENGTH_S = 40e-9
 OFFSET_SEEDS = (101, 102, 103)
 OFFSET_SETTLE_S = 20e-9
 OFFSET_STROBE_S = 4e-9
-OFFSET_STROBES = 40
-OFFSET_RAMP_V = 0.01
+OFFSET_STROBE_HIGH_S = 2e-9
+OFFSET_STROBES = 36
+OFFSET_RAMP_V = 0.009
 OFFSET_RESOLUTION_V = 0.6e-3
 OFFSET_DITHER_V = 2e-3
 OFFSET_INPUT_V = 0.65
@@ -152,7 +153,11 @@ def check_sweep(vin, iout):
 
 
 def detector_sweep(setting, folder):
-    """DC square-law sweep of detector 1, fed through the comparator's input switches."""
+    """DC square-law sweep of detector 1, fed through the comparator's input switches.
+
+    The current is the one that the detector takes from the comparator's cascode source, which
+    rises with the square of the input from a negative standing value.
+    """
     vdd = float(setting["SIGNOFF_VDD"])
     netlist = netlist_of(setting)
     deck = [preamble(setting, "CITRAL detector sweep", lane=False),
@@ -167,7 +172,7 @@ def detector_sweep(setting, folder):
             "set wr_singlescale",
             "set wr_vecnames",
             f"dc vdiff {-SWEEP_HALF_V} {SWEEP_HALF_V + SWEEP_STEP_V / 2} {SWEEP_STEP_V}",
-            "let iout = i(vmeter)",
+            "let iout = -i(vmeter)",
             "let vin = 2*v(plus,common)",
             "let vsource = v(i1)",
             "wrdata detector.txt vin iout vsource",
@@ -285,12 +290,12 @@ def worst_offset(offsets):
 
 
 def offset_deck(setting, header_path, netlist):
-    """A slow ramp of the plate difference up through the decision point and back, strobed every 4 ns."""
+    """A slow ramp of the plate difference up through the decision point and back."""
     vdd = float(setting["SIGNOFF_VDD"])
     start = OFFSET_SETTLE_S
     turn = start + OFFSET_STROBES * OFFSET_STROBE_S
     stop = turn + OFFSET_STROBES * OFFSET_STROBE_S
-    strobe = (f"pulse(0 {vdd} {start + OFFSET_STROBE_S / 2} 0.1n 0.1n {OFFSET_STROBE_S / 2 - 0.1e-9} "
+    strobe = (f"pulse(0 {vdd} {start + OFFSET_STROBE_S / 2} 0.1n 0.1n {OFFSET_STROBE_HIGH_S - 0.1e-9} "
               f"{OFFSET_STROBE_S})")
     lines = [
         "CITRAL comparator offset",
@@ -314,13 +319,16 @@ def offset_deck(setting, header_path, netlist):
         "ecommon_plate plate_common 0 xcompare.vref 0 1",
         f"vramp ramp 0 pwl(0 {-OFFSET_RAMP_V} {start} {-OFFSET_RAMP_V} {turn} {OFFSET_RAMP_V} "
         f"{stop} {-OFFSET_RAMP_V})",
-        "eplate_lp xcompare.plp plate_common ramp 0 0.5",
-        "eplate_band xcompare.pband plate_common ramp 0 -0.5",
+        "eplate_lp xcompare.plp plate_common ramp 0 -0.5",
+        "eplate_band xcompare.pband plate_common ramp 0 0.5",
+        # Tighten the tolerance, because the default reltol leaves about 1 mV of error at the
+        # plates' level, which made the decisions dither at ff
+        ".options reltol=1e-4",
         f".tran 0.1n {stop}",
         ".control", "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "let vdiff = v(xcompare.plp) - v(xcompare.pband)",
+        "let vdiff = v(xcompare.pband) - v(xcompare.plp)",
         "let decision = v(adapt_cmp)",
         "linearize",
         "wrdata ramp.txt vdiff decision",

@@ -2,8 +2,8 @@
 .subckt adapt_comparator lpp lpm bandp bandm d1p d1m d2p d2m i1 i2 det_swap int_rst strobe out vdd vss
 
 * Local bias
-* about 10 uA from a res_high_po, because this block has no ib pin
-XRb vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=100
+* about 7 uA from a res_high_po, because this block has no ib pin
+XRb vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 XMb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integrator reference
@@ -13,7 +13,7 @@ XRr2 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=90
 XCr vref vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Sink cascode bias
-* 8 uA into a narrow diode gives ncas about 1.1 V, enough for the sinks under 0.9 V plates
+* about 1.7 uA into a narrow diode gives ncas about 1.03 V, enough for the sinks under 0.75 V plates
 XRn vdd ncas vss sky130_fd_pr__res_high_po w=0.35 l=80
 XMn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -76,26 +76,31 @@ XUb2p i2 pbb clp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * The swap works on the cascode sources, which stay near 1.2 V whatever the plates do.
 * Swapping at the plates themselves would share the switched node's charge between the
 * plates every word, a switched-capacitor leak with a time constant of about 20 ns.
-* gate at vss puts the sources near 1.2 V, so the plates keep 0.2 V of headroom below them
-XKlp plp vss clp vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XKband pband vss cband vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Gate at vss, W/L 20 in weak inversion, so the source moves only 70 mV over the detector's
+* current range and the detector's output conductance does not bend its square law. L0.35
+* keeps the source capacitance small, because each swap moves that node by the detectors'
+* current mismatch, and a W20 L1 device left 14 mV of 3-sigma mismatch after a decision.
+XKlp plp vss clp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XKband pband vss cband vdd sky130_fd_pr__pfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Integrating capacitors
-* About 150 fF a plate with the StrongARM gate. Detector mismatch of 1 uA a side (3 sigma) then
-* moves each plate 85 mV in one word, which the chopping takes back in the next, against 260 mV
-* to the plate cascodes' saturation edge at ss.
+* About 160 fF a plate with the StrongARM gate. Detector mismatch of 1 uA a side (3 sigma) then
+* moves each plate 70 to 85 mV in one word, which the chopping takes back in the next, against
+* 250 mV or more to the edge of saturation of either plate cascode at every corner.
 XCip plp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCib pband vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Integrator reset
+* The reset only shorts the plates, and the common-mode loop holds them at vref. Resetting
+* them to vref as well sank the detectors' standing current into the divider, which pulled
+* vref 60 to 120 mV high and let it drift back through the first 100 ns of the decision.
 XIr1 rstb int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIr2 rstb int_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRsan plp int_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRsap plp rstb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRsbn pband int_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRsbp pband rstb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRscn plp int_rst pband vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRscp plp rstb pband vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The detectors' mismatch current crosses this switch through the reset word and leaves its
+* drop on the plates as the start of the decision. Minimum devices left 40 mV at ss with 3-sigma
+* mismatch, so the switch is a wide lvt pair of about 0.5 kOhm.
+XRscn plp int_rst pband vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRscp plp rstb pband vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Common-mode sense
 * gm/ID about 6 at 5 uA a side keeps the loop crossover near 60 MHz, under the mirror poles
@@ -103,7 +108,9 @@ XRscp plp rstb pband vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMcp ccm plp scm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMcb ccm pband scm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMcr vdd vref scm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMct scm nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 14 uA, twice the local bias, so that either side of the sense pair can carry one
+* detector's standing current (3.9 to 6.7 uA), which each sink must take
+XMct scm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPcd ccm ccm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPcm nctl ccm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcd nctl nctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -122,8 +129,8 @@ XMkband pband ncas nband vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 * StrongARM
 * nfet_lvt W20 L2 input pair, 40 um2 a side for about 1.3 mV of offset (1 sigma), because one
 * code integrates to only a few mV. Speed is no concern once per 410 ns.
-XSi1 x1 plp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSi2 x2 pband sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSi1 x1 pband sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSi2 x2 plp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSt sa strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSn1 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSn2 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,8 +157,9 @@ XB7 latch_reset o2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XB8 latch_reset o2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Decision latch
-* o1 falls when plate lp is above plate band, which sets q, so out high means P_LPF > P_band:
-* the high frequencies are under-compensated and the CTLE code must rise.
+* A detector's current falls as its input power rises, so plate lp ends below plate band when
+* P_LPF > P_band. o1 then falls and sets q, so out high means the high frequencies are
+* under-compensated and the CTLE code must rise.
 XL1 q latch_set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL3 q latch_set l1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

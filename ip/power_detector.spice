@@ -34,27 +34,21 @@ XMd1 ncas ncas nstack vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd
 XMd2 nstack nstack vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pair cascodes
-XMk1 sum ncas nsig vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMk1 out ncas nsig vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMk2 refd ncas nref vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* Standing current subtraction
-* The copy is 15 % short on purpose. The spare 15 % of the pair current keeps the output
-* mirror on through the pair mismatch, and the integrator removes it as common mode.
-* L2 keeps the copy from following the sum node as the square-law current grows.
+* Standing current source
+* The copy of the reference pair's current is 1.3 times as large and feeds the output directly, so
+* the output sources 30 % of the pair current at zero input and its current falls by the
+* square-law current. A mirror between the pair and the output left no headroom against the
+* comparator's cascode source (1.14 to 1.37 V) and, large enough to keep that headroom, lagged
+* the swap by several ns.
 XPr refd refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPs sum refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18
-
-* Output mirror
-* The output feeds the comparator's cascode source at 1.23 to 1.48 V, which leaves no room
-* for a cascode here. A wide L2 pair in moderate inversion keeps the output device saturated
-* with 0.3 V of drain at ss, and holds the sum node within 70 mV over the input range.
-XPq sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPo out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPs out refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38
 
 * Wire estimates
 cwire_inp inp vss 3f
 cwire_inm inm vss 3f
-cwire_sum sum vss 4f
 cwire_refd refd vss 4f
 cwire_out out vss 3f
 

@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""CITRAL adaptation comparator decisions"""
+
+import pathlib
+import resource
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import adapt_measure  # noqa: E402
+import lane_measure  # noqa: E402
+from model.adapt import square_law  # noqa: E402
+import runner  # noqa: E402
+from runner import BenchError, environment, preamble, say, spice  # noqa: E402
+
+WORD = 12.8e-9
+WORDS = 32
+SETTLE = 20e-9
+EDGE = 0.1e-9
+CLOCK_TO_OUTPUT = 0.3e-9
+INPUT_V = 0.01
+
+# Three sigma of the difference of the two detectors' standing currents, from a 16-sample
+# mismatch run of the pair at tt (sigma 0.66 uA), split as +1 uA and -1 uA.
+MISMATCH_A = 1.0e-6
+
+# decisions: the differential input on the low-pass pair, on the band pair, and the mismatch
+# The first decision is not judged. It lets the high-impedance bias nodes settle to the charge
+# that the switches pump into them, which moved the first decision by 4 mV at tt.
+DECISIONS = (
+    ("settle", 0.0, 0.0, 0.0),
+    ("up", INPUT_V, 0.0, 0.0),
+    ("down", 0.0, INPUT_V, 0.0),
+    ("up_mismatch", INPUT_V, 0.0, MISMATCH_A),
+    ("down_mismatch", 0.0, INPUT_V, MISMATCH_A),
+)
+CASCODES = {
+    "lp_top": "@m.xcompare.xklp.msky130_fd_pr__pfet_01v8",
+    "band_top": "@m.xcompare.xkband.msky130_fd_pr__pfet_01v8",
+    "lp_bottom": "@m.xcompare.xmklp.msky130_fd_pr__nfet_01v8",
+    "band_bottom": "@m.xcompare.xmkband.msky130_fd_pr__nfet_01v8",
+}
+
+
+def word_start(decision, word):
+    """Start of a word of a decision, words counted from 1."""
+    return SETTLE + (decision * WORDS + word - 1) * WORD
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
+
+
+def stepped(values, starts, before):
+    """Piecewise-linear source that moves to each value at each start, with real edges."""
+    points = [(0.0, before)]
+    level = before
+    for start, value in zip(starts, values):
+        if value != level:
+            points += [(start, level), (start + EDGE, value)]
+            level = value
+    return pwl(points)
+
+
+def control_waveforms(vdd):
+    """Logic outputs of the adaptation, registered on word_clk."""
+    count = len(DECISIONS) * WORDS
+    starts = [word_start(0, word) + CLOCK_TO_OUTPUT for word in range(1, count + 1)]
+    phase = [index % WORDS for index in range(count)]
+    reset = [vdd if step == 0 else 0.0 for step in phase]
+    swap = [vdd if index % 2 else 0.0 for index in range(count)]
+    strobe = [vdd if step == WORDS - 1 else 0.0 for step in phase]
+    return {"int_rst": stepped(reset, starts, vdd), "det_swap": stepped(swap, starts, 0.0),
+            "strobe": stepped(strobe, starts, 0.0)}
+
+
+def stimulus():
+    """Inputs of both filter paths and the bench's mismatch current, one setting a decision."""
+    starts = [word_start(index, 1) for index in range(len(DECISIONS))]
+    lp = stepped([entry[1] for entry in DECISIONS], starts, DECISIONS[0][1])
+    band = stepped([entry[2] for entry in DECISIONS], starts, DECISIONS[0][2])
+    mismatch = stepped([entry[3] for entry in DECISIONS], starts, DECISIONS[0][3])
+    return lp, band, mismatch
+
+
+def decision_deck(setting):
+    vdd = float(setting["SIGNOFF_VDD"])
+    netlist = adapt_measure.netlist_of(setting)
+    lp, band, mismatch = stimulus()
+    stop = word_start(len(DECISIONS), 1)
+    saves = " ".join(f"{device}[{name}]" for device in CASCODES.values() for name in ("vds", "vdsat"))
+    margins = []
+    for label, device in CASCODES.items():
+        margins.append(f"let {label} = abs({device}[vds]) - abs({device}[vdsat])")
+    deck = [preamble(setting, "CITRAL adaptation comparator decisions", lane=False),
+            f"vsupply vdd 0 dc {vdd}",
+            adapt_measure.control(vdd, {"en": 1, **control_waveforms(vdd)}),
+            adapt_measure.adaptation_path(setting, netlist, lp=("lp_plus", "lp_minus"),
+                                          band=("band_plus", "band_minus")),
+            # Hold each filter output at the filter's bias plus or minus half a DC input, which
+            # the detectors square like the power of a signal
+            f"vlp lp_input 0 {lp}",
+            "elp_plus lp_plus common lp_input 0 0.5",
+            "elp_minus lp_minus common lp_input 0 -0.5",
+            f"vband band_input 0 {band}",
+            "eband_plus band_plus common band_input 0 0.5",
+            "eband_minus band_minus common band_input 0 -0.5",
+            # Add the detectors' mismatch where their outputs meet the comparator
+            f"imismatch_plus 0 i1 {mismatch}",
+            f"imismatch_minus i2 0 {mismatch}",
+            f".tran 0.1n {stop}",
+            ".control",
+            f"save all {saves}",
+            "run",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            # Sign the plate difference so that positive asks for a higher code
+            "let vdiff = v(xcompare.pband) - v(xcompare.plp)",
+            "let plate_lp = v(xcompare.plp)",
+            "let plate_band = v(xcompare.pband)",
+            "let decision = v(adapt_cmp)",
+            *margins,
+            "linearize",
+            "wrdata decisions.txt vdiff plate_lp plate_band decision " + " ".join(CASCODES),
+            ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def judge(vectors, vdd):
+    """Decision, integrated plate voltage and cascode margin of every decision."""
+    time_s = numpy.asarray(vectors["time"], dtype=float)
+    if time_s[-1] < word_start(len(DECISIONS), 1) - WORD:
+        raise BenchError("decision run ends early")
+    results = {}
+    for index, (name, *_) in enumerate(DECISIONS):
+        released = word_start(index, 2) + CLOCK_TO_OUTPUT + 1e-9
+        strobed = word_start(index, WORDS) + CLOCK_TO_OUTPUT
+        read = word_start(index + 1, 1) - 0.2e-9
+        start = numpy.interp(released, time_s, vectors["vdiff"])
+        end = numpy.interp(strobed - 0.1e-9, time_s, vectors["vdiff"])
+        inside = (time_s >= released) & (time_s <= strobed)
+        margin = min(float(numpy.min(vectors[label][inside])) for label in CASCODES)
+        results[name] = {
+            "up": bool(numpy.interp(read, time_s, vectors["decision"]) > vdd / 2),
+            "integrated_v": float(end - start),
+            "margin_v": margin,
+            "plate_high_v": float(numpy.max(numpy.maximum(vectors["plate_lp"][inside],
+                                                          vectors["plate_band"][inside]))),
+            "plate_low_v": float(numpy.min(numpy.minimum(vectors["plate_lp"][inside],
+                                                         vectors["plate_band"][inside]))),
+        }
+    return results
+
+
+def expected_voltage(vin, iout, capacitance):
+    """Integrated plate difference of 30 words of the DC input's detector current."""
+    standing = numpy.interp(0.0, vin, iout)
+    current = numpy.interp(INPUT_V, vin, iout) - standing
+    return current * (WORDS - 2) * WORD / capacitance, current
+
+
+def main():
+    runner.PREFIX = "review_s3"
+    started = time.time()
+    try:
+        setting = environment()
+        vdd = float(setting["SIGNOFF_VDD"])
+        work = pathlib.Path(setting["SIGNOFF_DIR"])
+        vin, iout = adapt_measure.detector_sweep(setting, work / "detector")
+        fit = square_law(vin, iout)
+        say(f"square law within {fit['error_db']:.3f} dB up to {fit['range_v'] * 1e3:.0f} mV")
+        capacitance = adapt_measure.plate_capacitance(setting, work / "plates")
+        expected, current = expected_voltage(vin, iout, capacitance)
+        say(f"{INPUT_V * 1e3:.0f} mV DC gives {current * 1e9:.2f} nA of detector difference, "
+            f"{expected * 1e3:.2f} mV over 30 words on {capacitance * 1e15:.1f} fF")
+
+        say("running four decisions")
+        spice(decision_deck(setting), work / "decisions", "decisions")
+        vectors = adapt_measure.read(work / "decisions" / "decisions.txt",
+                                     ("time", "vdiff", "plate_lp", "plate_band", "decision", *CASCODES))
+        results = judge(vectors, vdd)
+        for name, result in results.items():
+            say(f"{name}: {'up' if result['up'] else 'down'}, {result['integrated_v'] * 1e3:+.2f} mV, "
+                f"plates {result['plate_low_v']:.3f} to {result['plate_high_v']:.3f} V, "
+                f"cascode margin {result['margin_v'] * 1e3:.0f} mV")
+
+        up, down = results["up"], results["down"]
+        mismatch_up, mismatch_down = results["up_mismatch"], results["down_mismatch"]
+        figures = {
+            "decision_ok": int(up["up"] and not down["up"]),
+            "mismatch_decision_ok": int(mismatch_up["up"] and not mismatch_down["up"]),
+            "plate_up_mv": up["integrated_v"] * 1e3,
+            "plate_down_mv": down["integrated_v"] * 1e3,
+            "plate_expected_mv": expected * 1e3,
+            "plate_error_pct": 100 * abs(up["integrated_v"] - down["integrated_v"] - 2 * expected)
+            / abs(2 * expected),
+            "mismatch_shift_mv": 1e3 * max(abs(mismatch_up["integrated_v"] - up["integrated_v"]),
+                                          abs(mismatch_down["integrated_v"] - down["integrated_v"])),
+            "mismatch_margin_mv": 1e3 * min(mismatch_up["margin_v"], mismatch_down["margin_v"]),
+            "margin_mv": 1e3 * min(up["margin_v"], down["margin_v"]),
+            "plate_capacitance_ff": capacitance * 1e15,
+            "square_law_db": fit["error_db"],
+            "detector_na": current * 1e9,
+        }
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+        figures["wall_seconds"] = time.time() - started
+    except Exception as error:  # every failure must end the bench non-zero
+        print(f"[review_s3] failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    print(lane_measure.text_figures(figures), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
