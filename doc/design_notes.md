@@ -52,7 +52,25 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. The steps are now 12 %.
 
-**Detector square law at ss (open).** The square-law error is 0.52 dB at ss from 20 to 100 mV peak, against 0.4 dB.
+**Plates too small for the detector mismatch.** The two detectors' standing currents differ by 0.66 uA (1 sigma, a 16-sample mismatch run at tt), and with 35 fF plates 3 sigma moved each plate about 250 mV in one word, past the plate cascodes' saturation edge, so the chopping stopped cancelling. The plates are now a 6 by 6 µm MIM with the StrongARM's gate, 155 to 185 fF over the corners, which 3 sigma moves 70 to 85 mV a word. Through a decision with 3-sigma mismatch the least cascode margin is 221 mV at tt, 138 mV at ss and 248 mV at ff.
+
+**Comparator offset against one code.** The StrongARM's W4 L0.5 input pair had several mV of offset (1 sigma), against a few mV that one code integrates at 50 m. The pair is now W20 L2, and three fixed-seed samples give a worst offset of 4.5 mV at tt and ff and 5.0 mV at ss.
+
+**Detector pair out of square law at 10 m levels.** At the filter's detector bias the regular-Vt pair ran in moderate inversion, so beyond about 60 mV of differential input one device was nearly off and the current grew more slowly than the square. The pair is now nfet_lvt W4 L2, which sits in strong inversion (Vov about 0.18 V at tt) at the same bias.
+
+**Output mirror short of headroom in the lane.** The detector sweep held the output at 0.45 vdd, while in the lane the output feeds the comparator's cascode source at 1.2 to 1.4 V. There the mirror output device was in triode and its cascode had no room, which compressed the square law by 17 %. A wide L2 mirror kept its headroom but lagged the swap by several ns, so a chopped decision integrated only 18 % of the detector difference. The mirror is gone. A 1.3 times copy of the reference pair's current feeds the output directly, whose current now falls as the input power rises, and the StrongARM's inputs are swapped to keep the output polarity. The sweep now feeds the detector through the comparator's input switches into its cascode source.
+
+**Square law bent by the comparator's cascode source.** With the direct output, the detector's output conductance took a share of the signal that grew as the cascode source voltage moved with the current (0.64 dB at tt). The plate cascodes are now W7 L0.35 in weak inversion, which keep their sources within 70 mV over the range. The error from 15 to 150 mV is 0.02 to 0.13 dB over the corners.
+
+**StrongARM hysteresis.** The decision latch loaded o1 and o2 with a gate load that followed its own state, which gave the comparator 3 mV of hysteresis at tt, the same on every sample. Two equal inverters now buffer each side, and PMOS equalizers clear the sense nodes. A triangular offset ramp shows rising and falling thresholds within 0.1 mV of each other.
+
+**Reset through the reference divider.** The integrator reset tied each plate to vref, so the detectors' standing current that the common-mode sinks did not take flowed into the 280 kOhm divider and pulled vref 60 to 120 mV high. The reset now only shorts the plates, and the common-mode loop holds them at vref. Its tail was 2 uA against detectors that source up to 6.7 uA each, so the loop could not hold the plates, and the tail is now about 14 uA.
+
+**Reset switch left the mismatch on the plates.** The minimum-size reset switch was about 40 kOhm at ss, so the detectors' 3-sigma mismatch current left 40 mV across the plates when the reset opened, and the comparator decided down with 15 mV of signal integrated up. The switch is now a W4 lvt pair.
+
+**Mismatch residual from the cascode sources.** Each swap moves the plate cascodes' sources by the step that the detectors' mismatch makes in their current. With W20 L1 cascodes that charge left 14 mV after a decision with 3-sigma mismatch at tt. The shorter W7 L0.35 cascodes leave 1.9 mV at tt, 7.4 mV at ss and 4.0 mV at ff.
+
+**Chopped integration short of the static estimate (open).** A decision integrates 60 to 66 % of the detector difference times 30 words over the plate capacitance, because the detectors' inputs settle for part of every word after each swap and the detector's output follows with about 0.5 ns. The loss is a gain, the same for both signs, so it moves no balance, but it reduces the integrated voltage against the comparator's offset.
 
 ## Logic
 
