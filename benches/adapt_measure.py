@@ -16,11 +16,15 @@ SWEEP_HALF_V = 0.075
 SWEEP_STEP_V = 0.0025
 POSTAMP_COMMON_V = 1.3
 
+# decisions of the logic on word_clk
+WORD = 12.8e-9
+WORDS = 32
+SETTLE = 20e-9
+EDGE = 0.1e-9
+CLOCK_TO_OUTPUT = 0.3e-9
+
 # plate capacitance run
-CAP_CURRENT_A = 0.2e-6
-CAP_RELEASE_S = (100e-9, 200e-9)
-CAP_WINDOW_S = (5e-9, 30e-9)
-CAP_LENGTH_S = 40e-9
+CAP_CURRENT_A = 20e-9
 
 # comparator offset run
 OFFSET_SEEDS = (101, 102, 103)
@@ -187,49 +191,88 @@ def detector_sweep(setting, folder):
     return vin, iout
 
 
-def ramp_slope(time, voltage, start, stop):
-    """Least-squares slope of a voltage over a time window, in V/s."""
+def word_start(decision, word):
+    """Start of a word of a decision, words counted from 1."""
+    return SETTLE + (decision * WORDS + word - 1) * WORD
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
+
+
+def stepped(values, starts, before):
+    """Piecewise-linear source that moves to each value at each start, with real edges."""
+    points = [(0.0, before)]
+    level = before
+    for start, value in zip(starts, values):
+        if value != level:
+            points += [(start, level), (start + EDGE, value)]
+            level = value
+    return pwl(points)
+
+
+def word_edges(decisions):
+    """Times at which the logic's registered outputs change, one a word."""
+    return [word_start(0, word) + CLOCK_TO_OUTPUT for word in range(1, decisions * WORDS + 1)]
+
+
+def control_waveforms(vdd, decisions, strobe=True):
+    """int_rst in the first word, det_swap toggling every word, strobe in the last word."""
+    count = decisions * WORDS
+    phase = [index % WORDS for index in range(count)]
+    reset = [vdd if step == 0 else 0.0 for step in phase]
+    swap = [vdd if index % 2 else 0.0 for index in range(count)]
+    pulse = [vdd if strobe and step == WORDS - 1 else 0.0 for step in phase]
+    starts = word_edges(decisions)
+    return {"int_rst": stepped(reset, starts, vdd), "det_swap": stepped(swap, starts, 0.0),
+            "strobe": stepped(pulse, starts, 0.0)}
+
+
+def integrated(time, vdiff, decision):
+    """Change of the plate difference from the reset's release to the strobe."""
+    released = word_start(decision, 2) + CLOCK_TO_OUTPUT + 1e-9
+    strobed = word_start(decision, WORDS) + CLOCK_TO_OUTPUT - 0.1e-9
     time = numpy.asarray(time, dtype=float)
-    voltage = numpy.asarray(voltage, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if numpy.count_nonzero(inside) < 4:
-        raise BenchError(f"fewer than 4 points between {start:.3g} and {stop:.3g} s")
-    slope, _ = numpy.polyfit(time[inside], voltage[inside], 1)
-    return float(slope)
+    if time.size < 2 or time[-1] < strobed:
+        raise BenchError("decision run ends early")
+    return float(numpy.interp(strobed, time, vdiff) - numpy.interp(released, time, vdiff)), \
+        strobed - released
 
 
-def capacitance_from_ramps(time, vdiff, current, releases, window):
-    """Plate capacitance from two differential ramps, +current then -current.
+def capacitance_from_decisions(plus_v, minus_v, current, length):
+    """Plate capacitance from two decisions that integrate +current and -current on each plate.
 
-    Each plate takes the current, so the plate difference moves by 2*current/C.
-    Taking the two signs apart removes any standing differential current.
+    The plate difference moves by 2*current*length/C in each, and taking the two apart removes
+    what the decision leaves without any input.
     """
-    rising = ramp_slope(time, vdiff, releases[0] + window[0], releases[0] + window[1])
-    falling = ramp_slope(time, vdiff, releases[1] + window[0], releases[1] + window[1])
-    if not (rising > 0 > falling):
-        raise BenchError(f"plate ramps do not follow the injected current ({rising:.3g}, {falling:.3g} V/s)")
-    return 4 * current / (rising - falling)
+    if not plus_v > 0 > minus_v:
+        raise BenchError(f"plate difference does not follow the injected current ({plus_v:.3g}, "
+                         f"{minus_v:.3g} V)")
+    return 4 * current * length / (plus_v - minus_v)
 
 
 def plate_capacitance(setting, folder):
-    """Capacitance of one integrator plate as the detector current sees it."""
+    """Capacitance of one integrator plate as the swapped detector currents see it.
+
+    Bench currents that follow det_swap reach plate lp as +current and plate band as -current
+    in every word, like a difference of detector power. The swap runs as in the lane, because
+    the capacitance that a decision integrates on is about 25 % above the plates' static value.
+    """
     vdd = float(setting["SIGNOFF_VDD"])
     netlist = netlist_of(setting)
-    first, second = CAP_RELEASE_S
-    stop = second + CAP_LENGTH_S
-    reset = (f"pwl(0 {vdd} {first} {vdd} {first + 0.1e-9} 0 {first + CAP_LENGTH_S} 0 "
-             f"{first + CAP_LENGTH_S + 0.1e-9} {vdd} {second} {vdd} {second + 0.1e-9} 0)")
-    current = CAP_CURRENT_A
-    inject = (f"pwl(0 0 {first} 0 {first + 0.1e-9} {current} {first + CAP_LENGTH_S} {current} "
-              f"{first + CAP_LENGTH_S + 0.1e-9} 0 {second} 0 {second + 0.1e-9} {-current})")
+    decisions = 3
+    # the first decision is not judged: it lets the pumped bias nodes settle
+    signs = [0] * WORDS + [1] * WORDS + [-1] * WORDS
+    inject = [sign * CAP_CURRENT_A * (1 if index % 2 == 0 else -1) for index, sign in enumerate(signs)]
+    source = stepped(inject, word_edges(decisions), 0.0)
     deck = [preamble(setting, "CITRAL plate capacitance", lane=False),
             f"vsupply vdd 0 dc {vdd}",
-            control(vdd, {"en": 1, "det_swap": 0, "int_rst": reset, "strobe": 0}),
+            control(vdd, {"en": 1, **control_waveforms(vdd, decisions)}),
             adaptation_path(setting, netlist),
-            # Inject a differential current where the detectors' outputs meet the comparator
-            f"iplus 0 i1 {inject}",
-            f"iminus i2 0 {inject}",
-            f".tran 0.05n {stop}",
+            # Inject where the detectors' outputs meet the comparator
+            f"iplus 0 i1 {source}",
+            f"iminus i2 0 {source}",
+            f".tran 0.1n {word_start(decisions, 1)}",
             ".control", "run",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -239,9 +282,11 @@ def plate_capacitance(setting, folder):
             ".endc", ".end", ""]
     spice("\n".join(deck), folder, "plates")
     vectors = read(folder / "plates.txt", ("time", "vdiff"))
-    capacitance = capacitance_from_ramps(vectors["time"], vectors["vdiff"], current, CAP_RELEASE_S,
-                                         CAP_WINDOW_S)
-    say(f"plate capacitance {capacitance * 1e15:.1f} fF")
+    plus_v, length = integrated(vectors["time"], vectors["vdiff"], 1)
+    minus_v, _ = integrated(vectors["time"], vectors["vdiff"], 2)
+    capacitance = capacitance_from_decisions(plus_v, minus_v, CAP_CURRENT_A, length)
+    say(f"plate capacitance {capacitance * 1e15:.1f} fF ({plus_v * 1e3:+.2f} and {minus_v * 1e3:+.2f} mV "
+        f"for {CAP_CURRENT_A * 1e9:.0f} nA)")
     return capacitance
 
 

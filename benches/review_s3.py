@@ -18,15 +18,10 @@ from model.adapt import square_law  # noqa: E402
 import runner  # noqa: E402
 from runner import BenchError, environment, preamble, say, spice  # noqa: E402
 
-WORD = 12.8e-9
-WORDS = 32
-SETTLE = 20e-9
-EDGE = 0.1e-9
-CLOCK_TO_OUTPUT = 0.3e-9
 INPUT_V = 0.01
 
-# Three sigma of the difference of the two detectors' standing currents, from a 16-sample
-# mismatch run of the pair at tt (sigma 0.66 uA), split as +1 uA and -1 uA.
+# The two detectors' standing currents differ by 0.59 uA (1 sigma) in a 16-sample mismatch run at
+# tt, so 2 uA, a little over 3 sigma, is split as +1 uA and -1 uA.
 MISMATCH_A = 1.0e-6
 
 # decisions: the differential input on the low-pass pair, on the band pair, and the mismatch
@@ -47,44 +42,12 @@ CASCODES = {
 }
 
 
-def word_start(decision, word):
-    """Start of a word of a decision, words counted from 1."""
-    return SETTLE + (decision * WORDS + word - 1) * WORD
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
-
-
-def stepped(values, starts, before):
-    """Piecewise-linear source that moves to each value at each start, with real edges."""
-    points = [(0.0, before)]
-    level = before
-    for start, value in zip(starts, values):
-        if value != level:
-            points += [(start, level), (start + EDGE, value)]
-            level = value
-    return pwl(points)
-
-
-def control_waveforms(vdd):
-    """Logic outputs of the adaptation, registered on word_clk."""
-    count = len(DECISIONS) * WORDS
-    starts = [word_start(0, word) + CLOCK_TO_OUTPUT for word in range(1, count + 1)]
-    phase = [index % WORDS for index in range(count)]
-    reset = [vdd if step == 0 else 0.0 for step in phase]
-    swap = [vdd if index % 2 else 0.0 for index in range(count)]
-    strobe = [vdd if step == WORDS - 1 else 0.0 for step in phase]
-    return {"int_rst": stepped(reset, starts, vdd), "det_swap": stepped(swap, starts, 0.0),
-            "strobe": stepped(strobe, starts, 0.0)}
-
-
 def stimulus():
     """Inputs of both filter paths and the bench's mismatch current, one setting a decision."""
-    starts = [word_start(index, 1) for index in range(len(DECISIONS))]
-    lp = stepped([entry[1] for entry in DECISIONS], starts, DECISIONS[0][1])
-    band = stepped([entry[2] for entry in DECISIONS], starts, DECISIONS[0][2])
-    mismatch = stepped([entry[3] for entry in DECISIONS], starts, DECISIONS[0][3])
+    starts = [adapt_measure.word_start(index, 1) for index in range(len(DECISIONS))]
+    lp = adapt_measure.stepped([entry[1] for entry in DECISIONS], starts, DECISIONS[0][1])
+    band = adapt_measure.stepped([entry[2] for entry in DECISIONS], starts, DECISIONS[0][2])
+    mismatch = adapt_measure.stepped([entry[3] for entry in DECISIONS], starts, DECISIONS[0][3])
     return lp, band, mismatch
 
 
@@ -92,14 +55,14 @@ def decision_deck(setting):
     vdd = float(setting["SIGNOFF_VDD"])
     netlist = adapt_measure.netlist_of(setting)
     lp, band, mismatch = stimulus()
-    stop = word_start(len(DECISIONS), 1)
+    stop = adapt_measure.word_start(len(DECISIONS), 1)
     saves = " ".join(f"{device}[{name}]" for device in CASCODES.values() for name in ("vds", "vdsat"))
     margins = []
     for label, device in CASCODES.items():
         margins.append(f"let {label} = abs({device}[vds]) - abs({device}[vdsat])")
     deck = [preamble(setting, "CITRAL adaptation comparator decisions", lane=False),
             f"vsupply vdd 0 dc {vdd}",
-            adapt_measure.control(vdd, {"en": 1, **control_waveforms(vdd)}),
+            adapt_measure.control(vdd, {"en": 1, **adapt_measure.control_waveforms(vdd, len(DECISIONS))}),
             adapt_measure.adaptation_path(setting, netlist, lp=("lp_plus", "lp_minus"),
                                           band=("band_plus", "band_minus")),
             # Hold each filter output at the filter's bias plus or minus half a DC input, which
@@ -134,20 +97,17 @@ def decision_deck(setting):
 def judge(vectors, vdd):
     """Decision, integrated plate voltage and cascode margin of every decision."""
     time_s = numpy.asarray(vectors["time"], dtype=float)
-    if time_s[-1] < word_start(len(DECISIONS), 1) - WORD:
-        raise BenchError("decision run ends early")
     results = {}
     for index, (name, *_) in enumerate(DECISIONS):
-        released = word_start(index, 2) + CLOCK_TO_OUTPUT + 1e-9
-        strobed = word_start(index, WORDS) + CLOCK_TO_OUTPUT
-        read = word_start(index + 1, 1) - 0.2e-9
-        start = numpy.interp(released, time_s, vectors["vdiff"])
-        end = numpy.interp(strobed - 0.1e-9, time_s, vectors["vdiff"])
-        inside = (time_s >= released) & (time_s <= strobed)
+        voltage, length = adapt_measure.integrated(time_s, vectors["vdiff"], index)
+        strobed = adapt_measure.word_start(index, adapt_measure.WORDS) + adapt_measure.CLOCK_TO_OUTPUT
+        inside = (time_s >= strobed - length) & (time_s <= strobed)
+        read = adapt_measure.word_start(index + 1, 1) - 0.2e-9
         margin = min(float(numpy.min(vectors[label][inside])) for label in CASCODES)
         results[name] = {
             "up": bool(numpy.interp(read, time_s, vectors["decision"]) > vdd / 2),
-            "integrated_v": float(end - start),
+            "integrated_v": voltage,
+            "length_s": length,
             "margin_v": margin,
             "plate_high_v": float(numpy.max(numpy.maximum(vectors["plate_lp"][inside],
                                                           vectors["plate_band"][inside]))),
@@ -157,11 +117,11 @@ def judge(vectors, vdd):
     return results
 
 
-def expected_voltage(vin, iout, capacitance):
-    """Integrated plate difference of 30 words of the DC input's detector current."""
+def expected_voltage(vin, iout, capacitance, length):
+    """Integrated plate difference of the DC input's detector current over a decision."""
     standing = numpy.interp(0.0, vin, iout)
     current = numpy.interp(INPUT_V, vin, iout) - standing
-    return current * (WORDS - 2) * WORD / capacitance, current
+    return current * length / capacitance, current
 
 
 def main():
@@ -175,15 +135,15 @@ def main():
         fit = square_law(vin, iout)
         say(f"square law within {fit['error_db']:.3f} dB up to {fit['range_v'] * 1e3:.0f} mV")
         capacitance = adapt_measure.plate_capacitance(setting, work / "plates")
-        expected, current = expected_voltage(vin, iout, capacitance)
-        say(f"{INPUT_V * 1e3:.0f} mV DC gives {current * 1e9:.2f} nA of detector difference, "
-            f"{expected * 1e3:.2f} mV over 30 words on {capacitance * 1e15:.1f} fF")
 
         say("running four decisions")
         spice(decision_deck(setting), work / "decisions", "decisions")
         vectors = adapt_measure.read(work / "decisions" / "decisions.txt",
                                      ("time", "vdiff", "plate_lp", "plate_band", "decision", *CASCODES))
         results = judge(vectors, vdd)
+        expected, current = expected_voltage(vin, iout, capacitance, results["up"]["length_s"])
+        say(f"{INPUT_V * 1e3:.0f} mV DC gives {current * 1e9:.2f} nA of detector difference, "
+            f"{expected * 1e3:.2f} mV over a decision on {capacitance * 1e15:.1f} fF")
         for name, result in results.items():
             say(f"{name}: {'up' if result['up'] else 'down'}, {result['integrated_v'] * 1e3:+.2f} mV, "
                 f"plates {result['plate_low_v']:.3f} to {result['plate_high_v']:.3f} V, "

@@ -127,7 +127,7 @@ XMklp plp ncas nlp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMkband pband ncas nband vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * StrongARM
-* nfet_lvt W20 L2 input pair, 40 um2 a side for about 1.3 mV of offset (1 sigma), because one
+* nfet_lvt W20 L2 input pair, 40 um2 a side for about 2 mV of offset (1 sigma), because one
 * code integrates to only a few mV. Speed is no concern once per 410 ns.
 XSi1 x1 pband sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSi2 x2 plp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -140,6 +140,10 @@ XSr1 o1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XSr2 o2 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSr3 x1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSr4 x2 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Precharge the tail node to vdd, which keeps the input pair off while the plates integrate.
+* Left floating, the tail node crept back up through the input pair for hundreds of ns after
+* each strobe, and the pair's gate charge that followed it took 20 % of the next decision.
+XSr5 sa strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * equalizers clear what the last decision left on the sense nodes
 XSe1 x1 strobe x2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSe2 o1 strobe o2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -128,42 +128,71 @@ def test_file_without_vector_fails(tmp_path):
         adapt_measure.read(path, ("vin", "iout", "vsource"))
 
 
-# Plate capacitance
+# Decision timing
 
-def plate_ramps(capacitance, current, drift=0.0, step=0.05e-9):
-    """Differential plate voltage of two integrations, +current then -current."""
-    first, second = adapt_measure.CAP_RELEASE_S
-    length = adapt_measure.CAP_LENGTH_S
-    time = numpy.arange(0, second + length, step)
+def levels_at(source, times):
+    """Value of a pwl() source string at the given times."""
+    numbers = [float(value) for value in source[len("pwl("):-1].split()]
+    return numpy.interp(times, numbers[0::2], numbers[1::2])
+
+
+def test_control_waveforms_follow_the_logic():
+    waves = adapt_measure.control_waveforms(VDD, 2)
+    middles = [adapt_measure.word_start(0, word) + adapt_measure.WORD / 2 for word in range(1, 65)]
+    reset = levels_at(waves["int_rst"], middles)
+    swap = levels_at(waves["det_swap"], middles)
+    strobe = levels_at(waves["strobe"], middles)
+    assert list(numpy.nonzero(reset > VDD / 2)[0]) == [0, 32]
+    assert list(numpy.nonzero(strobe > VDD / 2)[0]) == [31, 63]
+    assert numpy.all(numpy.abs(numpy.diff(swap)) == VDD)
+    assert swap[0] == 0.0
+
+
+def test_control_waveforms_without_strobe():
+    waves = adapt_measure.control_waveforms(VDD, 2, strobe=False)
+    middles = [adapt_measure.word_start(0, word) + adapt_measure.WORD / 2 for word in range(1, 65)]
+    assert numpy.all(levels_at(waves["strobe"], middles) == 0.0)
+
+
+def decision_ramps(capacitance, current, offset=1e-3, step=0.05e-9):
+    """Plate difference of three decisions: none, +current and -current on each plate."""
+    stop = adapt_measure.word_start(3, 1)
+    time = numpy.arange(0, stop, step)
     vdiff = numpy.zeros_like(time)
-    for release, sign in ((first, 1), (second, -1)):
-        inside = (time >= release) & (time <= release + length)
+    for decision, sign in ((1, 1), (2, -1)):
+        begin = adapt_measure.word_start(decision, 2)
+        end = adapt_measure.word_start(decision, adapt_measure.WORDS + 1)
+        inside = (time >= begin) & (time < end)
         # every plate takes the current, so the difference moves twice as fast
-        vdiff[inside] = (2 * sign * current / capacitance + drift) * (time[inside] - release) + 3e-3
+        vdiff[inside] = (2 * sign * current / capacitance) * (time[inside] - begin) + offset
     return time, vdiff
 
 
-@pytest.mark.parametrize("capacitance", [50e-15, 150e-15, 400e-15])
+@pytest.mark.parametrize("capacitance", [50e-15, 185e-15, 400e-15])
 def test_capacitance_known_answer(capacitance):
     current = adapt_measure.CAP_CURRENT_A
-    time, vdiff = plate_ramps(capacitance, current, drift=2e5)
-    found = adapt_measure.capacitance_from_ramps(time, vdiff, current, adapt_measure.CAP_RELEASE_S,
-                                                 adapt_measure.CAP_WINDOW_S)
+    time, vdiff = decision_ramps(capacitance, current)
+    plus_v, length = adapt_measure.integrated(time, vdiff, 1)
+    minus_v, _ = adapt_measure.integrated(time, vdiff, 2)
+    found = adapt_measure.capacitance_from_decisions(plus_v, minus_v, current, length)
     report(f"{capacitance * 1e15:.0f} fF read as {found * 1e15:.2f} fF")
     assert found == pytest.approx(capacitance, rel=0.01)
 
 
 def test_capacitance_swapped_sign_fails():
     current = adapt_measure.CAP_CURRENT_A
-    time, vdiff = plate_ramps(150e-15, current)
+    time, vdiff = decision_ramps(185e-15, current)
+    plus_v, length = adapt_measure.integrated(time, -vdiff, 1)
+    minus_v, _ = adapt_measure.integrated(time, -vdiff, 2)
     with pytest.raises(BenchError):
-        adapt_measure.capacitance_from_ramps(time, -vdiff, current, adapt_measure.CAP_RELEASE_S,
-                                             adapt_measure.CAP_WINDOW_S)
+        adapt_measure.capacitance_from_decisions(plus_v, minus_v, current, length)
 
 
-def test_slope_needs_points():
+def test_integrated_short_run_fails():
+    time, vdiff = decision_ramps(185e-15, 20e-9)
+    half = time.size // 2
     with pytest.raises(BenchError):
-        adapt_measure.ramp_slope([0, 1e-9], [0, 1e-3], 0, 2e-9)
+        adapt_measure.integrated(time[:half], vdiff[:half], 2)
 
 
 # Comparator offset

@@ -52,9 +52,9 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. The steps are now 12 %.
 
-**Plates too small for the detector mismatch.** The two detectors' standing currents differ by 0.66 uA (1 sigma, a 16-sample mismatch run at tt), and with 35 fF plates 3 sigma moved each plate about 250 mV in one word, past the plate cascodes' saturation edge, so the chopping stopped cancelling. The plates are now a 6 by 6 µm MIM with the StrongARM's gate, 155 to 185 fF over the corners, which 3 sigma moves 70 to 85 mV a word. Through a decision with 3-sigma mismatch the least cascode margin is 221 mV at tt, 138 mV at ss and 248 mV at ff.
+**Plates too small for the detector mismatch.** The two detectors' standing currents differ by 0.6 to 0.7 uA (1 sigma, 16-sample mismatch runs at tt of the old and the new detector), and with 35 fF plates 3 sigma moved each plate about 250 mV in one word, past the plate cascodes' saturation edge, so the chopping stopped cancelling. The plates are now a 6 by 6 µm MIM with the StrongARM's gate, 155 to 185 fF over the corners with the swap held, which 3 sigma moves 70 to 85 mV a word. Through a decision with 2 uA of mismatch the least cascode margin is 202 mV at tt, 124 mV at ss and 224 mV at ff.
 
-**Comparator offset against one code.** The StrongARM's W4 L0.5 input pair had several mV of offset (1 sigma), against a few mV that one code integrates at 50 m. The pair is now W20 L2, and three fixed-seed samples give a worst offset of 4.5 mV at tt and ff and 5.0 mV at ss.
+**Comparator offset against one code.** The StrongARM's W4 L0.5 input pair had several mV of offset (1 sigma), against a few mV that one code integrates at 50 m. The pair is now W20 L2, and three fixed-seed samples give a worst offset of 5.0 mV at tt, ss and ff.
 
 **Detector pair out of square law at 10 m levels.** At the filter's detector bias the regular-Vt pair ran in moderate inversion, so beyond about 60 mV of differential input one device was nearly off and the current grew more slowly than the square. The pair is now nfet_lvt W4 L2, which sits in strong inversion (Vov about 0.18 V at tt) at the same bias.
 
@@ -68,9 +68,9 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Reset switch left the mismatch on the plates.** The minimum-size reset switch was about 40 kOhm at ss, so the detectors' 3-sigma mismatch current left 40 mV across the plates when the reset opened, and the comparator decided down with 15 mV of signal integrated up. The switch is now a W4 lvt pair.
 
-**Mismatch residual from the cascode sources.** Each swap moves the plate cascodes' sources by the step that the detectors' mismatch makes in their current. With W20 L1 cascodes that charge left 14 mV after a decision with 3-sigma mismatch at tt. The shorter W7 L0.35 cascodes leave 1.9 mV at tt, 7.4 mV at ss and 4.0 mV at ff.
+**Mismatch residual from the cascode sources.** Each swap moves the plate cascodes' sources by the step that the detectors' mismatch makes in their current, and that charge goes to the plates. The swaps alternate in sign, but a decision holds 29 of them between the reset's release and the strobe, so one is left over. With W20 L1 cascodes it left 14 mV after a decision with 3-sigma mismatch at tt. The W7 L0.35 cascodes leave 4 mV at tt, 6 mV at ss and 12 mV at ff with 2 uA of mismatch, which turned a decision of 13 mV the wrong way at ss (open). A shorter cascode went into triode. The residual would cancel if det_swap changed half a word away from the reset's release and the strobe, because the window would then hold an even number of swaps.
 
-**Chopped integration short of the static estimate (open).** A decision integrates 60 to 66 % of the detector difference times 30 words over the plate capacitance, because the detectors' inputs settle for part of every word after each swap and the detector's output follows with about 0.5 ns. The loss is a gain, the same for both signs, so it moves no balance, but it reduces the integrated voltage against the comparator's offset.
+**Integration lost to the StrongARM's tail node.** The tail node floated while the strobe was low and crept back up through the input pair for hundreds of ns after each strobe. The pair's gate charge followed it, and a decision integrated only 64 % of the detector difference over the plates' static capacitance. The tail node is now precharged to vdd, which keeps the pair off while the plates integrate. The plate capacitance is now measured with the swap and the strobe running as in the lane (185 fF at tt against 166 fF with both held), and a decision with the detectors reaches 93 % of the detector difference over that capacitance at tt and 85 % at ss. The rest is lost while the detectors' inputs settle after each swap.
 
 ## Logic
 
