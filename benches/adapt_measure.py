@@ -36,7 +36,7 @@ OFFSET_RAMP_V = 0.009
 OFFSET_RESOLUTION_V = 0.6e-3
 OFFSET_DITHER_V = 2e-3
 OFFSET_INPUT_V = 0.65
-OFFSET_STANDING_A = 3e-6
+OFFSET_STANDING_A = 5e-6
 
 
 def subckt_ports(netlist_text, cell):
@@ -102,7 +102,7 @@ def control(vdd, levels):
     return "\n".join(lines)
 
 
-def adaptation_path(setting, netlist_text, lp=("common", "common"), band=("common", "common"),
+def adaptation_path(netlist_text, lp=("common", "common"), band=("common", "common"),
                     out1="i1", out2="i2"):
     """Filter for its output bias, the comparator, and both detectors wired as in the lane."""
     return "\n".join([
@@ -167,7 +167,7 @@ def detector_sweep(setting, folder):
     deck = [preamble(setting, "CITRAL detector sweep", lane=False),
             f"vsupply vdd 0 dc {vdd}",
             control(vdd, {"en": 1, "det_swap": 0, "int_rst": 1, "strobe": 0}),
-            adaptation_path(setting, netlist, lp=("plus", "minus"), out1="out1"),
+            adaptation_path(netlist, lp=("plus", "minus"), out1="out1"),
             "vdiff plus common dc 0",
             "eminus minus common plus common -1",
             # Measure the current in a 0 V source, so the detector still feeds the cascode source
@@ -268,7 +268,7 @@ def plate_capacitance(setting, folder):
     deck = [preamble(setting, "CITRAL plate capacitance", lane=False),
             f"vsupply vdd 0 dc {vdd}",
             control(vdd, {"en": 1, **control_waveforms(vdd, decisions)}),
-            adaptation_path(setting, netlist),
+            adaptation_path(netlist),
             # Inject where the detectors' outputs meet the comparator
             f"iplus 0 i1 {source}",
             f"iminus i2 0 {source}",

@@ -63,7 +63,7 @@ def decision_deck(setting):
     deck = [preamble(setting, "CITRAL adaptation comparator decisions", lane=False),
             f"vsupply vdd 0 dc {vdd}",
             adapt_measure.control(vdd, {"en": 1, **adapt_measure.control_waveforms(vdd, len(DECISIONS))}),
-            adapt_measure.adaptation_path(setting, netlist, lp=("lp_plus", "lp_minus"),
+            adapt_measure.adaptation_path(netlist, lp=("lp_plus", "lp_minus"),
                                           band=("band_plus", "band_minus")),
             # Hold each filter output at the filter's bias plus or minus half a DC input, which
             # the detectors square like the power of a signal
@@ -135,6 +135,7 @@ def main():
         fit = square_law(vin, iout)
         say(f"square law within {fit['error_db']:.3f} dB up to {fit['range_v'] * 1e3:.0f} mV")
         capacitance = adapt_measure.plate_capacitance(setting, work / "plates")
+        offset = adapt_measure.comparator_offset(setting, work / "offset")
 
         say("running four decisions")
         spice(decision_deck(setting), work / "decisions", "decisions")
@@ -164,6 +165,7 @@ def main():
             "mismatch_margin_mv": 1e3 * min(mismatch_up["margin_v"], mismatch_down["margin_v"]),
             "margin_mv": 1e3 * min(up["margin_v"], down["margin_v"]),
             "plate_capacitance_ff": capacitance * 1e15,
+            "comparator_offset_mv": offset * 1e3,
             "square_law_db": fit["error_db"],
             "detector_na": current * 1e9,
         }
