@@ -24,9 +24,9 @@ INPUT_V = 0.01
 # tt, so 2 uA, a little over 3 sigma, is split as +1 uA and -1 uA.
 MISMATCH_A = 1.0e-6
 
-# decisions: the differential input on the low-pass pair, on the band pair, and the mismatch
-# The first decision is not judged. It lets the high-impedance bias nodes settle to the charge
-# that the switches pump into them, which moved the first decision by 4 mV at tt.
+# Decisions, each with its DC input on the low-pass pair and on the band pair and its mismatch.
+# The first is not judged. It lets the high-impedance bias nodes settle to the charge that the
+# switches pump into them, which moved the first decision by 4 mV at tt.
 DECISIONS = (
     ("settle", 0.0, 0.0, 0.0),
     ("up", INPUT_V, 0.0, 0.0),
