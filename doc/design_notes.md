@@ -68,7 +68,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Reset switch left the mismatch on the plates.** The minimum-size reset switch was about 40 kOhm at ss, so the detectors' 3-sigma mismatch current left 40 mV across the plates when the reset opened, and the comparator decided down with 15 mV of signal integrated up. The switch is now a W4 lvt pair.
 
-**Mismatch residual from the cascode sources.** Each swap moves the plate cascodes' sources by the step that the detectors' mismatch makes in their current, and that charge goes to the plates. The swaps alternate in sign, but a decision holds 29 of them between the reset's release and the strobe, so one is left over. With W20 L1 cascodes it left 14 mV after a decision with 3-sigma mismatch at tt. The W7 L0.35 cascodes leave 4 mV at tt, 6 mV at ss and 12 mV at ff with 2 uA of mismatch, which turned a decision of 13 mV the wrong way at ss (open). A shorter cascode went into triode, and twice the standing current, which would shrink the step, made the common-mode loop ring with the four-times sinks it needs. The residual would cancel if det_swap changed half a word away from the reset's release and the strobe, because the window would then hold an even number of swaps.
+**Mismatch residual from the cascode sources.** Each swap moves the plate cascodes' sources by the step that the detectors' mismatch makes in their current, and that charge goes to the plates. The swaps alternate in sign, but a decision holds 29 of them between the reset's release and the strobe, so one is left over. With W20 L1 cascodes it left 14 mV after a decision with 3-sigma mismatch at tt. The W7 L0.35 cascodes leave 4 mV at tt, 6 mV at ss and 12 mV at ff with 2 uA of mismatch, which turned a decision of 13 mV the wrong way at ss (open). A shorter cascode went into triode, and twice the standing current, which would shrink the step, made the common-mode loop ring with the four-times sinks it needs. A bench run with det_swap moved half a word away from the reset's release and the strobe left 31 mV at ss, so that is no cure either.
 
 **Integration lost to the StrongARM's tail node.** The tail node floated while the strobe was low and crept back up through the input pair for hundreds of ns after each strobe. The pair's gate charge followed it, and a decision integrated only 64 % of the detector difference over the plates' static capacitance. The tail node is now precharged to vdd, which keeps the pair off while the plates integrate. The plate capacitance is now measured with the swap and the strobe running as in the lane (185 fF at tt against 166 fF with both held), and a decision with the detectors reaches 93 % of the detector difference over that capacitance at tt and 85 % at ss. The rest is lost while the detectors' inputs settle after each swap.
 
