@@ -18,9 +18,9 @@ xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * so a testbench can open the replica loop between them.
 
 * input DAC bias
-xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
 * ten units of 2 uA, 4 uA/um and gm/ID 10.9, nfet L1.0 table
-xpedn pedg ib_dac vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpedn pedg ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
 * 20 uA into the pedestal mirror
 xpedd pedg pedg pedds vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 * 3.1 uA/um, pfet_lvt L1.0 table, lvt for headroom at 1.71 V
@@ -53,22 +53,17 @@ xdacs7 dsum dac7 dm7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * under 80 mV at 256 uA
 
 * input DAC binary mirrors
-xdacm0 dm0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* one unit, 2 uA
-xdacm1 dm1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two units
-xdacm2 dm2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* four units
-xdacm3 dm3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* eight units
-xdacm4 dm4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 16 units
-xdacm5 dm5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 32 units
-xdacm6 dm6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 64 units
-xdacm7 dm7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-* 128 units
+* Every bit is a number of equal 0.5 um unit devices. One device of its own width a
+* bit fell into other model width bins, and the major carries stepped by up to 3.7 codes.
+* mult gives the kit's mismatch of the whole array.
+xdacm0 dm0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1
+xdacm1 dm1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xdacm2 dm2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xdacm3 dm3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+xdacm4 dm4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xdacm5 dm5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+xdacm6 dm6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
+xdacm7 dm7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128
 
 * wire estimates
 cwire_pd pd vss 15f
