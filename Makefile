@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model logic gmid plots clean
+.PHONY: all venv rtl test signoff check lane model logic gmid noise plots clean
 
 all: rtl
 
@@ -53,6 +53,12 @@ gmid: venv
 	$(PYTHON) tools/gmid.py --corner tt
 	$(PYTHON) tools/gmid.py --corner ss
 	$(PYTHON) tools/gmid.py --corner ff
+
+# noise of the chain at the 50 m point, by contributor
+noise: venv
+	$(PYTHON) tools/noise.py --corner tt
+	$(PYTHON) tools/noise.py --corner ss
+	$(PYTHON) tools/noise.py --corner ff
 
 clean:
 	rm -rf build
