@@ -3,16 +3,22 @@
 
 * enable inverter
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives about 0.4 pF of header gates within 2 ns
+* drives about 0.8 pF of header gates within 4 ns
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4x the nfet, pfet L0.15 table gives a third of the current per um
 
 * main TIA
-xmain pd tia_out en enb vdd vss tia_amplifier scale=1
-xrf pd tia_out vss sky130_fd_pr__res_high_po w=2 l=2.4
-* R_F 680 Ohm at ss with heads (590 at tt), 55 dBOhm there
+* The amplifier is twice the sized cell and R_F is 1.33x the first cut. Its voltage
+* noise across the photodiode capacitance dominated the chain's noise, and doubling
+* it alone widened the loop so that the slicer saw the same noise. The larger R_F
+* brings the bandwidth back and refers the CTLE and postamplifier noise lower.
+xmain pd tia_out en enb vdd vss tia_amplifier scale=2
+xrf pd tia_out vss sky130_fd_pr__res_high_po w=2 l=3.6
+* R_F 910 Ohm at ss with heads (785 at tt), 58 dBOhm and 850 MHz into 3.15 pF there
 
 * replica TIA and reference filter
+* The replica stays a quarter of the first-cut amplifier with 4x the first-cut R_F.
+* It carries no signal current, so only its trip point and its own loop matter.
 xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * The feedback end and the amplifier output are separate ports of replica_core,
 * so a testbench can open the replica loop between them.
@@ -115,7 +121,7 @@ xrf1 rep_in rf1 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrf4 rf3 rep_fb vss sky130_fd_pr__res_high_po w=2 l=2.4
-* four segments equal to R_F for matching
+* four segments of 590 Ohm at tt, the first-cut R_F
 
 * input capacitor
 * The 0.79 pF MIM gives the replica the input pole of the main TIA, so its loop
