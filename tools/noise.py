@@ -43,7 +43,7 @@ GROUPS = (
     ("pad ESD", r"\bxesd[np]\b"),
     ("adaptation path", r"xlane\.x(filter|detector|compare)"),
     ("slicer, clock, demultiplexer", r"xlane\.x(slicer|clock|demux)"),
-    ("logic drivers", r"^r[^.]*$"),
+    ("bench sources and loads", r"^r[^.]*$"),
 )
 
 # Partial sources that ngspice lists under a device's own total
@@ -183,10 +183,10 @@ def transimpedance(rows):
     return rows[0][1] / rows[0][2]
 
 
-def chain_deck(setting, vdd):
+def chain_deck(setting, vdd, code=CTLE_CODE):
     import lane
     from runner import preamble
-    levels = lane.code_levels(DAC_CODE, CTLE_CODE, GAIN_HIGH)
+    levels = lane.code_levels(DAC_CODE, code, GAIN_HIGH)
     return "\n".join([
         preamble(setting, "CITRAL receive chain noise"),
         lane.photodiode(f"iphoto 0 pd_die dc {AVERAGE_A} ac 1"),
@@ -214,9 +214,9 @@ def chain_deck(setting, vdd):
     ])
 
 
-def run_corner(corner, work, top):
+def run_corner(corner, work, top, code=CTLE_CODE):
     from runner import spice
-    folder = work / corner
+    folder = work / (corner if code == CTLE_CODE else f"{corner}_code{code}")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
@@ -227,10 +227,10 @@ def run_corner(corner, work, top):
     vdd = kit.CORNERS[corner]["vdd"]
 
     # Run the chain at the 50 m point
-    say(f"{corner}: chain at DAC code {DAC_CODE}, CTLE code {CTLE_CODE}, gain high, in {folder}")
+    say(f"{corner}: chain at DAC code {DAC_CODE}, CTLE code {code}, gain high, in {folder}")
     for name in ("full.txt", "band.txt", "spectrum.txt"):
         (folder / name).unlink(missing_ok=True)
-    log = spice(chain_deck(setting, vdd), folder, "chain")
+    log = spice(chain_deck(setting, vdd, code), folder, "chain")
     operating = read_values(log)
     for name in ("v(xlane.tia_out)", "v(xlane.rep_out)", "v(pd)"):
         if name not in operating:
@@ -281,13 +281,15 @@ def run_corner(corner, work, top):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(kit.CORNERS), action="append")
+    parser.add_argument("--code", type=int, choices=range(16), default=CTLE_CODE, metavar="0..15")
     parser.add_argument("--top", type=int, default=TOP)
     parser.add_argument("--work", default=str(ROOT / "build" / "noise"))
     arguments = parser.parse_args()
     corners = arguments.corner or ["tt", "ss", "ff"]
     results = {}
     for corner in corners:
-        results[corner] = run_corner(corner, pathlib.Path(arguments.work), arguments.top)
+        results[corner] = run_corner(corner, pathlib.Path(arguments.work), arguments.top,
+                                     arguments.code)
     for corner, result in results.items():
         say(f"{corner}: {result['slicer_mv']:.2f} mV rms at the slicer input "
             f"({result['equivalent_ua']:.3f} uA rms over the chain's transimpedance), "
