@@ -5,6 +5,7 @@ import argparse
 import math
 import pathlib
 import re
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -18,7 +19,7 @@ FULL = (1e6, 20e9)
 POINTS_PER_DECADE = 20
 SPOTS = (30e6, 100e6, 300e6, 1e9)
 TOP = 12
-# 50 m operating point: the DAC removes 2 uA x 53 - 64 uA of the 41.7 uA average
+# 50 m operating point, where the DAC removes 2 uA x 53 - 64 uA of the 41.7 uA average
 AVERAGE_A = 41.7e-6
 DAC_CODE = 53
 CTLE_CODE = 8
@@ -295,6 +296,8 @@ def main():
             f"({result['equivalent_ua']:.3f} uA rms over the chain's transimpedance), "
             f"{result['input_ua']:.3f} uA rms at the photodiode from {BAND[0] / 1e6:g} MHz "
             f"to {BAND[1] / 1e9:g} GHz")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
