@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model logic gmid noise plots clean
+.PHONY: all venv rtl test signoff check lane model logic gmid noise start plots clean
 
 all: rtl
 
@@ -59,6 +59,10 @@ noise: venv
 	$(PYTHON) tools/noise.py --corner tt
 	$(PYTHON) tools/noise.py --corner ss
 	$(PYTHON) tools/noise.py --corner ff
+
+# front-end settling after en rises
+start: venv
+	$(PYTHON) tools/start.py
 
 clean:
 	rm -rf build

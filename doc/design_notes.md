@@ -18,7 +18,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Replica offset (open).** ``rep_out`` sits 9, 19 and 23 mV above ``tia_out`` at tt, ss and ff, because the smaller replica devices trip at a slightly different point. The DC calibration trims it out.
 
-**Chain noise from the TIA amplifier.** At the 50 m operating point the model's error-rate estimate was 1e-11.6 at tt and 1e-10.5 at ff, short of 1e-12, with 7.54 and 5.69 mV rms at the slicer input. ``make noise`` showed that the TIA's own inverters gave 59 % of the noise power at the photodiode from 10 MHz to 1 GHz at tt, and 69 % of the slicer's noise. Their voltage noise appears across the 3.15 pF input, and the diode loads, the series enable switches and the second stage add to the first stage's own channel noise. The input DAC, the pedestal and the reference together gave under 5 %, so filtering their gates would not have helped. Doubling the amplifier alone widened the TIA's loop, and the slicer saw the same noise. The amplifier is now twice the sized cell and R_F is 1.33 times the first cut. That keeps the TIA's bandwidth at tt and ss, raises the chain's transimpedance by 3 dB and refers the CTLE and postamplifier noise lower. The slicer noise over the chain's transimpedance fell from 3.50 to 2.51 µA rms at tt, and the front end draws 2.5 mW more.
+**Chain noise from the TIA amplifier.** At the 50 m operating point the model's error-rate estimate was 1e-11.6 at tt and 1e-10.5 at ff, short of 1e-12, with 7.54 and 5.69 mV rms at the slicer input. ``make noise`` showed that the TIA's own inverters gave 59 % of the noise power at the photodiode from 10 MHz to 1 GHz at tt, and 69 % of the slicer's noise. Their voltage noise appears across the 3.15 pF input, and the diode loads, the series enable switches and the second stage add to the first stage's own channel noise. The input DAC, the pedestal and the reference together gave under 5 %, so filtering their gates would not have helped. Doubling the amplifier alone widened the TIA's loop, and the slicer saw the same noise. The amplifier is now twice the sized cell and R_F is 1.33 times the first cut. That keeps the TIA's bandwidth at tt and ss, raises the chain's transimpedance by 3 dB and refers the CTLE and postamplifier noise lower. The slicer noise over the chain's transimpedance fell from 3.50 to 2.51 µA rms at tt, and the front end draws 2.5 mW more. No mirror gate was filtered, so the start after ``en`` is unchanged (``make start`` gives ``rep_out`` within 1 mV 40 ns after ``en`` at ss and ``tia_out`` 9 ns).
 
 **Out-of-band noise (open).** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It is left out until the filter gains are tuned with it.
 
