@@ -18,7 +18,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Replica offset (open).** ``rep_out`` sits 9, 19 and 23 mV above ``tia_out`` at tt, ss and ff, because the smaller replica devices trip at a slightly different point. The DC calibration trims it out.
 
-**Chain noise from the TIA amplifier.** At the 50 m operating point the model's error-rate estimate was 1e-11.6 at tt and 1e-10.5 at ff, short of 1e-12, with 7.54 and 5.69 mV rms at the slicer input. ``make noise`` showed that the TIA's own inverters gave 59 % of the noise power at the photodiode from 10 MHz to 1 GHz at tt, and 69 % of the slicer's noise. Their voltage noise appears across the 3.15 pF input, and the diode loads, the series enable switches and the second stage add to the first stage's own channel noise. The input DAC, the pedestal and the reference together gave under 5 %, so filtering their gates would not have helped. Doubling the amplifier alone widened the TIA's loop, and the slicer saw the same noise. The amplifier is now twice the sized cell and R_F is 1.33 times the first cut. That keeps the TIA's bandwidth at tt and ss, raises the chain's transimpedance by 3 dB and refers the CTLE and postamplifier noise lower. The slicer noise over the chain's transimpedance fell from 3.50 to 2.51 µA rms at tt, and the front end draws 2.5 mW more. No mirror gate was filtered, so the start after ``en`` is unchanged (``make start`` gives ``rep_out`` within 1 mV 40 ns after ``en`` at ss and ``tia_out`` 9 ns).
+**Chain noise from the TIA amplifier.** At the 50 m operating point the model's error-rate estimate was 1e-11.6, 1e-10.3 and 1e-10.5 at tt, ss and ff, short of 1e-12, with 7.54, 10.46 and 5.69 mV rms at the slicer input. ``make noise`` showed that the TIA's own inverters gave 59 % of the noise power at the photodiode from 10 MHz to 1 GHz at tt, and 69 % of the slicer's noise. Their voltage noise appears across the 3.15 pF input, and the diode loads, the series enable switches and the second stage add to the first stage's own channel noise. The input DAC, the pedestal and the reference together gave under 3 %, and most of that is the output mirrors' own channel noise, so filtering their gates would not have helped. Doubling the amplifier alone widened the TIA's loop, and the slicer saw the same noise. The amplifier is now twice the sized cell and R_F is 1.33 times the first cut. That keeps the TIA's bandwidth at tt and ss, raises the chain's transimpedance by 3 dB and refers the CTLE and postamplifier noise lower. The slicer noise over the chain's transimpedance fell from 3.50 to 2.51 µA rms at tt, the model now estimates 1e-20.7, 1e-18.2 and 1e-20.7, and the front end draws 2.5 mW more at tt. No mirror gate was filtered, so the start after ``en`` is unchanged (``make start`` gives ``rep_out`` within 1 mV 40 ns after ``en`` at ss and ``tia_out`` 9 ns).
 
 **Out-of-band noise (open).** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It is left out until the filter gains are tuned with it.
 
@@ -33,6 +33,8 @@ Each note records a design failure met while the first cut of the lane was built
 **Tail current short.** A mirror ratio of 50 gave about 0.9 mA, because the tails sit at 0.2 V of drain against the diode's 0.63 V. The ratio is 54, with an always-on switch in the reference leg that matches the enable switch.
 
 **Large-signal asymmetry at ss (open).** The slope is 1.14 at +67 mV input and 0.77 at −67 mV, because the tail nears triode when the input falls. Wider devices improved it but raised code 0 peaking at ss to 1.64 dB, so the margin on the limit was kept.
+
+**Tail noise (open).** Each tail's channel noise current reaches the outputs differentially, because the tails are separate, and the degeneration refers it to the input through about 0.8 kΩ. After the TIA change the tails give 24 % of the chain's noise power at the photodiode from 10 MHz to 1 GHz at tt and 38 % at ff. A lower gm/ID would cut it, but the tails have only 76 mV of drain above saturation at ss.
 
 **Output common mode (open).** With a fixed 20 µA reference the output common mode is 1.07 V at ss and 1.45 V at ff, outside the 1.2 to 1.35 V window.
 
