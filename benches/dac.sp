@@ -1,97 +1,92 @@
-CITRAL input DAC reach
+CITRAL input DAC range at the TIA threshold
 
-* Supply the front end
+* Supply the front end and the bias separately
 vsupply vdd 0 {vdd}
-vrstb rstb 0 {vdd}
+vsupply_bias vdd_bias 0 {vdd}
+vsupply_ctle vdd_ctle 0 {vdd}
 
-* Bench photodiode, swept in DC
-iphoto 0 pd_die dc 0
-cphotodiode pd_die 0 3p
-lbond pd_die pd 1n
+* Enable the reference and the front end
+vrstb rstb 0 {vdd}
+venable en 0 {vdd}
+
+* Drive the DAC code through the logic's 1 kOhm drivers
+.param code=255
+vdac0 dac0_drive 0 {vdd*(code-2*floor(code/2))}
+vdac1 dac1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vdac2 dac2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vdac3 dac3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vdac4 dac4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vdac5 dac5_drive 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vdac6 dac6_drive 0 {vdd*(floor(code/64)-2*floor(code/128))}
+vdac7 dac7_drive 0 {vdd*floor(code/128)}
+rdac0 dac0_drive dac0 1k
+rdac1 dac1_drive dac1 1k
+rdac2 dac2_drive dac2 1k
+rdac3 dac3_drive dac3 1k
+rdac4 dac4_drive dac4 1k
+rdac5 dac5_drive dac5 1k
+rdac6 dac6_drive dac6 1k
+rdac7 dac7_drive dac7 1k
+
+* Bench photodiode with its bond wire and the pad ESD
+iphoto 0 diode dc 0
+cphoto diode 0 3p
+lbond diode pd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
-* Drive the DAC at its top code
-* Every control comes through the 1 kOhm of a logic driver.
-v_en en_drive 0 dc {vdd}
-r_en en_drive en 1k
-v_dac0 dac0_drive 0 dc {vdd}
-r_dac0 dac0_drive dac0 1k
-v_dac1 dac1_drive 0 dc {vdd}
-r_dac1 dac1_drive dac1 1k
-v_dac2 dac2_drive 0 dc {vdd}
-r_dac2 dac2_drive dac2 1k
-v_dac3 dac3_drive 0 dc {vdd}
-r_dac3 dac3_drive dac3 1k
-v_dac4 dac4_drive 0 dc {vdd}
-r_dac4 dac4_drive dac4 1k
-v_dac5 dac5_drive 0 dc {vdd}
-r_dac5 dac5_drive dac5 1k
-v_dac6 dac6_drive 0 dc {vdd}
-r_dac6 dac6_drive dac6 1k
-v_dac7 dac7_drive 0 dc {vdd}
-r_dac7 dac7_drive dac7 1k
-v_code0 code0_drive 0 dc 0
-r_code0 code0_drive code0 1k
-v_code1 code1_drive 0 dc 0
-r_code1 code1_drive code1 1k
-v_code2 code2_drive 0 dc 0
-r_code2 code2_drive code2 1k
-v_code3 code3_drive 0 dc {vdd}
-r_code3 code3_drive code3 1k
-
-* Front end with the CTLE as its load
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd 0 bias
-xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
-xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd 0 ctle
-cwire_tia tia_out 0 8f
-cwire_rep rep_out 0 8f
-cwire_ctlep ctle_outp 0 6f
-cwire_ctlem ctle_outm 0 6f
+* Front end and reference
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd_bias 0 bias
+xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
 
 * Load the unused references
-xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_det2 ib_det2 ib_det2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_det2 ib_det2 ib_det2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Load both outputs with the CTLE at code 0, as during calibration
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd_ctle 0 ctle
 
 .control
 set num_threads=1
 
-* Find the photocurrent that the top code cancels
-* No current flows in the feedback resistor when pd and tia_out meet, so the photocurrent
-* there equals what the DAC sinks less the pedestal. The sweeps stay near each crossing
-* because every point with the TIA saturated needs gmin stepping.
-dc iphoto 200u 600u 5u
-let feedback = v(tia_out) - v(pd)
-let top_a = -1
-meas dc top_a when feedback=0 cross=1
-let top_ua = top_a * 1e6
-let pd_top = -1
-meas dc pd_top find v(pd) when feedback=0 cross=1
+* Find the threshold at the top code
+* The threshold is the photocurrent at which tia_out meets rep_out, which is
+* what the DC calibration balances.
+dc iphoto 200u 600u 1u
+let difference = v(tia_out) - v(rep_out)
+let top = -1
+meas dc top when difference=0 cross=1
+if top > 0
+  let top_ua = top*1e6
+  echo dac_top_ua = $&top_ua
+else
+  echo error: no threshold between 200 and 600 uA at code 255
+end
 
-* Repeat at code 0 for the pedestal
-alter v_dac0 dc = 0
-alter v_dac1 dc = 0
-alter v_dac2 dc = 0
-alter v_dac3 dc = 0
-alter v_dac4 dc = 0
-alter v_dac5 dc = 0
-alter v_dac6 dc = 0
-alter v_dac7 dc = 0
-dc iphoto -150u 50u 5u
-let feedback = v(tia_out) - v(pd)
-let bottom_a = 1
-meas dc bottom_a when feedback=0 cross=1
-
-* Report the reach
-let pedestal_ua = -bottom_a * 1e6
-let step_ua = (dc1.top_a - bottom_a) * 1e6 / 255
-let top_ua = dc1.top_a * 1e6
-let pd_top_v = dc1.pd_top
-echo dac_pedestal_ua = $&pedestal_ua
-echo dac_step_ua = $&step_ua
-echo pd_at_top_v = $&pd_top_v
-echo max_ua = $&top_ua
+* Find the threshold at code 0
+* With no DAC current the pedestal alone sources into pd, so the threshold is
+* a negative photocurrent.
+alterparam code = 0
+reset
+dc iphoto -250u -10u 0.5u
+let difference = v(tia_out) - v(rep_out)
+let bottom = 1
+meas dc bottom when difference=0 cross=1
+if bottom < 0
+  let bottom_ua = bottom*1e6
+  echo dac_bottom_ua = $&bottom_ua
+  if dc1.top > 0
+    let step_ua = (dc1.top - bottom)*1e6/255
+    echo dac_step_ua = $&step_ua
+  end
+else
+  echo error: no threshold between -250 and -10 uA at code 0
+end
 .endc
 .end
