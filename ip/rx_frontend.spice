@@ -59,17 +59,18 @@ xdacs7 dsum dac7 dm7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * under 80 mV at 256 uA
 
 * input DAC binary mirrors
-* Every bit is a number of equal 0.5 um unit devices. One device of its own width a
-* bit fell into other model width bins, and the major carries stepped by up to 3.7 codes.
-* mult gives the kit's mismatch of the whole array.
-xdacm0 dm0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1
-xdacm1 dm1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
-xdacm2 dm2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
-xdacm3 dm3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
-xdacm4 dm4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
-xdacm5 dm5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
-xdacm6 dm6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
-xdacm7 dm7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128
+* Every bit is a number of equal unit devices. One device of its own width a bit
+* fell into other model width bins, and the major carries stepped by up to 3.7 codes.
+* The units are 0.53 um against the reference's 0.5 um, so the top code still clears
+* 350 uA at ss where ib_dac runs 16 % low. mult gives the kit's mismatch of the array.
+xdacm0 dm0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=1 mult=1
+xdacm1 dm1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=2 mult=2
+xdacm2 dm2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=4 mult=4
+xdacm3 dm3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=8 mult=8
+xdacm4 dm4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=16 mult=16
+xdacm5 dm5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=32 mult=32
+xdacm6 dm6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=64 mult=64
+xdacm7 dm7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=128 mult=128
 
 * wire estimates
 cwire_pd pd vss 15f
