@@ -4,6 +4,7 @@
 import json
 import pathlib
 import resource
+import shutil
 import sys
 import time
 
@@ -12,10 +13,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
+import adapt_measure  # noqa: E402
 import lane_measure  # noqa: E402
 import runner  # noqa: E402
 import train  # noqa: E402
+import trim_measure  # noqa: E402
 from runner import BenchError, environment, preamble, say, spice  # noqa: E402
+from model import channel, plots  # noqa: E402
 from model import corner as model_corner  # noqa: E402
 from model import photocurrent, prbs  # noqa: E402
 
@@ -23,12 +27,29 @@ BIT_RATE = 1.25e9
 UI = 1.0 / BIT_RATE
 CODES = range(16)
 ADAPT_CODE = 8
+FIRST_TRIM = 8
 SETTLE_BITS = 40
 CLOCK_EDGE = 50e-12
+CLOCK_START = 2e-9
 COMPARED_BITS = 127
 LENGTHS = (10, 50)
+NOMINAL_DAC_STEP_A = 2e-6
+POLE_LP = 0.2
+POLE_BAND = 0.5
 # average photocurrent, gain and two DAC codes about the threshold, for the DC transfer
 DC_POINTS = {10: (200e-6, 0, (124, 140)), 50: (41.7e-6, 1, (45, 61))}
+# average photocurrent and length of the operating point of each gain, for the noise runs
+NOISE_POINTS = {1: (41.7e-6, 50), 0: (200e-6, 10)}
+# slicer offset ramp, +-OFFSET_SPAN_V at the slicer input over OFFSET_BITS clock periods
+OFFSET_SPAN_V = 6e-3
+OFFSET_BITS = 40
+TRAINING_RUNS = (("prbs7", 1), ("random", 11), ("random", 12), ("random", 13))
+PLATE_DEVICES = {
+    "source_lp": "m.xlane.xcompare.xklp.msky130_fd_pr__pfet_01v8",
+    "sink_lp": "m.xlane.xcompare.xmklp.msky130_fd_pr__nfet_01v8",
+    "source_band": "m.xlane.xcompare.xkband.msky130_fd_pr__pfet_01v8",
+    "sink_band": "m.xlane.xcompare.xmkband.msky130_fd_pr__nfet_01v8",
+}
 LANE_PORTS = ("pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
               "gain rc_trim0 rc_trim1 rc_trim2 half det_swap int_rst strobe adapt_cmp "
               "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd 0")
@@ -84,15 +105,29 @@ def dac_for(current_a):
 
 # block responses
 
-def measure_chain(setting, folder):
-    """AC responses of every block in place, with its real neighbours as loads."""
+def trim_levels(dac, code, gain, trim):
+    levels = code_levels(dac, code, gain)
+    levels.update({f"rc_trim{bit}": (trim >> bit) & 1 for bit in range(4)})
+    return levels
+
+
+def alter_bits(name, value, count, vdd):
+    return [f"alter v_{name}{bit} dc = {vdd if (value >> bit) & 1 else 0}" for bit in range(count)]
+
+
+def measure_chain(setting, folder, trim, full=True):
+    """AC responses of every block in place, with its real neighbours as loads.
+
+    With full set, the deck also takes the DC transfer at two DAC codes, the
+    output noise at every code and gain, and the integrator's plate currents.
+    """
     vdd = float(setting["SIGNOFF_VDD"])
-    average = 41.7e-6
-    levels = code_levels(dac_for(average), ADAPT_CODE, 1)
+    average = NOISE_POINTS[1][0]
+    levels = trim_levels(dac_for(average), ADAPT_CODE, 1, trim)
     deck = [preamble(setting, "CITRAL block responses"),
             photodiode(f"iphoto 0 pd_die dc {average} ac 1"),
             f"vsupply vdd 0 dc {vdd}",
-            "vrstb rstb 0 dc {vdd}".replace("{vdd}", str(vdd)),
+            f"vrstb rstb 0 dc {vdd}",
             "vclock clock_drive 0 dc 0",
             "rclock clock_drive clk_in 50",
             "vcmp adapt_cmp_load 0 dc 0",
@@ -109,10 +144,9 @@ def measure_chain(setting, folder):
         "lp": "v(xlane.lpp)-v(xlane.lpm)",
         "band": "v(xlane.bandp)-v(xlane.bandm)",
     }
-    runs = [(code, 1) for code in CODES] + [(ADAPT_CODE, 0)]
+    runs = ([(code, 1) for code in CODES] if full else [(ADAPT_CODE, 1)]) + [(ADAPT_CODE, 0)]
     for code, gain in runs:
-        for bit in range(4):
-            deck.append(f"alter v_code{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        deck += alter_bits("code", code, 4, vdd)
         deck.append(f"alter v_gain dc = {vdd if gain else 0}")
         deck.append("ac dec 40 1e6 20e9")
         for name, expression in probes.items():
@@ -120,55 +154,88 @@ def measure_chain(setting, folder):
             deck.append(f"let {name}_im = imag({expression})")
         columns = " ".join(f"{name}_re {name}_im" for name in probes)
         deck.append(f"wrdata ac_code{code}_gain{gain}.txt {columns}")
-    for length, (current, gain, codes) in DC_POINTS.items():
-        deck.append(f"alter iphoto dc = {current}")
-        deck.append(f"alter v_gain dc = {vdd if gain else 0}")
-        for index, dac in enumerate(codes):
-            for bit in range(8):
-                deck.append(f"alter v_dac{bit} dc = {vdd if (dac >> bit) & 1 else 0}")
-            deck.append("op")
-            deck.append(f"let dc_{length}m_{index} = v(xlane.post_outp)-v(xlane.post_outm)")
-            deck.append(f"print dc_{length}m_{index}")
-    for bit in range(8):
-        deck.append(f"alter v_dac{bit} dc = {vdd if (dac_for(average) >> bit) & 1 else 0}")
-    deck += [
-        f"alter iphoto dc = {average}",
-        "alter v_code0 dc = 0", "alter v_code1 dc = 0", "alter v_code2 dc = 0",
-        f"alter v_code3 dc = {vdd}", f"alter v_gain dc = {vdd}",
-        "op",
-        "print v(xlane.tia_out) v(xlane.rep_out) v(xlane.ctle_outp) v(xlane.ctle_outm) "
-        "v(xlane.post_outp) v(xlane.post_outm) i(vsupply)",
-        "noise v(xlane.post_outp,xlane.post_outm) iphoto dec 20 1e6 20e9 1",
-        "print onoise_total",
-        ".endc", ".end", ""]
-    log = spice("\n".join(deck), folder, "chain")
+    if full:
+        for length, (current, gain, codes) in DC_POINTS.items():
+            deck.append(f"alter iphoto dc = {current}")
+            deck.append(f"alter v_gain dc = {vdd if gain else 0}")
+            for index, dac in enumerate(codes):
+                deck += alter_bits("dac", dac, 8, vdd)
+                deck.append("op")
+                deck.append(f"let dc_{length}m_{index} = v(xlane.post_outp)-v(xlane.post_outm)")
+                deck.append(f"print dc_{length}m_{index}")
+
+        # Plate currents with the integrator in reset at the 50 m point
+        deck += alter_bits("dac", dac_for(average), 8, vdd)
+        deck += alter_bits("code", ADAPT_CODE, 4, vdd)
+        deck += [f"alter iphoto dc = {average}", f"alter v_gain dc = {vdd}", "op",
+                 "print v(xlane.ctle_outp) v(xlane.ctle_outm) v(xlane.post_outp) v(xlane.post_outm) "
+                 "i(vsupply)",
+                 "print " + " ".join(f"@{device}[id]" for device in PLATE_DEVICES.values())]
+
+        # Output noise at every code, each gain at its own length's operating point
+        count = 0
+        for gain, (current, _) in NOISE_POINTS.items():
+            deck += alter_bits("dac", dac_for(current), 8, vdd)
+            deck += [f"alter iphoto dc = {current}", f"alter v_gain dc = {vdd if gain else 0}"]
+            for code in CODES:
+                deck += alter_bits("code", code, 4, vdd)
+                deck.append("noise v(xlane.post_outp,xlane.post_outm) iphoto dec 20 1e6 20e9 1")
+                # every noise run leaves a spectrum plot and a total plot
+                deck.append(f"setplot noise{2 * count + 1}")
+                deck.append(f"wrdata noise_code{code}_gain{gain}.txt onoise_spectrum")
+                count += 1
+    deck += [".endc", ".end", ""]
+    log = spice("\n".join(deck), folder, "chain" if full else "filter")
+
+    # Read the printed values
     operating = {}
     for line in log.splitlines():
         parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0].startswith(("v(", "i(", "onoise_total", "dc_")):
+        if len(parts) == 2 and parts[0].startswith(("v(", "i(", "dc_", "@m.")):
             try:
                 operating[parts[0]] = float(parts[1])
             except ValueError:
                 pass
-    if "onoise_total" not in operating:
-        raise BenchError("chain: no integrated noise printed")
     responses = {}
     for code, gain in runs:
         vectors = lane_measure.read_vectors(folder / f"ac_code{code}_gain{gain}.txt")
         responses[(code, gain)] = {"frequency": vectors["frequency"]}
         for name in probes:
             responses[(code, gain)][name] = (vectors[f"{name}_re"], vectors[f"{name}_im"])
-    return responses, operating
+    if not full:
+        return responses, operating, {}
+    noise = {}
+    for gain in NOISE_POINTS:
+        for code in CODES:
+            vectors = lane_measure.read_vectors(folder / f"noise_code{code}_gain{gain}.txt")
+            if "onoise_spectrum" not in vectors:
+                raise BenchError(f"chain: no noise spectrum at code {code}, gain {gain}")
+            noise[(code, gain)] = (vectors["frequency"], vectors["onoise_spectrum"])
+    missing = [name for name in PLATE_DEVICES.values() if f"@{name}[id]" not in operating]
+    if missing:
+        raise BenchError(f"chain: no plate current printed for {', '.join(missing)}")
+    return responses, operating, noise
+
+
+def plate_mismatch_a(operating):
+    """Net current into plate lp minus plate band, with det_swap low.
+
+    A PMOS cascode feeds each plate and an NMOS sink drains it, and ngspice
+    gives both drain currents as positive.
+    """
+    current = {key: operating[f"@{name}[id]"] for key, name in PLATE_DEVICES.items()}
+    return (current["source_lp"] - current["sink_lp"]) - (current["source_band"] - current["sink_band"])
+
+
+def write_csv(path, header, columns):
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for row in zip(*columns):
+            handle.write(",".join("%.9e" % value for value in row) + "\n")
 
 
 def write_responses(responses, folder):
     folder.mkdir(parents=True, exist_ok=True)
-
-    def write(path, freq, real, imag):
-        with open(path, "w") as handle:
-            handle.write("freq_hz,re,im\n")
-            for row in zip(freq, real, imag):
-                handle.write("%.6e,%.9e,%.9e\n" % row)
 
     def ratio(vectors, top, bottom):
         top_re, top_im = vectors[top]
@@ -176,16 +243,24 @@ def write_responses(responses, folder):
         value = complex_array(top_re, top_im) / complex_array(bottom_re, bottom_im)
         return value.real, value.imag
 
+    full = len(responses) > 2
     for (code, gain), vectors in responses.items():
         freq = vectors["frequency"]
-        if gain == 1:
-            write(folder / f"ctle_code{code}.csv", freq, *ratio(vectors, "ctle", "tia"))
+        if full and gain == 1:
+            write_csv(folder / f"ctle_code{code}.csv", "freq_hz,re,im", (freq, *ratio(vectors, "ctle", "tia")))
+        if full and code == ADAPT_CODE:
+            write_csv(folder / f"postamp_gain{gain}.csv", "freq_hz,re,im", (freq, *ratio(vectors, "post", "ctle")))
+        if full and (code, gain) == (ADAPT_CODE, 1):
+            write_csv(folder / "frontend.csv", "freq_hz,re,im", (freq, *vectors["tia"]))
         if code == ADAPT_CODE:
-            write(folder / f"postamp_gain{gain}.csv", freq, *ratio(vectors, "post", "ctle"))
-        if (code, gain) == (ADAPT_CODE, 1):
-            write(folder / "frontend.csv", freq, *vectors["tia"])
-            write(folder / "filter_lp.csv", freq, *ratio(vectors, "lp", "post"))
-            write(folder / "filter_band.csv", freq, *ratio(vectors, "band", "post"))
+            write_csv(folder / f"filter_lp_gain{gain}.csv", "freq_hz,re,im", (freq, *ratio(vectors, "lp", "post")))
+            write_csv(folder / f"filter_band_gain{gain}.csv", "freq_hz,re,im",
+                      (freq, *ratio(vectors, "band", "post")))
+
+
+def write_noise(noise, folder):
+    for (code, gain), (freq, density) in noise.items():
+        write_csv(folder / f"noise_code{code}_gain{gain}.csv", "freq_hz,v_per_rthz", (freq, density))
 
 
 def complex_array(real, imag):
@@ -193,100 +268,172 @@ def complex_array(real, imag):
     return numpy.asarray(real) + 1j * numpy.asarray(imag)
 
 
-def measure_detector(setting, folder):
-    """Square-law sweep of one power detector at the filter's output bias."""
+def centre_dac(operating, length):
+    """DAC code that puts the slicer input at zero, from the two DC points."""
+    _, _, (first, second) = DC_POINTS[length]
+    v_first, v_second = (operating[f"dc_{length}m_{index}"] for index in range(2))
+    if not (v_first - v_second) * (second - first) > 0:
+        raise BenchError(f"the input DAC does not lower the slicer input at {length} m")
+    return max(0, min(255, round(first + v_first / (v_first - v_second) * (second - first))))
+
+
+def slicer_deck(setting, title, source, dac, trim, stop, measures):
+    """The lane with one photocurrent waveform and the bench clock, for the slicer runs."""
     vdd = float(setting["SIGNOFF_VDD"])
-    deck = [preamble(setting, "CITRAL detector sweep"),
-            f"vsupply vdd 0 dc {vdd}",
-            f"vrstb rstb 0 dc {vdd}",
-            f"ven en 0 dc {vdd}",
-            "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd 0 bias",
-            "rdac ib_dac 0 10k", "rctle ib_ctle 0 10k", "rpost ib_post 0 10k", "rdet2 ib_det2 0 10k",
-            "vpost post 0 dc 1.3",
-            "vtrim0 trim0 0 dc 0", "vtrim2 trim2 0 dc {vdd}".replace("{vdd}", str(vdd)),
-            "xfilter post post lpp lpm bandp bandm trim0 trim0 trim2 trim0 en ib_filt vdd 0 adapt_filter",
-            "ecommon common 0 xfilter.vbias 0 1",
-            "vdiff plus common dc 0",
-            "eminus minus common plus common -1",
-            "xdetector plus minus out en ib_det1 vdd 0 power_detector",
-            f"vout out 0 dc {0.45 * vdd}",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "dc vdiff -0.05 0.05 0.0025",
-            "let iout = i(vout)",
-            "let vin = 2*v(plus,common)",
-            "wrdata detector.txt vin iout",
-            ".endc", ".end", ""]
-    spice("\n".join(deck), folder, "detector")
-    sweep = lane_measure.read_vectors(folder / "detector.txt")
-    return sweep["vin"], sweep["iout"]
+    return "\n".join([
+        preamble(setting, title),
+        photodiode(source),
+        f"vsupply vdd 0 dc {vdd}",
+        f"vrstb rstb 0 dc {vdd}",
+        f"vclock clock_drive 0 pulse(0 {vdd} {CLOCK_START - CLOCK_EDGE / 2} {CLOCK_EDGE} {CLOCK_EDGE} "
+        f"{UI / 2 - CLOCK_EDGE} {UI})",
+        "rclock clock_drive clk_in 50",
+        "rcmp adapt_cmp 0 100k",
+        control_sources(vdd, trim_levels(dac, ADAPT_CODE, 1, trim)),
+        f"xlane {LANE_PORTS} rx_lane",
+        # gear at a 2 ps ceiling, the integration the lane bench uses, at ten times its resolution
+        ".option method=gear",
+        f".tran 1p {stop} 0 2p",
+        ".control", "run"] + measures + [".endc", ".end", ""])
 
 
-def measure_aperture(setting, folder, steps=8):
-    """Sampling instant of the slicer after the clock pin edge, by bisection on a data step."""
+def measure_meas(log, names, what):
+    values = {}
+    for line in log.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) >= 2 and parts[0] in names:
+            try:
+                values[parts[0]] = float(parts[1])
+            except ValueError:
+                pass
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{what}: no {', '.join(missing)} measured")
+    return values
+
+
+def measure_aperture(setting, folder, dac, trim, steps=9):
+    """Sampling instant of the slicer after the clock pin edge, and its aperture.
+
+    The slicer is driven from the postamplifier in the lane. A photocurrent
+    step at the 50 m levels is moved until the decision after the clock edge
+    flips, and the instant is where the slicer input crossed zero in that
+    run. The aperture runs from the slicer's clock edge until the first sense
+    node falls through mid supply.
+    """
     vdd = float(setting["SIGNOFF_VDD"])
-    edge = 2e-9
+    low, high = channel.levels(50)
+    edge = CLOCK_START + 2 * UI
+    half = vdd / 2
 
-    def decides_one(step_time):
-        deck = [preamble(setting, "CITRAL slicer aperture"),
-                f"vsupply vdd 0 dc {vdd}",
-                f"vrstb rstb_drive 0 pwl(0 0 0.2n 0 0.3n {vdd})",
-                "rrstb rstb_drive rstb 1k",
-                f"vclock clock_drive 0 pulse(0 {vdd} {edge - CLOCK_EDGE / 2} {CLOCK_EDGE} {CLOCK_EDGE} "
-                f"{UI / 2 - CLOCK_EDGE} {UI})",
-                "rclock clock_drive clk_in 50",
-                "xclock clk_in clk_bit rstb vdd 0 clock_buffer",
-                "xdemux q clk_bit rstb b0 b1 b2 b3 b4 b5 b6 b7 word vdd 0 demux",
-                "vcommon common 0 dc 1.3",
-                f"vstep stepped 0 pwl(0 -0.01 {step_time - 10e-12} -0.01 {step_time + 10e-12} 0.01)",
-                "rsourcep common_p inp 200", "rsourcem common_m inm 200",
-                "eplus common_p common stepped 0 0.5", "eminus common_m common stepped 0 -0.5",
-                "xslicer inp inm clk_bit q qb vdd 0 slicer",
-                f".tran 2p {edge + 0.6e-9}",
-                ".control", "run",
-                f"meas tran decision find v(q) at={edge + 0.55e-9}",
-                ".endc", ".end", ""]
-        log = spice("\n".join(deck), folder, "aperture")
-        for line in log.splitlines():
-            if line.strip().startswith("decision"):
-                return float(line.split("=")[1].split()[0]) > vdd / 2
-        raise BenchError("aperture: no decision measured")
+    def run(step_time):
+        source = (f"iphoto 0 pd_die pwl(0 {low} {step_time - 10e-12} {low} "
+                  f"{step_time + 10e-12} {high})")
+        measures = [
+            f"meas tran decision find v(xlane.q) at={edge + 0.55e-9}",
+            f"meas tran crossing when v(xlane.post_outp,xlane.post_outm)=0 rise=last to={edge + 0.5e-9}",
+            f"meas tran clock_bit when v(xlane.clk_bit)={half} rise=1 from={edge - 0.2e-9}",
+            f"meas tran sense_p when v(xlane.xslicer.sense_p)={half} fall=1 from={edge - 0.2e-9}",
+            f"meas tran sense_m when v(xlane.xslicer.sense_m)={half} fall=1 from={edge - 0.2e-9}",
+        ]
+        deck = slicer_deck(setting, "CITRAL slicer aperture", source, dac, trim, edge + 0.6e-9, measures)
+        values = measure_meas(spice(deck, folder, "aperture"), ("decision", "crossing", "clock_bit",
+                                                                  "sense_p", "sense_m"), "aperture")
+        return values["decision"] > half, values
 
-    early, late = edge - 0.2e-9, edge + 0.45e-9
-    if not decides_one(early) or decides_one(late):
+    early, late = edge - 1.5e-9, edge + 0.5e-9
+    one_early, _ = run(early)
+    one_late, _ = run(late)
+    if not one_early or one_late:
         raise BenchError("aperture: the slicer does not follow a step across the clock edge")
+    found = None
     for _ in range(steps):
         middle = 0.5 * (early + late)
-        if decides_one(middle):
+        decides_one, values = run(middle)
+        if decides_one:
             early = middle
         else:
-            late = middle
-    return 0.5 * (early + late) - edge
+            late, found = middle, values
+    if found is None:
+        raise BenchError("aperture: no run decided zero inside the search")
+    delay = found["crossing"] - (edge - CLOCK_EDGE / 2)
+    window = min(found["sense_p"], found["sense_m"]) - found["clock_bit"]
+    if not 0 < window < UI:
+        raise BenchError(f"aperture: sense window of {window * 1e12:.1f} ps")
+    return delay, window
 
 
-def measure_blocks(setting, work):
-    measure = work / "measure"
-    runs = work / "runs"
-    say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}")
-    responses, operating = measure_chain(setting, runs / "chain")
+def measure_slicer_offset(setting, folder, dac, trim, operating, chain_gain_v_per_a):
+    """Slicer input voltage at which its decisions turn from zero to one.
+
+    The photocurrent ramps slowly through the threshold while the clock runs,
+    the decisions are read from the demultiplexer's input, and the offset is
+    the mean slicer input at the last zero and the first one.
+    """
+    vdd = float(setting["SIGNOFF_VDD"])
+    span = OFFSET_SPAN_V / chain_gain_v_per_a
+    current = NOISE_POINTS[1][0]
+    v_first = operating["dc_50m_0"]
+    first = DC_POINTS[50][2][0]
+    step_v = (operating["dc_50m_0"] - operating["dc_50m_1"]) / (DC_POINTS[50][2][1] - first)
+    centre = current - (v_first - (dac - first) * step_v) / chain_gain_v_per_a
+    start = CLOCK_START + 4 * UI
+    stop = start + OFFSET_BITS * UI
+    source = (f"iphoto 0 pd_die pwl(0 {centre - span} {start} {centre - span} {stop} {centre + span})")
+    measures = ["set wr_singlescale", "set wr_vecnames",
+                "wrdata offset.txt v(xlane.q) v(xlane.clk_bit) v(xlane.post_outp,xlane.post_outm)"]
+    deck = slicer_deck(setting, "CITRAL slicer offset", source, dac, trim, stop + 2 * UI, measures)
+    spice(deck, folder, "offset")
+    vectors = lane_measure.read_vectors(folder / "offset.txt")
+    names = list(vectors)
+    return lane_measure.slicer_offset(vectors["time"], vectors[names[3]], vectors[names[1]],
+                                      vectors[names[2]], vdd, start, stop)
+
+
+def write_detector(vin, iout, path):
+    write_csv(path, "vin_v,iout_a", (vin, iout))
+
+
+def measure_blocks(setting, work, trim, ramps):
+    """Every block measurement of the model at one trim."""
+    measure = work / f"measure_trim{trim}"
+    runs = work / "runs" / f"trim{trim}"
+    measure.mkdir(parents=True, exist_ok=True)
+    say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}, rc_trim {trim}")
+    responses, operating, noise = measure_chain(setting, runs / "chain", trim)
     write_responses(responses, measure)
-    vin_sweep, iout_sweep = measure_detector(setting, runs / "detector")
-    with open(measure / "detector.csv", "w") as handle:
-        handle.write("vin_v,iout_a\n")
-        for vin, iout in zip(vin_sweep, iout_sweep):
-            handle.write(f"{vin:.6e},{iout:.6e}\n")
-    delay = measure_aperture(setting, runs / "aperture")
-    say(f"slicer samples {delay * 1e12:.1f} ps after the clock pin edge")
+    write_noise(noise, measure)
+
+    # Detector, comparator and plates of the adaptation path
+    vin, iout = adapt_measure.detector_sweep(setting, runs / "detector")
+    write_detector(vin, iout, measure / "detector.csv")
+    cmp_offset = adapt_measure.comparator_offset(setting, runs / "comparator")
+    plate = adapt_measure.plate_capacitance(setting, runs / "plate")
+    say(f"comparator offset {cmp_offset * 1e3:.2f} mV, plate {plate * 1e15:.1f} fF")
+
+    # Slicer instant, aperture and offset, driven from the postamplifier
+    dac = centre_dac(operating, 50)
+    delay, window = measure_aperture(setting, runs / "aperture", dac, trim)
+    say(f"slicer samples {delay * 1e12:.1f} ps after the clock pin edge, aperture {window * 1e12:.1f} ps")
+    chain_gain = abs(operating["dc_50m_0"] - operating["dc_50m_1"]) / (
+        (DC_POINTS[50][2][1] - DC_POINTS[50][2][0]) * NOMINAL_DAC_STEP_A)
+    slicer_offset = measure_slicer_offset(setting, runs / "offset", dac, trim, operating, chain_gain)
+    say(f"slicer offset {slicer_offset * 1e3:+.2f} mV")
+
     scalars = {
         "corner": setting["SIGNOFF_CORNER"],
         "vdd": float(setting["SIGNOFF_VDD"]),
         "temp": float(setting["SIGNOFF_TEMP"]),
+        "bit_rate": BIT_RATE,
         "clock_delay_s": delay,
-        "comparator_offset_v": 0.0,
-        "slicer_offset_v": 0.0,
-        "noise_v_rms": operating["onoise_total"],
-        "supply_current_a": abs(operating.get("i(vsupply)", float("nan"))),
+        "slicer_aperture_s": window,
+        "comparator_offset_v": cmp_offset,
+        "slicer_offset_v": slicer_offset,
+        "plate_capacitance_f": plate,
+        "plate_mismatch_a": plate_mismatch_a(operating),
+        "rc_trim": trim,
+        "rc_ramps_s": list(ramps),
+        "supply_current_a": abs(operating["i(vsupply)"]),
         "dc_transfer": {
             str(length): {"photocurrent_a": current, "gain": gain, "code": ADAPT_CODE,
                           "dac_codes": list(codes),
@@ -298,18 +445,94 @@ def measure_blocks(setting, work):
     return measure, scalars
 
 
+def remeasure_filter(setting, work, measure, trim):
+    """The filter paths again at the trim that the logic found, into a copy of the measurements."""
+    folder = work / f"measure_trim{trim}"
+    if folder.resolve() == measure.resolve():
+        return measure
+    shutil.copytree(measure, folder)
+    responses, _, _ = measure_chain(setting, work / "runs" / f"trim{trim}" / "filter", trim, full=False)
+    write_responses(responses, folder)
+    scalars = json.loads((folder / "scalars.json").read_text())
+    scalars["rc_trim"] = trim
+    (folder / "scalars.json").write_text(json.dumps(scalars, indent=1))
+    return folder
+
+
 # training
 
-def train_lengths(model_dir, work):
+def train_all(model_dir, work):
+    """Train on PRBS7 and on three seeded random runs at each length, keeping the worst."""
     trained = {}
     for length in LENGTHS:
         tables = model_dir / f"tables_{length}m.txt"
-        result = train.train(str(tables), str(work / f"train_{length}m"), data="prbs7", seed=1)
-        say(f"{length} m: logic chose dac {result['dac']}, code {result['code']}, gain {result['gain']}, "
-            f"settled {result['settled']} after {result['settle_words']} words")
-        trained[length] = result
+        runs = []
+        for data, seed in TRAINING_RUNS:
+            result = train.train(str(tables), str(work / f"train_{length}m_{data}_{seed}"), data=data,
+                                 seed=seed)
+            say(f"{length} m {data} seed {seed}: code {result['code']} (optimum {result['optimum']}), "
+                f"settled {int(result['settled'])} after {result['settle_words']} words, "
+                f"locked {int(result['locked'])}, time-out {int(result['adapt_timeout'])}")
+            runs.append(result)
+        trained[length] = {
+            "runs": runs,
+            "first": runs[0],
+            "code_error": max(run["code_error"] for run in runs),
+            "settle_words": max(run["settle_words"] for run in runs),
+            "settled": min(int(run["settled"]) for run in runs),
+            "locked": min(int(run["locked"]) for run in runs),
+            "adapt_timeout": max(int(run["adapt_timeout"]) for run in runs),
+        }
     return trained
 
+
+def find_trim(model_dir, work):
+    """The trim that the logic's sequencer sets from the timer ramps."""
+    result = train.train(str(model_dir / "tables_50m.txt"), str(work / "trim"), data="prbs7", seed=1,
+                         stop_after_trim=True)
+    trim = int(result["rc_trim"])
+    if not 0 <= trim < 16:
+        raise BenchError(f"the logic returned rc_trim {trim}")
+    return trim
+
+
+def pole_errors(setting, work, trim):
+    lp_hz, band_hz = trim_measure.filter_poles(setting, work / "runs" / "poles", trim)
+    lp_error = abs(lp_hz / (POLE_LP * BIT_RATE) - 1) * 100
+    band_error = abs(band_hz / (POLE_BAND * BIT_RATE) - 1) * 100
+    say(f"filter poles at rc_trim {trim}: {lp_hz / 1e6:.1f} MHz ({lp_error:.2f} %), "
+        f"{band_hz / 1e6:.1f} MHz ({band_error:.2f} %)")
+    return {"pole_lp_mhz": lp_hz / 1e6, "pole_band_mhz": band_hz / 1e6,
+            "pole_lp_error_pct": lp_error, "pole_band_error_pct": band_error}
+
+
+def model_figures(result, trained):
+    """Figures of the model and the training at the trained 50 m operating point."""
+    figures = {}
+    for length in LENGTHS:
+        record = result["lengths"][str(length)]
+        summary = trained[length]
+        for key in ("code_error", "settle_words", "settled", "adapt_timeout", "locked"):
+            figures[f"{key}_{length}m"] = summary[key]
+        figures[f"optimum_code_{length}m"] = record["optimum_code"]
+        figures[f"balance_code_{length}m"] = record["balance_code"]
+        figures[f"trained_code_{length}m"] = summary["first"]["code"]
+        figures[f"lowpass_gain_{length}m"] = record["lowpass_gain"]
+        figures[f"lowpass_gain_for_optimum_{length}m"] = record["lowpass_gain_for_optimum"]
+    code = trained[50]["first"]["code"]
+    record = result["lengths"]["50"]
+    point = record["budgets"][code]
+    figures["eye_mv_50m"] = point["eye_mv"]
+    figures["slicer_noise_mv_rms_50m"] = point["noise_mv_rms"]
+    figures["input_noise_ua_rms_50m"] = point["input_noise_ua_rms"]
+    figures["ber_exponent_50m"] = -point["log10_error_rate_estimate"]
+    figures["sensitivity_dbm_50m"] = point["sensitivity_dbm_estimate"]
+    figures["clock_jitter_ps_rms"] = point["jitter_ps_rms"]
+    figures["detector_fit_error_db"] = result["detector"]["error_db"]
+    return figures
+
+
+# transistor lane
 
 # transistor lane
 
@@ -417,6 +640,13 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
 
 # entry point
 
+def model_pass(measure, work, name, run_name, setting):
+    model_dir = work / name
+    say(f"running the model on {measure.name}")
+    result = model_corner.run(str(measure), str(model_dir), setting["SIGNOFF_CORNER"], run_name)
+    return model_dir, result
+
+
 def main():
     runner.PREFIX = "lane"
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
@@ -427,21 +657,38 @@ def main():
     try:
         setting = environment()
         work = pathlib.Path(setting["SIGNOFF_DIR"])
-        measure, scalars = measure_blocks(setting, work)
-        model_dir = work / "model"
-        say("running the model")
-        result = model_corner.run(str(measure), str(model_dir), setting["SIGNOFF_CORNER"], bit_rate=BIT_RATE)
-        trained = train_lengths(model_dir, work)
-        figures = {}
-        for length in LENGTHS:
-            figures[f"code_error_{length}m"] = trained[length]["code_error"]
-            figures[f"settle_words_{length}m"] = trained[length]["settle_words"]
-            figures[f"optimum_code_{length}m"] = trained[length].get("optimum", float("nan"))
-            figures[f"trained_code_{length}m"] = trained[length]["code"]
+        run_name = f"the {mode} bench at {setting['SIGNOFF_CORNER']}"
+
+        # Pass 1 at the middle trim, for the timer ramps and the tables of the trim
+        ramps = trim_measure.rc_ramps(setting, work / "runs" / "rc_timer")
+        say("rc_timer ramps, ns: " + " ".join(f"{ramp * 1e9:.0f}" for ramp in ramps))
+        measure, scalars = measure_blocks(setting, work, FIRST_TRIM, ramps)
+        model_dir, result = model_pass(measure, work, "model_first", run_name, setting)
+        trim = find_trim(model_dir, work)
+        say(f"the logic trimmed the filter to rc_trim {trim}")
+
+        # Pass 2 at the trim found, then the full training
+        measure = remeasure_filter(setting, work, measure, trim)
+        model_dir, result = model_pass(measure, work, "model", run_name, setting)
+        trained = train_all(model_dir, work)
+        figures = {"rc_trim": trim}
+        figures.update(pole_errors(setting, work, trim))
+        figures.update(model_figures(result, trained))
+        figures["slicer_offset_mv"] = abs(scalars["slicer_offset_v"]) * 1e3
+        figures["comparator_offset_mv"] = abs(scalars["comparator_offset_v"]) * 1e3
+        figures["plate_capacitance_ff"] = scalars["plate_capacitance_f"] * 1e15
+        figures["clock_delay_ps"] = scalars["clock_delay_s"] * 1e12
+        figures["slicer_aperture_ps"] = scalars["slicer_aperture_s"] * 1e12
+        traces = {f"{length} m": trained[length]["first"]["trace"] for length in LENGTHS}
+        plots.training_png(model_dir / "training.png", traces,
+                           f"CTLE code in training on the model, PRBS7, {setting['SIGNOFF_CORNER']}")
+
         if mode == "lane":
-            figures.update(lane_run(setting, work, trained, result, scalars))
+            codes = {length: trained[length]["first"] for length in LENGTHS}
+            figures.update(lane_run(setting, work, codes, result, scalars))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
         figures["wall_seconds"] = time.time() - started
     except Exception as error:  # every failure must end the bench non-zero
         print(f"[lane] failed: {error}", file=sys.stderr, flush=True)

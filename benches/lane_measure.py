@@ -379,3 +379,34 @@ def text_figures(figures):
         else:
             lines.append(f"{name} = {number:.6g}")
     return "\n".join(lines) + "\n"
+
+
+def slicer_offset(time, vdiff, q, clk_bit, vdd, t_from, t_to):
+    """Slicer input at which the decisions of a rising ramp turn from zero to one.
+
+    Each rising clk_bit edge between t_from and t_to samples vdiff, and its
+    decision is q three quarters of a clock period later, where the latch
+    holds it. The offset is the mean input of the last zero and the first
+    one after which every decision is one.
+    """
+    if vdd <= 0 or not t_to > t_from:
+        raise ValueError("vdd must be positive and the window must not be empty")
+    time, vdiff = _waveform(time, vdiff)
+    q = _waveform(time, q)[1]
+    edges = crossings(time, _waveform(time, clk_bit)[1], vdd / 2, rising=True)
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    if edges.size < 4:
+        raise ValueError("fewer than four clock edges inside the window")
+    period = float(numpy.median(numpy.diff(edges)))
+    edges = edges[edges + 0.75 * period <= time[-1]]
+    inputs = numpy.interp(edges, time, vdiff)
+    if numpy.any(numpy.diff(inputs) <= 0):
+        raise ValueError("the slicer input does not rise through the window")
+    decisions = numpy.interp(edges + 0.75 * period, time, q) > vdd / 2
+
+    # Find the last zero before the run of ones at the end
+    zeros = numpy.flatnonzero(~decisions)
+    if zeros.size == 0 or decisions[0] or not decisions[-1]:
+        raise ValueError("the decisions do not turn from zero to one inside the window")
+    last_zero = int(zeros[-1])
+    return float(0.5 * (inputs[last_zero] + inputs[last_zero + 1]))

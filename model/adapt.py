@@ -8,13 +8,12 @@ from . import channel
 from .photocurrent import periodic_waveform
 from .prbs import prbs7
 
-DECISION_BITS = 512
+WORD_BITS = 16
+DECISION_WORDS = 32
+DECISION_BITS = WORD_BITS * DECISION_WORDS
 RANDOM_DECISIONS = 128
 RANDOM_SEED = 20261
 SAMPLES_PER_BIT = 8
-
-# Integrating capacitor of adapt_comparator when scalars.json gives none
-DEFAULT_INTEGRATOR_F = 1e-12
 
 
 def square_law(vin_v, iout_a):
@@ -77,17 +76,27 @@ class Balance:
         self.detector = square_law(measurements.detector_vin, measurements.detector_iout)
         scalars = measurements.scalars
         self.comparator_offset_v = float(scalars["comparator_offset_v"])
-        self.integrator_f = float(scalars.get("integrator_cap_f", DEFAULT_INTEGRATOR_F))
+        self.plate_f = float(scalars["plate_capacitance_f"])
+        self.plate_mismatch_a = float(scalars["plate_mismatch_a"])
         rng = np.random.default_rng(RANDOM_SEED)
         self.random_bits = rng.integers(0, 2, DECISION_BITS * RANDOM_DECISIONS)
         self.prbs_bits = prbs7(127)
 
     def volts_per_v2(self):
-        """Integrator voltage per V^2 of power difference over one decision."""
-        window = DECISION_BITS / self.bit_rate
-        return self.detector["coefficient_a_per_v2"] * window / self.integrator_f
+        """Plate voltage per V^2 of power difference over one word."""
+        word = WORD_BITS / self.bit_rate
+        return self.detector["coefficient_a_per_v2"] * word / self.plate_f
 
-    def path_powers(self, bits, response, length_m):
+    def mismatch_v(self):
+        """Plate voltage per word from the plates' standing current difference, det_swap low."""
+        return self.plate_mismatch_a * WORD_BITS / self.bit_rate / self.plate_f
+
+    def lowpass_gain(self, gain, freq_hz=50e6):
+        """Low-pass path gain over band path gain, above the AC coupling and below both poles."""
+        freq = np.array([freq_hz])
+        return float(abs(self.filter_lp[gain](freq)[0]) / abs(self.filter_band[gain](freq)[0]))
+
+    def path_powers(self, bits, response, length_m, gain):
         """Per-bit mean square at the low-pass and band outputs, V^2.
 
         The input DAC holds the postamp output at the mid level, so the
@@ -96,21 +105,21 @@ class Balance:
         low, high = channel.levels(length_m)
         half = 0.5 * (high - low)
         lp = periodic_waveform(bits, self.bit_rate, SAMPLES_PER_BIT,
-                               lambda f: response(f) * self.filter_lp(f), -half, half)
+                               lambda f: response(f) * self.filter_lp[gain](f), -half, half)
         band = periodic_waveform(bits, self.bit_rate, SAMPLES_PER_BIT,
-                                 lambda f: response(f) * self.filter_band(f), -half, half)
+                                 lambda f: response(f) * self.filter_band[gain](f), -half, half)
         shape = (len(bits), SAMPLES_PER_BIT)
         return (lp ** 2).reshape(shape).mean(axis=1), (band ** 2).reshape(shape).mean(axis=1)
 
-    def spectrum_ratio(self, response, length_m, points=20001, top=8.0):
+    def spectrum_ratio(self, response, gain, points=20001, top=8.0):
         """P_LPF / P_band of random NRZ from its continuous spectrum.
 
         The data line at DC is left out, because both paths are AC-coupled.
         """
         freq = np.linspace(1.0 / points, top, points) * self.bit_rate
         shape = np.sinc(freq / self.bit_rate) ** 2 * np.abs(response(freq)) ** 2
-        lp = np.trapezoid(shape * np.abs(self.filter_lp(freq)) ** 2, freq)
-        band = np.trapezoid(shape * np.abs(self.filter_band(freq)) ** 2, freq)
+        lp = np.trapezoid(shape * np.abs(self.filter_lp[gain](freq)) ** 2, freq)
+        band = np.trapezoid(shape * np.abs(self.filter_band[gain](freq)) ** 2, freq)
         return float(lp / band)
 
     def evaluate(self, length_m, code, gain):
@@ -118,18 +127,15 @@ class Balance:
         scale = self.volts_per_v2()
         offset = self.comparator_offset_v
 
-        # Decide once from every PRBS7 start bit
-        lp, band = self.path_powers(self.prbs_bits, response, length_m)
-        difference = np.tile(lp - band, DECISION_BITS // 127 + 2)
-        running = np.concatenate([[0.0], np.cumsum(difference)])
-        starts = np.arange(127)
-        prbs_decisions = (running[starts + DECISION_BITS] - running[starts]) / DECISION_BITS * scale
-        prbs_up = float(np.mean(prbs_decisions > offset))
+        # Drift per word over PRBS7
+        lp, band = self.path_powers(self.prbs_bits, response, length_m, gain)
+        drift_prbs = float(np.mean(lp - band)) * WORD_BITS * scale
 
-        # Decide once a 512-bit block of random data
-        lp_random, band_random = self.path_powers(self.random_bits, response, length_m)
-        blocks = (lp_random - band_random).reshape(RANDOM_DECISIONS, DECISION_BITS)
-        decisions = blocks.mean(axis=1) * scale
+        # Drift per word and per decision over random data
+        lp_random, band_random = self.path_powers(self.random_bits, response, length_m, gain)
+        difference = lp_random - band_random
+        words = difference.reshape(-1, WORD_BITS).mean(axis=1) * WORD_BITS * scale
+        decisions = words.reshape(RANDOM_DECISIONS, DECISION_WORDS).sum(axis=1)
         mean = float(decisions.mean())
         sigma = float(decisions.std(ddof=1))
 
@@ -138,14 +144,15 @@ class Balance:
             "p_lpf_prbs7_v2": float(lp.mean()),
             "p_band_prbs7_v2": float(band.mean()),
             "ratio_prbs7": float(lp.mean() / band.mean()),
-            "ratio_random": self.spectrum_ratio(response, length_m),
+            "ratio_random": self.spectrum_ratio(response, gain),
             "p_lpf_random_v2": float(lp_random.mean()),
             "p_band_random_v2": float(band_random.mean()),
-            "decision_prbs7_v": float(prbs_decisions.mean()),
-            "ripple_prbs7_v": float(prbs_decisions.max() - prbs_decisions.min()),
+            "drift_prbs7_v": drift_prbs,
+            "drift_random_v": float(words.mean()),
+            "drift_sigma_v": float(words.std(ddof=1)),
             "decision_random_v": mean,
             "sigma_random_v": sigma,
-            "up_prbs7": prbs_up,
+            "up_prbs7": 1.0 if DECISION_WORDS * drift_prbs > offset else 0.0,
             "up_random": gaussian_up(mean, sigma, offset),
             "up_random_counted": float(np.mean(decisions > offset)),
         }

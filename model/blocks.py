@@ -8,8 +8,12 @@ import numpy as np
 
 CTLE_CODES = 16
 GAINS = (0, 1)
-REQUIRED_SCALARS = ("clock_delay_s", "comparator_offset_v", "slicer_offset_v",
-                    "corner", "vdd", "temp")
+TRIMS = 16
+NUMBERS = ("clock_delay_s", "comparator_offset_v", "slicer_offset_v", "plate_capacitance_f",
+           "plate_mismatch_a", "slicer_aperture_s", "bit_rate", "vdd", "temp")
+POSITIVE = ("plate_capacitance_f", "slicer_aperture_s", "bit_rate", "vdd")
+REQUIRED_SCALARS = NUMBERS + ("corner", "rc_trim", "rc_ramps_s", "dc_transfer")
+DC_TRANSFER_KEYS = ("photocurrent_a", "gain", "code", "dac_codes", "vdiff_v")
 
 
 class MeasurementError(ValueError):
@@ -110,6 +114,35 @@ def read_detector(path):
     return table[:, 0], table[:, 1]
 
 
+def read_noise(path):
+    """Output noise density at the slicer input, V/rtHz, against frequency."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing measurement {path}")
+    lines = path.read_text().splitlines()
+    if not lines or [word.strip() for word in lines[0].split(",")] != ["freq_hz", "v_per_rthz"]:
+        raise MeasurementError(f"{path}: header must be freq_hz,v_per_rthz")
+    try:
+        table = np.array([[float(field) for field in line.split(",")]
+                          for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2:
+        raise MeasurementError(f"{path}: need at least two freq_hz,v_per_rthz rows")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1] < 0):
+        raise MeasurementError(f"{path}: non-finite or negative value")
+    if table[0, 0] <= 0 or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: frequencies must be positive and rising")
+    return table[:, 0], table[:, 1]
+
+
+def _number(scalars, key, path):
+    value = scalars[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasurementError(f"{path}: {key} is not a finite number")
+    return value
+
+
 def read_scalars(path):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -123,17 +156,37 @@ def read_scalars(path):
     for key in REQUIRED_SCALARS:
         if key not in scalars:
             raise MeasurementError(f"{path}: {key} missing")
-    for key in ("clock_delay_s", "comparator_offset_v", "slicer_offset_v", "vdd",
-                "temp", "noise_v_rms"):
-        if key in scalars:
-            value = scalars[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise MeasurementError(f"{path}: {key} is not a finite number")
+
+    # Check the numbers
+    for key in NUMBERS:
+        _number(scalars, key, path)
+    for key in POSITIVE:
+        if not scalars[key] > 0:
+            raise MeasurementError(f"{path}: {key} must be positive")
     if scalars["clock_delay_s"] < 0:
         raise MeasurementError(f"{path}: clock_delay_s is negative")
-    if "noise_v_rms" in scalars and scalars["noise_v_rms"] < 0:
-        raise MeasurementError(f"{path}: noise_v_rms is negative")
+
+    # Check the trim and the timer ramps
+    trim = scalars["rc_trim"]
+    if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim < TRIMS:
+        raise MeasurementError(f"{path}: rc_trim must be an integer from 0 to {TRIMS - 1}")
+    ramps = scalars["rc_ramps_s"]
+    if not isinstance(ramps, list) or len(ramps) != TRIMS:
+        raise MeasurementError(f"{path}: rc_ramps_s needs {TRIMS} values")
+    for value in ramps:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{path}: rc_ramps_s holds a value that is not a positive number")
+
+    # Check the DC transfer of both lengths
+    transfer = scalars["dc_transfer"]
+    for length in ("10", "50"):
+        point = transfer.get(length) if isinstance(transfer, dict) else None
+        if not isinstance(point, dict) or any(key not in point for key in DC_TRANSFER_KEYS):
+            raise MeasurementError(f"{path}: dc_transfer of {length} m incomplete")
+        if len(point["dac_codes"]) != 2 or len(point["vdiff_v"]) != 2 \
+                or point["dac_codes"][0] == point["dac_codes"][1]:
+            raise MeasurementError(f"{path}: dc_transfer of {length} m needs two DAC codes")
     return scalars
 
 
@@ -149,10 +202,12 @@ class Measurements:
         self.ctle = [read_response(folder / f"ctle_code{code}.csv")
                      for code in range(CTLE_CODES)]
         self.postamp = [read_response(folder / f"postamp_gain{gain}.csv") for gain in GAINS]
-        self.filter_lp = read_response(folder / "filter_lp.csv")
-        self.filter_band = read_response(folder / "filter_band.csv")
+        self.filter_lp = [read_response(folder / f"filter_lp_gain{gain}.csv") for gain in GAINS]
+        self.filter_band = [read_response(folder / f"filter_band_gain{gain}.csv") for gain in GAINS]
         self.detector_vin, self.detector_iout = read_detector(folder / "detector.csv")
         self.scalars = read_scalars(folder / "scalars.json")
+        self.noise = {(code, gain): read_noise(folder / f"noise_code{code}_gain{gain}.csv")
+                      for code in range(CTLE_CODES) for gain in GAINS}
 
         # Check signs at DC
         if self.frontend.dc >= 0:

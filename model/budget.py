@@ -5,10 +5,10 @@ import math
 import numpy as np
 
 TARGET_ERROR_RATE = 1e-12
-DEFAULT_NOISE_V_RMS = 2e-3
-DEFAULT_JITTER_S_RMS = 5e-12
+# Assumed rms jitter of the bench clock at the slicer, the one figure of the
+# estimate that no simulation gives
+CLOCK_JITTER_S_RMS = 5e-12
 PLACEMENT_UI = 0.1
-DAC_STEP_A = 2e-6
 HERMITE_NODES = 16
 
 
@@ -74,13 +74,11 @@ def log10_error_rate(waveform, bits, samples_per_bit, centre_index, threshold,
     return log_mean / math.log(10)
 
 
-def budget(waveform, bits, samples_per_bit, bit_rate, eye, dc_gain_v_per_a,
-           noise_v_rms=None, jitter_s_rms=DEFAULT_JITTER_S_RMS):
+def budget(waveform, bits, samples_per_bit, bit_rate, eye, dc_gain_v_per_a, dac_step_a,
+           noise_v_rms, jitter_s_rms=CLOCK_JITTER_S_RMS):
     """Budget of one eye from pattern_eye, with noise and jitter stated."""
-    noise_source = "scalars.json noise_v_rms"
-    if noise_v_rms is None:
-        noise_v_rms = DEFAULT_NOISE_V_RMS
-        noise_source = "default"
+    if not noise_v_rms > 0 or not dac_step_a > 0:
+        raise ValueError("the budget needs a positive noise and DAC step")
     q = q_for(TARGET_ERROR_RATE)
     unit = 1.0 / bit_rate
     jitter_ui = jitter_s_rms / unit
@@ -89,7 +87,7 @@ def budget(waveform, bits, samples_per_bit, bit_rate, eye, dc_gain_v_per_a,
     levels = np.asarray(eye["levels"], dtype=float)
     ones = np.asarray(bits) == 1
     top, bottom = levels[ones].min(), levels[~ones].max()
-    threshold, quantization = calibrated_threshold(levels, DAC_STEP_A * dc_gain_v_per_a)
+    threshold, quantization = calibrated_threshold(levels, dac_step_a * dc_gain_v_per_a)
     margin_one = top - threshold - quantization - q * noise_v_rms
     margin_zero = threshold - bottom - quantization - q * noise_v_rms
 
@@ -105,7 +103,6 @@ def budget(waveform, bits, samples_per_bit, bit_rate, eye, dc_gain_v_per_a,
         "threshold_offset_mv": 1e3 * (threshold - 0.5 * (top + bottom)),
         "dac_half_step_mv": 1e3 * quantization,
         "noise_mv_rms": 1e3 * noise_v_rms,
-        "noise_source": noise_source,
         "q_target": q,
         "margin_one_mv": 1e3 * margin_one,
         "margin_zero_mv": 1e3 * margin_zero,
@@ -145,3 +142,15 @@ def sensitivity_scale(waveform, bits, samples_per_bit, eye, noise_v_rms, jitter_
         else:
             high = middle
     return 10 ** high
+
+
+def bathtub(waveform, bits, samples_per_bit, centre_index, threshold, noise_v_rms, jitter_ui_rms,
+            points):
+    """Error-rate estimate against the sampling instant, over one UI about the centre."""
+    offsets = np.linspace(-0.5, 0.5, points)
+    exponents = np.array([
+        log10_error_rate(waveform, bits, samples_per_bit,
+                         centre_index + offset * samples_per_bit, threshold, noise_v_rms,
+                         jitter_ui_rms)
+        for offset in offsets])
+    return offsets, exponents

@@ -116,21 +116,18 @@ def best_index(values):
     return int(np.argmax(values))
 
 
-OPTIMUM_TOLERANCE = 0.005
+# Eye heights on a 1/512 UI phase grid lie within 0.05 mV of a 1/1024 UI grid on
+# the measured chains, so two codes closer than this are not told apart.
+EYE_RESOLUTION_V = 1e-4
 
 
-def optimum_code(heights, widths, tolerance=OPTIMUM_TOLERANCE):
+def optimum_code(heights, resolution=EYE_RESOLUTION_V):
     """Code of the largest eye height.
 
-    Over-equalized codes often share the full-swing height to a fraction of
-    a millivolt, so heights within tolerance of the largest count as equal
-    and the widest of them wins. A further tie goes to the lowest code.
+    Codes within the model's eye resolution of the largest height are tied,
+    and the lower middle one of them is taken.
     """
     heights = np.asarray(heights, dtype=float)
-    widths = np.asarray(widths, dtype=float)
-    if heights.shape != widths.shape:
-        raise ValueError("heights and widths differ in length")
     best = heights[best_index(heights)]
-    limit = best - tolerance * abs(best)
-    candidates = np.nonzero(heights >= limit)[0]
-    return int(candidates[best_index(widths[candidates])])
+    tied = np.nonzero(heights >= best - resolution)[0]
+    return int(tied[(tied.size - 1) // 2])

@@ -53,3 +53,39 @@ def eye_png(path, waveform, samples_per_bit, bit_rate, centre_index, title=""):
     figure.savefig(path)
     pyplot.close(figure)
     return path
+
+
+def bathtub_png(path, offsets_ui, exponents, title=""):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
+    axes.plot(offsets_ui, np.maximum(exponents, -40), color="tab:blue")
+    axes.axhline(-12, color="gray", linestyle=":")
+    axes.set_xlabel("sampling instant from eye centre (UI)")
+    axes.set_ylabel("log10 error rate, estimate")
+    axes.set_ylim(-40, 0)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path
+
+
+def training_png(path, traces, title=""):
+    """CTLE code against words, one line a length."""
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
+    for label, trace in traces.items():
+        words = [word for word, _ in trace]
+        codes = [code for _, code in trace]
+        axes.step(words, codes, where="post", label=label)
+    axes.set_xlabel("words")
+    axes.set_ylabel("CTLE code")
+    axes.set_ylim(-0.5, 15.5)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path

@@ -17,6 +17,8 @@ import train  # noqa: E402
 
 BIT_RATE = 1.25e9
 UNIT = 1 / BIT_RATE
+LOWPASS_GAIN = 1.271
+NOISE_DENSITY = 1e-13
 
 
 def report(message):
@@ -50,13 +52,32 @@ def write_synthetic(folder, scalars=None):
     for gain, value in ((0, 10 ** (10 / 20)), (1, 10 ** (16 / 20))):
         write_response(folder / f"postamp_gain{gain}.csv", freq, value + 0 * freq)
     coupling = (1j * freq / 1e6) / (1 + 1j * freq / 1e6)
-    write_response(folder / "filter_lp.csv", freq, 1.271 * coupling / (1 + 1j * freq / 250e6))
-    write_response(folder / "filter_band.csv", freq, coupling / (1 + 1j * freq / 625e6))
+    for gain in (0, 1):
+        write_response(folder / f"filter_lp_gain{gain}.csv", freq,
+                       LOWPASS_GAIN * coupling / (1 + 1j * freq / 250e6))
+        write_response(folder / f"filter_band_gain{gain}.csv", freq, coupling / (1 + 1j * freq / 625e6))
     vin = np.linspace(-0.3, 0.3, 61)
     rows = ["vin_v,iout_a"] + [f"{v:.6e},{1e-4 * v * v:.9e}" for v in vin]
     (folder / "detector.csv").write_text("\n".join(rows) + "\n")
-    values = {"clock_delay_s": 150e-12, "comparator_offset_v": 2e-3, "noise_v_rms": 2e-3,
-              "slicer_offset_v": 3e-3, "corner": "tt", "vdd": 1.8, "temp": 27}
+
+    # White noise of NOISE_DENSITY to 20 GHz, more at high codes
+    noise_freq = np.logspace(6, np.log10(2e10), 87)
+    for gain in (0, 1):
+        for code in range(16):
+            density = NOISE_DENSITY * (1 + code / 15) + 0 * noise_freq
+            rows = ["freq_hz,v_per_rthz"] + [f"{f:.6e},{d:.9e}" for f, d in zip(noise_freq, density)]
+            (folder / f"noise_code{code}_gain{gain}.csv").write_text("\n".join(rows) + "\n")
+    point = {"photocurrent_a": 41.7e-6, "gain": 1, "code": 8, "dac_codes": [45, 61]}
+    gain_dc = 560 * 0.7 * 10 ** (16 / 20)
+    point["vdiff_v"] = [gain_dc * (41.7e-6 - (2e-6 * code - 64e-6)) for code in point["dac_codes"]]
+    point_10 = dict(point, photocurrent_a=200e-6, gain=0, dac_codes=[124, 140])
+    point_10["vdiff_v"] = [gain_dc / 2 * (200e-6 - (2e-6 * code - 64e-6)) for code in (124, 140)]
+    values = {"clock_delay_s": 150e-12, "comparator_offset_v": 2e-3, "slicer_offset_v": 3e-3,
+              "plate_capacitance_f": 35e-15, "plate_mismatch_a": 20e-9, "slicer_aperture_s": 50e-12,
+              "bit_rate": BIT_RATE, "rc_trim": 8, "rc_ramps_s": [2.56e-6 * 1.05 ** (trim - 8)
+                                                                  for trim in range(16)],
+              "dc_transfer": {"10": point_10, "50": point},
+              "corner": "tt", "vdd": 1.8, "temp": 27}
     values.update(scalars or {})
     (folder / "scalars.json").write_text(json.dumps(values))
     return folder
@@ -67,7 +88,7 @@ def synthetic_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("synthetic")
     measure = write_synthetic(folder / "measure")
     report("running the model on synthetic blocks")
-    result = corner.run(measure, folder / "out", "tt", make_plots=False)
+    result = corner.run(measure, folder / "out", "tt", "test_model", make_plots=False)
     return result, folder / "out"
 
 
@@ -324,7 +345,7 @@ def test_corner_mismatch_raises(tmp_path):
     report("corner mismatch")
     measure = write_synthetic(tmp_path / "measure", {"corner": "ss"})
     with pytest.raises(blocks.MeasurementError, match="corner"):
-        corner.run(measure, tmp_path / "out", "tt", make_plots=False)
+        corner.run(measure, tmp_path / "out", "tt", "test_model", make_plots=False)
 
 
 # Synthetic end to end
