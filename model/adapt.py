@@ -129,12 +129,12 @@ class Balance:
 
         # Drift per word over PRBS7
         lp, band = self.path_powers(self.prbs_bits, response, length_m, gain)
-        drift_prbs = float(np.mean(lp - band)) * WORD_BITS * scale
+        drift_prbs = float(np.mean(lp - band)) * scale
 
         # Drift per word and per decision over random data
         lp_random, band_random = self.path_powers(self.random_bits, response, length_m, gain)
         difference = lp_random - band_random
-        words = difference.reshape(-1, WORD_BITS).mean(axis=1) * WORD_BITS * scale
+        words = difference.reshape(-1, WORD_BITS).mean(axis=1) * scale
         decisions = words.reshape(RANDOM_DECISIONS, DECISION_WORDS).sum(axis=1)
         mean = float(decisions.mean())
         sigma = float(decisions.std(ddof=1))

@@ -3,14 +3,13 @@
 import numpy as np
 
 
-def sample_matrix(waveform, bit_count, samples_per_bit):
-    """Sample of bit i at every delay m: waveform[(i*S + m) mod N]."""
+def sample_rows(waveform, bit_count, samples_per_bit):
+    """The waveform as one row a bit: rows[i, r] is sample r after the edge of bit i."""
     waveform = np.asarray(waveform, dtype=float)
     total = bit_count * samples_per_bit
     if waveform.size != total:
         raise ValueError(f"waveform has {waveform.size} samples, expected {total}")
-    index = (np.arange(bit_count)[:, None] * samples_per_bit + np.arange(total)[None, :]) % total
-    return waveform[index]
+    return waveform.reshape(bit_count, samples_per_bit)
 
 
 def plateau_centre(values, tolerance=1e-12):
@@ -45,9 +44,15 @@ def pattern_eye(waveform, bits, samples_per_bit):
     ones = bits == 1
     if ones.all() or not ones.any():
         raise ValueError("pattern needs both ones and zeros")
-    samples = sample_matrix(waveform, bits.size, samples_per_bit)
-    lowest_one = samples[ones].min(axis=0)
-    highest_zero = samples[~ones].max(axis=0)
+    # Delay m = q * S + r samples bit i at row i + q, column r
+    rows = sample_rows(waveform, bits.size, samples_per_bit)
+    lowest_one = np.empty(rows.size)
+    highest_zero = np.empty(rows.size)
+    for shift in range(bits.size):
+        rolled = np.roll(rows, -shift, axis=0)
+        window = slice(shift * samples_per_bit, (shift + 1) * samples_per_bit)
+        lowest_one[window] = rolled[ones].min(axis=0)
+        highest_zero[window] = rolled[~ones].max(axis=0)
     height = lowest_one - highest_zero
 
     # Find the centre and the mid level
@@ -76,7 +81,7 @@ def pattern_eye(waveform, bits, samples_per_bit):
         "level": float(level),
         "width_samples": int(width),
         "heights": height,
-        "levels": samples[:, centre],
+        "levels": np.roll(rows, -(centre // samples_per_bit), axis=0)[:, centre % samples_per_bit],
     }
 
 

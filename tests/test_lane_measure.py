@@ -370,3 +370,59 @@ def test_text_figures():
 def test_text_figures_rejects_missing_values(value):
     with pytest.raises(ValueError):
         lane_measure.text_figures({"eye_mv": value})
+
+
+# Slicer offset
+
+def slicer_ramp(offset, span=6e-3, cycles=40, delay=0.35e-9):
+    """Rising input ramp with the decision of every clock edge latched on q after delay."""
+    step = 5e-12
+    time = numpy.arange(0, (cycles + 4) * UI, step)
+    start, stop = 2 * UI, (2 + cycles) * UI
+    vdiff = numpy.interp(time, [start, stop], [-span, span])
+    edges = numpy.arange(1, cycles + 4) * UI + 0.1 * UI
+    clock = numpy.zeros_like(time)
+    q = numpy.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + UI / 2)] = VDD
+        decided = numpy.interp(edge, time, vdiff) > offset
+        q[(time >= edge + delay) & (time < edge + UI + delay)] = VDD if decided else 0.0
+    return time, vdiff, q, clock, start, stop
+
+
+@pytest.mark.parametrize("offset", [2.1e-3, -3.4e-3])
+def test_slicer_offset_known_answer(offset):
+    print(f"slicer offset of {offset * 1e3:+.1f} mV", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(offset)
+    found = lane_measure.slicer_offset(time, vdiff, q, clock, VDD, start, stop)
+    resolution = 12e-3 / 40
+    assert abs(found - offset) < resolution
+
+
+def test_slicer_offset_inverted_decisions_fail():
+    print("slicer offset with q inverted", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(1e-3)
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, vdiff, VDD - q, clock, VDD, start, stop)
+
+
+def test_slicer_offset_outside_ramp_fails():
+    print("slicer offset beyond the ramp", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(9e-3)
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, vdiff, q, clock, VDD, start, stop)
+
+
+def test_slicer_offset_falling_input_fails():
+    print("slicer offset on a falling ramp", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(1e-3)
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, -vdiff, q, clock, VDD, start, stop)
+
+
+def test_slicer_offset_garbled_input_fails():
+    print("slicer offset with a non-finite sample", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(1e-3)
+    vdiff[100] = numpy.nan
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, vdiff, q, clock, VDD, start, stop)

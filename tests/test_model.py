@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-from model import adapt, blocks, budget, channel, corner, eye, photocurrent, prbs  # noqa: E402
+from model import adapt, blocks, budget, channel, corner, eye, photocurrent, prbs, tables  # noqa: E402
 import train  # noqa: E402
 
 BIT_RATE = 1.25e9
@@ -71,7 +71,8 @@ def write_synthetic(folder, scalars=None):
     gain_dc = 560 * 0.7 * 10 ** (16 / 20)
     point["vdiff_v"] = [gain_dc * (41.7e-6 - (2e-6 * code - 64e-6)) for code in point["dac_codes"]]
     point_10 = dict(point, photocurrent_a=200e-6, gain=0, dac_codes=[124, 140])
-    point_10["vdiff_v"] = [gain_dc / 2 * (200e-6 - (2e-6 * code - 64e-6)) for code in (124, 140)]
+    gain_low = 560 * 0.7 * 10 ** (10 / 20)
+    point_10["vdiff_v"] = [gain_low * (200e-6 - (2e-6 * code - 64e-6)) for code in (124, 140)]
     values = {"clock_delay_s": 150e-12, "comparator_offset_v": 2e-3, "slicer_offset_v": 3e-3,
               "plate_capacitance_f": 35e-15, "plate_mismatch_a": 20e-9, "slicer_aperture_s": 50e-12,
               "bit_rate": BIT_RATE, "rc_trim": 8, "rc_ramps_s": [2.56e-6 * 1.05 ** (trim - 8)
@@ -238,12 +239,22 @@ def test_eye_centre_of_delayed_nrz():
 
 def test_optimum_picks_largest_in_both_orders():
     report("optimum code order")
-    assert eye.optimum_code([1.0, 3.0, 2.0], [1, 1, 1]) == 1
-    assert eye.optimum_code([2.0, 3.0, 1.0], [1, 1, 1]) == 1
-    assert eye.optimum_code([3.0, 2.0, 1.0], [1, 1, 1]) == 0
-    assert eye.optimum_code([1.0, 2.0, 3.0], [1, 1, 1]) == 2
-    assert eye.optimum_code([100.0, 100.2, 100.1], [0.9, 0.8, 0.95]) == 2
-    assert eye.optimum_code([100.1, 100.2, 100.0], [0.95, 0.8, 0.9]) == 0
+    assert eye.optimum_code([1.0, 3.0, 2.0]) == 1
+    assert eye.optimum_code([2.0, 3.0, 1.0]) == 1
+    assert eye.optimum_code([3.0, 2.0, 1.0]) == 0
+    assert eye.optimum_code([1.0, 2.0, 3.0]) == 2
+
+
+def test_optimum_ties_only_within_resolution():
+    report(f"optimum ties within {eye.EYE_RESOLUTION_V * 1e3} mV")
+    step = eye.EYE_RESOLUTION_V
+    assert eye.optimum_code([0.1, 0.1 + 0.5 * step, 0.1 + 0.2 * step, 0.05]) == 1
+    assert eye.optimum_code([0.05, 0.1, 0.1 + 0.5 * step, 0.1, 0.1 + 0.2 * step]) == 2
+    assert eye.optimum_code([0.1, 0.1 + 1.2 * step, 0.1]) == 1
+    assert eye.optimum_code([0.1 + 1.2 * step, 0.1, 0.1]) == 0
+    assert eye.optimum_code([0.1, 0.1, 0.1 + 1.2 * step]) == 2
+    with pytest.raises(ValueError):
+        eye.optimum_code([0.1, float("nan"), 0.1])
 
 
 def test_balance_code_and_end_stops():
@@ -273,11 +284,32 @@ def test_budget_takes_worse_side(swap):
     ones, zeros = (20e-3, -10e-3) if not swap else (10e-3, -20e-3)
     waveform = np.repeat(np.where(bits == 1, ones, zeros), 8)
     found = eye.pattern_eye(waveform, bits, 8)
-    summary = budget.budget(waveform, bits, 8, BIT_RATE, found, 1000.0, 1e-3, 0.0)
+    summary = budget.budget(waveform, bits, 8, BIT_RATE, found, 1000.0, 2e-6, 1e-3, 0.0)
     assert summary["eye_mv"] == pytest.approx(30.0)
     assert summary["voltage_margin_mv"] == pytest.approx(
         min(summary["margin_one_mv"], summary["margin_zero_mv"]))
     assert summary["margin_one_mv"] == pytest.approx(summary["margin_zero_mv"], abs=1e-9)
+    with pytest.raises(ValueError):
+        budget.budget(waveform, bits, 8, BIT_RATE, found, 1000.0, 2e-6, 0.0)
+
+
+def test_bathtub_closes_at_the_edges():
+    report("bathtub of a band-limited eye")
+    bits = prbs.prbs7(127)
+    samples = 32
+
+    def response(freq):
+        return np.exp(-(freq / 1.0e9) ** 2)
+
+    waveform = photocurrent.periodic_waveform(bits, BIT_RATE, samples, response, -10e-3, 10e-3)
+    found = eye.pattern_eye(waveform, bits, samples)
+    offsets, exponents = budget.bathtub(waveform, np.array(bits), samples, found["centre_index"],
+                                        0.0, 1e-3, 0.01, 21)
+    report(f"centre 1e{exponents[10]:.1f}, edges 1e{exponents[0]:.1f}")
+    assert offsets[10] == pytest.approx(0.0)
+    assert exponents[10] == pytest.approx(exponents.min())
+    assert exponents[10] < -12 and exponents[0] > -3 and exponents[-1] > -3
+    assert np.all(np.diff(exponents[:11]) <= 1e-9) and np.all(np.diff(exponents[10:]) >= -1e-9)
 
 
 # Adaptation pieces
@@ -332,6 +364,9 @@ def test_missing_measurement_raises(tmp_path):
     ("detector.csv", "vin,iout\n0,0\n0.1,1\n0.2,4\n0.3,9\n0.4,16\n"),
     ("scalars.json", "{\"corner\": \"tt\"}"),
     ("scalars.json", "{not json"),
+    ("noise_code3_gain1.csv", "freq_hz,v_per_rthz\n1e6,1e-9\n1e7,-1e-9\n"),
+    ("noise_code3_gain1.csv", "freq,density\n1e6,1e-9\n1e7,1e-9\n"),
+    ("filter_lp_gain0.csv", "freq_hz,re,im\n1e6,x,0\n1e7,1,0\n"),
 ])
 def test_garbled_measurement_raises(tmp_path, name, text):
     report(f"garbled {name}")
@@ -339,6 +374,51 @@ def test_garbled_measurement_raises(tmp_path, name, text):
     (measure / name).write_text(text)
     with pytest.raises(blocks.MeasurementError):
         blocks.Measurements(measure)
+
+
+@pytest.mark.parametrize("key", ["comparator_offset_v", "slicer_offset_v", "plate_capacitance_f",
+                                 "plate_mismatch_a", "slicer_aperture_s", "clock_delay_s", "bit_rate",
+                                 "rc_trim", "rc_ramps_s", "dc_transfer"])
+def test_missing_model_input_fails(tmp_path, key):
+    report(f"model without {key}")
+    measure = write_synthetic(tmp_path / "measure")
+    values = json.loads((measure / "scalars.json").read_text())
+    del values[key]
+    (measure / "scalars.json").write_text(json.dumps(values))
+    with pytest.raises(blocks.MeasurementError, match=key):
+        blocks.Measurements(measure)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("plate_capacitance_f", 0.0), ("plate_capacitance_f", "35f"), ("slicer_aperture_s", -5e-11),
+    ("rc_trim", 16), ("rc_trim", 2.5), ("rc_ramps_s", [2.5e-6] * 15), ("rc_ramps_s", [2.5e-6] * 15 + [0.0]),
+    ("comparator_offset_v", float("nan")), ("dc_transfer", {"50": {}}),
+])
+def test_garbled_model_input_fails(tmp_path, key, value):
+    report(f"model with {key} = {value!r}")
+    measure = write_synthetic(tmp_path / "measure", {key: value})
+    with pytest.raises(blocks.MeasurementError):
+        blocks.Measurements(measure)
+
+
+def test_missing_noise_fails(tmp_path):
+    report("model without the noise of one code")
+    measure = write_synthetic(tmp_path / "measure")
+    (measure / "noise_code15_gain0.csv").unlink()
+    with pytest.raises(blocks.MeasurementError, match="noise_code15_gain0"):
+        blocks.Measurements(measure)
+
+
+def test_slicer_noise_in_the_aperture(tmp_path):
+    report("noise within the slicer aperture")
+    measure = write_synthetic(tmp_path / "measure", {"slicer_aperture_s": 100e-12})
+    measurements = blocks.Measurements(measure)
+    noise = corner.slicer_noise_v(measurements, 0, 1)
+    # white noise through a 100 ps window has a noise bandwidth of 5 GHz
+    assert noise == pytest.approx(NOISE_DENSITY * math.sqrt(5e9), rel=0.05)
+    assert corner.slicer_noise_v(measurements, 15, 1) == pytest.approx(2 * noise, rel=1e-6)
+    wide = blocks.Measurements(write_synthetic(tmp_path / "wide", {"slicer_aperture_s": 25e-12}))
+    assert corner.slicer_noise_v(wide, 0, 1) == pytest.approx(2 * noise, rel=0.1)
 
 
 def test_corner_mismatch_raises(tmp_path):
@@ -387,14 +467,26 @@ def test_synthetic_tables(synthetic_run):
         low, high = channel.levels(length)
         report(f"{length} m tables, optimum {parsed['optimum']}")
         assert parsed["corner"] == "tt" and parsed["length_m"] == length
+        assert parsed["bit_rate_mbps"] == 1250
         assert parsed["low_na"] == round(low * 1e9)
-        assert len(parsed["cursor"]) == 16 * 9 and len(parsed["up"]) == 16
         assert parsed["optimum"] == result["optimum_codes"][str(length)]
         total = sum(parsed["cursor"][(0, k)] for k in range(-2, 7))
         assert total == pytest.approx((high - low) * 1e9, rel=0.02)
         main = parsed["cursor"][(0, 0)]
         assert main > max(abs(parsed["cursor"][(0, k)]) for k in range(-2, 7) if k)
-        assert parsed["up"][0][1] > 500 > parsed["up"][15][1]
+
+        # Drift asks for a higher code below the balance and a lower one above it
+        assert parsed["drift"][0][1] > 0 > parsed["drift"][15][1]
+        assert all(parsed["drift"][code][2] > 0 for code in range(16))
+        assert parsed["cmp_offset_uv"] == 2000
+        word = 16 / BIT_RATE
+        assert parsed["mismatch_uv"] == round(20e-9 * word / 35e-15 * 1e6)
+        assert parsed["rc_ramp_ns"][8] == 2560 and parsed["rc_ramp_ns"][9] == 2688
+
+        # Threshold offset carries the slicer's 3 mV through the chain's DC gain
+        gain_dc = 560 * 0.7 * 10 ** ((16 if length == 50 else 10) / 20)
+        assert parsed["offset_na"] == pytest.approx(3e-3 / gain_dc * 1e9, abs=1.5)
+        assert parsed["dac_step_na"] == 2000
 
 
 class _FlatChain:
@@ -436,4 +528,95 @@ def test_dac_transfer_rejects_wrong_signs_and_defaults():
     backwards = _dc_point(-2e-6, 0.0, 2200.0, (45, 61))
     with pytest.raises(MeasurementError):
         corner.dac_transfer(backwards, _FlatChain(2200.0), 50)
-    assert corner.dac_transfer({}, _FlatChain(2200.0), 10) == (2e-6, 0.0)
+    with pytest.raises(MeasurementError):
+        corner.dac_transfer({}, _FlatChain(2200.0), 10)
+
+
+# Logic tables
+
+def table_inputs(**changes):
+    inputs = {
+        "run": "test_model", "corner": "ss", "length_m": 50, "bit_rate": 1.25e9, "low_a": 16.7e-6,
+        "dac_step_a": 2.08e-6, "offset_a": -22.4e-6,
+        "cursors_na": [[code, 50000 - code, 3, 2, 1, 0, -1, -2, -3] for code in range(16)],
+        "drift_uv": [(120.4 - 10 * code, 118.6 - 10 * code, 40.2) for code in range(16)],
+        "mismatch_uv": -35.4, "cmp_offset_uv": 1520.6,
+        "rc_ramp_ns": [2000 + 100 * trim for trim in range(16)], "optimum": 11, "spread_codes": 23.6,
+    }
+    inputs.update(changes)
+    return inputs
+
+
+def test_tables_known_values(tmp_path):
+    report("table writer known values")
+    path = tables.write_tables(tmp_path / "tables_50m.txt", **table_inputs())
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# generated by model/tables.py in test_model"
+    parsed = train.read_table(path)
+    assert parsed["corner"] == "ss" and parsed["bit_rate_mbps"] == 1250
+    assert parsed["dac_step_na"] == 2080 and parsed["offset_na"] == -22400
+    assert parsed["mismatch_uv"] == -35 and parsed["cmp_offset_uv"] == 1521
+    assert parsed["drift"][0] == (120, 119, 40) and parsed["drift"][15] == (-30, -31, 40)
+    assert parsed["rc_ramp_ns"][0] == 2000 and parsed["rc_ramp_ns"][15] == 3500
+    assert parsed["cursor"][(3, -2)] == 3 and parsed["cursor"][(3, -1)] == 49997
+    assert parsed["optimum"] == 11 and parsed["spread_codes"] == 24
+    half = tables.write_tables(tmp_path / "half.txt", **table_inputs(bit_rate=625e6))
+    assert train.read_table(half)["bit_rate_mbps"] == 625
+
+
+@pytest.mark.parametrize("key, value", [
+    ("drift_uv", [(1.0, 1.0, 1.0)] * 15), ("drift_uv", [(1.0, 1.0)] * 16),
+    ("drift_uv", [(1.0, 1.0, -5.0)] * 16), ("drift_uv", [(1.0, float("nan"), 1.0)] * 16),
+    ("rc_ramp_ns", [2000.0] * 15), ("rc_ramp_ns", [0.0] * 16), ("mismatch_uv", None),
+    ("cmp_offset_uv", float("inf")), ("bit_rate", 1e9), ("dac_step_a", 0.0), ("optimum", 16),
+    ("cursors_na", [[0] * 8] * 16),
+])
+def test_tables_refuse_bad_input(tmp_path, key, value):
+    report(f"table writer refuses {key}")
+    with pytest.raises((ValueError, TypeError)):
+        tables.write_tables(tmp_path / "tables.txt", **table_inputs(**{key: value}))
+
+
+def test_tables_need_every_input(tmp_path):
+    report("table writer without the comparator offset")
+    inputs = table_inputs()
+    del inputs["cmp_offset_uv"]
+    with pytest.raises(TypeError):
+        tables.write_tables(tmp_path / "tables.txt", **inputs)
+
+
+# Drift of the chopped detectors
+
+class _FlatPath:
+    """Chain and filter paths of constant gain, for a drift with a closed form."""
+
+    def __init__(self, chain_gain, lowpass_gain, plate_f=35e-15, mismatch_a=10e-9):
+        self.chain_gain = chain_gain
+        flat = lambda value: (lambda freq: value + 0j * np.asarray(freq, dtype=float))  # noqa: E731
+        self.filter_lp = [flat(lowpass_gain), flat(lowpass_gain)]
+        self.filter_band = [flat(1.0), flat(1.0)]
+        vin = np.linspace(-0.2, 0.2, 41)
+        self.detector_vin, self.detector_iout = vin, 3e-4 * vin ** 2
+        self.scalars = {"comparator_offset_v": 1e-3, "plate_capacitance_f": plate_f,
+                        "plate_mismatch_a": mismatch_a}
+
+    def response(self, length_m, code, gain):
+        return lambda freq: self.chain_gain + 0j * np.asarray(freq, dtype=float)
+
+
+@pytest.mark.parametrize("lowpass_gain", [1.3, 0.8])
+def test_drift_per_word_known_answer(lowpass_gain):
+    report(f"drift per word, low-pass gain {lowpass_gain}")
+    path = _FlatPath(2000.0, lowpass_gain)
+    balance = adapt.Balance(path, path, BIT_RATE)
+    row = balance.evaluate(50, 0, 1)
+    low, high = channel.levels(50)
+    swing = 2000.0 * (high - low) / 2
+    expected = 3e-4 * (lowpass_gain ** 2 - 1) * swing ** 2 * 16 / BIT_RATE / 35e-15
+    # the NRZ series stops at four times the bit rate, which drops 2.6 % of a flat chain's power
+    assert row["drift_prbs7_v"] == pytest.approx(expected, rel=0.03)
+    assert row["drift_random_v"] == pytest.approx(expected, rel=0.03)
+    assert row["drift_sigma_v"] < 0.02 * abs(expected)
+    assert (row["up_random"] > 0.5) == (lowpass_gain > 1)
+    assert balance.mismatch_v() == pytest.approx(10e-9 * 16 / BIT_RATE / 35e-15)
+    assert balance.lowpass_gain(1) == pytest.approx(lowpass_gain)
