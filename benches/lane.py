@@ -27,7 +27,7 @@ BIT_RATE = 1.25e9
 UI = 1.0 / BIT_RATE
 CODES = range(16)
 ADAPT_CODE = 8
-FIRST_TRIM = 8
+FIRST_TRIM = 6
 SETTLE_BITS = 40
 CLOCK_EDGE = 50e-12
 CLOCK_START = 2e-9
@@ -138,7 +138,11 @@ def measure_chain(setting, folder, trim, full=True):
             f"xlane {LANE_PORTS} rx_lane",
             ".control",
             "set wr_singlescale",
-            "set wr_vecnames"]
+            "set wr_vecnames",
+            # keep only the probed nodes, because 17 AC plots of the whole lane take gigabytes
+            "save v(xlane.tia_out) v(xlane.rep_out) v(xlane.ctle_outp) v(xlane.ctle_outm) "
+            "v(xlane.post_outp) v(xlane.post_outm) v(xlane.lpp) v(xlane.lpm) v(xlane.bandp) "
+            "v(xlane.bandm) i(vsupply) " + " ".join(f"@{name}[id]" for name in PLATE_DEVICES.values())]
     probes = {
         "tia": "v(xlane.tia_out)-v(xlane.rep_out)",
         "ctle": "v(xlane.ctle_outp)-v(xlane.ctle_outm)",
@@ -175,17 +179,17 @@ def measure_chain(setting, folder, trim, full=True):
                  "print " + " ".join(f"@{device}[id]" for device in PLATE_DEVICES.values())]
 
         # Output noise at every code, each gain at its own length's operating point
-        count = 0
+        # A noise run stores nothing under a save list, so the list is lifted here.
+        deck.append("save all")
         for gain, (current, _) in NOISE_POINTS.items():
             deck += alter_bits("dac", dac_for(current), 8, vdd)
             deck += [f"alter iphoto dc = {current}", f"alter v_gain dc = {vdd if gain else 0}"]
             for code in CODES:
                 deck += alter_bits("code", code, 4, vdd)
-                deck.append("noise v(xlane.post_outp,xlane.post_outm) iphoto dec 20 1e6 20e9 1")
-                # every noise run leaves a spectrum plot and a total plot
-                deck.append(f"setplot noise{2 * count + 1}")
+                deck.append("noise v(xlane.post_outp,xlane.post_outm) iphoto dec 10 1e6 20e9 1")
+                # each noise run ends on its total plot, after its spectrum plot
+                deck.append("setplot previous")
                 deck.append(f"wrdata noise_code{code}_gain{gain}.txt onoise_spectrum")
-                count += 1
     deck += [".endc", ".end", ""]
     log = spice("\n".join(deck), folder, "chain" if full else "filter")
 

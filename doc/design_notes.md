@@ -75,3 +75,11 @@ Each note records a design failure met while the first cut of the lane was built
 **Detector sweep at the wrong bias.** The first detector sweep held the detector's gates at 0.9 V and read the output current with the wrong sign, so the model found no square law. The sweep now takes the common mode from the filter's own ``vbias`` and holds the output at the integrator's reset level (0.45 vdd).
 
 **Lane transient depends on the integration method (open).** The lane's AC response at its operating point agrees with the model within 0.05 dB from 1 MHz to 5 GHz, yet the transient eye at tt is 66.9 mV against the model's 98.8 mV. Runs of the same lane with the clock stopped give a TIA output swing of 24 mV pp with gear at 20 ps steps and 12 mV pp with trapezoidal integration at 5 ps, against about 28 mV from the AC gain, and the slicer input differs between them by a large part of the eye. The lane bench keeps gear at 20 ps, and the eye and agreement rows stay open until the cause is found.
+
+**Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
+
+**Balance away from the eye optimum.** With the low-pass gain of the sinc² condition the balance sat at code 4 at 10 m and code 9 at 50 m at tt, against optima of 7 and 14. Raising the low-pass gain by 3.0 % over the measured 1.250 moves both balances onto their optima at tt within 1.7 codes at every corner. At 50 m no single gain serves both tt (optimum 14 on a top flat within 1.6 mV from code 9) and ss (a real peak at code 5), so the 50 m code row stays open at those corners.
+
+**Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run.
+
+**Chain deck memory.** Seventeen AC runs of the whole lane kept every node and took 3.5 GB. The deck now saves only the probed nodes and the plate currents.

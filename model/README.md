@@ -8,7 +8,7 @@ You run it from Python with `model.corner.run(measure_dir, out_dir, corner)`, or
 python3 -m model.corner build/lane/measure build/lane/model tt
 ```
 
-It writes `tables_10m.txt`, `tables_50m.txt` and `model.json` into the output folder, and PNG plots when matplotlib is installed. Without matplotlib the run goes on and says so.
+It writes `tables_10m.txt`, `tables_50m.txt` and `model.json` into the output folder, and PNG plots (channel loss, eye and bathtub at each length) when matplotlib is installed. Without matplotlib the run goes on and says so.
 
 ## Channel
 
@@ -29,20 +29,44 @@ Bit i of a pattern starts at i/bit_rate before the channel, and `write_pwl` plac
 
 ## Measurements
 
-Every response is interpolated in dB against log frequency and in unwrapped phase against frequency. Below the lowest measured point the response is held, and at DC it is the real part of the lowest point. Above the highest point the magnitude falls at 20 dB per decade with the phase held. A missing file, a garbled row, a non-finite value, falling frequencies, a missing scalar or a block with the wrong sign at DC raises `MeasurementError`. `scalars.json` may carry `integrator_cap_f` for the adapt_comparator's integrating capacitor, and 1 pF is used without it.
+Every input is measured at the corner by the model bench (`benches/lane.py model`), and a missing one stops the model. The folder holds:
+
+| File | Contents |
+|---|---|
+| `frontend.csv`, `ctle_code<c>.csv`, `postamp_gain<g>.csv` | Complex responses of the blocks in place in the lane (`freq_hz,re,im`) |
+| `filter_lp_gain<g>.csv`, `filter_band_gain<g>.csv` | Both filter paths over the postamplifier output, at each value of `gain` and at the trim in `rc_trim` |
+| `noise_code<c>_gain<g>.csv` | Output noise density at the slicer input (`freq_hz,v_per_rthz`) at every code and gain |
+| `detector.csv` | One detector's output current against its differential input (`vin_v,iout_a`) |
+| `scalars.json` | The numbers below |
+
+| Scalar | Meaning |
+|---|---|
+| `clock_delay_s` | Clock pin edge to the slicer's sampling instant |
+| `slicer_aperture_s` | Slicer clock edge to the first sense node at mid supply |
+| `slicer_offset_v` | Slicer input at which its decisions turn from zero to one |
+| `comparator_offset_v` | Input offset of the adaptation comparator, referred to the plates |
+| `plate_capacitance_f` | One integrator plate as seen by the detector current |
+| `plate_mismatch_a` | Net current into plate lp minus plate band with the integrator in reset |
+| `rc_trim`, `rc_ramps_s` | The filter's trim and the timer's ramp at every trim |
+| `dc_transfer` | Slicer input at two DAC codes for each length, for the DAC step and threshold |
+| `bit_rate`, `corner`, `vdd`, `temp` | The run's setting |
+
+Every response is interpolated in dB against log frequency and in unwrapped phase against frequency. Below the lowest measured point the response is held, and at DC it is the real part of the lowest point. Above the highest point the magnitude falls at 20 dB per decade with the phase held. A missing file, a garbled row, a non-finite value, falling frequencies, a missing scalar or a block with the wrong sign at DC raises `MeasurementError`.
 
 ## Eyes and codes
 
-The pattern eye height at a delay is the lowest one minus the highest zero over the whole PRBS7 period, and the eye centre is the delay of the largest height. The width is measured at the mid level of the centre. The peak-distortion eye is the main cursor minus the magnitudes of every other cursor, which for 0/1 data equals the PRBS7 eye when the pulse spans at most seven bits.
+The pattern eye height at a delay is the lowest one minus the highest zero over the whole PRBS7 period, taken on a grid of 1/512 UI, and the eye centre is the delay of the largest height. The width is measured at the mid level of the centre. The peak-distortion eye is the main cursor minus the magnitudes of every other cursor, which for 0/1 data equals the PRBS7 eye when the pulse spans at most seven bits.
 
-The gain follows the spread rule of the logic: the modulation amplitude over the 2 µA DAC step, gain low above 60 codes. That is gain low at 10 m and gain high at 50 m. The eye-height optimum is the code with the largest PRBS7 eye at that gain. Over-equalized codes reach the full-swing height to within a fraction of a millivolt, so heights within 0.5 % of the largest count as equal and the widest eye among them wins.
+The gain follows the spread rule of the logic: the modulation amplitude over the 2 µA DAC step, gain low above 60 codes. That is gain low at 10 m and gain high at 50 m. The eye-height optimum is the code with the largest noise-free PRBS7 eye at that gain, each code at its own eye centre. The model's eye resolution is 0.1 mV (a 1/512 UI grid stays within 0.05 mV of a 1/1024 UI grid on the measured chains). Codes within it of the largest height are tied, and the lower middle one of them is the optimum.
 
 ## Adaptation
 
-The low-pass gain G = 1.271 follows from equations 1 and 2 of "Gigabit Receiver over 1-mm SI-POF for Home Area Networks", Section II, with the total power taken through the 0.5 Rb band path. For every code the model gives P_LPF/P_band of random data from its continuous spectrum, and the integrator voltage of one decision over 512 bits, k (P_LPF − P_band) T/C, against the comparator offset. A decision says "raise the code" when that voltage exceeds `comparator_offset_v`.
+For every code the model gives P_LPF/P_band of random data from its continuous spectrum, and the drift of the integrated plate voltage per word of 16 bits, k (P_LPF − P_band) T_word / C_plate, with k the detector's square-law coefficient. The drift is positive when the code must rise. The logic tables carry its mean over PRBS7, its mean over random data and the spread of one word on random data. The plate mismatch per word enters the tables with the sign of `det_swap` low.
 
-On PRBS7 the up probability is the fraction of the 127 start bits whose decision is up. On random data it is the Gaussian estimate Φ((μ − V_os)/σ), where μ and σ are the mean and spread of 128 decisions on a fixed-seed random sequence. The balance code is the first code whose random-data up probability is below one half, and it is flagged as an end stop when no code changes the sign.
+A decision integrates 32 words. The balance code is the first code whose random-data decision falls below the comparator offset, and it is flagged as an end stop when no code changes the sign. The model also reports the measured low-pass gain over the band gain (at 50 MHz) and the gain that would put the balance exactly on the optimum, which is how the filter's two gains were chosen. The low-pass gain G = 1.271 is the sinc² condition of "Gigabit Receiver over 1-mm SI-POF for Home Area Networks", Section II, equations 1 and 2, with the total power taken through the 0.5 Rb band path.
 
-## Budget
+## Budget and error rate
 
-The voltage budget at the eye centre takes the threshold that the 25/75 % ones-density search finds, half a DAC step, and a noise allowance of Q = 7.03 times `noise_v_rms` (2 mV rms when `scalars.json` has none). The timing budget takes the width at the centre, a clock jitter allowance of 2Q times 5 ps rms, and ±0.1 UI of clock placement. The error rate is an estimate from that noise and jitter, averaged over every PRBS7 bit, and the sensitivity estimate is the optical power at which it reaches 1e-12. Devices in the model are noiseless apart from that stated noise, and the noise is taken as the same for every code.
+The noise at the slicer is the measured output noise density at each code and gain, weighted by the slicer's aperture as a rectangular window (sinc² of f times the aperture) and integrated. It grows with the code, so every code carries its own noise. The voltage budget at the eye centre takes the threshold that the 25/75 % ones-density search finds, half a measured DAC step and Q = 7.03 times that noise. The timing budget takes the width at the centre, a clock jitter allowance of 2Q times 5 ps rms, and ±0.1 UI of clock placement. The clock jitter of 5 ps rms is an assumption, and the only input that no simulation gives.
+
+The error rate is an estimate from that noise and jitter, averaged over every PRBS7 bit. The bathtub is the same estimate against the sampling instant. The sensitivity estimate is the optical power at which the estimate reaches 1e-12. The input-referred noise is the slicer noise over the chain's DC transimpedance at that code.
