@@ -30,7 +30,13 @@ ADAPT_CODE = 8
 FIRST_TRIM = 6
 SETTLE_BITS = 40
 CLOCK_EDGE = 50e-12
-CLOCK_START = 2e-9
+CLOCK_START = 1e-9
+# time step ceilings with gear: fine for the aperture's edges, the lane's own for the slow ramp
+APERTURE_STEP = 10e-12
+# the search for the slicer's instant spans +-80 ps about a first guess 100 ps after the pin edge
+APERTURE_GUESS = 100e-12
+APERTURE_SPAN = 80e-12
+OFFSET_STEP = 20e-12
 COMPARED_BITS = 127
 LENGTHS = (10, 50)
 NOMINAL_DAC_STEP_A = 2e-6
@@ -41,8 +47,8 @@ DC_POINTS = {10: (200e-6, 0, (124, 140)), 50: (41.7e-6, 1, (45, 61))}
 # average photocurrent and length of the operating point of each gain, for the noise runs
 NOISE_POINTS = {1: (41.7e-6, 50), 0: (200e-6, 10)}
 # slicer offset ramp, +-OFFSET_SPAN_V at the slicer input over OFFSET_BITS clock periods
-OFFSET_SPAN_V = 6e-3
-OFFSET_BITS = 40
+OFFSET_SPAN_V = 3e-3
+OFFSET_BITS = 16
 TRAINING_RUNS = (("prbs7", 1), ("random", 11), ("random", 12), ("random", 13))
 PLATE_DEVICES = {
     "source_lp": "m.xlane.xcompare.xklp.msky130_fd_pr__pfet_01v8",
@@ -224,13 +230,14 @@ def measure_chain(setting, folder, trim, full=True):
 
 
 def plate_mismatch_a(operating):
-    """Net current into plate lp minus plate band, with det_swap low.
+    """Net current into plate lp minus plate band with det_swap low.
 
     A PMOS cascode feeds each plate and an NMOS sink drains it, and ngspice
     gives both drain currents as positive.
     """
     current = {key: operating[f"@{name}[id]"] for key, name in PLATE_DEVICES.items()}
-    return (current["source_lp"] - current["sink_lp"]) - (current["source_band"] - current["sink_band"])
+    return lane_measure.plate_mismatch(current["source_lp"], current["sink_lp"], current["source_band"],
+                                       current["sink_band"])
 
 
 def write_csv(path, header, columns):
@@ -276,14 +283,14 @@ def complex_array(real, imag):
 
 def centre_dac(operating, length):
     """DAC code that puts the slicer input at zero, from the two DC points."""
-    _, _, (first, second) = DC_POINTS[length]
-    v_first, v_second = (operating[f"dc_{length}m_{index}"] for index in range(2))
-    if not (v_first - v_second) * (second - first) > 0:
-        raise BenchError(f"the input DAC does not lower the slicer input at {length} m")
-    return max(0, min(255, round(first + v_first / (v_first - v_second) * (second - first))))
+    codes = DC_POINTS[length][2]
+    try:
+        return lane_measure.centre_dac(codes, [operating[f"dc_{length}m_{index}"] for index in range(2)])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"DC transfer at {length} m: {error}") from None
 
 
-def slicer_deck(setting, title, source, dac, trim, stop, measures):
+def slicer_deck(setting, title, source, dac, trim, stop, step, measures):
     """The lane with one photocurrent waveform and the bench clock, for the slicer runs."""
     vdd = float(setting["SIGNOFF_VDD"])
     return "\n".join([
@@ -297,9 +304,8 @@ def slicer_deck(setting, title, source, dac, trim, stop, measures):
         "rcmp adapt_cmp 0 100k",
         control_sources(vdd, trim_levels(dac, ADAPT_CODE, 1, trim)),
         f"xlane {LANE_PORTS} rx_lane",
-        # gear at a 2 ps ceiling, the integration the lane bench uses, at ten times its resolution
         ".option method=gear",
-        f".tran 1p {stop} 0 2p",
+        f".tran {step / 4} {stop} 0 {step}",
         ".control", "run"] + measures + [".endc", ".end", ""])
 
 
@@ -318,7 +324,7 @@ def measure_meas(log, names, what):
     return values
 
 
-def measure_aperture(setting, folder, dac, trim, steps=9):
+def measure_aperture(setting, folder, dac, trim, steps=5):
     """Sampling instant of the slicer after the clock pin edge, and its aperture.
 
     The slicer is driven from the postamplifier in the lane. A photocurrent
@@ -329,41 +335,63 @@ def measure_aperture(setting, folder, dac, trim, steps=9):
     """
     vdd = float(setting["SIGNOFF_VDD"])
     low, high = channel.levels(50)
-    edge = CLOCK_START + 2 * UI
+    edge = CLOCK_START + UI
     half = vdd / 2
+    folder = pathlib.Path(folder)
 
     def run(step_time):
         source = (f"iphoto 0 pd_die pwl(0 {low} {step_time - 10e-12} {low} "
                   f"{step_time + 10e-12} {high})")
+        # the sense node that falls is the lower of the two
         measures = [
+            "let vdiff = v(xlane.post_outp)-v(xlane.post_outm)",
+            "let sense_p = v(xlane.xslicer.sense_p)",
+            "let sense_m = v(xlane.xslicer.sense_m)",
+            "let sense_low = (sense_p+sense_m-abs(sense_p-sense_m))/2",
             f"meas tran decision find v(xlane.q) at={edge + 0.55e-9}",
-            f"meas tran crossing when v(xlane.post_outp,xlane.post_outm)=0 rise=last to={edge + 0.5e-9}",
             f"meas tran clock_bit when v(xlane.clk_bit)={half} rise=1 from={edge - 0.2e-9}",
-            f"meas tran sense_p when v(xlane.xslicer.sense_p)={half} fall=1 from={edge - 0.2e-9}",
-            f"meas tran sense_m when v(xlane.xslicer.sense_m)={half} fall=1 from={edge - 0.2e-9}",
+            f"meas tran sense when sense_low={half} fall=1 from={edge - 0.2e-9}",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata aperture.txt vdiff",
         ]
-        deck = slicer_deck(setting, "CITRAL slicer aperture", source, dac, trim, edge + 0.6e-9, measures)
-        values = measure_meas(spice(deck, folder, "aperture"), ("decision", "crossing", "clock_bit",
-                                                                  "sense_p", "sense_m"), "aperture")
+        deck = slicer_deck(setting, "CITRAL slicer aperture", source, dac, trim, edge + 0.6e-9,
+                           APERTURE_STEP, measures)
+        values = measure_meas(spice(deck, folder, "aperture"), ("decision", "clock_bit", "sense"), "aperture")
+        vectors = lane_measure.read_vectors(folder / "aperture.txt")
+        values["waveform"] = (vectors["time"], vectors["vdiff"])
         return values["decision"] > half, values
 
-    early, late = edge - 1.5e-9, edge + 0.5e-9
-    one_early, _ = run(early)
-    one_late, _ = run(late)
-    if not one_early or one_late:
-        raise BenchError("aperture: the slicer does not follow a step across the clock edge")
-    found = None
+    # Aim the search with the chain's own delay from a step well ahead of the edge
+    probe = edge - 0.8e-9
+    _, values = run(probe)
+    time, vdiff = values["waveform"]
+    rising = lane_measure.crossings(time, vdiff, 0.0, rising=True)
+    rising = rising[rising > probe]
+    if rising.size == 0:
+        raise BenchError("aperture: the slicer input never crossed zero after the step")
+    aim = edge + APERTURE_GUESS - (rising[0] - probe)
+
+    # Bisect on the step time until the decision after the edge flips
+    early, late = aim - APERTURE_SPAN, aim + APERTURE_SPAN
+    found, seen_one = None, False
     for _ in range(steps):
         middle = 0.5 * (early + late)
         decides_one, values = run(middle)
         if decides_one:
-            early = middle
+            early, seen_one = middle, True
         else:
             late, found = middle, values
-    if found is None:
-        raise BenchError("aperture: no run decided zero inside the search")
-    delay = found["crossing"] - (edge - CLOCK_EDGE / 2)
-    window = min(found["sense_p"], found["sense_m"]) - found["clock_bit"]
+    if found is None or not seen_one:
+        raise BenchError("aperture: the decision did not flip inside the search")
+
+    # Take the slicer input's zero crossing of the run that just missed
+    time, vdiff = found["waveform"]
+    rising = lane_measure.crossings(time, vdiff, 0.0, rising=True)
+    rising = rising[rising > late]
+    if rising.size == 0:
+        raise BenchError("aperture: the slicer input never crossed zero after the step")
+    delay = rising[0] - edge
+    window = found["sense"] - found["clock_bit"]
     if not 0 < window < UI:
         raise BenchError(f"aperture: sense window of {window * 1e12:.1f} ps")
     return delay, window
@@ -388,7 +416,8 @@ def measure_slicer_offset(setting, folder, dac, trim, operating, chain_gain_v_pe
     source = (f"iphoto 0 pd_die pwl(0 {centre - span} {start} {centre - span} {stop} {centre + span})")
     measures = ["set wr_singlescale", "set wr_vecnames",
                 "wrdata offset.txt v(xlane.q) v(xlane.clk_bit) v(xlane.post_outp,xlane.post_outm)"]
-    deck = slicer_deck(setting, "CITRAL slicer offset", source, dac, trim, stop + 2 * UI, measures)
+    deck = slicer_deck(setting, "CITRAL slicer offset", source, dac, trim, stop + 2 * UI, OFFSET_STEP,
+                       measures)
     spice(deck, folder, "offset")
     vectors = lane_measure.read_vectors(folder / "offset.txt")
     names = list(vectors)
@@ -480,15 +509,8 @@ def train_all(model_dir, work):
                 f"settled {int(result['settled'])} after {result['settle_words']} words, "
                 f"locked {int(result['locked'])}, time-out {int(result['adapt_timeout'])}")
             runs.append(result)
-        trained[length] = {
-            "runs": runs,
-            "first": runs[0],
-            "code_error": max(run["code_error"] for run in runs),
-            "settle_words": max(run["settle_words"] for run in runs),
-            "settled": min(int(run["settled"]) for run in runs),
-            "locked": min(int(run["locked"]) for run in runs),
-            "adapt_timeout": max(int(run["adapt_timeout"]) for run in runs),
-        }
+        trained[length] = {"runs": runs, "first": runs[0]}
+        trained[length].update(lane_measure.worst_training(runs))
     return trained
 
 

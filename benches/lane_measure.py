@@ -410,3 +410,39 @@ def slicer_offset(time, vdiff, q, clk_bit, vdd, t_from, t_to):
         raise ValueError("the decisions do not turn from zero to one inside the window")
     last_zero = int(zeros[-1])
     return float(0.5 * (inputs[last_zero] + inputs[last_zero + 1]))
+
+
+def centre_dac(codes, vdiff, low=0, high=255):
+    """DAC code that puts the slicer input at zero, from the input at two codes.
+
+    The input DAC lowers the slicer input as its code rises. The code is
+    rounded and held inside the DAC's range.
+    """
+    (first, second), (v_first, v_second) = codes, vdiff
+    if first == second or not all(math.isfinite(value) for value in (v_first, v_second)):
+        raise ValueError("the DC transfer needs two distinct codes and finite inputs")
+    slope = (v_second - v_first) / (second - first)
+    if not slope < 0:
+        raise ValueError("the input DAC does not lower the slicer input")
+    return max(low, min(high, round(first - v_first / slope)))
+
+
+def plate_mismatch(source_lp, sink_lp, source_band, sink_band):
+    """Net current into plate lp minus the net current into plate band, from drain currents."""
+    values = (source_lp, sink_lp, source_band, sink_band)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a plate current is not finite")
+    return (source_lp - sink_lp) - (source_band - sink_band)
+
+
+def worst_training(runs):
+    """Worst code error, settle count and flags over several training runs."""
+    if not runs:
+        raise ValueError("no training runs")
+    return {
+        "code_error": max(run["code_error"] for run in runs),
+        "settle_words": max(run["settle_words"] for run in runs),
+        "settled": min(int(run["settled"]) for run in runs),
+        "locked": min(int(run["locked"]) for run in runs),
+        "adapt_timeout": max(int(run["adapt_timeout"]) for run in runs),
+    }

@@ -426,3 +426,44 @@ def test_slicer_offset_garbled_input_fails():
     vdiff[100] = numpy.nan
     with pytest.raises(ValueError):
         lane_measure.slicer_offset(time, vdiff, q, clock, VDD, start, stop)
+
+
+# DC centre, plate currents and training summary
+
+@pytest.mark.parametrize("codes", [(45, 61), (61, 45)])
+def test_centre_dac_known_answer(codes):
+    print(f"centre DAC from codes {codes}", flush=True)
+    vdiff = [0.002 * (52.4 - code) for code in codes]
+    assert lane_measure.centre_dac(codes, vdiff) == 52
+    assert lane_measure.centre_dac(codes, [value + 0.02 for value in vdiff]) == 62
+    assert lane_measure.centre_dac(codes, [0.002 * (300 - code) for code in codes]) == 255
+
+
+def test_centre_dac_refuses_wrong_sign_and_garbage():
+    print("centre DAC refusals", flush=True)
+    with pytest.raises(ValueError):
+        lane_measure.centre_dac((45, 61), [-0.01, 0.02])
+    with pytest.raises(ValueError):
+        lane_measure.centre_dac((45, 45), [0.01, 0.02])
+    with pytest.raises(ValueError):
+        lane_measure.centre_dac((45, 61), [float("nan"), 0.02])
+
+
+def test_plate_mismatch_sign():
+    print("plate mismatch", flush=True)
+    assert lane_measure.plate_mismatch(5.02e-6, 5.0e-6, 5.0e-6, 5.0e-6) == pytest.approx(2e-8)
+    assert lane_measure.plate_mismatch(5.0e-6, 5.0e-6, 5.02e-6, 5.0e-6) == pytest.approx(-2e-8)
+    assert lane_measure.plate_mismatch(5.0e-6, 4.98e-6, 5.0e-6, 5.0e-6) == pytest.approx(2e-8)
+    with pytest.raises(ValueError):
+        lane_measure.plate_mismatch(5.0e-6, float("inf"), 5.0e-6, 5.0e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_training_in_both_orders(order):
+    print(f"worst of training runs, order {order}", flush=True)
+    runs = [{"code_error": 0, "settle_words": 1200, "settled": True, "locked": True, "adapt_timeout": False},
+            {"code_error": 2, "settle_words": 3900, "settled": False, "locked": False, "adapt_timeout": True}]
+    worst = lane_measure.worst_training(runs[::order])
+    assert worst == {"code_error": 2, "settle_words": 3900, "settled": 0, "locked": 0, "adapt_timeout": 1}
+    with pytest.raises(ValueError):
+        lane_measure.worst_training([])
