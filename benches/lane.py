@@ -483,8 +483,6 @@ def measure_blocks(setting, work, trim, ramps):
 def remeasure_filter(setting, work, measure, trim):
     """The filter paths again at the trim that the logic found, into a copy of the measurements."""
     folder = work / f"measure_trim{trim}"
-    if folder.resolve() == measure.resolve():
-        return measure
     shutil.copytree(measure, folder)
     responses, _, _ = measure_chain(setting, work / "runs" / f"trim{trim}" / "filter", trim, full=False)
     write_responses(responses, folder)
@@ -691,13 +689,14 @@ def main():
         ramps = trim_measure.rc_ramps(setting, work / "runs" / "rc_timer")
         say("rc_timer ramps, ns: " + " ".join(f"{ramp * 1e9:.0f}" for ramp in ramps))
         measure, scalars = measure_blocks(setting, work, FIRST_TRIM, ramps)
-        model_dir, result = model_pass(measure, work, "model_first", run_name, setting)
+        model_dir, result = model_pass(measure, work, f"model_trim{FIRST_TRIM}", run_name, setting)
         trim = find_trim(model_dir, work)
         say(f"the logic trimmed the filter to rc_trim {trim}")
 
         # Pass 2 at the trim found, then the full training
-        measure = remeasure_filter(setting, work, measure, trim)
-        model_dir, result = model_pass(measure, work, "model", run_name, setting)
+        if trim != FIRST_TRIM:
+            measure = remeasure_filter(setting, work, measure, trim)
+            model_dir, result = model_pass(measure, work, f"model_trim{trim}", run_name, setting)
         trained = train_all(model_dir, work)
         figures = {"rc_trim": trim}
         figures.update(pole_errors(setting, work, trim))
