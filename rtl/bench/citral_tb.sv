@@ -100,6 +100,21 @@ module citral_tb;
     end
   end
 
+  // Compare every finished ramp's count with the word periods the stand-in's timer took
+  int ramp_checks, ramp_mismatches;
+
+  always @(negedge rc_start) begin
+    if (rc_done && !model.timer_stuck) begin
+      ramp_checks++;
+      if ((dut.trim.count - 1) != model.ramp_count(rc_trim, half)) begin
+        ramp_mismatches++;
+        if (ramp_mismatches <= 5)
+          $display("FAIL ramp_count: trim %0d counted %0d, timer took %0d periods", rc_trim,
+                   (dut.trim.count - 1), model.ramp_count(rc_trim, half));
+      end
+    end
+  end
+
   always @(posedge rc_trim[0] or negedge rc_trim[0] or posedge rc_trim[1] or negedge rc_trim[1] or
            posedge rc_trim[2] or negedge rc_trim[2] or posedge rc_trim[3] or negedge rc_trim[3])
     trim_changes++;
@@ -296,6 +311,7 @@ module citral_tb;
     int          start_word, flag_word, errors_expected, prbs_start, settle_scratch, adapt_scratch;
     int          trims_before;
     int          latency_words;
+    int          strobes, quiet;
     real         center;
     int          spread;
 
@@ -305,6 +321,8 @@ module citral_tb;
     failures         = 0;
     missed           = "";
     word_checks      = 0;
+    ramp_checks      = 0;
+    ramp_mismatches  = 0;
     word_mismatches  = 0;
     check_known      = 0;
     trim_changes     = 0;
@@ -491,7 +509,8 @@ module citral_tb;
     reg_read(SPREAD, value);
     check(distance(value, spread) <= 2, "register_spread", $sformatf("SPREAD %0d, expected %0d", value, spread));
     reg_read(ONES, value);
-    check(value <= 256, "register_ones", $sformatf("ONES %0d", value));
+    check(value <= 256 && value == dut.calibration.window_ones, "register_ones",
+          $sformatf("ONES %0d, last window %0d", value, dut.calibration.window_ones));
 
     reg_write(CTRL, CTRL_ENABLE | CTRL_MANUAL);
     reg_write(DAC, 16'h0055);
@@ -529,6 +548,28 @@ module citral_tb;
     check(locked && distance(code, band_optimum) <= 1 && gain == 1, "manual_release",
           $sformatf("locked %0d, code %0d, gain %0d", locked, code, gain));
 
+    // Tracking after lock, then holding again
+    $display("case adaptation tracking");
+    strobes = 0;
+    ok      = 1;
+    reg_write(CTRL, CTRL_ENABLE | CTRL_TRACK);
+    repeat (1600) begin
+      @(negedge word_clk);
+      strobes += cmp_strobe;
+      ok      &= locked && distance(code, band_optimum) <= 1 && !adapt_timeout;
+    end
+    check(ok && strobes >= 45, "tracking", $sformatf("%0d decisions in 1600 words, code %0d, locked %0d",
+                                                     strobes, code, locked));
+    reg_write(CTRL, CTRL_ENABLE);
+    start_word = words;
+    quiet      = 0;
+    while (quiet < 64 && words < start_word + 4000) begin
+      @(negedge word_clk);
+      quiet = (cmp_strobe || !int_rst) ? 0 : quiet + 1;
+    end
+    check(quiet == 64 && locked && distance(code, band_optimum) <= 1, "tracking_off",
+          $sformatf("held again %0d words after tracking ended, code %0d", words - start_word - 64, code));
+
     // PRBS checker with injected errors, then saturation
     $display("case PRBS checker");
     errors_expected = 37;
@@ -544,6 +585,12 @@ module citral_tb;
     check(distance(value, start_word - prbs_start) <= 4, "prbs_words",
           $sformatf("PRBS_WORDS %0d over %0d words", value, start_word - prbs_start));
 
+    // Preload the word count near its top and run past it
+    dut.prbs.words = 16'hfff0;
+    run_words(40);
+    reg_read(PRBS_WORDS, value);
+    check(value == 16'hffff, "prbs_words_saturate", $sformatf("PRBS_WORDS %h 40 words after a preload of fff0", value));
+
     // Hold the DAC at its bottom so that every bit reads one
     reg_write(CTRL, CTRL_ENABLE | CTRL_PRBS | CTRL_MANUAL);
     reg_write(DAC, 16'h0000);
@@ -555,6 +602,23 @@ module citral_tb;
     reg_read(PRBS_ERRORS, value);
     check(value == 0, "prbs_clear", $sformatf("PRBS_ERRORS %h after a write", value));
 
+    // Disable and enable again through CTRL
+    $display("case CTRL enable");
+    reg_write(CTRL, 16'h0000);
+    repeat (2) @(negedge word_clk);
+    reg_read(STATUS, value);
+    check(!en && !locked && !rc_start && int_rst && value[3:0] == 0, "disable",
+          $sformatf("en %0d, locked %0d, state %0d", en, locked, value[3:0]));
+    trims_before = trim_changes;
+    start_word   = words;
+    reg_write(CTRL, CTRL_ENABLE);
+    run_to_lock(words + LOCK_WORDS);
+    check(locked && trim_changes > trims_before && trim_ok(rc_trim) && distance(code, band_optimum) <= 1,
+          "enable_relocks", $sformatf("locked %0d after %0d words, rc_trim %0d, code %0d", locked,
+                                      words - start_word, rc_trim, code));
+
+    check(ramp_checks > 0 && ramp_mismatches == 0, "ramp_counts",
+          $sformatf("%0d of %0d ramp counts differ from the timer's word periods", ramp_mismatches, ramp_checks));
     check(word_checks > 0 && word_mismatches == 0, "word_order",
           $sformatf("%0d of %0d words differ from the bytes in order", word_mismatches, word_checks));
     check(model.control_faults == 0, "adaptation_controls",
@@ -562,7 +626,7 @@ module citral_tb;
 
     if (missed == "")
       missed = " none";
-    $display("missed =%s", missed);
+    $display("missed checks:%s", missed);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_count());
     $display("dark_timeout = %0d", dark_timeout);
