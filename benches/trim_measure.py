@@ -68,8 +68,20 @@ def ramp_time(time, start, done, vdd):
     return end - begin
 
 
+def check_ramps(ramps):
+    """Ramp times must be finite, positive and rise with every trim step."""
+    values = numpy.asarray(ramps, dtype=float)
+    if values.shape != (len(TRIMS),):
+        raise ValueError(f"{values.size} ramp times for {len(TRIMS)} trims")
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise ValueError("a ramp time is not a positive number")
+    if numpy.any(numpy.diff(values) <= 0):
+        raise ValueError("the ramp time does not rise with the trim")
+    return [float(value) for value in values]
+
+
 def pole_frequency(freq, response):
-    """-3 dB frequency of a low-pass response, against its magnitude at REFERENCE_HZ."""
+    """-3 dB frequency of a low-pass response, from its magnitude at REFERENCE_HZ referred to DC."""
     freq = numpy.asarray(freq, dtype=float)
     magnitude = numpy.abs(numpy.asarray(response))
     if freq.ndim != 1 or freq.shape != magnitude.shape or freq.size < 2:
@@ -81,11 +93,19 @@ def pole_frequency(freq, response):
     if not freq[0] <= REFERENCE_HZ < freq[-1]:
         raise ValueError("the sweep does not hold the reference frequency")
 
-    # Find the first fall below the reference by 3 dB
     reference = numpy.interp(math.log(REFERENCE_HZ), numpy.log(freq), magnitude)
     if reference <= 0:
         raise ValueError("no response at the reference frequency")
-    target = reference / math.sqrt(2)
+
+    # Refer the reference to DC through the pole found, which settles in a few passes
+    pole = None
+    for _ in range(4):
+        passband = reference if pole is None else reference * math.hypot(1, REFERENCE_HZ / pole)
+        pole = _fall_by_3db(freq, magnitude, passband / math.sqrt(2))
+    return pole
+
+
+def _fall_by_3db(freq, magnitude, target):
     above = freq > REFERENCE_HZ
     low = numpy.flatnonzero(above & (magnitude < target))
     if low.size == 0:
@@ -136,6 +156,10 @@ def rc_ramps(setting, folder):
             deck.append(f"alter v_{name} dc = {level}")
         deck += ["run", f"wrdata ramp_{trim}.txt v(start) v(done)", "destroy all"]
     deck += [".endc", ".end", ""]
+
+    # Clear old waveforms so that a ramp that was not written can't be read
+    for old in folder.glob("ramp_*.txt"):
+        old.unlink()
     spice("\n".join(deck), folder, "ramps")
 
     # Measure every ramp from its waveform
@@ -147,7 +171,10 @@ def rc_ramps(setting, folder):
         except (KeyError, ValueError) as error:
             raise BenchError(f"rc_timer ramp at trim {trim}: {error}") from None
         say(f"rc_timer trim {trim}: {ramps[-1] * 1e9:.1f} ns")
-    return ramps
+    try:
+        return check_ramps(ramps)
+    except ValueError as error:
+        raise BenchError(f"rc_timer ramps: {error}") from None
 
 
 def filter_poles(setting, folder, trim, half=0):
@@ -178,12 +205,13 @@ def filter_poles(setting, folder, trim, half=0):
             "let band = (v(xlane.bandp)-v(xlane.bandm))/post",
             "let lp_mag = mag(lp)",
             "let band_mag = mag(band)",
-            "wrdata poles.txt lp_mag band_mag",
+            f"wrdata poles_trim{trim}_half{half}.txt lp_mag band_mag",
             ".endc", ".end", ""]
     name = f"poles_trim{trim}_half{half}"
+    (folder / f"{name}.txt").unlink(missing_ok=True)
     spice("\n".join(deck), folder, name)
     try:
-        table = read_table(folder / "poles.txt")
+        table = read_table(folder / f"{name}.txt")
         poles = (pole_frequency(table["frequency"], table["lp_mag"]),
                  pole_frequency(table["frequency"], table["band_mag"]))
     except (KeyError, ValueError) as error:
