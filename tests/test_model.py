@@ -620,3 +620,30 @@ def test_drift_per_word_known_answer(lowpass_gain):
     assert (row["up_random"] > 0.5) == (lowpass_gain > 1)
     assert balance.mismatch_v() == pytest.approx(10e-9 * 16 / BIT_RATE / 35e-15)
     assert balance.lowpass_gain(1) == pytest.approx(lowpass_gain)
+
+
+# Low-pass gain search
+
+def test_gain_search_crossing_known_answer():
+    from model import gain_search
+    report("balance crossing of known ratios")
+    ratios = [1.2, 1.1, 1.0 + 1e-12, 0.9, 0.8]
+    assert gain_search.crossing(ratios, 1.0) == pytest.approx(2.0, abs=1e-6)
+    assert gain_search.crossing(ratios, (1 / 0.95) ** 0.5) == pytest.approx(2.5, abs=1e-6)
+    assert gain_search.crossing(ratios, 0.5) == -0.5
+    assert gain_search.crossing(ratios, 2.0) == 4.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_search_minimax_in_both_orders(order):
+    from model import gain_search
+    report(f"gain search over two corners, order {order}")
+    ramp = [1.1 - 0.02 * code for code in range(16)]
+    corners = [("tt", (ramp, 7)), ("ss", (ramp, 3))]
+    scale, distances = gain_search.search(dict(corners[::order]))
+    # the ramp crosses one at code 5, so the best scale puts it halfway between 3 and 7
+    assert scale == pytest.approx(1.0, abs=0.001)
+    assert distances["tt"] == pytest.approx(-2.0, abs=0.05)
+    assert distances["ss"] == pytest.approx(2.0, abs=0.05)
+    with pytest.raises(ValueError):
+        gain_search.search({})
