@@ -26,8 +26,18 @@ def crossing(ratios, scale):
     return code - 1 + (scaled[code - 1] - 1) / (scaled[code - 1] - scaled[code])
 
 
+def settled(ratios, scale):
+    """Code that the loop settles on for a balance crossing.
+
+    The loop dithers between the two codes around the crossing and settles
+    on the lower one, so the estimate is half a code below the crossing,
+    held inside the code range.
+    """
+    return min(max(crossing(ratios, scale) - 0.5, 0.0), len(ratios) - 1.0)
+
+
 def search(corners):
-    """Scale of the low-pass gain with the smallest worst distance from balance to optimum.
+    """Scale of the low-pass gain with the smallest worst distance from settled code to optimum.
 
     corners maps a name to (ratios by code, optimum code). Returns the scale
     and the distance at each corner.
@@ -36,7 +46,7 @@ def search(corners):
         raise ValueError("no corners to search over")
     best = None
     for scale in SCALES:
-        distances = {name: crossing(ratios, scale) - optimum
+        distances = {name: settled(ratios, scale) - optimum
                      for name, (ratios, optimum) in corners.items()}
         worst = max(abs(value) for value in distances.values())
         if best is None or worst < best[0] - 1e-12:
@@ -56,7 +66,7 @@ def main(argv=None):
             ratios = [row["ratio_random"] for row in record["balance"]]
             corners[result["corner"]] = (ratios, record["optimum_code"])
         scale, distances = search(corners)
-        print(f"{length} m: low-pass gain x {scale:.4f}, balance minus optimum "
+        print(f"{length} m: low-pass gain x {scale:.4f}, settled code minus optimum "
               + ", ".join(f"{name} {value:+.2f}" for name, value in distances.items()))
         for result in results:
             gain = result["lengths"][length]["lowpass_gain"]

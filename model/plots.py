@@ -36,11 +36,13 @@ def eye_png(path, waveform, samples_per_bit, bit_rate, centre_index, title=""):
     waveform = np.asarray(waveform, dtype=float)
     total = waveform.size
     unit = 1.0 / bit_rate
+    # Draw at most 64 points a UI, which keeps the PNG small
+    stride = max(1, samples_per_bit // 64)
     span = 2 * samples_per_bit
-    offsets = np.arange(span + 1) - samples_per_bit
+    offsets = np.arange(0, span + 1, stride) - samples_per_bit
     time_ps = offsets / samples_per_bit * unit * 1e12
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
     for bit in range(total // samples_per_bit):
         index = (bit * samples_per_bit + centre_index + offsets) % total
         axes.plot(time_ps, 1e3 * waveform[index], color="tab:blue", alpha=0.25, linewidth=0.8)

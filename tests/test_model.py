@@ -632,6 +632,9 @@ def test_gain_search_crossing_known_answer():
     assert gain_search.crossing(ratios, (1 / 0.95) ** 0.5) == pytest.approx(2.5, abs=1e-6)
     assert gain_search.crossing(ratios, 0.5) == -0.5
     assert gain_search.crossing(ratios, 2.0) == 4.5
+    assert gain_search.settled(ratios, (1 / 0.95) ** 0.5) == pytest.approx(2.0, abs=1e-6)
+    assert gain_search.settled(ratios, 0.5) == 0.0
+    assert gain_search.settled(ratios, 2.0) == 4.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -641,8 +644,8 @@ def test_gain_search_minimax_in_both_orders(order):
     ramp = [1.1 - 0.02 * code for code in range(16)]
     corners = [("tt", (ramp, 7)), ("ss", (ramp, 3))]
     scale, distances = gain_search.search(dict(corners[::order]))
-    # the ramp crosses one at code 5, so the best scale puts it halfway between 3 and 7
-    assert scale == pytest.approx(1.0, abs=0.001)
+    # the ramp crosses one at code 5 and settles at 4.5, so the best scale moves it to 5
+    assert scale == pytest.approx(1.005, abs=0.001)
     assert distances["tt"] == pytest.approx(-2.0, abs=0.05)
     assert distances["ss"] == pytest.approx(2.0, abs=0.05)
     with pytest.raises(ValueError):
