@@ -46,9 +46,10 @@ POLE_BAND = 0.5
 DC_POINTS = {10: (200e-6, 0, (124, 140)), 50: (41.7e-6, 1, (45, 61))}
 # average photocurrent and length of the operating point of each gain, for the noise runs
 NOISE_POINTS = {1: (41.7e-6, 50), 0: (200e-6, 10)}
-# slicer offset ramp, +-OFFSET_SPAN_V at the slicer input over OFFSET_BITS clock periods
-OFFSET_SPAN_V = 3e-3
-OFFSET_BITS = 16
+# slicer offset ramp, +-OFFSET_SPAN_V at the slicer input over OFFSET_BITS clock periods, wide
+# because the transient sits up to 11 mV from the operating point of the DC transfer at ss
+OFFSET_SPAN_V = 15e-3
+OFFSET_BITS = 30
 TRAINING_RUNS = (("prbs7", 1), ("random", 11), ("random", 12), ("random", 13))
 PLATE_DEVICES = {
     "source_lp": "m.xlane.xcompare.xklp.msky130_fd_pr__pfet_01v8",
@@ -397,20 +398,21 @@ def measure_aperture(setting, folder, dac, trim, steps=5):
     return delay, window
 
 
-def measure_slicer_offset(setting, folder, dac, trim, operating, chain_gain_v_per_a):
+def measure_slicer_offset(setting, folder, trim, operating, chain_gain_v_per_a):
     """Slicer input voltage at which its decisions turn from zero to one.
 
     The photocurrent ramps slowly through the threshold while the clock runs,
-    the decisions are read from the demultiplexer's input, and the offset is
-    the mean slicer input at the last zero and the first one.
+    and the offset is the mean slicer input at the last zero and the first
+    one. The DAC stays at the measured DC point nearer the threshold, because
+    the binary DAC's carry steps make any other code's threshold uncertain by
+    several millivolts at the slicer.
     """
     vdd = float(setting["SIGNOFF_VDD"])
     span = OFFSET_SPAN_V / chain_gain_v_per_a
-    current = NOISE_POINTS[1][0]
-    v_first = operating["dc_50m_0"]
-    first = DC_POINTS[50][2][0]
-    step_v = (operating["dc_50m_0"] - operating["dc_50m_1"]) / (DC_POINTS[50][2][1] - first)
-    centre = current - (v_first - (dac - first) * step_v) / chain_gain_v_per_a
+    current, _, codes = DC_POINTS[50]
+    index = min(range(2), key=lambda point: abs(operating[f"dc_50m_{point}"]))
+    dac = codes[index]
+    centre = current - operating[f"dc_50m_{index}"] / chain_gain_v_per_a
     start = CLOCK_START + 4 * UI
     stop = start + OFFSET_BITS * UI
     source = (f"iphoto 0 pd_die pwl(0 {centre - span} {start} {centre - span} {stop} {centre + span})")
@@ -452,7 +454,7 @@ def measure_blocks(setting, work, trim, ramps):
     say(f"slicer samples {delay * 1e12:.1f} ps after the clock pin edge, aperture {window * 1e12:.1f} ps")
     chain_gain = abs(operating["dc_50m_0"] - operating["dc_50m_1"]) / (
         (DC_POINTS[50][2][1] - DC_POINTS[50][2][0]) * NOMINAL_DAC_STEP_A)
-    slicer_offset = measure_slicer_offset(setting, runs / "offset", dac, trim, operating, chain_gain)
+    slicer_offset = measure_slicer_offset(setting, runs / "offset", trim, operating, chain_gain)
     say(f"slicer offset {slicer_offset * 1e3:+.2f} mV")
 
     scalars = {

@@ -109,7 +109,10 @@ def _length(chain, balance, measurements, bits, length_m, bit_rate, out_dir, cor
     record["balance_sign_changes"] = adapt.sign_changes(up_random)
     gain_now = balance.lowpass_gain(chosen)
     record["lowpass_gain"] = gain_now
-    record["lowpass_gain_for_optimum"] = gain_now / math.sqrt(rows[optimum]["ratio_random"])
+    # The loop settles on the lower code of the pair around the balance, so aim half a code above
+    ratios = [row["ratio_random"] for row in rows]
+    target = ratios[optimum] if optimum == len(ratios) - 1 else 0.5 * (ratios[optimum] + ratios[optimum + 1])
+    record["lowpass_gain_for_optimum"] = gain_now / math.sqrt(target)
     log(f"{length_m} m: P_LPF/P_band by code "
         + " ".join(f"{row['ratio_random']:.3f}" for row in rows))
     log(f"{length_m} m: balance code {code}{' (end stop)' if at_limit else ''}, low-pass gain "
