@@ -554,7 +554,10 @@ def model_figures(result, trained):
     figures["slicer_noise_mv_rms_50m"] = point["noise_mv_rms"]
     figures["input_noise_ua_rms_50m"] = point["input_noise_ua_rms"]
     figures["ber_exponent_50m"] = -point["log10_error_rate_estimate"]
-    figures["sensitivity_dbm_50m"] = point["sensitivity_dbm_estimate"]
+    if point["sensitivity_dbm_estimate"] is None:
+        say("no sensitivity estimate: the error rate stays above 1e-12 at 20 dB more power")
+    else:
+        figures["sensitivity_dbm_50m"] = point["sensitivity_dbm_estimate"]
     figures["clock_jitter_ps_rms"] = point["jitter_ps_rms"]
     figures["detector_fit_error_db"] = result["detector"]["error_db"]
     return figures

@@ -63,7 +63,13 @@ The gain follows the spread rule of the logic: the modulation amplitude over the
 
 For every code the model gives P_LPF/P_band of random data from its continuous spectrum, and the drift of the integrated plate voltage per word of 16 bits, k (P_LPF − P_band) T_word / C_plate, with k the detector's square-law coefficient. The drift is positive when the code must rise. The logic tables carry its mean over PRBS7, its mean over random data and the spread of one word on random data. The plate mismatch per word enters the tables with the sign of `det_swap` low.
 
-A decision integrates 32 words. The balance code is the first code whose random-data decision falls below the comparator offset, and it is flagged as an end stop when no code changes the sign. The model also reports the measured low-pass gain over the band gain (at 50 MHz) and the gain that would put the balance exactly on the optimum, which is how the filter's two gains were chosen. The low-pass gain G = 1.271 is the sinc² condition of "Gigabit Receiver over 1-mm SI-POF for Home Area Networks", Section II, equations 1 and 2, with the total power taken through the 0.5 Rb band path.
+A decision integrates 32 words. The balance code is the first code whose random-data decision falls below the comparator offset, and it is flagged as an end stop when no code changes the sign. The loop dithers between the two codes around the balance and settles on the lower one. The model therefore also reports the measured low-pass gain over the band gain (at 50 MHz) and the gain that would put the settled code on the optimum. To choose one gain for all corners, run the search over the model results of every corner:
+
+```
+python3 -m model.gain_search tt/model.json ss/model.json ff/model.json
+```
+
+It prints, for each length, the scale of the low-pass gain that gives the smallest worst distance between the settled code and the optimum, and that distance at every corner. The low-pass gain G = 1.271 is the sinc² condition of "Gigabit Receiver over 1-mm SI-POF for Home Area Networks", Section II, equations 1 and 2, with the total power taken through the 0.5 Rb band path.
 
 ## Budget and error rate
 
