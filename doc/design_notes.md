@@ -132,8 +132,10 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
 
-**Balance away from the eye optimum.** With the low-pass gain of the sinc² condition the balance sat at code 4 at 10 m and code 9 at 50 m at tt, against optima of 7 and 14. Raising the low-pass gain by 3.0 % over the measured 1.250 moves both balances onto their optima at tt within 1.7 codes at every corner. At 50 m no single gain serves both tt (optimum 14 on a top flat within 1.6 mV from code 9) and ss (a real peak at code 5), so the 50 m code row stays open at those corners.
+G_NOTE_PLACEHOLDER
 
-**Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run.
+**Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run. A noise run also stores nothing under a `save` list, so the deck lifts the list before the noise runs.
 
 **Chain deck memory.** Seventeen AC runs of the whole lane kept every node and took 3.5 GB. The deck now saves only the probed nodes and the plate currents.
+
+**Slicer offset ramp missed the threshold at ss.** The offset run set the DAC to the code that the DC transfer put at the threshold, extrapolated past the two measured codes across the DAC's carry at 64, and the slicer input sat 11 mV from zero, outside the ramp. The run now keeps the DAC at the measured code nearer the threshold, moves the photocurrent instead, and ramps over ±15 mV.
