@@ -310,7 +310,7 @@ def slicer_deck(setting, title, source, dac, trim, stop, step, measures):
         ".control", "run"] + measures + [".endc", ".end", ""])
 
 
-def measure_meas(log, names, what):
+def read_measures(log, names, what):
     values = {}
     for line in log.splitlines():
         parts = line.replace("=", " ").split()
@@ -357,7 +357,7 @@ def measure_aperture(setting, folder, dac, trim, steps=5):
         ]
         deck = slicer_deck(setting, "CITRAL slicer aperture", source, dac, trim, edge + 0.6e-9,
                            APERTURE_STEP, measures)
-        values = measure_meas(spice(deck, folder, "aperture"), ("decision", "clock_bit", "sense"), "aperture")
+        values = read_measures(spice(deck, folder, "aperture"), ("decision", "clock_bit", "sense"), "aperture")
         vectors = lane_measure.read_vectors(folder / "aperture.txt")
         values["waveform"] = (vectors["time"], vectors["vdiff"])
         return values["decision"] > half, values
