@@ -3,14 +3,13 @@
 import numpy as np
 
 
-def sample_matrix(waveform, bit_count, samples_per_bit):
-    """Sample of bit i at every delay m: waveform[(i*S + m) mod N]."""
+def sample_rows(waveform, bit_count, samples_per_bit):
+    """The waveform as one row a bit: rows[i, r] is sample r after the edge of bit i."""
     waveform = np.asarray(waveform, dtype=float)
     total = bit_count * samples_per_bit
     if waveform.size != total:
         raise ValueError(f"waveform has {waveform.size} samples, expected {total}")
-    index = (np.arange(bit_count)[:, None] * samples_per_bit + np.arange(total)[None, :]) % total
-    return waveform[index]
+    return waveform.reshape(bit_count, samples_per_bit)
 
 
 def plateau_centre(values, tolerance=1e-12):
@@ -45,9 +44,15 @@ def pattern_eye(waveform, bits, samples_per_bit):
     ones = bits == 1
     if ones.all() or not ones.any():
         raise ValueError("pattern needs both ones and zeros")
-    samples = sample_matrix(waveform, bits.size, samples_per_bit)
-    lowest_one = samples[ones].min(axis=0)
-    highest_zero = samples[~ones].max(axis=0)
+    # Delay m = q * S + r samples bit i at row i + q, column r
+    rows = sample_rows(waveform, bits.size, samples_per_bit)
+    lowest_one = np.empty(rows.size)
+    highest_zero = np.empty(rows.size)
+    for shift in range(bits.size):
+        rolled = np.roll(rows, -shift, axis=0)
+        window = slice(shift * samples_per_bit, (shift + 1) * samples_per_bit)
+        lowest_one[window] = rolled[ones].min(axis=0)
+        highest_zero[window] = rolled[~ones].max(axis=0)
     height = lowest_one - highest_zero
 
     # Find the centre and the mid level
@@ -76,7 +81,7 @@ def pattern_eye(waveform, bits, samples_per_bit):
         "level": float(level),
         "width_samples": int(width),
         "heights": height,
-        "levels": samples[:, centre],
+        "levels": np.roll(rows, -(centre // samples_per_bit), axis=0)[:, centre % samples_per_bit],
     }
 
 
@@ -116,21 +121,18 @@ def best_index(values):
     return int(np.argmax(values))
 
 
-OPTIMUM_TOLERANCE = 0.005
+# Eye heights on a 1/512 UI phase grid lie within 0.05 mV of a 1/1024 UI grid on
+# the measured chains, so two codes closer than this are not told apart.
+EYE_RESOLUTION_V = 1e-4
 
 
-def optimum_code(heights, widths, tolerance=OPTIMUM_TOLERANCE):
+def optimum_code(heights, resolution=EYE_RESOLUTION_V):
     """Code of the largest eye height.
 
-    Over-equalized codes often share the full-swing height to a fraction of
-    a millivolt, so heights within tolerance of the largest count as equal
-    and the widest of them wins. A further tie goes to the lowest code.
+    Codes within the model's eye resolution of the largest height are tied,
+    and the lower middle one of them is taken.
     """
     heights = np.asarray(heights, dtype=float)
-    widths = np.asarray(widths, dtype=float)
-    if heights.shape != widths.shape:
-        raise ValueError("heights and widths differ in length")
     best = heights[best_index(heights)]
-    limit = best - tolerance * abs(best)
-    candidates = np.nonzero(heights >= limit)[0]
-    return int(candidates[best_index(widths[candidates])])
+    tied = np.nonzero(heights >= best - resolution)[0]
+    return int(tied[(tied.size - 1) // 2])

@@ -370,3 +370,100 @@ def test_text_figures():
 def test_text_figures_rejects_missing_values(value):
     with pytest.raises(ValueError):
         lane_measure.text_figures({"eye_mv": value})
+
+
+# Slicer offset
+
+def slicer_ramp(offset, span=6e-3, cycles=40, delay=0.35e-9):
+    """Rising input ramp with the decision of every clock edge latched on q after delay."""
+    step = 5e-12
+    time = numpy.arange(0, (cycles + 4) * UI, step)
+    start, stop = 2 * UI, (2 + cycles) * UI
+    vdiff = numpy.interp(time, [start, stop], [-span, span])
+    edges = numpy.arange(1, cycles + 4) * UI + 0.1 * UI
+    clock = numpy.zeros_like(time)
+    q = numpy.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + UI / 2)] = VDD
+        decided = numpy.interp(edge, time, vdiff) > offset
+        q[(time >= edge + delay) & (time < edge + UI + delay)] = VDD if decided else 0.0
+    return time, vdiff, q, clock, start, stop
+
+
+@pytest.mark.parametrize("offset", [2.1e-3, -3.4e-3])
+def test_slicer_offset_known_answer(offset):
+    print(f"slicer offset of {offset * 1e3:+.1f} mV", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(offset)
+    found = lane_measure.slicer_offset(time, vdiff, q, clock, VDD, start, stop)
+    resolution = 12e-3 / 40
+    assert abs(found - offset) < resolution
+
+
+def test_slicer_offset_inverted_decisions_fail():
+    print("slicer offset with q inverted", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(1e-3)
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, vdiff, VDD - q, clock, VDD, start, stop)
+
+
+def test_slicer_offset_outside_ramp_fails():
+    print("slicer offset beyond the ramp", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(9e-3)
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, vdiff, q, clock, VDD, start, stop)
+
+
+def test_slicer_offset_falling_input_fails():
+    print("slicer offset on a falling ramp", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(1e-3)
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, -vdiff, q, clock, VDD, start, stop)
+
+
+def test_slicer_offset_garbled_input_fails():
+    print("slicer offset with a non-finite sample", flush=True)
+    time, vdiff, q, clock, start, stop = slicer_ramp(1e-3)
+    vdiff[100] = numpy.nan
+    with pytest.raises(ValueError):
+        lane_measure.slicer_offset(time, vdiff, q, clock, VDD, start, stop)
+
+
+# DC centre, plate currents and training summary
+
+@pytest.mark.parametrize("codes", [(45, 61), (61, 45)])
+def test_centre_dac_known_answer(codes):
+    print(f"centre DAC from codes {codes}", flush=True)
+    vdiff = [0.002 * (52.4 - code) for code in codes]
+    assert lane_measure.centre_dac(codes, vdiff) == 52
+    assert lane_measure.centre_dac(codes, [value + 0.02 for value in vdiff]) == 62
+    assert lane_measure.centre_dac(codes, [0.002 * (300 - code) for code in codes]) == 255
+
+
+def test_centre_dac_refuses_wrong_sign_and_garbage():
+    print("centre DAC refusals", flush=True)
+    with pytest.raises(ValueError):
+        lane_measure.centre_dac((45, 61), [-0.01, 0.02])
+    with pytest.raises(ValueError):
+        lane_measure.centre_dac((45, 45), [0.01, 0.02])
+    with pytest.raises(ValueError):
+        lane_measure.centre_dac((45, 61), [float("nan"), 0.02])
+
+
+def test_plate_mismatch_sign():
+    print("plate mismatch", flush=True)
+    assert lane_measure.plate_mismatch(5.02e-6, 5.0e-6, 5.0e-6, 5.0e-6) == pytest.approx(2e-8)
+    assert lane_measure.plate_mismatch(5.0e-6, 5.0e-6, 5.02e-6, 5.0e-6) == pytest.approx(-2e-8)
+    assert lane_measure.plate_mismatch(5.0e-6, 4.98e-6, 5.0e-6, 5.0e-6) == pytest.approx(2e-8)
+    with pytest.raises(ValueError):
+        lane_measure.plate_mismatch(5.0e-6, float("inf"), 5.0e-6, 5.0e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_training_in_both_orders(order):
+    print(f"worst of training runs, order {order}", flush=True)
+    runs = [{"code_error": 0, "settle_words": 1200, "settled": True, "locked": True, "adapt_timeout": False},
+            {"code_error": 2, "settle_words": 3900, "settled": False, "locked": False, "adapt_timeout": True}]
+    worst = lane_measure.worst_training(runs[::order])
+    assert worst == {"code_error": 2, "settle_words": 3900, "settled": 0, "locked": 0, "adapt_timeout": 1}
+    with pytest.raises(ValueError):
+        lane_measure.worst_training([])

@@ -130,6 +130,16 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Lane transient depends on the integration method (open).** The lane's AC response at its operating point agrees with the model within 0.05 dB from 1 MHz to 5 GHz, yet the transient eye at tt is 66.9 mV against the model's 98.8 mV. Runs of the same lane with the clock stopped give a TIA output swing of 24 mV pp with gear at 20 ps steps and 12 mV pp with trapezoidal integration at 5 ps, against about 28 mV from the AC gain, and the slicer input differs between them by a large part of the eye. The lane bench keeps gear at 20 ps, and the eye and agreement rows stay open until the cause is found.
 
+**Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
+
+**Balance away from the eye optimum (open).** With one low-pass gain for all corners the settled code cannot sit within one code of the eye-height optimum at every corner, because the optimum moves with the corner more than the balance does. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. The gain search over the three corners (`python3 -m model.gain_search`) puts the best gain within 0.5 % of the drawn 1.322 for both lengths, and leaves the settled code 2.0 codes from the optimum at 10 m and 2.6 codes at 50 m at the worst corner. The filter keeps its drawn gains.
+
+**Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run. A noise run also stores nothing under a `save` list, so the deck lifts the list before the noise runs.
+
+**Chain deck memory.** Seventeen AC runs of the whole lane kept every node and took 3.5 GB. The deck now saves only the probed nodes and the plate currents.
+
+**Slicer offset ramp missed the threshold at ss.** The offset run set the DAC to the code that the DC transfer put at the threshold, extrapolated past the two measured codes across the DAC's carry at 64, and the slicer input sat 11 mV from zero, outside the ramp. The run now keeps the DAC at the measured code nearer the threshold, moves the photocurrent instead, and ramps over ±15 mV.
+
 ## Benches
 
 **Residual offset at the DAC's major carries (open).** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is in the front end, so it was left as it is here.
