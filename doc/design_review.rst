@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - The input DAC reached only 223 µA, while the 75 % crossing at 10 m needs about 310 µA. Calibration found one crossing and set the threshold 119 mV below the centre without a flag.
      - High
      - 2 µA steps against a 64 µA pedestal (−64 to +446 µA). One crossing or none raises the calibration-failed flag.
-     - Logic bench cases at 10 and 50 m with ±40 µA offsets and a one-sided table. The DAC sweep at ss that sinks 350 µA is not a bench yet (pending ``review_r2``); a design run sank 366 µA at code 207.
+     - Logic bench cases at 10 and 50 m with ±40 µA offsets and a one-sided table. ``dac`` bench, row ``dac_top`` (the threshold at the top code at least 350 µA at −20 and 85 °C, every corner).
    * - R3
      - With G = 1.524, the low-pass power exceeds the band power at every code at 50 m, so the code ran to its end stop and the no-light time-out fired with light present.
      - High
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - One code at 50 m moves the detector difference by about 1e-5 of the standing current, far below detector mismatch and comparator offset, so single one-bit decisions never moved the code.
      - High
      - Detector inputs and outputs are swapped together every word into an integrating capacitor, with one decision every 32 words and the standing current cancelled.
-     - Integrated difference against the residual at tt in the adaptation block's design runs (3.3× at the lowest 50 m amplitude). The 30-sample mismatch run is not built yet (pending ``review_r4_r5``).
+     - ``review_s3`` bench: opposite decisions for a detector difference and its opposite on the transistor comparator, with and without 2 µA of detector mismatch (the mismatch case fails at ss, row ``review_s3_mismatch_decision``). The 30-sample mismatch run is not built yet (pending ``review_r4_r5``).
    * - R5
      - A DC level at the detector inputs adds (G² − 1)·V² to the difference, so 6 mV of offset moved the balance by about 4 codes at 50 m.
      - Medium
@@ -40,8 +40,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
    * - R6
      - The low-pass pole follows R·C of res_high_po and MIM, which spreads from 0.76× to 1.29×, so the balance moved by 5 to 6 codes.
      - High
-     - ``rc_timer`` measures R·C in ``word_clk`` periods and sets a 3-bit ``rc_trim`` on both poles.
-     - Not built yet (pending ``rc_timer``). Design runs of the filter found the trims that bring both poles within 5 %: 4 at tt, 2 at ss, 7 at ff.
+     - ``rc_timer`` measures R·C in ``word_clk`` periods and sets a 4-bit ``rc_trim`` on both poles (first built with 3 bits).
+     - ``rc_timer`` and a 4-bit trim found by the logic on its ramps (P2). ``model`` bench rows ``filter_pole_lp`` and ``filter_pole_band`` at the trim found.
    * - R7
      - The bench clock was placed at the eye centre without the clock buffer and StrongARM delay, up to 0.65 UI at ss.
      - High
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - A TIA sized at tt gives about 430 MHz at ss, because res_high_po is about 17 % higher there.
      - High
      - R_F is sized at ss. The postamplifier's 6 dB step, set from the calibration spread, keeps 10 m linear.
-     - ``tia`` bench at ss. The postamplifier large-signal bench with the 10 m waveform is not built yet (pending ``review_r9``).
+     - ``tia`` bench at ss. ``swing`` bench, row ``postamp_compression_10m`` (the model's 10 m photocurrent at the top CTLE code and low gain, at most 1 dB of compression). High gain at 10 m is not run.
    * - R10
      - A sign table on transistors for every code and length cost about 2.4 CPU hours a corner.
      - Medium
@@ -76,9 +76,94 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - No signal was defined to fire the adaptation comparator, so with ``word_clk`` on its clock the logic read the same value every time.
      - High
      - The logic drives ``cmp_strobe`` at the end of word 32, the comparator latches its result, and the logic reads it before the next ``int_rst``.
-     - Logic bench (strobe and read order). One decision with the logic's waveforms on the transistor comparator is not built yet (pending ``review_s3``).
+     - Logic bench (strobe and read order). ``review_s3`` bench: one decision of the transistor comparator on the logic's control waveforms, row ``review_s3_decision``.
    * - S4
      - A bring-up at half speed trims the filter for 625 Mb/s and keeps that trim after a change to full speed, so the code settles about four codes low at 50 m.
      - Medium
      - The rate is selected before the trim starts, the expected count scales with it, and the trim repeats at every rate change.
-     - Not built yet (pending ``rc_timer`` and ``half_rate``): the trim, half-rate mode and a logic test that starts at half speed and changes to full.
+     - Logic bench case that starts at half speed and changes to full, with the trim repeated at the scaled count. The half-rate lane is not built (pending ``half_rate``).
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed by reading every block, bench, the logic and the model, and by short runs. Cases L1 to L9 are its findings. A second reading of the changed plan, and a drawing test of the kit's devices, added the plan changes P1 to P4. Figures in the last column are in the results table of the README, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The kit's plain pad diodes at ``pd`` made every transient ill-conditioned. At tt a 25 µA photocurrent step moved ``tia_out`` by 3.3 mV (trapezoidal) or 4.0 mV (gear) where two operating points give 12.2 mV, and the lane's eye followed the integration method. At ss the compared window also started before the DAC reference and the pedestal mirror had settled after ``rstb``.
+     - High
+     - The pad ESD is the bench's, as the kit's ``_esd`` diodes at 65 µm² each. The lane integrates by the trapezoidal rule with at most 20 ps a step, and compares from 103 ns after ``rstb``, past the 100 ns wake time, because at ss the DAC reference settles 80 ns after ``rstb``.
+     - ``tia`` bench, row ``tia_step_error`` (a 25 µA step at 20 ps and 4 ps against two operating points, at most 5 %) at tt, ss and ff. ``lane`` bench, rows ``eye_height_50m`` and ``model_agreement``.
+   * - L2
+     - The model took a comparator offset and a slicer offset of 0.0, a default 1 pF integrator, and the nominal DAC step where a DC transfer was missing, so no offset could fail an adaptation row.
+     - High
+     - The comparator offset (a fixed-seed mismatch run), the slicer offset (a slow ramp in the lane), the plate capacitance and the DC transfer are measured on transistors at the corner, and the model stops on any missing input.
+     - ``model`` bench at every corner. Unit tests that remove each input in turn and expect a failure.
+   * - L3
+     - A detector mismatch of about 0.66 µA moved a 35 fF plate out of its cascode's headroom within one word at ss.
+     - Medium
+     - 6 by 6 µm plates (185 to 202 fF with the swap running), the reset shorts the plates only, and the plate cascodes are resized.
+     - ``review_s3`` bench, row ``review_s3_plate_margin`` (at least 50 mV of cascode margin through a decision with 2 µA of mismatch, a little over 3σ). The 30-sample ``review_r4_r5`` run is not built.
+   * - L4
+     - The logic bench's comparator was a random draw on each strobe, so holding ``int_rst`` high or freezing ``det_swap`` left the bench passing.
+     - High
+     - The stand-in integrates the table's drift only while ``int_rst`` is low, adds the mismatch with the sign of ``det_swap``, decides on the strobe, and fails on a strobe that overlaps ``int_rst`` or on unequal words in the two swap states.
+     - ``logic`` bench. The planted fault ``det_swap_per_decision`` is caught by ``logic_bench``.
+   * - L5
+     - ``no_light`` was ORed into ``adapt_timeout``, so deleting the 8192-word counter passed.
+     - Medium
+     - Two separate flags. A bench case with a comparator that alternates every decision never steps under the ±4 vote.
+     - ``logic`` bench: ``adapt_timeout`` rises 8192 words after the adaptation starts with ``no_light`` low.
+   * - L6
+     - The balance sat at code 4 at 10 m and code 9 at 50 m against eye optima of 6 to 7 and 14 at tt, and the logic was judged on hand-made tables whose optimum sat on their own balance.
+     - High
+     - The optimum is the largest noise-free eye with each code at its own centre, ties within 0.1 mV. The 4-bit trim, the settled code between the last two reversals, and a low-pass gain for each postamplifier gain (both 1.322 after a search over the corners). The ``model`` bench trains the logic at every corner on its own tables, over PRBS7 and three seeds, with flag rows.
+     - ``model`` bench, rows ``adapt_code_*``, ``adapt_words_*`` and the flag rows. Not met: the optimum moves with the corner more than the balance does (see N1), so the code rows stay pending.
+   * - L7
+     - The slicer's aperture run drove it from E sources through 200 Ω, and the detector sweep held the detector's output at 0.45 vdd, unlike the lane.
+     - Medium
+     - The aperture is found in the lane with the postamplifier driving the slicer, and the detector sweep is loaded by the comparator's input as in the lane.
+     - ``model`` bench (``clock_delay_ps``, ``detector_fit_model``), ``lane`` bench row ``sample_error_ui``.
+   * - L8
+     - The model estimated 1e-11.7, 1e-10.3 and 1e-10.5 at 50 m at tt, ss and ff, with 3.5 µA rms referred to the photodiode. The TIA's own inverters gave 59 % of the in-band noise at tt (77 % at ss), the DAC, pedestal and reference 2.7 %.
+     - High
+     - The TIA amplifier is doubled and R_F raised 1.33×, which keeps the bandwidth and refers the CTLE and postamplifier noise lower. The model integrates the noise at each code through the slicer's aperture.
+     - ``make noise`` at tt, ss and ff. ``model`` bench row ``error_rate_50m`` (the estimate at the trained 50 m code at most 1e-12, with 5 ps rms jitter).
+   * - L9
+     - The calibration bench assumed 2 words of latency against the lane's 3.5, ``idle`` passed through one flop, and the eye plot was 268 kB.
+     - Low
+     - The stand-in's DAC-to-word latency is 4 words and the calibration waits 6, ``idle`` passes two flops, and every plot is under 100 kB.
+     - ``logic`` bench, and a case with a calibration wait shorter than the latency, which fails.
+   * - P1
+     - The optimum was judged at the lane's sampling phase and with a 0.5 % tie.
+     - High
+     - Each code at its own eye centre, ties only within the model's 0.1 mV eye resolution.
+     - ``model`` bench prints the optimum and the balance at both lengths and every corner.
+   * - P2
+     - 12 % trim steps alone left up to 1.2 codes of balance error.
+     - Medium
+     - ``rc_trim`` has 4 bits, found by successive approximation on ``rc_timer`` with the rate selected first. The settled code is the middle of the last two reversals.
+     - ``model`` bench rows ``filter_pole_lp`` and ``filter_pole_band`` (at most 5 % at the trim found). The low-pass row is missed at tt and ss, and the trim reaches code 0 at ss and 15 at ff, so it has no range margin.
+   * - P3
+     - The plan stepped on every decision, so an alternating comparator settled and never timed out.
+     - Medium
+     - The ±4 vote count, reversals counted in code steps.
+     - ``logic`` bench adaptation time-out case.
+   * - P4
+     - Pad diodes in the drawn front end either corrupt the transient or fail LVS.
+     - High
+     - The 150 fF pad belongs to the bench, with ``_esd`` diodes.
+     - Every bench that drives ``pd`` holds the pad pair. ``rx_frontend`` holds no diode.
+   * - N1
+     - At 50 m the eye optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak, while the balance moves only from 13 to 9. No single low-pass gain puts the settled code within one code of the optimum at every corner (2.0 codes at 10 m and 2.6 codes at 50 m remain at the best gain).
+     - High
+     - None yet. A balance target that tracks the corner would change the architecture and needs its own review.
+     - ``model`` bench rows ``adapt_code_10m`` and ``adapt_code_50m``, and ``python3 -m model.gain_search``.

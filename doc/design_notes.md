@@ -10,9 +10,13 @@ Each note records a design failure met while the first cut of the lane was built
 
 **ESD capacitance short.** Diodes of 50 µm² gave 78 fF. They are now 100 µm² each, 155 fF at 0.87 V.
 
+**Pad diodes corrupt the transient.** With the kit's plain `diode_pw2nd_05v5` and `diode_pd2nw_05v5` at `pd`, a 25 µA photocurrent step moved `tia_out` by 3.3 mV with trapezoidal integration and 4.0 mV with gear, against 12.2 mV between two operating points, and a lane whose AC matched the model within 0.05 dB gave a transient eye a third smaller. Their tiny internal series resistance leaves the matrix at `pd` ill-conditioned. The pad now belongs to the bench, as the kit's `_esd` diodes of 65 µm² each (1.54 times the area inside, no series resistance), and the `tia` bench's step row holds the transient to its operating points at 20 ps and 4 ps steps.
+
 **ib_dac slope.** The first weights of the constant-gm and Vgs/R currents left a slope of +3.7 % from −20 to 85 °C, because the start-up current into the Vgs/R loop rises with temperature. After refitting, the slope is −1.8 % at tt.
 
-**DAC gain error (open).** The DAC sinks about 4 % more than its nominal 2 µA a code, because each binary branch is one device of its own width and falls in another model width bin. Calibration absorbs it. Equal unit cells would remove it.
+**DAC steps at the major carries.** Each binary branch of the DAC was one device of its own width, in its own model width bin. The DAC sank about 4 % more than 2 µA a code, and at tt the steps from code 31 to 32, 63 to 64 and 127 to 128 were 5.3, 5.9 and 6.6 µA against 1.8 µA elsewhere, which left the offset bench's worst sample at 11.98 mV. Every bit is now a number of equal unit devices, and the largest step is 2.3 µA against 2.0 µA.
+
+**DAC top short at ss.** With units equal to the reference's 0.5 µm, the top code's threshold fell to 340 µA at ss and 85 °C, because `ib_dac` runs 16 % low there. The units are 0.53 µm (356 µA at ss, 2.00 µA a code at tt). Units of 0.55 µm fall into another width bin and gave 342 µA.
 
 **Replica reference slow after power-up.** The first replica output filter (10 kΩ, 1 pF, 16 MHz) left ``rep_out`` about 6 mV short 50 ns after ``rstb`` rose, which drifted the slicer input by up to 28 mV through the first 60 bits of the tt lane run and closed the measured eye. The filter resistor is now 2.5 kΩ (64 MHz), which settles within 25 ns.
 
@@ -128,7 +132,9 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Detector sweep at the wrong bias.** The first detector sweep held the detector's gates at 0.9 V and read the output current with the wrong sign, so the model found no square law. The sweep now takes the common mode from the filter's own ``vbias`` and holds the output at the integrator's reset level (0.45 vdd).
 
-**Lane transient depends on the integration method (open).** The lane's AC response at its operating point agrees with the model within 0.05 dB from 1 MHz to 5 GHz, yet the transient eye at tt is 66.9 mV against the model's 98.8 mV. Runs of the same lane with the clock stopped give a TIA output swing of 24 mV pp with gear at 20 ps steps and 12 mV pp with trapezoidal integration at 5 ps, against about 28 mV from the AC gain, and the slicer input differs between them by a large part of the eye. The lane bench keeps gear at 20 ps, and the eye and agreement rows stay open until the cause is found.
+**Lane transient depends on the integration method.** The lane's transient eye at tt was 66.9 mV against the model's 98.8 mV, and its TIA swing changed with the integration method. The cause was the pad diodes (see Front end and bias). With the pad in the bench the eye at tt agrees with the model within 0.1 %, trapezoidal and gear integration differ by at most 2.2 mV at the slicer input, and the lane runs trapezoidal at 20 ps, which costs 24 % less CPU than gear.
+
+**Lane window before the chain settled at ss.** At ss the first compared bits sat up to 40 mV off, because `ib_dac` and the pedestal mirror gate settle 76 and 82 ns after `rstb` (15.6 mV and 50 mV away at 60 ns). In the product the sequencer waits 64 words before it raises `en`, so the lane now compares from 103 ns after `rstb`, past the 100 ns wake time, instead of slowing the reference.
 
 **Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
 
@@ -142,7 +148,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 ## Benches
 
-**Residual offset at the DAC's major carries (open).** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is in the front end, so it was left as it is here.
+**Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV.
 
 **Search state lost between runs.** Vectors made with `let` belong to the plot of the analysis that was current, so the first wake deck lost its supply level and band after the first transient. Both decks now keep their state in the first operating-point plot (`op1`), carry each run's result back in a shell variable, and drop the run's plot before the next one.
 
