@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model logic gmid noise start plots clean
+.PHONY: all venv rtl test signoff check lane model logic gmid noise start crossed review_s1 plots clean
 
 all: rtl
 
@@ -63,6 +63,15 @@ noise: venv
 # front-end settling after en rises
 start: venv
 	$(PYTHON) tools/start.py
+
+# crossed corners of the short benches, recorded in the design notes
+crossed: venv rtl
+	signoff sim tools/crossed.toml tia ctle bias dac wake swing review_s3 \
+	  --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --out build/crossed
+
+# lane trained at -20 C and run at 85 C with the codes held
+review_s1: venv rtl
+	signoff sim tools/review.toml review_s1 --corner tt --out build/review_s1
 
 clean:
 	rm -rf build

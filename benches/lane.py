@@ -683,11 +683,68 @@ def model_pass(measure, work, name, run_name, setting):
     return model_dir, result
 
 
+def train_at(setting, work, run_name):
+    """Measure the blocks, trim, run the model and train the logic at one corner."""
+    # Pass 1 at the middle trim, for the timer ramps and the tables of the trim
+    ramps = trim_measure.rc_ramps(setting, work / "runs" / "rc_timer")
+    say("rc_timer ramps, ns: " + " ".join(f"{ramp * 1e9:.0f}" for ramp in ramps))
+    measure, scalars = measure_blocks(setting, work, FIRST_TRIM, ramps)
+    model_dir, result = model_pass(measure, work, f"model_trim{FIRST_TRIM}", run_name, setting)
+    trim = find_trim(model_dir, work)
+    say(f"the logic trimmed the filter to rc_trim {trim}")
+
+    # Pass 2 at the trim found, then the full training
+    if trim != FIRST_TRIM:
+        measure = remeasure_filter(setting, work, measure, trim)
+        model_dir, result = model_pass(measure, work, f"model_trim{trim}", run_name, setting)
+    trained = train_all(model_dir, work)
+    figures = {"rc_trim": trim}
+    figures.update(pole_errors(setting, work, trim))
+    figures.update(model_figures(result, trained))
+    figures["slicer_offset_mv"] = abs(scalars["slicer_offset_v"]) * 1e3
+    figures["comparator_offset_mv"] = abs(scalars["comparator_offset_v"]) * 1e3
+    figures["plate_capacitance_ff"] = scalars["plate_capacitance_f"] * 1e15
+    figures["clock_delay_ps"] = scalars["clock_delay_s"] * 1e12
+    figures["slicer_aperture_ps"] = scalars["slicer_aperture_s"] * 1e12
+    traces = {f"{length} m": trained[length]["first"]["trace"] for length in LENGTHS}
+    plots.training_png(model_dir / "training.png", traces,
+                       f"CTLE code in training on the model, PRBS7, {setting['SIGNOFF_CORNER']}")
+    return figures, trained, result, scalars
+
+
+def at_temperature(setting, work, temp):
+    """The corner's setting with its header moved to another temperature."""
+    lines = pathlib.Path(setting["SIGNOFF_HEADER"]).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".temp"]]
+    if len(found) != 1:
+        raise BenchError(f"{setting['SIGNOFF_HEADER']}: expected one .temp line, found {len(found)}")
+    lines[found[0]] = f".temp {temp}"
+    work.mkdir(parents=True, exist_ok=True)
+    header = work / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return dict(setting, SIGNOFF_HEADER=str(header), SIGNOFF_TEMP=str(temp))
+
+
+def cold_hot(setting, work, run_name):
+    """Train at -20 C, then run the lane at 85 C with every code and the trim held."""
+    cold = at_temperature(setting, work / "cold", -20)
+    hot = at_temperature(setting, work / "hot", 85)
+    _, trained, _, _ = train_at(cold, work / "cold", run_name + ", trained at -20 C")
+    codes = {length: trained[length]["first"] for length in LENGTHS}
+    say("codes trained at -20 C: " + ", ".join(
+        f"{length} m dac {codes[length]['dac']} code {codes[length]['code']} trim {codes[length]['rc_trim']}"
+        for length in LENGTHS))
+
+    # place the bench clock by the model at 85 C, then hold the cold codes
+    _, _, result, scalars = train_at(hot, work / "hot", run_name + ", model at 85 C")
+    return lane_run(hot, work / "hot", codes, result, scalars)
+
+
 def main():
     runner.PREFIX = "lane"
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("model", "lane"):
-        print("usage: lane.py model|lane", file=sys.stderr)
+    if mode not in ("model", "lane", "cold_hot"):
+        print("usage: lane.py model|lane|cold_hot", file=sys.stderr)
         return 2
     started = time.time()
     try:
@@ -695,31 +752,10 @@ def main():
         work = pathlib.Path(setting["SIGNOFF_DIR"])
         run_name = f"the {mode} bench at {setting['SIGNOFF_CORNER']}"
 
-        # Pass 1 at the middle trim, for the timer ramps and the tables of the trim
-        ramps = trim_measure.rc_ramps(setting, work / "runs" / "rc_timer")
-        say("rc_timer ramps, ns: " + " ".join(f"{ramp * 1e9:.0f}" for ramp in ramps))
-        measure, scalars = measure_blocks(setting, work, FIRST_TRIM, ramps)
-        model_dir, result = model_pass(measure, work, f"model_trim{FIRST_TRIM}", run_name, setting)
-        trim = find_trim(model_dir, work)
-        say(f"the logic trimmed the filter to rc_trim {trim}")
-
-        # Pass 2 at the trim found, then the full training
-        if trim != FIRST_TRIM:
-            measure = remeasure_filter(setting, work, measure, trim)
-            model_dir, result = model_pass(measure, work, f"model_trim{trim}", run_name, setting)
-        trained = train_all(model_dir, work)
-        figures = {"rc_trim": trim}
-        figures.update(pole_errors(setting, work, trim))
-        figures.update(model_figures(result, trained))
-        figures["slicer_offset_mv"] = abs(scalars["slicer_offset_v"]) * 1e3
-        figures["comparator_offset_mv"] = abs(scalars["comparator_offset_v"]) * 1e3
-        figures["plate_capacitance_ff"] = scalars["plate_capacitance_f"] * 1e15
-        figures["clock_delay_ps"] = scalars["clock_delay_s"] * 1e12
-        figures["slicer_aperture_ps"] = scalars["slicer_aperture_s"] * 1e12
-        traces = {f"{length} m": trained[length]["first"]["trace"] for length in LENGTHS}
-        plots.training_png(model_dir / "training.png", traces,
-                           f"CTLE code in training on the model, PRBS7, {setting['SIGNOFF_CORNER']}")
-
+        if mode == "cold_hot":
+            figures = cold_hot(setting, work, run_name)
+        else:
+            figures, trained, result, scalars = train_at(setting, work, run_name)
         if mode == "lane":
             codes = {length: trained[length]["first"] for length in LENGTHS}
             figures.update(lane_run(setting, work, codes, result, scalars))
