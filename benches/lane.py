@@ -200,6 +200,8 @@ def measure_chain(setting, folder, trim, full=True):
                 # each noise run ends on its total plot, after its spectrum plot
                 deck.append("setplot previous")
                 deck.append(f"wrdata noise_code{code}_gain{gain}.txt onoise_spectrum")
+                # free every plot, because the noise plots of 32 runs grew to 8 GB
+                deck.append("destroy all")
     deck += [".endc", ".end", ""]
     log = spice("\n".join(deck), folder, "chain" if full else "filter")
 
