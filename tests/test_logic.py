@@ -171,3 +171,18 @@ def test_training_refuses_a_garbled_table(tmp_path):
     path.write_text(TABLE_50M.read_text().replace("low_na 16700", "low_na"))
     with pytest.raises(train.TableError):
         train.train(path, tmp_path)
+
+
+def test_settle_figures_of_a_run_that_stops_outside_the_band():
+    # A run that stopped 256 words after lock with the code four away from the optimum
+    # must not read as settled within the word limit.
+    print("checking the settle figures of a short run that ends off the optimum")
+    trace = [(0, 0), (1500, 8), (2200, 10), (2600, 11)]
+    figures = train.settle_figures(trace, 15, 1500, 12288)
+    assert figures["settle_words"] == 12289
+    assert figures["bringup_words"] == 12289
+    inside = train.settle_figures([(0, 0), (1500, 8), (2200, 12), (2600, 14)], 15, 1500, 12288)
+    assert inside["settle_words"] == 1100
+    assert inside["bringup_words"] == 2600
+    assert train.settle_figures(trace, 15, -1, 12288)["settle_words"] == 12289
+

@@ -199,15 +199,20 @@ def train(tables_path, work_dir, data="prbs7", seed=1, stop_after_trim=False, of
     }
     summary.update(flags)
 
-    # Settle figures once the adaptation has run
-    if result["adapt_start"] >= 0:
-        summary["settle_words"] = settle_words(trace_from(trace, result["adapt_start"]), table["optimum"],
-                                               result["words"] - result["adapt_start"])
-        summary["bringup_words"] = settle_words(trace, table["optimum"], result["words"])
-    else:
-        summary["settle_words"] = result["words"] + 1
-        summary["bringup_words"] = result["words"] + 1
+    summary.update(settle_figures(trace, table["optimum"], result["adapt_start"], words))
     return summary
+
+
+def settle_figures(trace, optimum, adapt_start, bound):
+    """Settle words from the adaptation start and from reset release.
+
+    The run stops soon after lock, so a code that ends outside the band reports the run's
+    word bound plus one, never the shorter length of the run.
+    """
+    if adapt_start < 0:
+        return {"settle_words": bound + 1, "bringup_words": bound + 1}
+    return {"settle_words": settle_words(trace_from(trace, adapt_start), optimum, bound),
+            "bringup_words": settle_words(trace, optimum, bound)}
 
 
 def main():
