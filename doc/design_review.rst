@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - The DAC reference was constant-gm, which rises with absolute temperature. A code trained at −20 °C gives 59 µA instead of 41.7 µA at 85 °C (43 mV at the slicer).
      - High
      - ``ib_dac`` comes from a sum of a PTAT and a CTAT current with a small temperature slope, so a held code keeps its threshold.
-     - ``bias`` bench, row ``dac_reference_drift`` (at most 5 % from −20 to 85 °C) at tt, ss and ff: 1.8, 0.2 and 2.0 %, where the constant-gm outputs change by about 26 %. A lane run that trains cold and runs hot is not built yet (pending ``review_s1``).
+     - ``bias`` bench, row ``dac_reference_drift`` (at most 5 % from −20 to 85 °C) at tt, ss and ff: 1.8, 0.2 and 2.0 %, where the constant-gm outputs change by about 26 %. ``make review_s1`` trains at −20 °C and runs the transistor lane at 85 °C with every code and the trim held (tt, schematic): with DAC 61, code 10 and trim 6 at 50 m it compared 160 bits with 0 errors and an eye of 132.7 mV against the model's 133.0 mV. That run was made before the last change of the rc_timer's plates.
    * - S2
      - On random data one decision covers 512 bits, so one code from balance the sign is wrong about 30 % of the time, and the four-reversal rule could freeze the code two codes away.
      - Medium

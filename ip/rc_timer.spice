@@ -42,9 +42,11 @@ XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * geometry, so the ramp time follows the filter poles over the trim codes. The node's
 * parasitics, five times over less the ramp node's own, are copied by small plates. These
 * spread more over the corners than one large plate would, and that puts the ramp on the
-* codes that the filter poles need at ss and ff (code 0 and 15).
+* codes that the filter poles need at ss and ff.
+* Five of the 29 plates were added after the detectors and the comparator were resized,
+* when both poles sat 5 % low at tt at the trim found.
 XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 m=24
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 m=29
 Xt0 ramp rc_trim0 vss timer_trim_bit side=2.409 copies=5
 Xt1 ramp rc_trim1 vss timer_trim_bit side=3.469 copies=5
 Xt2 ramp rc_trim2 vss timer_trim_bit side=4.968 copies=5

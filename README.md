@@ -1,6 +1,6 @@
 # CITRAL
 
-CITRAL is a 1.25 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V, for the electrical side of a low-cost optical module on 10 to 50 m of graded-index PMMA polymer fibre. It takes the photocurrent of an external photodiode at its input pad and delivers 16-bit words at 78.125 MHz. A shunt-feedback TIA with a matched replica and an input DAC feeds a source-degenerated CTLE, a two-stage postamplifier and a StrongARM slicer on a bench clock. A TSPC 1:8 demultiplexer and SystemVerilog logic build the words. The CTLE is adapted by spectrum balancing: the power of the postamplifier output through a low-pass at 0.2 times the bit rate is compared with its power through a band path, and the logic integrates the sign into the CTLE code.
+CITRAL is a 1.25 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V, for the electrical side of a low-cost optical module on 10 to 50 m of graded-index PMMA polymer fibre. It takes the photocurrent of an external photodiode at its input pad and delivers 16-bit words at 78.125 MHz. A shunt-feedback TIA with a matched replica and an input DAC feeds a source-degenerated CTLE, a two-stage postamplifier and a StrongARM slicer on a bench clock. A TSPC 1:8 demultiplexer and SystemVerilog logic build the words. The CTLE is adapted by spectrum balancing: the power of the postamplifier output through a low-pass at 0.2 times the bit rate is compared with its power through a band path, and the logic integrates the sign into the CTLE code. An `rc_timer` lets the logic trim both filter poles to the bit rate at bring-up. The pad's ESD diodes belong to the bench photodiode, not to the front end.
 
 ```
  photodiode ─ pad ─┬─ TIA ───────────┐                                          bench clock
@@ -8,34 +8,53 @@ CITRAL is a 1.25 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V, for the ele
                input DAC replica TIA ┘ (code[3:0]) (gain)│     ▲        ▲      ├─ word_clk
                                                          │     └─ clock_buffer (runs from rstb)
                                                          └─ adapt_filter ─ power_detector x2 ─ adapt_comparator
- logic (word_clk): final 1:2, word register, bring-up, DC calibration, gain choice, CTLE adaptation
+ logic (word_clk): final 1:2, word register, sequencer, RC trim (rc_timer), DC calibration, gain choice,
+                  CTLE adaptation, PRBS checker, registers
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations. Nothing is extracted from a layout yet. The lane figures come from `signoff sim signoff/citral.toml lane --corner C` (the `lane` bench of `benches/lane.py`), which compares 160 PRBS7 bits after 40 bits of settling at each corner. A run of 160 bits proves no low error rate. The model's error-rate estimates in `model.json` assume the integrated noise of the chain's `.noise` run and 5 ps rms of clock jitter.
+Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The lane rows, the model rows at ss and every other bench come from one `signoff run signoff/citral.toml` and one `signoff sim signoff/citral.toml lane --corner ss`, both made before the last change of the rc_timer's plates. That change moved the trim found at tt from 6 to 5 and at ff from 15 to 14 and left ss at 0, and the model rows at tt and ff come from `signoff sim signoff/citral.toml model --corner tt` and `--corner ff` after it. The `lane` bench compares 160 PRBS7 bits through 50 m after 104 bits of settling at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture and 5 ps rms of clock jitter.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | transistor lane, schematic |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 66.9 mV | 51.7 mV | 46.6 mV | transistor lane, schematic |
-| Eye height at the slicer input, 50 m | | 98.8 mV | 111.8 mV | 71.9 mV | model |
-| Model against transistor eye | ≤ 20 % | 47.6 % | 116 % | 54.4 % | lane bench |
-| Sampling instant minus model eye centre | ≤ 0.1 UI | 0.002 UI | 0.002 UI | 0.002 UI | lane bench, schematic |
-| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.3 UI | 21.2 UI | transistor lane, schematic |
-| Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 11.1 pJ/bit | 9.4 pJ/bit | 14.6 pJ/bit | transistor lane, schematic |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 1 | 9 | model, logic in Icarus |
-| Adapted code from the eye optimum, 50 m | ≤ 1 code | 4 | 4 | 1 | model, logic in Icarus |
-| Words to settle within one code, 10 m | < 4096 | 1311 | 1567 | never | model, logic in Icarus |
-| Words to settle within one code, 50 m | < 4096 | never | never | 1439 | model, logic in Icarus |
-| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 53.7 dBΩ | 55.3 dBΩ | 52.4 dBΩ | `tia` bench, schematic |
-| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 826 MHz | 824 MHz | 981 MHz | `tia` bench, schematic |
-| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 0.92 dB | 1.22 dB | 0.47 dB | `ctle` bench, schematic |
-| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.19 dB | 9.65 dB | 7.64 dB | `ctle` bench, schematic |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, RTL in Icarus |
-| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.8 % | 0.2 % | 2.0 % | `bias` bench, schematic |
+| Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, schematic |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 140.9 mV | 183.1 mV | 93.9 mV | `lane`, transistor lane, schematic |
+| Eye height at the slicer input, 50 m, trained code | | 140.9 mV | 184.4 mV | 93.8 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 0.03 % | 0.66 % | 0.13 % | `lane` |
+| Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, schematic |
+| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.5 UI | 21.9 UI | 21.3 UI | `lane`, schematic |
+| Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 14.0 pJ/bit | 11.6 pJ/bit | 19.5 pJ/bit | `lane`, schematic |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 3 | 2 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Adapted code from the eye optimum, 50 m | ≤ 1 code | 2 | 2 | 0 | same |
+| Words to settle within one code, 10 m | < 4096 | 1857 | never | never | same |
+| Words to settle within one code, 50 m | < 4096 | never | never | 769 | same |
+| Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
+| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 1.71, 1.08 % (trim 5) | 6.14, 2.83 % (trim 0) | 0.64, 0.51 % (trim 14) | `model`, schematic |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.018 dB | 0.123 dB | 0.044 dB | `model`, schematic sweep |
+| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-16.5 | 1e-19.4 | 1e-16.6 | `model` estimate |
+| Noise at the slicer input, 50 m, and referred to the photodiode | | 8.61 mV, 2.83 µA rms | 10.28 mV, 2.43 µA rms | 5.73 mV, 2.79 µA rms | `model`, `.noise` |
+| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.0 dBm | −11.5 dBm | −11.0 dBm | `model` estimate |
+| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.7 dBΩ | 58.2 dBΩ | 55.0 dBΩ | `tia`, schematic |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 830 MHz | 855 MHz | 693 MHz | `tia`, schematic |
+| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.002 % | 0.002 % | 0.002 % | `tia`, schematic |
+| Replica loop phase margin | ≥ 45° (plan) | 79.4° | 74.7° | 87.0° | `tia`, schematic |
+| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | | 1.22 dB | | `ctle`, schematic |
+| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | | 9.65 dB | | `ctle`, schematic |
+| Offset at the slicer input after trim, worst of 30 mismatch samples | ≤ 12 mV | 6.05 mV | | | `offset`, schematic with mismatch |
+| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | | 39.9 ns | | `wake`, schematic |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 421.1 µA | 355.8 µA | 482.8 µA | `dac`, schematic |
+| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.78 % | 0.19 % | 1.96 % | `bias`, schematic |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.26 dB | 1.38 dB | 0.06 dB | `swing`, schematic |
+| One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 0 | 1, 1 | `review_s3`, schematic |
+| Plate cascode margin through that decision (own row) | ≥ 50 mV | 202 mV | 124 mV | 224 mV | `review_s3`, schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The eye of the transistor lane at 50 m and tt is in `doc/img/eye_50m_tt.png`, and the loss of the fibre with source in `doc/img/channel_loss.png`. Both were written by `make lane` (the lane bench at tt) and copied there.
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The adaptation rows are the main open item: the eye-height optimum moves with the corner more than the spectral balance does, and the design notes record the attempts.
+
+The plots in `doc/img/` were written by those runs: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
+
+Every command bench prints its CPU seconds. Added up from the runs above, `make check` takes about 200 CPU minutes: the `model` bench 11 to 16 and the `lane` bench 17 to 26 a corner, the planted detector fault, which reruns the `model` bench at every corner, about 40, the 30 offset samples 20, `review_s3` 15, and the unit tests 6. That is above the plan's 180 CPU minutes, so on a machine with 2 cores `.ci/run` would come close to its two hours (listed in `signoff/pending`).
 
 ## Using it
 
@@ -48,6 +67,10 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
+| `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode. |
+| `make start` | The front end's start after `en` at the 50 m operating point. |
+| `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
+| `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
 
 `.ci/run` installs what is missing, builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
 
@@ -56,10 +79,10 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The `tia`, `ctle` and `bias` decks, the lane and model bench (`lane.py`), its measurements (`lane_measure.py`) and the logic bench (`logic.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `offset`, `wake`), the lane and model bench (`lane.py`) with its measurements, the `swing` and `review_s3` benches and the logic bench (`logic.py`) |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
-| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing and the training wrapper |
+| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the training wrapper, and the configurations of the crossed corners and the long review runs |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |

@@ -138,7 +138,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
 
-**Balance away from the eye optimum (open).** With one low-pass gain for all corners the settled code cannot sit within one code of the eye-height optimum at every corner, because the optimum moves with the corner more than the balance does. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. The gain search over the three corners (`python3 -m model.gain_search`) puts the best gain within 0.5 % of the drawn 1.322 for both lengths, and leaves the settled code 2.0 codes from the optimum at 10 m and 2.6 codes at 50 m at the worst corner. The filter keeps its drawn gains.
+**Balance away from the eye optimum (open).** With one low-pass gain for all corners the settled code cannot sit within one code of the eye-height optimum at every corner, because the optimum moves with the corner more than the balance does. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. The gain search over the three corners (`python3 -m model.gain_search`) puts the best gain within 0.5 % of the drawn 1.322 for both lengths, and leaves the settled code 2.0 codes from the optimum at 10 m and 2.6 codes at 50 m at the worst corner. The filter keeps its drawn gains. Two attempts are recorded for the adaptation rows. The first, with the first lane, studied the band pole and the low-pass gain with an untrimmed filter and found no pair that serves both lengths at every corner. The second, here, trimmed both poles with `rc_timer`, gave each postamplifier gain its own low-pass gain, and searched those gains over the three corners, with the result above. The rows stay open.
 
 **Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run. A noise run also stores nothing under a `save` list, so the deck lifts the list before the noise runs.
 
@@ -161,3 +161,27 @@ Each note records a design failure met while the first cut of the lane was built
 **Integration method in the swing chain.** The swing bench's chain (front end to postamplifier, slicer clock held) gives the same CTLE output swing at ss with gear at 20 ps, gear at 10 ps and trapezoidal integration at 5 ps (395.5, 395.1 and 395.1 mVppd). This chain differs from the lane by the adaptation path, the demultiplexer and the waveform (10 m at ss against 50 m at tt), so the lane's dependence on the integration method is to be looked for there.
 
 **Wake time set by the CTLE tail reference.** At ss the CTLE outputs stay near vdd for about 12 ns after `en` rises and reach the 5 mV band after 40 ns. When the tail switches close, the tail sources fall from 0.6 V to ground and pull the shared gate (`ib_ctle`) from 0.64 to 0.36 V through the tails' gate capacitance, and the 20 uA reference takes about 30 ns to recharge it. The row is met with 60 ns to spare, so nothing was changed.
+
+**Settle count of a short training.** The training stops 256 words after lock, and a code that ended outside one code of the optimum reported the length of that short run plus one as its settle count, for example 2947 words at tt and 50 m with the code four away. The count of such a run is now the training's 12288-word bound plus one, so it can never pass as settled.
+
+**Chain deck out of memory.** With six model and lane benches running at once, the chain deck failed at ss, because the plots of its 32 noise runs grew to 8 GB in each ngspice. Every plot is now destroyed after its spectrum is written, and the deck peaks at 0.8 GB with the same spectra to the last digit.
+
+## Corners
+
+The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from that run of this revision's blocks, schematic.
+
+| Bench | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C |
+|---|---|---|---|---|
+| `tia` transimpedance, bandwidth, peaking | 57.6 dBΩ, 677 MHz, 3.6 dB | 55.1 dBΩ, 588 MHz, 0 dB | 55.7 dBΩ, 991 MHz, 2.2 dB | 57.6 dBΩ, 506 MHz, 0 dB |
+| `tia` replica phase margin, step error | 68.9°, 0.002 % | 86.3°, 0.001 % | 69.4°, 0.002 % | 89.7°, 0.003 % |
+| `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
+| `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
+| `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
+| `wake` settling | 43.1 ns | 29.1 ns | 29.6 ns | 41.2 ns |
+| `swing` compression at 10 m | 1.34 dB | 0.03 dB | 0.59 dB | 0.23 dB |
+| `review_s3` decision, with mismatch, plate margin | 1, 0, 275 mV | 1, 1, 120 mV | 1, 0, 103 mV | 1, 1, 271 mV |
+
+Three crossings fail. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. The postamplifier compresses by 1.34 dB at ss and −20 °C, as it does by 1.38 dB at the locked ss corner. The mismatch decision of `review_s3` fails at ss and −20 °C and at ss with low R and C, as at ss. None is mended yet, and each is listed in `signoff/pending`.
+
+**Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
+
