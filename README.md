@@ -14,14 +14,14 @@ CITRAL is a 1.25 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V, for the ele
 
 ## Results
 
-Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The lane rows, the model rows at ss and every other bench come from one `signoff run signoff/citral.toml` and one `signoff sim signoff/citral.toml lane --corner ss`, both made before the last change of the rc_timer's plates. That change moved the trim found at tt from 6 to 5 and at ff from 15 to 14 and left ss at 0, and the model rows at tt and ff come from `signoff sim signoff/citral.toml model --corner tt` and `--corner ff` after it. The `lane` bench compares 160 PRBS7 bits through 50 m after 104 bits of settling at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture and 5 ps rms of clock jitter.
+Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The figures come from the `signoff run signoff/citral.toml` that `.ci/run` made in a fresh clone of this revision. The `lane` bench compares 160 PRBS7 bits through 50 m after 104 bits of settling at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture and 5 ps rms of clock jitter.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 140.9 mV | 183.1 mV | 93.9 mV | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m, trained code | | 140.9 mV | 184.4 mV | 93.8 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 0.03 % | 0.66 % | 0.13 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 142.7 mV | 183.1 mV | 93.9 mV | `lane`, transistor lane, schematic |
+| Eye height at the slicer input, 50 m, trained code | | 141.8 mV | 184.4 mV | 93.8 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 0.58 % | 0.66 % | 0.13 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, schematic |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.5 UI | 21.9 UI | 21.3 UI | `lane`, schematic |
 | Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 14.0 pJ/bit | 11.6 pJ/bit | 19.5 pJ/bit | `lane`, schematic |
@@ -52,9 +52,9 @@ Every figure below comes from a schematic simulation, with junction areas and es
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The adaptation rows are the main open item: the eye-height optimum moves with the corner more than the spectral balance does, and the design notes record the attempts.
 
-The plots in `doc/img/` were written by those runs: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
+The plots in `doc/img/` were written by an earlier `signoff run` (tt) and a `signoff sim` of the `lane` bench (ss), both made before the last change of the rc_timer's plates (trim 6 at tt, 0 at ss): the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds. Added up from the runs above, `make check` takes about 200 CPU minutes: the `model` bench 11 to 16 and the `lane` bench 17 to 26 a corner, the planted detector fault, which reruns the `model` bench at every corner, about 40, the 30 offset samples 20, `review_s3` 15, and the unit tests 6. That is above the plan's 180 CPU minutes, so on a machine with 2 cores `.ci/run` would come close to its two hours (listed in `signoff/pending`).
+Every command bench prints its CPU seconds. Added up from the runs above, `make check` takes about 200 CPU minutes: the `model` bench 11 to 15 and the `lane` bench 16 to 21 a corner, the planted detector fault, which reruns the `model` bench at every corner, about 40, the 30 offset samples 20, `review_s3` 15, and the unit tests 6. That is above the plan's 180 CPU minutes, so on a machine with 2 cores `.ci/run` would come close to its two hours (listed in `signoff/pending`).
 
 ## Using it
 
