@@ -54,7 +54,7 @@ The logic bench also raises the time-out without light, flags a calibration that
 
 The plots in `doc/img/` were written by an earlier `signoff run` (tt) and a `signoff sim` of the `lane` bench (ss), both made before the last change of the rc_timer's plates (trim 6 at tt, 0 at ss): the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds. Added up from the runs above, `make check` takes about 200 CPU minutes: the `model` bench 11 to 15 and the `lane` bench 16 to 21 a corner, the planted detector fault, which reruns the `model` bench at every corner, about 40, the 30 offset samples 20, `review_s3` 15, and the unit tests 6. That is above the plan's 180 CPU minutes, so on a machine with 2 cores `.ci/run` would come close to its two hours (listed in `signoff/pending`).
+Every command bench prints its CPU seconds. Added up from the runs above, `make check` takes about 200 CPU minutes: the `model` bench 11 to 15 and the `lane` bench 16 to 21 a corner, the planted detector fault, which reruns the `model` bench at every corner, about 40, the 30 offset samples 20, `review_s3` 15, and the unit tests 6. That is above the plan's 180 CPU minutes. On 8 cores `.ci/run` took 55 minutes (25 for the benches, 23 for the faults), and on a machine with 2 cores it would come close to its two hours (listed in `signoff/pending`).
 
 ## Using it
 
