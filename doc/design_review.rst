@@ -165,5 +165,5 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
    * - N1
      - At 50 m the eye optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak, while the balance moves only from 13 to 9. No single low-pass gain puts the settled code within one code of the optimum at every corner (2.0 codes at 10 m and 2.6 codes at 50 m remain at the best gain).
      - High
-     - None yet. A balance target that tracks the corner would change the architecture and needs its own review.
-     - ``model`` bench rows ``adapt_code_10m`` and ``adapt_code_50m``, and ``python3 -m model.gain_search``.
+     - None. A search of 216 band paths (pole, second pole, detector tap) with a gain per length leaves at best 2.48 codes at 10 m and 1.32 codes at 50 m, because the balance answers a corner's TIA and CTLE by about the same codes at both lengths and the optimum does not. A balance target that tracks the corner would change the architecture and needs its own review.
+     - ``model`` bench rows ``adapt_code_10m`` and ``adapt_code_50m``, ``python3 -m model.gain_search`` and ``python3 -m model.balance_study``.

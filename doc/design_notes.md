@@ -138,7 +138,34 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
 
-**Balance away from the eye optimum (open).** With one low-pass gain for all corners the settled code cannot sit within one code of the eye-height optimum at every corner, because the optimum moves with the corner more than the balance does. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. The gain search over the three corners (`python3 -m model.gain_search`) puts the best gain within 0.5 % of the drawn 1.322 for both lengths, and leaves the settled code 2.0 codes from the optimum at 10 m and 2.6 codes at 50 m at the worst corner. The filter keeps its drawn gains. Two attempts are recorded for the adaptation rows. The first, with the first lane, studied the band pole and the low-pass gain with an untrimmed filter and found no pair that serves both lengths at every corner. The second, here, trimmed both poles with `rc_timer`, gave each postamplifier gain its own low-pass gain, and searched those gains over the three corners, with the result above. The rows stay open.
+**Balance away from the eye optimum (open).** The settled code cannot sit within one code of the eye-height optimum at every corner and both lengths. The power balance answers a change of the chain by about the same number of codes at 10 and 50 m, while the eye optimum answers the same change very differently at the two lengths. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. At 10 m the eye changes by less than 1 % over every code at ss and over codes 2 to 15 at tt, yet the optimum is code 5 at ss, 7 at tt and 10 at ff, and it stays put on a 1/1024 UI grid. Three attempts are recorded for the adaptation rows.
+
+The first, with the first lane, studied the band pole and the low-pass gain with an untrimmed filter and found no pair that serves both lengths at every corner. The second trimmed both poles with `rc_timer`, gave each postamplifier gain its own low-pass gain, and searched those gains over the three corners (`python3 -m model.gain_search`). The best gains lie within 0.5 % of the drawn 1.322 and leave the settled code 2.0 codes from the optimum at 10 m and 2.6 codes at 50 m, so the filter keeps its drawn gains.
+
+The third (`python3 -m model.balance_study`) used the block responses that the `model` bench measured at tt, ss and ff (schematic blocks, filter at the trims that the logic found, 5, 0 and 14). It first put one block of ss or ff at a time into the tt chain and took the eye optimum and the crossing of P_LPF/P_band through one at the drawn gain (model).
+
+| tt chain with | optimum, 10 m | crossing, 10 m | optimum, 50 m | crossing, 50 m |
+|---|---|---|---|---|
+| its own blocks | 7 | 6.5 | 15 | 14.0 |
+| TIA of ss | 7 | 3.8 | 7 | 9.6 |
+| CTLE of ss | 4 | 5.0 | 15 | 11.8 |
+| postamplifier of ss | 6 | 6.6 | 15 | 14.3 |
+| filter of ss | 7 | 7.2 | 15 | none |
+| every block of ss | 5 | 3.2 | 6 | 8.8 |
+| TIA of ff | 7 | 8.7 | 15 | none |
+| CTLE of ff | 10 | 9.9 | 15 | none |
+| every block of ff | 10 | 12.7 | 15 | none |
+
+The TIA at ss peaks by 1.4 dB at 500 MHz and falls faster above (−6.1 dB at 1 GHz against −5.1 dB at tt). It moves the balance by 2.7 codes at 10 m and 4.4 codes at 50 m, but the optimum by none at 10 m and by 8 codes at 50 m. The CTLE at ss moves the 10 m optimum by 3 codes and the balance by 1.5, and at 50 m it moves the balance by 2.2 codes and the optimum not at all. The low-pass gain that keeps the settled code within one code of the optimum therefore moves with the corner, and not alike at the two lengths (gain at the filter, model, with the settled code taken half a code below the crossing):
+
+| Length | tt | ss | ff |
+|---|---|---|---|
+| 10 m (gain low) | 1.304 to 1.329 | 1.339 to 1.370 | 1.278 to 1.297 |
+| 50 m (gain high) | above 1.308 | 1.281 to 1.304 | above 1.254 |
+
+At 10 m the ss and ff ranges lie 3.2 % apart, while the drawn filter gives 1.304 to 1.318 over the corners. The study then replaced the measured filters by ideal first-order paths, the low-pass at 0.2 Rb with the sinc² gain of the band path times one scale per length, and searched 216 band paths: one pole from 0.25 to 2 Rb in steps of 0.05 Rb, alone or with a second pole at 1 or 2 Rb, with the detectors at the postamplifier output or at the CTLE output. No band path reaches one code. The best worst distance is 2.48 codes at 10 m (postamplifier output, band pole 1.8 Rb) and 1.32 codes at 50 m (CTLE output, band pole 1.3 Rb), against 2.31 and 1.97 codes with the drawn filters and the best gain per length. The bench gives 3 codes at 10 m and 2 at 50 m with the drawn filters, because the loop settles on the lower code of its pair, up to half a code below the estimate.
+
+The detectors weigh power only, so a fixed pair of filters sees a corner's change of the TIA or CTLE by its effect on power, which is nearly the same at both lengths. The eye reacts to the same change by how steep its top is at that length. A gain per length corrects one offset per length, not one per corner, and the only corner signal that the logic holds, `rc_trim`, reads the R·C of the filter, not the transistor corner of the TIA and CTLE. With this balance the rows are out of reach. The best figures are 3 codes at 10 m (ss) and 2 codes at 50 m (tt and ss), `model` bench. The filter keeps its drawn band path and gains.
 
 **Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run. A noise run also stores nothing under a `save` list, so the deck lifts the list before the noise runs.
 

@@ -69,7 +69,13 @@ A decision integrates 32 words. The balance code is the first code whose random-
 python3 -m model.gain_search tt/model.json ss/model.json ff/model.json
 ```
 
-It prints, for each length, the scale of the low-pass gain that gives the smallest worst distance between the settled code and the optimum, and that distance at every corner. The low-pass gain G = 1.271 is the sinc² condition of "Gigabit Receiver over 1-mm SI-POF for Home Area Networks", Section II, equations 1 and 2, with the total power taken through the 0.5 Rb band path.
+It prints, for each length, the scale of the low-pass gain that gives the smallest worst distance between the settled code and the optimum, and that distance at every corner. To see why the balance and the optimum part, give the study each corner's model result and its measurement folder:
+
+```
+python3 -m model.balance_study tt/model_trim5/model.json tt/measure_trim5 ss/model_trim0/model.json ss/measure_trim0 ...
+```
+
+It searches band paths of one or two ideal poles, with the detectors at the postamplifier or the CTLE output and a low-pass gain per length scaled from the path's own sinc² gain, and prints the worst distance of each. With `--decompose tt` it instead puts one block of every other corner at a time into the tt chain and prints the optimum and the balance crossing. A run of the search takes about 7 CPU minutes. The low-pass gain G = 1.271 is the sinc² condition of "Gigabit Receiver over 1-mm SI-POF for Home Area Networks", Section II, equations 1 and 2, with the total power taken through the 0.5 Rb band path.
 
 ## Budget and error rate
 
