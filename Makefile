@@ -28,7 +28,7 @@ build/rtl/citral_logic.json: $(RTL)
 
 # unit tests
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # sign-off
 signoff: venv rtl

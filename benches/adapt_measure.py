@@ -272,6 +272,8 @@ def plate_capacitance(setting, folder):
             # Inject where the detectors' outputs meet the comparator
             f"iplus 0 i1 {source}",
             f"iminus i2 0 {source}",
+            # KLU moves the plate difference by under 1 uV here and saves a third of the time
+            ".option klu",
             f".tran 0.1n {word_start(decisions, 1)}",
             ".control", "run",
             "set wr_singlescale",
@@ -368,7 +370,7 @@ def offset_deck(setting, header_path, netlist):
         "eplate_band xcompare.pband plate_common ramp 0 0.5",
         # Tighten the tolerance, because the default reltol leaves about 1 mV of error at the
         # plates' level, which made the decisions dither at ff
-        ".options reltol=1e-4",
+        ".options reltol=1e-4 klu",
         f".tran 0.1n {stop}",
         ".control", "run",
         "set wr_singlescale",

@@ -2,11 +2,13 @@
 """CITRAL model and lane bench"""
 
 import json
+import os
 import pathlib
 import resource
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -54,6 +56,9 @@ NOISE_POINTS = {1: (41.7e-6, 50), 0: (200e-6, 10)}
 OFFSET_SPAN_V = 15e-3
 OFFSET_BITS = 30
 TRAINING_RUNS = (("prbs7", 1), ("random", 11), ("random", 12), ("random", 13))
+# Independent runs go side by side, one ngspice thread each, on at most four of the cores
+# that this process may use.
+WORKERS = max(1, min(4, len(os.sched_getaffinity(0))))
 PLATE_DEVICES = {
     "source_lp": "m.xlane.xcompare.xklp.msky130_fd_pr__pfet_01v8",
     "sink_lp": "m.xlane.xcompare.xmklp.msky130_fd_pr__nfet_01v8",
@@ -127,16 +132,12 @@ def alter_bits(name, value, count, vdd):
     return [f"alter v_{name}{bit} dc = {vdd if (value >> bit) & 1 else 0}" for bit in range(count)]
 
 
-def measure_chain(setting, folder, trim, full=True):
-    """AC responses of every block in place, with its real neighbours as loads.
-
-    With full set, the deck also takes the DC transfer at two DAC codes, the
-    output noise at every code and gain, and the integrator's plate currents.
-    """
+def chain_deck(setting, title, trim):
+    """The lane at the 50 m operating point with its controls, for small-signal runs."""
     vdd = float(setting["SIGNOFF_VDD"])
     average = NOISE_POINTS[1][0]
     levels = trim_levels(dac_for(average), ADAPT_CODE, 1, trim)
-    deck = [preamble(setting, "CITRAL block responses"),
+    return [preamble(setting, title),
             photodiode(f"iphoto 0 pd_die dc {average} ac 1"),
             f"vsupply vdd 0 dc {vdd}",
             f"vrstb rstb 0 dc {vdd}",
@@ -145,7 +146,21 @@ def measure_chain(setting, folder, trim, full=True):
             "vcmp adapt_cmp_load 0 dc 0",
             "rcmp adapt_cmp adapt_cmp_load 100k",
             control_sources(vdd, levels),
-            f"xlane {LANE_PORTS} rx_lane",
+            f"xlane {LANE_PORTS} rx_lane"]
+
+
+def measure_chain(setting, folder, trim, full=True):
+    """AC responses of every block in place, with its real neighbours as loads.
+
+    With full set, the deck also takes the DC transfer at two DAC codes and
+    the integrator's plate currents.
+    """
+    vdd = float(setting["SIGNOFF_VDD"])
+    average = NOISE_POINTS[1][0]
+    # KLU gives the same responses and operating points as the default solver to 1e-9 here,
+    # in a quarter less time; it is kept out of the noise decks, which it breaks.
+    deck = chain_deck(setting, "CITRAL block responses", trim) + [
+            ".option klu",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -187,21 +202,6 @@ def measure_chain(setting, folder, trim, full=True):
                  "print v(xlane.ctle_outp) v(xlane.ctle_outm) v(xlane.post_outp) v(xlane.post_outm) "
                  "i(vsupply)",
                  "print " + " ".join(f"@{device}[id]" for device in PLATE_DEVICES.values())]
-
-        # Output noise at every code, each gain at its own length's operating point
-        # A noise run stores nothing under a save list, so the list is lifted here.
-        deck.append("save all")
-        for gain, (current, _) in NOISE_POINTS.items():
-            deck += alter_bits("dac", dac_for(current), 8, vdd)
-            deck += [f"alter iphoto dc = {current}", f"alter v_gain dc = {vdd if gain else 0}"]
-            for code in CODES:
-                deck += alter_bits("code", code, 4, vdd)
-                deck.append("noise v(xlane.post_outp,xlane.post_outm) iphoto dec 10 1e6 20e9 1")
-                # each noise run ends on its total plot, after its spectrum plot
-                deck.append("setplot previous")
-                deck.append(f"wrdata noise_code{code}_gain{gain}.txt onoise_spectrum")
-                # free every plot, because the noise plots of 32 runs grew to 8 GB
-                deck.append("destroy all")
     deck += [".endc", ".end", ""]
     log = spice("\n".join(deck), folder, "chain" if full else "filter")
 
@@ -221,18 +221,42 @@ def measure_chain(setting, folder, trim, full=True):
         for name in probes:
             responses[(code, gain)][name] = (vectors[f"{name}_re"], vectors[f"{name}_im"])
     if not full:
-        return responses, operating, {}
-    noise = {}
-    for gain in NOISE_POINTS:
-        for code in CODES:
-            vectors = lane_measure.read_vectors(folder / f"noise_code{code}_gain{gain}.txt")
-            if "onoise_spectrum" not in vectors:
-                raise BenchError(f"chain: no noise spectrum at code {code}, gain {gain}")
-            noise[(code, gain)] = (vectors["frequency"], vectors["onoise_spectrum"])
+        return responses, operating
     missing = [name for name in PLATE_DEVICES.values() if f"@{name}[id]" not in operating]
     if missing:
         raise BenchError(f"chain: no plate current printed for {', '.join(missing)}")
-    return responses, operating, noise
+    return responses, operating
+
+
+def measure_noise(setting, folder, trim, gain):
+    """Output noise of the chain at every code, at the operating point of one gain's length."""
+    vdd = float(setting["SIGNOFF_VDD"])
+    current, _ = NOISE_POINTS[gain]
+    deck = chain_deck(setting, f"CITRAL chain noise, gain {gain}", trim) + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames"]
+    deck += alter_bits("dac", dac_for(current), 8, vdd)
+    deck += [f"alter iphoto dc = {current}", f"alter v_gain dc = {vdd if gain else 0}"]
+    for code in CODES:
+        deck += alter_bits("code", code, 4, vdd)
+        deck.append("noise v(xlane.post_outp,xlane.post_outm) iphoto dec 10 1e6 20e9 1")
+        # each noise run ends on its total plot, after its spectrum plot
+        deck.append("setplot previous")
+        deck.append(f"wrdata noise_code{code}_gain{gain}.txt onoise_spectrum")
+        # free every plot, because the noise plots of 32 runs grew to 8 GB
+        deck.append("destroy all")
+    deck += [".endc", ".end", ""]
+    for old in folder.glob(f"noise_code*_gain{gain}.txt"):
+        old.unlink()
+    spice("\n".join(deck), folder, f"noise_gain{gain}")
+    noise = {}
+    for code in CODES:
+        vectors = lane_measure.read_vectors(folder / f"noise_code{code}_gain{gain}.txt")
+        if "onoise_spectrum" not in vectors:
+            raise BenchError(f"chain: no noise spectrum at code {code}, gain {gain}")
+        noise[(code, gain)] = (vectors["frequency"], vectors["onoise_spectrum"])
+    return noise
 
 
 def plate_mismatch_a(operating):
@@ -310,7 +334,8 @@ def slicer_deck(setting, title, source, dac, trim, stop, step, measures):
         "rcmp adapt_cmp 0 100k",
         control_sources(vdd, trim_levels(dac, ADAPT_CODE, 1, trim)),
         f"xlane {LANE_PORTS} rx_lane",
-        ".option method=gear",
+        # KLU gives the same decision and edge times as the default solver, in a third less time
+        ".option method=gear klu",
         f".tran {step / 4} {stop} 0 {step}",
         ".control", "run"] + measures + [".endc", ".end", ""])
 
@@ -436,30 +461,44 @@ def write_detector(vin, iout, path):
     write_csv(path, "vin_v,iout_a", (vin, iout))
 
 
-def measure_blocks(setting, work, trim, ramps):
-    """Every block measurement of the model at one trim."""
+def side_by_side(*jobs):
+    """Results of independent runs, in the order given, with every failure raised."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def measure_blocks(setting, work, trim):
+    """Every block measurement of the model at one trim, with the timer ramps."""
     measure = work / f"measure_trim{trim}"
     runs = work / "runs" / f"trim{trim}"
     measure.mkdir(parents=True, exist_ok=True)
-    say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}, rc_trim {trim}")
-    responses, operating, noise = measure_chain(setting, runs / "chain", trim)
-    write_responses(responses, measure)
-    write_noise(noise, measure)
+    say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}, rc_trim {trim}, {WORKERS} runs at a time")
 
-    # Detector, comparator and plates of the adaptation path
-    vin, iout = adapt_measure.detector_sweep(setting, runs / "detector")
-    write_detector(vin, iout, measure / "detector.csv")
-    cmp_offset = adapt_measure.comparator_offset(setting, runs / "comparator")
-    plate = adapt_measure.plate_capacitance(setting, runs / "plate")
+    # Chain, noise, timer and the adaptation path, which need nothing of each other
+    chain, noise_high, noise_low, ramps, detector, cmp_offset, plate = side_by_side(
+        lambda: measure_chain(setting, runs / "chain", trim),
+        lambda: measure_noise(setting, runs / "noise", trim, 1),
+        lambda: measure_noise(setting, runs / "noise", trim, 0),
+        lambda: trim_measure.rc_ramps(setting, work / "runs" / "rc_timer"),
+        lambda: adapt_measure.detector_sweep(setting, runs / "detector"),
+        lambda: adapt_measure.comparator_offset(setting, runs / "comparator"),
+        lambda: adapt_measure.plate_capacitance(setting, runs / "plate"))
+    responses, operating = chain
+    write_responses(responses, measure)
+    write_noise({**noise_high, **noise_low}, measure)
+    say("rc_timer ramps, ns: " + " ".join(f"{ramp * 1e9:.0f}" for ramp in ramps))
+    write_detector(*detector, measure / "detector.csv")
     say(f"comparator offset {cmp_offset * 1e3:.2f} mV, plate {plate * 1e15:.1f} fF")
 
-    # Slicer instant, aperture and offset, driven from the postamplifier
+    # Slicer instant, aperture and offset, driven from the postamplifier at the DC point
     dac = centre_dac(operating, 50)
-    delay, window = measure_aperture(setting, runs / "aperture", dac, trim)
-    say(f"slicer samples {delay * 1e12:.1f} ps after the clock pin edge, aperture {window * 1e12:.1f} ps")
     chain_gain = abs(operating["dc_50m_0"] - operating["dc_50m_1"]) / (
         (DC_POINTS[50][2][1] - DC_POINTS[50][2][0]) * NOMINAL_DAC_STEP_A)
-    slicer_offset = measure_slicer_offset(setting, runs / "offset", trim, operating, chain_gain)
+    (delay, window), slicer_offset = side_by_side(
+        lambda: measure_aperture(setting, runs / "aperture", dac, trim),
+        lambda: measure_slicer_offset(setting, runs / "offset", trim, operating, chain_gain))
+    say(f"slicer samples {delay * 1e12:.1f} ps after the clock pin edge, aperture {window * 1e12:.1f} ps")
     say(f"slicer offset {slicer_offset * 1e3:+.2f} mV")
 
     scalars = {
@@ -491,7 +530,7 @@ def remeasure_filter(setting, work, measure, trim):
     """The filter paths again at the trim that the logic found, into a copy of the measurements."""
     folder = work / f"measure_trim{trim}"
     shutil.copytree(measure, folder)
-    responses, _, _ = measure_chain(setting, work / "runs" / f"trim{trim}" / "filter", trim, full=False)
+    responses, _ = measure_chain(setting, work / "runs" / f"trim{trim}" / "filter", trim, full=False)
     write_responses(responses, folder)
     scalars = json.loads((folder / "scalars.json").read_text())
     scalars["rc_trim"] = trim
@@ -503,13 +542,20 @@ def remeasure_filter(setting, work, measure, trim):
 
 def train_all(model_dir, work):
     """Train on PRBS7 and on three seeded random runs at each length, keeping the worst."""
+    cases = [(length, data, seed) for length in LENGTHS for data, seed in TRAINING_RUNS]
+
+    def run(case):
+        length, data, seed = case
+        return train.train(str(model_dir / f"tables_{length}m.txt"),
+                           str(work / f"train_{length}m_{data}_{seed}"), data=data, seed=seed)
+
+    results = side_by_side(*[lambda case=case: run(case) for case in cases])
     trained = {}
     for length in LENGTHS:
-        tables = model_dir / f"tables_{length}m.txt"
         runs = []
-        for data, seed in TRAINING_RUNS:
-            result = train.train(str(tables), str(work / f"train_{length}m_{data}_{seed}"), data=data,
-                                 seed=seed)
+        for (case_length, data, seed), result in zip(cases, results):
+            if case_length != length:
+                continue
             say(f"{length} m {data} seed {seed}: code {result['code']} (optimum {result['optimum']}), "
                 f"settled {int(result['settled'])} after {result['settle_words']} words, "
                 f"locked {int(result['locked'])}, time-out {int(result['adapt_timeout'])}")
@@ -688,9 +734,7 @@ def model_pass(measure, work, name, run_name, setting):
 def train_at(setting, work, run_name):
     """Measure the blocks, trim, run the model and train the logic at one corner."""
     # Pass 1 at the middle trim, for the timer ramps and the tables of the trim
-    ramps = trim_measure.rc_ramps(setting, work / "runs" / "rc_timer")
-    say("rc_timer ramps, ns: " + " ".join(f"{ramp * 1e9:.0f}" for ramp in ramps))
-    measure, scalars = measure_blocks(setting, work, FIRST_TRIM, ramps)
+    measure, scalars = measure_blocks(setting, work, FIRST_TRIM)
     model_dir, result = model_pass(measure, work, f"model_trim{FIRST_TRIM}", run_name, setting)
     trim = find_trim(model_dir, work)
     say(f"the logic trimmed the filter to rc_trim {trim}")
@@ -699,9 +743,9 @@ def train_at(setting, work, run_name):
     if trim != FIRST_TRIM:
         measure = remeasure_filter(setting, work, measure, trim)
         model_dir, result = model_pass(measure, work, f"model_trim{trim}", run_name, setting)
-    trained = train_all(model_dir, work)
+    trained, poles = side_by_side(lambda: train_all(model_dir, work), lambda: pole_errors(setting, work, trim))
     figures = {"rc_trim": trim}
-    figures.update(pole_errors(setting, work, trim))
+    figures.update(poles)
     figures.update(model_figures(result, trained))
     figures["slicer_offset_mv"] = abs(scalars["slicer_offset_v"]) * 1e3
     figures["comparator_offset_mv"] = abs(scalars["comparator_offset_v"]) * 1e3

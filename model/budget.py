@@ -117,7 +117,7 @@ def budget(waveform, bits, samples_per_bit, bit_rate, eye, dc_gain_v_per_a, dac_
 
 
 def sensitivity_scale(waveform, bits, samples_per_bit, eye, noise_v_rms, jitter_ui_rms,
-                      target=TARGET_ERROR_RATE, steps=60):
+                      target=TARGET_ERROR_RATE, steps=24):
     """Amplitude scale at which the error-rate estimate meets the target.
 
     Every level and the calibrated threshold scale together, as they do when
