@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model logic gmid noise start crossed review_s1 plots clean
+.PHONY: all venv rtl test signoff check lane model model_half lane_half logic gmid noise start crossed review_s1 plots clean
 
 all: rtl
 
@@ -44,6 +44,13 @@ lane: venv rtl
 
 model: venv rtl
 	signoff sim signoff/citral.toml model --corner tt
+
+# model and training at 625 Mb/s, and the transistor lane there, at tt
+model_half: venv rtl
+	signoff sim tools/review.toml model_half --corner tt --out build/model_half
+
+lane_half: venv rtl
+	signoff sim tools/review.toml lane_half --corner tt --out build/lane_half
 
 logic: venv rtl
 	$(PYTHON) benches/logic.py

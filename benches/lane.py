@@ -27,6 +27,7 @@ from model import photocurrent, prbs  # noqa: E402
 
 BIT_RATE = 1.25e9
 UI = 1.0 / BIT_RATE
+HALF = 0
 CODES = range(16)
 ADAPT_CODE = 8
 FIRST_TRIM = 6
@@ -83,11 +84,19 @@ def code_levels(dac, code, gain, en=1):
     levels = {f"dac{bit}": (dac >> bit) & 1 for bit in range(8)}
     levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
     # hold the integrator in reset, as the logic does once the code has settled
-    levels.update({"gain": gain, "en": en, "half": 0, "det_swap": 0, "int_rst": 1, "strobe": 0})
+    levels.update({"gain": gain, "en": en, "half": HALF, "det_swap": 0, "int_rst": 1, "strobe": 0})
     # hold the timer off and the filter at trim 6, its code on target at tt
     levels.update({f"rc_trim{bit}": (6 >> bit) & 1 for bit in range(4)})
     levels["rc_start"] = 0
     return levels
+
+
+def use_half_rate():
+    """Run every measurement at 625 Mb/s: the bench clock halved and the filter's half set."""
+    global BIT_RATE, UI, HALF
+    BIT_RATE = 625e6
+    UI = 1.0 / BIT_RATE
+    HALF = 1
 
 
 def photodiode(source):
@@ -576,7 +585,7 @@ def find_trim(model_dir, work):
 
 
 def pole_errors(setting, work, trim):
-    lp_hz, band_hz = trim_measure.filter_poles(setting, work / "runs" / "poles", trim)
+    lp_hz, band_hz = trim_measure.filter_poles(setting, work / "runs" / "poles", trim, HALF)
     lp_error = abs(lp_hz / (POLE_LP * BIT_RATE) - 1) * 100
     band_error = abs(band_hz / (POLE_BAND * BIT_RATE) - 1) * 100
     say(f"filter poles at rc_trim {trim}: {lp_hz / 1e6:.1f} MHz ({lp_error:.2f} %), "
@@ -789,20 +798,23 @@ def cold_hot(setting, work, run_name):
 def main():
     runner.PREFIX = "lane"
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("model", "lane", "cold_hot"):
-        print("usage: lane.py model|lane|cold_hot", file=sys.stderr)
+    if mode not in ("model", "lane", "model_half", "lane_half", "cold_hot"):
+        print("usage: lane.py model|lane|model_half|lane_half|cold_hot", file=sys.stderr)
         return 2
     started = time.time()
     try:
         setting = environment()
         work = pathlib.Path(setting["SIGNOFF_DIR"])
         run_name = f"the {mode} bench at {setting['SIGNOFF_CORNER']}"
+        if mode.endswith("_half"):
+            use_half_rate()
+            say("half rate: 625 Mb/s, bench clock at 625 MHz, half set")
 
         if mode == "cold_hot":
             figures = cold_hot(setting, work, run_name)
         else:
             figures, trained, result, scalars = train_at(setting, work, run_name)
-        if mode == "lane":
+        if mode.startswith("lane"):
             codes = {length: trained[length]["first"] for length in LENGTHS}
             figures.update(lane_run(setting, work, codes, result, scalars))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
