@@ -121,8 +121,9 @@ def best_index(values):
     return int(np.argmax(values))
 
 
-# Eye heights on a 1/512 UI phase grid lie within 0.05 mV of a 1/1024 UI grid on
-# the measured chains, so two codes closer than this are not told apart.
+# Eye heights on a 1/512 UI phase grid lie within 0.1 mV of a 1/1024 UI grid on
+# the measured chains (0.10 mV at ss and 50 m), so two codes closer than this are
+# not told apart.
 EYE_RESOLUTION_V = 1e-4
 
 

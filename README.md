@@ -71,6 +71,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make start` | The front end's start after `en` at the 50 m operating point. |
 | `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
+| `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
+| `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |
 
 `.ci/run` installs what is missing, builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
 

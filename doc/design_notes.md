@@ -24,7 +24,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Chain noise from the TIA amplifier.** At the 50 m operating point the model's error-rate estimate was 1e-11.6, 1e-10.3 and 1e-10.5 at tt, ss and ff, short of 1e-12, with 7.54, 10.46 and 5.69 mV rms at the slicer input. ``make noise`` showed that the TIA's own inverters gave 59 % of the noise power at the photodiode from 10 MHz to 1 GHz at tt, and 69 % of the slicer's noise. Their voltage noise appears across the 3.15 pF input, and the diode loads, the series enable switches and the second stage add to the first stage's own channel noise. The input DAC, the pedestal and the reference together gave under 3 %, and most of that is the output mirrors' own channel noise, so filtering their gates would not have helped. Doubling the amplifier alone widened the TIA's loop, and the slicer saw the same noise. The amplifier is now twice the sized cell and R_F is 1.33 times the first cut. That keeps the TIA's bandwidth at tt and ss, raises the chain's transimpedance by 3 dB and refers the CTLE and postamplifier noise lower. The slicer noise over the chain's transimpedance fell from 3.50 to 2.51 µA rms at tt, the model now estimates 1e-20.7, 1e-18.2 and 1e-20.7, and the front end draws 2.5 mW more at tt. No mirror gate was filtered, so the start after ``en`` is unchanged (``make start`` gives ``rep_out`` within 1 mV 40 ns after ``en`` at ss and ``tia_out`` 9 ns).
 
-**Out-of-band noise (open).** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It is left out until the filter gains are tuned with it.
+**Out-of-band noise.** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It is not fitted. The error-rate estimate at the trained 50 m code already lies at 1e-16.5 or lower at every corner against the 1e-12 target, and the third adaptation attempt (see Model and lane) found the balance's distance from the eye optimum out of reach with the 216 band paths that it searched, so a code's move of the balance buys nothing there.
 
 **CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier stays under its compression point (585 mVpp static at low gain).
 
@@ -136,7 +136,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Lane window before the chain settled at ss.** At ss the first compared bits sat up to 40 mV off, because `ib_dac` and the pedestal mirror gate settle 76 and 82 ns after `rstb` (15.6 mV and 50 mV away at 60 ns). In the product the sequencer waits 64 words before it raises `en`, so the lane now compares from 103 ns after `rstb`, past the 100 ns wake time, instead of slowing the reference.
 
-**Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
+**Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.1 mV of a 1/1024 UI grid (up to 0.10 mV at ss and 50 m, in the study of the third adaptation attempt below), and codes tie only within 0.1 mV.
 
 **Balance away from the eye optimum (open).** The settled code cannot sit within one code of the eye-height optimum at every corner and both lengths. The power balance answers a change of the chain by about the same number of codes at 10 and 50 m, while the eye optimum answers the same change very differently at the two lengths. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. At 10 m the eye changes by less than 1 % over every code at ss and over codes 2 to 15 at tt, yet the optimum is code 5 at ss, 7 at tt and 10 at ff, and it stays put on a 1/1024 UI grid. Three attempts are recorded for the adaptation rows.
 
@@ -166,6 +166,10 @@ The TIA at ss peaks by 1.4 dB at 500 MHz and falls faster above (−6.1 dB at 1 
 At 10 m the ss and ff ranges lie 3.2 % apart, while the drawn filter gives 1.304 to 1.318 over the corners. The study then replaced the measured filters by ideal first-order paths, the low-pass at 0.2 Rb with the sinc² gain of the band path times one scale per length, and searched 216 band paths: one pole from 0.25 to 2 Rb in steps of 0.05 Rb, alone or with a second pole at 1 or 2 Rb, with the detectors at the postamplifier output or at the CTLE output. No band path reaches one code. The best worst distance is 2.48 codes at 10 m (postamplifier output, band pole 1.8 Rb) and 1.32 codes at 50 m (CTLE output, band pole 1.3 Rb), against 2.31 and 1.97 codes with the drawn filters and the best gain per length. The bench gives 3 codes at 10 m and 2 at 50 m with the drawn filters, because the loop settles on the lower code of its pair, up to half a code below the estimate.
 
 The detectors weigh power only, so a fixed pair of filters sees a corner's change of the TIA or CTLE by its effect on power, which is nearly the same at both lengths. The eye reacts to the same change by how steep its top is at that length. A gain per length corrects one offset per length, not one per corner, and the only corner signal that the logic holds, `rc_trim`, reads the R·C of the filter, not the transistor corner of the TIA and CTLE. With this balance the rows are out of reach. The best figures are 3 codes at 10 m (ss) and 2 codes at 50 m (tt and ss), `model` bench. The filter keeps its drawn band path and gains.
+
+**Block measurements one after another.** The model bench ran its measurement decks one after another and took 11 to 15 minutes a corner, and the lane bench, which repeats them before its transient, 16 to 21. The chain's AC deck, its noise runs at each gain, the timer ramps, the detector sweep, the comparator offset and the plate run need nothing of each other, so they now run side by side, at most four ngspice runs at a time with one thread each, and the aperture and slicer-offset runs follow together. KLU now solves the AC, plate, comparator and slicer decks. It gave the same responses within 1e-9, plate differences within 1 µV and the same decisions and edge times, in a quarter to a third less time. It stays out of the noise decks, which it breaks. With other simulations loading the machine (load 8 to 10 on 8 cores), the `lane` bench at tt then took 706 s and 953 CPU seconds with the same figures as before (0 errors of 160, eye 142.7 mV), and its block measurements, model and training took 4.5 minutes of that.
+
+**Half rate on the model.** `make model_half` measures the blocks at 625 Mb/s with `half` set and the bench clock at 625 MHz, runs the model there and trains the logic on its 625 Mb/s tables (tt, schematic blocks, model). The logic trims to code 5 at half rate as at full rate, and the poles are 127.5 MHz (2.0 %) and 318.0 MHz (1.7 %). The balance sits three codes above the eye optimum at both lengths (trained code 7 against an optimum of 4 at 10 m, and 10 against 7 at 50 m), because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the slower signal needs less peaking for its best eye than the power balance asks for. The model eye at the trained 50 m code is 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter.
 
 **Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run. A noise run also stores nothing under a `save` list, so the deck lifts the list before the noise runs.
 
