@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
    * - R9
      - A TIA sized at tt gives about 430 MHz at ss, because res_high_po is about 17 % higher there.
      - High
-     - R_F is sized at ss. The postamplifier's 6 dB step, set from the calibration spread, keeps 10 m linear.
-     - ``tia`` bench at ss. ``swing`` bench, row ``postamp_compression_10m`` (the model's 10 m photocurrent at the top CTLE code and low gain, at most 1 dB of compression). High gain at 10 m is not run.
+     - R_F is sized at ss. The postamplifier's gain step, set from the calibration spread, keeps 10 m linear. After R_F was raised for noise the step became about 9 dB (6.7 dB low gain at tt).
+     - ``tia`` bench at ss. ``swing`` bench, row ``postamp_compression_10m`` (the model's 10 m photocurrent at the top CTLE code and low gain, at most 1 dB of compression): 0.10, 0.32 and 0.03 dB at tt, ss and ff, 0.48 dB at ss and −20 °C. High gain at 10 m is not run.
    * - R10
      - A sign table on transistors for every code and length cost about 2.4 CPU hours a corner.
      - Medium

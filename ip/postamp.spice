@@ -24,12 +24,14 @@ XR1a vdd mid1m vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 XR1b vdd mid1p vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 
 * Stage 1 degeneration and gain step
-* 1.05 kOhm alone gives the low gain
-XRs1 s1a s1b vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+* 1.95 kOhm alone gives the low gain, 6.7 dB at tt, so the 10 m swing at ss stays inside the second stage's range
+* no larger, because the source capacitance then lifts the low-gain response and moves the 10 m balance down a code
+XRs1 s1a s1b vss sky130_fd_pr__res_high_po w=1.41 l=7
 * the switched branch brings the total to about 0.3 kOhm for the high gain
-XRg1a s1a g1a vss sky130_fd_pr__res_high_po w=5.73 l=1.8
-XRg1b g1b s1b vss sky130_fd_pr__res_high_po w=5.73 l=1.8
-XMg1 g1a gain g1b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* switch no wider, because its junctions are part of that source capacitance
+XRg1a s1a g1a vss sky130_fd_pr__res_high_po w=5.73 l=0.92
+XRg1b g1b s1b vss sky130_fd_pr__res_high_po w=5.73 l=0.92
+XMg1 g1a gain g1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Stage 2 tails
 * 0.6 mA each, width ratio 26

@@ -25,15 +25,15 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, schematic |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.5 UI | 21.9 UI | 21.3 UI | `lane`, schematic |
 | Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 14.0 pJ/bit | 11.6 pJ/bit | 19.5 pJ/bit | `lane`, schematic |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 3 | 2 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 1 | 2 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
 | Adapted code from the eye optimum, 50 m | ≤ 1 code | 2 | 2 | 0 | same |
-| Words to settle within one code, 10 m | < 4096 | 1857 | never | never | same |
+| Words to settle within one code, 10 m | < 4096 | 1473 | 577 | never | same |
 | Words to settle within one code, 50 m | < 4096 | never | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
-| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 1.71, 1.08 % (trim 5) | 6.14, 2.83 % (trim 0) | 0.64, 0.51 % (trim 14) | `model`, schematic |
+| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 1.71, 1.08 % (trim 5) | 6.14, 2.82 % (trim 0) | 0.65, 0.51 % (trim 14) | `model`, schematic |
 | Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.018 dB | 0.123 dB | 0.044 dB | `model`, schematic sweep |
 | Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-16.5 | 1e-19.4 | 1e-16.6 | `model` estimate |
-| Noise at the slicer input, 50 m, and referred to the photodiode | | 8.61 mV, 2.83 µA rms | 10.28 mV, 2.43 µA rms | 5.73 mV, 2.79 µA rms | `model`, `.noise` |
+| Noise at the slicer input, 50 m, and referred to the photodiode | | 8.57 mV, 2.83 µA rms | 10.27 mV, 2.43 µA rms | 5.76 mV, 2.78 µA rms | `model`, `.noise` |
 | Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.0 dBm | −11.5 dBm | −11.0 dBm | `model` estimate |
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.7 dBΩ | 58.2 dBΩ | 55.0 dBΩ | `tia`, schematic |
 | TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 830 MHz | 855 MHz | 693 MHz | `tia`, schematic |
@@ -45,10 +45,12 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | | 39.9 ns | | `wake`, schematic |
 | Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 421.1 µA | 355.8 µA | 482.8 µA | `dac`, schematic |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.78 % | 0.19 % | 1.96 % | `bias`, schematic |
-| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.26 dB | 1.38 dB | 0.06 dB | `swing`, schematic |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.10 dB | 0.32 dB | 0.03 dB | `swing`, schematic |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 0 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 202 mV | 124 mV | 224 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
+
+The postamplifier's low gain was lowered after that run (see the design notes). The compression row and every `model` row were then rerun with `signoff sim` of the `swing` and `model` benches at each corner. The `lane` rows and the `ctle` rows at ss were not rerun.
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The adaptation rows are the main open item: the eye-height optimum moves with the corner more than the spectral balance does, and the design notes record the attempts.
 

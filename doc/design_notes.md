@@ -26,7 +26,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Out-of-band noise (open).** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It is left out until the filter gains are tuned with it.
 
-**CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier stays under its compression point (585 mVpp static at low gain).
+**CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
 
 ## CTLE
 
@@ -53,6 +53,10 @@ Each note records a design failure met while the first cut of the lane was built
 **Postamplifier gain short.** The first cut gave 11.3 dB instead of 16 dB, because of the body effect of the degenerated lvt pairs and tail mirrors running 11 % high. The degeneration was retuned and the tails narrowed.
 
 **Postamplifier tail headroom at ss.** With 1.25 kΩ first-stage loads the second-stage tail sat at 0.28 V at ss. The first-stage loads are now 1 kΩ, which leaves 0.44 V.
+
+**Postamplifier compression at 10 m.** After R_F was raised for noise, the 10 m waveform at the top CTLE code reached the postamplifier with 559 mVppd at ss (303 mVppd at tt), and the low gain of 3.45 (10.8 dB) drove the second stage to 1645 mVppd, near the 2 Vppd that its tails can steer into the 833 Ω loads. The `swing` bench gave 1.38 dB of compression at ss and 1.34 dB at ss and −20 °C. With the stage outputs saved in the same decks, the second stage gave 1.43 dB of it at ss, while the first stage and the CTLE stayed within 0.1 dB. The first-stage degeneration that sets the low gain is now 1.95 kΩ instead of 1.05 kΩ, which lowers the small-signal gain in the `swing` bench from 3.23 to 2.15 at tt (10.2 to 6.7 dB) and from 3.45 to 2.42 at ss (10.8 to 7.7 dB). The switched branch is shorter and its switch narrower, so the high-gain response that the `model` bench measures in the lane stays within 0.6 % of its old value at tt, ss and ff, with the same −3 dB frequency. The bench now gives 0.10, 0.32 and 0.03 dB at tt, ss and ff, and 0.48 dB at ss and −20 °C. At ss the first-stage sources follow the input down to 0.17 V, where the tails run short of drain voltage, so that stage expands by 0.36 dB against 0.68 dB of compression in the second stage. The CTLE's low output common mode at ss (1.10 V, see CTLE) is the cause. The output common mode is unchanged, and the outputs at ss now stay between 0.84 and 1.54 V (0.77 and 1.60 V before), inside the slicer's input range.
+
+A larger degeneration was tried and left out. The source capacitance of the first stage (tail, enable switch and gain switch junctions) forms a zero with the degeneration that lifts the low-gain response above 1 GHz. With 2.4 kΩ and the old 20 µm gain switch the compression at ss fell to 0.10 dB, but the model's 10 m balance at tt moved from code 7 to 6 while the eye optimum stayed at 7, and the trained code ended two codes from the optimum (`model` bench at tt). The ratio of low-pass to band power at code 6 and tt was 1.006, so the balance had little in hand, and with 1.95 kΩ and a 12 µm gain switch it is 1.002. With 1.95 kΩ the `model` bench gives a 10 m code error of 1, 1 and 2 codes at tt, ss and ff (1, 3 and 2 before). At ss the eye optimum moved from code 5 to 3, where the balance now lies. The 10 m eye at the optimum code is 250, 373 and 171 mV at tt, ss and ff (380, 544 and 258 mV before), against 3.3, 3.8 and 2.7 mV rms of noise. The 50 m eye moved by under 0.5 % (141.3, 184.0 and 94.3 mV).
 
 ## Adaptation path
 
@@ -168,7 +172,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 ## Corners
 
-The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from that run of this revision's blocks, schematic.
+The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from that run of this revision's blocks, schematic, except the `swing` row, which was rerun at the four crossings with `signoff sim tools/crossed.toml swing` after the postamplifier's low gain was lowered (see Postamplifier compression at 10 m).
 
 | Bench | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
@@ -178,10 +182,10 @@ The short benches were run once outside CI at the crossings of the specification
 | `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
 | `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
 | `wake` settling | 43.1 ns | 29.1 ns | 29.6 ns | 41.2 ns |
-| `swing` compression at 10 m | 1.34 dB | 0.03 dB | 0.59 dB | 0.23 dB |
+| `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 0, 275 mV | 1, 1, 120 mV | 1, 0, 103 mV | 1, 1, 271 mV |
 
-Three crossings fail. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. The postamplifier compresses by 1.34 dB at ss and −20 °C, as it does by 1.38 dB at the locked ss corner. The mismatch decision of `review_s3` fails at ss and −20 °C and at ss with low R and C, as at ss. None is mended yet, and each is listed in `signoff/pending`.
+Two benches fail at the crossings. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. The mismatch decision of `review_s3` fails at ss and −20 °C and at ss with low R and C, as at ss. None is mended yet, and each is listed in `signoff/pending`.
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
