@@ -23,6 +23,10 @@ SETTLE = 20e-9
 EDGE = 0.1e-9
 CLOCK_TO_OUTPUT = 0.3e-9
 
+# Phases of a decision after which det_swap keeps its state: the reset's release, the middle of
+# the window and the strobe. The 30 integrated words then begin and end in one swap state.
+SWAP_HOLDS = (0, 16, 30)
+
 # plate capacitance run
 CAP_CURRENT_A = 20e-9
 
@@ -216,12 +220,23 @@ def word_edges(decisions):
     return [word_start(0, word) + CLOCK_TO_OUTPUT for word in range(1, decisions * WORDS + 1)]
 
 
+def swap_levels(decisions):
+    """det_swap of every word as the logic drives it, 0 or 1."""
+    levels = []
+    level = 0
+    for index in range(decisions * WORDS):
+        levels.append(level)
+        if index % WORDS not in SWAP_HOLDS:
+            level ^= 1
+    return levels
+
+
 def control_waveforms(vdd, decisions, strobe=True):
-    """int_rst in the first word, det_swap toggling every word, strobe in the last word."""
+    """int_rst in the first word, det_swap toggling except after SWAP_HOLDS, strobe in the last word."""
     count = decisions * WORDS
     phase = [index % WORDS for index in range(count)]
     reset = [vdd if step == 0 else 0.0 for step in phase]
-    swap = [vdd if index % 2 else 0.0 for index in range(count)]
+    swap = [vdd * level for level in swap_levels(decisions)]
     pulse = [vdd if strobe and step == WORDS - 1 else 0.0 for step in phase]
     starts = word_edges(decisions)
     return {"int_rst": stepped(reset, starts, vdd), "det_swap": stepped(swap, starts, 0.0),
@@ -230,7 +245,9 @@ def control_waveforms(vdd, decisions, strobe=True):
 
 def integrated(time, vdiff, decision):
     """Change of the plate difference from the reset's release to the strobe."""
-    released = word_start(decision, 2) + CLOCK_TO_OUTPUT + 1e-9
+    # Read the start just before the release, because the detectors' mismatch moves the plates
+    # by about 12 mV in the first ns
+    released = word_start(decision, 2) + CLOCK_TO_OUTPUT - 0.1e-9
     strobed = word_start(decision, WORDS) + CLOCK_TO_OUTPUT - 0.1e-9
     time = numpy.asarray(time, dtype=float)
     if time.size < 2 or time[-1] < strobed:
@@ -263,7 +280,7 @@ def plate_capacitance(setting, folder):
     decisions = 3
     # the first decision is not judged: it lets the pumped bias nodes settle
     signs = [0] * WORDS + [1] * WORDS + [-1] * WORDS
-    inject = [sign * CAP_CURRENT_A * (1 if index % 2 == 0 else -1) for index, sign in enumerate(signs)]
+    inject = [sign * CAP_CURRENT_A * (-1 if level else 1) for level, sign in zip(swap_levels(decisions), signs)]
     source = stepped(inject, word_edges(decisions), 0.0)
     deck = [preamble(setting, "CITRAL plate capacitance", lane=False),
             f"vsupply vdd 0 dc {vdd}",

@@ -26,14 +26,19 @@ MISMATCH_A = 1.0e-6
 
 # Decisions, each with its DC input on the low-pass pair and on the band pair and its mismatch.
 # The first is not judged. It lets the high-impedance bias nodes settle to the charge that the
-# switches pump into them, which moved the first decision by 4 mV at tt.
+# switches pump into them, which moved the first decision by 4 mV at tt. A decision starts in the
+# other swap state than the one before, so each mismatch decision is made in both.
 DECISIONS = (
     ("settle", 0.0, 0.0, 0.0),
     ("up", INPUT_V, 0.0, 0.0),
     ("down", 0.0, INPUT_V, 0.0),
     ("up_mismatch", INPUT_V, 0.0, MISMATCH_A),
     ("down_mismatch", 0.0, INPUT_V, MISMATCH_A),
+    ("down_mismatch_other", 0.0, INPUT_V, MISMATCH_A),
+    ("up_mismatch_other", INPUT_V, 0.0, MISMATCH_A),
 )
+MISMATCH_UP = ("up_mismatch", "up_mismatch_other")
+MISMATCH_DOWN = ("down_mismatch", "down_mismatch_other")
 CASCODES = {
     "lp_top": "@m.xcompare.xklp.msky130_fd_pr__pfet_01v8",
     "band_top": "@m.xcompare.xkband.msky130_fd_pr__pfet_01v8",
@@ -117,6 +122,12 @@ def judge(vectors, vdd):
     return results
 
 
+def mismatch_decisions_ok(results):
+    """Every mismatch decision in both swap states decides the way of its input."""
+    return all(results[name]["up"] for name in MISMATCH_UP) and \
+        not any(results[name]["up"] for name in MISMATCH_DOWN)
+
+
 def expected_voltage(vin, iout, capacitance, length):
     """Integrated plate difference of the DC input's detector current over a decision."""
     standing = numpy.interp(0.0, vin, iout)
@@ -137,7 +148,7 @@ def main():
         capacitance = adapt_measure.plate_capacitance(setting, work / "plates")
         offset = adapt_measure.comparator_offset(setting, work / "offset")
 
-        say("running four decisions")
+        say(f"running {len(DECISIONS) - 1} decisions")
         spice(decision_deck(setting), work / "decisions", "decisions")
         vectors = adapt_measure.read(work / "decisions" / "decisions.txt",
                                      ("time", "vdiff", "plate_lp", "plate_band", "decision", *CASCODES))
@@ -151,18 +162,19 @@ def main():
                 f"cascode margin {result['margin_v'] * 1e3:.0f} mV")
 
         up, down = results["up"], results["down"]
-        mismatch_up, mismatch_down = results["up_mismatch"], results["down_mismatch"]
+        mismatched = [results[name] for name in MISMATCH_UP + MISMATCH_DOWN]
+        shifts = [results[name]["integrated_v"] - up["integrated_v"] for name in MISMATCH_UP] + \
+            [results[name]["integrated_v"] - down["integrated_v"] for name in MISMATCH_DOWN]
         figures = {
             "decision_ok": int(up["up"] and not down["up"]),
-            "mismatch_decision_ok": int(mismatch_up["up"] and not mismatch_down["up"]),
+            "mismatch_decision_ok": int(mismatch_decisions_ok(results)),
             "plate_up_mv": up["integrated_v"] * 1e3,
             "plate_down_mv": down["integrated_v"] * 1e3,
             "plate_expected_mv": expected * 1e3,
             "plate_error_pct": 100 * abs(up["integrated_v"] - down["integrated_v"] - 2 * expected)
             / abs(2 * expected),
-            "mismatch_shift_mv": 1e3 * max(abs(mismatch_up["integrated_v"] - up["integrated_v"]),
-                                          abs(mismatch_down["integrated_v"] - down["integrated_v"])),
-            "mismatch_margin_mv": 1e3 * min(mismatch_up["margin_v"], mismatch_down["margin_v"]),
+            "mismatch_shift_mv": 1e3 * max(abs(shift) for shift in shifts),
+            "mismatch_margin_mv": 1e3 * min(result["margin_v"] for result in mismatched),
             "margin_mv": 1e3 * min(up["margin_v"], down["margin_v"]),
             "plate_capacitance_ff": capacitance * 1e15,
             "comparator_offset_mv": offset * 1e3,

@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
    * - R4
      - One code at 50 m moves the detector difference by about 1e-5 of the standing current, far below detector mismatch and comparator offset, so single one-bit decisions never moved the code.
      - High
-     - Detector inputs and outputs are swapped together every word into an integrating capacitor, with one decision every 32 words and the standing current cancelled.
-     - ``review_s3`` bench: opposite decisions for a detector difference and its opposite on the transistor comparator, with and without 2 µA of detector mismatch (the mismatch case fails at ss, row ``review_s3_mismatch_decision``). The 30-sample mismatch run is not built yet (pending ``review_r4_r5``).
+     - Detector inputs and outputs are swapped together into an integrating capacitor, with one decision every 32 words and the standing current cancelled. The 30 integrated words hold 15 words of each swap state and begin and end in the same state, the two swap phases end within 7 ps of each other, and the strobe holds the plates while the StrongARM decides.
+     - ``review_s3`` bench: opposite decisions for a detector difference and its opposite on the transistor comparator, with and without 2 µA of detector mismatch, each mismatch decision in both swap states (row ``review_s3_mismatch_decision`` at tt, ss, ff and the crossed ss corners). The 30-sample mismatch run is not built yet (pending ``review_r4_r5``).
    * - R5
      - A DC level at the detector inputs adds (G² − 1)·V² to the difference, so 6 mV of offset moved the balance by about 4 codes at 50 m.
      - Medium
@@ -115,7 +115,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
    * - L4
      - The logic bench's comparator was a random draw on each strobe, so holding ``int_rst`` high or freezing ``det_swap`` left the bench passing.
      - High
-     - The stand-in integrates the table's drift only while ``int_rst`` is low, adds the mismatch with the sign of ``det_swap``, decides on the strobe, and fails on a strobe that overlaps ``int_rst`` or on unequal words in the two swap states.
+     - The stand-in integrates the table's drift only while ``int_rst`` is low, adds the mismatch with the sign of ``det_swap``, decides on the strobe, and fails on a strobe that overlaps ``int_rst``, on unequal words in the two swap states, or on an integration that ends in the other swap state than it began.
      - ``logic`` bench. The planted fault ``det_swap_per_decision`` is caught by ``logic_bench``.
    * - L5
      - ``no_light`` was ORed into ``adapt_timeout``, so deleting the 8192-word counter passed.

@@ -35,6 +35,7 @@ module ctle_adaptation #(
   logic [13:0]       elapsed;
 
   logic              decide;
+  logic              swap_hold;
   logic signed [3:0] votes_next;
   logic              step_up, step_down;
   logic              push_out;
@@ -53,6 +54,13 @@ module ctle_adaptation #(
   assign step_down  = (votes_next <= -STEP_VOTES) && (code != 4'd0);
   assign push_out   = ((code == 4'd15) && (votes_next > 0)) || ((code == 4'd0) && (votes_next < 0));
   assign reversal   = have_step && ((step_up && !last_up) || (step_down && last_up));
+
+  // Hold det_swap across the reset's release, the middle of the decision and the strobe. The
+  // 30 integrated words then hold 15 words of each swap state and 28 swaps, and begin and end in
+  // the same state. An odd count left one step of the comparator's cascode sources, which
+  // carries the detectors' mismatch, on the plates, and swaps that kept one order throughout
+  // let the plates' leakage of the mismatch swing add up.
+  assign swap_hold = (phase == 5'd0) || (phase == 5'd16) || (phase == 5'd30);
 
   // Settle on the fourth reversal within the last REVERSAL_WINDOW code steps
   assign settle_now = reversal && (reversal_age[2] <= REVERSAL_WINDOW - 2);
@@ -109,7 +117,7 @@ module ctle_adaptation #(
       end
     end else begin
       phase      <= phase + 5'd1;
-      det_swap   <= ~det_swap;
+      det_swap   <= det_swap ^ !swap_hold;
       int_rst    <= (phase == 5'd31);
       cmp_strobe <= (phase == 5'd30);
 

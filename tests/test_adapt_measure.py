@@ -144,8 +144,23 @@ def test_control_waveforms_follow_the_logic():
     strobe = levels_at(waves["strobe"], middles)
     assert list(numpy.nonzero(reset > VDD / 2)[0]) == [0, 32]
     assert list(numpy.nonzero(strobe > VDD / 2)[0]) == [31, 63]
-    assert numpy.all(numpy.abs(numpy.diff(swap)) == VDD)
     assert swap[0] == 0.0
+    held = [index for index in range(63) if swap[index + 1] == swap[index]]
+    assert held == [0, 16, 30, 32, 48, 62]
+    assert numpy.all(numpy.isin(swap, [0.0, VDD]))
+
+
+@pytest.mark.parametrize("decisions", [1, 2, 3])
+def test_swap_window_is_balanced(decisions):
+    levels = adapt_measure.swap_levels(decisions)
+    for decision in range(decisions):
+        window = levels[decision * 32 + 1: decision * 32 + 31]
+        edges = sum(1 for first, second in zip(window, window[1:]) if first != second)
+        report(f"decision {decision}: {window.count(0)} and {window.count(1)} words, {edges} swaps")
+        assert len(window) == 30 and window.count(0) == window.count(1) == 15
+        assert window[0] == window[-1] and edges == 28
+    # the state that a decision starts in alternates
+    assert [levels[decision * 32 + 1] for decision in range(decisions)] == [decision % 2 for decision in range(decisions)]
 
 
 def test_control_waveforms_without_strobe():

@@ -27,7 +27,7 @@ def decision_run(rates, ups, step=0.05e-9):
     vdiff = numpy.zeros_like(time)
     decision = numpy.zeros_like(time)
     for index, (rate, up) in enumerate(zip(rates, ups)):
-        begin = adapt_measure.word_start(index, 2)
+        begin = adapt_measure.word_start(index, 2) + adapt_measure.CLOCK_TO_OUTPUT
         end = adapt_measure.word_start(index + 1, 1)
         inside = (time >= begin) & (time < end)
         vdiff[inside] = rate * (time[inside] - begin)
@@ -51,6 +51,19 @@ def test_judge_known_answer():
     assert results["up"]["up"] and not results["down"]["up"]
     assert results["up"]["margin_v"] == pytest.approx(0.2)
     assert results["up"]["plate_high_v"] > results["up"]["plate_low_v"]
+
+
+def test_mismatch_decisions_need_both_swap_states():
+    rates = [0.0, 5e4, -5e4, 5e4, -5e4, -5e4, 5e4]
+    right = [False, True, False, True, False, False, True]
+    results = review_s3.judge(decision_run(rates, right), VDD)
+    assert review_s3.mismatch_decisions_ok(results)
+    for wrong in (4, 5, 6):
+        flipped = list(right)
+        flipped[wrong] = not flipped[wrong]
+        results = review_s3.judge(decision_run(rates, flipped), VDD)
+        report(f"decision {wrong} flipped: {review_s3.mismatch_decisions_ok(results)}")
+        assert not review_s3.mismatch_decisions_ok(results)
 
 
 def test_judge_reads_swapped_decisions():

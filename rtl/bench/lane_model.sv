@@ -64,6 +64,8 @@ module lane_model #(
   int     control_faults;
   longint integral_uv;
   int     swap_words [2];
+  bit     first_swap;
+  bit     last_swap;
   bit     last_up;
 
   logic [6:0] prbs_state;
@@ -404,6 +406,9 @@ module lane_model #(
         control_fault("strobe during integrator reset");
     end else if (!cmp_strobe) begin
       integral_uv += word_drift_uv();
+      if (swap_words[0] + swap_words[1] == 0)
+        first_swap = det_swap;
+      last_swap = det_swap;
       swap_words[det_swap]++;
     end
   end
@@ -414,6 +419,8 @@ module lane_model #(
       control_fault("strobe rises during integrator reset");
     if (swap_words[0] != swap_words[1])
       control_fault($sformatf("%0d and %0d words in the two swap states", swap_words[0], swap_words[1]));
+    if (first_swap != last_swap)
+      control_fault("integration ends in the other swap state than it began");
     #(1000);
     if (alternate)
       last_up = !last_up;

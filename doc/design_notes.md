@@ -102,7 +102,35 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Reset switch left the mismatch on the plates.** The minimum-size reset switch was about 40 kOhm at ss, so the detectors' 3-sigma mismatch current left 40 mV across the plates when the reset opened, and the comparator decided down with 15 mV of signal integrated up. The switch is now a W4 lvt pair.
 
-**Mismatch residual from the cascode sources.** Each swap moves the plate cascodes' sources by the step that the detectors' mismatch makes in their current, and that charge goes to the plates. The swaps alternate in sign, but a decision holds 29 of them between the reset's release and the strobe, so one is left over. With W20 L1 cascodes it left 14 mV after a decision with 3-sigma mismatch at tt. The W7 L0.35 cascodes leave 4 mV at tt, 6 mV at ss and 12 mV at ff with 2 uA of mismatch, which turned a decision of 13 mV the wrong way at ss (open). A shorter cascode went into triode, and twice the standing current, which would shrink the step, made the common-mode loop ring with the four-times sinks it needs. A bench run with det_swap moved half a word away from the reset's release and the strobe left 31 mV at ss, so that is no cure either.
+**Mismatch residual at the decision.** With 2 µA of detector mismatch (a little over 3σ), a decision of 13 mV read up instead of down at ss. The one cascode-source step that 29 swaps leave over was taken for the cause, but the plates and the cascode sources traced word by word through a decision (schematic, ss, with and without the mismatch) showed three larger effects:
+
+| Effect at ss with 2 µA of mismatch | Per word pair | Per decision |
+|---|---|---|
+| The straight swap phase ended 54 ps sooner after its `det_swap` edge than the crossed phase, which has one inverter more, so the mismatch reached one plate for longer | +1.15 mV | +17 mV |
+| A leak of about 90 nS between the plates (85 °C) drains the mismatch's swing, so its sign follows the order of the two words of a pair | ∓0.85 mV | ∓13 mV |
+| The StrongARM's input pair pulls both plates down by about 250 mV when strobed and decides 5 to 6 ns later, while the mismatch keeps moving the plates by about 6 mV/ns | | up to 30 mV |
+
+In the old timing the first two nearly cancelled and left the 6 mV shift that the bench read, and the third turned the decision. Three changes remove them:
+
+- Both swap-phase gates are driven from a phase-aligned pair (one inverter against two, with a weak cross-coupled pair between the outputs). The two phases now end within 3 ps of each other after their edges at ss and tt and within 7 ps at ff (the block's swap phases in a short run of the decision bench).
+- The logic holds `det_swap` across the reset's release, after the 16th word and across the strobe. The 30 integrated words then hold 15 words of each swap state and 28 swaps, begin and end in the same state, and half of the pairs start each way, so the source step and the leak cancel. A decision starts in the other state than the one before, and the logic bench's stand-in fails when an integration ends in the other state than it began.
+- The strobe turns both swap phases off, which parks the detectors and the sinks and holds the plates while the StrongARM decides. The detectors' outputs rise to about 1.5 V and are back within 4 ns of the reset word.
+
+The `review_s3` bench now makes each mismatch decision in both swap states and reads the integrated voltage from just before the reset's release. Results of `review_s3` (schematic):
+
+| Corner | 10 mV input integrates | Mismatch decisions (4) | Largest mismatch shift | Least cascode margin with mismatch | Plate capacitance |
+|---|---|---|---|---|---|
+| tt | 20.9 mV | right | 2.7 mV | 199 mV | 183.5 fF |
+| ss | 13.5 mV | right | 3.3 mV | 122 mV | 199.7 fF |
+| ff | 30.5 mV | right | 6.8 mV | 177 mV | 172.5 fF |
+| ss, −20 °C, high R and C | 19.2 mV | right | 4.1 mV | 275 mV | 214.2 fF |
+| ss, 85 °C, low R and C | 13.9 mV | right | 4.3 mV | 98 mV | 182.5 fF |
+
+The square law stays within 0.12 dB at every one of these corners. The three fixed-seed comparator offset samples are new draws, because the added devices move the kit's mismatch sequence, and give a worst of 1.5 mV at every corner.
+
+The figures assume ideal `det_swap` edges through the logic's 1 kΩ. Any difference between the rising and the falling clock-to-output of the flop that drives `det_swap` acts like the old phase skew, about 3 mV a decision at ss for each 10 ps with 2 µA of mismatch, and it has not been simulated. A shorter cascode went into triode, and twice the standing current made the common-mode loop ring, so neither was used. The 31 mV that an earlier half-word shift of `det_swap` left at ss was not rerun. It most likely came from the strobe in the middle of a swap state, where the mismatch moves the plates by up to 30 mV while the StrongARM decides.
+
+**Plate difference halved at the strobe (open).** When the strobe turns the StrongARM's input pair on, the pair's channel charge comes from the plates. At ss both plates fall from 0.71 to 0.46 V within 0.4 ns and the 13.5 mV of an up decision shrinks to 6.9 mV before the pair decides, about 6 ns later (the `review_s3` decision deck at ss with the StrongARM's nodes saved, schematic). The comparator offset run holds the plates with sources, so the offset it reports is referred to the pair's gates. Referred to the plates' integrated voltage it counts about twice at ss, which the model does not yet take.
 
 **Integration lost to the StrongARM's tail node.** The tail node floated while the strobe was low and crept back up through the input pair for hundreds of ns after each strobe. The pair's gate charge followed it, and a decision integrated only 64 % of the detector difference over the plates' static capacitance. The tail node is now precharged to vdd, which keeps the pair off while the plates integrate. The plate capacitance is now measured with the swap and the strobe running as in the lane (185 fF at tt against 166 fF with both held), and a decision with the detectors reaches 93 % of the detector difference over that capacitance at tt and 85 % at ss. The rest is lost while the detectors' inputs settle after each swap.
 
