@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 vrstb rstb 0 {vdd}
 
 * references into diode loads like the blocks' own
-xbias rstb dac_out ctle_out post_out filt_out det1_out det2_out vdd 0 bias
+xbias rstb dac_out ctle_out post_out filt_out det1_out det2_out timer_out vdd 0 bias
 vdac dac_out dac_load 0
 xdac dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vctle ctle_out ctle_load 0
@@ -13,6 +13,7 @@ xpost post_out post_out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 xfilt filt_out filt_out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdet1 det1_out det1_out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdet2 det2_out det2_out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtimer timer_out timer_out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Front end and reference
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd_bias 0 bias
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd_bias 0 bias
 xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
 
 * Load the unused references

@@ -47,7 +47,7 @@ def chain(vdd, source, dac, code):
         lines.append(f"v_{name} {name}_drive 0 dc {vdd if level else 0}")
         lines.append(f"r_{name} {name}_drive {name} 1k")
     lines += [
-        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd 0 bias",
+        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd 0 bias",
         "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend",
         "xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd 0 ctle",
         "xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdd 0 postamp",

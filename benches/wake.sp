@@ -51,7 +51,7 @@ vclock clock_drive 0 pulse(0 {vdd} 0.4n 50p 50p 350p 800p)
 rclock clock_drive clk_in 50
 
 * Data path of the lane
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd 0 bias
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd 0 bias
 xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
 xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd 0 ctle
 xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdd 0 postamp

@@ -22,16 +22,24 @@ XMebb sbb en tbb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.5
 
 * Low-pass pair
 * gm/ID 10 at 120 uA, nfet_lvt L0.15 table (30 uA/um), about 6 fF of gate each
-XMla dlm inp sla vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlb dlp inm slb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMla clm inp sla vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlb clp inm slb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Band pair
 * Three low-pass pairs in parallel at the same density and degeneration voltage, so both paths
 * compress alike at 10 m. The detector and comparator load on the filter outputs is about the
 * same on both paths, and at three times the width the band node needs enough MIM capacitance
 * that this load is a similar share of both poles, which then follow the trim alike.
-XMba dbm inp sba vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMbb dbp inm sbb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMba cbm inp sba vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMbb cbp inm sbb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Cascodes
+* Gates at vdd. Without them the pairs' output resistance (9 to 23 kOhm on the low-pass
+* drains from ff to ss) sat across the loads and widened the poles' spread over the corners.
+XKla dlm vdd clm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKlb dlp vdd clp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKba dbm vdd cbm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XKbb dbp vdd cbp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Degeneration
 * halves gm for +-150 mV of input at 10 m, a third of the resistance in the band pair
@@ -39,25 +47,28 @@ XRsl sla slb vss sky130_fd_pr__res_high_po w=1 l=1.5
 XRsb sba sbb vss sky130_fd_pr__res_high_po w=3 l=1.5
 
 * Band loads
-* unity gain, the reference of the balance
-XRbl vdd dbm vss sky130_fd_pr__res_high_po w=3 l=3.015
-XRbr vdd dbp vss sky130_fd_pr__res_high_po w=3 l=3.015
+* unity gain, the reference of the balance, in the narrow unit of the low-pass loads
+XRbl vdd dbm vss sky130_fd_pr__res_high_po w=0.35 l=2.51 m=8
+XRbr vdd dbp vss sky130_fd_pr__res_high_po w=0.35 l=2.51 m=8
 
 * Low-pass loads
 * Two equal strings in parallel set the pole and a drain gain of about 1.55. Each string is
 * tapped for one gain setting, and the tap carries the drain signal times its share of the
-* string at every frequency. To change G_high or G_low, move length between the upper and
+* string at every frequency. To change G_high or G_low, move resistance between the upper and
 * lower resistor of its own string and keep their sum, so the pole stays put.
+* The upper resistors and the band loads are 0.35 um wide. The kit widens the poly by 11 nm at
+* ss and narrows it at ff, which offsets part of the sheet resistance's spread, so these spread
+* 1.30 times from ff to ss against 1.37 at 1 um.
 * G_high (gain=1): 1.322, the sinc2 gain over the band path times 1.04
-XRhup vdd thp vss sky130_fd_pr__res_high_po w=1 l=11.101
-XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.879
-XRhum vdd thm vss sky130_fd_pr__res_high_po w=1 l=11.101
-XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.879
+XRhup vdd thp vss sky130_fd_pr__res_high_po w=0.35 l=2.618
+XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.662
+XRhum vdd thm vss sky130_fd_pr__res_high_po w=0.35 l=2.618
+XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.662
 * G_low (gain=0): 1.322, the sinc2 gain over the band path times 1.04
-XRlup vdd tlp vss sky130_fd_pr__res_high_po w=1 l=11.101
-XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.879
-XRlum vdd tlm vss sky130_fd_pr__res_high_po w=1 l=11.101
-XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.879
+XRlup vdd tlp vss sky130_fd_pr__res_high_po w=0.35 l=2.618
+XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.662
+XRlum vdd tlm vss sky130_fd_pr__res_high_po w=0.35 l=2.618
+XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.662
 
 * Gain select
 XPgi gainb gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -71,46 +82,49 @@ Xsbp dbp vss obp vdd filter_pswitch w=6
 Xsbm dbm vss obm vdd filter_pswitch w=6
 
 * Low-pass fixed capacitors
-* With the node parasitics they make 18.3 trim units at trim 0, so the first step is 5.5 %
-* and trim 6 puts the pole on 250 MHz at tt.
-XClfa dlp vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
-XClfb dlm vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
+* Sized so that trim 1 holds the pole at ss and trim 14 at ff, with a first step under 6 %.
+XClfa dlp vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715
+XClfb dlm vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715
 
 * Low-pass trim bank
-* Bit 0 is the unit and each higher bit one square of twice the area. Bits above the unit are
-* single plates, because small plates spread more over the corners with the MIM edge bias.
-Xlt0 dlp dlm rc_trim0 vss filter_trim_bit side=2.409 w=0.42
-Xlt1 dlp dlm rc_trim1 vss filter_trim_bit side=3.469 w=0.42
-Xlt2 dlp dlm rc_trim2 vss filter_trim_bit side=4.968 w=0.5
-Xlt3 dlp dlm rc_trim3 vss filter_trim_bit side=7.088 w=1
+* Bit 0 is the unit and each higher bit one square plate of a little over twice the area below
+* it, which widens the range without a larger first step. Bits above the unit are single
+* plates, because small plates spread more over the corners with the MIM edge bias.
+Xlt0 dlp dlm rc_trim0 vss filter_trim_bit side=2.332 w=0.42
+Xlt1 dlp dlm rc_trim1 vss filter_trim_bit side=3.436 w=0.42
+Xlt2 dlp dlm rc_trim2 vss filter_trim_bit side=4.945 w=0.5
+Xlt3 dlp dlm rc_trim3 vss filter_trim_bit side=7.181 w=1
 
 * Low-pass half-rate bank
 * Copies of the trim bits behind half, and one plate for the fixed part and the node parasitics.
 * Behind two series switches a copy adds less than its trim plate, so the copies are larger by
-* 8 to 38 % (most on the small bits), sized for half to double the node at trims 0, 6 and 15.
-Xlhf dlp dlm half vss filter_trim_bit side=10.64 w=2
-Xlh0 dlp dlm half rc_trim0 vss filter_half_bit side=2.688 w=0.84
-Xlh1 dlp dlm half rc_trim1 vss filter_half_bit side=3.697 w=0.84
-Xlh2 dlp dlm half rc_trim2 vss filter_half_bit side=5.193 w=1
-Xlh3 dlp dlm half rc_trim3 vss filter_half_bit side=7.372 w=2
+* 17 to 33 % (most on the small bits), sized on the half-rate poles at the codes found at ss,
+* tt and ff.
+Xlhf dlp dlm half vss filter_trim_bit side=10.461 w=2
+Xlh0 dlp dlm half rc_trim0 vss filter_half_bit side=2.715 w=0.84
+Xlh1 dlp dlm half rc_trim1 vss filter_half_bit side=3.816 w=0.84
+Xlh2 dlp dlm half rc_trim2 vss filter_half_bit side=5.383 w=1
+Xlh3 dlp dlm half rc_trim3 vss filter_half_bit side=7.779 w=2
 
 * Band fixed capacitors
-* 17.5 trim units at trim 0 with the node parasitics, trim 6 on 625 MHz at tt
-XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
-XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
+* same codes as the low-pass node at ss, tt and ff
+XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=11.625 l=11.625
+XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=11.625 l=11.625
 
 * Band trim bank
-Xbt0 dbp dbm rc_trim0 vss filter_trim_bit side=3.281 w=0.5
-Xbt1 dbp dbm rc_trim1 vss filter_trim_bit side=4.702 w=0.75
-Xbt2 dbp dbm rc_trim2 vss filter_trim_bit side=6.712 w=1.5
-Xbt3 dbp dbm rc_trim3 vss filter_trim_bit side=9.554 w=3
+Xbt0 dbp dbm rc_trim0 vss filter_trim_bit side=2.978 w=0.5
+Xbt1 dbp dbm rc_trim1 vss filter_trim_bit side=4.39 w=0.75
+Xbt2 dbp dbm rc_trim2 vss filter_trim_bit side=6.465 w=1.5
+Xbt3 dbp dbm rc_trim3 vss filter_trim_bit side=9.226 w=3
 
 * Band half-rate bank
-Xbhf dbp dbm half vss filter_trim_bit side=14.19 w=3
-Xbh0 dbp dbm half rc_trim0 vss filter_half_bit side=3.875 w=1
-Xbh1 dbp dbm half rc_trim1 vss filter_half_bit side=5.264 w=1.5
-Xbh2 dbp dbm half rc_trim2 vss filter_half_bit side=7.348 w=3
-Xbh3 dbp dbm half rc_trim3 vss filter_half_bit side=10.454 w=6
+* The output switch and the detector load take a larger share off the band pole at full rate
+* than at half rate, so these copies are larger than the low-pass ones, by 50 to 73 %.
+Xbhf dbp dbm half vss filter_trim_bit side=13.801 w=3
+Xbh0 dbp dbm half rc_trim0 vss filter_half_bit side=3.963 w=1
+Xbh1 dbp dbm half rc_trim1 vss filter_half_bit side=5.532 w=1.5
+Xbh2 dbp dbm half rc_trim2 vss filter_half_bit side=7.957 w=3
+Xbh3 dbp dbm half rc_trim3 vss filter_half_bit side=11.342 w=6
 
 * Detector bias
 * 10 uA into a copy of the detector device at its own density (nfet L0.5, 1 uA/um), so the

@@ -1,5 +1,5 @@
 * CITRAL bias reference
-.subckt bias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd vss
+.subckt bias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd vss
 
 * enable inverter
 xrstn rstbb rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -66,6 +66,8 @@ xodet1 ib_det1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd
 * 1:1 copy of the core
 xodet2 ib_det2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy of the core
+xotimer ib_timer pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:1 copy of the core, drawn only while rc_start is high
 
 * temperature-flat DAC reference
 * The rising constant-gm current and the falling Vgs/R current are summed at a
@@ -85,4 +87,5 @@ cwire_out3 ib_post vss 10f
 cwire_out4 ib_filt vss 10f
 cwire_out5 ib_det1 vss 10f
 cwire_out6 ib_det2 vss 10f
+cwire_out7 ib_timer vss 10f
 .ends bias

@@ -6,11 +6,10 @@ XPsi startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XNsi startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Reference, switched by start
-* In the lane ib also feeds the filter's own reference diode, so this diode takes about half
-* of the 20 uA while start is high. The ramp time is a ratio of two mirrored currents and
-* does not depend on that share.
+* The bias block's own 20 uA output, drawn only while start is high. The diode is twice the
+* width of the mirrors below, so they run at half of it.
 XNrs ib start ibs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNrd ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNrd ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNro ibs startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PMOS reference
@@ -22,35 +21,49 @@ XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C.
 * The units are 16 um long, because the ratio of one unit to 20 sets the ramp time: units
 * 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1 %.
-* Eight equal segments, 81 kOhm in all, keep the heads a small share of the resistance.
+* 23 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 81 kOhm in
+* all, so the resistance follows the loads over the corners.
 XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
-XRt1 vref r1 vss sky130_fd_pr__res_high_po w=1 l=29.94
-XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=29.94
-XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=29.94
-XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=29.94
-XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=29.94
-XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=29.94
-XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=29.94
-XRt8 r7 vss vss sky130_fd_pr__res_high_po w=1 l=29.94
+XRt1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt10 r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt11 r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt12 r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt13 r12 r13 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt14 r13 r14 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt15 r14 r15 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt16 r15 r16 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt17 r16 r17 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt18 r17 r18 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt19 r18 r19 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt20 r19 r20 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt21 r20 r21 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt22 r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt23 r22 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Ramp capacitor
-* Five copies of the low-pass node, with its fixed plate and trim plates in the same MIM
-* geometry, so the ramp time follows the filter poles over the trim codes. The node's
-* parasitics, five times over less the ramp node's own, are copied by small plates. These
-* spread more over the corners than one large plate would, and that puts the ramp on the
-* codes that the filter poles need at ss and ff.
-* Five of the 29 plates were added after the detectors and the comparator were resized,
-* when both poles sat 5 % low at tt at the trim found.
-XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 m=29
-Xt0 ramp rc_trim0 vss timer_trim_bit side=2.409 copies=5
-Xt1 ramp rc_trim1 vss timer_trim_bit side=3.469 copies=5
-Xt2 ramp rc_trim2 vss timer_trim_bit side=4.968 copies=5
-Xt3 ramp rc_trim3 vss timer_trim_bit side=7.088 copies=5
+* Five copies of the low-pass node: its fixed plate, its trim plates in the same MIM geometry,
+* and plates for the node's parasitics, five times over less the ramp node's own. The
+* parasitics spread less than MIM over the corners, so their copy is built of plates as large
+* as the fixed one, where small unit plates would move the ramp away from the codes that the
+* poles need at ss and ff.
+XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715 m=5
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=5
+Xt0 ramp rc_trim0 vss timer_trim_bit side=2.332 copies=5
+Xt1 ramp rc_trim1 vss timer_trim_bit side=3.436 copies=5
+Xt2 ramp rc_trim2 vss timer_trim_bit side=4.945 copies=5
+Xt3 ramp rc_trim3 vss timer_trim_bit side=7.181 copies=5
 
 * Comparator
 * 4 um by 1 um inputs, whose offset is a few tenths of a percent of vref

@@ -4,7 +4,7 @@
 + byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd vss
 
 * references
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd vss bias
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd vss bias
 
 * data path
 xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd vss rx_frontend
@@ -18,8 +18,8 @@ xdemux q clk_bit rstb byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk v
 
 * adaptation path
 xfilter post_outp post_outm lpp lpm bandp bandm rc_trim0 rc_trim1 rc_trim2 rc_trim3 half gain en ib_filt vdd vss adapt_filter
-* The timer borrows the filter's reference while rc_start is high and draws nothing otherwise.
-xtimer rc_start rc_done rc_trim0 rc_trim1 rc_trim2 rc_trim3 ib_filt vdd vss rc_timer
+* The timer draws its reference only while rc_start is high.
+xtimer rc_start rc_done rc_trim0 rc_trim1 rc_trim2 rc_trim3 ib_timer vdd vss rc_timer
 xcompare lpp lpm bandp bandm d1p d1m d2p d2m i1 i2 det_swap int_rst strobe adapt_cmp vdd vss adapt_comparator
 xdetector1 d1p d1m i1 en ib_det1 vdd vss power_detector
 xdetector2 d2p d2m i2 en ib_det2 vdd vss power_detector

@@ -22,13 +22,14 @@ BAND = 5e-3
 # case. Each output leaves the band at TAU * ln(amplitude / BAND) after en rises.
 STAND_IN = """
 .param vdd=1.8
-.subckt bias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd vss
+.subckt bias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd vss
 r1 ib_dac vss 10k
 r2 ib_ctle vss 10k
 r3 ib_post vss 10k
 r4 ib_filt vss 10k
 r5 ib_det1 vss 10k
 r6 ib_det2 vss 10k
+r7 ib_timer vss 10k
 .ends
 .subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd vss
 rpd pd vss 10k

@@ -87,7 +87,7 @@ def start_deck(setting, vdd):
         f"venable en_drive 0 dc {vdd} pulse(0 {vdd} {ENABLE_AT:g} {ENABLE_EDGE:g} "
         f"{ENABLE_EDGE:g} 1 2)",
         "renable en_drive en 1k",
-        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 vdd 0 bias",
+        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd 0 bias",
         "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 "
         "rx_frontend",
         "vcode0 code0 0 0",

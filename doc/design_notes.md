@@ -62,29 +62,39 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Square law compressed.** The detector's output mirror ran short of headroom as the square-law current grew, compressing by 1.3 dB. A lower cascode bias (a PMOS diode, 0.35 V) fixed it.
 
-**Filter trim range.** With 10 % steps no code reached ss or ff, because the poles spread from 0.76× to 1.36×, more than R·C alone. Steps of 12 % then left a die between two codes up to 6 % off. The trim now has 4 bits, and the logic finds the code by successive approximation on the ramp time of `rc_timer`. The first step moves the poles by 5.5 % (low-pass) and 5.7 % (band) at tt, the last by about 3 %, and the 16 codes span 1.84× and 1.82× in pole frequency. In the lane the poles need 1.81× (low-pass) and 1.86× (band) from ss to ff, while R·C of res_high_po and a large MIM plate alone spreads 1.75×, so 4 binary bits of at most 6 % hold the three corners with no margin. The code found is 0 at ss and 15 at ff, and at ff the band pole would need more than code 15. With the codes that the search finds on the ramp times (6 at tt, 0 at ss, 15 at ff), both poles are within 2.0 % of their targets at the three corners. You can repeat these figures with `python3 benches/trim_study.py --corner ss` (schematic), which prints the ramp times, the code found and both poles there at both rates.
+**Filter trim range.** With 10 % steps no code reached ss or ff, and steps of 12 % left a die between two codes up to 6 % off, so the trim has 4 bits, which the logic finds by successive approximation on the ramp time of `rc_timer`. Four binary bits with steps under 6 % span about 1.74× with one code to spare at each end. At a fixed code the poles moved 1.73 to 1.86× from ss to ff, more than R·C of the 1 µm res_high_po loads and a large MIM plate (1.79×), and the search landed on code 0 at ss with the low-pass pole 6.1 % low. Two parts of that spread were not R·C of the loads. The pairs' output resistance (9 kΩ at ff and 23 kΩ at ss on the low-pass drains) sat across the loads, and cascodes with their gates at vdd now remove it. They leave the pairs at least 0.23 V and themselves 0.32 V above their saturation voltage at ss and ff. The loads and the timer's resistor are now res_high_po 0.35 µm wide. The kit widens the poly by 11 nm at ss and narrows it at ff, which offsets part of the sheet resistance's spread, so they spread 1.30× from ff to ss against 1.37× at 1 µm. The bits are also a little more than binary (each plate 2.0 to 2.1 times the one below), and the fixed plates were re-centred. The table gives the poles at the code found (`python3 benches/trim_study.py --corner ss`, schematic) and at its neighbours, and the largest step when the poles are measured at all 16 codes (`trim_measure.filter_poles`, schematic).
+
+| Corner | Code found | Low-pass | Band | Low-pass at code −1, +1 | Band at code −1, +1 | Largest step, low-pass and band |
+|---|---|---|---|---|---|---|
+| ss | 1 | +1.1 % | −0.8 % | +6.8, −4.4 % | +4.7, −6.1 % | 5.8, 5.7 % |
+| tt | 6 | +1.2 % | −0.8 % | +5.7, −2.5 % | +3.2, −4.0 % | 5.5, 5.4 % |
+| ff | 14 | −0.4 % | +0.4 % | +2.7, −3.1 % | +3.3, −1.9 % | 5.7, 5.2 % |
+
+Part of the narrow loads' gain comes from the locked corners, which pair the wide poly of ss with the high sheet resistance. The trim was also run at the two crossings of `make crossed` that take R·C furthest (`python3 benches/trim_study.py --corner ss_low_rc`, schematic). At ss with low R and C the search finds code 14 and the poles are 7.0 % (low-pass) and 4.8 % (band) low, and at ff with high R and C it finds code 1 and they are 8.9 % and 4.8 % high. The timer copies R·C, but the poles also move with the transistor corner, mostly through the output switches and the detector load, and the locked corners move that part together with R·C. The previous filter and timer were 9.8 % and 8.0 % low at the first crossing (code 12) and ran out of range at the second (code 0, 9.8 % and 12.4 % high). Both crossings are open.
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
-**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. The plate that stands for the filter's node parasitics is built of unit plates too, whose larger spread moves the ramp toward the codes that the poles need at ss and ff.
+**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. The ramp's copy of the filter's node parasitics was built of unit plates, whose larger spread matched the pairs' output resistance. With the cascodes and the narrow loads it put the ramp 0.7 codes high at ff, so that copy is now five plates 6.1 µm square.
 
 **Switch junctions in the bank.** Trim switches of 2 to 16 µm added about 100 fF of junction capacitance to the band node, most of it through the switches that were off. A switch only needs ωRC well under 1 at the pole, and the capacitance lost goes with its square, so the switches are now 0.42 to 6 µm. Each switch sits between the two plates of a bit, at the virtual ground of the differential signal, so one switch serves both sides. The trim capacitors no longer load the common mode, whose pole is now set by the fixed plates alone.
 
 **Filter transient cost.** In the 3-bit filter the trim and half-rate banks were two thirds of its own transient cost (100 bits at tt: 2.92 s with them, 1.01 s without them, no load on the outputs). Neither the filter nor its coupling nodes set the lane's time step: a 30-bit tt lane took 101.9 s with the filter and 89.9 s with the filter replaced by its input and output loads, with 5785 against 5775 time points and 21468 against 21388 iterations. The differential banks need 26 switches for the 4-bit trim and its half-rate copies, where single-ended banks would need 52. Run side by side three times, 100 bits of the filter with the bias start-up and both detectors took 8.0 s before and 7.9 s after on average, and the 30-bit lane 137.9 s before and 139.9 s after, so the fourth bit, the gain select and the wider band pair cost no more time than the old banks.
 
-**Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. At tt the reference mirrors and `ib_filt` agreed as well, and the probed nodes at 50 ns agreed with the operating point with `start` low.
+**Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. Both checks were repeated after the timer took its own reference and the narrow resistor. The reference mirrors and the nodes at 50 ns with `start` low were checked against the operating point on the earlier timer only.
 
-**Timer mismatch.** The ramp time is set by the ratio of one pfet unit to 20, and with units of 0.5 by 1 µm it spread by 15 % (σ, 8 mismatch samples at tt and trim 6), about three trim codes. The units are now 0.5 by 16 µm and the comparator inputs 4 by 1 µm, which gives 0.8 % (12 samples). The larger gates delay the start of the ramp by about 200 ns, so the parasitic plate has 24 unit plates instead of 32 to keep the ramp on the trim law. At ff the ramp is 2573 ns at code 15 and 2500 ns at code 14, about one and five `word_clk` periods from the 2560 ns target, so a die near ff can land on code 14, where the poles are 3.8 % (low-pass) and 4.8 % (band) high.
+**Timer mismatch.** The ramp time is set by the ratio of one pfet unit to 20, and with units of 0.5 by 1 µm it spread by 15 % (σ, 8 mismatch samples at tt and trim 6), about three trim codes. The units are now 0.5 by 16 µm and the comparator inputs 4 by 1 µm, which gave 0.8 % (12 samples, before the timer's resistor became 23 narrow segments). The larger gates delay the start of the ramp by about 200 ns, which the ramp capacitor's sizing takes in.
 
 **Timer leak while off.** With `start` low the comparator's output node floated a threshold under vdd, and its second stage drew 0.5 µA at ff. A pull-up on that node while `start` is low brings the timer's supply current under 3 nA at every corner.
 
 **Pole read high at half rate.** Reading the −3 dB point against the response at 20 MHz read a 125 MHz pole 2.5 % high, because the response has already fallen there. The measurement now refers the 20 MHz value to DC through the pole it finds.
 
-**Timer reference (open).** The bias block has no spare 20 µA output, so `rc_timer` takes `ib_filt` together with the filter. While `start` is high its reference diode takes about half of the current, and the filter runs at reduced bias during the trim only. After `start` falls, the filter outputs return within 0.6 mV of their operating point in 1 µs at tt, and their difference stays under 0.1 mV throughout. A separate `ib` output of the bias block would remove the sharing.
+**Timer reference.** The bias block had no spare 20 µA output, so `rc_timer` took `ib_filt` together with the filter, and the filter ran at reduced bias while `start` was high. The bias block now has its own output for the timer (`ib_timer`), drawn only while `rc_start` is high. The timer's reference diode is twice as wide as before, so its mirrors still run at half of the 20 µA.
 
-**Half-rate copies short.** Behind their two series switches, the half-rate copies of the trim plates added only 66 to 91 % of their trim plates' step, and the plate that stands for the fixed part and the node parasitics was 4 to 7 % too large. At half rate, with the code found at full rate, the poles were then up to 4.0 % off at ss and 5.8 % at ff. The copies are now larger by 8 to 38 % and the plate smaller, which puts both half-rate poles within 0.2 % of 125 and 312.5 MHz at tt, 1.3 % at ss and 2.4 % at ff.
+**Half-rate copies short.** Behind their two series switches, the half-rate copies of the trim plates add less than their trim plates' step, and the output switch and the detector load take a larger share off the poles at full rate than at half rate, most on the band pole. The copies were resized on the half-rate poles at the codes found at ss, tt and ff, and are now larger than their trim plates by 17 to 33 % (low-pass) and 50 to 73 % (band). With the code found at full rate, both half-rate poles are within 1.6 % (low-pass) and 1.9 % (band) of 125 and 312.5 MHz at tt, ss and ff (`trim_study.py`, schematic).
 
-**First trim step at ss (open).** The first step is 6.0 % on the low-pass pole and 6.4 % on the band pole at ss, where the unit plate grows more than the rest of the node. Smaller steps would leave ff outside the range.
+**First trim step at ss.** The first step was 6.0 % on the low-pass pole and 6.4 % on the band pole at ss, where the unit plate grows more than the rest of the node, and smaller steps would have left ff outside the range. With the smaller spread of the filter trim range note, the unit plates are smaller, and the largest step is now 5.8 % at ss (table there).
+
+**Band pole off under mismatch (open).** `make trim_mismatch` draws ten fixed-seed mismatch samples at tt, the timer and the filter in decks of their own (seeds 101 to 110 and 1101 to 1110), runs the search on each timer's ramps, and reads both poles of its filter at the code found (schematic). The search picked code 6 in five samples and code 7 in the other five. The low-pass pole was within 4.0 % in every sample, but the band pole was 5.2 to 7.2 % low in four of the samples at code 7, against the 5 % of the filter rows. At tt the band pole sits about 2 % below the low-pass pole at the same code, so a ramp that lands one code high takes the band pole furthest off.
 
 **Plates too small for the detector mismatch.** The two detectors' standing currents differ by 0.6 to 0.7 uA (1 sigma, 16-sample mismatch runs at tt of the old and the new detector), and with 35 fF plates 3 sigma moved each plate about 250 mV in one word, past the plate cascodes' saturation edge, so the chopping stopped cancelling. The plates are now a 6 by 6 µm MIM with the StrongARM's gate, 155 to 185 fF over the corners with the swap held, which 3 sigma moves 70 to 85 mV a word. Through a decision with 2 uA of mismatch the least cascode margin is 202 mV at tt, 124 mV at ss and 224 mV at ff.
 
@@ -138,7 +148,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.05 mV of a 1/1024 UI grid, and codes tie only within 0.1 mV.
 
-**Balance away from the eye optimum (open).** With one low-pass gain for all corners the settled code cannot sit within one code of the eye-height optimum at every corner, because the optimum moves with the corner more than the balance does. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. The gain search over the three corners (`python3 -m model.gain_search`) puts the best gain within 0.5 % of the drawn 1.322 for both lengths, and leaves the settled code 2.0 codes from the optimum at 10 m and 2.6 codes at 50 m at the worst corner. The filter keeps its drawn gains. Two attempts are recorded for the adaptation rows. The first, with the first lane, studied the band pole and the low-pass gain with an untrimmed filter and found no pair that serves both lengths at every corner. The second, here, trimmed both poles with `rc_timer`, gave each postamplifier gain its own low-pass gain, and searched those gains over the three corners, with the result above. The rows stay open.
+**Balance away from the eye optimum (open).** With one low-pass gain for all corners the settled code cannot sit within one code of the eye-height optimum at every corner, because the optimum moves with the corner more than the balance does. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. The gain search over the three corners (`python3 -m model.gain_search`) puts the best gain within 0.5 % of the drawn 1.322 for both lengths, and leaves the settled code 2.0 codes from the optimum at 10 m and 2.6 codes at 50 m at the worst corner. The filter keeps its drawn gains. After the filter's cascodes and narrow loads (see Filter trim range) the `model` bench at ss reads 5 codes at 50 m (2 before), with the balance at code 12 against the optimum at code 6 (9 before), and 0 codes at 10 m (3 before). The code errors at tt and ff are unchanged. Two attempts are recorded for the adaptation rows. The first, with the first lane, studied the band pole and the low-pass gain with an untrimmed filter and found no pair that serves both lengths at every corner. The second, here, trimmed both poles with `rc_timer`, gave each postamplifier gain its own low-pass gain, and searched those gains over the three corners, with the result above. The rows stay open.
 
 **Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run. A noise run also stores nothing under a `save` list, so the deck lifts the list before the noise runs.
 
