@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model logic gmid noise start crossed review_s1 plots clean
+.PHONY: all venv rtl test signoff check lane model logic gmid noise start crossed review_s1 trim_mismatch plots clean
 
 all: rtl
 
@@ -68,6 +68,10 @@ start: venv
 crossed: venv rtl
 	signoff sim tools/crossed.toml tia ctle bias dac wake swing review_s3 \
 	  --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --out build/crossed
+
+# filter trim over ten fixed-seed mismatch samples at tt, recorded in the design notes
+trim_mismatch: venv
+	$(PYTHON) tools/trim_mismatch.py --corner tt
 
 # lane trained at -20 C and run at 85 C with the codes held
 review_s1: venv rtl
