@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model logic gmid noise start crossed review_s1 plots clean
+.PHONY: all venv rtl test signoff check lane model logic gmid noise start crossed review_s1 review_r10 review_r4_r5 plots clean
 
 all: rtl
 
@@ -72,6 +72,18 @@ crossed: venv rtl
 # lane trained at -20 C and run at 85 C with the codes held
 review_s1: venv rtl
 	signoff sim tools/review.toml review_s1 --corner tt --out build/review_s1
+
+# balance sign and mismatch flips on transistors at tt, 50 m, from the model run at tt
+MODEL_RUN ?= build/run_model_tt/spec/model/tt
+SAMPLES ?= 30
+review_r10: venv rtl
+	test -d $(MODEL_RUN) || signoff sim signoff/citral.toml model --corner tt --out $(MODEL_RUN:/spec/model/tt=)
+	REVIEW_MODEL=$(abspath $(MODEL_RUN)) signoff sim tools/review.toml review_r10 --corner tt --out build/review_r10
+
+review_r4_r5: venv rtl
+	test -d $(MODEL_RUN) || signoff sim signoff/citral.toml model --corner tt --out $(MODEL_RUN:/spec/model/tt=)
+	REVIEW_MODEL=$(abspath $(MODEL_RUN)) REVIEW_SAMPLES=$(SAMPLES) \
+	  signoff sim tools/review.toml review_r4_r5 --corner tt --out build/review_r4_r5
 
 clean:
 	rm -rf build

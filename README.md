@@ -71,6 +71,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make start` | The front end's start after `en` at the 50 m operating point. |
 | `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
+| `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
+| `make review_r4_r5` | The same lanes, then the chain from the postamplifier played back from the lane's CTLE outputs with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
 
 `.ci/run` installs what is missing, builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
 
@@ -79,7 +81,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `offset`, `wake`), the lane and model bench (`lane.py`) with its measurements, the `swing` and `review_s3` benches and the logic bench (`logic.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `offset`, `wake`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `review_s3` and `review_balance` benches and the logic bench (`logic.py`) |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the training wrapper, and the configurations of the crossed corners and the long review runs |
