@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - One code at 50 m moves the detector difference by about 1e-5 of the standing current, far below detector mismatch and comparator offset, so single one-bit decisions never moved the code.
      - High
      - Detector inputs and outputs are swapped together every word into an integrating capacitor, with one decision every 32 words and the standing current cancelled.
-     - ``review_s3`` bench: opposite decisions for a detector difference and its opposite on the transistor comparator, with and without 2 µA of detector mismatch (the mismatch case fails at ss, row ``review_s3_mismatch_decision``). The 30-sample mismatch run is not built yet (pending ``review_r4_r5``).
+     - ``review_s3`` bench: opposite decisions for a detector difference and its opposite on the transistor comparator, with and without 2 µA of detector mismatch (the mismatch case fails at ss, row ``review_s3_mismatch_decision``). ``make review_r4_r5`` (tt, schematic) is built but has run none of its 30 samples: the lane decided down at codes 13, 14 and 15, so there was no nominal flip to bracket, and a sample costs about 3 CPU hours (pending ``review_r4_r5``).
    * - R5
      - A DC level at the detector inputs adds (G² − 1)·V² to the difference, so 6 mV of offset moved the balance by about 4 codes at 50 m.
      - Medium
      - Both filter outputs are AC-coupled at 1 MHz to one bias.
-     - The mismatch run with ±20 mV of DC at the postamplifier output is not built yet (pending ``review_r4_r5``).
+     - The mismatch run with ±20 mV of DC at the postamplifier output is part of ``make review_r4_r5`` and has run no sample, as for R4 (pending ``review_r4_r5``).
    * - R6
      - The low-pass pole follows R·C of res_high_po and MIM, which spreads from 0.76× to 1.29×, so the balance moved by 5 to 6 codes.
      - High
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - A sign table on transistors for every code and length cost about 2.4 CPU hours a corner.
      - Medium
      - The model computes the sign from short detector sweeps and block responses.
-     - CPU seconds printed by ``model`` and ``lane``. The transistor check at the balance code and its neighbours is not built yet (pending ``review_r10``).
+     - CPU seconds printed by ``model`` and ``lane``. ``make review_r10`` runs the whole transistor lane at tt through 50 m at the model's balance code 14 and its neighbours (schematic). It decided down at codes 13, 14 and 15, with −68.3, −73.2 and −76.7 mV over a decision against +10.5, −4.7 and −20.4 mV in the model, so the sign below the balance disagrees. A lane at code 7 decided down as well (−125.1 against +90.6 mV) (pending ``review_r10``).
    * - S1
      - The DAC reference was constant-gm, which rises with absolute temperature. A code trained at −20 °C gives 59 µA instead of 41.7 µA at 85 °C (43 mV at the slicer).
      - High

@@ -146,6 +146,12 @@ Each note records a design failure met while the first cut of the lane was built
 
 **Slicer offset ramp missed the threshold at ss.** The offset run set the DAC to the code that the DC transfer put at the threshold, extrapolated past the two measured codes across the DAC's carry at 64, and the slicer input sat 11 mV from zero, outside the ramp. The run now keeps the DAC at the measured code nearer the threshold, moves the photocurrent instead, and ramps over ±15 mV.
 
+**Balance sign on transistors (open).** `make review_r10` runs the whole lane at tt through 50 m (schematic) with PRBS7 at the model's balance code (14) and its two neighbours. The DAC (61), the gain (1) and the trim (5) are those of the logic trained on the model, and the adaptation path runs on the logic's `det_swap`, `int_rst` and `strobe`. One decision lets the lane settle after `rstb` and the next is judged. The lane decided down at all three codes, with −68.3, −73.2 and −76.7 mV on the plates over a decision, where the model gives +10.5, −4.7 and −20.4 mV for the same PRBS7. The sign at code 13 disagrees, so on transistors the loop would settle below the model's balance. The plate difference also falls by only 4.2 mV a code, against 15.5 mV in the model. Two runs outside the target back this. The chain from the postamplifier, played back from the lane's CTLE outputs at code 13 with the pattern repeated, decided down in three judged decisions (−73.0, −79.5 and −50.1 mV, against −68.3 mV in the lane), so the sign is no start-up residue. The lane at code 7 decided down as well (−125.1 mV against +90.6 mV in the model), so the transistor difference is no fixed offset from the model's and does not fall with the code below 13, and the loop would run toward code 0. These figures come from the run of `make review_r4_r5 SAMPLES=0`, whose first part is the lanes of `make review_r10` (about 1500 CPU seconds a lane). `make review_r10` was not run by itself. The cause is not found, and the row stays open.
+
+**First decision integrates nothing.** In the lane the plates moved by only +0.23 mV over the first decision after `rstb`, the same at codes 13, 14 and 15, although the postamplifier output reached its full swing (88 mV rms) within 50 ns. That decision is therefore never judged.
+
+**Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`, then plays the lane's CTLE outputs into the lane's own top level from the postamplifier on (postamplifier, slicer, clock buffer, demultiplexer, bias, filter, detectors and comparator), so the filter sees the postamplifier's real output. A bench source adds the DC between the postamplifier and the filter. Each sample is a fixed seed of the kit's mismatch, which then applies to every device of that chain, the postamplifier and the bias included. A sample takes six runs of 1026 bits (two codes, three DC levels) at about 1.7 CPU seconds a bit (the played-back chain costs as much as the lane), about 3 CPU hours, so the 30 samples need about 90 CPU hours. In the run made, the lane decided down at codes 13, 14 and 15, so there was no nominal flip to bracket, and none of the 30 samples was run.
+
 ## Benches
 
 **Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV.
