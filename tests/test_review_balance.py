@@ -216,3 +216,11 @@ def test_postamp_error():
                                                                                                         rel=1e-3)
     with pytest.raises(BenchError):
         review_balance.postamp_error((time, 0 * wave), (time, wave), 10e-9, 90e-9)
+
+
+def test_mismatch_runs_without_a_flip_fail():
+    entry = {"integrated_v": -0.07, "strobed_v": -0.07, "up": False}
+    figures = {}
+    assert not review_balance.mismatch_runs(None, None, [13, 14, 15], [[entry, entry]] * 3, None, None, 2, 30,
+                                            figures)
+    assert figures["samples_run"] == 0
