@@ -221,7 +221,7 @@ The filter's cascodes and narrow loads (see Filter trim range) later put both po
 
 **Slicer offset ramp missed the threshold at ss.** The offset run set the DAC to the code that the DC transfer put at the threshold, extrapolated past the two measured codes across the DAC's carry at 64, and the slicer input sat 11 mV from zero, outside the ramp. The run now keeps the DAC at the measured code nearer the threshold, moves the photocurrent instead, and ramps over ±15 mV.
 
-**Balance sign on transistors (open).** `make review_r10` runs the whole lane at tt through 50 m (schematic) with PRBS7 at the model's balance code (14) and its two neighbours. The DAC (61), the gain (1) and the trim (5) are those of the logic trained on the model, and the adaptation path runs on the logic's `det_swap`, `int_rst` and `strobe`. One decision lets the lane settle after `rstb` and the next is judged. The lane decided down at all three codes, with −68.3, −73.2 and −76.7 mV on the plates over a decision, where the model gives +10.5, −4.7 and −20.4 mV for the same PRBS7. The sign at code 13 disagrees, so on transistors the loop would settle below the model's balance. The plate difference also falls by only 4.2 mV a code, against 15.5 mV in the model. Two runs outside the target back this. The chain from the postamplifier, played back from the lane's CTLE outputs at code 13 with the pattern repeated, decided down in three judged decisions (−73.0, −79.5 and −50.1 mV, against −68.3 mV in the lane), so the sign is no start-up residue. The lane at code 7 decided down as well (−125.1 mV against +90.6 mV in the model), so the transistor difference is no fixed offset from the model's and does not fall with the code below 13, and the loop would run toward code 0. These figures come from the run of `make review_r4_r5 SAMPLES=0`, whose first part is the lanes of `make review_r10` (about 1500 CPU seconds a lane). `make review_r10` was not run by itself. The cause is not found, and the row stays open.
+**Balance sign on transistors (open).** `make review_r10` runs the whole lane at tt through 50 m (schematic) with PRBS7 at the model's balance code (14) and its two neighbours. The DAC (61), the gain (1) and the trim (5) are those of the logic trained on the model, and the adaptation path runs on the logic's `det_swap`, `int_rst` and `strobe`. One decision lets the lane settle after `rstb` and the next is judged. The lane decided down at all three codes, with −68.3, −73.2 and −76.7 mV on the plates over a decision, where the model gives +10.5, −4.7 and −20.4 mV for the same PRBS7. The sign at code 13 disagrees, so on transistors the loop would settle below the model's balance. The plate difference also falls by only 4.2 mV a code, against 15.5 mV in the model. Two runs outside the target back this. The chain from the postamplifier, played back from the lane's CTLE outputs at code 13 with the pattern repeated, decided down in three judged decisions (−73.0, −79.5 and −50.1 mV, against −68.3 mV in the lane), so the sign is no start-up residue. The lane at code 7 decided down as well (−125.1 mV against +90.6 mV in the model), so the transistor difference is no fixed offset from the model's and does not fall with the code below 13, and the loop would run toward code 0. These figures come from the run of `make review_r4_r5 SAMPLES=0`, whose first part is the lanes of `make review_r10` (about 1500 CPU seconds a lane). `make review_r10` was not run by itself. They were made on the comparator and the logic's `det_swap` timing as they stood before the swap window was balanced (see Adaptation path), and were not repeated after it. The cause is not found, and the row stays open.
 
 **First decision integrates nothing.** In the lane the plates moved by only +0.23 mV over the first decision after `rstb`, the same at codes 13, 14 and 15, although the postamplifier output reached its full swing (88 mV rms) within 50 ns. That decision is therefore never judged.
 
