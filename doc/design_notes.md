@@ -211,6 +211,8 @@ The detectors weigh power only, so a fixed pair of filters sees a corner's chang
 
 The filter's cascodes and narrow loads (see Filter trim range) later put both poles on target at ss, where the trim had sat at the end of its range. The `model` bench at ss then read 5 codes at 50 m, with the balance at code 12 against the optimum at code 6 (9 before), and 0 codes at 10 m. The code errors at tt and ff were unchanged.
 
+With the postamplifier's lower low gain, the trimmed filter and the comparator's balanced swap window together, the `signoff run` of this revision (model, schematic blocks) meets both 10 m rows at every corner (1 code at tt, ss and ff, settled after 1857, 2689 and 2881 words) and the 50 m rows at tt (1 code, 3329 words) and ff (0 codes, 769 words). At ss and 50 m the settled code is 11 against an optimum of 6 (balance code 12), 5 codes, and it never settles within one code, which is the best figure of the two rows that stay open. The block swaps above put this on the ss TIA, whose 1.3 dB of peaking near 500 MHz moves the 50 m optimum by 8 codes and the balance by about 4. A capacitor across R_F that flattens the TIA at ss would bring the ss optimum back toward the balance, but it was not tried here: it lowers the TIA bandwidth at every corner, and at ff with high R and C the bandwidth already misses 550 MHz (see Corners).
+
 **Block measurements one after another.** The model bench ran its measurement decks one after another and took 11 to 15 minutes a corner, and the lane bench, which repeats them before its transient, 16 to 21. The chain's AC deck, its noise runs at each gain, the timer ramps, the detector sweep, the comparator offset and the plate run need nothing of each other, so they now run side by side, at most four ngspice runs at a time with one thread each, and the aperture and slicer-offset runs follow together. KLU now solves the AC, plate, comparator and slicer decks. It gave the same responses within 1e-9, plate differences within 1 µV and the same decisions and edge times, in a quarter to a third less time. It stays out of the noise decks, which it breaks. With other simulations loading the machine (load 8 to 10 on 8 cores), the `lane` bench at tt then took 706 s and 953 CPU seconds with the same figures as before (0 errors of 160, eye 142.7 mV), and its block measurements, model and training took 4.5 minutes of that.
 
 **Half rate on the model.** `make model_half` measures the blocks at 625 Mb/s with `half` set and the bench clock at 625 MHz, runs the model there and trains the logic on its 625 Mb/s tables (tt, schematic blocks, model). The logic trims to code 5 at half rate as at full rate, and the poles are 127.5 MHz (2.0 %) and 318.0 MHz (1.7 %). The balance sits three codes above the eye optimum at both lengths (trained code 7 against an optimum of 4 at 10 m, and 10 against 7 at 50 m), because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the slower signal needs less peaking for its best eye than the power balance asks for. The model eye at the trained 50 m code is 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter. `make lane_half` then ran the transistor lane at 625 Mb/s through 50 m with those codes (tt, schematic): it compared 160 PRBS7 bits of 279 simulated with no error, with an eye of 152.4 mV against the model's 150.4 mV (1.3 %), a latency of 20.9 UI and 26.4 pJ/bit, in 1445 CPU seconds. A run of 160 bits proves no low error rate. The `lane_half` bench is not part of the sign-off yet. Both half-rate runs were made before the postamplifier's low gain, the filter's trim range and the comparator's swap window were changed, and were not repeated after.
