@@ -251,7 +251,7 @@ With the postamplifier's lower low gain, the trimmed filter and the comparator's
 
 ## Corners
 
-The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from that run of this revision's blocks, schematic, except the `swing` row, which was rerun at the four crossings with `signoff sim tools/crossed.toml swing` after the postamplifier's low gain was lowered (see Postamplifier compression at 10 m).
+The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from the run of this revision's blocks, schematic.
 
 | Bench | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
@@ -260,11 +260,11 @@ The short benches were run once outside CI at the crossings of the specification
 | `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
 | `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
 | `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
-| `wake` settling | 43.1 ns | 29.1 ns | 29.6 ns | 41.2 ns |
+| `wake` settling | 42.8 ns | 29.1 ns | 29.6 ns | 41.1 ns |
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
-| `review_s3` decision, with mismatch, plate margin | 1, 0, 275 mV | 1, 1, 120 mV | 1, 0, 103 mV | 1, 1, 271 mV |
+| `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
-Two benches fail at the crossings. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. The mismatch decision of `review_s3` fails at ss and −20 °C and at ss with low R and C, as at ss. None is mended yet, and each is listed in `signoff/pending`.
+One bench fails at the crossings. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. Neither is mended, and both are listed in `signoff/pending`. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors finds the filter trim more than a code off (see Filter trim range), which is also listed.
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
