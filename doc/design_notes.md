@@ -260,7 +260,7 @@ The short benches were run once outside CI at the crossings of the specification
 | `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
 | `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
 | `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
-| `wake` settling | 42.8 ns | 29.1 ns | 29.6 ns | 41.1 ns |
+| `wake` settling | 43.1 ns | 29.1 ns | 29.6 ns | 41.2 ns |
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
