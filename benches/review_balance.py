@@ -28,7 +28,7 @@ LENGTH = 50
 UI = lane.UI
 START = adapt_measure.SETTLE
 
-# decision 0 lets the chain, the coupling capacitors and the pumped bias nodes settle
+# decision 0 takes the step of the data's start, which the filter's output coupling passes
 JUDGED = (1,)
 LANE_DECISIONS = 2
 
@@ -187,6 +187,17 @@ def within_one_code(flip, nominal):
 
 # decks
 
+def settled_reset(vdd):
+    """rstb high from the operating point on, so every block starts biased and settled.
+
+    The logic adapts only after the wake, the trim search and the DAC calibration, long after
+    rstb. From rstb rising, the detectors' standing current and the filter's 1 MHz output
+    coupling take about a microsecond to settle, and the two paths settle differently, which
+    the chopping does not remove.
+    """
+    return [f"vrstb rstb_drive 0 dc {vdd}", "rrstb rstb_drive rstb 1k"]
+
+
 def control_lines(vdd, dac, code, gain, trim, decisions):
     """Static lane inputs and the logic's det_swap, int_rst and strobe."""
     levels = lane.trim_levels(dac, code, gain, trim)
@@ -206,8 +217,7 @@ def lane_deck(setting, pwl, dac, code, gain, trim, clock_delay, decisions):
         preamble(setting, "CITRAL lane balance decisions"),
         lane.photodiode(lane.pwl_source(pwl)),
         f"vsupply vdd 0 dc {vdd}",
-        f"vrstb rstb_drive 0 pwl(0 0 1n 0 1.1n {vdd})",
-        "rrstb rstb_drive rstb 1k",
+        *settled_reset(vdd),
         f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
         f"{UI / 2 - lane.CLOCK_EDGE} {UI})",
         "rclock clock_drive clk_in 50",
@@ -352,8 +362,7 @@ def review_deck(setting, header_path, top_path, drive, dac_gain_trim, code, cloc
         f".include {setting['SIGNOFF_NETLIST']}",
         f".include {top_path}",
         f"vsupply vdd 0 dc {vdd}",
-        f"vrstb rstb_drive 0 pwl(0 0 1n 0 1.1n {vdd})",
-        "rrstb rstb_drive rstb 1k",
+        *settled_reset(vdd),
         f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
         f"{UI / 2 - lane.CLOCK_EDGE} {UI})",
         "rclock clock_drive clk_in 50",
@@ -562,7 +571,7 @@ def main():
         for code, found in zip(codes, decisions):
             say(f"code {code}: " + ", ".join(
                 f"decision {index} {entry['integrated_v'] * 1e3:+.2f} mV {'up' if entry['up'] else 'down'}"
-                for index, entry in enumerate(found)) + " (decision 0 settles the lane)")
+                for index, entry in enumerate(found)) + " (decision 0 takes the data's start)")
         lines, passed = lane_case(codes, decisions, signs, balance)
         for line in lines:
             say("R10 " + line)

@@ -224,3 +224,22 @@ def test_mismatch_runs_without_a_flip_fail():
     assert not review_balance.mismatch_runs(None, None, [13, 14, 15], [[entry, entry]] * 3, None, None, 2, 30,
                                             figures)
     assert figures["samples_run"] == 0
+
+
+# decks
+
+def test_lane_and_playback_start_settled(tmp_path):
+    pwl = tmp_path / "photocurrent.pwl"
+    pwl.write_text("0 1e-5\n1e-9 2e-5\n")
+    setting = {"SIGNOFF_VDD": str(VDD), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    decks = {
+        "lane": review_balance.lane_deck(setting, pwl, 61, 14, 1, 6, 0.2e-9, 2),
+        "playback": review_balance.review_deck(setting, "header.spice", "top.spice",
+                                               {"ctle_p": "dc 1", "ctle_m": "dc 1"}, (61, 1, 6), 14, 0.2e-9,
+                                               0.0, 2),
+    }
+    for name, deck in decks.items():
+        report(f"{name} deck: rstb lines {[line for line in deck.splitlines() if 'rstb_drive' in line]}")
+        assert f"vrstb rstb_drive 0 dc {VDD}" in deck.splitlines()
+        assert "rrstb rstb_drive rstb 1k" in deck.splitlines()
+        assert not any(line.startswith("vrstb") and "pwl" in line for line in deck.splitlines())
