@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - A sign table on transistors for every code and length cost about 2.4 CPU hours a corner.
      - Medium
      - The model computes the sign from short detector sweeps and block responses.
-     - CPU seconds printed by ``model`` and ``lane``. ``make review_r10`` runs the whole transistor lane at tt through 50 m at the model's balance code 14 and its neighbours (schematic). It decided down at codes 13, 14 and 15, with −68.3, −73.2 and −76.7 mV over a decision against +10.5, −4.7 and −20.4 mV in the model, so the sign below the balance disagrees. A lane at code 7 decided down as well (−125.1 against +90.6 mV) (pending ``review_r10``).
+     - CPU seconds printed by ``model`` and ``lane``. ``make review_r10`` runs the whole transistor lane at tt through 50 m from its settled operating point at the model's balance code 15 and its neighbours (schematic). It decided up at codes 13, 14 and 15, with +3.79, +4.08 and +1.16 mV over a decision against +14.65, +2.11 and −10.74 mV in the model, so the sign at the balance disagrees. The plate difference falls 1.3 mV a code against 12.7 mV in the model, although the lane's postamplifier output through the model's filter and detector gives 12.5 mV a code. A trace of the adaptation path (``tools/balance_trace.py``) puts the loss in the comparator's input swap, where the band path loses 8.3 to 8.7 % of its power and the low-pass path 6.3 %, which the model's filter responses do not include (pending ``review_r10``).
    * - S1
      - The DAC reference was constant-gm, which rises with absolute temperature. A code trained at −20 °C gives 59 µA instead of 41.7 µA at 85 °C (43 mV at the slicer).
      - High

@@ -75,7 +75,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
 | `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
 | `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |
-| `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
+| `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, started from its operating point with `rstb` high, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
+| `python3 tools/balance_trace.py` | The adaptation path alone (bias, filter, detectors and comparator) fed with the model's postamplifier output or a lane's recorded one, with the filter powers, the detector currents and the plates of each decision against the model. With `--predict` it only puts a lane's recorded postamplifier output through the model's filter and detector. Not run by CI. |
 | `make review_r4_r5` | The same lanes, then the chain from the postamplifier played back from the lane's CTLE outputs with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
 
 `.ci/run` installs what is missing, builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
@@ -88,7 +89,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `offset`, `wake`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `review_s3` and `review_balance` benches and the logic bench (`logic.py`) |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
-| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the training wrapper, and the configurations of the crossed corners and the long review runs |
+| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, and the configurations of the crossed corners and the long review runs |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |

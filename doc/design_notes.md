@@ -221,11 +221,13 @@ The filter's cascodes and narrow loads (see Filter trim range) later put both po
 
 **Slicer offset ramp missed the threshold at ss.** The offset run set the DAC to the code that the DC transfer put at the threshold, extrapolated past the two measured codes across the DAC's carry at 64, and the slicer input sat 11 mV from zero, outside the ramp. The run now keeps the DAC at the measured code nearer the threshold, moves the photocurrent instead, and ramps over ±15 mV.
 
-**Balance sign on transistors (open).** `make review_r10` runs the whole lane at tt through 50 m (schematic) with PRBS7 at the model's balance code (14) and its two neighbours. The DAC (61), the gain (1) and the trim (5) are those of the logic trained on the model, and the adaptation path runs on the logic's `det_swap`, `int_rst` and `strobe`. One decision lets the lane settle after `rstb` and the next is judged. The lane decided down at all three codes, with −68.3, −73.2 and −76.7 mV on the plates over a decision, where the model gives +10.5, −4.7 and −20.4 mV for the same PRBS7. The sign at code 13 disagrees, so on transistors the loop would settle below the model's balance. The plate difference also falls by only 4.2 mV a code, against 15.5 mV in the model. Two runs outside the target back this. The chain from the postamplifier, played back from the lane's CTLE outputs at code 13 with the pattern repeated, decided down in three judged decisions (−73.0, −79.5 and −50.1 mV, against −68.3 mV in the lane), so the sign is no start-up residue. The lane at code 7 decided down as well (−125.1 mV against +90.6 mV in the model), so the transistor difference is no fixed offset from the model's and does not fall with the code below 13, and the loop would run toward code 0. These figures come from the run of `make review_r4_r5 SAMPLES=0`, whose first part is the lanes of `make review_r10` (about 1500 CPU seconds a lane). `make review_r10` was not run by itself. They were made on the comparator and the logic's `det_swap` timing as they stood before the swap window was balanced (see Adaptation path), and were not repeated after it. The cause is not found, and the row stays open.
+**Balance sign on transistors (open).** `make review_r10` runs the whole lane at tt through 50 m (schematic) with PRBS7 at the model's balance code and its two neighbours. The DAC, the gain and the trim are those of the logic trained on the model, and the adaptation path runs on the logic's `det_swap`, `int_rst` and `strobe`. The lane starts from its operating point with `rstb` high (see the next note), decision 0 takes the start of the data, and decision 1 is judged. On the sign-off's `model` run at tt (balance code 15, DAC 61, gain 1, trim 6), decision 1 integrated +3.79, +4.08 and +1.16 mV at codes 13, 14 and 15 and decided up at all three, where the model gives +14.65, +2.11 and −10.74 mV. The sign at code 15 disagrees, so on transistors the loop would sit at the top code. The plate difference falls by only 1.3 mV a code against 12.7 mV in the model.
 
-**First decision integrates nothing.** In the lane the plates moved by only +0.23 mV over the first decision after `rstb`, the same at codes 13, 14 and 15, although the postamplifier output reached its full swing (88 mV rms) within 50 ns. That decision is therefore never judged.
+The lane's own postamplifier output over the same words, put through the model's measured filter responses and square law (`python3 tools/balance_trace.py --predict`), gives −3.3, −15.7 and −28.3 mV, 12.5 mV a code. The chain up to the postamplifier therefore follows the code as the model says. The adaptation path alone, fed with each lane's recorded postamplifier output from its settled operating point (`python3 tools/balance_trace.py --settled --drive`, tt, schematic, with an ideal source at 1.3 V common mode in place of the postamplifier), separates the steps. At the filter outputs the low-pass minus band power is −14.6, −67.1 and −120.9 µV² at codes 13, 14 and 15, which the square law turns into −3.3, −15.1 and −27.2 mV, as the model's filter responses give. At the detector inputs, behind the comparator's input swap, the same difference is +91.5, +57.1 and +22.4 µV² (+20.6, +12.8 and +5.0 mV). The band path loses 8.3 to 8.7 % of its power there, more at the higher codes, and the low-pass path 6.3 %. The detectors' currents (+16.8, +13.5 and +10.1 mV) and the plates (+20.5, +16.2 and +11.9 mV) follow the detector inputs. The model takes the filter responses at the filter outputs with the swap held, so it misses the swap's unequal loss. The fix proposed is to measure the two paths' power ratio at the detector inputs with `det_swap` running and to feed it to the model, then to set the low-pass gain again (about 1.1 % in voltage for 2.2 % in power). It is not built. Why the band path loses more in the swap was not traced, and the 8 to 16 mV between these plates and the lane's are not explained. The three lanes took 4575 CPU seconds (`make review_r10`, about 1500 s a lane).
 
-**Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`, then plays the lane's CTLE outputs into the lane's own top level from the postamplifier on (postamplifier, slicer, clock buffer, demultiplexer, bias, filter, detectors and comparator), so the filter sees the postamplifier's real output. A bench source adds the DC between the postamplifier and the filter. Each sample is a fixed seed of the kit's mismatch, which then applies to every device of that chain, the postamplifier and the bias included. A sample takes six runs of 1026 bits (two codes, three DC levels) at about 1.7 CPU seconds a bit (the played-back chain costs as much as the lane), about 3 CPU hours, so the 30 samples need about 90 CPU hours. In the run made, the lane decided down at codes 13, 14 and 15, so there was no nominal flip to bracket, and none of the 30 samples was run.
+**Balance lanes judged during the start-up.** The earlier `make review_r10` runs started at `rstb` rising and judged the decision that begins 430 ns later. They decided down at codes 13, 14, 15 and 7 (−68 to −125 mV a decision, on the comparator before its swap window was balanced), and the first decision integrated only +0.23 mV at every code. A trace of the adaptation path alone from `rstb` (`tools/balance_trace.py`, tt, schematic, fed with the model's 50 m postamplifier output) shows the cause. The detectors delivered under 0.12 µA until about 450 ns, and their standing current was still rising through the judged decision (1.4 µA at 500 ns, 3.6 µA at 800 ns), against 4.5 to 5 µA from the settled operating point. With `rstb` low the bias is off, so the filter's outputs start from ground behind their 1 MHz coupling (160 ns) and the detectors' reference pair follows their common mode through 200 kΩ. Chopping removes what differs between the detectors, but not what differs between the paths while they settle, and the trace did not separate the two. In the product the logic adapts only after the wake, the trim search and the DAC calibration, so the balance lanes now start from the operating point with `rstb` high. Decision 0 then integrates +61 to +69 mV, most likely the step of the data's start (the photocurrent sits at the low level before it) through the output coupling, and it is not judged.
+
+**Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`, then plays the lane's CTLE outputs into the lane's own top level from the postamplifier on (postamplifier, slicer, clock buffer, demultiplexer, bias, filter, detectors and comparator), so the filter sees the postamplifier's real output. A bench source adds the DC between the postamplifier and the filter. Each sample is a fixed seed of the kit's mismatch, which then applies to every device of that chain, the postamplifier and the bias included. A sample takes six runs of 1026 bits (two codes, three DC levels) at about 1.7 CPU seconds a bit (the played-back chain costs as much as the lane), about 3 CPU hours, so the 30 samples need about 90 CPU hours. In the run made, which started at `rstb` rising, the lane decided down at codes 13, 14 and 15, so there was no nominal flip to bracket, and none of the 30 samples was run. From the settled operating point the lane decides up at all three codes (see Balance sign on transistors), so there is still no flip to bracket, and the run was not repeated.
 
 ## Benches
 
