@@ -4,6 +4,7 @@
 import argparse
 import json
 import pathlib
+import re
 import sys
 
 import numpy
@@ -214,7 +215,10 @@ def main():
     result = json.loads((run / f"model_trim{args.trim}" / "model.json").read_text())
     record = result["lengths"][str(LENGTH)]
     row = next(row for row in record["balance"] if int(row["code"]) == args.code)
-    vdd = 1.8
+    supply = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", (run / "header.spice").read_text(), re.I | re.M)
+    if not supply:
+        raise BenchError(f"{run / 'header.spice'}: no vdd parameter")
+    vdd = float(supply.group(1))
     bit_rate = float(result["bit_rate"])
 
     # Predict from a lane's own postamplifier output, without a run
