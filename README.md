@@ -56,6 +56,8 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 
 The plots in `doc/img/` were written by the same `signoff run`: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
+Every command bench prints its CPU seconds. In the sign-off run of this revision, made with other simulations beside it on the machine, the command benches took about 175 CPU minutes: the `lane` bench 19 to 30 a corner, the `model` bench 13 to 22, the planted detector fault, which reruns the `model` bench at every corner, 36, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum is about 200 CPU minutes, above the plan's 180, and the run took 43 minutes on 8 cores against the plan's 30 (listed in `signoff/pending`). The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread.
+
 ## Using it
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Python 3 with `venv`. `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of the specification and holds every figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
