@@ -56,7 +56,7 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 
 The plots in `doc/img/` were written by the same `signoff run`: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds. In the sign-off run of this revision, made with other simulations beside it on the machine, the command benches took about 175 CPU minutes: the `lane` bench 19 to 30 a corner, the `model` bench 13 to 22, the planted detector fault, which reruns the `model` bench at every corner, 36, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum is about 200 CPU minutes, above the plan's 180, and the run took 43 minutes on 8 cores against the plan's 30 (listed in `signoff/pending`). The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread.
+Every command bench prints its CPU seconds. In `.ci/run` in a fresh clone of this revision (8 cores, nothing else running), the command benches took 169 CPU minutes: the `lane` bench 19 to 29 a corner, the `model` bench 13 to 20, the planted detector fault, which reruns the `model` bench at every corner, 37, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum is about 195 CPU minutes, above the plan's 180. The whole of `.ci/run` took 38 minutes (unit tests 1.6, benches 25.5, faults 10), against the plan's 30 (listed in `signoff/pending`). The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread. The figures in the table above are the same to the last digit in that run and in the `signoff run` they were taken from.
 
 ## Using it
 
