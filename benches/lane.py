@@ -70,6 +70,8 @@ LANE_PORTS = ("pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 c
               "gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half det_swap int_rst strobe adapt_cmp "
               "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd 0")
 
+# the logic's inputs on the demultiplexer outputs and word_clk
+OUTPUT_LOADS = "\n".join([f"cbyte{bit} byte{bit} 0 10f" for bit in range(8)] + ["cword word_clk 0 10f"])
 
 def control_sources(vdd, levels):
     """Logic outputs into the lane, each through the 1 kOhm of a logic driver."""
@@ -656,9 +658,7 @@ def lane_run(setting, work, trained, result, scalars):
             "rcmp adapt_cmp 0 100k",
             control_sources(vdd, levels),
             f"xlane {LANE_PORTS} rx_lane",
-            "cbyte0 byte0 0 10f", "cbyte1 byte1 0 10f", "cbyte2 byte2 0 10f", "cbyte3 byte3 0 10f",
-            "cbyte4 byte4 0 10f", "cbyte5 byte5 0 10f", "cbyte6 byte6 0 10f", "cbyte7 byte7 0 10f",
-            "cword word_clk 0 10f",
+            OUTPUT_LOADS,
             # Integrate by the trapezoidal rule with at most 20 ps a step, under which the
             # front end's step row holds; gear took 30 % more CPU for the same eye.
             ".option method=trap klu",
