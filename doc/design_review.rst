@@ -151,7 +151,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
      - 12 % trim steps alone left up to 1.2 codes of balance error.
      - Medium
      - ``rc_trim`` has 4 bits, found by successive approximation on ``rc_timer`` with the rate selected first. The settled code is the middle of the last two reversals.
-     - ``model`` bench rows ``filter_pole_lp`` and ``filter_pole_band`` (at most 5 % at the trim found): 1.23 and 0.76 % at tt (trim 6), 1.11 and 0.80 % at ss (trim 1), 0.44 and 0.44 % at ff (trim 14), from ``signoff sim`` of the ``model`` bench at each corner after the filter's cascodes and narrow loads. The trim keeps one code of range at each end, and no step exceeds 5.8 %. Under mismatch at tt (``make trim_mismatch``) and at the crossed corners of ``make crossed`` the band or low-pass pole still misses by up to 7 to 9 %.
+     - ``model`` bench rows ``filter_pole_lp`` and ``filter_pole_band`` (at most 5 % at the trim found): 1.23 and 0.76 % at tt (trim 6), 1.11 and 0.80 % at ss (trim 1), 0.44 and 0.44 % at ff (trim 14), from ``signoff sim`` of the ``model`` bench at each corner after the filter's cascodes and narrow loads. The trim keeps one code of range at each end, and no step exceeds 5.8 %. Under mismatch at tt (``make trim_mismatch``, ten samples) both poles are within 3.9 % at the code found, and at the two crossings of R and C against the transistors (``benches/trim_study.py``) within 3.5 %, after the output switches were widened and the timer's resistor lengthened (schematic). The model rows above predate that change.
    * - P3
      - The plan stepped on every decision, so an alternating comparator settled and never timed out.
      - Medium

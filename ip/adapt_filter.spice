@@ -73,16 +73,22 @@ XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.662
 * Gain select
 XPgi gainb gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNgi gainb gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xshp thp gainb olp vdd filter_pswitch w=4
-Xshm thm gainb olm vdd filter_pswitch w=4
-Xslp tlp gain olp vdd filter_pswitch w=4
-Xslm tlm gain olm vdd filter_pswitch w=4
-* always on, so the band path sees the same switch as the low-pass path
-Xsbp dbp vss obp vdd filter_pswitch w=6
-Xsbm dbm vss obm vdd filter_pswitch w=6
+* The switches and the load behind them set part of both poles, and that part moves with the
+* transistor corner, which the timer does not copy. At 4 um the low-pass pole sat 7.8 % higher at
+* ff than at ss for the same R and C, at 12 um 4.4 %. Wider switches add junctions that move with
+* the corner too (3.7 % at 24 um) and pull the pole down.
+Xshp thp gainb olp vdd filter_pswitch w=12
+Xshm thm gainb olm vdd filter_pswitch w=12
+Xslp tlp gain olp vdd filter_pswitch w=12
+Xslm tlm gain olm vdd filter_pswitch w=12
+* Always on, so the band path sees the same switch as the low-pass path. At 18 um the band pole
+* moves by 0.4 % between ss and ff at the same R and C, against 5.7 % at 6 um.
+Xsbp dbp vss obp vdd filter_pswitch w=18
+Xsbm dbm vss obm vdd filter_pswitch w=18
 
 * Low-pass fixed capacitors
-* Sized so that trim 1 holds the pole at ss and trim 14 at ff, with a first step under 6 %.
+* Sized with the timer so that the codes it finds hold the pole at every corner (1 at ss, 5 at tt,
+* 12 at ff), with a first step under 6 %.
 XClfa dlp vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715
 XClfb dlm vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715
 
@@ -107,9 +113,10 @@ Xlh2 dlp dlm half rc_trim2 vss filter_half_bit side=5.383 w=1
 Xlh3 dlp dlm half rc_trim3 vss filter_half_bit side=7.779 w=2
 
 * Band fixed capacitors
-* same codes as the low-pass node at ss, tt and ff
-XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=11.625 l=11.625
-XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=11.625 l=11.625
+* Centred on the low-pass pole at the codes found, with the 18 um output switch. The band pole
+* once sat 2 % below the low-pass pole at tt, so a ramp one code high took it out of the 5 % first.
+XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=12.294 l=12.294
+XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=12.294 l=12.294
 
 * Band trim bank
 Xbt0 dbp dbm rc_trim0 vss filter_trim_bit side=2.978 w=0.5

@@ -21,8 +21,11 @@ XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C.
 * The units are 16 um long, because the ratio of one unit to 20 sets the ramp time: units
 * 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1 %.
-* 23 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 81 kOhm in
-* all, so the resistance follows the loads over the corners.
+* 27 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 95 kOhm in
+* all, so the resistance follows the loads over the corners. The filter nodes carry more fixed
+* capacitance than the ramp copies (the output switches' junctions and the detector load), so
+* their poles need fewer codes over the spread of R and C. Four segments more than R and C alone
+* ask for, with the smaller parasitic copy below, put the codes at 1 (ss), 5 (tt) and 12 (ff).
 XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
 XRt1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
@@ -46,7 +49,11 @@ XRt19 r18 r19 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt20 r19 r20 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt21 r20 r21 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt22 r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt23 r22 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt23 r22 r23 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt24 r23 r24 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt25 r24 r25 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt26 r25 r26 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt27 r26 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -55,11 +62,11 @@ XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * Ramp capacitor
 * Five copies of the low-pass node: its fixed plate, its trim plates in the same MIM geometry,
 * and plates for the node's parasitics, five times over less the ramp node's own. The
-* parasitics spread less than MIM over the corners, so their copy is built of plates as large
-* as the fixed one, where small unit plates would move the ramp away from the codes that the
-* poles need at ss and ff.
+* parasitics spread less than MIM over the corners, so their copy is built of five large
+* plates, where small unit plates would move the ramp away from the codes that the poles need at
+* ss and ff. The copy is 4.817 um square to go with the 27 resistor segments above.
 XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=5
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.817 l=4.817 m=5
 Xt0 ramp rc_trim0 vss timer_trim_bit side=2.332 copies=5
 Xt1 ramp rc_trim1 vss timer_trim_bit side=3.436 copies=5
 Xt2 ramp rc_trim2 vss timer_trim_bit side=4.945 copies=5

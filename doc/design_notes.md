@@ -66,19 +66,33 @@ A larger degeneration was tried and left out. The source capacitance of the firs
 
 **Square law compressed.** The detector's output mirror ran short of headroom as the square-law current grew, compressing by 1.3 dB. A lower cascode bias (a PMOS diode, 0.35 V) fixed it.
 
-**Filter trim range.** With 10 % steps no code reached ss or ff, and steps of 12 % left a die between two codes up to 6 % off, so the trim has 4 bits, which the logic finds by successive approximation on the ramp time of `rc_timer`. Four binary bits with steps under 6 % span about 1.74× with one code to spare at each end. At a fixed code the poles moved 1.73 to 1.86× from ss to ff, more than R·C of the 1 µm res_high_po loads and a large MIM plate (1.79×), and the search landed on code 0 at ss with the low-pass pole 6.1 % low. Two parts of that spread were not R·C of the loads. The pairs' output resistance (9 kΩ at ff and 23 kΩ at ss on the low-pass drains) sat across the loads, and cascodes with their gates at vdd now remove it. They leave the pairs at least 0.23 V and themselves 0.32 V above their saturation voltage at ss and ff. The loads and the timer's resistor are now res_high_po 0.35 µm wide. The kit widens the poly by 11 nm at ss and narrows it at ff, which offsets part of the sheet resistance's spread, so they spread 1.30× from ff to ss against 1.37× at 1 µm. The bits are also a little more than binary (each plate 2.0 to 2.1 times the one below), and the fixed plates were re-centred. The table gives the poles at the code found (`python3 benches/trim_study.py --corner ss`, schematic) and at its neighbours, and the largest step when the poles are measured at all 16 codes (`trim_measure.filter_poles`, schematic).
+**Filter trim range.** With 10 % steps no code reached ss or ff, and steps of 12 % left a die between two codes up to 6 % off, so the trim has 4 bits, which the logic finds by successive approximation on the ramp time of `rc_timer`. Four binary bits with steps under 6 % span about 1.74× with one code to spare at each end. At a fixed code the poles moved 1.73 to 1.86× from ss to ff, more than R·C of the 1 µm res_high_po loads and a large MIM plate (1.79×), and the search landed on code 0 at ss with the low-pass pole 6.1 % low. Two parts of that spread were not R·C of the loads. The pairs' output resistance (9 kΩ at ff and 23 kΩ at ss on the low-pass drains) sat across the loads, and cascodes with their gates at vdd now remove it. They leave the pairs at least 0.23 V and themselves 0.32 V above their saturation voltage at ss and ff. The loads and the timer's resistor are now res_high_po 0.35 µm wide. The kit widens the poly by 11 nm at ss and narrows it at ff, which offsets part of the sheet resistance's spread, so they spread 1.30× from ff to ss against 1.37× at 1 µm. The bits are also a little more than binary (each plate 2.0 to 2.1 times the one below), and the fixed plates were re-centred.
 
-| Corner | Code found | Low-pass | Band | Low-pass at code −1, +1 | Band at code −1, +1 | Largest step, low-pass and band |
-|---|---|---|---|---|---|---|
-| ss | 1 | +1.1 % | −0.8 % | +6.8, −4.4 % | +4.7, −6.1 % | 5.8, 5.7 % |
-| tt | 6 | +1.2 % | −0.8 % | +5.7, −2.5 % | +3.2, −4.0 % | 5.5, 5.4 % |
-| ff | 14 | −0.4 % | +0.4 % | +2.7, −3.1 % | +3.3, −1.9 % | 5.7, 5.2 % |
+The poles also move with the transistor corner, which the timer does not copy. At the crossings of `make crossed` that take R·C furthest, the search found code 14 at ss with low R and C, where the poles were 7.0 % (low-pass) and 4.8 % (band) low, and code 1 at ff with high R and C, where they were 8.9 % and 4.8 % high. Read at the same code and the same R and C, the low-pass drain nodes at ss and ff were within 0.4 % of each other, but the low-pass output was 7.8 % apart, and most of that was lost across the output switch (4 µm) into the coupling capacitor and the detector load. The output switches are now three times as wide (12 µm on the low-pass taps, 18 µm on the band drains), which leaves 4.4 % between ss and ff on the low-pass pole and 0.4 % on the band pole. Switches of 24 µm left 3.7 %, because their junctions move with the corner too, and they pulled the pole down by 10 %.
 
-Part of the narrow loads' gain comes from the locked corners, which pair the wide poly of ss with the high sheet resistance. The trim was also run at the two crossings of `make crossed` that take R·C furthest (`python3 benches/trim_study.py --corner ss_low_rc`, schematic). At ss with low R and C the search finds code 14 and the poles are 7.0 % (low-pass) and 4.8 % (band) low, and at ff with high R and C it finds code 1 and they are 8.9 % and 4.8 % high. The timer copies R·C, but the poles also move with the transistor corner, mostly through the output switches and the detector load, and the locked corners move that part together with R·C. The previous filter and timer were 9.8 % and 8.0 % low at the first crossing (code 12) and ran out of range at the second (code 0, 9.8 % and 12.4 % high). Both crossings are open.
+The switch junctions add fixed capacitance that the ramp does not copy, so the poles now need fewer codes over the spread of R and C than the timer gave. The timer's resistor is now 27 segments (95 kΩ) instead of 23, and its copy of the node parasitics is five plates 4.817 µm square instead of 6.1 µm, which puts the codes found at 1, 5 and 12 at ss, tt and ff. The band's fixed plates are 12.294 µm square instead of 11.625 µm, which centres the band pole on the low-pass pole, where it had sat about 2 % below. The low-pass plates and both trim banks are unchanged. These sizes came from a linear fit of both poles (1/f against the trim bits) and of the ramps at the five corners. The table gives the poles at the code found (`python3 benches/trim_study.py`, schematic, at full and half rate).
+
+| Corner | Code found | Low-pass | Band | Low-pass, half rate | Band, half rate |
+|---|---|---|---|---|---|
+| ss | 1 | −1.5 % | −2.1 % | −1.1 % | −3.5 % |
+| tt | 5 | +2.1 % | +1.1 % | +3.8 % | +1.4 % |
+| ff | 12 | +1.9 % | +2.8 % | +3.3 % | +1.9 % |
+| ss, low R and C | 12 | −2.5 % | +3.5 % | +1.3 % | +0.2 % |
+| ff, high R and C | 1 | +2.9 % | −2.1 % | +1.5 % | −0.6 % |
+
+At ss, tt and ff the poles were also measured at all 16 codes (schematic, the deck of `trim_measure.filter_poles`). The code found keeps 1 code of range below it at ss and 3 above it at ff.
+
+| Corner | Low-pass at code −1, +1 | Band at code −1, +1 | Largest step, low-pass and band |
+|---|---|---|---|
+| ss | +4.1, −6.9 % | +3.2, −7.3 % | 5.8, 5.6 % |
+| tt | +6.3, −2.2 % | +4.9, −2.8 % | 5.4, 5.4 % |
+| ff | +5.8, −0.9 % | +6.8, +0.3 % | 5.6, 5.3 % |
+
+The ramp at tt was rerun with a maximum step of 1 ns against the bench's 5 ns, and the ramp times agreed within 0.03 %. `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV (0.778 V). The same check was not repeated at ss and ff.
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
-**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. The ramp's copy of the filter's node parasitics was built of unit plates, whose larger spread matched the pairs' output resistance. With the cascodes and the narrow loads it put the ramp 0.7 codes high at ff, so that copy is now five plates 6.1 µm square.
+**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. The ramp's copy of the filter's node parasitics was built of unit plates, whose larger spread matched the pairs' output resistance. With the cascodes and the narrow loads it put the ramp 0.7 codes high at ff, so that copy became five plates 6.1 µm square (4.817 µm since the timer's resistor grew, see Filter trim range).
 
 **Switch junctions in the bank.** Trim switches of 2 to 16 µm added about 100 fF of junction capacitance to the band node, most of it through the switches that were off. A switch only needs ωRC well under 1 at the pole, and the capacitance lost goes with its square, so the switches are now 0.42 to 6 µm. Each switch sits between the two plates of a bit, at the virtual ground of the differential signal, so one switch serves both sides. The trim capacitors no longer load the common mode, whose pole is now set by the fixed plates alone.
 
@@ -94,11 +108,11 @@ Part of the narrow loads' gain comes from the locked corners, which pair the wid
 
 **Timer reference.** The bias block had no spare 20 µA output, so `rc_timer` took `ib_filt` together with the filter, and the filter ran at reduced bias while `start` was high. The bias block now has its own output for the timer (`ib_timer`), drawn only while `rc_start` is high. The timer's reference diode is twice as wide as before, so its mirrors still run at half of the 20 µA.
 
-**Half-rate copies short.** Behind their two series switches, the half-rate copies of the trim plates add less than their trim plates' step, and the output switch and the detector load take a larger share off the poles at full rate than at half rate, most on the band pole. The copies were resized on the half-rate poles at the codes found at ss, tt and ff, and are now larger than their trim plates by 17 to 33 % (low-pass) and 50 to 73 % (band). With the code found at full rate, both half-rate poles are within 1.6 % (low-pass) and 1.9 % (band) of 125 and 312.5 MHz at tt, ss and ff (`trim_study.py`, schematic).
+**Half-rate copies short.** Behind their two series switches, the half-rate copies of the trim plates add less than their trim plates' step, and the output switch and the detector load take a larger share off the poles at full rate than at half rate, most on the band pole. The copies were resized on the half-rate poles at the codes found at ss, tt and ff, and are now larger than their trim plates by 17 to 33 % (low-pass) and 50 to 73 % (band). With the code found at full rate, both half-rate poles are within 3.8 % (low-pass) and 3.5 % (band) of 125 and 312.5 MHz at tt, ss, ff and the two crossings of R and C, after the output switches were widened (`trim_study.py`, schematic, table in Filter trim range).
 
 **First trim step at ss.** The first step was 6.0 % on the low-pass pole and 6.4 % on the band pole at ss, where the unit plate grows more than the rest of the node, and smaller steps would have left ff outside the range. With the smaller spread of the filter trim range note, the unit plates are smaller, and the largest step is now 5.8 % at ss (table there).
 
-**Band pole off under mismatch (open).** `make trim_mismatch` draws ten fixed-seed mismatch samples at tt, the timer and the filter in decks of their own (seeds 101 to 110 and 1101 to 1110), runs the search on each timer's ramps, and reads both poles of its filter at the code found (schematic). The search picked code 6 in five samples and code 7 in the other five. The low-pass pole was within 4.0 % in every sample, but the band pole was 5.2 to 7.2 % low in four of the samples at code 7, against the 5 % of the filter rows. At tt the band pole sits about 2 % below the low-pass pole at the same code, so a ramp that lands one code high takes the band pole furthest off.
+**Band pole off under mismatch.** `make trim_mismatch` draws ten fixed-seed mismatch samples at tt, the timer and the filter in decks of their own (seeds 101 to 110 and 1101 to 1110), runs the search on each timer's ramps, and reads both poles of its filter at the code found (schematic). The search picked code 6 in five samples and code 7 in the other five, because the nominal ramp at tt sat within 15 ns of the point where the search turns from code 6 to 7. At tt the band pole sat about 2 % below the low-pass pole at the same code, so it was 5.2 to 7.2 % low in four of the samples at code 7, against the 5 % of the filter rows. The band pole is now centred on the low-pass pole, and the nominal ramp at tt lands on code 5 with 22 ns (0.9 %) to the turn to code 6 (see Filter trim range). The same run now picks code 5 in nine samples and code 6 in one, and every pole is within 3.9 % (low-pass +3.9 % in seed 102, band at most 2.3 %). The timer's own spread is unchanged: the ramp at code 5 spreads by 32 ns (1.3 %, σ, over the ten samples).
 
 **Plates too small for the detector mismatch.** The two detectors' standing currents differ by 0.6 to 0.7 uA (1 sigma, 16-sample mismatch runs at tt of the old and the new detector), and with 35 fF plates 3 sigma moved each plate about 250 mV in one word, past the plate cascodes' saturation edge, so the chopping stopped cancelling. The plates are now a 6 by 6 µm MIM with the StrongARM's gate, 155 to 185 fF over the corners with the swap held, which 3 sigma moves 70 to 85 mV a word. Through a decision with 2 uA of mismatch the least cascode margin is 202 mV at tt, 124 mV at ss and 224 mV at ff.
 
@@ -266,7 +280,7 @@ The short benches were run once outside CI at the crossings of the specification
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
-One bench fails at the crossings. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. Neither is mended, and both are listed in `signoff/pending`. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors finds the filter trim more than a code off (see Filter trim range), which is also listed.
+One bench fails at the crossings. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. Neither is mended, and both are listed in `signoff/pending`. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
