@@ -151,7 +151,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
      - 12 % trim steps alone left up to 1.2 codes of balance error.
      - Medium
      - ``rc_trim`` has 4 bits, found by successive approximation on ``rc_timer`` with the rate selected first. The settled code is the middle of the last two reversals.
-     - ``model`` bench rows ``filter_pole_lp`` and ``filter_pole_band`` (at most 5 % at the trim found): 1.23 and 0.76 % at tt (trim 6), 1.11 and 0.80 % at ss (trim 1), 0.44 and 0.44 % at ff (trim 14), from ``signoff sim`` of the ``model`` bench at each corner after the filter's cascodes and narrow loads. The trim keeps one code of range at each end, and no step exceeds 5.8 %. Under mismatch at tt (``make trim_mismatch``, ten samples) both poles are within 3.9 % at the code found, and at the two crossings of R and C against the transistors (``benches/trim_study.py``) within 3.5 %, after the output switches were widened and the timer's resistor lengthened (schematic). The model rows above predate that change.
+     - ``model`` bench rows ``filter_pole_lp`` and ``filter_pole_band`` (at most 5 % at the trim found): 2.10 and 1.10 % at tt (trim 5), 1.48 and 2.10 % at ss (trim 1), 1.93 and 2.84 % at ff (trim 12), from ``signoff sim`` of the ``model`` bench at each corner after the output switches were widened and the timer's resistor lengthened. The trim keeps one code of range below the code found at ss and three above it at ff, and no step exceeds 5.8 %. Under mismatch at tt (``make trim_mismatch``, ten samples) both poles are within 3.9 % at the code found, and at the two crossings of R and C against the transistors (``benches/trim_study.py``) within 3.5 % (schematic). With these blocks the 10 m balance at ff sits two codes above the eye optimum (design notes, Balance at ff and 10 m moved by the wider switches).
    * - P3
      - The plan stepped on every decision, so an alternating comparator settled and never timed out.
      - Medium

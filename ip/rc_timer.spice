@@ -20,12 +20,13 @@ XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * Threshold
 * 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C.
 * The units are 16 um long, because the ratio of one unit to 20 sets the ramp time: units
-* 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1 %.
+* 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1.3 %.
 * 27 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 95 kOhm in
-* all, so the resistance follows the loads over the corners. The filter nodes carry more fixed
-* capacitance than the ramp copies (the output switches' junctions and the detector load), so
-* their poles need fewer codes over the spread of R and C. Four segments more than R and C alone
-* ask for, with the smaller parasitic copy below, put the codes at 1 (ss), 5 (tt) and 12 (ff).
+* all, so the resistance follows the loads over the corners. The filter's poles need fewer codes
+* from ss to ff than five copies of its node would give, because its wide output switches take
+* most of the transistor corner out of them and add junctions that the ramp does not copy. This
+* resistor's length and the parasitic copy below set how far the code moves over the corners,
+* 1 at ss, 5 at tt, 12 at ff.
 XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
 XRt1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=2.576

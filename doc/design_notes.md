@@ -68,9 +68,9 @@ A larger degeneration was tried and left out. The source capacitance of the firs
 
 **Filter trim range.** With 10 % steps no code reached ss or ff, and steps of 12 % left a die between two codes up to 6 % off, so the trim has 4 bits, which the logic finds by successive approximation on the ramp time of `rc_timer`. Four binary bits with steps under 6 % span about 1.74× with one code to spare at each end. At a fixed code the poles moved 1.73 to 1.86× from ss to ff, more than R·C of the 1 µm res_high_po loads and a large MIM plate (1.79×), and the search landed on code 0 at ss with the low-pass pole 6.1 % low. Two parts of that spread were not R·C of the loads. The pairs' output resistance (9 kΩ at ff and 23 kΩ at ss on the low-pass drains) sat across the loads, and cascodes with their gates at vdd now remove it. They leave the pairs at least 0.23 V and themselves 0.32 V above their saturation voltage at ss and ff. The loads and the timer's resistor are now res_high_po 0.35 µm wide. The kit widens the poly by 11 nm at ss and narrows it at ff, which offsets part of the sheet resistance's spread, so they spread 1.30× from ff to ss against 1.37× at 1 µm. The bits are also a little more than binary (each plate 2.0 to 2.1 times the one below), and the fixed plates were re-centred.
 
-The poles also move with the transistor corner, which the timer does not copy. At the crossings of `make crossed` that take R·C furthest, the search found code 14 at ss with low R and C, where the poles were 7.0 % (low-pass) and 4.8 % (band) low, and code 1 at ff with high R and C, where they were 8.9 % and 4.8 % high. Read at the same code and the same R and C, the low-pass drain nodes at ss and ff were within 0.4 % of each other, but the low-pass output was 7.8 % apart, and most of that was lost across the output switch (4 µm) into the coupling capacitor and the detector load. The output switches are now three times as wide (12 µm on the low-pass taps, 18 µm on the band drains), which leaves 4.4 % between ss and ff on the low-pass pole and 0.4 % on the band pole. Switches of 24 µm left 3.7 %, because their junctions move with the corner too, and they pulled the pole down by 10 %.
+The poles also move with the transistor corner, which the timer does not copy. At the crossings of `make crossed` that take R·C furthest, the search found code 14 at ss with low R and C, where the poles were 7.0 % (low-pass) and 4.8 % (band) low, and code 1 at ff with high R and C, where they were 8.9 % and 4.8 % high. Read at the same code and the same R and C, the low-pass drain nodes at ss and ff were within 0.4 % of each other, but the low-pass output was 7.8 % apart, and most of that was lost across the output switch (4 µm) into the coupling capacitor and the detector load. The output switches are now three times as wide (12 µm on the low-pass taps, 18 µm on the band drains), which leaves 4.4 % between ss and ff on the low-pass pole and 0.4 % on the band pole. Switches of 24 µm left 3.7 %, because their junctions move with the corner too, and they pulled the pole down by about 11 %.
 
-The switch junctions add fixed capacitance that the ramp does not copy, so the poles now need fewer codes over the spread of R and C than the timer gave. The timer's resistor is now 27 segments (95 kΩ) instead of 23, and its copy of the node parasitics is five plates 4.817 µm square instead of 6.1 µm, which puts the codes found at 1, 5 and 12 at ss, tt and ff. The band's fixed plates are 12.294 µm square instead of 11.625 µm, which centres the band pole on the low-pass pole, where it had sat about 2 % below. The low-pass plates and both trim banks are unchanged. These sizes came from a linear fit of both poles (1/f against the trim bits) and of the ramps at the five corners. The table gives the poles at the code found (`python3 benches/trim_study.py`, schematic, at full and half rate).
+With less of the transistor corner in them, the poles spread less from ss to ff at a fixed code, and the switch junctions add fixed capacitance that the ramp does not copy, so the poles now need fewer codes over that spread than the timer gave. The timer's resistor is now 27 segments (95 kΩ) instead of 23, and its copy of the node parasitics is five plates 4.817 µm square instead of 6.1 µm, which puts the codes found at 1, 5 and 12 at ss, tt and ff. The band's fixed plates are 12.294 µm square instead of 11.625 µm, which centres the band pole on the low-pass pole, where it had sat about 2 % below. The low-pass plates and both trim banks are unchanged. These sizes came from a linear fit of both poles (1/f against the trim bits) and of the ramps at the five corners. The table gives the poles at the code found (`python3 benches/trim_study.py`, schematic, at full and half rate).
 
 | Corner | Code found | Low-pass | Band | Low-pass, half rate | Band, half rate |
 |---|---|---|---|---|---|
@@ -88,7 +88,11 @@ At ss, tt and ff the poles were also measured at all 16 codes (schematic, the de
 | tt | +6.3, −2.2 % | +4.9, −2.8 % | 5.4, 5.4 % |
 | ff | +5.8, −0.9 % | +6.8, +0.3 % | 5.6, 5.3 % |
 
-The ramp at tt was rerun with a maximum step of 1 ns against the bench's 5 ns, and the ramp times agreed within 0.03 %. `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV (0.778 V). The same check was not repeated at ss and ff.
+The `model` bench with these blocks (`signoff sim`, schematic blocks, model) reads the filter rows at 2.10 and 1.10 % at tt (trim 5), 1.48 and 2.10 % at ss (trim 1) and 1.93 and 2.84 % at ff (trim 12). The effective low-pass gain that it measures at ff moved from 1.2925 to 1.2966 at the trim found, because the wider switches drop less of the signal. The tap resistors are unchanged.
+
+The ramps at tt, ss and ff were rerun with a maximum step of 1 ns against the bench's 5 ns, and the ramp times agreed within 0.06 %. `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV at tt and ss (0.778 and 0.782 V) and within 0.3 mV at ff, where it is still settling then.
+
+**Balance at ff and 10 m moved by the wider switches (open).** With the wider output switches and the codes above, the `model` bench at ff puts the 10 m balance at code 13 against an eye optimum at code 10, and the loop settles on code 12, 2 codes off, and never within one code (`signoff sim` at ff, schematic blocks, model). The same bench on the blocks before the change put the balance at code 11, settled on code 10 or 11 and met both 10 m rows (1 code, 2881 words). At tt the rows hold (0 codes at both lengths, after 1 and 833 words), and at ss the 10 m rows hold (1 code, 2881 words) while 50 m stays 5 codes off as before (code 10 or 11 against 6). The low-pass gain that would balance at the optimum at 10 m is now 1.2998 at tt, 1.2997 at ss and 1.2785 at ff, against an effective 1.2975, 1.3097 and 1.2966 (1.2878 against 1.2925 at ff before the change). It is not mended here, because the drawn low-pass gain is set with the balance rows, not with the trim.
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
@@ -112,7 +116,7 @@ The ramp at tt was rerun with a maximum step of 1 ns against the bench's 5 ns, a
 
 **First trim step at ss.** The first step was 6.0 % on the low-pass pole and 6.4 % on the band pole at ss, where the unit plate grows more than the rest of the node, and smaller steps would have left ff outside the range. With the smaller spread of the filter trim range note, the unit plates are smaller, and the largest step is now 5.8 % at ss (table there).
 
-**Band pole off under mismatch.** `make trim_mismatch` draws ten fixed-seed mismatch samples at tt, the timer and the filter in decks of their own (seeds 101 to 110 and 1101 to 1110), runs the search on each timer's ramps, and reads both poles of its filter at the code found (schematic). The search picked code 6 in five samples and code 7 in the other five, because the nominal ramp at tt sat within 15 ns of the point where the search turns from code 6 to 7. At tt the band pole sat about 2 % below the low-pass pole at the same code, so it was 5.2 to 7.2 % low in four of the samples at code 7, against the 5 % of the filter rows. The band pole is now centred on the low-pass pole, and the nominal ramp at tt lands on code 5 with 22 ns (0.9 %) to the turn to code 6 (see Filter trim range). The same run now picks code 5 in nine samples and code 6 in one, and every pole is within 3.9 % (low-pass +3.9 % in seed 102, band at most 2.3 %). The timer's own spread is unchanged: the ramp at code 5 spreads by 32 ns (1.3 %, σ, over the ten samples).
+**Band pole off under mismatch.** `make trim_mismatch` draws ten fixed-seed mismatch samples at tt, the timer and the filter in decks of their own (seeds 101 to 110 and 1101 to 1110), runs the search on each timer's ramps, and reads both poles of its filter at the code found (schematic). The search picked code 6 in five samples and code 7 in the other five, because the nominal ramp at tt sat within 15 ns of the point where the search turns from code 6 to 7. At tt the band pole sat about 2 % below the low-pass pole at the same code, so it was 5.2 to 7.2 % low in four of the samples at code 7, against the 5 % of the filter rows. The band pole is now centred on the low-pass pole, and the nominal ramp at tt lands on code 5 with 22 ns (0.9 %) to the turn to code 6 (see Filter trim range). The same run now picks code 5 in nine samples and code 6 in one, and every pole is within 3.9 % (low-pass +3.9 % in seed 102, band at most 2.3 %). The timer's own spread is unchanged, with the ramp at code 5 spreading by 32 ns (1.3 %, σ, over the ten samples). Ramp and reference pfet units twice as wide (1 by 16 µm) gave 41 ns over the same seeds, so the units were left as they were.
 
 **Plates too small for the detector mismatch.** The two detectors' standing currents differ by 0.6 to 0.7 uA (1 sigma, 16-sample mismatch runs at tt of the old and the new detector), and with 35 fF plates 3 sigma moved each plate about 250 mV in one word, past the plate cascodes' saturation edge, so the chopping stopped cancelling. The plates are now a 6 by 6 µm MIM with the StrongARM's gate, 155 to 185 fF over the corners with the swap held, which 3 sigma moves 70 to 85 mV a word. Through a decision with 2 uA of mismatch the least cascode margin is 202 mV at tt, 124 mV at ss and 224 mV at ff.
 
