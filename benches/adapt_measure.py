@@ -33,10 +33,12 @@ CAP_CURRENT_A = 20e-9
 # comparator offset run
 OFFSET_SEEDS = (101, 102, 103)
 OFFSET_SETTLE_S = 20e-9
-OFFSET_STROBE_S = 4e-9
-OFFSET_STROBE_HIGH_S = 2e-9
-OFFSET_STROBES = 36
-OFFSET_RAMP_V = 0.009
+OFFSET_HOLD_S = 3.2e-9
+OFFSET_PERIOD_S = OFFSET_HOLD_S + WORD
+OFFSET_COARSE_V = 0.016
+OFFSET_COARSE_POINTS = 9
+OFFSET_FINE_MARGIN_V = 0.5e-3
+OFFSET_KEPT_S = 0.5e-9
 OFFSET_RESOLUTION_V = 0.6e-3
 OFFSET_DITHER_V = 2e-3
 OFFSET_INPUT_V = 0.65
@@ -319,11 +321,10 @@ def mismatch_header(text, seed):
     return text + f".option seed={int(seed)}\n"
 
 
-def flip_voltage(vdiff, decisions):
-    """Plate difference between the down and the up decisions of a monotonic ramp.
+def flip_bracket(vdiff, decisions, resolution=OFFSET_RESOLUTION_V):
+    """Highest plate difference decided down and lowest decided up in a monotonic ramp.
 
-    It is the midpoint of the highest difference decided down and the lowest decided up. Near
-    that point a few decisions may dither, so the two may cross by up to OFFSET_DITHER_V.
+    Near the flip a few decisions may dither, so the two may cross by up to OFFSET_DITHER_V.
     """
     vdiff = numpy.asarray(vdiff, dtype=float)
     decisions = numpy.asarray(decisions, dtype=bool)
@@ -333,15 +334,21 @@ def flip_voltage(vdiff, decisions):
     rising = bool(numpy.all(steps > 0))
     if not (rising or numpy.all(steps < 0)):
         raise BenchError("offset ramp: plate difference is not monotonic")
-    if numpy.abs(steps).max() > OFFSET_RESOLUTION_V:
+    if numpy.abs(steps).max() > resolution:
         raise BenchError("offset ramp: plate steps coarser than the resolution")
     if decisions[0] == rising or decisions[-1] != rising:
         raise BenchError("offset ramp: the decisions do not turn in the ramp's direction")
-    highest_down = vdiff[~decisions].max()
-    lowest_up = vdiff[decisions].min()
+    highest_down = float(vdiff[~decisions].max())
+    lowest_up = float(vdiff[decisions].min())
     if highest_down - lowest_up > OFFSET_DITHER_V:
         raise BenchError("offset ramp: the decisions dither over more than "
                          f"{OFFSET_DITHER_V * 1e3:.1f} mV")
+    return highest_down, lowest_up
+
+
+def flip_voltage(vdiff, decisions, resolution=OFFSET_RESOLUTION_V):
+    """Plate difference midway between the down and the up decisions of a monotonic ramp."""
+    highest_down, lowest_up = flip_bracket(vdiff, decisions, resolution)
     return 0.5 * (highest_down + lowest_up)
 
 
@@ -353,22 +360,37 @@ def worst_offset(offsets):
     return float(numpy.abs(values).max())
 
 
-def offset_deck(setting, header_path, netlist):
-    """A slow ramp of the plate difference up through the decision point and back."""
+def strobe_edges(count):
+    """Rising strobe edges, one a period after the settling time."""
+    return OFFSET_SETTLE_S + OFFSET_HOLD_S + OFFSET_PERIOD_S * numpy.arange(count)
+
+
+def offset_deck(setting, header_path, netlist, levels, swaps):
+    """One strobe of a word for each plate difference, the plates floating from each strobe edge.
+
+    Between strobes bench switches hold the plates at the integrator's reference plus and minus
+    half the difference. They open at the strobe edge, so the StrongARM's input pair takes its
+    channel charge from the plates as in the lane.
+    """
     vdd = float(setting["SIGNOFF_VDD"])
-    start = OFFSET_SETTLE_S
-    turn = start + OFFSET_STROBES * OFFSET_STROBE_S
-    stop = turn + OFFSET_STROBES * OFFSET_STROBE_S
-    strobe = (f"pulse(0 {vdd} {start + OFFSET_STROBE_S / 2} 0.1n 0.1n {OFFSET_STROBE_HIGH_S - 0.1e-9} "
-              f"{OFFSET_STROBE_S})")
+    edges = strobe_edges(len(levels))
+    holds = edges - OFFSET_HOLD_S + EDGE
+    stop = edges[-1] + OFFSET_PERIOD_S
+    strobe = [(0.0, 0.0)]
+    for edge in edges:
+        strobe += [(edge, 0.0), (edge + EDGE, vdd), (edge + WORD, vdd), (edge + WORD + EDGE, 0.0)]
+    hold = [(0.0, vdd)]
+    for edge in edges:
+        hold += [(edge, vdd), (edge + EDGE / 10, 0.0), (edge + WORD, 0.0), (edge + WORD + EDGE / 10, vdd)]
     lines = [
         "CITRAL comparator offset",
         f".include {header_path}",
         f".include {setting['SIGNOFF_NETLIST']}",
         f"vsupply vdd 0 dc {vdd}",
-        control(vdd, {"det_swap": 0, "int_rst": 0, "strobe": strobe}),
-        # Leave out the filter and the detectors, because with the plates held nothing before
-        # them reaches the StrongARM. Bench currents stand in for the detectors' standing current.
+        control(vdd, {"int_rst": 0, "strobe": pwl(strobe),
+                      "det_swap": stepped([vdd * bool(swap) for swap in swaps], holds, vdd * bool(swaps[0]))}),
+        # Leave out the filter and the detectors, which reach the plates only through the swap.
+        # Bench currents stand in for the detectors' standing current.
         f"vinputs inputs 0 dc {OFFSET_INPUT_V}",
         instance(netlist, "adapt_comparator", "xcompare",
                  {"lpp": "inputs", "lpm": "inputs", "bandp": "inputs", "bandm": "inputs",
@@ -377,16 +399,20 @@ def offset_deck(setting, header_path, netlist):
                   "vdd": "vdd", "vss": "0"}),
         f"idetector1 0 i1 dc {OFFSET_STANDING_A}",
         f"idetector2 0 i2 dc {OFFSET_STANDING_A}",
-        # Hold the plates at the integrator's reference plus and minus half the ramp. Driving the
-        # plates directly leaves out the mismatch of the sinks and cascodes, which the swap removes
-        # over a decision but which would swamp a slow ramp made by integrating current.
+
+        # Hold the plates between strobes. Setting the difference by integrating current would add
+        # the sinks' and cascodes' mismatch, which the swap removes only over a whole decision.
         "ecommon_plate plate_common 0 xcompare.vref 0 1",
-        f"vramp ramp 0 pwl(0 {-OFFSET_RAMP_V} {start} {-OFFSET_RAMP_V} {turn} {OFFSET_RAMP_V} "
-        f"{stop} {-OFFSET_RAMP_V})",
-        "eplate_lp xcompare.plp plate_common ramp 0 -0.5",
-        "eplate_band xcompare.pband plate_common ramp 0 0.5",
+        f"vlevel level 0 {stepped(list(levels), holds, levels[0])}",
+        "elevel_lp held_lp plate_common level 0 -0.5",
+        "elevel_band held_band plate_common level 0 0.5",
+        f"vhold hold 0 {pwl(hold)}",
+        "shold_lp xcompare.plp held_lp hold 0 plate_hold",
+        "shold_band xcompare.pband held_band hold 0 plate_hold",
+        f".model plate_hold sw vt={vdd / 2} vh=0.1 ron=10 roff=1e14",
+
         # Tighten the tolerance, because the default reltol leaves about 1 mV of error at the
-        # plates' level, which made the decisions dither at ff
+        # plates' level
         ".options reltol=1e-4 klu",
         f".tran 0.1n {stop}",
         ".control", "run",
@@ -395,47 +421,84 @@ def offset_deck(setting, header_path, netlist):
         "let vdiff = v(xcompare.pband) - v(xcompare.plp)",
         "let decision = v(adapt_cmp)",
         "linearize",
-        "wrdata ramp.txt vdiff decision",
+        "wrdata strobes.txt vdiff decision",
         ".endc", ".end", ""]
-    return "\n".join(lines), start, turn, stop
+    return "\n".join(lines), edges, stop
 
 
-def ramp_offset(vectors, vdd, start, turn, stop):
-    """Decision points of one strobed ramp, rising and then falling."""
+def strobed_decisions(vectors, vdd, edges, stop):
+    """Plate difference before each strobe edge, the decision, and the difference kept after the edge."""
     time = numpy.asarray(vectors["time"], dtype=float)
     vdiff = numpy.asarray(vectors["vdiff"], dtype=float)
     decision = numpy.asarray(vectors["decision"], dtype=float)
-    if time.size < 2 or time[-1] < stop - OFFSET_STROBE_S:
-        raise BenchError("offset ramp: the run ends early")
+    if time.size < 2 or time[-1] < stop - EDGE:
+        raise BenchError("offset run: the run ends early")
+    edges = numpy.asarray(edges, dtype=float)
+    before = numpy.interp(edges - EDGE, time, vdiff)
+    decided = numpy.interp(edges + OFFSET_PERIOD_S - 2 * EDGE, time, decision) > vdd / 2
+    kept = numpy.interp(edges + OFFSET_KEPT_S, time, vdiff)
+    return before, decided, kept
 
-    # Read the plates just before each strobe edge and the decision just before the next
-    flips = []
-    for begin, end in ((start, turn), (turn, stop)):
-        edges = begin + OFFSET_STROBE_S / 2 + OFFSET_STROBE_S * numpy.arange(OFFSET_STROBES)
-        edges = edges[edges + OFFSET_STROBE_S < end]
-        before = numpy.interp(edges - 0.2e-9, time, vdiff)
-        decided = numpy.interp(edges + OFFSET_STROBE_S * 0.9, time, decision) > vdd / 2
-        flips.append(flip_voltage(before, decided))
-    return tuple(flips)
+
+def fine_levels(bracket):
+    """Plate differences across a coarse bracket and a margin, at the resolution."""
+    low = min(bracket) - OFFSET_FINE_MARGIN_V
+    high = max(bracket) + OFFSET_FINE_MARGIN_V
+    count = int(numpy.ceil((high - low) / (0.9 * OFFSET_RESOLUTION_V))) + 1
+    return numpy.linspace(low, high, count)
+
+
+def strobed_run(setting, header_path, netlist, folder, name, levels, swaps):
+    vdd = float(setting["SIGNOFF_VDD"])
+    deck, edges, stop = offset_deck(setting, header_path, netlist, levels, swaps)
+    spice(deck, folder / name, name)
+    vectors = read(folder / name / "strobes.txt", ("time", "vdiff", "decision"))
+    return strobed_decisions(vectors, vdd, edges, stop)
+
+
+def sample_flips(run):
+    """Flips of one sample, det_swap low on a rising ramp and high on a falling ramp.
+
+    run(name, levels, swaps) gives the plate difference before each strobe, the decision and
+    the difference left after the strobe edge.
+    """
+    # Bracket the flip in each swap state with coarse steps
+    coarse = numpy.linspace(-OFFSET_COARSE_V, OFFSET_COARSE_V, OFFSET_COARSE_POINTS)
+    count = len(coarse)
+    before, decided, kept = run("coarse", numpy.concatenate([coarse, coarse[::-1]]), [0] * count + [1] * count)
+    resolution = 1.05 * (coarse[1] - coarse[0])
+    brackets = (flip_bracket(before[:count], decided[:count], resolution),
+                flip_bracket(before[count:], decided[count:], resolution))
+    share = kept[[0, count - 1]] / before[[0, count - 1]]
+
+    # Step through each bracket at the resolution
+    rising = fine_levels(brackets[0])
+    falling = fine_levels(brackets[1])[::-1]
+    before, decided, _ = run("fine", numpy.concatenate([rising, falling]), [0] * len(rising) + [1] * len(falling))
+    half = len(rising)
+    flips = (flip_voltage(before[:half], decided[:half]), flip_voltage(before[half:], decided[half:]))
+    return flips, brackets, share
 
 
 def comparator_offset(setting, folder):
-    """Worst comparator offset over a few fixed-seed mismatch samples, in volts at the plates."""
+    """Worst comparator offset over a few fixed-seed mismatch samples, in volts of plate difference."""
     header = pathlib.Path(setting["SIGNOFF_HEADER"]).read_text()
     netlist = netlist_of(setting)
-    vdd = float(setting["SIGNOFF_VDD"])
     offsets = []
     for seed in OFFSET_SEEDS:
         sample = folder / f"seed{seed}"
         sample.mkdir(parents=True, exist_ok=True)
         header_path = sample / "header.spice"
         header_path.write_text(mismatch_header(header, seed))
-        deck, start, turn, stop = offset_deck(setting, header_path, netlist)
-        spice(deck, sample, "offset")
-        vectors = read(sample / "ramp.txt", ("time", "vdiff", "decision"))
-        rising, falling = ramp_offset(vectors, vdd, start, turn, stop)
-        say(f"comparator offset, seed {seed}: {rising * 1e3:+.2f} mV rising, {falling * 1e3:+.2f} mV falling")
-        offsets += [rising, falling]
+
+        def run(name, levels, swaps):
+            return strobed_run(setting, header_path, netlist, sample, name, levels, swaps)
+
+        (low, high), _, share = sample_flips(run)
+        say(f"comparator offset, seed {seed}: {low * 1e3:+.2f} mV rising with det_swap low, "
+            f"{high * 1e3:+.2f} mV falling with it high, {share.min() * 100:.0f} to {share.max() * 100:.0f} % "
+            f"of the plate difference left {OFFSET_KEPT_S * 1e9:.1f} ns after the strobe")
+        offsets += [low, high]
     worst = worst_offset(offsets)
     say(f"comparator offset over {len(OFFSET_SEEDS)} samples: mean {numpy.mean(offsets) * 1e3:+.2f} mV, "
         f"sigma {numpy.std(offsets, ddof=1) * 1e3:.2f} mV, worst {worst * 1e3:.2f} mV")

@@ -268,42 +268,134 @@ def test_worst_offset_rejects_no_sample():
         adapt_measure.worst_offset([1e-3, float("nan")])
 
 
-def triangle_run(rising_flip, falling_flip, step=0.05e-9):
-    """Plate difference and decision of a strobed triangle ramp with a given flip each way."""
-    start = adapt_measure.OFFSET_SETTLE_S
-    period = adapt_measure.OFFSET_STROBE_S
-    strobes = adapt_measure.OFFSET_STROBES
-    ramp = adapt_measure.OFFSET_RAMP_V
-    turn = start + strobes * period
-    stop = turn + strobes * period
+def strobed_vectors(levels, threshold, share=0.5, step=0.05e-9):
+    """Plate difference and decision of a comparator that decides on what the strobe leaves.
+
+    The difference falls to share of its value at each strobe edge, and the decision is up when
+    that is above the threshold. The flip referred to the plates is threshold / share.
+    """
+    edges = adapt_measure.strobe_edges(len(levels))
+    stop = edges[-1] + adapt_measure.OFFSET_PERIOD_S
     time = numpy.arange(0, stop + step, step)
-    vdiff = numpy.interp(time, [0, start, turn, stop], [-ramp, -ramp, ramp, -ramp])
+    vdiff = numpy.full_like(time, levels[0])
     decision = numpy.zeros_like(time)
-    state = False
-    for edge in numpy.arange(start + period / 2, stop, period):
-        level = numpy.interp(edge, time, vdiff)
-        state = level > (rising_flip if edge < turn else falling_flip)
-        decision[time >= edge + 0.5e-9] = VDD if state else 0.0
-    return {"time": time, "vdiff": vdiff, "decision": decision}, start, turn, stop
+    for edge, level in zip(edges, levels):
+        vdiff[time >= edge - adapt_measure.OFFSET_HOLD_S + adapt_measure.EDGE] = level
+        vdiff[time >= edge] = share * level
+        vdiff[time >= edge + adapt_measure.WORD] = level
+        decision[time >= edge + 2e-9] = VDD if share * level > threshold else 0.0
+    return {"time": time, "vdiff": vdiff, "decision": decision}, edges, stop
 
 
-def test_ramp_offset_known_answer():
-    vectors, start, turn, stop = triangle_run(3.1e-3, -1.2e-3)
-    rising, falling = adapt_measure.ramp_offset(vectors, VDD, start, turn, stop)
-    report(f"flips read as {rising * 1e3:+.2f} and {falling * 1e3:+.2f} mV")
-    assert abs(rising - 3.1e-3) <= 0.3e-3
-    assert abs(falling + 1.2e-3) <= 0.3e-3
+def comparator(thresholds, share=0.5):
+    """Stand-in for strobed_run with one threshold at the StrongARM for each det_swap state."""
+    calls = []
+
+    def one_state(levels, state):
+        vectors, edges, stop = strobed_vectors(levels, thresholds[state], share)
+        return adapt_measure.strobed_decisions(vectors, VDD, edges, stop)
+
+    def run(name, levels, swaps):
+        calls.append((name, list(swaps)))
+        levels = numpy.asarray(levels, dtype=float)
+        states = numpy.asarray(swaps, dtype=int)
+        parts = [one_state(levels[states == state], state) for state in (0, 1) if numpy.any(states == state)]
+        # Keep the order of the strobes, which holds every run of one state together
+        if len(parts) == 2 and states[0] == 1:
+            parts.reverse()
+        return tuple(numpy.concatenate([part[index] for part in parts]) for index in range(3))
+
+    return run, calls
 
 
-def test_ramp_offset_swapped_polarity_fails():
-    vectors, start, turn, stop = triangle_run(1e-3, 1e-3)
-    vectors["decision"] = VDD - vectors["decision"]
-    with pytest.raises(BenchError):
-        adapt_measure.ramp_offset(vectors, VDD, start, turn, stop)
+def test_strobed_decisions_known_answer():
+    levels = [-6e-3, -2e-3, 2e-3, 6e-3]
+    vectors, edges, stop = strobed_vectors(levels, 1.5e-3, share=0.4)
+    before, decided, kept = adapt_measure.strobed_decisions(vectors, VDD, edges, stop)
+    report(f"before {before * 1e3} mV, kept {kept * 1e3} mV, decided {decided}")
+    assert before == pytest.approx(levels, abs=1e-9)
+    assert kept == pytest.approx(0.4 * numpy.asarray(levels), abs=1e-9)
+    assert list(decided) == [False, False, False, True]
 
 
-def test_ramp_offset_short_run_fails():
-    vectors, start, turn, stop = triangle_run(1e-3, 1e-3)
+def test_strobed_decisions_short_run_fails():
+    vectors, edges, stop = strobed_vectors([-2e-3, 2e-3], 0.0)
     short = {name: values[: len(values) // 2] for name, values in vectors.items()}
     with pytest.raises(BenchError):
-        adapt_measure.ramp_offset(short, VDD, start, turn, stop)
+        adapt_measure.strobed_decisions(short, VDD, edges, stop)
+
+
+@pytest.mark.parametrize("gate, plates", [(1.0e-3, 2.0e-3), (-2.3e-3, -4.6e-3), (0.2e-3, 0.4e-3)])
+def test_flips_referred_to_the_plates(gate, plates):
+    run, calls = comparator((gate, gate), share=0.5)
+    (low, high), brackets, share = adapt_measure.sample_flips(run)
+    report(f"{gate * 1e3:+.2f} mV at the pair read as {low * 1e3:+.2f} and {high * 1e3:+.2f} mV at the plates")
+    assert abs(low - plates) <= 0.3e-3 and abs(high - plates) <= 0.3e-3
+    for bracket in brackets:
+        assert min(bracket) <= plates <= max(bracket)
+    assert share == pytest.approx([0.5, 0.5])
+    assert [name for name, _ in calls] == ["coarse", "fine"]
+
+
+def test_flips_follow_the_swap_state():
+    for thresholds in ((0.8e-3, -5.6e-3), (-5.6e-3, 0.8e-3)):
+        run, calls = comparator(thresholds, share=1.0)
+        (low, high), _, _ = adapt_measure.sample_flips(run)
+        report(f"thresholds {thresholds} read as {low * 1e3:+.2f} and {high * 1e3:+.2f} mV")
+        assert abs(low - thresholds[0]) <= 0.3e-3
+        assert abs(high - thresholds[1]) <= 0.3e-3
+        assert adapt_measure.worst_offset([low, high]) == pytest.approx(5.6e-3, abs=0.3e-3)
+        swaps = calls[-1][1]
+        assert swaps[:len(swaps) // 2] == [0] * (len(swaps) // 2)
+        assert swaps[len(swaps) // 2:] == [1] * (len(swaps) // 2)
+
+
+def test_flip_outside_the_coarse_range_fails():
+    run, _ = comparator((0.009, 0.009), share=0.5)
+    with pytest.raises(BenchError):
+        adapt_measure.sample_flips(run)
+
+
+def test_flip_of_inverted_comparator_fails():
+    def run(name, levels, swaps):
+        before, decided, kept = comparator((0.0, 0.0))[0](name, levels, swaps)
+        return before, ~decided, kept
+
+    with pytest.raises(BenchError):
+        adapt_measure.sample_flips(run)
+
+
+def test_fine_levels_cover_the_bracket():
+    levels = adapt_measure.fine_levels((-4e-3, 0.0))
+    assert levels[0] < -4e-3 and levels[-1] > 0.0
+    assert numpy.diff(levels).max() <= adapt_measure.OFFSET_RESOLUTION_V
+
+
+def sources(deck, name):
+    """Times and values of one pwl source in a deck."""
+    line = next(line for line in deck.splitlines() if line.split()[0] == name)
+    numbers = [float(value) for value in line[line.index("pwl(") + 4: line.rindex(")")].split()]
+    return numpy.asarray(numbers[0::2]), numpy.asarray(numbers[1::2])
+
+
+def test_offset_deck_floats_the_plates_through_each_strobe(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt adapt_comparator lpp lpm bandp bandm d1p d1m d2p d2m i1 i2 det_swap int_rst "
+                       "strobe out vdd vss\n.ends adapt_comparator\n")
+    setting = {"SIGNOFF_VDD": str(VDD), "SIGNOFF_NETLIST": str(netlist)}
+    levels = [-3e-3, 1e-3, 4e-3]
+    deck, edges, stop = adapt_measure.offset_deck(setting, tmp_path / "header.spice", netlist.read_text(),
+                                                  levels, [0, 1, 1])
+    strobe = sources(deck, "v_strobe")
+    hold = sources(deck, "vhold")
+    level = sources(deck, "vlevel")
+    swap = sources(deck, "v_det_swap")
+    for index, edge in enumerate(edges):
+        inside = edge + adapt_measure.WORD / 2
+        assert numpy.interp(edge - adapt_measure.EDGE, *hold) > VDD / 2
+        assert numpy.interp(inside, *hold) < VDD / 2
+        assert numpy.interp(inside, *strobe) == VDD
+        assert numpy.interp(edge - adapt_measure.EDGE, *strobe) == 0.0
+        assert numpy.interp(edge - adapt_measure.EDGE, *level) == pytest.approx(levels[index])
+        assert numpy.interp(edge, *swap) == pytest.approx(VDD * [0, 1, 1][index])
+    assert stop > edges[-1] + adapt_measure.WORD

@@ -44,7 +44,7 @@ Every input is measured at the corner by the model bench (`benches/lane.py model
 | `clock_delay_s` | Clock pin edge to the slicer's sampling instant |
 | `slicer_aperture_s` | Slicer clock edge to the first sense node at mid supply |
 | `slicer_offset_v` | Slicer input at which its decisions turn from zero to one |
-| `comparator_offset_v` | Input offset of the adaptation comparator, referred to the plates |
+| `comparator_offset_v` | Largest plate difference at the strobe at which the adaptation comparator's decision turns, over its mismatch samples, with the plates floating through the strobe |
 | `plate_capacitance_f` | One integrator plate as seen by the detector current |
 | `plate_mismatch_a` | Net current into plate lp minus plate band with the integrator in reset |
 | `rc_trim`, `rc_ramps_s` | The filter's trim and the timer's ramp at every trim |
