@@ -144,7 +144,28 @@ The square law stays within 0.12 dB at every one of these corners. The three fix
 
 The figures assume ideal `det_swap` edges through the logic's 1 kΩ. Any difference between the rising and the falling clock-to-output of the flop that drives `det_swap` acts like the old phase skew, about 3 mV a decision at ss for each 10 ps with 2 µA of mismatch, and it has not been simulated. A shorter cascode went into triode, and twice the standing current made the common-mode loop ring, so neither was used. The 31 mV that an earlier half-word shift of `det_swap` left at ss was not rerun. It most likely came from the strobe in the middle of a swap state, where the mismatch moves the plates by up to 30 mV while the StrongARM decides.
 
-**Plate difference halved at the strobe (open).** When the strobe turns the StrongARM's input pair on, the pair's channel charge comes from the plates. At ss both plates fall from 0.71 to 0.46 V within 0.4 ns and the 13.5 mV of an up decision shrinks to 6.9 mV before the pair decides, about 6 ns later (the `review_s3` decision deck at ss with the StrongARM's nodes saved, schematic). The comparator offset run holds the plates with sources, so the offset it reports is referred to the pair's gates. Referred to the plates' integrated voltage it counts about twice at ss, which the model does not yet take.
+**Plate difference halved at the strobe.** When the strobe turns the StrongARM's input pair on, the pair's channel charge comes from the plates. At ss both plates fall from 0.71 to 0.46 V within 0.4 ns, and the 13.5 mV of an up decision shrinks to 6.9 mV before the pair decides about 6 ns later (the `review_s3` decision deck at ss with the StrongARM's nodes saved, schematic). The comparator offset run held the plates with sources, so it gave the offset at the pair's gates, while the model compares the offset with the plates' integrated voltage.
+
+The offset run now holds the plates through bench switches only between strobes. The switches open at each strobe edge, and the plates float through a strobe one word long while the strobe keeps the swap phases off, as in the lane. A coarse ramp in 4 mV steps brackets the flip in each `det_swap` state. A fine ramp in 0.5 mV steps then rises through the bracket with `det_swap` low and falls through it with `det_swap` high, and the model takes the largest flip of the three fixed-seed samples as `comparator_offset_v`. The charge sharing divides the pair's own offset along with the signal, so that part refers to the plates almost unchanged, and a run without mismatch flips within 0.25 mV of zero (the offset run alone at ss, schematic). What grows is the part that arises after the input pair and at the swap's turn-off, which also makes the two `det_swap` states of one sample differ by up to 1.5 mV.
+
+| Corner | Plates held (three samples) | Plates floating, `det_swap` low and high | Worst | Difference left 0.5 ns after the strobe |
+|---|---|---|---|---|
+| ss | −1.5, −1.5, +0.5 mV | −0.25 and −0.75, −2.24 and −0.76, −3.75 and −2.75 mV | 3.75 mV | 44 to 60 % |
+| tt | −1.5, −1.5, +0.5 mV | −0.26 and −0.75, −2.24 and −0.76, −2.75 and −2.25 mV | 2.75 mV | 39 to 57 % |
+| ff | −1.5, −1.5, +0.5 mV | −1.26 and −1.25, −2.24 and −0.75, −1.75 and −1.25 mV | 2.24 mV | 35 to 53 % |
+
+The floating figures come from the `model` bench at each corner and the held figures from the previous run alone on the same netlist, whose ramp had 0.5 mV steps (schematic). Seed 101 at ss gave the same flips with a 20 ps maximum time step, and a hold of one word instead of 3.2 ns between strobes moved a flip by 0.12 mV. The run takes about as long as before, 40 to 60 s a corner.
+
+At tt the larger offset stops the 50 m PRBS7 training at code 13, two codes below the optimum, and that training no longer settles, so the 50 m code and word rows now miss at tt as well as at ss. At ff every 50 m training still reaches code 15 after 769 words. The figures come from the `model` bench (model on schematic measurements), the held rows from the same bench with the previous offset run.
+
+| Corner | Offset | 50 m code error | 50 m words | 10 m code error | 10 m words |
+|---|---|---|---|---|---|
+| ss, plates held | 1.52 mV | 5 | 12289 | 1 | 2689 |
+| ss, plates floating | 3.75 mV | 5 | 12289 | 1 | 2689 |
+| tt, plates held | 1.52 mV | 1 | 3329 | 1 | 1857 |
+| tt, plates floating | 2.75 mV | 2 | 12289 | 1 | 1857 |
+
+The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt, six samples, schematic), 54 % of the difference is left instead of 48 %, but each plate grows from 183.5 to 247.8 fF. In charge the flips then grow from 266 to 314 aC rms and the worst from 505 to 558 aC, so every code's integrated voltage would lose more than the offset. Smaller plates would give back the margin for the detector mismatch (see the note on plates too small for the detector mismatch). A smaller input pair would cut the kickback, but its own offset grows as the root of its area falls, and that offset refers to the plates unchanged. The comparator is unchanged, so `review_s3` was not rerun.
 
 **Integration lost to the StrongARM's tail node.** The tail node floated while the strobe was low and crept back up through the input pair for hundreds of ns after each strobe. The pair's gate charge followed it, and a decision integrated only 64 % of the detector difference over the plates' static capacitance. The tail node is now precharged to vdd, which keeps the pair off while the plates integrate. The plate capacitance is now measured with the swap and the strobe running as in the lane (185 fF at tt against 166 fF with both held), and a decision with the detectors reaches 93 % of the detector difference over that capacitance at tt and 85 % at ss. The rest is lost while the detectors' inputs settle after each swap.
 
