@@ -57,6 +57,10 @@ NOISE_POINTS = {1: (41.7e-6, 50), 0: (200e-6, 10)}
 OFFSET_SPAN_V = 15e-3
 OFFSET_BITS = 30
 TRAINING_RUNS = (("prbs7", 1), ("random", 11), ("random", 12), ("random", 13))
+# The transistor lane runs PRBS7 through 50 m with the codes of the first training run there, so
+# the lane benches train that run alone and leave the noise, the 10 m model and the poles to the
+# model bench. Eyes, tables and codes are the same either way.
+LANE_LENGTH = 50
 # Independent runs go side by side, one ngspice thread each, on at most four of the cores
 # that this process may use.
 WORKERS = max(1, min(4, len(os.sched_getaffinity(0))))
@@ -472,6 +476,20 @@ def write_detector(vin, iout, path):
     write_csv(path, "vin_v,iout_a", (vin, iout))
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def stage(name, job):
+    """Run one step of the bench and log its wall and CPU time."""
+    started, spent = time.time(), cpu_seconds()
+    result = job()
+    say(f"{name} took {time.time() - started:.1f} s, {cpu_seconds() - spent:.1f} CPU s")
+    return result
+
+
 def side_by_side(*jobs):
     """Results of independent runs, in the order given, with every failure raised."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -479,7 +497,7 @@ def side_by_side(*jobs):
         return [future.result() for future in futures]
 
 
-def measure_blocks(setting, work, trim):
+def measure_blocks(setting, work, trim, noise=True):
     """Every block measurement of the model at one trim, with the timer ramps."""
     measure = work / f"measure_trim{trim}"
     runs = work / "runs" / f"trim{trim}"
@@ -487,28 +505,35 @@ def measure_blocks(setting, work, trim):
     say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}, rc_trim {trim}, {WORKERS} runs at a time")
 
     # Chain, noise, timer and the adaptation path, which need nothing of each other
-    chain, noise_high, noise_low, ramps, detector, cmp_offset, plate = side_by_side(
-        lambda: measure_chain(setting, runs / "chain", trim),
-        lambda: measure_noise(setting, runs / "noise", trim, 1),
-        lambda: measure_noise(setting, runs / "noise", trim, 0),
-        lambda: trim_measure.rc_ramps(setting, work / "runs" / "rc_timer"),
-        lambda: adapt_measure.detector_sweep(setting, runs / "detector"),
-        lambda: adapt_measure.comparator_offset(setting, runs / "comparator"),
-        lambda: adapt_measure.plate_capacitance(setting, runs / "plate"))
-    responses, operating = chain
+    jobs = {"chain": lambda: measure_chain(setting, runs / "chain", trim)}
+    if noise:
+        jobs["noise_high"] = lambda: measure_noise(setting, runs / "noise", trim, 1)
+        jobs["noise_low"] = lambda: measure_noise(setting, runs / "noise", trim, 0)
+    jobs.update({
+        "ramps": lambda: trim_measure.rc_ramps(setting, work / "runs" / "rc_timer"),
+        "detector": lambda: adapt_measure.detector_sweep(setting, runs / "detector"),
+        "cmp_offset": lambda: adapt_measure.comparator_offset(setting, runs / "comparator"),
+        "plate": lambda: adapt_measure.plate_capacitance(setting, runs / "plate")})
+
+    # Start the slicer runs once the chain's DC points are known, while the others go on
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        responses, operating = futures["chain"].result()
+        dac = centre_dac(operating, 50)
+        chain_gain = abs(operating["dc_50m_0"] - operating["dc_50m_1"]) / (
+            (DC_POINTS[50][2][1] - DC_POINTS[50][2][0]) * NOMINAL_DAC_STEP_A)
+        aperture = pool.submit(lambda: measure_aperture(setting, runs / "aperture", dac, trim))
+        offset = pool.submit(lambda: measure_slicer_offset(setting, runs / "offset", trim, operating, chain_gain))
+        found = {name: future.result() for name, future in futures.items()}
+        (delay, window), slicer_offset = aperture.result(), offset.result()
+
+    ramps, detector, cmp_offset, plate = (found[name] for name in ("ramps", "detector", "cmp_offset", "plate"))
     write_responses(responses, measure)
-    write_noise({**noise_high, **noise_low}, measure)
+    if noise:
+        write_noise({**found["noise_high"], **found["noise_low"]}, measure)
     say("rc_timer ramps, ns: " + " ".join(f"{ramp * 1e9:.0f}" for ramp in ramps))
     write_detector(*detector, measure / "detector.csv")
     say(f"comparator offset {cmp_offset * 1e3:.2f} mV, plate {plate * 1e15:.1f} fF")
-
-    # Slicer instant, aperture and offset, driven from the postamplifier at the DC point
-    dac = centre_dac(operating, 50)
-    chain_gain = abs(operating["dc_50m_0"] - operating["dc_50m_1"]) / (
-        (DC_POINTS[50][2][1] - DC_POINTS[50][2][0]) * NOMINAL_DAC_STEP_A)
-    (delay, window), slicer_offset = side_by_side(
-        lambda: measure_aperture(setting, runs / "aperture", dac, trim),
-        lambda: measure_slicer_offset(setting, runs / "offset", trim, operating, chain_gain))
     say(f"slicer samples {delay * 1e12:.1f} ps after the clock pin edge, aperture {window * 1e12:.1f} ps")
     say(f"slicer offset {slicer_offset * 1e3:+.2f} mV")
 
@@ -576,6 +601,17 @@ def train_all(model_dir, work):
     return trained
 
 
+def train_lane(model_dir, work):
+    """Train on PRBS7 at the lane's length, the one run whose codes the lane holds."""
+    data, seed = TRAINING_RUNS[0]
+    result = train.train(str(model_dir / f"tables_{LANE_LENGTH}m.txt"),
+                         str(work / f"train_{LANE_LENGTH}m_{data}_{seed}"), data=data, seed=seed)
+    say(f"{LANE_LENGTH} m {data} seed {seed}: code {result['code']} (optimum {result['optimum']}), "
+        f"dac {result['dac']}, settled {int(result['settled'])} after {result['settle_words']} words, "
+        f"locked {int(result['locked'])}, time-out {int(result['adapt_timeout'])}")
+    return {LANE_LENGTH: result}
+
+
 def find_trim(model_dir, work):
     """The trim that the logic's sequencer sets from the timer ramps."""
     result = train.train(str(model_dir / "tables_50m.txt"), str(work / "trim"), data="prbs7", seed=1,
@@ -631,7 +667,7 @@ def model_figures(result, trained):
 
 def lane_run(setting, work, trained, result, scalars):
     vdd = float(setting["SIGNOFF_VDD"])
-    length = 50
+    length = LANE_LENGTH
     codes = trained[length]
     phase = model_corner.clock_phase_s(result, length, codes["code"], codes["gain"])
     start = 20e-9
@@ -733,38 +769,65 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
 
 # entry point
 
-def model_pass(measure, work, name, run_name, setting):
+def model_pass(measure, work, name, run_name, setting, full=True):
     model_dir = work / name
     say(f"running the model on {measure.name}")
-    result = model_corner.run(str(measure), str(model_dir), setting["SIGNOFF_CORNER"], run_name)
+    if full:
+        result = model_corner.run(str(measure), str(model_dir), setting["SIGNOFF_CORNER"], run_name)
+    else:
+        result = model_corner.run(str(measure), str(model_dir), setting["SIGNOFF_CORNER"], run_name,
+                                  make_plots=False, lengths=(LANE_LENGTH,), budgets=False)
     return model_dir, result
 
 
-def train_at(setting, work, run_name):
-    """Measure the blocks, trim, run the model and train the logic at one corner."""
+def train_at(setting, work, run_name, full=True):
+    """Measure the blocks, trim, run the model and train the logic at one corner.
+
+    Without full, only what the transistor lane holds or compares is made.
+    """
     # Pass 1 at the middle trim, for the timer ramps and the tables of the trim
-    measure, scalars = measure_blocks(setting, work, FIRST_TRIM)
-    model_dir, result = model_pass(measure, work, f"model_trim{FIRST_TRIM}", run_name, setting)
-    trim = find_trim(model_dir, work)
+    measure, scalars = stage("block measurements", lambda: measure_blocks(setting, work, FIRST_TRIM, noise=full))
+    model_dir, result = stage("model", lambda: model_pass(measure, work, f"model_trim{FIRST_TRIM}",
+                                                          run_name, setting, full))
+    trim = stage("trim", lambda: find_trim(model_dir, work))
     say(f"the logic trimmed the filter to rc_trim {trim}")
 
-    # Pass 2 at the trim found, then the full training
+    # Pass 2 at the trim found
     if trim != FIRST_TRIM:
-        measure = remeasure_filter(setting, work, measure, trim)
-        model_dir, result = model_pass(measure, work, f"model_trim{trim}", run_name, setting)
-    trained, poles = side_by_side(lambda: train_all(model_dir, work), lambda: pole_errors(setting, work, trim))
+        measure = stage("filter at the trim", lambda: remeasure_filter(setting, work, measure, trim))
+        model_dir, result = stage("model at the trim", lambda: model_pass(measure, work, f"model_trim{trim}",
+                                                                          run_name, setting, full))
     figures = {"rc_trim": trim}
+    measured = {
+        "slicer_offset_mv": abs(scalars["slicer_offset_v"]) * 1e3,
+        "comparator_offset_mv": abs(scalars["comparator_offset_v"]) * 1e3,
+        "plate_capacitance_ff": scalars["plate_capacitance_f"] * 1e15,
+        "clock_delay_ps": scalars["clock_delay_s"] * 1e12,
+        "slicer_aperture_ps": scalars["slicer_aperture_s"] * 1e12,
+    }
+
+    # Train the lane's one run only
+    if not full:
+        codes = stage("training", lambda: train_lane(model_dir, work))
+        record = result["lengths"][str(LANE_LENGTH)]
+        figures[f"optimum_code_{LANE_LENGTH}m"] = record["optimum_code"]
+        figures[f"balance_code_{LANE_LENGTH}m"] = record["balance_code"]
+        figures[f"trained_code_{LANE_LENGTH}m"] = codes[LANE_LENGTH]["code"]
+        figures[f"trained_dac_{LANE_LENGTH}m"] = codes[LANE_LENGTH]["dac"]
+        figures.update(measured)
+        return figures, codes, result, scalars
+
+    # Train every run at both lengths and measure the poles
+    trained, poles = stage("training and poles", lambda: side_by_side(
+        lambda: train_all(model_dir, work), lambda: pole_errors(setting, work, trim)))
     figures.update(poles)
     figures.update(model_figures(result, trained))
-    figures["slicer_offset_mv"] = abs(scalars["slicer_offset_v"]) * 1e3
-    figures["comparator_offset_mv"] = abs(scalars["comparator_offset_v"]) * 1e3
-    figures["plate_capacitance_ff"] = scalars["plate_capacitance_f"] * 1e15
-    figures["clock_delay_ps"] = scalars["clock_delay_s"] * 1e12
-    figures["slicer_aperture_ps"] = scalars["slicer_aperture_s"] * 1e12
+    figures.update(measured)
     traces = {f"{length} m": trained[length]["first"]["trace"] for length in LENGTHS}
     plots.training_png(model_dir / "training.png", traces,
                        f"CTLE code in training on the model, PRBS7, {setting['SIGNOFF_CORNER']}")
-    return figures, trained, result, scalars
+    codes = {length: trained[length]["first"] for length in LENGTHS}
+    return figures, codes, result, scalars
 
 
 def at_temperature(setting, work, temp):
@@ -784,14 +847,12 @@ def cold_hot(setting, work, run_name):
     """Train at -20 C, then run the lane at 85 C with every code and the trim held."""
     cold = at_temperature(setting, work / "cold", -20)
     hot = at_temperature(setting, work / "hot", 85)
-    _, trained, _, _ = train_at(cold, work / "cold", run_name + ", trained at -20 C")
-    codes = {length: trained[length]["first"] for length in LENGTHS}
-    say("codes trained at -20 C: " + ", ".join(
-        f"{length} m dac {codes[length]['dac']} code {codes[length]['code']} trim {codes[length]['rc_trim']}"
-        for length in LENGTHS))
+    _, codes, _, _ = train_at(cold, work / "cold", run_name + ", trained at -20 C", full=False)
+    held = codes[LANE_LENGTH]
+    say(f"codes trained at -20 C: {LANE_LENGTH} m dac {held['dac']} code {held['code']} trim {held['rc_trim']}")
 
     # place the bench clock by the model at 85 C, then hold the cold codes
-    _, _, result, scalars = train_at(hot, work / "hot", run_name + ", model at 85 C")
+    _, _, result, scalars = train_at(hot, work / "hot", run_name + ", model at 85 C", full=False)
     return lane_run(hot, work / "hot", codes, result, scalars)
 
 
@@ -813,10 +874,9 @@ def main():
         if mode == "cold_hot":
             figures = cold_hot(setting, work, run_name)
         else:
-            figures, trained, result, scalars = train_at(setting, work, run_name)
+            figures, codes, result, scalars = train_at(setting, work, run_name, full=mode.startswith("model"))
         if mode.startswith("lane"):
-            codes = {length: trained[length]["first"] for length in LENGTHS}
-            figures.update(lane_run(setting, work, codes, result, scalars))
+            figures.update(stage("transistor lane", lambda: lane_run(setting, work, codes, result, scalars)))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime

@@ -35,6 +35,19 @@ def environment():
     return setting
 
 
+def run_counted(command, folder, name):
+    """Exit code and CPU seconds of one child, with its output in name.out and name.err.
+
+    The child is reaped with wait4 so that its own CPU time is known while
+    other runs go on side by side.
+    """
+    with open(folder / f"{name}.out", "w") as out, open(folder / f"{name}.err", "w") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def spice(deck, folder, name):
     """Run one deck with one thread in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -42,16 +55,19 @@ def spice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     started = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    returncode, cpu = run_counted(["ngspice", "-b", path.name], folder, name)
+    parts = [folder / f"{name}.{kind}" for kind in ("out", "err")]
+    log = "".join(part.read_text() for part in parts)
     (folder / f"{name}.log").write_text(log)
-    failed = result.returncode != 0 or any(
+    for part in parts:
+        part.unlink()
+    failed = returncode != 0 or any(
         mark in log for mark in ("simulation(s) aborted", "Error: ", "ERROR", "doAnalyses: ",
                                  "timestep too small", "singular matrix"))
     if failed:
         tail = "\n".join(log.strip().splitlines()[-15:])
         raise BenchError(f"ngspice failed on {folder / name}.sp:\n{tail}")
-    say(f"{name} ran in {time.time() - started:.1f} s")
+    say(f"{name} ran in {time.time() - started:.1f} s, {cpu:.1f} CPU s")
     return log
 
 

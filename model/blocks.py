@@ -193,7 +193,7 @@ def read_scalars(path):
 class Measurements:
     """Every block response of one corner, with the contract's signs checked."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, noise=True):
         folder = pathlib.Path(folder)
         if not folder.is_dir():
             raise MeasurementError(f"missing measurement folder {folder}")
@@ -206,8 +206,10 @@ class Measurements:
         self.filter_band = [read_response(folder / f"filter_band_gain{gain}.csv") for gain in GAINS]
         self.detector_vin, self.detector_iout = read_detector(folder / "detector.csv")
         self.scalars = read_scalars(folder / "scalars.json")
-        self.noise = {(code, gain): read_noise(folder / f"noise_code{code}_gain{gain}.csv")
-                      for code in range(CTLE_CODES) for gain in GAINS}
+        self.noise = None
+        if noise:
+            self.noise = {(code, gain): read_noise(folder / f"noise_code{code}_gain{gain}.csv")
+                          for code in range(CTLE_CODES) for gain in GAINS}
 
         # Check signs at DC
         if self.frontend.dc >= 0:

@@ -118,8 +118,37 @@ def _length(chain, balance, measurements, bits, length_m, bit_rate, out_dir, cor
     log(f"{length_m} m: balance code {code}{' (end stop)' if at_limit else ''}, low-pass gain "
         f"{gain_now:.4f}, {record['lowpass_gain_for_optimum']:.4f} would balance at the optimum")
 
-    # Budget every code at the chosen gain
+    # Budget every code at the chosen gain, where the noise was measured
     step, offset = dac_transfer(scalars, chain, length_m)
+    if measurements.noise is not None:
+        _budgets(record, kept, measurements, bits, length_m, chosen, optimum, step, bit_rate, out_dir,
+                 corner, make_plots)
+
+    # Write the logic tables
+    record["spread_codes_dac"] = spread_dac
+    record["spread_codes"] = spreads[optimum]
+    point = scalars["dc_transfer"][str(int(length_m))]
+    slicer_a = float(scalars["slicer_offset_v"]) / chain.dc_gain(point["code"], point["gain"])
+    offset += slicer_a
+    record["dac_step_a"] = step
+    record["threshold_offset_a"] = offset
+    log(f"{length_m} m: DAC step {step * 1e6:.3f} uA, threshold offset {offset * 1e6:+.2f} uA "
+        f"at the photodiode, {slicer_a * 1e6:+.2f} uA of it from the slicer")
+    drift_uv = [(1e6 * row["drift_prbs7_v"], 1e6 * row["drift_random_v"], 1e6 * row["drift_sigma_v"])
+                for row in rows]
+    name = f"tables_{int(length_m)}m.txt"
+    tables.write_tables(out_dir / name, run_name, corner, length_m, bit_rate, low, step, offset,
+                        cursors_na, drift_uv, 1e6 * balance.mismatch_v(),
+                        1e6 * balance.comparator_offset_v,
+                        [1e9 * ramp for ramp in scalars["rc_ramps_s"]], optimum, spreads[optimum])
+    record["tables"] = name
+
+    return record
+
+
+def _budgets(record, kept, measurements, bits, length_m, chosen, optimum, step, bit_rate, out_dir,
+             corner, make_plots):
+    """Noise, error-rate and sensitivity budgets of every code, and the bathtub at the optimum."""
     noise = [slicer_noise_v(measurements, budget_code, chosen) for budget_code in range(CTLE_CODES)]
     record["noise_mv_rms"] = [1e3 * value for value in noise]
     record["budgets"] = []
@@ -151,25 +180,6 @@ def _length(chain, balance, measurements, bits, length_m, bit_rate, out_dir, cor
         f"{summary['noise_mv_rms']:.2f} mV rms noise and {summary['jitter_ps_rms']:.1f} ps rms "
         f"clock jitter")
 
-    # Write the logic tables
-    record["spread_codes_dac"] = spread_dac
-    record["spread_codes"] = spreads[optimum]
-    point = scalars["dc_transfer"][str(int(length_m))]
-    slicer_a = float(scalars["slicer_offset_v"]) / chain.dc_gain(point["code"], point["gain"])
-    offset += slicer_a
-    record["dac_step_a"] = step
-    record["threshold_offset_a"] = offset
-    log(f"{length_m} m: DAC step {step * 1e6:.3f} uA, threshold offset {offset * 1e6:+.2f} uA "
-        f"at the photodiode, {slicer_a * 1e6:+.2f} uA of it from the slicer")
-    drift_uv = [(1e6 * row["drift_prbs7_v"], 1e6 * row["drift_random_v"], 1e6 * row["drift_sigma_v"])
-                for row in rows]
-    name = f"tables_{int(length_m)}m.txt"
-    tables.write_tables(out_dir / name, run_name, corner, length_m, bit_rate, low, step, offset,
-                        cursors_na, drift_uv, 1e6 * balance.mismatch_v(),
-                        1e6 * balance.comparator_offset_v,
-                        [1e9 * ramp for ramp in scalars["rc_ramps_s"]], optimum, spreads[optimum])
-    record["tables"] = name
-
     # Draw the eye and the bathtub at the optimum
     waveform, found, dc_gain = kept[optimum]
     threshold, _ = budget.calibrated_threshold(found["levels"], 0.0)
@@ -184,16 +194,17 @@ def _length(chain, balance, measurements, bits, length_m, bit_rate, out_dir, cor
                           f"{corner}, {length_m} m, code {optimum}, model estimate, "
                           f"{noise[optimum] * 1e3:.2f} mV and "
                           f"{budget.CLOCK_JITTER_S_RMS * 1e12:.0f} ps rms")
-    return record
 
 
-def run(measure_dir, out_dir, corner, run_name, make_plots=True):
+def run(measure_dir, out_dir, corner, run_name, make_plots=True, lengths=LENGTHS, budgets=True):
     """Model of the lane at one corner from its block measurements.
 
     Eye centres are delays after the ideal edge of the bit at the photodiode
     source, the instants that write_pwl gives each bit (start_s + i/bit_rate).
+    Without budgets the noise is neither read nor needed, and the eyes, the
+    balance and the logic tables are the same.
     """
-    measurements = Measurements(measure_dir)
+    measurements = Measurements(measure_dir, noise=budgets)
     if str(measurements.scalars["corner"]) != str(corner):
         raise MeasurementError(f"scalars.json is for corner {measurements.scalars['corner']}, "
                                f"not {corner}")
@@ -227,7 +238,7 @@ def run(measure_dir, out_dir, corner, run_name, make_plots=True):
         "sinc2_gain": adapt.sinc2_gain(),
         "lengths": {},
     }
-    for length_m in LENGTHS:
+    for length_m in lengths:
         result["lengths"][str(length_m)] = _length(chain, balance, measurements, bits, length_m,
                                                    bit_rate, out_dir, corner, run_name, make_plots)
     result["optimum_codes"] = {key: value["optimum_code"]

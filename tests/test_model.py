@@ -489,6 +489,31 @@ def test_synthetic_tables(synthetic_run):
         assert parsed["dac_step_na"] == 2000
 
 
+def test_lane_model_without_noise_matches(synthetic_run, tmp_path):
+    result, out = synthetic_run
+    measure = write_synthetic(tmp_path / "measure")
+    for path in measure.glob("noise_code*.csv"):
+        path.unlink()
+    with pytest.raises(blocks.MeasurementError, match="noise_code"):
+        corner.run(measure, tmp_path / "full", "tt", "test_model", make_plots=False)
+
+    # Run 50 m alone without the noise, as the lane bench does
+    report("model at 50 m without noise or budgets")
+    lean = corner.run(measure, tmp_path / "lean", "tt", "test_model", make_plots=False, lengths=(50,),
+                      budgets=False)
+    assert list(lean["lengths"]) == ["50"]
+    record, reference = lean["lengths"]["50"], result["lengths"]["50"]
+    assert "budgets" not in record and "budgets" in reference
+    assert record["gains"] == reference["gains"]
+    assert record["optimum_code"] == reference["optimum_code"]
+    assert record["balance_code"] == reference["balance_code"]
+    assert (tmp_path / "lean" / "tables_50m.txt").read_text() == (out / "tables_50m.txt").read_text()
+    assert not (tmp_path / "lean" / "tables_10m.txt").exists()
+    entry = corner.eye_at(lean, 50, 15, 1)
+    assert entry == corner.eye_at(result, 50, 15, 1)
+    assert corner.clock_phase_s(lean, 50, 15, 1) == corner.clock_phase_s(result, 50, 15, 1)
+
+
 class _FlatChain:
     def __init__(self, gain_dc):
         self.gain_dc = gain_dc
