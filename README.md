@@ -56,7 +56,16 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 
 The plots in `doc/img/` were written by the same `signoff run`: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds. In `.ci/run` in a fresh clone of this revision (8 cores, nothing else running), the command benches took 169 CPU minutes: the `lane` bench 19 to 29 a corner, the `model` bench 13 to 20, the planted detector fault, which reruns the `model` bench at every corner, 37, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum is about 195 CPU minutes, above the plan's 180. The whole of `.ci/run` took 38 minutes (unit tests 1.6, benches 25.5, faults 10), against the plan's 30 (listed in `signoff/pending`). The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread. The figures in the table above are the same to the last digit in that run and in the `signoff run` they were taken from.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In `.ci/run` in a fresh clone of the revision before the `lane` bench was cut down (8 cores, nothing else running), the command benches took 169 CPU minutes: the `lane` bench 19 to 29 a corner, the `model` bench 13 to 20, the planted detector fault, which reruns the `model` bench at every corner, 37, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum was about 195 CPU minutes, above the plan's 180, and the whole of `.ci/run` took 38 minutes (unit tests 1.6, benches 25.5, faults 10), against the plan's 30 (listed in `signoff/pending`). The figures in the table above are the same to the last digit in that run and in the `signoff run` they were taken from.
+
+The `lane` bench now makes only what the transistor lane holds or is compared with. It trains the logic on PRBS7 at 50 m alone, the run whose codes the lane holds, and leaves the chain's `.noise` runs, the model at 10 m, the random-data training runs and the filter poles to the `model` bench. The table below comes from `signoff sim` runs of the `lane` bench on one core of this machine (schematic). Other simulations loaded the machine, which moves the CPU seconds of a run by about 10 %.
+
+| Corner | Before | After | Runs no longer made |
+|---|---|---|---|
+| tt | 1042 CPU s | 838 CPU s | 203 CPU s of noise runs, 25 of training and poles, 13 of the 10 m model |
+| ff | 1703 CPU s (last CI run, 8 cores) | 1254 CPU s | 374 CPU s of noise runs (its two noise decks run alone), besides the training, poles and 10 m model |
+
+At both corners every figure of the lane, the logic tables and the lane's waveform file were the same to the last digit, and the `model` bench at tt gave the figures of the last CI run to the last digit. `.ci/run` has not been run since. The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread, and start the slicer runs as soon as the chain's DC points are known.
 
 ## Using it
 
@@ -64,7 +73,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 
 | Command | What it does |
 |---|---|
-| `make lane` | Measures every block on transistors at tt, runs the model, trains the logic on it, and runs the transistor lane with PRBS7 through 50 m. It prints the figures and writes the eye plot into the run folder. |
+| `make lane` | Measures on transistors at tt the blocks that the lane's codes and clock depend on, runs the model at 50 m, trains the logic there on PRBS7, and runs the transistor lane with PRBS7 through 50 m. It prints the figures and writes the eye plot into the run folder. |
 | `make check` | Runs the unit tests, then `signoff run signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
