@@ -58,14 +58,15 @@ The plots in `doc/img/` were written by the same `signoff run`: the transistor e
 
 Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In `.ci/run` in a fresh clone of the revision before the `lane` bench was cut down (8 cores, nothing else running), the command benches took 169 CPU minutes: the `lane` bench 19 to 29 a corner, the `model` bench 13 to 20, the planted detector fault, which reruns the `model` bench at every corner, 37, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum was about 195 CPU minutes, above the plan's 180, and the whole of `.ci/run` took 38 minutes (unit tests 1.6, benches 25.5, faults 10), against the plan's 30 (listed in `signoff/pending`). The figures in the table above are the same to the last digit in that run and in the `signoff run` they were taken from.
 
-The `lane` bench now makes only what the transistor lane holds or is compared with. It trains the logic on PRBS7 at 50 m alone, the run whose codes the lane holds, and leaves the chain's `.noise` runs, the model at 10 m, the random-data training runs and the filter poles to the `model` bench. The table below comes from `signoff sim` runs of the `lane` bench on one core of this machine (schematic). Other simulations loaded the machine, which moves the CPU seconds of a run by about 10 %.
+The `lane` bench now makes only what the transistor lane holds or is compared with. It trains the logic on PRBS7 at 50 m alone, the run whose codes the lane holds, and leaves the chain's `.noise` runs, the model at 10 m, the random-data training runs and the filter poles to the `model` bench. The runs after the change, and the run at tt before it, were `signoff sim` runs of the `lane` bench on one core of this machine (schematic) while other simulations loaded it, which moves the CPU seconds of a run by about 10 %.
 
 | Corner | Before | After | Runs no longer made |
 |---|---|---|---|
 | tt | 1042 CPU s | 838 CPU s | 203 CPU s of noise runs, 25 of training and poles, 13 of the 10 m model |
+| ss | 1120 CPU s (last CI run, 8 cores) | 766 CPU s | The same runs, not timed alone |
 | ff | 1703 CPU s (last CI run, 8 cores) | 1254 CPU s | 374 CPU s of noise runs (its two noise decks run alone), besides the training, poles and 10 m model |
 
-At both corners every figure of the lane, the logic tables and the lane's waveform file were the same to the last digit, and the `model` bench at tt gave the figures of the last CI run to the last digit. `.ci/run` has not been run since. The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread, and start the slicer runs as soon as the chain's DC points are known.
+At every corner the figures of the lane, the logic tables and the lane's waveform file were the same to the last digit, and the `model` bench at tt gave the figures of the last CI run to the last digit. `.ci/run` has not been run since. The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread, and start the slicer runs as soon as the chain's DC points are known.
 
 ## Using it
 

@@ -215,7 +215,7 @@ With the postamplifier's lower low gain, the trimmed filter and the comparator's
 
 **Block measurements one after another.** The model bench ran its measurement decks one after another and took 11 to 15 minutes a corner, and the lane bench, which repeats them before its transient, 16 to 21. The chain's AC deck, its noise runs at each gain, the timer ramps, the detector sweep, the comparator offset and the plate run need nothing of each other, so they now run side by side, at most four ngspice runs at a time with one thread each, and the aperture and slicer-offset runs follow together. KLU now solves the AC, plate, comparator and slicer decks. It gave the same responses within 1e-9, plate differences within 1 µV and the same decisions and edge times, in a quarter to a third less time. It stays out of the noise decks, which it breaks. With other simulations loading the machine (load 8 to 10 on 8 cores), the `lane` bench at tt then took 706 s and 953 CPU seconds with the same figures as before (0 errors of 160, eye 142.7 mV), and its block measurements, model and training took 4.5 minutes of that.
 
-**Lane bench repeating the model bench.** The `lane` bench measured every block, ran the model at both lengths and trained all eight runs before its transient, although the lane holds only the codes of the PRBS7 training run at 50 m and compares its eye with the model's at that code. It now leaves the chain's `.noise` runs, the 10 m model, the random-data training runs and the filter poles to the `model` bench, and the model skips its noise budgets when no noise was measured. On one core of this machine, loaded by other runs, the `lane` bench at tt took 838 CPU seconds against 1042 before, of which the two noise runs had taken 203 (`signoff sim`, schematic). The logic tables, the codes, the lane's waveform file and every figure of the lane were the same to the last digit at tt, and at ff against the last CI run.
+**Lane bench repeating the model bench.** The `lane` bench measured every block, ran the model at both lengths and trained all eight runs before its transient, although the lane holds only the codes of the PRBS7 training run at 50 m and compares its eye with the model's at that code. It now leaves the chain's `.noise` runs, the 10 m model, the random-data training runs and the filter poles to the `model` bench, and the model skips its noise budgets when no noise was measured. On one core of this machine, loaded by other runs, the `lane` bench at tt took 838 CPU seconds against 1042 before, of which the two noise runs had taken 203 (`signoff sim`, schematic). The logic tables, the codes, the lane's waveform file and every figure of the lane were the same to the last digit at tt, and at ss and ff against the last CI run.
 
 **Half rate on the model.** `make model_half` measures the blocks at 625 Mb/s with `half` set and the bench clock at 625 MHz, runs the model there and trains the logic on its 625 Mb/s tables (tt, schematic blocks, model). The logic trims to code 5 at half rate as at full rate, and the poles are 127.5 MHz (2.0 %) and 318.0 MHz (1.7 %). The balance sits three codes above the eye optimum at both lengths (trained code 7 against an optimum of 4 at 10 m, and 10 against 7 at 50 m), because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the slower signal needs less peaking for its best eye than the power balance asks for. The model eye at the trained 50 m code is 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter. `make lane_half` then ran the transistor lane at 625 Mb/s through 50 m with those codes (tt, schematic): it compared 160 PRBS7 bits of 279 simulated with no error, with an eye of 152.4 mV against the model's 150.4 mV (1.3 %), a latency of 20.9 UI and 26.4 pJ/bit, in 1445 CPU seconds. A run of 160 bits proves no low error rate. The `lane_half` bench is not part of the sign-off yet. Both half-rate runs were made before the postamplifier's low gain, the filter's trim range and the comparator's swap window were changed, and were not repeated after.
 
