@@ -30,7 +30,7 @@ UI = 1.0 / BIT_RATE
 HALF = 0
 CODES = range(16)
 ADAPT_CODE = 8
-FIRST_TRIM = 6
+FIRST_TRIM = 5
 # Compare from 103 ns after rstb, past the specification's 100 ns wake time.
 # At ss the DAC reference and the pedestal mirror settle 80 ns after rstb.
 SETTLE_BITS = 104
@@ -91,8 +91,8 @@ def code_levels(dac, code, gain, en=1):
     levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
     # hold the integrator in reset, as the logic does once the code has settled
     levels.update({"gain": gain, "en": en, "half": HALF, "det_swap": 0, "int_rst": 1, "strobe": 0})
-    # hold the timer off and the filter at trim 6, its code on target at tt
-    levels.update({f"rc_trim{bit}": (6 >> bit) & 1 for bit in range(4)})
+    # hold the timer off and the filter at its trim code at tt
+    levels.update({f"rc_trim{bit}": (FIRST_TRIM >> bit) & 1 for bit in range(4)})
     levels["rc_start"] = 0
     return levels
 

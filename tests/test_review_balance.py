@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import adapt_measure  # noqa: E402
+import lane  # noqa: E402
 import review_balance  # noqa: E402
 from runner import BenchError  # noqa: E402
 
@@ -149,12 +150,13 @@ def test_neighbourhood_at_end_stops():
 def test_model_folder(tmp_path):
     with pytest.raises(BenchError):
         review_balance.model_folder(tmp_path)
-    for trim in (6, 5):
+    first, found = lane.FIRST_TRIM, lane.FIRST_TRIM + 1
+    for trim in (first, found):
         (tmp_path / f"model_trim{trim}").mkdir()
         shutil.copy(CASES / "model_balance_50m.json", tmp_path / f"model_trim{trim}" / "model.json")
-    assert review_balance.model_folder(tmp_path).name == "model_trim5"
-    (tmp_path / "model_trim6" / "model.json").unlink()
-    assert review_balance.model_folder(tmp_path).name == "model_trim5"
+    assert review_balance.model_folder(tmp_path).name == f"model_trim{found}"
+    (tmp_path / f"model_trim{first}" / "model.json").unlink()
+    assert review_balance.model_folder(tmp_path).name == f"model_trim{found}"
 
 
 def test_lane_case_passes_and_fails():
