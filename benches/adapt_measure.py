@@ -30,6 +30,12 @@ SWAP_HOLDS = (0, 16, 30)
 # plate capacitance run
 CAP_CURRENT_A = 20e-9
 
+# Detector inputs that carry each path in each det_swap state
+SWAP_STATES = {0: {"lp": "d1", "band": "d2"}, 1: {"lp": "d2", "band": "d1"}}
+# The two states' responses must agree within this share of the path's peak, because
+# without mismatch the swap switches of both states are alike
+STATE_AGREEMENT = 0.02
+
 # comparator offset run
 OFFSET_SEEDS = (101, 102, 103)
 OFFSET_SETTLE_S = 20e-9
@@ -307,6 +313,48 @@ def plate_capacitance(setting, folder):
     say(f"plate capacitance {capacitance * 1e15:.1f} fF ({plus_v * 1e3:+.2f} and {minus_v * 1e3:+.2f} mV "
         f"for {CAP_CURRENT_A * 1e9:.0f} nA)")
     return capacitance
+
+
+def detector_input_responses(states, reference="post"):
+    """Each path's response from the postamplifier output to its detector inputs.
+
+    states maps each det_swap level to AC vectors, each a (real, imag) pair, of the detector
+    inputs d1 and d2 and of the reference. The swap switches and the detector gates form a pole
+    near 1.2 GHz at tt, which takes more of the band path's power than of the low-pass path's,
+    so the balance must be taken at the detector inputs and not at the filter outputs. The two
+    states are averaged, because det_swap spends half of every decision in each.
+    """
+    if sorted(states) != sorted(SWAP_STATES):
+        raise BenchError("detector input responses: need the straight and the crossed det_swap state")
+    found = {"lp": [], "band": []}
+    size = None
+    for level, carriers in SWAP_STATES.items():
+        vectors = states[level]
+        missing = [name for name in ("d1", "d2", reference) if name not in vectors]
+        if missing:
+            raise BenchError(f"detector input responses, det_swap {level}: no vector {', '.join(missing)}")
+        values = {}
+        for name in ("d1", "d2", reference):
+            real, imag = (numpy.asarray(part, dtype=float) for part in vectors[name])
+            if real.size < 2 or real.size != imag.size or (size is not None and real.size != size):
+                raise BenchError(f"detector input responses, det_swap {level}: {name} has the wrong length")
+            if not (numpy.all(numpy.isfinite(real)) and numpy.all(numpy.isfinite(imag))):
+                raise BenchError(f"detector input responses, det_swap {level}: {name} is not finite")
+            size = real.size
+            values[name] = real + 1j * imag
+        if not numpy.all(numpy.abs(values[reference]) > 0):
+            raise BenchError(f"detector input responses, det_swap {level}: the reference is zero")
+        for path, carrier in carriers.items():
+            found[path].append(values[carrier] / values[reference])
+    responses = {}
+    for path, (straight, crossed) in found.items():
+        peak = numpy.abs(straight).max()
+        gap = numpy.abs(straight - crossed).max()
+        if not peak > 0 or gap > STATE_AGREEMENT * peak:
+            raise BenchError(f"detector input responses: the {path} path differs between the swap states by "
+                             f"{gap / peak if peak > 0 else float('inf'):.3f} of its peak")
+        responses[path] = 0.5 * (straight + crossed)
+    return responses["lp"], responses["band"]
 
 
 def mismatch_header(text, seed):

@@ -178,24 +178,31 @@ def measure_chain(setting, folder, trim, full=True):
             # keep only the probed nodes, because 17 AC plots of the whole lane take gigabytes
             "save v(xlane.tia_out) v(xlane.rep_out) v(xlane.ctle_outp) v(xlane.ctle_outm) "
             "v(xlane.post_outp) v(xlane.post_outm) v(xlane.lpp) v(xlane.lpm) v(xlane.bandp) "
-            "v(xlane.bandm) i(vsupply) " + " ".join(f"@{name}[id]" for name in PLATE_DEVICES.values())]
+            "v(xlane.bandm) v(xlane.d1p) v(xlane.d1m) v(xlane.d2p) v(xlane.d2m) i(vsupply) "
+            + " ".join(f"@{name}[id]" for name in PLATE_DEVICES.values())]
     probes = {
         "tia": "v(xlane.tia_out)-v(xlane.rep_out)",
         "ctle": "v(xlane.ctle_outp)-v(xlane.ctle_outm)",
         "post": "v(xlane.post_outp)-v(xlane.post_outm)",
         "lp": "v(xlane.lpp)-v(xlane.lpm)",
         "band": "v(xlane.bandp)-v(xlane.bandm)",
+        "d1": "v(xlane.d1p)-v(xlane.d1m)",
+        "d2": "v(xlane.d2p)-v(xlane.d2m)",
     }
     runs = ([(code, 1) for code in CODES] if full else [(ADAPT_CODE, 1)]) + [(ADAPT_CODE, 0)]
-    for code, gain in runs:
+    # Take the filter paths again with det_swap high, for their detector inputs in both states
+    crossed = [(ADAPT_CODE, 1), (ADAPT_CODE, 0)]
+    columns = " ".join(f"{name}_re {name}_im" for name in probes)
+    for code, gain, swap in [(code, gain, 0) for code, gain in runs] + [(code, gain, 1) for code, gain in crossed]:
         deck += alter_bits("code", code, 4, vdd)
         deck.append(f"alter v_gain dc = {vdd if gain else 0}")
+        deck.append(f"alter v_det_swap dc = {vdd if swap else 0}")
         deck.append("ac dec 40 1e6 20e9")
         for name, expression in probes.items():
             deck.append(f"let {name}_re = real({expression})")
             deck.append(f"let {name}_im = imag({expression})")
-        columns = " ".join(f"{name}_re {name}_im" for name in probes)
-        deck.append(f"wrdata ac_code{code}_gain{gain}.txt {columns}")
+        deck.append(f"wrdata ac_code{code}_gain{gain}{'_crossed' if swap else ''}.txt {columns}")
+    deck.append("alter v_det_swap dc = 0")
     if full:
         for length, (current, gain, codes) in DC_POINTS.items():
             deck.append(f"alter iphoto dc = {current}")
@@ -231,6 +238,12 @@ def measure_chain(setting, folder, trim, full=True):
         responses[(code, gain)] = {"frequency": vectors["frequency"]}
         for name in probes:
             responses[(code, gain)][name] = (vectors[f"{name}_re"], vectors[f"{name}_im"])
+    for code, gain in crossed:
+        vectors = lane_measure.read_vectors(folder / f"ac_code{code}_gain{gain}_crossed.txt")
+        if len(vectors["frequency"]) != len(responses[(code, gain)]["frequency"]):
+            raise BenchError(f"chain: crossed run at code {code}, gain {gain} on another frequency grid")
+        responses[(code, gain)]["crossed"] = {name: (vectors[f"{name}_re"], vectors[f"{name}_im"])
+                                              for name in probes}
     if not full:
         return responses, operating
     missing = [name for name in PLATE_DEVICES.values() if f"@{name}[id]" not in operating]
@@ -307,9 +320,10 @@ def write_responses(responses, folder):
         if full and (code, gain) == (ADAPT_CODE, 1):
             write_csv(folder / "frontend.csv", "freq_hz,re,im", (freq, *vectors["tia"]))
         if code == ADAPT_CODE:
-            write_csv(folder / f"filter_lp_gain{gain}.csv", "freq_hz,re,im", (freq, *ratio(vectors, "lp", "post")))
-            write_csv(folder / f"filter_band_gain{gain}.csv", "freq_hz,re,im",
-                      (freq, *ratio(vectors, "band", "post")))
+            # The balance takes each path at its detector inputs, behind the swap switches
+            lp, band = adapt_measure.detector_input_responses({0: vectors, 1: vectors["crossed"]})
+            write_csv(folder / f"filter_lp_gain{gain}.csv", "freq_hz,re,im", (freq, lp.real, lp.imag))
+            write_csv(folder / f"filter_band_gain{gain}.csv", "freq_hz,re,im", (freq, band.real, band.imag))
 
 
 def write_noise(noise, folder):

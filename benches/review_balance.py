@@ -237,9 +237,11 @@ def lane_deck(setting, pwl, dac, code, gain, trim, clock_delay, decisions):
         "let ctle_p = v(xlane.ctle_outp)",
         "let ctle_m = v(xlane.ctle_outm)",
         "let post_diff = v(xlane.post_outp) - v(xlane.post_outm)",
+        "let post_p = v(xlane.post_outp)",
+        "let post_m = v(xlane.post_outm)",
         "wrdata plates.txt vdiff decision",
         "linearize",
-        f"wrdata drive.txt ctle_p ctle_m post_diff",
+        "wrdata drive.txt ctle_p ctle_m post_diff post_p post_m",
         ".endc", ".end", ""])
 
 

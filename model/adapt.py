@@ -71,6 +71,7 @@ class Balance:
     def __init__(self, chain, measurements, bit_rate):
         self.chain = chain
         self.bit_rate = bit_rate
+        # Both paths are taken at the detector inputs, behind the comparator's swap switches
         self.filter_lp = measurements.filter_lp
         self.filter_band = measurements.filter_band
         self.detector = square_law(measurements.detector_vin, measurements.detector_iout)

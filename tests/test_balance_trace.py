@@ -105,6 +105,39 @@ def test_report_swapped_currents():
     assert figures["from_currents"] < 0 and figures["predicted"] < 0 and figures["plates"] < 0
 
 
+def detector_inputs(lp_loss, band_loss, hold=None):
+    """Vectors whose detector inputs carry each path scaled by its own loss, as det_swap moves them."""
+    vectors = traced(-5.0e-6, -5.0e-6, 0.1, 0.05)
+    time = vectors["time"]
+    levels = adapt_measure.swap_levels(1) if hold is None else [hold] * 32
+    index = numpy.clip(((time - adapt_measure.SETTLE - adapt_measure.CLOCK_TO_OUTPUT) // adapt_measure.WORD)
+                       .astype(int), 0, 31)
+    crossed = numpy.array(levels, dtype=bool)[index]
+    lp = vectors["lp"] * numpy.sqrt(lp_loss)
+    band = vectors["band"] * numpy.sqrt(band_loss)
+    vectors["d1"] = numpy.where(crossed, band, lp)
+    vectors["d2"] = numpy.where(crossed, lp, band)
+    return vectors, levels
+
+
+@pytest.mark.parametrize("hold", [None, 0, 1])
+def test_swap_profile_known_answer(hold):
+    vectors, levels = detector_inputs(0.94, 0.91, hold)
+    ratios, profile, _ = balance_trace.swap_profile(vectors["time"], vectors, levels, 0)
+    report(f"det_swap {'running' if hold is None else hold}: {ratios}")
+    # a sample on a word edge may fall to either word
+    assert ratios["lp"] == pytest.approx(0.94, abs=5e-3)
+    assert ratios["band"] == pytest.approx(0.91, abs=5e-3)
+    assert numpy.allclose(profile["lp"], 0.94, atol=0.02)
+
+
+def test_swap_profile_wrong_state_reads_wrong():
+    vectors, levels = detector_inputs(0.94, 0.5)
+    ratios, _, _ = balance_trace.swap_profile(vectors["time"], vectors, [1 - level for level in levels], 0)
+    report(f"states read inverted: {ratios}")
+    assert ratios["lp"] < 0.5 and ratios["band"] > 1.5
+
+
 def test_missing_vector_fails(tmp_path):
     with pytest.raises(BenchError):
         adapt_measure.read(ROOT / "tests" / "cases" / "wrdata_garbled.txt", ("time", "post_diff"))

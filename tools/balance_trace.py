@@ -48,12 +48,14 @@ def tiled(times, wave, stop, offset=0.0):
     return grid, numpy.interp((grid + offset) % period, numpy.append(times, period), numpy.append(wave, wave[0]))
 
 
-def deck(header, netlist, drive_path, vdd, code_trim_gain, decisions, common_v, settled=False):
+def deck(header, netlist, drive_path, vdd, code_trim_gain, decisions, common_v, settled=False, hold=None):
     """Bias, filter, comparator and detectors as the lane wires them, the filter fed by a PWL."""
     trim, gain = code_trim_gain
     levels = {"en": 1, "gain": gain, "half": 0, "rc_start": 0}
     levels.update({f"rc_trim{bit}": (trim >> bit) & 1 for bit in range(4)})
     levels.update(adapt_measure.control_waveforms(vdd, decisions))
+    if hold is not None:
+        levels["det_swap"] = hold
     levels = {name: (level if isinstance(level, str) else bool(level)) for name, level in levels.items()}
     stop = adapt_measure.word_start(decisions, 1)
     return "\n".join([
@@ -121,11 +123,45 @@ def word_means(time_s, values, decision):
     return numpy.array(means)
 
 
-def report(vectors, decisions, vdd, detector, plate_f, model_row):
+def swap_profile(time_s, vectors, swap, decision, bins=16):
+    """Each path's power at the detector inputs over its power at the filter output, by time in the word.
+
+    The detector that carries a path follows the swap state of the word, so plate lp's detector
+    is d1 in the straight state and d2 in the crossed state.
+    """
+    edges = numpy.linspace(0.0, adapt_measure.WORD, bins + 1)
+    sums = {name: numpy.zeros(bins) for name in ("lp", "band", "lp_det", "band_det")}
+    for word in range(2, adapt_measure.WORDS):
+        begin = adapt_measure.word_start(decision, word) + adapt_measure.CLOCK_TO_OUTPUT
+        mask = (time_s >= begin) & (time_s < begin + adapt_measure.WORD)
+        where = numpy.digitize(time_s[mask] - begin, edges) - 1
+        crossed = swap[word - 1]
+        values = {"lp": vectors["lp"][mask], "band": vectors["band"][mask],
+                  "lp_det": (vectors["d2"] if crossed else vectors["d1"])[mask],
+                  "band_det": (vectors["d1"] if crossed else vectors["d2"])[mask]}
+        for name, value in values.items():
+            sums[name] += numpy.bincount(where, weights=value ** 2, minlength=bins)[:bins]
+    ratios = {path: sums[f"{path}_det"].sum() / sums[path].sum() for path in ("lp", "band")}
+    profile = {path: sums[f"{path}_det"] / sums[path] for path in ("lp", "band")}
+    return ratios, profile, edges
+
+
+def report(vectors, decisions, vdd, detector, plate_f, model_row, hold=None):
     time_s = vectors["time"]
     word = adapt_measure.WORD
     figures = {}
     for index in range(decisions):
+        if hold is None:
+            swap_words = adapt_measure.swap_levels(decisions)[index * 32:(index + 1) * 32]
+        else:
+            swap_words = [hold] * 32
+        ratios, profile, edges = swap_profile(time_s, vectors, swap_words, index)
+        say(f"decision {index}: detector input over filter output power, lp {ratios['lp']:.4f}, band "
+            f"{ratios['band']:.4f}")
+        for path in ("lp", "band"):
+            say(f"decision {index}: {path} ratio by time after the word edge ("
+                + ", ".join(f"{edges[bin_] * 1e9:.1f} ns {profile[path][bin_]:.3f}" for bin_ in range(edges.size - 1))
+                + ")")
         lp = word_means(time_s, vectors["lp"] ** 2, index)
         band = word_means(time_s, vectors["band"] ** 2, index)
         d1 = word_means(time_s, vectors["d1"] ** 2, index)
@@ -135,7 +171,7 @@ def report(vectors, decisions, vdd, detector, plate_f, model_row):
         cm_gap = word_means(time_s, vectors["cm_lp"] - vectors["cm_band"], index)
         lp_dc = word_means(time_s, vectors["lp"], index)
         band_dc = word_means(time_s, vectors["band"], index)
-        swap = numpy.array(adapt_measure.swap_levels(decisions)[index * 32:(index + 1) * 32], dtype=bool)
+        swap = numpy.array(swap_words, dtype=bool)
         # plate lp takes i1 in the straight state and i2 in the crossed state
         lp_current = numpy.where(swap, i2, i1)
         band_current = numpy.where(swap, i1, i2)
@@ -170,9 +206,9 @@ def report(vectors, decisions, vdd, detector, plate_f, model_row):
 def predicted_from_drive(measure, gain, time_s, post_v, decision, detector, plate_f):
     """The model's plate difference of one decision, on a recorded postamplifier output.
 
-    The record from the start of the data is filtered through the measured filter responses
-    (taken as periodic over the record), and the powers are averaged over the decision's
-    integrated words.
+    The record from the start of the data is filtered through the model's path responses to
+    the detector inputs (taken as periodic over the record), and the powers are averaged over
+    the decision's integrated words.
     """
     time_s = numpy.asarray(time_s, dtype=float)
     post_v = numpy.asarray(post_v, dtype=float)
@@ -205,6 +241,7 @@ def main():
     parser.add_argument("--scale", type=float, default=1.0)
     parser.add_argument("--common", type=float, default=COMMON_V)
     parser.add_argument("--settled", action="store_true", help="start from the operating point with rstb high")
+    parser.add_argument("--hold", type=int, choices=(0, 1), help="hold det_swap at this level")
     parser.add_argument("--out")
     parser.add_argument("--predict", help="drive.txt of a lane run: the model's plates on its postamplifier output")
     args = parser.parse_args()
@@ -251,11 +288,11 @@ def main():
         f"mean {wave.mean() * 1e3:+.2f} mV")
 
     text = deck(run / "header.spice", run / "cells.spice", out / "drive.pwl", vdd, (args.trim, args.gain),
-                args.decisions, args.common, args.settled)
+                args.decisions, args.common, args.settled, args.hold)
     spice(text, out, "trace")
     vectors = adapt_measure.read(out / "trace.txt", ("time", "vdiff", "decision", "lp", "band", "d1", "d2", "i1",
                                                      "i2", "drive_v", "cm_lp", "cm_band"))
-    report(vectors, args.decisions, vdd, result["detector"], result["plate_capacitance_f"], row)
+    report(vectors, args.decisions, vdd, result["detector"], result["plate_capacitance_f"], row, args.hold)
     return 0
 
 
