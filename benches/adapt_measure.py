@@ -319,10 +319,10 @@ def detector_input_responses(states, reference="post"):
     """Each path's response from the postamplifier output to its detector inputs.
 
     states maps each det_swap level to AC vectors, each a (real, imag) pair, of the detector
-    inputs d1 and d2 and of the reference. The swap switches and the detector gates form a pole
-    near 1.2 GHz at tt, which takes more of the band path's power than of the low-pass path's,
-    so the balance must be taken at the detector inputs and not at the filter outputs. The two
-    states are averaged, because det_swap spends half of every decision in each.
+    inputs d1 and d2 and of the reference. The swap switches and the detector inputs form a pole
+    that takes more of the band path's power than of the low-pass path's, and it moves with the
+    corner, so the balance must be taken at the detector inputs and not at the filter outputs.
+    The two states are averaged, because det_swap spends half of every decision in each.
     """
     if sorted(states) != sorted(SWAP_STATES):
         raise BenchError("detector input responses: need the straight and the crossed det_swap state")

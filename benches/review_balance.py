@@ -280,18 +280,21 @@ def lane_decisions(setting, work, code, trained, result, decisions=LANE_DECISION
             for index in range(decisions)]
 
 
-# the chain from the postamplifier, for the mismatch samples
+# the adaptation path alone, for the mismatch samples
 
-def review_top(lane_text):
-    """The lane top level from the postamplifier on, driven at the CTLE outputs.
+ADAPTATION_BLOCKS = ("xbias", "xfilter", "xtimer", "xcompare", "xdetector1", "xdetector2")
+ADAPTATION_PORTS = ("post_outp post_outm rstb en gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half "
+                    "det_swap int_rst strobe adapt_cmp vdd")
 
-    Built from the lane's own top level so that every block, port and wire load stays as in the
-    lane. A bench source adds a DC level (parameter dc_offset) between the postamplifier and the
-    filter, so the slicer sees the postamplifier alone.
+
+def adaptation_top(lane_text):
+    """The lane top level cut down to the references and the adaptation path.
+
+    Built from the lane's own top level so that every block, port and wire load of the path stays
+    as in the lane. The references of the other blocks feed a load in place of their blocks.
     """
-    lines = lane_text.splitlines()
     kept, header, done = [], False, False
-    for line in lines:
+    for line in lane_text.splitlines():
         words = line.split()
         if not words:
             continue
@@ -305,33 +308,34 @@ def review_top(lane_text):
         if first == ".ends":
             done = True
             break
-        if first.startswith("*"):
-            continue
-        if words[0] in ("xfrontend", "xctle", "cwire_tia", "cwire_rep"):
-            continue
-        if words[0] == "xfilter":
-            if words[1:3] != ["post_outp", "post_outm"]:
-                raise BenchError("lane top level: the filter is not fed from the postamplifier")
-            line = " ".join(["xfilter", "filter_inp", "filter_inm"] + words[3:])
-        kept.append(line)
-    if not done or not any(line.startswith("xpostamp") for line in kept):
-        raise BenchError("lane top level: no rx_lane subcircuit with a postamplifier")
-    ports = ("ctle_outp ctle_outm clk_in rstb en gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half "
-             "det_swap int_rst strobe adapt_cmp byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd vss")
+        if words[0] in ADAPTATION_BLOCKS or words[0].startswith("cwire_post"):
+            kept.append(line)
+    names = [line.split()[0] for line in kept]
+    if not done or any(name not in names for name in ADAPTATION_BLOCKS):
+        raise BenchError("lane top level: no rx_lane subcircuit with the whole adaptation path")
+    filter_line = kept[names.index("xfilter")].split()
+    if filter_line[1:3] != ["post_outp", "post_outm"]:
+        raise BenchError("lane top level: the filter is not fed from the postamplifier")
     return "\n".join([
-        f".subckt rx_review {ports} dc_offset=0",
-        # The references of the front end and the CTLE feed a load in place of their blocks
+        f".subckt rx_adaptation {ADAPTATION_PORTS} vss",
         "rspare_dac ib_dac vss 10k",
         "rspare_ctle ib_ctle vss 10k",
-        "vdc_plus filter_inp post_outp dc {dc_offset/2}",
-        "vdc_minus filter_inm post_outm dc {-dc_offset/2}",
+        "rspare_post ib_post vss 10k",
         *kept,
-        ".ends rx_review", ""])
+        ".ends rx_adaptation", ""])
 
 
-REVIEW_PORTS = ("ctle_outp ctle_outm clk_in rstb en gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done "
-                "half det_swap int_rst strobe adapt_cmp byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk "
-                "vdd 0")
+def postamp_load(postamp_text):
+    """Width and length of the postamplifier's output load on outp, its output resistance."""
+    for line in postamp_text.splitlines():
+        words = line.split()
+        if len(words) > 3 and words[1:3] == ["vdd", "outp"] and "res_high_po" in line:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                return float(sizes["w"]), float(sizes["l"])
+            except (KeyError, ValueError):
+                break
+    raise BenchError("postamplifier: no res_high_po load from vdd to outp")
 
 
 def drive_pwl(time_s, values, step, stop):
@@ -345,45 +349,42 @@ def drive_pwl(time_s, values, step, stop):
     return "\n".join(["pwl("] + [f"+ {when:.6e} {value:.6e}" for when, value in zip(grid, sampled)] + ["+ )"])
 
 
-def review_deck(setting, header_path, top_path, drive, dac_gain_trim, code, clock_delay, dc_offset, decisions,
-                step=None):
-    """The chain from the postamplifier, its CTLE outputs played back from the lane at one code."""
+def adaptation_deck(setting, header_path, top_path, drive, gain_trim, load, dc_offset, decisions, step=None):
+    """The adaptation path fed with the lane's postamplifier outputs through the postamplifier's load."""
     vdd = float(setting["SIGNOFF_VDD"])
-    _, gain, trim = dac_gain_trim
+    gain, trim = gain_trim
+    width, length = load
     stop = adapt_measure.word_start(decisions, 1)
-    levels = lane.trim_levels(0, code, gain, trim)
-    for name in [name for name in levels if name.startswith(("dac", "code"))] + ["det_swap", "int_rst", "strobe"]:
-        levels.pop(name)
+    levels = {"en": 1, "gain": gain, "half": 0, "rc_start": 0}
+    levels.update({f"rc_trim{bit}": (trim >> bit) & 1 for bit in range(4)})
     levels.update(adapt_measure.control_waveforms(vdd, decisions))
     levels = {name: (level if isinstance(level, str) else bool(level)) for name, level in levels.items()}
     return "\n".join([
-        "CITRAL balance decisions from the postamplifier",
+        "CITRAL balance decisions from the postamplifier output",
         f".include {header_path}",
         f".include {setting['SIGNOFF_NETLIST']}",
         f".include {top_path}",
         f"vsupply vdd 0 dc {vdd}",
         *settled_reset(vdd),
-        f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
-        f"{UI / 2 - lane.CLOCK_EDGE} {UI})",
-        "rclock clock_drive clk_in 50",
         adapt_measure.control(vdd, levels),
-        # Play back the CTLE outputs, which see only the postamplifier's gates and their wire
-        f"vctle_p ctle_outp 0 {drive['ctle_p']}",
-        f"vctle_m ctle_outm 0 {drive['ctle_m']}",
-        f"xreview {REVIEW_PORTS} rx_review dc_offset={dc_offset}",
-        lane.OUTPUT_LOADS,
+        # Play back each postamplifier output with its DC share through a copy of its load
+        f"vpost_p post_src_p 0 {drive['post_p']}",
+        f"vpost_m post_src_m 0 {drive['post_m']}",
+        f"vdc_p post_dc_p post_src_p dc {dc_offset / 2}",
+        f"vdc_m post_dc_m post_src_m dc {-dc_offset / 2}",
+        f"xload_p post_dc_p post_outp 0 sky130_fd_pr__res_high_po w={width} l={length}",
+        f"xload_m post_dc_m post_outm 0 sky130_fd_pr__res_high_po w={width} l={length}",
+        f"xpath {ADAPTATION_PORTS} 0 rx_adaptation",
         "rcmp adapt_cmp 0 100k",
         ".option method=trap klu",
         f".tran 4p {stop} 0 {step or MAX_STEP}",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
-        "save v(xreview.xcompare.pband) v(xreview.xcompare.plp) v(adapt_cmp) v(xreview.post_outp) "
-        "v(xreview.post_outm)",
+        "save v(xpath.xcompare.pband) v(xpath.xcompare.plp) v(adapt_cmp)",
         "run",
-        "let vdiff = v(xreview.xcompare.pband) - v(xreview.xcompare.plp)",
+        "let vdiff = v(xpath.xcompare.pband) - v(xpath.xcompare.plp)",
         "let decision = v(adapt_cmp)",
-        "let post_diff = v(xreview.post_outp) - v(xreview.post_outm)",
-        "wrdata plates.txt vdiff decision post_diff",
+        "wrdata plates.txt vdiff decision",
         ".endc", ".end", ""])
 
 
@@ -416,31 +417,18 @@ def lane_case(codes, decisions, signs, balance):
 
 
 def record_drive(folder, stop):
-    vectors = adapt_measure.read(folder / "drive.txt", ("time", "ctle_p", "ctle_m", "post_diff"))
-    drive = {name: drive_pwl(vectors["time"], vectors[name], DRIVE_STEP, stop) for name in ("ctle_p", "ctle_m")}
-    return drive, (vectors["time"], vectors["post_diff"])
+    vectors = adapt_measure.read(folder / "drive.txt", ("time", "post_p", "post_m"))
+    return {name: drive_pwl(vectors["time"], vectors[name], DRIVE_STEP, stop) for name in ("post_p", "post_m")}
 
 
-def playback(setting, folder, header_path, top_path, drive, trained, code, clock_delay, dc_offset, step=None):
+def playback(setting, folder, header_path, top_path, drive, trained, load, dc_offset, step=None):
     vdd = float(setting["SIGNOFF_VDD"])
-    deck = review_deck(setting, header_path, top_path, drive, (trained["dac"], trained["gain"], trained["rc_trim"]),
-                       code, clock_delay, dc_offset, LANE_DECISIONS, step)
+    deck = adaptation_deck(setting, header_path, top_path, drive, (trained["gain"], trained["rc_trim"]), load,
+                           dc_offset, LANE_DECISIONS, step)
     spice(deck, folder, "review")
-    vectors = adapt_measure.read(folder / "plates.txt", ("time", "vdiff", "decision", "post_diff"))
-    found = [decision_at(vectors["time"], vectors["vdiff"], vectors["decision"], index, vdd)
-             for index in range(LANE_DECISIONS)]
-    return found, (vectors["time"], vectors["post_diff"])
-
-
-def postamp_error(lane_wave, review_wave, begin, end):
-    """Rms difference of two postamplifier outputs over a window, relative to the lane's rms."""
-    grid = numpy.arange(begin, end, UI / 8)
-    lane_v = numpy.interp(grid, *lane_wave)
-    review_v = numpy.interp(grid, *review_wave)
-    scale = float(numpy.sqrt(numpy.mean(lane_v ** 2)))
-    if not scale > 0:
-        raise BenchError("postamplifier output of the lane is flat")
-    return float(numpy.sqrt(numpy.mean((review_v - lane_v) ** 2))) / scale
+    vectors = adapt_measure.read(folder / "plates.txt", ("time", "vdiff", "decision"))
+    return [decision_at(vectors["time"], vectors["vdiff"], vectors["decision"], index, vdd)
+            for index in range(LANE_DECISIONS)]
 
 
 def sample_flip(codes, found):
@@ -448,7 +436,7 @@ def sample_flip(codes, found):
     return flip_code(codes, [entry["strobed_v"] for entry in judged], [entry["up"] for entry in judged])
 
 
-def mismatch_runs(setting, work, codes, decisions, trained, result, jobs, samples, figures):
+def mismatch_runs(setting, work, codes, decisions, trained, jobs, samples, figures):
     """R4 and R5: the flip of fixed-seed mismatch samples, with and without DC at the postamplifier."""
     ups = [found[JUDGED[-1]]["up"] for found in decisions]
     low, high = flip_between(codes, ups)
@@ -463,34 +451,27 @@ def mismatch_runs(setting, work, codes, decisions, trained, result, jobs, sample
     say(f"nominal flip between codes {low} and {high}, at {nominal:.2f} by the plate difference")
     figures["nominal_flip_code"] = nominal
 
-    # Record the CTLE outputs of the lane at both codes, and the lane's clock phase at each
+    # Record the postamplifier outputs of the lane at both codes
     stop = adapt_measure.word_start(LANE_DECISIONS, 1)
-    drives, waves, phases = {}, {}, {}
-    for code in pair:
-        drives[code], waves[code] = record_drive(work / f"lane_code{code}", stop)
-        phase = model_corner.clock_phase_s(result, LENGTH, code, trained["gain"])
-        phases[code] = (START + phase - lane.CLOCK_EDGE / 2) % UI
-    top_path = work / "rx_review.spice"
-    top_path.write_text(review_top((ROOT / "ip" / "rx_lane.spice").read_text()))
+    drives = {code: record_drive(work / f"lane_code{code}", stop) for code in pair}
+    top_path = work / "rx_adaptation.spice"
+    top_path.write_text(adaptation_top((ROOT / "ip" / "rx_lane.spice").read_text()))
+    load = postamp_load((ROOT / "ip" / "postamp.spice").read_text())
     header = pathlib.Path(setting["SIGNOFF_HEADER"]).read_text()
 
     # Play the lane back without mismatch, against the lane's own decisions
     nominal_runs = in_parallel(jobs, [
         (lambda code=code: playback(setting, work / f"nominal_code{code}", setting["SIGNOFF_HEADER"], top_path,
-                                    drives[code], trained, code, phases[code], 0.0)) for code in pair])
-    begin = adapt_measure.word_start(JUDGED[0], 1)
+                                    drives[code], trained, load, 0.0)) for code in pair])
     agree = True
-    for code, (found, wave) in zip(pair, nominal_runs):
+    for code, found in zip(pair, nominal_runs):
         lane_entry = decisions[codes.index(code)][JUDGED[-1]]
         entry = found[JUDGED[-1]]
-        error = postamp_error(waves[code], wave, begin, stop)
         same = entry["up"] == lane_entry["up"]
         agree &= same
         say(f"playback at code {code}: plates {entry['integrated_v'] * 1e3:+.2f} mV against "
-            f"{lane_entry['integrated_v'] * 1e3:+.2f} mV in the lane, postamplifier output within "
-            f"{error * 100:.1f} % rms: {'PASS' if same else 'FAIL'}")
+            f"{lane_entry['integrated_v'] * 1e3:+.2f} mV in the lane: {'PASS' if same else 'FAIL'}")
         figures[f"playback_plates_code{code}_mv"] = entry["integrated_v"] * 1e3
-        figures[f"playback_postamp_error_code{code}_pct"] = error * 100
     if not agree:
         say("playback does not reproduce the lane's decisions, so the samples are not run")
         figures["samples_run"] = 0
@@ -508,7 +489,7 @@ def mismatch_runs(setting, work, codes, decisions, trained, result, jobs, sample
         header_path.write_text(adapt_measure.mismatch_header(header, seed))
         calls = [(lambda code=code, level=level: playback(
             setting, folder / f"code{code}_dc{round(level * 1e3):+d}", header_path, top_path, drives[code], trained,
-            code, phases[code], level)[0]) for level in DC_LEVELS for code in pair]
+            load, level)) for level in DC_LEVELS for code in pair]
         found = in_parallel(jobs, calls)
         flips = {}
         for number, level in enumerate(DC_LEVELS):
@@ -582,7 +563,7 @@ def main():
         failed |= not passed
 
         if mode == "r4_r5":
-            failed |= not mismatch_runs(setting, work, codes, decisions, trained, result, jobs, samples, figures)
+            failed |= not mismatch_runs(setting, work, codes, decisions, trained, jobs, samples, figures)
 
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)

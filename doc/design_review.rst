@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - One code at 50 m moves the detector difference by about 1e-5 of the standing current, far below detector mismatch and comparator offset, so single one-bit decisions never moved the code.
      - High
      - Detector inputs and outputs are swapped together into an integrating capacitor, with one decision every 32 words and the standing current cancelled. The 30 integrated words hold 15 words of each swap state and begin and end in the same state, the two swap phases end within 7 ps of each other, and the strobe holds the plates while the StrongARM decides.
-     - ``review_s3`` bench: opposite decisions for a detector difference and its opposite on the transistor comparator, with and without 2 µA of detector mismatch, each mismatch decision in both swap states (row ``review_s3_mismatch_decision`` at tt, ss, ff and the crossed ss corners). ``make review_r4_r5`` (tt, schematic) is built but has run none of its 30 samples: on the comparator before its swap window was balanced, the lane decided down at codes 13, 14 and 15, so there was no nominal flip to bracket, and a sample costs about 3 CPU hours (pending ``review_r4_r5``).
+     - ``review_s3`` bench: opposite decisions for a detector difference and its opposite on the transistor comparator, with and without 2 µA of detector mismatch, each mismatch decision in both swap states (row ``review_s3_mismatch_decision`` at tt, ss, ff and the crossed ss corners). ``make review_r4_r5`` (tt, schematic) plays the lane's postamplifier outputs into the adaptation path alone with fixed-seed mismatch, but has run neither its playback nor any of its 30 samples, because no lane has yet decided across a flip at codes 13 to 15 (pending ``review_r4_r5``).
    * - R5
      - A DC level at the detector inputs adds (G² − 1)·V² to the difference, so 6 mV of offset moved the balance by about 4 codes at 50 m.
      - Medium
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - A sign table on transistors for every code and length cost about 2.4 CPU hours a corner.
      - Medium
      - The model computes the sign from short detector sweeps and block responses.
-     - CPU seconds printed by ``model`` and ``lane``. ``make review_r10`` runs the whole transistor lane at tt through 50 m from its settled operating point at the model's balance code 15 and its neighbours (schematic). It decided up at codes 13, 14 and 15, with +3.79, +4.08 and +1.16 mV over a decision against +14.65, +2.11 and −10.74 mV in the model, so the sign at the balance disagrees. The plate difference falls 1.3 mV a code against 12.7 mV in the model, although the lane's postamplifier output through the model's filter and detector gives 12.5 mV a code. A trace of the adaptation path (``tools/balance_trace.py``) puts the loss in the comparator's input swap, where the band path loses 8.3 to 8.7 % of its power and the low-pass path 6.3 %, which the model's filter responses do not include (pending ``review_r10``).
+     - CPU seconds printed by ``model`` and ``lane``. ``make review_r10`` runs the whole transistor lane at tt through 50 m from its settled operating point at the model's balance code and its neighbours (schematic). With the path responses taken at the filter outputs it decided up at codes 13, 14 and 15 against the model's down at 15, because the comparator's input swap switches take 6 to 9 % of the path powers at tt, more of the band path's. The model now takes both paths at the detector inputs in both swap states and the low-pass gain was lowered by 0.9 %, which keeps the balance on the optimum at tt, but the switch pole falls with the corner and the 10 m balance at ss now sits four codes above the optimum. Wider switches moved the pole out of the band but parted the paths' common modes by 0.8 mV, and the lane then decided up by about 350 mV at codes 13 and 14, so they were set back. No ``make review_r10`` has been run on the present design (pending ``review_r10``).
    * - S1
      - The DAC reference was constant-gm, which rises with absolute temperature. A code trained at −20 °C gives 59 µA instead of 41.7 µA at 85 °C (43 mV at the slicer).
      - High
@@ -125,7 +125,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
    * - L6
      - The balance sat at code 4 at 10 m and code 9 at 50 m against eye optima of 6 to 7 and 14 at tt, and the logic was judged on hand-made tables whose optimum sat on their own balance.
      - High
-     - The optimum is the largest noise-free eye with each code at its own centre, ties within 0.1 mV. The 4-bit trim, the settled code between the last two reversals, and a low-pass gain for each postamplifier gain (both 1.322 after a search over the corners). The ``model`` bench trains the logic at every corner on its own tables, over PRBS7 and three seeds, with flag rows.
+     - The optimum is the largest noise-free eye with each code at its own centre, ties within 0.1 mV. The 4-bit trim, the settled code between the last two reversals, and a low-pass gain for each postamplifier gain (both 1.322 after a search over the corners, 1.310 since the balance takes both paths at the detector inputs). The ``model`` bench trains the logic at every corner on its own tables, over PRBS7 and three seeds, with flag rows.
      - ``model`` bench, rows ``adapt_code_*``, ``adapt_words_*`` and the flag rows. Not met: the optimum moves with the corner more than the balance does (see N1), so the code rows stay pending.
    * - L7
      - The slicer's aperture run drove it from E sources through 200 Ω, and the detector sweep held the detector's output at 0.45 vdd, unlike the lane.

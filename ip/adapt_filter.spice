@@ -59,19 +59,19 @@ XRbr vdd dbp vss sky130_fd_pr__res_high_po w=0.35 l=2.51 m=8
 * The upper resistors and the band loads are 0.35 um wide. The kit widens the poly by 11 nm at
 * ss and narrows it at ff, which offsets part of the sheet resistance's spread, so these spread
 * 1.30 times from ff to ss against 1.37 at 1 um.
-* Both gains are 1.333, the sinc2 gain over the band path times 1.05. The extra 1 % over the
-* first gain makes up for the comparator's swap switches, which load the low-pass output more at
-* high frequency, and keeps the balance on the eye optimum at tt at both lengths.
+* Both gains are 1.310, the sinc2 gain over the band path times 1.03. The swap switches and the
+* detector gates take 6 to 8 % of the path powers, more of the band path's, so the gain was
+* lowered by 0.9 % to keep the balance on the eye optimum at tt at both lengths.
 * G_high (gain=1)
-XRhup vdd thp vss sky130_fd_pr__res_high_po w=0.35 l=2.649
-XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.568
-XRhum vdd thm vss sky130_fd_pr__res_high_po w=0.35 l=2.649
-XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.568
+XRhup vdd thp vss sky130_fd_pr__res_high_po w=0.35 l=2.585
+XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.764
+XRhum vdd thm vss sky130_fd_pr__res_high_po w=0.35 l=2.585
+XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.764
 * G_low (gain=0)
-XRlup vdd tlp vss sky130_fd_pr__res_high_po w=0.35 l=2.649
-XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.568
-XRlum vdd tlm vss sky130_fd_pr__res_high_po w=0.35 l=2.649
-XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.568
+XRlup vdd tlp vss sky130_fd_pr__res_high_po w=0.35 l=2.585
+XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.764
+XRlum vdd tlm vss sky130_fd_pr__res_high_po w=0.35 l=2.585
+XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.764
 
 * Gain select
 XPgi gainb gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -175,24 +175,38 @@ def test_lane_case_passes_and_fails():
 
 # decks
 
-def test_review_top_from_the_lane():
-    text = review_balance.review_top((ROOT / "ip" / "rx_lane.spice").read_text())
+def test_adaptation_top_from_the_lane():
+    text = review_balance.adaptation_top((ROOT / "ip" / "rx_lane.spice").read_text())
     lines = text.splitlines()
-    assert lines[0].startswith(".subckt rx_review ctle_outp ctle_outm ")
-    assert not any(line.startswith(("xfrontend", "xctle ", "cwire_tia")) for line in lines)
-    assert any(line.startswith("xfilter filter_inp filter_inm ") for line in lines)
-    assert any(line.startswith("xpostamp ctle_outp ctle_outm post_outp post_outm") for line in lines)
-    assert "vdc_plus filter_inp post_outp dc {dc_offset/2}" in lines
-    assert "vdc_minus filter_inm post_outm dc {-dc_offset/2}" in lines
-    ports = lines[0].split()[2:-1]
-    assert ports == review_balance.REVIEW_PORTS.replace(" 0", " vss").split()
+    report(f"adaptation top level: {len(lines)} lines, {lines[0]}")
+    assert lines[0] == f".subckt rx_adaptation {review_balance.ADAPTATION_PORTS} vss"
+    assert not any(line.startswith(("xfrontend", "xctle ", "xpostamp", "xslicer", "xclock", "xdemux", "cwire_tia",
+                                    "cwire_q", "cwire_clk")) for line in lines)
+    assert any(line.startswith("xfilter post_outp post_outm lpp lpm bandp bandm ") for line in lines)
+    for name in review_balance.ADAPTATION_BLOCKS + ("cwire_postp", "cwire_postm", "rspare_post"):
+        assert any(line.split()[0] == name for line in lines[1:-1] if line.split())
 
 
-def test_review_top_rejects_other_lanes():
+def test_adaptation_top_rejects_other_lanes():
+    lane_text = (ROOT / "ip" / "rx_lane.spice").read_text()
     with pytest.raises(BenchError):
-        review_balance.review_top((CASES / "rx_lane_no_postamp.spice").read_text())
+        review_balance.adaptation_top((CASES / "rx_lane_no_postamp.spice").read_text())
     with pytest.raises(BenchError):
-        review_balance.review_top("* nothing\n")
+        review_balance.adaptation_top(lane_text.replace("xfilter post_outp post_outm", "xfilter ctle_outp ctle_outm"))
+    with pytest.raises(BenchError):
+        review_balance.adaptation_top("* nothing\n")
+
+
+def test_postamp_load_known_answer():
+    width, length = review_balance.postamp_load((ROOT / "ip" / "postamp.spice").read_text())
+    report(f"postamplifier load w={width} l={length}")
+    assert width > 0 and length > 0
+    text = "XR2b vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.41\nXR2a vdd outm vss sky130_fd_pr__res_high_po w=2 l=5\n"
+    assert review_balance.postamp_load(text) == (1.41, 2.41)
+    with pytest.raises(BenchError):
+        review_balance.postamp_load("XR2a vdd outm vss sky130_fd_pr__res_high_po w=2 l=5\n")
+    with pytest.raises(BenchError):
+        review_balance.postamp_load("XR2b vdd outp vss sky130_fd_pr__res_high_po w=x l=2\n")
 
 
 def test_drive_pwl_known_answer():
@@ -207,21 +221,10 @@ def test_drive_pwl_known_answer():
         review_balance.drive_pwl(time, values, 1e-9, 20e-9)
 
 
-def test_postamp_error():
-    time = numpy.linspace(0, 100e-9, 20001)
-    wave = 0.1 * numpy.sin(2 * numpy.pi * 625e6 * time)
-    assert review_balance.postamp_error((time, wave), (time, wave), 10e-9, 90e-9) == pytest.approx(0, abs=1e-9)
-    assert review_balance.postamp_error((time, wave), (time, 2 * wave), 10e-9, 90e-9) == pytest.approx(1, rel=1e-3)
-    assert review_balance.postamp_error((time, wave), (time, 1.1 * wave), 10e-9, 90e-9) == pytest.approx(0.1,
-                                                                                                        rel=1e-3)
-    with pytest.raises(BenchError):
-        review_balance.postamp_error((time, 0 * wave), (time, wave), 10e-9, 90e-9)
-
-
 def test_mismatch_runs_without_a_flip_fail():
     entry = {"integrated_v": -0.07, "strobed_v": -0.07, "up": False}
     figures = {}
-    assert not review_balance.mismatch_runs(None, None, [13, 14, 15], [[entry, entry]] * 3, None, None, 2, 30,
+    assert not review_balance.mismatch_runs(None, None, [13, 14, 15], [[entry, entry]] * 3, None, 2, 30,
                                             figures)
     assert figures["samples_run"] == 0
 
@@ -234,12 +237,26 @@ def test_lane_and_playback_start_settled(tmp_path):
     setting = {"SIGNOFF_VDD": str(VDD), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
     decks = {
         "lane": review_balance.lane_deck(setting, pwl, 61, 14, 1, 6, 0.2e-9, 2),
-        "playback": review_balance.review_deck(setting, "header.spice", "top.spice",
-                                               {"ctle_p": "dc 1", "ctle_m": "dc 1"}, (61, 1, 6), 14, 0.2e-9,
-                                               0.0, 2),
+        "playback": review_balance.adaptation_deck(setting, "header.spice", "top.spice",
+                                                   {"post_p": "dc 1.3", "post_m": "dc 1.3"}, (1, 6), (1.41, 2.41),
+                                                   0.02, 2),
     }
     for name, deck in decks.items():
         report(f"{name} deck: rstb lines {[line for line in deck.splitlines() if 'rstb_drive' in line]}")
         assert f"vrstb rstb_drive 0 dc {VDD}" in deck.splitlines()
         assert "rrstb rstb_drive rstb 1k" in deck.splitlines()
         assert not any(line.startswith("vrstb") and "pwl" in line for line in deck.splitlines())
+
+
+def test_playback_splits_the_dc_and_drives_through_the_load():
+    setting = {"SIGNOFF_VDD": str(VDD), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    for offset in (0.02, -0.02):
+        lines = review_balance.adaptation_deck(setting, "header.spice", "top.spice",
+                                               {"post_p": "dc 1.31", "post_m": "dc 1.29"}, (1, 6), (1.41, 2.41),
+                                               offset, 2).splitlines()
+        report(f"{offset * 1e3:+.0f} mV: {[line for line in lines if line.startswith(('vdc', 'xload'))]}")
+        assert f"vdc_p post_dc_p post_src_p dc {offset / 2}" in lines
+        assert f"vdc_m post_dc_m post_src_m dc {-offset / 2}" in lines
+        assert "xload_p post_dc_p post_outp 0 sky130_fd_pr__res_high_po w=1.41 l=2.41" in lines
+        assert "xload_m post_dc_m post_outm 0 sky130_fd_pr__res_high_po w=1.41 l=2.41" in lines
+        assert "vpost_p post_src_p 0 dc 1.31" in lines

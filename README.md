@@ -50,7 +50,7 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 122 mV | 177 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. One row of the specification is missed: at ss the adaptation settles 5 codes from the 50 m eye optimum, where the TIA's peaking moves the optimum far more than it moves the spectral balance. Three attempts at it are recorded in the design notes. The transistor check of the balance sign (`make review_r10`) has not agreed with the model yet (see the design notes).
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA's peaking moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 3 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt. The transistor check of the balance sign (`make review_r10`) has not agreed with the model yet (see the design notes).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made before the last changes of the postamplifier, the filter and the comparator, and the `lane_half` bench is not part of the sign-off yet.
 
@@ -77,7 +77,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |
 | `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, started from its operating point with `rstb` high, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
 | `python3 tools/balance_trace.py` | The adaptation path alone (bias, filter, detectors and comparator) fed with the model's postamplifier output or a lane's recorded one, with the filter powers, the detector currents and the plates of each decision against the model. With `--predict` it only puts a lane's recorded postamplifier output through the model's filter and detector. Not run by CI. |
-| `make review_r4_r5` | The same lanes, then the chain from the postamplifier played back from the lane's CTLE outputs with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
+| `make review_r4_r5` | The same lanes, then the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's top level) fed with the lane's recorded postamplifier outputs through copies of the postamplifier's loads, with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
 
 `.ci/run` installs what is missing, builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
 

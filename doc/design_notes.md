@@ -223,13 +223,28 @@ With the postamplifier's lower low gain, the trimmed filter and the comparator's
 
 **Slicer offset ramp missed the threshold at ss.** The offset run set the DAC to the code that the DC transfer put at the threshold, extrapolated past the two measured codes across the DAC's carry at 64, and the slicer input sat 11 mV from zero, outside the ramp. The run now keeps the DAC at the measured code nearer the threshold, moves the photocurrent instead, and ramps over ±15 mV.
 
-**Balance sign on transistors (open).** `make review_r10` runs the whole lane at tt through 50 m (schematic) with PRBS7 at the model's balance code and its two neighbours. The DAC, the gain and the trim are those of the logic trained on the model, and the adaptation path runs on the logic's `det_swap`, `int_rst` and `strobe`. The lane starts from its operating point with `rstb` high (see the next note), decision 0 takes the start of the data, and decision 1 is judged. On the sign-off's `model` run at tt (balance code 15, DAC 61, gain 1, trim 6), decision 1 integrated +3.79, +4.08 and +1.16 mV at codes 13, 14 and 15 and decided up at all three, where the model gives +14.65, +2.11 and −10.74 mV. The sign at code 15 disagrees, so on transistors the loop would sit at the top code. The plate difference falls by only 1.3 mV a code against 12.7 mV in the model.
+**Swap switches take more of the band power (open).** The comparator's input swap switches are W1 transmission gates. At the filter's output common mode of 0.64 V only the nfet conducts, and with the detector input it forms a pole near 1.2 GHz at tt and 0.9 GHz at ss. An AC run of the adaptation path with `det_swap` held low and held high gives the same response from either filter output to its detector inputs in both states (tt and ss, schematic). The band path carries more of its power above 300 MHz, so it loses more. Fed with the model's 50 m postamplifier output at code 15 (`tools/balance_trace.py --settled`, tt, schematic), the paths lost 6.3 % (low-pass) and 8.2 % (band) of their power in decision 1 between the filter outputs and the detector inputs with `det_swap` held low, spread evenly over the word, and 6.2 % and 9.0 % with it running. The loss is therefore linear, and the settling after each swap edge adds no consistent difference between the paths. The model took its path responses at the filter outputs and missed the loss. On transistors the lane decided up at codes 13, 14 and 15 where the model put its balance at 15 (`make review_r10` from the settled operating point, before the change below).
 
-The lane's own postamplifier output over the same words, put through the model's measured filter responses and square law (`python3 tools/balance_trace.py --predict`), gives −3.3, −15.7 and −28.3 mV, 12.5 mV a code. The chain up to the postamplifier therefore follows the code as the model says. The adaptation path alone, fed with each lane's recorded postamplifier output from its settled operating point (`python3 tools/balance_trace.py --settled --drive`, tt, schematic, with an ideal source at 1.3 V common mode in place of the postamplifier), separates the steps. At the filter outputs the low-pass minus band power is −14.6, −67.1 and −120.9 µV² at codes 13, 14 and 15, which the square law turns into −3.3, −15.1 and −27.2 mV, as the model's filter responses give. At the detector inputs, behind the comparator's input swap, the same difference is +91.5, +57.1 and +22.4 µV² (+20.6, +12.8 and +5.0 mV). The band path loses 8.3 to 8.7 % of its power there, more at the higher codes, and the low-pass path 6.3 %. The detectors' currents (+16.8, +13.5 and +10.1 mV) and the plates (+20.5, +16.2 and +11.9 mV) follow the detector inputs. The model takes the filter responses at the filter outputs with the swap held, so it misses the swap's unequal loss. The fix proposed is to measure the two paths' power ratio at the detector inputs with `det_swap` running and to feed it to the model, then to set the low-pass gain again (about 1.1 % in voltage for 2.2 % in power). It is not built. Why the band path loses more in the swap was not traced, and the 8 to 16 mV between these plates and the lane's are not explained. The three lanes took 4575 CPU seconds (`make review_r10`, about 1500 s a lane).
+The chain deck of the `model` bench now takes each path at the detector inputs in both swap states (two more AC runs at the filter's code), and the model uses their mean. Both low-pass gains were lowered by 0.9 % (1.282 measured at tt, against 1.294 before), which keeps the balance on the eye optimum at tt at both lengths. Because the pole falls with the corner, the model now puts the 10 m balance at ss four codes above the optimum, and no one gain serves tt and ss. Results of the `model` bench (schematic):
+
+| Corner | rc_trim | Optimum, balance and trained code, 10 m | Words, 10 m | Optimum, balance and trained code, 50 m | Words, 50 m |
+|---|---|---|---|---|---|
+| tt | 6 | 7, 7, 6 | 1 | 15, 15, 14 | 3329 |
+| ss | 1 | 3, 7, 6 | 12289 | 6, 15, 14 | 12289 |
+| ff | 14 | 10, 11, 10 | 129 | 15, 15, 15 | 769 |
+
+Wider switches were tried and set back. With W4 nfets and W0.42 pfets the pole moves to about 5.5 GHz at tt and 3.6 GHz at ss (table, AC, schematic), and with both gains 0.9 % above the first value every adaptation row of the `model` bench was met at tt and ff, and at ss at 10 m (50 m stayed 5 codes off).
+
+| Switch | tt, 316 MHz | tt, 708 MHz | ss, 316 MHz | ss, 708 MHz |
+|---|---|---|---|---|
+| nfet W1, pfet W1 | 0.962 | 0.872 | 0.911 | 0.725 |
+| nfet W4, pfet W0.42 | 0.996 | 0.990 | 0.993 | 0.979 |
+
+On transistors the wide switches failed. `make review_r10` (tt, schematic, settled operating point) decided up at codes 13 and 14 with +352.7 and +349.4 mV over decision 1, against +19.4 and +6.8 mV in the model, and the lane at code 15 was stopped. The adaptation path alone fed with the lane's postamplifier output at code 14 (`tools/balance_trace.py --settled --drive`, tt, schematic) kept both paths' powers at the detector inputs within 1.3 % of the filter outputs. The common mode of the low-pass outputs, however, sat 0.68 to 0.78 mV above that of the band outputs, and the plate currents differed by about 120 nA. Each detector's reference pair takes its inputs' common mode averaged over both swap states, so a common-mode difference that follows the path is not chopped. With W1 switches a trace fed with the model's output at code 15 gave −60.5 and −76.9 µV, and the larger gap most likely comes from the wider switches' channel charge, which reaches the 160 kΩ output bias at every swap. The pole can only be moved once the two paths are held at one common mode at the detector inputs.
 
 **Balance lanes judged during the start-up.** The earlier `make review_r10` runs started at `rstb` rising and judged the decision that begins 430 ns later. They decided down at codes 13, 14, 15 and 7 (−68 to −125 mV a decision, on the comparator before its swap window was balanced), and the first decision integrated only +0.23 mV at every code. A trace of the adaptation path alone from `rstb` (`tools/balance_trace.py`, tt, schematic, fed with the model's 50 m postamplifier output) shows the cause. The detectors delivered under 0.12 µA until about 450 ns, and their standing current was still rising through the judged decision (1.4 µA at 500 ns, 3.6 µA at 800 ns), against 4.5 to 5 µA from the settled operating point. With `rstb` low the bias is off, so the filter's outputs start from ground behind their 1 MHz coupling (160 ns) and the detectors' reference pair follows their common mode through 200 kΩ. Chopping removes what differs between the detectors, but not what differs between the paths while they settle, and the trace did not separate the two. In the product the logic adapts only after the wake, the trim search and the DAC calibration, so the balance lanes now start from the operating point with `rstb` high. Decision 0 then integrates +61 to +69 mV, most likely the step of the data's start (the photocurrent sits at the low level before it) through the output coupling, and it is not judged.
 
-**Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`, then plays the lane's CTLE outputs into the lane's own top level from the postamplifier on (postamplifier, slicer, clock buffer, demultiplexer, bias, filter, detectors and comparator), so the filter sees the postamplifier's real output. A bench source adds the DC between the postamplifier and the filter. Each sample is a fixed seed of the kit's mismatch, which then applies to every device of that chain, the postamplifier and the bias included. A sample takes six runs of 1026 bits (two codes, three DC levels) at about 1.7 CPU seconds a bit (the played-back chain costs as much as the lane), about 3 CPU hours, so the 30 samples need about 90 CPU hours. In the run made, which started at `rstb` rising, the lane decided down at codes 13, 14 and 15, so there was no nominal flip to bracket, and none of the 30 samples was run. From the settled operating point the lane decides up at all three codes (see Balance sign on transistors), so there is still no flip to bracket, and the run was not repeated.
+**Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`. It then plays each lane's recorded postamplifier outputs, with their common mode, through copies of the postamplifier's output loads into the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's own top level), at the two codes around the lane's flip. A bench source adds 0 or ±20 mV of DC at the postamplifier output, and each sample is a fixed seed of the kit's mismatch on those blocks. The played-back chain used to start at the CTLE outputs and cost about 3 CPU hours a sample. A deck of the adaptation path alone over two decisions took 330 to 390 s in the traces above, so a sample of six decks should take about 35 CPU minutes. The new playback has not been run, and none of the 30 samples was run, because no lane has yet decided across a flip at codes 13 to 15.
 
 ## Benches
 
