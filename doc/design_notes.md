@@ -233,7 +233,7 @@ The chain deck of the `model` bench now takes each path at the detector inputs i
 | ss | 1 | 3, 7, 6 | 12289 | 6, 15, 14 | 12289 |
 | ff | 14 | 10, 11, 10 | 129 | 15, 15, 15 | 769 |
 
-Wider switches were tried and set back. With W4 nfets and W0.42 pfets the pole moves to about 5.5 GHz at tt and 3.6 GHz at ss (table, AC, schematic), and with both gains 0.9 % above the first value every adaptation row of the `model` bench was met at tt and ff, and at ss at 10 m (50 m stayed 5 codes off).
+Wider switches were tried and set back. With W4 nfets and W0.42 pfets the pole moves to about 5.5 GHz at tt and 3.6 GHz at ss (table, AC, schematic), and with both gains 0.9 % above their earlier value (1.305 measured at tt) every adaptation row of the `model` bench was met at tt and ff, and at ss at 10 m (50 m stayed 5 codes off).
 
 | Switch | tt, 316 MHz | tt, 708 MHz | ss, 316 MHz | ss, 708 MHz |
 |---|---|---|---|---|
