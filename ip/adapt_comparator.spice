@@ -61,7 +61,11 @@ XIb3 pbd pbb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XIb4 pbd pbb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Input swap, straight phase
-* 1.5 kOhm against 45 fF of detector gate, a 7 GHz pole
+* At the 0.64 V input common mode only the nfet conducts, and with the detector input it forms a
+* pole near 1.2 GHz at tt and 0.9 GHz at ss. The model takes both paths at the detector inputs,
+* so the power that this pole takes (6 to 9 % at tt, more of the band path's) is in the balance.
+* W4 nfets moved the pole above 3.5 GHz but parted the two paths' common modes by 0.8 mV in the
+* lane, which the detectors turned into a larger error than the pole.
 XTa1n lpp pad d1p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTa1p lpp pab d1p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTa2n lpm pad d1m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
