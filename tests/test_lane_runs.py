@@ -81,7 +81,8 @@ def test_counted_run_keeps_the_exit_code(tmp_path):
 def fake_blocks(monkeypatch, calls, chain_fails=False):
     """Stand-ins for every run of measure_blocks, which record what they were asked."""
     frequency = [1e6, 1e7]
-    probes = {name: ([1.0, 1.0], [0.0, 0.0]) for name in ("tia", "ctle", "post", "lp", "band")}
+    probes = {name: ([1.0, 1.0], [0.0, 0.0]) for name in ("tia", "ctle", "post", "lp", "band", "d1", "d2")}
+    probes["crossed"] = {name: ([1.0, 1.0], [0.0, 0.0]) for name in ("post", "d1", "d2")}
     # DC points 40 mV above and 40 mV below zero at DAC codes 45 and 61 put the centre at 53
     operating = {"dc_50m_0": 0.04, "dc_50m_1": -0.04, "dc_10m_0": 0.1, "dc_10m_1": -0.1,
                  "i(vsupply)": -3e-3}
