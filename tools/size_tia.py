@@ -6,12 +6,14 @@ import csv
 import pathlib
 import re
 import sys
+import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FRONTEND = ROOT / "ip" / "rx_frontend.spice"
+CROSSED = ROOT / "tools" / "crossed.toml"
 
 # Amplifying inverter currents at tt and the trip point
 AMPLIFIER_UA = (560, 370, 370)
@@ -21,6 +23,8 @@ DIODE_LOAD = 0.34
 # The pfet is drawn 5x, a little under the table ratio, which keeps the trip
 # point near 0.89 V and the pfet area down.
 PFET_RATIO = 5.0
+
+LOOP_FIGURES = ("zt_dbohm", "bw_hz", "peaking_db", "gain_db", "cross_hz", "cross_deg")
 
 
 def read_table(folder, device, length):
@@ -66,38 +70,96 @@ def dac_unit(folder):
           f"so 2 uA takes W 0.5 um")
 
 
-def feedback_resistor():
-    match = re.search(r"^xrf pd tia_out vss sky130_fd_pr__res_high_po (w=\S+ l=\S+)",
-                      FRONTEND.read_text(), re.M)
-    if not match:
-        raise ValueError("no R_F line in the front-end file")
-    return match.group(1)
+def corner_header(name):
+    if name not in kit.CORNERS:
+        crossed = {corner["name"]: corner for corner in tomllib.loads(CROSSED.read_text())["corner"]}
+        if name not in crossed:
+            raise KeyError(f"unknown corner {name}")
+        kit.CORNERS[name] = {key: crossed[name][key] for key in ("process", "vdd", "temp", "res", "cap")}
+    return kit.header(name)
 
 
-def loop_deck(corner):
-    return f"""main TIA loop gain
-{kit.header(corner)}
-.include {FRONTEND}
+def open_frontend(text):
+    # Move the tia_out end of R_F to a new port, rf_end, where the probes go.
+    text, ports = re.subn(r"^\.subckt rx_frontend pd tia_out ", ".subckt rx_frontend pd tia_out rf_end ",
+                          text, flags=re.M)
+    text, resistors = re.subn(r"^xrf pd tia_out ", "xrf pd rf_end ", text, flags=re.M)
+    if ports != 1 or resistors != 1:
+        raise ValueError("the front end has no single rx_frontend header and R_F line")
+    return text
+
+
+def bench_circuit(frontend_text):
+    # Load the TIA as the tia bench does, at DAC code 53 and CTLE code 8.
+    return f""".include {ROOT / "ip" / "bias.spice"}
+.include {ROOT / "ip" / "ctle.spice"}
+{open_frontend(frontend_text)}
 vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-venb enb 0 0
-xamp in amp en enb vdd 0 tia_amplifier scale=1
-xrf in fb 0 sky130_fd_pr__res_high_po {feedback_resistor()}
-vprobe fb amp dc 0 ac 1
-iprobe 0 fb dc 0 ac 0
-cphoto in 0 3p
-xesdn 0 in sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
-xesdp in vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
-cload amp 0 30f
+vsupply_bias vdd_bias 0 {{vdd}}
+vsupply_ctle vdd_ctle 0 {{vdd}}
+vrstb rstb 0 {{vdd}}
+venable en 0 {{vdd}}
+vdac0 dac0 0 {{vdd}}
+vdac1 dac1 0 0
+vdac2 dac2 0 {{vdd}}
+vdac3 dac3 0 0
+vdac4 dac4 0 {{vdd}}
+vdac5 dac5 0 {{vdd}}
+vdac6 dac6 0 0
+vdac7 dac7 0 0
+iphoto 0 diode dc 41.7u ac 1
+cphoto diode 0 3p
+lbond diode pd 1n
+xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
+xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd_bias 0 bias
+xdut pd tia_out rf_end rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
+xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_det2 ib_det2 ib_det2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 {{vdd}}
+xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd_ctle 0 ctle
+cpost_p ctle_outp 0 30f
+cpost_m ctle_outm 0 30f
+"""
+
+
+def loop_deck(header, circuit):
+    # The circuit holds iphoto into the input, and R_F's far end at rf_end.
+    return f"""main TIA loop gain and transimpedance
+{header}
+{circuit}
+vprobe rf_end tia_out dc 0 ac 0
+iprobe 0 rf_end dc 0 ac 0
 .control
 set num_threads=1
+
+* Sweep the closed loop
 ac dec 100 1meg 20g
-let v1 = v(fb)
+let zt = db(v(tia_out))
+meas ac zt_dbohm find zt at=10meg
+let limit = zt_dbohm - 3
+meas ac bw_hz when zt=limit fall=1
+meas ac zt_peak max zt
+let peaking_db = zt_peak - zt_dbohm
+print peaking_db
+
+* Inject a voltage, then a current, at the opened R_F
+alter iphoto acmag=0
+alter vprobe acmag=1
+ac dec 100 1meg 20g
+let v1 = v(rf_end)
 let i1 = i(vprobe)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 100 1meg 20g
-let loop = -1/(1-1/(2*(ac1.i1*v(fb)-ac1.v1*i(vprobe))+ac1.v1+i(vprobe)))
+
+* Combine both runs by the method of Tian
+let loop = -1/(1-1/(2*(ac2.i1*v(rf_end)-ac2.v1*i(vprobe))+ac2.v1+i(vprobe)))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac gain_db find loop_db at=1meg
@@ -108,30 +170,45 @@ meas ac cross_deg find loop_deg when loop_db=0 fall=1
 """
 
 
-def loop_margin(corner, folder):
-    log = kit.run(loop_deck(corner), pathlib.Path(folder) / f"loop_{corner}")
-    values = dict(re.findall(r"^(gain_db|cross_hz|cross_deg)\s*=\s*(\S+)", log, re.M))
-    if len(values) != 3:
-        raise RuntimeError(f"loop measure failed at {corner}, see {folder}/loop_{corner}")
-    gain, cross, phase = (float(values[key]) for key in ("gain_db", "cross_hz", "cross_deg"))
-    print(f"{corner}: loop gain {gain:.1f} dB, crossing {cross / 1e6:.0f} MHz, "
-          f"phase margin {180 + phase:.1f} deg")
+def parse_loop(log):
+    values = {}
+    for name in LOOP_FIGURES:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise ValueError(f"no single {name} in the loop log")
+        values[name] = float(found[0])
+    values["margin_deg"] = 180 + values["cross_deg"]
+    return values
+
+
+def loop_margin(corner, folder, frontend_text):
+    print(f"running the main loop at {corner}", flush=True)
+    log = kit.run(loop_deck(corner_header(corner), bench_circuit(frontend_text)),
+                  pathlib.Path(folder) / f"loop_{corner}")
+    values = parse_loop(log)
+    print(f"{corner}: {values['zt_dbohm']:.2f} dBOhm, {values['bw_hz'] / 1e6:.0f} MHz, "
+          f"peaking {values['peaking_db']:.2f} dB, loop gain {values['gain_db']:.1f} dB, "
+          f"crossing {values['cross_hz'] / 1e6:.0f} MHz, phase margin {values['margin_deg']:.1f} deg")
+    return values
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default=str(ROOT / "build" / "gmid" / "tt"))
     parser.add_argument("--out", default=str(ROOT / "build" / "size_tia"))
+    parser.add_argument("--frontend", default=str(FRONTEND))
     parser.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"])
+    parser.add_argument("--loop-only", action="store_true")
     args = parser.parse_args()
 
-    print("sizing from the gm/ID tables")
-    stage_sizes(args.tables)
-    dac_unit(args.tables)
+    if not args.loop_only:
+        print("sizing from the gm/ID tables")
+        stage_sizes(args.tables)
+        dac_unit(args.tables)
 
+    frontend_text = pathlib.Path(args.frontend).read_text()
     for corner in args.corners:
-        print(f"running the main loop at {corner}")
-        loop_margin(corner, args.out)
+        loop_margin(corner, args.out, frontend_text)
 
 
 if __name__ == "__main__":
