@@ -12,7 +12,8 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * noise across the photodiode capacitance dominated the chain's noise, and doubling
 * it alone widened the loop so that the slicer saw the same noise. The larger R_F
 * brings the bandwidth back and refers the CTLE and postamplifier noise lower.
-xmain pd tia_out en enb vdd vss tia_amplifier scale=2
+xmain pd tia_out en enb vdd vss tia_amplifier scale=2 shunt=25
+* shunts 8.50 kOhm at tt with their heads
 xrf pd tia_out vss sky130_fd_pr__res_high_po w=2 l=3.6
 * R_F 910 Ohm at ss with heads (785 at tt), 58 dBOhm and 850 MHz into 3.15 pF there
 
@@ -83,7 +84,7 @@ cwire_enb enb vss 20f
 .ends rx_frontend
 
 * CITRAL front-end inverter stage
-.subckt tia_stage in out en enb vdd vss wn=12 wp=60 load=0.34
+.subckt tia_stage in out en enb vdd vss wn=12 wp=60 load=0.302
 xan out in sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xap out in sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 
@@ -99,20 +100,31 @@ xsp sp enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp*(1+load)} l=0.15 ad={wp*(1+load
 .ends tia_stage
 
 * CITRAL front-end amplifier
-.subckt tia_amplifier in out en enb vdd vss scale=1
-xs1 in n1 en enb vdd vss tia_stage wn={12*scale} wp={60*scale} load=0.34
+.subckt tia_amplifier in out en enb vdd vss scale=1 shunt=50
+xs1 in n1 en enb vdd vss tia_stage wn={12*scale} wp={60*scale} load=0.302
 * 560 uA at 46 uA/um nfet and 8.8 uA/um pfet near 0.9 V, gm/ID near 8, L0.15 tables
-xs2 n1 n2 en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.34
+xs2 n1 n2 en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.302
 * 370 uA, two thirds of the first stage
-xs3 n2 out en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.34
+xs3 n2 out en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.302
 * 370 uA, drives R_F and the CTLE input
+
+* gain-flattening shunts
+* The inverter current changes ninefold from ss at -20 C, where the stages run in
+* weak inversion and their poles fall, to ff. A poly resistor across the second and
+* third stages adds a conductance that does not follow that current, so it lowers the
+* loop gain where the stages are slow and hardly where they are fast. The diode loads
+* are 0.302 of the inverter, not 0.34, to restore the loop gain at tt. Stronger
+* shunts cut the peaking at ss further but moved trained CTLE codes by one.
+xsh2 n1 n2 vss sky130_fd_pr__res_high_po w=1 l={shunt}
+xsh3 n2 out vss sky130_fd_pr__res_high_po w=1 l={shunt}
 cwire_n1 n1 vss {4e-15*scale}
 cwire_n2 n2 vss {4e-15*scale}
 .ends tia_amplifier
 
 * CITRAL replica TIA
 .subckt replica_core rep_in rep_fb rep_amp rep_out en enb vdd vss
-xamp rep_in rep_amp en enb vdd vss tia_amplifier scale=0.25
+xamp rep_in rep_amp en enb vdd vss tia_amplifier scale=0.25 shunt=208.2
+* shunts 8x the main TIA's with their heads, 68.0 kOhm at tt
 xrf1 rep_in rf1 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=2 l=2.4

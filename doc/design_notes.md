@@ -4,13 +4,13 @@ Each note records a design failure met while the first cut of the lane was built
 
 ## Front end and bias
 
-**TIA loop gain too low or peaking.** A diode-load ratio of 0.5 in the inverter stages gave a loop gain of about 2 (52 dBΩ, 270 MHz), and 0.2 peaked by 5 dB. The stage gain is very sensitive to this ratio. It is now 0.34, with R_F sized at ss.
+**TIA loop gain too low or peaking.** A diode-load ratio of 0.5 in the inverter stages gave a loop gain of about 2 (52 dBΩ, 270 MHz), and 0.2 peaked by 5 dB. The stage gain is very sensitive to this ratio. It was set to 0.34, with R_F sized at ss, and is now 0.302 with shunt resistors across the second and third stages (see TIA peaking cold and narrow at ff with high R).
 
-**TIA peaking cold and narrow at ff with high R (open).** The `tia` bench at the crossed corners (schematic) gives 3.6 dB of peaking at ss and −20 °C and 2.2 dB at ss with low R and C, and 506 MHz at ff with high R and C, against the specification's 550 MHz. The main loop tool (`python3 tools/size_tia.py --loop-only --corners ...`) opens R_F at `tia_out` with the `tia` bench's loads and reproduces the bench's closed-loop figures. It finds a loop gain of 22.4 dB crossing at 345 MHz with 46° of phase margin at ss and −20 °C, and 17.2 dB crossing at 323 MHz with 86° at ff with high R and C. At ss, 1.71 V and −20 °C the thresholds add up to 1.65 V (0.77 and 0.88 V), so the inverters run in weak inversion. The first stage's nfet carries 173 µA with 2.8 mS there, against 1.58 mA and 12.5 mS at ff with high R and C, and the stage poles fall about fourfold. The crossing does not follow them, because weak inversion also gives the highest stage gain, while at ff the short-channel output conductance takes each stage from the ideal 2.9 down to about 2. At ff with high R the loop is overdamped, and its bandwidth is set by the low loop gain against the high R_F. Three changes were tried with the loop tool at tt, ss, ff and the four crossings, in this order.
+**TIA peaking cold and narrow at ff with high R.** Without the shunts, the `tia` bench at the crossed corners (schematic) gave 3.6 dB of peaking at ss and −20 °C and 2.2 dB at ss with low R and C, and 506 MHz at ff with high R and C, against the specification's 550 MHz. The main loop tool (`python3 tools/size_tia.py --loop-only --corners ...`) opens R_F at `tia_out` with the `tia` bench's loads and reproduces the bench's closed-loop figures. Without the shunts it found a loop gain of 22.4 dB crossing at 345 MHz with 46° of phase margin at ss and −20 °C, and 17.2 dB crossing at 323 MHz with 86° at ff with high R and C. At ss, 1.71 V and −20 °C the thresholds add up to 1.65 V (0.77 and 0.88 V), so the inverters run in weak inversion. The first stage's nfet carries 173 µA with 2.8 mS there, against 1.58 mA and 12.5 mS at ff with high R and C, and the stage poles fall about fourfold. The crossing does not follow them, because weak inversion also gives the highest stage gain, while at ff the short-channel output conductance takes each stage from the ideal 2.9 down to about 2. At ff with high R the loop was overdamped, and its bandwidth was set by the low loop gain against the high R_F. Three changes were tried with the loop tool at tt, ss, ff and the four crossings, in this order.
 
 | Change | Peaking, ss and −20 °C | Peaking, ss | Bandwidth, ff with high R and C | Lowest bandwidth |
 |---|---|---|---|---|
-| none (drawn) | 3.57 dB | 1.26 dB | 506 MHz | 506 MHz |
+| none | 3.57 dB | 1.26 dB | 506 MHz | 506 MHz |
 | MIM of 3 × 3 µm across R_F | 3.16 dB | 0.85 dB | 474 MHz | 474 MHz |
 | MIM of 5 × 5 µm across R_F | 2.54 dB | 0.31 dB | 430 MHz | 430 MHz |
 | MIM of 7 × 7 µm across R_F | 1.73 dB | 0 dB | 377 MHz | 377 MHz |
@@ -19,23 +19,25 @@ Each note records a design failure met while the first cut of the lane was built
 | shunts of 5.25 kΩ, diode-load ratio 0.275 | 0.36 dB | 0.80 dB | 661 MHz | 579 MHz |
 | shunts of 5.25 kΩ, diode-load ratio 0.28 | 0.25 dB | 0.61 dB | 612 MHz | 560 MHz |
 | shunts of 6.88 kΩ, diode-load ratio 0.293 | 0.80 dB | 0.83 dB | 575 MHz | 571 MHz |
+| shunts of 8.50 kΩ, diode-load ratio 0.302 (drawn) | 1.23 dB | 0.94 dB | 562 MHz | 562 MHz |
 
-Only the shunts meet 550 MHz at every corner, but each shunted amplifier moved a trained CTLE code by one where the adaptation row had been met, so the drawn TIA is unchanged and the crossings stay open (see Gain-flattening shunts).
+Only the shunts meet 550 MHz at every corner. The first three shunted versions each moved a trained CTLE code by one where an adaptation row had been met, so the drawn version keeps the TIA at tt and its peaking at ss close to those of the amplifier without shunts (see Gain-flattening shunts).
 
 **Feedback capacitor across R_F (not fitted).** A MIM across R_F cut the cold peaking from 3.6 to 1.7 dB at 7 × 7 µm, but the bandwidth at ff with high R and C fell from 506 to 377 MHz. Its zero adds phase lead only near the crossing, and the same capacitor puts a pole into the transimpedance at every corner, including the overdamped one that was already short of bandwidth.
 
 **Inverter threshold and load ratio (not fitted).** lvt nfets in the inverters and their loads lowered the trip point by 40 to 55 mV, too little to take the inverters out of weak inversion cold (2.1 dB of peaking), and narrowed the ff corners to 444 MHz. Wider devices do not help either, because in weak inversion gm over capacitance does not depend on width. A narrower diode load alone raises the loop gain at every corner alike, so the bandwidth at ff with high R is met only with 10.9 dB of peaking cold.
 
-**Gain-flattening shunts (not fitted).** A res_high_po resistor across the second and third stages (w = 1 µm, 5.25 kΩ or 6.88 kΩ at tt with its heads, eight times that in the replica) adds a conductance that does not follow the inverter current. It cuts the stage gain where the inverters are weak and hardly where they are strong, and a narrower diode load then restores the loop gain at tt. The `tia` bench met every row at tt, ss, ff and the four crossings with 5.25 kΩ and a ratio of 0.275 (57.1 dBΩ, 579 MHz and 0.36 dB at ss and −20 °C, 57.8 dBΩ and 661 MHz at ff with high R and C, replica margin 72° or more, step error under 0.01 %). The adaptation rows, however, sit within one code, and each version moved one of them (`model` bench at tt and ss, schematic blocks, worst of the four training runs, with the drawn TIA's row from the sign-off run of this revision). The `model` bench at ff was not run with the shunts.
+**Gain-flattening shunts.** A res_high_po resistor across the second and third stages (w = 1 µm, 5.25 to 8.50 kΩ at tt with its heads, eight times that in the replica) adds a conductance that does not follow the inverter current. It cuts the stage gain where the inverters are weak and hardly where they are strong, and a narrower diode load then restores the loop gain at tt. Every version met the `tia` rows at tt, ss, ff and the four crossings. The drawn one (8.50 kΩ, ratio 0.302) gives 56.7, 58.2 and 55.1 dBΩ and 841, 860 and 726 MHz at tt, ss and ff, a replica phase margin of 67° or more and a step error under 0.01 % (`tia` bench, schematic, crossings under Corners). The `wake` bench at ss gives 39.9 ns and the `dac` bench at ss 355.5 µA, as before. The `lane`, `offset` and `swing` benches were not run with the shunts. The adaptation rows, however, sit within one code, and the first three versions each moved one of them (`model` bench, schematic blocks, worst of the four training runs, with the row without shunts from the sign-off run before them).
 
 | Shunt, ratio | TIA at tt | 10 m at ss: optimum, trained | 50 m at tt: optimum, trained | 50 m at ss: optimum, balance, trained |
 |---|---|---|---|---|
-| none (drawn) | 830 MHz | 3, 4 | 15, 14 | 6, 12, 11 |
+| none | 830 MHz | 3, 4 | 15, 14 | 6, 12, 11 |
 | 5.25 kΩ, 0.275 | 872 MHz | 3, 4 | 15, 13 | 7, 13, 12 |
 | 5.25 kΩ, 0.28 | 840 MHz | 3, 5 | 15, 14 | 8, 14, 13 |
 | 6.88 kΩ, 0.293 | 844 MHz | 3, 5 | 15, 14 | 7, 13, 12 |
+| 8.50 kΩ, 0.302 (drawn) | 841 MHz | 3, 4 | 15, 14 | 7, 13, 12 |
 
-The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m eye at tt by 0.4 % from code 13 to code 15, so these codes move with changes that the eye hardly sees. The shunts can be fitted once the adaptation has more than one code of margin at those two points. The ss code error at 50 m stays at 5 codes with every version, because flattening the ss TIA moves the optimum and the balance together.
+The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m eye at tt by 0.4 % from code 13 to code 15, so these codes move with changes that the eye hardly sees. The drawn version keeps 0.94 dB of peaking at ss and 841 MHz at tt, and gives the same code errors as the amplifier without shunts at tt and ss and one code less at 10 m and ff (1, 5 and 0 codes at 50 m, 1, 1 and 0 at 10 m). The error-rate estimate at the trained 50 m code is 1e-15.6, 1e-15.9 and 1e-16.3 at tt, ss and ff. It leaves 12 MHz above the specification's 550 MHz at ff with high R and C, and 1.2 dB of peaking at ss and −20 °C against 3.6 dB. The ss code error at 50 m stays at 5 codes with every version, because flattening the ss TIA moves the optimum and the balance together.
 
 **Pedestal current short.** The pedestal came out at 47 µA instead of 64 µA, because the series enable PMOS (about 36 mV) degenerated the pfet_lvt mirror. An always-on dummy PMOS in the diode's source now matches that drop, giving 65 µA at tt.
 
@@ -242,7 +244,7 @@ The detectors weigh power only, so a fixed pair of filters sees a corner's chang
 
 The filter's cascodes and narrow loads (see Filter trim range) later put both poles on target at ss, where the trim had sat at the end of its range. The `model` bench at ss then read 5 codes at 50 m, with the balance at code 12 against the optimum at code 6 (9 before), and 0 codes at 10 m. The code errors at tt and ff were unchanged.
 
-With the postamplifier's lower low gain, the trimmed filter and the comparator's balanced swap window together, the `signoff run` of this revision (model, schematic blocks) meets both 10 m rows at every corner (1 code at tt, ss and ff, settled after 1857, 2689 and 2881 words) and the 50 m rows at tt (1 code, 3329 words) and ff (0 codes, 769 words). At ss and 50 m the settled code is 11 against an optimum of 6 (balance code 12), 5 codes, and it never settles within one code, which is the best figure of the two rows that stay open. The block swaps above put this on the ss TIA, whose 1.3 dB of peaking near 500 MHz moves the 50 m optimum by 8 codes and the balance by about 4. A capacitor across R_F that flattens the TIA at ss lowers the TIA bandwidth at every corner (see Feedback capacitor across R_F). The shunted amplifiers (see Gain-flattening shunts) took the ss peaking from 1.26 dB down to 0.61 dB in the `model` bench runs at ss, and the optimum and the balance moved up together by one or two codes, so the code error stayed at 5 codes. The TIA peaking therefore does not account for the gap at ss by itself.
+With the postamplifier's lower low gain, the trimmed filter and the comparator's balanced swap window together, the `signoff run` of this revision (model, schematic blocks) meets both 10 m rows at every corner (1 code at tt, ss and ff, settled after 1857, 2689 and 2881 words) and the 50 m rows at tt (1 code, 3329 words) and ff (0 codes, 769 words). At ss and 50 m the settled code is 11 against an optimum of 6 (balance code 12), 5 codes, and it never settles within one code, which is the best figure of the two rows that stay open. The block swaps above put this on the ss TIA, whose 1.3 dB of peaking near 500 MHz moves the 50 m optimum by 8 codes and the balance by about 4. A capacitor across R_F that flattens the TIA at ss lowers the TIA bandwidth at every corner (see Feedback capacitor across R_F). The shunted amplifiers (see Gain-flattening shunts) took the ss peaking from 1.26 dB down to 0.61 dB in the `model` bench runs at ss, and the optimum and the balance moved up together by one or two codes, so the code error stayed at 5 codes. The TIA peaking therefore does not account for the gap at ss by itself. The drawn amplifier, with 8.50 kΩ shunts, peaks by 0.94 dB at ss, where the `model` bench gives an optimum of code 7, a balance of code 13 and trained codes of 11 and 12.
 
 **Block measurements one after another.** The model bench ran its measurement decks one after another and took 11 to 15 minutes a corner, and the lane bench, which repeats them before its transient, 16 to 21. The chain's AC deck, its noise runs at each gain, the timer ramps, the detector sweep, the comparator offset and the plate run need nothing of each other, so they now run side by side, at most four ngspice runs at a time with one thread each, and the aperture and slicer-offset runs follow together. KLU now solves the AC, plate, comparator and slicer decks. It gave the same responses within 1e-9, plate differences within 1 µV and the same decisions and edge times, in a quarter to a third less time. It stays out of the noise decks, which it breaks. With other simulations loading the machine (load 8 to 10 on 8 cores), the `lane` bench at tt then took 706 s and 953 CPU seconds with the same figures as before (0 errors of 160, eye 142.7 mV), and its block measurements, model and training took 4.5 minutes of that.
 
@@ -288,8 +290,8 @@ The short benches were run once outside CI at the crossings of the specification
 
 | Bench | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
-| `tia` transimpedance, bandwidth, peaking | 57.6 dBΩ, 677 MHz, 3.6 dB | 55.1 dBΩ, 588 MHz, 0 dB | 55.7 dBΩ, 991 MHz, 2.2 dB | 57.6 dBΩ, 506 MHz, 0 dB |
-| `tia` replica phase margin, step error | 68.9°, 0.002 % | 86.3°, 0.001 % | 69.4°, 0.002 % | 89.7°, 0.003 % |
+| `tia` transimpedance, bandwidth, peaking | 57.3 dBΩ, 624 MHz, 1.2 dB | 55.1 dBΩ, 578 MHz, 0 dB | 55.6 dBΩ, 953 MHz, 1.1 dB | 57.7 dBΩ, 562 MHz, 0 dB |
+| `tia` replica phase margin, step error | 72.1°, 0.002 % | 81.4°, 0.003 % | 67.8°, 0.003 % | 82.4°, 0.002 % |
 | `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
 | `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
 | `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
@@ -297,7 +299,7 @@ The short benches were run once outside CI at the crossings of the specification
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
-One bench fails at the crossings. The TIA bandwidth at ff with high R and C is 506 MHz against 550 MHz, where the amplifier's loop gain is lowest (the replica's reads 18.3 dB there against 25.5 dB at ss and −20 °C), and at ss and −20 °C the TIA peaks by 3.6 dB. Neither is mended, and both are listed in `signoff/pending`. Three attempts are recorded under Front end and bias (see TIA peaking cold and narrow at ff with high R). The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors finds the filter trim more than a code off (see Filter trim range), which is also listed.
+The `tia` rows come from the run with the shunted amplifier, and the other rows from the run before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 12 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors finds the filter trim more than a code off (see Filter trim range), which is also listed.
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
