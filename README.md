@@ -19,38 +19,38 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 143.1 mV | 178.8 mV | 94.3 mV | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m, trained code | | 141.5 mV | 179.8 mV | 94.4 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 1.10 % | 0.52 % | 0.08 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 143.7 mV | 179.8 mV | 95.3 mV | `lane`, transistor lane, schematic |
+| Eye height at the slicer input, 50 m, trained code | | 142.5 mV | 181.5 mV | 95.5 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 0.85 % | 0.95 % | 0.18 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, schematic |
-| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.5 UI | 21.8 UI | 21.3 UI | `lane`, schematic |
-| Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 14.0 pJ/bit | 11.5 pJ/bit | 19.5 pJ/bit | `lane`, schematic |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 1 | 1 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
-| Adapted code from the eye optimum, 50 m | ≤ 1 code | 1 | 5 | 0 | same |
-| Words to settle within one code, 10 m | < 4096 | 1857 | 2689 | 2881 | same |
-| Words to settle within one code, 50 m | < 4096 | 3329 | never | 769 | same |
+| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.4 UI | 21.8 UI | 21.3 UI | `lane`, schematic |
+| Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 13.8 pJ/bit | 11.5 pJ/bit | 19.2 pJ/bit | `lane`, schematic |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 0 | 4 | 1 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Adapted code from the eye optimum, 50 m | ≤ 1 code | 0 | 8 | 0 | same |
+| Words to settle within one code, 10 m | < 4096 | 1 | never | 2945 | same |
+| Words to settle within one code, 50 m | < 4096 | 833 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
-| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 1.23, 0.76 % (trim 6) | 1.11, 0.80 % (trim 1) | 0.44, 0.44 % (trim 14) | `model`, schematic |
-| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.018 dB | 0.123 dB | 0.044 dB | `model`, schematic sweep |
-| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-15.6 | 1e-14.9 | 1e-16.5 | `model` estimate |
-| Noise at the slicer input, 50 m, and referred to the photodiode | | 8.83 mV, 2.91 µA rms | 11.62 mV, 2.75 µA rms | 5.77 mV, 2.79 µA rms | `model`, `.noise` |
-| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −10.9 dBm | −10.8 dBm | −11.0 dBm | `model` estimate |
-| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.7 dBΩ | 58.2 dBΩ | 55.0 dBΩ | `tia`, schematic |
-| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 830 MHz | 855 MHz | 693 MHz | `tia`, schematic |
+| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.38, 1.10 % (trim 5) | 1.20, 2.10 % (trim 1) | 2.19, 2.84 % (trim 12) | `model`, schematic |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.018 dB | 0.124 dB | 0.044 dB | `model`, schematic sweep |
+| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-14.9 | 1e-13.0 | 1e-16.3 | `model` estimate |
+| Noise at the slicer input, 50 m, and referred to the photodiode | | 9.13 mV, 3.01 µA rms | 12.64 mV, 2.99 µA rms | 5.88 mV, 2.83 µA rms | `model`, `.noise` |
+| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −10.8 dBm | −10.5 dBm | −11.0 dBm | `model` estimate |
+| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.7 dBΩ | 58.2 dBΩ | 55.1 dBΩ | `tia`, schematic |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 841 MHz | 860 MHz | 726 MHz | `tia`, schematic |
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.002 % | 0.002 % | 0.002 % | `tia`, schematic |
-| Replica loop phase margin | ≥ 45° (plan) | 79.4° | 74.7° | 87.0° | `tia`, schematic |
+| Replica loop phase margin | ≥ 45° (plan) | 72.2° | 67.2° | 81.4° | `tia`, schematic |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | | 1.22 dB | | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | | 9.65 dB | | `ctle`, schematic |
-| Offset at the slicer input after trim, worst of 30 mismatch samples | ≤ 12 mV | 8.38 mV | | | `offset`, schematic with mismatch |
+| Offset at the slicer input after trim, worst of 30 mismatch samples | ≤ 12 mV | 13.6 mV | | | `offset`, schematic with mismatch |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | | 39.9 ns | | `wake`, schematic |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 421.1 µA | 355.8 µA | 482.8 µA | `dac`, schematic |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 420.9 µA | 355.5 µA | 481.9 µA | `dac`, schematic |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.78 % | 0.19 % | 1.96 % | `bias`, schematic |
-| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.10 dB | 0.32 dB | 0.03 dB | `swing`, schematic |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.10 dB | 0.25 dB | 0.03 dB | `swing`, schematic |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 122 mV | 177 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA's peaking moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 3 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt. The transistor check of the balance sign (`make review_r10`) has not agreed with the model yet (see the design notes).
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The worst of the 30 offset samples keeps 13.6 mV, where its draw puts a 14.3 mV DAC step at the code that the trim finds. The transistor check of the balance sign (`make review_r10`) has not agreed with the model yet (see the design notes).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made before the last changes of the postamplifier, the filter and the comparator, and the `lane_half` bench is not part of the sign-off yet.
 

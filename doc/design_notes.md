@@ -125,7 +125,7 @@ The `model` bench with these blocks (`signoff sim`, schematic blocks, model) rea
 
 The ramps at tt, ss and ff were rerun with a maximum step of 1 ns against the bench's 5 ns, and the ramp times agreed within 0.06 %. `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV at tt and ss (0.778 and 0.782 V) and within 0.3 mV at ff, where it is still settling then.
 
-**Balance at ff and 10 m moved by the wider switches (open).** With the wider output switches and the codes above, the `model` bench at ff puts the 10 m balance at code 13 against an eye optimum at code 10, and the loop settles on code 12, 2 codes off, and never within one code (`signoff sim` at ff, schematic blocks, model). The same bench on the blocks before the change put the balance at code 11, settled on code 10 or 11 and met both 10 m rows (1 code, 2881 words). At tt the rows hold (0 codes at both lengths, after 1 and 833 words), and at ss the 10 m rows hold (1 code, 2881 words) while 50 m stays 5 codes off as before (code 10 or 11 against 6). The low-pass gain that would balance at the optimum at 10 m is now 1.2998 at tt, 1.2997 at ss and 1.2785 at ff, against an effective 1.2975, 1.3097 and 1.2966 (1.2878 against 1.2925 at ff before the change). It is not mended here, because the drawn low-pass gain is set with the balance rows, not with the trim.
+**Balance at ff and 10 m moved by the wider switches.** With the wider output switches, and the model still taking the paths at the filter outputs, the `model` bench at ff put the 10 m balance at code 13 against an eye optimum at code 10, and the loop settled on code 12, 2 codes off (`signoff sim` at ff, schematic blocks, model). The blocks before the change had met both 10 m rows there (1 code, 2881 words). The low-pass gain was not changed for the trim. Since the model takes the paths at the detector inputs and both gains are 0.9 % lower (see Swap switches take more of the band power), the same bench puts the 10 m balance at ff on code 12 against the optimum 10 and settles on code 11, 1 code off, after 2945 words, which meets both rows.
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
@@ -299,13 +299,13 @@ With the postamplifier's lower low gain, the trimmed filter and the comparator's
 
 **Swap switches take more of the band power (open).** The comparator's input swap switches are W1 transmission gates. At the filter's output common mode of 0.64 V only the nfet conducts, and with the detector input it forms a pole near 1.2 GHz at tt and 0.9 GHz at ss. An AC run of the adaptation path with `det_swap` held low and held high gives the same response from either filter output to its detector inputs in both states (tt and ss, schematic). The band path carries more of its power above 300 MHz, so it loses more. Fed with the model's 50 m postamplifier output at code 15 (`tools/balance_trace.py --settled`, tt, schematic), the paths lost 6.3 % (low-pass) and 8.2 % (band) of their power in decision 1 between the filter outputs and the detector inputs with `det_swap` held low, spread evenly over the word, and 6.2 % and 9.0 % with it running. The loss is therefore linear, and the settling after each swap edge adds no consistent difference between the paths. The model took its path responses at the filter outputs and missed the loss. On transistors the lane decided up at codes 13, 14 and 15 where the model put its balance at 15 (`make review_r10` from the settled operating point, before the change below).
 
-The chain deck of the `model` bench now takes each path at the detector inputs in both swap states (two more AC runs at the filter's code), and the model uses their mean. Both low-pass gains were lowered by 0.9 % (1.282 measured at tt, against 1.294 before), which keeps the balance on the eye optimum at tt at both lengths. Because the pole falls with the corner, the model now puts the 10 m balance at ss four codes above the optimum, and no one gain serves tt and ss. Results of the `model` bench (schematic):
+The chain deck of the `model` bench now takes each path at the detector inputs in both swap states (two more AC runs at the filter's code), and the model uses their mean. Both low-pass gains were lowered by 0.9 % (1.282 measured at tt, against 1.294 before), which keeps the balance on the eye optimum at tt at both lengths. Because the pole falls with the corner, the model now puts the 10 m balance at ss four codes above the optimum. The gain that puts the balance on the optimum at 10 m is 1.282 at tt, 1.255 at ss and 1.275 at ff, so no one gain serves tt and ss. Results of the `model` bench on the merged blocks, with the shunted TIA, the wider filter output switches and the plate-referred comparator offset (`signoff sim` at each corner, schematic):
 
 | Corner | rc_trim | Optimum, balance and trained code, 10 m | Words, 10 m | Optimum, balance and trained code, 50 m | Words, 50 m |
 |---|---|---|---|---|---|
-| tt | 6 | 7, 7, 6 | 1 | 15, 15, 14 | 3329 |
-| ss | 1 | 3, 7, 6 | 12289 | 6, 15, 14 | 12289 |
-| ff | 14 | 10, 11, 10 | 129 | 15, 15, 15 | 769 |
+| tt | 5 | 7, 8, 7 | 1 | 15, 15, 15 | 833 |
+| ss | 1 | 3, 7, 6 | 12289 | 7, 15, 14 | 12289 |
+| ff | 12 | 10, 12, 11 | 2945 | 15, 15, 15 | 769 |
 
 Wider switches were tried and set back. With W4 nfets and W0.42 pfets the pole moves to about 5.5 GHz at tt and 3.6 GHz at ss (table, AC, schematic), and with both gains 0.9 % above their earlier value (1.305 measured at tt) every adaptation row of the `model` bench was met at tt and ff, and at ss at 10 m (50 m stayed 5 codes off).
 
@@ -316,13 +316,15 @@ Wider switches were tried and set back. With W4 nfets and W0.42 pfets the pole m
 
 On transistors the wide switches failed. `make review_r10` (tt, schematic, settled operating point) decided up at codes 13 and 14 with +352.7 and +349.4 mV over decision 1, against +19.4 and +6.8 mV in the model, and the lane at code 15 was stopped. The adaptation path alone fed with the lane's postamplifier output at code 14 (`tools/balance_trace.py --settled --drive`, tt, schematic) kept both paths' powers at the detector inputs within 1.3 % of the filter outputs. The common mode of the low-pass outputs, however, sat 0.68 to 0.78 mV above that of the band outputs, and the plate currents differed by about 120 nA. Each detector's reference pair takes its inputs' common mode averaged over both swap states, so a common-mode difference that follows the path is not chopped. With W1 switches a trace fed with the model's output at code 15 gave −60.5 and −76.9 µV, and the larger gap most likely comes from the wider switches' channel charge, which reaches the 160 kΩ output bias at every swap. The pole can only be moved once the two paths are held at one common mode at the detector inputs.
 
+The 10 m rows at ss are listed with these two attempts, the gain alone and the wider switches. A third, which holds both paths at one common mode at the detector inputs (for example half-size dummy switches that take back the channel charge, or a lower output bias resistance) before the switches are widened, has not been made.
+
 **Balance lanes judged during the start-up.** The earlier `make review_r10` runs started at `rstb` rising and judged the decision that begins 430 ns later. They decided down at codes 13, 14, 15 and 7 (−68 to −125 mV a decision, on the comparator before its swap window was balanced), and the first decision integrated only +0.23 mV at every code. A trace of the adaptation path alone from `rstb` (`tools/balance_trace.py`, tt, schematic, fed with the model's 50 m postamplifier output) shows the cause. The detectors delivered under 0.12 µA until about 450 ns, and their standing current was still rising through the judged decision (1.4 µA at 500 ns, 3.6 µA at 800 ns), against 4.5 to 5 µA from the settled operating point. With `rstb` low the bias is off, so the filter's outputs start from ground behind their 1 MHz coupling (160 ns) and the detectors' reference pair follows their common mode through 200 kΩ. Chopping removes what differs between the detectors, but not what differs between the paths while they settle, and the trace did not separate the two. In the product the logic adapts only after the wake, the trim search and the DAC calibration, so the balance lanes now start from the operating point with `rstb` high. Decision 0 then integrates +61 to +69 mV, most likely the step of the data's start (the photocurrent sits at the low level before it) through the output coupling, and it is not judged.
 
 **Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`. It then plays each lane's recorded postamplifier outputs, with their common mode, through copies of the postamplifier's output loads into the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's own top level), at the two codes around the lane's flip. A bench source adds 0 or ±20 mV of DC at the postamplifier output, and each sample is a fixed seed of the kit's mismatch on those blocks. The played-back chain used to start at the CTLE outputs and cost about 3 CPU hours a sample. A deck of the adaptation path alone over two decisions took 330 to 390 s in the traces above, so a sample of six decks should take about 35 CPU minutes. The new playback has not been run, and none of the 30 samples was run, because no lane has yet decided across a flip at codes 13 to 15.
 
 ## Benches
 
-**Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV.
+**Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV. The TIA's shunts added devices, which changed the kit's draws for every sample. In the sign-off run after that change sample 6 found code 47, whose step to code 48 is 14.3 mV at the slicer input, and kept 13.6 mV against the 12 mV limit, while the other 29 samples stayed at or below 8.7 mV (`offset`, tt, schematic with mismatch). The row is open. A trim that keeps the largest code read as a one leaves up to a whole step, so the cure is a DAC whose carries cannot step that far under mismatch, or a trim that ends on the nearer of the two codes.
 
 **Search state lost between runs.** Vectors made with `let` belong to the plot of the analysis that was current, so the first wake deck lost its supply level and band after the first transient. Both decks now keep their state in the first operating-point plot (`op1`), carry each run's result back in a shell variable, and drop the run's plot before the next one.
 
