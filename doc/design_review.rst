@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - A sign table on transistors for every code and length cost about 2.4 CPU hours a corner.
      - Medium
      - The model computes the sign from short detector sweeps and block responses.
-     - CPU seconds printed by ``model`` and ``lane``. ``make review_r10`` runs the whole transistor lane at tt through 50 m from its settled operating point at the model's balance code and its neighbours (schematic). With the path responses taken at the filter outputs it decided up at codes 13, 14 and 15 against the model's down at 15, because the comparator's input swap switches take 6 to 9 % of the path powers at tt, more of the band path's. The model now takes both paths at the detector inputs in both swap states and the low-pass gain was lowered by 0.9 %, which keeps the balance on the optimum at tt, but the switch pole falls with the corner and the 10 m balance at ss now sits four codes above the optimum. Wider switches moved the pole out of the band but parted the paths' common modes by 0.8 mV, and the lane then decided up by about 350 mV at codes 13 and 14, so they were set back. No ``make review_r10`` has been run on the present design (pending ``review_r10``).
+     - CPU seconds printed by ``model`` and ``lane``. ``make review_r10`` runs the whole transistor lane at tt through 50 m from its settled operating point at the model's balance code and its neighbours (schematic). With the path responses taken at the filter outputs it decided up at codes 13, 14 and 15 against the model's down at 15, because the comparator's input swap switches take 6 to 9 % of the path powers at tt, more of the band path's. The model now takes both paths at the detector inputs in both swap states and the low-pass gain was lowered by 0.9 %, which keeps the balance on the optimum at tt, but the switch pole falls with the corner and the 10 m balance at ss now sits four codes above the optimum. Wider switches moved the pole out of the band but parted the paths' common modes by 0.8 mV, and the lane then decided up by about 350 mV at codes 13 and 14, so they were set back. On the present design (model run at tt with balance code 15, DAC 61, gain 1, trim 5) ``make review_r10`` decided up at codes 13, 14 and 15 with +15.2, +13.7 and +12.4 mV over decision 1, where the model says up with +34.2, +24.1 and +13.7 mV, so the sign agrees at all three. The plate difference falls 1.4 mV a code against 10.2 mV in the model, which is not explained yet, and the balance sits on the top code, so the run brackets no flip.
    * - S1
      - The DAC reference was constant-gm, which rises with absolute temperature. A code trained at −20 °C gives 59 µA instead of 41.7 µA at 85 °C (43 mV at the slicer).
      - High

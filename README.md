@@ -50,13 +50,15 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 122 mV | 177 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The worst of the 30 offset samples keeps 13.6 mV, where its draw puts a 14.3 mV DAC step at the code that the trim finds. The transistor check of the balance sign (`make review_r10`) has not agreed with the model yet (see the design notes).
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The worst of the 30 offset samples keeps 13.6 mV, where its draw puts a 14.3 mV DAC step at the code that the trim finds. The transistor check of the balance sign (`make review_r10`, tt) agrees with the model at the balance code and its two neighbours, although the plate difference changes less from code to code on transistors than in the model (see the design notes).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made before the last changes of the postamplifier, the filter and the comparator, and the `lane_half` bench is not part of the sign-off yet.
 
 The plots in `doc/img/` were written by the same `signoff run`: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
 Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In `.ci/run` in a fresh clone of the revision before the `lane` bench was cut down (8 cores, nothing else running), the command benches took 169 CPU minutes: the `lane` bench 19 to 29 a corner, the `model` bench 13 to 20, the planted detector fault, which reruns the `model` bench at every corner, 37, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum was about 195 CPU minutes, above the plan's 180, and the whole of `.ci/run` took 38 minutes (unit tests 1.6, benches 25.5, faults 10), against the plan's 30 (listed in `signoff/pending`). The figures in the table above are the same to the last digit in that run and in the `signoff run` they were taken from.
+
+In `.ci/run` in a fresh clone of this revision (8 cores, with a niced `make review_r10` running beside it) the command benches took 119 CPU minutes (the `lane` bench 16 to 19 a corner, the `model` bench 13 to 20, `review_s3` 6 a corner) and the faults' benches 36, of which the detector fault's `model` reruns took 35. The whole of `.ci/run` took 35 minutes (unit tests 1.4, benches 23.2, faults 9.6), still above the plan's 30.
 
 The `lane` bench now makes only what the transistor lane holds or is compared with. It trains the logic on PRBS7 at 50 m alone, the run whose codes the lane holds, and leaves the chain's `.noise` runs, the model at 10 m, the random-data training runs and the filter poles to the `model` bench. The runs after the change, and the run at tt before it, were `signoff sim` runs of the `lane` bench on one core of this machine (schematic) while other simulations loaded it, which moves the CPU seconds of a run by about 10 %.
 

@@ -314,6 +314,8 @@ Wider switches were tried and set back. With W4 nfets and W0.42 pfets the pole m
 | nfet W1, pfet W1 | 0.962 | 0.872 | 0.911 | 0.725 |
 | nfet W4, pfet W0.42 | 0.996 | 0.990 | 0.993 | 0.979 |
 
+On the W1 switches with the paths taken at the detector inputs and the lower gain, `make review_r10` (tt, schematic, settled operating point, from the `model` run of the merged blocks: balance code 15, DAC 61, gain 1, trim 5) decided up at codes 13, 14 and 15 with +15.2, +13.7 and +12.4 mV over decision 1. The model says up at all three with +34.2, +24.1 and +13.7 mV, so the sign agrees. The plate difference falls by 1.4 mV a code on transistors against 10.2 mV in the model, as in the earlier runs, and that difference is not explained. Because the balance sits on the top code, the run brackets no flip. The three lanes took 5024 CPU seconds, with the sign-off running beside them.
+
 On transistors the wide switches failed. `make review_r10` (tt, schematic, settled operating point) decided up at codes 13 and 14 with +352.7 and +349.4 mV over decision 1, against +19.4 and +6.8 mV in the model, and the lane at code 15 was stopped. The adaptation path alone fed with the lane's postamplifier output at code 14 (`tools/balance_trace.py --settled --drive`, tt, schematic) kept both paths' powers at the detector inputs within 1.3 % of the filter outputs. The common mode of the low-pass outputs, however, sat 0.68 to 0.78 mV above that of the band outputs, and the plate currents differed by about 120 nA. Each detector's reference pair takes its inputs' common mode averaged over both swap states, so a common-mode difference that follows the path is not chopped. With W1 switches a trace fed with the model's output at code 15 gave −60.5 and −76.9 µV, and the larger gap most likely comes from the wider switches' channel charge, which reaches the 160 kΩ output bias at every swap. The pole can only be moved once the two paths are held at one common mode at the detector inputs.
 
 The 10 m rows at ss are listed with these two attempts, the gain alone and the wider switches. A third, which holds both paths at one common mode at the detector inputs (for example half-size dummy switches that take back the channel charge, or a lower output bias resistance) before the switches are widened, has not been made.
