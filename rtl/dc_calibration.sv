@@ -41,13 +41,35 @@ module dc_calibration #(
   logic [7:0]  crossing_low;
   logic        bottom_high, bottom_low;
   logic        top_high, top_low;
+  logic [8:0]  bottom_ones;
+  logic [8:0]  kept_ones, refused_ones;
+  logic [8:0]  high_kept_ones, high_refused_ones;
 
   logic [4:0]  word_ones;
   logic [8:0]  ones_total;
   logic        probe_end;
   logic [7:0]  trial;
-  logic [8:0]  center_sum;
+  logic        high_passed, low_passed;
+  logic [3:0]  fraction_high, fraction_low;
+  logic [11:0] position_high, position_low;
+  logic [12:0] center_sum;
   logic        found_both;
+
+  // Interpolate from the kept code towards the refused one, in eighths of a code.
+  // Rounding half up is done by counting the j in 1 to 8 with (2j - 1)(kept - refused) <= 16(kept - level),
+  // which needs no divider.
+  function automatic logic [3:0] eighths(input logic [8:0] kept, input logic [8:0] refused,
+                                         input logic [8:0] level);
+    logic [12:0] step, excess;
+    eighths = '0;
+    if (kept >= level && refused < level) begin
+      step   = 13'(kept - refused);
+      excess = 13'(kept - level) << 4;
+      for (int j = 1; j <= 8; j++)
+        if (13'(2 * j - 1) * step <= excess)
+          eighths = eighths + 4'd1;
+    end
+  endfunction
 
   // Count ones in the word
   always_comb begin
@@ -56,33 +78,50 @@ module dc_calibration #(
       word_ones = word_ones + word[i];
   end
 
-  assign ones_total = (word_count >= SETTLE_WORDS) ? ones + word_ones : ones;
-  assign probe_end  = (word_count == PROBE_WORDS - 1);
-  assign trial      = result | (8'd1 << bit_index);
-  assign center_sum = crossing_high + crossing_low + 9'd1;
+  assign ones_total  = (word_count >= SETTLE_WORDS) ? ones + word_ones : ones;
+  assign probe_end   = (word_count == PROBE_WORDS - 1);
+  assign trial       = result | (8'd1 << bit_index);
+  assign high_passed = (ones_total >= ONES_HIGH);
+  assign low_passed  = (ones_total >= ONES_LOW);
+
+  // Place both crossings in eighths of a code. A crossing at code 255 has no refused code above it,
+  // so it keeps no fraction.
+  assign fraction_high = (crossing_high == 8'd255) ? 4'd0
+                                                   : eighths(high_kept_ones, high_refused_ones, 9'(ONES_HIGH));
+  assign fraction_low  = (crossing_low == 8'd255) ? 4'd0 : eighths(kept_ones, refused_ones, 9'(ONES_LOW));
+  assign position_high = {1'b0, crossing_high, 3'b000} + 12'(fraction_high);
+  assign position_low  = {1'b0, crossing_low, 3'b000} + 12'(fraction_low);
+
+  // Round the midpoint to a code. The sum stays under 4096 because only a crossing below 255 has a fraction.
+  assign center_sum = position_high + position_low + 13'd8;
 
   // A level is crossed only if the bottom probe is above it and the top probe below it
   assign found_both = bottom_high && !top_high && bottom_low && !top_low;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase         <= IDLE;
-      word_count    <= '0;
-      ones          <= '0;
-      bit_index     <= '0;
-      result        <= '0;
-      crossing_high <= '0;
-      crossing_low  <= '0;
-      bottom_high   <= 1'b0;
-      bottom_low    <= 1'b0;
-      top_high      <= 1'b0;
-      top_low       <= 1'b0;
-      dac           <= 8'd32;
-      done          <= 1'b0;
-      light         <= 1'b0;
-      failed        <= 1'b0;
-      spread        <= '0;
-      window_ones   <= '0;
+      phase             <= IDLE;
+      word_count        <= '0;
+      ones              <= '0;
+      bit_index         <= '0;
+      result            <= '0;
+      crossing_high     <= '0;
+      crossing_low      <= '0;
+      bottom_high       <= 1'b0;
+      bottom_low        <= 1'b0;
+      top_high          <= 1'b0;
+      top_low           <= 1'b0;
+      bottom_ones       <= '0;
+      kept_ones         <= '0;
+      refused_ones      <= '0;
+      high_kept_ones    <= '0;
+      high_refused_ones <= '0;
+      dac               <= 8'd32;
+      done              <= 1'b0;
+      light             <= 1'b0;
+      failed            <= 1'b0;
+      spread            <= '0;
+      window_ones       <= '0;
     end else begin
       done <= 1'b0;
 
@@ -106,7 +145,7 @@ module dc_calibration #(
               spread <= crossing_low - crossing_high;
             else
               spread <= '0;
-            dac    <= center_sum[8:1];
+            dac    <= center_sum[11:4];
             failed <= !found_both;
             light  <= found_both && (crossing_low >= crossing_high + LIGHT_SPREAD);
             done   <= 1'b1;
@@ -122,47 +161,62 @@ module dc_calibration #(
 
               case (phase)
                 PROBE_BOTTOM: begin
-                  bottom_high <= (ones_total >= ONES_HIGH);
-                  bottom_low  <= (ones_total >= ONES_LOW);
+                  bottom_high <= high_passed;
+                  bottom_low  <= low_passed;
+                  bottom_ones <= ones_total;
                   phase       <= PROBE_TOP;
                   dac         <= 8'd255;
                 end
 
                 PROBE_TOP: begin
-                  top_high  <= (ones_total >= ONES_HIGH);
-                  top_low   <= (ones_total >= ONES_LOW);
+                  top_high  <= high_passed;
+                  top_low   <= low_passed;
                   phase     <= SEARCH_HIGH;
                   result    <= '0;
                   bit_index <= 3'd7;
                   dac       <= 8'd128;
+                  kept_ones <= bottom_ones;
                 end
 
-                // Keep the largest code whose ones density is still at or above 75 %
+                // Keep the largest code whose ones density is still at or above 75 %.
+                // The code above the kept one is always the last refused trial (none at 255), so its count
+                // needs no extra probe.
                 SEARCH_HIGH: begin
-                  if (ones_total >= ONES_HIGH)
-                    result <= trial;
+                  if (high_passed) begin
+                    result    <= trial;
+                    kept_ones <= ones_total;
+                  end else begin
+                    refused_ones <= ones_total;
+                  end
                   if (bit_index == 0) begin
-                    crossing_high <= (ones_total >= ONES_HIGH) ? trial : result;
-                    phase         <= SEARCH_LOW;
-                    result        <= '0;
-                    bit_index     <= 3'd7;
-                    dac           <= 8'd128;
+                    crossing_high     <= high_passed ? trial : result;
+                    high_kept_ones    <= high_passed ? ones_total : kept_ones;
+                    high_refused_ones <= high_passed ? refused_ones : ones_total;
+                    kept_ones         <= bottom_ones;
+                    phase             <= SEARCH_LOW;
+                    result            <= '0;
+                    bit_index         <= 3'd7;
+                    dac               <= 8'd128;
                   end else begin
                     bit_index <= bit_index - 3'd1;
-                    dac       <= ((ones_total >= ONES_HIGH) ? trial : result) | (8'd1 << (bit_index - 3'd1));
+                    dac       <= (high_passed ? trial : result) | (8'd1 << (bit_index - 3'd1));
                   end
                 end
 
                 // Same search at 25 %
                 SEARCH_LOW: begin
-                  if (ones_total >= ONES_LOW)
-                    result <= trial;
+                  if (low_passed) begin
+                    result    <= trial;
+                    kept_ones <= ones_total;
+                  end else begin
+                    refused_ones <= ones_total;
+                  end
                   if (bit_index == 0) begin
-                    crossing_low <= (ones_total >= ONES_LOW) ? trial : result;
+                    crossing_low <= low_passed ? trial : result;
                     phase        <= FINISH;
                   end else begin
                     bit_index <= bit_index - 3'd1;
-                    dac       <= ((ones_total >= ONES_LOW) ? trial : result) | (8'd1 << (bit_index - 3'd1));
+                    dac       <= (low_passed ? trial : result) | (8'd1 << (bit_index - 3'd1));
                   end
                 end
 

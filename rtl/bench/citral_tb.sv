@@ -251,6 +251,103 @@ module citral_tb;
                           dac, center, gain, no_light, cal_failed));
   endtask
 
+  // Ones of a 256-bit calibration window at every DAC code, least and most over the PRBS7 phases
+  int window_least [256];
+  int window_most [256];
+
+  task automatic window_counts();
+    logic [6:0] lfsr;
+    logic [8:0] history;
+    bit         pattern [136];
+    bit         above [127];
+    int         period_ones, pair;
+
+    lfsr = 7'h7f;
+    for (int i = 0; i < 136; i++) begin
+      pattern[i] = lfsr[6] ^ lfsr[5];
+      lfsr       = {lfsr[5:0], pattern[i]};
+    end
+
+    for (int level = 0; level < 256; level++) begin
+      period_ones = 0;
+      for (int i = 0; i < 127; i++) begin
+        for (int k = 0; k < 9; k++)
+          history[k] = pattern[i + 8 - k];
+        above[i]     = model.decide(history, level[7:0], 4'd0);
+        period_ones += above[i];
+      end
+
+      // Add the two bits that a window holds beyond two whole periods
+      window_least[level] = 256;
+      window_most[level]  = 0;
+      for (int i = 0; i < 127; i++) begin
+        pair = 2 * period_ones + above[i] + above[(i + 1) % 127];
+        if (pair < window_least[level]) window_least[level] = pair;
+        if (pair > window_most[level]) window_most[level] = pair;
+      end
+    end
+  endtask
+
+  // Eighths of a code past the kept code, rounded half up
+  function automatic int rule_eighths(input int kept_ones, input int refused_ones, input int level);
+    return (16 * (kept_ones - level) + kept_ones - refused_ones) / (2 * (kept_ones - refused_ones));
+  endfunction
+
+  // Crossing of one ones level by the interpolation rule, with its fraction over the window phases.
+  // A code whose count can fall on either side of the level makes the case unclear.
+  task automatic rule_crossing(input int level, output int kept, output int least, output int most,
+                               output bit clear);
+    kept  = -1;
+    clear = 1;
+    for (int code = 0; code < 256; code++) begin
+      if (window_least[code] < level && window_most[code] >= level)
+        clear = 0;
+      if (window_least[code] >= level)
+        kept = code;
+    end
+    least = 0;
+    most  = 0;
+    if (kept < 0)
+      clear = 0;
+    else if (kept < 255) begin
+      least = rule_eighths(window_least[kept], window_least[kept + 1], level);
+      most  = rule_eighths(window_most[kept], window_most[kept + 1], level);
+    end
+  endtask
+
+  // Calibration on the graded table, where the DAC must be the interpolation rule's code. The case is
+  // built so that mirroring each fraction (8 - F) moves the code, which checks the order of the two codes.
+  task automatic graded_case(input string name, input int offset_na, input bit nearer_above);
+    int high_code, high_least, high_most, low_code, low_least, low_most;
+    int dac_least, dac_most, mirrored_least, mirrored_most, integer_code;
+    bit high_clear, low_clear, ordered, ok;
+
+    start_case("tables_graded.txt", 0, offset_na, 1);
+    window_counts();
+    rule_crossing(192, high_code, high_least, high_most, high_clear);
+    rule_crossing(64, low_code, low_least, low_most, low_clear);
+
+    // Code from the rule, and from the same crossings with each fraction mirrored
+    dac_least      = (8 * (high_code + low_code) + high_least + low_least + 8) / 16;
+    dac_most       = (8 * (high_code + low_code) + high_most + low_most + 8) / 16;
+    mirrored_least = (8 * (high_code + low_code) + 16 - high_most - low_most + 8) / 16;
+    mirrored_most  = (8 * (high_code + low_code) + 16 - high_least - low_least + 8) / 16;
+    integer_code   = (high_code + low_code + 1) / 2;
+    ordered        = nearer_above ? (high_least >= 5 && low_least >= 5) : (high_most <= 3 && low_most <= 3);
+
+    run_to_state(STATE_ADAPT, 4000);
+    ok = high_clear && low_clear && ordered && dac_least == dac_most &&
+         (dac_least < mirrored_least || dac_least > mirrored_most) &&
+         dac == dac_least && gain == 1 && !no_light && !cal_failed;
+    check(ok, name, $sformatf({"dac %0d, rule %0d to %0d, mirrored %0d to %0d, integer midpoint %0d, ",
+                               "crossings %0d + %0d..%0d/8 and %0d + %0d..%0d/8 (logic %0d/8 and %0d/8), ",
+                               "clear %0d%0d, gain %0d, flags %b"},
+                              dac, dac_least, dac_most, mirrored_least, mirrored_most, integer_code,
+                              high_code, high_least, high_most, low_code, low_least, low_most,
+                              dut.calibration.position_high, dut.calibration.position_low,
+                              high_clear, low_clear, gain, {no_light, cal_failed}));
+  endtask
+
   function automatic int unknown_count();
     int count = 0;
     for (int i = 0; i < OUTPUT_COUNT; i++)
@@ -369,6 +466,11 @@ module citral_tb;
     calibration_case("calibration_10m_-40uA", "tables_10m.txt", -40000, 0);
     calibration_case("calibration_50m_40uA", "tables_50m.txt", 40000, 1);
     calibration_case("calibration_50m_-40uA", "tables_50m.txt", -40000, 1);
+
+    // Graded counts around both crossings
+    $display("case calibration with interpolated crossings");
+    graded_case("calibration_graded_nearer_above", 1325, 1);
+    graded_case("calibration_graded_nearer_below", 325, 0);
 
     // One crossing only
     $display("case calibration that cannot succeed");
