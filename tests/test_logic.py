@@ -17,6 +17,7 @@ import train  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 TABLE_50M = CASES / "tables_50m.txt"
 TABLE_HALF = CASES / "tables_50m_625.txt"
+TABLE_GRADED = CASES / "tables_graded.txt"
 
 
 @pytest.fixture(scope="module")
@@ -186,3 +187,75 @@ def test_settle_figures_of_a_run_that_stops_outside_the_band():
     assert inside["bringup_words"] == 2600
     assert train.settle_figures(trace, 15, -1, 12288)["settle_words"] == 12289
 
+
+
+def _window_bounds(table, offset_na):
+    """Least and most ones of a 256-bit PRBS7 window at every DAC code, as the stand-in decides at code 0."""
+    state, pattern = 0x7F, []
+    for _ in range(127 + 8):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        pattern.append(bit)
+    levels = [table["low_na"] + sum(table["cursor"][(0, tap)] * pattern[i + 6 - tap] for tap in train.TAPS)
+              for i in range(127)]
+    bounds = []
+    for code in range(256):
+        threshold = table["dac_step_na"] * code - 64000 + table["offset_na"] + offset_na
+        above = [level > threshold for level in levels]
+        pairs = [2 * sum(above) + above[i] + above[(i + 1) % 127] for i in range(127)]
+        bounds.append((min(pairs), max(pairs)))
+    return bounds
+
+
+def _rule_dac(table, offset_na):
+    """DAC code of the interpolation rule, with both crossings as (code, least and most eighths)."""
+    bounds = _window_bounds(table, offset_na)
+    crossings = []
+    for level in (192, 64):
+        assert not any(least < level <= most for least, most in bounds), "a count straddles the level"
+        kept = max(code for code, (least, _) in enumerate(bounds) if least >= level)
+        eighths = [(16 * (bounds[kept][side] - level) + bounds[kept][side] - bounds[kept + 1][side])
+                   // (2 * (bounds[kept][side] - bounds[kept + 1][side])) for side in (0, 1)]
+        crossings.append((kept, *eighths))
+    (high, high_least, high_most), (low, low_least, low_most) = crossings
+    least = (8 * (high + low) + high_least + low_least + 8) // 16
+    most = (8 * (high + low) + high_most + low_most + 8) // 16
+    assert least == most, "the window phases leave the code open"
+    return {"dac": least, "crossings": crossings, "integer": (high + low + 1) // 2}
+
+
+def test_interpolation_arithmetic(tmp_path):
+    binary = tmp_path / "eighths_tb.vvp"
+    print("compiling the interpolation bench", flush=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "dc_calibration.sv"),
+                    str(ROOT / "rtl" / "bench" / "eighths_tb.sv")], check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    figures = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            figures[fields[0]] = int(fields[2])
+    print(f"checked {figures.get('checked')}, wrong {figures.get('wrong')}", flush=True)
+    # every kept count from the level to 256 against every refused count below it, at 25 % and 75 %
+    assert figures["checked"] == 65 * 192 + 193 * 64 + 98
+    assert figures["wrong"] == 0
+
+
+def test_rule_on_the_graded_table():
+    table = train.read_table(TABLE_GRADED)
+    above = _rule_dac(table, 1325)
+    assert above["crossings"] == [(43, 5, 6), (63, 5, 6)]
+    assert (above["dac"], above["integer"]) == (54, 53)
+    below = _rule_dac(table, 325)
+    assert below["crossings"] == [(44, 1, 2), (64, 1, 2)]
+    assert (below["dac"], below["integer"]) == (54, 54)
+
+
+def test_training_lands_on_the_interpolated_code(tmp_path):
+    table = train.read_table(TABLE_GRADED)
+    for offset_na in (1325, 325):
+        expected = _rule_dac(table, offset_na)["dac"]
+        result = train.train(TABLE_GRADED, tmp_path / str(offset_na), offset_na=offset_na)
+        print(f"offset {offset_na} nA: dac {result['dac']}, rule {expected}", flush=True)
+        assert result["dac"] == expected
+        assert not result["cal_failed"] and not result["no_light"]
