@@ -109,11 +109,17 @@ The trim is a successive approximation on `rc_timer`, whose ramp time grows with
 
 ## DC calibration
 
-The CTLE is held at code 0 while the DAC is calibrated, because at 10 m the overshoot of a mid-range code spreads the one levels past the top of the DAC at ss. Each probe sets the DAC, lets 6 words pass for the change to reach the word register, and counts the ones of the next 16 words (256 bits). The 6-word wait covers the transistor lane's measured latency of up to 3.5 words and the testbench's 4 words. The DAC is first probed at codes 0 and 255. Two binary searches then find the highest code whose count is at least 192 (75 %) and the highest code whose count is at least 64 (25 %). A calibration takes about 400 words.
+The CTLE is held at code 0 while the DAC is calibrated, because at 10 m the overshoot of a mid-range code spreads the one levels past the top of the DAC at ss. Each probe sets the DAC, lets 6 words pass for the change to reach the word register, and counts the ones of the next 16 words (256 bits). The 6-word wait covers the transistor lane's measured latency of up to 3.5 words and the testbench's 4 words. The DAC is first probed at codes 0 and 255. Two binary searches then find c, the highest code whose count n(c) is at least 192 (75 %), and the highest code whose count is at least 64 (25 %). A calibration takes about 400 words.
+
+A noise-free slicer reads a one at one code and a zero at the next, so the whole codes alone cannot show which of two codes is nearer a crossing. The data's spread of levels makes the counts of the codes around each crossing graded, and the calibration interpolates each crossing between c and c + 1 from them. For a level T (192 or 64) the crossing in eighths of a code is X = 8c + F, with
+
+F = floor((16 (n(c) − T) + n(c) − n(c+1)) / (2 (n(c) − n(c+1)))),
+
+which is the fraction (n(c) − T) / (n(c) − n(c+1)) rounded half up to eighths (0 to 8). The logic gets F without a divider, as the number of j from 1 to 8 with (2j − 1)(n(c) − n(c+1)) ≤ 16 (n(c) − T). Code c + 1 is always the last trial that the search refused, so its count needs no extra probe. A crossing at code 255 has no code above it and keeps F = 0. The DAC is set to floor((X_high + X_low + 8) / 16), the midpoint of the two interpolated crossings rounded to the nearest code, halves up. `SPREAD`, the light decision and the gain choice use the whole codes c, as before the interpolation.
 
 | Result | Condition | Action |
 |---|---|---|
-| light | both levels crossed and the spread is at least 8 codes | DAC set halfway between the two crossings, rounded up |
+| light | both levels crossed and the spread is at least 8 codes | DAC set to the midpoint of the interpolated crossings |
 | no light | both levels crossed, spread under 8 codes, first calibration only | retried every 1024 words |
 | failed | one level or neither is crossed between codes 0 and 255 | `cal_failed` raised, retried every 1024 words |
 
@@ -189,13 +195,14 @@ A table is a text file of records, one a line, and `#` starts a comment. Every r
 | `optimum` | eye-height optimum code |
 | `spread_codes` | calibration spread that the model expects |
 
-The tables in `tests/cases/` are hand-made test inputs. The model writes tables in the same format for each run.
+The tables in `tests/cases/` are hand-made test inputs. The model writes tables in the same format for each run. In the graded table (`tables_graded.txt`) the cursors at code 0 beside the main one are binary weights of 250 nA, so the PRBS7 levels are spaced evenly, eight to a DAC step, and the count of a window falls by about 16 a code around both crossings. A window of 256 bits holds two PRBS7 periods and two more bits, so the count at one code can differ by up to 2 from probe to probe, and the case requires that the rule give the same code at every phase.
 
 | Case | Pass condition |
 |---|---|
 | reset | every output known, `en` low, `int_rst` high, `rc_start` low, code 0, no flag |
 | bring-up, 10 and 50 m, PRBS7 and random | trim equal to the search's pick and within one word period of the nearest ramp, DAC within one code of the crossings' midpoint (PRBS7), expected gain, locked, code within one of the optimum, under 4096 words from the adaptation start, no flag |
 | calibration, 10 and 50 m, offsets of ±40 µA | DAC within one code of the midpoint, expected gain, no flag |
+| calibration with interpolated crossings, graded table, offsets of 1325 and 325 nA | DAC equal to the code of the interpolation rule, computed in the testbench from the table over every phase of the 256-bit window, both crossings nearer the code above (1325 nA) or nearer the code below (325 nA), a different code with each fraction mirrored (8 − F), expected gain, no flag |
 | one-sided table | `cal_failed` raised, `no_light` and `adapt_timeout` low, not locked |
 | no light | `no_light` raised 16384 ± 2 words after the calibration step began and not before, `adapt_timeout` low |
 | light lost after lock | `locked` falls and the calibration restarts within 400 words, `no_light` 16384 ± 2 words later, relock when the light returns |
@@ -223,5 +230,7 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | `adapt_words_10m`, `adapt_words_50m` | the same from the adaptation start |
 | `adapt_timeout_words` | words from the adaptation start to `adapt_timeout` |
 | `bits` | bits generated by the stand-in |
+
+The unit tests also run `rtl/bench/eighths_tb.sv`, which compares the logic's interpolation with the divided formula for every kept count from T to 256 and every refused count below T, at both levels, and train the logic on the graded table at both offsets against the same rule computed in Python.
 
 Word counts start at reset release. `tools/train.py` runs the same stand-in in `rtl/bench/train_tb.sv` for at most 12288 words, which reaches the adaptation time-out, and ends 256 words after lock. It returns the codes, the flags and the code trace. Its `settle_words` counts from the adaptation start and `bringup_words` from reset release. With `stop_after_trim=True` the run ends once the trim is done. A 625 Mb/s table makes it select half rate during the start wait.
