@@ -29,6 +29,7 @@ module dc_calibration #(
     PROBE_TOP,
     SEARCH_HIGH,
     SEARCH_LOW,
+    INTERPOLATE,
     FINISH
   } phase_t;
 
@@ -44,32 +45,20 @@ module dc_calibration #(
   logic [8:0]  bottom_ones;
   logic [8:0]  kept_ones, refused_ones;
   logic [8:0]  high_kept_ones, high_refused_ones;
+  logic [3:0]  fraction_high, fraction_low;
+  logic [12:0] bound_high, bound_low;
 
   logic [4:0]  word_ones;
   logic [8:0]  ones_total;
   logic        probe_end;
   logic [7:0]  trial;
   logic        high_passed, low_passed;
-  logic [3:0]  fraction_high, fraction_low;
+  logic        graded_high, graded_low;
+  logic [8:0]  step_high, step_low;
+  logic [12:0] excess_high, excess_low;
   logic [11:0] position_high, position_low;
   logic [12:0] center_sum;
   logic        found_both;
-
-  // Interpolate from the kept code towards the refused one, in eighths of a code.
-  // Rounding half up is done by counting the j in 1 to 8 with (2j - 1)(kept - refused) <= 16(kept - level),
-  // which needs no divider.
-  function automatic logic [3:0] eighths(input logic [8:0] kept, input logic [8:0] refused,
-                                         input logic [8:0] level);
-    logic [12:0] step, excess;
-    eighths = '0;
-    if (kept >= level && refused < level) begin
-      step   = 13'(kept - refused);
-      excess = 13'(kept - level) << 4;
-      for (int j = 1; j <= 8; j++)
-        if (13'(2 * j - 1) * step <= excess)
-          eighths = eighths + 4'd1;
-    end
-  endfunction
 
   // Count ones in the word
   always_comb begin
@@ -84,11 +73,16 @@ module dc_calibration #(
   assign high_passed = (ones_total >= ONES_HIGH);
   assign low_passed  = (ones_total >= ONES_LOW);
 
-  // Place both crossings in eighths of a code. A crossing at code 255 has no refused code above it,
-  // so it keeps no fraction.
-  assign fraction_high = (crossing_high == 8'd255) ? 4'd0
-                                                   : eighths(high_kept_ones, high_refused_ones, 9'(ONES_HIGH));
-  assign fraction_low  = (crossing_low == 8'd255) ? 4'd0 : eighths(kept_ones, refused_ones, 9'(ONES_LOW));
+  // Compare the counts around each crossing with its level. A crossing at code 255 has no refused code
+  // above it, so it keeps no fraction.
+  assign graded_high = (crossing_high != 8'd255) && (high_kept_ones >= ONES_HIGH) && (high_refused_ones < ONES_HIGH);
+  assign graded_low  = (crossing_low != 8'd255) && (kept_ones >= ONES_LOW) && (refused_ones < ONES_LOW);
+  assign step_high   = high_kept_ones - high_refused_ones;
+  assign step_low    = kept_ones - refused_ones;
+  assign excess_high = 13'(high_kept_ones - 9'(ONES_HIGH)) << 4;
+  assign excess_low  = 13'(kept_ones - 9'(ONES_LOW)) << 4;
+
+  // Place both crossings in eighths of a code
   assign position_high = {1'b0, crossing_high, 3'b000} + 12'(fraction_high);
   assign position_low  = {1'b0, crossing_low, 3'b000} + 12'(fraction_low);
 
@@ -116,6 +110,10 @@ module dc_calibration #(
       refused_ones      <= '0;
       high_kept_ones    <= '0;
       high_refused_ones <= '0;
+      fraction_high     <= '0;
+      fraction_low      <= '0;
+      bound_high        <= '0;
+      bound_low         <= '0;
       dac               <= 8'd32;
       done              <= 1'b0;
       light             <= 1'b0;
@@ -139,6 +137,27 @@ module dc_calibration #(
       end else begin
         case (phase)
           IDLE: ;
+
+          // Round each fraction half up to eighths without a divider. Step j (1 to 8) counts an eighth
+          // when (2j - 1)(kept - refused) <= 16(kept - level), one step a word after a word of loading.
+          INTERPOLATE: begin
+            word_count <= word_count + 5'd1;
+            if (word_count == 0) begin
+              fraction_high <= '0;
+              fraction_low  <= '0;
+              bound_high    <= 13'(step_high);
+              bound_low     <= 13'(step_low);
+            end else begin
+              if (graded_high && bound_high <= excess_high)
+                fraction_high <= fraction_high + 4'd1;
+              if (graded_low && bound_low <= excess_low)
+                fraction_low <= fraction_low + 4'd1;
+              bound_high <= bound_high + {3'b000, step_high, 1'b0};
+              bound_low  <= bound_low + {3'b000, step_low, 1'b0};
+              if (word_count == 5'd8)
+                phase <= FINISH;
+            end
+          end
 
           FINISH: begin
             if (crossing_low > crossing_high)
@@ -213,7 +232,7 @@ module dc_calibration #(
                   end
                   if (bit_index == 0) begin
                     crossing_low <= low_passed ? trial : result;
-                    phase        <= FINISH;
+                    phase        <= INTERPOLATE;
                   end else begin
                     bit_index <= bit_index - 3'd1;
                     dac       <= (low_passed ? trial : result) | (8'd1 << (bit_index - 3'd1));

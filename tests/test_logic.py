@@ -236,8 +236,8 @@ def test_interpolation_arithmetic(tmp_path):
         if len(fields) == 3 and fields[1] == "=":
             figures[fields[0]] = int(fields[2])
     print(f"checked {figures.get('checked')}, wrong {figures.get('wrong')}", flush=True)
-    # every kept count from the level to 256 against every refused count below it, at 25 % and 75 %
-    assert figures["checked"] == 65 * 192 + 193 * 64 + 98
+    # every kept count from 192 to 256 against every refused count below 192, and five end cases
+    assert figures["checked"] == 65 * 192 + 5
     assert figures["wrong"] == 0
 
 

@@ -234,7 +234,7 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Second calibration read no light at 50 m.** At code 0 the hand-made 50 m table gives a spread of 9 codes between the 25 % and 75 % crossings, against the no-light threshold of 8. With random data the second calibration, at the chosen gain, read a spread under 8 once and waited 1024 words for its retry, which put the settle from reset release at 4156 words. The DAC sits at the TIA input, so the gain does not change the spread, and only the first calibration now judges the light. The second one retries only when a crossing is missing. The same case now settles 2334 words after reset release. The spread at code 0 of the model's 50 m tables still sets how close the first calibration comes to the threshold.
 
-**Crossings quantized to a code.** The calibration set the DAC halfway between the last codes whose ones counts reached 75 % and 25 %, which takes each crossing to lie half a code above its kept code. A noise-free slicer cannot show which of two codes is nearer, so the DAC could sit almost a whole step from the midpoint of the true crossings. The calibration now interpolates each crossing in eighths of a code from the counts at the kept code and the code above it, and rounds the midpoint of the two, which leaves at most about half a step. On the graded table with 1325 nA of threshold offset, the logic bench (RTL in Icarus) places the crossings at 43 and six eighths and at 63 and five eighths, and sets code 54, where the whole-code midpoint is 53.
+**Crossings quantized to a code.** The calibration set the DAC halfway between the last codes whose ones counts reached 75 % and 25 %, which takes each crossing to lie half a code above its kept code. A noise-free slicer cannot show which of two codes is nearer, so the DAC could sit almost a whole step from the midpoint of the true crossings. The calibration now interpolates each crossing in eighths of a code from the counts at the kept code and the code above it, and rounds the midpoint of the two, which leaves at most about half a step. On the graded table with 1325 nA of threshold offset, the logic bench (RTL in Icarus) places both crossings six eighths above codes 43 and 63, and sets code 54, where the whole-code midpoint is 53.
 
 ## Model and lane
 
