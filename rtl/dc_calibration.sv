@@ -75,16 +75,17 @@ module dc_calibration #(
 
   // Compare the counts around each crossing with its level. A crossing at code 255 has no refused code
   // above it, so it keeps no fraction.
-  assign graded_high = (crossing_high != 8'd255) && (high_kept_ones >= ONES_HIGH) && (high_refused_ones < ONES_HIGH);
+  assign graded_high = (crossing_high != 8'd255) && (high_kept_ones >= ONES_HIGH) &&
+                       (high_refused_ones < ONES_HIGH);
   assign graded_low  = (crossing_low != 8'd255) && (kept_ones >= ONES_LOW) && (refused_ones < ONES_LOW);
   assign step_high   = high_kept_ones - high_refused_ones;
   assign step_low    = kept_ones - refused_ones;
-  assign excess_high = 13'(high_kept_ones - 9'(ONES_HIGH)) << 4;
-  assign excess_low  = 13'(kept_ones - 9'(ONES_LOW)) << 4;
+  assign excess_high = {high_kept_ones - 9'(ONES_HIGH), 4'b0000};
+  assign excess_low  = {kept_ones - 9'(ONES_LOW), 4'b0000};
 
   // Place both crossings in eighths of a code
-  assign position_high = {1'b0, crossing_high, 3'b000} + 12'(fraction_high);
-  assign position_low  = {1'b0, crossing_low, 3'b000} + 12'(fraction_low);
+  assign position_high = {1'b0, crossing_high, 3'b000} + {8'b0, fraction_high};
+  assign position_low  = {1'b0, crossing_low, 3'b000} + {8'b0, fraction_low};
 
   // Round the midpoint to a code. The sum stays under 4096 because only a crossing below 255 has a fraction.
   assign center_sum = position_high + position_low + 13'd8;
@@ -145,8 +146,8 @@ module dc_calibration #(
             if (word_count == 0) begin
               fraction_high <= '0;
               fraction_low  <= '0;
-              bound_high    <= 13'(step_high);
-              bound_low     <= 13'(step_low);
+              bound_high    <= {4'b0000, step_high};
+              bound_low     <= {4'b0000, step_low};
             end else begin
               if (graded_high && bound_high <= excess_high)
                 fraction_high <= fraction_high + 4'd1;
