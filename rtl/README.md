@@ -115,7 +115,7 @@ A noise-free slicer reads a one at one code and a zero at the next, so the whole
 
 F = floor((16 (n(c) − T) + n(c) − n(c+1)) / (2 (n(c) − n(c+1)))),
 
-which is the fraction (n(c) − T) / (n(c) − n(c+1)) rounded half up to eighths (0 to 8). The logic gets F without a divider, as the number of j from 1 to 8 with (2j − 1)(n(c) − n(c+1)) ≤ 16 (n(c) − T). It tests one j a word for both crossings at once, so the interpolation adds 9 words after the last probe. Code c + 1 is always the last trial that the search refused, so its count needs no extra probe. A crossing at code 255 has no code above it and keeps F = 0. The DAC is set to floor((X_high + X_low + 8) / 16), the midpoint of the two interpolated crossings rounded to the nearest code, halves up. `SPREAD`, the light decision and the gain choice use the whole codes c, as before the interpolation.
+which is the fraction (n(c) − T) / (n(c) − n(c+1)) rounded half up to eighths (0 to 8). The logic gets F without a divider, as the number of j from 1 to 8 with (2j − 1)(n(c) − n(c+1)) ≤ 16 (n(c) − T). It tests one j a word for both crossings at once, so the interpolation adds 9 words after the last probe. Code c + 1 is always the last trial that the search refused, so its count needs no extra probe. A crossing at code 255 has no code above it and keeps F = 0. The DAC is set to floor((X_high + X_low + 8) / 16), the midpoint of the two interpolated crossings rounded to the nearest code, halves up. `SPREAD`, the light decision and the gain choice use the whole codes c.
 
 | Result | Condition | Action |
 |---|---|---|
