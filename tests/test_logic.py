@@ -242,6 +242,7 @@ def test_interpolation_arithmetic(tmp_path):
 
 
 def test_rule_on_the_graded_table():
+    print("interpolation rule on the graded table at 1325 and 325 nA", flush=True)
     table = train.read_table(TABLE_GRADED)
     above = _rule_dac(table, 1325)
     assert above["crossings"] == [(43, 5, 6), (63, 5, 6)]
