@@ -98,7 +98,7 @@ def references(netlist_text):
 
     line = instance(netlist_text, "bias", "xbias",
                     {"rstb": "logic_high", "ib_filt": "ib_filt", "ib_det1": "ib_det1", "ib_det2": "ib_det2",
-                     "vdd": "vdd", "vss": "0"}, spare)
+                     "vdd": "vdda", "vss": "0"}, spare)
     return "\n".join([line] + loads)
 
 
@@ -122,18 +122,18 @@ def adaptation_path(netlist_text, lp=("common", "common"), band=("common", "comm
         f"vpost post 0 dc {POSTAMP_COMMON_V}",
         instance(netlist_text, "adapt_filter", "xfilter",
                  {"inp": "post", "inm": "post", "lpp": "lpp_idle", "lpm": "lpm_idle", "bandp": "bandp_idle",
-                  "bandm": "bandm_idle", "en": "en", "ib": "ib_filt", "vdd": "vdd", "vss": "0"},
+                  "bandm": "bandm_idle", "en": "en", "ib": "ib_filt", "vdd": "vdda", "vss": "0"},
                  logic_default),
         "ecommon common 0 xfilter.vbias 0 1",
         instance(netlist_text, "adapt_comparator", "xcompare",
                  {"lpp": lp[0], "lpm": lp[1], "bandp": band[0], "bandm": band[1],
                   "d1p": "d1p", "d1m": "d1m", "d2p": "d2p", "d2m": "d2m", "i1": "i1", "i2": "i2",
                   "det_swap": "det_swap", "int_rst": "int_rst", "strobe": "strobe", "out": "adapt_cmp",
-                  "vdd": "vdd", "vss": "0"}),
+                  "vdd": "vdda", "vss": "0"}),
         instance(netlist_text, "power_detector", "xdetector1",
-                 {"inp": "d1p", "inm": "d1m", "out": out1, "en": "en", "ib": "ib_det1", "vdd": "vdd", "vss": "0"}),
+                 {"inp": "d1p", "inm": "d1m", "out": out1, "en": "en", "ib": "ib_det1", "vdd": "vdda", "vss": "0"}),
         instance(netlist_text, "power_detector", "xdetector2",
-                 {"inp": "d2p", "inm": "d2m", "out": out2, "en": "en", "ib": "ib_det2", "vdd": "vdd", "vss": "0"}),
+                 {"inp": "d2p", "inm": "d2m", "out": out2, "en": "en", "ib": "ib_det2", "vdd": "vdda", "vss": "0"}),
     ])
 
 
@@ -177,7 +177,7 @@ def detector_sweep(setting, folder):
     vdd = float(setting["SIGNOFF_VDD"])
     netlist = netlist_of(setting)
     deck = [preamble(setting, "CITRAL detector sweep", lane=False),
-            f"vsupply vdd 0 dc {vdd}",
+            f"vsupa vdda 0 dc {vdd}",
             control(vdd, {"en": 1, "det_swap": 0, "int_rst": 1, "strobe": 0}),
             adaptation_path(netlist, lp=("plus", "minus"), out1="out1"),
             "vdiff plus common dc 0",
@@ -291,7 +291,7 @@ def plate_capacitance(setting, folder):
     inject = [sign * CAP_CURRENT_A * (-1 if level else 1) for level, sign in zip(swap_levels(decisions), signs)]
     source = stepped(inject, word_edges(decisions), 0.0)
     deck = [preamble(setting, "CITRAL plate capacitance", lane=False),
-            f"vsupply vdd 0 dc {vdd}",
+            f"vsupa vdda 0 dc {vdd}",
             control(vdd, {"en": 1, **control_waveforms(vdd, decisions)}),
             adaptation_path(netlist),
             # Inject where the detectors' outputs meet the comparator
@@ -434,7 +434,7 @@ def offset_deck(setting, header_path, netlist, levels, swaps):
         "CITRAL comparator offset",
         f".include {header_path}",
         f".include {setting['SIGNOFF_NETLIST']}",
-        f"vsupply vdd 0 dc {vdd}",
+        f"vsupa vdda 0 dc {vdd}",
         control(vdd, {"int_rst": 0, "strobe": pwl(strobe),
                       "det_swap": stepped([vdd * bool(swap) for swap in swaps], holds, vdd * bool(swaps[0]))}),
         # Leave out the filter and the detectors, which reach the plates only through the swap.
@@ -444,7 +444,7 @@ def offset_deck(setting, header_path, netlist, levels, swaps):
                  {"lpp": "inputs", "lpm": "inputs", "bandp": "inputs", "bandm": "inputs",
                   "d1p": "d1p", "d1m": "d1m", "d2p": "d2p", "d2m": "d2m", "i1": "i1", "i2": "i2",
                   "det_swap": "det_swap", "int_rst": "int_rst", "strobe": "strobe", "out": "adapt_cmp",
-                  "vdd": "vdd", "vss": "0"}),
+                  "vdd": "vdda", "vss": "0"}),
         f"idetector1 0 i1 dc {OFFSET_STANDING_A}",
         f"idetector2 0 i2 dc {OFFSET_STANDING_A}",
 

@@ -72,10 +72,15 @@ PLATE_DEVICES = {
 }
 LANE_PORTS = ("pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
               "gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half det_swap int_rst strobe adapt_cmp "
-              "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdd 0")
+              "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdda 0 vddd 0")
 
 # the logic's inputs on the demultiplexer outputs and word_clk
 OUTPUT_LOADS = "\n".join([f"cbyte{bit} byte{bit} 0 10f" for bit in range(8)] + ["cword word_clk 0 10f"])
+
+def supplies(vdd):
+    """The analog and the digital supply, each from its own source."""
+    return f"vsupa vdda 0 dc {vdd}\nvsupd vddd 0 dc {vdd}"
+
 
 def control_sources(vdd, levels):
     """Logic outputs into the lane, each through the 1 kOhm of a logic driver."""
@@ -112,7 +117,7 @@ def photodiode(source):
         "cphotodiode pd_die 0 3p",
         "lbond pd_die pd 1n",
         "xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
-        "xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
+        "xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
     ])
 
 
@@ -154,7 +159,7 @@ def chain_deck(setting, title, trim):
     levels = trim_levels(dac_for(average), ADAPT_CODE, 1, trim)
     return [preamble(setting, title),
             photodiode(f"iphoto 0 pd_die dc {average} ac 1"),
-            f"vsupply vdd 0 dc {vdd}",
+            supplies(vdd),
             f"vrstb rstb 0 dc {vdd}",
             "vclock clock_drive 0 dc 0",
             "rclock clock_drive clk_in 50",
@@ -182,7 +187,7 @@ def measure_chain(setting, folder, trim, full=True):
             # keep only the probed nodes, because 17 AC plots of the whole lane take gigabytes
             "save v(xlane.tia_out) v(xlane.rep_out) v(xlane.ctle_outp) v(xlane.ctle_outm) "
             "v(xlane.post_outp) v(xlane.post_outm) v(xlane.lpp) v(xlane.lpm) v(xlane.bandp) "
-            "v(xlane.bandm) v(xlane.d1p) v(xlane.d1m) v(xlane.d2p) v(xlane.d2m) i(vsupply) "
+            "v(xlane.bandm) v(xlane.d1p) v(xlane.d1m) v(xlane.d2p) v(xlane.d2m) i(vsupa) i(vsupd) "
             + " ".join(f"@{name}[id]" for name in PLATE_DEVICES.values())]
     probes = {
         "tia": "v(xlane.tia_out)-v(xlane.rep_out)",
@@ -222,7 +227,7 @@ def measure_chain(setting, folder, trim, full=True):
         deck += alter_bits("code", ADAPT_CODE, 4, vdd)
         deck += [f"alter iphoto dc = {average}", f"alter v_gain dc = {vdd}", "op",
                  "print v(xlane.ctle_outp) v(xlane.ctle_outm) v(xlane.post_outp) v(xlane.post_outm) "
-                 "i(vsupply)",
+                 "i(vsupa) i(vsupd)",
                  "print " + " ".join(f"@{device}[id]" for device in PLATE_DEVICES.values())]
     deck += [".endc", ".end", ""]
     log = spice("\n".join(deck), folder, "chain" if full else "filter")
@@ -355,7 +360,7 @@ def slicer_deck(setting, title, source, dac, trim, stop, step, measures):
     return "\n".join([
         preamble(setting, title),
         photodiode(source),
-        f"vsupply vdd 0 dc {vdd}",
+        supplies(vdd),
         f"vrstb rstb 0 dc {vdd}",
         f"vclock clock_drive 0 pulse(0 {vdd} {CLOCK_START - CLOCK_EDGE / 2} {CLOCK_EDGE} {CLOCK_EDGE} "
         f"{UI / 2 - CLOCK_EDGE} {UI})",
@@ -564,7 +569,7 @@ def measure_blocks(setting, work, trim, noise=True):
         "plate_mismatch_a": plate_mismatch_a(operating),
         "rc_trim": trim,
         "rc_ramps_s": list(ramps),
-        "supply_current_a": abs(operating["i(vsupply)"]),
+        "supply_current_a": abs(operating["i(vsupa)"]) + abs(operating["i(vsupd)"]),
         "dc_transfer": {
             str(length): {"photocurrent_a": current, "gain": gain, "code": ADAPT_CODE,
                           "dac_codes": list(codes),
@@ -696,10 +701,10 @@ def lane_run(setting, work, trained, result, scalars):
     stop = start + (total_bits + 2) * UI
     levels = trim_levels(codes["dac"], codes["code"], codes["gain"], codes["rc_trim"])
     save = ("v(xlane.post_outp) v(xlane.post_outm) v(byte0) v(byte1) v(byte2) v(byte3) v(byte4) "
-            "v(byte5) v(byte6) v(byte7) v(word_clk) v(xlane.clk_bit) v(clk_in) i(vsupply)")
+            "v(byte5) v(byte6) v(byte7) v(word_clk) v(xlane.clk_bit) v(clk_in) i(vsupa) i(vsupd)")
     deck = [preamble(setting, "CITRAL transistor lane"),
             photodiode(pwl_source(pwl)),
-            f"vsupply vdd 0 dc {vdd}",
+            supplies(vdd),
             f"vrstb rstb_drive 0 pwl(0 0 1n 0 1.1n {vdd})",
             "rrstb rstb_drive rstb 1k",
             f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} {CLOCK_EDGE} {CLOCK_EDGE} "
@@ -762,8 +767,9 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
     # latency and energy
     edges = [start + index * UI for index in range(len(bits))]
     latency = lane_measure.word_latency(captures, skip, comparison["offset"], edges, UI)
-    energy = lane_measure.energy_pj_per_bit(timebase, vectors["i(vsupply)"], vdd, BIT_RATE,
-                                            settle_time, timebase[-1])
+    energy = {name: lane_measure.energy_pj_per_bit(timebase, vectors[f"i({source})"], vdd, BIT_RATE,
+                                                   settle_time, timebase[-1])
+              for name, source in (("analog", "vsupa"), ("digital", "vsupd"))}
     lane_measure.plot_eye(timebase[window], vdiff[window], UI, start + delay + eye["centre_s"] - UI,
                           str(folder.parent.parent / "eye_50m.png"),
                           f"Slicer input, 50 m, {setting['SIGNOFF_CORNER']}, schematic")
@@ -774,7 +780,9 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
         "model_eye_mv": model_eye["eye_mv"],
         "eye_error_pct": eye_error,
         "latency_ui": latency,
-        "energy_pj_per_bit": energy,
+        "energy_pj_per_bit": energy["analog"] + energy["digital"],
+        "energy_analog_pj_per_bit": energy["analog"],
+        "energy_digital_pj_per_bit": energy["digital"],
         "sample_error_ui": abs(sample_error),
         "centre_error_ui": abs(centre_error),
         "bits_simulated": len(bits),

@@ -216,7 +216,7 @@ def lane_deck(setting, pwl, dac, code, gain, trim, clock_delay, decisions):
     return "\n".join([
         preamble(setting, "CITRAL lane balance decisions"),
         lane.photodiode(lane.pwl_source(pwl)),
-        f"vsupply vdd 0 dc {vdd}",
+        lane.supplies(vdd),
         *settled_reset(vdd),
         f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
         f"{UI / 2 - lane.CLOCK_EDGE} {UI})",
@@ -284,7 +284,7 @@ def lane_decisions(setting, work, code, trained, result, decisions=LANE_DECISION
 
 ADAPTATION_BLOCKS = ("xbias", "xfilter", "xtimer", "xcompare", "xdetector1", "xdetector2")
 ADAPTATION_PORTS = ("post_outp post_outm rstb en gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half "
-                    "det_swap int_rst strobe adapt_cmp vdd")
+                    "det_swap int_rst strobe adapt_cmp vdda")
 
 
 def adaptation_top(lane_text):
@@ -317,10 +317,10 @@ def adaptation_top(lane_text):
     if filter_line[1:3] != ["post_outp", "post_outm"]:
         raise BenchError("lane top level: the filter is not fed from the postamplifier")
     return "\n".join([
-        f".subckt rx_adaptation {ADAPTATION_PORTS} vss",
-        "rspare_dac ib_dac vss 10k",
-        "rspare_ctle ib_ctle vss 10k",
-        "rspare_post ib_post vss 10k",
+        f".subckt rx_adaptation {ADAPTATION_PORTS} vssa",
+        "rspare_dac ib_dac vssa 10k",
+        "rspare_ctle ib_ctle vssa 10k",
+        "rspare_post ib_post vssa 10k",
         *kept,
         ".ends rx_adaptation", ""])
 
@@ -364,7 +364,7 @@ def adaptation_deck(setting, header_path, top_path, drive, gain_trim, load, dc_o
         f".include {header_path}",
         f".include {setting['SIGNOFF_NETLIST']}",
         f".include {top_path}",
-        f"vsupply vdd 0 dc {vdd}",
+        f"vsupa vdda 0 dc {vdd}",
         *settled_reset(vdd),
         adapt_measure.control(vdd, levels),
         # Play back each postamplifier output with its DC share through a copy of its load

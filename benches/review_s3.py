@@ -66,7 +66,7 @@ def decision_deck(setting):
     for label, device in CASCODES.items():
         margins.append(f"let {label} = abs({device}[vds]) - abs({device}[vdsat])")
     deck = [preamble(setting, "CITRAL adaptation comparator decisions", lane=False),
-            f"vsupply vdd 0 dc {vdd}",
+            f"vsupa vdda 0 dc {vdd}",
             adapt_measure.control(vdd, {"en": 1, **adapt_measure.control_waveforms(vdd, len(DECISIONS))}),
             adapt_measure.adaptation_path(netlist, lp=("lp_plus", "lp_minus"),
                                           band=("band_plus", "band_minus")),

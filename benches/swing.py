@@ -36,8 +36,9 @@ def chain(vdd, source, dac, code):
         "cphotodiode pd_die 0 3p",
         "lbond pd_die pd 1n",
         "xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
-        "xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
-        f"vsupply vdd 0 dc {vdd}",
+        "xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
+        f"vsupa vdda 0 dc {vdd}",
+        f"vsupd vddd 0 dc {vdd}",
         f"vrstb rstb 0 dc {vdd}",
     ]
     levels = {f"dac{bit}": (dac >> bit) & 1 for bit in range(8)}
@@ -47,15 +48,15 @@ def chain(vdd, source, dac, code):
         lines.append(f"v_{name} {name}_drive 0 dc {vdd if level else 0}")
         lines.append(f"r_{name} {name}_drive {name} 1k")
     lines += [
-        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd 0 bias",
-        "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend",
-        "xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd 0 ctle",
-        "xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdd 0 postamp",
+        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias",
+        "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend",
+        "xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda 0 ctle",
+        "xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdda 0 postamp",
         # the slicer's clock is held low so that its kickback stays out of the swing
         "vclock clock_drive 0 dc 0",
         "rclock clock_drive clk_in 50",
-        "xclock clk_in clk_bit rstb vdd 0 clock_buffer",
-        "xslicer post_outp post_outm clk_bit q qb vdd 0 slicer",
+        "xclock clk_in clk_bit rstb vddd 0 clock_buffer",
+        "xslicer post_outp post_outm clk_bit q qb vddd 0 slicer",
         "cwire_tia tia_out 0 8f", "cwire_rep rep_out 0 8f",
         "cwire_ctlep ctle_outp 0 6f", "cwire_ctlem ctle_outm 0 6f",
         "cwire_postp post_outp 0 12f", "cwire_postm post_outm 0 12f",

@@ -129,18 +129,18 @@ def rc_ramps(setting, folder):
     vdd = float(setting["SIGNOFF_VDD"])
     folder = pathlib.Path(folder)
     deck = [preamble(setting, "CITRAL rc_timer ramps", lane=False),
-            f"vsupply vdd 0 dc {vdd}",
+            f"vsupa vdda 0 dc {vdd}",
             f"vrstb rstb 0 dc {vdd}",
             f"ven en 0 dc {vdd}",
-            "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd 0 bias",
+            "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias",
             "rdac ib_dac 0 10k", "rctle ib_ctle 0 10k", "rpost ib_post 0 10k",
             "rdet1 ib_det1 0 10k", "rdet2 ib_det2 0 10k",
             "vpost post 0 dc 1.3",
-            "xfilter post post lpp lpm bandp bandm rc_trim0 rc_trim1 rc_trim2 rc_trim3 0 0 en ib_filt vdd 0 "
+            "xfilter post post lpp lpm bandp bandm rc_trim0 rc_trim1 rc_trim2 rc_trim3 0 0 en ib_filt vdda 0 "
             "adapt_filter",
             f"vstart start_drive 0 pwl(0 0 {START_S} 0 {START_S + 0.2e-9} {vdd})",
             "rstart start_drive start 1k",
-            "xtimer start done rc_trim0 rc_trim1 rc_trim2 rc_trim3 ib_timer vdd 0 rc_timer",
+            "xtimer start done rc_trim0 rc_trim1 rc_trim2 rc_trim3 ib_timer vdda 0 rc_timer",
             "cdone done 0 10f"]
     for name in _levels(vdd, 0):
         deck.append(f"v_{name} {name}_drive 0 dc 0")
@@ -188,7 +188,7 @@ def filter_poles(setting, folder, trim, half=0):
     levels["half"] = half
     deck = [preamble(setting, "CITRAL filter poles"),
             lane.photodiode(f"iphoto 0 pd_die dc {average} ac 1"),
-            f"vsupply vdd 0 dc {vdd}",
+            lane.supplies(vdd),
             f"vrstb rstb 0 dc {vdd}",
             "vclock clock_drive 0 dc 0",
             "rclock clock_drive clk_in 50",

@@ -1,5 +1,27 @@
 * CITRAL receiver front end
-.subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd vss
+.subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd_pin vss
+
+* supply filter
+* Every device of the block runs from the filtered node vdd. The replica cancels supply
+* ripple only below its own 64 MHz output filter, so a pole near 20 MHz stops the rest.
+xsupply_r vdd_pin vdd vss sky130_fd_pr__res_high_po w=2 l=2.4 m=14 mult=14
+* 14 segments of 590 Ohm at tt with heads, 42 Ohm and 88 mV at 2.1 mA. Much above 45 Ohm
+* the TIA falls under 550 MHz at ss and -20 C.
+xdecap_mos vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=720 mult=720
+* 198 fF a unit in inversion, 143 pF
+xdecap_mim vdd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=720 mult=720
+* 53 fF a unit at tt, drawn over the MOS units, 38 pF. With them the pole sits at 21 MHz.
+
+* pin decoupling
+* The pad's upper ESD diode, the CTLE and the postamplifier sit on the unfiltered pin, and
+* ripple through that diode's 75 fF reached the slicer at 3 V/V at ss. The pin therefore gets
+* its own 200 pF behind a damping resistor, so the bond wire does not ring with it near 250 MHz.
+xpin_r vdd_pin pin_damp vss sky130_fd_pr__res_high_po w=2 l=2.4 m=180 mult=180
+* 180 segments of 590 Ohm at tt, 3.3 Ohm
+xpin_mos vss pin_damp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=800 mult=800
+* 158 pF
+xpin_mim pin_damp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=800 mult=800
+* 42 pF at tt, drawn over the MOS units
 
 * enable inverter
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -85,7 +85,7 @@ def fake_blocks(monkeypatch, calls, chain_fails=False):
     probes["crossed"] = {name: ([1.0, 1.0], [0.0, 0.0]) for name in ("post", "d1", "d2")}
     # DC points 40 mV above and 40 mV below zero at DAC codes 45 and 61 put the centre at 53
     operating = {"dc_50m_0": 0.04, "dc_50m_1": -0.04, "dc_10m_0": 0.1, "dc_10m_1": -0.1,
-                 "i(vsupply)": -3e-3}
+                 "i(vsupa)": -3e-3, "i(vsupd)": -1e-3}
     operating.update({f"@{name}[id]": 1e-6 for name in lane.PLATE_DEVICES.values()})
 
     def chain(setting, folder, trim):

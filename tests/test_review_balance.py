@@ -181,7 +181,7 @@ def test_adaptation_top_from_the_lane():
     text = review_balance.adaptation_top((ROOT / "ip" / "rx_lane.spice").read_text())
     lines = text.splitlines()
     report(f"adaptation top level: {len(lines)} lines, {lines[0]}")
-    assert lines[0] == f".subckt rx_adaptation {review_balance.ADAPTATION_PORTS} vss"
+    assert lines[0] == f".subckt rx_adaptation {review_balance.ADAPTATION_PORTS} vssa"
     assert not any(line.startswith(("xfrontend", "xctle ", "xpostamp", "xslicer", "xclock", "xdemux", "cwire_tia",
                                     "cwire_q", "cwire_clk")) for line in lines)
     assert any(line.startswith("xfilter post_outp post_outm lpp lpm bandp bandm ") for line in lines)
