@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model model_half lane_half logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
+.PHONY: all venv rtl test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
 
 all: rtl
 
@@ -51,6 +51,10 @@ model_half: venv rtl
 
 lane_half: venv rtl
 	signoff sim tools/review.toml lane_half --corner tt --out build/lane_half
+
+# transistor lane at ss with the package model on every supply and ground pin
+lane_package: venv rtl
+	signoff sim tools/review.toml lane_package --corner ss --out build/lane_package
 
 logic: venv rtl
 	$(PYTHON) benches/logic.py

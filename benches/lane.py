@@ -82,6 +82,14 @@ def supplies(vdd):
     return f"vsupa vdda 0 dc {vdd}\nvsupd vddd 0 dc {vdd}"
 
 
+def package_supplies(vdd):
+    """Both supplies and both grounds from the board through 1 nH and 0.2 Ohm a pin."""
+    lines = [f"vsupa vdda_board 0 dc {vdd}", f"vsupd vddd_board 0 dc {vdd}"]
+    for pin, board in (("vdda", "vdda_board"), ("vssa", "0"), ("vddd", "vddd_board"), ("vssd", "0")):
+        lines += [f"rpkg_{pin} {board} {pin}_bond 0.2", f"lpkg_{pin} {pin}_bond {pin} 1n"]
+    return "\n".join(lines)
+
+
 def control_sources(vdd, levels):
     """Logic outputs into the lane, each through the 1 kOhm of a logic driver."""
     lines = []
@@ -110,13 +118,15 @@ def use_half_rate():
     HALF = 1
 
 
-def photodiode(source):
+def photodiode(source, ground="0"):
     """Bench photodiode: current source, 3 pF, 1 nH bond wire to the pad and its ESD."""
+    if ground != "0":
+        source = source.replace("iphoto 0 pd_die", f"iphoto {ground} pd_die", 1)
     return "\n".join([
         source,
-        "cphotodiode pd_die 0 3p",
+        f"cphotodiode pd_die {ground} 3p",
         "lbond pd_die pd 1n",
-        "xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
+        f"xesdn {ground} pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
         "xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
     ])
 
@@ -684,7 +694,7 @@ def model_figures(result, trained):
 
 # transistor lane
 
-def lane_run(setting, work, trained, result, scalars):
+def lane_run(setting, work, trained, result, scalars, package=False):
     vdd = float(setting["SIGNOFF_VDD"])
     length = LANE_LENGTH
     codes = trained[length]
@@ -702,9 +712,11 @@ def lane_run(setting, work, trained, result, scalars):
     levels = trim_levels(codes["dac"], codes["code"], codes["gain"], codes["rc_trim"])
     save = ("v(xlane.post_outp) v(xlane.post_outm) v(byte0) v(byte1) v(byte2) v(byte3) v(byte4) "
             "v(byte5) v(byte6) v(byte7) v(word_clk) v(xlane.clk_bit) v(clk_in) i(vsupa) i(vsupd)")
+    # With the package the photodiode returns to the die's analog ground, as in the supply bench.
+    ports = LANE_PORTS.replace("vdda 0 vddd 0", "vdda vssa vddd vssd") if package else LANE_PORTS
     deck = [preamble(setting, "CITRAL transistor lane"),
-            photodiode(pwl_source(pwl)),
-            supplies(vdd),
+            photodiode(pwl_source(pwl), "vssa" if package else "0"),
+            package_supplies(vdd) if package else supplies(vdd),
             f"vrstb rstb_drive 0 pwl(0 0 1n 0 1.1n {vdd})",
             "rrstb rstb_drive rstb 1k",
             f"vclock clock_drive 0 pulse(0 {vdd} {clock_delay} {CLOCK_EDGE} {CLOCK_EDGE} "
@@ -712,7 +724,7 @@ def lane_run(setting, work, trained, result, scalars):
             "rclock clock_drive clk_in 50",
             "rcmp adapt_cmp 0 100k",
             control_sources(vdd, levels),
-            f"xlane {LANE_PORTS} rx_lane",
+            f"xlane {ports} rx_lane",
             OUTPUT_LOADS,
             # Integrate by the trapezoidal rule with at most 20 ps a step, under which the
             # front end's step row holds; gear took 30 % more CPU for the same eye.
@@ -881,8 +893,8 @@ def cold_hot(setting, work, run_name):
 def main():
     runner.PREFIX = "lane"
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("model", "lane", "model_half", "lane_half", "cold_hot"):
-        print("usage: lane.py model|lane|model_half|lane_half|cold_hot", file=sys.stderr)
+    if mode not in ("model", "lane", "model_half", "lane_half", "cold_hot", "lane_package"):
+        print("usage: lane.py model|lane|model_half|lane_half|cold_hot|lane_package", file=sys.stderr)
         return 2
     started = time.time()
     try:
@@ -898,7 +910,11 @@ def main():
         else:
             figures, codes, result, scalars = train_at(setting, work, run_name, full=mode.startswith("model"))
         if mode.startswith("lane"):
-            figures.update(stage("transistor lane", lambda: lane_run(setting, work, codes, result, scalars)))
+            package = mode == "lane_package"
+            if package:
+                say("package: 1 nH and 0.2 Ohm on vdda, vssa, vddd and vssd in the transistor lane")
+            figures.update(stage("transistor lane",
+                                 lambda: lane_run(setting, work, codes, result, scalars, package)))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime

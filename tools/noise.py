@@ -191,7 +191,7 @@ def chain_deck(setting, vdd, code=CTLE_CODE):
     return "\n".join([
         preamble(setting, "CITRAL receive chain noise"),
         lane.photodiode(f"iphoto 0 pd_die dc {AVERAGE_A} ac 1"),
-        f"vsupply vdd 0 dc {vdd}",
+        lane.supplies(vdd),
         f"vrstb rstb 0 dc {vdd}",
         "vclock clock_drive 0 dc 0",
         "rclock clock_drive clk_in 50",

@@ -94,7 +94,7 @@ def bench_circuit(frontend_text):
     return f""".include {ROOT / "ip" / "bias.spice"}
 .include {ROOT / "ip" / "ctle.spice"}
 {open_frontend(frontend_text)}
-vsupply vdd 0 {{vdd}}
+vsupa vdda 0 {{vdd}}
 vsupply_bias vdd_bias 0 {{vdd}}
 vsupply_ctle vdd_ctle 0 {{vdd}}
 vrstb rstb 0 {{vdd}}
@@ -111,9 +111,9 @@ iphoto 0 diode dc 41.7u ac 1
 cphoto diode 0 3p
 lbond diode pd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
-xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd_bias 0 bias
-xdut pd tia_out rf_end rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
+xdut pd tia_out rf_end rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

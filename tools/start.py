@@ -81,21 +81,21 @@ def start_deck(setting, vdd):
     return "\n".join([
         preamble(setting, "CITRAL front-end start", lane=False),
         lane.photodiode(f"iphoto 0 pd_die dc {AVERAGE_A}"),
-        f"vsupply vdd 0 dc {vdd}",
+        f"vsupa vdda 0 dc {vdd}",
         f"vrstb rstb 0 dc {vdd}",
         lane.control_sources(vdd, levels),
         f"venable en_drive 0 dc {vdd} pulse(0 {vdd} {ENABLE_AT:g} {ENABLE_EDGE:g} "
         f"{ENABLE_EDGE:g} 1 2)",
         "renable en_drive en 1k",
-        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd 0 bias",
-        "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 "
+        "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias",
+        "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 "
         "rx_frontend",
         "vcode0 code0 0 0",
         "vcode1 code1 0 0",
         "vcode2 code2 0 0",
         f"vcode3 code3 0 {vdd}",
-        "xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd 0 ctle",
-        "xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdd 0 postamp",
+        "xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda 0 ctle",
+        "xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdda 0 postamp",
         "xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 "
         "pd=4.58 ps=4.58",
         "xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 "
