@@ -12,6 +12,27 @@ CITRAL is a 1.25 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V, for the ele
                   CTLE adaptation, PRBS checker, registers
 ```
 
+## Supplies
+
+The lane has two supplies, each with its own ground pin, so that the switching current of the clocked blocks never flows through the front end's supply.
+
+| Pin | Blocks |
+|---|---|
+| `vdda`, `vssa` | `bias`, `rc_timer`, `rx_frontend`, `ctle`, `postamp`, `adapt_filter`, `power_detector`, `adapt_comparator` |
+| `vddd`, `vssd` | `slicer`, `clock_buffer`, `demux` |
+
+Inside `rx_frontend` the TIA, its replica and the input DAC run from a filtered node. It is fed through 42 Ω of res_high_po (14 segments) and decoupled by 181 pF of MOS capacitors with MIM capacitors drawn over them, a pole at 21 MHz. The `vdda` pin itself carries 200 pF of the same units behind 3.3 Ω, which keeps the pad's upper ESD diode, the CTLE and the postamplifier quiet above that pole without letting the bond wire ring. Both sit in the drawn front end, 1520 units of 5 by 5 µm and 194 resistor segments, about 0.06 mm² when each unit takes 6 by 6.2 µm with its taps. The filter drops 88 mV at tt and 77 mV at ss at the 50 m point.
+
+The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four pins, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. The bench returns the photodiode to the die's analog ground, as a photodiode biased from the receiver's own decoupled supply is. Returned to the board's ground, it sees the bounce of the `vssa` bond wire through its 3 pF, and the bench prints that case as `ripple_gain_board_return_vv`.
+
+| Figure (`supply`, schematic) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Largest ripple gain, 10 MHz to 1.25 GHz | ≤ 2 V/V | 1.12 V/V at 221 MHz | 1.58 V/V at 422 MHz | 0.76 V/V at 207 MHz |
+| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.03 % | 0.08 % | 0.01 % |
+| Largest ripple gain, photodiode returned to the board | | 37.7 V/V | 58.3 V/V | 23.8 V/V |
+
+Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins.
+
 ## Results
 
 Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The figures come from a `signoff run signoff/citral.toml` of this revision's circuits, benches and logic. The `lane` bench compares 160 PRBS7 bits through 50 m after 104 bits of settling at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture and 5 ps rms of clock jitter.
@@ -87,6 +108,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
 | `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
 | `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |
+| `make lane_package` | The `lane` bench at ss, with the transistor lane fed through the package model (1 nH and 0.2 Ω from the board to `vdda`, `vssa`, `vddd` and `vssd`). Not run by CI. |
 | `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, started from its operating point with `rstb` high, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
 | `python3 tools/balance_trace.py` | The adaptation path alone (bias, filter, detectors and comparator) fed with the model's postamplifier output or a lane's recorded one, with the filter powers, the detector currents and the plates of each decision against the model. With `--predict` it only puts a lane's recorded postamplifier output through the model's filter and detector. Not run by CI. |
 | `make review_r4_r5` | The same lanes, then the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's top level) fed with the lane's recorded postamplifier outputs through copies of the postamplifier's loads, with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
@@ -98,7 +120,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `offset`, `wake`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `review_s3` and `review_balance` benches and the logic bench (`logic.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `offset`, `wake`, `supply` with its measurement), the lane and model bench (`lane.py`) with its measurements, the `swing`, `review_s3` and `review_balance` benches and the logic bench (`logic.py`) |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, and the configurations of the crossed corners and the long review runs |
