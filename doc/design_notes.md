@@ -330,6 +330,8 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`. It then plays each lane's recorded postamplifier outputs, with their common mode, through copies of the postamplifier's output loads into the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's own top level), at the two codes around the lane's flip. A bench source adds 0 or ±20 mV of DC at the postamplifier output, and each sample is a fixed seed of the kit's mismatch on those blocks. The played-back chain used to start at the CTLE outputs and cost about 3 CPU hours a sample. A deck of the adaptation path alone over two decisions took 330 to 390 s in the traces above, so a sample of six decks should take about 35 CPU minutes. The new playback has not been run, and none of the 30 samples was run, because no lane has yet decided across a flip at codes 13 to 15.
 
+**Lane through the package.** `make lane_package` ran the `lane` bench at ss with the transistor lane fed through 1 nH and 0.2 Ω on `vdda`, `vssa`, `vddd` and `vssd`, the photodiode returned to `vssa`, and the front end's supply filter and pin decoupling in place (schematic, one core). The logic trained on the model to code 15 and DAC 69, and the lane compared 160 of 279 simulated PRBS7 bits through 50 m with no error. The eye at the slicer input was 166.1 mV against the model's 178.2 mV at that code (7.3 %), the latency 21.9 UI and the energy 10.6 pJ/bit (9.1 from `vdda`, 1.5 from `vddd`). The run took 522 CPU seconds. No lane with ideal supplies was run with the filtered front end, so this run does not separate what the package costs the eye from what the filter costs it.
+
 ## Benches
 
 **Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV. The TIA's shunts added devices, which changed the kit's draws for every sample. In the sign-off run after that change sample 6 found code 47, whose step to code 48 is 14.3 mV at the slicer input, and kept 13.6 mV against the 12 mV limit, while the other 29 samples stayed at or below 8.7 mV (`offset`, tt, schematic with mismatch). The row is open. A trim that keeps the largest code read as a one leaves up to a whole step, so the cure is a DAC whose carries cannot step that far under mismatch, or a trim that ends on the nearer of the two codes.
