@@ -31,7 +31,7 @@ The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high 
 | Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.03 % | 0.08 % | 0.01 % |
 | Largest ripple gain, photodiode returned to the board | | 37.7 V/V | 58.3 V/V | 23.8 V/V |
 
-Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins.
+Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins. It compared 160 PRBS7 bits through 50 m without error, with a 166.1 mV eye at the slicer input against the model's 178.2 mV (schematic, see the design notes).
 
 ## Results
 
