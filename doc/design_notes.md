@@ -61,6 +61,12 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
 
+**Supply ripple at the slicer.** With one `vdd` for every block, 1 V of ripple on it gave 39 V/V at the slicer input at 625 MHz at tt and the 50 m point, because the replica cancels supply ripple only below its 64 MHz output filter. The lane now has `vdda` and `vssa` for the analog blocks and `vddd` and `vssd` for the clocked ones, and the front end runs from a filtered node of its own. The `supply` bench (package model on every pin, ripple on the board's `vdda`) gave 46.2 V/V at 883 MHz at tt and 68.6 V/V at 701 MHz at ss with the front end as it was, and it then showed three more paths. With 37 Ω and 120 pF in the front end the largest gain was 2.2 V/V at tt, with 45 Ω and 181 pF it was 1.8 V/V at tt, and with 42 Ω and 181 pF it was 3.09 V/V at 639 MHz at ss. At ss most of the rest came through the pad's upper ESD diode, whose 75 fF couples the unfiltered pin into `pd`. A trial deck with that diode's cathode held quiet gave 1.33 V/V, and no filter inside the front end reaches that path. Trial decks with an ideal capacitor at the pin showed that 200 pF behind 1 Ω rings with the bond wire (2.85 V/V at ss), while behind 3 Ω it gave 1.68 V/V at 254 MHz. The pin now carries 200 pF of kit MOS and MIM units behind 3.3 Ω of res_high_po, drawn in the front end, and the `supply` bench gives 1.12, 1.58 and 0.76 V/V at tt, ss and ff (schematic). The `tia` bench at ss gives 805.5 MHz against 859.8 MHz before the filter, 561.3 MHz against 624.3 MHz at ss and −20 °C, and 571.5 MHz at ff with high R and C, all schematic. The `wake` bench at ss gives 40.6 ns against 39.9 ns.
+
+**Photodiode returned to the board ground.** When the photodiode's 3 pF returns to the board's ground, the ripple current through the on-chip decoupling moves the die's `vssa` against it through the 1 nH bond wire, and that bounce enters `pd` as signal. With the front-end filter alone the `supply` bench then gave 14.8 V/V at tt and 13.2 V/V at ss, and the pin decoupling, which draws more ripple current through `vssa`, raises it to 37.7, 58.3 and 23.8 V/V at tt, ss and ff. The bench therefore returns the photodiode to the die's analog ground, and the module must bias and return its photodiode there too. The bench prints the board-ground case as `ripple_gain_board_return_vv`.
+
+**Filter resistor four times too large.** The first cut took four res_high_po segments of w 2 by l 2.4 µm for 37 Ω, but each segment is 590 Ω at tt with its heads, so the filter had 147 Ω and dropped 190 mV at tt. It now has 14 segments (42 Ω, 88 mV at tt).
+
 ## CTLE
 
 **Tail in triode at ss.** With a 100 µm input pair and a 150 µm tail, the sources sat at 0.16 V at ss and the tail's resistance shunted the degeneration, so the DC gain rose from 0.75 at tt to 1.22 at ss. The input pair was widened to gm/ID 18 and the tail and enable switch were widened, which leaves the tail 0.18 V of drain against 0.11 V of saturation at ss.
@@ -325,6 +331,8 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 **Balance lanes judged during the start-up.** The earlier `make review_r10` runs started at `rstb` rising and judged the decision that begins 430 ns later. They decided down at codes 13, 14, 15 and 7 (−68 to −125 mV a decision, on the comparator before its swap window was balanced), and the first decision integrated only +0.23 mV at every code. A trace of the adaptation path alone from `rstb` (`tools/balance_trace.py`, tt, schematic, fed with the model's 50 m postamplifier output) shows the cause. The detectors delivered under 0.12 µA until about 450 ns, and their standing current was still rising through the judged decision (1.4 µA at 500 ns, 3.6 µA at 800 ns), against 4.5 to 5 µA from the settled operating point. With `rstb` low the bias is off, so the filter's outputs start from ground behind their 1 MHz coupling (160 ns) and the detectors' reference pair follows their common mode through 200 kΩ. Chopping removes what differs between the detectors, but not what differs between the paths while they settle, and the trace did not separate the two. In the product the logic adapts only after the wake, the trim search and the DAC calibration, so the balance lanes now start from the operating point with `rstb` high. Decision 0 then integrates +61 to +69 mV, most likely the step of the data's start (the photocurrent sits at the low level before it) through the output coupling, and it is not judged.
 
 **Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`. It then plays each lane's recorded postamplifier outputs, with their common mode, through copies of the postamplifier's output loads into the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's own top level), at the two codes around the lane's flip. A bench source adds 0 or ±20 mV of DC at the postamplifier output, and each sample is a fixed seed of the kit's mismatch on those blocks. The played-back chain used to start at the CTLE outputs and cost about 3 CPU hours a sample. A deck of the adaptation path alone over two decisions took 330 to 390 s in the traces above, so a sample of six decks should take about 35 CPU minutes. The new playback has not been run, and none of the 30 samples was run, because no lane has yet decided across a flip at codes 13 to 15.
+
+**Lane through the package.** `make lane_package` ran the `lane` bench at ss with the transistor lane fed through 1 nH and 0.2 Ω on `vdda`, `vssa`, `vddd` and `vssd`, the photodiode returned to `vssa`, and the front end's supply filter and pin decoupling in place (schematic, one core). The logic trained on the model to code 15 and DAC 69, and the lane compared 160 of 279 simulated PRBS7 bits through 50 m with no error. The eye at the slicer input was 166.1 mV against the model's 178.2 mV at that code (7.3 %), the latency 21.9 UI and the energy 10.6 pJ/bit (9.1 from `vdda`, 1.5 from `vddd`). The run took 522 CPU seconds. No lane with ideal supplies was run with the filtered front end, so this run does not separate what the package costs the eye from what the filter costs it.
 
 ## Benches
 
