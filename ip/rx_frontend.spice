@@ -7,6 +7,12 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4x the nfet, pfet L0.15 table gives a third of the current per um
 
+* idle clamp
+* With en low nothing else sinks the photocurrent, and 10 m light charged pd past the
+* supply until the pad diode and the pfet drains on pd conducted into the substrate.
+xclamp pd enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* two 2 um fingers on one shared drain at pd, 93 mV at 320 uA at ss, 2.3 fF on pd awake
+
 * main TIA
 * The amplifier is twice the sized cell and R_F is 1.33x the first cut. Its voltage
 * noise across the photodiode capacitance dominated the chain's noise, and doubling
