@@ -1,7 +1,8 @@
 CITRAL wake from idle with the codes held
 
-* Supply the chain
-vsupply vdd 0 {vdd}
+* Supply the analog and clocked blocks
+vsupa vdda 0 {vdd}
+vsupd vddd 0 {vdd}
 vrstb rstb 0 {vdd}
 
 * Bench photodiode, lit through idle
@@ -9,7 +10,7 @@ iphoto 0 pd_die dc 41.7u
 cphotodiode pd_die 0 3p
 lbond pd_die pd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
-xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Raise en from idle
 * The DC value gives the awake operating point. The transient starts from idle and en rises
@@ -51,12 +52,12 @@ vclock clock_drive 0 pulse(0 {vdd} 0.4n 50p 50p 350p 800p)
 rclock clock_drive clk_in 50
 
 * Data path of the lane
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd 0 bias
-xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
-xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd 0 ctle
-xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdd 0 postamp
-xclock clk_in clk_bit rstb vdd 0 clock_buffer
-xslicer post_outp post_outm clk_bit q qb vdd 0 slicer
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
+xfe pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
+xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda 0 ctle
+xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdda 0 postamp
+xclock clk_in clk_bit rstb vddd 0 clock_buffer
+xslicer post_outp post_outm clk_bit q qb vddd 0 slicer
 
 * Wire loads of the lane
 cwire_tia tia_out 0 8f
@@ -88,20 +89,26 @@ set num_threads=1
 * Vectors live in the plot of the run that made them, so each result is carried back to
 * op1 in a shell variable before that run is dropped.
 op
-let supply = v(vdd)
+let supply = v(vdda)
 let half = supply / 2
 set half_text = "$&half"
 let worst = 0
 let step_spread = 0
 let drift_worst = 0
-save v(en) v(ctle_outp) v(ctle_outm)
+let idle_pd_worst = -10
+let idle_tia_worst = -10
 
 foreach length 50 10
 
-  * Set the held codes of the length
-  * The 10 m set is DAC code 132 (200 uA), CTLE code 8 and low gain.
-  if $length eq 10
-    alter iphoto dc = 200e-6
+  * Set the held codes and the light of the length
+  * The 50 m light averages 41.7 uA between 16.7 and 66.7 uA, and the 10 m light 200 uA
+  * between 80 and 320 uA. The 10 m set is DAC code 132, CTLE code 8 and low gain.
+  if $length eq 50
+    set average = 41.7e-6
+    set one_level = 66.7e-6
+  else
+    set average = 200e-6
+    set one_level = 320e-6
     alter v_gain dc = 0
     alter v_dac0 dc = 0
     alter v_dac1 dc = 0
@@ -112,6 +119,32 @@ foreach length 50 10
     alter v_dac6 dc = 0
     alter v_dac7 dc = $&supply
   end
+
+  * Read idle under a long run of ones
+  * Every node is kept in this operating point, because the transients save only the
+  * vectors that they measure.
+  delete all
+  alter v_en dc = 0
+  alter iphoto dc = $one_level
+  op
+  let idle_pd = v(pd)
+  let idle_tia = v(tia_out)
+  set idle_pd_text = "$&idle_pd"
+  set idle_tia_text = "$&idle_tia"
+  show m : vgs vds vbs > idle_devices_{$length}m.txt
+  print all > idle_nodes_{$length}m.txt
+  destroy
+  setplot op1
+  echo idle_pd_{$length}m_v = $idle_pd_text
+  echo idle_tia_out_{$length}m_v = $idle_tia_text
+  if $idle_pd_text gt idle_pd_worst
+    let idle_pd_worst = $idle_pd_text
+  end
+  if $idle_tia_text gt idle_tia_worst
+    let idle_tia_worst = $idle_tia_text
+  end
+  alter v_en dc = $&supply
+  alter iphoto dc = $average
 
   * Read the awake operating point
   op
@@ -124,6 +157,7 @@ foreach length 50 10
   echo final_outp_{$length}m_v = $final_p_text
   echo final_outm_{$length}m_v = $final_m_text
 
+  save v(en) v(pd) v(tia_out) v(ctle_outp) v(ctle_outm)
   foreach step 20 10
 
     * Wake the chain
@@ -132,6 +166,15 @@ foreach length 50 10
     let final_m = $final_m_text
     let en_time = -1
     meas tran en_time when v(en)=$half_text rise=1
+    if en_time lt 0
+      echo error: en never rose
+      quit 1
+    end
+
+    * Take the highest pd and tia_out before en rises
+    let before = time lt en_time
+    let idle_pd = vecmax(before * v(pd) - 10 * (1 - before))
+    let idle_tia = vecmax(before * v(tia_out) - 10 * (1 - before))
 
     * Find the last exit from the 5 mV band
     * Each output and their difference must stay within the band, so the latest exit counts.
@@ -151,12 +194,10 @@ foreach length 50 10
       echo error: the CTLE output is outside the band at the end of the run
       quit 1
     end
-    if en_time lt 0
-      echo error: en never rose
-      quit 1
-    end
     set settle_text = "$&settle"
     set drift_text = "$&drift"
+    set idle_pd_text = "$&idle_pd"
+    set idle_tia_text = "$&idle_tia"
     destroy
     setplot op1
 
@@ -177,8 +218,20 @@ foreach length 50 10
     if $drift_text gt drift_worst
       let drift_worst = $drift_text
     end
+    if $idle_pd_text gt idle_pd_worst
+      let idle_pd_worst = $idle_pd_text
+    end
+    if $idle_tia_text gt idle_tia_worst
+      let idle_tia_worst = $idle_tia_text
+    end
   end
 end
+
+* Report the idle clamp
+let margin = (supply - idle_pd_worst) * 1e3
+echo idle_pd_v = $&idle_pd_worst
+echo idle_tia_out_v = $&idle_tia_worst
+echo idle_pd_margin_mv = $&margin
 
 * Report the wake time
 echo step_spread_ns = $&step_spread

@@ -19,7 +19,8 @@ BAND = 5e-3
 
 # The stand-in CTLE follows en through one pole of TAU and swings its outputs down from
 # 1.4 V by an amplitude that the front end sets from dac7, which is high only in the 10 m
-# case. Each output leaves the band at TAU * ln(amplitude / BAND) after en rises.
+# case. Each output leaves the band at TAU * ln(amplitude / BAND) after en rises. The
+# stand-in clamp holds pd at the photocurrent over a conductance that dac7 also sets.
 STAND_IN = """
 .param vdd=1.8
 .subckt bias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd vss
@@ -32,7 +33,7 @@ r6 ib_det2 vss 10k
 r7 ib_timer vss 10k
 .ends
 .subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd vss
-rpd pd vss 10k
+bclamp pd vss i = v(pd) * ({conductance_50m} + {conductance_slope} * v(dac7))
 etia tia_out vss dac7 vss 1
 rrep rep_out vss 10k
 .ends
@@ -66,12 +67,15 @@ r1 d s 1e6
 """
 
 
-def run_bench(name, tau=TAU, amplitude_50m=0.45, amplitude_10m=0.9, share_p=1.0, share_m=0.6):
+def run_bench(name, tau=TAU, amplitude_50m=0.45, amplitude_10m=0.9, share_p=1.0, share_m=0.6,
+              clamp_50m=1e3, clamp_10m=1e3):
     # amplitude = (base + slope * v(inp)) * 1.8, with v(inp) = 0 at 50 m and 1.8 at 10 m
     base = amplitude_50m / 1.8
     slope = (amplitude_10m / 1.8 - base) / 1.8
     stand_in = STAND_IN.format(resistance=tau / 1e-12, base=base, slope=slope,
-                               share_p=share_p, share_m=share_m)
+                               share_p=share_p, share_m=share_m,
+                               conductance_50m=1 / clamp_50m,
+                               conductance_slope=(1 / clamp_10m - 1 / clamp_50m) / 1.8)
     title, body = BENCH.read_text().split("\n", 1)
     log = kit.run(f"{title}\n{stand_in}\n{body}", RUNS / name)
     return dict((key, float(value)) for key, value in re.findall(r"^(\w+) = (\S+)$", log, re.M))
@@ -101,6 +105,30 @@ def test_worst_output_in_both_orders():
     print("running the bench with outm slower than outp")
     figures = run_bench("order_output", share_p=0.6, share_m=1.0)
     assert abs(figures["settle_ns"] - expected(0.9)) < 0.2
+
+
+def test_idle_pd_from_the_one_level():
+    print("running the bench with a 2 kOhm clamp at 10 m, where the one level is 320 uA")
+    figures = run_bench("idle", clamp_50m=1e3, clamp_10m=2e3)
+    print(f"idle pd {figures['idle_pd_v']:.4f} V, margin {figures['idle_pd_margin_mv']:.1f} mV")
+    assert figures["idle_pd_50m_v"] == pytest.approx(66.7e-6 * 1e3, rel=1e-3)
+    assert figures["idle_pd_10m_v"] == pytest.approx(320e-6 * 2e3, rel=1e-3)
+    assert figures["idle_pd_v"] == pytest.approx(0.64, rel=1e-3)
+    assert figures["idle_pd_margin_mv"] == pytest.approx(1160, abs=1)
+
+
+def test_idle_pd_worst_length_in_both_orders():
+    print("running the bench with the 50 m idle pd higher")
+    figures = run_bench("idle_order", clamp_50m=20e3, clamp_10m=1e3)
+    assert figures["idle_pd_v"] == pytest.approx(66.7e-6 * 20e3, rel=1e-3)
+    assert figures["idle_pd_margin_mv"] == pytest.approx(1800 - 1334, abs=1)
+
+
+def test_idle_pd_above_the_supply_gives_a_negative_margin():
+    print("running the bench with a clamp too weak to hold pd inside the supply")
+    figures = run_bench("idle_over", clamp_10m=10e3)
+    assert figures["idle_pd_v"] == pytest.approx(3.2, rel=1e-3)
+    assert figures["idle_pd_margin_mv"] == pytest.approx(-1400, abs=1)
 
 
 def test_unsettled_output_fails():
