@@ -97,6 +97,8 @@ let step_spread = 0
 let drift_worst = 0
 let idle_pd_worst = -10
 let idle_tia_worst = -10
+let wake_pd_high = -10
+let wake_pd_low = 10
 
 foreach length 50 10
 
@@ -175,6 +177,8 @@ foreach length 50 10
     let before = time lt en_time
     let idle_pd = vecmax(before * v(pd) - 10 * (1 - before))
     let idle_tia = vecmax(before * v(tia_out) - 10 * (1 - before))
+    let pd_high = vecmax(v(pd))
+    let pd_low = vecmin(v(pd))
 
     * Find the last exit from the 5 mV band
     * Each output and their difference must stay within the band, so the latest exit counts.
@@ -198,6 +202,8 @@ foreach length 50 10
     set drift_text = "$&drift"
     set idle_pd_text = "$&idle_pd"
     set idle_tia_text = "$&idle_tia"
+    set pd_high_text = "$&pd_high"
+    set pd_low_text = "$&pd_low"
     destroy
     setplot op1
 
@@ -224,6 +230,12 @@ foreach length 50 10
     if $idle_tia_text gt idle_tia_worst
       let idle_tia_worst = $idle_tia_text
     end
+    if $pd_high_text gt wake_pd_high
+      let wake_pd_high = $pd_high_text
+    end
+    if $pd_low_text lt wake_pd_low
+      let wake_pd_low = $pd_low_text
+    end
   end
 end
 
@@ -232,6 +244,8 @@ let margin = (supply - idle_pd_worst) * 1e3
 echo idle_pd_v = $&idle_pd_worst
 echo idle_tia_out_v = $&idle_tia_worst
 echo idle_pd_margin_mv = $&margin
+echo wake_pd_high_v = $&wake_pd_high
+echo wake_pd_low_v = $&wake_pd_low
 
 * Report the wake time
 echo step_spread_ns = $&step_spread

@@ -115,6 +115,9 @@ def test_idle_pd_from_the_one_level():
     assert figures["idle_pd_10m_v"] == pytest.approx(320e-6 * 2e3, rel=1e-3)
     assert figures["idle_pd_v"] == pytest.approx(0.64, rel=1e-3)
     assert figures["idle_pd_margin_mv"] == pytest.approx(1160, abs=1)
+    # The transients hold the average light, 200 uA at 10 m and 41.7 uA at 50 m.
+    assert figures["wake_pd_high_v"] == pytest.approx(200e-6 * 2e3, rel=1e-3)
+    assert figures["wake_pd_low_v"] == pytest.approx(41.7e-6 * 1e3, rel=1e-3)
 
 
 def test_idle_pd_worst_length_in_both_orders():
