@@ -61,6 +61,23 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
 
+**Photocurrent in idle.** With `en` low the TIA's series switches, the pedestal's switch and the DAC's enable switch are all open, so nothing sank the photocurrent. At 10 m the light charged `pd` until the bench pad's pd2nw diode and the pfet drains on `pd` and `tia_out` conducted into the substrate beside the input. With the one level of 320 µA held on the photodiode, `pd` sat at 2.60 V and `tia_out` at 2.54 V at tt, and the DAC's enable switch (`xdacen`) held 2.60 V from gate to drain (`wake` bench, tt, schematic). An nfet from `pd` to `vss` with its gate on `enb` (`xclamp`) now sinks the photocurrent while `en` is low. In a deck of the front end and bias alone at ss, with the same light and pad and the clamp's gate held at the supply, 1, 2 and 4 µm of clamp left `pd` at 1.29 V, 205 mV and 88 mV (schematic). The clamp is 4 µm, drawn as two 2 µm fingers on one drain. Awake at the 50 m point it adds 2.3 fF and at most 82 pA to `pd` (the same deck at ff, 85 °C and 1.71 V), and the `tia` bench at ss gives 58.2 dBΩ and 859.35 MHz with it, against 859.76 MHz without it.
+
+The `wake` bench reads the front end in idle under the one level of both lengths before it wakes the chain, and its post script (`benches/idle_terminals.py`) takes every front-end device's terminal voltages and every front-end node there. The table gives the worst of the two lengths, without the clamp and with it (`wake` bench, schematic).
+
+| Corner | Highest `pd` in idle | Margin to the supply | Largest terminal voltage | Wake time |
+|---|---|---|---|---|
+| tt, without the clamp | 2604 mV | −803.8 mV | 2.60 V | 35.14 ns |
+| ss, without the clamp | 2374 mV | −664.1 mV | 2.37 V | 39.89 ns |
+| ff, without the clamp | 2788 mV | −897.6 mV | 2.79 V | 30.49 ns |
+| tt | 65.5 mV | 1734.5 mV | 1.80 V | 33.65 ns |
+| ss | 92.9 mV | 1617.1 mV | 1.71 V | 38.91 ns |
+| ff | 47.9 mV | 1842.1 mV | 1.89 V | 26.46 ns |
+| ss, −20 °C | 66.2 mV | 1643.8 mV | 1.71 V | 34.33 ns |
+| ff, 85 °C, 1.71 V | 73.5 mV | 1636.5 mV | 1.71 V | 29.05 ns |
+
+With the clamp no front-end node leaves the supply at any of these corners, and the largest voltage across a device is the supply itself, from a gate at one rail to a body at the other. No device therefore sees more than its 1.8 V rating, except by the 1.89 V supply at ff, which every block sees in normal operation. Through the wake transient `pd` stays between 8 mV and 0.89 V at tt.
+
 ## CTLE
 
 **Tail in triode at ss.** With a 100 µm input pair and a 150 µm tail, the sources sat at 0.16 V at ss and the tail's resistance shunted the degeneration, so the DC gain rose from 0.75 at tt to 1.22 at ss. The input pair was widened to gm/ID 18 and the tail and enable switch were widened, which leaves the tail 0.18 V of drain against 0.11 V of saturation at ss.
@@ -343,6 +360,8 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 **Settle count of a short training.** The training stops 256 words after lock, and a code that ended outside one code of the optimum reported the length of that short run plus one as its settle count, for example 2947 words at tt and 50 m with the code four away. The count of such a run is now the training's 12288-word bound plus one, so it can never pass as settled.
 
 **Chain deck out of memory.** With six model and lane benches running at once, the chain deck failed at ss, because the plots of its 32 noise runs grew to 8 GB in each ngspice. Every plot is now destroyed after its spectrum is written, and the deck peaks at 0.8 GB with the same spectra to the last digit.
+
+**Idle listing cut to the saved vectors.** The wake deck's `save` of the vectors that the transients measure also applied to the idle operating point, so the first idle node listing held seven vectors and the post script rejected it for missing front-end ports. The deck now clears the saves before the idle operating point and sets them again before the transients. Its device listing cuts names to 21 characters, so the replica's stage devices share one name, and the script keeps the devices in the order listed instead of by name.
 
 ## Corners
 
