@@ -76,7 +76,7 @@ The `wake` bench reads the front end in idle under the one level of both lengths
 | ss, −20 °C | 66.2 mV | 1643.8 mV | 1.71 V | 34.33 ns |
 | ff, 85 °C, 1.71 V | 73.5 mV | 1636.5 mV | 1.71 V | 29.05 ns |
 
-With the clamp no front-end node leaves the supply at any of these corners, and the largest voltage across a device is the supply itself, from a gate at one rail to a body at the other. No device therefore sees more than its 1.8 V rating, except by the 1.89 V supply at ff, which every block sees in normal operation. Through the wake transient `pd` stays between 8 mV and 0.89 V at tt.
+With the clamp no front-end node leaves the supply at any of these corners, and the largest voltage across a device is the supply itself, from a gate at one rail to a body at the other. No device therefore sees more than its 1.8 V rating, except by the 1.89 V supply at ff, which every block sees in normal operation. In idle `tia_out` sits within 2.1 mV of `pd` at every corner (75.5 mV at most, at ff, 85 °C and 1.71 V), and through the wake transients `pd` stays between 6 mV and 0.92 V.
 
 ## CTLE
 
