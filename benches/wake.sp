@@ -159,7 +159,9 @@ foreach length 50 10
   echo final_outp_{$length}m_v = $final_p_text
   echo final_outm_{$length}m_v = $final_m_text
 
+  * Keep only the measured vectors
   save v(en) v(pd) v(tia_out) v(ctle_outp) v(ctle_outm)
+
   foreach step 20 10
 
     * Wake the chain
