@@ -8,21 +8,21 @@ xrstp rstbb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * about 3x weaker pfet per um at the trip point, pfet L0.15 table
 
 * constant-gm core
-xcgp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2.5 uA/um for 20 uA, gm/ID 6.6, pfet_lvt L1.0 table
-xcgp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcgp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2.5 uA/um for 20 uA, Vsg 1.27 V at tt, pfet L1.0 table
+xcgp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches xcgp1
 xcgn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * 2.9 uA/um, gm/ID 13 in moderate inversion, nfet L1.0 table
 xcgn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * 4x xcgn1, sets gm1 = 1/Rs
-xcgr rs vss vss sky130_fd_pr__res_high_po w=1 l=11
-* 3.9 kOhm with heads, 20 uA at tt 27 C
+xcgr rs vss vss sky130_fd_pr__res_high_po w=1 l=10
+* 3.6 kOhm with heads, 20 uA at tt 27 C
 
 * start-up of the core
 * The sense node is pulled up by a long pfet only while rstb is high, so the
 * reference draws no current in reset.
-xsup sense rstbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsup sense rstbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long weak pull-up, about 1 uA
 xsdn sense ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sinks well over the pull-up once ng reaches 0.6 V
@@ -32,18 +32,26 @@ xkick pg sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * pulls pg down until the core runs
 
 * threshold-referenced loop
-xctp1 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2.5 uA/um for 20 uA, pfet_lvt L1.0 table
-xctp2 gf pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* matches xctp1
-xctn1 gf vr vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* Vgs near 0.7 V at 20 uA, nfet L1.0 table
-xctn2 pc gf vr vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* follower onto the resistor
+* The resistor is fed by a pfet current source, and the pfet diode sits on a grounded nfet drain,
+* so no regular pfet diode stacks on the nfet gate voltage at vr.
+xctp1 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matches the core diode, Vsg 1.33 V at ss and -20 C leaves pc at 0.38 V
+xctn2 pc gf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long, so its gm stays below the Miller zero, Vds 0.38 V against Vdsat 0.21 V at ss and -20 C
+xctp3 vr pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy of xctp1 into the resistor, 0.97 V of drain at ss and -20 C
 xctr vr vss vss sky130_fd_pr__res_high_po w=1 l=110
 * 36 kOhm, Vgs/R near 20 uA
-xctk gf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* A small current from the core starts this loop, which has its own zero-current state.
+xctn1 gf vr vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Vgs 0.72 V at 20 uA at tt, nfet L1.0 table
+xctp2 gf pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The core current biases xctn1, so the loop has no zero-current state and needs no start-up of its own.
+
+* Compensate the loop
+xctc vr cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF across xctn1 splits the poles at gf and vr
+xctz cz gf vss sky130_fd_pr__res_high_po w=1 l=15
+* about 5 kOhm with heads, near 1/gm of xctn1, moves the Miller zero into the left half-plane
 
 * reset clamps
 xclp pg rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,31 +64,33 @@ xclf gf rstbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * switch only
 
 * block outputs
-xoctle ib_ctle pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoctle ib_ctle pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy of the core
-xopost ib_post pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xopost ib_post pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy of the core
-xofilt ib_filt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xofilt ib_filt pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy of the core
-xodet1 ib_det1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xodet1 ib_det1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy of the core
-xodet2 ib_det2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xodet2 ib_det2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy of the core
-xotimer ib_timer pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xotimer ib_timer pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy of the core, drawn only while rc_start is high
 
 * temperature-flat DAC reference
 * The rising constant-gm current and the falling Vgs/R current are summed at a
-* weight that cancels their slopes over -20 to 85 C at tt.
-xodacp ib_dac pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* 0.175 of the core current
-xodacc ib_dac pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-* 0.775 of the Vgs/R current
+* weight that cancels their slopes over -20 to 85 C at tt. The Vgs/R current rises
+* from 17.5 to 20 uA with regular pfets, so its share is smaller than with pfet_lvt.
+xodacp ib_dac pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+* 0.30 of the core current, 5.9 uA at tt
+xodacc ib_dac pc vdd vdd sky130_fd_pr__pfet_01v8 w=5.21 l=1 ad=1.5109 as=1.5109 pd=11.0 ps=11.0
+* 0.69 of the Vgs/R current, 13.9 uA at tt
 
 * wire estimates
 cwire_pg pg vss 20f
 cwire_ng ng vss 5f
 cwire_pc pc vss 5f
+cwire_gf gf vss 5f
 cwire_out1 ib_dac vss 10f
 cwire_out2 ib_ctle vss 10f
 cwire_out3 ib_post vss 10f
