@@ -79,8 +79,7 @@ xotimer ib_timer pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 
 * temperature-flat DAC reference
 * The rising constant-gm current and the falling Vgs/R current are summed at a
-* weight that cancels their slopes over -20 to 85 C at tt. The Vgs/R current rises
-* from 17.5 to 20 uA with regular pfets, so its share is smaller than with pfet_lvt.
+* weight that cancels their slopes over -20 to 85 C at tt.
 xodacp ib_dac pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 * 0.30 of the core current, 5.9 uA at tt
 xodacc ib_dac pc vdd vdd sky130_fd_pr__pfet_01v8 w=5.21 l=1 ad=1.5109 as=1.5109 pd=11.0 ps=11.0
