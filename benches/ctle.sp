@@ -7,13 +7,13 @@ CITRAL CTLE peaking over codes
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}
 
-* Supply the CTLE and its load separately
-vsupply vdd 0 {vdd}
-vsupply_post vdd_post 0 {vdd}
+* Supply the analog side, and sense the CTLE's own current
+vsupa vdda 0 {vdd}
+vsense_ctle vdda vdd_ctle 0
 
 * Feed the bias references
-iref vdd ib 20u
-iref_post vdd_post ib_post 20u
+iref vdda ib 20u
+iref_post vdda ib_post 20u
 
 * Drive the controls
 venable en 0 {vdd}
@@ -31,8 +31,8 @@ rtia tia_drive inp 50
 rreplica replica_drive inm 50
 
 * Load with the postamplifier at high gain
-xctle inp inm outp outm code0 code1 code2 code3 en ib vdd 0 ctle
-xpostamp outp outm post_outp post_outm gain en ib_post vdd_post 0 postamp
+xctle inp inm outp outm code0 code1 code2 code3 en ib vdd_ctle 0 ctle
+xpostamp outp outm post_outp post_outm gain en ib_post vdda 0 postamp
 cslicer_p post_outp 0 40f
 cslicer_m post_outm 0 40f
 
@@ -43,7 +43,7 @@ set num_threads=1
 op
 let output_cm = (v(outp)+v(outm))/2
 let output_offset = abs(v(outp)-v(outm))
-let power = -i(vsupply)*v(vdd)*1e3
+let power = i(vsense_ctle)*v(vdda)*1e3
 echo output_cm_v = $&output_cm
 echo output_offset_v = $&output_offset
 echo power_mw = $&power

@@ -8,6 +8,8 @@ xloadm vdd outm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
 
 * Take the TIA and replica outputs
 * gm/ID 18 at 1 mA, nfet_lvt L0.15 table (5 uA/um), low Vgs leaves the tails their headroom
+* lvt for speed: a regular pair needs 600 to 800 um for the same tail headroom at ss, and its
+* capacitance then cuts code 15 peaking at ss from 9.9 to 7.3 and 6.4 dB
 xinp outp inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 xinm outm inm srcm vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 
@@ -16,19 +18,20 @@ xinm outm inm srcm vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=4
 xdegen srcp srcm vss sky130_fd_pr__res_high_po w=1.41 l=5.8
 
 * Mirror the reference
-* 20 uA at gm/ID 17, nfet_lvt L0.25 table
-xref ib ib refs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* always on, matches the drop of the tail enable switches
+* 20 uA at gm/ID 15, nfet L0.25 table
+xref ib ib refs vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* always on, matches the drop of the tail enable switches (9 mV at ss)
 xrefen refs vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sink the tail currents
-* 1 mA each, ratio 54 rather than 50 because the tails sit at 0.2 V drain against the diode's 0.63 V
-* gm/ID 17 keeps Vdsat near 0.1 V, and the width is no larger because its drain cap sets the code 0 peaking
-xtailp srcp ib tailp vss sky130_fd_pr__nfet_01v8_lvt w=270 l=0.25 ad=78.3 as=78.3 pd=540.58 ps=540.58
-xtailm srcm ib tailm vss sky130_fd_pr__nfet_01v8_lvt w=270 l=0.25 ad=78.3 as=78.3 pd=540.58 ps=540.58
+* 1 mA each, ratio 54 rather than 50 because the tails sit at 0.2 V drain against the diode's 0.72 V
+* gm/ID 15 keeps Vdsat near 0.1 V, and the width is no larger because its drain cap sets the code 0 peaking
+* Vds 185 mV against Vdsat 107 mV at ss
+xtailp srcp ib tailp vss sky130_fd_pr__nfet_01v8 w=270 l=0.25 ad=78.3 as=78.3 pd=540.58 ps=540.58
+xtailm srcm ib tailm vss sky130_fd_pr__nfet_01v8 w=270 l=0.25 ad=78.3 as=78.3 pd=540.58 ps=540.58
 
 * Cut the tails when idle
-* 8 mV drop at 1 mA
+* 9 mV drop at 1 mA at ss
 xenp tailp en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 xenm tailm en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
@@ -36,7 +39,7 @@ xenm tailm en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58
 * Each bit is two mirrored branches, a MIM from one source to a switch that closes on the other source.
 * The branches give the bit twice the MIM value between the sources and keep both sides equally loaded.
 * MIM sides give binary areas with the 0.15 um edge growth of the model (9.9, 19.8, 39.7, 79.4 um2)
-* switches keep Ron*C above 6 GHz at ss (113 Ohm on bit 3 at tt), and narrower ones lose the top codes
+* switches keep Ron*C above 6 GHz at ss (159 Ohm on bit 3 at ss), and narrower ones lose the top codes
 xcap0p srcp bank0p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsw0p bank0p code0 srcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcap0m srcm bank0m sky130_fd_pr__cap_mim_m3_1 w=3 l=3
