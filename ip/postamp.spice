@@ -3,18 +3,23 @@
 
 * Bias reference
 * 20 uA at gm/ID 11, nfet L0.5 table
-XMref ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref ib ib refs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* always on, matches the drop of the tail switches (10 mV at ss)
+XMrefen refs vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 1 tails
 * 0.4 mA each, width ratio 18 because the tails run at lower drain voltage than the reference
-XMt1a t1a ib vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMt1b t1b ib vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* series switches, 10 mV drop with en high
-XMe1a s1a en t1a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMe1b s1b en t1b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMt1a s1a ib t1a vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMt1b s1b ib t1b vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* The enable switches sit under the tails, so their junctions stay off the sources
+* that set the low-gain response. 9 mV drop at ss leaves the tails 69 mV above Vdsat.
+XMe1a t1a en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMe1b t1b en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Stage 1 pair
 * gm/ID 12 at 0.4 mA, nfet_lvt L0.15 table (25 uA/um)
+* lvt for speed: a regular pair needs 48 um to keep the tails in saturation at ss, and its
+* gate capacitance on the CTLE outputs cuts the bandwidth there from 3.4 to 2.3 GHz
 XM1a mid1m inp s1a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1b mid1p inm s1b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -35,14 +40,16 @@ XMg1 g1a gain g1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.
 
 * Stage 2 tails
 * 0.6 mA each, width ratio 26
-XMt2a t2a ib vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58
-XMt2b t2b ib vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58
-* series switches
-XMe2a s2a en t2a vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMe2b s2b en t2b vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMt2a s2a ib t2a vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58
+XMt2b s2b ib t2b vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58
+* enable switches, 9 mV drop at ss
+XMe2a t2a en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMe2b t2b en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * Stage 2 pair
 * gm/ID 10 at 0.6 mA, nfet_lvt L0.15 table (27 uA/um)
+* lvt for speed: a regular pair needs 28 um for the same gain, and its gate capacitance
+* on the first-stage loads cuts the bandwidth at ss from 3.4 to 2.9 GHz
 XM2a outm mid1p s2a vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XM2b outp mid1m s2b vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 

@@ -7,11 +7,12 @@ XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 
 * Input pair
 * 4 um keeps the differential kickback near 3 % of the 50 m signal behind the postamp's 833 Ohm
-XMinp drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMinm drain_m inm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* regular: 5 mV resolves to q in 374 ps at ss and 390 ps at ss and -20 C (363 and 379 ps with lvt)
+XMinp drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMinm drain_m inm tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Regenerative latch
-* half the input width, resolves 5 mV in 330 ps at ss
+* half the input width
 XMlnp sense_p sense_m drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlnm sense_m sense_p drain_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlpp sense_p sense_m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
