@@ -61,6 +61,26 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
 
+**Temperature-flat branch on regular pfets.** The Vgs/R loop stacked its pfet diode on a follower whose source carried the nfet gate voltage at `vr`. With regular pfets that diode needs 1.33 V at ss and −20 °C on top of 0.74 V at `vr`, so at 1.71 V the follower had no drain voltage left. The resistor is now fed by a pfet current source (`xctp3`), and the pfet diode (`xctp1`) sits on the drain of a grounded common-source nfet (`xctn2`) driven from `gf`, which keeps 0.38 V of drain against 0.21 V of saturation there. `xctn1` is biased from the core, so the loop needs no start-up of its own. The weights of the two currents were refitted at tt (0.30 of the core current and 0.69 of the Vgs/R current). The table compares the pfet_lvt block of the previous revision with this one, both run with this revision's `bias` bench and the `dac` bench (schematic).
+
+| Figure | Before, tt, ss, ff | After, tt, ss, ff |
+|---|---|---|
+| `ib_dac` at 27 °C | 19.73, 16.84, 23.57 µA | 19.81, 17.42, 23.37 µA |
+| `ib_dac` change from −20 to 85 °C | 1.74, 0.14, 1.94 % | 0.28, 0.50, 1.36 % |
+| DAC top threshold, lowest of −20 and 85 °C | 420.9, 355.5, 481.9 µA | 428.3, 369.8, 470.2 µA |
+
+At the crossed corner ss and −20 °C (`tools/crossed.toml`) the `dac` bench gives 355.5 µA before and 369.8 µA after, and the `bias` bench gives the same figures as at ss, because it sets its own temperatures.
+
+**Reference loop unstable after the rebuild.** The first rebuilt loop biased `xctn1` from its own current, as the old loop did. That feeds the loop current back into `gf` directly, a positive path that flattens the loop gain above 10 MHz. Opened at the gate of `xctn2`, it crossed 0 dB at 178 MHz with −45° of phase margin at tt and 0.2 pF across `xctn1`. A 1 pF MIM and a long `xctn2` gave 44 to 50°, and a larger capacitor gained only 3°, because the Miller zero (gm of `xctn1` over the capacitor) moves down with it. `xctn1` now takes a copy of the core current, which removes the positive path, and 5 kΩ in series with the 1 pF MIM moves the zero into the left half-plane. `python3 tools/bias_loop.py` (schematic, tt, ss and ff at −20 and 85 °C) gives a unity-gain frequency of 13.8 to 26.7 MHz, a phase margin of 87.2° or more and a gain margin of 19.9 dB or more. The start from `rstb` ends within 0.001 % of the operating point with gear at 1 ns and 0.2 ns steps, and `ib_dac` is within 0.1 % when `en` rises 64 words after `rstb`. With trapezoidal integration at 1 ns the outputs ring from step to step and read up to 0.9 % off, so the check uses gear, as the lane does.
+
+**Core current with regular pfets.** The regular diode takes 1.27 V at tt against 0.76 V for pfet_lvt, so `xcgn2`'s drain fell from 0.97 to 0.46 V and the core gave 17.6 µA at tt instead of 19.7 µA. The core resistor is now 10 µm long instead of 11 µm. The copies to the other blocks (`ib_post` shown, `bias` bench, schematic) stay within 3 % of the previous revision.
+
+| Corner | Before, −20, 27, 85 °C | After, −20, 27, 85 °C |
+|---|---|---|
+| tt | 17.58, 19.71, 22.13 µA | 17.57, 19.79, 22.29 µA |
+| ss | 14.54, 16.37, 18.47 µA | 14.95, 16.83, 18.97 µA |
+| ff | 22.00, 24.63, 27.62 µA | 21.54, 24.32, 27.36 µA |
+
 ## CTLE
 
 **Tail in triode at ss.** With a 100 µm input pair and a 150 µm tail, the sources sat at 0.16 V at ss and the tail's resistance shunted the degeneration, so the DC gain rose from 0.75 at tt to 1.22 at ss. The input pair was widened to gm/ID 18 and the tail and enable switch were widened, which leaves the tail 0.18 V of drain against 0.11 V of saturation at ss.
@@ -74,6 +94,24 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 **Tail noise (open).** Each tail's channel noise current reaches the outputs differentially, because the tails are separate, and the degeneration refers it to the input through about 0.8 kΩ. After the TIA change the tails give 24 % of the chain's noise power at the photodiode from 10 MHz to 1 GHz at tt and 38 % at ff. A lower gm/ID would cut it, but the tails have only 76 mV of drain above saturation at ss.
 
 **Output common mode (open).** With a fixed 20 µA reference the output common mode is 1.07 V at ss and 1.45 V at ff, outside the 1.2 to 1.35 V window.
+
+**Regular reference and tails.** The reference and tails were nfet_lvt for headroom alone. As regular nfets of the same sizes they keep the tails at 185 mV of drain against 107 mV of saturation at ss (184 and 108 mV with nfet_lvt), at 1.04 mA. Their larger drain capacitance raises code 0 peaking at ss from 1.22 to 1.46 dB. The bias bench now loads `ib_ctle` with the same regular diode and its switch.
+
+| `ctle` bench, schematic | Before, tt, ss, ff | After, tt, ss, ff |
+|---|---|---|
+| Peaking at code 0 | 0.92, 1.22, 0.47 dB | 1.15, 1.46, 0.65 dB |
+| Peaking at code 15 | 9.19, 9.65, 7.64 dB | 9.43, 9.85, 8.02 dB |
+| DC gain | 0.730, 0.862, 0.652 | 0.717, 0.848, 0.628 |
+
+**Input pair kept on nfet_lvt.** A regular pair at 0.85 V of input common mode sits higher in Vgs, so the sources fall and the tails lose their drain voltage. An operating-point and AC deck of the `ctle` bench's circuit at ss, with regular tails, gave the figures below. A regular pair keeps the tails' headroom only at 600 to 800 µm, and its capacitance then cuts code 15 peaking to the limit or below it. The pair stays nfet_lvt for that reason.
+
+| Input pair at ss | Tail drain above saturation | Code 0 | Code 15 | −3 dB frequency, code 0 |
+|---|---|---|---|---|
+| nfet_lvt, 200 µm | 78 mV | 1.46 dB | 9.85 dB | 14.6 GHz |
+| regular, 200 µm | 20 mV | 0.74 dB | 7.20 dB | 8.6 GHz |
+| regular, 400 µm | 54 mV | 0.50 dB | 7.99 dB | 5.4 GHz |
+| regular, 600 µm | 72 mV | −0.13 dB | 7.31 dB | 3.6 GHz |
+| regular, 800 µm | 85 mV | −0.76 dB | 6.37 dB | 2.6 GHz |
 
 ## Postamplifier, slicer and clock buffer
 
@@ -90,6 +128,25 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 **Postamplifier compression at 10 m.** After R_F was raised for noise, the 10 m waveform at the top CTLE code reached the postamplifier with 559 mVppd at ss (303 mVppd at tt), and the low gain of 3.45 (10.8 dB) drove the second stage to 1645 mVppd, near the 2 Vppd that its tails can steer into the 833 Ω loads. The `swing` bench gave 1.38 dB of compression at ss and 1.34 dB at ss and −20 °C. With the stage outputs saved in the same decks, the second stage gave 1.43 dB of it at ss, while the first stage and the CTLE stayed within 0.1 dB. The first-stage degeneration that sets the low gain is now 1.95 kΩ instead of 1.05 kΩ, which lowers the small-signal gain in the `swing` bench from 3.23 to 2.15 at tt (10.2 to 6.7 dB) and from 3.45 to 2.42 at ss (10.8 to 7.7 dB). The switched branch is shorter and its switch narrower, so the high-gain response that the `model` bench measures in the lane stays within 0.6 % of its old value at tt, ss and ff, with the same −3 dB frequency. The bench now gives 0.10, 0.32 and 0.03 dB at tt, ss and ff, and 0.48 dB at ss and −20 °C. At ss the first-stage sources follow the input down to 0.17 V, where the tails run short of drain voltage, so that stage expands by 0.36 dB against 0.68 dB of compression in the second stage. The CTLE's low output common mode at ss (1.10 V, see CTLE) is the cause. The output common mode is unchanged, and the outputs at ss now stay between 0.84 and 1.54 V (0.77 and 1.60 V before), inside the slicer's input range.
 
 A larger degeneration was tried and left out. The source capacitance of the first stage (tail, enable switch and gain switch junctions) forms a zero with the degeneration that lifts the low-gain response above 1 GHz. With 2.4 kΩ and the old 20 µm gain switch the compression at ss fell to 0.10 dB, but the model's 10 m balance at tt moved from code 7 to 6 while the eye optimum stayed at 7, and the trained code ended two codes from the optimum (`model` bench at tt). The ratio of low-pass to band power at code 6 and tt was 1.006, so the balance had little in hand, and with 1.95 kΩ and a 12 µm gain switch it is 1.002. With 1.95 kΩ the `model` bench gives a 10 m code error of 1, 1 and 2 codes at tt, ss and ff (1, 3 and 2 before). At ss the eye optimum moved from code 5 to 3, where the balance now lies. The 10 m eye at the optimum code is 250, 373 and 171 mV at tt, ss and ff (380, 544 and 258 mV before), against 3.3, 3.8 and 2.7 mV rms of noise. The 50 m eye moved by under 0.5 % (141.3, 184.0 and 94.3 mV).
+
+**Postamplifier enable switches short of headroom.** The 10 µm series switches between the first-stage tails and sources dropped 46 mV at ss, which left the tails 33 mV of drain above saturation, against a comment of 10 mV. The figures come from an operating-point deck of the `ctle` bench's circuit at ss, with the CTLE's output at 1.07 V. Switches of 48 µm in the same place dropped 9.7 mV and left 70 mV, but their junctions add to the source capacitance that sets the low-gain response above 1 GHz, and the `swing` bench's small-signal gain at ff rose from 1.90 to 2.02. The switches now sit under the tails (40 µm in stage 1, 60 µm in stage 2) with an always-on copy in the reference leg, as in the CTLE. At ss they drop 8.6 and 8.7 mV, and the tails keep 69 and 216 mV above saturation. The high-gain response from the CTLE output stays within 1 % of the previous revision up to 2 GHz at tt, ss and ff. The low-gain response changes, because the old tail at ss ran near triode and its output resistance shunted the degeneration, and because the switch junctions have left the sources. At DC it falls by 5 % at ss, and at 1.25 GHz by 5 %, 10.5 % and 2.4 % at tt, ss and ff. The 10 m adaptation rows must therefore be run again on the `model` bench.
+
+| `swing` bench, schematic | Before, tt, ss, ff | After, tt, ss, ff |
+|---|---|---|
+| Compression with the 10 m waveform | 0.096, 0.251, 0.027 dB | 0.106, 0.144, 0.024 dB |
+| Small-signal gain, low gain | 2.152, 2.417, 1.910 | 2.128, 2.352, 1.897 |
+
+**Postamplifier pairs kept on nfet_lvt.** Both pairs were tried as regular nfets in an operating-point and AC deck of the `ctle` bench's circuit at ss (CTLE at code 0, high gain, figures to the postamplifier output). A regular first-stage pair needs three times the width to keep its tails in saturation, and its gate capacitance on the CTLE outputs costs a third of the bandwidth. A regular second-stage pair at the same width loses 0.6 dB of gain, and at the width that restores the gain its capacitance on the first-stage loads costs 13 % of the bandwidth. Both pairs stay nfet_lvt for speed.
+
+| Pairs at ss | Stage 1 tail above saturation | Stage 2 tail above saturation | Gain | −3 dB frequency |
+|---|---|---|---|---|
+| nfet_lvt, 16 and 22 µm | 69 mV | 216 mV | 15.25 dB | 3.36 GHz |
+| stage 1 regular, 16 µm | −6 mV | 240 mV | 14.76 dB | 3.27 GHz |
+| stage 1 regular, 48 µm | 71 mV | 215 mV | 16.39 dB | 2.33 GHz |
+| stage 2 regular, 22 µm | 69 mV | 130 mV | 14.64 dB | 3.26 GHz |
+| stage 2 regular, 28 µm | 69 mV | 152 mV | 15.21 dB | 2.92 GHz |
+
+**Slicer input pair on regular nfets.** A deck of the clock buffer and slicer alone, with ±2.5 mV on each input through 833 Ω, 10 fF on each output and the bench clock through 50 Ω, measured the time from `clk_bit` to `q` at mid supply. At the postamplifier's 1.13 V output common mode at ss, a regular pair takes 374 ps at ss and 390 ps at ss and −20 °C, against 363 and 379 ps with nfet_lvt. Both meet the 400 ps budget, so the pair is regular. At 1.05 V and ss and −20 °C the regular pair takes 411 ps (384 ps with nfet_lvt), so the budget holds only while the postamplifier's output common mode stays near its present value.
 
 ## Adaptation path
 
