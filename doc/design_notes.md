@@ -71,7 +71,7 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 At the crossed corner ss and −20 °C (`tools/crossed.toml`) the `dac` bench gives 355.5 µA before and 369.8 µA after, and the `bias` bench gives the same figures as at ss, because it sets its own temperatures.
 
-**Reference loop unstable after the rebuild.** The first rebuilt loop biased `xctn1` from its own current, as the old loop did. That feeds the loop current back into `gf` directly, a positive path that flattens the loop gain above 10 MHz. Opened at the gate of `xctn2`, it crossed 0 dB at 178 MHz with −45° of phase margin at tt and 0.2 pF across `xctn1`. A 1 pF MIM and a long `xctn2` gave 44 to 50°, and a larger capacitor gained only 3°, because the Miller zero (gm of `xctn1` over the capacitor) moves down with it. `xctn1` now takes a copy of the core current, which removes the positive path, and 5 kΩ in series with the 1 pF MIM moves the zero into the left half-plane. `python3 tools/bias_loop.py` (schematic, tt, ss and ff at −20 and 85 °C) gives a unity-gain frequency of 13.8 to 26.7 MHz, a phase margin of 87.2° or more and a gain margin of 19.9 dB or more. The start from `rstb` ends within 0.001 % of the operating point with gear at 1 ns and 0.2 ns steps, and `ib_dac` is within 0.1 % when `en` rises 64 words after `rstb`. With trapezoidal integration at 1 ns the outputs ring from step to step and read up to 0.9 % off, so the check uses gear, as the lane does.
+**Reference loop unstable after the rebuild.** The first rebuilt loop biased `xctn1` from its own current, as the old loop did. That feeds the loop current back into `gf` directly, a positive path that flattens the loop gain above 10 MHz. Opened at the gate of `xctn2`, it crossed 0 dB at 178 MHz with −45° of phase margin at tt and 0.2 pF across `xctn1`. A 1 pF MIM and a long `xctn2` gave 44 to 50°, and a larger capacitor gained only 3°, because the Miller zero (gm of `xctn1` over the capacitor) moves down with it. `xctn1` now takes a copy of the core current, which removes the positive path, and 5 kΩ in series with the 1 pF MIM moves the zero into the left half-plane. `python3 tools/bias_loop.py` (schematic, tt, ss and ff at −20 and 85 °C) gives a unity-gain frequency of 13.8 to 26.7 MHz, a phase margin of 87.2° or more and a gain margin of 19.9 dB or more. The start from `rstb` ends within 0.001 % of the operating point with gear at 1 ns and 0.2 ns steps, and `ib_dac` is within 0.001 % when `en` rises 64 words after `rstb`. With trapezoidal integration at 1 ns the outputs ring from step to step and read up to 0.9 % off, so the check uses gear, as the lane does.
 
 **Core current with regular pfets.** The regular diode takes 1.27 V at tt against 0.76 V for pfet_lvt, so `xcgn2`'s drain fell from 0.97 to 0.46 V and the core gave 17.6 µA at tt instead of 19.7 µA. The core resistor is now 10 µm long instead of 11 µm. The copies to the other blocks (`ib_post` shown, `bias` bench, schematic) stay within 3 % of the previous revision.
 
