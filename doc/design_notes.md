@@ -97,13 +97,13 @@ At the crossed corner ss and −20 °C (`tools/crossed.toml`) the `dac` bench gi
 
 **Regular reference and tails.** The reference and tails were nfet_lvt for headroom alone. As regular nfets of the same sizes they keep the tails at 185 mV of drain against 107 mV of saturation at ss (184 and 108 mV with nfet_lvt), at 1.04 mA. Their larger drain capacitance raises code 0 peaking at ss from 1.22 to 1.46 dB. The bias bench now loads `ib_ctle` with the same regular diode and its switch.
 
-**Regular tails add noise.** `python3 tools/noise.py --corner tt` (schematic) gives 0.622 µA rms at the photodiode from 10 MHz to 1 GHz from the regular tails against 0.547 µA rms with nfet_lvt, most of it below 100 MHz (46.8 against 39.3 pA/√Hz at 30 MHz), and 1.140 against 1.101 µA rms for the whole chain. The `model` bench (schematic blocks, model) estimates an error rate of 1e-14.1 at tt and 1e-12.8 at ss at the trained 50 m code, against 1e-14.9 and 1e-13.0 in the previous revision's sign-off run. Longer tails would cut their flicker noise, but their drain capacitance sets the code 0 peaking, so they were left at 270 by 0.25 µm.
-
 | `ctle` bench, schematic | Before, tt, ss, ff | After, tt, ss, ff |
 |---|---|---|
 | Peaking at code 0 | 0.92, 1.22, 0.47 dB | 1.15, 1.46, 0.65 dB |
 | Peaking at code 15 | 9.19, 9.65, 7.64 dB | 9.43, 9.85, 8.02 dB |
 | DC gain | 0.730, 0.862, 0.652 | 0.717, 0.848, 0.628 |
+
+**Regular tails add noise.** `python3 tools/noise.py --corner tt` (schematic) gives 0.622 µA rms at the photodiode from 10 MHz to 1 GHz from the regular tails against 0.547 µA rms with nfet_lvt, with most of the rise below 100 MHz (46.8 against 39.3 pA/√Hz at 30 MHz), and 1.140 against 1.101 µA rms for the whole chain. The `model` bench (schematic blocks, model) estimates an error rate of 1e-14.1 at tt and 1e-12.8 at ss at the trained 50 m code, against 1e-14.9 and 1e-13.0 in the previous revision's sign-off run. Longer tails could cut the low-frequency part, but their drain capacitance sets the code 0 peaking, so they were left at 270 by 0.25 µm.
 
 **Input pair kept on nfet_lvt.** A regular pair at 0.85 V of input common mode sits higher in Vgs, so the sources fall and the tails lose their drain voltage. An operating-point and AC deck of the `ctle` bench's circuit at ss, with regular tails, gave the figures below. A regular pair keeps the tails' headroom only at 600 to 800 µm, and its capacitance then cuts code 15 peaking to the limit or below it. The pair stays nfet_lvt for that reason.
 
