@@ -89,8 +89,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |
 | `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, started from its operating point with `rstb` high, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
 | `python3 tools/balance_trace.py` | The adaptation path alone (bias, filter, detectors and comparator) fed with the model's postamplifier output or a lane's recorded one, with the filter powers, the detector currents and the plates of each decision against the model. With `--predict` it only puts a lane's recorded postamplifier output through the model's filter and detector. Not run by CI. |
-| `python3 tools/bias_loop.py` | The bias block's threshold-referenced loop opened at the gate of `xctn2`, with its unity-gain frequency, phase margin and gain margin at tt, ss and ff at −20 and 85 °C, and its start from `rstb` against the operating point at two time steps. Not run by CI. |
 | `make review_r4_r5` | The same lanes, then the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's top level) fed with the lane's recorded postamplifier outputs through copies of the postamplifier's loads, with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
+| `python3 tools/bias_loop.py` | The bias block's threshold-referenced loop opened at the gate of `xctn2`, with its unity-gain frequency, phase margin and gain margin at tt, ss and ff at −20 and 85 °C, and its start from `rstb` against the operating point at two time steps. Not run by CI. |
 
 `.ci/run` installs what is missing, builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
 
