@@ -103,7 +103,7 @@ At the crossed corner ss and −20 °C (`tools/crossed.toml`) the `dac` bench gi
 | Peaking at code 15 | 9.19, 9.65, 7.64 dB | 9.43, 9.85, 8.02 dB |
 | DC gain | 0.730, 0.862, 0.652 | 0.717, 0.848, 0.628 |
 
-**Regular tails add noise.** `python3 tools/noise.py --corner tt` (schematic) gives 0.622 µA rms at the photodiode from 10 MHz to 1 GHz from the regular tails against 0.547 µA rms with nfet_lvt, with most of the rise below 100 MHz (46.8 against 39.3 pA/√Hz at 30 MHz), and 1.140 against 1.101 µA rms for the whole chain. The `model` bench (schematic blocks, model) estimates an error rate of 1e-14.1 at tt and 1e-12.8 at ss at the trained 50 m code, against 1e-14.9 and 1e-13.0 in the previous revision's sign-off run. Longer tails could cut the low-frequency part, but their drain capacitance sets the code 0 peaking, so they were left at 270 by 0.25 µm.
+**Regular tails add noise.** `python3 tools/noise.py --corner tt` (schematic) gives 0.622 µA rms at the photodiode from 10 MHz to 1 GHz from the regular tails against 0.547 µA rms with nfet_lvt, with most of the rise below 100 MHz (46.8 against 39.3 pA/√Hz at 30 MHz), and 1.140 against 1.101 µA rms for the whole chain. The `model` bench (schematic blocks, model) estimates an error rate of 1e-14.1, 1e-12.8 and 1e-14.8 at tt, ss and ff at the trained 50 m code, against 1e-14.9, 1e-13.0 and 1e-16.3 in the previous revision's sign-off run. Longer tails could cut the low-frequency part, but their drain capacitance sets the code 0 peaking, so they were left at 270 by 0.25 µm.
 
 **Input pair kept on nfet_lvt.** A regular pair at 0.85 V of input common mode sits higher in Vgs, so the sources fall and the tails lose their drain voltage. An operating-point and AC deck of the `ctle` bench's circuit at ss, with regular tails, gave the figures below. A regular pair keeps the tails' headroom only at 600 to 800 µm, and its capacitance then cuts code 15 peaking to the limit or below it. The pair stays nfet_lvt for that reason.
 
@@ -131,7 +131,7 @@ At the crossed corner ss and −20 °C (`tools/crossed.toml`) the `dac` bench gi
 
 A larger degeneration was tried and left out. The source capacitance of the first stage (tail, enable switch and gain switch junctions) forms a zero with the degeneration that lifts the low-gain response above 1 GHz. With 2.4 kΩ and the old 20 µm gain switch the compression at ss fell to 0.10 dB, but the model's 10 m balance at tt moved from code 7 to 6 while the eye optimum stayed at 7, and the trained code ended two codes from the optimum (`model` bench at tt). The ratio of low-pass to band power at code 6 and tt was 1.006, so the balance had little in hand, and with 1.95 kΩ and a 12 µm gain switch it is 1.002. With 1.95 kΩ the `model` bench gives a 10 m code error of 1, 1 and 2 codes at tt, ss and ff (1, 3 and 2 before). At ss the eye optimum moved from code 5 to 3, where the balance now lies. The 10 m eye at the optimum code is 250, 373 and 171 mV at tt, ss and ff (380, 544 and 258 mV before), against 3.3, 3.8 and 2.7 mV rms of noise. The 50 m eye moved by under 0.5 % (141.3, 184.0 and 94.3 mV).
 
-**Postamplifier enable switches short of headroom.** The 10 µm series switches between the first-stage tails and sources dropped 46 mV at ss, which left the tails 33 mV of drain above saturation, against a comment of 10 mV. The figures come from an operating-point deck of the `ctle` bench's circuit at ss, with the CTLE's output at 1.07 V. Switches of 48 µm in the same place dropped 9.7 mV and left 70 mV, but their junctions add to the source capacitance that sets the low-gain response above 1 GHz, and the `swing` bench's small-signal gain at ff rose from 1.90 to 2.02. The switches now sit under the tails (40 µm in stage 1, 60 µm in stage 2) with an always-on copy in the reference leg, as in the CTLE. At ss they drop 8.6 and 8.7 mV, and the tails keep 69 and 216 mV above saturation. The high-gain response from the CTLE output stays within 1 % of the previous revision up to 2 GHz at tt, ss and ff. The low-gain response changes, because the old tail at ss ran near triode and its output resistance shunted the degeneration, and because the switch junctions have left the sources. At DC it falls by 5 % at ss, and at 1.25 GHz by 5 %, 10.5 % and 2.4 % at tt, ss and ff. The `model` bench (schematic blocks, model) still trains both lengths onto the eye optimum at tt (0 codes, after 1 and 833 words). At ss the trained codes lie 4 and 9 codes from the optimum at 10 and 50 m, against 4 and 8 in the previous revision's sign-off run, in rows that were open already.
+**Postamplifier enable switches short of headroom.** The 10 µm series switches between the first-stage tails and sources dropped 46 mV at ss, which left the tails 33 mV of drain above saturation, against a comment of 10 mV. The figures come from an operating-point deck of the `ctle` bench's circuit at ss, with the CTLE's output at 1.07 V. Switches of 48 µm in the same place dropped 9.7 mV and left 70 mV, but their junctions add to the source capacitance that sets the low-gain response above 1 GHz, and the `swing` bench's small-signal gain at ff rose from 1.90 to 2.02. The switches now sit under the tails (40 µm in stage 1, 60 µm in stage 2) with an always-on copy in the reference leg, as in the CTLE. At ss they drop 8.6 and 8.7 mV, and the tails keep 69 and 216 mV above saturation. The high-gain response from the CTLE output stays within 1 % of the previous revision up to 2 GHz at tt, ss and ff. The low-gain response changes, because the old tail at ss ran near triode and its output resistance shunted the degeneration, and because the switch junctions have left the sources. At DC it falls by 5 % at ss, and at 1.25 GHz by 5 %, 10.5 % and 2.4 % at tt, ss and ff. The `model` bench (schematic blocks, model) still trains both lengths onto the eye optimum at tt (0 codes, after 1 and 833 words) and within one code of it at ff (1 and 0 codes at 10 and 50 m, after 2049 and 769 words). At ss the trained codes lie 4 and 9 codes from the optimum at 10 and 50 m, against 4 and 8 in the previous revision's sign-off run, in rows that were open already.
 
 | `swing` bench, schematic | Before, tt, ss, ff | After, tt, ss, ff |
 |---|---|---|
