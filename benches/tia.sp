@@ -1,9 +1,9 @@
 CITRAL TIA transimpedance, bandwidth and replica stability
 
-* Supply the front end and the bias separately
-vsupply vdd 0 {vdd}
-vsupply_bias vdd_bias 0 {vdd}
-vsupply_ctle vdd_ctle 0 {vdd}
+* Supply the analog blocks
+* The CTLE draws through its own meter, so power_mw stays the front end and bias alone.
+vsupa vdda 0 {vdd}
+vmeter_ctle vdda vdda_ctle 0
 
 * Enable the reference and the front end
 * en is held high for the operating point and the AC runs, and rises at 5 ns in
@@ -32,11 +32,11 @@ lbond diode pd 1n
 * The kit's _esd diodes scale the area by 1.54 and carry no internal series resistance.
 * The plain diodes' tiny resistance leaves pd ill-conditioned in transient.
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
-xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Front end and reference
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd_bias 0 bias
-xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
+xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 
 * Load the unused references
 xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,7 +49,7 @@ vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 {vdd}
-xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd_ctle 0 ctle
+xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda_ctle 0 ctle
 cpost_p ctle_outp 0 30f
 cpost_m ctle_outm 0 30f
 
@@ -59,7 +59,7 @@ cpost_m ctle_outm 0 30f
 * loop gain by the method of Tian.
 vrep_en rep_en 0 {vdd}
 vrep_enb rep_enb 0 0
-xopen open_in open_fb open_amp open_out rep_en rep_enb vdd 0 replica_core
+xopen open_in open_fb open_amp open_out rep_en rep_enb vdda 0 replica_core
 vprobe open_fb open_amp dc 0 ac 1
 iprobe 0 open_fb dc 0 ac 0
 cload_open open_out 0 30f
@@ -72,7 +72,7 @@ op
 let tia_out_v = v(tia_out)
 let rep_out_v = v(rep_out)
 let pd_v = v(pd)
-let power = -(i(vsupply)*v(vdd) + i(vsupply_bias)*v(vdd_bias))*1e3
+let power = -(i(vsupa) + i(vmeter_ctle))*v(vdda)*1e3
 echo tia_out_v = $&tia_out_v
 echo rep_out_v = $&rep_out_v
 echo pd_v = $&pd_v
@@ -182,5 +182,39 @@ end
 let op_step_mv = 1e3*($op_high - $op_low)
 echo op_step_mv = $&op_step_mv
 echo step_error_pct = $step_error
+
+* Read the replica offset in the dark
+* Code 32 cancels the nominal pedestal, and whatever the DAC still sinks would
+* shift tia_out. Two operating points 5 uA apart place tia_out where no current
+* flows in R_F, which is the state of a dark input with a perfect DAC.
+alter iphoto dc=0
+alter vdac0 dc=0
+alter vdac2 dc=0
+alter vdac4 dc=0
+op
+let dark_across = v(tia_out) - v(pd)
+let dark_out = v(tia_out)
+let dark_rep = v(rep_out)
+set dark_across = $&dark_across
+set dark_out = $&dark_out
+set dark_rep = $&dark_rep
+alter iphoto dc=5u
+op
+let lit_across = v(tia_out) - v(pd)
+let lit_out = v(tia_out)
+let slope = (lit_out - ($dark_out))/5e-6
+let zero_current = -5e-6*($dark_across)/(lit_across - ($dark_across))
+let offset = ($dark_rep) - ($dark_out) - slope*zero_current
+let rep_offset_mv = 1e3*abs(offset)
+let rep_offset_ua = 1e6*abs(offset/slope)
+let dark_zt_ohm = abs(slope)
+echo dark_zt_ohm = $&dark_zt_ohm
+echo rep_offset_mv = $&rep_offset_mv
+echo rep_offset_ua = $&rep_offset_ua
+if offset > 0
+  echo rep_out lies above tia_out in the dark
+else
+  echo rep_out lies below tia_out in the dark
+end
 .endc
 .end

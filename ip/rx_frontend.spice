@@ -8,18 +8,18 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * 4x the nfet, pfet L0.15 table gives a third of the current per um
 
 * main TIA
-* The amplifier is twice the sized cell and R_F is 1.33x the first cut. Its voltage
+* The amplifier is eight copies of the replica's cell, finger for finger. Its voltage
 * noise across the photodiode capacitance dominated the chain's noise, and doubling
 * it alone widened the loop so that the slicer saw the same noise. The larger R_F
 * brings the bandwidth back and refers the CTLE and postamplifier noise lower.
-xmain pd tia_out en enb vdd vss tia_amplifier scale=2 shunt=25
-* shunts 8.50 kOhm at tt with their heads
+xmain pd tia_out en enb vdd vss tia_amplifier fingers=8
+* 8 fingers in every device, the same finger widths and model bins as the replica
 xrf pd tia_out vss sky130_fd_pr__res_high_po w=2 l=3.6
-* R_F 910 Ohm at ss with heads (785 at tt), 58 dBOhm and 850 MHz into 3.15 pF there
+* R_F 910 Ohm at ss with heads (785 at tt), one segment of the drawn w 2 recipe
 
 * replica TIA and reference filter
-* The replica stays a quarter of the first-cut amplifier with 4x the first-cut R_F.
-* It carries no signal current, so only its trip point and its own loop matter.
+* The replica carries no signal current, so only its trip point and its own loop
+* matter. Its R_F stays 4x the first-cut R_F, not 8x the main's, to keep its loop.
 xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * The feedback end and the amplifier output are separate ports of replica_core,
 * so a testbench can open the replica loop between them.
@@ -75,7 +75,8 @@ xdacm7 dm7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537
 
 * wire estimates
 cwire_pd pd vss 15f
-cwire_tia_out tia_out vss 8f
+cwire_tia_out tia_out vss 10f
+* stage 3 drain straps (62 um) and 40 um of route to R_F and the CTLE, at 0.1 fF/um
 cwire_rep_in rep_in vss 5f
 cwire_rep_out rep_out vss 5f
 cwire_dsum dsum vss 5f
@@ -84,29 +85,35 @@ cwire_enb enb vss 20f
 .ends rx_frontend
 
 * CITRAL front-end inverter stage
-.subckt tia_stage in out en enb vdd vss wn=12 wp=60 load=0.302
-xan out in sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xap out in sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt tia_stage in out en enb vdd vss wn=3 wp=15 load=0.302 fingers=1
+* Every finger sits between two diffusion strips, and the drains take the interior
+* strips, so out carries the fewer junctions. A strip is 0.29 um long, one licon
+* column 0.06 um from each gate, as in the drawn test cell.
+.param drains={floor((fingers+1)/2)} sources={floor(fingers/2)+1} strip=0.29
+
+* amplifying inverter
+xan out in sn vss sky130_fd_pr__nfet_01v8 w={wn*fingers} nf={fingers} l=0.15 ad={drains*wn*strip} as={sources*wn*strip} pd={drains*2*(wn+strip)} ps={sources*2*(wn+strip)}
+xap out in sp vdd sky130_fd_pr__pfet_01v8 w={wp*fingers} nf={fingers} l=0.15 ad={drains*wp*strip} as={sources*wp*strip} pd={drains*2*(wp+strip)} ps={sources*2*(wp+strip)}
 
 * diode-connected inverter load
 * Its width ratio to the amplifying inverter sets the stage gain near 1/load and
 * holds every node at the inverter trip point.
-xln out out sn vss sky130_fd_pr__nfet_01v8 w={wn*load} l=0.15 ad={wn*load*0.29} as={wn*load*0.29} pd={2*(wn*load+0.29)} ps={2*(wn*load+0.29)}
-xlp out out sp vdd sky130_fd_pr__pfet_01v8 w={wp*load} l=0.15 ad={wp*load*0.29} as={wp*load*0.29} pd={2*(wp*load+0.29)} ps={2*(wp*load+0.29)}
+xln out out sn vss sky130_fd_pr__nfet_01v8 w={wn*load*fingers} nf={fingers} l=0.15 ad={drains*wn*load*strip} as={sources*wn*load*strip} pd={drains*2*(wn*load+strip)} ps={sources*2*(wn*load+strip)}
+xlp out out sp vdd sky130_fd_pr__pfet_01v8 w={wp*load*fingers} nf={fingers} l=0.15 ad={drains*wp*load*strip} as={sources*wp*load*strip} pd={drains*2*(wp*load+strip)} ps={sources*2*(wp*load+strip)}
 
 * series enable switches
-xsn sn en vss vss sky130_fd_pr__nfet_01v8 w={wn*(1+load)} l=0.15 ad={wn*(1+load)*0.29} as={wn*(1+load)*0.29} pd={2*(wn*(1+load)+0.29)} ps={2*(wn*(1+load)+0.29)}
-xsp sp enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp*(1+load)} l=0.15 ad={wp*(1+load)*0.29} as={wp*(1+load)*0.29} pd={2*(wp*(1+load)+0.29)} ps={2*(wp*(1+load)+0.29)}
+xsn sn en vss vss sky130_fd_pr__nfet_01v8 w={wn*(1+load)*fingers} nf={fingers} l=0.15 ad={drains*wn*(1+load)*strip} as={sources*wn*(1+load)*strip} pd={drains*2*(wn*(1+load)+strip)} ps={sources*2*(wn*(1+load)+strip)}
+xsp sp enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp*(1+load)*fingers} nf={fingers} l=0.15 ad={drains*wp*(1+load)*strip} as={sources*wp*(1+load)*strip} pd={drains*2*(wp*(1+load)+strip)} ps={sources*2*(wp*(1+load)+strip)}
 .ends tia_stage
 
 * CITRAL front-end amplifier
-.subckt tia_amplifier in out en enb vdd vss scale=1 shunt=50
-xs1 in n1 en enb vdd vss tia_stage wn={12*scale} wp={60*scale} load=0.302
-* 560 uA at 46 uA/um nfet and 8.8 uA/um pfet near 0.9 V, gm/ID near 8, L0.15 tables
-xs2 n1 n2 en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.302
-* 370 uA, two thirds of the first stage
-xs3 n2 out en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.302
-* 370 uA, drives R_F and the CTLE input
+.subckt tia_amplifier in out en enb vdd vss fingers=8 shunt=25
+xs1 in n1 en enb vdd vss tia_stage wn=3 wp=15 fingers={fingers}
+* 70 uA a finger, 560 uA at 8 fingers, near gm/ID 8 at 0.9 V, L0.15 tables
+xs2 n1 n2 en enb vdd vss tia_stage wn=2 wp=10 fingers={fingers}
+* two thirds of the first stage
+xs3 n2 out en enb vdd vss tia_stage wn=2 wp=10 fingers={fingers}
+* drives R_F and the CTLE input
 
 * gain-flattening shunts
 * The inverter current changes ninefold from ss at -20 C, where the stages run in
@@ -116,15 +123,28 @@ xs3 n2 out en enb vdd vss tia_stage wn={8*scale} wp={40*scale} load=0.302
 * are 0.302 of the inverter, not 0.34, to restore the loop gain at tt. Stronger
 * shunts cut the peaking at ss further but moved trained CTLE codes by one.
 xsh2 n1 n2 vss sky130_fd_pr__res_high_po w=1 l={shunt}
+* one straight segment, 8.50 kOhm at tt with its heads
 xsh3 n2 out vss sky130_fd_pr__res_high_po w=1 l={shunt}
-cwire_n1 n1 vss {4e-15*scale}
-cwire_n2 n2 vss {4e-15*scale}
+
+* wire estimates
+* Each node gets a met1 strap over every drain strip and 20 um of route, at 0.1 fF/um.
+cwire_n1 n1 vss {1e-16*(floor((fingers+1)/2)*23.4+20)}
+cwire_n2 n2 vss {1e-16*(floor((fingers+1)/2)*15.6+20)}
 .ends tia_amplifier
 
 * CITRAL replica TIA
-.subckt replica_core rep_in rep_fb rep_amp rep_out en enb vdd vss
-xamp rep_in rep_amp en enb vdd vss tia_amplifier scale=0.25 shunt=208.2
-* shunts 8x the main TIA's with their heads, 68.0 kOhm at tt
+.subckt replica_core rep_in rep_fb rep_amp rep_out en enb vdd vss shunt=25
+xs1 rep_in n1 en enb vdd vss tia_stage wn=3 wp=15 fingers=1
+xs2 n1 n2 en enb vdd vss tia_stage wn=2 wp=10 fingers=1
+xs3 n2 rep_amp en enb vdd vss tia_stage wn=2 wp=10 fingers=1
+* one finger of each main TIA device, an eighth of the main amplifier
+
+* gain-flattening shunts
+xsh2 n1 n2 vss replica_shunt length={shunt}
+xsh3 n2 rep_amp vss replica_shunt length={shunt}
+* eight main shunt segments in series, an eighth of its conductance at every corner
+
+* feedback resistor
 xrf1 rep_in rf1 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=2 l=2.4
@@ -132,15 +152,33 @@ xrf4 rf3 rep_fb vss sky130_fd_pr__res_high_po w=2 l=2.4
 * four segments of 590 Ohm at tt, the first-cut R_F
 
 * input capacitor
-* The 0.79 pF MIM gives the replica the input pole of the first-cut main TIA, which
-* keeps 75 degrees of phase margin at ss. Without it the replica oscillates near 1 GHz.
-xcin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+* The MIM gives the replica the input pole of the first-cut main TIA, which keeps
+* its phase margin. Without it the replica oscillates near 1 GHz.
+xcin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=15 mult=15
+* 15 units of the drawn 5 by 5 um recipe, 0.80 pF at tt
 
 * output filter
 * 2.5 kOhm with its head. A 10 kOhm first cut left rep_out 6 mV short 50 ns after
-* power-up, 28 mV at the slicer, so the pole sits at 64 MHz and settles in 25 ns.
+* power-up, 28 mV at the slicer, so the pole sits near 64 MHz and settles in 25 ns.
 xrfilt rep_amp rep_out vss sky130_fd_pr__res_high_po w=1 l=6.6
-* about 1 pF
-xcfilt rep_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-cwire_rep_amp rep_amp vss 3f
+xcfilt rep_out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=18 mult=18
+* 18 units of 5 by 5 um, 0.95 pF at tt
+
+* wire estimates
+cwire_n1 n1 vss 3.3f
+cwire_n2 n2 vss 2.6f
+cwire_rep_amp rep_amp vss 2.6f
+* one strap over each drain strip and 10 um of route, at 0.1 fF/um
 .ends replica_core
+
+* CITRAL replica shunt
+.subckt replica_shunt a b vss length=25
+xr1 a s1 vss sky130_fd_pr__res_high_po w=1 l={length}
+xr2 s1 s2 vss sky130_fd_pr__res_high_po w=1 l={length}
+xr3 s2 s3 vss sky130_fd_pr__res_high_po w=1 l={length}
+xr4 s3 s4 vss sky130_fd_pr__res_high_po w=1 l={length}
+xr5 s4 s5 vss sky130_fd_pr__res_high_po w=1 l={length}
+xr6 s5 s6 vss sky130_fd_pr__res_high_po w=1 l={length}
+xr7 s6 s7 vss sky130_fd_pr__res_high_po w=1 l={length}
+xr8 s7 b vss sky130_fd_pr__res_high_po w=1 l={length}
+.ends replica_shunt

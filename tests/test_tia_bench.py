@@ -1,4 +1,4 @@
-"""TIA bench loop-gain measurement tests"""
+"""TIA bench loop-gain and replica offset measurement tests"""
 
 import cmath
 import math
@@ -19,6 +19,10 @@ TRANSCONDUCTANCE = 10e-3
 DRIVER = 1e3
 SERIES = 1e3
 SHUNT_C = 1e-12
+FEEDBACK = 1e3
+AMPLIFIER_GAIN = 100
+TRIP = 0.9
+OFFSET_FIGURES = ("dark_zt_ohm", "rep_offset_mv", "rep_offset_ua")
 
 
 def loop_formula(text):
@@ -104,3 +108,88 @@ def test_garbled_formula_fails():
     print("checking that a garbled formula gives no figure")
     with pytest.raises(RuntimeError):
         run_formula("let loop = open_missing*2", "garbled")
+
+
+def offset_block(text):
+    """The bench's dark offset section, up to the end of its control block."""
+    lines = text.splitlines()
+    starts = [number for number, line in enumerate(lines) if line == "* Read the replica offset in the dark"]
+    if len(starts) != 1:
+        raise ValueError("the bench has no single dark offset section")
+    block = []
+    for line in lines[starts[0]:]:
+        if line.strip() == ".endc":
+            return "\n".join(block)
+        block.append(line)
+    raise ValueError("the dark offset section has no end")
+
+
+def run_offset(block, name, replica=0.92, dac_error=3e-6, with_replica=True):
+    # An ideal inverting amplifier around R_F trips at TRIP with no current in R_F,
+    # and the DAC's leftover current moves tia_out away from that point.
+    replica_line = f"vreplica rep_out 0 {replica}" if with_replica else ""
+    dac_lines = "\n".join(f"vdac{bit} dac{bit} 0 0" for bit in range(8))
+    deck = f"""dark offset stand-in
+iphoto 0 pd dc 0
+idac pd 0 dc {dac_error}
+{dac_lines}
+rfeedback pd tia_out {FEEDBACK}
+vtrip trip 0 {TRIP}
+eamp tia_out trip pd trip {-AMPLIFIER_GAIN}
+{replica_line}
+.control
+set num_threads=1
+{block}
+.endc
+.end
+"""
+    log = kit.run(deck, RUNS / name)
+    values = {}
+    for figure in OFFSET_FIGURES:
+        found = re.findall(rf"^{figure} = (\S+)$", log, re.M)
+        try:
+            values[figure] = float(found[0]) if len(found) == 1 else None
+        except ValueError:
+            values[figure] = None
+        if values[figure] is None:
+            raise RuntimeError(f"no {figure} in {RUNS / name}")
+    sides = re.findall(r"^rep_out lies (above|below) tia_out in the dark$", log, re.M)
+    if len(sides) != 1:
+        raise RuntimeError(f"no side of the offset in {RUNS / name}")
+    values["side"] = sides[0]
+    return values
+
+
+@pytest.mark.parametrize("replica, dac_error, side", [(0.92, 3e-6, "above"), (0.88, -3e-6, "below")])
+def test_offset_matches_closed_form(replica, dac_error, side):
+    print(f"running the dark offset section with the replica at {replica} V and {dac_error * 1e6:.0f} uA left")
+    measured = run_offset(offset_block(BENCH.read_text()), f"offset_{side}", replica, dac_error)
+    transimpedance = FEEDBACK * AMPLIFIER_GAIN / (AMPLIFIER_GAIN + 1)
+    offset = abs(replica - TRIP)
+    print(f"{measured['rep_offset_mv']:.3f} mV, {measured['rep_offset_ua']:.3f} uA, "
+          f"{measured['dark_zt_ohm']:.1f} Ohm, {measured['side']}")
+    assert measured["dark_zt_ohm"] == pytest.approx(transimpedance, rel=1e-3)
+    assert measured["rep_offset_mv"] == pytest.approx(1e3 * offset, rel=1e-3)
+    assert measured["rep_offset_ua"] == pytest.approx(1e6 * offset / transimpedance, rel=1e-3)
+    assert measured["side"] == side
+
+
+def test_offset_ignores_the_dac_error():
+    # The leftover DAC current moves tia_out by 3 mV, which must not reach the figure.
+    print("running the dark offset section with opposite DAC errors")
+    block = offset_block(BENCH.read_text())
+    sinking = run_offset(block, "offset_sinking", dac_error=3e-6)
+    sourcing = run_offset(block, "offset_sourcing", dac_error=-3e-6)
+    assert sinking["rep_offset_mv"] == pytest.approx(sourcing["rep_offset_mv"], abs=1e-3)
+
+
+def test_missing_offset_section_fails():
+    print("checking that a bench without the dark offset section is refused")
+    with pytest.raises(ValueError):
+        offset_block("* no offset here\n.endc\n")
+
+
+def test_missing_replica_output_fails():
+    print("checking that a circuit without rep_out gives no offset")
+    with pytest.raises(RuntimeError):
+        run_offset(offset_block(BENCH.read_text()), "offset_no_replica", with_replica=False)
