@@ -24,6 +24,9 @@ DIODE_LOAD = 0.302
 # point near 0.89 V and the pfet area down.
 PFET_RATIO = 5.0
 
+# nfet finger widths of the stages, shared by the main TIA and the replica
+FINGER_UM = (3, 2, 2)
+
 LOOP_FIGURES = ("zt_dbohm", "bw_hz", "peaking_db", "gain_db", "cross_hz", "cross_deg")
 
 
@@ -55,12 +58,12 @@ def stage_sizes(folder):
     print(f"pfet L0.15 at {TRIP_V} V: {pfet['id_ua_per_um']:.1f} uA/um, gm/ID {pfet['gm_id_per_v']:.1f}, "
           f"fT {pfet['ft_ghz']:.0f} GHz")
     print(f"pfet to nfet width ratio for the trip point: {ratio:.2f}")
-    for number, amplifier in enumerate(AMPLIFIER_UA, start=1):
+    for number, (amplifier, finger) in enumerate(zip(AMPLIFIER_UA, FINGER_UM), start=1):
         wn = amplifier / nfet["id_ua_per_um"]
         gm = amplifier * (nfet["gm_id_per_v"] + pfet["gm_id_per_v"]) * 1e-6
         print(f"stage {number}: {amplifier} uA and {amplifier * DIODE_LOAD:.0f} uA in the load, "
-              f"wn {wn:.1f} um, wp {wn * PFET_RATIO:.1f} um, gm {gm * 1e3:.1f} mS, "
-              f"gain near {1 / DIODE_LOAD:.2f}")
+              f"wn {wn:.1f} um ({wn / finger:.1f} fingers of {finger} um), wp {wn * PFET_RATIO:.1f} um, "
+              f"gm {gm * 1e3:.1f} mS, gain near {1 / DIODE_LOAD:.2f}")
 
 
 def dac_unit(folder):
@@ -94,9 +97,7 @@ def bench_circuit(frontend_text):
     return f""".include {ROOT / "ip" / "bias.spice"}
 .include {ROOT / "ip" / "ctle.spice"}
 {open_frontend(frontend_text)}
-vsupply vdd 0 {{vdd}}
-vsupply_bias vdd_bias 0 {{vdd}}
-vsupply_ctle vdd_ctle 0 {{vdd}}
+vsupa vdda 0 {{vdd}}
 vrstb rstb 0 {{vdd}}
 venable en 0 {{vdd}}
 vdac0 dac0 0 {{vdd}}
@@ -111,9 +112,9 @@ iphoto 0 diode dc 41.7u ac 1
 cphoto diode 0 3p
 lbond diode pd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
-xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd_bias 0 bias
-xdut pd tia_out rf_end rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
+xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
+xdut pd tia_out rf_end rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -122,7 +123,7 @@ vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 {{vdd}}
-xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd_ctle 0 ctle
+xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda 0 ctle
 cpost_p ctle_outp 0 30f
 cpost_m ctle_outm 0 30f
 """
