@@ -85,25 +85,30 @@ cwire_enb enb vss 20f
 .ends rx_frontend
 
 * CITRAL front-end inverter stage
-.subckt tia_stage in out en enb vdd vss wn=3 wp=15 load=0.302 fingers=1
-* Every finger sits between two diffusion strips, and the drains take the interior
-* strips, so out carries the fewer junctions. A strip is 0.29 um long, one licon
+.subckt tia_stage in out en enb vdd vss wn=3 wp=15 load=0.315 fingers=1
+* Each device is written as its fingers, the way extraction returns them, because
+* the kit scales its corner threshold shift with the instance width. Written as one
+* instance with nf, the main TIA tripped 2 mV from the replica at ss and ff.
+* The drains take the interior strips, so out carries the fewer junctions, and the
+* strips are shared out evenly over the fingers. A strip is 0.29 um long, one licon
 * column 0.06 um from each gate, as in the drawn test cell.
-.param drains={floor((fingers+1)/2)} sources={floor(fingers/2)+1} strip=0.29
+.param drain_share={floor((fingers+1)/2)/fingers} source_share={(floor(fingers/2)+1)/fingers} strip=0.29
 
 * amplifying inverter
-xan out in sn vss sky130_fd_pr__nfet_01v8 w={wn*fingers} nf={fingers} l=0.15 ad={drains*wn*strip} as={sources*wn*strip} pd={drains*2*(wn+strip)} ps={sources*2*(wn+strip)}
-xap out in sp vdd sky130_fd_pr__pfet_01v8 w={wp*fingers} nf={fingers} l=0.15 ad={drains*wp*strip} as={sources*wp*strip} pd={drains*2*(wp+strip)} ps={sources*2*(wp+strip)}
+xan out in sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={drain_share*wn*strip} as={source_share*wn*strip} pd={drain_share*2*(wn+strip)} ps={source_share*2*(wn+strip)} m={fingers} mult={fingers}
+xap out in sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={drain_share*wp*strip} as={source_share*wp*strip} pd={drain_share*2*(wp+strip)} ps={source_share*2*(wp+strip)} m={fingers} mult={fingers}
+* Contact every pfet gate finger at both ends. A 15 um poly finger fed from one end
+* puts a gate pole near 4 GHz, which neither the model nor a capacitance extraction shows.
 
 * diode-connected inverter load
 * Its width ratio to the amplifying inverter sets the stage gain near 1/load and
 * holds every node at the inverter trip point.
-xln out out sn vss sky130_fd_pr__nfet_01v8 w={wn*load*fingers} nf={fingers} l=0.15 ad={drains*wn*load*strip} as={sources*wn*load*strip} pd={drains*2*(wn*load+strip)} ps={sources*2*(wn*load+strip)}
-xlp out out sp vdd sky130_fd_pr__pfet_01v8 w={wp*load*fingers} nf={fingers} l=0.15 ad={drains*wp*load*strip} as={sources*wp*load*strip} pd={drains*2*(wp*load+strip)} ps={sources*2*(wp*load+strip)}
+xln out out sn vss sky130_fd_pr__nfet_01v8 w={wn*load} l=0.15 ad={drain_share*wn*load*strip} as={source_share*wn*load*strip} pd={drain_share*2*(wn*load+strip)} ps={source_share*2*(wn*load+strip)} m={fingers} mult={fingers}
+xlp out out sp vdd sky130_fd_pr__pfet_01v8 w={wp*load} l=0.15 ad={drain_share*wp*load*strip} as={source_share*wp*load*strip} pd={drain_share*2*(wp*load+strip)} ps={source_share*2*(wp*load+strip)} m={fingers} mult={fingers}
 
 * series enable switches
-xsn sn en vss vss sky130_fd_pr__nfet_01v8 w={wn*(1+load)*fingers} nf={fingers} l=0.15 ad={drains*wn*(1+load)*strip} as={sources*wn*(1+load)*strip} pd={drains*2*(wn*(1+load)+strip)} ps={sources*2*(wn*(1+load)+strip)}
-xsp sp enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp*(1+load)*fingers} nf={fingers} l=0.15 ad={drains*wp*(1+load)*strip} as={sources*wp*(1+load)*strip} pd={drains*2*(wp*(1+load)+strip)} ps={sources*2*(wp*(1+load)+strip)}
+xsn sn en vss vss sky130_fd_pr__nfet_01v8 w={wn*(1+load)} l=0.15 ad={drain_share*wn*(1+load)*strip} as={source_share*wn*(1+load)*strip} pd={drain_share*2*(wn*(1+load)+strip)} ps={source_share*2*(wn*(1+load)+strip)} m={fingers} mult={fingers}
+xsp sp enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp*(1+load)} l=0.15 ad={drain_share*wp*(1+load)*strip} as={source_share*wp*(1+load)*strip} pd={drain_share*2*(wp*(1+load)+strip)} ps={source_share*2*(wp*(1+load)+strip)} m={fingers} mult={fingers}
 .ends tia_stage
 
 * CITRAL front-end amplifier
@@ -120,7 +125,7 @@ xs3 n2 out en enb vdd vss tia_stage wn=2 wp=10 fingers={fingers}
 * weak inversion and their poles fall, to ff. A poly resistor across the second and
 * third stages adds a conductance that does not follow that current, so it lowers the
 * loop gain where the stages are slow and hardly where they are fast. The diode loads
-* are 0.302 of the inverter, not 0.34, to restore the loop gain at tt. Stronger
+* are 0.315 of the inverter, not 0.34, to restore the loop gain at tt. Stronger
 * shunts cut the peaking at ss further but moved trained CTLE codes by one.
 xsh2 n1 n2 vss sky130_fd_pr__res_high_po w=1 l={shunt}
 * one straight segment, 8.50 kOhm at tt with its heads
@@ -128,8 +133,8 @@ xsh3 n2 out vss sky130_fd_pr__res_high_po w=1 l={shunt}
 
 * wire estimates
 * Each node gets a met1 strap over every drain strip and 20 um of route, at 0.1 fF/um.
-cwire_n1 n1 vss {1e-16*(floor((fingers+1)/2)*23.4+20)}
-cwire_n2 n2 vss {1e-16*(floor((fingers+1)/2)*15.6+20)}
+cwire_n1 n1 vss {1e-16*(floor((fingers+1)/2)*23.7+20)}
+cwire_n2 n2 vss {1e-16*(floor((fingers+1)/2)*15.8+20)}
 .ends tia_amplifier
 
 * CITRAL replica TIA
@@ -165,7 +170,7 @@ xcfilt rep_out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=18 mult=18
 * 18 units of 5 by 5 um, 0.95 pF at tt
 
 * wire estimates
-cwire_n1 n1 vss 3.3f
+cwire_n1 n1 vss 3.4f
 cwire_n2 n2 vss 2.6f
 cwire_rep_amp rep_amp vss 2.6f
 * one strap over each drain strip and 10 um of route, at 0.1 fF/um

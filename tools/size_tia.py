@@ -18,7 +18,7 @@ CROSSED = ROOT / "tools" / "crossed.toml"
 # Amplifying inverter currents at tt and the trip point
 AMPLIFIER_UA = (560, 370, 370)
 TRIP_V = 0.9
-DIODE_LOAD = 0.302
+DIODE_LOAD = 0.315
 
 # The pfet is drawn 5x, a little under the table ratio, which keeps the trip
 # point near 0.89 V and the pfet area down.
