@@ -114,7 +114,7 @@ xsp sp enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp*(1+load)} l=0.15 ad={drain_shar
 * CITRAL front-end amplifier
 .subckt tia_amplifier in out en enb vdd vss fingers=8 shunt=25
 xs1 in n1 en enb vdd vss tia_stage wn=3 wp=15 fingers={fingers}
-* 70 uA a finger, 560 uA at 8 fingers, near gm/ID 8 at 0.9 V, L0.15 tables
+* 105 uA a finger at tt, 0.84 mA at 8 fingers, gm/ID 8.7 near 0.9 V, L0.15 tables
 xs2 n1 n2 en enb vdd vss tia_stage wn=2 wp=10 fingers={fingers}
 * two thirds of the first stage
 xs3 n2 out en enb vdd vss tia_stage wn=2 wp=10 fingers={fingers}
