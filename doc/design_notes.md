@@ -4,7 +4,7 @@ Each note records a design failure met while the first cut of the lane was built
 
 ## Front end and bias
 
-**TIA loop gain too low or peaking.** A diode-load ratio of 0.5 in the inverter stages gave a loop gain of about 2 (52 dBΩ, 270 MHz), and 0.2 peaked by 5 dB. The stage gain is very sensitive to this ratio. It was set to 0.34, with R_F sized at ss, and is now 0.302 with shunt resistors across the second and third stages (see TIA peaking cold and narrow at ff with high R).
+**TIA loop gain too low or peaking.** A diode-load ratio of 0.5 in the inverter stages gave a loop gain of about 2 (52 dBΩ, 270 MHz), and 0.2 peaked by 5 dB. The stage gain is very sensitive to this ratio. It was set to 0.34, with R_F sized at ss, then to 0.302 with shunt resistors across the second and third stages (see TIA peaking cold and narrow at ff with high R), and is now 0.315 with the drawn fingers (see TIA and replica not written as drawn).
 
 **TIA peaking cold and narrow at ff with high R.** Without the shunts, the `tia` bench at the crossed corners (schematic) gave 3.6 dB of peaking at ss and −20 °C and 2.2 dB at ss with low R and C, and 506 MHz at ff with high R and C, against the specification's 550 MHz. The main loop tool (`python3 tools/size_tia.py --loop-only --corners ...`) opens R_F at `tia_out` with the `tia` bench's loads and reproduces the bench's closed-loop figures. Without the shunts it found a loop gain of 22.4 dB crossing at 345 MHz with 46° of phase margin at ss and −20 °C, and 17.2 dB crossing at 323 MHz with 86° at ff with high R and C. At ss, 1.71 V and −20 °C the thresholds add up to 1.65 V (0.77 and 0.88 V), so the inverters run in weak inversion. The first stage's nfet carries 173 µA with 2.8 mS there, against 1.58 mA and 12.5 mS at ff with high R and C, and the stage poles fall about fourfold. The crossing does not follow them, because weak inversion also gives the highest stage gain, while at ff the short-channel output conductance takes each stage from the ideal 2.9 down to about 2. At ff with high R the loop was overdamped, and its bandwidth was set by the low loop gain against the high R_F. Three changes were tried with the loop tool at tt, ss, ff and the four crossings, in this order.
 
@@ -53,13 +53,59 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **Replica reference slow after power-up.** The first replica output filter (10 kΩ, 1 pF, 16 MHz) left ``rep_out`` about 6 mV short 50 ns after ``rstb`` rose, which drifted the slicer input by up to 28 mV through the first 60 bits of the tt lane run and closed the measured eye. The filter resistor is now 2.5 kΩ (64 MHz), which settles within 25 ns.
 
-**Replica offset (open).** ``rep_out`` sits 9, 19 and 23 mV above ``tia_out`` at tt, ss and ff, because the smaller replica devices trip at a slightly different point. The DC calibration trims it out.
+**Replica offset.** ``rep_out`` sat 9, 19 and 23 mV above ``tia_out`` at tt, ss and ff, because the smaller replica devices trip at a slightly different point. The DC calibration trims it out. The main TIA is now built of the replica's own fingers, which removes the offset (see Replica and main TIA in different model bins).
 
 **Chain noise from the TIA amplifier.** At the 50 m operating point the model's error-rate estimate was 1e-11.6, 1e-10.3 and 1e-10.5 at tt, ss and ff, short of 1e-12, with 7.54, 10.46 and 5.69 mV rms at the slicer input. ``make noise`` showed that the TIA's own inverters gave 59 % of the noise power at the photodiode from 10 MHz to 1 GHz at tt, and 69 % of the slicer's noise. Their voltage noise appears across the 3.15 pF input, and the diode loads, the series enable switches and the second stage add to the first stage's own channel noise. The input DAC, the pedestal and the reference together gave under 3 %, and most of that is the output mirrors' own channel noise, so filtering their gates would not have helped. Doubling the amplifier alone widened the TIA's loop, and the slicer saw the same noise. The amplifier is now twice the sized cell and R_F is 1.33 times the first cut. That keeps the TIA's bandwidth at tt and ss, raises the chain's transimpedance by 3 dB and refers the CTLE and postamplifier noise lower. The slicer noise over the chain's transimpedance fell from 3.50 to 2.51 µA rms at tt, the model now estimates 1e-20.7, 1e-18.2 and 1e-20.7, and the front end draws 2.5 mW more at tt. No mirror gate was filtered, so the start after ``en`` is unchanged (``make start`` gives ``rep_out`` within 1 mV 40 ns after ``en`` at ss and ``tia_out`` 9 ns).
 
 **Out-of-band noise.** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It is not fitted. The error-rate estimate at the trained 50 m code already lies at 1e-16.5 or lower at every corner against the 1e-12 target, and the third adaptation attempt (see Model and lane) found the balance's distance from the eye optimum out of reach with the 216 band paths that it searched, so a code's move of the balance buys nothing there.
 
 **CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
+
+**TIA and replica not written as drawn.** Every device of `tia_stage` was one stripe up to 156 µm wide with the junction areas of a single stripe, each replica shunt was one 208 µm resistor, and the replica's MIMs were squares of 19.8 and 22 µm, beyond the 5 by 5 µm recipe that passed DRC and LVS. The main amplifier is now eight copies of the replica's cell, finger for finger: nfet fingers of 3 and 2 µm, pfet fingers of 15 and 10 µm, and load and switch fingers in the same ratios. Each device is written as its fingers with `m`, because that is how extraction returns it. The drains take the interior diffusion strips, and every strip is 0.29 µm long, so a drain carries about half the junction of the old stripe. Each main shunt is one straight 25 µm segment, and each replica shunt is eight of the same segments in series, so the replica keeps an eighth of the main's conductance, heads included, at every corner. R_F stays one w 2 µm segment of 3.6 µm. The replica's input MIM is 15 units and its filter MIM 18 units of 5 by 5 µm (0.80 and 0.95 pF at tt against 0.80 and 0.98 pF). The wire estimates now count a met1 strap over every drain strip at 0.1 fF/µm.
+
+The smaller junctions widened the TIA by 21 % at tt and 23 % at ff, and the narrower fingers lowered the inverter currents. With the diode loads at 0.302 the `tia` bench gave 1018 MHz at tt and 891 MHz at ff, and the `model` bench at tt trained codes 2 from the eye optimum at both lengths with 10.69 mV rms of noise at the slicer at code 15 (1e-11.9 estimated there, against 9.13 mV and 1e-14.9). The diode loads are now 0.315 of the inverter. The main loop tool gave these figures at tt, ss and the two crossings before the choice (schematic, fingers written with `m`).
+
+| Diode load, shunt | tt | ss | ss, −20 °C | ff, high R and C |
+|---|---|---|---|---|
+| 0.302, 8.50 kΩ | 1019 MHz, 0.21 dB | 931 MHz, 1.49 dB | 660 MHz, 1.93 dB | 655 MHz |
+| 0.315, 8.50 kΩ (fitted) | 942 MHz, 0.01 dB | 883 MHz, 0.95 dB | 637 MHz, 1.49 dB | 583 MHz |
+| 0.325, 8.50 kΩ | 882 MHz, 0 dB | 845 MHz, 0.61 dB | | |
+| 0.33, 8.50 kΩ | 853 MHz, 0 dB | 826 MHz, 0.47 dB | 609 MHz, 1.05 dB | 513 MHz |
+| 0.33, 10.8 kΩ | 905 MHz, 0 dB | 864 MHz, 0.87 dB | | |
+| 0.345, 12.7 kΩ | 840 MHz, 0 dB | 829 MHz, 0.62 dB | 642 MHz, 2.01 dB | 484 MHz |
+| 0.36, 8.50 kΩ | 669 MHz, 0 dB | 697 MHz, 0 dB | | |
+
+A ratio that brings tt back to 841 MHz leaves ff with high R and C under the specification's 550 MHz, so 0.315 restores the peaking at ss and keeps 33 MHz there. The `tia` bench (schematic) before and after:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Transimpedance | 56.72 dBΩ | 56.83 dBΩ | 58.20 dBΩ | 58.22 dBΩ | 55.09 dBΩ | 55.08 dBΩ |
+| Bandwidth | 841 MHz | 942 MHz | 860 MHz | 883 MHz | 726 MHz | 739 MHz |
+| Peaking | 0.00 dB | 0.01 dB | 0.94 dB | 0.96 dB | 0.00 dB | 0.00 dB |
+| Replica phase margin | 72.2° | 78.6° | 67.2° | 75.6° | 81.4° | 85.5° |
+| Step error | 0.002 % | 0.001 % | 0.001 % | 0.001 % | 0.003 % | 0.003 % |
+| `rep_out` − `tia_out` in the dark | +11.25 mV | 0.0005 mV | +15.27 mV | 0.0002 mV | +30.23 mV | 0.0002 mV |
+| The same at the photodiode | 16.4 µA | 0.0 µA | 18.8 µA | 0.0 µA | 53.2 µA | 0.0 µA |
+| Front end and reference power | 6.30 mW | 5.97 mW | 4.36 mW | 4.05 mW | 11.53 mW | 10.00 mW |
+
+At the crossings the bench now gives 57.35 dBΩ, 637 MHz and 1.49 dB of peaking at ss and −20 °C (624 MHz and 1.23 dB before), and 57.66 dBΩ and 583 MHz at ff with high R and C (562 MHz before), with a replica phase margin of 79° or more. The dark offset is 0.0005 mV at both. The `model` bench at tt (schematic blocks) trains code 6 at 10 m and code 14 at 50 m against optima of 7 and 15, one code from each where the previous blocks trained on the optimum. The slicer noise at the trained 50 m code rose from 9.13 to 9.78 mV rms (3.01 to 3.20 µA at the photodiode) and the error-rate estimate fell from 1e-14.9 to 1e-13.6.
+
+**Replica and main TIA in different model bins.** The kit bins its transistor models by finger width (at L 0.15 µm the bins change at 0.55, 1, 3, 5 and 7 µm). At 0.9 V a 24 µm nfet stripe carries 13 % more current than eight 3 µm fingers. The replica's 3 and 2 µm nfets and 0.9 µm loads were in other bins than the main's 24 and 16 µm stripes and 7.2 and 4.8 µm loads, so the two tripped 11 to 30 mV apart in the dark (`tia` bench at tt, ss and ff on the previous blocks, schematic). With the same fingers in both, the offset is under 0.001 mV at tt, ss, ff and both crossings.
+
+**Corner threshold shift follows the instance width.** Written with `nf=8`, the main TIA still tripped 2.1 mV from the replica at ss and ff (`tia` bench, schematic), while tt agreed within 0.001 mV. The kit scales the threshold shift of its ss and ff corners by the instance's total width, not by its finger width, so a 24 µm instance of 3 µm fingers shifted less than the replica's 3 µm device. Extraction returns every finger as its own device, so the fingers are written with `m`, and the offset is gone at every corner.
+
+**DAC range with the replica offset.** The DC calibration must sink the photocurrent at its crossings plus the replica offset taken through the TIA's DC transimpedance, because `rep_out` above `tia_out` means that the DAC must pull `tia_out` up to it. The DAC covers −64 to +446 µA. The hardest case is the 75 % crossing at 10 m near the one level of 320 µA, against the `dac` bench's top threshold, the lowest of −20 and 85 °C (schematic). At 50 m the crossings lie between the zero level of 16.7 µA and the one level of 66.7 µA (41.7 µA average).
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| Replica offset at the photodiode, before | +16.4 µA | +18.8 µA | +53.2 µA |
+| 10 m one level plus that offset, before | 336.4 µA | 338.8 µA | 373.2 µA |
+| 10 m one level plus the offset, now | 320.0 µA | 320.0 µA | 320.0 µA |
+| DAC top threshold (`dac` bench) | 420.9 µA | 355.5 µA | 481.9 µA |
+| 50 m range plus the offset, before | 33.1 to 83.1 µA | 35.5 to 85.5 µA | 69.9 to 119.9 µA |
+| 50 m range plus the offset, now | 16.7 to 66.7 µA | 16.7 to 66.7 µA | 16.7 to 66.7 µA |
+
+The offset took 18.8 of the 35.5 µA that the DAC had left at ss and 10 m, and now takes none. Both lengths stay inside the DAC range at every corner. The `dac` bench figures come from the sign-off run of the previous blocks (schematic) and were not rerun, because the DAC is unchanged.
 
 ## CTLE
 
@@ -350,8 +396,8 @@ The short benches were run once outside CI at the crossings of the specification
 
 | Bench | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
-| `tia` transimpedance, bandwidth, peaking | 57.3 dBΩ, 624 MHz, 1.2 dB | 55.1 dBΩ, 578 MHz, 0 dB | 55.6 dBΩ, 953 MHz, 1.1 dB | 57.7 dBΩ, 562 MHz, 0 dB |
-| `tia` replica phase margin, step error | 72.1°, 0.002 % | 81.4°, 0.003 % | 67.8°, 0.003 % | 82.4°, 0.002 % |
+| `tia` transimpedance, bandwidth, peaking | 57.3 dBΩ, 637 MHz, 1.5 dB | 55.1 dBΩ, 578 MHz, 0 dB | 55.6 dBΩ, 953 MHz, 1.1 dB | 57.7 dBΩ, 583 MHz, 0 dB |
+| `tia` replica phase margin, step error | 79.1°, 0.003 % | 81.4°, 0.003 % | 67.8°, 0.003 % | 87.7°, 0.002 % |
 | `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
 | `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
 | `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
@@ -359,7 +405,7 @@ The short benches were run once outside CI at the crossings of the specification
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
-The `tia` rows come from the run with the shunted amplifier, and the other rows from the run before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 12 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
+The `tia` rows come from the run with the shunted amplifier, and the other rows from the run before it. At ss and −20 °C and at ff with high R and C the `tia` figures are from the drawn fingers (see TIA and replica not written as drawn), and the other two crossings were not rerun with them. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 12 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
