@@ -8,18 +8,19 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * 4x the nfet, pfet L0.15 table gives a third of the current per um
 
 * main TIA
-* The amplifier is eight copies of the replica's cell, finger for finger. Its voltage
-* noise across the photodiode capacitance dominated the chain's noise, and doubling
-* it alone widened the loop so that the slicer saw the same noise. The larger R_F
-* brings the bandwidth back and refers the CTLE and postamplifier noise lower.
+* The amplifier is twice the sized cell, eight replica cells, and R_F is 1.33x the
+* first cut. Its voltage noise across the photodiode capacitance dominated the
+* chain's noise, and doubling it alone widened the loop so that the slicer saw the
+* same noise. The larger R_F brings the bandwidth back and refers the CTLE and
+* postamplifier noise lower.
 xmain pd tia_out en enb vdd vss tia_amplifier fingers=8
 * 8 fingers in every device, the same finger widths and model bins as the replica
 xrf pd tia_out vss sky130_fd_pr__res_high_po w=2 l=3.6
 * R_F 910 Ohm at ss with heads (785 at tt), one segment of the drawn w 2 recipe
 
 * replica TIA and reference filter
-* The replica carries no signal current, so only its trip point and its own loop
-* matter. Its R_F stays 4x the first-cut R_F, not 8x the main's, to keep its loop.
+* The replica stays a quarter of the first-cut amplifier with 4x the first-cut R_F.
+* It carries no signal current, so only its trip point and its own loop matter.
 xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * The feedback end and the amplifier output are separate ports of replica_core,
 * so a testbench can open the replica loop between them.
@@ -86,12 +87,11 @@ cwire_enb enb vss 20f
 
 * CITRAL front-end inverter stage
 .subckt tia_stage in out en enb vdd vss wn=3 wp=15 load=0.315 fingers=1
-* Each device is written as its fingers, the way extraction returns them, because
-* the kit scales its corner threshold shift with the instance width. Written as one
-* instance with nf, the main TIA tripped 2 mV from the replica at ss and ff.
-* The drains take the interior strips, so out carries the fewer junctions, and the
-* strips are shared out evenly over the fingers. A strip is 0.29 um long, one licon
-* column 0.06 um from each gate, as in the drawn test cell.
+* Each device is written as its fingers with m, as extraction returns them. The kit
+* scales its corner threshold shift with the instance width, so one nf=8 instance
+* tripped 2 mV from the replica at ss and ff.
+* The drains take the interior strips, which are shared evenly over the fingers.
+* A strip is 0.29 um long, one licon column 0.06 um from each gate.
 .param drain_share={floor((fingers+1)/2)/fingers} source_share={(floor(fingers/2)+1)/fingers} strip=0.29
 
 * amplifying inverter
@@ -158,7 +158,7 @@ xrf4 rf3 rep_fb vss sky130_fd_pr__res_high_po w=2 l=2.4
 
 * input capacitor
 * The MIM gives the replica the input pole of the first-cut main TIA, which keeps
-* its phase margin. Without it the replica oscillates near 1 GHz.
+* 75 degrees of phase margin at ss. Without it the replica oscillates near 1 GHz.
 xcin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=15 mult=15
 * 15 units of the drawn 5 by 5 um recipe, 0.80 pF at tt
 
