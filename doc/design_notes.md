@@ -90,15 +90,15 @@ A ratio that brings tt back to 841 MHz leaves ff with high R and C under the spe
 
 At the crossings the bench now gives 57.35 dBΩ, 637 MHz and 1.49 dB of peaking at ss and −20 °C (624 MHz and 1.23 dB before), and 57.66 dBΩ and 583 MHz at ff with high R and C (562 MHz before), with a replica phase margin of 79° or more. The dark offset is 0.0005 mV at both. The trained codes and the noise moved as follows (`model` bench, schematic blocks, worst of the four training runs, before on the previous blocks).
 
-| `model` bench | tt before | tt after | ss before | ss after |
-|---|---|---|---|---|
-| 10 m trained code, optimum | 7, 7 | 6, 7 | 6, 3 | 6, 4 |
-| 50 m trained code, optimum | 15, 15 | 14, 15 | 14, 7 | 14, 7 |
-| Slicer noise at the trained 50 m code | 9.13 mV | 9.78 mV | 12.64 mV | 13.07 mV |
-| The same at the photodiode | 3.01 µA | 3.20 µA | 2.99 µA | 3.15 µA |
-| Error-rate estimate at that code | 1e-14.9 | 1e-13.6 | 1e-13.0 | 1e-12.4 |
+| `model` bench | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| 10 m trained code, optimum | 7, 7 | 6, 7 | 6, 3 | 6, 4 | 11, 10 | 11, 10 |
+| 50 m trained code, optimum | 15, 15 | 14, 15 | 14, 7 | 14, 7 | 15, 15 | 15, 15 |
+| Slicer noise at the trained 50 m code | 9.13 mV | 9.78 mV | 12.64 mV | 13.07 mV | 5.88 mV | 6.10 mV |
+| The same at the photodiode | 3.01 µA | 3.20 µA | 2.99 µA | 3.15 µA | 2.83 µA | 2.94 µA |
+| Error-rate estimate at that code | 1e-14.9 | 1e-13.6 | 1e-13.0 | 1e-12.4 | 1e-16.3 | 1e-15.4 |
 
-At tt both lengths now train one code from the optimum, which the specification allows. At ss the 10 m error fell from 4 to 2 codes and the 50 m error stays at 8, both still over the limit. The error-rate row keeps 0.45 decades at ss.
+At tt both lengths now train one code from the optimum, which the specification allows, and ff trains as before. At ss the 10 m error fell from 4 to 2 codes and the 50 m error stays at 8, both still over the limit. The error-rate row keeps 0.45 decades at ss.
 
 **Replica and main TIA in different model bins.** The kit bins its transistor models by finger width (at L 0.15 µm the bins change at 0.55, 1, 3, 5 and 7 µm). At 0.9 V a 24 µm nfet stripe carries 13 % more current than eight 3 µm fingers. The replica's 3 and 2 µm nfets and 0.9 µm loads were in other bins than the main's 24 and 16 µm stripes and 7.2 and 4.8 µm loads, so the two tripped 11 to 30 mV apart in the dark (`tia` bench at tt, ss and ff on the previous blocks, schematic). With the same fingers in both, the offset is under 0.001 mV at tt, ss, ff and both crossings.
 
@@ -406,8 +406,8 @@ The short benches were run once outside CI at the crossings of the specification
 
 | Bench | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
-| `tia` transimpedance, bandwidth, peaking | 57.3 dBΩ, 637 MHz, 1.5 dB | 55.1 dBΩ, 578 MHz, 0 dB | 55.6 dBΩ, 953 MHz, 1.1 dB | 57.7 dBΩ, 583 MHz, 0 dB |
-| `tia` replica phase margin, step error | 79.1°, 0.003 % | 81.4°, 0.003 % | 67.8°, 0.003 % | 87.7°, 0.002 % |
+| `tia` transimpedance, bandwidth, peaking | 57.3 dBΩ, 637 MHz, 1.5 dB | 55.4 dBΩ, 686 MHz, 0 dB | 55.6 dBΩ, 974 MHz, 1.1 dB | 57.7 dBΩ, 583 MHz, 0 dB |
+| `tia` replica phase margin, step error | 79.1°, 0.003 % | 85.5°, 0.003 % | 73.4°, 0.003 % | 87.7°, 0.002 % |
 | `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
 | `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
 | `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
@@ -415,7 +415,7 @@ The short benches were run once outside CI at the crossings of the specification
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
-The `tia` rows come from the run with the shunted amplifier, and the other rows from the run before it. At ss and −20 °C and at ff with high R and C the `tia` figures are from the drawn fingers (see TIA and replica not written as drawn), and the other two crossings were not rerun with them. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
+The `tia` rows come from the run with the drawn fingers (see TIA and replica not written as drawn), and the other rows from the runs before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
