@@ -104,18 +104,17 @@ At tt both lengths now train one code from the optimum, which the specification 
 
 **Corner threshold shift follows the instance width.** Written with `nf=8`, the main TIA still tripped 2.1 mV from the replica at ss and ff (`tia` bench, schematic), while tt agreed within 0.001 mV. The kit scales the threshold shift of its ss and ff corners by the instance's total width, not by its finger width, so a 24 µm instance of 3 µm fingers shifted less than the replica's 3 µm device. Extraction returns every finger as its own device, so the fingers are written with `m`, and the offset is gone at every corner.
 
-**DAC range with the replica offset.** The DC calibration must sink the photocurrent at its crossings plus the replica offset taken through the TIA's DC transimpedance, because `rep_out` above `tia_out` means that the DAC must pull `tia_out` up to it. The DAC covers −64 to +446 µA. The hardest case is the 75 % crossing at 10 m near the one level of 320 µA, against the `dac` bench's top threshold, the lowest of −20 and 85 °C (schematic). At 50 m the crossings lie between the zero level of 16.7 µA and the one level of 66.7 µA (41.7 µA average).
+**DAC range with the replica offset.** The DAC's threshold is the photocurrent at which `tia_out` crosses `rep_out`, so the replica offset, taken through the TIA's DC transimpedance, shifts the whole range. With `rep_out` above `tia_out` every code's threshold lies lower by that current, and the `dac` bench, which finds the thresholds of the top and bottom codes from that crossing, already carried it. The calibration needs thresholds up to the one level of 320 µA at 10 m (200 µA average) and down to the zero level of 16.7 µA at 50 m (41.7 µA average). The DAC covers −64 to +446 µA at its nominal step. The `dac` bench (schematic, the worse of −20 and 85 °C, before on the previous blocks) gives:
 
-| Case | tt | ss | ff |
-|---|---|---|---|
-| Replica offset at the photodiode, before | +16.4 µA | +18.8 µA | +53.2 µA |
-| 10 m one level plus that offset, before | 336.4 µA | 338.8 µA | 373.2 µA |
-| 10 m one level plus the offset, now | 320.0 µA | 320.0 µA | 320.0 µA |
-| DAC top threshold (`dac` bench) | 420.9 µA | 355.5 µA | 481.9 µA |
-| 50 m range plus the offset, before | 33.1 to 83.1 µA | 35.5 to 85.5 µA | 69.9 to 119.9 µA |
-| 50 m range plus the offset, now | 16.7 to 66.7 µA | 16.7 to 66.7 µA | 16.7 to 66.7 µA |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Replica offset at the photodiode (`tia` bench) | 16.4 µA | 0.0 µA | 18.8 µA | 0.0 µA | 53.2 µA | 0.0 µA |
+| Threshold at the top code | 420.9 µA | 440.8 µA | 355.5 µA | 371.3 µA | 481.9 µA | 527.4 µA |
+| Margin above the 10 m one level | 100.9 µA | 120.8 µA | 35.5 µA | 51.3 µA | 161.9 µA | 207.4 µA |
+| Threshold at the bottom code | −80.2 µA | −64.5 µA | −70.3 µA | −54.7 µA | −94.7 µA | −77.5 µA |
+| Margin below the 50 m zero level | 96.9 µA | 81.2 µA | 87.0 µA | 71.4 µA | 111.4 µA | 94.2 µA |
 
-The offset took 18.8 of the 35.5 µA that the DAC had left at ss and 10 m, and now takes none. Both lengths stay inside the DAC range at every corner. The `dac` bench figures come from the sign-off run of the previous blocks (schematic) and were not rerun, because the DAC is unchanged.
+The offset took about 16 µA of reach at ss, where the top code is shortest, and the `dac_top` row (at least 350 µA) now holds with 21.3 µA to spare instead of 5.5 µA. The bottom end gives up as much and keeps at least 71 µA below the 50 m zero level, so both lengths stay inside the range at every corner.
 
 ## CTLE
 
