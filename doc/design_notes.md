@@ -100,7 +100,7 @@ At the crossings the bench now gives 57.35 dBΩ, 637 MHz and 1.49 dB of peaking 
 
 At tt both lengths now train one code from the optimum, which the specification allows, and ff trains as before. At ss the 10 m error fell from 4 to 2 codes and the 50 m error stays at 8, both still over the limit. The error-rate row keeps 0.45 decades at ss. The `wake` bench at ss gives 39.7 ns against 39.9 ns before (schematic). The `lane`, `offset` and `swing` benches were not run with the drawn fingers.
 
-**Replica and main TIA in different model bins.** The kit bins its transistor models by finger width (at L 0.15 µm the bins change at 0.55, 1, 3, 5 and 7 µm). At 0.9 V a 24 µm nfet stripe carries 13 % more current than eight 3 µm fingers. The replica's 3 and 2 µm nfets and 0.9 µm loads were in other bins than the main's 24 and 16 µm stripes and 7.2 and 4.8 µm loads, so the two tripped 11 to 30 mV apart in the dark (`tia` bench at tt, ss and ff on the previous blocks, schematic). With the same fingers in both, the offset is under 0.001 mV at tt, ss, ff and both crossings.
+**Replica and main TIA in different model bins.** The kit bins its transistor models by finger width (at L 0.15 µm the bins change at 0.55, 1, 3, 5 and 7 µm). In an operating point at tt with 0.9 V on gate and drain (schematic), a 24 µm nfet stripe carries 13 % more current than eight 3 µm fingers. The replica's 3 and 2 µm nfets and 0.9 µm loads were in other bins than the main's 24 and 16 µm stripes and 7.2 and 4.8 µm loads, so the two tripped 11 to 30 mV apart in the dark (`tia` bench at tt, ss and ff on the previous blocks, schematic). With the same fingers in both, the offset is under 0.001 mV at tt, ss, ff and both crossings.
 
 **Corner threshold shift follows the instance width.** Written with `nf=8`, the main TIA still tripped 2.1 mV from the replica at ss and ff (`tia` bench, schematic), while tt agreed within 0.001 mV. The kit scales the threshold shift of its ss and ff corners by the instance's total width, not by its finger width, so a 24 µm instance of 3 µm fingers shifted less than the replica's 3 µm device. Extraction returns every finger as its own device, so the fingers are written with `m`, and the offset is gone at every corner.
 
