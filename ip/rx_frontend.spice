@@ -25,61 +25,76 @@ xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * so a testbench can open the replica loop between them.
 
 * input DAC bias
-xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
-* ten units of 2 uA, 4 uA/um and gm/ID 10.9, nfet L1.0 table
-xpedn pedg ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
+xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+* ten units of 2 uA, the DAC unit's length and 1/1.06 of its width
+xpedn pedg ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 * 20 uA into the pedestal mirror
-xpedd pedg pedg pedds vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-* 3.1 uA/um, pfet_lvt L1.0 table, lvt for headroom at 1.71 V
-xpedr pedds vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpedd pedg pedg pedds vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
+* 1 uA/um keeps the regular pfet diode near 0.9 V of Vsg at ss and -20 C
+xpedr pedds vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The always-on dummy copies the drop of the enable switch at 1/3.2 scale. Without
 * it the pedestal came out at 47 uA.
-xpeds peds enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series enable, under 20 mV at 64 uA
-xpedm pd pedg peds vdd sky130_fd_pr__pfet_01v8_lvt w=20.48 l=1 ad=5.939 as=5.939 pd=41.54 ps=41.54
+xpeds peds enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* series enable, PEDS_DROP
+xpedm pd pedg peds vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 * 3.2x the diode, 64 uA pedestal
 
-* input DAC switches
-xdacen pd en dsum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* series enable, under 60 mV at 510 uA at ss
-xdacs0 dsum dac0 dm0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum width
-xdacs1 dsum dac1 dm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum width
-xdacs2 dsum dac2 dm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum width
-xdacs3 dsum dac3 dm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum width
-xdacs4 dsum dac4 dm4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 4 um per 256 uA, scaled
-xdacs5 dsum dac5 dm5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 um per 256 uA, scaled
-xdacs6 dsum dac6 dm6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4 um per 256 uA, scaled
-xdacs7 dsum dac7 dm7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* under 80 mV at 256 uA
+* input DAC decoder
+* The three top bits become seven thermometer lines and the five low bits are buffered
+* through the same two gate delays, so every switch moves together on a code step.
+xdecoder dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 s0 s1 s2 s3 s4 t1 t2 t3 t4 t5 t6 t7 vdd vss dac_decoder
 
-* input DAC binary mirrors
-* Every bit is a number of equal unit devices. One device of its own width a bit
-* fell into other model width bins, and the major carries stepped by up to 3.7 codes.
-* The units are 0.53 um against the reference's 0.5 um, so the top code still clears
-* 350 uA at ss where ib_dac runs 16 % low. mult gives the kit's mismatch of the array.
-xdacm0 dm0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=1 mult=1
-xdacm1 dm1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=2 mult=2
-xdacm2 dm2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=4 mult=4
-xdacm3 dm3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=8 mult=8
-xdacm4 dm4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=16 mult=16
-xdacm5 dm5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=32 mult=32
-xdacm6 dm6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=64 mult=64
-xdacm7 dm7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=1 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 m=128 mult=128
+* input DAC switches
+xdacen pd en dsum vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+* series enable, EN_DROP
+xdacs0 dsum s0 dm0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width
+xdacs1 dsum s1 dm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width
+xdacs2 dsum s2 dm2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* S2_DROP
+xdacs3 dsum s3 dm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S3_DROP
+xdacs4 dsum s4 dm4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S4_DROP
+xdacu1 dsum t1 du1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CELL_DROP, every unary cell alike
+xdacu2 dsum t2 du2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdacu3 dsum t3 du3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdacu4 dsum t4 du4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdacu5 dsum t5 du5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdacu6 dsum t6 du6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdacu7 dsum t7 du7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input DAC unit array
+* Every bit and cell is a number of equal 1.06 by 2 um units, four times the area of the
+* first cut, which halves their spread. The units are 1.06 um against the reference's
+* 1 um, so the top code still clears 350 uA at ss. mult gives the kit's mismatch of
+* the array. The seven unary cells of 32 units take the top three bits, so no code
+* step switches more than 31 units against 32.
+xdacm0 dm0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=1 mult=1
+xdacm1 dm1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=2 mult=2
+xdacm2 dm2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=4 mult=4
+xdacm3 dm3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=8 mult=8
+xdacm4 dm4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=16 mult=16
+xdacc1 du1 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
+xdacc2 du2 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
+xdacc3 du3 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
+xdacc4 du4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
+xdacc5 du5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
+xdacc6 du6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
+xdacc7 du7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
+* The 255 units and the reference fill a 16 by 17 array, and a ring of dummy units with
+* gate, drain and source on vss closes its edges.
+xdacdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=70 mult=70
 
 * wire estimates
 cwire_pd pd vss 15f
 cwire_tia_out tia_out vss 8f
 cwire_rep_in rep_in vss 5f
 cwire_rep_out rep_out vss 5f
-cwire_dsum dsum vss 5f
-cwire_ib_dac ib_dac vss 10f
+cwire_dsum dsum vss 20f
+cwire_ib_dac ib_dac vss 30f
 cwire_enb enb vss 20f
 .ends rx_frontend
 
@@ -144,3 +159,87 @@ xrfilt rep_amp rep_out vss sky130_fd_pr__res_high_po w=1 l=6.6
 xcfilt rep_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cwire_rep_amp rep_amp vss 3f
 .ends replica_core
+
+* CITRAL input DAC decoder
+.subckt dac_decoder b0 b1 b2 b3 b4 b5 b6 b7 s0 s1 s2 s3 s4 t1 t2 t3 t4 t5 t6 t7 vdd vss
+
+* input inverters
+* Every bit sees the same one inverter, so the logic's 1 kOhm drivers give all bits
+* the same edge.
+xi0 b0 n0 vdd vss dac_inverter wn=0.84 wp=1.68
+* twice the minimum, since the top bits drive four to seven gates
+xi1 b1 n1 vdd vss dac_inverter wn=0.84 wp=1.68
+xi2 b2 n2 vdd vss dac_inverter wn=0.84 wp=1.68
+xi3 b3 n3 vdd vss dac_inverter wn=0.84 wp=1.68
+xi4 b4 n4 vdd vss dac_inverter wn=0.84 wp=1.68
+xi5 b5 n5 vdd vss dac_inverter wn=0.84 wp=1.68
+xi6 b6 n6 vdd vss dac_inverter wn=0.84 wp=1.68
+xi7 b7 n7 vdd vss dac_inverter wn=0.84 wp=1.68
+
+* binary switch drivers
+xo0 n0 s0 vdd vss dac_inverter
+xo1 n1 s1 vdd vss dac_inverter
+xo2 n2 s2 vdd vss dac_inverter
+xo3 n3 s3 vdd vss dac_inverter
+xo4 n4 s4 vdd vss dac_inverter
+
+* t1 = b7 | b6 | b5, NAND3 of the inverted bits
+xt1n1 t1 n7 t1a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xt1n2 t1a n6 t1b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xt1n3 t1b n5 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* three in series, 3x the inverter's nfet
+xt1p1 t1 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt1p2 t1 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt1p3 t1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* t2 = b7 | b6, NAND2
+xt2n1 t2 n7 t2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt2n2 t2a n6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt2p1 t2 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt2p2 t2 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* t3 = b7 | (b6 & b5), OAI21 of the inverted bits
+xt3n1 t3 n7 t3a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt3n2 t3a n6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt3n3 t3a n5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt3p1 t3 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt3p2 t3 n6 t3b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xt3p3 t3b n5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* t4 = b7
+xt4 n7 t4 vdd vss dac_inverter
+
+* t5 = b7 & (b6 | b5), AOI21 of the inverted bits
+xt5n1 t5 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt5n2 t5 n6 t5a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt5n3 t5a n5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt5p1 t5 n7 t5b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xt5p2 t5b n6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xt5p3 t5b n5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* t6 = b7 & b6, NOR2
+xt6n1 t6 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt6n2 t6 n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt6p1 t6 n7 t6a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xt6p2 t6a n6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* t7 = b7 & b6 & b5, NOR3
+xt7n1 t7 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt7n2 t7 n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt7n3 t7 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt7p1 t7 n7 t7a vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xt7p2 t7a n6 t7b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xt7p3 t7b n5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* three in series, 3x the inverter's pfet
+
+cwire_top n7 vss 4f
+cwire_middle n6 vss 4f
+cwire_low n5 vss 3f
+.ends dac_decoder
+
+* CITRAL decoder inverter
+.subckt dac_inverter in out vdd vss wn=0.42 wp=0.84
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* pfet twice the nfet for even edges
+.ends dac_inverter
