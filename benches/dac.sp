@@ -1,24 +1,24 @@
 CITRAL input DAC range at the TIA threshold
 
-* Supply the front end and the bias separately
-vsupply vdd 0 {vdd}
-vsupply_bias vdd_bias 0 {vdd}
-vsupply_ctle vdd_ctle 0 {vdd}
+* Supply the analog blocks
+vsupa vdda 0 {vdd}
 
 * Enable the reference and the front end
 vrstb rstb 0 {vdd}
 venable en 0 {vdd}
 
 * Drive the DAC code through the logic's 1 kOhm drivers
+* The DC value sets the code of the sweeps. The transient steps 95 to 96, 127 to 128 and
+* 159 to 160 at 8, 24 and 40 ns with 100 ps edges, and moves between them at 16 and 32 ns.
 .param code=255
-vdac0 dac0_drive 0 {vdd*(code-2*floor(code/2))}
-vdac1 dac1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vdac2 dac2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vdac3 dac3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vdac4 dac4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vdac5 dac5_drive 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vdac6 dac6_drive 0 {vdd*(floor(code/64)-2*floor(code/128))}
-vdac7 dac7_drive 0 {vdd*floor(code/128)}
+vdac0 dac0_drive 0 dc {vdd*(code-2*floor(code/2))} pwl(0 {vdd} 8n {vdd} 8.1n 0 16n 0 16.1n {vdd} 24n {vdd} 24.1n 0 32n 0 32.1n {vdd} 40n {vdd} 40.1n 0)
+vdac1 dac1_drive 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 {vdd} 8n {vdd} 8.1n 0 16n 0 16.1n {vdd} 24n {vdd} 24.1n 0 32n 0 32.1n {vdd} 40n {vdd} 40.1n 0)
+vdac2 dac2_drive 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 {vdd} 8n {vdd} 8.1n 0 16n 0 16.1n {vdd} 24n {vdd} 24.1n 0 32n 0 32.1n {vdd} 40n {vdd} 40.1n 0)
+vdac3 dac3_drive 0 dc {vdd*(floor(code/8)-2*floor(code/16))} pwl(0 {vdd} 8n {vdd} 8.1n 0 16n 0 16.1n {vdd} 24n {vdd} 24.1n 0 32n 0 32.1n {vdd} 40n {vdd} 40.1n 0)
+vdac4 dac4_drive 0 dc {vdd*(floor(code/16)-2*floor(code/32))} pwl(0 {vdd} 8n {vdd} 8.1n 0 16n 0 16.1n {vdd} 24n {vdd} 24.1n 0 32n 0 32.1n {vdd} 40n {vdd} 40.1n 0)
+vdac5 dac5_drive 0 dc {vdd*(floor(code/32)-2*floor(code/64))} pwl(0 0 8n 0 8.1n {vdd} 24n {vdd} 24.1n 0 40n 0 40.1n {vdd})
+vdac6 dac6_drive 0 dc {vdd*(floor(code/64)-2*floor(code/128))} pwl(0 {vdd} 24n {vdd} 24.1n 0)
+vdac7 dac7_drive 0 dc {vdd*floor(code/128)} pwl(0 0 24n 0 24.1n {vdd})
 rdac0 dac0_drive dac0 1k
 rdac1 dac1_drive dac1 1k
 rdac2 dac2_drive dac2 1k
@@ -33,11 +33,11 @@ iphoto 0 diode dc 0
 cphoto diode 0 3p
 lbond diode pd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
-xesdp pd vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Front end and reference
-xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdd_bias 0 bias
-xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd 0 rx_frontend
+xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
+xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 
 * Load the unused references
 xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,7 +50,7 @@ vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 0
-xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd_ctle 0 ctle
+xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda 0 ctle
 
 .control
 set num_threads=1
@@ -67,6 +67,50 @@ if top > 0
   echo dac_top_ua = $&top_ua
 else
   echo error: no threshold between 200 and 600 uA at code 255
+end
+
+* Read the switch drops at the top code
+* At its threshold the photocurrent holds pd where the TIA sets it, so every switch
+* carries its full current there.
+if top > 0
+  alter iphoto dc = $&top
+  op
+  let en_drop_mv = (v(pd) - v(xdut.dsum))*1e3
+  let cell_drop_mv = (v(xdut.dsum) - v(xdut.du7))*1e3
+  let bit4_drop_mv = (v(xdut.dsum) - v(xdut.dm4))*1e3
+  let bit3_drop_mv = (v(xdut.dsum) - v(xdut.dm3))*1e3
+  let bit2_drop_mv = (v(xdut.dsum) - v(xdut.dm2))*1e3
+  let bit1_drop_mv = (v(xdut.dsum) - v(xdut.dm1))*1e3
+  let bit0_drop_mv = (v(xdut.dsum) - v(xdut.dm0))*1e3
+  let unit_vds_mv = v(xdut.du7)*1e3
+  let pedestal_drop_mv = (v(vdda) - v(xdut.peds))*1e3
+  let pedestal_vsd_mv = (v(xdut.peds) - v(pd))*1e3
+  let pedestal_diode_vsg_mv = (v(xdut.pedds) - v(xdut.pedg))*1e3
+  let pedestal_sink_vds_mv = v(xdut.pedg)*1e3
+  let pd_mv = v(pd)*1e3
+  echo pd_mv = $&pd_mv
+
+  * Read the pedestal and the DAC currents
+  let pedestal_ua = @m.xdut.xpedm.msky130_fd_pr__pfet_01v8[id]*1e6
+  let enable_current_ua = @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id]*1e6
+  echo pedestal_ua = $&pedestal_ua
+  echo enable_current_ua = $&enable_current_ua
+
+  * Report the drops
+  echo en_drop_mv = $&en_drop_mv
+  echo cell_drop_mv = $&cell_drop_mv
+  echo bit4_drop_mv = $&bit4_drop_mv
+  echo bit3_drop_mv = $&bit3_drop_mv
+  echo bit2_drop_mv = $&bit2_drop_mv
+  echo bit1_drop_mv = $&bit1_drop_mv
+  echo bit0_drop_mv = $&bit0_drop_mv
+  echo unit_vds_mv = $&unit_vds_mv
+  echo pedestal_drop_mv = $&pedestal_drop_mv
+  echo pedestal_vsd_mv = $&pedestal_vsd_mv
+  echo pedestal_diode_vsg_mv = $&pedestal_diode_vsg_mv
+  echo pedestal_sink_vds_mv = $&pedestal_sink_vds_mv
+  destroy
+  alter iphoto dc = 0
 end
 
 * Find the threshold at code 0
@@ -88,5 +132,60 @@ if bottom < 0
 else
   echo error: no threshold between -250 and -10 uA at code 0
 end
+
+* Step the code across the three carries
+* The photocurrent sits at the threshold of code 128, so the TIA holds pd through the steps.
+alterparam code = 128
+reset
+alter iphoto dc = 192u
+save vdda @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id] xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4
+tran 10p 48n
+
+* Count the units that the switch gates turn on
+let dac_current = @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id]
+let half = v(vdda)[0] / 2
+let cells = (v(xdut.t1) gt half) + (v(xdut.t2) gt half) + (v(xdut.t3) gt half) + (v(xdut.t4) gt half) + (v(xdut.t5) gt half) + (v(xdut.t6) gt half) + (v(xdut.t7) gt half)
+let bits = (v(xdut.s0) gt half) + 2 * (v(xdut.s1) gt half) + 4 * (v(xdut.s2) gt half) + 8 * (v(xdut.s3) gt half) + 16 * (v(xdut.s4) gt half)
+let switched = 32 * cells + bits
+
+* Read each step against the codes on either side
+* The glitch is how far the switched units leave the span of the two codes, in cells of 32.
+* The current through the enable switch also carries the charge that an off cell's drain
+* takes when its switch closes, so it is reported beside the glitch as a peak and a charge.
+let worst = 0
+let worst_peak = 0
+let worst_charge = 0
+foreach start 8 24 40
+  let begin = $start * 1e-9
+  let finish = begin + 7.9e-9
+  let early = begin - 0.1e-9
+  let late = begin + 1e-9
+  meas tran code_before find switched at=$&early
+  meas tran code_after find switched at=$&finish
+  meas tran code_high max switched from=$&early to=$&finish
+  meas tran code_low min switched from=$&early to=$&finish
+  meas tran current_before find dac_current at=$&early
+  meas tran current_after find dac_current at=$&finish
+  meas tran current_high max dac_current from=$&begin to=$&late
+  meas tran charge integ dac_current from=$&begin to=$&late
+  let over = (code_high - max(code_before, code_after)) / 32
+  let under = (min(code_before, code_after) - code_low) / 32
+  let glitch = max(over, under)
+  let peak = (current_high - max(current_before, current_after)) * 1e6
+  let extra = (charge - current_after * 1e-9) * 1e15
+  echo step at $start ns: code $&code_before to $&code_after, switched $&code_low to $&code_high, glitch $&glitch cells, peak $&peak uA, charge $&extra fC
+  if glitch > worst
+    let worst = glitch
+  end
+  if peak > worst_peak
+    let worst_peak = peak
+  end
+  if abs(extra) > worst_charge
+    let worst_charge = abs(extra)
+  end
+end
+echo dac_glitch_cells = $&worst
+echo dac_switch_peak_ua = $&worst_peak
+echo dac_switch_charge_fc = $&worst_charge
 .endc
 .end

@@ -15,10 +15,9 @@ from runner import BenchError, environment, preamble, say, spice  # noqa: E402
 
 LEVELS = ROOT / "benches" / "offset_levels.txt"
 LENGTHS = (50, 10)
-# codes near the centre at tt, where the slicer's threshold is bisected
-NOMINAL_CODE = {50: 57, 10: 131}
-# bisection of the slicer threshold, in photocurrent around the average
-BRACKET_A = {50: 40e-6, 10: 60e-6}
+# bisection of the slicer threshold, in photocurrent around the average, at the code
+# that leaves the slicer input nearest zero
+BRACKET_A = {50: 20e-6, 10: 40e-6}
 BISECTIONS = 13
 # photocurrent sweep around the average, wider than the levels and the bracket together
 SWEEP_A = {50: 75e-6, 10: 200e-6}
@@ -106,19 +105,41 @@ def control(average, point, drops):
 .control
 set num_threads=1
 
-* Sweep the photocurrent at the nominal code
+* Keep the search's state in the plot of an operating point
+* Vectors live in the plot of the run that made them, so each run's result comes back
+* in a shell variable before that run is dropped.
+alter iphoto dc = {average}
+op
+let supply = v(vdda)
+
+* Find the largest code that leaves the slicer input above zero
+let nearest = 0
+let weight = 128
+while weight ge 1
+  let trial = nearest + weight
+  alter vcode dc = $&trial
+  op
+  let vdiff = v(post_outp) - v(post_outm)
+  set vdiff_text = "$&vdiff"
+  destroy
+  setplot op1
+  echo probe $&trial $vdiff_text
+  if $vdiff_text gt 0
+    let nearest = trial
+  end
+  let weight = floor(weight / 2)
+end
+echo nearest_code = $&nearest
+alter vcode dc = $&nearest
+
+* Sweep the photocurrent at that code
 * It maps the slicer input back to the photocurrent, where the bits and the DAC add.
-alter vcode dc = {point["nominal"]}
 dc iphoto {average - sweep} {average + sweep} {step}
 let vdiff = v(post_outp) - v(post_outm)
 set wr_singlescale
 wrdata photocurrent.txt vdiff
-
-* Keep the search's state in the plot of an operating point
-* Vectors live in the plot of the run that made them, so each run's result comes back
-* in a shell variable before that run is dropped.
-op
-let supply = v(vdda)
+set sweep_plot = $curplot
+setplot op1
 
 * Save what the bisection reads
 save v(q) v(post_outp) v(post_outm)
@@ -186,7 +207,7 @@ let current_high = threshold_current - ({drops[0]})
 let current_low = threshold_current - ({drops[1]})
 set current_high_text = "$&current_high"
 set current_low_text = "$&current_low"
-setplot dc1
+setplot $sweep_plot
 let target_high = -10
 let target_low = -10
 meas dc target_high find vdiff at=$current_high_text
@@ -271,7 +292,7 @@ end
 def deck(setting, length, point, drops):
     title = f"CITRAL slicer offset at {length} m"
     return (preamble(setting, title, lane=False) + chain(point["code"], point["gain"]) + "\n"
-            + control(point["average_a"], dict(point, length=length, nominal=NOMINAL_CODE[length]), drops))
+            + control(point["average_a"], dict(point, length=length), drops))
 
 
 def figure(log, name):
@@ -302,6 +323,11 @@ def measure(setting, folder, length, point, levels):
     return result
 
 
+def worst(results):
+    """Largest offset magnitude over the lengths, in volts."""
+    return max(abs(result["residual_v"]) for result in results.values())
+
+
 def main():
     runner.PREFIX = "offset"
     started = time.time()
@@ -330,8 +356,7 @@ def main():
         print(f"residual_{length}m_mv = {result['residual_v'] * 1e3:.4f}")
         print(f"offset_{length}m_mv = {abs(result['residual_v']) * 1e3:.4f}")
     print(f"slicer_threshold_mv = {results[LENGTHS[0]]['threshold_v'] * 1e3:.4f}")
-    worst = max(abs(results[length]["residual_v"]) for length in LENGTHS)
-    print(f"offset_mv = {worst * 1e3:.4f}")
+    print(f"offset_mv = {worst(results) * 1e3:.4f}")
     say(f"done in {time.time() - started:.1f} s")
     return 0
 

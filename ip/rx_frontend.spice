@@ -30,35 +30,38 @@ xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 xpedn pedg ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 * 20 uA into the pedestal mirror
 xpedd pedg pedg pedds vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
-* 1 uA/um keeps the regular pfet diode near 0.9 V of Vsg at ss and -20 C
+* 1 uA/um, so the regular pfet diode needs 1.22 V at ss and -20 C and leaves xpedn 0.48 V
 xpedr pedds vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The always-on dummy copies the drop of the enable switch at 1/3.2 scale. Without
 * it the pedestal came out at 47 uA.
 xpeds peds enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* series enable, PEDS_DROP
+* series enable, 13 mV at 53 uA at ss
 xpedm pd pedg peds vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
-* 3.2x the diode, 64 uA pedestal
+* 3.2x the diode, 64 uA pedestal (62.6 uA at tt, 0.83 V of drain at ss)
 
 * input DAC decoder
-* The three top bits become seven thermometer lines and the five low bits are buffered
-* through the same two gate delays, so every switch moves together on a code step.
+* The three top bits become seven thermometer lines, and the five low bits pass two
+* inverters. The low bits still switch about 0.1 ns before the cells, so a carry drops
+* at most 31 units for that time.
 xdecoder dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 s0 s1 s2 s3 s4 t1 t2 t3 t4 t5 t6 t7 vdd vss dac_decoder
 
 * input DAC switches
+* Each switch is about 1 um per 16 uA of its bit, and every unit keeps at least 0.66 V of
+* drain at the top code at ss.
 xdacen pd en dsum vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
-* series enable, EN_DROP
+* series enable, 106 mV at the top code (458 uA) at ss and 85 C
 xdacs0 dsum s0 dm0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum width
+* minimum width, 53 mV at ss
 xdacs1 dsum s1 dm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum width
+* minimum width, 87 mV at ss
 xdacs2 dsum s2 dm2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* S2_DROP
+* 105 mV at ss
 xdacs3 dsum s3 dm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* S3_DROP
+* 89 mV at ss
 xdacs4 dsum s4 dm4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S4_DROP
+* 75 mV at ss
 xdacu1 dsum t1 du1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* CELL_DROP, every unary cell alike
+* 68 mV at 57 uA at ss, every unary cell alike
 xdacu2 dsum t2 du2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdacu3 dsum t3 du3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdacu4 dsum t4 du4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -84,9 +87,9 @@ xdacc4 du4 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074
 xdacc5 du5 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
 xdacc6 du6 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
 xdacc7 du7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=32 mult=32
-* The 255 units and the reference fill a 16 by 17 array, and a ring of dummy units with
-* gate, drain and source on vss closes its edges.
-xdacdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=70 mult=70
+* The 275 units of the DAC, its reference and the pedestal sink sit in a 16 by 18 array.
+* Its 13 free places and a ring of 72 around it hold dummy units with every terminal on vss.
+xdacdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=85 mult=85
 
 * wire estimates
 cwire_pd pd vss 15f
