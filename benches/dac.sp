@@ -135,7 +135,9 @@ end
 
 * Step the code across the three carries
 * The photocurrent sits at the threshold of code 128, so the TIA holds pd through the steps.
-alterparam code = 128
+* ngspice takes the sources' DC values for the operating point of a transient, so the code
+* parameter is set to the first code of the steps.
+alterparam code = 95
 reset
 alter iphoto dc = 192u
 save vdda @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id] xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4
@@ -173,7 +175,7 @@ foreach start 8 24 40
   let glitch = max(over, under)
   let peak = (current_high - max(current_before, current_after)) * 1e6
   let extra = (charge - current_after * 1e-9) * 1e15
-  echo step at $start ns: code $&code_before to $&code_after, switched $&code_low to $&code_high, glitch $&glitch cells, peak $&peak uA, charge $&extra fC
+  echo step at $start ns: code $&code_before to $&code_after switched $&code_low to $&code_high glitch $&glitch cells peak $&peak uA charge $&extra fC
   if glitch > worst
     let worst = glitch
   end

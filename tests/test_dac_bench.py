@@ -33,7 +33,7 @@ def step_deck(replace=None):
     title, body = BENCH.read_text().split("\n", 1)
     start = body.index(".control")
     steps = body.index("* Step the code across the three carries")
-    body = body[:start] + ".control\nset num_threads=1\n" + body[steps:].replace("alterparam code = 128\nreset\n", "")
+    body = body[:start] + ".control\nset num_threads=1\n" + body[steps:]
     for old, new in (replace or {}).items():
         if old not in body:
             raise ValueError(f"the bench has no line {old!r}")
@@ -44,7 +44,7 @@ def step_deck(replace=None):
 
 def step_figures(log):
     figures = dict((key, float(value)) for key, value in re.findall(r"^(dac_\w+) = (\S+)$", log, re.M))
-    steps = re.findall(r"^step at (\d+) ns: code (\S+) to (\S+), switched (\S+) to (\S+)", log, re.M)
+    steps = re.findall(r"^step at (\d+) ns: code (\S+) to (\S+) switched (\S+) to (\S+)", log, re.M)
     return figures, [(int(start), float(before), float(after)) for start, before, after, _, _ in steps]
 
 
