@@ -40,7 +40,7 @@ def chain(code, gain):
         "xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
         "",
         "* Drive the controls through the logic's 1 kOhm drivers",
-        "* The voltage on node code is the DAC code, so one DC sweep visits every code.",
+        "* The voltage on node code is the DAC code, so the search steps it with one alter.",
         "vcode code 0 dc 0",
     ]
     for bit in range(8):

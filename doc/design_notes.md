@@ -61,6 +61,14 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
 
+**DAC carries under mismatch.** The binary DAC's 0.53 by 1 µm units spread by about 8 to 10 % each, so its carries stepped by about 0.5, 1.1 and 1.6 LSB (1 sigma) at 47 to 48, 63 to 64 and 127 to 128, and the 10 m code sits near 132, on the top carry. The three top bits now drive seven unary cells of 32 units through a thermometer decoder in the front end, so no code step switches more than 31 units against 32. The units are 1.06 by 2 µm, four times the area, and a ring of dummy units closes the array. Without mismatch the carries at 31, 63, 95 and 127 step by 5.8 to 6.7 mV at the slicer input at 50 m, against 6.4 mV at the codes around them (a sweep of every code in the `offset` deck at tt, schematic). The decoder's inputs each see one equal inverter, and the five low bits pass two inverters. They still switch about 0.1 ns ahead of the cells, so the `dac` bench's steps from 95 to 96, 127 to 128 and 159 to 160 drop 31 units (0.97 cell) for that time at tt, ss and ff, and no cell switches out of turn (schematic).
+
+**Pedestal on low-threshold PMOS.** The pedestal mirror used `pfet_01v8_lvt`, which the specification does not allow. It is now regular PMOS at 1 µA/µm. The diode then needs 1.22 V at ss and −20 °C, which leaves `xpedn` 0.48 V of drain, and the output keeps 0.83 V. The pedestal gives 62.6 µA at tt and 52.3 to 53.2 µA at ss, where it follows `ib_dac` down (`dac` bench, top code, schematic).
+
+**Switch drops understated.** The comments gave under 60 mV for `xdacen` at 510 µA and under 80 mV for the top bit's switch at ss, while the operating points gave 218 and 137 mV. The switches now take about 1 µm per 16 µA of their bit, `xdacen` is 40 µm wide, and each comment gives the drop that the `dac` bench reads at the top code at ss and 85 °C (106 mV at `xdacen`, 68 mV at a cell, 53 to 105 mV at the binary bits). Every unit keeps at least 0.66 V of drain there.
+
+**Charge at a code step.** While a cell is off, its units pull its drain to ground. When its switch closes, the drain charges to `dsum` from `pd`, so the current through `xdacen` peaks at 560 to 820 µA for about 0.1 ns on each step and carries 63 to 83 fC above the new level within the first nanosecond (`dac` bench, tt, ss and ff, schematic). The same step kicks `ib_dac` by about 12 mV through the units' gate-drain capacitance, and it recovers within about 20 ns, well inside the six words that the calibration lets each probe settle. Nothing was changed for it.
+
 ## CTLE
 
 **Tail in triode at ss.** With a 100 µm input pair and a 150 µm tail, the sources sat at 0.16 V at ss and the tail's resistance shunted the degeneration, so the DC gain rose from 0.75 at tt to 1.22 at ss. The input pair was widened to gm/ID 18 and the tail and enable switch were widened, which leaves the tail 0.18 V of drain against 0.11 V of saturation at ss.
@@ -343,6 +351,14 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 **Settle count of a short training.** The training stops 256 words after lock, and a code that ended outside one code of the optimum reported the length of that short run plus one as its settle count, for example 2947 words at tt and 50 m with the code four away. The count of such a run is now the training's 12288-word bound plus one, so it can never pass as settled.
 
 **Chain deck out of memory.** With six model and lane benches running at once, the chain deck failed at ss, because the plots of its 32 noise runs grew to 8 GB in each ngspice. Every plot is now destroyed after its spectrum is written, and the deck peaks at 0.8 GB with the same spectra to the last digit.
+
+**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run.
+
+**Levels added at the slicer input.** The first version of the rule added the model's slicer levels to the slicer input at each DAC code. At 10 m the chain's DC slope falls from 2.67 to 2.14 mV a code over the DAC range, so the code halfway between the crossings sat 2.5 mV from the levels' centre without mismatch (`offset`, tt). Bits and the DAC add their currents at `pd`, so the bench now refers the levels to the photodiode by the model's DC gain and maps each code's slicer input back to photocurrent through a photocurrent sweep at one code. The 10 m offset without mismatch fell to 0.26 mV.
+
+**Code sweep slow.** A DC sweep of the chain over all 256 codes took about 35 s a deck, because every point needed about 210 Newton iterations with gmin stepping (about 180 with the earlier front end). Each deck now runs the search itself and probes only the codes it visits, about 25 operating points, and takes 31 to 39 s.
+
+**Threshold outside the bracket.** In sample 5 the slicer threshold at the fixed code 57 lay more than 40 µA from the average photocurrent, and the bisection stopped. The deck now first finds the largest code that leaves the slicer input above zero, and bisects there.
 
 ## Corners
 
