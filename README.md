@@ -41,7 +41,7 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Replica loop phase margin | ≥ 45° (plan) | 72.2° | 67.2° | 81.4° | `tia`, schematic |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | | 1.22 dB | | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | | 9.65 dB | | `ctle`, schematic |
-| Offset at the slicer input after trim, worst of 30 mismatch samples | ≤ 12 mV | 13.6 mV | | | `offset`, schematic with mismatch |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.04 mV | | | `offset`, schematic with mismatch |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | | 39.9 ns | | `wake`, schematic |
 | Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 420.9 µA | 355.5 µA | 481.9 µA | `dac`, schematic |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.78 % | 0.19 % | 1.96 % | `bias`, schematic |
@@ -50,7 +50,7 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 122 mV | 177 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The worst of the 30 offset samples keeps 13.6 mV, where its draw puts a 14.3 mV DAC step at the code that the trim finds. The transistor check of the balance sign (`make review_r10`, tt) agrees with the model at the balance code and its two neighbours, although the plate difference changes less from code to code on transistors than in the model (see the design notes).
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The input DAC's top three bits are now unary, and the `offset` bench applies the calibration's interpolating rule at 50 and 10 m. Its row and the DAC rows come from `signoff sim` runs of those benches after that change, not from the whole sign-off run. The transistor check of the balance sign (`make review_r10`, tt) agrees with the model at the balance code and its two neighbours, although the plate difference changes less from code to code on transistors than in the model (see the design notes).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made before the last changes of the postamplifier, the filter and the comparator, and the `lane_half` bench is not part of the sign-off yet.
 
@@ -88,6 +88,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
 | `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |
 | `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, started from its operating point with `rstb` high, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
+| `python3 tools/offset_levels.py DIR` | Writes `benches/offset_levels.txt`, the PRBS7 slicer levels at 50 and 10 m that the `offset` bench counts, from the block measurements of a `model` run at tt (its `measure_trim*` folder, DIR). Not run by CI. |
 | `python3 tools/balance_trace.py` | The adaptation path alone (bias, filter, detectors and comparator) fed with the model's postamplifier output or a lane's recorded one, with the filter powers, the detector currents and the plates of each decision against the model. With `--predict` it only puts a lane's recorded postamplifier output through the model's filter and detector. Not run by CI. |
 | `make review_r4_r5` | The same lanes, then the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's top level) fed with the lane's recorded postamplifier outputs through copies of the postamplifier's loads, with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
 
@@ -98,10 +99,10 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `offset`, `wake`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `review_s3` and `review_balance` benches and the logic bench (`logic.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) and the logic bench (`logic.py`) |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
-| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, and the configurations of the crossed corners and the long review runs |
+| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, and the configurations of the crossed corners and the long review runs |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |

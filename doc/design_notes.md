@@ -352,7 +352,7 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Chain deck out of memory.** With six model and lane benches running at once, the chain deck failed at ss, because the plots of its 32 noise runs grew to 8 GB in each ngspice. Every plot is now destroyed after its spectrum is written, and the deck peaks at 0.8 GB with the same spectra to the last digit.
 
-**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run.
+**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run. With the unary DAC bits the 30 samples give a mean of 2.04 mV, a sigma of 1.00 mV and a worst of 4.04 mV (sample 26, at 50 m), and no 10 m sample exceeds 1.88 mV (`offset`, tt, schematic with mismatch).
 
 **Levels added at the slicer input.** The first version of the rule added the model's slicer levels to the slicer input at each DAC code. At 10 m the chain's DC slope falls from 2.67 to 2.14 mV a code over the DAC range, so the code halfway between the crossings sat 2.5 mV from the levels' centre without mismatch (`offset`, tt). Bits and the DAC add their currents at `pd`, so the bench now refers the levels to the photodiode by the model's DC gain and maps each code's slicer input back to photocurrent through a photocurrent sweep at one code. The 10 m offset without mismatch fell to 0.26 mV.
 
