@@ -43,14 +43,15 @@ Every figure below comes from a schematic simulation, with junction areas and es
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | | 9.65 dB | | `ctle`, schematic |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.04 mV | | | `offset`, schematic with mismatch |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | | 39.9 ns | | `wake`, schematic |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 420.9 µA | 355.5 µA | 481.9 µA | `dac`, schematic |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 451.6 µA | 386.3 µA | 520.2 µA | `dac`, schematic |
+| Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, schematic |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.78 % | 0.19 % | 1.96 % | `bias`, schematic |
 | Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.10 dB | 0.25 dB | 0.03 dB | `swing`, schematic |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 122 mV | 177 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The input DAC's top three bits are now unary, and the `offset` bench applies the calibration's interpolating rule at 50 and 10 m. Its row and the DAC rows come from `signoff sim` runs of those benches after that change, not from the whole sign-off run. The transistor check of the balance sign (`make review_r10`, tt) agrees with the model at the balance code and its two neighbours, although the plate difference changes less from code to code on transistors than in the model (see the design notes).
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The input DAC's top three bits are now unary, and the `offset` bench applies the calibration's interpolating rule at 50 and 10 m. Its row and the DAC rows come from `signoff sim` runs of those benches after that change, not from the whole sign-off run. The `tia` bench at ss gave 58.2 dBΩ and 840 MHz after the change, and the other TIA figures in the table come from before it. The transistor check of the balance sign (`make review_r10`, tt) agrees with the model at the balance code and its two neighbours, although the plate difference changes less from code to code on transistors than in the model (see the design notes).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made before the last changes of the postamplifier, the filter and the comparator, and the `lane_half` bench is not part of the sign-off yet.
 

@@ -63,11 +63,11 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **DAC carries under mismatch.** The binary DAC's 0.53 by 1 µm units spread by about 8 to 10 % each, so its carries stepped by about 0.5, 1.1 and 1.6 LSB (1 sigma) at 47 to 48, 63 to 64 and 127 to 128, and the 10 m code sits near 132, on the top carry. The three top bits now drive seven unary cells of 32 units through a thermometer decoder in the front end, so no code step switches more than 31 units against 32. The units are 1.06 by 2 µm, four times the area, and a ring of dummy units closes the array. Without mismatch the carries at 31, 63, 95 and 127 step by 5.8 to 6.7 mV at the slicer input at 50 m, against 6.4 mV at the codes around them (a sweep of every code in the `offset` deck at tt, schematic). The decoder's inputs each see one equal inverter, and the five low bits pass two inverters. They still switch about 0.1 ns ahead of the cells, so the `dac` bench's steps from 95 to 96, 127 to 128 and 159 to 160 drop 31 units (0.97 cell) for that time at tt, ss and ff, and no cell switches out of turn (schematic).
 
-**Pedestal on low-threshold PMOS.** The pedestal mirror used `pfet_01v8_lvt`, which the specification does not allow. It is now regular PMOS at 1 µA/µm. The diode then needs 1.22 V at ss and −20 °C, which leaves `xpedn` 0.48 V of drain, and the output keeps 0.83 V. The pedestal gives 62.6 µA at tt and 52.3 to 53.2 µA at ss, where it follows `ib_dac` down (`dac` bench, top code, schematic).
+**Pedestal on low-threshold PMOS.** The pedestal mirror used `pfet_01v8_lvt`, which the specification does not allow. It is now regular PMOS at 1 µA/µm. The diode then needs 1.22 V at ss and −20 °C, which leaves `xpedn` 0.48 V of drain, and the output keeps 0.83 V. The pedestal gives 62.3 to 62.6 µA at tt and 52.3 to 53.2 µA at ss, where it follows `ib_dac` down (`dac` bench, top code, schematic). The TIA keeps its rows at ss with the larger devices on `pd` (58.2 dBΩ, 840 MHz against 860 MHz before, step error 0.11 %, replica phase margin 67.2°, `tia` bench, schematic).
 
 **Switch drops understated.** The comments gave under 60 mV for `xdacen` at 510 µA and under 80 mV for the top bit's switch at ss, while the operating points gave 218 and 137 mV. The switches now take about 1 µm per 16 µA of their bit, `xdacen` is 40 µm wide, and each comment gives the drop that the `dac` bench reads at the top code at ss and 85 °C (106 mV at `xdacen`, 68 mV at a cell, 53 to 105 mV at the binary bits). Every unit keeps at least 0.66 V of drain there.
 
-**Charge at a code step.** While a cell is off, its units pull its drain to ground. When its switch closes, the drain charges to `dsum` from `pd`, so the current through `xdacen` peaks at 560 to 820 µA for about 0.1 ns on each step and carries 63 to 83 fC above the new level within the first nanosecond (`dac` bench, tt, ss and ff, schematic). The same step kicks `ib_dac` by about 12 mV through the units' gate-drain capacitance, and it recovers within about 20 ns, well inside the six words that the calibration lets each probe settle. Nothing was changed for it.
+**Charge at a code step.** While a cell is off, its units pull its drain to ground. When its switch closes, the drain charges to `dsum` from `pd`, so the current through `xdacen` peaks at 460 to 860 µA for about 0.1 ns on each step and carries 50 to 83 fC above the new level within the first nanosecond (`dac` bench, tt, ss and ff at −20 and 85 °C, schematic). The same step kicks `ib_dac` by about 12 mV through the units' gate-drain capacitance, and it recovers within about 20 ns, well inside the six words that the calibration lets each probe settle. Nothing was changed for it.
 
 ## CTLE
 
