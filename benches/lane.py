@@ -31,9 +31,10 @@ HALF = 0
 CODES = range(16)
 ADAPT_CODE = 8
 FIRST_TRIM = 5
-# Compare from 103 ns after rstb, past the specification's 100 ns wake time.
-# At ss the DAC reference and the pedestal mirror settle 80 ns after rstb.
-SETTLE_BITS = 104
+# Compare from 320 ns after rstb. The lane raises en with rstb, where the chip waits 64 words,
+# and at ss the DAC reference and the pedestal mirror need about 280 ns from rstb to settle
+# within 1 mV, because the bias slews about 5 pF of DAC unit gates with 20 uA.
+SETTLE_BITS = 400
 CLOCK_EDGE = 50e-12
 MAX_STEP = "20p"
 CLOCK_START = 1e-9

@@ -100,7 +100,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
    * - L1
      - The kit's plain pad diodes at ``pd`` made every transient ill-conditioned. At tt a 25 µA photocurrent step moved ``tia_out`` by 3.3 mV (trapezoidal) or 4.0 mV (gear) where two operating points give 12.2 mV, and the lane's eye followed the integration method. At ss the compared window also started before the DAC reference and the pedestal mirror had settled after ``rstb``.
      - High
-     - The pad ESD is the bench's, as the kit's ``_esd`` diodes at 65 µm² each. The lane integrates by the trapezoidal rule with at most 20 ps a step, and compares from 103 ns after ``rstb``, past the 100 ns wake time, because at ss the DAC reference settles 80 ns after ``rstb``.
+     - The pad ESD is the bench's, as the kit's ``_esd`` diodes at 65 µm² each. The lane integrates by the trapezoidal rule with at most 20 ps a step, and compares from 320 ns after ``rstb``, because at ss the DAC reference of the unary DAC settles about 280 ns after ``rstb`` (first 103 ns, when it settled in 80 ns).
      - ``tia`` bench, row ``tia_step_error`` (a 25 µA step at 20 ps and 4 ps against two operating points, at most 5 %) at tt, ss and ff. ``lane`` bench, rows ``eye_height_50m`` and ``model_agreement``.
    * - L2
      - The model took a comparator offset and a slicer offset of 0.0, a default 1 pF integrator, and the nominal DAC step where a DC transfer was missing, so no offset could fail an adaptation row.
@@ -167,3 +167,78 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
      - High
      - None. A search of 216 band paths (pole, second pole, detector tap) with a gain per length leaves at best 2.48 codes at 10 m and 1.32 codes at 50 m, because the balance answers a corner's TIA and CTLE by about the same codes at both lengths and the optimum does not. A balance target that tracks the corner would change the architecture and needs its own review.
      - ``model`` bench rows ``adapt_code_10m`` and ``adapt_code_50m``, ``python3 -m model.gain_search`` and ``python3 -m model.balance_study``.
+
+Review of the corners work
+--------------------------
+
+The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it. A reading of the changed plan with trial decks added the plan changes P5 to P9. The figures in the last column come from ``signoff sim`` runs of the named bench at each corner on the schematic of this revision, unless a branch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At tt and the 50 m point, 1 V of AC on the one ``vdd`` gave 39 V/V at the slicer input at 625 MHz, because the replica cancels supply ripple only below its 64 MHz output filter. Every bench fed that ``vdd`` from an ideal source, so no run saw the clocked blocks' current in the front end's supply. Through the package model the unfiltered front end gave 46.2 V/V at tt and 68.6 V/V at ss.
+     - High
+     - ``vdda`` with ``vssa`` for the analog blocks and ``vddd`` with ``vssd`` for the slicer, clock buffer and demultiplexer. Inside ``rx_frontend`` the block's own node runs from 42 Ω of res_high_po segments with 181 pF of MOS and MIM units (a pole at 21 MHz), and the pin has 200 pF behind 3.3 Ω, so the bond wire does not ring with it. The photodiode returns to the die's analog ground.
+     - ``supply`` bench through the package model (1 nH and 0.2 Ω a pin), own rows ``supply_ripple_gain`` (at most 2 V/V from 10 MHz to 1.25 GHz) and ``supply_ripple_transient`` (the AC figure against a transient at two time steps). ``make lane_package`` runs the lane at ss with the package model on every pin.
+   * - C2
+     - With ``en`` low at 10 m, ``pd`` sat at 2.60 V at tt and 2.79 V at ff, ``xdacen`` held 2.60 V from gate to drain and the junctions on ``pd`` were forward-biased into the substrate.
+     - High
+     - A 4 µm nfet from ``pd`` to ground, gated by ``enb``, sinks the photocurrent in idle and holds ``pd`` at 48 to 93 mV.
+     - ``wake`` bench: starts from idle at the one level of both lengths, own row ``idle_pd_margin`` (supply over the highest ``pd`` in idle, at least 0), and every front-end device's idle terminal voltages read by its post script. The wake time row stays at ss.
+   * - C3
+     - The offset after trim reached 13.6 mV in one sample of 30 at tt. The trim kept the last code read as a one, so a whole step could remain, and the binary carries of 0.53 µm² units stepped by up to 1.6 LSB (1σ). The 10 m code, on the top carry, was never benched.
+     - High
+     - ``dac[7:5]`` drive seven unary cells of 32 units through a transistor decoder inside the front end, the units are 1.06 by 2 µm with dummies at the array's edges, and the calibration interpolates its crossings (P8).
+     - ``offset`` bench: the logic's rule on each sample's DC transfer with the model's PRBS7 levels at 50 and 10 m, 30 samples at tt (row ``slicer_offset``). ``dac`` bench rows ``dac_top`` and ``dac_glitch`` (a code step moves the DAC by at most one cell beyond its two codes). Logic bench cases ``calibration_graded_nearer_above`` and ``calibration_graded_nearer_below``.
+   * - C4
+     - ``rep_out`` sat 11.3, 15.3 and 30.2 mV above ``tia_out`` in the dark at tt, ss and ff, because the replica's 3 and 15 µm devices fell into other model width bins than the main TIA's 24 and 120 µm stripes.
+     - Low
+     - The main amplifier is now built of eight copies of the replica's cell, finger for finger, so both fall into the same bins (see P6).
+     - ``tia`` bench prints ``rep_offset_mv`` at every corner. The DAC's range budget with that offset at both lengths is in the design notes.
+   * - C5
+     - Devices were single stripes up to 156 µm wide with single-stripe junction areas, each replica shunt one 208 µm resistor, and the MIMs 19.8 and 22 µm square, beyond the recipe that was tried. Written as drawn, the TIA widened by 21 % at tt and the tt codes moved by two.
+     - Medium
+     - Every device is written as its fingers with shared-diffusion junctions, the shunts as 25 µm segments, the MIMs as 5 by 5 µm units, the DAC as unit cells with dummies, and the diode loads are retuned to 0.315 of the inverter.
+     - ``tia`` at tt, ss, ff and the four crossings (``make crossed``). The figures that moved are in the design notes.
+   * - C6
+     - Switch comments understated their drops three- to five-fold: 218 mV at the DAC's enable at ss against "under 60 mV", 137 mV at the top bit against "under 80 mV", and 46 to 50 mV at the postamplifier's enable, which left the first-stage tail 33 mV above saturation at ss.
+     - Medium
+     - Every switch comment is taken from the operating point at its worst corner. The DAC's switches are about 1 µm per 16 µA, and the postamplifier's enable switches sit under the tails (40 and 60 µm), with an always-on copy in the reference leg.
+     - ``dac`` bench prints the switch drops. ``swing`` bench, row ``postamp_compression_10m``.
+   * - C7
+     - ``pfet_01v8_lvt`` stood in the bias block and the pedestal, and ``nfet_01v8_lvt`` in the CTLE's reference and tails for headroom and in the slicer's input pair, where the specification allows low-threshold NMOS only where speed needs it.
+     - Medium
+     - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. The adaptation path keeps its low-threshold devices for now.
+     - ``bias``, ``dac``, ``ctle`` and ``swing`` benches at tt, ss and ff, and ``bias`` and ``dac`` at ss and −20 °C (``make crossed``).
+   * - P5
+     - With regular PMOS the bias block's temperature-flat branch stacked a PMOS diode of 1.15 to 1.27 V on 0.67 V of NMOS gate voltage, ``ib_dac`` fell 16 to 29 % and the DAC's top threshold fell to 301 µA at ss and 254 µA cold.
+     - High
+     - The branch's resistor is fed by a PMOS current source, the loop takes its current from the constant-gm core and is compensated by 1 pF and 5 kΩ, so no regular PMOS diode stacks on an NMOS gate voltage.
+     - ``bias`` bench, row ``dac_reference_drift``. ``dac`` bench, row ``dac_top``. ``python3 tools/bias_loop.py`` (phase and gain margin of the loop and its start from ``rstb`` at two time steps, at tt, ss and ff at −20 and 85 °C).
+   * - P6
+     - A true 1/N replica was expected to need the main TIA built of replica-sized fingers, which a trial deck found to peak by 2.6 dB at tt and 5.9 dB at ss.
+     - Low
+     - The plan kept the replica and let the calibration trim its offset. Written as drawn with the diode loads retuned, the main TIA built of eight replica cells peaks by 0.96 dB at ss and 1.49 dB at ss and −20 °C, so it is built that way.
+     - ``tia`` bench (``peaking_db``, ``rep_offset_mv``) at tt, ss, ff and the crossings.
+   * - P7
+     - With 12 mV of threshold error the 50 m error-rate estimate missed 1e-12 at tt, ss and ff with the noise of that time.
+     - Medium
+     - The threshold error stays in the estimate. The noise must fall or the eye grow where the estimate misses.
+     - ``model`` bench, row ``error_rate_50m``. The estimate does not carry the threshold error yet. It is added with the adaptation work on transistors, and until then the row is judged with a perfect threshold.
+   * - P8
+     - A noise-free slicer at DC reads a one at one code and a zero at the next, so the logic cannot see the nearer code, and with whole-code crossings the residual reaches 10.5 to 15 mV with a unary carry's mismatch.
+     - High
+     - Each crossing is interpolated in eighths of a code from the ones counts of the two codes around it, and the DAC is set halfway between the interpolated crossings, without a divider in the logic.
+     - Logic bench graded cases (nearer code above and below) and ``eighths_tb`` against the divided rule over every count. ``offset`` bench with the same rule.
+   * - P9
+     - The package model added 51 % at tt and 64 % at ss to a lane, and the plan's new runs brought the estimate to about 520 CPU minutes.
+     - Medium
+     - The package model runs in the ``supply`` bench and one lane at ss (``make lane_package``), the ``offset`` samples run their two lengths side by side, and a fault reruns only a short bench.
+     - CPU seconds of every command bench in the sign-off report. Pending ``cpu_budget`` while ``.ci/run`` takes more than 30 minutes.

@@ -397,6 +397,8 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Lane window before the chain settled at ss.** At ss the first compared bits sat up to 40 mV off, because `ib_dac` and the pedestal mirror gate settle 76 and 82 ns after `rstb` (15.6 mV and 50 mV away at 60 ns). In the product the sequencer waits 64 words before it raises `en`, so the lane now compares from 103 ns after `rstb`, past the 100 ns wake time, instead of slowing the reference.
 
+**Lane window before the DAC reference settled.** With the unary DAC's larger units, about 5 pF of unit gates hang on `ib_dac`, and the bias slews them with its 20 µA. In the first lane at ss after that change `ib_dac` reached only 430 mV of its final 734 mV 100 ns after `rstb`, the pedestal gate followed it, and the slicer input drifted by up to 190 mV from one PRBS7 period to the next. That lane made 1 error in 160 bits, with a 126.5 mV eye against the model's 177.9 mV, and the lane at tt missed the model by 14.8 % (`lane`, schematic, compare from 103 ns). The references are within 1 mV of their operating point about 280 ns after `rstb` at ss. In the product the sequencer waits 64 words (819 ns) after `rstb` before it raises `en`, so the lane now compares from 320 ns after `rstb` (400 bits of settling) instead of speeding up the reference. The transient then runs 575 bits in place of 279.
+
 **Eye ties set by the phase grid.** At 1/64 UI the 50 m eye at tt moved by up to 0.5 mV between neighbouring codes only through where the grid fell, which is more than the difference between the largest codes. The eye is now taken on a 1/512 UI grid, which stays within 0.1 mV of a 1/1024 UI grid (up to 0.10 mV at ss and 50 m, in the study of the third adaptation attempt below), and codes tie only within 0.1 mV.
 
 **Balance away from the eye optimum (open).** The settled code cannot sit within one code of the eye-height optimum at every corner and both lengths. The power balance answers a change of the chain by about the same number of codes at 10 and 50 m, while the eye optimum answers the same change very differently at the two lengths. At 50 m the optimum is code 15 at tt, on a top within 0.6 % from code 12, and code 6 at ss, a real peak. At 10 m the eye changes by less than 1 % over every code at ss and over codes 2 to 15 at tt, yet the optimum is code 5 at ss, 7 at tt and 10 at ff, and it stays put on a 1/1024 UI grid. Three attempts are recorded for the adaptation rows.
