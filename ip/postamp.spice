@@ -60,6 +60,13 @@ XR2b vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.41
 * 160 Ohm with heads trims the total to 16 dB
 XRs2 s2a s2b vss sky130_fd_pr__res_high_po w=5.73 l=1.45
 
+* Stage 1 band limit
+* Half the noise power at the slicer lay above 1 GHz, where the CTLE peaking passes the
+* TIA's rising noise. 40 fF across the stage 1 outputs sets a pole near 2 GHz, and the two
+* MIMs face opposite ways so that both outputs see one bottom plate.
+XCb1a mid1p mid1m sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCb1b mid1m mid1p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * Wire loads
 Cwire_mid1p mid1p vss 5f
 Cwire_mid1m mid1m vss 5f
