@@ -171,7 +171,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
 Review of the corners work
 --------------------------
 
-The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it. A reading of the changed plan with trial decks added the plan changes P5 to P9. The figures in the last column come from ``signoff sim`` runs of the named bench at each corner on the schematic of this revision, unless a branch run is named.
+The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ The corners work was reviewed by reading every block, bench, the logic and the m
    * - P7
      - With 12 mV of threshold error the 50 m error-rate estimate missed 1e-12 at tt, ss and ff with the noise of that time.
      - Medium
-     - The threshold error stays in the estimate. The noise must fall or the eye grow where the estimate misses.
+     - The threshold error stays in the estimate, so the noise must fall. Two MIMs put 40 fF across the postamplifier's first-stage outputs, which cut the noise at the slicer input at ss and CTLE code 15 from 13.6 to 11.3 mV rms.
      - ``model`` bench, row ``error_rate_50m``. The estimate does not carry the threshold error yet. It is added with the adaptation work on transistors, and until then the row is judged with a perfect threshold.
    * - P8
      - A noise-free slicer at DC reads a one at one code and a zero at the next, so the logic cannot see the nearer code, and with whole-code crossings the residual reaches 10.5 to 15 mV with a unary carry's mismatch.

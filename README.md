@@ -27,70 +27,63 @@ The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high 
 
 | Figure (`supply`, schematic) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Largest ripple gain, 10 MHz to 1.25 GHz | ≤ 2 V/V | 1.12 V/V at 221 MHz | 1.58 V/V at 422 MHz | 0.76 V/V at 207 MHz |
-| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.03 % | 0.08 % | 0.01 % |
-| Largest ripple gain, photodiode returned to the board | | 37.7 V/V | 58.3 V/V | 23.8 V/V |
+| Largest ripple gain, 10 MHz to 1.25 GHz | ≤ 2 V/V | 1.03 V/V at 207 MHz | 1.37 V/V at 248 MHz | 0.77 V/V at 193 MHz |
+| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.013 % | 0.033 % | 0.015 % |
+| Largest ripple gain, photodiode returned to the board | | 38.1 V/V | 49.7 V/V | 21.4 V/V |
 
 Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins. It compared 160 PRBS7 bits through 50 m without error, with a 166.1 mV eye at the slicer input against the model's 178.2 mV (schematic, see the design notes).
 
 ## Results
 
-Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The figures come from a `signoff run signoff/citral.toml` of this revision's circuits, benches and logic. The `lane` bench compares 160 PRBS7 bits through 50 m after 104 bits of settling at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture and 5 ps rms of clock jitter.
+Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The figures come from `signoff sim` runs of each bench at each corner on this revision's circuits, benches and logic, and `.ci/run` repeats them in one `signoff run`. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 143.7 mV | 179.8 mV | 95.3 mV | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m, trained code | | 142.5 mV | 181.5 mV | 95.5 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 0.85 % | 0.95 % | 0.18 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 145.1 mV | 177.3 mV | 91.3 mV | `lane`, transistor lane, schematic |
+| Eye height at the slicer input, 50 m, trained code | | 141.0 mV | 177.1 mV | 90.0 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 2.85 % | 0.12 % | 1.41 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, schematic |
-| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.4 UI | 21.8 UI | 21.3 UI | `lane`, schematic |
-| Energy per bit (stretch) | ≤ 30 pJ/bit at tt | 13.8 pJ/bit | 11.5 pJ/bit | 19.2 pJ/bit | `lane`, schematic |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 0 | 4 | 1 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
-| Adapted code from the eye optimum, 50 m | ≤ 1 code | 0 | 8 | 0 | same |
-| Words to settle within one code, 10 m | < 4096 | 1 | never | 2945 | same |
+| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.5 UI | 22.0 UI | 21.3 UI | `lane`, schematic |
+| Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.4 pJ/bit | 10.7 pJ/bit | 15.6 pJ/bit | `lane`, schematic |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 7 | 0 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Adapted code from the eye optimum, 50 m | ≤ 1 code | 0 | 7 | 0 | same |
+| Words to settle within one code, 10 m | < 4096 | 2049 | never | 321 | same |
 | Words to settle within one code, 50 m | < 4096 | 833 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
-| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.38, 1.10 % (trim 5) | 1.20, 2.10 % (trim 1) | 2.19, 2.84 % (trim 12) | `model`, schematic |
-| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.018 dB | 0.124 dB | 0.044 dB | `model`, schematic sweep |
-| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-14.9 | 1e-13.0 | 1e-16.3 | `model` estimate |
-| Noise at the slicer input, 50 m, and referred to the photodiode | | 9.13 mV, 3.01 µA rms | 12.64 mV, 2.99 µA rms | 5.88 mV, 2.83 µA rms | `model`, `.noise` |
-| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −10.8 dBm | −10.5 dBm | −11.0 dBm | `model` estimate |
-| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.7 dBΩ | 58.2 dBΩ | 55.1 dBΩ | `tia`, schematic |
-| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 841 MHz | 860 MHz | 726 MHz | `tia`, schematic |
-| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.002 % | 0.002 % | 0.002 % | `tia`, schematic |
-| Replica loop phase margin | ≥ 45° (plan) | 72.2° | 67.2° | 81.4° | `tia`, schematic |
-| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | | 1.22 dB | | `ctle`, schematic |
-| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | | 9.65 dB | | `ctle`, schematic |
-| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.04 mV | | | `offset`, schematic with mismatch |
-| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | | 39.9 ns | | `wake`, schematic |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 451.6 µA | 386.3 µA | 520.2 µA | `dac`, schematic |
+| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.37, 1.10 % (trim 5) | 1.22, 2.04 % (trim 1) | 2.14, 2.83 % (trim 12) | `model`, schematic |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `model`, schematic sweep |
+| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-16.8 | 1e-15.8 | 1e-17.2 | `model` estimate |
+| Noise at the slicer input, 50 m, and referred to the photodiode | | 8.48 mV, 2.78 µA rms | 11.09 mV, 2.51 µA rms | 5.38 mV, 2.72 µA rms | `model`, `.noise` |
+| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.1 dBm | −11.0 dBm | −11.1 dBm | `model` estimate |
+| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.7 dBΩ | 58.1 dBΩ | 55.0 dBΩ | `tia`, schematic |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 876 MHz | 796 MHz | 723 MHz | `tia`, schematic |
+| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.04 % | 0.10 % | 0.02 % | `tia`, schematic |
+| Replica loop phase margin | ≥ 45° (plan) | 78.6° | 75.6° | 85.5° | `tia`, schematic |
+| Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, schematic |
+| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
+| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 3.66 mV | | | `offset`, schematic with mismatch |
+| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 41.9 ns | 53.7 ns | 32.6 ns | `wake`, schematic |
+| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, schematic |
+| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.37 V/V | 0.77 V/V | `supply`, schematic, package model |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.4 µA | `dac`, schematic |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, schematic |
-| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 1.78 % | 0.19 % | 1.96 % | `bias`, schematic |
-| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.10 dB | 0.25 dB | 0.03 dB | `swing`, schematic |
+| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.28 % | 0.50 % | 1.36 % | `bias`, schematic |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.08 dB | 0.03 dB | 0.02 dB | `swing`, schematic |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
-| Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 122 mV | 177 mV | `review_s3`, schematic |
+| Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed and holds the codes through idle. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 8 codes from the 50 m eye optimum, where the TIA moves the optimum far more than it moves the spectral balance, and three attempts at it are recorded in the design notes. Since the model takes both filter paths at the detector inputs, it also settles 4 codes from the 10 m optimum at ss, because the comparator's input swap switches take more of the band path's power at ss than at tt, and two attempts at that are recorded. The input DAC's top three bits are now unary, and the `offset` bench applies the calibration's interpolating rule at 50 and 10 m. Its row and the DAC rows come from `signoff sim` runs of those benches after that change, not from the whole sign-off run. The `tia` bench at ss gave 58.2 dBΩ and 840 MHz after the change, and the other TIA figures in the table come from before it. The transistor check of the balance sign (`make review_r10`, tt) agrees with the model at the balance code and its two neighbours, although the plate difference changes less from code to code on transistors than in the model (see the design notes).
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. At ss the adaptation settles 7 codes from the optimum at both lengths: at 50 m the eye optimum is code 8 and the balance sits on the end stop, and at 10 m the optimum is code 3 and the balance code 11. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made before the last changes of the postamplifier, the filter and the comparator, and the `lane_half` bench is not part of the sign-off yet.
+The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
-The plots in `doc/img/` were written by the same `signoff run`: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
+At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In `.ci/run` in a fresh clone of the revision before the `lane` bench was cut down (8 cores, nothing else running), the command benches took 169 CPU minutes: the `lane` bench 19 to 29 a corner, the `model` bench 13 to 20, the planted detector fault, which reruns the `model` bench at every corner, 37, and `review_s3` 6 a corner. With the 30 offset samples, the decks and the unit tests the sum was about 195 CPU minutes, above the plan's 180, and the whole of `.ci/run` took 38 minutes (unit tests 1.6, benches 25.5, faults 10), against the plan's 30 (listed in `signoff/pending`). The figures in the table above are the same to the last digit in that run and in the `signoff run` they were taken from.
+The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-In `.ci/run` in a fresh clone of this revision (8 cores, with a niced `make review_r10` running beside it) the command benches took 119 CPU minutes (the `lane` bench 16 to 19 a corner, the `model` bench 13 to 20, `review_s3` 6 a corner) and the faults' benches 36, of which the detector fault's `model` reruns took 35. The whole of `.ci/run` took 35 minutes (unit tests 1.4, benches 23.2, faults 9.6), still above the plan's 30.
-
-The `lane` bench now makes only what the transistor lane holds or is compared with. It trains the logic on PRBS7 at 50 m alone, the run whose codes the lane holds, and leaves the chain's `.noise` runs, the model at 10 m, the random-data training runs and the filter poles to the `model` bench. The runs after the change, and the run at tt before it, were `signoff sim` runs of the `lane` bench on one core of this machine (schematic) while other simulations loaded it, which moves the CPU seconds of a run by about 10 %.
-
-| Corner | Before | After | Runs no longer made |
-|---|---|---|---|
-| tt | 1042 CPU s | 838 CPU s | 203 CPU s of noise runs, 25 of training and poles, 13 of the 10 m model |
-| ss | 1120 CPU s (last CI run, 8 cores) | 766 CPU s | The same runs, not timed alone |
-| ff | 1703 CPU s (last CI run, 8 cores) | 1254 CPU s | 374 CPU s of noise runs (its two noise decks run alone), besides the training, poles and 10 m model |
-
-At every corner the figures of the lane, the logic tables and the lane's waveform file were the same to the last digit, and the `model` bench at tt gave the figures of the last CI run to the last digit. `.ci/run` has not been run since. The `model` and `lane` benches run up to four independent ngspice runs at a time, each with one thread, and start the slicer runs as soon as the chain's DC points are known.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 748, 717 and 889 CPU seconds at tt, ss and ff, the `model` bench 348, 348 and 583, `review_s3` 160, 170 and 144, and one `offset` sample about 75. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
 
 ## Using it
 

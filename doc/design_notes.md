@@ -57,11 +57,11 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **Chain noise from the TIA amplifier.** At the 50 m operating point the model's error-rate estimate was 1e-11.6, 1e-10.3 and 1e-10.5 at tt, ss and ff, short of 1e-12, with 7.54, 10.46 and 5.69 mV rms at the slicer input. ``make noise`` showed that the TIA's own inverters gave 59 % of the noise power at the photodiode from 10 MHz to 1 GHz at tt, and 69 % of the slicer's noise. Their voltage noise appears across the 3.15 pF input, and the diode loads, the series enable switches and the second stage add to the first stage's own channel noise. The input DAC, the pedestal and the reference together gave under 3 %, and most of that is the output mirrors' own channel noise, so filtering their gates would not have helped. Doubling the amplifier alone widened the TIA's loop, and the slicer saw the same noise. The amplifier is now twice the sized cell and R_F is 1.33 times the first cut. That keeps the TIA's bandwidth at tt and ss, raises the chain's transimpedance by 3 dB and refers the CTLE and postamplifier noise lower. The slicer noise over the chain's transimpedance fell from 3.50 to 2.51 µA rms at tt, the model now estimates 1e-20.7, 1e-18.2 and 1e-20.7, and the front end draws 2.5 mW more at tt. No mirror gate was filtered, so the start after ``en`` is unchanged (``make start`` gives ``rep_out`` within 1 mV 40 ns after ``en`` at ss and ``tia_out`` 9 ns).
 
-**Out-of-band noise.** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It is not fitted. The error-rate estimate at the trained 50 m code already lies at 1e-16.5 or lower at every corner against the 1e-12 target, and the third adaptation attempt (see Model and lane) found the balance's distance from the eye optimum out of reach with the 216 band paths that it searched, so a code's move of the balance buys nothing there.
+**Out-of-band noise.** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It was left out while the error-rate estimate had margin, and it is fitted since the estimate at ss fell under the target (see Error-rate estimate short at ss, under Postamplifier, slicer and clock buffer).
 
 **CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
 
-**Supply ripple at the slicer.** With one `vdd` for every block, 1 V of ripple on it gave 39 V/V at the slicer input at 625 MHz at tt and the 50 m point, because the replica cancels supply ripple only below its 64 MHz output filter. The lane now has `vdda` and `vssa` for the analog blocks and `vddd` and `vssd` for the clocked ones, and the front end runs from a filtered node of its own. The `supply` bench (package model on every pin, ripple on the board's `vdda`) gave 46.2 V/V at 883 MHz at tt and 68.6 V/V at 701 MHz at ss with the front end as it was, and it then showed three more paths. With 37 Ω and 120 pF in the front end the largest gain was 2.2 V/V at tt, with 45 Ω and 181 pF it was 1.8 V/V at tt, and with 42 Ω and 181 pF it was 3.09 V/V at 639 MHz at ss. At ss most of the rest came through the pad's upper ESD diode, whose 75 fF couples the unfiltered pin into `pd`. A trial deck with that diode's cathode held quiet gave 1.33 V/V, and no filter inside the front end reaches that path. Trial decks with an ideal capacitor at the pin showed that 200 pF behind 1 Ω rings with the bond wire (2.85 V/V at ss), while behind 3 Ω it gave 1.68 V/V at 254 MHz. The pin now carries 200 pF of kit MOS and MIM units behind 3.3 Ω of res_high_po, drawn in the front end, and the `supply` bench gives 1.12, 1.58 and 0.76 V/V at tt, ss and ff (schematic). The `tia` bench at ss gives 805.5 MHz against 859.8 MHz before the filter, 561.3 MHz against 624.3 MHz at ss and −20 °C, and 571.5 MHz at ff with high R and C, all schematic. The `wake` bench at ss gives 40.6 ns against 39.9 ns.
+**Supply ripple at the slicer.** With one `vdd` for every block, 1 V of ripple on it gave 39 V/V at the slicer input at 625 MHz at tt and the 50 m point, because the replica cancels supply ripple only below its 64 MHz output filter. The lane now has `vdda` and `vssa` for the analog blocks and `vddd` and `vssd` for the clocked ones, and the front end runs from a filtered node of its own. The `supply` bench (package model on every pin, ripple on the board's `vdda`) gave 46.2 V/V at 883 MHz at tt and 68.6 V/V at 701 MHz at ss with the front end as it was, and it then showed three more paths. With 37 Ω and 120 pF in the front end the largest gain was 2.2 V/V at tt, with 45 Ω and 181 pF it was 1.8 V/V at tt, and with 42 Ω and 181 pF it was 3.09 V/V at 639 MHz at ss. At ss most of the rest came through the pad's upper ESD diode, whose 75 fF couples the unfiltered pin into `pd`. A trial deck with that diode's cathode held quiet gave 1.33 V/V, and no filter inside the front end reaches that path. Trial decks with an ideal capacitor at the pin showed that 200 pF behind 1 Ω rings with the bond wire (2.85 V/V at ss), while behind 3 Ω it gave 1.68 V/V at 254 MHz. The pin now carries 200 pF of kit MOS and MIM units behind 3.3 Ω of res_high_po, drawn in the front end, and the `supply` bench gave 1.12, 1.58 and 0.76 V/V at tt, ss and ff with the filter alone, and gives 1.03, 1.37 and 0.77 V/V on the merged blocks (schematic). The `tia` bench at ss gives 805.5 MHz against 859.8 MHz before the filter, 561.3 MHz against 624.3 MHz at ss and −20 °C, and 571.5 MHz at ff with high R and C, all schematic. The `wake` bench at ss gives 40.6 ns against 39.9 ns.
 
 **Photodiode returned to the board ground.** When the photodiode's 3 pF returns to the board's ground, the ripple current through the on-chip decoupling moves the die's `vssa` against it through the 1 nH bond wire, and that bounce enters `pd` as signal. With the front-end filter alone the `supply` bench then gave 14.8 V/V at tt and 13.2 V/V at ss, and the pin decoupling, which draws more ripple current through `vssa`, raises it to 37.7, 58.3 and 23.8 V/V at tt, ss and ff. The bench therefore returns the photodiode to the die's analog ground, and the module must bias and return its photodiode there too. The bench prints the board-ground case as `ripple_gain_board_return_vv`.
 
@@ -235,6 +235,8 @@ A larger degeneration was tried and left out. The source capacitance of the firs
 | stage 2 regular, 28 µm | 69 mV | 152 mV | 15.21 dB | 2.92 GHz |
 
 **Slicer input pair on regular nfets.** A deck of the clock buffer and slicer alone, with ±2.5 mV on each input through 833 Ω, 10 fF on each output and the bench clock through 50 Ω, measured the time from `clk_bit` to `q` at mid supply. At the postamplifier's 1.13 V output common mode at ss, a regular pair takes 374 ps at ss and 390 ps at ss and −20 °C, against 363 and 379 ps with nfet_lvt. Both meet the 400 ps budget, so the pair is regular. At 1.05 V and ss and −20 °C the regular pair takes 411 ps (384 ps with nfet_lvt), so the budget holds only while the postamplifier's output common mode stays near its present value.
+
+**Error-rate estimate short at ss.** The drawn TIA, the regular CTLE tails and the unary DAC together raised the noise at the slicer, and at ss the estimate at the trained 50 m code fell to 1e-11.9 against the own row's 1e-12 (`model`, ss, schematic). About half of the noise power at the slicer lay above 1 GHz, where the CTLE peaking at code 15 passes the TIA's rising noise. Two MIMs of 3 by 3 µm, facing opposite ways, now put 40 fF across the first stage's outputs, a pole near 2 GHz. At ss and CTLE code 15 the noise at the slicer input fell from 13.59 to 11.33 mV rms, while the in-band noise referred to the photodiode stayed at 1.30 to 1.31 µA rms (`python3 tools/noise.py --corner ss --code 15`, schematic). With this pole the first stage's bandwidth no longer sets the chain's, so its lvt pair keeps its speed reason only through the CTLE's output load (a regular pair needs 48 µm, three times the gate load). A regular first-stage pair with this MIM was not tried.
 
 ## Adaptation path
 
@@ -497,7 +499,7 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Idle listing cut to the saved vectors.** The wake deck's `save` of the vectors that the transients measure also applied to the idle operating point, so the first idle node listing held seven vectors and the post script rejected it for missing front-end ports. The deck now clears the saves before the idle operating point and sets them again before the transients. Its device listing cuts names to 21 characters, so the replica's stage devices share one name, and the script keeps the devices in the order listed instead of by name.
 
-**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run. With the unary DAC bits the 30 samples give a mean of 2.04 mV, a sigma of 1.00 mV and a worst of 4.04 mV (sample 26, at 50 m), and no 10 m sample exceeds 1.88 mV (`offset`, tt, schematic with mismatch).
+**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run. With the unary DAC bits the 30 samples gave a mean of 2.04 mV, a sigma of 1.00 mV and a worst of 4.04 mV (sample 26, at 50 m) on the front end before the supply filter, the idle clamp and the drawn TIA were merged. On the merged blocks, with the postamplifier's band limit, they give a mean of 1.74 mV, a sigma of 0.85 mV and a worst of 3.66 mV (sample 9, at 50 m), and no 10 m sample exceeds 2.35 mV (`offset`, tt, schematic with mismatch, `signoff sim` with 30 samples).
 
 **Levels added at the slicer input.** The first version of the rule added the model's slicer levels to the slicer input at each DAC code. At 10 m the chain's DC slope falls from 2.67 to 2.14 mV a code over the DAC range, so the code halfway between the crossings sat 2.5 mV from the levels' centre without mismatch (`offset`, tt). Bits and the DAC add their currents at `pd`, so the bench now refers the levels to the photodiode by the model's DC gain and maps each code's slicer input back to photocurrent through a photocurrent sweep at one code. The 10 m offset without mismatch fell to 0.26 mV.
 
