@@ -35,7 +35,7 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_pac
 
 ## Results
 
-Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The figures come from `signoff sim` runs of each bench at each corner on this revision's circuits, benches and logic, and `.ci/run` repeats them in one `signoff run`. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The figures come from `signoff sim` runs of each bench at each corner on this revision's circuits, benches and logic, and the `signoff run` of `.ci/run` in a fresh clone gave every one of them to the last digit. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -84,6 +84,8 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
 Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 748, 717 and 889 CPU seconds at tt, ss and ff, the `model` bench 348, 348 and 583, `review_s3` 160, 170 and 144, and one `offset` sample about 75. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
+
+`.ci/run` in a fresh clone of this revision, with an empty HOME and 8 cores, ended SIGNOFF OPEN after 40.5 minutes and 230 CPU minutes: the unit tests (442 passed) took 0.6 minutes, the benches 32.8 and the three faults 6.8. A `make lane_package` run shared the machine for its first 3 minutes. The `dac` bench at ff ended last, about 12 minutes for its two temperatures, and the time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
 ## Using it
 
