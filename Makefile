@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
+.PHONY: all venv rtl layout layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
 
 all: rtl
 
@@ -26,12 +26,25 @@ build/rtl/citral_logic.json: $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top citral_logic; stat; write_json $@" > build/rtl/synth.log
 	@echo "rtl: compiled and synthesised"
 
+# draw the front end
+layout: venv
+	$(PYTHON) layout/rx_frontend.py
+
+# drawing recipes and the regions alone, through DRC and LVS
+layout_trial: venv
+	$(PYTHON) layout/rx_frontend.py --cell layout_trial
+	signoff run tests/cases/layout/trial.toml --only drc,lvs
+
+layout_regions: venv
+	for cell in tia_core input_dac supply_filter; do $(PYTHON) layout/rx_frontend.py --cell $$cell || exit 1; done
+	signoff run tests/cases/layout/regions.toml --only drc,lvs
+
 # unit tests
 test: venv
 	$(PYTHON) -m pytest -q -n auto tests
 
 # sign-off
-signoff: venv rtl
+signoff: venv rtl layout
 	signoff run signoff/citral.toml
 
 check: test signoff

@@ -75,24 +75,24 @@ end
 if top > 0
   alter iphoto dc = $&top
   op
-  let en_drop_mv = (v(pd) - v(xdut.dsum))*1e3
-  let cell_drop_mv = (v(xdut.dsum) - v(xdut.du7))*1e3
-  let bit4_drop_mv = (v(xdut.dsum) - v(xdut.dm4))*1e3
-  let bit3_drop_mv = (v(xdut.dsum) - v(xdut.dm3))*1e3
-  let bit2_drop_mv = (v(xdut.dsum) - v(xdut.dm2))*1e3
-  let bit1_drop_mv = (v(xdut.dsum) - v(xdut.dm1))*1e3
-  let bit0_drop_mv = (v(xdut.dsum) - v(xdut.dm0))*1e3
-  let unit_vds_mv = v(xdut.du7)*1e3
-  let pedestal_drop_mv = (v(vdda) - v(xdut.peds))*1e3
-  let pedestal_vsd_mv = (v(xdut.peds) - v(pd))*1e3
-  let pedestal_diode_vsg_mv = (v(xdut.pedds) - v(xdut.pedg))*1e3
-  let pedestal_sink_vds_mv = v(xdut.pedg)*1e3
+  let en_drop_mv = (v(pd) - v(xdut.xdac.dsum))*1e3
+  let cell_drop_mv = (v(xdut.xdac.dsum) - v(xdut.xdac.du7))*1e3
+  let bit4_drop_mv = (v(xdut.xdac.dsum) - v(xdut.xdac.dm4))*1e3
+  let bit3_drop_mv = (v(xdut.xdac.dsum) - v(xdut.xdac.dm3))*1e3
+  let bit2_drop_mv = (v(xdut.xdac.dsum) - v(xdut.xdac.dm2))*1e3
+  let bit1_drop_mv = (v(xdut.xdac.dsum) - v(xdut.xdac.dm1))*1e3
+  let bit0_drop_mv = (v(xdut.xdac.dsum) - v(xdut.xdac.dm0))*1e3
+  let unit_vds_mv = v(xdut.xdac.du7)*1e3
+  let pedestal_drop_mv = (v(vdda) - v(xdut.xdac.peds))*1e3
+  let pedestal_vsd_mv = (v(xdut.xdac.peds) - v(pd))*1e3
+  let pedestal_diode_vsg_mv = (v(xdut.xdac.pedds) - v(xdut.xdac.pedg))*1e3
+  let pedestal_sink_vds_mv = v(xdut.xdac.pedg)*1e3
   let pd_mv = v(pd)*1e3
   echo pd_mv = $&pd_mv
 
   * Read the pedestal and the DAC currents
-  let pedestal_ua = @m.xdut.xpedm.msky130_fd_pr__pfet_01v8[id]*1e6
-  let enable_current_ua = @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id]*1e6
+  let pedestal_ua = @m.xdut.xdac.xpedm.msky130_fd_pr__pfet_01v8[id]*1e6
+  let enable_current_ua = @m.xdut.xdac.xdacen.msky130_fd_pr__nfet_01v8[id]*1e6
   echo pedestal_ua = $&pedestal_ua
   echo enable_current_ua = $&enable_current_ua
 
@@ -140,14 +140,14 @@ end
 alterparam code = 95
 reset
 alter iphoto dc = 192u
-save vdda @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id] xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4
+save vdda @m.xdut.xdac.xdacen.msky130_fd_pr__nfet_01v8[id] xdut.xdac.t1 xdut.xdac.t2 xdut.xdac.t3 xdut.xdac.t4 xdut.xdac.t5 xdut.xdac.t6 xdut.xdac.t7 xdut.xdac.s0 xdut.xdac.s1 xdut.xdac.s2 xdut.xdac.s3 xdut.xdac.s4
 tran 10p 48n
 
 * Count the units that the switch gates turn on
-let dac_current = @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id]
+let dac_current = @m.xdut.xdac.xdacen.msky130_fd_pr__nfet_01v8[id]
 let half = v(vdda)[0] / 2
-let cells = (v(xdut.t1) gt half) + (v(xdut.t2) gt half) + (v(xdut.t3) gt half) + (v(xdut.t4) gt half) + (v(xdut.t5) gt half) + (v(xdut.t6) gt half) + (v(xdut.t7) gt half)
-let bits = (v(xdut.s0) gt half) + 2 * (v(xdut.s1) gt half) + 4 * (v(xdut.s2) gt half) + 8 * (v(xdut.s3) gt half) + 16 * (v(xdut.s4) gt half)
+let cells = (v(xdut.xdac.t1) gt half) + (v(xdut.xdac.t2) gt half) + (v(xdut.xdac.t3) gt half) + (v(xdut.xdac.t4) gt half) + (v(xdut.xdac.t5) gt half) + (v(xdut.xdac.t6) gt half) + (v(xdut.xdac.t7) gt half)
+let bits = (v(xdut.xdac.s0) gt half) + 2 * (v(xdut.xdac.s1) gt half) + 4 * (v(xdut.xdac.s2) gt half) + 8 * (v(xdut.xdac.s3) gt half) + 16 * (v(xdut.xdac.s4) gt half)
 let switched = 32 * cells + bits
 
 * Read each step against the codes on either side

@@ -1,7 +1,34 @@
 * CITRAL receiver front end
 .subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd_pin vss
+xsupply vdd_pin vdd vss supply_filter
 
-* supply filter
+* enable inverter
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives about 0.8 pF of header gates within 4 ns
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4x the nfet, pfet L0.15 table gives a third of the current per um
+
+* idle clamp
+* With en low nothing else sinks the photocurrent, and 10 m light charged pd past the
+* supply until the pad diode and the pfet drains on pd conducted into the substrate.
+xclamp pd enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* two 2 um fingers on one shared drain at pd, 93 mV at 320 uA at ss, 2.3 fF on pd awake
+
+* amplifiers
+xtia pd tia_out rep_out en enb vdd vss tia_core
+
+* input DAC
+xdac pd dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en enb ib_dac vdd vss input_dac
+
+* wire estimates
+cwire_pd pd vss 15f
+cwire_tia_out tia_out vss 10f
+* stage 3 drain straps (62 um) and 40 um of route to R_F and the CTLE, at 0.1 fF/um
+cwire_enb enb vss 20f
+.ends rx_frontend
+
+* CITRAL front-end supply filter
+.subckt supply_filter vdd_pin vdd vss
 * Every device of the block runs from the filtered node vdd. The replica cancels supply
 * ripple only below its own 64 MHz output filter, so a pole near 20 MHz stops the rest.
 xsupply_r vdd_pin vdd vss sky130_fd_pr__res_high_po w=2 l=2.4 m=14 mult=14
@@ -22,19 +49,10 @@ xpin_mos vss pin_damp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd
 * 158 pF
 xpin_mim pin_damp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=800 mult=800
 * 42 pF at tt, drawn over the MOS units
+.ends supply_filter
 
-* enable inverter
-xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives about 0.8 pF of header gates within 4 ns
-xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4x the nfet, pfet L0.15 table gives a third of the current per um
-
-* idle clamp
-* With en low nothing else sinks the photocurrent, and 10 m light charged pd past the
-* supply until the pad diode and the pfet drains on pd conducted into the substrate.
-xclamp pd enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* two 2 um fingers on one shared drain at pd, 93 mV at 320 uA at ss, 2.3 fF on pd awake
-
+* CITRAL transimpedance amplifier and replica
+.subckt tia_core pd tia_out rep_out en enb vdd vss
 * main TIA
 * The amplifier is twice the sized cell, eight replica cells, and R_F is 1.33x the
 * first cut. Its voltage noise across the photodiode capacitance dominated the
@@ -53,6 +71,13 @@ xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * The feedback end and the amplifier output are separate ports of replica_core,
 * so a testbench can open the replica loop between them.
 
+* wire estimates
+cwire_rep_in rep_in vss 5f
+cwire_rep_out rep_out vss 5f
+.ends tia_core
+
+* CITRAL input DAC
+.subckt input_dac pd dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en enb ib_dac vdd vss
 * input DAC bias
 xdacref ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 * ten units of 2 uA, the DAC unit's length and 1/1.06 of its width
@@ -121,15 +146,9 @@ xdacc7 du7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074
 xdacdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=85 mult=85
 
 * wire estimates
-cwire_pd pd vss 15f
-cwire_tia_out tia_out vss 10f
-* stage 3 drain straps (62 um) and 40 um of route to R_F and the CTLE, at 0.1 fF/um
-cwire_rep_in rep_in vss 5f
-cwire_rep_out rep_out vss 5f
 cwire_dsum dsum vss 20f
 cwire_ib_dac ib_dac vss 30f
-cwire_enb enb vss 20f
-.ends rx_frontend
+.ends input_dac
 
 * CITRAL front-end inverter stage
 .subckt tia_stage in out en enb vdd vss wn=3 wp=15 load=0.315 fingers=1

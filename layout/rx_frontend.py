@@ -1,0 +1,443 @@
+"""CITRAL front-end layout"""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, spacing, enclosure below (short, long side), enclosure above (short, long side)
+CUTS = {
+    "licon": (0.17, 0.17),
+    "mcon": (0.17, 0.19),
+    "via1": (0.15, 0.17),
+    "via2": (0.2, 0.2),
+    "via3": (0.2, 0.2),
+}
+STACK = [("li", "mcon", "met1", (0.0, 0.0), (0.03, 0.06)),
+         ("met1", "via1", "met2", (0.055, 0.085), (0.055, 0.085)),
+         ("met2", "via2", "met3", (0.04, 0.085), (0.065, 0.065)),
+         ("met3", "via3", "met4", (0.06, 0.09), (0.065, 0.065))]
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Box:
+    """An axis-aligned rectangle in um."""
+
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.x1 = sorted((snap(x0), snap(x1)))
+        self.y0, self.y1 = sorted((snap(y0), snap(y1)))
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def __repr__(self):
+        return f"Box({self.x0:.3f}, {self.y0:.3f}, {self.x1:.3f}, {self.y1:.3f})"
+
+
+class Layout:
+    """One cell being drawn, with the shapes kept by layer."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, box):
+        if box.width <= 0 or box.height <= 0:
+            raise ValueError(f"empty {layer} shape {box}")
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=number, datatype=datatype))
+        return box
+
+    def label(self, layer, text, x, y):
+        number, datatype = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+    def place(self, child, x, y, ports=None):
+        """Place a region's cell at x, y and return its ports moved with it."""
+        self.cell.add(gdstk.Reference(child.cell, (snap(x), snap(y))))
+        return {name: (layer, box.moved(snap(x), snap(y))) for name, (layer, box) in (ports or {}).items()}
+
+    def pin(self, layer, text, box):
+        self.rect(layer, box)
+        self.label(layer, text, box.cx, box.cy)
+
+    # cuts
+
+    def cuts(self, cut, box):
+        """Fill a box with an array of cuts, centred, and return their bounding box."""
+        size, space = CUTS[cut]
+        pitch = size + space
+        columns = max(1, int((box.width - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((box.height - size) / pitch + 1e-6) + 1)
+        if box.width < size - 1e-6 or box.height < size - 1e-6:
+            raise ValueError(f"{cut} does not fit in {box}")
+        x0 = snap(box.cx - ((columns - 1) * pitch + size) / 2)
+        y0 = snap(box.cy - ((rows - 1) * pitch + size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                self.rect(cut, Box(x0 + column * pitch, y0 + row * pitch,
+                                   x0 + column * pitch + size, y0 + row * pitch + size))
+        return Box(x0, y0, x0 + (columns - 1) * pitch + size, y0 + (rows - 1) * pitch + size)
+
+    def via(self, box, bottom, top):
+        """Join two metals over a box with every via between, each layer enclosing its cuts."""
+        low, high = METALS.index(bottom), METALS.index(top)
+        tall = box.height > box.width
+        for below, cut, above, enclose_below, enclose_above in STACK[low:high]:
+            short = max(enclose_below[0], enclose_above[0])
+            long = max(enclose_below[1], enclose_above[1])
+            area = self.cuts(cut, box.grow(-short, -long) if tall else box.grow(-long, -short))
+            for layer, (a, b) in ((below, enclose_below), (above, enclose_above)):
+                grown = area.grow(a, b) if tall else area.grow(b, a)
+                self.rect(layer, Box(min(grown.x0, box.x0), min(grown.y0, box.y0),
+                                     max(grown.x1, box.x1), max(grown.y1, box.y1)))
+
+# devices
+
+STRIP = 0.29          # source or drain strip between gates, one licon column
+HEAD_GAP = 0.23       # gate contact bar above the diffusion
+BAR = 0.33            # gate contact bar, one licon with its poly enclosure
+
+
+def column(layout, cut, x0, x1, y0, y1):
+    """One column of cuts of a kind between y0 and y1, centred in x."""
+    size, space = CUTS[cut]
+    return layout.cuts(cut, Box((x0 + x1 - size) / 2, y0, (x0 + x1 + size) / 2, y1))
+
+
+def mosfet(layout, x0, y0, w, l, fingers=1, kind="n", lvt=False, gates="top"):
+    """Draw a multi-finger transistor with its diffusion's lower left corner at x0, y0.
+
+    Returns the met1 strip of every source and drain (even strips are one terminal,
+    odd strips the other) and the met1 gate bars.
+    """
+    pitch = l + STRIP
+    diff = layout.rect("diff", Box(x0, y0, x0 + fingers * pitch + STRIP, y0 + w))
+    layout.rect("nsdm" if kind == "n" else "psdm", diff.grow(0.125))
+    if lvt:
+        layout.rect("lvtn", diff.grow(0.18, 0.31))
+    if kind == "p":
+        layout.rect("nwell", diff.grow(0.2))
+
+    # gates and their contact bars
+    bars = []
+    sides = {"top": [1], "bottom": [-1], "both": [1, -1]}[gates]
+    gate_x0 = x0 + STRIP
+    gate_x1 = x0 + fingers * pitch
+    bar_x0 = min(gate_x0, (gate_x0 + gate_x1 - BAR) / 2)
+    bar_x1 = max(gate_x1, (gate_x0 + gate_x1 + BAR) / 2)
+    poly_y0, poly_y1 = y0 - 0.13, y0 + w + 0.13
+    for side in sides:
+        if side > 0:
+            bar = Box(bar_x0, y0 + w + HEAD_GAP, bar_x1, y0 + w + HEAD_GAP + BAR)
+            poly_y1 = bar.y1
+        else:
+            bar = Box(bar_x0, y0 - HEAD_GAP - BAR, bar_x1, y0 - HEAD_GAP)
+            poly_y0 = bar.y0
+        layout.rect("poly", bar)
+        cuts = layout.cuts("licon", Box(bar.x0 + 0.05, bar.y0 + 0.08, bar.x1 - 0.05, bar.y1 - 0.08))
+        layout.rect("npc", cuts.grow(0.1))
+        li = layout.rect("li", Box(cuts.x0 - 0.08, bar.y0, cuts.x1 + 0.08, bar.y1))
+        mcons = layout.cuts("mcon", li)
+        bars.append(layout.rect("met1", Box(mcons.x0 - 0.06, bar.y0, mcons.x1 + 0.06, bar.y1)))
+    for finger in range(fingers):
+        gate_x = x0 + STRIP + finger * pitch
+        layout.rect("poly", Box(gate_x, poly_y0, gate_x + l, poly_y1))
+
+    # source and drain strips
+    strips = []
+    for strip in range(fingers + 1):
+        sx = x0 + strip * pitch
+        cuts = column(layout, "licon", sx, sx + STRIP, y0 + 0.06, y0 + w - 0.06)
+        li = layout.rect("li", Box(cuts.x0, cuts.y0 - 0.08, cuts.x1, cuts.y1 + 0.08))
+        mcons = column(layout, "mcon", sx, sx + STRIP, li.y0, li.y1)
+        top = mcons.y1 + 0.06 if "top" in gates or gates == "both" else max(mcons.y1 + 0.06, mcons.y0 - 0.06 + 0.33)
+        bottom = min(mcons.y0 - 0.06, top - 0.33)
+        if gates == "both" or gates == "bottom":
+            bottom = mcons.y0 - 0.06
+            if gates == "bottom":
+                top = max(mcons.y1 + 0.06, bottom + 0.33)
+        strips.append(layout.rect("met1", Box(sx + STRIP / 2 - 0.13, bottom, sx + STRIP / 2 + 0.13, top)))
+    return {"diff": diff, "strips": strips, "gates": bars}
+
+
+def tap(layout, box, kind="p"):
+    """Body tap: p+ tap in the substrate or n+ tap in an n-well, tied up to met1."""
+    layout.rect("tap", box)
+    layout.rect("psdm" if kind == "p" else "nsdm", box.grow(0.125))
+    if kind == "n":
+        layout.rect("nwell", box.grow(0.18))
+    inner = box.grow(-0.12)
+    if inner.width >= inner.height:
+        cuts = layout.cuts("licon", Box(inner.x0, box.cy - 0.085, inner.x1, box.cy + 0.085))
+        li = layout.rect("li", Box(cuts.x0 - 0.08, cuts.y0, cuts.x1 + 0.08, cuts.y1))
+    else:
+        cuts = layout.cuts("licon", Box(box.cx - 0.085, inner.y0, box.cx + 0.085, inner.y1))
+        li = layout.rect("li", Box(cuts.x0, cuts.y0 - 0.08, cuts.x1, cuts.y1 + 0.08))
+    mcons = layout.cuts("mcon", li)
+    return layout.rect("met1", mcons.grow(0.06))
+
+
+def guard_ring(layout, box, kind="p", width=0.41):
+    """Tap ring whose inner edge is the given box."""
+    outer = box.grow(width)
+    sides = [Box(outer.x0, outer.y0, outer.x1, box.y0), Box(outer.x0, box.y1, outer.x1, outer.y1),
+             Box(outer.x0, box.y0, box.x0, box.y1), Box(box.x1, box.y0, outer.x1, box.y1)]
+    for side in sides:
+        tap(layout, side, kind)
+    layout.rect("met1", Box(outer.x0, outer.y0, outer.x1, box.y0))
+    layout.rect("met1", Box(outer.x0, box.y1, outer.x1, outer.y1))
+    layout.rect("met1", Box(outer.x0, outer.y0, box.x0, outer.y1))
+    layout.rect("met1", Box(box.x1, outer.y0, outer.x1, outer.y1))
+    return outer
+
+
+def resistor(layout, x0, y0, w, l, vertical=False, implants=True):
+    """res_high_po body of w by l with its two contact heads; returns the heads' met1.
+
+    Resistors closer than the implant spacing share implants drawn by resistor_implants.
+    """
+    head = 2.08
+    total = l + 2 * head
+    slots = max(1, int((w - 0.4 + 0.22) / 0.41 + 1e-6))
+    span = slots * 0.19 + (slots - 1) * 0.22
+
+    def box(a0, b0, a1, b1):
+        return Box(x0 + b0, y0 + a0, x0 + b1, y0 + a1) if vertical else Box(x0 + a0, y0 + b0, x0 + a1, y0 + b1)
+
+    poly = layout.rect("poly", box(0, 0, total, w))
+    layout.rect("polyres", box(head, 0, head + l, w))
+    if implants:
+        resistor_implants(layout, poly)
+    heads = []
+    first = (w - span) / 2
+    for start in (head - 2.0, head + l):
+        for slot in range(slots):
+            b0 = first + slot * 0.41
+            layout.rect("licon", box(start, b0, start + 2.0, b0 + 0.19))
+        li = layout.rect("li", box(start - 0.08, first, start + 2.08, first + span))
+        mcons = layout.cuts("mcon", li)
+        heads.append(layout.rect("met1", mcons.grow(0.06)))
+    return heads
+
+
+def resistor_implants(layout, poly):
+    """Implants over the poly of one resistor or the bounding box of a group."""
+    for implant in ("rpm", "psdm"):
+        layout.rect(implant, poly.grow(0.2))
+    layout.rect("npc", poly.grow(0.095))
+
+
+def mim(layout, x0, y0, size=5.0):
+    """cap_mim_m3_1 unit of size by size; returns its met3 bottom plate and met4 top plate."""
+    capm = layout.rect("capm", Box(x0, y0, x0 + size, y0 + size))
+    bottom = layout.rect("met3", capm.grow(0.2))
+    top = layout.rect("met4", capm.grow(-0.195))
+    layout.cuts("via3", capm.grow(-0.4))
+    return bottom, top
+
+
+# wiring
+
+def strap(layout, strips, layer, y0, y1, pick):
+    """Run a horizontal strap over strips and drop a via onto the picked ones."""
+    chosen = [strip for index, strip in enumerate(strips) if pick(index)]
+    x0 = min(strip.x0 for strip in chosen)
+    x1 = max(strip.x1 for strip in chosen)
+    for strip in chosen:
+        layout.via(Box(strip.x0, y0, strip.x1, y1), "met1", layer)
+    return layout.rect(layer, Box(x0, y0, x1, y1))
+
+
+# trial cell
+
+def draw_trial():
+    """Trial of multi-finger devices, strings, MIM arrays and rings."""
+    layout = Layout("layout_trial")
+
+    # nfet of four fingers in a p ring
+    n = mosfet(layout, 2.0, 2.0, 2.0, 0.15, fingers=4)
+    strap(layout, n["strips"], "met2", 2.2, 2.7, lambda index: index % 2 == 0)
+    drain = strap(layout, n["strips"], "met2", 3.3, 3.8, lambda index: index % 2 == 1)
+    ring = guard_ring(layout, Box(0.8, 0.8, n["diff"].x1 + 1.2, n["gates"][0].y1 + 1.0), "p")
+    layout.rect("met2", Box(ring.x0, 2.2, n["diff"].x0 + 0.3, 2.7))
+    layout.via(Box(ring.x0, 2.2, ring.x0 + 0.41, 2.7), "met1", "met2")
+    layout.pin("met2", "d", Box(drain.x1, 3.3, drain.x1 + 1.5, 3.8))
+    gate = n["gates"][0]
+    layout.pin("met1", "g", Box(gate.x0, gate.y0, gate.x1 + 1.0, gate.y1))
+    layout.pin("met1", "vss", Box(ring.x0, ring.y0, ring.x0 + 0.41, ring.y0 + 0.41))
+
+
+    # pfet of two fingers contacted at both ends, in an n ring
+    x = ring.x1 + 3.0
+    p = mosfet(layout, x, 2.5, 3.0, 0.15, fingers=2, kind="p", gates="both")
+    well = Box(x - 1.0, 1.2, p["diff"].x1 + 1.0, p["gates"][0].y1 + 0.8)
+    nring = guard_ring(layout, well, "n")
+    layout.rect("nwell", nring.grow(0.18))
+    strap(layout, p["strips"], "met2", 2.7, 3.2, lambda index: index % 2 == 1)
+    layout.rect("met2", Box(drain.x1, 3.3, p["strips"][1].x1, 3.8))
+    layout.rect("met2", Box(p["strips"][1].x0, 3.2, p["strips"][1].x1, 3.8))
+    strap(layout, p["strips"], "met2", 4.6, 5.1, lambda index: index % 2 == 0)
+    layout.rect("met2", Box(p["strips"][2].x0, 4.6, nring.x1, 5.1))
+    layout.via(Box(nring.x1 - 0.41, 4.6, nring.x1, 5.1), "met1", "met2")
+    layout.pin("met1", "vdd", Box(nring.x1 - 0.41, nring.y0, nring.x1, nring.y0 + 0.41))
+    layout.pin("met1", "gp", p["gates"][0])
+
+    # lvt nfet of two fingers
+    lvt = mosfet(layout, 2.0, 7.5, 1.0, 0.15, fingers=2, lvt=True)
+    source = strap(layout, lvt["strips"], "met2", 7.55, 7.95, lambda index: index % 2 == 0)
+    layout.pin("met2", "ls", source)
+    layout.pin("met1", "ld", lvt["strips"][1])
+    layout.pin("met1", "lg", lvt["gates"][0])
+
+    # string of three w 1 segments, folded
+    y = 12.0
+    segments = [resistor(layout, 2.0, y + row * 1.6, 1.0, 3.0, implants=False) for row in range(3)]
+    resistor_implants(layout, Box(2.0, y, 2.0 + 3.0 + 4.16, y + 2 * 1.6 + 1.0))
+    for row in range(2):
+        side = 1 if row % 2 == 0 else 0
+        upper, lower = segments[row + 1][side], segments[row][side]
+        layout.rect("met1", Box(lower.x0, lower.y0, lower.x1, upper.y1))
+    layout.pin("met1", "ra", segments[0][0])
+    layout.pin("met1", "rb", segments[2][1])
+
+    # two w 2 segments in parallel
+    pair = [resistor(layout, 12.0 + column * 2.6, 12.0, 2.0, 2.4, vertical=True, implants=False) for column in range(2)]
+    resistor_implants(layout, Box(12.0, 12.0, 12.0 + 2.6 + 2.0, 12.0 + 2.4 + 4.16))
+    for end in range(2):
+        layout.rect("met1", Box(pair[0][end].x0, pair[0][end].y0, pair[1][end].x1, pair[1][end].y1))
+    layout.pin("met1", "pa", pair[0][0])
+    layout.pin("met1", "pb", pair[0][1])
+
+    # MIM array of two by two units on shared plates, top plate up to met1
+    x, y = 2.0, 22.0
+    for row in range(2):
+        for col in range(2):
+            mim(layout, x + col * 6.0, y + row * 6.0)
+    layout.rect("met3", Box(x - 0.2, y - 0.2, x + 11.2, y + 11.2))
+    layout.rect("met4", Box(x + 4.5, y + 0.195, x + 6.5, y + 10.805))
+    layout.rect("met4", Box(x + 0.195, y + 4.5, x + 10.805, y + 6.5))
+    layout.rect("met4", Box(x + 10.8, y + 4.5, x + 14.0, y + 6.5))
+    layout.via(Box(x + 12.6, y + 4.5, x + 14.0, y + 6.5), "met1", "met4")
+    layout.pin("met1", "ct", Box(x + 12.6, y + 4.5, x + 14.0, y + 6.5))
+    layout.via(Box(x + 3.0, y - 1.4, x + 6.0, y - 0.2), "met1", "met3")
+    layout.rect("met3", Box(x + 3.0, y - 0.6, x + 6.0, y - 0.2))
+    layout.pin("met1", "cb", Box(x + 3.0, y - 1.4, x + 6.0, y - 0.2))
+
+    # MOS decoupling unit, gate on vdd pin, channel on the ring's ground
+    unit = mosfet(layout, 20.0, 2.0, 5.0, 5.0)
+    layout.pin("met1", "dg", unit["gates"][0])
+    strap(layout, unit["strips"], "met2", 2.2, 2.7, lambda index: True)
+    outer = guard_ring(layout, Box(18.8, 0.8, unit["diff"].x1 + 1.2, unit["gates"][0].y1 + 1.0), "p")
+    layout.rect("met2", Box(outer.x0, 2.2, unit["strips"][0].x0, 2.7))
+    layout.via(Box(outer.x0, 2.2, outer.x0 + 0.41, 2.7), "met1", "met2")
+    layout.rect("met1", Box(ring.x0, ring.y0 - 0.4, outer.x1, ring.y0))
+    return layout
+
+
+# regions
+# Each region is drawn from its own origin with its own taps and guard rings, and
+# returns its cell and its ports as (layer, box). The top level places it and joins
+# the ports, and a region drawn alone gets its ports labelled for its own LVS.
+
+
+# TIA and replica region
+
+def draw_tia():
+    """Main TIA, R_F and the replica with its input MIM and output filter (tia_core)."""
+    raise NotImplementedError("tia_core is not drawn yet")
+
+
+# input DAC region
+
+def draw_dac():
+    """Unit array, switches, decoder, pedestal and reference mirror (input_dac)."""
+    raise NotImplementedError("input_dac is not drawn yet")
+
+
+# supply region
+
+def draw_supply():
+    """Supply filter resistor, pin damping resistor and both decoupling arrays (supply_filter)."""
+    raise NotImplementedError("supply_filter is not drawn yet")
+
+
+# top level
+
+def draw_frontend():
+    """The whole front end (rx_frontend)."""
+    raise NotImplementedError("rx_frontend is not drawn yet")
+
+
+def alone(draw):
+    """A region as a top cell of its own, its ports labelled."""
+    def labelled():
+        layout, ports = draw()
+        for name, (layer, box) in ports.items():
+            layout.label(layer, name, box.cx, box.cy)
+        return layout
+    return labelled
+
+
+CELLS = {
+    "layout_trial": draw_trial,
+    "tia_core": alone(draw_tia),
+    "input_dac": alone(draw_dac),
+    "supply_filter": alone(draw_supply),
+    "rx_frontend": draw_frontend,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default="rx_frontend", choices=sorted(CELLS))
+    parser.add_argument("--out", default=None)
+    arguments = parser.parse_args()
+    out = pathlib.Path(arguments.out or f"build/layout/{arguments.cell}.gds")
+    layout = CELLS[arguments.cell]()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(layout.cell, *layout.cell.dependencies(True))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    print(f"layout: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
