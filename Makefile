@@ -45,6 +45,7 @@ test: venv
 
 # sign-off
 signoff: venv rtl layout
+	signoff run signoff/rx_frontend.toml
 	signoff run signoff/citral.toml
 
 check: test signoff
