@@ -286,6 +286,15 @@ def strap(layout, strips, layer, y0, y1, pick):
     return layout.rect(layer, Box(x0, y0, x1, y1))
 
 
+def wire(layout, layer, points, width):
+    """Manhattan wire of one width through the given points."""
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if xa != xb and ya != yb:
+            raise ValueError(f"{layer} wire bends off the grid from {(xa, ya)} to {(xb, yb)}")
+        layout.rect(layer, Box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+
+
 # trial cell
 
 def draw_trial():
@@ -401,6 +410,61 @@ def draw_supply():
 
 # top level
 
+def draw_switches():
+    """Enable inverter and idle clamp, the clamp and nfet in a p ring, the pfet in an n ring."""
+    layout = Layout("frontend_switches")
+
+    # clamp of two fingers on one drain at pd, inverter gates below their diffusions
+    clamp = mosfet(layout, 1.5, 1.5, 2.0, 0.15, fingers=2)
+    inverter_n = mosfet(layout, clamp["diff"].x1 + 1.5, 2.5, 1.0, 0.15, gates="bottom")
+    ring = guard_ring(layout, Box(0.8, 0.8, inverter_n["diff"].x1 + 0.8, clamp["gates"][0].y1 + 0.8), "p")
+    well = Box(ring.x1 + 1.4, 0.8, ring.x1 + 1.4 + 2.6, 7.3)
+    inverter_p = mosfet(layout, well.x0 + 0.9, 2.5, 4.0, 0.15, kind="p", gates="bottom")
+    nring = guard_ring(layout, well, "n")
+    layout.rect("nwell", nring.grow(0.18))
+    top = max(ring.y1, nring.y1)
+    channel = (ring.x1 + nring.x0) / 2
+
+    # sources on the rings, away from the gate bars
+    for strip in (clamp["strips"][0], clamp["strips"][2]):
+        layout.rect("met1", Box(strip.x0, ring.y0, strip.x1, strip.y1))
+    source_n, source_p = inverter_n["strips"][0], inverter_p["strips"][0]
+    layout.rect("met1", Box(source_n.x0, source_n.y0, source_n.x1, ring.y1))
+    layout.rect("met1", Box(source_p.x0, source_p.y0, source_p.x1, nring.y1))
+
+    # en on both inverter gates
+    gate_n, gate_p = inverter_n["gates"][0], inverter_p["gates"][0]
+    for bar in (gate_n, gate_p):
+        layout.via(bar, "met1", "met2")
+    layout.rect("met2", Box(gate_n.x0, gate_n.y0, gate_p.x1, gate_n.y1))
+    en = layout.rect("met2", Box(channel - 0.25, 0.0, channel + 0.25, gate_n.y1))
+
+    # enb from the inverter drains to the clamp gate
+    drain_n, drain_p = inverter_n["strips"][1], inverter_p["strips"][1]
+    for strip in (drain_n, drain_p):
+        layout.via(Box(strip.x0, 3.05, strip.x1, 3.45), "met1", "met2")
+    layout.rect("met2", Box(drain_n.x0, 3.05, drain_p.x1, 3.45))
+    gate_clamp = clamp["gates"][0]
+    layout.via(gate_clamp, "met1", "met2")
+    layout.rect("met2", Box(gate_clamp.x0, gate_clamp.y0, drain_n.x1, gate_clamp.y1))
+    layout.rect("met2", Box(drain_n.x0, 3.05, drain_n.x1, gate_clamp.y1))
+    enb = layout.rect("met2", Box(channel - 0.25, 3.05, channel + 0.25, top))
+
+    # pd from the clamp drain to the left edge
+    drain = clamp["strips"][1]
+    layout.via(Box(drain.x0, 2.1, drain.x1, 2.9), "met1", "met2")
+    pd = layout.rect("met2", Box(0.0, 2.1, drain.x1, 2.9))
+
+    ports = {
+        "pd": ("met2", Box(pd.x0, pd.y0, pd.x0 + 0.5, pd.y1)),
+        "en": ("met2", Box(en.x0, en.y0, en.x1, en.y0 + 0.5)),
+        "enb": ("met2", Box(enb.x0, enb.y1 - 0.5, enb.x1, enb.y1)),
+        "vss": ("met1", Box(ring.x0, ring.y0, ring.x1, ring.y0 + 0.41)),
+        "vdd": ("met1", Box(nring.x0, nring.y0, nring.x1, nring.y0 + 0.41)),
+    }
+    return layout, ports
+
+
 def draw_frontend():
     """The whole front end (rx_frontend)."""
     raise NotImplementedError("rx_frontend is not drawn yet")
@@ -421,6 +485,7 @@ CELLS = {
     "tia_core": alone(draw_tia),
     "input_dac": alone(draw_dac),
     "supply_filter": alone(draw_supply),
+    "frontend_switches": alone(draw_switches),
     "rx_frontend": draw_frontend,
 }
 
