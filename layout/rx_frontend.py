@@ -371,13 +371,23 @@ def draw_trial():
     layout.pin("met1", "cb", Box(x + 3.0, y - 1.4, x + 6.0, y - 0.2))
 
     # MOS decoupling unit, gate on vdd pin, channel on the ring's ground
-    unit = mosfet(layout, 20.0, 2.0, 5.0, 5.0)
+    unit = mosfet(layout, 20.0, 2.0, 20.0, 5.0, gates="both")
     layout.pin("met1", "dg", unit["gates"][0])
     strap(layout, unit["strips"], "met2", 2.2, 2.7, lambda index: True)
     outer = guard_ring(layout, Box(18.8, 0.8, unit["diff"].x1 + 1.2, unit["gates"][0].y1 + 1.0), "p")
     layout.rect("met2", Box(outer.x0, 2.2, unit["strips"][0].x0, 2.7))
     layout.via(Box(outer.x0, 2.2, outer.x0 + 0.41, 2.7), "met1", "met2")
     layout.rect("met1", Box(ring.x0, ring.y0 - 0.4, outer.x1, ring.y0))
+
+    # one 20 by 20 MIM, top plate up to met1 beyond the capm spacing
+    x, y = 32.0, 2.0
+    mim(layout, x, y, 20.0)
+    layout.rect("met4", Box(x + 19.0, y + 8.0, x + 24.0, y + 12.0))
+    layout.via(Box(x + 21.5, y + 8.0, x + 24.0, y + 12.0), "met1", "met4")
+    layout.pin("met1", "bt", Box(x + 21.5, y + 8.0, x + 24.0, y + 12.0))
+    layout.via(Box(x + 3.0, y - 1.6, x + 6.0, y - 0.2), "met2", "met3")
+    layout.rect("met2", Box(outer.x1 - 0.41, y - 1.6, x + 6.0, y - 0.8))
+    layout.via(Box(outer.x1 - 0.41, y - 1.6, outer.x1, y - 0.8), "met1", "met2")
     return layout
 
 
