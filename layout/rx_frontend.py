@@ -394,6 +394,97 @@ def draw_dac():
 
 # supply region
 
+SUPPLY_PITCH = 6.0            # one finger column and one MIM unit each way
+SUPPLY_FINGERS = 4            # fingers that share one diffusion between tap columns
+SUPPLY_SPAN = SUPPLY_FINGERS * SUPPLY_PITCH
+SUPPLY_RESISTOR_PITCH = 2.6   # w 2 segments side by side under shared implants
+SUPPLY_RESISTOR_ROW = 7.16    # l 2.4 segment with its heads, 0.6 to the next row
+SUPPLY_SPINE = 7.5            # met2 spine left of an array, under its met3 islands
+
+
+def supply_array(layout, x0, y0, rows, groups):
+    """Decoupling units, a w 5 l 5 nfet finger under each 5 by 5 MIM, in rows of tapped groups.
+
+    Returns the met2 gate straps and the met4 row bars, both to be joined on the left.
+    """
+    columns = groups * SUPPLY_FINGERS
+    width = columns * SUPPLY_PITCH
+    inset = (SUPPLY_SPAN - SUPPLY_FINGERS * 5.29 - STRIP) / 2
+    gates, plates = [], []
+
+    # tap columns between the groups
+    taps = [tap(layout, Box(x0 + group * SUPPLY_SPAN - 0.205, y0 + 0.2,
+                            x0 + group * SUPPLY_SPAN + 0.205, y0 + (rows - 1) * SUPPLY_PITCH + 5.2))
+            for group in range(groups + 1)]
+
+    for row in range(rows):
+        y = y0 + row * SUPPLY_PITCH
+
+        # MOS units with the source and drain strips on the ground strap
+        layout.rect("met2", Box(x0 - 0.4, y + 0.4, x0 + width + 0.4, y + 1.6))
+        gate = layout.rect("met2", Box(x0, y + 5.3, x0 + width - inset, y + 5.9))
+        gates.append(gate)
+        for group in range(groups):
+            unit = mosfet(layout, x0 + group * SUPPLY_SPAN + inset, y + 0.2, 5.0, 5.0, fingers=SUPPLY_FINGERS)
+            for strip in unit["strips"]:
+                layout.via(Box(strip.x0, y + 0.4, strip.x1, y + 1.6), "met1", "met2")
+            bar = unit["gates"][0]
+            for part in range(3):
+                left = bar.x0 + part * (bar.width - 2.0) / 2
+                layout.via(Box(left, bar.y0, left + 2.0, bar.y1), "met1", "met2")
+        for column in taps:
+            layout.via(Box(column.x0, y + 0.4, column.x1, y + 1.6), "met1", "met2")
+
+        # ground strap up to the bottom plates between the MIM columns
+        for column in range(columns + 1):
+            x = x0 + column * SUPPLY_PITCH
+            layout.via(Box(x - 0.3, y + 0.4, x + 0.3, y + 1.6), "met2", "met3")
+
+        # MIM units and the row's top plate bar
+        for column in range(columns):
+            mim(layout, x0 + column * SUPPLY_PITCH + 0.5, y + 0.5)
+        plates.append(layout.rect("met4", Box(x0 + 0.695, y + 2.0, x0 + width - 0.695, y + 4.0)))
+
+    # top plate columns
+    for column in range(columns):
+        x = x0 + column * SUPPLY_PITCH + 3.0
+        layout.rect("met4", Box(x - 0.5, y0 + 0.695, x + 0.5, y0 + rows * SUPPLY_PITCH - 0.695))
+    return {"gates": gates, "plates": plates,
+            "box": Box(x0, y0, x0 + width, y0 + rows * SUPPLY_PITCH)}
+
+
+def supply_spine(layout, array, x0, y0, y1):
+    """Join an array's gates and top plates on a met2 spine left of it, through met3 islands.
+
+    Returns the spine and the islands, which the ground sheet must clear.
+    """
+    box = array["box"]
+    spine = layout.rect("met2", Box(x0, y0, x0 + SUPPLY_SPINE, y1))
+    for gate in array["gates"]:
+        layout.rect("met2", Box(spine.x1 - 0.5, gate.y0, gate.x0 + 0.5, gate.y1))
+    layout.rect("met4", Box(x0 + 1.0, box.y0 + 0.695, x0 + SUPPLY_SPINE - 0.5, box.y1 - 0.695))
+    for plate in array["plates"]:
+        layout.rect("met4", Box(x0 + 1.0, plate.y0, plate.x0 + 0.5, plate.y1))
+
+    # islands every second row, 1.34 um or more from the nearest MIM
+    islands = []
+    for row in range(0, len(array["plates"]), 2):
+        y = box.y0 + row * SUPPLY_PITCH
+        island = Box(x0 + 1.0, y + 1.0, x0 + SUPPLY_SPINE - 0.5, y + 5.0)
+        layout.via(island, "met2", "met4")
+        islands.append(island)
+    return spine, islands
+
+
+def supply_sheet(layout, outline, holes):
+    """Ground sheet on met3 over the whole region, with clearance around the islands."""
+    sheet = gdstk.rectangle((outline.x0, outline.y0), (outline.x1, outline.y1))
+    cuts = [gdstk.rectangle((hole.x0, hole.y0), (hole.x1, hole.y1)) for hole in (h.grow(0.5) for h in holes)]
+    number, datatype = LAYERS["met3"]
+    for polygon in gdstk.boolean(sheet, cuts, "not", layer=number, datatype=datatype):
+        layout.cell.add(polygon)
+
+
 def draw_supply():
     """Supply filter resistor, pin damping resistor and both decoupling arrays (supply_filter)."""
     raise NotImplementedError("supply_filter is not drawn yet")
