@@ -487,7 +487,55 @@ def supply_sheet(layout, outline, holes):
 
 def draw_supply():
     """Supply filter resistor, pin damping resistor and both decoupling arrays (supply_filter)."""
-    raise NotImplementedError("supply_filter is not drawn yet")
+    layout = Layout("supply_filter")
+
+    # decoupling arrays, the pin's below and vdd's above across the whole width
+    vdd_x = SUPPLY_SPINE + 1.5
+    vdd_array = supply_array(layout, vdd_x, 151.0, 18, 10)
+    pin_x = vdd_array["box"].x1 - 8 * SUPPLY_SPAN
+    pin_array = supply_array(layout, pin_x, 1.0, 25, 8)
+    pin_spine_x = pin_x - 1.5 - SUPPLY_SPINE
+
+    # resistor rows, 12 of the pin damping resistor and the filter resistor on top
+    x0, y0 = vdd_x, 2.0
+    rows = [[resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y0 + row * SUPPLY_RESISTOR_ROW, 2.0, 2.4,
+                      vertical=True, implants=False) for column in range(15)] for row in range(12)]
+    rows.append([resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y0 + 12 * SUPPLY_RESISTOR_ROW, 2.0, 2.4,
+                          vertical=True, implants=False) for column in range(14)])
+    resistor_implants(layout, Box(x0, y0, x0 + 14 * SUPPLY_RESISTOR_PITCH + 2.0,
+                                  y0 + 12 * SUPPLY_RESISTOR_ROW + 6.56))
+
+    # head strips between the rows, vdd_pin on even ones and pin_damp on odd ones
+    strips = []
+    for index in range(len(rows) + 1):
+        heads = ([heads[1] for heads in rows[index - 1]] if index > 0 else []) + \
+                ([heads[0] for heads in rows[index]] if index < len(rows) else [])
+        strip = layout.rect("met1", Box(min(head.x0 for head in heads), min(head.y0 for head in heads),
+                                        max(head.x1 for head in heads), max(head.y1 for head in heads)))
+        for centre in sorted({head.cy for head in heads}):
+            layout.via(Box(strip.x0, centre - 0.25, strip.x1, centre + 0.25), "met1", "met2")
+        strips.append(strip)
+    for index, strip in enumerate(strips[:-1]):
+        if index % 2 == 0:
+            layout.rect("met2", Box(0.0, strip.y0, strip.x1, strip.y1))
+        else:
+            layout.rect("met2", Box(strip.x0, strip.y0, pin_spine_x + 0.5, strip.y1))
+    vdd_strip = strips[-1]
+    layout.rect("met2", Box(0.0, vdd_strip.y0, vdd_strip.x1, vdd_strip.y0 + 5.0))
+
+    # spines and the ground sheet
+    vdd_pin = layout.rect("met2", Box(0.0, strips[0].y0, SUPPLY_SPINE, strips[-2].y1))
+    pin_spine, pin_islands = supply_spine(layout, pin_array, pin_spine_x, 1.0, pin_array["box"].y1)
+    vdd_spine, vdd_islands = supply_spine(layout, vdd_array, 0.0, vdd_strip.y0, vdd_array["box"].y1)
+    outline = Box(0.0, 0.0, vdd_array["box"].x1 + 0.5, vdd_array["box"].y1 + 0.5)
+    supply_sheet(layout, outline, pin_islands + vdd_islands)
+
+    ports = {
+        "vdd_pin": ("met2", vdd_pin),
+        "vdd": ("met2", vdd_spine),
+        "vss": ("met3", Box(0.0, 0.0, SUPPLY_SPINE, pin_array["box"].y1 - 1.0)),
+    }
+    return layout, ports
 
 
 # top level
