@@ -422,7 +422,7 @@ def supply_array(layout, x0, y0, rows, groups):
 
         # MOS units with the source and drain strips on the ground strap
         layout.rect("met2", Box(x0 - 0.4, y + 0.4, x0 + width + 0.4, y + 1.6))
-        gate = layout.rect("met2", Box(x0, y + 5.3, x0 + width - inset, y + 5.9))
+        gate = layout.rect("met2", Box(x0, y + 2.0, x0 + width - inset, y + 5.9))
         gates.append(gate)
         for group in range(groups):
             unit = mosfet(layout, x0 + group * SUPPLY_SPAN + inset, y + 0.2, 5.0, 5.0, fingers=SUPPLY_FINGERS)
@@ -466,9 +466,9 @@ def supply_spine(layout, array, x0, y0, y1):
     for plate in array["plates"]:
         layout.rect("met4", Box(x0 + 1.0, plate.y0, plate.x0 + 0.5, plate.y1))
 
-    # islands every second row, 1.34 um or more from the nearest MIM
+    # islands on every row, 1.34 um or more from the nearest MIM
     islands = []
-    for row in range(0, len(array["plates"]), 2):
+    for row in range(len(array["plates"])):
         y = box.y0 + row * SUPPLY_PITCH
         island = Box(x0 + 1.0, y + 1.0, x0 + SUPPLY_SPINE - 0.5, y + 5.0)
         layout.via(island, "met2", "met4")
@@ -497,7 +497,7 @@ def draw_supply():
     pin_spine_x = pin_x - 1.5 - SUPPLY_SPINE
 
     # resistor rows, 12 of the pin damping resistor and the filter resistor on top
-    x0, y0 = vdd_x, 2.0
+    x0, y0 = vdd_x, 29.0
     rows = [[resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y0 + row * SUPPLY_RESISTOR_ROW, 2.0, 2.4,
                       vertical=True, implants=False) for column in range(15)] for row in range(12)]
     rows.append([resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y0 + 12 * SUPPLY_RESISTOR_ROW, 2.0, 2.4,
