@@ -397,6 +397,10 @@ def draw_dac():
 SUPPLY_PITCH = 6.0            # one finger column and one MIM unit each way
 SUPPLY_FINGERS = 4            # fingers that share one diffusion between tap columns
 SUPPLY_SPAN = SUPPLY_FINGERS * SUPPLY_PITCH
+SUPPLY_VDD_ARRAY = (18, 10)   # rows and groups, 720 units
+SUPPLY_PIN_ARRAY = (25, 8)    # 800 units
+SUPPLY_DAMPING = (12, 15)     # rows and segments a row, 180 segments
+SUPPLY_FILTER = 14
 SUPPLY_RESISTOR_PITCH = 2.6   # w 2 segments side by side under shared implants
 SUPPLY_RESISTOR_ROW = 7.16    # l 2.4 segment with its heads, 0.6 to the next row
 SUPPLY_SPINE = 7.5            # met2 spine left of an array, under its met3 islands
@@ -412,7 +416,7 @@ def supply_array(layout, x0, y0, rows, groups):
     inset = (SUPPLY_SPAN - SUPPLY_FINGERS * 5.29 - STRIP) / 2
     gates, plates = [], []
 
-    # tap columns between the groups
+    # place tap columns between the groups
     taps = [tap(layout, Box(x0 + group * SUPPLY_SPAN - 0.205, y0 + 0.2,
                             x0 + group * SUPPLY_SPAN + 0.205, y0 + (rows - 1) * SUPPLY_PITCH + 5.2))
             for group in range(groups + 1)]
@@ -420,10 +424,9 @@ def supply_array(layout, x0, y0, rows, groups):
     for row in range(rows):
         y = y0 + row * SUPPLY_PITCH
 
-        # MOS units with the source and drain strips on the ground strap
+        # draw the MOS units on their straps
         layout.rect("met2", Box(x0 - 0.4, y + 0.4, x0 + width + 0.4, y + 1.6))
-        gate = layout.rect("met2", Box(x0, y + 2.0, x0 + width - inset, y + 5.9))
-        gates.append(gate)
+        gates.append(layout.rect("met2", Box(x0, y + 2.0, x0 + width - inset, y + 5.9)))
         for group in range(groups):
             unit = mosfet(layout, x0 + group * SUPPLY_SPAN + inset, y + 0.2, 5.0, 5.0, fingers=SUPPLY_FINGERS)
             for strip in unit["strips"]:
@@ -435,17 +438,18 @@ def supply_array(layout, x0, y0, rows, groups):
         for column in taps:
             layout.via(Box(column.x0, y + 0.4, column.x1, y + 1.6), "met1", "met2")
 
-        # ground strap up to the bottom plates between the MIM columns
+        # tie the ground strap to the sheet
+        # Via2 may not touch a MIM, so it goes in the gaps between the MIM columns.
         for column in range(columns + 1):
             x = x0 + column * SUPPLY_PITCH
             layout.via(Box(x - 0.3, y + 0.4, x + 0.3, y + 1.6), "met2", "met3")
 
-        # MIM units and the row's top plate bar
+        # draw the MIM units and their row bar
         for column in range(columns):
             mim(layout, x0 + column * SUPPLY_PITCH + 0.5, y + 0.5)
         plates.append(layout.rect("met4", Box(x0 + 0.695, y + 2.0, x0 + width - 0.695, y + 4.0)))
 
-    # top plate columns
+    # join the top plates in columns
     for column in range(columns):
         x = x0 + column * SUPPLY_PITCH + 3.0
         layout.rect("met4", Box(x - 0.5, y0 + 0.695, x + 0.5, y0 + rows * SUPPLY_PITCH - 0.695))
@@ -466,7 +470,8 @@ def supply_spine(layout, array, x0, y0, y1):
     for plate in array["plates"]:
         layout.rect("met4", Box(x0 + 1.0, plate.y0, plate.x0 + 0.5, plate.y1))
 
-    # islands on every row, 1.34 um or more from the nearest MIM
+    # stack an island on every row
+    # An island is met3 of another net, so it stays 1.34 um from every MIM (Magic's capm.11).
     islands = []
     for row in range(len(array["plates"])):
         y = box.y0 + row * SUPPLY_PITCH
@@ -476,40 +481,51 @@ def supply_spine(layout, array, x0, y0, y1):
     return spine, islands
 
 
-def supply_sheet(layout, outline, holes):
-    """Ground sheet on met3 over the whole region, with clearance around the islands."""
+def supply_sheet(layout, outline, islands):
+    """Ground sheet on met3 over the whole region, cleared around the islands."""
     sheet = gdstk.rectangle((outline.x0, outline.y0), (outline.x1, outline.y1))
-    cuts = [gdstk.rectangle((hole.x0, hole.y0), (hole.x1, hole.y1)) for hole in (h.grow(0.5) for h in holes)]
+    holes = [gdstk.rectangle((hole.x0, hole.y0), (hole.x1, hole.y1))
+             for hole in (island.grow(0.5) for island in islands)]
     number, datatype = LAYERS["met3"]
-    for polygon in gdstk.boolean(sheet, cuts, "not", layer=number, datatype=datatype):
+    for polygon in gdstk.boolean(sheet, holes, "not", layer=number, datatype=datatype):
         layout.cell.add(polygon)
+
+
+def supply_resistor_row(layout, x0, y, count):
+    """One row of w 2 l 2.4 segments standing side by side; returns their heads."""
+    return [resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y, 2.0, 2.4, vertical=True, implants=False)
+            for column in range(count)]
 
 
 def draw_supply():
     """Supply filter resistor, pin damping resistor and both decoupling arrays (supply_filter)."""
     layout = Layout("supply_filter")
 
-    # decoupling arrays, the pin's below and vdd's above across the whole width
+    # place the pin's array low and vdd's above it, right-aligned
     vdd_x = SUPPLY_SPINE + 1.5
-    vdd_array = supply_array(layout, vdd_x, 151.0, 18, 10)
-    pin_x = vdd_array["box"].x1 - 8 * SUPPLY_SPAN
-    pin_array = supply_array(layout, pin_x, 1.0, 25, 8)
+    pin_rows, pin_groups = SUPPLY_PIN_ARRAY
+    vdd_rows, vdd_groups = SUPPLY_VDD_ARRAY
+    pin_x = vdd_x + (vdd_groups - pin_groups) * SUPPLY_SPAN
+    pin_array = supply_array(layout, pin_x, 1.0, pin_rows, pin_groups)
+    vdd_array = supply_array(layout, vdd_x, pin_array["box"].y1, vdd_rows, vdd_groups)
     pin_spine_x = pin_x - 1.5 - SUPPLY_SPINE
 
-    # resistor rows, 12 of the pin damping resistor and the filter resistor on top
-    x0, y0 = vdd_x, 29.0
-    rows = [[resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y0 + row * SUPPLY_RESISTOR_ROW, 2.0, 2.4,
-                      vertical=True, implants=False) for column in range(15)] for row in range(12)]
-    rows.append([resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y0 + 12 * SUPPLY_RESISTOR_ROW, 2.0, 2.4,
-                          vertical=True, implants=False) for column in range(14)])
-    resistor_implants(layout, Box(x0, y0, x0 + 14 * SUPPLY_RESISTOR_PITCH + 2.0,
-                                  y0 + 12 * SUPPLY_RESISTOR_ROW + 6.56))
+    # draw the resistor rows beside the pin's array
+    # The damping rows come first and the filter row sits on top, so each row's heads
+    # face the next row's across one shared strip.
+    damping_rows, damping_count = SUPPLY_DAMPING
+    height = damping_rows * SUPPLY_RESISTOR_ROW + 6.56
+    y0 = snap(pin_array["box"].cy - height / 2)
+    rows = [supply_resistor_row(layout, vdd_x, y0 + row * SUPPLY_RESISTOR_ROW, damping_count)
+            for row in range(damping_rows)]
+    rows.append(supply_resistor_row(layout, vdd_x, y0 + damping_rows * SUPPLY_RESISTOR_ROW, SUPPLY_FILTER))
+    resistor_implants(layout, Box(vdd_x, y0, vdd_x + (damping_count - 1) * SUPPLY_RESISTOR_PITCH + 2.0, y0 + height))
 
-    # head strips between the rows, vdd_pin on even ones and pin_damp on odd ones
+    # join the heads in strips, vdd_pin on even strips and pin_damp on odd ones
     strips = []
     for index in range(len(rows) + 1):
-        heads = ([heads[1] for heads in rows[index - 1]] if index > 0 else []) + \
-                ([heads[0] for heads in rows[index]] if index < len(rows) else [])
+        heads = ([pair[1] for pair in rows[index - 1]] if index > 0 else []) + \
+                ([pair[0] for pair in rows[index]] if index < len(rows) else [])
         strip = layout.rect("met1", Box(min(head.x0 for head in heads), min(head.y0 for head in heads),
                                         max(head.x1 for head in heads), max(head.y1 for head in heads)))
         for centre in sorted({head.cy for head in heads}):
@@ -520,12 +536,14 @@ def draw_supply():
             layout.rect("met2", Box(0.0, strip.y0, strip.x1, strip.y1))
         else:
             layout.rect("met2", Box(strip.x0, strip.y0, pin_spine_x + 0.5, strip.y1))
+
+    # widen the filter's vdd strip for its 2.1 mA
     vdd_strip = strips[-1]
     layout.rect("met2", Box(0.0, vdd_strip.y0, vdd_strip.x1, vdd_strip.y0 + 5.0))
 
-    # spines and the ground sheet
+    # run the spines and the ground sheet
     vdd_pin = layout.rect("met2", Box(0.0, strips[0].y0, SUPPLY_SPINE, strips[-2].y1))
-    pin_spine, pin_islands = supply_spine(layout, pin_array, pin_spine_x, 1.0, pin_array["box"].y1)
+    pin_spine, pin_islands = supply_spine(layout, pin_array, pin_spine_x, pin_array["box"].y0, pin_array["box"].y1)
     vdd_spine, vdd_islands = supply_spine(layout, vdd_array, 0.0, vdd_strip.y0, vdd_array["box"].y1)
     outline = Box(0.0, 0.0, vdd_array["box"].x1 + 0.5, vdd_array["box"].y1 + 0.5)
     supply_sheet(layout, outline, pin_islands + vdd_islands)
