@@ -543,7 +543,7 @@ def draw_supply():
 
     # run the spines and the ground sheet
     vdd_pin = layout.rect("met2", Box(0.0, strips[0].y0, SUPPLY_SPINE, strips[-2].y1))
-    pin_spine, pin_islands = supply_spine(layout, pin_array, pin_spine_x, pin_array["box"].y0, pin_array["box"].y1)
+    _, pin_islands = supply_spine(layout, pin_array, pin_spine_x, pin_array["box"].y0, pin_array["box"].y1)
     vdd_spine, vdd_islands = supply_spine(layout, vdd_array, 0.0, vdd_strip.y0, vdd_array["box"].y1)
     outline = Box(0.0, 0.0, vdd_array["box"].x1 + 0.5, vdd_array["box"].y1 + 0.5)
     supply_sheet(layout, outline, pin_islands + vdd_islands)
