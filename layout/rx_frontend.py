@@ -413,9 +413,166 @@ def draw_dac():
 
 # supply region
 
+SUPPLY_PITCH = 6.0            # one finger column and one MIM unit each way
+SUPPLY_FINGERS = 4            # fingers that share one diffusion between tap columns
+SUPPLY_SPAN = SUPPLY_FINGERS * SUPPLY_PITCH
+SUPPLY_VDD_ARRAY = (18, 10)   # rows and groups, 720 units
+SUPPLY_PIN_ARRAY = (25, 8)    # 800 units
+SUPPLY_DAMPING = (12, 15)     # rows and segments a row, 180 segments
+SUPPLY_FILTER = 14
+SUPPLY_RESISTOR_PITCH = 2.6   # w 2 segments side by side under shared implants
+SUPPLY_RESISTOR_ROW = 7.16    # l 2.4 segment with its heads, 0.6 to the next row
+SUPPLY_SPINE = 7.5            # met2 spine left of an array, under its met3 islands
+
+
+def supply_array(layout, x0, y0, rows, groups):
+    """Decoupling units, a w 5 l 5 nfet finger under each 5 by 5 MIM, in rows of tapped groups.
+
+    Returns the met2 gate straps and the met4 row bars, both to be joined on the left.
+    """
+    columns = groups * SUPPLY_FINGERS
+    width = columns * SUPPLY_PITCH
+    inset = (SUPPLY_SPAN - SUPPLY_FINGERS * 5.29 - STRIP) / 2
+    gates, plates = [], []
+
+    # place tap columns between the groups
+    taps = [tap(layout, Box(x0 + group * SUPPLY_SPAN - 0.205, y0 + 0.2,
+                            x0 + group * SUPPLY_SPAN + 0.205, y0 + (rows - 1) * SUPPLY_PITCH + 5.2))
+            for group in range(groups + 1)]
+
+    for row in range(rows):
+        y = y0 + row * SUPPLY_PITCH
+
+        # draw the MOS units on their straps
+        layout.rect("met2", Box(x0 - 0.4, y + 0.4, x0 + width + 0.4, y + 1.6))
+        gates.append(layout.rect("met2", Box(x0, y + 2.0, x0 + width - inset, y + 5.9)))
+        for group in range(groups):
+            unit = mosfet(layout, x0 + group * SUPPLY_SPAN + inset, y + 0.2, 5.0, 5.0, fingers=SUPPLY_FINGERS)
+            for strip in unit["strips"]:
+                layout.via(Box(strip.x0, y + 0.4, strip.x1, y + 1.6), "met1", "met2")
+            bar = unit["gates"][0]
+            for part in range(3):
+                left = bar.x0 + part * (bar.width - 2.0) / 2
+                layout.via(Box(left, bar.y0, left + 2.0, bar.y1), "met1", "met2")
+        for column in taps:
+            layout.via(Box(column.x0, y + 0.4, column.x1, y + 1.6), "met1", "met2")
+
+        # tie the ground strap to the sheet
+        # Via2 may not touch a MIM, so it goes in the gaps between the MIM columns.
+        for column in range(columns + 1):
+            x = x0 + column * SUPPLY_PITCH
+            layout.via(Box(x - 0.3, y + 0.4, x + 0.3, y + 1.6), "met2", "met3")
+
+        # draw the MIM units and their row bar
+        for column in range(columns):
+            mim(layout, x0 + column * SUPPLY_PITCH + 0.5, y + 0.5)
+        plates.append(layout.rect("met4", Box(x0 + 0.695, y + 2.0, x0 + width - 0.695, y + 4.0)))
+
+    # join the top plates in columns
+    for column in range(columns):
+        x = x0 + column * SUPPLY_PITCH + 3.0
+        layout.rect("met4", Box(x - 0.5, y0 + 0.695, x + 0.5, y0 + rows * SUPPLY_PITCH - 0.695))
+    return {"gates": gates, "plates": plates,
+            "box": Box(x0, y0, x0 + width, y0 + rows * SUPPLY_PITCH)}
+
+
+def supply_spine(layout, array, x0, y0, y1):
+    """Join an array's gates and top plates on a met2 spine left of it, through met3 islands.
+
+    Returns the spine and the islands, which the ground sheet must clear.
+    """
+    box = array["box"]
+    spine = layout.rect("met2", Box(x0, y0, x0 + SUPPLY_SPINE, y1))
+    for gate in array["gates"]:
+        layout.rect("met2", Box(spine.x1 - 0.5, gate.y0, gate.x0 + 0.5, gate.y1))
+    layout.rect("met4", Box(x0 + 1.0, box.y0 + 0.695, x0 + SUPPLY_SPINE - 0.5, box.y1 - 0.695))
+    for plate in array["plates"]:
+        layout.rect("met4", Box(x0 + 1.0, plate.y0, plate.x0 + 0.5, plate.y1))
+
+    # stack an island on every row
+    # An island is met3 of another net, so it stays 1.34 um from every MIM (Magic's capm.11).
+    islands = []
+    for row in range(len(array["plates"])):
+        y = box.y0 + row * SUPPLY_PITCH
+        island = Box(x0 + 1.0, y + 1.0, x0 + SUPPLY_SPINE - 0.5, y + 5.0)
+        layout.via(island, "met2", "met4")
+        islands.append(island)
+    return spine, islands
+
+
+def supply_sheet(layout, outline, islands):
+    """Ground sheet on met3 over the whole region, cleared around the islands."""
+    sheet = gdstk.rectangle((outline.x0, outline.y0), (outline.x1, outline.y1))
+    holes = [gdstk.rectangle((hole.x0, hole.y0), (hole.x1, hole.y1))
+             for hole in (island.grow(0.5) for island in islands)]
+    number, datatype = LAYERS["met3"]
+    for polygon in gdstk.boolean(sheet, holes, "not", layer=number, datatype=datatype):
+        layout.cell.add(polygon)
+
+
+def supply_resistor_row(layout, x0, y, count):
+    """One row of w 2 l 2.4 segments standing side by side; returns their heads."""
+    return [resistor(layout, x0 + column * SUPPLY_RESISTOR_PITCH, y, 2.0, 2.4, vertical=True, implants=False)
+            for column in range(count)]
+
+
 def draw_supply():
     """Supply filter resistor, pin damping resistor and both decoupling arrays (supply_filter)."""
-    raise NotImplementedError("supply_filter is not drawn yet")
+    layout = Layout("supply_filter")
+
+    # place the pin's array low and vdd's above it, right-aligned
+    vdd_x = SUPPLY_SPINE + 1.5
+    pin_rows, pin_groups = SUPPLY_PIN_ARRAY
+    vdd_rows, vdd_groups = SUPPLY_VDD_ARRAY
+    pin_x = vdd_x + (vdd_groups - pin_groups) * SUPPLY_SPAN
+    pin_array = supply_array(layout, pin_x, 1.0, pin_rows, pin_groups)
+    vdd_array = supply_array(layout, vdd_x, pin_array["box"].y1, vdd_rows, vdd_groups)
+    pin_spine_x = pin_x - 1.5 - SUPPLY_SPINE
+
+    # draw the resistor rows beside the pin's array
+    # The damping rows come first and the filter row sits on top, so each row's heads
+    # face the next row's across one shared strip.
+    damping_rows, damping_count = SUPPLY_DAMPING
+    height = damping_rows * SUPPLY_RESISTOR_ROW + 6.56
+    y0 = snap(pin_array["box"].cy - height / 2)
+    rows = [supply_resistor_row(layout, vdd_x, y0 + row * SUPPLY_RESISTOR_ROW, damping_count)
+            for row in range(damping_rows)]
+    rows.append(supply_resistor_row(layout, vdd_x, y0 + damping_rows * SUPPLY_RESISTOR_ROW, SUPPLY_FILTER))
+    resistor_implants(layout, Box(vdd_x, y0, vdd_x + (damping_count - 1) * SUPPLY_RESISTOR_PITCH + 2.0, y0 + height))
+
+    # join the heads in strips, vdd_pin on even strips and pin_damp on odd ones
+    strips = []
+    for index in range(len(rows) + 1):
+        heads = ([pair[1] for pair in rows[index - 1]] if index > 0 else []) + \
+                ([pair[0] for pair in rows[index]] if index < len(rows) else [])
+        strip = layout.rect("met1", Box(min(head.x0 for head in heads), min(head.y0 for head in heads),
+                                        max(head.x1 for head in heads), max(head.y1 for head in heads)))
+        for centre in sorted({head.cy for head in heads}):
+            layout.via(Box(strip.x0, centre - 0.25, strip.x1, centre + 0.25), "met1", "met2")
+        strips.append(strip)
+    for index, strip in enumerate(strips[:-1]):
+        if index % 2 == 0:
+            layout.rect("met2", Box(0.0, strip.y0, strip.x1, strip.y1))
+        else:
+            layout.rect("met2", Box(strip.x0, strip.y0, pin_spine_x + 0.5, strip.y1))
+
+    # widen the filter's vdd strip for its 2.1 mA
+    vdd_strip = strips[-1]
+    layout.rect("met2", Box(0.0, vdd_strip.y0, vdd_strip.x1, vdd_strip.y0 + 5.0))
+
+    # run the spines and the ground sheet
+    vdd_pin = layout.rect("met2", Box(0.0, strips[0].y0, SUPPLY_SPINE, strips[-2].y1))
+    _, pin_islands = supply_spine(layout, pin_array, pin_spine_x, pin_array["box"].y0, pin_array["box"].y1)
+    vdd_spine, vdd_islands = supply_spine(layout, vdd_array, 0.0, vdd_strip.y0, vdd_array["box"].y1)
+    outline = Box(0.0, 0.0, vdd_array["box"].x1 + 0.5, vdd_array["box"].y1 + 0.5)
+    supply_sheet(layout, outline, pin_islands + vdd_islands)
+
+    ports = {
+        "vdd_pin": ("met2", vdd_pin),
+        "vdd": ("met2", vdd_spine),
+        "vss": ("met3", Box(0.0, 0.0, SUPPLY_SPINE, pin_array["box"].y1 - 1.0)),
+    }
+    return layout, ports
 
 
 # top level
