@@ -380,9 +380,304 @@ def draw_trial():
 
 # TIA and replica region
 
+TIA_MAIN = [(3.0, 15.0), (2.0, 10.0), (2.0, 10.0)]
+TIA_LOAD = 0.315
+TIA_RAIL = 1.9        # gate rail's outer edge left of a column's diffusion
+TIA_SLOT_GAP = 1.6    # between device slots, room for two facing gate bars
+TIA_STRAP = 5.0       # height of the supply straps along the bottom edge
+
+
+def tia_widths(wn, wp):
+    """Finger widths of one stage: switch, amplifier and load of each type."""
+    return {"sp": wp * (1 + TIA_LOAD), "ap": wp, "lp": wp * TIA_LOAD,
+            "ln": wn * TIA_LOAD, "an": wn, "sn": wn * (1 + TIA_LOAD)}
+
+
+def tia_slots(base):
+    """Top edge of every device slot, and the rings' inner edges, from the p ring's inner bottom up."""
+    largest = tia_widths(*TIA_MAIN[0])
+    tops = {}
+    y = base + 0.9
+    for name in ("sn", "an", "ln"):
+        y += largest[name]
+        tops[name] = y
+        y += TIA_SLOT_GAP
+    p_top = tops["ln"] + 0.56 + 0.8
+    n_bottom = p_top + 0.41 + 1.0 + 0.41
+    y = n_bottom + 0.56 + 0.8
+    for name in ("lp", "ap", "sp"):
+        y += largest[name]
+        tops[name] = y
+        y += TIA_SLOT_GAP
+    return tops, p_top, n_bottom, tops["sp"] + 0.56 + 0.8
+
+
+def tia_on_strip(layout, strip, y0=-1e3, y1=1e3):
+    """Via from a met1 strip to met2 over the part of it between y0 and y1."""
+    layout.via(Box(strip.x0, max(y0, strip.y0), strip.x1, min(y1, strip.y1)), "met1", "met2")
+
+
+def tia_column(layout, x0, tops, wn, wp, fingers, ends):
+    """One inverter stage as a column, pfets over nfets, drains on the odd strips."""
+    widths = tia_widths(wn, wp)
+    device = {}
+    for name, kind, gates in (("sp", "p", "both"), ("ap", "p", "both"), ("lp", "p", "both"),
+                              ("ln", "n", "top"), ("an", "n", "top"), ("sn", "n", "top")):
+        w = widths[name]
+        device[name] = mosfet(layout, x0, tops[name] - w, w, 0.15, fingers, kind, gates=gates)
+    width = fingers * (0.15 + STRIP) + STRIP
+    left = (x0 - TIA_RAIL, x0 - TIA_RAIL + 0.5)
+    right = (x0 + width + 0.5, x0 + width + 1.0)
+    sp, ap, lp, ln, an, sn = (device[name] for name in ("sp", "ap", "lp", "ln", "an", "sn"))
+    even = range(0, fingers + 1, 2)
+    odd = range(1, fingers + 1, 2)
+
+    # gate bars out to the rails
+    for name in ("sp", "ap", "an", "sn"):
+        for bar in device[name]["gates"]:
+            layout.rect("met1", Box(left[0], bar.y0, bar.x1, bar.y1))
+    for name in ("lp", "ln"):
+        for bar in device[name]["gates"]:
+            layout.rect("met1", Box(bar.x0, bar.y0, right[1], bar.y1))
+    top_bar, bottom_bar = sp["gates"]
+    layout.rect("met1", Box(left[0], bottom_bar.y0, left[1], top_bar.y1))
+
+    # switch drains to the amplifier and load sources
+    strips = sp["strips"]
+    node = layout.rect("met2", Box(strips[0].x0, sp["diff"].y0 + 0.1, strips[-1].x1, sp["diff"].y0 + 0.7))
+    for index in odd:
+        tia_on_strip(layout, strips[index], node.y0, node.y1)
+    for index in even:
+        strip = ap["strips"][index]
+        layout.rect("met2", Box(strip.x0, lp["strips"][index].y0, strip.x1, node.y1))
+        tia_on_strip(layout, strip)
+        tia_on_strip(layout, lp["strips"][index])
+
+    # switch sources up to the ring
+    for index in even:
+        strip = strips[index]
+        layout.rect("met2", Box(strip.x0, node.y1 + 0.3, strip.x1, ends["vdd"]))
+        tia_on_strip(layout, strip, node.y1 + 0.3)
+
+    # drains to the output, tied to the load gates on the way
+    for index in odd:
+        strip = ap["strips"][index]
+        layout.rect("met2", Box(strip.x0, an["strips"][index].y0, strip.x1, strip.y1))
+        for name in ("ap", "lp", "ln", "an"):
+            tia_on_strip(layout, device[name]["strips"][index])
+        for bar in lp["gates"] + ln["gates"]:
+            layout.via(Box(strip.x0, bar.y0, strip.x1, bar.y1), "met1", "met2")
+
+    # switch drains to the amplifier and load sources
+    strips = sn["strips"]
+    node = layout.rect("met2", Box(strips[0].x0, sn["diff"].y1 - 0.7, strips[-1].x1, sn["diff"].y1 - 0.1))
+    for index in odd:
+        tia_on_strip(layout, strips[index], node.y0, node.y1)
+    for index in even:
+        strip = an["strips"][index]
+        layout.rect("met2", Box(strip.x0, node.y0, strip.x1, ln["strips"][index].y1))
+        tia_on_strip(layout, strip)
+        tia_on_strip(layout, ln["strips"][index])
+
+    # switch sources down to the ring
+    for index in even:
+        strip = strips[index]
+        layout.rect("met1", Box(strip.x0, ends["vss"], strip.x1, strip.y1))
+    return {"left": left, "right": right, "device": device}
+
+
+def tia_block(layout, x0, base, fingers, last):
+    """One amplifier in its two rings, from the rings' left edge.
+
+    Returns the input rail on met2 and one met1 rail above and one below the
+    rings for every stage output, the last reaching from last[0] to last[1].
+    """
+    tops, p_top, n_bottom, n_top = tia_slots(base)
+    pitch = fingers * (0.15 + STRIP) + STRIP + 2.4
+    first = x0 + 0.41 + 3.0
+    inner_x1 = first + len(TIA_MAIN) * pitch - 2.4 + 1.0 + 0.8
+    ends = {"vss": base - 0.2, "vdd": n_top + 0.41}
+    columns = [tia_column(layout, first + index * pitch, tops, wn, wp, fingers, ends)
+               for index, (wn, wp) in enumerate(TIA_MAIN)]
+
+    # rings, the n ring's well over the whole pfet area
+    p_ring = guard_ring(layout, Box(x0 + 0.41, base, inner_x1, p_top), "p")
+    n_ring = guard_ring(layout, Box(x0 + 0.41, n_bottom, inner_x1, n_top), "n")
+    layout.rect("nwell", n_ring.grow(0.18))
+
+    # input rail joining the gates above and below the rings
+    device = columns[0]["device"]
+    x = first - TIA_RAIL
+    rail = layout.rect("met2", Box(x - 0.5, device["an"]["gates"][0].y0, x + 0.5, device["ap"]["gates"][0].y1))
+    for name in ("ap", "an"):
+        for bar in device[name]["gates"]:
+            layout.via(Box(x, bar.y0, x + 0.5, bar.y1), "met1", "met2")
+
+    # output rails, each stage's load bars to the next stage's input bars
+    rails = []
+    for index, column in enumerate(columns):
+        before = column["device"]
+        after = columns[index + 1]["device"] if index + 1 < len(columns) else None
+        x0_rail, x1_rail = column["right"]
+        if after:
+            upper = (before["lp"]["gates"][1].y0, after["ap"]["gates"][0].y1)
+            lower = (after["an"]["gates"][0].y0, before["ln"]["gates"][0].y1)
+        else:
+            upper = (before["lp"]["gates"][1].y0, max(before["lp"]["gates"][0].y1, last[1]))
+            lower = (min(last[0], before["ln"]["gates"][0].y0), before["ln"]["gates"][0].y1)
+        rails.append((layout.rect("met1", Box(x0_rail, upper[0], x1_rail, upper[1])),
+                      layout.rect("met1", Box(x0_rail, lower[0], x1_rail, lower[1]))))
+    return {"columns": columns, "tops": tops, "p": p_ring, "n": n_ring, "input": rail, "rails": rails}
+
+
+def tia_line(layout, layer, y, x0, x1, stops):
+    """Horizontal line on met3 from x0 to x1, with a via stack from met1 at every stop."""
+    for stop in stops:
+        layout.via(Box(stop.x0, y[0], stop.x1, y[1]), "met1", layer)
+    return layout.rect(layer, Box(x0, y[0], x1, y[1]))
+
+
 def draw_tia():
     """Main TIA, R_F and the replica with its input MIM and output filter (tia_core)."""
-    raise NotImplementedError("tia_core is not drawn yet")
+    layout = Layout("tia_core")
+    base = TIA_STRAP + 1.0 + 0.41
+    tops = tia_slots(base)[0]
+
+    # R_F and the main shunts, upright left of the main TIA
+    y = tops["ln"] - 2.0
+    feedback = resistor(layout, 3.6, y, 2.0, 3.6, vertical=True, implants=False)
+    shunt2 = resistor(layout, 6.2, y, 1.0, 25.0, vertical=True, implants=False)
+    shunt3 = resistor(layout, 7.8, y, 1.0, 25.0, vertical=True, implants=False)
+    resistor_implants(layout, Box(3.6, y, 8.8, y + 25.0 + 4.16))
+    layout.rect("met1", Box(shunt2[1].x0, shunt2[1].y0, shunt3[1].x1, shunt3[1].y1))
+    lines = {"n1": (y + 0.2, y + 0.85), "out": (y + 1.25, y + 1.9), "pd": (y + 6.2, y + 7.2),
+             "n2": (y + 27.3, y + 27.95)}
+
+    # main TIA and replica
+    main = tia_block(layout, 10.3, base, 8, (lines["out"][0] - 0.1, 0))
+    replica_x = main["p"].x1 + 3.0
+    rep = {"in": tops["ap"] - 1.0, "n1": tops["ap"] - 3.0, "n2": tops["ap"] - 5.0, "amp": tops["ap"] - 7.0}
+    rep = {name: (value, value + 0.65) for name, value in rep.items()}
+    replica = tia_block(layout, replica_x, base, 1, (1e3, rep["amp"][1] + 0.1))
+    field_x = replica["p"].x1 + 3.0
+
+    # main TIA's feedback and shunt lines
+    rails = main["rails"]
+    tia_line(layout, "met3", lines["n1"], shunt2[0].x0, rails[0][1].x1, [shunt2[0], rails[0][1]])
+    tia_line(layout, "met3", lines["n2"], shunt2[1].x0, rails[1][0].x1, [shunt3[1], rails[1][0]])
+    layout.rect("met2", Box(0, lines["pd"][0], main["input"].x1, lines["pd"][1]))
+    layout.via(Box(feedback[1].x0, lines["pd"][0], feedback[1].x1, lines["pd"][1]), "met1", "met2")
+
+    # enables, one line over the switch bars of every column
+    columns = main["columns"] + replica["columns"]
+    end = columns[-1]["left"][1]
+    for device, x, y0, y1, name in (("sn", 1.9, 0.0, 0.0, "en"), ("sp", 0.4, 0.0, 0.0, "enb")):
+        bar = columns[0]["device"][device]["gates"][0]
+        for column in columns:
+            stop = column["device"][device]["gates"][0]
+            layout.via(Box(column["left"][0], stop.y0, column["left"][1], stop.y1), "met1", "met3")
+        layout.rect("met3", Box(x, bar.y0 - 0.13, end, bar.y1 + 0.13))
+        layout.rect("met3", Box(x, 0, x + 1.0, bar.y1 + 0.13))
+
+    # replica nodes out to the field
+    rails = replica["rails"]
+    port = replica["input"]
+    layout.via(Box(port.x0, rep["in"][0], port.x1, rep["in"][1]), "met2", "met3")
+    channel = {name: field_x + 0.2 + index * 1.0 for index, name in enumerate(("in", "n1", "n2", "amp"))}
+    starts = {"in": port.x0, "n1": rails[0][0].x0, "n2": rails[1][0].x0, "amp": rails[2][0].x0}
+    stops = {"in": [], "n1": [rails[0][0]], "n2": [rails[1][0]], "amp": [rails[2][0]]}
+    for name in channel:
+        tia_line(layout, "met3", rep[name], starts[name], channel[name] + 0.5, stops[name])
+
+    # replica shunts as one folded string, n2 at its middle
+    x = field_x + 4.4
+    top = tops["sp"] + 1.36
+    rows = [resistor(layout, x, top - 1.0 - index * 1.6, 1.0, 25.0, implants=False) for index in range(16)]
+    filter_y = top - 1.0 - 16 * 1.6
+    output = resistor(layout, x, filter_y, 1.0, 6.6, implants=False)
+    feedbacks = [resistor(layout, x, filter_y - 2.6 * (index + 1), 2.0, 2.4, implants=False) for index in range(4)]
+    resistor_implants(layout, Box(x, filter_y - 2.6 * 4, x + 25.0 + 4.16, top))
+    joins = [(rows[index], rows[index + 1], 1 - index % 2) for index in range(15)]
+    joins += [(rows[15], output, 0), (output, feedbacks[0], 0)]
+    joins += [(feedbacks[index], feedbacks[index + 1], 1 - index % 2) for index in range(3)]
+    for upper, lower, side in joins:
+        layout.rect("met1", Box(upper[side].x0, lower[side].y0, upper[side].x1, upper[side].y1))
+
+    # channel verticals down to the string's taps
+    heads = {"in": feedbacks[-1][0], "n1": rows[0][0], "n2": rows[7][0], "amp": rows[15][0]}
+    for name, cx in channel.items():
+        head = heads[name]
+        line = rep[name]
+        layout.rect("met2", Box(cx, min(line[0], head.y0), cx + 0.5, max(line[1], head.y1)))
+        layout.via(Box(cx, line[0], cx + 0.5, line[1]), "met2", "met3")
+        layout.rect("met1", Box(cx, head.y0, head.x0 + 0.3, head.y1))
+        layout.via(Box(cx, head.y0, cx + 0.5, head.y1), "met1", "met2")
+
+    # input and filter MIMs over the field, bottom plates on one vss plate
+    mim_x, mim_y = x + 1.3, lines["out"][0] + 2.6
+    groups = {}
+    for col in range(5):
+        for row in range(8):
+            group = "in" if col < 2 else "out"
+            if (group == "in" and (col, row) == (1, 7)) or (group == "out" and row > 5):
+                continue
+            mim(layout, mim_x + 6.0 * col, mim_y + 6.0 * row)
+            groups[(col, row)] = group
+    for (col, row), group in groups.items():
+        ux, uy = mim_x + 6.0 * col, mim_y + 6.0 * row
+        if groups.get((col + 1, row)) == group:
+            layout.rect("met4", Box(ux + 4.5, uy + 2.0, ux + 6.5, uy + 3.0))
+        if groups.get((col, row + 1)) == group:
+            layout.rect("met4", Box(ux + 2.0, uy + 4.5, ux + 3.0, uy + 6.5))
+    plate = layout.rect("met3", Box(mim_x - 0.2, mim_y - 0.2, mim_x + 29.2, mim_y + 47.2))
+    for gap in (5.1, 17.1):
+        layout.rect("met2", Box(mim_x + gap, TIA_STRAP - 1.0, mim_x + gap + 0.8, mim_y + 2.5))
+        layout.via(Box(mim_x + gap, mim_y - 0.2, mim_x + gap + 0.8, mim_y + 2.5), "met2", "met3")
+
+    # input MIM to the replica input in the channel
+    cx = channel["in"]
+    layout.via(Box(cx, rep["in"][0], cx + 0.5, rep["in"][1]), "met3", "met4")
+    layout.rect("met4", Box(cx, rep["in"][0], mim_x + 1.0, rep["in"][0] + 1.2))
+
+    # filter output to its MIM and the right edge
+    width = plate.x1 + 3.0
+    out = (filter_y, filter_y + 1.0)
+    head = output[1]
+    layout.via(Box(head.x0, head.y0, head.x1, head.y1), "met1", "met2")
+    layout.rect("met2", Box(head.x0, out[0], width, out[1]))
+    tab = plate.x1 + 1.5
+    layout.via(Box(tab, out[0], tab + 1.0, out[1]), "met2", "met4")
+    layout.rect("met4", Box(mim_x + 24.0 + 4.5, out[0], tab + 1.0, out[1]))
+
+    # TIA output from R_F through the last stage to the right edge
+    tia_line(layout, "met3", lines["out"], feedback[0].x0, width, [feedback[0], shunt3[0], main["rails"][2][1]])
+    layout.rect("met3", Box(main["rails"][2][1].x1 + 0.5, lines["out"][0], width, lines["out"][0] + 1.0))
+
+    # supplies, rings to the straps along the bottom edge
+    bus = layout.rect("met2", Box(main["n"].x0, main["n"].y1 - 0.41, field_x, main["n"].y1 + 1.5))
+    for block in (main, replica):
+        ring = block["n"]
+        layout.via(Box(ring.x0 + 0.2, ring.y1 - 0.41, ring.x1 - 0.2, ring.y1), "met1", "met2")
+        gap = block["p"].x1 + 0.5
+        layout.rect("met2", Box(gap, TIA_STRAP + 0.3, gap + 2.0, bus.y1))
+        layout.via(Box(gap, TIA_STRAP + 0.3, gap + 2.0, TIA_STRAP + 1.0), "met2", "met3")
+        layout.rect("met3", Box(gap, 0, gap + 2.0, TIA_STRAP + 1.0))
+        ring = block["p"]
+        layout.rect("met1", Box(ring.x0, 2.0, ring.x1, ring.y0 + 0.41))
+        layout.via(Box(ring.x0 + 0.2, 2.0, ring.x1 - 0.2, TIA_STRAP - 0.2), "met1", "met2")
+
+    ports = {
+        "pd": ("met2", Box(0, lines["pd"][0], 1.5, lines["pd"][1])),
+        "tia_out": ("met3", Box(width - 1.5, lines["out"][0], width, lines["out"][0] + 1.0)),
+        "rep_out": ("met2", Box(width - 1.5, out[0], width, out[1])),
+        "en": ("met3", Box(1.9, 0, 2.9, 1.0)),
+        "enb": ("met3", Box(0.4, 0, 1.4, 1.0)),
+        "vdd": ("met3", Box(3.5, 0, width, TIA_STRAP)),
+        "vss": ("met2", Box(3.5, 0, width, TIA_STRAP)),
+    }
+    for layer, box in ports.values():
+        layout.rect(layer, box)
+    return layout, ports
 
 
 # input DAC region
