@@ -637,7 +637,7 @@ def draw_tia():
     # input MIM to the replica input in the channel
     cx = channel["in"]
     layout.via(Box(cx, rep["in"][0], cx + 0.5, rep["in"][1]), "met3", "met4")
-    layout.rect("met4", Box(cx, rep["in"][0], mim_x + 1.0, rep["in"][0] + 1.2))
+    layout.rect("met4", Box(cx, rep["in"][0] - 0.5, mim_x + 1.0, rep["in"][1] + 0.7))
 
     # filter output to its MIM and the right edge
     width = plate.x1 + 3.0
