@@ -394,7 +394,10 @@ def tia_widths(wn, wp):
 
 
 def tia_slots(base):
-    """Top edge of every device slot, and the rings' inner edges, from the p ring's inner bottom up."""
+    """Top edge of every device slot and the rings' inner edges, from the p ring's inner bottom up.
+
+    Below the amplifier pfet, 1 um above the n ring, runs the stage's output strap.
+    """
     largest = tia_widths(*TIA_MAIN[0])
     tops = {}
     y = base + 0.9
@@ -404,8 +407,8 @@ def tia_slots(base):
         y += TIA_SLOT_GAP
     p_top = tops["ln"] + 0.56 + 0.8
     n_bottom = p_top + 0.41 + 1.0 + 0.41
-    y = n_bottom + 0.56 + 0.8
-    for name in ("lp", "ap", "sp"):
+    y = n_bottom + 0.56 + 0.8 + 1.0
+    for name in ("ap", "lp", "sp"):
         y += largest[name]
         tops[name] = y
         y += TIA_SLOT_GAP
@@ -442,16 +445,17 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
     top_bar, bottom_bar = sp["gates"]
     layout.rect("met1", Box(left[0], bottom_bar.y0, left[1], top_bar.y1))
 
-    # switch drains to the amplifier and load sources
+    # switch drains to the load and amplifier sources
     strips = sp["strips"]
     node = layout.rect("met2", Box(strips[0].x0, sp["diff"].y0 + 0.1, strips[-1].x1, sp["diff"].y0 + 0.7))
     for index in odd:
         tia_on_strip(layout, strips[index], node.y0, node.y1)
+    reach = ap["diff"].y1 - 1.0
     for index in even:
-        strip = ap["strips"][index]
-        layout.rect("met2", Box(strip.x0, lp["strips"][index].y0, strip.x1, node.y1))
+        strip = lp["strips"][index]
+        layout.rect("met2", Box(strip.x0, reach, strip.x1, node.y1))
         tia_on_strip(layout, strip)
-        tia_on_strip(layout, lp["strips"][index])
+        tia_on_strip(layout, ap["strips"][index], reach)
 
     # switch sources up to the ring
     for index in even:
@@ -459,14 +463,28 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
         layout.rect("met2", Box(strip.x0, node.y1 + 0.3, strip.x1, ends["vdd"]))
         tia_on_strip(layout, strip, node.y1 + 0.3)
 
-    # drains to the output, tied to the load gates on the way
+    # load drains to its own gate bars
+    for index in odd:
+        strip = lp["strips"][index]
+        top_bar, bottom_bar = lp["gates"]
+        layout.rect("met2", Box(strip.x0, bottom_bar.y0, strip.x1, top_bar.y1))
+        tia_on_strip(layout, strip)
+        for bar in lp["gates"]:
+            layout.via(Box(strip.x0, bar.y0, strip.x1, bar.y1), "met1", "met2")
+
+    # Run the output verticals only from the foot of the amplifier pfet down, so
+    # that they do not lie beside its source strips over its whole height.
+    reach = ap["diff"].y0 + 1.0
     for index in odd:
         strip = ap["strips"][index]
-        layout.rect("met2", Box(strip.x0, an["strips"][index].y0, strip.x1, strip.y1))
-        for name in ("ap", "lp", "ln", "an"):
+        layout.rect("met2", Box(strip.x0, an["strips"][index].y0, strip.x1, reach))
+        tia_on_strip(layout, strip, -1e3, reach)
+        for name in ("ln", "an"):
             tia_on_strip(layout, device[name]["strips"][index])
-        for bar in lp["gates"] + ln["gates"]:
+        for bar in ln["gates"]:
             layout.via(Box(strip.x0, bar.y0, strip.x1, bar.y1), "met1", "met2")
+    layout.rect("met2", Box(ap["strips"][1].x0, ends["out"], right[1], ends["out"] + 0.6))
+    layout.via(Box(right[0], ends["out"], right[1], ends["out"] + 0.6), "met1", "met2")
 
     # switch drains to the amplifier and load sources
     strips = sn["strips"]
@@ -496,7 +514,7 @@ def tia_block(layout, x0, base, fingers, last):
     pitch = fingers * (0.15 + STRIP) + STRIP + 2.4
     first = x0 + 0.41 + 3.0
     inner_x1 = first + len(TIA_MAIN) * pitch - 2.4 + 1.0 + 0.8
-    ends = {"vss": base - 0.2, "vdd": n_top + 0.41}
+    ends = {"vss": base - 0.2, "vdd": n_top + 0.41, "out": n_bottom + 0.3}
     columns = [tia_column(layout, first + index * pitch, tops, wn, wp, fingers, ends)
                for index, (wn, wp) in enumerate(TIA_MAIN)]
 
@@ -520,10 +538,10 @@ def tia_block(layout, x0, base, fingers, last):
         after = columns[index + 1]["device"] if index + 1 < len(columns) else None
         x0_rail, x1_rail = column["right"]
         if after:
-            upper = (before["lp"]["gates"][1].y0, after["ap"]["gates"][0].y1)
+            upper = (ends["out"], max(after["ap"]["gates"][0].y1, before["lp"]["gates"][0].y1))
             lower = (after["an"]["gates"][0].y0, before["ln"]["gates"][0].y1)
         else:
-            upper = (before["lp"]["gates"][1].y0, max(before["lp"]["gates"][0].y1, last[1]))
+            upper = (ends["out"], max(before["lp"]["gates"][0].y1, last[1]))
             lower = (min(last[0], before["ln"]["gates"][0].y0), before["ln"]["gates"][0].y1)
         rails.append((layout.rect("met1", Box(x0_rail, upper[0], x1_rail, upper[1])),
                       layout.rect("met1", Box(x0_rail, lower[0], x1_rail, lower[1]))))
@@ -637,7 +655,9 @@ def draw_tia():
     # input MIM to the replica input in the channel
     cx = channel["in"]
     layout.via(Box(cx, rep["in"][0], cx + 0.5, rep["in"][1]), "met3", "met4")
-    layout.rect("met4", Box(cx, rep["in"][0] - 0.5, mim_x + 1.0, rep["in"][1] + 0.7))
+    row_y = mim_y + 6.0 * round((rep["in"][0] - mim_y - 2.0) / 6.0) + 2.0
+    layout.rect("met4", Box(cx, min(rep["in"][0], row_y), cx + 0.5, max(rep["in"][1], row_y + 1.0)))
+    layout.rect("met4", Box(cx, row_y, mim_x + 1.0, row_y + 1.0))
 
     # filter output to its MIM and the right edge
     width = plate.x1 + 3.0
