@@ -573,7 +573,7 @@ def draw_tia():
 
     # main TIA and replica
     main = tia_block(layout, 10.3, base, 8, (lines["out"][0] - 0.1, 0))
-    replica_x = main["p"].x1 + 3.0
+    replica_x = main["p"].x1 + 5.0
     rep = {"in": tops["ap"] - 1.0, "n1": tops["ap"] - 3.0, "n2": tops["ap"] - 5.0, "amp": tops["ap"] - 7.0}
     rep = {name: (value, value + 0.65) for name, value in rep.items()}
     replica = tia_block(layout, replica_x, base, 1, (1e3, rep["amp"][1] + 0.1))
@@ -631,7 +631,7 @@ def draw_tia():
         layout.rect("met1", Box(cx, head.y0, head.x0 + 0.3, head.y1))
         layout.via(Box(cx, head.y0, cx + 0.5, head.y1), "met1", "met2")
 
-    # input and filter MIMs over the field, bottom plates on one vss plate
+    # input and filter MIMs beside the field, bottom plates on one vss plate
     mim_x, mim_y = x + 1.3, lines["out"][0] + 2.6
     groups = {}
     for col in range(5):
@@ -674,14 +674,14 @@ def draw_tia():
     layout.rect("met3", Box(main["rails"][2][1].x1 + 0.5, lines["out"][0], width, lines["out"][0] + 1.0))
 
     # supplies, rings to the straps along the bottom edge
-    bus = layout.rect("met2", Box(main["n"].x0, main["n"].y1 - 0.41, field_x, main["n"].y1 + 1.5))
+    bus = layout.rect("met2", Box(main["n"].x0, main["n"].y1 - 0.41, field_x, main["n"].y1 + 3.0))
     for block in (main, replica):
         ring = block["n"]
         layout.via(Box(ring.x0 + 0.2, ring.y1 - 0.41, ring.x1 - 0.2, ring.y1), "met1", "met2")
-        gap = block["p"].x1 + 0.5
-        layout.rect("met2", Box(gap, TIA_STRAP + 0.3, gap + 2.0, bus.y1))
-        layout.via(Box(gap, TIA_STRAP + 0.3, gap + 2.0, TIA_STRAP + 1.0), "met2", "met3")
-        layout.rect("met3", Box(gap, 0, gap + 2.0, TIA_STRAP + 1.0))
+        gap = Box(block["p"].x1 + 0.5, TIA_STRAP + 0.3, block["p"].x1 + (4.5 if block is main else 2.5), bus.y1)
+        layout.rect("met2", gap)
+        layout.via(Box(gap.x0, gap.y0, gap.x1, TIA_STRAP + 1.0), "met2", "met3")
+        layout.rect("met3", Box(gap.x0, 0, gap.x1, TIA_STRAP + 1.0))
         ring = block["p"]
         layout.rect("met1", Box(ring.x0, 2.0, ring.x1, ring.y0 + 0.41))
         layout.via(Box(ring.x0 + 0.2, 2.0, ring.x1 - 0.2, TIA_STRAP - 0.2), "met1", "met2")
