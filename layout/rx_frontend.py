@@ -396,16 +396,16 @@ def tia_widths(wn, wp):
 def tia_slots(base):
     """Top edge of every device slot and the rings' inner edges, from the p ring's inner bottom up.
 
-    Below the amplifier pfet, 1 um above the n ring, runs the stage's output strap.
+    Below the amplifier pfet, 0.3 um above the n ring, runs the stage's output strap.
     """
     largest = tia_widths(*TIA_MAIN[0])
     tops = {}
     y = base + 0.9
-    for name in ("sn", "an", "ln"):
+    for name in ("sn", "ln", "an"):
         y += largest[name]
         tops[name] = y
         y += TIA_SLOT_GAP
-    p_top = tops["ln"] + 0.56 + 0.8
+    p_top = tops["an"] + 0.56 + 0.8
     n_bottom = p_top + 0.41 + 1.0 + 0.41
     y = n_bottom + 0.56 + 0.8 + 1.0
     for name in ("ap", "lp", "sp"):
@@ -424,8 +424,8 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
     """One inverter stage as a column, pfets over nfets, drains on the odd strips."""
     widths = tia_widths(wn, wp)
     device = {}
-    for name, kind, gates in (("sp", "p", "both"), ("ap", "p", "both"), ("lp", "p", "both"),
-                              ("ln", "n", "top"), ("an", "n", "top"), ("sn", "n", "top")):
+    for name, kind, gates in (("sp", "p", "both"), ("lp", "p", "both"), ("ap", "p", "both"),
+                              ("an", "n", "top"), ("ln", "n", "top"), ("sn", "n", "top")):
         w = widths[name]
         device[name] = mosfet(layout, x0, tops[name] - w, w, 0.15, fingers, kind, gates=gates)
     width = fingers * (0.15 + STRIP) + STRIP
@@ -463,39 +463,44 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
         layout.rect("met2", Box(strip.x0, node.y1 + 0.3, strip.x1, ends["vdd"]))
         tia_on_strip(layout, strip, node.y1 + 0.3)
 
-    # load drains to its own gate bars
+    # load drains to their own gate bars, which reach the output rail
+    top_bar, bottom_bar = lp["gates"]
     for index in odd:
         strip = lp["strips"][index]
-        top_bar, bottom_bar = lp["gates"]
-        layout.rect("met2", Box(strip.x0, bottom_bar.y0, strip.x1, top_bar.y1))
-        tia_on_strip(layout, strip)
-        for bar in lp["gates"]:
+        for y0, y1, bar in ((strip.y1 - 0.5, top_bar.y1, top_bar), (bottom_bar.y0, strip.y0 + 0.5, bottom_bar)):
+            layout.rect("met2", Box(strip.x0, y0, strip.x1, y1))
+            tia_on_strip(layout, strip, y0, y1)
             layout.via(Box(strip.x0, bar.y0, strip.x1, bar.y1), "met1", "met2")
+    for index in odd:
+        strip = ln["strips"][index]
+        bar = ln["gates"][0]
+        layout.rect("met2", Box(strip.x0, strip.y0, strip.x1, bar.y1))
+        tia_on_strip(layout, strip)
+        layout.via(Box(strip.x0, bar.y0, strip.x1, bar.y1), "met1", "met2")
 
-    # Run the output verticals only from the foot of the amplifier pfet down, so
-    # that they do not lie beside its source strips over its whole height.
+    # Run the output verticals only from the foot of the amplifier pfet to the
+    # head of the amplifier nfet, so that they lie beside no source strip.
     reach = ap["diff"].y0 + 1.0
+    foot = an["diff"].y1 - 1.0
     for index in odd:
         strip = ap["strips"][index]
-        layout.rect("met2", Box(strip.x0, an["strips"][index].y0, strip.x1, reach))
+        layout.rect("met2", Box(strip.x0, foot, strip.x1, reach))
         tia_on_strip(layout, strip, -1e3, reach)
-        for name in ("ln", "an"):
-            tia_on_strip(layout, device[name]["strips"][index])
-        for bar in ln["gates"]:
-            layout.via(Box(strip.x0, bar.y0, strip.x1, bar.y1), "met1", "met2")
+        tia_on_strip(layout, an["strips"][index], foot)
     layout.rect("met2", Box(ap["strips"][1].x0, ends["out"], right[1], ends["out"] + 0.6))
     layout.via(Box(right[0], ends["out"], right[1], ends["out"] + 0.6), "met1", "met2")
 
-    # switch drains to the amplifier and load sources
+    # switch drains to the load and amplifier sources
     strips = sn["strips"]
     node = layout.rect("met2", Box(strips[0].x0, sn["diff"].y1 - 0.7, strips[-1].x1, sn["diff"].y1 - 0.1))
     for index in odd:
         tia_on_strip(layout, strips[index], node.y0, node.y1)
+    reach = an["diff"].y0 + 1.0
     for index in even:
-        strip = an["strips"][index]
-        layout.rect("met2", Box(strip.x0, node.y0, strip.x1, ln["strips"][index].y1))
+        strip = ln["strips"][index]
+        layout.rect("met2", Box(strip.x0, node.y0, strip.x1, reach))
         tia_on_strip(layout, strip)
-        tia_on_strip(layout, ln["strips"][index])
+        tia_on_strip(layout, an["strips"][index], -1e3, reach)
 
     # switch sources down to the ring
     for index in even:
@@ -508,7 +513,8 @@ def tia_block(layout, x0, base, fingers, last):
     """One amplifier in its two rings, from the rings' left edge.
 
     Returns the input rail on met2 and one met1 rail above and one below the
-    rings for every stage output, the last reaching from last[0] to last[1].
+    rings for every stage output, the last ones reaching up to last[0] below the
+    rings and last[1] above them.
     """
     tops, p_top, n_bottom, n_top = tia_slots(base)
     pitch = fingers * (0.15 + STRIP) + STRIP + 2.4
@@ -539,12 +545,15 @@ def tia_block(layout, x0, base, fingers, last):
         x0_rail, x1_rail = column["right"]
         if after:
             upper = (ends["out"], max(after["ap"]["gates"][0].y1, before["lp"]["gates"][0].y1))
-            lower = (after["an"]["gates"][0].y0, before["ln"]["gates"][0].y1)
+            lower = (before["ln"]["gates"][0].y0, after["an"]["gates"][0].y1)
         else:
             upper = (ends["out"], max(before["lp"]["gates"][0].y1, last[1]))
-            lower = (min(last[0], before["ln"]["gates"][0].y0), before["ln"]["gates"][0].y1)
+            lower = (before["ln"]["gates"][0].y0, max(before["ln"]["gates"][0].y1, last[0]))
         rails.append((layout.rect("met1", Box(x0_rail, upper[0], x1_rail, upper[1])),
                       layout.rect("met1", Box(x0_rail, lower[0], x1_rail, lower[1]))))
+        layout.rect("met2", Box(x0_rail, lower[1] - 0.4, x1_rail, upper[0] + 0.6))
+        if after or last[0] <= before["ln"]["gates"][0].y1:
+            layout.via(Box(x0_rail, lower[1] - 0.4, x1_rail, lower[1]), "met1", "met2")
     return {"columns": columns, "tops": tops, "p": p_ring, "n": n_ring, "input": rail, "rails": rails}
 
 
@@ -562,7 +571,7 @@ def draw_tia():
     tops = tia_slots(base)[0]
 
     # R_F and the main shunts, upright left of the main TIA
-    y = tops["ln"] - 2.0
+    y = tops["ln"] + 0.3
     feedback = resistor(layout, 3.6, y, 2.0, 3.6, vertical=True, implants=False)
     shunt2 = resistor(layout, 6.2, y, 1.0, 25.0, vertical=True, implants=False)
     shunt3 = resistor(layout, 7.8, y, 1.0, 25.0, vertical=True, implants=False)
@@ -572,11 +581,11 @@ def draw_tia():
              "n2": (y + 27.3, y + 27.95)}
 
     # main TIA and replica
-    main = tia_block(layout, 10.3, base, 8, (lines["out"][0] - 0.1, 0))
+    main = tia_block(layout, 10.3, base, 8, (lines["out"][1], 0))
     replica_x = main["p"].x1 + 5.0
     rep = {"in": tops["ap"] - 1.0, "n1": tops["ap"] - 3.0, "n2": tops["ap"] - 5.0, "amp": tops["ap"] - 7.0}
     rep = {name: (value, value + 0.65) for name, value in rep.items()}
-    replica = tia_block(layout, replica_x, base, 1, (1e3, rep["amp"][1] + 0.1))
+    replica = tia_block(layout, replica_x, base, 1, (0, rep["amp"][1]))
     field_x = replica["p"].x1 + 3.0
 
     # main TIA's feedback and shunt lines
