@@ -384,7 +384,7 @@ TIA_MAIN = [(3.0, 15.0), (2.0, 10.0), (2.0, 10.0)]
 TIA_LOAD = 0.315
 TIA_RAIL = 1.9        # gate rail's outer edge left of a column's diffusion
 TIA_SLOT_GAP = 1.6    # between device slots, room for two facing gate bars
-TIA_STRAP = 5.0       # height of the supply straps along the bottom edge
+TIA_STRAP = 6.0       # height of the supply straps along the bottom edge
 
 
 def tia_widths(wn, wp):
@@ -577,7 +577,7 @@ def draw_tia():
     shunt3 = resistor(layout, 7.8, y, 1.0, 25.0, vertical=True, implants=False)
     resistor_implants(layout, Box(3.6, y, 8.8, y + 25.0 + 4.16))
     layout.rect("met1", Box(shunt2[1].x0, shunt2[1].y0, shunt3[1].x1, shunt3[1].y1))
-    lines = {"n1": (y + 0.2, y + 0.85), "out": (y + 1.25, y + 1.9), "pd": (y + 6.2, y + 7.2),
+    lines = {"n1": (y + 0.2, y + 0.85), "out": (y + 1.25, y + 1.9), "pd": (y + 6.0, y + 7.5),
              "n2": (y + 27.3, y + 27.95)}
 
     # main TIA and replica
