@@ -435,7 +435,7 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
     even = range(0, fingers + 1, 2)
     odd = range(1, fingers + 1, 2)
 
-    # gate bars out to the rails
+    # run the gate bars out to the rails
     for name in ("sp", "ap", "an", "sn"):
         for bar in device[name]["gates"]:
             layout.rect("met1", Box(left[0], bar.y0, bar.x1, bar.y1))
@@ -445,7 +445,7 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
     top_bar, bottom_bar = sp["gates"]
     layout.rect("met1", Box(left[0], bottom_bar.y0, left[1], top_bar.y1))
 
-    # switch drains to the load and amplifier sources
+    # join the switch drains to the load and amplifier sources
     strips = sp["strips"]
     node = layout.rect("met2", Box(strips[0].x0, sp["diff"].y0 + 0.1, strips[-1].x1, sp["diff"].y0 + 0.7))
     for index in odd:
@@ -457,13 +457,13 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
         tia_on_strip(layout, strip)
         tia_on_strip(layout, ap["strips"][index], reach)
 
-    # switch sources up to the ring
+    # take the switch sources up to the ring
     for index in even:
         strip = strips[index]
         layout.rect("met2", Box(strip.x0, node.y1 + 0.3, strip.x1, ends["vdd"]))
         tia_on_strip(layout, strip, node.y1 + 0.3)
 
-    # load drains to their own gate bars, which reach the output rail
+    # tie the load drains to their own gate bars, which reach the output rail
     top_bar, bottom_bar = lp["gates"]
     for index in odd:
         strip = lp["strips"][index]
@@ -490,7 +490,7 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
     layout.rect("met2", Box(ap["strips"][1].x0, ends["out"], right[1], ends["out"] + 0.6))
     layout.via(Box(right[0], ends["out"], right[1], ends["out"] + 0.6), "met1", "met2")
 
-    # switch drains to the load and amplifier sources
+    # join the switch drains to the amplifier and load sources
     strips = sn["strips"]
     node = layout.rect("met2", Box(strips[0].x0, sn["diff"].y1 - 0.7, strips[-1].x1, sn["diff"].y1 - 0.1))
     for index in odd:
@@ -502,7 +502,7 @@ def tia_column(layout, x0, tops, wn, wp, fingers, ends):
         tia_on_strip(layout, strip)
         tia_on_strip(layout, an["strips"][index], -1e3, reach)
 
-    # switch sources down to the ring
+    # take the switch sources down to the ring
     for index in even:
         strip = strips[index]
         layout.rect("met1", Box(strip.x0, ends["vss"], strip.x1, strip.y1))
@@ -524,12 +524,12 @@ def tia_block(layout, x0, base, fingers, last):
     columns = [tia_column(layout, first + index * pitch, tops, wn, wp, fingers, ends)
                for index, (wn, wp) in enumerate(TIA_MAIN)]
 
-    # rings, the n ring's well over the whole pfet area
+    # draw the rings, the n ring's well over every pfet
     p_ring = guard_ring(layout, Box(x0 + 0.41, base, inner_x1, p_top), "p")
     n_ring = guard_ring(layout, Box(x0 + 0.41, n_bottom, inner_x1, n_top), "n")
     layout.rect("nwell", n_ring.grow(0.18))
 
-    # input rail joining the gates above and below the rings
+    # join the input gates above and below the rings
     device = columns[0]["device"]
     x = first - TIA_RAIL
     rail = layout.rect("met2", Box(x - 0.5, device["an"]["gates"][0].y0, x + 0.5, device["ap"]["gates"][0].y1))
@@ -537,7 +537,7 @@ def tia_block(layout, x0, base, fingers, last):
         for bar in device[name]["gates"]:
             layout.via(Box(x, bar.y0, x + 0.5, bar.y1), "met1", "met2")
 
-    # output rails, each stage's load bars to the next stage's input bars
+    # join each stage's load bars to the next stage's input bars
     rails = []
     for index, column in enumerate(columns):
         before = column["device"]
@@ -570,7 +570,7 @@ def draw_tia():
     base = TIA_STRAP + 1.0 + 0.41
     tops = tia_slots(base)[0]
 
-    # R_F and the main shunts, upright left of the main TIA
+    # stand R_F and the main shunts left of the main TIA
     y = tops["ln"] + 0.3
     feedback = resistor(layout, 3.6, y, 2.0, 3.6, vertical=True, implants=False)
     shunt2 = resistor(layout, 6.2, y, 1.0, 25.0, vertical=True, implants=False)
@@ -580,7 +580,7 @@ def draw_tia():
     lines = {"n1": (y + 0.2, y + 0.85), "out": (y + 1.25, y + 1.9), "pd": (y + 6.0, y + 7.5),
              "n2": (y + 27.3, y + 27.95)}
 
-    # main TIA and replica
+    # place the main TIA and the replica beside it
     main = tia_block(layout, 10.3, base, 8, (lines["out"][1], 0))
     replica_x = main["p"].x1 + 5.0
     rep = {"in": tops["ap"] - 1.0, "n1": tops["ap"] - 3.0, "n2": tops["ap"] - 5.0, "amp": tops["ap"] - 7.0}
@@ -588,25 +588,25 @@ def draw_tia():
     replica = tia_block(layout, replica_x, base, 1, (0, rep["amp"][1]))
     field_x = replica["p"].x1 + 3.0
 
-    # main TIA's feedback and shunt lines
+    # wire pd, n1 and n2 to R_F and the shunts
     rails = main["rails"]
     tia_line(layout, "met3", lines["n1"], shunt2[0].x0, rails[0][1].x1, [shunt2[0], rails[0][1]])
     tia_line(layout, "met3", lines["n2"], shunt2[1].x0, rails[1][0].x1, [shunt3[1], rails[1][0]])
     layout.rect("met2", Box(0, lines["pd"][0], main["input"].x1, lines["pd"][1]))
     layout.via(Box(feedback[1].x0, lines["pd"][0], feedback[1].x1, lines["pd"][1]), "met1", "met2")
 
-    # enables, one line over the switch bars of every column
+    # run one enable line over the switch bars of every column
     columns = main["columns"] + replica["columns"]
     end = columns[-1]["left"][1]
-    for device, x, y0, y1, name in (("sn", 1.9, 0.0, 0.0, "en"), ("sp", 0.4, 0.0, 0.0, "enb")):
-        bar = columns[0]["device"][device]["gates"][0]
+    for switch, x in (("sn", 1.9), ("sp", 0.4)):
+        bar = columns[0]["device"][switch]["gates"][0]
         for column in columns:
-            stop = column["device"][device]["gates"][0]
+            stop = column["device"][switch]["gates"][0]
             layout.via(Box(column["left"][0], stop.y0, column["left"][1], stop.y1), "met1", "met3")
         layout.rect("met3", Box(x, bar.y0 - 0.13, end, bar.y1 + 0.13))
         layout.rect("met3", Box(x, 0, x + 1.0, bar.y1 + 0.13))
 
-    # replica nodes out to the field
+    # bring the replica nodes out to the field
     rails = replica["rails"]
     port = replica["input"]
     layout.via(Box(port.x0, rep["in"][0], port.x1, rep["in"][1]), "met2", "met3")
@@ -616,7 +616,7 @@ def draw_tia():
     for name in channel:
         tia_line(layout, "met3", rep[name], starts[name], channel[name] + 0.5, stops[name])
 
-    # replica shunts as one folded string, n2 at its middle
+    # fold the replica shunts, filter and R_F into one string, n2 at the middle
     x = field_x + 4.4
     top = tops["sp"] + 1.36
     rows = [resistor(layout, x, top - 1.0 - index * 1.6, 1.0, 25.0, implants=False) for index in range(16)]
@@ -630,7 +630,7 @@ def draw_tia():
     for upper, lower, side in joins:
         layout.rect("met1", Box(upper[side].x0, lower[side].y0, upper[side].x1, upper[side].y1))
 
-    # channel verticals down to the string's taps
+    # drop the channel verticals to the string's taps
     heads = {"in": feedbacks[-1][0], "n1": rows[0][0], "n2": rows[7][0], "amp": rows[15][0]}
     for name, cx in channel.items():
         head = heads[name]
@@ -640,7 +640,7 @@ def draw_tia():
         layout.rect("met1", Box(cx, head.y0, head.x0 + 0.3, head.y1))
         layout.via(Box(cx, head.y0, cx + 0.5, head.y1), "met1", "met2")
 
-    # input and filter MIMs beside the field, bottom plates on one vss plate
+    # lay the input and filter MIMs over the field on one vss plate
     mim_x, mim_y = x + 1.3, lines["out"][0] + 2.6
     groups = {}
     for col in range(5):
@@ -661,14 +661,14 @@ def draw_tia():
         layout.rect("met2", Box(mim_x + gap, TIA_STRAP - 1.0, mim_x + gap + 0.8, mim_y + 2.5))
         layout.via(Box(mim_x + gap, mim_y - 0.2, mim_x + gap + 0.8, mim_y + 2.5), "met2", "met3")
 
-    # input MIM to the replica input in the channel
+    # tie the input MIM to the replica input in the channel
     cx = channel["in"]
     layout.via(Box(cx, rep["in"][0], cx + 0.5, rep["in"][1]), "met3", "met4")
     row_y = mim_y + 6.0 * round((rep["in"][0] - mim_y - 2.0) / 6.0) + 2.0
     layout.rect("met4", Box(cx, min(rep["in"][0], row_y), cx + 0.5, max(rep["in"][1], row_y + 1.0)))
     layout.rect("met4", Box(cx, row_y, mim_x + 1.0, row_y + 1.0))
 
-    # filter output to its MIM and the right edge
+    # take the filter output to its MIM and the right edge
     width = plate.x1 + 3.0
     out = (filter_y, filter_y + 1.0)
     head = output[1]
@@ -678,11 +678,11 @@ def draw_tia():
     layout.via(Box(tab, out[0], tab + 1.0, out[1]), "met2", "met4")
     layout.rect("met4", Box(mim_x + 24.0 + 4.5, out[0], tab + 1.0, out[1]))
 
-    # TIA output from R_F through the last stage to the right edge
+    # run the TIA output from R_F through the last stage to the right edge
     tia_line(layout, "met3", lines["out"], feedback[0].x0, width, [feedback[0], shunt3[0], main["rails"][2][1]])
     layout.rect("met3", Box(main["rails"][2][1].x1 + 0.5, lines["out"][0], width, lines["out"][0] + 1.0))
 
-    # supplies, rings to the straps along the bottom edge
+    # tie the rings to the supply straps along the bottom edge
     bus = layout.rect("met2", Box(main["n"].x0, main["n"].y1 - 0.41, field_x, main["n"].y1 + 3.0))
     for block in (main, replica):
         ring = block["n"]
