@@ -167,6 +167,10 @@ The offset took about 16 µA of reach at ss, where the top code is shortest, and
 
 **Charge at a code step.** While a cell is off, its units pull its drain to ground. When its switch closes, the drain charges to `dsum` from `pd`, so the current through `xdacen` peaks at 460 to 860 µA for about 0.1 ns on each step and carries 50 to 83 fC above the new level within the first nanosecond (`dac` bench, tt, ss and ff at −20 and 85 °C, schematic). The same step kicks `ib_dac` by about 12 mV through the units' gate-drain capacitance, and it recovers within about 20 ns, well inside the six words that the calibration lets each probe settle. Nothing was changed for it.
 
+**Drawn TIA stage outputs loaded by their switch nodes.** In the first drawing of `tia_core`, met2 ran over the drain and the source strips of every pfet finger, so each stage output lay beside the node between its series switch and its inverter over the whole 15 or 10 µm finger. The extracted wiring capacitance (`signoff extract` of the region alone, capacitance only) was 79.7, 66.1 and 66.1 fF on `n1`, `n2` and `tia_out`, of which 47.6, 36.6 and 35.3 fF went to the switch nodes, against the schematic's estimates of 11.5, 8.3 and 10 fF. The pfets are now stacked as switch, load and amplifier and the nfets as amplifier, load and switch, so the output runs on met2 only from the foot of the amplifier pfet to the head of the amplifier nfet, and the load drains reach the output through their own gate bars. The same extraction now gives 61.6, 50.0 and 53.6 fF, of which 32.7, 22.6 and 22.2 fF go to the switch nodes. What is left comes from the met1 strips beside each gate, which every finger of that width carries. The `tia` bench has not been run on the extracted netlist.
+
+**Wire estimates in a drawn region.** LVS of the drawn `tia_core` against `ip/rx_frontend.spice` fails with "the schematic holds ideal elements", because `tia_core`, `tia_amplifier` and `replica_core` still carry their `cwire` estimates. The drawn region matches the schematic without those lines, and the extraction replaces them, so they must go when the layout is adopted.
+
 ## CTLE
 
 **Tail in triode at ss.** With a 100 µm input pair and a 150 µm tail, the sources sat at 0.16 V at ss and the tail's resistance shunted the degeneration, so the DC gain rose from 0.75 at tt to 1.22 at ss. The input pair was widened to gm/ID 18 and the tail and enable switch were widened, which leaves the tail 0.18 V of drain against 0.11 V of saturation at ss.
