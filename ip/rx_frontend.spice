@@ -19,12 +19,6 @@ xtia pd tia_out rep_out en enb vdd vss tia_core
 
 * input DAC
 xdac pd dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en enb ib_dac vdd vss input_dac
-
-* wire estimates
-cwire_pd pd vss 15f
-cwire_tia_out tia_out vss 10f
-* stage 3 drain straps (62 um) and 40 um of route to R_F and the CTLE, at 0.1 fF/um
-cwire_enb enb vss 20f
 .ends rx_frontend
 
 * CITRAL front-end supply filter
@@ -70,10 +64,6 @@ xrf pd tia_out vss sky130_fd_pr__res_high_po w=2 l=3.6
 xreplica rep_in rep_amp rep_amp rep_out en enb vdd vss replica_core
 * The feedback end and the amplifier output are separate ports of replica_core,
 * so a testbench can open the replica loop between them.
-
-* wire estimates
-cwire_rep_in rep_in vss 5f
-cwire_rep_out rep_out vss 5f
 .ends tia_core
 
 * CITRAL input DAC
@@ -144,10 +134,6 @@ xdacc7 du7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074
 * The 275 units of the DAC, its reference and the pedestal sink sit in a 16 by 18 array.
 * Its 13 free places and a ring of 72 around it hold dummy units with every terminal on vss.
 xdacdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 m=85 mult=85
-
-* wire estimates
-cwire_dsum dsum vss 20f
-cwire_ib_dac ib_dac vss 30f
 .ends input_dac
 
 * CITRAL front-end inverter stage
@@ -195,11 +181,6 @@ xs3 n2 out en enb vdd vss tia_stage wn=2 wp=10 fingers={fingers}
 xsh2 n1 n2 vss sky130_fd_pr__res_high_po w=1 l={shunt}
 * one straight segment, 8.50 kOhm at tt with its heads
 xsh3 n2 out vss sky130_fd_pr__res_high_po w=1 l={shunt}
-
-* wire estimates
-* Each node gets a met1 strap over every drain strip and 20 um of route, at 0.1 fF/um.
-cwire_n1 n1 vss {1e-16*(floor((fingers+1)/2)*23.7+20)}
-cwire_n2 n2 vss {1e-16*(floor((fingers+1)/2)*15.8+20)}
 .ends tia_amplifier
 
 * CITRAL replica TIA
@@ -233,12 +214,6 @@ xcin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=15 mult=15
 xrfilt rep_amp rep_out vss sky130_fd_pr__res_high_po w=1 l=6.6
 xcfilt rep_out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=18 mult=18
 * 18 units of 5 by 5 um, 0.95 pF at tt
-
-* wire estimates
-cwire_n1 n1 vss 3.4f
-cwire_n2 n2 vss 2.6f
-cwire_rep_amp rep_amp vss 2.6f
-* one strap over each drain strip and 10 um of route, at 0.1 fF/um
 .ends replica_core
 
 * CITRAL replica shunt
@@ -324,10 +299,6 @@ xt7p1 t7 n7 t7a vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd
 xt7p2 t7a n6 t7b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xt7p3 t7b n5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * three in series, 3x the inverter's pfet
-
-cwire_top n7 vss 4f
-cwire_middle n6 vss 4f
-cwire_low n5 vss 3f
 .ends dac_decoder
 
 * CITRAL decoder inverter
