@@ -39,6 +39,20 @@ xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
 xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 
+* Sense copies of the enable switch and the pedestal source
+* Extraction renumbers the front end's devices, so their currents are read from copies in the
+* bench. Each copy is the same kit device with the same sizes, and unity-gain sources, which
+* draw nothing from the front end, hold its terminals at the front end's own nets.
+ecopy_en_d copy_en_d 0 pd 0 1
+ecopy_en_g copy_en_g 0 en 0 1
+ecopy_en_s copy_en_s 0 xdut.dsum 0 1
+xcopy_en copy_en_d copy_en_g copy_en_s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+ecopy_ped_d copy_ped_d 0 pd 0 1
+ecopy_ped_g copy_ped_g 0 xdut.pedg 0 1
+ecopy_ped_s copy_ped_s 0 xdut.peds 0 1
+ecopy_ped_b copy_ped_b 0 xdut.vdd 0 1
+xcopy_ped copy_ped_d copy_ped_g copy_ped_s copy_ped_b sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+
 * Load the unused references
 xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -91,8 +105,8 @@ if top > 0
   echo pd_mv = $&pd_mv
 
   * Read the pedestal and the DAC currents
-  let pedestal_ua = @m.xdut.xpedm.msky130_fd_pr__pfet_01v8[id]*1e6
-  let enable_current_ua = @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id]*1e6
+  let pedestal_ua = @m.xcopy_ped.msky130_fd_pr__pfet_01v8[id]*1e6
+  let enable_current_ua = @m.xcopy_en.msky130_fd_pr__nfet_01v8[id]*1e6
   echo pedestal_ua = $&pedestal_ua
   echo enable_current_ua = $&enable_current_ua
 
@@ -140,11 +154,11 @@ end
 alterparam code = 95
 reset
 alter iphoto dc = 192u
-save vdda @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id] xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4
+save vdda @m.xcopy_en.msky130_fd_pr__nfet_01v8[id] xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4
 tran 10p 48n
 
 * Count the units that the switch gates turn on
-let dac_current = @m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id]
+let dac_current = @m.xcopy_en.msky130_fd_pr__nfet_01v8[id]
 let half = v(vdda)[0] / 2
 let cells = (v(xdut.t1) gt half) + (v(xdut.t2) gt half) + (v(xdut.t3) gt half) + (v(xdut.t4) gt half) + (v(xdut.t5) gt half) + (v(xdut.t6) gt half) + (v(xdut.t7) gt half)
 let bits = (v(xdut.s0) gt half) + 2 * (v(xdut.s1) gt half) + 4 * (v(xdut.s2) gt half) + 8 * (v(xdut.s3) gt half) + 16 * (v(xdut.s4) gt half)

@@ -57,9 +57,17 @@ cpost_m ctle_outm 0 30f
 * A standalone replica_core is opened between its amplifier output and its
 * feedback resistor. Two AC runs (voltage, then current injection) give the
 * loop gain by the method of Tian.
+* A drawn front end is one flat extracted subcircuit without replica_core, so the schematic
+* file is included here, and signoff leaves rx_frontend itself out of it. The wrapper keeps
+* its subcircuits local, because a second global tia_stage breaks its parameters on the
+* schematic. The open replica is always the schematic one, with estimated wire loads.
+.subckt open_replica rep_in rep_fb rep_amp rep_out en enb vdd vss
+.include $ROOT/ip/rx_frontend.spice
+xcore rep_in rep_fb rep_amp rep_out en enb vdd vss replica_core
+.ends open_replica
 vrep_en rep_en 0 {vdd}
 vrep_enb rep_enb 0 0
-xopen open_in open_fb open_amp open_out rep_en rep_enb vdda 0 replica_core
+xopen open_in open_fb open_amp open_out rep_en rep_enb vdda 0 open_replica
 vprobe open_fb open_amp dc 0 ac 1
 iprobe 0 open_fb dc 0 ac 0
 cload_open open_out 0 30f
