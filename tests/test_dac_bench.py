@@ -115,3 +115,110 @@ def test_late_top_bit_shows_as_a_glitch():
     figures, steps = step_figures(log)
     print(f"glitch {figures['dac_glitch_cells']:.3f} cells")
     assert figures["dac_glitch_cells"] == pytest.approx(127 / 32, abs=0.05)
+
+
+FRONTEND = ROOT / "ip" / "rx_frontend.spice"
+COPIES = {"xcopy_en": "xdacen", "xcopy_ped": "xpedm"}
+TERMINALS = ("drain", "gate", "source", "body")
+
+
+def instance(text, name):
+    """Terminals, model and parameters of the one kit-device line of that name."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1:
+        raise ValueError(f"no single instance {name}")
+    nodes = [word for word in found[0][1:] if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in found[0][1:] if "=" in word)
+    if len(nodes) != 5:
+        raise ValueError(f"{name} is not a four-terminal device")
+    return nodes[:4], nodes[4], parameters
+
+
+def bench_net(bench_text, frontend_text, net):
+    """The bench's name for a front-end net: the node on its port, or the inner net's path."""
+    ports = next(line.split()[2:] for line in frontend_text.splitlines()
+                 if line.startswith(".subckt rx_frontend "))
+    nodes = next(line.split()[1:-1] for line in bench_text.splitlines() if line.startswith("xdut "))
+    return nodes[ports.index(net)] if net in ports else f"xdut.{net}"
+
+
+def sensed(bench_text, node):
+    """The net that a unity-gain source holds a copy's node at, or ground."""
+    if node == "0":
+        return "0"
+    found = [words for words in map(str.split, bench_text.splitlines())
+             if len(words) > 1 and words[0].startswith("e") and words[1] == node]
+    if len(found) != 1 or len(found[0]) != 6 or found[0][2] != "0" or found[0][4] != "0" \
+            or float(found[0][5]) != 1:
+        raise ValueError(f"copy node {node} is not held by one unity-gain source")
+    return found[0][3]
+
+
+def copy_differences(bench_text, frontend_text):
+    """Every way in which a sense copy differs from the front-end device it copies."""
+    differences = []
+    for copy, device in COPIES.items():
+        copy_nodes, copy_model, copy_parameters = instance(bench_text, copy)
+        device_nodes, device_model, device_parameters = instance(frontend_text, device)
+        if copy_model != device_model:
+            differences.append(f"{copy}: model {copy_model} against {device_model}")
+        if copy_parameters != device_parameters:
+            differences.append(f"{copy}: sizes {copy_parameters} against {device_parameters}")
+        for terminal, copy_node, device_net in zip(TERMINALS, copy_nodes, device_nodes):
+            want = bench_net(bench_text, frontend_text, device_net)
+            got = sensed(bench_text, copy_node)
+            if got != want:
+                differences.append(f"{copy}: {terminal} follows {got}, not {want}")
+    return differences
+
+
+def test_copies_match_the_front_end_devices():
+    print("comparing the DAC bench's sense copies with the front end's devices")
+    assert copy_differences(BENCH.read_text(), FRONTEND.read_text()) == []
+
+
+def test_resized_copy_is_found():
+    print("comparing a copy of the enable switch at half its width")
+    bench = BENCH.read_text().replace("xcopy_en copy_en_d copy_en_g copy_en_s 0 sky130_fd_pr__nfet_01v8 w=5 ",
+                                      "xcopy_en copy_en_d copy_en_g copy_en_s 0 sky130_fd_pr__nfet_01v8 w=2.5 ")
+    differences = copy_differences(bench, FRONTEND.read_text())
+    assert len(differences) == 1 and "xcopy_en: sizes" in differences[0]
+
+
+def test_swapped_copy_terminals_are_found():
+    print("comparing a copy of the pedestal source with drain and source swapped")
+    bench = BENCH.read_text().replace("ecopy_ped_d copy_ped_d 0 pd 0 1", "ecopy_ped_d copy_ped_d 0 xdut.peds 0 1")
+    bench = bench.replace("ecopy_ped_s copy_ped_s 0 xdut.peds 0 1", "ecopy_ped_s copy_ped_s 0 pd 0 1")
+    differences = copy_differences(bench, FRONTEND.read_text())
+    assert sorted(differences) == ["xcopy_ped: drain follows xdut.peds, not pd",
+                                   "xcopy_ped: source follows pd, not xdut.peds"]
+
+
+def test_missing_copy_fails():
+    print("comparing a bench without the pedestal copy")
+    bench = "\n".join(line for line in BENCH.read_text().splitlines() if not line.startswith("xcopy_ped "))
+    with pytest.raises(ValueError, match="xcopy_ped"):
+        copy_differences(bench, FRONTEND.read_text())
+
+
+def test_copies_read_the_device_currents():
+    # On the schematic the copies must carry the currents of the devices themselves,
+    # at the top code near its threshold, where both carry their largest current.
+    print("reading the devices and their copies at the top code at tt")
+    title, body = BENCH.read_text().split("\n", 1)
+    body = body[:body.index(".control")].replace("iphoto 0 diode dc 0", "iphoto 0 diode dc 470u")
+    cells = "\n".join(f".include {ROOT / 'ip' / f'{cell}.spice'}" for cell in ("bias", "rx_frontend", "ctle"))
+    probes = {"enable": ("@m.xdut.xdacen.msky130_fd_pr__nfet_01v8[id]", "@m.xcopy_en.msky130_fd_pr__nfet_01v8[id]"),
+              "pedestal": ("@m.xdut.xpedm.msky130_fd_pr__pfet_01v8[id]", "@m.xcopy_ped.msky130_fd_pr__pfet_01v8[id]")}
+    control = ["op"] + [f"print {device} {copy}" for device, copy in probes.values()]
+    deck = f"{title}\n{kit.header('tt')}{cells}\n{body}.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    log = kit.run(deck, ROOT / "build" / "tests" / "dac_copies")
+    for name, (device, copy) in probes.items():
+        values = []
+        for probe in (device, copy):
+            found = re.findall(rf"^{re.escape(probe)} = (\S+)$", log, re.M)
+            assert len(found) == 1, f"no {probe} in the log"
+            values.append(float(found[0]))
+        print(f"{name}: device {values[0] * 1e6:.3f} uA, copy {values[1] * 1e6:.3f} uA")
+        assert abs(values[0]) > 40e-6
+        assert values[1] == pytest.approx(values[0], rel=1e-4)

@@ -108,3 +108,16 @@ def test_script_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert "idle_terminal_v = 2.0000" in out
     assert "idle_node_high_v = 2.5800" in out
     assert "idle_node_low_v = -0.0200" in out
+
+
+def test_extracted_names():
+    # An extracted front end is flat, so its devices are numbered under the instance and
+    # its inner nets carry the schematic's path joined by underscores.
+    print("reading listings with the device and net names of an extracted front end")
+    devices = idle_terminals.parse_devices((CASES / "idle_devices_extracted.txt").read_text())
+    nodes = idle_terminals.parse_nodes((CASES / "idle_nodes_extracted.txt").read_text())
+    value, name, pair = idle_terminals.worst_terminal(devices)
+    assert (value, name, pair) == (pytest.approx(1.9, abs=1e-9), "m.xfe.x12.msky130_fd_", "vgd")
+    (high, high_name), (low, low_name) = idle_terminals.node_range(nodes)
+    assert (high, high_name) == (pytest.approx(2.53), "tia_out")
+    assert (low, low_name) == (pytest.approx(-0.03), "xfe.xmain_n1")
