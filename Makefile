@@ -33,6 +33,7 @@ test: venv
 # sign-off
 signoff: venv rtl
 	signoff run signoff/citral.toml
+	signoff run signoff/rx_frontend.toml
 
 check: test signoff
 	@echo "== signoff/pending"

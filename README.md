@@ -87,6 +87,28 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 `.ci/run` in a fresh clone of this revision, with an empty HOME and 8 cores, ended SIGNOFF OPEN after 40.5 minutes and 230 CPU minutes: the unit tests (442 passed) took 0.6 minutes, the benches 32.8 and the three faults 6.8. A `make lane_package` run shared the machine for its first 3 minutes. The `dac` bench at ff ended last, about 12 minutes for its two temperatures, and the time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
+## Drawn front end
+
+`rx_frontend` is the block that is drawn, and `signoff/rx_frontend.toml` is its configuration of kind analog. It holds the locked corners, the cell with its schematic `ip/rx_frontend.spice` and its layout `build/layout/rx_frontend.gds`, and one row on the block alone. The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs. Both the bias block and the CTLE are included from `ip/` as schematics. The DAC is at code 53 with the 41.7 µA average of the 50 m light. The bench also steps the photocurrent by 25 µA in transient at 20 and 4 ps and compares both levels with their operating points.
+
+| Figure (`frontend`, schematic) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 862.4 MHz | 785.5 MHz | 718.3 MHz |
+| Transimpedance at 10 MHz | | 56.7 dBΩ | 58.1 dBΩ | 55.0 dBΩ |
+| Peaking | | 0.10 dB | 0.98 dB | 0.01 dB |
+| Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0001 % | 0.0002 % | 0.0001 % |
+
+Until the layout is drawn, DRC, LVS, extraction and the row stand in `signoff/pending`. signoff holds the row on the extracted netlist alone, so the schematic figures above come from `signoff sim signoff/rx_frontend.toml frontend --schematic`.
+
+Once `signoff/citral.toml` gives the front end its `layout` key, every bench that lists it simulates signoff's extracted netlist. That netlist is flat and keeps the schematic's port order and net names, and signoff rewrites a probe such as `v(xdut.xmain.n1)` to the flat `xdut.xmain_n1`. Its devices are numbered anew (`m.xdut.x12...`), so no bench reads a front-end device by name. The benches probe only the pins and these nets of the front end's top level, which the layout must label so that the probes also hold under a layout fault:
+
+| Bench | Nets of `rx_frontend` probed |
+|---|---|
+| `dac` | `dsum`, `dm0` to `dm4`, `du7`, `s0` to `s4`, `t1` to `t7`, `peds`, `pedds`, `pedg`, `vdd` |
+| `supply` | `vdd` |
+
+The `dac` bench reads the currents of the enable switch (`xdacen`) and the pedestal source (`xpedm`) from sense copies in the bench. Each copy is the same kit device with the same sizes, held at the front end's nets by unity-gain sources that draw nothing, and `tests/test_dac_bench.py` checks both the sizes and the currents against the devices. The `tia` bench opens a standalone `replica_core` for its loop gain. It includes `ip/rx_frontend.spice` inside a wrapper subcircuit, because the extracted netlist defines no `replica_core`, and signoff inlines that file without `rx_frontend` itself. That open replica stays a schematic, with estimated wire loads. The `wake` bench's idle listing picks the front-end devices and nets by the instance name, which extraction keeps.
+
 ## Using it
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Python 3 with `venv`. `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of the specification and holds every figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -94,7 +116,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | Command | What it does |
 |---|---|
 | `make lane` | Measures on transistors at tt the blocks that the lane's codes and clock depend on, runs the model at 50 m, trains the logic there on PRBS7, and runs the transistor lane with PRBS7 through 50 m. It prints the figures and writes the eye plot into the run folder. |
-| `make check` | Runs the unit tests, then `signoff run signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
+| `make check` | Runs the unit tests, then `signoff run` on `signoff/citral.toml` and `signoff/rx_frontend.toml`, then prints `signoff/pending`. This is what CI runs. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
@@ -118,10 +140,10 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) and the logic bench (`logic.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) and the logic bench (`logic.py`) |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, and the configurations of the crossed corners and the long review runs |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configuration, the drawn front end's configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |

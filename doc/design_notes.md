@@ -507,6 +507,10 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Threshold outside the bracket.** In sample 5 the slicer threshold at the fixed code 57 lay more than 40 µA from the average photocurrent, and the bisection stopped. The deck now first finds the largest code that leaves the slicer input above zero, and bisects there.
 
+**Replica include broke the schematic run.** To keep a standalone `replica_core` in the `tia` bench once the front end is extracted, the bench first included `ip/rx_frontend.spice` as it is, which signoff inlines without `rx_frontend` itself. On the schematic the cells already define the same subcircuits, and ngspice ignored the second `tia_stage` but lost its parameters, so the run stopped on an undefined `drain_share` (`tia`, tt, schematic). The include now sits inside a wrapper subcircuit, `open_replica`, whose inlined copies stay local, and the bench gives every figure as before to the last digit (`tia`, tt, schematic).
+
+**Difference probe in a transient measure.** The first `frontend` deck averaged `v(tia_out,rep_out)` in a transient `meas`, which ngspice does not accept there, so both levels kept their start value and the step error read 5840 % (`frontend`, tt, schematic). The deck now forms the difference as a vector first, and the error is 0.0001 %.
+
 ## Corners
 
 The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from the run of this revision's blocks, schematic.
