@@ -42,7 +42,7 @@ xesdn vssa pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Front end
-xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
+xfe pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
 
 * Reference and load blocks
 * They are not drawn, so their schematics are included here. The bias block feeds ib_dac as
@@ -133,5 +133,20 @@ foreach max_step 20p 4p
   echo step at $max_step: low $&error_low %, high $&error_high %
 end
 echo step_error_pct = $step_error
+
+* List the idle front end under the one level of each length
+* The post script reads every front-end device's voltages and every node against the supply.
+alter ven dc=0
+foreach length 50 10
+  if $length eq 50
+    alter iphoto dc=66.7u
+  else
+    alter iphoto dc=320u
+  end
+  op
+  show m : vgs vds vbs > idle_devices_{$length}m.txt
+  print all > idle_nodes_{$length}m.txt
+  destroy
+end
 .endc
 .end

@@ -89,7 +89,7 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 ## Drawn front end
 
-`rx_frontend` is the block that is drawn, and `signoff/rx_frontend.toml` is its configuration of kind analog. It holds the locked corners, the cell with its schematic `ip/rx_frontend.spice` and its layout `build/layout/rx_frontend.gds`, and one row on the block alone. The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs. Both the bias block and the CTLE are included from `ip/` as schematics. The DAC is at code 53 with the 41.7 µA average of the 50 m light. The bench also steps the photocurrent by 25 µA in transient at 20 and 4 ps and compares both levels with their operating points.
+`rx_frontend` is the block that is drawn, and `signoff/rx_frontend.toml` is its configuration of kind analog. It holds the locked corners, the cell with its schematic `ip/rx_frontend.spice` and its layout `build/layout/rx_frontend.gds`, and one row on the block alone. The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs. Both the bias block and the CTLE are included from `ip/` as schematics. The DAC is at code 53 with the 41.7 µA average of the 50 m light. The bench also steps the photocurrent by 25 µA in transient at 20 and 4 ps and compares both levels with their operating points. Last it lists the idle front end (`en` low) under the one level of 50 m and 10 m light, and the `wake` bench's post script reads every front-end device's terminal voltages and every node from those listings.
 
 | Figure (`frontend`, schematic) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -97,6 +97,8 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 | Transimpedance at 10 MHz | | 56.7 dBΩ | 58.1 dBΩ | 55.0 dBΩ |
 | Peaking | | 0.10 dB | 0.98 dB | 0.01 dB |
 | Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0001 % | 0.0002 % | 0.0001 % |
+| Largest voltage across two terminals of a device, idle, 50 and 10 m light | ≤ supply | 1.80 V | 1.71 V | 1.89 V |
+| Highest and lowest node, idle | | 1.80, 0 V | 1.71, 0 V | 1.89, 0 V |
 
 Until the layout is drawn, DRC, LVS, extraction and the row stand in `signoff/pending`. signoff holds the row on the extracted netlist alone, so the schematic figures above come from `signoff sim signoff/rx_frontend.toml frontend --schematic`.
 
