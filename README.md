@@ -97,7 +97,7 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 | Transimpedance at 10 MHz | | 56.7 dBΩ | 58.1 dBΩ | 55.0 dBΩ |
 | Peaking | | 0.10 dB | 0.98 dB | 0.01 dB |
 | Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0001 % | 0.0002 % | 0.0001 % |
-| Largest voltage across two terminals of a device, idle, 50 and 10 m light | ≤ supply | 1.80 V | 1.71 V | 1.89 V |
+| Largest voltage across two terminals of a device, idle, 50 and 10 m light | | 1.80 V | 1.71 V | 1.89 V |
 | Highest and lowest node, idle | | 1.80, 0 V | 1.71, 0 V | 1.89, 0 V |
 
 Until the layout is drawn, DRC, LVS, extraction and the row stand in `signoff/pending`. signoff holds the row on the extracted netlist alone, so the schematic figures above come from `signoff sim signoff/rx_frontend.toml frontend --schematic`.
