@@ -47,6 +47,7 @@ test: venv
 signoff: venv rtl layout
 	signoff run signoff/rx_frontend.toml
 	signoff run signoff/citral.toml
+	signoff run signoff/rx_frontend.toml
 
 check: test signoff
 	@echo "== signoff/pending"
