@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
+.PHONY: all venv rtl layout extracted layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
 
 all: rtl
 
@@ -30,6 +30,11 @@ build/rtl/citral_logic.json: $(RTL)
 layout: venv
 	$(PYTHON) layout/rx_frontend.py
 
+# extract the front end and merge its parallel devices
+extracted: layout
+	signoff extract signoff/rx_frontend.toml rx_frontend
+	$(PYTHON) tools/merge_parallel.py build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
+
 # drawing recipes and the regions alone, through DRC and LVS
 layout_trial: venv
 	$(PYTHON) layout/rx_frontend.py --cell layout_trial
@@ -44,10 +49,11 @@ test: venv
 	$(PYTHON) -m pytest -q -n auto tests
 
 # sign-off
-signoff: venv rtl layout
-	signoff run signoff/rx_frontend.toml
-	signoff run signoff/citral.toml
-	signoff run signoff/rx_frontend.toml
+signoff: venv rtl extracted
+	status=0; \
+	signoff run signoff/rx_frontend.toml || status=1; \
+	signoff run signoff/citral.toml || status=1; \
+	exit $$status
 
 check: test signoff
 	@echo "== signoff/pending"
