@@ -387,9 +387,426 @@ def draw_tia():
 
 # input DAC region
 
+DAC_PITCH = 2.9       # unit cell, both directions
+DAC_COLUMNS, DAC_ROWS = 16, 18
+DAC_TRACKS = (0.0, 0.7, 1.4)     # drain tracks in a unit row, met3, 0.4 tall
+DAC_GATE_LINE = (2.1, 2.55)      # ib_dac line in a unit row, met3
+DAC_SLOTS = (0.93, 1.75)         # vertical met2 collectors in a unit column, 0.34 wide
+DAC_DIFF_Y = 0.91                # unit diffusion above the row's tap stripe
+
+# centre rows of the array, the lower two of four; the upper two are their point mirror
+DAC_CENTRE = {7: "4p44p4.1p.4p44p4", 8: ".r32r3.0r.3r23r."}
+DAC_SYMBOLS = {"0": "dm0", "1": "dm1", "2": "dm2", "3": "dm3", "4": "dm4",
+               "r": "ib_dac", "p": "pedg", ".": "vss"}
+
+
+def dac_unit_map():
+    """Drain net of every place of the inner array, indexed [row][column] from the lower left.
+
+    Every net sits symmetric about the array centre, place (r, c) mirrored at
+    (17 - r, 15 - c). Unary cell k takes row pairs j and 6 - j with j = (k - 1) mod 4,
+    so each cell has an outer and an inner pair, and cells k and k + 4 share their
+    pairs in alternate columns. The only odd pair is dm0 with a dummy as its mirror.
+    """
+    grid = [[None] * DAC_COLUMNS for _ in range(DAC_ROWS)]
+    for cell in range(1, 8):
+        pair = (cell - 1) % 4
+        for row in {pair, 6 - pair}:
+            for column in range(DAC_COLUMNS):
+                if cell == 4 or (column % 2 == 0) == (cell <= 4):
+                    grid[row][column] = f"du{cell}"
+                    grid[DAC_ROWS - 1 - row][DAC_COLUMNS - 1 - column] = f"du{cell}"
+    for row, pattern in DAC_CENTRE.items():
+        for column, symbol in enumerate(pattern):
+            grid[row][column] = DAC_SYMBOLS[symbol]
+            grid[DAC_ROWS - 1 - row][DAC_COLUMNS - 1 - column] = "vss" if symbol == "0" else DAC_SYMBOLS[symbol]
+    return grid
+
+
+def dac_row_nets(row):
+    """Drain nets of a unit row that need a track, in track order."""
+    nets = []
+    for net in row:
+        if net not in ("vss", "ib_dac") and net not in nets:
+            nets.append(net)
+    return sorted(nets)
+
+
+def dac_array(layout, x0, y0, collectors):
+    """Unit array with its dummy ring, tap stripes and guard ring.
+
+    collectors lists (net, column, slot) for each drain net and ib_dac; returns the ring and the collector boxes.
+    """
+    grid = dac_unit_map()
+    rows, columns = DAC_ROWS + 2, DAC_COLUMNS + 2
+    width = columns * DAC_PITCH - (DAC_PITCH - 2.58)
+    inner = Box(x0 - 0.5, y0, x0 + width + 0.5, y0 + rows * DAC_PITCH)
+    ring = guard_ring(layout, inner, "p")
+    inner_x0 = x0 + DAC_PITCH
+    inner_x1 = x0 + (columns - 1) * DAC_PITCH - (DAC_PITCH - 2.58)
+
+    # tap stripe and vss rail of every row
+    for row in range(rows):
+        y = y0 + row * DAC_PITCH
+        tap(layout, Box(inner.x0, y, inner.x1, y + 0.41), "p")
+        layout.rect("met1", Box(inner.x0, y - 0.05, inner.x1, y + 0.46))
+
+    # unit cells
+    for row in range(rows):
+        y = y0 + row * DAC_PITCH
+        nets = dac_row_nets(grid[row - 1]) if 0 < row < rows - 1 else []
+        layout.rect("nsdm", Box(x0 - 0.125, y + DAC_DIFF_Y - 0.125, x0 + width + 0.125, y + DAC_DIFF_Y + 1.185))
+        if nets:
+            for track in DAC_TRACKS[:len(nets)]:
+                layout.rect("met3", Box(inner_x0, y + track, inner_x1, y + track + 0.4))
+            layout.rect("met3", Box(inner_x0, y + DAC_GATE_LINE[0], inner_x1, y + DAC_GATE_LINE[1]))
+        for column in range(columns):
+            x = x0 + column * DAC_PITCH
+            inside = 0 < row < rows - 1 and 0 < column < columns - 1
+            net = grid[row - 1][column - 1] if inside else "vss"
+            w = 1.0 if net in ("ib_dac", "pedg") else 1.06
+            unit = mosfet(layout, x, y + DAC_DIFF_Y, w, 2.0)
+            source, drain = unit["strips"]
+            bar = unit["gates"][0]
+            layout.rect("met1", Box(source.x0, y + 0.3, source.x1, source.y1))
+            if net == "vss":
+                layout.rect("met1", Box(source.x0, source.y0, source.x1, bar.y1))
+                layout.rect("met1", Box(drain.x0, y + 0.3, drain.x1, drain.y1))
+                continue
+            layout.via(Box(x + 0.3, bar.y0, x + 0.75, bar.y1), "met1", "met3")
+            stub_x0, stub_x1 = drain.cx - 0.17, drain.cx + 0.17
+            if net == "ib_dac":
+                top = Box(stub_x0, y + DAC_GATE_LINE[0], stub_x1, y + DAC_GATE_LINE[1])
+            else:
+                track = y + DAC_TRACKS[nets.index(net)]
+                top = Box(stub_x0, track, stub_x1, track + 0.4)
+            landing = Box(drain.x0, drain.y0, drain.x1, drain.y0 + 0.4)
+            layout.via(landing, "met1", "met2")
+            layout.rect("met2", Box(stub_x0, min(top.y0, landing.y0), stub_x1, max(top.y1, landing.y1)))
+            layout.via(top, "met2", "met3")
+
+    # collectors
+    boxes = {}
+    for net, column, slot in collectors:
+        x = inner_x0 + column * DAC_PITCH + DAC_SLOTS[slot]
+        rows_used = [row for row in range(DAC_ROWS) if net in grid[row]]
+        if net == "ib_dac":
+            rows_used = list(range(DAC_ROWS))
+            box = Box(x, ring.y0 - 0.5, x + 0.34, y0 + (rows_used[-1] + 1) * DAC_PITCH + DAC_GATE_LINE[1])
+        else:
+            box = Box(x, y0 + (rows_used[0] + 1) * DAC_PITCH, x + 0.34, ring.y1 + 0.5)
+        layout.rect("met2", box)
+        for row in rows_used:
+            y = y0 + (row + 1) * DAC_PITCH
+            if net == "ib_dac":
+                level = DAC_GATE_LINE
+            else:
+                track = DAC_TRACKS[dac_row_nets(grid[row]).index(net)]
+                level = (track, track + 0.4)
+            layout.via(Box(x, y + level[0], x + 0.34, y + level[1]), "met2", "met3")
+        boxes.setdefault(net, []).append(box)
+    return ring, boxes
+
+
+# decoder gates: input nets by column, nfets and pfets as (drain, source, w) in column order
+DAC_GATES = {
+    "t1": (["n7", "n6", "n5"], [("t1", "t1a", 1.26), ("t1a", "t1b", 1.26), ("t1b", "vss", 1.26)],
+           [("t1", "vdd", 0.84), ("t1", "vdd", 0.84), ("t1", "vdd", 0.84)]),
+    "t2": (["n7", "n6"], [("t2", "t2a", 0.84), ("t2a", "vss", 0.84)],
+           [("t2", "vdd", 0.84), ("t2", "vdd", 0.84)]),
+    "t3": (["n7", "n6", "n5"], [("t3", "t3a", 0.84), ("t3a", "vss", 0.84), ("t3a", "vss", 0.84)],
+           [("t3", "vdd", 0.84), ("t3", "t3b", 1.68), ("t3b", "vdd", 1.68)]),
+    "t4": (["n7"], [("t4", "vss", 0.42)], [("t4", "vdd", 0.84)]),
+    "t5": (["n7", "n6", "n5"], [("t5", "vss", 0.42), ("t5", "t5a", 0.84), ("t5a", "vss", 0.84)],
+           [("t5", "t5b", 1.68), ("t5b", "vdd", 1.68), ("t5b", "vdd", 1.68)]),
+    "t6": (["n7", "n6"], [("t6", "vss", 0.42), ("t6", "vss", 0.42)],
+           [("t6", "t6a", 1.68), ("t6a", "vdd", 1.68)]),
+    "t7": (["n7", "n6", "n5"], [("t7", "vss", 0.42), ("t7", "vss", 0.42), ("t7", "vss", 0.42)],
+           [("t7", "t7a", 2.52), ("t7a", "t7b", 2.52), ("t7b", "vdd", 2.52)]),
+}
+DAC_COLUMN = 1.2      # decoder device column
+DAC_ROW = {"n_tracks": 0.8, "n_top": 4.2, "middle": 5.2, "p_bottom": 7.96, "p_tracks": 10.9,
+           "vdd": 13.1, "height": 13.8}
+
+
+def dac_inverter(name, source, output, wn, wp):
+    return name, ([source], [(output, "vss", wn)], [(output, "vdd", wp)])
+
+
+def dac_decoder_gates():
+    """Decoder gates left to right: thermometer gates, the top inputs, then input and driver pairs."""
+    gates = [(name, DAC_GATES[name]) for name in ("t1", "t2", "t3", "t4", "t5", "t6", "t7")]
+    gates += [dac_inverter(f"xi{bit}", f"b{bit}", f"n{bit}", 0.84, 1.68) for bit in (7, 6, 5)]
+    for bit in (4, 3, 2, 1, 0):
+        gates.append(dac_inverter(f"xi{bit}", f"b{bit}", f"n{bit}", 0.84, 1.68))
+        gates.append(dac_inverter(f"xo{bit}", f"n{bit}", f"s{bit}", 0.42, 0.84))
+    return gates
+
+
+def dac_decoder(layout, x0, y0):
+    """Decoder as one row of gates, nfets below and pfets in an n-well above.
+
+    Every strip reaches a per-gate met2 track (n below the nfets, p above the pfets),
+    each output joins its two tracks in met3, and gate inputs meet met2 buses between
+    the rows. Returns the met3 verticals of the outputs and inputs, and both rails.
+    """
+    row = DAC_ROW
+    pins = {}
+    buses = {"n7": 0, "n6": 1, "n5": 2}
+    bus_ends = {}
+    x = x0
+    for name, (inputs, nfets, pfets) in dac_decoder_gates():
+        n_nets = []
+        p_nets = []
+        for (drain, source, w) in nfets:
+            n_nets += [net for net in (source, drain) if net != "vss" and net not in n_nets]
+        for (drain, source, w) in pfets:
+            p_nets += [net for net in (source, drain) if net != "vdd" and net not in p_nets]
+        output = nfets[0][0]
+        n_spans = {}
+        p_spans = {}
+
+        # devices, strips down to the n tracks and up to the p tracks
+        for column, net in enumerate(inputs):
+            cx = x + column * DAC_COLUMN
+            drain, source, wn = nfets[column]
+            n = mosfet(layout, cx, y0 + row["n_top"] - wn, wn, 0.15, gates="top")
+            drain_p, source_p, wp = pfets[column]
+            p = mosfet(layout, cx, y0 + row["p_bottom"], wp, 0.15, kind="p", gates="bottom")
+            for strip, strip_net in zip(n["strips"], (source, drain)):
+                if strip_net == "vss":
+                    layout.rect("met1", Box(strip.x0, y0 + 0.3, strip.x1, strip.y1))
+                    continue
+                track = y0 + row["n_tracks"] + n_nets.index(strip_net) * 0.7
+                layout.rect("met1", Box(strip.x0, track, strip.x1, strip.y1))
+                layout.via(Box(strip.x0, track, strip.x1, track + 0.4), "met1", "met2")
+                n_spans.setdefault(strip_net, []).append(strip)
+            for strip, strip_net in zip(p["strips"], (source_p, drain_p)):
+                if strip_net == "vdd":
+                    layout.rect("met1", Box(strip.x0, strip.y0, strip.x1, y0 + row["vdd"] + 0.11))
+                    continue
+                track = y0 + row["p_tracks"] + p_nets.index(strip_net) * 0.7
+                layout.rect("met1", Box(strip.x0, strip.y0, strip.x1, track + 0.4))
+                layout.via(Box(strip.x0, track, strip.x1, track + 0.4), "met1", "met2")
+                p_spans.setdefault(strip_net, []).append(strip)
+
+            # gate column between the bars
+            bar_n, bar_p = n["gates"][0], p["gates"][0]
+            gate = layout.rect("met1", Box(bar_n.x0, bar_n.y0, bar_n.x1, bar_p.y1))
+            if net in buses:
+                level = y0 + row["middle"] + buses[net] * 0.7
+                layout.via(Box(gate.x0, level, gate.x1, level + 0.4), "met1", "met2")
+                bus_ends.setdefault(net, []).append(gate.x0)
+            elif net.startswith("b"):
+                layout.via(Box(bar_n.x0 - 0.05, bar_n.y0, bar_n.x1 + 0.05, bar_n.y1), "met1", "met3")
+                pins[net] = layout.rect("met3", Box(gate.cx - 0.2, y0 - 0.5, gate.cx + 0.2, bar_n.y1))
+            else:
+                level = y0 + row["middle"]
+                layout.via(Box(gate.x0, level, gate.x1, level + 0.4), "met1", "met2")
+                pins[net + "_in"] = Box(gate.x0, level, gate.x1, level + 0.4)
+
+        # output column joining the n and p tracks
+        ox = x + len(inputs) * DAC_COLUMN + 0.165
+        n_track = y0 + row["n_tracks"] + n_nets.index(output) * 0.7
+        p_track = y0 + row["p_tracks"] + p_nets.index(output) * 0.7
+        for spans, tracks, nets in ((n_spans, row["n_tracks"], n_nets), (p_spans, row["p_tracks"], p_nets)):
+            for net, strips in spans.items():
+                level = y0 + tracks + nets.index(net) * 0.7
+                right = ox + 0.4 if net == output else max(strip.x1 for strip in strips)
+                layout.rect("met2", Box(min(strip.x0 for strip in strips), level, right, level + 0.4))
+        layout.via(Box(ox, n_track, ox + 0.4, n_track + 0.4), "met2", "met3")
+        layout.via(Box(ox, p_track, ox + 0.4, p_track + 0.4), "met2", "met3")
+        if name.startswith("xi"):
+            vertical = layout.rect("met3", Box(ox, n_track, ox + 0.4, p_track + 0.4))
+            level = y0 + row["middle"] + buses.get(output, 0) * 0.7
+            layout.via(Box(ox, level, ox + 0.4, level + 0.4), "met2", "met3")
+            if output in buses:
+                bus_ends.setdefault(output, []).append(ox + 0.4)
+            else:
+                pins[output + "_out"] = Box(ox, level, ox + 0.4, level + 0.4)
+        else:
+            vertical = layout.rect("met3", Box(ox, y0 - 0.5, ox + 0.4, p_track + 0.4))
+        pins[output] = vertical
+        x = ox + 0.4 + 0.8
+
+    # buses and the links from each input inverter to its driver
+    for net, ends in bus_ends.items():
+        level = y0 + row["middle"] + buses[net] * 0.7
+        layout.rect("met2", Box(min(ends), level, max(ends), level + 0.4))
+    for bit in range(5):
+        start, end = pins.pop(f"n{bit}_out"), pins.pop(f"n{bit}_in")
+        layout.rect("met2", Box(start.x0, start.y0, end.x1, end.y1))
+
+    # rails, implants and well
+    rails = {}
+    x1 = x
+    layout.rect("nsdm", Box(x0 - 0.125, y0 + row["n_top"] - 1.385, x1 - 0.8, y0 + row["n_top"] + 0.125))
+    layout.rect("psdm", Box(x0 - 0.125, y0 + row["p_bottom"] - 0.125, x1 - 0.8, y0 + row["p_bottom"] + 2.645))
+    tap(layout, Box(x0 - 0.5, y0, x1, y0 + 0.41), "p")
+    rails["vss"] = layout.rect("met1", Box(x0 - 0.5, y0 - 0.05, x1, y0 + 0.46))
+    tap(layout, Box(x0 - 0.5, y0 + row["vdd"], x1, y0 + row["vdd"] + 0.41), "n")
+    rails["vdd"] = layout.rect("met1", Box(x0 - 0.5, y0 + row["vdd"] - 0.05, x1, y0 + row["vdd"] + 0.46))
+    layout.rect("nwell", Box(x0 - 0.8, y0 + row["p_bottom"] - 0.5, x1 + 0.3, y0 + row["height"]))
+    return pins, rails, x1
+
+
+def dac_pedestal(layout, x0, y0):
+    """Pedestal pfets in one n ring: xpedm, xpeds, xpedr and xpedd, gates on top.
+
+    Returns the connection points of pd, pedg, enb, vss and vdd.
+    """
+    q = y0 + 1.3
+    mirror = mosfet(layout, x0 + 1.2, q, 4.0, 1.0, fingers=16, kind="p")
+    series = mosfet(layout, mirror["diff"].x1 + 1.2, q, 4.0, 0.15, fingers=4, kind="p")
+    dummy = mosfet(layout, series["diff"].x1 + 1.2, q, 5.0, 0.15, kind="p")
+    diode = mosfet(layout, dummy["diff"].x1 + 1.2, q, 4.0, 1.0, fingers=5, kind="p")
+    well = Box(x0, y0, diode["diff"].x1 + 1.2, q + 5.0 + 0.56 + 1.0)
+    ring = guard_ring(layout, well, "n")
+    layout.rect("nwell", ring.grow(0.18))
+
+    # sources on vdd down to the ring
+    for strip in series["strips"][0::2] + dummy["strips"][:1]:
+        layout.rect("met1", Box(strip.x0, well.y0 - 0.1, strip.x1, strip.y1))
+
+    # pd, peds, pedds and pedg straps
+    low, high = (q + 0.3, q + 0.7), (q + 3.3, q + 3.7)
+    pd = strap(layout, mirror["strips"], "met2", *low, lambda index: index % 2 == 1)
+    peds = strap(layout, mirror["strips"] + series["strips"], "met2", *high, lambda index: index % 2 == 0)
+    pedds = strap(layout, dummy["strips"][1:] + diode["strips"], "met2", *low,
+                  lambda index: index == 0 or index % 2 == 1)
+    pedg = strap(layout, diode["strips"], "met2", *high, lambda index: index % 2 == 1)
+    points = {"pd": layout.rect("met2", Box(ring.x0 - 2.5, low[0], pd.x0, low[1]))}
+
+    # gate bars: pedg in met3 over the top, enb and vss in met2
+    top = ring.y1 + 0.6
+    for bar in (mirror["gates"][0], diode["gates"][0]):
+        pad = Box(bar.x1 - 0.6, bar.y0, bar.x1, bar.y1)
+        layout.via(pad, "met1", "met3")
+        layout.rect("met3", Box(pad.x0, pad.y0, pad.x1, top + 0.5))
+    layout.rect("met2", Box(diode["gates"][0].x1 - 0.6, pedg.y0, diode["gates"][0].x1, diode["gates"][0].y1))
+    points["pedg"] = layout.rect("met3", Box(mirror["gates"][0].x0, top, diode["gates"][0].x1, top + 0.5))
+    enb = series["gates"][0]
+    layout.via(Box(enb.x0, enb.y0, enb.x0 + 0.5, enb.y1), "met1", "met2")
+    layout.rect("met2", Box(enb.x0, enb.y0, enb.x0 + 0.5, top + 0.4))
+    points["enb"] = layout.rect("met2", Box(x0 - 6.0, top, enb.x0 + 0.5, top + 0.4))
+    vss = dummy["gates"][0]
+    layout.via(Box(vss.cx - 0.2, vss.y0, vss.cx + 0.2, vss.y1), "met1", "met2")
+    points["vss"] = layout.rect("met2", Box(vss.cx - 0.2, vss.y0, ring.x1 + 2.0, vss.y1))
+    points["ring"] = ring
+    points["peds"] = peds
+    points["pedds"] = pedds
+    return points
+
+
+DAC_SWITCHES = ["dm0", "dm1", "dm2", "dm3", "dm4", "du1", "du2", "du3", "du4", "du5", "du6", "du7"]
+DAC_SWITCH_WIDTH = {"dm0": 0.42, "dm1": 0.42, "dm2": 0.5, "dm3": 1.0, "dm4": 2.0}
+DAC_SWITCH_GATE = {f"dm{bit}": f"s{bit}" for bit in range(5)} | {f"du{cell}": f"t{cell}" for cell in range(1, 8)}
+
+
 def draw_dac():
     """Unit array, switches, decoder, pedestal and reference mirror (input_dac)."""
-    raise NotImplementedError("input_dac is not drawn yet")
+    layout = Layout("input_dac")
+    ports = {}
+    array_x, array_y = 5.0, 6.5
+    collectors = [(net, 4 + index, 0) for index, net in enumerate(DAC_SWITCHES)]
+    collectors += [("pedg", 3, 1), ("ib_dac", 0, 0), ("ib_dac", 15, 1)]
+    ring, boxes = dac_array(layout, array_x, array_y, collectors)
+    enb_x, en_x, pd_x = (0.5, 1.5), (2.3, 3.3), (3.5, 6.0)
+
+    # switches over their collectors, drains jogged onto the dsum bus
+    row_y = ring.y1 + 0.7
+    track_y = row_y + 5.0
+    gates = {}
+    for index, net in enumerate(DAC_SWITCHES):
+        collector = boxes[net][0]
+        x = collector.cx - 0.145
+        switch = mosfet(layout, x, row_y, DAC_SWITCH_WIDTH.get(net, 4.0), 0.15)
+        source, drain = switch["strips"]
+        layout.rect("met2", Box(collector.x0, collector.y1 - 0.1, collector.x1, source.y1))
+        layout.via(source, "met1", "met2")
+        layout.rect("met1", Box(drain.x0, row_y, x + 1.45, row_y + 0.4))
+        layout.via(Box(x + 1.05, row_y, x + 1.45, row_y + 0.4), "met1", "met3")
+        bar = switch["gates"][0]
+        level = track_y + index * 0.7
+        layout.rect("met1", Box(bar.x0, bar.y0, bar.x1, level + 0.4))
+        layout.via(Box(bar.x0, level, bar.x1, level + 0.4), "met1", "met2")
+        gates[DAC_SWITCH_GATE[net]] = (bar.x0, level)
+    dsum_x1 = x + 1.45
+
+    # enable switch, dsum on even strips and pd on odd strips
+    enable = mosfet(layout, 6.5, row_y, 5.0, 0.15, fingers=8)
+    dsum = strap(layout, enable["strips"], "met2", row_y + 0.1, row_y + 0.5, lambda index: index % 2 == 0)
+    layout.rect("met2", Box(dsum.x1, dsum.y0, dsum.x1 + 0.8, dsum.y1))
+    layout.via(Box(dsum.x1 + 0.4, dsum.y0, dsum.x1 + 0.8, dsum.y1), "met2", "met3")
+    layout.rect("met3", Box(dsum.x1 + 0.4, row_y, dsum_x1, row_y + 0.4))
+    pd = strap(layout, enable["strips"], "met2", row_y + 4.4, row_y + 4.8, lambda index: index % 2 == 1)
+    layout.rect("met2", Box(pd_x[0], pd.y0, pd.x0, pd.y1))
+    layout.via(Box(pd_x[0], pd.y0, pd_x[1], pd.y1), "met2", "met3")
+    bar = enable["gates"][0]
+    layout.via(Box(bar.x0, bar.y0, bar.x0 + 0.5, bar.y1), "met1", "met2")
+    layout.rect("met2", Box(en_x[0], bar.y0, bar.x0 + 0.5, bar.y1))
+    layout.rect("met2", Box(en_x[0], 0, en_x[1], bar.y1))
+
+    # decoder and pedestal side by side above the switch tracks
+    decoder_y = track_y + len(DAC_SWITCHES) * 0.7 + 0.6
+    pedestal = dac_pedestal(layout, 7.0, decoder_y + 0.4)
+    decoder_x = pedestal["ring"].x1 + 3.0
+    pins, rails, decoder_x1 = dac_decoder(layout, decoder_x, decoder_y)
+    width = decoder_x1 + 3.0
+    height = decoder_y + DAC_ROW["height"] + 0.2
+
+    # decoder outputs down to the switch tracks
+    for gate, (x, level) in gates.items():
+        pin = pins[gate]
+        layout.rect("met3", Box(pin.x0, level, pin.x1, pin.y1))
+        layout.via(Box(pin.x0, level, pin.x1, level + 0.4), "met2", "met3")
+        layout.rect("met2", Box(min(x, pin.x0), level, max(x + 0.3, pin.x1), level + 0.4))
+
+    # pedestal nets
+    pedg = boxes["pedg"][0]
+    layout.rect("met2", Box(pedg.x0, pedg.y1 - 0.1, pedg.x1, decoder_y - 0.6))
+    layout.via(Box(pedg.x0 - 0.03, decoder_y - 1.0, pedg.x1 + 0.03, decoder_y - 0.6), "met2", "met3")
+    layout.rect("met3", Box(pedg.x0 - 0.03, decoder_y - 1.0, pedg.x1 + 0.03, pedestal["pedg"].y1))
+    layout.via(Box(pd_x[0], pedestal["pd"].y0, pd_x[1], pedestal["pd"].y1), "met2", "met3")
+    layout.rect("met3", Box(pd_x[0], pd.y0, pd_x[1], height))
+    layout.rect("met2", Box(enb_x[0], 0, enb_x[1], pedestal["enb"].y1))
+    vss = pedestal["vss"]
+    layout.rect("met2", Box(vss.x1 - 0.5, decoder_y - 0.05, vss.x1, vss.y1))
+    layout.via(Box(vss.x1 - 0.5, decoder_y - 0.05, vss.x1, decoder_y + 0.46), "met1", "met2")
+    layout.rect("met1", Box(vss.x1 - 0.5, decoder_y - 0.05, rails["vss"].x0, decoder_y + 0.46))
+    well = pedestal["ring"]
+    layout.rect("met1", Box(well.x1 - 0.41, well.y1 - 0.41, well.x1, rails["vdd"].y1))
+    layout.rect("met1", Box(well.x1 - 0.41, rails["vdd"].y0, rails["vdd"].x0, rails["vdd"].y1))
+
+    # decoder inputs from the bottom edge
+    for bit in range(8):
+        pin = pins[f"b{bit}"]
+        layout.rect("met3", Box(pin.x0, 4.6, pin.x1, pin.y1))
+        layout.via(Box(pin.x0, 4.6, pin.x1, 5.0), "met2", "met3")
+        ports[f"dac{bit}"] = ("met2", layout.rect("met2", Box(pin.cx - 0.5, 0, pin.cx + 0.5, 5.0)))
+
+    # supplies: vss from the array ring, vdd up the right edge
+    layout.rect("met1", Box(ring.x1 - 0.41, ring.y1 - 0.41, ring.x1, decoder_y + 0.46))
+    layout.via(Box(ring.x0 + 8.0, ring.y0, ring.x1 - 8.0, ring.y0 + 0.41), "met1", "met3")
+    ports["vss"] = ("met3", layout.rect("met3", Box(0, 0, ring.x1 + 0.2, ring.y0 + 0.41)))
+    layout.rect("met3", Box(width - 2.5, 0, width - 0.5, rails["vdd"].y1))
+    layout.rect("met1", Box(rails["vdd"].x1, rails["vdd"].y0, width - 0.5, rails["vdd"].y1))
+    layout.via(Box(width - 2.5, rails["vdd"].y0, width - 0.5, rails["vdd"].y1), "met1", "met3")
+    ports["vdd"] = ("met3", layout.rect("met3", Box(ring.x1 + 1.2, 0, width, 4.0)))
+
+    # ib_dac collectors joined below the array
+    left, right = boxes["ib_dac"]
+    for box in (left, right):
+        layout.rect("met2", Box(box.x0, 4.4, box.x1, box.y0 + 0.1))
+    layout.rect("met2", Box(left.x0, 4.4, right.x1, 4.9))
+    middle = (left.cx + right.cx) / 2
+    ports["ib_dac"] = ("met2", layout.rect("met2", Box(middle - 0.5, 0, middle + 0.5, 4.9)))
+
+    # remaining ports
+    ports["en"] = ("met2", Box(en_x[0], 0, en_x[1], 1.0))
+    ports["enb"] = ("met2", Box(enb_x[0], 0, enb_x[1], 1.0))
+    ports["pd"] = ("met3", Box(pd_x[0], height - 1.0, pd_x[1], height))
+    return layout, ports
 
 
 # supply region
