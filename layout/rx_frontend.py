@@ -390,7 +390,6 @@ def draw_tia():
 DAC_PITCH = 2.9       # unit cell, both directions
 DAC_COLUMNS, DAC_ROWS = 16, 18
 DAC_TRACKS = (0.0, 0.7, 1.4)     # drain tracks in a unit row, met3, 0.4 tall
-DAC_GATE_LINE = (2.1, 2.55)      # ib_dac line in a unit row, met3
 DAC_SLOTS = (0.93, 1.75)         # vertical met2 collectors in a unit column, 0.34 wide
 DAC_DIFF_Y = 0.91                # unit diffusion above the row's tap stripe
 
@@ -445,45 +444,59 @@ def dac_array(layout, x0, y0, collectors):
     inner_x0 = x0 + DAC_PITCH
     inner_x1 = x0 + (columns - 1) * DAC_PITCH - (DAC_PITCH - 2.58)
 
-    # tap stripe and vss rail of every row
+    def net_at(row, column):
+        inside = 0 < row < rows - 1 and 0 < column < columns - 1
+        return grid[row - 1][column - 1] if inside else "vss"
+
+    # tap stripe, vss rail and implant of every row
     for row in range(rows):
         y = y0 + row * DAC_PITCH
         tap(layout, Box(inner.x0, y, inner.x1, y + 0.41), "p")
         layout.rect("met1", Box(inner.x0, y - 0.05, inner.x1, y + 0.46))
+        layout.rect("nsdm", Box(x0 - 0.125, y + DAC_DIFF_Y - 0.125, x0 + width + 0.125, y + DAC_DIFF_Y + 1.185))
 
     # unit cells
+    bars = {}
     for row in range(rows):
         y = y0 + row * DAC_PITCH
         nets = dac_row_nets(grid[row - 1]) if 0 < row < rows - 1 else []
-        layout.rect("nsdm", Box(x0 - 0.125, y + DAC_DIFF_Y - 0.125, x0 + width + 0.125, y + DAC_DIFF_Y + 1.185))
-        if nets:
-            for track in DAC_TRACKS[:len(nets)]:
-                layout.rect("met3", Box(inner_x0, y + track, inner_x1, y + track + 0.4))
-            layout.rect("met3", Box(inner_x0, y + DAC_GATE_LINE[0], inner_x1, y + DAC_GATE_LINE[1]))
+        for track in DAC_TRACKS[:len(nets)]:
+            layout.rect("met3", Box(inner_x0, y + track, inner_x1, y + track + 0.4))
         for column in range(columns):
             x = x0 + column * DAC_PITCH
-            inside = 0 < row < rows - 1 and 0 < column < columns - 1
-            net = grid[row - 1][column - 1] if inside else "vss"
+            net = net_at(row, column)
             w = 1.0 if net in ("ib_dac", "pedg") else 1.06
             unit = mosfet(layout, x, y + DAC_DIFF_Y, w, 2.0)
             source, drain = unit["strips"]
-            bar = unit["gates"][0]
+            bar = bars[row, column] = unit["gates"][0]
             layout.rect("met1", Box(source.x0, y + 0.3, source.x1, source.y1))
             if net == "vss":
                 layout.rect("met1", Box(source.x0, source.y0, source.x1, bar.y1))
                 layout.rect("met1", Box(drain.x0, y + 0.3, drain.x1, drain.y1))
                 continue
-            layout.via(Box(x + 0.3, bar.y0, x + 0.75, bar.y1), "met1", "met3")
-            stub_x0, stub_x1 = drain.cx - 0.17, drain.cx + 0.17
             if net == "ib_dac":
-                top = Box(stub_x0, y + DAC_GATE_LINE[0], stub_x1, y + DAC_GATE_LINE[1])
-            else:
-                track = y + DAC_TRACKS[nets.index(net)]
-                top = Box(stub_x0, track, stub_x1, track + 0.4)
+                layout.rect("met1", Box(drain.x0, drain.y1, drain.x1, bar.y1))
+                continue
+            stub_x0, stub_x1 = drain.cx - 0.17, drain.cx + 0.17
+            track = y + DAC_TRACKS[nets.index(net)]
+            top = Box(stub_x0, track, stub_x1, track + 0.4)
             landing = Box(drain.x0, drain.y0, drain.x1, drain.y0 + 0.4)
             layout.via(landing, "met1", "met2")
             layout.rect("met2", Box(stub_x0, min(top.y0, landing.y0), stub_x1, max(top.y1, landing.y1)))
             layout.via(top, "met2", "met3")
+
+        # ib_dac gate line in met1 between active neighbours, and in met3 over runs of dummies
+        active = [column for column in range(columns) if net_at(row, column) != "vss"]
+        for left, right in zip(active, active[1:]):
+            a, b = bars[row, left], bars[row, right]
+            level = Box(a.x1, y + 2.2, b.x0, y + 2.47)
+            if right == left + 1:
+                layout.rect("met1", level)
+                continue
+            for bar in (a, b):
+                layout.via(Box(bar.x1 - 0.45, bar.y0, bar.x1, bar.y1) if bar is a else
+                           Box(bar.x0, bar.y0, bar.x0 + 0.45, bar.y1), "met1", "met3")
+            layout.rect("met3", Box(a.x1 - 0.45, min(a.y0, b.y0), b.x0 + 0.45, max(a.y1, b.y1)))
 
     # collectors
     boxes = {}
@@ -492,18 +505,18 @@ def dac_array(layout, x0, y0, collectors):
         rows_used = [row for row in range(DAC_ROWS) if net in grid[row]]
         if net == "ib_dac":
             rows_used = list(range(DAC_ROWS))
-            box = Box(x, ring.y0 - 0.5, x + 0.34, y0 + (rows_used[-1] + 1) * DAC_PITCH + DAC_GATE_LINE[1])
+            box = Box(x, ring.y0 - 0.5, x + 0.34, bars[DAC_ROWS, column + 1].y1)
         else:
             box = Box(x, y0 + (rows_used[0] + 1) * DAC_PITCH, x + 0.34, ring.y1 + 0.5)
         layout.rect("met2", box)
         for row in rows_used:
             y = y0 + (row + 1) * DAC_PITCH
             if net == "ib_dac":
-                level = DAC_GATE_LINE
-            else:
-                track = DAC_TRACKS[dac_row_nets(grid[row]).index(net)]
-                level = (track, track + 0.4)
-            layout.via(Box(x, y + level[0], x + 0.34, y + level[1]), "met2", "met3")
+                bar = bars[row + 1, column + 1]
+                layout.via(Box(x, bar.y0, x + 0.34, bar.y1), "met1", "met2")
+                continue
+            track = DAC_TRACKS[dac_row_nets(grid[row]).index(net)]
+            layout.via(Box(x, y + track, x + 0.34, y + track + 0.4), "met2", "met3")
         boxes.setdefault(net, []).append(box)
     return ring, boxes
 
@@ -709,7 +722,7 @@ def draw_dac():
     ports = {}
     array_x, array_y = 5.0, 6.5
     collectors = [(net, 4 + index, 0) for index, net in enumerate(DAC_SWITCHES)]
-    collectors += [("pedg", 3, 1), ("ib_dac", 0, 0), ("ib_dac", 15, 1)]
+    collectors += [("pedg", 3, 1), ("ib_dac", 1, 0), ("ib_dac", 14, 1)]
     ring, boxes = dac_array(layout, array_x, array_y, collectors)
     enb_x, en_x, pd_x = (0.5, 1.5), (2.3, 3.3), (3.5, 6.0)
 
@@ -787,7 +800,7 @@ def draw_dac():
 
     # supplies: vss from the array ring, vdd up the right edge
     layout.rect("met1", Box(ring.x1 - 0.41, ring.y1 - 0.41, ring.x1, decoder_y + 0.46))
-    layout.via(Box(ring.x0 + 8.0, ring.y0, ring.x1 - 8.0, ring.y0 + 0.41), "met1", "met3")
+    layout.via(Box(boxes["ib_dac"][0].x1 + 0.4, ring.y0, boxes["ib_dac"][1].x0 - 0.4, ring.y0 + 0.41), "met1", "met3")
     ports["vss"] = ("met3", layout.rect("met3", Box(0, 0, ring.x1 + 0.2, ring.y0 + 0.41)))
     layout.rect("met3", Box(width - 2.5, 0, width - 0.5, rails["vdd"].y1))
     layout.rect("met1", Box(rails["vdd"].x1, rails["vdd"].y0, width - 0.5, rails["vdd"].y1))
