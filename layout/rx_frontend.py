@@ -769,10 +769,18 @@ def draw_dac():
     height = decoder_y + DAC_ROW["height"] + 0.2
 
     # decoder outputs down to the switch tracks
+    # The tracks to the three smallest switches hop to met3 beside the gate. Until met3 ties
+    # them to a drain, their met2 sidewall is up to 1000 times the gate area, and the kit allows 400.
     for gate, (x, level) in gates.items():
         pin = pins[gate]
         layout.rect("met3", Box(pin.x0, level, pin.x1, pin.y1))
         layout.via(Box(pin.x0, level, pin.x1, level + 0.4), "met2", "met3")
+        if gate in ("s0", "s1", "s2"):
+            layout.rect("met2", Box(x, level, x + 1.2, level + 0.4))
+            layout.via(Box(x + 0.8, level, x + 1.2, level + 0.4), "met2", "met3")
+            layout.rect("met3", Box(x + 0.8, level, x + 2.8, level + 0.4))
+            layout.via(Box(x + 2.4, level, x + 2.8, level + 0.4), "met2", "met3")
+            x += 2.4
         layout.rect("met2", Box(min(x, pin.x0), level, max(x + 0.3, pin.x1), level + 0.4))
 
     # pedestal nets
