@@ -393,7 +393,7 @@ DAC_TRACKS = (0.0, 0.7, 1.4)     # drain tracks in a unit row, met3, 0.4 tall
 DAC_SLOTS = (0.93, 1.75)         # vertical met2 collectors in a unit column, 0.34 wide
 DAC_DIFF_Y = 0.91                # unit diffusion above the row's tap stripe
 
-# centre rows of the array, the lower two of four; the upper two are their point mirror
+# centre rows 7 and 8 of the array, mirrored into rows 10 and 9
 DAC_CENTRE = {7: "4p44p4.1p.4p44p4", 8: ".r32r3.0r.3r23r."}
 DAC_SYMBOLS = {"0": "dm0", "1": "dm1", "2": "dm2", "3": "dm3", "4": "dm4",
                "r": "ib_dac", "p": "pedg", ".": "vss"}
@@ -448,14 +448,14 @@ def dac_array(layout, x0, y0, collectors):
         inside = 0 < row < rows - 1 and 0 < column < columns - 1
         return grid[row - 1][column - 1] if inside else "vss"
 
-    # tap stripe, vss rail and implant of every row
+    # lay a tap stripe, vss rail and implant under every row
     for row in range(rows):
         y = y0 + row * DAC_PITCH
         tap(layout, Box(inner.x0, y, inner.x1, y + 0.41), "p")
         layout.rect("met1", Box(inner.x0, y - 0.05, inner.x1, y + 0.46))
         layout.rect("nsdm", Box(x0 - 0.125, y + DAC_DIFF_Y - 0.125, x0 + width + 0.125, y + DAC_DIFF_Y + 1.185))
 
-    # unit cells
+    # draw the unit cells
     bars = {}
     for row in range(rows):
         y = y0 + row * DAC_PITCH
@@ -485,20 +485,19 @@ def dac_array(layout, x0, y0, collectors):
             layout.rect("met2", Box(stub_x0, min(top.y0, landing.y0), stub_x1, max(top.y1, landing.y1)))
             layout.via(top, "met2", "met3")
 
-        # ib_dac gate line in met1 between active neighbours, and in met3 over runs of dummies
+        # join the gates in met1, and in met3 over dummies
         active = [column for column in range(columns) if net_at(row, column) != "vss"]
         for left, right in zip(active, active[1:]):
-            a, b = bars[row, left], bars[row, right]
-            level = Box(a.x1, y + 2.2, b.x0, y + 2.47)
+            first, second = bars[row, left], bars[row, right]
             if right == left + 1:
-                layout.rect("met1", level)
+                layout.rect("met1", Box(first.x1, y + 2.2, second.x0, y + 2.47))
                 continue
-            for bar in (a, b):
-                layout.via(Box(bar.x1 - 0.45, bar.y0, bar.x1, bar.y1) if bar is a else
-                           Box(bar.x0, bar.y0, bar.x0 + 0.45, bar.y1), "met1", "met3")
-            layout.rect("met3", Box(a.x1 - 0.45, min(a.y0, b.y0), b.x0 + 0.45, max(a.y1, b.y1)))
+            layout.via(Box(first.x1 - 0.45, first.y0, first.x1, first.y1), "met1", "met3")
+            layout.via(Box(second.x0, second.y0, second.x0 + 0.45, second.y1), "met1", "met3")
+            layout.rect("met3", Box(first.x1 - 0.45, min(first.y0, second.y0),
+                                    second.x0 + 0.45, max(first.y1, second.y1)))
 
-    # collectors
+    # run the collectors to every row of their net
     boxes = {}
     for net, column, slot in collectors:
         x = inner_x0 + column * DAC_PITCH + DAC_SLOTS[slot]
@@ -542,8 +541,8 @@ DAC_ROW = {"n_tracks": 0.8, "n_top": 4.2, "middle": 5.2, "p_bottom": 7.96, "p_tr
            "vdd": 13.1, "height": 13.8}
 
 
-def dac_inverter(name, source, output, wn, wp):
-    return name, ([source], [(output, "vss", wn)], [(output, "vdd", wp)])
+def dac_inverter(name, input_net, output, wn, wp):
+    return name, ([input_net], [(output, "vss", wn)], [(output, "vdd", wp)])
 
 
 def dac_decoder_gates():
@@ -579,14 +578,14 @@ def dac_decoder(layout, x0, y0):
         n_spans = {}
         p_spans = {}
 
-        # devices, strips down to the n tracks and up to the p tracks
+        # place the devices and take their strips to the tracks
         for column, net in enumerate(inputs):
-            cx = x + column * DAC_COLUMN
+            column_x = x + column * DAC_COLUMN
             drain, source, wn = nfets[column]
-            n = mosfet(layout, cx, y0 + row["n_top"] - wn, wn, 0.15, gates="top")
+            nfet = mosfet(layout, column_x, y0 + row["n_top"] - wn, wn, 0.15, gates="top")
             drain_p, source_p, wp = pfets[column]
-            p = mosfet(layout, cx, y0 + row["p_bottom"], wp, 0.15, kind="p", gates="bottom")
-            for strip, strip_net in zip(n["strips"], (source, drain)):
+            pfet = mosfet(layout, column_x, y0 + row["p_bottom"], wp, 0.15, kind="p", gates="bottom")
+            for strip, strip_net in zip(nfet["strips"], (source, drain)):
                 if strip_net == "vss":
                     layout.rect("met1", Box(strip.x0, y0 + 0.3, strip.x1, strip.y1))
                     continue
@@ -594,7 +593,7 @@ def dac_decoder(layout, x0, y0):
                 layout.rect("met1", Box(strip.x0, track, strip.x1, strip.y1))
                 layout.via(Box(strip.x0, track, strip.x1, track + 0.4), "met1", "met2")
                 n_spans.setdefault(strip_net, []).append(strip)
-            for strip, strip_net in zip(p["strips"], (source_p, drain_p)):
+            for strip, strip_net in zip(pfet["strips"], (source_p, drain_p)):
                 if strip_net == "vdd":
                     layout.rect("met1", Box(strip.x0, strip.y0, strip.x1, y0 + row["vdd"] + 0.11))
                     continue
@@ -603,8 +602,8 @@ def dac_decoder(layout, x0, y0):
                 layout.via(Box(strip.x0, track, strip.x1, track + 0.4), "met1", "met2")
                 p_spans.setdefault(strip_net, []).append(strip)
 
-            # gate column between the bars
-            bar_n, bar_p = n["gates"][0], p["gates"][0]
+            # tie the bars to the input
+            bar_n, bar_p = nfet["gates"][0], pfet["gates"][0]
             gate = layout.rect("met1", Box(bar_n.x0, bar_n.y0, bar_n.x1, bar_p.y1))
             if net in buses:
                 level = y0 + row["middle"] + buses[net] * 0.7
@@ -618,7 +617,7 @@ def dac_decoder(layout, x0, y0):
                 layout.via(Box(gate.x0, level, gate.x1, level + 0.4), "met1", "met2")
                 pins[net + "_in"] = Box(gate.x0, level, gate.x1, level + 0.4)
 
-        # output column joining the n and p tracks
+        # join the output's n and p tracks
         ox = x + len(inputs) * DAC_COLUMN + 0.165
         n_track = y0 + row["n_tracks"] + n_nets.index(output) * 0.7
         p_track = y0 + row["p_tracks"] + p_nets.index(output) * 0.7
@@ -642,7 +641,7 @@ def dac_decoder(layout, x0, y0):
         pins[output] = vertical
         x = ox + 0.4 + 0.8
 
-    # buses and the links from each input inverter to its driver
+    # draw the buses and the links from input inverters to drivers
     for net, ends in bus_ends.items():
         level = y0 + row["middle"] + buses[net] * 0.7
         layout.rect("met2", Box(min(ends), level, max(ends), level + 0.4))
@@ -650,7 +649,7 @@ def dac_decoder(layout, x0, y0):
         start, end = pins.pop(f"n{bit}_out"), pins.pop(f"n{bit}_in")
         layout.rect("met2", Box(start.x0, start.y0, end.x1, end.y1))
 
-    # rails, implants and well
+    # add rails, implants and well
     rails = {}
     x1 = x
     layout.rect("nsdm", Box(x0 - 0.125, y0 + row["n_top"] - 1.385, x1 - 0.8, y0 + row["n_top"] + 0.125))
@@ -677,11 +676,11 @@ def dac_pedestal(layout, x0, y0):
     ring = guard_ring(layout, well, "n")
     layout.rect("nwell", ring.grow(0.18))
 
-    # sources on vdd down to the ring
+    # tie the vdd sources to the ring
     for strip in series["strips"][0::2] + dummy["strips"][:1]:
         layout.rect("met1", Box(strip.x0, well.y0 - 0.1, strip.x1, strip.y1))
 
-    # pd, peds, pedds and pedg straps
+    # strap pd, peds, pedds and pedg
     low, high = (q + 0.3, q + 0.7), (q + 3.3, q + 3.7)
     pd = strap(layout, mirror["strips"], "met2", *low, lambda index: index % 2 == 1)
     peds = strap(layout, mirror["strips"] + series["strips"], "met2", *high, lambda index: index % 2 == 0)
@@ -690,7 +689,7 @@ def dac_pedestal(layout, x0, y0):
     pedg = strap(layout, diode["strips"], "met2", *high, lambda index: index % 2 == 1)
     points = {"pd": layout.rect("met2", Box(ring.x0 - 2.5, low[0], pd.x0, low[1]))}
 
-    # gate bars: pedg in met3 over the top, enb and vss in met2
+    # take pedg over the top in met3, enb and vss in met2
     top = ring.y1 + 0.6
     for bar in (mirror["gates"][0], diode["gates"][0]):
         pad = Box(bar.x1 - 0.6, bar.y0, bar.x1, bar.y1)
@@ -726,7 +725,7 @@ def draw_dac():
     ring, boxes = dac_array(layout, array_x, array_y, collectors)
     enb_x, en_x, pd_x = (0.5, 1.5), (2.3, 3.3), (3.5, 6.0)
 
-    # switches over their collectors, drains jogged onto the dsum bus
+    # place the switches over their collectors
     row_y = ring.y1 + 0.7
     track_y = row_y + 5.0
     gates = {}
@@ -746,7 +745,7 @@ def draw_dac():
         gates[DAC_SWITCH_GATE[net]] = (bar.x0, level)
     dsum_x1 = x + 1.45
 
-    # enable switch, dsum on even strips and pd on odd strips
+    # place the enable switch
     enable = mosfet(layout, 6.5, row_y, 5.0, 0.15, fingers=8)
     dsum = strap(layout, enable["strips"], "met2", row_y + 0.1, row_y + 0.5, lambda index: index % 2 == 0)
     layout.rect("met2", Box(dsum.x1, dsum.y0, dsum.x1 + 0.8, dsum.y1))
@@ -760,7 +759,7 @@ def draw_dac():
     layout.rect("met2", Box(en_x[0], bar.y0, bar.x0 + 0.5, bar.y1))
     layout.rect("met2", Box(en_x[0], 0, en_x[1], bar.y1))
 
-    # decoder and pedestal side by side above the switch tracks
+    # place the pedestal and decoder above the switch tracks
     decoder_y = track_y + len(DAC_SWITCHES) * 0.7 + 0.6
     pedestal = dac_pedestal(layout, 7.0, decoder_y + 0.4)
     decoder_x = pedestal["ring"].x1 + 3.0
@@ -768,7 +767,7 @@ def draw_dac():
     width = decoder_x1 + 3.0
     height = decoder_y + DAC_ROW["height"] + 0.2
 
-    # decoder outputs down to the switch tracks
+    # bring the decoder outputs down to the switch tracks
     # The tracks to the three smallest switches hop to met3 beside the gate. Until met3 ties
     # them to a drain, their met2 sidewall is up to 1000 times the gate area, and the kit allows 400.
     for gate, (x, level) in gates.items():
@@ -783,7 +782,7 @@ def draw_dac():
             x += 2.4
         layout.rect("met2", Box(min(x, pin.x0), level, max(x + 0.3, pin.x1), level + 0.4))
 
-    # pedestal nets
+    # wire the pedestal
     pedg = boxes["pedg"][0]
     layout.rect("met2", Box(pedg.x0, pedg.y1 - 0.1, pedg.x1, decoder_y - 0.6))
     layout.via(Box(pedg.x0 - 0.03, decoder_y - 1.0, pedg.x1 + 0.03, decoder_y - 0.6), "met2", "met3")
@@ -799,14 +798,14 @@ def draw_dac():
     layout.rect("met1", Box(well.x1 - 0.41, well.y1 - 0.41, well.x1, rails["vdd"].y1))
     layout.rect("met1", Box(well.x1 - 0.41, rails["vdd"].y0, rails["vdd"].x0, rails["vdd"].y1))
 
-    # decoder inputs from the bottom edge
+    # bring the decoder inputs up from the bottom edge
     for bit in range(8):
         pin = pins[f"b{bit}"]
         layout.rect("met3", Box(pin.x0, 4.6, pin.x1, pin.y1))
         layout.via(Box(pin.x0, 4.6, pin.x1, 5.0), "met2", "met3")
         ports[f"dac{bit}"] = ("met2", layout.rect("met2", Box(pin.cx - 0.5, 0, pin.cx + 0.5, 5.0)))
 
-    # supplies: vss from the array ring, vdd up the right edge
+    # strap vss under the array and run vdd up the right edge
     layout.rect("met1", Box(ring.x1 - 0.41, ring.y1 - 0.41, ring.x1, decoder_y + 0.46))
     layout.via(Box(boxes["ib_dac"][0].x1 + 0.4, ring.y0, boxes["ib_dac"][1].x0 - 0.4, ring.y0 + 0.41), "met1", "met3")
     ports["vss"] = ("met3", layout.rect("met3", Box(0, 0, ring.x1 + 0.2, ring.y0 + 0.41)))
@@ -815,7 +814,7 @@ def draw_dac():
     layout.via(Box(width - 2.5, rails["vdd"].y0, width - 0.5, rails["vdd"].y1), "met1", "met3")
     ports["vdd"] = ("met3", layout.rect("met3", Box(ring.x1 + 1.2, 0, width, 4.0)))
 
-    # ib_dac collectors joined below the array
+    # join the ib_dac collectors below the array
     left, right = boxes["ib_dac"]
     for box in (left, right):
         layout.rect("met2", Box(box.x0, 4.4, box.x1, box.y0 + 0.1))
@@ -823,7 +822,7 @@ def draw_dac():
     middle = (left.cx + right.cx) / 2
     ports["ib_dac"] = ("met2", layout.rect("met2", Box(middle - 0.5, 0, middle + 0.5, 4.9)))
 
-    # remaining ports
+    # add the remaining ports
     ports["en"] = ("met2", Box(en_x[0], 0, en_x[1], 1.0))
     ports["enb"] = ("met2", Box(enb_x[0], 0, enb_x[1], 1.0))
     ports["pd"] = ("met3", Box(pd_x[0], height - 1.0, pd_x[1], height))
