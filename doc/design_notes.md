@@ -167,6 +167,10 @@ The offset took about 16 µA of reach at ss, where the top code is shortest, and
 
 **Charge at a code step.** While a cell is off, its units pull its drain to ground. When its switch closes, the drain charges to `dsum` from `pd`, so the current through `xdacen` peaks at 460 to 860 µA for about 0.1 ns on each step and carries 50 to 83 fC above the new level within the first nanosecond (`dac` bench, tt, ss and ff at −20 and 85 °C, schematic). The same step kicks `ib_dac` by about 12 mV through the units' gate-drain capacitance, and it recovers within about 20 ns, well inside the six words that the calibration lets each probe settle. Nothing was changed for it.
 
+**Unit implants too close in the drawn DAC.** Each unit of the first drawn array carried its own nsdm, 0.07 µm from its neighbour's, and KLayout reported 350 nsdm spacings under 0.38 µm in `input_dac`. The decoder's pfets, 1.2 µm apart, did the same with psdm. Every unit row and every decoder device row now carries one continuous implant stripe, and `input_dac` passes DRC in KLayout and Magic.
+
+**ib_dac coupled to the unary drains in the drawn DAC.** The first drawing joined the unit gates of every row with a met3 line beside the met3 drain tracks. Its extraction gave 20 to 26 fF from `ib_dac` to each unary cell's drain and 513 fF of wiring on `ib_dac` (`signoff extract` of `input_dac` alone, capacitance only). That adds to the units' own gate-drain overlap through which a code step kicks `ib_dac` (see Charge at a code step). The gates are now joined in met1 beside their contact bars, with met3 only over dummy units, and the extraction gives 9 to 13 fF to each unary drain and 402 fF on `ib_dac`, against 580 µm² of unit gate area on that node. The `dac` bench was not run on the extracted region.
+
 ## CTLE
 
 **Tail in triode at ss.** With a 100 µm input pair and a 150 µm tail, the sources sat at 0.16 V at ss and the tail's resistance shunted the degeneration, so the DC gain rose from 0.75 at tt to 1.22 at ss. The input pair was widened to gm/ID 18 and the tail and enable switch were widened, which leaves the tail 0.18 V of drain against 0.11 V of saturation at ss.
