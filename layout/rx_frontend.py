@@ -809,6 +809,15 @@ def draw_dac():
     layout.rect("met1", Box(ring.x1 - 0.41, ring.y1 - 0.41, ring.x1, decoder_y + 0.46))
     layout.via(Box(boxes["ib_dac"][0].x1 + 0.4, ring.y0, boxes["ib_dac"][1].x0 - 0.4, ring.y0 + 0.41), "met1", "met3")
     ports["vss"] = ("met3", layout.rect("met3", Box(0, 0, ring.x1 + 0.2, ring.y0 + 0.41)))
+
+    # back the ring's sides with met3
+    # On the 0.41 um met1 ring alone, the top code's 0.5 mA would lift the top rows' sources
+    # by about 2 mV against the bottom rows', a 3 % gradient in the unit current.
+    layout.rect("met1", Box(en_x[1] + 0.3, ring.y0, ring.x0, ring.y1))
+    layout.via(Box(en_x[1] + 0.3, ring.y0, ring.x0 + 0.41, ring.y1), "met1", "met3")
+    layout.rect("met3", Box(0, ring.y0, ring.x0 + 0.41, ring.y1))
+    layout.via(Box(ring.x1 - 0.41, ring.y0, ring.x1 + 0.6, ring.y1), "met1", "met3")
+    layout.rect("met3", Box(ring.x1 - 0.41, ring.y0, ring.x1 + 2.2, ring.y1))
     layout.rect("met3", Box(width - 2.5, 0, width - 0.5, rails["vdd"].y1))
     layout.rect("met1", Box(rails["vdd"].x1, rails["vdd"].y0, width - 0.5, rails["vdd"].y1))
     layout.via(Box(width - 2.5, rails["vdd"].y0, width - 0.5, rails["vdd"].y1), "met1", "met3")
