@@ -536,7 +536,7 @@ DAC_GATES = {
     "t7": (["n7", "n6", "n5"], [("t7", "vss", 0.42), ("t7", "vss", 0.42), ("t7", "vss", 0.42)],
            [("t7", "t7a", 2.52), ("t7a", "t7b", 2.52), ("t7b", "vdd", 2.52)]),
 }
-DAC_COLUMN = 1.2      # decoder device column
+DAC_COLUMN = 1.0      # decoder device column
 DAC_ROW = {"n_tracks": 0.8, "n_top": 4.2, "middle": 5.2, "p_bottom": 7.96, "p_tracks": 10.9,
            "vdd": 13.1, "height": 13.8}
 
@@ -639,7 +639,7 @@ def dac_decoder(layout, x0, y0):
         else:
             vertical = layout.rect("met3", Box(ox, y0 - 0.5, ox + 0.4, p_track + 0.4))
         pins[output] = vertical
-        x = ox + 0.4 + 0.8
+        x = ox + 0.4 + 0.5
 
     # draw the buses and the links from input inverters to drivers
     for net, ends in bus_ends.items():
