@@ -662,17 +662,18 @@ def dac_decoder(layout, x0, y0):
     return pins, rails, x1
 
 
-def dac_pedestal(layout, x0, y0):
-    """Pedestal pfets in one n ring: xpedm, xpeds, xpedr and xpedd, gates on top.
+def dac_pedestal(layout, x0, y0, pedg_x):
+    """Pedestal pfets in one n ring: xpeds, xpedr and xpedd in the lower row, xpedm above them.
 
-    Returns the connection points of pd, pedg, enb, vss and vdd.
+    Returns the connection points of pd, pedg (reaching pedg_x), enb and vss, and the ring.
     """
-    q = y0 + 1.3
-    mirror = mosfet(layout, x0 + 1.2, q, 4.0, 1.0, fingers=16, kind="p")
-    series = mosfet(layout, mirror["diff"].x1 + 1.2, q, 4.0, 0.15, fingers=4, kind="p")
-    dummy = mosfet(layout, series["diff"].x1 + 1.2, q, 5.0, 0.15, kind="p")
-    diode = mosfet(layout, dummy["diff"].x1 + 1.2, q, 4.0, 1.0, fingers=5, kind="p")
-    well = Box(x0, y0, diode["diff"].x1 + 1.2, q + 5.0 + 0.56 + 1.0)
+    low_row = y0 + 1.3
+    series = mosfet(layout, x0 + 1.2, low_row, 4.0, 0.15, fingers=4, kind="p")
+    dummy = mosfet(layout, series["diff"].x1 + 1.2, low_row, 5.0, 0.15, kind="p")
+    diode = mosfet(layout, dummy["diff"].x1 + 1.2, low_row, 4.0, 1.0, fingers=5, kind="p")
+    high_row = low_row + 6.3
+    mirror = mosfet(layout, x0 + 1.2, high_row, 4.0, 1.0, fingers=16, kind="p")
+    well = Box(x0, y0, mirror["diff"].x1 + 1.2, high_row + 4.0 + 0.56 + 0.8)
     ring = guard_ring(layout, well, "n")
     layout.rect("nwell", ring.grow(0.18))
 
@@ -681,32 +682,35 @@ def dac_pedestal(layout, x0, y0):
         layout.rect("met1", Box(strip.x0, well.y0 - 0.1, strip.x1, strip.y1))
 
     # strap pd, peds, pedds and pedg
-    low, high = (q + 0.3, q + 0.7), (q + 3.3, q + 3.7)
-    pd = strap(layout, mirror["strips"], "met2", *low, lambda index: index % 2 == 1)
-    peds = strap(layout, mirror["strips"] + series["strips"], "met2", *high, lambda index: index % 2 == 0)
-    pedds = strap(layout, dummy["strips"][1:] + diode["strips"], "met2", *low,
-                  lambda index: index == 0 or index % 2 == 1)
-    pedg = strap(layout, diode["strips"], "met2", *high, lambda index: index % 2 == 1)
-    points = {"pd": layout.rect("met2", Box(ring.x0 - 2.5, low[0], pd.x0, low[1]))}
+    points = {"ring": ring}
+    pd = strap(layout, mirror["strips"], "met2", high_row + 0.3, high_row + 0.7, lambda index: index % 2 == 1)
+    points["pd"] = layout.rect("met2", Box(ring.x0 - 2.5, pd.y0, pd.x0, pd.y1))
+    upper = strap(layout, mirror["strips"], "met2", high_row + 3.3, high_row + 3.7, lambda index: index % 2 == 0)
+    lower = strap(layout, series["strips"], "met2", low_row + 3.3, low_row + 3.7, lambda index: index % 2 == 1)
+    layout.via(Box(lower.x1 - 0.4, lower.y0, lower.x1, lower.y1), "met2", "met3")
+    layout.via(Box(lower.x1 - 0.4, upper.y0, lower.x1, upper.y1), "met2", "met3")
+    layout.rect("met3", Box(lower.x1 - 0.4, lower.y0, lower.x1, upper.y1))
+    strap(layout, dummy["strips"][1:] + diode["strips"], "met2", low_row + 0.3, low_row + 0.7,
+          lambda index: index == 0 or index % 2 == 1)
+    pedg = strap(layout, diode["strips"], "met2", low_row + 3.3, low_row + 3.7, lambda index: index % 2 == 1)
 
-    # take pedg over the top in met3, enb and vss in met2
-    top = ring.y1 + 0.6
-    for bar in (mirror["gates"][0], diode["gates"][0]):
-        pad = Box(bar.x1 - 0.6, bar.y0, bar.x1, bar.y1)
-        layout.via(pad, "met1", "met3")
-        layout.rect("met3", Box(pad.x0, pad.y0, pad.x1, top + 0.5))
-    layout.rect("met2", Box(diode["gates"][0].x1 - 0.6, pedg.y0, diode["gates"][0].x1, diode["gates"][0].y1))
-    points["pedg"] = layout.rect("met3", Box(mirror["gates"][0].x0, top, diode["gates"][0].x1, top + 0.5))
+    # join the pedg bars in met3 and reach over to the collector
+    bar = diode["gates"][0]
+    pad = Box(bar.x1 - 0.6, bar.y0, bar.x1, bar.y1)
+    layout.via(pad, "met1", "met3")
+    layout.rect("met2", Box(pad.x0, pedg.y0, pad.x1, pad.y1))
+    top = mirror["gates"][0]
+    layout.via(Box(pad.x0, top.y0, pad.x1, top.y1), "met1", "met3")
+    layout.rect("met3", Box(pad.x0, pad.y0, pad.x1, top.y1))
+    points["pedg"] = layout.rect("met3", Box(min(pedg_x, pad.x0), pad.y0, max(pedg_x, pad.x1), pad.y1))
+
+    # take enb out to the left and vss out to the right in met2
     enb = series["gates"][0]
     layout.via(Box(enb.x0, enb.y0, enb.x0 + 0.5, enb.y1), "met1", "met2")
-    layout.rect("met2", Box(enb.x0, enb.y0, enb.x0 + 0.5, top + 0.4))
-    points["enb"] = layout.rect("met2", Box(x0 - 6.0, top, enb.x0 + 0.5, top + 0.4))
+    points["enb"] = layout.rect("met2", Box(x0 - 6.0, enb.y0, enb.x0 + 0.5, enb.y1))
     vss = dummy["gates"][0]
     layout.via(Box(vss.cx - 0.2, vss.y0, vss.cx + 0.2, vss.y1), "met1", "met2")
     points["vss"] = layout.rect("met2", Box(vss.cx - 0.2, vss.y0, ring.x1 + 2.0, vss.y1))
-    points["ring"] = ring
-    points["peds"] = peds
-    points["pedds"] = pedds
     return points
 
 
@@ -761,8 +765,9 @@ def draw_dac():
 
     # place the pedestal and decoder above the switch tracks
     decoder_y = track_y + len(DAC_SWITCHES) * 0.7 + 0.6
-    pedestal = dac_pedestal(layout, 7.0, decoder_y + 0.4)
-    decoder_x = pedestal["ring"].x1 + 3.0
+    pedestal = dac_pedestal(layout, 7.0, decoder_y - 0.2, boxes["pedg"][0].cx)
+    # keep the decoder's input lines clear of the array's met3 strap below
+    decoder_x = pedestal["ring"].x1 + 5.1
     pins, rails, decoder_x1 = dac_decoder(layout, decoder_x, decoder_y)
     width = decoder_x1 + 3.0
     height = decoder_y + DAC_ROW["height"] + 0.2
