@@ -810,7 +810,7 @@ def draw_dac():
         layout.via(Box(pin.x0, 4.6, pin.x1, 5.0), "met2", "met3")
         ports[f"dac{bit}"] = ("met2", layout.rect("met2", Box(pin.cx - 0.5, 0, pin.cx + 0.5, 5.0)))
 
-    # strap vss under the array and run vdd up the right edge
+    # strap vss under the array and tie the decoder's rail to the ring
     layout.rect("met1", Box(ring.x1 - 0.41, ring.y1 - 0.41, ring.x1, decoder_y + 0.46))
     layout.via(Box(boxes["ib_dac"][0].x1 + 0.4, ring.y0, boxes["ib_dac"][1].x0 - 0.4, ring.y0 + 0.41), "met1", "met3")
     ports["vss"] = ("met3", layout.rect("met3", Box(0, 0, ring.x1 + 0.2, ring.y0 + 0.41)))
@@ -823,10 +823,12 @@ def draw_dac():
     layout.rect("met3", Box(0, ring.y0, ring.x0 + 0.41, ring.y1))
     layout.via(Box(ring.x1 - 0.41, ring.y0, ring.x1 + 0.6, ring.y1), "met1", "met3")
     layout.rect("met3", Box(ring.x1 - 0.41, ring.y0, ring.x1 + 2.2, ring.y1))
+
+    # strap vdd beside vss and run it up the right edge
+    ports["vdd"] = ("met3", layout.rect("met3", Box(ring.x1 + 1.2, 0, width, 4.0)))
     layout.rect("met3", Box(width - 2.5, 0, width - 0.5, rails["vdd"].y1))
     layout.rect("met1", Box(rails["vdd"].x1, rails["vdd"].y0, width - 0.5, rails["vdd"].y1))
     layout.via(Box(width - 2.5, rails["vdd"].y0, width - 0.5, rails["vdd"].y1), "met1", "met3")
-    ports["vdd"] = ("met3", layout.rect("met3", Box(ring.x1 + 1.2, 0, width, 4.0)))
 
     # join the ib_dac collectors below the array
     left, right = boxes["ib_dac"]
