@@ -663,33 +663,30 @@ def dac_decoder(layout, x0, y0):
 
 
 def dac_pedestal(layout, x0, y0, pedg_x):
-    """Pedestal pfets in one n ring: xpeds, xpedr and xpedd in the lower row, xpedm above them.
+    """Pedestal pfets in one n ring: xpeds standing at the left, xpedr and xpedd below xpedm.
 
     Returns the connection points of pd, pedg (reaching pedg_x), enb and vss, and the ring.
     """
     low_row = y0 + 1.3
-    series = mosfet(layout, x0 + 1.2, low_row, 4.0, 0.15, fingers=4, kind="p")
+    series = mosfet(layout, x0 + 1.2, low_row, 16.0, 0.15, kind="p")
     dummy = mosfet(layout, series["diff"].x1 + 1.2, low_row, 5.0, 0.15, kind="p")
     diode = mosfet(layout, dummy["diff"].x1 + 1.2, low_row, 4.0, 1.0, fingers=5, kind="p")
     high_row = low_row + 6.3
-    mirror = mosfet(layout, x0 + 1.2, high_row, 4.0, 1.0, fingers=16, kind="p")
-    well = Box(x0, y0, mirror["diff"].x1 + 1.2, high_row + 4.0 + 0.56 + 0.8)
+    mirror = mosfet(layout, series["diff"].x1 + 1.2, high_row, 4.0, 1.0, fingers=16, kind="p")
+    well = Box(x0, y0, mirror["diff"].x1 + 1.2, series["gates"][0].y1 + 0.8)
     ring = guard_ring(layout, well, "n")
     layout.rect("nwell", ring.grow(0.18))
 
     # tie the vdd sources to the ring
-    for strip in series["strips"][0::2] + dummy["strips"][:1]:
+    for strip in series["strips"][:1] + dummy["strips"][:1]:
         layout.rect("met1", Box(strip.x0, well.y0 - 0.1, strip.x1, strip.y1))
 
     # strap pd, peds, pedds and pedg
     points = {"ring": ring}
     pd = strap(layout, mirror["strips"], "met2", high_row + 0.3, high_row + 0.7, lambda index: index % 2 == 1)
     points["pd"] = layout.rect("met2", Box(ring.x0 - 2.5, pd.y0, pd.x0, pd.y1))
-    upper = strap(layout, mirror["strips"], "met2", high_row + 3.3, high_row + 3.7, lambda index: index % 2 == 0)
-    lower = strap(layout, series["strips"], "met2", low_row + 3.3, low_row + 3.7, lambda index: index % 2 == 1)
-    layout.via(Box(lower.x1 - 0.4, lower.y0, lower.x1, lower.y1), "met2", "met3")
-    layout.via(Box(lower.x1 - 0.4, upper.y0, lower.x1, upper.y1), "met2", "met3")
-    layout.rect("met3", Box(lower.x1 - 0.4, lower.y0, lower.x1, upper.y1))
+    strap(layout, series["strips"][1:] + mirror["strips"], "met2", high_row + 3.3, high_row + 3.7,
+          lambda index: index % 2 == 1 or index == 0)
     strap(layout, dummy["strips"][1:] + diode["strips"], "met2", low_row + 0.3, low_row + 0.7,
           lambda index: index == 0 or index % 2 == 1)
     pedg = strap(layout, diode["strips"], "met2", low_row + 3.3, low_row + 3.7, lambda index: index % 2 == 1)
@@ -770,7 +767,7 @@ def draw_dac():
     decoder_x = pedestal["ring"].x1 + 5.1
     pins, rails, decoder_x1 = dac_decoder(layout, decoder_x, decoder_y)
     width = decoder_x1 + 3.0
-    height = decoder_y + DAC_ROW["height"] + 0.2
+    height = max(decoder_y + DAC_ROW["height"], pedestal["ring"].y1) + 0.2
 
     # bring the decoder outputs down to the switch tracks
     # The tracks to the three smallest switches hop to met3 beside the gate. Until met3 ties
