@@ -1406,9 +1406,144 @@ def draw_switches():
     return layout, ports
 
 
+FRONTEND_LEFT = 10.0       # left channel: en, pd and enb
+FRONTEND_GAP = 26.0        # between the DAC and the TIA: the switches and their wiring
+FRONTEND_CHANNEL = 20.0    # between the column and the supply region
+
+
 def draw_frontend():
     """The whole front end (rx_frontend)."""
-    raise NotImplementedError("rx_frontend is not drawn yet")
+    layout = Layout("rx_frontend")
+    switches, switch_ports = draw_switches()
+    tia, tia_ports = draw_tia()
+    dac, dac_ports = draw_dac()
+    supply, supply_ports = draw_supply()
+
+    def size(region):
+        (x0, y0), (x1, y1) = region.cell.bounding_box()
+        return x1, y1
+
+    tia_width, tia_height = size(tia)
+    dac_width, dac_height = size(dac)
+    supply_width, supply_height = size(supply)
+
+    # place the TIA at the top of the column, the DAC under it, the supply to the right
+    top = supply_height
+    channel = FRONTEND_LEFT + max(tia_width, dac_width) + 2.0
+    supply_x = channel + FRONTEND_CHANNEL
+    tia_y = top - 3.0 - tia_height
+    dac_top = tia_y - FRONTEND_GAP
+    dac_y = dac_top - dac_height
+    switch_x, switch_y = FRONTEND_LEFT + 10.0, dac_top + 7.0
+    tia_ports = layout.place(tia, FRONTEND_LEFT, tia_y, tia_ports)
+    dac_ports = layout.place(dac, FRONTEND_LEFT, dac_y, dac_ports)
+    supply_ports = layout.place(supply, supply_x, 0.0, supply_ports)
+    switch_ports = layout.place(switches, switch_x, switch_y, switch_ports)
+    port = {name: box for name, (layer, box) in tia_ports.items()}
+    dac_port = {name: box for name, (layer, box) in dac_ports.items()}
+    supply_port = {name: box for name, (layer, box) in supply_ports.items()}
+    switch_port = {name: box for name, (layer, box) in switch_ports.items()}
+    pins = {}
+
+    # run the channel's trunks: vss on met2, vdd on met4
+    vss_x0, vss_x1 = channel, channel + 5.0
+    vdd_x0, vdd_x1 = channel + 7.0, channel + 12.0
+    ground_y0, ground_y1 = dac_y - 10.0, dac_y - 5.0
+    layout.rect("met2", Box(vss_x0, ground_y0, vss_x1, tia_y + 6.0))
+    layout.rect("met4", Box(vdd_x0, dac_y, vdd_x1, top - 10.0))
+
+    # join the supply region's pins
+    pin_x0 = channel + 14.0
+    vdd_pin = layout.rect("met2", Box(pin_x0, 0.0, supply_x, supply_port["vdd_pin"].y1))
+    pins["vdd_pin"] = ("met2", Box(pin_x0, 0.0, supply_x, 1.0))
+    ground = supply_port["vss"]
+    pins["vss"] = ("met3", Box(ground.x0, 0.0, ground.x1, 1.0))
+    layout.rect("met3", Box(FRONTEND_LEFT + 10.0, ground_y0, supply_x, ground_y1))
+    layout.via(Box(vss_x0, ground_y0, vss_x1, ground_y1), "met2", "met3")
+    feed = Box(vdd_x0, top - 35.0, supply_x, top - 15.0)
+    layout.rect("met2", feed)
+    layout.via(Box(vdd_x0, feed.y0, vdd_x1, feed.y1), "met2", "met4")
+
+    # tie the DAC's straps: vss down to the ground line, vdd across to the trunk
+    strap = dac_port["vss"]
+    layout.rect("met3", Box(FRONTEND_LEFT + 10.0, ground_y0, strap.x1 - 8.0, strap.y0))
+    strap = dac_port["vdd"]
+    layout.rect("met3", Box(strap.x1, strap.y0, vdd_x1, strap.y1))
+    layout.via(Box(vdd_x0, strap.y0, vdd_x1, strap.y1), "met3", "met4")
+
+    # tie the TIA's stacked straps from the right, each on its own layer
+    strap = port["vdd"]
+    layout.rect("met3", Box(strap.x1, strap.y0, vdd_x1, strap.y1))
+    layout.via(Box(vdd_x0, strap.y0, vdd_x1, strap.y1), "met3", "met4")
+    layout.rect("met2", Box(port["vss"].x1, strap.y0, vss_x1, strap.y1))
+
+    # bring the DAC's bits, reference and en down to the bottom edge
+    for name in [f"dac{bit}" for bit in range(8)] + ["ib_dac", "en"]:
+        box = dac_port[name]
+        layout.rect("met2", Box(box.x0, 0.0, box.x1, box.y1))
+        pins[name] = ("met2", Box(box.x0, 0.0, box.x1, 1.0))
+
+    # en up the left channel to the switches and the TIA
+    en = dac_port["en"]
+    layout.rect("met2", Box(1.0, dac_y - 7.0, en.x1, dac_y - 6.0))
+    layout.rect("met2", Box(1.0, dac_y - 7.0, 2.0, dac_top + 5.0))
+    layout.rect("met2", Box(1.0, dac_top + 4.0, switch_port["en"].x1, dac_top + 5.0))
+    layout.rect("met2", Box(switch_port["en"].x0, dac_top + 4.0, switch_port["en"].x1, switch_port["en"].y1))
+    tia_en = port["en"]
+    layout.via(Box(tia_en.x0, dac_top + 4.0, tia_en.x1, dac_top + 5.0), "met2", "met3")
+    layout.rect("met3", Box(tia_en.x0, dac_top + 4.0, tia_en.x1, tia_en.y1))
+
+    # enb from the switches up to the TIA and down the left channel to the DAC
+    enb, tia_enb, dac_enb = switch_port["enb"], port["enb"], dac_port["enb"]
+    layout.rect("met2", Box(enb.x0, enb.y0, enb.x1, dac_top + 17.0))
+    layout.rect("met2", Box(8.0, dac_top + 16.0, enb.x1, dac_top + 17.0))
+    layout.via(Box(tia_enb.x0, dac_top + 16.0, tia_enb.x1, dac_top + 17.0), "met2", "met3")
+    layout.rect("met3", Box(tia_enb.x0, dac_top + 16.0, tia_enb.x1, tia_enb.y1))
+    layout.via(Box(8.0, dac_top + 16.0, 9.0, dac_top + 17.0), "met2", "met3")
+    layout.rect("met3", Box(8.0, dac_y - 3.5, 9.0, dac_top + 17.0))
+    layout.via(Box(8.0, dac_y - 3.5, 9.0, dac_y - 2.5), "met2", "met3")
+    layout.rect("met2", Box(8.0, dac_y - 3.5, dac_enb.x1, dac_y - 2.5))
+    layout.rect("met2", Box(dac_enb.x0, dac_y - 3.5, dac_enb.x1, dac_enb.y1))
+
+    # pd: one wide bar in the left channel from the DAC to the TIA and the pin
+    tia_pd, dac_pd, switch_pd = port["pd"], dac_port["pd"], switch_port["pd"]
+    layout.rect("met3", Box(3.0, dac_top + 0.5, 7.0, tia_pd.y1))
+    layout.rect("met3", Box(0.0, tia_pd.y0, 7.0, tia_pd.y1))
+    layout.rect("met2", Box(5.0, tia_pd.y0, tia_pd.x1, tia_pd.y1))
+    layout.via(Box(3.0, tia_pd.y0, 7.0, tia_pd.y1), "met2", "met3")
+    pins["pd"] = ("met3", Box(0.0, tia_pd.y0, 1.0, tia_pd.y1))
+    layout.rect("met3", Box(dac_pd.x0, dac_pd.y0, dac_pd.x1, dac_top + 2.5))
+    layout.via(Box(dac_pd.x0, dac_top + 0.5, dac_pd.x1, dac_top + 2.5), "met2", "met3")
+    layout.rect("met2", Box(3.0, dac_top + 0.5, dac_pd.x1, dac_top + 2.5))
+    layout.via(Box(3.0, dac_top + 0.5, 7.0, dac_top + 2.5), "met2", "met3")
+    layout.rect("met2", Box(3.0, switch_pd.y0, switch_pd.x1, switch_pd.y1))
+    layout.via(Box(3.0, switch_pd.y0, 7.0, switch_pd.y1), "met2", "met3")
+
+    # switch supplies: vss below them to a met2 riser, vdd on a met3 riser
+    ground, supply_strip = switch_port["vss"], switch_port["vdd"]
+    riser = switch_x + 13.0
+    layout.rect("met1", Box(ground.x0, switch_y - 1.5, ground.x0 + 2.0, ground.y1))
+    layout.rect("met1", Box(ground.x0, switch_y - 1.5, riser + 1.0, switch_y - 0.9))
+    layout.via(Box(riser, switch_y - 1.5, riser + 1.0, switch_y - 0.9), "met1", "met2")
+    layout.rect("met2", Box(riser, switch_y - 1.5, riser + 1.0, tia_y + 1.0))
+    tie = Box(supply_strip.x1 - 2.5, switch_y - 0.5, supply_strip.x1, supply_strip.y1)
+    layout.rect("met1", tie)
+    layout.via(tie, "met1", "met3")
+    layout.rect("met3", Box(tie.x0, tie.y0, tie.x0 + 2.0, tia_y + 1.0))
+
+    # TIA outputs up the channel to the top edge
+    out = port["tia_out"]
+    layout.rect("met3", Box(out.x1, out.y0, vss_x0 + 1.5, out.y1))
+    layout.rect("met3", Box(vss_x0 + 0.5, out.y0, vss_x0 + 1.5, top))
+    pins["tia_out"] = ("met3", Box(vss_x0 + 0.5, top - 1.0, vss_x0 + 1.5, top))
+    out = port["rep_out"]
+    layout.rect("met2", Box(out.x1, out.y0, vss_x0 + 4.0, out.y1))
+    layout.rect("met2", Box(vss_x0 + 3.0, out.y0, vss_x0 + 4.0, top))
+    pins["rep_out"] = ("met2", Box(vss_x0 + 3.0, top - 1.0, vss_x0 + 4.0, top))
+
+    for name, (layer, box) in pins.items():
+        layout.label(layer, name, box.cx, box.cy)
+    return layout
 
 
 def alone(draw):
