@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout extracted layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
+.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
 
 all: rtl
 
@@ -32,8 +32,12 @@ layout: venv
 
 # extract the front end and merge its parallel devices
 extracted: layout
-	signoff extract signoff/rx_frontend.toml rx_frontend
+	signoff extract tests/cases/layout/regions.toml rx_frontend
 	$(PYTHON) tools/merge_parallel.py build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
+
+# picture of the layout, with the klayout module of the kit's Python
+layout_plot: layout
+	$${PYTHON_EXE:-python3} tools/layout_plot.py
 
 # drawing recipes and the regions alone, through DRC and LVS
 layout_trial: venv
@@ -41,7 +45,7 @@ layout_trial: venv
 	signoff run tests/cases/layout/trial.toml --only drc,lvs
 
 layout_regions: venv
-	for cell in tia_core input_dac supply_filter; do $(PYTHON) layout/rx_frontend.py --cell $$cell || exit 1; done
+	for cell in tia_core input_dac supply_filter rx_frontend; do $(PYTHON) layout/rx_frontend.py --cell $$cell || exit 1; done
 	signoff run tests/cases/layout/regions.toml --only drc,lvs
 
 # unit tests

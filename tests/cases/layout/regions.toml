@@ -1,9 +1,9 @@
-# The front end's regions drawn alone, for DRC and LVS while they are drawn
+# The front end and its regions as drawn, for DRC, LVS and Magic's extraction before the sign-off
 kind = "analog"
 kit = "sky130"
 
 [library]
-cells = ["tia_core", "input_dac", "supply_filter"]
+cells = ["tia_core", "input_dac", "supply_filter", "rx_frontend"]
 layout = "build/layout/{cell}.gds"
 schematic = "ip/rx_frontend.spice"
 

@@ -485,6 +485,12 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Lane through the package.** `make lane_package` ran the `lane` bench at ss with the transistor lane fed through 1 nH and 0.2 Ω on `vdda`, `vssa`, `vddd` and `vssd`, the photodiode returned to `vssa`, and the front end's supply filter and pin decoupling in place (schematic, one core). The logic trained on the model to code 15 and DAC 69, and the lane compared 160 of 279 simulated PRBS7 bits through 50 m with no error. The eye at the slicer input was 166.1 mV against the model's 178.2 mV at that code (7.3 %), the latency 21.9 UI and the energy 10.6 pJ/bit (9.1 from `vdda`, 1.5 from `vddd`). The run took 522 CPU seconds. No lane with ideal supplies was run with the filtered front end, so this run does not separate what the package costs the eye from what the filter costs it. On the merged blocks (unary DAC, idle clamp, drawn TIA, regular bias and CTLE tails, the postamplifier's band limit) and with the lane's 400 bits of settling, `make lane_package` compared 160 of 575 bits with no error and a 175.4 mV eye against the model's 177.1 mV, where the `lane` bench on ideal supplies gives 177.3 mV at ss, so the package costs the eye about 2 mV (816 CPU seconds, schematic).
 
+## Layout
+
+**Extracted decoupling too slow to simulate.** Magic extracts every finger and every unit as its own device, so the drawn front end came back with 3920 devices where the schematic has 163 lines, 3040 of them the MOS and MIM units of the supply filter. Each sky130 instance carries its own model copy and the MIM subcircuit two inner nodes. The `tia` bench at tt took 143 CPU s on the schematic. With the decoupling alone written out unit by unit it ran past 8 minutes, and still past 7 minutes with the units folded into 380 MOS devices of w 20 and 95 MIMs of 20 by 20 µm, so both runs were stopped. `tools/merge_parallel.py` now merges the devices of the extracted netlist that share their model, nets, w and l into one instance with `m` and `mult` and the mean junction areas of its members, and keeps every wiring capacitor. signoff simulates that netlist through the cell's `extracted` key, checks that it matches the schematic and holds Magic's capacitance, and the `tia` bench at tt ran in the time of the schematic.
+
+**Extracted TIA peaking.** The drawn stage outputs carry 62, 50 and 60 fF of wiring on `n1`, `n2` and `tia_out`, where the schematic estimated 12, 8 and 10 fF. At tt the `tia` bench gave 866.8 MHz against 875.6 MHz on the schematic, and the peaking rose from 0.08 to 0.49 dB (extracted front end, bias and CTLE as schematics).
+
 ## Benches
 
 **Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV. The TIA's shunts added devices, which changed the kit's draws for every sample. In the sign-off run after that change sample 6 found code 47, whose step to code 48 is 14.3 mV at the slicer input, and kept 13.6 mV against the 12 mV limit, while the other 29 samples stayed at or below 8.7 mV (`offset`, tt, schematic with mismatch). The row is open. A trim that keeps the largest code read as a one leaves up to a whole step, so the cure is a DAC whose carries cannot step that far under mismatch, or a trim that ends on the nearer of the two codes.
