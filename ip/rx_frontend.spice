@@ -137,7 +137,7 @@ xdacdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 ad=0.3074 as=0.3074
 .ends input_dac
 
 * CITRAL front-end inverter stage
-.subckt tia_stage in out en enb vdd vss wn=3 wp=15 load=0.315 fingers=1
+.subckt tia_stage in out en enb vdd vss wn=3 wp=15 load=0.34 fingers=1
 * Each device is written as its fingers with m, as extraction returns them. The kit
 * scales its corner threshold shift with the instance width, so one nf=8 instance
 * tripped 2 mV from the replica at ss and ff.
@@ -175,9 +175,11 @@ xs3 n2 out en enb vdd vss tia_stage wn=2 wp=10 fingers={fingers}
 * The inverter current changes ninefold from ss at -20 C, where the stages run in
 * weak inversion and their poles fall, to ff. A poly resistor across the second and
 * third stages adds a conductance that does not follow that current, so it lowers the
-* loop gain where the stages are slow and hardly where they are fast. The diode loads
-* are 0.315 of the inverter, not 0.34, to restore the loop gain at tt. Stronger
+* loop gain where the stages are slow and hardly where they are fast. Stronger
 * shunts cut the peaking at ss further but moved trained CTLE codes by one.
+* The diode loads are 0.34 of the inverter. The drawn stage outputs carry 50 to 60 fF
+* of wiring each, and at 0.315 the extracted TIA peaked by 1.9 dB at ss, which sent
+* the trained CTLE code to its end stop there.
 xsh2 n1 n2 vss sky130_fd_pr__res_high_po w=1 l={shunt}
 * one straight segment, 8.50 kOhm at tt with its heads
 xsh3 n2 out vss sky130_fd_pr__res_high_po w=1 l={shunt}

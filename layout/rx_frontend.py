@@ -400,7 +400,7 @@ def draw_trial():
 # TIA and replica region
 
 TIA_MAIN = [(3.0, 15.0), (2.0, 10.0), (2.0, 10.0)]
-TIA_LOAD = 0.315
+TIA_LOAD = 0.34
 TIA_RAIL = 1.9        # gate rail's outer edge left of a column's diffusion
 TIA_SLOT_GAP = 1.6    # between device slots, room for two facing gate bars
 TIA_STRAP = 6.0       # height of the supply straps along the bottom edge
