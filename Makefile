@@ -64,21 +64,21 @@ check: test signoff
 	@cat signoff/pending
 
 # transistor lane at tt through 50 m
-lane: venv rtl
+lane: venv rtl extracted
 	signoff sim signoff/citral.toml lane --corner tt
 
-model: venv rtl
+model: venv rtl extracted
 	signoff sim signoff/citral.toml model --corner tt
 
 # model and training at 625 Mb/s, and the transistor lane there, at tt
-model_half: venv rtl
+model_half: venv rtl extracted
 	signoff sim tools/review.toml model_half --corner tt --out build/model_half
 
-lane_half: venv rtl
+lane_half: venv rtl extracted
 	signoff sim tools/review.toml lane_half --corner tt --out build/lane_half
 
 # transistor lane at ss with the package model on every supply and ground pin
-lane_package: venv rtl
+lane_package: venv rtl extracted
 	signoff sim tools/review.toml lane_package --corner ss --out build/lane_package
 
 logic: venv rtl
@@ -101,7 +101,7 @@ start: venv
 	$(PYTHON) tools/start.py
 
 # crossed corners of the short benches, recorded in the design notes
-crossed: venv rtl
+crossed: venv rtl extracted
 	signoff sim tools/crossed.toml tia ctle bias dac wake swing review_s3 \
 	  --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --out build/crossed
 
@@ -110,17 +110,17 @@ trim_mismatch: venv
 	$(PYTHON) tools/trim_mismatch.py --corner tt
 
 # lane trained at -20 C and run at 85 C with the codes held
-review_s1: venv rtl
+review_s1: venv rtl extracted
 	signoff sim tools/review.toml review_s1 --corner tt --out build/review_s1
 
 # balance sign and mismatch flips on transistors at tt, 50 m, from the model run at tt
 MODEL_RUN ?= build/run_model_tt/spec/model/tt
 SAMPLES ?= 30
-review_r10: venv rtl
+review_r10: venv rtl extracted
 	test -d $(MODEL_RUN) || signoff sim signoff/citral.toml model --corner tt --out $(MODEL_RUN:/spec/model/tt=)
 	REVIEW_MODEL=$(abspath $(MODEL_RUN)) signoff sim tools/review.toml review_r10 --corner tt --out build/review_r10
 
-review_r4_r5: venv rtl
+review_r4_r5: venv rtl extracted
 	test -d $(MODEL_RUN) || signoff sim signoff/citral.toml model --corner tt --out $(MODEL_RUN:/spec/model/tt=)
 	REVIEW_MODEL=$(abspath $(MODEL_RUN)) REVIEW_SAMPLES=$(SAMPLES) \
 	  signoff sim tools/review.toml review_r4_r5 --corner tt --out build/review_r4_r5

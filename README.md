@@ -89,27 +89,30 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 ## Drawn front end
 
-`rx_frontend` is the block that is drawn, and `signoff/rx_frontend.toml` is its configuration of kind analog. It holds the locked corners, the cell with its schematic `ip/rx_frontend.spice` and its layout `build/layout/rx_frontend.gds`, and one row on the block alone. The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs. Both the bias block and the CTLE are included from `ip/` as schematics. The DAC is at code 53 with the 41.7 µA average of the 50 m light. The bench also steps the photocurrent by 25 µA in transient at 20 and 4 ps and compares both levels with their operating points. Last it lists the idle front end (`en` low) under the one level of 50 m and 10 m light, and the `wake` bench's post script reads every front-end device's terminal voltages and every node from those listings.
+![Layout of rx_frontend](doc/img/rx_frontend_layout.png)
 
-| Figure (`frontend`, schematic) | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 862.4 MHz | 785.5 MHz | 718.3 MHz |
-| Transimpedance at 10 MHz | | 56.7 dBΩ | 58.1 dBΩ | 55.0 dBΩ |
-| Peaking | | 0.10 dB | 0.98 dB | 0.01 dB |
-| Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0001 % | 0.0002 % | 0.0001 % |
-| Largest voltage across two terminals of a device, idle, 50 and 10 m light | | 1.80 V | 1.71 V | 1.89 V |
-| Highest and lowest node, idle | | 1.80, 0 V | 1.71, 0 V | 1.89, 0 V |
+`rx_frontend` is drawn by one gdstk script, `layout/rx_frontend.py`, and `make layout` writes `build/layout/rx_frontend.gds` (never committed). The script draws its own devices from the recipes that passed the kit's DRC and LVS, and places four parts, one function each, that follow the subcircuits of `ip/rx_frontend.spice`.
 
-Until the layout is drawn, DRC, LVS, extraction and the row stand in `signoff/pending`. signoff holds the row on the extracted netlist alone, so the schematic figures above come from `signoff sim signoff/rx_frontend.toml frontend --schematic`.
+| Part | Size | Contents |
+|---|---|---|
+| `tia_core` | 90.7 × 72.4 µm | Main TIA (three stages of eight fingers, pfets over nfets, one column a stage), R_F and the two shunts standing at its input, and the replica in the same orientation beside it with its resistor string under its 33 MIM units. Each amplifier has its own p ring and n ring. |
+| `input_dac` | 92.1 × 98.7 µm | The 18 × 20 unit array with the bits, the seven unary cells, the reference and the pedestal sink placed common-centroid and a ring of dummies, the switches and the enable switch above it, the pedestal in its n ring and the decoder. |
+| `frontend_switches` | 10.7 × 7.9 µm | The enable inverter and the idle clamp, between the DAC and the TIA. |
+| `supply_filter` | 249.5 × 259.5 µm | 1520 MOS units of 5 by 5 µm under as many MIM units, the 14 filter segments and the 180 damping segments, on a met3 ground sheet. |
 
-Once `signoff/citral.toml` gives the front end its `layout` key, every bench that lists it simulates signoff's extracted netlist. That netlist is flat and keeps the schematic's port order and net names, and signoff rewrites a probe such as `v(xdut.xmain.n1)` to the flat `xdut.xmain_n1`. Its devices are numbered anew (`m.xdut.x12...`), so no bench reads a front-end device by name. The benches probe only the pins and these nets of the front end's top level, which the layout must label so that the probes also hold under a layout fault:
+The TIA sits at the top of the left column with the DAC under it, and the supply filter fills the right. `pd` enters on the left edge and runs as a 4 µm met3 bar to the first stage and R_F, the clamp and the DAC. `tia_out` and `rep_out` leave on the top edge, and `dac0` to `dac7`, `ib_dac`, `en`, `vdd_pin` and `vss` on the bottom edge. The filtered node `vdd` runs on a 5 µm met4 trunk between the column and the supply filter, and `vss` on a 5 µm met2 trunk beside it.
 
-| Bench | Nets of `rx_frontend` probed |
-|---|---|
-| `dac` | `dsum`, `dm0` to `dm4`, `du7`, `s0` to `s4`, `t1` to `t7`, `peds`, `pedds`, `pedg`, `vdd` |
-| `supply` | `vdd` |
+`signoff/rx_frontend.toml` is the block's configuration of kind analog. DRC (KLayout's kit deck and Magic's full rules), LVS (Magic and netgen) and the capacitance extraction run on the block, and its own row holds the bandwidth of the extracted block into 3.15 pF at every corner. `make extracted` extracts the block with Magic and merges parallel devices of the same nets and size into one instance with `m` (`tools/merge_parallel.py`), which keeps every wiring capacitor. Both configurations simulate that netlist, and signoff checks that it matches the schematic and holds Magic's capacitance. Unmerged, the 3920 devices made the `tia` bench several times slower (design notes, Layout). The estimated wire loads are gone from the schematic, so a run with `--schematic` sees no wiring.
 
-The `dac` bench reads the currents of the enable switch (`xdacen`) and the pedestal source (`xpedm`) from sense copies in the bench. Each copy is the same kit device with the same sizes, held at the front end's nets by unity-gain sources that draw nothing, and `tests/test_dac_bench.py` checks both the sizes and the currents against the devices. The `tia` bench opens a standalone `replica_core` for its loop gain. It includes `ip/rx_frontend.spice` inside a wrapper subcircuit, because the extracted netlist defines no `replica_core`, and signoff inlines that file without `rx_frontend` itself. That open replica stays a schematic, with estimated wire loads. The `wake` bench's idle listing picks the front-end devices and nets by the instance name, which extraction keeps.
+FRONTEND_FIGURES
+
+Every bench that lists the front end simulates that netlist. It is flat and keeps the schematic's port order and net names, and signoff rewrites a probe such as `v(xdut.xdac.dsum)` to the flat `xdut.xdac_dsum`. Its devices are numbered anew, so no bench reads a front-end device by name. The `dac` bench probes `dsum`, `dm0` to `dm4`, `du7`, `s0` to `s4`, `t1` to `t7`, `peds`, `pedds` and `pedg` inside `input_dac`, and the `supply` bench probes `vdd`. The layout fault is caught by LVS and reruns no bench, so these nets carry no label in the top cell.
+
+The `dac` bench reads the currents of the enable switch (`xdacen`) and the pedestal source (`xpedm`) from sense copies in the bench. Each copy is the same kit device with the same sizes, held at the front end's nets by unity-gain sources that draw nothing, and `tests/test_dac_bench.py` checks both the sizes and the currents against the devices on the schematic. The `tia` bench opens a standalone `replica_core` for its loop gain. It includes `ip/rx_frontend.spice` inside a wrapper subcircuit, because the extracted netlist defines no `replica_core`, and signoff inlines that file without `rx_frontend` itself. That open replica stays a schematic without wiring, so its loop gain and phase margin leave out the 15 to 19 fF that the drawn replica carries on each stage output. The idle listings of the `wake` and `frontend` benches pick the front-end devices and nets by the instance name, which extraction keeps.
+
+The recipes behind the drawing were first tried in a trial cell, which `make layout_trial` draws and takes through DRC and LVS (`tests/cases/layout/`): a four-finger nfet and a two-finger lvt nfet in a p ring, a two-finger pfet contacted at both gate ends in an n ring, a folded string of three resistors, two resistors in parallel under one implant, a 2 by 2 array of 5 by 5 µm MIMs on shared plates, a 20 by 20 µm MIM, and a 20 µm wide decoupling gate. `make layout_regions` takes each part and the whole block through DRC and LVS alone. `make layout_plot` draws the picture above.
+
+The planted layout fault, `tests/faults/rf_via_missing.patch`, leaves out the via stack from R_F's output head to the TIA output line, a slip of one line in the script. LVS finds the open end of R_F.
 
 ## Using it
 
