@@ -81,7 +81,7 @@ lane_half: venv rtl extracted
 lane_package: venv rtl extracted
 	signoff sim tools/review.toml lane_package --corner ss --out build/lane_package
 
-logic: venv rtl
+logic: venv rtl extracted
 	$(PYTHON) benches/logic.py
 
 # design tables
