@@ -489,7 +489,18 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Extracted decoupling too slow to simulate.** Magic extracts every finger and every unit as its own device, so the drawn front end came back with 3920 devices where the schematic has 163 lines, 3040 of them the MOS and MIM units of the supply filter. Each sky130 instance carries its own model copy and the MIM subcircuit two inner nodes. The `tia` bench at tt took 143 CPU s on the schematic. With the decoupling alone written out unit by unit it ran past 8 minutes, and still past 7 minutes with the units folded into 380 MOS devices of w 20 and 95 MIMs of 20 by 20 µm, so both runs were stopped. `tools/merge_parallel.py` now merges the devices of the extracted netlist that share their model, nets, w and l into one instance with `m` and `mult` and the mean junction areas of its members, and keeps every wiring capacitor. signoff simulates that netlist through the cell's `extracted` key, checks that it matches the schematic and holds Magic's capacitance, and the `tia` bench at tt ran in the time of the schematic.
 
-**Extracted TIA peaking.** The drawn stage outputs carry 62, 50 and 60 fF of wiring on `n1`, `n2` and `tia_out`, where the schematic estimated 12, 8 and 10 fF. At tt the `tia` bench gave 866.8 MHz against 875.6 MHz on the schematic, and the peaking rose from 0.08 to 0.49 dB (extracted front end, bias and CTLE as schematics).
+**Extracted TIA peaking.** The drawn stage outputs carry 62, 50 and 60 fF of wiring on `n1`, `n2` and `tia_out`, where the schematic estimated 12, 8 and 10 fF. Most of it is the met1 of each drain strip beside the met1 of the source strips that lead to the series switch, along the 15 and 10 µm pfet fingers. With the diode loads at 0.315 the extracted TIA peaked by 1.92 dB at ss against 0.98 dB on the schematic. The `model` bench then trained the ss lane at 50 m on the end stop, code 15, where the eye optimum was code 5, and the error-rate estimate at ss fell to 1e-11.6 against the row's 1e-12. At tt the adapted codes were 2 and 4 from the optimum at 10 and 50 m. The diode loads are now 0.34 of the inverter, which brings the peaking at ss back to that of the schematic. Each choice was drawn, extracted and run on the `frontend` bench and then the `model` bench (extracted front end, other blocks schematic).
+
+| Diode loads | `frontend` ss | `frontend` tt | `model` tt: codes from the optimum, 10 and 50 m | `model` ss: error-rate estimate, 50 m |
+|---|---|---|---|---|
+| 0.315 (schematic with estimated wiring) | 785.5 MHz, 0.98 dB | 862.4 MHz, 0.10 dB | 1, 0 | 1e-15.8 |
+| 0.315 | 754.2 MHz, 1.92 dB | 855.4 MHz, 0.49 dB | 2, 4 | 1e-11.6 |
+| 0.33 | 715.7 MHz, 1.29 dB | 793.5 MHz, 0.17 dB | 4, 1 | 1e-14.5 |
+| 0.34 | 691.3 MHz, 0.97 dB | 747.3 MHz, 0.04 dB | 4, 0 | 1e-16.3 |
+| 0.37 | 595.1 MHz, 0.17 dB | 605.6 MHz, 0.02 dB | | |
+| 0.315 with R_F l 4.4 | 696.8 MHz, 1.35 dB | 770.4 MHz, 0.17 dB | | |
+
+No diode ratio brings the tt adaptation at 10 m back within one code, so that row stays open with the others of the adaptation. Shorter shunts were not tried on the layout, because the drawn `n2` line is placed on the heads of the 25 µm shunts.
 
 ## Benches
 
