@@ -35,42 +35,42 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_pac
 
 ## Results
 
-Every figure below comes from a schematic simulation, with junction areas and estimated wire loads, of the blocks in `ip/`, or from the model fed by those simulations at the same corner. Nothing is extracted from a layout yet. The figures come from `signoff sim` runs of each bench at each corner on this revision's circuits, benches and logic, and the `signoff run` of `.ci/run` in a fresh clone gave every one of them to the last digit. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from `signoff sim` runs of each bench at each corner on this revision's circuits, layout, benches and logic. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 145.1 mV | 177.3 mV | 91.3 mV | `lane`, transistor lane, schematic |
-| Eye height at the slicer input, 50 m, trained code | | 141.0 mV | 177.1 mV | 90.0 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 2.85 % | 0.12 % | 1.41 % | `lane` |
-| Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, schematic |
-| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.5 UI | 22.0 UI | 21.3 UI | `lane`, schematic |
-| Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.4 pJ/bit | 10.7 pJ/bit | 15.6 pJ/bit | `lane`, schematic |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 1 | 7 | 0 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 136.7 mV | 154.1 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m, trained code | | 133.5 mV | 157.0 mV | 85.3 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 2.33 % | 1.87 % | 0.77 % | `lane` |
+| Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, extracted front end |
+| Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.1 UI | 21.4 UI | `lane`, extracted front end |
+| Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.4 pJ/bit | 10.7 pJ/bit | 15.6 pJ/bit | `lane`, extracted front end |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 4 | 8 | 2 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
 | Adapted code from the eye optimum, 50 m | ≤ 1 code | 0 | 7 | 0 | same |
-| Words to settle within one code, 10 m | < 4096 | 2049 | never | 321 | same |
-| Words to settle within one code, 50 m | < 4096 | 833 | never | 769 | same |
+| Words to settle within one code, 10 m | < 4096 | never | never | never | same |
+| Words to settle within one code, 50 m | < 4096 | 769 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
 | Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.37, 1.10 % (trim 5) | 1.22, 2.04 % (trim 1) | 2.14, 2.83 % (trim 12) | `model`, schematic |
 | Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `model`, schematic sweep |
-| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-16.8 | 1e-15.8 | 1e-17.2 | `model` estimate |
-| Noise at the slicer input, 50 m, and referred to the photodiode | | 8.48 mV, 2.78 µA rms | 11.09 mV, 2.51 µA rms | 5.38 mV, 2.72 µA rms | `model`, `.noise` |
-| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.1 dBm | −11.0 dBm | −11.1 dBm | `model` estimate |
-| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.7 dBΩ | 58.1 dBΩ | 55.0 dBΩ | `tia`, schematic |
-| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 876 MHz | 796 MHz | 723 MHz | `tia`, schematic |
-| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.04 % | 0.10 % | 0.02 % | `tia`, schematic |
-| Replica loop phase margin | ≥ 45° (plan) | 78.6° | 75.6° | 85.5° | `tia`, schematic |
-| Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, schematic |
+| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-19.3 | 1e-16.3 | 1e-19.0 | `model` estimate |
+| Noise at the slicer input, 50 m, and referred to the photodiode | | 7.41 mV, 2.47 µA rms | 9.61 mV, 2.21 µA rms | 4.83 mV, 2.50 µA rms | `model`, `.noise` |
+| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −11.1 dBm | −11.4 dBm | `model` estimate |
+| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.5 dBΩ | 57.9 dBΩ | 54.8 dBΩ | `tia`, extracted front end |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 756 MHz | 699 MHz | 608 MHz | `tia`, extracted front end |
+| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.09 % | 0.19 % | 0.03 % | `tia`, extracted front end |
+| Replica loop phase margin | ≥ 45° (plan) | 83.4° | 80.4° | 89.7° | `tia`, open replica as a schematic without wiring |
+| Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 3.66 mV | | | `offset`, schematic with mismatch |
-| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 41.9 ns | 53.7 ns | 32.6 ns | `wake`, schematic |
-| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, schematic |
-| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.37 V/V | 0.77 V/V | `supply`, schematic, package model |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.4 µA | `dac`, schematic |
-| Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, schematic |
+| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
+| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
+| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.3 µA | `dac`, extracted front end |
+| Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.28 % | 0.50 % | 1.36 % | `bias`, schematic |
-| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.08 dB | 0.03 dB | 0.02 dB | `swing`, schematic |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.09 dB | 0.09 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
@@ -83,7 +83,7 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 748, 717 and 889 CPU seconds at tt, ss and ff, the `model` bench 348, 348 and 583, `review_s3` 160, 170 and 144, and one `offset` sample about 75. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample OFFSET_SAMPLE. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
 
 `.ci/run` in a fresh clone of this revision, with an empty HOME and 8 cores, ended SIGNOFF OPEN after 40.5 minutes and 230 CPU minutes: the unit tests (442 passed) took 0.6 minutes, the benches 32.8 and the three faults 6.8. A `make lane_package` run shared the machine for its first 3 minutes. The `dac` bench at ff ended last, about 12 minutes for its two temperatures, and the time stays above the plan's 30 minutes (listed in `signoff/pending`).
 

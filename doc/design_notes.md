@@ -487,7 +487,7 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 ## Layout
 
-**Extracted decoupling too slow to simulate.** Magic extracts every finger and every unit as its own device, so the drawn front end came back with 3920 devices where the schematic has 163 lines, 3040 of them the MOS and MIM units of the supply filter. Each sky130 instance carries its own model copy and the MIM subcircuit two inner nodes. The `tia` bench at tt took 143 CPU s on the schematic. With the decoupling alone written out unit by unit it ran past 8 minutes, and still past 7 minutes with the units folded into 380 MOS devices of w 20 and 95 MIMs of 20 by 20 µm, so both runs were stopped. `tools/merge_parallel.py` now merges the devices of the extracted netlist that share their model, nets, w and l into one instance with `m` and `mult` and the mean junction areas of its members, and keeps every wiring capacitor. signoff simulates that netlist through the cell's `extracted` key, checks that it matches the schematic and holds Magic's capacitance, and the `tia` bench at tt ran in the time of the schematic.
+**Extracted decoupling too slow to simulate.** Magic extracts every finger and every unit as its own device, so the drawn front end came back with 3920 devices where the schematic has 163 lines, 3040 of them the MOS and MIM units of the supply filter. Each sky130 instance carries its own model copy and the MIM subcircuit two inner nodes. The `tia` bench at tt took 143 CPU s on the schematic. With the decoupling alone written out unit by unit it ran past 8 minutes, and still past 7 minutes with the units folded into 380 MOS devices of w 20 and 95 MIMs of 20 by 20 µm, so both runs were stopped. `tools/merge_parallel.py` now merges the devices of the extracted netlist that share their model, nets, w and l into one instance with `m` and `mult` and the mean junction areas of its members, and keeps every wiring capacitor. signoff simulates that netlist through the cell's `extracted` key, checks that it matches the schematic and holds Magic's capacitance, and the `tia` bench at tt took 233 s on a machine shared with seven other runs, against 145 s on the schematic. The `lane` bench still takes about 45 % more CPU time than with the schematic front end, for the 705 wiring capacitors and the nets they add.
 
 **Extracted TIA peaking.** The drawn stage outputs carry 62, 50 and 60 fF of wiring on `n1`, `n2` and `tia_out`, where the schematic estimated 12, 8 and 10 fF. Most of it is the met1 of each drain strip beside the met1 of the source strips that lead to the series switch, along the 15 and 10 µm pfet fingers. With the diode loads at 0.315 the extracted TIA peaked by 1.92 dB at ss against 0.98 dB on the schematic. The `model` bench then trained the ss lane at 50 m on the end stop, code 15, where the eye optimum was code 5, and the error-rate estimate at ss fell to 1e-11.6 against the row's 1e-12. At tt the adapted codes were 2 and 4 from the optimum at 10 and 50 m. The diode loads are now 0.34 of the inverter, which brings the peaking at ss back to that of the schematic. Each choice was drawn, extracted and run on the `frontend` bench and then the `model` bench (extracted front end, other blocks schematic).
 
@@ -554,4 +554,6 @@ The short benches were run once outside CI at the crossings of the specification
 The `tia` rows come from the run with the drawn fingers (see TIA and replica not written as drawn), and the other rows from the runs before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
+
+**Crossed TIA bandwidth on the drawn front end.** With the extracted front end and the diode loads at 0.34, the `tia` bench through `tools/crossed.toml` gave 486 MHz at ff with high R and C (-20 C, 1.89 V) and 497 MHz at ss at -20 C with high R and C, under the specification's 550 MHz, which it sets at the slow corner, where the same layout gives 699 MHz. The schematic with estimated wiring gave 583 MHz at the first crossing. Diode loads of 0.33 give 534 and 508 MHz and 1.29 dB of peaking at ss, so no diode ratio meets both the crossings and the ss peaking that the adaptation and the error-rate estimate need. The remedy is less wiring on the stage outputs, whose drain strips run beside the source strips of the series switch for the whole finger, or more stage current. The case stays listed in `signoff/pending`. The other crossed corners were not rerun on the drawn front end.
 
