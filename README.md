@@ -63,7 +63,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
-| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 3.66 mV | | | `offset`, schematic with mismatch |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.48 mV | | | `offset`, extracted front end with mismatch |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
@@ -83,7 +83,7 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample OFFSET_SAMPLE. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
 
 `.ci/run` in a fresh clone of this revision, with an empty HOME and 8 cores, ended SIGNOFF OPEN after 40.5 minutes and 230 CPU minutes: the unit tests (442 passed) took 0.6 minutes, the benches 32.8 and the three faults 6.8. A `make lane_package` run shared the machine for its first 3 minutes. The `dac` bench at ff ended last, about 12 minutes for its two temperatures, and the time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
@@ -104,7 +104,24 @@ The TIA sits at the top of the left column with the DAC under it, and the supply
 
 `signoff/rx_frontend.toml` is the block's configuration of kind analog. DRC (KLayout's kit deck and Magic's full rules), LVS (Magic and netgen) and the capacitance extraction run on the block, and its own row holds the bandwidth of the extracted block into 3.15 pF at every corner. `make extracted` extracts the block with Magic and merges parallel devices of the same nets and size into one instance with `m` (`tools/merge_parallel.py`), which keeps every wiring capacitor. Both configurations simulate that netlist, and signoff checks that it matches the schematic and holds Magic's capacitance. Unmerged, the 3920 devices made the `tia` bench several times slower (design notes, Layout). The estimated wire loads are gone from the schematic, so a run with `--schematic` sees no wiring.
 
-FRONTEND_FIGURES
+The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also steps the photocurrent in transient at 20 and 4 ps against its operating points, and lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages.
+
+| Figure (`frontend`, extracted front end) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 747.3 MHz | 691.3 MHz | 606.1 MHz |
+| Transimpedance at 10 MHz | | 56.6 dBΩ | 58.0 dBΩ | 54.8 dBΩ |
+| Peaking | | 0.04 dB | 0.97 dB | 0.02 dB |
+| Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0004 % | 0.0004 % | 0.0002 % |
+
+| Figure of the layout (`signoff run signoff/rx_frontend.toml --only drc,lvs,pex`, `tools/net_wiring.py`) | Value |
+|---|---|
+| Area | 96,941 µm² (373.6 × 259.5 µm) |
+| DRC errors (KLayout, Magic), LVS | 0, 0, match |
+| Wiring capacitance, all nets (signoff's `wiring_fF`) | 16.5 pF, of which 7.3 pF on the filtered `vdd` |
+| `pd` | 52.5 fF |
+| `n1`, `n2`, `tia_out` of the main TIA | 63.0, 50.5, 60.3 fF |
+| `rep_in`, `rep_out` | 57.9, 68.6 fF |
+| `dsum`, `ib_dac`, `enb` | 24.4, 409.7, 93.5 fF |
 
 Every bench that lists the front end simulates that netlist. It is flat and keeps the schematic's port order and net names, and signoff rewrites a probe such as `v(xdut.xdac.dsum)` to the flat `xdut.xdac_dsum`. Its devices are numbered anew, so no bench reads a front-end device by name. The `dac` bench probes `dsum`, `dm0` to `dm4`, `du7`, `s0` to `s4`, `t1` to `t7`, `peds`, `pedds` and `pedg` inside `input_dac`, and the `supply` bench probes `vdd`. The layout fault is caught by LVS and reruns no bench, so these nets carry no label in the top cell.
 

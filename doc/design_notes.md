@@ -487,7 +487,7 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 ## Layout
 
-**Extracted decoupling too slow to simulate.** Magic extracts every finger and every unit as its own device, so the drawn front end came back with 3920 devices where the schematic has 163 lines, 3040 of them the MOS and MIM units of the supply filter. Each sky130 instance carries its own model copy and the MIM subcircuit two inner nodes. The `tia` bench at tt took 143 CPU s on the schematic. With the decoupling alone written out unit by unit it ran past 8 minutes, and still past 7 minutes with the units folded into 380 MOS devices of w 20 and 95 MIMs of 20 by 20 µm, so both runs were stopped. `tools/merge_parallel.py` now merges the devices of the extracted netlist that share their model, nets, w and l into one instance with `m` and `mult` and the mean junction areas of its members, and keeps every wiring capacitor. signoff simulates that netlist through the cell's `extracted` key, checks that it matches the schematic and holds Magic's capacitance, and the `tia` bench at tt took 233 s on a machine shared with seven other runs, against 145 s on the schematic. The `lane` bench still takes about 45 % more CPU time than with the schematic front end, for the 705 wiring capacitors and the nets they add.
+**Extracted decoupling too slow to simulate.** Magic extracts every finger and every unit as its own device, so the drawn front end came back with 3920 devices, 3040 of them the MOS and MIM units of the supply filter. Each sky130 instance carries its own model copy and the MIM subcircuit two inner nodes. The `tia` bench at tt took 143 CPU s on the schematic. With the decoupling alone written out unit by unit it ran past 8 minutes, and still past 7 minutes with the units folded into 380 MOS devices of w 20 and 95 MIMs of 20 by 20 µm, so both runs were stopped. `tools/merge_parallel.py` now merges the devices of the extracted netlist that share their model, nets, w and l into one instance with `m` and `mult` and the mean junction areas of its members, and keeps every wiring capacitor, which leaves 163 instances. signoff simulates that netlist through the cell's `extracted` key, checks that it matches the schematic and holds Magic's capacitance, and the `tia` bench at tt took 233 s on a machine shared with seven other runs, against 145 s on the schematic. The `lane` bench still takes about 45 % more CPU time than with the schematic front end, for the 705 wiring capacitors and the nets they add.
 
 **Extracted TIA peaking.** The drawn stage outputs carry 62, 50 and 60 fF of wiring on `n1`, `n2` and `tia_out`, where the schematic estimated 12, 8 and 10 fF. Most of it is the met1 of each drain strip beside the met1 of the source strips that lead to the series switch, along the 15 and 10 µm pfet fingers. With the diode loads at 0.315 the extracted TIA peaked by 1.92 dB at ss against 0.98 dB on the schematic. The `model` bench then trained the ss lane at 50 m on the end stop, code 15, where the eye optimum was code 5, and the error-rate estimate at ss fell to 1e-11.6 against the row's 1e-12. At tt the adapted codes were 2 and 4 from the optimum at 10 and 50 m. The diode loads are now 0.34 of the inverter, which brings the peaking at ss back to that of the schematic. Each choice was drawn, extracted and run on the `frontend` bench and then the `model` bench (extracted front end, other blocks schematic).
 
@@ -524,7 +524,7 @@ No diode ratio brings the tt adaptation at 10 m back within one code, so that ro
 
 **Idle listing cut to the saved vectors.** The wake deck's `save` of the vectors that the transients measure also applied to the idle operating point, so the first idle node listing held seven vectors and the post script rejected it for missing front-end ports. The deck now clears the saves before the idle operating point and sets them again before the transients. Its device listing cuts names to 21 characters, so the replica's stage devices share one name, and the script keeps the devices in the order listed instead of by name.
 
-**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run. With the unary DAC bits the 30 samples gave a mean of 2.04 mV, a sigma of 1.00 mV and a worst of 4.04 mV (sample 26, at 50 m) on the front end before the supply filter, the idle clamp and the drawn TIA were merged. On the merged blocks, with the postamplifier's band limit, they give a mean of 1.74 mV, a sigma of 0.85 mV and a worst of 3.66 mV (sample 9, at 50 m), and no 10 m sample exceeds 2.35 mV (`offset`, tt, schematic with mismatch, `signoff sim` with 30 samples).
+**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run. With the unary DAC bits the 30 samples gave a mean of 2.04 mV, a sigma of 1.00 mV and a worst of 4.04 mV (sample 26, at 50 m) on the front end before the supply filter, the idle clamp and the drawn TIA were merged. On the merged blocks, with the postamplifier's band limit, they give a mean of 1.74 mV, a sigma of 0.85 mV and a worst of 3.66 mV (sample 9, at 50 m), and no 10 m sample exceeds 2.35 mV (`offset`, tt, schematic with mismatch, `signoff sim` with 30 samples). With the front end extracted from its layout and the diode loads at 0.34 they give a mean of 2.19 mV, a sigma of 1.17 mV and a worst of 4.48 mV (sample 26), `offset`, tt, with mismatch, `signoff sim` with 30 samples.
 
 **Levels added at the slicer input.** The first version of the rule added the model's slicer levels to the slicer input at each DAC code. At 10 m the chain's DC slope falls from 2.67 to 2.14 mV a code over the DAC range, so the code halfway between the crossings sat 2.5 mV from the levels' centre without mismatch (`offset`, tt). Bits and the DAC add their currents at `pd`, so the bench now refers the levels to the photodiode by the model's DC gain and maps each code's slicer input back to photocurrent through a photocurrent sweep at one code. The 10 m offset without mismatch fell to 0.26 mV.
 
