@@ -133,12 +133,12 @@ The planted layout fault, `tests/faults/rf_via_missing.patch`, leaves out the vi
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Python 3 with `venv`. `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of the specification and holds every figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and Python 3 with `venv`. `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of the specification and holds every figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make lane` | Measures on transistors at tt the blocks that the lane's codes and clock depend on, runs the model at 50 m, trains the logic there on PRBS7, and runs the transistor lane with PRBS7 through 50 m. It prints the figures and writes the eye plot into the run folder. |
-| `make check` | Runs the unit tests, then `signoff run` on `signoff/citral.toml` and `signoff/rx_frontend.toml`, then prints `signoff/pending`. This is what CI runs. |
+| `make check` | Runs the unit tests, draws and extracts the front end, then runs `signoff run` on `signoff/rx_frontend.toml` and `signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
@@ -155,7 +155,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 | `make review_r4_r5` | The same lanes, then the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's top level) fed with the lane's recorded postamplifier outputs through copies of the postamplifier's loads, with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
 | `python3 tools/bias_loop.py` | The bias block's threshold-referenced loop opened at the gate of `xctn2`, with its unity-gain frequency, phase margin and gain margin at tt, ss and ff at −20 and 85 °C, and its start from `rstb` against the operating point at two time steps. Not run by CI. |
 
-`.ci/run` installs what is missing, builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
+`.ci/run` installs what is missing (Magic has no Debian package and must be there), builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
 
 ## Layout of the project
 
@@ -163,9 +163,10 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and Py
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
 | `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) and the logic bench (`logic.py`) |
+| `layout/` | The front end's gdstk script, with its trial cell and its parts |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
-| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, and the configurations of the crossed corners and the long review runs |
+| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, and the configurations of the crossed corners and the long review runs |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configuration, the drawn front end's configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |
