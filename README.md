@@ -31,7 +31,7 @@ The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high 
 | Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.013 % | 0.033 % | 0.015 % |
 | Largest ripple gain, photodiode returned to the board | | 38.1 V/V | 49.7 V/V | 21.4 V/V |
 
-Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On this revision it compared 160 PRBS7 bits through 50 m without error, with a 175.4 mV eye at the slicer input against the model's 177.1 mV and the 177.3 mV of the same lane on ideal supplies (schematic, 575 bits simulated, 816 CPU seconds).
+Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On this revision it compared 160 PRBS7 bits through 50 m without error, with a 151.8 mV eye at the slicer input against the model's 157.0 mV and the 154.1 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1227 CPU seconds).
 
 ## Results
 
