@@ -536,6 +536,8 @@ No diode ratio brings the tt adaptation at 10 m back within one code, so that ro
 
 **Difference probe in a transient measure.** The first `frontend` deck averaged `v(tia_out,rep_out)` in a transient `meas`, which ngspice does not accept there, so both levels kept their start value and the step error read 5840 % (`frontend`, tt, schematic). The deck now forms the difference as a vector first, and the error is 0.0001 %.
 
+**Offset sample timed out in CI.** With the front end extracted, one `offset` sample took 180 to 265 s of wall time in `.ci/run`, where the other benches shared the machine, and sample 30 ran past the bench's 5 minutes, which voided the row. The bench now has 15 minutes, three times the longest sample seen.
+
 ## Corners
 
 The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from the run of this revision's blocks, schematic.
