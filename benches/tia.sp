@@ -60,7 +60,7 @@ cpost_m ctle_outm 0 30f
 * A drawn front end is one flat extracted subcircuit without replica_core, so the schematic
 * file is included here, and signoff leaves rx_frontend itself out of it. The wrapper keeps
 * its subcircuits local, because a second global tia_stage breaks its parameters on the
-* schematic. The open replica is always the schematic one, with estimated wire loads.
+* schematic. The open replica is always the schematic one, without wiring.
 .subckt open_replica rep_in rep_fb rep_amp rep_out en enb vdd vss
 .include $ROOT/ip/rx_frontend.spice
 xcore rep_in rep_fb rep_amp rep_out en enb vdd vss replica_core
