@@ -402,6 +402,8 @@ module citral_tb;
     held = ok;
   endtask
 
+  `include "directed_cases.svh"
+
   initial begin
     bit          held_pin, held_bit, ok;
     logic [15:0] value;
@@ -725,6 +727,8 @@ module citral_tb;
           $sformatf("%0d of %0d words differ from the bytes in order", word_mismatches, word_checks));
     check(model.control_faults == 0, "adaptation_controls",
           $sformatf("%0d strobe, reset or swap faults", model.control_faults));
+
+    directed_cases();
 
     if (missed == "")
       missed = " none";
