@@ -5,6 +5,8 @@ module bringup_sequencer #(
   parameter int WAKE_WORDS     = 8,
   parameter int RETRY_WORDS    = 1024,
   parameter int DARK_WORDS     = 16384,
+  parameter int TRIM_LIMIT     = 8192,
+  parameter int CAL_LIMIT      = 2048,
   parameter int LOW_GAIN_ABOVE = 60,
   parameter int MONITOR_SKIP   = 16,
   parameter int MONITOR_WORDS  = 64
@@ -32,6 +34,8 @@ module bringup_sequencer #(
   output logic        abort,
   output logic        no_light,
   output logic        cal_failed_flag,
+  output logic        trim_timeout,
+  output logic        cal_timeout,
   output logic        locked
 );
 
@@ -48,21 +52,26 @@ module bringup_sequencer #(
   localparam int ONES_LOW     = MONITOR_WORDS * 16 / 8;
   localparam int ONES_HIGH    = MONITOR_WORDS * 16 * 7 / 8;
 
-  logic [9:0]  step_words;
+  logic [12:0] step_words;
+  logic [9:0]  search_words;
   logic [14:0] dark_words;
   logic        dark;
   logic        rate;
+  logic        trim_pending, cal_pending;
   logic [6:0]  monitor_count;
   logic [10:0] monitor_ones;
   logic [4:0]  word_ones;
   logic [10:0] monitor_total;
 
   logic searching;
+  logic trim_finished, cal_finished;
   logic retry_over;
   logic light_lost;
 
-  assign searching  = (state == CAL_FIRST) || (state == CAL_SECOND) || (state == RETRY);
-  assign retry_over = (step_words == 10'(RETRY_WORDS - 1));
+  assign searching     = (state == CAL_FIRST) || (state == CAL_SECOND) || (state == RETRY);
+  assign trim_finished = trim_done || trim_pending;
+  assign cal_finished  = cal_done || cal_pending;
+  assign retry_over    = (search_words == 10'(RETRY_WORDS - 1));
 
   assign en     = (state != WAIT) && !idle;
   assign locked = (state == LOCKED) && !idle && !hold;
@@ -82,6 +91,7 @@ module bringup_sequencer #(
     if (!rst_n) begin
       state           <= WAIT;
       step_words      <= '0;
+      search_words    <= '0;
       dark_words      <= '0;
       dark            <= 1'b0;
       rate            <= 1'b0;
@@ -93,6 +103,10 @@ module bringup_sequencer #(
       abort           <= 1'b0;
       no_light        <= 1'b0;
       cal_failed_flag <= 1'b0;
+      trim_timeout    <= 1'b0;
+      cal_timeout     <= 1'b0;
+      trim_pending    <= 1'b0;
+      cal_pending     <= 1'b0;
       monitor_count   <= '0;
       monitor_ones    <= '0;
     end else begin
@@ -102,6 +116,13 @@ module bringup_sequencer #(
       adapt_park  <= 1'b0;
       abort       <= 1'b0;
 
+      // Keep each done until its state takes it. Both done pulses last one word and can come
+      // on the word that idle or manual mode begins.
+      if (trim_done)
+        trim_pending <= 1'b1;
+      if (cal_done)
+        cal_pending <= 1'b1;
+
       if (!enable) begin
         // Start over when enabled again
         state           <= WAIT;
@@ -109,22 +130,30 @@ module bringup_sequencer #(
         dark            <= 1'b0;
         no_light        <= 1'b0;
         cal_failed_flag <= 1'b0;
+        trim_timeout    <= 1'b0;
+        cal_timeout     <= 1'b0;
+        trim_pending    <= 1'b0;
+        cal_pending     <= 1'b0;
         rate            <= half;
         adapt_park      <= 1'b1;
         abort           <= 1'b1;
       end else if (state != WAIT && half != rate) begin
         // Repeat trim, calibration and adaptation at the new rate
-        rate       <= half;
-        state      <= WAKE;
-        step_words <= '0;
-        adapt_park <= 1'b1;
-        abort      <= 1'b1;
+        rate         <= half;
+        state        <= WAKE;
+        step_words   <= '0;
+        trim_pending <= 1'b0;
+        cal_pending  <= 1'b0;
+        adapt_park   <= 1'b1;
+        abort        <= 1'b1;
       end else if (idle || hold) begin
         monitor_count <= '0;
         monitor_ones  <= '0;
       end else begin
+        if (step_words != '1)
+          step_words <= step_words + 13'd1;
         if (!retry_over)
-          step_words <= step_words + 10'd1;
+          search_words <= search_words + 10'd1;
 
         // Raise no_light when the calibration step finds none in time
         if (searching) begin
@@ -137,24 +166,37 @@ module bringup_sequencer #(
         case (state)
           WAIT: begin
             rate <= half;
-            if (step_words == 10'(START_WORDS - 1)) begin
+            if (step_words == 13'(START_WORDS - 1)) begin
               state      <= WAKE;
               step_words <= '0;
             end
           end
 
           WAKE: begin
-            if (step_words == 10'(WAKE_WORDS - 1)) begin
-              state      <= TRIM;
-              trim_start <= 1'b1;
+            if (step_words == 13'(WAKE_WORDS - 1)) begin
+              state        <= TRIM;
+              step_words   <= '0;
+              trim_start   <= 1'b1;
+              trim_pending <= 1'b0;
             end
           end
 
+          // Restart a trim that overruns its limit
           TRIM: begin
-            if (trim_done) begin
-              state      <= CAL_FIRST;
-              cal_start  <= 1'b1;
-              dark_words <= '0;
+            if (trim_finished) begin
+              state        <= CAL_FIRST;
+              step_words   <= '0;
+              search_words <= '0;
+              dark_words   <= '0;
+              trim_pending <= 1'b0;
+              trim_timeout <= 1'b0;
+              cal_start    <= 1'b1;
+              cal_pending  <= 1'b0;
+            end else if (step_words == 13'(TRIM_LIMIT - 1)) begin
+              step_words   <= '0;
+              trim_timeout <= 1'b1;
+              trim_start   <= 1'b1;
+              trim_pending <= 1'b0;
             end
           end
 
@@ -162,10 +204,12 @@ module bringup_sequencer #(
           // so the gain leaves the spread alone, and a repeat near 8 codes would only
           // cost a retry.
           CAL_FIRST, CAL_SECOND: begin
-            if (cal_done) begin
+            if (cal_finished) begin
+              step_words  <= '0;
+              cal_pending <= 1'b0;
+              cal_timeout <= 1'b0;
               if (cal_failed || (state == CAL_FIRST && !cal_light)) begin
                 state           <= RETRY;
-                step_words      <= '0;
                 cal_failed_flag <= cal_failed;
                 dark            <= !cal_failed;
               end else begin
@@ -181,19 +225,32 @@ module bringup_sequencer #(
                   adapt_start <= 1'b1;
                 end
               end
+            end else if (step_words == 13'(CAL_LIMIT - 1)) begin
+              // Start the search over when a calibration overruns its limit
+              state        <= CAL_FIRST;
+              step_words   <= '0;
+              search_words <= '0;
+              cal_timeout  <= 1'b1;
+              cal_start    <= 1'b1;
+              cal_pending  <= 1'b0;
             end
           end
 
+          // Start the next search RETRY_WORDS after the last one started
           RETRY: begin
             if (retry_over) begin
-              state     <= CAL_FIRST;
-              cal_start <= 1'b1;
+              state        <= CAL_FIRST;
+              step_words   <= '0;
+              search_words <= '0;
+              cal_start    <= 1'b1;
+              cal_pending  <= 1'b0;
             end
           end
 
           ADAPT: begin
             if (adapt_settled) begin
               state         <= LOCKED;
+              step_words    <= '0;
               monitor_count <= '0;
               monitor_ones  <= '0;
             end
@@ -208,10 +265,13 @@ module bringup_sequencer #(
 
             // Calibrate again when the data stops toggling
             if (light_lost) begin
-              state      <= CAL_FIRST;
-              cal_start  <= 1'b1;
-              adapt_park <= 1'b1;
-              dark_words <= '0;
+              state        <= CAL_FIRST;
+              step_words   <= '0;
+              search_words <= '0;
+              dark_words   <= '0;
+              cal_start    <= 1'b1;
+              cal_pending  <= 1'b0;
+              adapt_park   <= 1'b1;
             end
           end
 
