@@ -40,12 +40,14 @@ module citral_logic (
   logic [7:0]  cal_spread;
   logic [8:0]  cal_ones;
   logic        adapt_start, adapt_park, abort;
+  logic        trim_timeout, cal_timeout;
   logic [7:0]  trained_dac, manual_dac;
   logic [3:0]  trained_code, manual_code;
   logic [3:0]  trained_trim, manual_trim;
   logic        trained_gain, manual_gain;
   logic [15:0] prbs_errors, prbs_words;
-  logic [10:0] status;
+  logic        prbs_synced;
+  logic [13:0] status;
 
   reset_sync reset (
     .clk   (word_clk),
@@ -101,6 +103,8 @@ module citral_logic (
     .abort           (abort),
     .no_light        (no_light),
     .cal_failed_flag (cal_failed),
+    .trim_timeout    (trim_timeout),
+    .cal_timeout     (cal_timeout),
     .locked          (locked)
   );
 
@@ -154,10 +158,12 @@ module citral_logic (
     .clk    (word_clk),
     .rst_n  (rst_n),
     .enable (prbs_enable),
+    .active (en),
     .clear  (prbs_clear),
     .word   (word),
     .errors (prbs_errors),
-    .words  (prbs_words)
+    .words  (prbs_words),
+    .synced (prbs_synced)
   );
 
   // Codes to the analog blocks, from the registers in manual mode
@@ -166,7 +172,8 @@ module citral_logic (
   assign rc_trim = manual ? manual_trim : trained_trim;
   assign gain    = manual ? manual_gain : trained_gain;
 
-  assign status = {trim_failed, code_at_limit, adapt_timeout, no_light, cal_failed, settled, locked, state};
+  assign status = {prbs_synced, cal_timeout, trim_timeout, trim_failed, code_at_limit, adapt_timeout, no_light,
+                   cal_failed, settled, locked, state};
 
   registers register_block (
     .clk         (word_clk),

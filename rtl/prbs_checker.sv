@@ -6,15 +6,18 @@ module prbs_checker #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
+  input  logic        active,
   input  logic        clear,
   input  logic [15:0] word,
   output logic [15:0] errors,
-  output logic [15:0] words
+  output logic [15:0] words,
+  output logic        synced
 );
 
   logic        enabled;
   logic        seeded;
   logic [6:0]  history;
+  logic [6:0]  seed;
   logic [6:0]  expected_history;
   logic [15:0] mismatch;
   logic [4:0]  word_errors;
@@ -41,6 +44,8 @@ module prbs_checker #(
   end
 
   assign errors_sum = {1'b0, errors} + {12'd0, word_errors};
+  assign seed       = {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
+  assign synced     = enable && seeded;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -56,6 +61,9 @@ module prbs_checker #(
         seeded <= 1'b0;
         errors <= '0;
         words  <= '0;
+      end else if (enable && !active) begin
+        // Seed again once the data path is back
+        seeded <= 1'b0;
       end else if (enable) begin
         if (seeded) begin
           errors <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
@@ -63,12 +71,15 @@ module prbs_checker #(
             words <= words + 16'd1;
         end
 
-        // Seed from the received bits, and again whenever a word looks out of step
-        if (!seeded || word_errors > 5'(RESEED_ERRORS))
-          history <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
-        else
+        // Seed from the received bits, and again whenever a word looks out of step. PRBS7 never
+        // holds seven zeros, and a generator seeded with them predicts zeros for good, so a dark
+        // input leaves the checker unseeded.
+        if (!seeded || word_errors > 5'(RESEED_ERRORS)) begin
+          history <= seed;
+          seeded  <= (seed != '0);
+        end else begin
           history <= expected_history;
-        seeded <= 1'b1;
+        end
       end
     end
   end

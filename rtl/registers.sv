@@ -7,7 +7,7 @@ module registers (
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
-  input  logic [10:0] status,
+  input  logic [13:0] status,
   input  logic [7:0]  dac,
   input  logic [3:0]  code,
   input  logic [3:0]  trim,
@@ -89,7 +89,7 @@ module registers (
     end else begin
       case (reg_addr)
         CTRL:        reg_rdata <= {10'd0, prbs_enable, manual, track, half, idle, enable};
-        STATUS:      reg_rdata <= {5'd0, status};
+        STATUS:      reg_rdata <= {2'd0, status};
         DAC:         reg_rdata <= {8'd0, dac};
         CODE:        reg_rdata <= {12'd0, code};
         TRIM:        reg_rdata <= {12'd0, trim};
