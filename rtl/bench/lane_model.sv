@@ -345,7 +345,7 @@ module lane_model #(
       drift = $dist_normal(drift_seed, drift_random[index], drift_sigma[index]);
     else
       drift = drift_prbs[index];
-    // Scale the power to the other gain: the high gain is 2.9 times the low gain at tt
+    // Scale the power eight times to the other gain
     if (gain > table_gain)
       drift = drift * 8;
     else if (gain < table_gain)

@@ -23,7 +23,7 @@ The logic runs on `word_clk` alone and is held in reset until `rstb` has been hi
 | `rc_trim` | out | 4 | filter and timer trim |
 | `rc_start` | out | 1 | `rc_timer` start, high for one ramp |
 | `half` | out | 1 | half rate, from the CTRL register |
-| `det_swap` | out | 1 | detector swap, toggles every word while adapting |
+| `det_swap` | out | 1 | detector swap, toggles on 29 words of each decision while adapting |
 | `int_rst` | out | 1 | integrator reset |
 | `cmp_strobe` | out | 1 | adaptation comparator strobe |
 | `en` | out | 1 | data path enable |
@@ -74,13 +74,16 @@ A write to either PRBS count clears both.
 | 8 | `adapt_timeout` |
 | 9 | `code_at_limit` |
 | 10 | trim failed (a ramp reached the count limit, or `rc_done` never fell) |
+| 11 | trim time-out |
+| 12 | calibration time-out |
+| 13 | PRBS checker in step (enabled and seeded) |
 
 | State | Name | Step |
 |---|---|---|
 | 0 | wait | start wait, `en` low |
 | 1 | wake | `en` high, analog blocks settle |
 | 2 | trim | filter trim on `rc_timer` |
-| 3 | first calibration | DAC calibration at the reset gain |
+| 3 | first calibration | DAC calibration at the gain in force |
 | 4 | second calibration | DAC calibration at the chosen gain |
 | 5 | retry | wait before the next calibration |
 | 6 | adapt | CTLE adaptation |
@@ -90,16 +93,22 @@ In manual mode the code registers hold the values that were in force when you se
 
 ## Bring-up
 
-After reset release the sequencer waits 64 words, raises `en`, waits 8 words for the analog blocks to wake, and trims the filter. The DAC calibration follows. The spread that it measures sets `gain` (low above 60 codes, high otherwise), and the calibration is run once more at that gain. The CTLE adaptation comes last, and `locked` rises when it has settled.
+After reset release the sequencer waits 64 words, raises `en`, waits 8 words for the analog blocks to wake, and trims the filter. The DAC calibration follows. The spread that it measures sets `gain` (low above 60 codes, high otherwise), and the calibration is run once more at that gain. The CTLE adaptation comes last, and `locked` rises when it has settled. The first calibration runs at the reset gain (high) after reset release, and at the last chosen gain after an enable toggle, a rate change or a loss of light, because the gain register is kept.
+
+A search is the first calibration and, when it finds light, the second. While no light is found, a new search starts 1024 words after the last one started, so 16 searches fit in the no-light time-out. Each state has a limit, and a trim or calibration that overruns its limit is started again with its time-out flag raised in `STATUS`. The trim's limit covers five ramps that each run to the count limit (about 5150 words), and the calibration's limit is five times its length. A flag clears when its step next finishes within the limit, or when CTRL enable is cleared.
 
 | Step | Limit | On the limit |
 |---|---|---|
 | start wait | 64 words | `en` rises |
 | wake | 8 words | trim starts |
 | trim, one ramp | 1023 word periods | ramp ends, trim failed flagged, nominal trim 8 kept |
-| calibration without light | retried every 1024 words | `no_light` raised 16384 words after the step began, retries go on |
-| calibration with one crossing or none | retried every 1024 words | `cal_failed` raised at once, retries go on |
+| trim, whole step | 8192 words | trim started again, trim time-out flagged |
+| calibration, each | 2048 words | search started again, calibration time-out flagged |
+| calibration without light | a new search 1024 words after the last one started | `no_light` raised 16384 words after the step began, retries go on |
+| calibration with one crossing or none | a new search 1024 words after the last one started | `cal_failed` raised at once, retries go on |
+| retry | ends 1024 words after the search started | next search starts |
 | adaptation | 8192 words | `adapt_timeout` raised, adaptation goes on |
+| locked | none | light monitored |
 
 A later calibration that finds light clears `no_light` and `cal_failed`. `no_light` and `adapt_timeout` are separate, because a dark receiver never reaches the adaptation.
 
@@ -120,8 +129,8 @@ which is the fraction (n(c) − T) / (n(c) − n(c+1)) rounded half up to eighth
 | Result | Condition | Action |
 |---|---|---|
 | light | both levels crossed and the spread is at least 8 codes | DAC set to the midpoint of the interpolated crossings |
-| no light | both levels crossed, spread under 8 codes, first calibration only | retried every 1024 words |
-| failed | one level or neither is crossed between codes 0 and 255 | `cal_failed` raised, retried every 1024 words |
+| no light | both levels crossed, spread under 8 codes, first calibration only | retried 1024 words after the search started |
+| failed | one level or neither is crossed between codes 0 and 255 | `cal_failed` raised, retried 1024 words after the search started |
 
 A level counts as crossed only when the probe at code 0 is at or above it and the probe at code 255 below it. The second calibration does not judge the light again, because the gain after the DAC leaves the spread unchanged, and a repeat that lands near 8 codes would only cost a retry.
 
@@ -135,7 +144,7 @@ The adaptation starts at code 8 and makes a decision every 32 words.
 | 2 to 31 | low | low |
 | 32 | low | high |
 
-`det_swap` toggles every word, so the 30 integrating words hold 15 words in each swap state. The strobe rises at the start of word 32, one word before the next integrator reset, so the comparator never decides while the reset switch is closed. The latched `adapt_cmp` is sampled on the edge that ends word 32.
+`det_swap` toggles at the end of every word of a decision except words 1, 17 and 31, so it holds across the release of the integrator reset, in the middle of the decision and across the strobe. The 30 integrating words then hold 15 words of each swap state with 28 swaps, and they begin and end in the same state. With an odd count a step of the comparator's cascode sources, which carries the detectors' mismatch, stayed on the plates. The strobe rises at the start of word 32, one word before the next integrator reset, so the comparator never decides while the reset switch is closed. The latched `adapt_cmp` is sampled on the edge that ends word 32.
 
 Each decision adds one to an up/down count (`adapt_cmp` high) or subtracts one. The code steps up at +4 and down at -4, and the count is cleared on every step. A comparator that alternates on every decision therefore never steps the code.
 
@@ -151,11 +160,13 @@ Writing the CTRL half bit changes `half` at once, and the bench clock must follo
 
 ## Idle
 
-While idle (pin or CTRL bit) is high, `en` and `locked` are low, every counter is paused, `int_rst` is held high, `rc_start` is low, and the codes, the gain, the trim and the rate stay in their registers. When idle falls, `en` rises with the held codes, and an interrupted probe, ramp or decision restarts from its first word. `en` falls two words after the pin rises, because of the synchronizer.
+While idle (pin or CTRL bit) is high, `en` and `locked` are low, every counter is paused, `int_rst` is held high, `rc_start` is low, and the codes, the gain, the trim and the rate stay in their registers. When idle falls, `en` rises with the held codes, and an interrupted probe, ramp or decision restarts from its first word. `en` falls two words after the pin rises, because of the synchronizer. The trim and the calibration report their end with a pulse one word long, which the sequencer keeps until it leaves the step, so a step that ends on the word where idle or manual mode begins is taken when the pause ends.
 
 ## PRBS checker
 
 The checker compares each word against the x^7 + x^6 + 1 sequence, oldest bit first. When you enable it, the first word seeds its generator from the last 7 received bits, and every later word is compared bit by bit. A word with more than 4 bit errors means that the checker is out of step, so it seeds again from that word. Every compared word adds to `PRBS_WORDS` and its bit errors to `PRBS_ERRORS`, both saturating. An isolated bit error counts exactly once.
+
+Seven zeros never occur in PRBS7, so they seed nothing, and a dark or dead slicer leaves the checker out of step (`STATUS` bit 13 low) with `PRBS_WORDS` standing still. A stuck-at-one input seeds the generator but counts errors on every word. The checker pauses while `en` is low (idle, or CTRL enable cleared) and seeds again once `en` is back.
 
 ## Word assembly
 
@@ -173,10 +184,12 @@ The stand-in reads a logic table and generates `word_clk`, halving it while `hal
 | `en` | bits forced to zero, no drift |
 | `half` | clock period, and random bits against a table of the other rate |
 | `rc_trim`, `rc_start` | ramp time of the timer, and the drift read one code higher for each trim step above the trim that the table was made at |
-| `gain` | drift four times larger or smaller than at the gain that the table was made at (low gain above 60 spread codes) |
+| `gain` | drift eight times larger or smaller than at the gain that the table was made at (low gain above 60 spread codes) |
 | `det_swap`, `int_rst`, `cmp_strobe` | sign of the mismatch, integration window, decision |
 
 The stand-in fails a check when a strobe overlaps `int_rst`, or when a decision integrates unequal numbers of words in the two `det_swap` states.
+
+The directed cases in `rtl/bench/directed_cases.svh` first bring the lane up once at 50 m and note the word of every done, then replay the same seed for each pause so that the pause lands on that word. No input of the stand-in can make a working trim or calibration overrun its limit, so the time-out cases hold the done back with a `force` on the sequencer's input.
 
 A table is a text file of records, one a line, and `#` starts a comment. Every record below is required, each once, as integers, in any order. A missing, repeated, unknown, out-of-range or unparsable record stops the run.
 
@@ -218,6 +231,13 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | ramp counts | every finished ramp counted in exactly the word periods that the stand-in's timer took |
 | word order | every word equals the two bytes in the order they arrived |
 | adaptation controls | no strobe during reset, equal words in both swap states in every decision |
+| pauses (directed) | idle pin, CTRL idle bit and CTRL manual bit, each raised for 40 words in every state (retry with the light off) and on the word where the sequencer takes the trim's done, each calibration's done and the adaptation's settle. Every code and control held while paused, the pause met in the aimed state and on the aimed word, `locked` within 8192 words of the release with the code within one of the optimum, no flag and no retry in any lit case |
+| reads while the codes move (directed) | `TRIM`, `DAC` and `CODE` read on every edge through the trim, both calibrations and the adaptation, each read equal to the code on the edge that sampled it |
+| votes per code step (directed) | always-up table, each of the 7 steps from code 8 to 15 exactly 128 words (4 decisions) after the one before |
+| retry period (directed) | dark table, 6 consecutive entries into state 3 exactly 1024 words apart |
+| state time-outs (directed) | the trim's or the calibration's done held back inside the logic, `STATUS` bit 11 or 12 raised 8192 or 2048 ± 2 words after the state began and not before, cleared on lock once the done is let through |
+| PRBS checker on silence (directed) | 2000 words of clean PRBS7 with no error and the checker in step. With the DAC at 255 in manual mode for 3000 words, the checker enabled before or during the dark, and 1000 words of idle, the checker out of step with at most 16 words compared, or at least one bit error per compared word. 500 clean words after idle with no error |
+| locked only when settled (directed) | `locked` never high while `settled` is low, over the whole run |
 
 | Figure | Meaning |
 |---|---|
