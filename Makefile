@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
+.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic slips gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
 
 all: rtl
 
@@ -83,6 +83,10 @@ lane_package: venv rtl extracted
 
 logic: venv rtl extracted
 	$(PYTHON) benches/logic.py
+
+# planted logic slips, each run through the logic bench in a copy under build/slips
+slips: venv
+	$(PYTHON) tools/slips.py
 
 # design tables
 gmid: venv

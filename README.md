@@ -141,6 +141,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make check` | Runs the unit tests, draws and extracts the front end, then runs `signoff run` on `signoff/rx_frontend.toml` and `signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
+| `make slips` | Plants each logic slip of `tests/slips/` in a copy of the logic under `build/slips/` and runs that copy's logic bench, then prints each slip's failures and whether the bench caught it. Not run by CI. |
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
 | `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode. |
 | `make start` | The front end's start after `en` at the 50 m operating point. |
@@ -167,6 +168,6 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, and the configurations of the crossed corners and the long review runs |
-| `tests/` | Unit tests, test inputs written by the project (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `tests/` | Unit tests, test inputs written by the project (`tests/cases/`), the planted faults (`tests/faults/`) and the planted logic slips (`tests/slips/`) |
 | `signoff/` | The sign-off configuration, the drawn front end's configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |
