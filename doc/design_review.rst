@@ -171,7 +171,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
 Review of the corners work
 --------------------------
 
-The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
+The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it, and the later C cases its findings on the logic, whose failing cases come from the logic bench (RTL in Icarus) before each fix. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,21 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - Medium
      - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. The adaptation path keeps its low-threshold devices for now.
      - ``bias``, ``dac``, ``ctle`` and ``swing`` benches at tt, ss and ff, and ``bias`` and ``dac`` at ss and −20 °C (``make crossed``).
+   * - C8
+     - ``rc_trim`` and ``dc_calibration`` report done with a pulse one word long, and the sequencer skipped its state logic while idle or in manual mode. The ``idle`` pin, the CTRL idle bit or the CTRL manual bit raised for 40 words so that the sequencer first sees it on the trim's done word, or on either calibration's done word, left the sequencer in that state with ``en`` high, ``locked`` low and no flag, 8192 words after the release. The trim and calibration states had no time-out, and only toggling CTRL enable or the rate recovered them.
+     - High
+     - The sequencer keeps each done until it leaves the step. A trim that runs 8192 words, or a calibration that runs 2048 words, is started again and raises its time-out flag (``STATUS`` bits 11 and 12), which the next step that finishes in time clears.
+     - Logic bench directed cases: the nine pauses on a trim or calibration done word (``pause_pin_trim_done`` to ``pause_manual_second_calibration_done``), which failed before the fix, the three pauses on the settle word, the 24 pauses in every state, and ``trim_timeout`` and ``calibration_timeout``.
+   * - C9
+     - The PRBS checker seeded from any seven bits, including seven zeros, which PRBS7 never holds and from which it predicts only zeros, and it compared words while ``en`` was low. Locked at 50 m with the checker on and the DAC forced to 255 in manual mode, 3000 words gave 3010 compared words with 8 bit errors, and about 1000 words of idle gave 1008 compared words with 8 bit errors.
+     - Medium
+     - Seven zeros seed nothing, the checker pauses while ``en`` is low and seeds again after, and ``STATUS`` bit 13 shows whether it is in step. A dark or dead slicer reads as out of step, a stuck-at-one slicer as errors on every word.
+     - Logic bench directed cases ``prbs_clean``, ``prbs_dark_slicer``, ``prbs_enabled_dark``, ``prbs_idle`` and ``prbs_after_idle``, and the existing ``prbs_errors`` and ``prbs_errors_saturate``.
+   * - C11
+     - The 1024-word retry wait began after each calibration of about 400 words, so a dark receiver searched every 1432 words and about 11 searches fit in the 16384-word no-light time-out instead of 16. The logic README said that ``det_swap`` toggles every word (the RTL holds it on three words of each decision), that the stand-in's drift grows four times across a gain change (the stand-in uses eight), and that the first calibration runs at the reset gain (after an enable toggle, a rate change or a loss of light it runs at the last gain).
+     - Low
+     - A search starts 1024 words after the last one started, and the logic README gives the held ``det_swap`` words, the eightfold drift and the gain of the first calibration.
+     - Logic bench directed case ``retry_period`` (six searches exactly 1024 words apart) and case ``no_light_timeout``.
    * - P5
      - With regular PMOS the bias block's temperature-flat branch stacked a PMOS diode of 1.15 to 1.27 V on 0.67 V of NMOS gate voltage, ``ib_dac`` fell 16 to 29 % and the DAC's top threshold fell to 301 µA at ss and 254 µA cold.
      - High

@@ -391,6 +391,16 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Crossings quantized to a code.** The calibration set the DAC halfway between the last codes whose ones counts reached 75 % and 25 %, which takes each crossing to lie half a code above its kept code. A noise-free slicer cannot show which of two codes is nearer, so the DAC could sit almost a whole step from the midpoint of the true crossings. The calibration now interpolates each crossing in eighths of a code from the counts at the kept code and the code above it, and rounds the midpoint of the two, which leaves at most about half a step. On the graded table with 1325 nA of threshold offset, the logic bench (RTL in Icarus) places both crossings six eighths above codes 43 and 63, and sets code 54, where the whole-code midpoint is 53.
 
+**Sequencer hung on a done pulse.** The trim and the calibration report their end with a pulse one word long, and the sequencer skipped its state logic while idle or in manual mode. A pause that began on the word where the sequencer would have taken the pulse left it in the trim or calibration state for good, with `en` high, `locked` low and no flag. In the logic bench (RTL in Icarus, 50 m table, seed 3) the idle pin, the CTRL idle bit and the CTRL manual bit raised for 40 words on the trim's or either calibration's done word each left the lane unlocked 8192 words after the release. The sequencer now keeps each done until it leaves the step. As a second guard a trim that runs 8192 words and a calibration that runs 2048 words are started again with a time-out flag in `STATUS`.
+
+**PRBS checker locked onto silence.** The checker seeded its generator from the last seven bits of any word, and seven zeros, which PRBS7 never holds, predict zeros for good. It also compared words while `en` was low. With the DAC held at 255 in manual mode the logic bench counted 3010 compared words with 8 bit errors in 3000 dark words, and 1008 words with 8 errors in about 1000 words of idle. Seven zeros now seed nothing, and the checker pauses while `en` is low and seeds again after. The same cases now compare no word in the dark and 5 words at the start of idle.
+
+**Retry period from the end of the calibration.** The retry wait of 1024 words began when a calibration without light ended, so searches started 1432 words apart in the logic bench and only 11 fit in the no-light time-out. The wait now ends 1024 words after the search began, and the bench reads six searches exactly 1024 words apart.
+
+**Directed probe read before the state.** The directed cases note the word where each state begins from `STATUS`, whose read lags the state by a word. The first probe stopped on the word `locked` rose, before `STATUS` showed the locked state, so the pauses aimed at the locked state landed in the trim instead. The probe now runs 4 words past lock, and every pause case checks the state that it met.
+
+**Force on a port-driven variable.** Icarus refuses a `force` on a `logic` variable that a module output drives, with an error at elaboration. The time-out cases force the sequencer's input port instead, which is a net.
+
 ## Model and lane
 
 **DAC code from the model off by 14 codes.** The first tables assumed a threshold of exactly (2 µA × code − 64 µA). The replica offset and the DAC gain error moved the real threshold by −31.5 µA at tt, so the code the logic found on the model put the slicer input 45 mV off centre in the transistor lane. The lane bench now measures the chain's DC transfer at two DAC codes for each length, and the tables carry the measured DAC step and threshold offset.
