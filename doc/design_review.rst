@@ -223,7 +223,7 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - The sequencer keeps each done until it leaves the step. A trim that runs 8192 words, or a calibration that runs 2048 words, is started again and raises its time-out flag (``STATUS`` bits 11 and 12), which the next step that finishes in time clears.
      - Logic bench directed cases: the nine pauses on a trim or calibration done word (``pause_pin_trim_done`` to ``pause_manual_second_calibration_done``), which failed before the fix, the three pauses on the settle word, the 24 pauses in every state, and ``trim_timeout`` and ``calibration_timeout``.
    * - C9
-     - The PRBS checker seeded from any seven bits, including seven zeros, which PRBS7 never holds and from which it predicts only zeros, and it compared words while ``en`` was low. Locked at 50 m with the checker on and the DAC forced to 255 in manual mode, 3000 words gave 3010 compared words with 8 bit errors, and about 1000 words of idle gave 1008 compared words with 8 bit errors.
+     - The PRBS checker seeded from any seven bits, including seven zeros, which PRBS7 never holds and from which it predicts only zeros, and it compared words while ``en`` was low. Locked at 50 m with the checker on and the DAC forced to 255 in manual mode, 3000 words gave 3006 compared words with no bit error, and about 1000 words of idle gave 1008 compared words with 11 bit errors.
      - Medium
      - Seven zeros seed nothing, the checker pauses while ``en`` is low and seeds again after, and ``STATUS`` bit 13 shows whether it is in step. A dark or dead slicer reads as out of step, a stuck-at-one slicer as errors on every word.
      - Logic bench directed cases ``prbs_clean``, ``prbs_dark_slicer``, ``prbs_enabled_dark``, ``prbs_idle`` and ``prbs_after_idle``, and the existing ``prbs_errors`` and ``prbs_errors_saturate``.

@@ -393,7 +393,7 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Sequencer hung on a done pulse.** The trim and the calibration report their end with a pulse one word long, and the sequencer skipped its state logic while idle or in manual mode. A pause that began on the word where the sequencer would have taken the pulse left it in the trim or calibration state for good, with `en` high, `locked` low and no flag. In the logic bench (RTL in Icarus, 50 m table, seed 3) the idle pin, the CTRL idle bit and the CTRL manual bit raised for 40 words on the trim's or either calibration's done word each left the lane unlocked 8192 words after the release. The sequencer now keeps each done until it leaves the step. As a second guard a trim that runs 8192 words and a calibration that runs 2048 words are started again with a time-out flag in `STATUS`.
 
-**PRBS checker locked onto silence.** The checker seeded its generator from the last seven bits of any word, and seven zeros, which PRBS7 never holds, predict zeros for good. It also compared words while `en` was low. With the DAC held at 255 in manual mode the logic bench counted 3010 compared words with 8 bit errors in 3000 dark words, and 1008 words with 8 errors in about 1000 words of idle. Seven zeros now seed nothing, and the checker pauses while `en` is low and seeds again after. The same cases now compare no word in the dark and 5 words at the start of idle.
+**PRBS checker locked onto silence.** The checker seeded its generator from the last seven bits of any word, and seven zeros, which PRBS7 never holds, predict zeros for good. It also compared words while `en` was low. With the DAC held at 255 in manual mode the logic bench counted 3006 compared words with no bit error in 3000 dark words, and 1008 compared words with 11 bit errors in about 1000 words of idle. Seven zeros now seed nothing, and the checker pauses while `en` is low and seeds again after. The same cases now compare no word in the dark and 5 words at the start of idle.
 
 **Retry period from the end of the calibration.** The retry wait of 1024 words began when a calibration without light ended, so searches started 1432 words apart in the logic bench and only 11 fit in the no-light time-out. The wait now ends 1024 words after the search began, and the bench reads six searches exactly 1024 words apart.
 
