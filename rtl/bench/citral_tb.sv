@@ -31,6 +31,7 @@ module citral_tb;
   logic [15:0] status;
   int          state;
   int          entered [16];
+  int          cal_entries [$];
   logic [4:0]  address_sampled;
 
   // Code band of the current case
@@ -91,6 +92,8 @@ module citral_tb;
         if (int'(reg_rdata[3:0]) != state) begin
           state          = reg_rdata[3:0];
           entered[state] = words;
+          if (state == STATE_CAL)
+            cal_entries.push_back(words);
           if (trace_states)
             $display("state %0d at word %0d, dac %0d, code %0d", state, words, dac, code);
         end
@@ -134,6 +137,283 @@ module citral_tb;
     end
   end
 
+  // Bench copy of CTRL, taken from the writes on the port
+  logic [15:0] ctrl_copy;
+
+  always @(posedge word_clk or negedge rstb) begin
+    if (!rstb)
+      ctrl_copy <= CTRL_ENABLE;
+    else if (reg_we && reg_addr == CTRL)
+      ctrl_copy <= {10'd0, reg_wdata[5:0]};
+  end
+
+  // Reference of the adaptation, fed with the decisions that the stand-in gives. It follows the
+  // sequencer's start and park pulses, and takes a decision on every strobe word that ends with
+  // en high outside manual mode.
+  logic [3:0] ref_code;
+  bit         ref_settled, ref_at_limit, ref_active, ref_have_step, ref_last_up;
+  int         ref_votes, ref_limit_count, ref_step_count, ref_turning;
+  int         ref_reversals [$];
+  int         ref_decisions, ref_steps, ref_mismatches;
+
+  task automatic reference_clear(input logic [3:0] code_now, input bit active);
+    ref_code        = code_now;
+    ref_active      = active;
+    ref_settled     = 0;
+    ref_at_limit    = 0;
+    ref_votes       = 0;
+    ref_have_step   = 0;
+    ref_limit_count = 0;
+    ref_step_count  = 0;
+    ref_reversals.delete();
+  endtask
+
+  task automatic reference_decision(input bit up);
+    int code_before, next_votes;
+    bit step_up, step_down, push_out, reversal, settle, settle_at_limit;
+
+    ref_decisions++;
+    code_before = ref_code;
+
+    // Resume after a settle only with the track bit set, from a cleared count
+    if (!ref_active) begin
+      if (!ctrl_copy[3]) begin
+        ref_mismatches++;
+        if (ref_mismatches <= 5)
+          $display("FAIL adaptation_reference: decision at word %0d while the code is held", words);
+      end
+      ref_active = 1;
+      ref_votes  = 0;
+    end
+
+    // Count the vote and find the step
+    next_votes      = ref_votes + (up ? 1 : -1);
+    step_up         = next_votes >= 4 && code_before != 15;
+    step_down       = next_votes <= -4 && code_before != 0;
+    push_out        = (code_before == 15 && next_votes > 0) || (code_before == 0 && next_votes < 0);
+    reversal        = ref_have_step && ((step_up && !ref_last_up) || (step_down && ref_last_up));
+    settle          = reversal && ref_reversals.size() >= 3 &&
+                      ref_step_count - ref_reversals[ref_reversals.size() - 3] <= 15;
+    settle_at_limit = !settle && push_out && ref_limit_count == 15;
+
+    if (step_up || step_down) begin
+      ref_steps++;
+      if (reversal)
+        ref_reversals.push_back(ref_step_count);
+      ref_step_count++;
+      ref_code      = step_up ? code_before + 1 : code_before - 1;
+      ref_votes     = 0;
+      ref_last_up   = step_up;
+      ref_have_step = 1;
+    end else if (next_votes >= 4) begin
+      ref_votes = 4;
+    end else if (next_votes <= -4) begin
+      ref_votes = -4;
+    end else begin
+      ref_votes = next_votes;
+    end
+    ref_limit_count = push_out ? (ref_limit_count + 1) % 32 : 0;
+
+    // Settle between the last two turning points, or at the end stop
+    if (settle) begin
+      ref_code     = (ref_turning + code_before) / 2;
+      ref_settled  = 1;
+      ref_at_limit = 0;
+    end else if (settle_at_limit) begin
+      ref_settled  = 1;
+      ref_at_limit = 1;
+    end
+    if (reversal)
+      ref_turning = code_before;
+    if ((settle || settle_at_limit) && !ctrl_copy[3])
+      ref_active = 0;
+  endtask
+
+  always @(posedge word_clk) begin
+    if (!rstb)
+      reference_clear(4'd0, 0);
+    else if (dut.adapt_start || dut.adapt_park)
+      reference_clear(dut.adapt_start ? 4'd8 : 4'd0, dut.adapt_start);
+    else if (cmp_strobe && en && !ctrl_copy[4])
+      reference_decision(adapt_cmp);
+  end
+
+  // Compare the code and the settle flags with the reference once the edge has passed
+  always @(negedge word_clk) begin
+    if (rstb && words >= 0) begin
+      if ((!ctrl_copy[4] && code !== ref_code) || settled !== ref_settled || code_at_limit !== ref_at_limit) begin
+        ref_mismatches++;
+        if (ref_mismatches <= 5)
+          $display("FAIL adaptation_reference: word %0d, code %0d settled %0d at_limit %0d, reference %0d %0d %0d",
+                   words, code, settled, code_at_limit, ref_code, ref_settled, ref_at_limit);
+        reference_clear(code, ref_active);
+        ref_settled  = settled;
+        ref_at_limit = code_at_limit;
+      end
+    end
+  end
+
+  // Ones of each calibration window, counted from the words that the bench sees. A probe waits
+  // 6 words and counts the next 16, restarts on every paused word, and the 18th probe ends the search.
+  logic [8:0] ones_model;
+  bit         probe_on;
+  int         probe_number, probe_words, probe_ones, windows_counted;
+
+  always @(posedge word_clk) begin
+    if (!rstb) begin
+      probe_on   = 0;
+      ones_model = '0;
+    end else if (dut.cal_start) begin
+      probe_on     = 1;
+      probe_number = 0;
+      probe_words  = 0;
+      probe_ones   = 0;
+    end else if (dut.abort) begin
+      probe_on = 0;
+    end else if (probe_on && (!en || ctrl_copy[4])) begin
+      probe_words = 0;
+      probe_ones  = 0;
+    end else if (probe_on) begin
+      if (probe_words >= 6)
+        probe_ones += $countones(word);
+      if (probe_words == 21) begin
+        ones_model = probe_ones;
+        windows_counted++;
+        probe_number++;
+        probe_words = 0;
+        probe_ones  = 0;
+        probe_on    = probe_number < 18;
+      end else begin
+        probe_words++;
+      end
+    end
+  end
+
+  // Errors injected into the words loaded so far, by word
+  int injected_by_word [8];
+
+  always @(posedge word_clk)
+    injected_by_word[(words + 9) % 8] = model.injected;
+
+  // Register reads while the codes move. Each word reads one address: one whose value has just
+  // changed if any, else the next of the list. A read must return the value one word earlier,
+  // and the PRBS counts must grow by the words and the injected errors since their last read.
+  bit          sweep_on, sweep_pending;
+  logic [4:0]  sweep_list [$];
+  int          sweep_next;
+  logic [4:0]  sweep_address;
+  logic [15:0] sweep_expected, sweep_mask;
+  bit          sweep_moving;
+  logic [15:0] value_before [16];
+  int          sweep_reads [16], sweep_wrong [16], sweep_moved [16];
+  bit          prbs_read_before [2];
+  logic [15:0] prbs_value_before [2];
+  int          prbs_base_before [2];
+
+  function automatic logic [15:0] register_model(input logic [4:0] address);
+    case (address)
+      CTRL:    return ctrl_copy;
+      STATUS:  return {5'd0, 1'b0, code_at_limit, adapt_timeout, no_light, cal_failed, settled, locked, 4'd0};
+      DAC:     return {8'd0, dac};
+      CODE:    return {12'd0, code};
+      TRIM:    return {12'd0, rc_trim};
+      GAIN:    return {15'd0, gain};
+      ONES:    return {7'd0, ones_model};
+      default: return 'x;
+    endcase
+  endfunction
+
+  // Compare the flags of STATUS, and the trim failure unless the timer is stuck. The sequencer state
+  // is read, not modelled.
+  function automatic logic [15:0] register_mask(input logic [4:0] address);
+    if (address == STATUS)
+      return model.timer_stuck ? 16'h03f0 : 16'h07f0;
+    return 16'hffff;
+  endfunction
+
+  // Start reading the addresses of sweep_list, which the case sets first
+  task automatic sweep_start();
+    sweep_next = 0;
+    foreach (sweep_reads[i]) begin
+      sweep_reads[i] = 0;
+      sweep_wrong[i] = 0;
+      sweep_moved[i] = 0;
+      value_before[i] = register_model(i);
+    end
+    prbs_read_before = '{0, 0};
+    sweep_pending    = 0;
+    @(negedge word_clk);
+    sweep_on = 1;
+  endtask
+
+  task automatic sweep_stop();
+    sweep_on = 0;
+    @(negedge word_clk);
+    sweep_pending = 0;
+    reg_addr      = STATUS;
+  endtask
+
+  task automatic sweep_fault(input logic [4:0] address, input logic [15:0] value, input logic [15:0] expected);
+    sweep_wrong[address]++;
+    if (sweep_wrong[address] <= 3)
+      $display("FAIL register_read: address %0d read %h at word %0d, expected %h", address, value, words, expected);
+  endtask
+
+  always @(negedge word_clk) begin
+    logic [15:0] value_now [16];
+    logic [4:0]  address;
+    int          index, side, injected_then;
+
+    if (sweep_on) begin
+      // Check the read addressed a word ago
+      if (sweep_pending) begin
+        sweep_reads[sweep_address]++;
+        if (sweep_address == PRBS_ERRORS || sweep_address == PRBS_WORDS) begin
+          side          = (sweep_address == PRBS_WORDS);
+          injected_then = injected_by_word[(words + 6) % 8];
+          if (prbs_read_before[side]) begin
+            sweep_expected = prbs_value_before[side] + ((side ? words : injected_then) - prbs_base_before[side]);
+            if (reg_rdata !== sweep_expected)
+              sweep_fault(sweep_address, reg_rdata, sweep_expected);
+            if (reg_rdata != prbs_value_before[side])
+              sweep_moved[sweep_address]++;
+          end
+          prbs_read_before[side]  = 1;
+          prbs_value_before[side] = reg_rdata;
+          prbs_base_before[side]  = side ? words : injected_then;
+        end else begin
+          if ((reg_rdata & sweep_mask) !== (sweep_expected & sweep_mask) ||
+              (sweep_address == STATUS && reg_rdata[3:0] > 7))
+            sweep_fault(sweep_address, reg_rdata, sweep_expected);
+          if (sweep_moving)
+            sweep_moved[sweep_address]++;
+        end
+      end
+
+      // Read an address that has just moved, else the next of the list
+      foreach (value_now[i])
+        value_now[i] = register_model(i);
+      address = sweep_list[sweep_next];
+      for (int k = 0; k < sweep_list.size(); k++) begin
+        index = (sweep_next + k) % sweep_list.size();
+        if ((value_now[sweep_list[index]] & register_mask(sweep_list[index])) !==
+            (value_before[sweep_list[index]] & register_mask(sweep_list[index]))) begin
+          address = sweep_list[index];
+          break;
+        end
+      end
+      sweep_next     = (sweep_next + 1) % sweep_list.size();
+      sweep_address  = address;
+      sweep_expected = value_now[address];
+      sweep_mask     = register_mask(address);
+      sweep_moving   = (value_now[address] & sweep_mask) !== (value_before[address] & sweep_mask);
+      sweep_pending  = 1;
+      reg_addr       = address;
+      foreach (value_now[i])
+        value_before[i] = value_now[i];
+    end
+  end
+
   // Start a case from reset on a table
   task automatic start_case(input string table_name, input bit random, input int offset_na, input int unsigned seed);
     words        = -2;
@@ -141,6 +421,7 @@ module citral_tb;
     last_outside = -1;
     foreach (entered[i])
       entered[i] = -1;
+    cal_entries.delete();
     reset_lane({cases_dir, "/", table_name}, random, offset_na, seed);
     band_optimum = model.optimum;
   endtask
@@ -402,6 +683,170 @@ module citral_tb;
     held = ok;
   endtask
 
+  function automatic string register_name(input logic [4:0] address);
+    case (address)
+      CTRL:        return "CTRL";
+      STATUS:      return "STATUS";
+      DAC:         return "DAC";
+      CODE:        return "CODE";
+      TRIM:        return "TRIM";
+      GAIN:        return "GAIN";
+      PRBS_ERRORS: return "PRBS_ERRORS";
+      PRBS_WORDS:  return "PRBS_WORDS";
+      ONES:        return "ONES";
+      SPREAD:      return "SPREAD";
+      default:     return $sformatf("address %0d", address);
+    endcase
+  endfunction
+
+  // Every address of the sweep read without a fault, and each one that must move seen moving
+  task automatic sweep_report(input string name, input logic [15:0] moving);
+    bit    ok, listed [16];
+    string detail;
+
+    ok     = 1;
+    detail = "";
+    foreach (listed[i])
+      listed[i] = 0;
+    foreach (sweep_list[i])
+      listed[sweep_list[i]] = 1;
+    foreach (listed[i])
+      if (moving[i])
+        ok &= sweep_moved[i] > 0;
+    foreach (listed[i])
+      if (listed[i]) begin
+        ok &= sweep_reads[i] > 0 && sweep_wrong[i] == 0;
+        if (detail != "")
+          detail = {detail, "; "};
+        detail = {detail, $sformatf("%s %0d reads, %0d moving, %0d wrong", register_name(i), sweep_reads[i],
+                                    sweep_moved[i], sweep_wrong[i])};
+      end
+    check(ok, name, detail);
+  endtask
+
+  // Registers that move in every bring-up
+  localparam logic [15:0] MOVING_CODES = (16'd1 << CODE) | (16'd1 << DAC) | (16'd1 << TRIM) | (16'd1 << STATUS) |
+                                         (16'd1 << ONES);
+
+  // Bring the lane up with a comparator that is wrong on one decision in three, reading the
+  // registers throughout, and check every code step against the reference
+  task automatic noisy_case(input string name, input string table_name, input int unsigned seed,
+                            input logic [15:0] moving);
+    int mismatches_before, steps_before;
+
+    start_case(table_name, 0, 0, seed);
+    model.wrong_one_in = 3;
+    mismatches_before  = ref_mismatches;
+    steps_before       = ref_steps;
+    sweep_list = '{CODE, DAC, CODE, TRIM, CODE, GAIN, CODE, STATUS, CODE, ONES, CODE, CTRL, DAC};
+    sweep_start();
+    run_to_lock(2 * LOCK_WORDS);
+    run_words(64);
+    sweep_stop();
+
+    check(model.decisions >= 48 && distance(model.decisions, 3 * model.wrong_decisions) <= 2, {name, "_share"},
+          $sformatf("%0d of %0d decisions wrong", model.wrong_decisions, model.decisions));
+    check(ref_mismatches == mismatches_before && ref_steps - steps_before >= 4, {name, "_steps"},
+          $sformatf("%0d code steps, %0d words differ from the reference", ref_steps - steps_before,
+                    ref_mismatches - mismatches_before));
+    check(locked && distance(code, band_optimum) <= 1 && !no_light && !cal_failed, {name, "_locks"},
+          $sformatf("locked %0d at word %0d, code %0d, optimum %0d, adapt_timeout %0d", locked, words, code,
+                    band_optimum, adapt_timeout));
+    sweep_report({name, "_registers"}, moving);
+  endtask
+
+  // Pause a calibration with idle, and check that its probes stop and restart from their first word
+  task automatic pause_calibration(input string name, input bit use_pin);
+    logic [7:0] dac_held;
+    logic [2:0] flags_held;
+    int         state_held, fall_words, rise_words, change_words;
+    bit         ok;
+
+    if (use_pin) begin
+      @(negedge word_clk);
+      idle = 1'b1;
+    end else begin
+      reg_write(CTRL, CTRL_ENABLE | CTRL_IDLE);
+    end
+    fall_words = 0;
+    while (en && fall_words < 8) begin
+      @(negedge word_clk);
+      fall_words++;
+    end
+    dac_held   = dac;
+    flags_held = {no_light, cal_failed, gain};
+    state_held = state;
+    ok         = !en && fall_words <= 3 && (state == STATE_CAL || state == STATE_CAL_SECOND);
+    repeat (200) begin
+      @(negedge word_clk);
+      ok &= !en && dac == dac_held && state == state_held && int_rst && !rc_start &&
+            {no_light, cal_failed, gain} == flags_held;
+    end
+    check(ok, {name, "_holds"}, $sformatf("en fell after %0d words, state %0d (was %0d), dac %0d (was %0d)",
+                                         fall_words, state, state_held, dac, dac_held));
+
+    if (use_pin) begin
+      @(negedge word_clk);
+      idle = 1'b0;
+    end else begin
+      reg_write(CTRL, CTRL_ENABLE);
+    end
+    rise_words = 0;
+    while (!en && rise_words < 8) begin
+      @(negedge word_clk);
+      rise_words++;
+    end
+    change_words = 0;
+    while (dac == dac_held && change_words < 64) begin
+      @(negedge word_clk);
+      change_words++;
+    end
+    check(en && rise_words <= 3 && change_words == 22, {name, "_resumes"},
+          $sformatf("en rose after %0d words, next probe %0d words later", rise_words, change_words));
+  endtask
+
+  // Idle in the middle of both calibrations, by pin in one and by CTRL bit in the other
+  task automatic idle_calibration_case(input string name, input string table_name, input bit pin_first,
+                                       input bit gain_high, input int unsigned seed);
+    real center;
+    int  spread;
+
+    start_case(table_name, 0, 0, seed);
+    expected_crossings(center, spread);
+    run_to_state(STATE_CAL, 4000);
+    run_words(100);
+    pause_calibration({name, "_first"}, pin_first);
+    run_to_state(STATE_CAL_SECOND, words + 1000);
+    run_words(100);
+    pause_calibration({name, "_second"}, !pin_first);
+    run_to_state(STATE_ADAPT, words + 1000);
+    check(state == STATE_ADAPT && dac >= center - 1.0 && dac <= center + 1.0 && gain == gain_high &&
+          !no_light && !cal_failed, {name, "_result"},
+          $sformatf("state %0d, dac %0d, crossings' midpoint %.1f, gain %0d, no_light %0d, cal_failed %0d",
+                    state, dac, center, gain, no_light, cal_failed));
+  endtask
+
+  // Searches without light must start exactly 1024 words apart
+  task automatic retry_period(input string name, input int flag_word);
+    int searches, wrong, first_wrong;
+
+    searches    = 0;
+    wrong       = 0;
+    first_wrong = 0;
+    foreach (cal_entries[i]) begin
+      if (cal_entries[i] < flag_word)
+        searches++;
+      if (i > 0 && cal_entries[i] - cal_entries[i - 1] != 1024) begin
+        if (wrong == 0)
+          first_wrong = cal_entries[i] - cal_entries[i - 1];
+        wrong++;
+      end
+    end
+    check(searches >= 16 && wrong == 0, name,
+          $sformatf("%0d searches before no_light, %0d of %0d periods not 1024 words (first %0d)",
+                    searches, wrong, cal_entries.size() - 1, first_wrong));
+  endtask
+
   initial begin
     bit          held_pin, held_bit, ok;
     logic [15:0] value;
@@ -472,6 +917,16 @@ module citral_tb;
     graded_case("calibration_graded_nearer_above", 1325, 1);
     graded_case("calibration_graded_nearer_below", 325, 0);
 
+    // Idle in the middle of each calibration
+    $display("case idle during calibration");
+    idle_calibration_case("idle_calibration_10m", "tables_10m.txt", 1, 0, 12);
+    idle_calibration_case("idle_calibration_50m", "tables_50m.txt", 0, 1, 13);
+
+    // Comparator wrong on a third of its decisions, with the registers read as the codes move
+    $display("case noisy comparator");
+    noisy_case("noisy_comparator_10m", "tables_10m.txt", 14, MOVING_CODES | (16'd1 << GAIN));
+    noisy_case("noisy_comparator_50m", "tables_50m.txt", 15, MOVING_CODES);
+
     // One crossing only
     $display("case calibration that cannot succeed");
     start_case("tables_one_sided.txt", 0, 0, 1);
@@ -496,6 +951,7 @@ module citral_tb;
     check(dark_timeout, "no_light_timeout",
           $sformatf("no_light after %0d words of calibration, adapt_timeout %0d, cal_failed %0d",
                     flag_word - start_word, adapt_timeout, cal_failed));
+    retry_period("no_light_retry_period", flag_word);
 
     // Light lost after lock, then back
     $display("case light lost after lock");
@@ -504,6 +960,7 @@ module citral_tb;
     check(locked, "light_lost_trained", $sformatf("locked %0d at word %0d", locked, words));
     model.light = 0;
     start_word  = words;
+    cal_entries.delete();
     run_to_state(STATE_CAL, words + 400);
     check(!locked && state == STATE_CAL, "light_lost_detected",
           $sformatf("locked %0d, state %0d after %0d words", locked, state, words - start_word));
@@ -512,6 +969,7 @@ module citral_tb;
       @(negedge word_clk);
     check(no_light && !adapt_timeout && distance(words - start_word, DARK_WORDS) <= 2, "light_lost_flagged",
           $sformatf("no_light after %0d words, adapt_timeout %0d", words - start_word, adapt_timeout));
+    retry_period("light_lost_retry_period", words);
     model.light = 1;
     start_word  = words;
     run_to_lock(words + 5000);
@@ -611,8 +1069,8 @@ module citral_tb;
     reg_read(SPREAD, value);
     check(distance(value, spread) <= 2, "register_spread", $sformatf("SPREAD %0d, expected %0d", value, spread));
     reg_read(ONES, value);
-    check(value <= 256 && value == dut.calibration.window_ones, "register_ones",
-          $sformatf("ONES %0d, last window %0d", value, dut.calibration.window_ones));
+    check(windows_counted > 0 && value == ones_model, "register_ones",
+          $sformatf("ONES %0d, last window counted from the words %0d", value, ones_model));
 
     reg_write(CTRL, CTRL_ENABLE | CTRL_MANUAL);
     reg_write(DAC, 16'h0055);
@@ -678,7 +1136,12 @@ module citral_tb;
     reg_write(CTRL, CTRL_ENABLE | CTRL_PRBS);
     prbs_start = words;
     model.inject_errors(errors_expected, 401);
-    run_words(errors_expected * 401 / 16 + 40);
+    run_words(8);
+    sweep_list = '{PRBS_ERRORS, PRBS_WORDS, CODE, PRBS_ERRORS, STATUS, PRBS_WORDS, DAC};
+    sweep_start();
+    run_words(errors_expected * 401 / 16 + 32);
+    sweep_stop();
+    sweep_report("registers_prbs_counting", (16'd1 << PRBS_ERRORS) | (16'd1 << PRBS_WORDS));
     reg_read(PRBS_ERRORS, value);
     check(value == errors_expected && model.injected == errors_expected, "prbs_errors",
           $sformatf("PRBS_ERRORS %0d, injected %0d", value, model.injected));
@@ -719,6 +1182,9 @@ module citral_tb;
           "enable_relocks", $sformatf("locked %0d after %0d words, rc_trim %0d, code %0d", locked,
                                       words - start_word, rc_trim, code));
 
+    check(ref_decisions > 0 && ref_steps > 0 && ref_mismatches == 0, "adaptation_reference",
+          $sformatf("%0d decisions, %0d code steps, %0d words differ from the reference", ref_decisions, ref_steps,
+                    ref_mismatches));
     check(ramp_checks > 0 && ramp_mismatches == 0, "ramp_counts",
           $sformatf("%0d of %0d ramp counts differ from the timer's word periods", ramp_mismatches, ramp_checks));
     check(word_checks > 0 && word_mismatches == 0, "word_order",

@@ -51,9 +51,11 @@ module lane_model #(
   bit     light;
   bit     alternate;
   bit     timer_stuck;
+  int     wrong_one_in;
   integer data_seed;
   integer drift_seed;
   integer garbage_seed;
+  integer wrong_seed;
   longint bits_sent;
   int     inject_left;
   int     inject_spacing;
@@ -62,6 +64,9 @@ module lane_model #(
 
   // Checks of the adaptation controls
   int     control_faults;
+  int     decisions;
+  int     wrong_decisions;
+  int     wrong_place;
   longint integral_uv;
   int     swap_words [2];
   bit     first_swap;
@@ -262,18 +267,22 @@ module lane_model #(
 
   // Restart the data and comparator streams
   task automatic configure(input bit random, input int offset, input int unsigned seed);
-    random_data    = random;
-    offset_na      = offset;
-    data_seed      = seed;
-    drift_seed     = seed * 7919 + 17;
-    garbage_seed   = seed * 104729 + 3;
-    light          = 1;
-    alternate      = 0;
-    timer_stuck    = 0;
-    inject_left    = 0;
-    injected       = 0;
-    prbs_state     = 7'h7f;
-    history        = '0;
+    random_data     = random;
+    offset_na       = offset;
+    data_seed       = seed;
+    drift_seed      = seed * 7919 + 17;
+    garbage_seed    = seed * 104729 + 3;
+    wrong_seed      = seed * 5413 + 11;
+    light           = 1;
+    alternate       = 0;
+    timer_stuck     = 0;
+    wrong_one_in    = 0;
+    decisions       = 0;
+    wrong_decisions = 0;
+    inject_left     = 0;
+    injected        = 0;
+    prbs_state      = 7'h7f;
+    history         = '0;
   endtask
 
   // Flip one decided bit every spacing bits, count times
@@ -427,7 +436,17 @@ module lane_model #(
       last_up = !last_up;
     else
       last_up = integral_uv > cmp_offset_uv;
-    adapt_cmp = last_up;
+
+    // Give the wrong answer on one decision in each group of wrong_one_in, at a seeded place
+    if (wrong_one_in > 0 && decisions % wrong_one_in == 0)
+      wrong_place = $unsigned($random(wrong_seed)) % wrong_one_in;
+    if (wrong_one_in > 0 && decisions % wrong_one_in == wrong_place) begin
+      wrong_decisions++;
+      adapt_cmp = !last_up;
+    end else begin
+      adapt_cmp = last_up;
+    end
+    decisions++;
   end
 
   always @(posedge int_rst) begin
