@@ -8,12 +8,18 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import flop_resets  # noqa: E402
+
 RTL = ROOT / "rtl"
 SOURCES = sorted(RTL.glob("*.sv")) + [RTL / "bench" / "lane_model.sv", RTL / "bench" / "citral_tb.sv"]
 CASES = ROOT / "tests" / "cases"
 FIGURES = ("failures", "unknown_outputs", "dark_timeout", "cal_fail_flagged", "codes_held",
            "settle_words_10m", "settle_words_50m", "adapt_words_10m", "adapt_words_50m",
            "adapt_timeout_words", "bits")
+NETLIST = ROOT / "build" / "rtl" / "citral_logic.json"
+NETLIST_FIGURES = ("flops", "flop_exceptions")
 
 
 def work_dir():
@@ -35,6 +41,24 @@ def parse_figures(text):
     if missing:
         raise ValueError(f"testbench output lacks {', '.join(missing)}")
     return figures
+
+
+def reset_check():
+    """Synthesise the logic and fail each flop without a reset that the README does not list."""
+    print("synthesising the logic for the reset check", flush=True)
+    build = subprocess.run(["make", "-s", "rtl"], cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"make rtl failed:\n{build.stdout}{build.stderr}")
+    try:
+        faults, figures = flop_resets.run(NETLIST, RTL / "README.md")
+    except ValueError as error:
+        raise RuntimeError(f"reset check: {error}") from error
+    for fault in faults:
+        print(f"  FAIL flop_reset: {fault}", flush=True)
+    verdict = "FAIL" if faults else "PASS"
+    print(f"  {verdict} flop_resets: {figures['flops']} flops, {figures['flop_exceptions']} listed without reset",
+          flush=True)
+    return len(faults), figures
 
 
 def run_bench(folder):
@@ -62,7 +86,13 @@ def run_bench(folder):
     text = "".join(lines)
     if process.returncode != 0 or "FATAL" in text:
         raise RuntimeError(f"vvp failed ({process.returncode}):\n{text[-3000:]}")
-    return parse_figures(text)
+    figures = parse_figures(text)
+
+    # Check the resets of the synthesised flops, and count each fault as a failed check
+    faults, netlist_figures = reset_check()
+    figures["failures"] += faults
+    figures.update(netlist_figures)
+    return figures
 
 
 def main():
@@ -73,7 +103,7 @@ def main():
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name in FIGURES:
+    for name in FIGURES + NETLIST_FIGURES:
         print(f"{name} = {figures[name]}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

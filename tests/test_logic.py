@@ -37,6 +37,7 @@ def test_bench_raises_its_flags(bench_figures):
     assert bench_figures["codes_held"] == 1
     assert abs(bench_figures["adapt_timeout_words"] - 8192) <= 2
     assert bench_figures["bits"] > 1_000_000
+    assert bench_figures["flops"] > 300
 
 
 def test_figures_need_every_line():
