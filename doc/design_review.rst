@@ -242,3 +242,23 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - Medium
      - The package model runs in the ``supply`` bench and one lane at ss (``make lane_package``), the ``offset`` samples run their two lengths side by side, and a fault reruns only a short bench.
      - CPU seconds of every command bench in the sign-off report. Pending ``cpu_budget`` while ``.ci/run`` takes more than 30 minutes.
+
+Review of the logic
+-------------------
+
+The cases below are findings of the review of the logic and its bench. Case C10 is the finding on the bench, where slips planted in copies of the logic passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C10
+     - Four slips in the logic each passed the logic bench with no failed check: the no-light retry period halved to 512 words, a ``CODE`` read that returned the manual copy one word late, a calibration that ignored idle, and a vote count of ±3 in the adaptation. The stand-in's comparator was noise-free near the balance, idle and manual were entered only during adaptation and after lock, the registers were read only while the codes were steady, and the ``ONES`` check compared the register with the calibration's own count. The reset case saw only unknowns that reached an output.
+     - Medium
+     - The stand-in's comparator gives the wrong answer on one decision in every three, at a seeded place, and a reference of the vote count in the testbench, fed with the decisions that the stand-in gives, checks every code step and settle in every case. Registers are read on every word while the codes move, against the value one word earlier that the testbench computes itself (``ONES`` from the words of each calibration window, the PRBS counts from the words and the injected errors). Searches that find no light, or one crossing or none, must start exactly 1024 words apart. Idle by pin and by CTRL bit pauses each calibration, whose DAC must hold and whose next probe must follow 22 words after ``en`` rises. Every flop of the synthesised netlist must have a reset, or be listed in the logic's README with its reason.
+     - ``logic`` bench checks ``noisy_comparator_10m_steps``, ``noisy_comparator_50m_steps`` and ``adaptation_reference`` (vote count), ``noisy_comparator_10m_registers``, ``noisy_comparator_50m_registers`` and ``registers_prbs_counting`` (reads while moving), ``no_light_retry_period``, ``light_lost_retry_period`` and ``calibration_failed_retry_period`` (retry period), the ``idle_calibration_10m`` and ``idle_calibration_50m`` checks (idle during calibration), and ``flop_resets`` with the figures ``flops`` and ``flop_exceptions``. On the logic before its repair the three retry-period checks fail (searches 1432 words apart), and the reset check fails on the 8 flops of ``capture.early_byte``, which the README does not list yet.

@@ -826,15 +826,15 @@ module citral_tb;
                     state, dac, center, gain, no_light, cal_failed));
   endtask
 
-  // Searches without light must start exactly 1024 words apart
-  task automatic retry_period(input string name, input int flag_word);
+  // Searches that find no light, or one crossing or none, must start exactly 1024 words apart
+  task automatic retry_period(input string name, input int end_word, input int least);
     int searches, wrong, first_wrong;
 
     searches    = 0;
     wrong       = 0;
     first_wrong = 0;
     foreach (cal_entries[i]) begin
-      if (cal_entries[i] < flag_word)
+      if (cal_entries[i] < end_word)
         searches++;
       if (i > 0 && cal_entries[i] - cal_entries[i - 1] != 1024) begin
         if (wrong == 0)
@@ -842,9 +842,9 @@ module citral_tb;
         wrong++;
       end
     end
-    check(searches >= 16 && wrong == 0, name,
-          $sformatf("%0d searches before no_light, %0d of %0d periods not 1024 words (first %0d)",
-                    searches, wrong, cal_entries.size() - 1, first_wrong));
+    check(cal_entries.size() > 1 && searches >= least && wrong == 0, name,
+          $sformatf("%0d searches before word %0d, %0d of %0d periods not 1024 words (first %0d)",
+                    searches, end_word, wrong, cal_entries.size() - 1, first_wrong));
   endtask
 
   initial begin
@@ -935,6 +935,8 @@ module citral_tb;
     check(cal_fail_flagged, "calibration_failed",
           $sformatf("cal_failed %0d, no_light %0d, locked %0d, adapt_timeout %0d",
                     cal_failed, no_light, locked, adapt_timeout));
+    start_word = (cal_entries.size() > 0) ? cal_entries[0] : words;
+    retry_period("calibration_failed_retry_period", words, (words - start_word + 1023) / 1024);
 
     // No light
     $display("case no light");
@@ -951,7 +953,7 @@ module citral_tb;
     check(dark_timeout, "no_light_timeout",
           $sformatf("no_light after %0d words of calibration, adapt_timeout %0d, cal_failed %0d",
                     flag_word - start_word, adapt_timeout, cal_failed));
-    retry_period("no_light_retry_period", flag_word);
+    retry_period("no_light_retry_period", flag_word, DARK_WORDS / 1024);
 
     // Light lost after lock, then back
     $display("case light lost after lock");
@@ -969,7 +971,7 @@ module citral_tb;
       @(negedge word_clk);
     check(no_light && !adapt_timeout && distance(words - start_word, DARK_WORDS) <= 2, "light_lost_flagged",
           $sformatf("no_light after %0d words, adapt_timeout %0d", words - start_word, adapt_timeout));
-    retry_period("light_lost_retry_period", words);
+    retry_period("light_lost_retry_period", words, DARK_WORDS / 1024);
     model.light = 1;
     start_word  = words;
     run_to_lock(words + 5000);
