@@ -356,7 +356,8 @@ module citral_tb;
   task automatic sweep_fault(input logic [4:0] address, input logic [15:0] value, input logic [15:0] expected);
     sweep_wrong[address]++;
     if (sweep_wrong[address] <= 3)
-      $display("FAIL register_read: address %0d read %h at word %0d, expected %h", address, value, words, expected);
+      $display("FAIL register_read: %s read %h at word %0d, expected %h", register_name(address), value, words,
+               expected);
   endtask
 
   always @(negedge word_clk) begin

@@ -391,7 +391,7 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Crossings quantized to a code.** The calibration set the DAC halfway between the last codes whose ones counts reached 75 % and 25 %, which takes each crossing to lie half a code above its kept code. A noise-free slicer cannot show which of two codes is nearer, so the DAC could sit almost a whole step from the midpoint of the true crossings. The calibration now interpolates each crossing in eighths of a code from the counts at the kept code and the code above it, and rounds the midpoint of the two, which leaves at most about half a step. On the graded table with 1325 nA of threshold offset, the logic bench (RTL in Icarus) places both crossings six eighths above codes 43 and 63, and sets code 54, where the whole-code midpoint is 53.
 
-**Slips that passed the logic bench.** Four slips in the logic each left the bench at 0 failures: a no-light retry period of 512 words, a `CODE` read from the manual copy (one word late), a calibration that ignored idle and a vote count of ±3. The stand-in's comparator never erred near the balance, idle and manual came only during adaptation and after lock, the registers were read only while the codes were steady, and the `ONES` check compared the register with the calibration's own count. The stand-in's comparator now gives the wrong answer on one decision in every three, and a reference of the vote count in the testbench, fed with the decisions that the stand-in gives, checks every code step and settle of every case. Two bring-ups read a register on every word, the one that has just moved if any, against the value that the bench saw one word earlier, with `ONES` counted from the words of each calibration window. The PRBS counts are read as they grow, both calibrations are paused by idle, and the searches without light are timed. On a copy of the logic with each slip, the bench (RTL in Icarus) failed the two noisy bring-ups' register checks for the late `CODE` read, the eight pause checks and the 50 m calibration result for the calibration without idle, the two noisy bring-ups' step checks and `adaptation_reference` for the ±3 vote, and the retry-period checks for the 512-word period.
+**Slips that passed the logic bench.** Four slips in the logic each left the bench at 0 failures: a no-light retry period of 512 words, a `CODE` read from the manual copy (one word late), a calibration that ignored idle and a vote count of ±3. The stand-in's comparator never erred near the balance, idle and manual came only during adaptation and after lock, the registers were read only while the codes were steady, and the `ONES` check compared the register with the calibration's own count. The stand-in's comparator now gives the wrong answer on one decision in every three, and a reference of the vote count in the testbench, fed with the decisions that the stand-in gives, checks every code step and settle of every case. Two bring-ups read a register on every word, the one that has just moved if any, against the value that the bench saw one word earlier, with `ONES` counted from the words of each calibration window. The PRBS counts are read as they grow, both calibrations are paused by idle, and the searches without light are timed. On a copy of the logic with each slip, the bench (RTL in Icarus) failed the two noisy bring-ups' register checks for the late `CODE` read, the eight pause checks and the 50 m calibration result for the calibration without idle, and the two noisy bring-ups' step checks and `adaptation_reference` for the ±3 vote. The present logic fails the retry-period checks with or without the 512-word period (next note), so that slip was also applied to the trial copy of the next note, where all three retry-period checks failed with searches 512 words apart.
 
 **Searches without light 1432 words apart.** The retry period's 1024 words began after each calibration of about 408 words, so the search without light repeated every 1432 words and 12 searches fitted in the 16384-word time-out instead of 16. The plan counts the period from the start of one search to the next. The checks `no_light_retry_period`, `light_lost_retry_period` and `calibration_failed_retry_period` fail until the logic does so. A trial copy of the sequencer that clears its step count at the start of each search, and no longer at the start of the wait, passes all three with 16 searches in the time-out (logic bench, RTL in Icarus).
 
