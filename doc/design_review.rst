@@ -227,6 +227,11 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - Medium
      - Seven zeros seed nothing, the checker pauses while ``en`` is low and seeds again after, and ``STATUS`` bit 13 shows whether it is in step. A dark or dead slicer reads as out of step, a stuck-at-one slicer as errors on every word.
      - Logic bench directed cases ``prbs_clean``, ``prbs_dark_slicer``, ``prbs_enabled_dark``, ``prbs_idle`` and ``prbs_after_idle``, and the existing ``prbs_errors`` and ``prbs_errors_saturate``.
+   * - C10
+     - Four slips in the logic each passed the logic bench with no failed check: the no-light retry period halved to 512 words, a ``CODE`` read that returned the manual copy one word late, a calibration that ignored idle, and a vote count of ±3 in the adaptation. The stand-in's comparator was noise-free near the balance, idle and manual were entered only during adaptation and after lock, the registers were read only while the codes were steady, and the ``ONES`` check compared the register with the calibration's own count. The reset case saw only unknowns that reached an output.
+     - Medium
+     - The stand-in's comparator gives the wrong answer on one decision in every three, at a seeded place, and a reference of the vote count in the testbench, fed with the decisions that the stand-in gives, checks every code step and settle in every case. Registers are read on every word while the codes move, against the value one word earlier that the testbench computes itself (``ONES`` from the words of each calibration window, the PRBS counts from the words and the injected errors). Searches that find no light, or one crossing or none, must start exactly 1024 words apart. Idle by pin and by CTRL bit pauses each calibration, whose DAC must hold and whose next probe must follow 22 words after ``en`` rises. Every flop of the synthesised netlist must have a reset, or be listed in the logic's README with its reason.
+     - ``logic`` bench checks ``noisy_comparator_10m_steps``, ``noisy_comparator_50m_steps`` and ``adaptation_reference`` (vote count), ``noisy_comparator_10m_registers``, ``noisy_comparator_50m_registers`` and ``registers_prbs_counting`` (reads while moving), ``no_light_retry_period``, ``light_lost_retry_period`` and ``calibration_failed_retry_period`` (retry period), the ``idle_calibration_10m`` and ``idle_calibration_50m`` checks (idle during calibration), and ``flop_resets`` with the figures ``flops`` and ``flop_exceptions``. On the logic before its repair the three retry-period checks failed (searches 1432 words apart). The 8 flops of ``capture.early_byte`` have no reset, and the logic's README lists them with the reason.
    * - C11
      - The 1024-word retry wait began after each calibration of about 400 words, so a dark receiver searched every 1432 words and about 11 searches fit in the 16384-word no-light time-out instead of 16. The logic README said that ``det_swap`` toggles every word (the RTL holds it on three words of each decision), that the stand-in's drift grows four times across a gain change (the stand-in uses eight), and that the first calibration runs at the reset gain (after an enable toggle, a rate change or a loss of light it runs at the last gain).
      - Low

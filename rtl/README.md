@@ -172,6 +172,14 @@ Seven zeros never occur in PRBS7, so they seed nothing, and a dark or dead slice
 
 The byte present at the falling edge of `word_clk` is the earlier one and goes to `word[7:0]`. On the rising edge the word register is loaded with the current byte in `word[15:8]` and the stored byte below it. The falling-edge byte register has no reset, so every asynchronous reset in the logic is released against the rising edge.
 
+## Flops without reset
+
+Every other flop of the logic has a reset, and the logic bench fails on a synthesised flop without one that is not listed here.
+
+| Flop | Reason |
+|---|---|
+| `capture.early_byte` | holds the earlier byte from the falling edge of `word_clk`, which overwrites it before every load of the word register, and a reset here would give the reset release a half-cycle recovery path to the falling edge |
+
 ## Testbench
 
 Run `python3 benches/logic.py`. It compiles the logic with the lane stand-in (`rtl/bench/lane_model.sv`) and runs `rtl/bench/citral_tb.sv` in Icarus, echoing each case and check as it runs. It ends with the figures below, the list of missed checks and its CPU seconds.
