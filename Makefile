@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots clean
+.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
 
 all: rtl
 
@@ -83,6 +83,10 @@ lane_package: venv rtl extracted
 
 logic: venv rtl extracted
 	$(PYTHON) benches/logic.py
+
+# logic through the stock OpenROAD flow, run folder build/flow
+flow:
+	flow/run.sh build/flow
 
 # design tables
 gmid: venv
