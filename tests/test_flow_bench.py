@@ -1,0 +1,99 @@
+"""Tests of the flow bench's report readers."""
+
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import flow  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "flow"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# Router count
+
+def test_route_count_is_the_last_iteration():
+    print("reading a route log that ends with 3 violations", flush=True)
+    assert flow.route_violations(read("route_three_left.log")) == 3
+
+
+def test_route_log_without_count_fails():
+    with pytest.raises(ValueError, match="no violation count"):
+        flow.route_violations(read("route_no_count.log"))
+
+
+def test_garbled_route_count_fails():
+    with pytest.raises(ValueError, match="unreadable violation line"):
+        flow.route_violations(read("route_garbled.log"))
+
+
+# Slacks
+
+def test_slacks_at_each_corner():
+    print("reading a timing report with the slow corner worst", flush=True)
+    slacks = flow.section_slacks(read("timing_slow_worse.txt"))
+    assert slacks == {("setup", "slow"): 0.23, ("setup", "fast"): 3.05,
+                      ("hold", "slow"): 0.37, ("hold", "fast"): 0.11}
+
+
+def test_worst_corner_is_picked_when_slow_is_worse():
+    slacks = flow.section_slacks(read("timing_slow_worse.txt"))
+    assert flow.worst_over_corners(slacks, "setup") == 0.23
+    assert flow.worst_over_corners(slacks, "hold") == 0.11
+
+
+def test_worst_corner_is_picked_when_fast_is_worse():
+    print("reading a timing report with the fast corner worst and a violation", flush=True)
+    slacks = flow.section_slacks(read("timing_fast_worse.txt"))
+    assert flow.worst_over_corners(slacks, "setup") == -0.62
+    assert flow.worst_over_corners(slacks, "hold") == 1.65
+
+
+def test_missing_timing_section_fails():
+    with pytest.raises(ValueError, match="no hold section at fast"):
+        flow.section_slacks(read("timing_missing_section.txt"))
+
+
+def test_timing_section_without_endpoints_fails():
+    with pytest.raises(ValueError, match="setup section at fast has no endpoint"):
+        flow.section_slacks(read("timing_empty_section.txt"))
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(ValueError, match="unreadable line"):
+        flow.section_slacks(read("timing_garbled.txt"))
+
+
+def test_truncated_endpoint_line_fails():
+    with pytest.raises(ValueError, match="unreadable line"):
+        flow.section_slacks(read("timing_truncated.txt"))
+
+
+def test_repeated_timing_section_fails():
+    text = read("timing_slow_worse.txt")
+    with pytest.raises(ValueError, match="reported twice"):
+        flow.section_slacks(text + text)
+
+
+# Cells and area
+
+def test_cells_and_area():
+    assert flow.design_figures(json.loads(read("final_report.json"))) == (3412, 30518.7)
+
+
+def test_final_report_without_area_fails():
+    with pytest.raises(ValueError, match="finish__design__instance__area"):
+        flow.design_figures(json.loads(read("final_report_no_area.json")))
+
+
+def test_missing_reports_fail(tmp_path):
+    with pytest.raises(ValueError, match="5_2_route.log is missing"):
+        flow.measure(tmp_path)
