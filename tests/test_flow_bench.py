@@ -38,23 +38,23 @@ def test_garbled_route_count_fails():
 # Slacks
 
 def test_slacks_at_each_corner():
-    print("reading a timing report with the slow corner worst", flush=True)
-    slacks = flow.section_slacks(read("timing_slow_worse.txt"))
+    print("reading a timing report with setup worst at slow and hold worst at fast", flush=True)
+    slacks = flow.section_slacks(read("timing_known.txt"))
     assert slacks == {("setup", "slow"): 0.23, ("setup", "fast"): 3.05,
                       ("hold", "slow"): 0.37, ("hold", "fast"): 0.11}
 
 
-def test_worst_corner_is_picked_when_slow_is_worse():
-    slacks = flow.section_slacks(read("timing_slow_worse.txt"))
+def test_worst_corner_is_picked():
+    slacks = flow.section_slacks(read("timing_known.txt"))
     assert flow.worst_over_corners(slacks, "setup") == 0.23
     assert flow.worst_over_corners(slacks, "hold") == 0.11
 
 
-def test_worst_corner_is_picked_when_fast_is_worse():
-    print("reading a timing report with the fast corner worst and a violation", flush=True)
-    slacks = flow.section_slacks(read("timing_fast_worse.txt"))
+def test_worst_corner_is_picked_in_the_other_order():
+    print("reading a timing report with setup worst at fast, hold worst at slow and a violation", flush=True)
+    slacks = flow.section_slacks(read("timing_swapped.txt"))
     assert flow.worst_over_corners(slacks, "setup") == -0.62
-    assert flow.worst_over_corners(slacks, "hold") == 1.65
+    assert flow.worst_over_corners(slacks, "hold") == 0.95
 
 
 def test_missing_timing_section_fails():
@@ -78,7 +78,7 @@ def test_truncated_endpoint_line_fails():
 
 
 def test_repeated_timing_section_fails():
-    text = read("timing_slow_worse.txt")
+    text = read("timing_known.txt")
     with pytest.raises(ValueError, match="reported twice"):
         flow.section_slacks(text + text)
 
@@ -96,4 +96,12 @@ def test_final_report_without_area_fails():
 
 def test_missing_reports_fail(tmp_path):
     with pytest.raises(ValueError, match="5_2_route.log is missing"):
+        flow.measure(tmp_path)
+
+
+def test_missing_final_report_fails(tmp_path):
+    logs = tmp_path / "logs" / flow.STAGES
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text(read("route_three_left.log"))
+    with pytest.raises(ValueError, match="6_report.json is missing"):
         flow.measure(tmp_path)

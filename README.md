@@ -87,6 +87,34 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 `.ci/run` in a fresh clone of this revision, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` after 39.3 minutes and 203 CPU minutes. The unit tests (477 passed) took 0.5 minutes, the front end's configuration 3.2 (DRC, LVS and extraction in parallel, its bench at three corners and its fault), the benches of `signoff/citral.toml` 29.8 and its three faults 5.9. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit. The `dac` bench at ff ended last, and the time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
+### Logic layout
+
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), and times the routed layout at both with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on this revision (run folder `build/signoff/citral.sim.flow`), and `make flow` with four threads gave the same figures.
+
+| Row | Limit | slow | fast |
+|---|---|---|---|
+| Setup slack | ≥ 0 | 0.75 ns | 3.37 ns |
+| Hold slack | ≥ 0 | 0.43 ns | 0.09 ns |
+| Detailed router violations | 0 | 0 | |
+| Cells after finish, taps included | | 3,978 | |
+| Standard-cell area | | 30,058 µm² | |
+
+The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/down count into the CTLE code register. The flow repairs hold to a margin of 0.1 ns, and the routed wiring left 0.09 ns on a removal check of the internal reset at fast. The final SPEF is extracted at one parasitic corner, which both library corners use.
+
+`word_clk` is a 12.8 ns clock (78.125 MHz) with 0.1 ns of uncertainty. Every input is driven by a `sky130_fd_sc_hd__buf_2` and every output carries 20 fF. The budgets of the ports are given in the table. Those of the host and the analog blocks count from the mean clock arrival at the registers, as the timing help of `signoff` describes, so the flow repairs again once the clock tree is built.
+
+| Ports | Counted from | Input delay, max and min | Output delay, max and min |
+|---|---|---|---|
+| `byte_in` | each edge of `word_clk` at the port | 3.2 ns and 3.2 ns | |
+| `reg_addr`, `reg_wdata`, `reg_we`, `adapt_cmp` | mean clock at the registers | 6.4 ns and 0.5 ns | |
+| `reg_rdata`, `word`, `locked` and the flags | mean clock at the registers | | 6.4 ns and 0 ns |
+| `dac`, `code`, `gain`, `rc_trim`, `rc_start`, `half`, `det_swap`, `int_rst`, `cmp_strobe`, `en` | mean clock at the registers | | 6.4 ns and 0 ns |
+| `rstb`, `idle`, `rc_done` | no clock | at most 6.4 ns to the first register, no hold check | |
+
+The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes 3.2 ns after both edges of `word_clk` at the logic's pins and holds for 3.2 ns around each. The host and the analog blocks each get half the word period. The three asynchronous inputs meet two-flop synchronizers, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
+
+The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. The `flow` bench took 695 s of wall time and 1560 CPU seconds on three threads, most of it in detailed routing.
+
 ## Drawn front end
 
 ![Layout of rx_frontend](doc/img/rx_frontend_layout.png)
@@ -133,7 +161,7 @@ The planted layout fault, `tests/faults/rf_via_missing.patch`, leaves out the vi
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and Python 3 with `venv`. `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of the specification and holds every figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with `venv`. `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of the specification and holds every figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -141,6 +169,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make check` | Runs the unit tests, draws and extracts the front end, then runs `signoff run` on `signoff/rx_frontend.toml` and `signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
+| `make flow` | The logic through the stock OpenROAD flow on sky130hd into `build/flow/`, with four threads (`FLOW_THREADS`). The `flow` bench runs the same script in its own folder and reads the router's violations and the final slacks at both corners. |
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
 | `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode. |
 | `make start` | The front end's start after `en` at the 50 m operating point. |
@@ -162,10 +191,11 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) and the logic bench (`logic.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) the logic bench (`logic.py`) and the flow bench (`flow.py`) |
 | `layout/` | The front end's gdstk script, with its trial cell and its parts |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
+| `flow/` | The logic's OpenROAD flow configuration, its SDC, its post-tree repair and tie-cell padding, its run script and the final timing script |
 | `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, and the configurations of the crossed corners and the long review runs |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configuration, the drawn front end's configuration, the locked limits and the pending list |

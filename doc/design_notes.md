@@ -391,6 +391,8 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Crossings quantized to a code.** The calibration set the DAC halfway between the last codes whose ones counts reached 75 % and 25 %, which takes each crossing to lie half a code above its kept code. A noise-free slicer cannot show which of two codes is nearer, so the DAC could sit almost a whole step from the midpoint of the true crossings. The calibration now interpolates each crossing in eighths of a code from the counts at the kept code and the code above it, and rounds the midpoint of the two, which leaves at most about half a step. On the graded table with 1325 nA of threshold offset, the logic bench (RTL in Icarus) places both crossings six eighths above codes 43 and 63, and sets code 54, where the whole-code midpoint is 53.
 
+**Adder cells missed setup at slow.** With the platform's adder map, Yosys put the 16-bit ones count of the DC calibration on `fa` and `ha` cells, and one full-adder sum took 1.16 ns at the slow corner. A trial of the stock flow on an earlier revision of the logic missed setup at slow by 1.27 ns, and global routing spent 180 s on timing repair that could not close. The flow's configuration now leaves `ADDER_MAP_FILE` empty, as the flow's own sky130hd designs do, and the same trial then closed with 2.35 ns of setup slack at slow.
+
 ## Model and lane
 
 **DAC code from the model off by 14 codes.** The first tables assumed a threshold of exactly (2 µA × code − 64 µA). The replica offset and the DAC gain error moved the real threshold by −31.5 µA at tt, so the code the logic found on the model put the slicer input 45 mV off centre in the transistor lane. The lane bench now measures the chain's DC transfer at two DAC codes for each length, and the tables carry the measured DAC step and threshold offset.
