@@ -40,6 +40,7 @@ set_output_delay {*}$outside -max 6.4 [concat $host_outputs $analog_outputs]
 set_output_delay {*}$outside -min 0.0 [concat $host_outputs $analog_outputs]
 
 # Asynchronous inputs
-# rstb, idle and rc_done meet two-flop synchronizers, so only their wire delay is bounded and hold is not checked.
+# idle and rc_done meet two-flop synchronizers and rstb the reset synchronizer, so only their wire delay is bounded
+# and hold is not checked.
 set_max_delay 6.4 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

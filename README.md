@@ -91,13 +91,13 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), and times the routed layout at both with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on this revision (run folder `build/signoff/citral.sim.flow`), and `make flow` with four threads gave the same figures.
 
-| Row | Limit | slow | fast |
-|---|---|---|---|
-| Setup slack | ≥ 0 | 0.75 ns | 3.37 ns |
-| Hold slack | ≥ 0 | 0.43 ns | 0.09 ns |
-| Detailed router violations | 0 | 0 | |
-| Cells after finish, taps included | | 3,978 | |
-| Standard-cell area | | 30,058 µm² | |
+| Row | Limit | Result |
+|---|---|---|
+| Setup slack, slow and fast | ≥ 0 | 0.75 ns, 3.37 ns |
+| Hold slack, slow and fast | ≥ 0 | 0.43 ns, 0.09 ns |
+| Detailed router violations | 0 | 0 |
+| Cells after finish, taps included | | 3,978 |
+| Standard-cell area | | 30,058 µm² |
 
 The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/down count into the CTLE code register. The flow repairs hold to a margin of 0.1 ns, and the routed wiring left 0.09 ns on a removal check of the internal reset at fast. The final SPEF is extracted at one parasitic corner, which both library corners use.
 
@@ -111,7 +111,7 @@ The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/d
 | `dac`, `code`, `gain`, `rc_trim`, `rc_start`, `half`, `det_swap`, `int_rst`, `cmp_strobe`, `en` | mean clock at the registers | | 6.4 ns and 0 ns |
 | `rstb`, `idle`, `rc_done` | no clock | at most 6.4 ns to the first register, no hold check | |
 
-The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes 3.2 ns after both edges of `word_clk` at the logic's pins and holds for 3.2 ns around each. The host and the analog blocks each get half the word period. The three asynchronous inputs meet two-flop synchronizers, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
+The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes 3.2 ns after both edges of `word_clk` at the logic's pins and holds for 3.2 ns around each. The host and the analog blocks each get half the word period. `idle` and `rc_done` meet two-flop synchronizers and `rstb` the reset synchronizer, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
 
 The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. The `flow` bench took 695 s of wall time and 1560 CPU seconds on three threads, most of it in detailed routing.
 
