@@ -89,7 +89,7 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 ### Logic layout
 
-The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), and times the routed layout at both with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on this revision (run folder `build/signoff/citral.sim.flow`), and `make flow` with four threads gave the same figures.
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), and times the routed layout at both with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on this revision (run folder `build/signoff/citral.sim.flow`), and `make flow` with four threads gave the same figures on the revision before, whose SDC differed in one comment.
 
 | Row | Limit | Result |
 |---|---|---|
@@ -113,7 +113,7 @@ The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/d
 
 The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes 3.2 ns after both edges of `word_clk` at the logic's pins and holds for 3.2 ns around each. The host and the analog blocks each get half the word period. `idle` and `rc_done` meet two-flop synchronizers and `rstb` the reset synchronizer, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
 
-The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. The `flow` bench took 695 s of wall time and 1560 CPU seconds on three threads, most of it in detailed routing.
+The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. Two runs of the `flow` bench on three threads took 695 and 791 s of wall time and 1560 and 1735 CPU seconds, most of it in detailed routing, and gave the same figures.
 
 ## Drawn front end
 
