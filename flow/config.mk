@@ -9,8 +9,8 @@ export VERILOG_FILES = $(sort $(wildcard $(CITRAL_ROOT)/rtl/*.sv))
 export SDC_FILE = $(CITRAL_ROOT)/flow/citral_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The platform's adder map puts the calibration's ones count on fa and ha cells, which miss setup at the
-# slow corner by 1.3 ns and cost global routing minutes of repair. Plain gates close with margin.
+# Leave the adder map empty. The platform's map put the calibration's ones count on fa and ha cells, which
+# missed setup at the slow corner by 1.3 ns in a trial and cost global routing minutes of repair.
 export ADDER_MAP_FILE :=
 
 # Corners
