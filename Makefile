@@ -84,7 +84,13 @@ lane_package: venv rtl extracted
 logic: venv rtl extracted
 	$(PYTHON) benches/logic.py
 
-.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic slips gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
+# planted logic slips, each run through the logic bench in a copy under build/slips
+slips: venv
+	$(PYTHON) tools/slips.py
+
+# logic through the stock OpenROAD flow, run folder build/flow
+flow:
+	flow/run.sh build/flow
 
 # design tables
 gmid: venv
