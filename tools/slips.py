@@ -12,7 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SLIPS = ROOT / "tests" / "slips"
 BUILD = ROOT / "build" / "slips"
-COPIED = ("rtl", "benches/logic.py", "tests/cases")
+COPIED = ("rtl", "benches/logic.py", "tests/cases", "tools/flop_resets.py", "Makefile")
 MARKER = "deliberate test bug"
 
 

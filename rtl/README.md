@@ -184,7 +184,7 @@ Every other flop of the logic has a reset, and the logic bench fails on a synthe
 
 Run `python3 benches/logic.py`. It compiles the logic with the lane stand-in (`rtl/bench/lane_model.sv`) and runs `rtl/bench/citral_tb.sv` in Icarus, echoing each case and check as it runs. It ends with the figures below, the list of missed checks and its CPU seconds.
 
-The stand-in reads a logic table and generates `word_clk`, halving it while `half` is high. It turns PRBS7 or random bits into slicer decisions from the table's cursors and the DAC and CTLE codes, four words after the logic changes them. Bits are random when `half` does not match the table's rate, and zero while `en` is low. Its comparator integrates, once per word while `int_rst` is low, the table's drift at the current code plus `mismatch_uv`, whose sign follows `det_swap`. The drift is the PRBS7 mean, or a seeded Gaussian draw with the table's mean and sigma for random data. The comparator decides on the rising `cmp_strobe` against `cmp_offset_uv`. Its `rc_timer` raises `rc_done` `rc_ramp_ns` after `rc_start` rises, at the trim of that moment. Every control changes what the stand-in returns:
+The stand-in reads a logic table and generates `word_clk`, halving it while `half` is high. It turns PRBS7 or random bits into slicer decisions from the table's cursors and the DAC and CTLE codes, four words after the logic changes them. Bits are random when `half` does not match the table's rate, and zero while `en` is low. Its comparator integrates, once per word while `int_rst` is low, the table's drift at the current code plus `mismatch_uv`, whose sign follows `det_swap`. The drift is the PRBS7 mean, or a seeded Gaussian draw with the table's mean and sigma for random data. The comparator decides on the rising `cmp_strobe` against `cmp_offset_uv`. When `wrong_one_in` is set, the comparator gives the wrong answer on exactly one decision in each group of that many, at a seeded place, and the testbench keeps a reference of the adaptation's vote count fed with the decisions that the stand-in gives. Its `rc_timer` raises `rc_done` `rc_ramp_ns` after `rc_start` rises, at the trim of that moment. Every control changes what the stand-in returns:
 
 | Control | Effect in the stand-in |
 |---|---|
@@ -232,13 +232,19 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | always up | code 15, `code_at_limit` and `locked`, no time-out |
 | idle and wake | pin during adaptation and CTRL bit after lock, `en` low within 3 words, every code held for 256 words, adaptation resumes and locks |
 | half rate, then full rate | locked at half rate with the same trim at 100 counts, the trim repeated after the change, locked at full rate |
-| registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, ONES equal to the last calibration window, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
+| registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, ONES equal to the ones that the testbench counted in the last calibration window, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
 | adaptation tracking | decisions go on while the track bit is set after lock, code within one of the optimum and locked throughout, the code held again after the bit is cleared |
 | PRBS checker | exactly 37 injected errors counted, word count within 4, both counts saturate at 0xFFFF (the word count after a preload of 0xFFF0), a write clears the counts |
 | CTRL enable | `en` low and state 0 when cleared, a full bring-up with a new trim when set again |
 | ramp counts | every finished ramp counted in exactly the word periods that the stand-in's timer took |
 | word order | every word equals the two bytes in the order they arrived |
 | adaptation controls | no strobe during reset, equal words in both swap states in every decision |
+| noisy comparator, 10 and 50 m | comparator wrong on one decision in three, every code step, settle and `code_at_limit` equal to the reference's on every word, one register read on every word (the one that has just changed, else the next in turn) equal to the value one word earlier, with `ONES` from the testbench's own count of the window's words |
+| adaptation reference | no word in any case where the code, `settled` or `code_at_limit` differs from the reference |
+| PRBS counting | `PRBS_WORDS` and `PRBS_ERRORS` read as they grow, each step equal to the words elapsed and the errors injected |
+| idle during calibration, 10 and 50 m | pin in one calibration and CTRL bit in the other, each for 200 words: `en` low within 3 words, DAC and state held, the next probe exactly 22 words after `en` rises, the final DAC and gain right |
+| retry period | with no light, after the light is lost, and with one crossing or none, consecutive entries into state 3 exactly 1024 words apart, 16 of them in the no-light time-out |
+| flop resets | every flop of the synthesised netlist (`make rtl`) has an asynchronous or synchronous reset, or is listed under "Flops without reset" |
 | pauses (directed) | idle pin, CTRL idle bit and CTRL manual bit, each raised for 40 words in every state (retry with the light off) and on the word where the sequencer takes the trim's done, each calibration's done and the adaptation's settle. Every code and control held while paused, the pause met in the aimed state and on the aimed word, `locked` within 8192 words of the release with the code within one of the optimum, no flag and no retry in any lit case |
 | reads while the codes move (directed) | `TRIM`, `DAC` and `CODE` read on every edge through the trim, both calibrations and the adaptation, each read equal to the code on the edge that sampled it |
 | votes per code step (directed) | always-up table, each of the 7 steps from code 8 to 15 exactly 128 words (4 decisions) after the one before |
@@ -258,6 +264,8 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | `adapt_words_10m`, `adapt_words_50m` | the same from the adaptation start |
 | `adapt_timeout_words` | words from the adaptation start to `adapt_timeout` |
 | `bits` | bits generated by the stand-in |
+| `flops` | flops in the synthesised netlist |
+| `flop_exceptions` | flops without reset that "Flops without reset" lists |
 
 The unit tests also run `rtl/bench/eighths_tb.sv`, which loads the search results into the calibration and compares its fractions and DAC code with the divided formula for every kept count from T to 256 and every refused count below T, at both levels, and at the ends of the range. They also train the logic on the graded table at both offsets against the same rule computed in Python.
 
