@@ -89,17 +89,17 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 ### Logic layout
 
-The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), and times the routed layout at both with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on this revision (run folder `build/signoff/citral.sim.flow`), and `make flow` with four threads gave the same figures on the revision before, whose SDC differed in one comment.
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), and times the routed layout at both with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on the repaired logic (revision dea8e4f, run folder `build/runs/flow`, 3 threads, 760 s of wall time and 1699 CPU seconds).
 
 | Row | Limit | Result |
 |---|---|---|
-| Setup slack, slow and fast | ≥ 0 | 0.75 ns, 3.37 ns |
-| Hold slack, slow and fast | ≥ 0 | 0.43 ns, 0.09 ns |
+| Setup slack, slow and fast | ≥ 0 | 0.76 ns, 3.38 ns |
+| Hold slack, slow and fast | ≥ 0 | 0.53 ns, 0.11 ns |
 | Detailed router violations | 0 | 0 |
-| Cells after finish, taps included | | 3,978 |
-| Standard-cell area | | 30,058 µm² |
+| Cells after finish, taps included | | 4,333 |
+| Standard-cell area | | 32,033 µm² |
 
-The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/down count into the CTLE code register. The flow repairs hold to a margin of 0.1 ns, and the routed wiring left 0.09 ns on a removal check of the internal reset at fast. The final SPEF is extracted at one parasitic corner, which both library corners use.
+The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/down count into the CTLE code register. The flow repairs hold to a margin of 0.1 ns. At fast the routed wiring left 0.11 ns on the second flop of the reset synchroniser and 0.12 ns on a removal check of the internal reset. The final SPEF is extracted at one parasitic corner, which both library corners use.
 
 `word_clk` is a 12.8 ns clock (78.125 MHz) with 0.1 ns of uncertainty. Every input is driven by a `sky130_fd_sc_hd__buf_2` and every output carries 20 fF. The budgets of the ports are given in the table. Those of the host and the analog blocks count from the mean clock arrival at the registers, as the timing help of `signoff` describes, so the flow repairs again once the clock tree is built.
 

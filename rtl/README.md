@@ -270,3 +270,18 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 The unit tests also run `rtl/bench/eighths_tb.sv`, which loads the search results into the calibration and compares its fractions and DAC code with the divided formula for every kept count from T to 256 and every refused count below T, at both levels, and at the ends of the range. They also train the logic on the graded table at both offsets against the same rule computed in Python.
 
 Word counts start at reset release. `tools/train.py` runs the same stand-in in `rtl/bench/train_tb.sv` for at most 12288 words, which reaches the adaptation time-out, and ends 256 words after lock. It returns the codes, the flags and the code trace. Its `settle_words` counts from the adaptation start and `bringup_words` from reset release. With `stop_after_trim=True` the run ends once the trim is done. A 625 Mb/s table makes it select half rate during the start wait.
+
+## Planted slips
+
+`make slips` plants each patch of `tests/slips/` in a copy of the logic under `build/slips/`, runs that copy's logic bench and prints the failures. CI does not run it. Each slip is one a designer could make. The table comes from `python3 tools/slips.py` on each patch of revision dea8e4f (RTL in Icarus).
+
+| Slip | Failures | Verdict | Checks that failed |
+|---|---|---|---|
+| `calibration_ignores_idle`, a calibration that goes on probing in idle | 14 | caught | the ten `idle_calibration_10m` and `idle_calibration_50m` checks, and the four pin and CTRL-idle pauses in the calibrations |
+| `code_read_late`, a `CODE` read that returns the manual copy one word late | 3 | caught | `noisy_comparator_10m_registers`, `noisy_comparator_50m_registers`, `reads_code_moving` |
+| `locked_before_settle`, `locked` raised before the code settles | 62 | caught | the bring-ups, the pauses and `locked_only_settled` |
+| `no_light_timeout_removed`, the 16384-word no-light time-out removed | 2 | caught | `no_light_timeout`, `light_lost_flagged` |
+| `prbs_errors_wrap`, the PRBS error count wrapping | 1 | caught | `prbs_errors_saturate` |
+| `rate_change_skips_trim`, a rate change without the trim | 2 | caught | `rate_change_trims`, `full_rate_after_change` |
+| `retry_period_halved`, the no-light retry period at 512 words | 7 | caught | the three retry-period checks, the directed `retry_period` and the three pauses aimed at the retry |
+| `step_votes_three`, a vote count of ±3 | 4 | caught | `noisy_comparator_10m_steps`, `noisy_comparator_50m_steps`, `adaptation_reference`, `step_votes` |
