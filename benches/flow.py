@@ -18,8 +18,8 @@ LIBRARIES = {"slow": LIB_DIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
              "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 CHECKS = [(check, corner) for check in ("setup", "hold") for corner in ("slow", "fast")]
 
-# The flow shares CI with other benches, so it gets three threads of the eight
-THREADS = 3
+# Take three threads at most, because the flow shares CI with the other benches
+THREADS = max(1, min(3, len(os.sched_getaffinity(0))))
 
 VIOLATIONS = re.compile(r"Number of violations\s*=\s*(\S+?)\.?\s*$")
 SLACK_ROW = re.compile(r"^(\S+) \(\S+\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s*\(\w+\)\s*$")
