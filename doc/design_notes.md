@@ -407,6 +407,8 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Comparator share drawn on each decision.** A seeded draw of one in three on each decision gave 11 wrong decisions of 50 in the 10 m bring-up, so a check of the share could not be tight. The stand-in now draws a place in each group of three decisions and gives the wrong answer there, which makes the share exact (27 of 82 and 32 of 96 in the two bring-ups).
 
+**Slip copies without the reset check.** Once the logic bench synthesised the logic for the reset check, it needed the Makefile and `tools/flop_resets.py`, which the copies of `make slips` did not hold. The bench then stopped with an error in every copy, and `tools/slips.py` reads a bench error as a caught slip, so every slip would have read as caught whatever the checks found. The copies now take both files, and each slip's verdict in the logic's README comes from a bench that ran to its figures.
+
 **Queue arguments in Icarus.** Icarus 13 stopped with a segmentation fault on a task that took a queue as its argument. The address list of the register sweep is therefore set in a variable of the testbench before the sweep starts, and the addresses that must move are passed as a mask. Icarus also rejects `inside`, and pads the shorter of two string literals in a conditional with NUL characters, so those spots use plain comparisons and an `if`.
 
 **Adder cells missed setup at slow.** With the platform's adder map, Yosys put the 16-bit ones count of the DC calibration on `fa` and `ha` cells, and one full-adder sum took 1.16 ns at the slow corner. A trial of the stock flow on an earlier revision of the logic missed setup at slow by 1.27 ns, and global routing spent 180 s on timing repair that could not close. The flow's configuration now leaves `ADDER_MAP_FILE` empty, as the flow's own sky130hd designs do, and the same trial then closed with 2.35 ns of setup slack at slow.
