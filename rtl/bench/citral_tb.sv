@@ -637,6 +637,21 @@ module citral_tb;
     return count;
   endfunction
 
+  // Enter idle by pin or CTRL bit and count the words until en falls
+  task automatic idle_enter(input bit use_pin, output int fall_words);
+    if (use_pin) begin
+      @(negedge word_clk);
+      idle = 1'b1;
+    end else begin
+      reg_write(CTRL, CTRL_ENABLE | CTRL_IDLE);
+    end
+    fall_words = 0;
+    while (en && fall_words < 8) begin
+      @(negedge word_clk);
+      fall_words++;
+    end
+  endtask
+
   // Hold idle for a while and check that every code stays
   task automatic idle_hold(input string name, input bit use_pin, output bit held);
     logic [7:0] dac_before;
@@ -651,17 +666,7 @@ module citral_tb;
     gain_before = gain;
     half_before = half;
 
-    if (use_pin) begin
-      @(negedge word_clk);
-      idle = 1'b1;
-    end else begin
-      reg_write(CTRL, CTRL_ENABLE | CTRL_IDLE);
-    end
-    fall_words = 0;
-    while (en && fall_words < 8) begin
-      @(negedge word_clk);
-      fall_words++;
-    end
+    idle_enter(use_pin, fall_words);
     ok = !en && fall_words <= 3;
     repeat (256) begin
       @(negedge word_clk);
@@ -765,17 +770,7 @@ module citral_tb;
     int         state_held, fall_words, rise_words, change_words;
     bit         ok;
 
-    if (use_pin) begin
-      @(negedge word_clk);
-      idle = 1'b1;
-    end else begin
-      reg_write(CTRL, CTRL_ENABLE | CTRL_IDLE);
-    end
-    fall_words = 0;
-    while (en && fall_words < 8) begin
-      @(negedge word_clk);
-      fall_words++;
-    end
+    idle_enter(use_pin, fall_words);
     dac_held   = dac;
     flags_held = {no_light, cal_failed, gain};
     state_held = state;
