@@ -409,6 +409,8 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Slip copies without the reset check.** Once the logic bench synthesised the logic for the reset check, it needed the Makefile and `tools/flop_resets.py`, which the copies of `make slips` did not hold. The bench then stopped with an error in every copy, and `tools/slips.py` reads a bench error as a caught slip, so every slip would have read as caught whatever the checks found. The copies now take both files, and each slip's verdict in the logic's README comes from a bench that ran to its figures.
 
+**CI at 84 minutes with the flow.** With the flow bench and the logic bench's new cases, `.ci/run` took 87.7 minutes on revision 19237d7 and 83.9 on 32324d4 (8 cores, 484 and 495 CPU minutes), against 39.3 and 203 before. signoff starts the benches in the order of the locked rows, so the `offset` samples fill the first 27 minutes, the lanes start after them and run 28 to 32 minutes beside the model benches and the flow, whose processes together exceed the 8 cores, and the `dac` bench at ff and −20 °C runs 20 to 24 minutes on its own at the end. Moving the longest benches to the top of `signoff/citral.toml` moved the `dac` bench 10 minutes earlier and saved 4 minutes. The run is still above the plan's 30 minutes, and the row stays open.
+
 **Queue arguments in Icarus.** Icarus 13 stopped with a segmentation fault on a task that took a queue as its argument. The address list of the register sweep is therefore set in a variable of the testbench before the sweep starts, and the addresses that must move are passed as a mask. Icarus also rejects `inside`, and pads the shorter of two string literals in a conditional with NUL characters, so those spots use plain comparisons and an `if`.
 
 **Adder cells missed setup at slow.** With the platform's adder map, Yosys put the 16-bit ones count of the DC calibration on `fa` and `ha` cells, and one full-adder sum took 1.16 ns at the slow corner. A trial of the stock flow on an earlier revision of the logic missed setup at slow by 1.27 ns, and global routing spent 180 s on timing repair that could not close. The flow's configuration now leaves `ADDER_MAP_FILE` empty, as the flow's own sky130hd designs do, and the same trial then closed with 2.35 ns of setup slack at slow.
