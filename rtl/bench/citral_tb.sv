@@ -652,6 +652,16 @@ module citral_tb;
     end
   endtask
 
+  // Leave idle by pin or CTRL bit
+  task automatic idle_leave(input bit use_pin);
+    if (use_pin) begin
+      @(negedge word_clk);
+      idle = 1'b0;
+    end else begin
+      reg_write(CTRL, CTRL_ENABLE);
+    end
+  endtask
+
   // Hold idle for a while and check that every code stays
   task automatic idle_hold(input string name, input bit use_pin, output bit held);
     logic [7:0] dac_before;
@@ -676,12 +686,7 @@ module citral_tb;
     check(ok, {name, "_holds"}, $sformatf("en fell after %0d words, en %0d, dac %0d, code %0d, rc_trim %0d, gain %0d",
                                          fall_words, en, dac, code, rc_trim, gain));
 
-    if (use_pin) begin
-      @(negedge word_clk);
-      idle = 1'b0;
-    end else begin
-      reg_write(CTRL, CTRL_ENABLE);
-    end
+    idle_leave(use_pin);
     repeat (4) @(negedge word_clk);
     ok &= en && dac == dac_before && code == code_before && rc_trim == trim_before && gain == gain_before;
     check(ok, {name, "_wake"}, $sformatf("en %0d, dac %0d (was %0d), code %0d (was %0d)",
@@ -783,12 +788,7 @@ module citral_tb;
     check(ok, {name, "_holds"}, $sformatf("en fell after %0d words, state %0d (was %0d), dac %0d (was %0d)",
                                          fall_words, state, state_held, dac, dac_held));
 
-    if (use_pin) begin
-      @(negedge word_clk);
-      idle = 1'b0;
-    end else begin
-      reg_write(CTRL, CTRL_ENABLE);
-    end
+    idle_leave(use_pin);
     rise_words = 0;
     while (!en && rise_words < 8) begin
       @(negedge word_clk);
