@@ -9,6 +9,7 @@ module bit_sync (
 
   logic first;
 
+  // Sample twice
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       first <= 1'b0;

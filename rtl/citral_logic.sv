@@ -36,11 +36,11 @@ module citral_logic (
   logic        enable, idle_bit, track, manual, prbs_enable, prbs_clear;
   logic [3:0]  state;
   logic        trim_start, trim_done, trim_failed;
-  logic        cal_start, cal_done, cal_light, cal_failed_result;
-  logic [7:0]  cal_spread;
-  logic [8:0]  cal_ones;
-  logic        adapt_start, adapt_park, abort;
-  logic        trim_timeout, cal_timeout;
+  logic        calibration_start, calibration_done, calibration_light, calibration_result_failed;
+  logic [7:0]  calibration_spread;
+  logic [8:0]  calibration_ones;
+  logic        adaptation_start, adaptation_park, abort;
+  logic        trim_timeout, calibration_timeout;
   logic [7:0]  trained_dac, manual_dac;
   logic [3:0]  trained_code, manual_code;
   logic [3:0]  trained_trim, manual_trim;
@@ -49,13 +49,14 @@ module citral_logic (
   logic        prbs_synced;
   logic [13:0] status;
 
+  // Synchronise the reset
   reset_sync reset (
     .clk   (word_clk),
     .rstb  (rstb),
     .rst_n (rst_n)
   );
 
-  // Bring in the asynchronous idle pin and timer
+  // Synchronise idle and done
   bit_sync idle_sync (
     .clk   (word_clk),
     .rst_n (rst_n),
@@ -72,6 +73,7 @@ module citral_logic (
 
   assign idle_any = idle_pin || idle_bit;
 
+  // Assemble the words
   word_capture capture (
     .clk     (word_clk),
     .rst_n   (rst_n),
@@ -79,35 +81,37 @@ module citral_logic (
     .word    (word)
   );
 
+  // Sequence the bring-up
   bringup_sequencer sequencer (
-    .clk             (word_clk),
-    .rst_n           (rst_n),
-    .enable          (enable),
-    .idle            (idle_any),
-    .hold            (manual),
-    .half            (half),
-    .word            (word),
-    .trim_done       (trim_done),
-    .cal_done        (cal_done),
-    .cal_light       (cal_light),
-    .cal_failed      (cal_failed_result),
-    .cal_spread      (cal_spread),
-    .adapt_settled   (settled),
-    .state           (state),
-    .en              (en),
-    .gain            (trained_gain),
-    .trim_start      (trim_start),
-    .cal_start       (cal_start),
-    .adapt_start     (adapt_start),
-    .adapt_park      (adapt_park),
-    .abort           (abort),
-    .no_light        (no_light),
-    .cal_failed_flag (cal_failed),
-    .trim_timeout    (trim_timeout),
-    .cal_timeout     (cal_timeout),
-    .locked          (locked)
+    .clk                     (word_clk),
+    .rst_n                   (rst_n),
+    .enable                  (enable),
+    .idle                    (idle_any),
+    .hold                    (manual),
+    .half                    (half),
+    .word                    (word),
+    .trim_done               (trim_done),
+    .calibration_done        (calibration_done),
+    .calibration_light       (calibration_light),
+    .calibration_failed      (calibration_result_failed),
+    .calibration_spread      (calibration_spread),
+    .adaptation_settled      (settled),
+    .state                   (state),
+    .en                      (en),
+    .gain                    (trained_gain),
+    .trim_start              (trim_start),
+    .calibration_start       (calibration_start),
+    .adaptation_start        (adaptation_start),
+    .adaptation_park         (adaptation_park),
+    .abort                   (abort),
+    .no_light                (no_light),
+    .calibration_failed_flag (cal_failed),
+    .trim_timeout            (trim_timeout),
+    .calibration_timeout     (calibration_timeout),
+    .locked                  (locked)
   );
 
+  // Trim the filter
   rc_trim trim (
     .clk       (word_clk),
     .rst_n     (rst_n),
@@ -122,26 +126,28 @@ module citral_logic (
     .failed    (trim_failed)
   );
 
+  // Calibrate the input DAC
   dc_calibration calibration (
     .clk         (word_clk),
     .rst_n       (rst_n),
-    .start       (cal_start),
+    .start       (calibration_start),
     .abort       (abort),
     .hold        (idle_any || manual),
     .word        (word),
     .dac         (trained_dac),
-    .done        (cal_done),
-    .light       (cal_light),
-    .failed      (cal_failed_result),
-    .spread      (cal_spread),
-    .window_ones (cal_ones)
+    .done        (calibration_done),
+    .light       (calibration_light),
+    .failed      (calibration_result_failed),
+    .spread      (calibration_spread),
+    .window_ones (calibration_ones)
   );
 
+  // Adapt the CTLE
   ctle_adaptation adaptation (
     .clk        (word_clk),
     .rst_n      (rst_n),
-    .start      (adapt_start),
-    .park       (adapt_park),
+    .start      (adaptation_start),
+    .park       (adaptation_park),
     .hold       (idle_any || manual),
     .track      (track),
     .adapt_cmp  (adapt_cmp),
@@ -154,6 +160,7 @@ module citral_logic (
     .timeout    (adapt_timeout)
   );
 
+  // Check PRBS7 data
   prbs_checker prbs (
     .clk    (word_clk),
     .rst_n  (rst_n),
@@ -166,15 +173,17 @@ module citral_logic (
     .synced (prbs_synced)
   );
 
-  // Codes to the analog blocks, from the registers in manual mode
+  // Select trained or manual codes
   assign dac     = manual ? manual_dac : trained_dac;
   assign code    = manual ? manual_code : trained_code;
   assign rc_trim = manual ? manual_trim : trained_trim;
   assign gain    = manual ? manual_gain : trained_gain;
 
-  assign status = {prbs_synced, cal_timeout, trim_timeout, trim_failed, code_at_limit, adapt_timeout, no_light,
-                   cal_failed, settled, locked, state};
+  // Collect the status
+  assign status = {prbs_synced, calibration_timeout, trim_timeout, trim_failed, code_at_limit, adapt_timeout,
+                   no_light, cal_failed, settled, locked, state};
 
+  // Serve the registers
   registers register_block (
     .clk         (word_clk),
     .rst_n       (rst_n),
@@ -189,8 +198,8 @@ module citral_logic (
     .gain        (gain),
     .prbs_errors (prbs_errors),
     .prbs_words  (prbs_words),
-    .ones        (cal_ones),
-    .spread      (cal_spread),
+    .ones        (calibration_ones),
+    .spread      (calibration_spread),
     .enable      (enable),
     .idle        (idle_bit),
     .half        (half),

@@ -1,12 +1,12 @@
 // CTLE code adaptation
 
 module ctle_adaptation #(
-  parameter logic [3:0] START_CODE      = 4'd8,
-  parameter logic [3:0] CAL_CODE        = 4'd0,
-  parameter int         STEP_VOTES      = 4,
-  parameter int         REVERSAL_WINDOW = 16,
-  parameter int         LIMIT_DECISIONS = 16,
-  parameter int         TIMEOUT_WORDS   = 8192
+  parameter logic [3:0] START_CODE       = 4'd8,
+  parameter logic [3:0] CALIBRATION_CODE = 4'd0,
+  parameter int         STEP_VOTES       = 4,
+  parameter int         REVERSAL_WINDOW  = 16,
+  parameter int         LIMIT_DECISIONS  = 16,
+  parameter int         TIMEOUT_WORDS    = 8192
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -47,7 +47,7 @@ module ctle_adaptation #(
     return (age == '1) ? age : age + 5'd1;
   endfunction
 
-  // Tally the comparator at the end of the strobe word
+  // Tally the comparator
   assign decide     = active && !hold && (phase == 5'd31);
   assign votes_next = votes + (adapt_cmp ? 4'sd1 : -4'sd1);
   assign step_up    = (votes_next >= STEP_VOTES) && (code != 4'd15);
@@ -55,24 +55,23 @@ module ctle_adaptation #(
   assign push_out   = ((code == 4'd15) && (votes_next > 0)) || ((code == 4'd0) && (votes_next < 0));
   assign reversal   = have_step && ((step_up && !last_up) || (step_down && last_up));
 
-  // Hold det_swap across the reset's release, the middle of the decision and the strobe. The
-  // 30 integrated words then hold 15 words of each swap state and 28 swaps, and begin and end in
-  // the same state. An odd count left one step of the comparator's cascode sources, which
-  // carries the detectors' mismatch, on the plates, and swaps that kept one order throughout
-  // let the plates' leakage of the mismatch swing add up.
+  // Choose the swap holds
+  // Holding on words 1, 17 and 31 gives the 30 integrated words 15 words of each swap state,
+  // beginning and ending in the same state, so the detectors' mismatch cancels on the plates.
   assign swap_hold = (phase == 5'd0) || (phase == 5'd16) || (phase == 5'd30);
 
-  // Settle on the fourth reversal within the last REVERSAL_WINDOW code steps
+  // Settle on four recent reversals
   assign settle_now = reversal && (reversal_age[2] <= REVERSAL_WINDOW - 2);
 
-  // Turning points of the last two reversals, middle rounded down
+  // Average the turning points
   assign middle_sum = {1'b0, reversal_code} + {1'b0, code};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      // Calibrate at the lowest peaking: overshoot at 10 m otherwise spreads the
-      // one levels past the top of the DAC at ss.
-      code          <= CAL_CODE;
+      // Start at the lowest peaking
+      // The calibration runs at this code, because at 10 m and ss the overshoot of a mid-range
+      // code spreads the one levels past the top of the DAC.
+      code          <= CALIBRATION_CODE;
       phase         <= '0;
       det_swap      <= 1'b0;
       int_rst       <= 1'b1;
@@ -90,7 +89,7 @@ module ctle_adaptation #(
       for (int i = 0; i < 3; i++)
         reversal_age[i] <= '1;
     end else if (start || park) begin
-      code          <= start ? START_CODE : CAL_CODE;
+      code          <= start ? START_CODE : CALIBRATION_CODE;
       phase         <= '0;
       int_rst       <= 1'b1;
       cmp_strobe    <= 1'b0;
@@ -105,12 +104,12 @@ module ctle_adaptation #(
       for (int i = 0; i < 3; i++)
         reversal_age[i] <= '1;
     end else if (!active || hold) begin
-      // Keep the integrator in reset and restart the decision later
+      // Park the integrator
       phase      <= '0;
       int_rst    <= 1'b1;
       cmp_strobe <= 1'b0;
 
-      // Resume deciding when tracking is switched on after the code settled
+      // Resume when tracking is set
       if (track && settled && !hold) begin
         active <= 1'b1;
         votes  <= '0;
@@ -121,7 +120,7 @@ module ctle_adaptation #(
       int_rst    <= (phase == 5'd31);
       cmp_strobe <= (phase == 5'd30);
 
-      // Flag a slow adaptation and go on
+      // Flag a slow adaptation
       if (!settled) begin
         if (elapsed == 14'(TIMEOUT_WORDS - 1))
           timeout <= 1'b1;
@@ -130,7 +129,7 @@ module ctle_adaptation #(
       end
 
       if (decide) begin
-        // Step the code on a full count of votes
+        // Step on full votes
         if (step_up || step_down) begin
           for (int i = 0; i < 3; i++)
             reversal_age[i] <= older(reversal_age[i]);
@@ -153,7 +152,7 @@ module ctle_adaptation #(
           reversal_code   <= code;
         end
 
-        // Count decisions that push the code past an end stop
+        // Count pushes past limits
         if (push_out)
           limit_count <= limit_count + 5'd1;
         else
@@ -168,7 +167,7 @@ module ctle_adaptation #(
           at_limit <= 1'b1;
         end
 
-        // Hold the code once settled unless tracking
+        // Hold the settled code
         if ((settle_now || (push_out && limit_count == 5'(LIMIT_DECISIONS - 1))) && !track) begin
           active     <= 1'b0;
           int_rst    <= 1'b1;

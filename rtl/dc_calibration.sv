@@ -73,8 +73,8 @@ module dc_calibration #(
   assign high_passed = (ones_total >= ONES_HIGH);
   assign low_passed  = (ones_total >= ONES_LOW);
 
-  // Compare the counts around each crossing with its level. A crossing at code 255 has no refused code
-  // above it, so it keeps no fraction.
+  // Grade both crossings
+  // A crossing at code 255 has no refused code above it, so it keeps no fraction.
   assign graded_high = (crossing_high != 8'd255) && (high_kept_ones >= ONES_HIGH) &&
                        (high_refused_ones < ONES_HIGH);
   assign graded_low  = (crossing_low != 8'd255) && (kept_ones >= ONES_LOW) && (refused_ones < ONES_LOW);
@@ -83,14 +83,14 @@ module dc_calibration #(
   assign excess_high = {high_kept_ones - 9'(ONES_HIGH), 4'b0000};
   assign excess_low  = {kept_ones - 9'(ONES_LOW), 4'b0000};
 
-  // Place both crossings in eighths of a code
+  // Place the crossings in eighths
   assign position_high = {1'b0, crossing_high, 3'b000} + {8'b0, fraction_high};
   assign position_low  = {1'b0, crossing_low, 3'b000} + {8'b0, fraction_low};
 
-  // Round the midpoint to a code. The sum stays under 4096 because only a crossing below 255 has a fraction.
+  // Round the midpoint
   assign center_sum = position_high + position_low + 13'd8;
 
-  // A level is crossed only if the bottom probe is above it and the top probe below it
+  // Require both levels crossed
   assign found_both = bottom_high && !top_high && bottom_low && !top_low;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -132,15 +132,15 @@ module dc_calibration #(
       end else if (abort) begin
         phase <= IDLE;
       end else if (hold) begin
-        // Restart the probe window on leaving idle
+        // Restart the probe window
         word_count <= '0;
         ones       <= '0;
       end else begin
         case (phase)
           IDLE: ;
 
-          // Round each fraction half up to eighths without a divider. Step j (1 to 8) counts an eighth
-          // when (2j - 1)(kept - refused) <= 16(kept - level), one step a word after a word of loading.
+          // Interpolate without a divider
+          // Step j (1 to 8) counts an eighth when (2j - 1)(kept - refused) <= 16(kept - level).
           INTERPOLATE: begin
             word_count <= word_count + 5'd1;
             if (word_count == 0) begin
@@ -198,9 +198,9 @@ module dc_calibration #(
                   kept_ones <= bottom_ones;
                 end
 
-                // Keep the largest code whose ones density is still at or above 75 %.
-                // The code above the kept one is always the last refused trial (none at 255), so its count
-                // needs no extra probe.
+                // Search the 75 % crossing
+                // The code above the kept one is always the last refused trial, so its count needs
+                // no probe of its own.
                 SEARCH_HIGH: begin
                   if (high_passed) begin
                     result    <= trial;
@@ -223,7 +223,7 @@ module dc_calibration #(
                   end
                 end
 
-                // Same search at 25 %
+                // Search the 25 % crossing
                 SEARCH_LOW: begin
                   if (low_passed) begin
                     result    <= trial;

@@ -23,16 +23,16 @@ module prbs_checker #(
   logic [4:0]  word_errors;
   logic [16:0] errors_sum;
 
-  // Run the x^7 + x^6 + 1 generator over the word, oldest bit first
+  // Run the generator
   function automatic logic [22:0] compare(input logic [6:0] start, input logic [15:0] bits);
     logic [6:0]  lfsr;
-    logic [15:0] differ;
+    logic [15:0] mismatch_bits;
     lfsr = start;
     for (int i = 0; i < 16; i++) begin
-      differ[i] = bits[i] ^ lfsr[6] ^ lfsr[5];
+      mismatch_bits[i] = bits[i] ^ lfsr[6] ^ lfsr[5];
       lfsr      = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
     end
-    return {lfsr, differ};
+    return {lfsr, mismatch_bits};
   endfunction
 
   assign {expected_history, mismatch} = compare(history, word);
@@ -62,7 +62,7 @@ module prbs_checker #(
         errors <= '0;
         words  <= '0;
       end else if (enable && !active) begin
-        // Seed again once the data path is back
+        // Reseed after the pause
         seeded <= 1'b0;
       end else if (enable) begin
         if (seeded) begin
@@ -71,9 +71,9 @@ module prbs_checker #(
             words <= words + 16'd1;
         end
 
-        // Seed from the received bits, and again whenever a word looks out of step. PRBS7 never
-        // holds seven zeros, and a generator seeded with them predicts zeros for good, so a dark
-        // input leaves the checker unseeded.
+        // Seed from the received bits
+        // Seven zeros never occur in PRBS7 and would seed zeros for good, so a dark input leaves
+        // the checker unseeded.
         if (!seeded || word_errors > 5'(RESEED_ERRORS)) begin
           history <= seed;
           seeded  <= (seed != '0);

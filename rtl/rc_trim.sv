@@ -38,7 +38,8 @@ module rc_trim #(
   logic [2:0]         gap_count;
   logic signed [10:0] expected;
 
-  // Start one word above the expected count, because the count includes the synchronizer's word
+  // Count from one word above
+  // The count includes the word of the synchronizer.
   localparam logic signed [10:0] FULL_START = 11'(FULL_RATE_COUNT + 1);
   localparam logic signed [10:0] HALF_START = 11'(FULL_RATE_COUNT / 2 + 1);
 
@@ -76,7 +77,7 @@ module rc_trim #(
         phase    <= IDLE;
         rc_start <= 1'b0;
       end else if (hold) begin
-        // Restart the ramp after idle because the timer was switched off
+        // Restart the ramp after idle
         if (phase == RAMP) begin
           phase     <= GAP;
           gap_count <= '0;
@@ -84,7 +85,7 @@ module rc_trim #(
         rc_start <= 1'b0;
       end else begin
         case (phase)
-          // Let done fall before the next ramp
+          // Let done fall
           GAP: begin
             gap_count <= gap_count + 3'd1;
             if (gap_count == 3'(GAP_WORDS - 1)) begin
@@ -95,10 +96,10 @@ module rc_trim #(
             end
           end
 
-          // Count word periods until done, or give up at the limit
+          // Count the ramp
           RAMP: begin
             if (done_sync || count == 10'(COUNT_LIMIT)) begin
-              // A done that never fell is as broken as one that never rises
+              // Fail a stuck done
               if (!done_sync || count < 10'd2)
                 failed <= 1'b1;
               fits     <= done_sync && !margin[10];
@@ -111,7 +112,7 @@ module rc_trim #(
             end
           end
 
-          // Keep the bit while the ramp is no longer than expected
+          // Keep a bit that fits
           SEARCH: begin
             if (fits)
               result <= trim;
@@ -127,7 +128,7 @@ module rc_trim #(
             gap_count <= '0;
           end
 
-          // Ramp the code found, then its upper neighbour
+          // Ramp the upper neighbour
           NEAR_LOW: begin
             error_low <= error;
             if (failed) begin
@@ -145,7 +146,7 @@ module rc_trim #(
             end
           end
 
-          // Keep the closer of the two, the lower one on a tie
+          // Keep the closer code
           NEAR_HIGH: begin
             if (failed)
               trim <= NOMINAL_TRIM;

@@ -40,12 +40,13 @@ module registers (
   localparam logic [4:0] ONES        = 5'd8;
   localparam logic [4:0] SPREAD      = 5'd9;
 
-  logic write_ctrl;
+  logic write_control;
 
-  assign write_ctrl = reg_we && (reg_addr == CTRL);
-  assign prbs_clear = reg_we && (reg_addr == PRBS_ERRORS || reg_addr == PRBS_WORDS);
+  // Decode the writes
+  assign write_control = reg_we && (reg_addr == CTRL);
+  assign prbs_clear    = reg_we && (reg_addr == PRBS_ERRORS || reg_addr == PRBS_WORDS);
 
-  // Control bits
+  // Write the control bits
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable      <= 1'b1;
@@ -54,12 +55,12 @@ module registers (
       track       <= 1'b0;
       manual      <= 1'b0;
       prbs_enable <= 1'b0;
-    end else if (write_ctrl) begin
+    end else if (write_control) begin
       {prbs_enable, manual, track, half, idle, enable} <= reg_wdata[5:0];
     end
   end
 
-  // Manual codes follow the trained ones until manual mode is entered
+  // Follow or write manual codes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       manual_dac  <= '0;
@@ -82,7 +83,7 @@ module registers (
     end
   end
 
-  // Registered read port
+  // Register the read data
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reg_rdata <= '0;

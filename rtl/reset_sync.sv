@@ -8,7 +8,7 @@ module reset_sync (
 
   logic first;
 
-  // Assert at once, release after two rising edges with rstb high
+  // Release after two edges
   always_ff @(posedge clk or negedge rstb) begin
     if (!rstb) begin
       first <= 1'b0;

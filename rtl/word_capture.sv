@@ -9,12 +9,12 @@ module word_capture (
 
   logic [7:0] early_byte;
 
-  // Capture the earlier byte on the falling edge. This register has no reset, so that
-  // the reset release has no half-cycle recovery path to the falling edge.
+  // Capture the earlier byte
+  // This register has no reset, so the reset release has no half-cycle recovery path.
   always_ff @(negedge clk)
     early_byte <= byte_in;
 
-  // Load the word with the later byte on top
+  // Load the word
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       word <= '0;

@@ -118,3 +118,69 @@ def test_command_reports_figures_and_verdict(netlist):
         assert run.returncode == code
         assert "flops = 5" in run.stdout
         assert ("PASS flop_resets" in run.stdout) == (code == 0)
+
+
+# Reset pins driven by another net
+
+@pytest.fixture(scope="module")
+def read_port(tmp_path_factory):
+    print("synthesising the read port case", flush=True)
+    path = tmp_path_factory.mktemp("flops") / "flop_read_port.json"
+    subprocess.run(["yosys", "-q", "-p", f"read_slang {CASES / 'flop_read_port.sv'}; synth -top flop_read_port; "
+                    f"write_json {path}"], check=True, capture_output=True, text=True)
+    return path
+
+
+def _read_port_variant(tmp_path, read_port, change):
+    data = json.loads(read_port.read_text())
+    change(data["modules"]["flop_read_port"])
+    path = tmp_path / "read_port.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def _reset_bit(module):
+    return module["netnames"]["rst_n"]["bits"][0]
+
+
+def test_synchronous_clear_from_the_address_fails(read_port):
+    print("checking a read port whose zero default became a synchronous clear", flush=True)
+    found = flop_resets.flops(json.loads(read_port.read_text()))
+    kinds = {flop_resets.flop_name(register, index): (kind, cell_type) for register, index, kind, cell_type, _ in found}
+    assert {kinds[f"read[{bit}]"] for bit in range(4)} == {("foreign", "$_SDFF_PN0_")}
+    assert {kinds[f"stored[{bit}]"][0] for bit in range(4)} == {"reset"}
+    failures, figures = flop_resets.run(read_port, LISTED)
+    assert sorted(failure.split()[0] for failure in failures) == \
+        ["read[0]", "read[1]", "read[2]", "read[3]", "sampled"]
+    assert all("not by the reset" in failure for failure in failures if failure.startswith("read"))
+    assert figures == {"flops": 8, "flop_exceptions": 0}
+
+
+def test_synchronous_clear_from_the_reset_passes(tmp_path, read_port):
+    def to_reset(module):
+        for cell in module["cells"].values():
+            if cell["type"] == "$_SDFF_PN0_":
+                cell["connections"]["R"] = [_reset_bit(module)]
+    found = flop_resets.flops(json.loads(_read_port_variant(tmp_path, read_port, to_reset).read_text()))
+    assert {kind for _, _, kind, _, _ in found} == {"reset"}
+
+
+def test_reset_through_an_inverter_keeps_its_polarity(tmp_path, read_port):
+    def through_inverter(module, cell_type):
+        inverted = 9999
+        module["cells"]["reset_inverter"] = {"type": "$_NOT_", "connections": {"A": [_reset_bit(module)],
+                                                                               "Y": [inverted]}}
+        for cell in module["cells"].values():
+            if cell["type"] == "$_SDFF_PN0_":
+                cell["type"] = cell_type
+                cell["connections"]["R"] = [inverted]
+
+    print("checking a reset through an inverter, with each polarity of the flop", flush=True)
+    right = _read_port_variant(tmp_path, read_port, lambda module: through_inverter(module, "$_SDFF_PP0_"))
+    kinds = {kind for _, _, kind, _, _ in flop_resets.flops(json.loads(right.read_text()))}
+    assert kinds == {"reset"}
+    wrong = _read_port_variant(tmp_path, read_port, lambda module: through_inverter(module, "$_SDFF_PN0_"))
+    found = flop_resets.flops(json.loads(wrong.read_text()))
+    assert [source for register, _, kind, _, source in found if register == "read"][0].endswith(
+        "asserts when the reset is released")
+    assert {kind for register, _, kind, _, _ in found if register == "read"} == {"foreign"}

@@ -25,6 +25,19 @@ GATE_TYPES = {
 
 SECTION = re.compile(r"^#+\s*Flops without reset\s*$", re.IGNORECASE)
 
+# Reset pins of each cell type, with the parameter that gives a coarse cell's polarity
+FINE_RESET_PINS = {"DFF": ("R",), "DFFE": ("R",), "SDFF": ("R",), "SDFFE": ("R",), "SDFFCE": ("R",),
+                   "DFFSR": ("S", "R"), "DFFSRE": ("S", "R"), "DLATCH": ("R",), "DLATCHSR": ("S", "R")}
+COARSE_RESET_PINS = {"adff": (("ARST", "ARST_POLARITY"),), "adffe": (("ARST", "ARST_POLARITY"),),
+                     "sdff": (("SRST", "SRST_POLARITY"),), "sdffe": (("SRST", "SRST_POLARITY"),),
+                     "sdffce": (("SRST", "SRST_POLARITY"),), "adlatch": (("ARST", "ARST_POLARITY"),),
+                     "dffsr": (("SET", "SET_POLARITY"), ("CLR", "CLR_POLARITY")),
+                     "dffsre": (("SET", "SET_POLARITY"), ("CLR", "CLR_POLARITY")),
+                     "dlatchsr": (("SET", "SET_POLARITY"), ("CLR", "CLR_POLARITY"))}
+
+# Active-low reset nets of the logic: the chip reset and the synchronised reset
+RESET_NETS = ("rstb", "rst_n")
+
 
 def flop_kind(cell_type):
     """'reset' or 'bare' for a flop or latch, None for a gate; any other type stops the check."""
@@ -66,16 +79,80 @@ def bit_names(module):
     return names
 
 
-def flops(netlist):
-    """Every flop bit as (register, bit index, kind, cell type, source)."""
+def reset_pins(cell):
+    """Reset and set pins of a flop cell, each with the level that resets (True for high)."""
+    cell_type = cell["type"]
+    fine = re.match(r"\$_([A-Z]+)_([NP]+)[01]?[NP]*_$", cell_type)
+    if fine:
+        name, polarity = fine.group(1), fine.group(2)
+        pins = FINE_RESET_PINS.get(name, ())
+        # The polarity letters follow the clock or enable, then each set and reset pin
+        levels = polarity[1:1 + len(pins)]
+        return [(pin, level == "P") for pin, level in zip(pins, levels)]
+    coarse = cell_type.lstrip("$")
+    return [(pin, bool(int(str(cell["parameters"][polarity]), 2)))
+            for pin, polarity in COARSE_RESET_PINS.get(coarse, ())]
+
+
+def trace_reset(bit, drivers, reset_bits):
+    """Whether a pin bit is a reset net through buffers and inverters, and with how many inversions."""
+    inversions = 0
+    seen = set()
+    while bit not in reset_bits:
+        cell = drivers.get(bit)
+        if cell is None or bit in seen or cell["type"] not in ("$_BUF_", "$_NOT_"):
+            return None
+        seen.add(bit)
+        inversions += cell["type"] == "$_NOT_"
+        bit = cell["connections"]["A"][0]
+    return inversions
+
+
+def reset_source(cell, drivers, reset_bits, names):
+    """None when the flop's reset pins assert with the reset, else a description of the pin that does not.
+
+    A set or reset pin tied to its inactive level is left out, and at least one pin must be the reset."""
+    driven = 0
+    for pin, high in reset_pins(cell):
+        bit = cell["connections"][pin][0]
+        if bit == ("0" if high else "1"):
+            continue
+        inversions = trace_reset(bit, drivers, reset_bits)
+        if inversions is None:
+            net = flop_name(*names[bit]) if bit in names else f"net bit {bit}"
+            return f"its {pin} pin is driven by {net}, not by the reset"
+        if high != bool(inversions % 2):
+            return f"its {pin} pin asserts when the reset is released"
+        driven += 1
+    if not driven:
+        return "no pin of it is driven by the reset"
+    return None
+
+
+def flops(netlist, reset_names=RESET_NETS):
+    """Every flop bit as (register, bit index, kind, cell type, source).
+
+    The kind is 'reset', 'bare', or 'foreign' for a reset pin that is not driven by the reset."""
     module = top_module(netlist)
     names = bit_names(module)
+    reset_bits = {bit for name, net in module.get("netnames", {}).items()
+                  if name.split(".")[-1] in reset_names for bit in net["bits"] if isinstance(bit, int)}
+    drivers = {}
+    for cell in module.get("cells", {}).values():
+        if cell["type"] in ("$_BUF_", "$_NOT_"):
+            drivers[cell["connections"]["Y"][0]] = cell
+
     found = []
     for cell_name, cell in module.get("cells", {}).items():
         kind = flop_kind(cell["type"])
         if kind is None:
             continue
         source = cell.get("attributes", {}).get("src", "")
+        if kind == "reset":
+            foreign = reset_source(cell, drivers, reset_bits, names)
+            if foreign:
+                kind = "foreign"
+                source = f"{source}; {foreign}"
         outputs = cell["connections"]["Q"]
         for index, bit in enumerate(outputs):
             register, bit_index = names.get(bit, (cell_name, index if len(outputs) > 1 else None))
@@ -145,10 +222,12 @@ def check(found, listed):
     for register, index, kind, cell_type, source in found:
         if register in listed:
             listed_kinds.setdefault(register, set()).add(kind)
-            if kind == "bare":
+            if kind != "reset":
                 excused += 1
         elif kind == "bare":
             failures.append(f"{flop_name(register, index)} ({cell_type}, {source}) has no reset and is not listed")
+        elif kind == "foreign":
+            failures.append(f"{flop_name(register, index)} ({cell_type}, {source}) and is not listed")
 
     # Every listed register must exist and lack its reset
     for register in listed:

@@ -10,6 +10,11 @@ module citral_tb;
   localparam int DARK_WORDS   = 16384;
   localparam int ADAPT_WORDS  = 8192;
 
+  // STATUS shows a state one word after the sequencer enters it, and the adaptation takes its start
+  // one word after its state, so the flags rise these many words after the state seen in STATUS.
+  localparam int DARK_FLAG_WORDS  = DARK_WORDS - 1;
+  localparam int ADAPT_FLAG_WORDS = ADAPT_WORDS;
+
   `include "closed_loop.svh"
 
   string cases_dir;
@@ -59,24 +64,33 @@ module citral_tb;
     return (a > b) ? a - b : b - a;
   endfunction
 
-  // Flag any unknown output on the falling edge, where every output is stable
-  always @(negedge word_clk) begin
-    if (check_known) begin
-      logic unknown [OUTPUT_COUNT];
-      unknown = '{$isunknown(word), $isunknown(dac), $isunknown(code), $isunknown(gain),
-                  $isunknown(rc_trim), $isunknown(rc_start), $isunknown(half), $isunknown(det_swap),
-                  $isunknown(int_rst), $isunknown(cmp_strobe), $isunknown(en), $isunknown(locked),
-                  $isunknown(no_light), $isunknown(cal_failed), $isunknown(adapt_timeout),
-                  $isunknown(code_at_limit), $isunknown(settled), $isunknown(reg_rdata)};
-      for (int i = 0; i < OUTPUT_COUNT; i++)
-        if (unknown[i] && !unknown_seen[i]) begin
-          unknown_seen[i] = 1;
-          $display("FAIL unknown_output: %s at %0t ps", output_names[i], $time);
-          failures++;
-          missed = {missed, " unknown_", output_names[i]};
-        end
-    end
-  end
+  // Flag each output the first time it is unknown
+  task automatic note_unknown_outputs();
+    logic unknown [OUTPUT_COUNT];
+    unknown = '{$isunknown(word), $isunknown(dac), $isunknown(code), $isunknown(gain),
+                $isunknown(rc_trim), $isunknown(rc_start), $isunknown(half), $isunknown(det_swap),
+                $isunknown(int_rst), $isunknown(cmp_strobe), $isunknown(en), $isunknown(locked),
+                $isunknown(no_light), $isunknown(cal_failed), $isunknown(adapt_timeout),
+                $isunknown(code_at_limit), $isunknown(settled), $isunknown(reg_rdata)};
+    for (int i = 0; i < OUTPUT_COUNT; i++)
+      if (unknown[i] && !unknown_seen[i]) begin
+        unknown_seen[i] = 1;
+        $display("FAIL unknown_output: %s at %0t ps", output_names[i], $time);
+        failures++;
+        missed = {missed, " unknown_", output_names[i]};
+      end
+  endtask
+
+  // Check the outputs on every falling edge, where they are stable
+  always @(negedge word_clk)
+    if (check_known)
+      note_unknown_outputs();
+
+  // Note the first rising edge
+  bit clock_seen;
+
+  always @(posedge word_clk)
+    clock_seen = 1;
 
   // Count words and follow the sequencer through STATUS
   always @(posedge word_clk) begin
@@ -92,7 +106,7 @@ module citral_tb;
         if (int'(reg_rdata[3:0]) != state) begin
           state          = reg_rdata[3:0];
           entered[state] = words;
-          if (state == STATE_CAL)
+          if (state == STATE_FIRST_CALIBRATION)
             cal_entries.push_back(words);
           if (trace_states)
             $display("state %0d at word %0d, dac %0d, code %0d", state, words, dac, code);
@@ -232,8 +246,8 @@ module citral_tb;
   always @(posedge word_clk) begin
     if (!rstb)
       reference_clear(4'd0, 0);
-    else if (dut.adapt_start || dut.adapt_park)
-      reference_clear(dut.adapt_start ? 4'd8 : 4'd0, dut.adapt_start);
+    else if (dut.adaptation_start || dut.adaptation_park)
+      reference_clear(dut.adaptation_start ? 4'd8 : 4'd0, dut.adaptation_start);
     else if (cmp_strobe && en && !ctrl_copy[4])
       reference_decision(adapt_cmp);
   end
@@ -263,7 +277,7 @@ module citral_tb;
     if (!rstb) begin
       probe_on   = 0;
       ones_model = '0;
-    end else if (dut.cal_start) begin
+    end else if (dut.calibration_start) begin
       probe_on     = 1;
       probe_number = 0;
       probe_words  = 0;
@@ -779,7 +793,7 @@ module citral_tb;
     dac_held   = dac;
     flags_held = {no_light, cal_failed, gain};
     state_held = state;
-    ok         = !en && fall_words <= 3 && (state == STATE_CAL || state == STATE_CAL_SECOND);
+    ok         = !en && fall_words <= 3 && (state == STATE_FIRST_CALIBRATION || state == STATE_SECOND_CALIBRATION);
     repeat (200) begin
       @(negedge word_clk);
       ok &= !en && dac == dac_held && state == state_held && int_rst && !rc_start &&
@@ -811,10 +825,10 @@ module citral_tb;
 
     start_case(table_name, 0, 0, seed);
     expected_crossings(center, spread);
-    run_to_state(STATE_CAL, 4000);
+    run_to_state(STATE_FIRST_CALIBRATION, 4000);
     run_words(100);
     pause_calibration({name, "_first"}, pin_first);
-    run_to_state(STATE_CAL_SECOND, words + 1000);
+    run_to_state(STATE_SECOND_CALIBRATION, words + 1000);
     run_words(100);
     pause_calibration({name, "_second"}, !pin_first);
     run_to_state(STATE_ADAPT, words + 1000);
@@ -871,25 +885,29 @@ module citral_tb;
     cal_fail_flagged = 0;
     codes_held       = 0;
     idle             = 1'b0;
-    rstb             = 1'b0;
     reg_addr         = STATUS;
     reg_wdata        = '0;
     reg_we           = 1'b0;
     words            = -2;
 
     // Reset
+    // rstb falls 1 ps in, once every process waits on it, and the outputs are checked before the
+    // first clock edge, where a flop without a reset is still unknown.
     $display("case reset");
     model.load_table({cases_dir, "/tables_50m.txt"});
+    #1 rstb = 1'b0;
+    #1 check_known = 1;
+    note_unknown_outputs();
+    check(!clock_seen && unknown_count() == 0, "reset_before_clock",
+          $sformatf("%0d outputs unknown at %0t ps, clock edge seen %0d", unknown_count(), $time, clock_seen));
     repeat (2) @(posedge word_clk);
-    check_known = 1;
     repeat (2) @(negedge word_clk);
-    check(!$isunknown({word, dac, code, gain, rc_trim, rc_start, half, det_swap, int_rst, cmp_strobe,
-                       en, locked, no_light, cal_failed, adapt_timeout, code_at_limit, settled,
-                       reg_rdata}) &&
-          !en && !locked && int_rst && !cmp_strobe && !rc_start && !half && code == 0 && flags_clear() &&
-          !settled && reg_rdata == 0,
-          "reset", $sformatf("en %0d, int_rst %0d, rc_start %0d, code %0d, flags %b", en, int_rst, rc_start,
-                             code, {no_light, cal_failed, adapt_timeout, code_at_limit, settled}));
+    note_unknown_outputs();
+    check(unknown_count() == 0 && !en && !locked && int_rst && !cmp_strobe && !rc_start && !half && code == 0 &&
+          flags_clear() && !settled && reg_rdata == 0,
+          "reset", $sformatf("%0d outputs unknown, en %0d, int_rst %0d, rc_start %0d, code %0d, flags %b",
+                             unknown_count(), en, int_rst, rc_start, code,
+                             {no_light, cal_failed, adapt_timeout, code_at_limit, settled}));
 
     // Bring-up
     $display("case bring-up at 50 m");
@@ -939,15 +957,15 @@ module citral_tb;
     // No light
     $display("case no light");
     start_case("tables_dark.txt", 0, 0, 1);
-    run_to_state(STATE_CAL, 4000);
-    start_word = entered[STATE_CAL];
+    run_to_state(STATE_FIRST_CALIBRATION, 4000);
+    start_word = entered[STATE_FIRST_CALIBRATION];
     run_until(start_word + DARK_WORDS - 3);
     ok = !no_light;
     while (!no_light && words < start_word + DARK_WORDS + 8)
       @(negedge word_clk);
     flag_word    = words;
     dark_timeout = ok && no_light && !adapt_timeout && !cal_failed && !locked &&
-                   distance(flag_word - start_word, DARK_WORDS) <= 2;
+                   flag_word - start_word == DARK_FLAG_WORDS;
     check(dark_timeout, "no_light_timeout",
           $sformatf("no_light after %0d words of calibration, adapt_timeout %0d, cal_failed %0d",
                     flag_word - start_word, adapt_timeout, cal_failed));
@@ -961,13 +979,13 @@ module citral_tb;
     model.light = 0;
     start_word  = words;
     cal_entries.delete();
-    run_to_state(STATE_CAL, words + 400);
-    check(!locked && state == STATE_CAL, "light_lost_detected",
+    run_to_state(STATE_FIRST_CALIBRATION, words + 400);
+    check(!locked && state == STATE_FIRST_CALIBRATION, "light_lost_detected",
           $sformatf("locked %0d, state %0d after %0d words", locked, state, words - start_word));
-    start_word = entered[STATE_CAL];
+    start_word = entered[STATE_FIRST_CALIBRATION];
     while (!no_light && words < start_word + DARK_WORDS + 8)
       @(negedge word_clk);
-    check(no_light && !adapt_timeout && distance(words - start_word, DARK_WORDS) <= 2, "light_lost_flagged",
+    check(no_light && !adapt_timeout && words - start_word == DARK_FLAG_WORDS, "light_lost_flagged",
           $sformatf("no_light after %0d words, adapt_timeout %0d", words - start_word, adapt_timeout));
     retry_period("light_lost_retry_period", words, DARK_WORDS / 1024);
     model.light = 1;
@@ -981,10 +999,10 @@ module citral_tb;
     $display("case RC timer that never finishes");
     start_case("tables_50m.txt", 0, 0, 9);
     model.timer_stuck = 1;
-    run_to_state(STATE_CAL, 8000);
+    run_to_state(STATE_FIRST_CALIBRATION, 8000);
     start_word = words;
     reg_read(STATUS, value);
-    check(state == STATE_CAL && value[10] && rc_trim == 8 && start_word < 6 * 1030 + 100, "trim_time_out",
+    check(state == STATE_FIRST_CALIBRATION && value[10] && rc_trim == 8 && start_word < 6 * 1030 + 100, "trim_time_out",
           $sformatf("state %0d at word %0d, trim failed %0d, rc_trim %0d", state, start_word, value[10], rc_trim));
 
     // Comparator alternating every decision
@@ -999,16 +1017,53 @@ module citral_tb;
       ok &= (code == 8) && !no_light;
     end
     adapt_timeout_words = words - start_word;
-    check(ok && adapt_timeout && !no_light && !locked && distance(adapt_timeout_words, ADAPT_WORDS) <= 2,
+    check(ok && adapt_timeout && !no_light && !locked && adapt_timeout_words == ADAPT_FLAG_WORDS,
           "adapt_timeout", $sformatf("adapt_timeout after %0d words, code held at 8 %0d, no_light %0d",
                                      adapt_timeout_words, ok, no_light));
 
-    // Comparator always up
+    // Light lost while adapting, then back
+    $display("case light lost during adaptation");
+    start_case("tables_50m.txt", 0, 0, 6);
+    model.alternate = 1;
+    run_to_state(STATE_ADAPT, 4000);
+    run_words(100);
+    model.light = 0;
+    start_word  = words;
+    cal_entries.delete();
+    run_to_state(STATE_FIRST_CALIBRATION, words + 400);
+    check(!locked && state == STATE_FIRST_CALIBRATION && code == 0 && !adapt_timeout, "adapting_light_lost_detected",
+          $sformatf("state %0d after %0d words, code %0d, adapt_timeout %0d", state, words - start_word, code,
+                    adapt_timeout));
+    start_word = entered[STATE_FIRST_CALIBRATION];
+    ok         = 1;
+    while (!no_light && words < start_word + DARK_WORDS + 8) begin
+      @(negedge word_clk);
+      ok &= !adapt_timeout && state != STATE_ADAPT;
+    end
+    check(ok && no_light && words - start_word == DARK_FLAG_WORDS, "adapting_light_lost_flagged",
+          $sformatf("no_light after %0d words, adapt_timeout or adaptation meanwhile %0d", words - start_word, !ok));
+    retry_period("adapting_light_lost_retry_period", words, DARK_WORDS / 1024);
+    model.light     = 1;
+    model.alternate = 0;
+    start_word      = words;
+    run_to_lock(words + 5000);
+    check(locked && !no_light && !adapt_timeout && distance(code, band_optimum) <= 1, "adapting_light_back",
+          $sformatf("locked %0d after %0d words, no_light %0d, code %0d", locked, words - start_word,
+                    no_light, code));
+
+    // Comparator always up, then always down
     $display("case always up");
     start_case("tables_always_up.txt", 0, 0, 1);
     run_to_lock(LOCK_WORDS);
     run_words(64);
     check(code == 15 && code_at_limit && settled && locked && !adapt_timeout && !no_light, "settle_at_limit",
+          $sformatf("code %0d, code_at_limit %0d, settled %0d, locked %0d, adapt_timeout %0d",
+                    code, code_at_limit, settled, locked, adapt_timeout));
+    $display("case always down");
+    start_case("tables_always_down.txt", 0, 0, 1);
+    run_to_lock(LOCK_WORDS);
+    run_words(64);
+    check(code == 0 && code_at_limit && settled && locked && !adapt_timeout && !no_light, "settle_at_lower_limit",
           $sformatf("code %0d, code_at_limit %0d, settled %0d, locked %0d, adapt_timeout %0d",
                     code, code_at_limit, settled, locked, adapt_timeout));
 

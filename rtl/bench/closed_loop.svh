@@ -84,11 +84,11 @@
   localparam logic [15:0] CTRL_PRBS   = 16'h0020;
 
   // Sequencer states in STATUS
-  localparam int STATE_TRIM       = 2;
-  localparam int STATE_CAL        = 3;
-  localparam int STATE_CAL_SECOND = 4;
-  localparam int STATE_ADAPT      = 6;
-  localparam int STATE_LOCKED     = 7;
+  localparam int STATE_TRIM               = 2;
+  localparam int STATE_FIRST_CALIBRATION  = 3;
+  localparam int STATE_SECOND_CALIBRATION = 4;
+  localparam int STATE_ADAPT              = 6;
+  localparam int STATE_LOCKED             = 7;
 
   // Write a register on the next rising edge
   task automatic reg_write(input logic [4:0] address, input logic [15:0] data);

@@ -9,10 +9,9 @@
   localparam int STEP_DECISIONS   = 4;
   localparam int PROBE_SEED       = 3;
 
-  localparam int STATE_WAIT   = 0;
-  localparam int STATE_WAKE   = 1;
-  localparam int STATE_SECOND = 4;
-  localparam int STATE_RETRY  = 5;
+  localparam int STATE_WAIT  = 0;
+  localparam int STATE_WAKE  = 1;
+  localparam int STATE_RETRY = 5;
 
   localparam int PAUSE_PIN    = 0;
   localparam int PAUSE_IDLE   = 1;
@@ -59,9 +58,9 @@
       end
       case (pause_target)
         TARGET_TRIM:   pause_hit |= dut.sequencer.trim_done && dut.sequencer.state == STATE_TRIM;
-        TARGET_FIRST:  pause_hit |= dut.sequencer.cal_done && dut.sequencer.state == STATE_CAL;
-        TARGET_SECOND: pause_hit |= dut.sequencer.cal_done && dut.sequencer.state == STATE_SECOND;
-        TARGET_SETTLE: pause_hit |= dut.sequencer.adapt_settled && dut.sequencer.state == STATE_ADAPT;
+        TARGET_FIRST:  pause_hit |= dut.sequencer.calibration_done && dut.sequencer.state == STATE_FIRST_CALIBRATION;
+        TARGET_SECOND: pause_hit |= dut.sequencer.calibration_done && dut.sequencer.state == STATE_SECOND_CALIBRATION;
+        TARGET_SETTLE: pause_hit |= dut.sequencer.adaptation_settled && dut.sequencer.state == STATE_ADAPT;
         default: ;
       endcase
     end
@@ -91,9 +90,9 @@
       @(negedge word_clk);
       if (dut.sequencer.trim_done && probe_trim_done < 0)
         probe_trim_done = words;
-      if (dut.sequencer.cal_done && dut.sequencer.state == STATE_CAL && probe_first_done < 0)
+      if (dut.sequencer.calibration_done && dut.sequencer.state == STATE_FIRST_CALIBRATION && probe_first_done < 0)
         probe_first_done = words;
-      if (dut.sequencer.cal_done && dut.sequencer.state == STATE_SECOND && probe_second_done < 0)
+      if (dut.sequencer.calibration_done && dut.sequencer.state == STATE_SECOND_CALIBRATION && probe_second_done < 0)
         probe_second_done = words;
       if (settled && probe_settle < 0)
         probe_settle = words;
@@ -193,20 +192,20 @@
       pause_case({"pause_", pause_names[mode], "_wake"}, mode, probe_entered[STATE_WAKE], STATE_WAKE, TARGET_NONE, 0);
       pause_case({"pause_", pause_names[mode], "_trim"}, mode, probe_entered[STATE_TRIM] + 300, STATE_TRIM,
                  TARGET_NONE, 0);
-      pause_case({"pause_", pause_names[mode], "_first_calibration"}, mode, probe_entered[STATE_CAL] + 200,
-                 STATE_CAL, TARGET_NONE, 0);
-      pause_case({"pause_", pause_names[mode], "_second_calibration"}, mode, probe_entered[STATE_SECOND] + 200,
-                 STATE_SECOND, TARGET_NONE, 0);
+      pause_case({"pause_", pause_names[mode], "_first_calibration"}, mode, probe_entered[STATE_FIRST_CALIBRATION] + 200,
+                 STATE_FIRST_CALIBRATION, TARGET_NONE, 0);
+      pause_case({"pause_", pause_names[mode], "_second_calibration"}, mode, probe_entered[STATE_SECOND_CALIBRATION] + 200,
+                 STATE_SECOND_CALIBRATION, TARGET_NONE, 0);
       pause_case({"pause_", pause_names[mode], "_retry"}, mode, 0, STATE_RETRY, TARGET_NONE, 1);
       pause_case({"pause_", pause_names[mode], "_adapt"}, mode, probe_entered[STATE_ADAPT] + 100, STATE_ADAPT,
                  TARGET_NONE, 0);
       pause_case({"pause_", pause_names[mode], "_locked"}, mode, probe_entered[STATE_LOCKED] + 200, STATE_LOCKED,
                  TARGET_NONE, 0);
       pause_case({"pause_", pause_names[mode], "_trim_done"}, mode, probe_trim_done - 2, STATE_TRIM, TARGET_TRIM, 0);
-      pause_case({"pause_", pause_names[mode], "_first_calibration_done"}, mode, probe_first_done - 2, STATE_CAL,
+      pause_case({"pause_", pause_names[mode], "_first_calibration_done"}, mode, probe_first_done - 2, STATE_FIRST_CALIBRATION,
                  TARGET_FIRST, 0);
       pause_case({"pause_", pause_names[mode], "_second_calibration_done"}, mode, probe_second_done - 2,
-                 STATE_SECOND, TARGET_SECOND, 0);
+                 STATE_SECOND_CALIBRATION, TARGET_SECOND, 0);
       pause_case({"pause_", pause_names[mode], "_settle"}, mode, probe_settle - 2, STATE_ADAPT, TARGET_SETTLE, 0);
     end
   endtask
@@ -239,7 +238,7 @@
     $display("case reads while the codes move");
     start_case("tables_50m.txt", 0, 0, PROBE_SEED);
     run_until(probe_entered[STATE_TRIM]);
-    moving_reads(TRIM, probe_entered[STATE_CAL], reads, changes, mismatches);
+    moving_reads(TRIM, probe_entered[STATE_FIRST_CALIBRATION], reads, changes, mismatches);
     check(changes >= 4 && mismatches == 0, "reads_trim_moving",
           $sformatf("%0d of %0d TRIM reads differ, across %0d changes", mismatches, reads, changes));
     moving_reads(DAC, probe_entered[STATE_ADAPT], reads, changes, mismatches);
@@ -287,7 +286,7 @@
     last_state = state;
     while (count < 6 && words < 4000 + 6 * SEARCH_WORDS) begin
       @(negedge word_clk);
-      if (state == STATE_CAL && last_state != STATE_CAL) begin
+      if (state == STATE_FIRST_CALIBRATION && last_state != STATE_FIRST_CALIBRATION) begin
         starts[count] = words;
         count++;
       end
@@ -308,30 +307,31 @@
     int          target, limit, start_word, flag_word, release_word;
     bit          flagged;
 
-    target = trim ? STATE_TRIM : STATE_CAL;
+    target = trim ? STATE_TRIM : STATE_FIRST_CALIBRATION;
     limit  = trim ? TRIM_LIMIT_WORDS : CAL_LIMIT_WORDS;
     flag   = trim ? STATUS_TRIM_TIMEOUT : STATUS_CAL_TIMEOUT;
     start_case("tables_50m.txt", 0, 0, PROBE_SEED);
     if (trim)
       force dut.sequencer.trim_done = 1'b0;
     else
-      force dut.sequencer.cal_done = 1'b0;
+      force dut.sequencer.calibration_done = 1'b0;
     run_to_state(target, 4000);
     start_word = entered[target];
+    // Read the flag straight from the port, because the bench's STATUS copy is taken on the same edge
     run_until(start_word + limit - 3);
-    flagged = (status & flag) != 0;
-    while ((status & flag) == 0 && words < start_word + limit + 8)
+    flagged = (reg_rdata & flag) != 0;
+    while ((reg_rdata & flag) == 0 && words < start_word + limit + 8)
       @(negedge word_clk);
     flag_word = words;
-    check(!flagged && (status & flag) != 0 && distance(flag_word - start_word, limit) <= 2 && state == target &&
+    check(!flagged && (reg_rdata & flag) != 0 && flag_word - start_word == limit && state == target &&
           !locked, name, $sformatf("flag after %0d words in state %0d, early %0d, state %0d, STATUS %h",
-                                   flag_word - start_word, target, flagged, state, status));
+                                   flag_word - start_word, target, flagged, state, reg_rdata));
 
     // Let the done through and check that the flag clears with the next step in time
     if (trim)
       release dut.sequencer.trim_done;
     else
-      release dut.sequencer.cal_done;
+      release dut.sequencer.calibration_done;
     release_word = words;
     run_to_lock(release_word + RELOCK_WORDS);
     run_words(4);

@@ -54,7 +54,7 @@ module train_tb;
       @(posedge word_clk);
       words++;
       @(negedge word_clk);
-      if (dut.adapt_start && adapt_start_word < 0)
+      if (dut.adaptation_start && adapt_start_word < 0)
         adapt_start_word = words;
       if (dut.trim_start)
         trimming = 1;
