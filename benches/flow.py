@@ -18,12 +18,20 @@ LIBRARIES = {"slow": LIB_DIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
              "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 CHECKS = [(check, corner) for check in ("setup", "hold") for corner in ("slow", "fast")]
 
+# Slow takes the kit's maximum RC rules and fast its minimum ones
+RULES_DIR = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/openlane"
+RC_RULES = {"slow": RULES_DIR / "rules.openrcx.sky130A.max.calibre",
+            "fast": RULES_DIR / "rules.openrcx.sky130A.min.calibre"}
+
 # Take three threads at most, because the flow shares CI with the other benches
 THREADS = max(1, min(3, len(os.sched_getaffinity(0))))
 
 VIOLATIONS = re.compile(r"Number of violations\s*=\s*(\S+?)\.?\s*$")
 SLACK_ROW = re.compile(r"^(\S+) \(\S+\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s*\(\w+\)\s*$")
 SECTION = re.compile(r"^== (setup|hold) (\w+)$")
+CAP_UNIT = re.compile(r"^\*C_UNIT\s+(\S+)\s+(PF|FF)\s*$")
+NET_CAP = re.compile(r"^\*D_NET\s+\S+\s+(\S+)\s*$")
+UNIT_PF = {"PF": 1.0, "FF": 1e-3}
 LAYOUT_LINE = re.compile(r"^((max_delay/setup|min_delay/hold) group .+|Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+|No paths found\.)$")
 
 
@@ -85,6 +93,40 @@ def section_slacks(text):
     return worst
 
 
+def wire_capacitance_pf(text):
+    """Total capacitance of every net in a SPEF, in pF."""
+    scale = None
+    total = 0.0
+    nets = 0
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("*C_UNIT"):
+            unit = CAP_UNIT.match(stripped)
+            if not unit:
+                raise ValueError(f"unreadable capacitance unit: {stripped}")
+            scale = float(unit.group(1)) * UNIT_PF[unit.group(2)]
+        elif stripped.startswith("*D_NET"):
+            net = NET_CAP.match(stripped)
+            if not net or scale is None:
+                raise ValueError(f"unreadable net line or no unit before it: {stripped}")
+            try:
+                total += float(net.group(1)) * scale
+            except ValueError:
+                raise ValueError(f"unreadable net capacitance: {stripped}") from None
+            nets += 1
+    if not nets:
+        raise ValueError("the SPEF holds no nets")
+    return total
+
+
+def corner_wiring(capacitance):
+    """Check that slow carries more wiring than fast, and return both."""
+    if capacitance["slow"] <= capacitance["fast"]:
+        raise ValueError(f"the slow SPEF holds {capacitance['slow']:.3f} pF, no more than the fast one's "
+                         f"{capacitance['fast']:.3f} pF")
+    return capacitance
+
+
 def worst_over_corners(slacks, check):
     """Smallest slack of one check over the corners."""
     return min(slacks[(check, corner)] for corner in ("slow", "fast"))
@@ -113,10 +155,36 @@ def run_flow(folder):
         raise RuntimeError(f"the flow failed ({process.returncode}), see {folder / 'flow.log'}")
 
 
+def spef_path(folder, corner):
+    return folder / f"6_final_{corner}.spef"
+
+
+def run_extraction(folder):
+    """Extract the routed layout at each RC corner, and return the wiring of each in pF."""
+    capacitance = {}
+    for corner, rules in RC_RULES.items():
+        if not rules.is_file():
+            raise ValueError(f"{rules} is missing")
+        print(f"extracting the final layout with {rules.name} for {corner}", flush=True)
+        spef = spef_path(folder, corner)
+        spef.unlink(missing_ok=True)
+        environment = dict(os.environ, CITRAL_RESULTS=str(folder / "results" / STAGES),
+                           CITRAL_RC_RULES=str(rules), CITRAL_SPEF=str(spef))
+        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "extract.tcl")],
+                             cwd=folder, env=environment, capture_output=True, text=True)
+        (folder / f"extract_{corner}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or not spef.is_file():
+            raise RuntimeError(f"extraction for {corner} failed ({run.returncode}):\n{run.stderr[-2000:]}")
+        capacitance[corner] = wire_capacitance_pf(spef.read_text())
+    return corner_wiring(capacitance)
+
+
 def run_timing(folder):
     print("timing the final layout at slow and fast", flush=True)
     environment = dict(os.environ, CITRAL_RESULTS=str(folder / "results" / STAGES),
-                       CITRAL_SLOW_LIB=str(LIBRARIES["slow"]), CITRAL_FAST_LIB=str(LIBRARIES["fast"]))
+                       CITRAL_SLOW_LIB=str(LIBRARIES["slow"]), CITRAL_FAST_LIB=str(LIBRARIES["fast"]),
+                       CITRAL_SLOW_SPEF=str(spef_path(folder, "slow")),
+                       CITRAL_FAST_SPEF=str(spef_path(folder, "fast")))
     run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "final_timing.tcl")],
                          cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "final_timing.log").write_text(run.stdout + run.stderr)
@@ -134,8 +202,9 @@ def measure(folder):
 
     violations = route_violations(route_log.read_text())
     cells, area = design_figures(json.loads(final_report.read_text()))
+    wiring = run_extraction(folder)
     slacks = section_slacks(run_timing(folder))
-    return violations, cells, area, slacks
+    return violations, cells, area, wiring, slacks
 
 
 def main():
@@ -143,7 +212,7 @@ def main():
     start = time.monotonic()
     try:
         run_flow(folder)
-        violations, cells, area, slacks = measure(folder)
+        violations, cells, area, wiring, slacks = measure(folder)
     except (RuntimeError, ValueError, json.JSONDecodeError) as error:
         print(f"flow bench error: {error}", file=sys.stderr)
         return 1
@@ -155,6 +224,8 @@ def main():
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {worst_over_corners(slacks, 'setup'):.3f}")
     print(f"hold_slack_ns = {worst_over_corners(slacks, 'hold'):.3f}")
+    for corner in ("slow", "fast"):
+        print(f"wire_cap_{corner}_pf = {wiring[corner]:.3f}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.0f}")
     print(f"wall_seconds = {time.monotonic() - start:.0f}")

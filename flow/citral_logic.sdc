@@ -23,13 +23,14 @@ set host_outputs [get_ports {reg_rdata[*] word[*] locked no_light cal_failed ada
 set analog_outputs [get_ports {dac[*] code[*] gain rc_trim[*] rc_start half det_swap int_rst cmp_strobe en}]
 
 # Demultiplexer bytes
-# The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte (3.2 ns) after each
-# word_clk edge, which both leave its pins, so byte_in changes 3.2 ns after every edge at the port: -max and -min
-# are 3.2 ns against both edges, counted from the port and not from the tree.
-set_input_delay 3.2 -max -clock word_clk $demux_inputs
-set_input_delay 3.2 -min -clock word_clk $demux_inputs
-set_input_delay 3.2 -max -clock word_clk -clock_fall -add_delay $demux_inputs
-set_input_delay 3.2 -min -clock word_clk -clock_fall -add_delay $demux_inputs
+# byte_in changes this long after every word_clk edge at the port, the earliest and latest change of
+# the demultiplexer's parallel register at ff and ss in tools/demux_timing.py, rounded outward.
+set byte_delay_min 3.215
+set byte_delay_max 3.271
+set_input_delay $byte_delay_max -max -clock word_clk $demux_inputs
+set_input_delay $byte_delay_min -min -clock word_clk $demux_inputs
+set_input_delay $byte_delay_max -max -clock word_clk -clock_fall -add_delay $demux_inputs
+set_input_delay $byte_delay_min -min -clock word_clk -clock_fall -add_delay $demux_inputs
 
 # Host and analog budgets
 # The host and the analog blocks each take half the word period, counted from the mean clock at the registers.

@@ -1,13 +1,17 @@
 # Final timing at both corners
 
-# Load both corners, the routed design and its parasitics
+# Load both corners and the routed design
 define_corners slow fast
 read_liberty -corner slow $::env(CITRAL_SLOW_LIB)
 read_liberty -corner fast $::env(CITRAL_FAST_LIB)
 read_db $::env(CITRAL_RESULTS)/6_final.odb
 read_sdc $::env(CITRAL_RESULTS)/6_final.sdc
 set_propagated_clock [all_clocks]
-read_spef $::env(CITRAL_RESULTS)/6_final.spef
+
+# Read the wiring of each corner
+# Slow is timed with the maximum RC rules and fast with the minimum, as the kit pairs them.
+read_spef -corner slow $::env(CITRAL_SLOW_SPEF)
+read_spef -corner fast $::env(CITRAL_FAST_SPEF)
 
 # Report every endpoint group at each corner
 foreach corner {slow fast} {

@@ -105,3 +105,51 @@ def test_missing_final_report_fails(tmp_path):
     (logs / "5_2_route.log").write_text(read("route_three_left.log"))
     with pytest.raises(ValueError, match="6_report.json is missing"):
         flow.measure(tmp_path)
+
+
+# Wiring at each RC corner
+
+def test_spef_capacitance_is_summed_over_nets():
+    print("summing a SPEF of three nets, 0.1645 pF in all", flush=True)
+    assert flow.wire_capacitance_pf(read("spef_known.spef")) == pytest.approx(0.1645, abs=1e-9)
+
+
+def test_spef_in_femtofarads_is_scaled():
+    text = read("spef_known.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert flow.wire_capacitance_pf(text) == pytest.approx(0.1645e-3, abs=1e-12)
+
+
+def test_spef_without_unit_or_nets_fails():
+    text = read("spef_known.spef")
+    with pytest.raises(ValueError, match="no unit"):
+        flow.wire_capacitance_pf(text.replace("*C_UNIT 1 PF\n", ""))
+    with pytest.raises(ValueError, match="no nets"):
+        flow.wire_capacitance_pf(text.split("*D_NET")[0])
+
+
+def test_garbled_spef_fails():
+    text = read("spef_known.spef")
+    with pytest.raises(ValueError, match="unreadable net capacitance"):
+        flow.wire_capacitance_pf(text.replace("*D_NET *2 0.0375", "*D_NET *2 0.0.375"))
+    with pytest.raises(ValueError, match="unreadable capacitance unit"):
+        flow.wire_capacitance_pf(text.replace("*C_UNIT 1 PF", "*C_UNIT 1 NF"))
+
+
+def test_slow_wiring_must_exceed_fast_in_either_order():
+    assert flow.corner_wiring({"slow": 0.20, "fast": 0.16}) == {"slow": 0.20, "fast": 0.16}
+    with pytest.raises(ValueError, match="no more than the fast"):
+        flow.corner_wiring({"slow": 0.16, "fast": 0.20})
+    with pytest.raises(ValueError, match="no more than the fast"):
+        flow.corner_wiring({"slow": 0.18, "fast": 0.18})
+
+
+def test_rc_rules_pair_slow_with_max_and_fast_with_min():
+    assert flow.RC_RULES["slow"].name.endswith(".max.calibre")
+    assert flow.RC_RULES["fast"].name.endswith(".min.calibre")
+
+
+def test_missing_rules_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "RC_RULES", {"slow": tmp_path / "nokit.max.calibre",
+                                           "fast": tmp_path / "nokit.min.calibre"})
+    with pytest.raises(ValueError, match="nokit.max.calibre is missing"):
+        flow.run_extraction(tmp_path)
