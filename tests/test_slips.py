@@ -28,8 +28,8 @@ def test_copy_holds_the_bench(copy):
 def test_slip_applies_to_the_copy_only(copy):
     print("applying the vote slip", flush=True)
     assert slips.apply_patch(VOTES, copy)
-    assert "STEP_VOTES      = 3," in (copy / "rtl" / "ctle_adaptation.sv").read_text()
-    assert "STEP_VOTES      = 4," in (ROOT / "rtl" / "ctle_adaptation.sv").read_text()
+    assert "STEP_VOTES       = 3," in (copy / "rtl" / "ctle_adaptation.sv").read_text()
+    assert "STEP_VOTES       = 4," in (ROOT / "rtl" / "ctle_adaptation.sv").read_text()
 
 
 def test_patch_without_its_context_is_told_apart(copy):
@@ -48,7 +48,7 @@ def test_patch_on_a_missing_file_does_not_apply(copy, tmp_path):
 
 def test_every_slip_and_the_logic_fault_apply(tmp_path):
     patches = sorted((ROOT / "tests" / "slips").glob("*.patch")) + [FAULT]
-    assert len(patches) == 9
+    assert len(patches) == 11
     for patch in patches:
         print(f"checking {patch.name}", flush=True)
         assert slips.apply_patch(patch, slips.copy_logic(tmp_path / patch.stem)), patch.name
