@@ -35,7 +35,7 @@ def test_bench_raises_its_flags(bench_figures):
     assert bench_figures["dark_timeout"] == 1
     assert bench_figures["cal_fail_flagged"] == 1
     assert bench_figures["codes_held"] == 1
-    assert abs(bench_figures["adapt_timeout_words"] - 8192) <= 2
+    assert bench_figures["adapt_timeout_words"] == 8192
     assert bench_figures["bits"] > 1_000_000
     assert bench_figures["flops"] > 300
 

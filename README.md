@@ -75,7 +75,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, and checks the PRBS checker on a dark slicer and in idle. Each of the eight slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
 The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
@@ -105,13 +105,13 @@ The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/d
 
 | Ports | Counted from | Input delay, max and min | Output delay, max and min |
 |---|---|---|---|
-| `byte_in` | each edge of `word_clk` at the port | 3.2 ns and 3.2 ns | |
+| `byte_in` | each edge of `word_clk` at the port | 3.271 ns and 3.215 ns | |
 | `reg_addr`, `reg_wdata`, `reg_we`, `adapt_cmp` | mean clock at the registers | 6.4 ns and 0.5 ns | |
 | `reg_rdata`, `word`, `locked` and the flags | mean clock at the registers | | 6.4 ns and 0 ns |
 | `dac`, `code`, `gain`, `rc_trim`, `rc_start`, `half`, `det_swap`, `int_rst`, `cmp_strobe`, `en` | mean clock at the registers | | 6.4 ns and 0 ns |
 | `rstb`, `idle`, `rc_done` | no clock | at most 6.4 ns to the first register, no hold check | |
 
-The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes 3.2 ns after both edges of `word_clk` at the logic's pins and holds for 3.2 ns around each. The host and the analog blocks each get half the word period. `idle` and `rc_done` meet two-flop synchronizers and `rstb` the reset synchronizer, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
+The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes about 3.2 ns after both edges of `word_clk` at the logic's pins. `tools/demux_timing.py` runs the slicer, `clock_buffer` and `demux` as the lane wires them, with 10 fF on each byte and on `word_clk`, and gives the earliest and latest byte change after each edge: 3.223 to 3.270 ns at ff and 3.215 to 3.269 ns at ss (schematic, 200 PRBS7 bits, fixed 2 ps step). The input delays are that window rounded outward to the picosecond. Most of its 56 ps come from the unequal halves of `word_clk`. The host and the analog blocks each get half the word period. `idle` and `rc_done` meet two-flop synchronizers and `rstb` the reset synchronizer, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
 
 The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. Two runs of the `flow` bench on three threads took 695 and 791 s of wall time and 1560 and 1735 CPU seconds, most of it in detailed routing, and gave the same figures.
 

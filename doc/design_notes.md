@@ -415,6 +415,20 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Adder cells missed setup at slow.** With the platform's adder map, Yosys put the 16-bit ones count of the DC calibration on `fa` and `ha` cells, and one full-adder sum took 1.16 ns at the slow corner. A trial of the stock flow on an earlier revision of the logic missed setup at slow by 1.27 ns, and global routing spent 180 s on timing repair that could not close. The flow's configuration now leaves `ADDER_MAP_FILE` empty, as the flow's own sky130hd designs do, and the same trial then closed with 2.35 ns of setup slack at slow.
 
+**Dark receiver stuck in the adaptation.** The light monitor ran only once locked, and the adaptation's time-out only raises its flag. With the light turned off 100 words into the adaptation and a comparator that alternates, the sequencer was still adapting 20,480 words later, with `adapt_timeout` high, `no_light` low and no new search. The monitor now runs from the start of the adaptation, so the same case in the logic bench (RTL in Icarus, 50 m table, seed 6) is back in the first calibration 60 words after the light goes, with the code parked at 0, raises `no_light` exactly 16384 words into the search with `adapt_timeout` low, and relocks 1842 words after the light returns.
+
+**Lower end stop never reached.** Every case that ran into an end stop ran into code 15, so a slip in the end-stop rule at code 0 passed the bench. An always-down table (`tables_always_down.txt`) now settles the code at 0 with `code_at_limit`, and the slip `lower_end_stop_ignored`, which counts only pushes past code 15, fails it.
+
+**Reset check passed a flop without a reset.** With the reset taken off `reg_rdata`, Yosys folded the read multiplexer's zero default into a synchronous clear (`$_SDFF_PN0_`) driven from the address, and the netlist check accepted every synchronous-reset cell whatever drove its R input. The Icarus check began two clock edges into the reset, when the running clock had already loaded the read data from a register that was reset. The netlist check now follows each reset pin through buffers and inverters and accepts it only when it reaches `rstb` or the synchronised reset with the polarity that resets, and the Icarus check runs 1 ps after `rstb` falls, before the first clock edge. The slip `read_data_without_reset` fails both (16 flops of `register_block.reg_rdata` in the netlist, `reg_rdata` unknown at 2 ps).
+
+**Time-outs checked to two words.** The bench allowed ±2 words on the no-light, adaptation and state time-outs, so a time-out one word late passed. The checks are now exact. The directed state time-outs then read one word late (8193 and 2049 words), because the loop read the bench's copy of `STATUS`, which is taken on the same falling edge and was not yet updated. The loop now reads `reg_rdata` itself, and the counts are 8192 and 2048.
+
+**Unknown check of a concatenation in Icarus.** With `rstb` falling 1 ps into the run, `$isunknown` of the concatenation of all 18 outputs returned 1 in the reset case of Icarus 13 while each output, printed and tested alone, was known. The reset case now counts the outputs one at a time, as the falling-edge monitor does.
+
+**Slow corner timed with nominal wiring.** The final timing read the flow's one SPEF, extracted with the platform's nominal rules, for both library corners, while the kit pairs the slow corner with maximum RC and the fast one with minimum. The flow bench now extracts the routed layout twice with OpenRCX, with the kit's `rules.openrcx.sky130A.max.calibre` and `min.calibre` rules, and times each corner with its own SPEF.
+
+**Demultiplexer window of zero width.** `byte_in` had minimum and maximum input delays of 3.2 ns, so the spread of the demultiplexer's outputs was not budgeted. `tools/demux_timing.py` runs the slicer, `clock_buffer` and `demux` as the lane wires them, each byte and `word_clk` loaded with 10 fF as in the lane, and measures every byte change after the `word_clk` edge before it. Over 200 PRBS7 bits at a fixed 2 ps step the bytes change 3.223 to 3.270 ns after each edge at ff and 3.215 to 3.269 ns at ss (schematic). Most of the spread comes from the unequal halves of `word_clk` (6.43 and 6.37 ns at ss), which the word flop's unequal rise and fall give. The SDC now takes 3.215 and 3.271 ns. Each corner took about 11 minutes on one ngspice thread.
+
 ## Model and lane
 
 **DAC code from the model off by 14 codes.** The first tables assumed a threshold of exactly (2 µA × code − 64 µA). The replica offset and the DAC gain error moved the real threshold by −31.5 µA at tt, so the code the logic found on the model put the slicer input 45 mV off centre in the transistor lane. The lane bench now measures the chain's DC transfer at two DAC codes for each length, and the tables carry the measured DAC step and threshold offset.

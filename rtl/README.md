@@ -107,10 +107,10 @@ A search is the first calibration and, when it finds light, the second. While no
 | calibration without light | a new search 1024 words after the last one started | `no_light` raised 16384 words after the step began, retries go on |
 | calibration with one crossing or none | a new search 1024 words after the last one started | `cal_failed` raised at once, retries go on |
 | retry | ends 1024 words after the search started | next search starts |
-| adaptation | 8192 words | `adapt_timeout` raised, adaptation goes on |
+| adaptation | 8192 words | `adapt_timeout` raised, adaptation goes on, light monitored |
 | locked | none | light monitored |
 
-A later calibration that finds light clears `no_light` and `cal_failed`. `no_light` and `adapt_timeout` are separate, because a dark receiver never reaches the adaptation.
+A later calibration that finds light clears `no_light` and `cal_failed`. A receiver that goes dark during the adaptation is caught by the light monitor and searches again, so `no_light` and `adapt_timeout` never stand together.
 
 ## Filter trim
 
@@ -152,7 +152,7 @@ A reversal is a step against the direction of the step before it, and its turnin
 
 ## Light monitor
 
-While locked, the sequencer counts the ones of 64 words in every 80 (the first 16 words of each window are skipped). Fewer than 128 or more than 896 ones (1/8 or 7/8 of the bits) means that the data has stopped toggling. The sequencer then drops `locked`, parks the CTLE at code 0 and calibrates again, with the no-light time-out counted afresh.
+From the start of the adaptation on, and while locked, the sequencer counts the ones of 64 words in every 80 (the first 16 words of each window are skipped). Fewer than 128 or more than 896 ones (1/8 or 7/8 of the bits) means that the data has stopped toggling. The sequencer then drops `locked`, parks the CTLE at code 0 and calibrates again, with the no-light time-out counted afresh. The monitor runs in the adaptation because the adaptation's time-out only raises its flag, and a receiver that lost its light while adapting would otherwise stay there. Idle and manual mode restart the window.
 
 ## Rate change
 
@@ -174,7 +174,7 @@ The byte present at the falling edge of `word_clk` is the earlier one and goes t
 
 ## Flops without reset
 
-Every other flop of the logic has a reset, and the logic bench fails on a synthesised flop without one that is not listed here.
+Every other flop of the logic has a reset, and the logic bench fails on a synthesised flop without one that is not listed here. A synchronous reset counts only when its pin is driven by the reset, because synthesis turns the zero default of a multiplexer, such as that of the read data, into a synchronous clear from the select.
 
 | Flop | Reason |
 |---|---|
@@ -220,16 +220,17 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 
 | Case | Pass condition |
 |---|---|
-| reset | every output known, `en` low, `int_rst` high, `rc_start` low, code 0, no flag |
+| reset | every output known 1 ps after `rstb` falls, before the first edge of `word_clk`, and again two edges later with `en` low, `int_rst` high, `rc_start` low, code 0 and no flag |
 | bring-up, 10 and 50 m, PRBS7 and random | trim equal to the search's pick and within one word period of the nearest ramp, DAC within one code of the crossings' midpoint (PRBS7), expected gain, locked, code within one of the optimum, under 4096 words from the adaptation start, no flag |
 | calibration, 10 and 50 m, offsets of ±40 µA | DAC within one code of the midpoint, expected gain, no flag |
 | calibration with interpolated crossings, graded table, offsets of 1325 and 325 nA | DAC equal to the code of the interpolation rule, computed in the testbench from the table over every phase of the 256-bit window, both crossings nearer the code above (1325 nA) or nearer the code below (325 nA), a different code with each fraction mirrored (8 − F), expected gain, no flag |
 | one-sided table | `cal_failed` raised, `no_light` and `adapt_timeout` low, not locked |
-| no light | `no_light` raised 16384 ± 2 words after the calibration step began and not before, `adapt_timeout` low |
-| light lost after lock | `locked` falls and the calibration restarts within 400 words, `no_light` 16384 ± 2 words later, relock when the light returns |
+| no light | `no_light` raised exactly 16384 words after the calibration step began and not before, `adapt_timeout` low |
+| light lost after lock | `locked` falls and the calibration restarts within 400 words, `no_light` exactly 16384 words after it began, relock when the light returns |
 | RC timer that never finishes | trim failed flagged, nominal trim 8, calibration reached |
-| adaptation time-out | comparator alternating on every decision, code held at 8, `adapt_timeout` 8192 ± 2 words after the adaptation starts, `no_light` low |
-| always up | code 15, `code_at_limit` and `locked`, no time-out |
+| adaptation time-out | comparator alternating on every decision, code held at 8, `adapt_timeout` exactly 8192 words after the adaptation starts, `no_light` low |
+| light lost during adaptation | comparator alternating, light off 100 words into the adaptation: the calibration restarts within 400 words with the code parked at 0, `no_light` exactly 16384 words after it began, `adapt_timeout` low and no return to the adaptation meanwhile, 16 searches 1024 words apart, relock within one code of the optimum when the light returns |
+| always up, always down | code 15 and code 0, `code_at_limit` and `locked`, no time-out |
 | idle and wake | pin during adaptation and CTRL bit after lock, `en` low within 3 words, every code held for 256 words, adaptation resumes and locks |
 | half rate, then full rate | locked at half rate with the same trim at 100 counts, the trim repeated after the change, locked at full rate |
 | registers and manual codes | CTRL, STATUS and code registers read back, SPREAD within 2 of the pattern's, ONES equal to the ones that the testbench counted in the last calibration window, manual codes reach the outputs, DAC-to-word latency of 4 words covered by the calibration wait |
@@ -244,12 +245,12 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 | PRBS counting | `PRBS_WORDS` and `PRBS_ERRORS` read as they grow, each step equal to the words elapsed and the errors injected |
 | idle during calibration, 10 and 50 m | pin in one calibration and CTRL bit in the other, each for 200 words: `en` low within 3 words, DAC and state held, the next probe exactly 22 words after `en` rises, the final DAC and gain right |
 | retry period | with no light, after the light is lost, and with one crossing or none, consecutive entries into state 3 exactly 1024 words apart, 16 of them in the no-light time-out |
-| flop resets | every flop of the synthesised netlist (`make rtl`) has an asynchronous or synchronous reset, or is listed under "Flops without reset" |
+| flop resets | every flop of the synthesised netlist (`make rtl`) has an asynchronous or synchronous reset whose pin is driven by `rstb` or the synchronised reset, through buffers and inverters only and with the polarity that resets while the reset is asserted, or is listed under "Flops without reset" |
 | pauses (directed) | idle pin, CTRL idle bit and CTRL manual bit, each raised for 40 words in every state (retry with the light off) and on the word where the sequencer takes the trim's done, each calibration's done and the adaptation's settle. Every code and control held while paused, the pause met in the aimed state and on the aimed word, `locked` within 8192 words of the release with the code within one of the optimum, no flag and no retry in any lit case |
 | reads while the codes move (directed) | `TRIM`, `DAC` and `CODE` read on every edge through the trim, both calibrations and the adaptation, each read equal to the code on the edge that sampled it |
 | votes per code step (directed) | always-up table, each of the 7 steps from code 8 to 15 exactly 128 words (4 decisions) after the one before |
 | retry period (directed) | dark table, 6 consecutive entries into state 3 exactly 1024 words apart |
-| state time-outs (directed) | the trim's or the calibration's done held back inside the logic, `STATUS` bit 11 or 12 raised 8192 or 2048 ± 2 words after the state began and not before, cleared on lock once the done is let through |
+| state time-outs (directed) | the trim's or the calibration's done held back inside the logic, `STATUS` bit 11 or 12 raised exactly 8192 or 2048 words after the state began and not before, cleared on lock once the done is let through |
 | PRBS checker on silence (directed) | 2000 words of clean PRBS7 with no error and the checker in step. With the DAC at 255 in manual mode for 3000 words, the checker enabled before or during the dark, and 1000 words of idle, the checker out of step with at most 16 words compared, or at least one bit error per compared word. 500 clean words after idle with no error |
 | locked only when settled (directed) | `locked` never high while `settled` is low, over the whole run |
 
@@ -269,7 +270,7 @@ The tables in `tests/cases/` are hand-made test inputs. The model writes tables 
 
 The unit tests also run `rtl/bench/eighths_tb.sv`, which loads the search results into the calibration and compares its fractions and DAC code with the divided formula for every kept count from T to 256 and every refused count below T, at both levels, and at the ends of the range. They also train the logic on the graded table at both offsets against the same rule computed in Python.
 
-Word counts start at reset release. `tools/train.py` runs the same stand-in in `rtl/bench/train_tb.sv` for at most 12288 words, which reaches the adaptation time-out, and ends 256 words after lock. It returns the codes, the flags and the code trace. Its `settle_words` counts from the adaptation start and `bringup_words` from reset release. With `stop_after_trim=True` the run ends once the trim is done. A 625 Mb/s table makes it select half rate during the start wait.
+Word counts start at reset release. The bench notes the word where each state begins from `STATUS`, which shows a state one word after the sequencer enters it, so `no_light` rises on its pin 16383 words after the noted start of the calibration step. The adaptation takes its start one word after its state, so `adapt_timeout` rises 8192 words after the noted start of the adaptation. `tools/train.py` runs the same stand-in in `rtl/bench/train_tb.sv` for at most 12288 words, which reaches the adaptation time-out, and ends 256 words after lock. It returns the codes, the flags and the code trace. Its `settle_words` counts from the adaptation start and `bringup_words` from reset release. With `stop_after_trim=True` the run ends once the trim is done. A 625 Mb/s table makes it select half rate during the start wait.
 
 ## Planted slips
 
