@@ -89,17 +89,18 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 
 ### Logic layout
 
-The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), and times the routed layout at both with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on the repaired logic (revision dea8e4f, run folder `build/runs/flow`, 3 threads, 760 s of wall time and 1699 CPU seconds).
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`). The `flow` bench then extracts the routed layout twice with OpenRCX, with the kit's maximum and minimum RC rules (`rules.openrcx.sky130A.max.calibre` and `min.calibre`), and times slow with the maximum wiring and fast with the minimum, each with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on revision b52344e (run folder `build/sim_flow`, 2 threads on a shared machine, 1600 s of wall time and 1192 CPU seconds).
 
 | Row | Limit | Result |
 |---|---|---|
-| Setup slack, slow and fast | ≥ 0 | 0.76 ns, 3.38 ns |
-| Hold slack, slow and fast | ≥ 0 | 0.53 ns, 0.11 ns |
+| Setup slack, slow and fast | ≥ 0 | 0.47 ns, 3.31 ns |
+| Hold slack, slow and fast | ≥ 0 | 0.30 ns, 0.08 ns |
 | Detailed router violations | 0 | 0 |
-| Cells after finish, taps included | | 4,333 |
-| Standard-cell area | | 32,033 µm² |
+| Wiring capacitance, maximum and minimum RC | | 13.11 pF, 10.67 pF |
+| Cells after finish, taps included | | 4,290 |
+| Standard-cell area | | 31,617 µm² |
 
-The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/down count into the CTLE code register. The flow repairs hold to a margin of 0.1 ns. At fast the routed wiring left 0.11 ns on the second flop of the reset synchroniser and 0.12 ns on a removal check of the internal reset. The final SPEF is extracted at one parasitic corner, which both library corners use.
+The worst setup path at slow ends in the adaptation's reversal ages, and at fast on the falling-edge byte register. The flow repairs hold to a margin of 0.1 ns against its own nominal extraction (12.14 pF), and the minimum wiring at fast left 0.08 ns on a removal check of the internal reset at the calibration's counts.
 
 `word_clk` is a 12.8 ns clock (78.125 MHz) with 0.1 ns of uncertainty. Every input is driven by a `sky130_fd_sc_hd__buf_2` and every output carries 20 fF. The budgets of the ports are given in the table. Those of the host and the analog blocks count from the mean clock arrival at the registers, as the timing help of `signoff` describes, so the flow repairs again once the clock tree is built.
 
@@ -113,7 +114,7 @@ The worst setup path at slow runs from `adapt_cmp` through the adaptation's up/d
 
 The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes about 3.2 ns after both edges of `word_clk` at the logic's pins. `tools/demux_timing.py` runs the slicer, `clock_buffer` and `demux` as the lane wires them, with 10 fF on each byte and on `word_clk`, and gives the earliest and latest byte change after each edge: 3.223 to 3.270 ns at ff and 3.215 to 3.269 ns at ss (schematic, 200 PRBS7 bits, fixed 2 ps step). The input delays are that window rounded outward to the picosecond. Most of its 56 ps come from the unequal halves of `word_clk`. The host and the analog blocks each get half the word period. `idle` and `rc_done` meet two-flop synchronizers and `rstb` the reset synchronizer, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
 
-The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. Two runs of the `flow` bench on three threads took 695 and 791 s of wall time and 1560 and 1735 CPU seconds, most of it in detailed routing, and gave the same figures.
+The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. On an earlier revision two runs of the `flow` bench on three threads took 695 and 791 s of wall time and 1560 and 1735 CPU seconds, most of it in detailed routing, and gave the same figures.
 
 ## Drawn front end
 
