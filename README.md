@@ -75,7 +75,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
 The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 

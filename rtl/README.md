@@ -274,15 +274,17 @@ Word counts start at reset release. The bench notes the word where each state be
 
 ## Planted slips
 
-`make slips` plants each patch of `tests/slips/` in a copy of the logic under `build/slips/`, runs that copy's logic bench and prints the failures. CI does not run it. Each slip is one a designer could make. The table comes from `python3 tools/slips.py` on each patch of revision dea8e4f (RTL in Icarus).
+`make slips` plants each patch of `tests/slips/` in a copy of the logic under `build/slips/`, runs that copy's logic bench and prints the failures. CI does not run it. Each slip is one a designer could make. The table comes from `python3 tools/slips.py` on each patch of revision dc7c9ce (RTL in Icarus). The planted fault `det_swap_per_decision` of the sign-off, run the same way, gave 61 failures.
 
 | Slip | Failures | Verdict | Checks that failed |
 |---|---|---|---|
 | `calibration_ignores_idle`, a calibration that goes on probing in idle | 14 | caught | the ten `idle_calibration_10m` and `idle_calibration_50m` checks, and the four pin and CTRL-idle pauses in the calibrations |
 | `code_read_late`, a `CODE` read that returns the manual copy one word late | 3 | caught | `noisy_comparator_10m_registers`, `noisy_comparator_50m_registers`, `reads_code_moving` |
-| `locked_before_settle`, `locked` raised before the code settles | 62 | caught | the bring-ups, the pauses and `locked_only_settled` |
-| `no_light_timeout_removed`, the 16384-word no-light time-out removed | 2 | caught | `no_light_timeout`, `light_lost_flagged` |
+| `locked_before_settle`, `locked` raised before the code settles | 61 | caught | the bring-ups, the pauses and `locked_only_settled` |
+| `lower_end_stop_ignored`, the end-stop rule counting only pushes past code 15 | 2 | caught | `settle_at_lower_limit`, `adaptation_reference` |
+| `no_light_timeout_removed`, the 16384-word no-light time-out removed | 3 | caught | `no_light_timeout`, `light_lost_flagged`, `adapting_light_lost_flagged` |
 | `prbs_errors_wrap`, the PRBS error count wrapping | 1 | caught | `prbs_errors_saturate` |
 | `rate_change_skips_trim`, a rate change without the trim | 2 | caught | `rate_change_trims`, `full_rate_after_change` |
-| `retry_period_halved`, the no-light retry period at 512 words | 7 | caught | the three retry-period checks, the directed `retry_period` and the three pauses aimed at the retry |
+| `read_data_without_reset`, the read data without its reset | 19 | caught | `reset_before_clock`, `reset`, the unknown `reg_rdata` at 2 ps, and the reset check of the netlist on each of the 16 flops of `register_block.reg_rdata` |
+| `retry_period_halved`, the no-light retry period at 512 words | 8 | caught | the four retry-period checks, the directed `retry_period` and the three pauses aimed at the retry |
 | `step_votes_three`, a vote count of ±3 | 4 | caught | `noisy_comparator_10m_steps`, `noisy_comparator_50m_steps`, `adaptation_reference`, `step_votes` |
