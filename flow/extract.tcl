@@ -1,6 +1,6 @@
 # Parasitics at one RC corner
 
-# Extract the routed design with the kit's rules
+# Extract with the kit's rules
 read_db $::env(CITRAL_RESULTS)/6_final.odb
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(CITRAL_RC_RULES)

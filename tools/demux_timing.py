@@ -54,14 +54,14 @@ def deck(corner):
              f"vinp inp 0 pwl({inputs['inp']})",
              f"vinm inm 0 pwl({inputs['inm']})",
 
-             # Wire the slicer, clock buffer and demultiplexer as the lane does
+             # Wire the blocks as the lane does
              "xclock clk_in clk_bit rstb vddd 0 clock_buffer",
              "xslicer inp inm clk_bit q qb vddd 0 slicer",
              f"xdemux q clk_bit rstb {' '.join(BYTES)} word_clk vddd 0 demux",
              "cwire_q q 0 6f",
              "cwire_clk clk_bit 0 25f",
 
-             # Load each output with the logic's input
+             # Load the outputs as the logic does
              *[f"c{name} {name} 0 10f" for name in BYTES + ["word_clk"]],
              f".tran {STEP} {stop:.6g} 0 {STEP}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
