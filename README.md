@@ -171,7 +171,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
 | `make slips` | Plants each logic slip of `tests/slips/` in a copy of the logic under `build/slips/` and runs that copy's logic bench, then prints each slip's failures and whether the bench caught it. Not run by CI. |
-| `make flow` | The logic through the stock OpenROAD flow on sky130hd into `build/flow/`, with four threads (`FLOW_THREADS`). The `flow` bench runs the same script in its own folder and reads the router's violations and the final slacks at both corners. |
+| `make flow` | The logic through the stock OpenROAD flow on sky130hd into `build/flow/`, with four threads (`FLOW_THREADS`). The `flow` bench runs the same script in its own folder, extracts the routed layout at the maximum and minimum RC corners, and reads the router's violations and the final slacks at both corners. |
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
 | `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode. |
 | `make start` | The front end's start after `en` at the 50 m operating point. |
