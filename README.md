@@ -85,7 +85,7 @@ The plots in `doc/img/` were written by a `signoff run` of an earlier revision: 
 
 Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
 
-`.ci/run` in a fresh clone of revision 32324d4, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` (open: the four adaptation rows of `signoff/pending`) after 83.9 minutes and 495 CPU minutes. The unit tests (510 passed) took 2.9 minutes, the front end's extraction 0.7 and its configuration 6.0, the benches of `signoff/citral.toml` 61 and its three faults 12.7. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit, as were all 47 figures of the run on the revision before (19237d7), and the flow's rows gave the figures of the logic layout below. The earlier run on c7031a6, before the flow bench and the logic bench's new cases, took 39.3 minutes and 203 CPU minutes. In both runs of this session the `offset` samples filled the first 27 minutes of the benches, the `lane` bench took 1449 to 1851 CPU seconds a corner beside the `model` benches, and the `dac` bench at ff and −20 °C ran 24 minutes and ended last. The time stays above the plan's 30 minutes (listed in `signoff/pending`).
+`.ci/run` in a fresh clone of revision 32324d4, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` (open: the four adaptation rows of `signoff/pending`) after 83.9 minutes and 495 CPU minutes. The unit tests (510 passed) took 2.9 minutes, the front end's extraction 0.7 and its configuration 6.0, the benches of `signoff/citral.toml` 61 and its three faults 12.7. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit, as were all 47 figures of the run on the revision before (19237d7), and the flow's rows gave the figures that the logic layout had on that revision, before the extraction at both RC corners. The earlier run on c7031a6, before the flow bench and the logic bench's new cases, took 39.3 minutes and 203 CPU minutes. In both runs of this session the `offset` samples filled the first 27 minutes of the benches, the `lane` bench took 1449 to 1851 CPU seconds a corner beside the `model` benches, and the `dac` bench at ff and −20 °C ran 24 minutes and ended last. The time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
 ### Logic layout
 
