@@ -2,13 +2,11 @@
 """CITRAL model and lane bench"""
 
 import json
-import os
 import pathlib
 import resource
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -62,9 +60,6 @@ TRAINING_RUNS = (("prbs7", 1), ("random", 11), ("random", 12), ("random", 13))
 # the lane benches train that run alone and leave the noise, the 10 m model and the poles to the
 # model bench. Eyes, tables and codes are the same either way.
 LANE_LENGTH = 50
-# Independent runs go side by side, one ngspice thread each, on at most four of the cores
-# that this process may use.
-WORKERS = max(1, min(4, len(os.sched_getaffinity(0))))
 PLATE_DEVICES = {
     "source_lp": "m.xlane.xcompare.xklp.msky130_fd_pr__pfet_01v8",
     "sink_lp": "m.xlane.xcompare.xmklp.msky130_fd_pr__nfet_01v8",
@@ -520,11 +515,12 @@ def stage(name, job):
     return result
 
 
-def side_by_side(*jobs):
-    """Results of independent runs, in the order given, with every failure raised."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+def in_order(*jobs):
+    """Results of independent runs, one at a time in the order given, stopping at a failure.
+
+    signoff already runs eight benches at once, so a bench starts one process at a time.
+    """
+    return [job() for job in jobs]
 
 
 def measure_blocks(setting, work, trim, noise=True):
@@ -532,32 +528,26 @@ def measure_blocks(setting, work, trim, noise=True):
     measure = work / f"measure_trim{trim}"
     runs = work / "runs" / f"trim{trim}"
     measure.mkdir(parents=True, exist_ok=True)
-    say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}, rc_trim {trim}, {WORKERS} runs at a time")
+    say(f"measuring the blocks at {setting['SIGNOFF_CORNER']}, rc_trim {trim}, one run at a time")
 
-    # Chain, noise, timer and the adaptation path, which need nothing of each other
-    jobs = {"chain": lambda: measure_chain(setting, runs / "chain", trim)}
+    # Chain first, because the slicer runs start from its DC points
+    responses, operating = measure_chain(setting, runs / "chain", trim)
+    dac = centre_dac(operating, 50)
+    chain_gain = abs(operating["dc_50m_0"] - operating["dc_50m_1"]) / (
+        (DC_POINTS[50][2][1] - DC_POINTS[50][2][0]) * NOMINAL_DAC_STEP_A)
+
+    # Noise, timer, adaptation path and slicer
+    found = {}
     if noise:
-        jobs["noise_high"] = lambda: measure_noise(setting, runs / "noise", trim, 1)
-        jobs["noise_low"] = lambda: measure_noise(setting, runs / "noise", trim, 0)
-    jobs.update({
-        "ramps": lambda: trim_measure.rc_ramps(setting, work / "runs" / "rc_timer"),
-        "detector": lambda: adapt_measure.detector_sweep(setting, runs / "detector"),
-        "cmp_offset": lambda: adapt_measure.comparator_offset(setting, runs / "comparator"),
-        "plate": lambda: adapt_measure.plate_capacitance(setting, runs / "plate")})
+        found["noise_high"] = measure_noise(setting, runs / "noise", trim, 1)
+        found["noise_low"] = measure_noise(setting, runs / "noise", trim, 0)
+    ramps = trim_measure.rc_ramps(setting, work / "runs" / "rc_timer")
+    detector = adapt_measure.detector_sweep(setting, runs / "detector")
+    cmp_offset = adapt_measure.comparator_offset(setting, runs / "comparator")
+    plate = adapt_measure.plate_capacitance(setting, runs / "plate")
+    delay, window = measure_aperture(setting, runs / "aperture", dac, trim)
+    slicer_offset = measure_slicer_offset(setting, runs / "offset", trim, operating, chain_gain)
 
-    # Start the slicer runs once the chain's DC points are known, while the others go on
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        responses, operating = futures["chain"].result()
-        dac = centre_dac(operating, 50)
-        chain_gain = abs(operating["dc_50m_0"] - operating["dc_50m_1"]) / (
-            (DC_POINTS[50][2][1] - DC_POINTS[50][2][0]) * NOMINAL_DAC_STEP_A)
-        aperture = pool.submit(lambda: measure_aperture(setting, runs / "aperture", dac, trim))
-        offset = pool.submit(lambda: measure_slicer_offset(setting, runs / "offset", trim, operating, chain_gain))
-        found = {name: future.result() for name, future in futures.items()}
-        (delay, window), slicer_offset = aperture.result(), offset.result()
-
-    ramps, detector, cmp_offset, plate = (found[name] for name in ("ramps", "detector", "cmp_offset", "plate"))
     write_responses(responses, measure)
     if noise:
         write_noise({**found["noise_high"], **found["noise_low"]}, measure)
@@ -615,7 +605,7 @@ def train_all(model_dir, work):
         return train.train(str(model_dir / f"tables_{length}m.txt"),
                            str(work / f"train_{length}m_{data}_{seed}"), data=data, seed=seed)
 
-    results = side_by_side(*[lambda case=case: run(case) for case in cases])
+    results = in_order(*[lambda case=case: run(case) for case in cases])
     trained = {}
     for length in LENGTHS:
         runs = []
@@ -853,7 +843,7 @@ def train_at(setting, work, run_name, full=True):
         return figures, codes, result, scalars
 
     # Train every run at both lengths and measure the poles
-    trained, poles = stage("training and poles", lambda: side_by_side(
+    trained, poles = stage("training and poles", lambda: in_order(
         lambda: train_all(model_dir, work), lambda: pole_errors(setting, work, trim)))
     figures.update(poles)
     figures.update(model_figures(result, trained))

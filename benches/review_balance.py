@@ -537,7 +537,7 @@ def main():
         model_run = os.environ.get("REVIEW_MODEL")
         if not model_run:
             raise BenchError("REVIEW_MODEL names no model run")
-        jobs = int(os.environ.get("REVIEW_JOBS", "2"))
+        jobs = int(os.environ.get("REVIEW_JOBS", "1"))
         samples = int(os.environ.get("REVIEW_SAMPLES", str(SAMPLES)))
         if not 0 <= samples <= SAMPLES:
             raise BenchError(f"REVIEW_SAMPLES must be 0 to {SAMPLES}")

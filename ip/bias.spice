@@ -36,8 +36,12 @@ xkick pg sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * so no regular pfet diode stacks on the nfet gate voltage at vr.
 xctp1 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches the core diode, Vsg 1.33 V at ss and -20 C leaves pc at 0.38 V
-xctn2 pc gf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long, so its gm stays below the Miller zero, Vds 0.38 V against Vdsat 0.21 V at ss and -20 C
+xctn2 pc gf sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* long and wide, Vds 0.17 V against Vdsat 0.13 V at ss and -20 C with its source raised by xctrs
+xctrs sn2 vss vss sky130_fd_pr__res_high_po w=1 l=30
+* About 10 kOhm of degeneration, so the gm of xctn2 stays near 1/R, below the Miller zero.
+* Undegenerated, the two gain stages of this loop left Newton's DC iteration without convergence
+* from its initial guess at every corner, so each operating point needed gmin stepping.
 xctp3 vr pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * copy of xctp1 into the resistor, 0.97 V of drain at ss and -20 C
 xctr vr vss vss sky130_fd_pr__res_high_po w=1 l=110

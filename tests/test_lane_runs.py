@@ -1,4 +1,4 @@
-"""Side-by-side runs, counted runs and the half-rate switch of the lane bench"""
+"""Runs in order, counted runs and the half-rate switch of the lane bench"""
 
 import importlib
 import json
@@ -25,22 +25,42 @@ def test_results_come_back_in_the_order_given():
             return value
         return run
 
-    assert lane.side_by_side(job("a", 0.2), job("b", 0.1), job("c", 0.0)) == ["a", "b", "c"]
+    assert lane.in_order(job("a", 0.2), job("b", 0.1), job("c", 0.0)) == ["a", "b", "c"]
+
+
+def test_runs_go_one_at_a_time():
+    print("recording the start and end of three jobs")
+    spans = []
+
+    def job(delay):
+        def run():
+            started = time.monotonic()
+            time.sleep(delay)
+            spans.append((started, time.monotonic()))
+        return run
+
+    lane.in_order(job(0.05), job(0.02), job(0.01))
+    assert len(spans) == 3
+    for (_, end), (start, _) in zip(spans, spans[1:]):
+        assert start >= end
 
 
 def test_a_failed_run_fails_the_whole():
-    print("a failing job among good ones must raise")
+    print("a failing job among good ones must raise and stop the rest")
+    calls = []
 
     def good():
+        calls.append("good")
         return 1
 
     def bad():
         raise BenchError("ngspice failed")
 
     with pytest.raises(BenchError):
-        lane.side_by_side(good, bad, good)
+        lane.in_order(good, bad, good)
+    assert calls == ["good"]
     with pytest.raises(BenchError):
-        lane.side_by_side(bad, good)
+        lane.in_order(bad, good)
 
 
 def test_half_rate_halves_the_clock_and_sets_half():

@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import kit  # noqa: E402
 
 TEMPERATURES = (-20, 85)
-BREAK_FROM = "xctn2 pc gf vss vss"
-BREAK_TO = "xctn2 pc gf_open vss vss"
+BREAK_FROM = "xctn2 pc gf sn2 vss"
+BREAK_TO = "xctn2 pc gf_open sn2 vss"
 RSTB_AT = 100e-9
 STOP = 3e-6
 STEPS = (1e-9, 0.2e-9)
