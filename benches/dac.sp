@@ -71,14 +71,29 @@ set num_threads=1
 
 * Find the threshold at the top code
 * The threshold is the photocurrent at which tia_out meets rep_out, which is
-* what the DC calibration balances.
-dc iphoto 200u 600u 1u
+* what the DC calibration balances. A 20 uA sweep brackets the first crossing, and the
+* 1 uA grid from 200 uA is then swept only across that bracket and a step either side,
+* so the crossing is interpolated between the same two points as on the whole grid.
+* The bracketing sweep starts a step early because meas misses a crossing in its first interval.
+dc iphoto 180u 600u 20u
 let difference = v(tia_out) - v(rep_out)
-let top = -1
-meas dc top when difference=0 cross=1
-if top > 0
-  let top_ua = top*1e6
-  echo dac_top_ua = $&top_ua
+let coarse = -1
+meas dc coarse when difference=0 cross=1
+set top_value = -1
+if coarse > 0
+  let low = max(200e-6, 180e-6 + 20e-6*floor((coarse - 180e-6)/20e-6) - 2e-6)
+  let high = min(600e-6, low + 24e-6)
+  dc iphoto $&low $&high 1u
+  let difference = v(tia_out) - v(rep_out)
+  let top = -1
+  meas dc top when difference=0 cross=1
+  if top > 0
+    set top_value = "$&top"
+    let top_ua = top*1e6
+    echo dac_top_ua = $&top_ua
+  else
+    echo error: no threshold in the fine sweep at code 255
+  end
 else
   echo error: no threshold between 200 and 600 uA at code 255
 end
@@ -86,8 +101,8 @@ end
 * Read the switch drops at the top code
 * At its threshold the photocurrent holds pd where the TIA sets it, so every switch
 * carries its full current there.
-if top > 0
-  alter iphoto dc = $&top
+if $top_value > 0
+  alter iphoto dc = $top_value
   op
   let en_drop_mv = (v(pd) - v(xdut.xdac.dsum))*1e3
   let cell_drop_mv = (v(xdut.xdac.dsum) - v(xdut.xdac.du7))*1e3
@@ -130,18 +145,29 @@ end
 * Find the threshold at code 0
 * With no DAC current the pedestal alone sources into pd, so the threshold is
 * a negative photocurrent.
+* It is bracketed on a 10 uA sweep and read on the 0.5 uA grid from -250 uA in the same way.
 alterparam code = 0
 reset
-dc iphoto -250u -10u 0.5u
+dc iphoto -260u -10u 10u
 let difference = v(tia_out) - v(rep_out)
-let bottom = 1
-meas dc bottom when difference=0 cross=1
-if bottom < 0
-  let bottom_ua = bottom*1e6
-  echo dac_bottom_ua = $&bottom_ua
-  if dc1.top > 0
-    let step_ua = (dc1.top - bottom)*1e6/255
-    echo dac_step_ua = $&step_ua
+let coarse = 1
+meas dc coarse when difference=0 cross=1
+if coarse < 0
+  let low = max(-250e-6, -260e-6 + 10e-6*floor((coarse + 260e-6)/10e-6) - 1e-6)
+  let high = min(-10e-6, low + 12e-6)
+  dc iphoto $&low $&high 0.5u
+  let difference = v(tia_out) - v(rep_out)
+  let bottom = 1
+  meas dc bottom when difference=0 cross=1
+  if bottom < 0
+    let bottom_ua = bottom*1e6
+    echo dac_bottom_ua = $&bottom_ua
+    if $top_value > 0
+      let step_ua = ($top_value - bottom)*1e6/255
+      echo dac_step_ua = $&step_ua
+    end
+  else
+    echo error: no threshold in the fine sweep at code 0
   end
 else
   echo error: no threshold between -250 and -10 uA at code 0

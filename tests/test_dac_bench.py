@@ -1,5 +1,6 @@
 """DAC range bench threshold tests"""
 
+import math
 import pathlib
 import re
 import shutil
@@ -48,14 +49,16 @@ def step_figures(log):
     return figures, [(int(start), float(before), float(after)) for start, before, after, _, _ in steps]
 
 
-def run_stand_in(tmp_path, step, pedestal, slope):
-    # A linear front end whose output crosses the replica level where the
-    # photocurrent equals the DAC current less the pedestal.
+def run_stand_in(tmp_path, step, pedestal, slope, width=None):
+    # A front end whose output crosses the replica level where the photocurrent
+    # equals the DAC current less the pedestal, linear or saturating over width.
+    error = f"(v(diode) - ({step}*code - {pedestal}))"
+    level = f"{slope}*{error}" if width is None else f"{slope * width}*tanh({error}/{width})"
     deck = f"""DAC threshold stand-in
 .param code=255
 iphoto 0 diode dc 0
 rsense diode 0 1
-btia tia_out 0 v = 0.9 + {slope}*(v(diode) - ({step}*code - {pedestal}))
+btia tia_out 0 v = 0.9 + {level}
 vreplica rep_out 0 0.9
 {control_section()}
 .end
@@ -88,6 +91,37 @@ def test_smaller_step_reads_smaller(tmp_path):
     figures, _ = run_stand_in(tmp_path, 1e-6, 40e-6, -1000.0)
     assert figures["dac_top_ua"] == pytest.approx(215, abs=0.5)
     assert figures["dac_step_ua"] == pytest.approx(1.0, abs=0.005)
+
+
+def grid_crossing(start, stop, step, level):
+    """First crossing of level(x) through zero on a grid, interpolated between its two points."""
+    count = round((stop - start) / step)
+    points = [start + index * step for index in range(count + 1)]
+    for low, high in zip(points, points[1:]):
+        if (level(low) > 0) != (level(high) > 0):
+            return low + level(low) / (level(low) - level(high)) * (high - low)
+    raise AssertionError("no crossing on the grid")
+
+
+@pytest.mark.parametrize("step, pedestal", [(2.0013e-6, 64.3e-6), (0.8302e-6, 10.6e-6),
+                                            (2.6353e-6, 72.1e-6), (2.7e-6, 248.7e-6)])
+@pytest.mark.parametrize("slope", [-1000.0, 1000.0])
+def test_bracketed_sweeps_read_the_whole_grid(tmp_path, step, pedestal, slope):
+    # A front end that saturates within 0.6 uA of its threshold, so interpolation between
+    # two grid points lands up to about 0.1 uA from the root and a misaligned grid shows.
+    # The thresholds fall near either end of the sweeps and inside them.
+    width = 0.6e-6
+    figures, _ = run_stand_in(tmp_path, step, pedestal, slope, width)
+
+    def level(code):
+        return lambda current: math.tanh((current - (step * code - pedestal)) / width)
+
+    top = grid_crossing(200e-6, 600e-6, 1e-6, level(255)) * 1e6
+    bottom = grid_crossing(-250e-6, -10e-6, 0.5e-6, level(0)) * 1e6
+    print(f"top {figures['dac_top_ua']:.4f} against {top:.4f} uA on the whole grid, bottom "
+          f"{figures['dac_bottom_ua']:.4f} against {bottom:.4f} uA")
+    assert figures["dac_top_ua"] == pytest.approx(top, abs=2e-3)
+    assert figures["dac_bottom_ua"] == pytest.approx(bottom, abs=2e-3)
 
 
 def test_top_out_of_sweep_prints_no_figure(tmp_path):
