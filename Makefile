@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic slips gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
+.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic slips gmid noise start frontend_step crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
 
 all: rtl
 
@@ -107,6 +107,12 @@ noise: venv
 # front-end settling after en rises
 start: venv
 	$(PYTHON) tools/start.py
+
+# front-end photocurrent step against its operating points at 20 and 4 ps, at CORNER
+CORNER ?= tt
+frontend_step: venv extracted
+	$(PYTHON) tools/frontend_step.py
+	signoff sim tools/frontend_step.toml frontend_step --corner $(CORNER) --out build/frontend_step/run
 
 # crossed corners of the short benches, recorded in the design notes
 crossed: venv rtl extracted

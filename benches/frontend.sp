@@ -105,35 +105,6 @@ else
   echo error: transimpedance at 10 MHz not found
 end
 
-* Step the photocurrent by 25 uA at two time steps
-* Each level of the transient must sit on its operating point, at the lane's 20 ps
-* maximum step and at a fifth of it.
-op
-let level = v(tia_out) - v(rep_out)
-set op_low = $&level
-alter iphoto dc=66.7u
-op
-let level = v(tia_out) - v(rep_out)
-set op_high = $&level
-alter iphoto dc=41.7u
-set step_error = 0
-option method=trap
-foreach max_step 20p 4p
-  tran 4p 250n 0 $max_step
-  let output = v(tia_out) - v(rep_out)
-  let level_low = -1
-  let level_high = -1
-  meas tran level_low avg output from=120n to=150n
-  meas tran level_high avg output from=220n to=250n
-  let op_step = $op_high - $op_low
-  let error_low = 100*abs(level_low - $op_low)/abs(op_step)
-  let error_high = 100*abs(level_high - $op_high)/abs(op_step)
-  let worst = max(max(error_low, error_high), $step_error)
-  set step_error = $&worst
-  echo step at $max_step: low $&error_low %, high $&error_high %
-end
-echo step_error_pct = $step_error
-
 * List the idle front end under the one level of each length
 * The post script reads every front-end device's voltages and every node against the supply.
 alter ven dc=0

@@ -21,9 +21,9 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 
 def sweep_section(text):
-    """The bench's operating point and transimpedance sweep, without the transient steps."""
+    """The bench's operating point and transimpedance sweep, without the idle listings."""
     start = text.index(".control")
-    end = text.index("* Step the photocurrent")
+    end = text.index("* List the idle front end")
     return text[start:end] + ".endc\n"
 
 
@@ -76,6 +76,6 @@ def test_pole_beyond_the_sweep_gives_no_bandwidth():
 
 
 def test_missing_sweep_section_fails():
-    print("checking that a bench without its step section is refused")
+    print("checking that a bench without its idle section is refused")
     with pytest.raises(ValueError):
         sweep_section(".control\nop\n.endc\n")
