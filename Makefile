@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic slips gmid noise start frontend_step crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
+.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff signoff_frontend signoff_citral check lane model model_half lane_half lane_package logic slips gmid noise start frontend_step crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
 
 all: rtl
 
@@ -49,19 +49,41 @@ layout_regions: venv
 	signoff run tests/cases/layout/regions.toml --only drc,lvs
 
 # unit tests
+TEST_JOBS ?= auto
 test: venv
-	$(PYTHON) -m pytest -q -n auto tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
-# sign-off
+# sign-off of the drawn front end and of the slice
+# make check builds their inputs once and clears SIGNOFF_NEEDS, so the parts never extract side by side.
+SIGNOFF_NEEDS ?= venv rtl extracted
+signoff_frontend: $(SIGNOFF_NEEDS)
+	signoff run signoff/rx_frontend.toml
+
+signoff_citral: $(SIGNOFF_NEEDS)
+	signoff run signoff/citral.toml
+
 signoff: venv rtl extracted
-	status=0; \
-	signoff run signoff/rx_frontend.toml || status=1; \
-	signoff run signoff/citral.toml || status=1; \
+	$(MAKE) --no-print-directory -k -j 2 --output-sync=target SIGNOFF_NEEDS= signoff_frontend signoff_citral
+
+# Run the unit tests and both sign-offs side by side, each into its own log under build/check,
+# and print each log when its part ends. The tests get two workers because the slice's
+# sign-off already runs eight benches at once. Every part runs even when another fails.
+CHECK_PARTS := test signoff_frontend signoff_citral
+check: venv rtl extracted
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j 3 --output-sync=target TEST_JOBS=2 SIGNOFF_NEEDS= $(CHECK_PARTS:%=check_%) || status=1; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
 	exit $$status
 
-check: test signoff
-	@echo "== signoff/pending"
-	@cat signoff/pending
+check_%:
+	@mkdir -p build/check
+	@echo "== $* started, log in build/check/$*.log"
+	@status=0; \
+	$(MAKE) --no-print-directory $* > build/check/$*.log 2>&1 || status=$$?; \
+	cat build/check/$*.log; \
+	echo "== $* ended with status $$status"; \
+	exit $$status
 
 # transistor lane at tt through 50 m
 lane: venv rtl extracted
