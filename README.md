@@ -52,7 +52,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Words to settle within one code, 50 m | < 4096 | 769 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
 | Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.37, 1.10 % (trim 5) | 1.22, 2.04 % (trim 1) | 2.14, 2.83 % (trim 12) | `model`, schematic |
-| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `model`, schematic sweep |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `detector`, schematic sweep and the model's fit |
 | Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-19.3 | 1e-16.3 | 1e-19.0 | `model` estimate |
 | Noise at the slicer input, 50 m, and referred to the photodiode | | 7.41 mV, 2.47 µA rms | 9.61 mV, 2.21 µA rms | 4.83 mV, 2.50 µA rms | `model`, `.noise` |
 | Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −11.1 dBm | −11.4 dBm | `model` estimate |
@@ -132,14 +132,14 @@ The TIA sits at the top of the left column with the DAC under it, and the supply
 
 `signoff/rx_frontend.toml` is the block's configuration of kind analog. DRC (KLayout's kit deck and Magic's full rules), LVS (Magic and netgen) and the capacitance extraction run on the block, and its own row holds the bandwidth of the extracted block into 3.15 pF at every corner. `make extracted` extracts the block with Magic and merges parallel devices of the same nets and size into one instance with `m` (`tools/merge_parallel.py`), which keeps every wiring capacitor. Both configurations simulate that netlist, and signoff checks that it matches the schematic and holds Magic's capacitance. Unmerged, the 3920 devices made the `tia` bench several times slower (design notes, Layout). The estimated wire loads are gone from the schematic, so a run with `--schematic` sees no wiring.
 
-The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also steps the photocurrent in transient at 20 and 4 ps against its operating points, and lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages.
+The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages. No row reads the photocurrent step, so `make frontend_step` runs it on the same circuit outside the sign-off, at 20 and 4 ps against its operating points.
 
 | Figure (`frontend`, extracted front end) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 747.3 MHz | 691.3 MHz | 606.1 MHz |
 | Transimpedance at 10 MHz | | 56.6 dBΩ | 58.0 dBΩ | 54.8 dBΩ |
 | Peaking | | 0.04 dB | 0.97 dB | 0.02 dB |
-| Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0004 % | 0.0004 % | 0.0002 % |
+| Photocurrent step against its operating points, worst of 20 and 4 ps (`make frontend_step`) | | 0.0004 % | 0.0004 % | 0.0002 % |
 
 | Figure of the layout (`signoff run signoff/rx_frontend.toml --only drc,lvs,pex`, `tools/net_wiring.py`) | Value |
 |---|---|
@@ -166,7 +166,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | Command | What it does |
 |---|---|
 | `make lane` | Measures on transistors at tt the blocks that the lane's codes and clock depend on, runs the model at 50 m, trains the logic there on PRBS7, and runs the transistor lane with PRBS7 through 50 m. It prints the figures and writes the eye plot into the run folder. |
-| `make check` | Runs the unit tests, draws and extracts the front end, then runs `signoff run` on `signoff/rx_frontend.toml` and `signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
+| `make check` | Draws and extracts the front end, then runs the unit tests (two workers), `signoff run` on `signoff/rx_frontend.toml` and `signoff run` on `signoff/citral.toml` side by side. Each part writes its own log under `build/check/`, which is printed when that part ends, and a part that fails fails the whole after the others have ended. It then prints `signoff/pending`. This is what CI runs. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
 | `make slips` | Plants each logic slip of `tests/slips/` in a copy of the logic under `build/slips/` and runs that copy's logic bench, then prints each slip's failures and whether the bench caught it. Not run by CI. |
@@ -174,6 +174,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
 | `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode. |
 | `make start` | The front end's start after `en` at the 50 m operating point. |
+| `make frontend_step` | Writes the `frontend` bench's circuit with a 25 µA photocurrent step in place of its analyses (`tools/frontend_step.py`) and runs it at `CORNER` (default tt) through `tools/frontend_step.toml`, at 20 and 4 ps against its two operating points. It prints `step_error_pct`. Not run by CI. |
 | `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
 | `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
@@ -192,12 +193,12 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) the logic bench (`logic.py`) and the flow bench (`flow.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the detector fit bench (`detector.py`), the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) the logic bench (`logic.py`) and the flow bench (`flow.py`) |
 | `layout/` | The front end's gdstk script, with its trial cell and its parts |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `flow/` | The logic's OpenROAD flow configuration, its SDC, its post-tree repair and tie-cell padding, its run script and the final timing script |
-| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, and the configurations of the crossed corners and the long review runs |
+| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, the writer of the front-end step deck, and the configurations of the crossed corners, the long review runs and the front-end step |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`), the planted faults (`tests/faults/`) and the planted logic slips (`tests/slips/`) |
 | `signoff/` | The sign-off configuration, the drawn front end's configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |
