@@ -67,9 +67,9 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.3 µA | `dac`, extracted front end |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 419.1 µA | 558.8 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
-| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.28 % | 0.50 % | 1.36 % | `bias`, schematic |
+| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
 | Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.09 dB | 0.09 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
@@ -83,7 +83,7 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. The `lane` and `model` benches run their ngspice jobs one at a time, so no bench of the sign-off starts more than one process beside the others that `signoff` runs, except the `offset` bench, which runs the two lengths of a sample side by side. With the runs one at a time and the bias loop's fix (design notes, Bias loop without a direct DC solution), `signoff sim` gave the `lane` bench 971 CPU seconds at tt and the `model` bench 568 and 608 at tt and ss, against 1053, 639 and 539 on revision 97becff with its runs also one at a time (extracted front end, on the shared machine, where the same deck varied by up to a fifth between runs). In the runs of the tables above, with up to four runs at a time, the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. The `dac` bench brackets each threshold on a coarse sweep and reads it on the fine grid only there, and took 96 and 134 CPU seconds at tt and ff for both temperatures, against 374 and about 1340 with the whole fine sweeps, with the same thresholds as a whole fine sweep of the same circuit. The `detector` bench, which holds the detector fit row and its planted fault, took 27 to 32 CPU seconds a corner. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine.
 
 `.ci/run` in a fresh clone of revision 32324d4, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` (open: the four adaptation rows of `signoff/pending`) after 83.9 minutes and 495 CPU minutes. The unit tests (510 passed) took 2.9 minutes, the front end's extraction 0.7 and its configuration 6.0, the benches of `signoff/citral.toml` 61 and its three faults 12.7. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit, as were all 47 figures of the run on the revision before (19237d7), and the flow's rows gave the figures of the logic layout below. The earlier run on c7031a6, before the flow bench and the logic bench's new cases, took 39.3 minutes and 203 CPU minutes. In both runs of this session the `offset` samples filled the first 27 minutes of the benches, the `lane` bench took 1449 to 1851 CPU seconds a corner beside the `model` benches, and the `dac` bench at ff and −20 °C ran 24 minutes and ended last. The time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
