@@ -566,6 +566,14 @@ No diode ratio brings the tt adaptation at 10 m back within one code, so that ro
 
 **Offset sample timed out in CI.** With the front end extracted, one `offset` sample took 180 to 265 s of wall time in `.ci/run`, where the other benches shared the machine, and sample 30 ran past the bench's 5 minutes, which voided the row. The bench now has 15 minutes, three times the longest sample seen.
 
+**Runs side by side in a bench slot.** `signoff run` starts eight benches at once, and the `lane` and `model` benches each ran up to four ngspice processes inside their slot, so the lanes took 1449 to 1851 CPU s a corner in `.ci/run` against 817 to 940 alone. Both benches now run their ngspice jobs and training runs one at a time, in the same order, and a failed run stops the bench. `signoff sim` gave the `lane` bench 971 CPU s at tt and the `model` bench 568 and 608 at tt and ss, against 1053, 639 and 539 with the earlier revision also run one process at a time, on a shared machine where one deck varied by up to a fifth between runs. `review_balance.py` now defaults to one run at a time as well (`REVIEW_JOBS`). The `offset` bench still runs the two lengths of a sample side by side.
+
+**DAC threshold sweeps at every fine point.** The `dac` bench swept the photocurrent over 401 points at the top code and 481 at code 0, and with the TIA far from its threshold nearly every point needed gmin stepping (18.5 minutes at ff and −20 °C, `signoff sim` on revision 97becff). Each threshold is now bracketed on a 20 µA (top) or 10 µA (code 0) sweep and read on the same 1 µA or 0.5 µA grid only across that bracket and one grid step either side. The bracketing sweep starts one step before the fine grid, because `meas ... cross=1` misses a crossing inside its first interval and, on the fine sweep, extrapolated a root at 200.08 µA to 190.4 µA. The thresholds equal those of a whole fine sweep of the same circuit to every printed digit at tt and ff, −20 and 85 °C (477.125, 477.005, 558.801 and 564.148 µA at the top code, and −72.6802 µA at code 0 at ff and −20 °C). The bench took 96 and 134 CPU s at tt and ff for both temperatures, against 374 and about 1340 before.
+
+**A fault that reran the model bench.** The detector fault was judged by the `model` bench's `detector_fit_error_db`, so it reran the whole model bench at three corners (517, 563 and 909 CPU s in the runs of the results tables) to read one DC sweep. The `detector` bench runs that sweep and the model's square-law fit of it alone, through the same file that the model reads, and gives the same figure to six digits (0.0160919, 0.108169 and 0.0369695 dB at tt, ss and ff) in 27 to 32 CPU s. The planted fault fails it at every corner (1.013, 1.005 and 1.028 dB, applied in a copy). The `model` bench still prints its own figure.
+
+**Transient that no row read.** The `frontend` bench stepped the photocurrent at 20 and 4 ps (215 of its 255 CPU s at tt), and no row of the front end's configuration read the result. The step now runs as `make frontend_step`, on a deck that `tools/frontend_step.py` writes from the bench's own circuit, so the two cannot drift apart. The other transients of the sign-off's benches each feed a row.
+
 ## Corners
 
 The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from the run of this revision's blocks, schematic.
