@@ -67,7 +67,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 419.1 µA | 558.8 µA | `dac`, extracted front end |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 418.7 µA | 558.8 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
 | Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.09 dB | 0.09 dB | 0.02 dB | `swing`, extracted front end |
@@ -77,13 +77,13 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, and checks the PRBS checker on a dark slicer and in idle. Each of the eight slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The bias loop's degeneration (design notes, Bias loop without a direct DC solution) came after most of these runs. After it, the `bias` and `detector` benches were run at tt, ss and ff, the `dac` bench at tt and ff, the `model` bench at tt and ss, and the `lane`, `tia`, `swing`, `review_s3`, `wake` and `supply` benches at tt. Their rows in the table moved by less than the last digit shown, except the DAC's top code (0.4 to 0.5 µA lower), its reference change and the model agreement at tt (2.334 to 2.336 %), which the table gives from those runs. The other cells come from the runs before it. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
+The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The bias loop's degeneration (design notes, Bias loop without a direct DC solution) came after most of these runs. After it, the `bias` and `detector` benches were run at tt, ss and ff, the `dac` bench at tt, ss and ff, the `model` bench at tt and ss, and the `lane`, `tia`, `swing`, `review_s3`, `wake` and `supply` benches at tt. Their rows in the table moved by less than the last digit shown, except the DAC's top code (0.4 to 0.5 µA lower), its reference change and the model agreement at tt (2.334 to 2.336 %), which the table gives from those runs. The other cells come from the runs before it. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. The `lane` and `model` benches run their ngspice jobs one at a time, so no bench of the sign-off starts more than one process beside the others that `signoff` runs, except the `offset` bench, which runs the two lengths of a sample side by side. With the runs one at a time and the bias loop's fix (design notes, Bias loop without a direct DC solution), `signoff sim` gave the `lane` bench 971 CPU seconds at tt and the `model` bench 568 and 608 at tt and ss, against 1053, 639 and 539 on revision 97becff with its runs also one at a time (extracted front end, on the shared machine, where the same deck varied by up to a fifth between runs). In the runs of the tables above, with up to four runs at a time, the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. The `dac` bench brackets each threshold on a coarse sweep and reads it on the fine grid only there, and took 96 and 134 CPU seconds at tt and ff for both temperatures, against 374 and about 1340 with the whole fine sweeps, with the same thresholds as a whole fine sweep of the same circuit. The `detector` bench, which holds the detector fit row and its planted fault, took 27 to 32 CPU seconds a corner. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. The `lane` and `model` benches run their ngspice jobs one at a time, so no bench of the sign-off starts more than one process beside the others that `signoff` runs, except the `offset` bench, which runs the two lengths of a sample side by side. With the runs one at a time and the bias loop's fix (design notes, Bias loop without a direct DC solution), `signoff sim` gave the `lane` bench 971 CPU seconds at tt and the `model` bench 568 and 608 at tt and ss, against 1053, 639 and 539 on revision 97becff with its runs also one at a time (extracted front end, on the shared machine, where the same deck varied by up to a fifth between runs). In the runs of the tables above, with up to four runs at a time, the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. The `dac` bench brackets each threshold on a coarse sweep and reads it on the fine grid only there, and took 96, 73 and 134 CPU seconds at tt, ss and ff for both temperatures, against 374 and about 1340 at tt and ff with the whole fine sweeps, with the same thresholds as a whole fine sweep of the same circuit. The `detector` bench, which holds the detector fit row and its planted fault, took 27 to 32 CPU seconds a corner. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine.
 
 `.ci/run` in a fresh clone of revision 32324d4, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` (open: the four adaptation rows of `signoff/pending`) after 83.9 minutes and 495 CPU minutes. The unit tests (510 passed) took 2.9 minutes, the front end's extraction 0.7 and its configuration 6.0, the benches of `signoff/citral.toml` 61 and its three faults 12.7. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit, as were all 47 figures of the run on the revision before (19237d7), and the flow's rows gave the figures of the logic layout below. The earlier run on c7031a6, before the flow bench and the logic bench's new cases, took 39.3 minutes and 203 CPU minutes. In both runs of this session the `offset` samples filled the first 27 minutes of the benches, the `lane` bench took 1449 to 1851 CPU seconds a corner beside the `model` benches, and the `dac` bench at ff and −20 °C ran 24 minutes and ended last. The time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
