@@ -139,7 +139,7 @@ The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω 
 | −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 747.3 MHz | 691.3 MHz | 606.1 MHz |
 | Transimpedance at 10 MHz | | 56.6 dBΩ | 58.0 dBΩ | 54.8 dBΩ |
 | Peaking | | 0.04 dB | 0.97 dB | 0.02 dB |
-| Photocurrent step against its operating points, worst of 20 and 4 ps (`make frontend_step`) | | 0.0004 % | 0.0004 % | 0.0002 % |
+| Photocurrent step against its operating points, worst of 20 and 4 ps (`make frontend_step` at tt, the `frontend` bench before at ss and ff) | | 0.0002 % | 0.0004 % | 0.0002 % |
 
 | Figure of the layout (`signoff run signoff/rx_frontend.toml --only drc,lvs,pex`, `tools/net_wiring.py`) | Value |
 |---|---|
