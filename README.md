@@ -42,7 +42,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, extracted front end |
 | Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 136.7 mV | 154.1 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
 | Eye height at the slicer input, 50 m, trained code | | 133.5 mV | 157.0 mV | 85.3 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 2.33 % | 1.87 % | 0.77 % | `lane` |
+| Model against transistor eye | ≤ 20 % | 2.34 % | 1.87 % | 0.77 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, extracted front end |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.1 UI | 21.4 UI | `lane`, extracted front end |
 | Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.4 pJ/bit | 10.7 pJ/bit | 15.6 pJ/bit | `lane`, extracted front end |
@@ -52,7 +52,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Words to settle within one code, 50 m | < 4096 | 769 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
 | Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.37, 1.10 % (trim 5) | 1.22, 2.04 % (trim 1) | 2.14, 2.83 % (trim 12) | `model`, schematic |
-| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `model`, schematic sweep |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `detector`, schematic sweep and the model's fit |
 | Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-19.3 | 1e-16.3 | 1e-19.0 | `model` estimate |
 | Noise at the slicer input, 50 m, and referred to the photodiode | | 7.41 mV, 2.47 µA rms | 9.61 mV, 2.21 µA rms | 4.83 mV, 2.50 µA rms | `model`, `.noise` |
 | Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −11.1 dBm | −11.4 dBm | `model` estimate |
@@ -67,9 +67,9 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.3 µA | `dac`, extracted front end |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 418.7 µA | 558.8 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
-| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.28 % | 0.50 % | 1.36 % | `bias`, schematic |
+| Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
 | Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.09 dB | 0.09 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
@@ -77,13 +77,13 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
+The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The bias loop's degeneration (design notes, Bias loop without a direct DC solution) came after most of these runs. After it, the `bias` and `detector` benches were run at tt, ss and ff, the `dac` bench at tt, ss and ff, the `model` bench at tt and ss, and the `lane`, `tia`, `swing`, `review_s3`, `wake` and `supply` benches at tt. Their rows in the table moved by less than the last digit shown, except the DAC's top code (0.4 to 0.5 µA lower), its reference change and the model agreement at tt (2.334 to 2.336 %), which the table gives from those runs. The other cells come from the runs before it. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. The `lane` and `model` benches run their ngspice jobs one at a time, so no bench of the sign-off starts more than one process beside the others that `signoff` runs, except the `offset` bench, which runs the two lengths of a sample side by side. With the runs one at a time and the bias loop's fix (design notes, Bias loop without a direct DC solution), `signoff sim` gave the `lane` bench 971 CPU seconds at tt and the `model` bench 568 and 608 at tt and ss, against 1053, 639 and 539 on revision 97becff with its runs also one at a time (extracted front end, on the shared machine, where the same deck varied by up to a fifth between runs). In the runs of the tables above, with up to four runs at a time, the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. The `dac` bench brackets each threshold on a coarse sweep and reads it on the fine grid only there, and took 96, 73 and 134 CPU seconds at tt, ss and ff for both temperatures, against 374 and about 1340 at tt and ff with the whole fine sweeps, with the same thresholds as a whole fine sweep of the same circuit. The `detector` bench, which holds the detector fit row and its planted fault, took 27 to 32 CPU seconds a corner. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine.
 
 `.ci/run` in a fresh clone of revision 32324d4, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` (open: the four adaptation rows of `signoff/pending`) after 83.9 minutes and 495 CPU minutes. The unit tests (510 passed) took 2.9 minutes, the front end's extraction 0.7 and its configuration 6.0, the benches of `signoff/citral.toml` 61 and its three faults 12.7. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit, as were all 47 figures of the run on the revision before (19237d7), and the flow's rows gave the figures that the logic layout had on that revision, before the extraction at both RC corners. The earlier run on c7031a6, before the flow bench and the logic bench's new cases, took 39.3 minutes and 203 CPU minutes. In both runs of this session the `offset` samples filled the first 27 minutes of the benches, the `lane` bench took 1449 to 1851 CPU seconds a corner beside the `model` benches, and the `dac` bench at ff and −20 °C ran 24 minutes and ended last. The time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
@@ -133,14 +133,14 @@ The TIA sits at the top of the left column with the DAC under it, and the supply
 
 `signoff/rx_frontend.toml` is the block's configuration of kind analog. DRC (KLayout's kit deck and Magic's full rules), LVS (Magic and netgen) and the capacitance extraction run on the block, and its own row holds the bandwidth of the extracted block into 3.15 pF at every corner. `make extracted` extracts the block with Magic and merges parallel devices of the same nets and size into one instance with `m` (`tools/merge_parallel.py`), which keeps every wiring capacitor. Both configurations simulate that netlist, and signoff checks that it matches the schematic and holds Magic's capacitance. Unmerged, the 3920 devices made the `tia` bench several times slower (design notes, Layout). The estimated wire loads are gone from the schematic, so a run with `--schematic` sees no wiring.
 
-The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also steps the photocurrent in transient at 20 and 4 ps against its operating points, and lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages.
+The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages. No row reads the photocurrent step, so `make frontend_step` runs it on the same circuit outside the sign-off, at 20 and 4 ps against its operating points.
 
 | Figure (`frontend`, extracted front end) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 747.3 MHz | 691.3 MHz | 606.1 MHz |
 | Transimpedance at 10 MHz | | 56.6 dBΩ | 58.0 dBΩ | 54.8 dBΩ |
 | Peaking | | 0.04 dB | 0.97 dB | 0.02 dB |
-| Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0004 % | 0.0004 % | 0.0002 % |
+| Photocurrent step against its operating points, worst of 20 and 4 ps (`make frontend_step` at tt, the `frontend` bench before at ss and ff) | | 0.0002 % | 0.0004 % | 0.0002 % |
 
 | Figure of the layout (`signoff run signoff/rx_frontend.toml --only drc,lvs,pex`, `tools/net_wiring.py`) | Value |
 |---|---|
@@ -167,7 +167,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | Command | What it does |
 |---|---|
 | `make lane` | Measures on transistors at tt the blocks that the lane's codes and clock depend on, runs the model at 50 m, trains the logic there on PRBS7, and runs the transistor lane with PRBS7 through 50 m. It prints the figures and writes the eye plot into the run folder. |
-| `make check` | Runs the unit tests, draws and extracts the front end, then runs `signoff run` on `signoff/rx_frontend.toml` and `signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
+| `make check` | Draws and extracts the front end, then runs the unit tests (two workers), `signoff run` on `signoff/rx_frontend.toml` and `signoff run` on `signoff/citral.toml` side by side. Each part writes its own log under `build/check/`, which is printed when that part ends, and a part that fails fails the whole after the others have ended. It then prints `signoff/pending`. This is what CI runs. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
 | `make slips` | Plants each logic slip of `tests/slips/` in a copy of the logic under `build/slips/` and runs that copy's logic bench, then prints each slip's failures and whether the bench caught it. Not run by CI. |
@@ -175,6 +175,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
 | `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode. |
 | `make start` | The front end's start after `en` at the 50 m operating point. |
+| `make frontend_step` | Writes the `frontend` bench's circuit with a 25 µA photocurrent step in place of its analyses (`tools/frontend_step.py`) and runs it at `CORNER` (default tt) through `tools/frontend_step.toml`, at 20 and 4 ps against its two operating points. It prints `step_error_pct`. Not run by CI. |
 | `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
 | `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
@@ -194,12 +195,12 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) the logic bench (`logic.py`) and the flow bench (`flow.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the detector fit bench (`detector.py`), the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) the logic bench (`logic.py`) and the flow bench (`flow.py`) |
 | `layout/` | The front end's gdstk script, with its trial cell and its parts |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `flow/` | The logic's OpenROAD flow configuration, its SDC, its post-tree repair and tie-cell padding, its run script, the extraction at each RC corner and the final timing script |
-| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the demultiplexer's output timing, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, and the configurations of the crossed corners and the long review runs |
+| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the demultiplexer's output timing, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, the writer of the front-end step deck, and the configurations of the crossed corners, the long review runs and the front-end step |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`), the planted faults (`tests/faults/`) and the planted logic slips (`tests/slips/`) |
 | `signoff/` | The sign-off configuration, the drawn front end's configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |
