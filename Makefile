@@ -45,7 +45,7 @@ layout_trial: venv
 	signoff run tests/cases/layout/trial.toml --only drc,lvs
 
 layout_regions: venv
-	for cell in tia_core input_dac supply_filter rx_frontend; do $(PYTHON) layout/rx_frontend.py --cell $$cell || exit 1; done
+	for cell in tia_core input_dac supply_filter photodiode_filter rx_frontend; do $(PYTHON) layout/rx_frontend.py --cell $$cell || exit 1; done
 	signoff run tests/cases/layout/regions.toml --only drc,lvs
 
 # unit tests

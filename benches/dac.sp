@@ -28,16 +28,18 @@ rdac5 dac5_drive dac5 1k
 rdac6 dac6_drive dac6 1k
 rdac7 dac7_drive dac7 1k
 
-* Bench photodiode with its bond wire and the pad ESD
-iphoto 0 diode dc 0
-cphoto diode 0 3p
+* Bench photodiode with its bond wires and the pad ESD
+* Its cathode returns to the filtered bias pin vpd.
+iphoto pd_return diode dc 0
+cphoto diode pd_return 3p
 lbond diode pd 1n
+lbond_vpd pd_return vpd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Front end and reference
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
-xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
+xdut pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 
 * Sense copies of the enable switch and the pedestal source
 * Extraction renumbers the front end's devices, so their currents are read from copies in the

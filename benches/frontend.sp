@@ -32,17 +32,18 @@ vdac7 dac7_drive 0 0
 rdac7 dac7_drive dac7 1k
 
 * Bench photodiode, bond wire and pad ESD, 3.15 pF in all
-* The photodiode returns to the die's analog ground, as one biased from the receiver's
-* own decoupled supply does.
-iphoto vssa pd_die dc 41.7u ac 1
-istep vssa pd_die dc 0 pwl(0 0 150n 0 150.1n 25u)
-cphotodiode pd_die vssa 3p
+* Its cathode returns through the package to the filtered bias pin vpd.
+iphoto pd_return pd_die dc 41.7u ac 1
+istep pd_return pd_die dc 0 pwl(0 0 150n 0 150.1n 25u)
+cphotodiode pd_die pd_return 3p
 lbond pd_die pd 1n
+rpkg_vpd pd_return vpd_bond 0.2
+lpkg_vpd vpd_bond vpd 1n
 xesdn vssa pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Front end
-xfe pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
+xfe pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
 
 * Reference and load blocks
 * They are not drawn, so their schematics are included here. The bias block feeds ib_dac as

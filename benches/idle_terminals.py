@@ -7,7 +7,7 @@ import re
 import sys
 
 INSTANCE = "xfe"
-PORTS = ["pd", "tia_out", "rep_out", "en", "ib_dac", "vdda"] + [f"dac{bit}" for bit in range(8)]
+PORTS = ["pd", "vpd", "tia_out", "rep_out", "en", "ib_dac", "vdda"] + [f"dac{bit}" for bit in range(8)]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

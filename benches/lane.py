@@ -71,7 +71,7 @@ PLATE_DEVICES = {
     "source_band": "m.xlane.xcompare.xkband.msky130_fd_pr__pfet_01v8",
     "sink_band": "m.xlane.xcompare.xmkband.msky130_fd_pr__nfet_01v8",
 }
-LANE_PORTS = ("pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
+LANE_PORTS = ("pd vpd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
               "gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half det_swap int_rst strobe adapt_cmp "
               "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdda 0 vddd 0")
 
@@ -120,13 +120,13 @@ def use_half_rate():
 
 
 def photodiode(source, ground="0"):
-    """Bench photodiode: current source, 3 pF, 1 nH bond wire to the pad and its ESD."""
-    if ground != "0":
-        source = source.replace("iphoto 0 pd_die", f"iphoto {ground} pd_die", 1)
+    """Bench photodiode: 1 nH bond wires to the pad, with its ESD, and to vpd."""
+    source = source.replace("iphoto 0 pd_die", "iphoto pd_return pd_die", 1)
     return "\n".join([
         source,
-        f"cphotodiode pd_die {ground} 3p",
+        "cphotodiode pd_die pd_return 3p",
         "lbond pd_die pd 1n",
+        "lbond_vpd pd_return vpd 1n",
         f"xesdn {ground} pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
         "xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
     ])
@@ -713,7 +713,6 @@ def lane_run(setting, work, trained, result, scalars, package=False):
     levels = trim_levels(codes["dac"], codes["code"], codes["gain"], codes["rc_trim"])
     save = ("v(xlane.post_outp) v(xlane.post_outm) v(byte0) v(byte1) v(byte2) v(byte3) v(byte4) "
             "v(byte5) v(byte6) v(byte7) v(word_clk) v(xlane.clk_bit) v(clk_in) i(vsupa) i(vsupd)")
-    # With the package the photodiode returns to the die's analog ground, as in the supply bench.
     ports = LANE_PORTS.replace("vdda 0 vddd 0", "vdda vssa vddd vssd") if package else LANE_PORTS
     deck = [preamble(setting, "CITRAL transistor lane"),
             photodiode(pwl_source(pwl), "vssa" if package else "0"),

@@ -37,21 +37,27 @@ vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 {vdd}
 
-* Bench photodiode with its bond wire and the pad ESD
-* The photodiode returns to the die's analog ground, as one biased from the receiver's own
-* decoupled supply does. A second sweep returns it to the board ground, where the bounce of
-* the vssa bond wire enters the TIA input through its 3 pF.
+* Bench photodiode with its bond wires and the pad ESD
+* The photodiode's cathode returns through the package to the filtered bias pin vpd, as on
+* the board. Three more sweeps return it to the die's vssa, the board ground and the board's
+* vdda, each through a resistor that the control block switches from 1 GOhm to 1 mOhm.
 iphoto pd_return pd_die dc 41.7u
 cphotodiode pd_die pd_return 3p
-rreturn_die pd_return vssa 1m
-rreturn_board pd_return 0 1g
 lbond pd_die pd 1n
 xesdn vssa pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+rreturn_vpd pd_return vpd_board 1m
+rpkg_vpd vpd_board vpd_bond 0.2
+lpkg_vpd vpd_bond vpd 1n
+xesdn_vpd vssa vpd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
+xesdp_vpd vpd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+rreturn_die pd_return vssa 1g
+rreturn_board pd_return 0 1g
+rreturn_vdda pd_return vdda_board 1g
 
 * Chain from the pad to the slicer
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda vssa bias
-xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
+xfrontend pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
 xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda vssa ctle
 xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdda vssa postamp
 
@@ -98,21 +104,57 @@ echo filter_drop_mv = $&filter_drop_mv
 echo analog_current_ma = $&analog_current_ma
 echo tia_out_v = $&tia_out_v
 echo pd_v = $&pd_v
+let bias_drop_mv = (v(vdda) - v(vpd)) * 1e3
+let pd_reverse_v = v(vpd) - v(pd)
+echo bias_drop_mv = $&bias_drop_mv
+echo pd_reverse_v = $&pd_reverse_v
+
+* Report the photodiode's reverse bias at the 10 m one level
+* DAC code 132 removes the 200 uA average of the 10 m light, and 320 uA is its one level.
+let logic_high = v(vdda_source)
+alter iphoto dc = 320u
+alter vdac0 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac7 dc = $&logic_high
+op
+let bias_drop_10m_mv = (v(vdda) - v(vpd)) * 1e3
+let pd_reverse_10m_v = v(vpd) - v(pd)
+echo bias_drop_10m_mv = $&bias_drop_10m_mv
+echo pd_reverse_10m_v = $&pd_reverse_10m_v
+let logic_high = v(vdda_source)
+alter iphoto dc = 41.7u
+alter vdac0 dc = $&logic_high
+alter vdac4 dc = $&logic_high
+alter vdac5 dc = $&logic_high
+alter vdac7 dc = 0
+op
 
 * Sweep the ripple gain
 ac dec 100 8meg 1.4g
 let ripple_gain = mag(v(post_outp) - v(post_outm))
 wrdata supply_ac.txt ripple_gain
+set vpd_plot = $curplot
 
-* Sweep again with the photodiode returned to the board
+* Sweep the other returns, each in its own plot
+alter rreturn_vpd = 1g
+alter rreturn_die = 1m
+ac dec 100 8meg 1.4g
+let die_gain = mag(v(post_outp) - v(post_outm))
+meas ac ripple_gain_die_return_vv max die_gain from=10e6 to=1.25e9
 alter rreturn_die = 1g
 alter rreturn_board = 1m
 ac dec 100 8meg 1.4g
 let board_gain = mag(v(post_outp) - v(post_outm))
 meas ac ripple_gain_board_return_vv max board_gain from=10e6 to=1.25e9
-alter rreturn_die = 1m
 alter rreturn_board = 1g
-setplot ac1
+alter rreturn_vdda = 1m
+ac dec 100 8meg 1.4g
+let vdda_gain = mag(v(post_outp) - v(post_outm))
+meas ac ripple_gain_vdda_return_vv max vdda_gain from=10e6 to=1.25e9
+alter rreturn_vdda = 1g
+alter rreturn_vpd = 1m
+setplot $vpd_plot
 
 * Find the worst frequency from 10 MHz to 1.25 GHz
 let worst = 0

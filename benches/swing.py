@@ -33,8 +33,9 @@ def chain(vdd, source, dac, code):
     """Front end, CTLE and postamplifier at low gain, loaded as in the lane."""
     lines = [
         source,
-        "cphotodiode pd_die 0 3p",
+        "cphotodiode pd_die pd_return 3p",
         "lbond pd_die pd 1n",
+        "lbond_vpd pd_return vpd 1n",
         "xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
         "xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
         f"vsupa vdda 0 dc {vdd}",
@@ -49,7 +50,7 @@ def chain(vdd, source, dac, code):
         lines.append(f"r_{name} {name}_drive {name} 1k")
     lines += [
         "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias",
-        "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend",
+        "xfrontend pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend",
         "xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda 0 ctle",
         "xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdda 0 postamp",
         # the slicer's clock is held low so that its kickback stays out of the swing
@@ -74,7 +75,7 @@ def trim_dac(setting, folder, average):
     """DAC code that centres the postamplifier output at the average photocurrent."""
     vdd = float(setting["SIGNOFF_VDD"])
     deck = [preamble(setting, "CITRAL postamplifier swing trim", lane=False),
-            chain(vdd, f"iphoto 0 pd_die dc {average}", TRIM_CODES[0], CTLE_CODE),
+            chain(vdd, f"iphoto pd_return pd_die dc {average}", TRIM_CODES[0], CTLE_CODE),
             ".control"]
     for index, dac in enumerate(TRIM_CODES):
         for bit in range(8):
@@ -175,7 +176,7 @@ def main():
         large_pwl = work / "large.pwl"
         small_pwl = work / "small.pwl"
         photocurrent.write_pwl(str(large_pwl), bits, LENGTH, BIT_RATE, start, UI / 16,
-                               element="iphoto 0 pd_die")
+                               element="iphoto pd_return pd_die")
         scaled_pwl(large_pwl, small_pwl, average, SMALL)
         # stop 7 ps off the 50 ps grid of the photocurrent, because a PWL point at the stop time
         # left ngspice a final step too small to solve

@@ -22,11 +22,13 @@ vdac5 dac5 0 {vdd}
 vdac6 dac6 0 0
 vdac7 dac7 0 0
 
-* Bench photodiode with its bond wire
-iphoto 0 diode dc 41.7u ac 1
-istep 0 diode dc 0 pwl(0 0 150n 0 150.1n 25u)
-cphoto diode 0 3p
+* Bench photodiode with its bond wires
+* Its cathode returns to the filtered bias pin vpd.
+iphoto pd_return diode dc 41.7u ac 1
+istep pd_return diode dc 0 pwl(0 0 150n 0 150.1n 25u)
+cphoto diode pd_return 3p
 lbond diode pd 1n
+lbond_vpd pd_return vpd 1n
 
 * Pad ESD of the bench, 150 fF at the pad bias
 * The kit's _esd diodes scale the area by 1.54 and carry no internal series resistance.
@@ -36,7 +38,7 @@ xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
 * Front end and reference
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
-xdut pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
+xdut pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 
 * Load the unused references
 xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -6,9 +6,11 @@ vsupd vddd 0 {vdd}
 vrstb rstb 0 {vdd}
 
 * Bench photodiode, lit through idle
-iphoto 0 pd_die dc 41.7u
-cphotodiode pd_die 0 3p
+* Its cathode returns to the filtered bias pin vpd.
+iphoto pd_return pd_die dc 41.7u
+cphotodiode pd_die pd_return 3p
 lbond pd_die pd 1n
+lbond_vpd pd_return vpd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 
@@ -53,7 +55,7 @@ rclock clock_drive clk_in 50
 
 * Data path of the lane
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
-xfe pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
+xfe pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda 0 ctle
 xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdda 0 postamp
 xclock clk_in clk_bit rstb vddd 0 clock_buffer

@@ -1,6 +1,7 @@
 * CITRAL receiver front end
-.subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd_pin vss
+.subckt rx_frontend pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd_pin vss
 xsupply vdd_pin vdd vss supply_filter
+xphotodiode vdd_pin vpd vss photodiode_filter
 
 * enable inverter
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +45,20 @@ xpin_mos vss pin_damp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd
 xpin_mim pin_damp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=800 mult=800
 * 42 pF at tt, drawn over the MOS units
 .ends supply_filter
+
+* CITRAL photodiode bias filter
+.subckt photodiode_filter vdd_pin vpd vss
+* The photodiode's cathode returns to vpd, and its 3 pF couple any ripple on vpd straight
+* into the TIA input. The filter lies outside the signal loop, so its resistor sets the pole.
+xbias_r vdd_pin vpd vss sky130_fd_pr__res_high_po w=2 l=2.4 m=3 mult=3
+* three segments of 590 Ohm at tt with heads, 197 Ohm, and 73 mV at ss at the 320 uA of the
+* 10 m one level. Two segments gave 109 mV for a ripple gain only 3 % lower.
+xbias_mos vss vpd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=320 mult=320
+* 198 fF a unit in inversion, 63 pF
+xbias_mim vpd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=320 mult=320
+* 53 fF a unit at tt, drawn over the MOS units, 17 pF. The pole sits at 10 MHz, and 80 pF is
+* 27 times the photodiode, so the signal current returns through vpd almost unchanged.
+.ends photodiode_filter
 
 * CITRAL transimpedance amplifier and replica
 .subckt tia_core pd tia_out rep_out en enb vdd vss

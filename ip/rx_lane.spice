@@ -1,5 +1,5 @@
 * CITRAL lane top level
-.subckt rx_lane pd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3
+.subckt rx_lane pd vpd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3
 + gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half det_swap int_rst strobe adapt_cmp
 + byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdda vssa vddd vssd
 
@@ -7,7 +7,7 @@
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda vssa bias
 
 * data path
-xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
+xfrontend pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda vssa rx_frontend
 xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdda vssa ctle
 xpostamp ctle_outp ctle_outm post_outp post_outm gain en ib_post vdda vssa postamp
 xslicer post_outp post_outm clk_bit q qb vddd vssd slicer

@@ -1349,6 +1349,58 @@ def draw_supply():
     return layout, ports
 
 
+# photodiode bias region
+
+PHOTODIODE_SEGMENTS = 3       # w 2 l 2.4 segments in parallel, vdd_pin to vpd
+PHOTODIODE_ARRAY = (40, 2)    # rows and groups, 320 units
+PHOTODIODE_SPINE_X = 1.0      # clears the supply region's ground straps on the left
+PHOTODIODE_ARRAY_Y = 11.0     # the resistor row and the vdd_pin feed sit below the array
+PHOTODIODE_FEED = 0.65        # vdd_pin feed on met1 and met2 along the bottom edge
+
+
+def draw_photodiode():
+    """Photodiode bias resistor and its decoupling array (photodiode_filter)."""
+    layout = Layout("photodiode_filter")
+    rows, groups = PHOTODIODE_ARRAY
+    array_x = PHOTODIODE_SPINE_X + SUPPLY_SPINE + 1.5
+    array = supply_array(layout, array_x, PHOTODIODE_ARRAY_Y, rows, groups)
+
+    # draw the resistor row under the array, its vdd_pin heads low
+    segments = supply_resistor_row(layout, array_x, 2.0, PHOTODIODE_SEGMENTS)
+    resistor_implants(layout, Box(array_x, 2.0, array_x + (PHOTODIODE_SEGMENTS - 1) * SUPPLY_RESISTOR_PITCH + 2.0,
+                                  2.0 + 6.56))
+    strips = []
+    for side in (0, 1):
+        heads = [pair[side] for pair in segments]
+        strip = layout.rect("met1", Box(heads[0].x0, min(head.y0 for head in heads),
+                                        heads[-1].x1, max(head.y1 for head in heads)))
+        layout.via(Box(strip.x0, strip.cy - 0.25, strip.x1, strip.cy + 0.25), "met1", "met2")
+        strips.append(strip)
+    low, high = strips
+
+    # run the vdd_pin feed from the left edge to the low heads
+    feed = Box(0.0, 0.0, low.x1, PHOTODIODE_FEED)
+    layout.rect("met1", feed)
+    layout.rect("met2", feed)
+    layout.via(Box(low.x0, 0.0, low.x1, PHOTODIODE_FEED), "met1", "met2")
+    layout.rect("met2", Box(low.x0, 0.0, low.x1, low.cy + 0.25))
+
+    # tie the high heads to the spine
+    spine_y0 = high.y0 - 1.0
+    layout.rect("met2", Box(PHOTODIODE_SPINE_X, high.cy - 0.25, high.x1, high.cy + 0.25))
+    top = array["box"].y1 + 0.5
+    spine, islands = supply_spine(layout, array, PHOTODIODE_SPINE_X, spine_y0, top)
+    outline = Box(0.0, 0.0, array["box"].x1 + 0.5, top)
+    supply_sheet(layout, outline, islands)
+
+    ports = {
+        "vdd_pin": ("met2", Box(0.0, 0.0, 0.5, PHOTODIODE_FEED)),
+        "vpd": ("met2", Box(spine.x0, top - 1.0, spine.x1, top)),
+        "vss": ("met3", Box(array["box"].x1 - 5.0, top - 1.0, outline.x1, top)),
+    }
+    return layout, ports
+
+
 # top level
 
 def draw_switches():
@@ -1418,6 +1470,7 @@ def draw_frontend():
     tia, tia_ports = draw_tia()
     dac, dac_ports = draw_dac()
     supply, supply_ports = draw_supply()
+    photodiode, photodiode_ports = draw_photodiode()
 
     def size(region):
         (x0, y0), (x1, y1) = region.cell.bounding_box()
@@ -1439,6 +1492,8 @@ def draw_frontend():
     dac_ports = layout.place(dac, FRONTEND_LEFT, dac_y, dac_ports)
     supply_ports = layout.place(supply, supply_x, 0.0, supply_ports)
     switch_ports = layout.place(switches, switch_x, switch_y, switch_ports)
+    photodiode_x = supply_x + supply_width
+    photodiode_ports = layout.place(photodiode, photodiode_x, 0.0, photodiode_ports)
     port = {name: box for name, (layer, box) in tia_ports.items()}
     dac_port = {name: box for name, (layer, box) in dac_ports.items()}
     supply_port = {name: box for name, (layer, box) in supply_ports.items()}
@@ -1463,6 +1518,16 @@ def draw_frontend():
     feed = Box(vdd_x0, top - 35.0, supply_x, top - 15.0)
     layout.rect("met2", feed)
     layout.via(Box(vdd_x0, feed.y0, vdd_x1, feed.y1), "met2", "met4")
+
+    # feed the photodiode region from vdd_pin along the bottom edge, under the supply region
+    # The feed stays 0.35 um under the pin spine at y 1.0, wide met2 that needs 0.28 um.
+    bias_feed = Box(pin_x0, 0.0, photodiode_x, PHOTODIODE_FEED)
+    layout.rect("met1", bias_feed)
+    layout.rect("met2", bias_feed)
+    layout.via(Box(pin_x0, 0.0, supply_x, PHOTODIODE_FEED), "met1", "met2")
+    bias = photodiode_ports["vpd"][1]
+    layout.rect("met2", Box(bias.x0, bias.y0, bias.x1, top))
+    pins["vpd"] = ("met2", Box(bias.x0, top - 1.0, bias.x1, top))
 
     # tie the DAC's straps: vss down to the ground line, vdd across to the trunk
     strap = dac_port["vss"]
@@ -1561,6 +1626,7 @@ CELLS = {
     "tia_core": alone(draw_tia),
     "input_dac": alone(draw_dac),
     "supply_filter": alone(draw_supply),
+    "photodiode_filter": alone(draw_photodiode),
     "frontend_switches": alone(draw_switches),
     "rx_frontend": draw_frontend,
 }

@@ -82,14 +82,14 @@ def test_margin_grows_as_gain_falls():
 def test_front_end_opens_once():
     print("checking that R_F is opened at the front end's own line")
     opened = size_tia.open_frontend(size_tia.FRONTEND.read_text())
-    assert ".subckt rx_frontend pd tia_out rf_end " in opened
+    assert ".subckt rx_frontend pd vpd tia_out rf_end " in opened
     assert "\nxrf pd rf_end " in opened
 
 
 def test_front_end_without_feedback_fails():
     print("checking that a front end without R_F is refused")
     with pytest.raises(ValueError):
-        size_tia.open_frontend(".subckt rx_frontend pd tia_out rep_out\n.ends\n")
+        size_tia.open_frontend(".subckt rx_frontend pd vpd tia_out rep_out\n.ends\n")
 
 
 @pytest.mark.parametrize("case", ["size_tia_loop_missing.log", "size_tia_loop_garbled.log"])

@@ -32,10 +32,11 @@ r5 ib_det1 vss 10k
 r6 ib_det2 vss 10k
 r7 ib_timer vss 10k
 .ends
-.subckt rx_frontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd vss
+.subckt rx_frontend pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdd vss
 bclamp pd vss i = v(pd) * ({conductance_50m} + {conductance_slope} * v(dac7))
 etia tia_out vss dac7 vss 1
 rrep rep_out vss 10k
+rbias vdd vpd 100
 .ends
 .subckt ctle inp inm outp outm code0 code1 code2 code3 en ib vdd vss
 ebuffer follow vss en vss 1

@@ -84,7 +84,7 @@ def corner_header(name):
 
 def open_frontend(text):
     # Move the tia_out end of R_F to a new port, rf_end, where the probes go.
-    text, ports = re.subn(r"^\.subckt rx_frontend pd tia_out ", ".subckt rx_frontend pd tia_out rf_end ",
+    text, ports = re.subn(r"^\.subckt rx_frontend pd vpd tia_out ", ".subckt rx_frontend pd vpd tia_out rf_end ",
                           text, flags=re.M)
     text, resistors = re.subn(r"^xrf pd tia_out ", "xrf pd rf_end ", text, flags=re.M)
     if ports != 1 or resistors != 1:
@@ -108,13 +108,14 @@ vdac4 dac4 0 {{vdd}}
 vdac5 dac5 0 {{vdd}}
 vdac6 dac6 0 0
 vdac7 dac7 0 0
-iphoto 0 diode dc 41.7u ac 1
-cphoto diode 0 3p
+iphoto pd_return diode dc 41.7u ac 1
+cphoto diode pd_return 3p
 lbond diode pd 1n
+lbond_vpd pd_return vpd 1n
 xesdn 0 pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
 xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
 xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias
-xdut pd tia_out rf_end rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
+xdut pd vpd tia_out rf_end rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 rx_frontend
 xload_post ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_filt ib_filt ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_det1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -88,7 +88,7 @@ def start_deck(setting, vdd):
         f"{ENABLE_EDGE:g} 1 2)",
         "renable en_drive en 1k",
         "xbias rstb ib_dac ib_ctle ib_post ib_filt ib_det1 ib_det2 ib_timer vdda 0 bias",
-        "xfrontend pd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 "
+        "xfrontend pd vpd tia_out rep_out dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en ib_dac vdda 0 "
         "rx_frontend",
         "vcode0 code0 0 0",
         "vcode1 code1 0 0",

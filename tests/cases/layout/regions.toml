@@ -3,7 +3,7 @@ kind = "analog"
 kit = "sky130"
 
 [library]
-cells = ["tia_core", "input_dac", "supply_filter", "rx_frontend"]
+cells = ["tia_core", "input_dac", "supply_filter", "photodiode_filter", "rx_frontend"]
 layout = "build/layout/{cell}.gds"
 schematic = "ip/rx_frontend.spice"
 
