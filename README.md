@@ -119,7 +119,7 @@ The single `conb_1` tie cell is padded by one site on each side at every legalis
 
 ![Layout of rx_frontend](doc/img/rx_frontend_layout.png)
 
-`rx_frontend` is drawn by one gdstk script, `layout/rx_frontend.py`, and `make layout` writes `build/layout/rx_frontend.gds` (never committed). The script draws its own devices from the recipes that passed the kit's DRC and LVS, and places four parts, one function each, that follow the subcircuits of `ip/rx_frontend.spice`.
+`rx_frontend` is drawn by one gdstk script, `layout/rx_frontend.py`, and `make layout` writes `build/layout/rx_frontend.gds` (never committed). The script draws its own devices from the recipes that passed the kit's DRC and LVS, and places five parts, one function each, that follow the subcircuits of `ip/rx_frontend.spice`.
 
 | Part | Size | Contents |
 |---|---|---|
@@ -127,8 +127,9 @@ The single `conb_1` tie cell is padded by one site on each side at every legalis
 | `input_dac` | 92.1 × 98.7 µm | The 18 × 20 unit array with the bits, the seven unary cells, the reference and the pedestal sink placed common-centroid and a ring of dummies, the switches and the enable switch above it, the pedestal in its n ring and the decoder. |
 | `frontend_switches` | 10.7 × 7.9 µm | The enable inverter and the idle clamp, between the DAC and the TIA. |
 | `supply_filter` | 249.5 × 259.5 µm | 1520 MOS units of 5 by 5 µm under as many MIM units, the 14 filter segments and the 180 damping segments, on a met3 ground sheet. |
+| `photodiode_filter` | 58.5 × 251.5 µm | 320 of the same units and the three bias segments under them, on a met3 ground sheet. |
 
-The TIA sits at the top of the left column with the DAC under it, and the supply filter fills the right. `pd` enters on the left edge and runs as a 4 µm met3 bar to the first stage and R_F, the clamp and the DAC. `tia_out` and `rep_out` leave on the top edge, and `dac0` to `dac7`, `ib_dac`, `en`, `vdd_pin` and `vss` on the bottom edge. The filtered node `vdd` runs on a 5 µm met4 trunk between the column and the supply filter, and `vss` on a 5 µm met2 trunk beside it.
+The TIA sits at the top of the left column with the DAC under it, the supply filter fills the middle, and the photodiode filter stands at the right edge. `pd` enters on the left edge and runs as a 4 µm met3 bar to the first stage and R_F, the clamp and the DAC. `tia_out` and `rep_out` leave on the top edge, and `dac0` to `dac7`, `ib_dac`, `en`, `vdd_pin` and `vss` on the bottom edge. The filtered node `vdd` runs on a 5 µm met4 trunk between the column and the supply filter, and `vss` on a 5 µm met2 trunk beside it. `vpd` leaves on the top edge at the right, on the 7.5 µm met2 spine of its array. The photodiode filter is fed from `vdd_pin` by a 0.65 µm line of met1 and met2 along the bottom edge under the supply filter, which adds about 26 Ω by the kit's nominal sheet resistance to the 197 Ω of the bias segments. That resistance is not in the extracted netlist, which holds capacitance only.
 
 `signoff/rx_frontend.toml` is the block's configuration of kind analog. DRC (KLayout's kit deck and Magic's full rules), LVS (Magic and netgen) and the capacitance extraction run on the block, and its own row holds the bandwidth of the extracted block into 3.15 pF at every corner. `make extracted` extracts the block with Magic and merges parallel devices of the same nets and size into one instance with `m` (`tools/merge_parallel.py`), which keeps every wiring capacitor. Both configurations simulate that netlist, and signoff checks that it matches the schematic and holds Magic's capacitance. Unmerged, the 3920 devices made the `tia` bench several times slower (design notes, Layout). The estimated wire loads are gone from the schematic, so a run with `--schematic` sees no wiring.
 

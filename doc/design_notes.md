@@ -65,6 +65,20 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **Photodiode returned to the board ground.** When the photodiode's 3 pF returns to the board's ground, the ripple current through the on-chip decoupling moves the die's `vssa` against it through the 1 nH bond wire, and that bounce enters `pd` as signal. With the front-end filter alone the `supply` bench then gave 14.8 V/V at tt and 13.2 V/V at ss, and the pin decoupling, which draws more ripple current through `vssa`, raises it to 37.7, 58.3 and 23.8 V/V at tt, ss and ff. The bench therefore returns the photodiode to the die's analog ground, and the module must bias and return its photodiode there too. The bench prints the board-ground case as `ripple_gain_board_return_vv`.
 
+**Photodiode returned to a pin the front end did not have.** The `supply` bench returned the photodiode's 3 pF to the die's `vssa` through 1 mΩ, but `rx_frontend` had no pin for it. The photocurrent flows into `pd` at about 0.8 V, so the photodiode's other end must sit at a positive supply on the board. Returned to the board's `vdda`, the ripple gain at ss was 52.2 V/V (49.4 V/V at 625 MHz), 47.5 V/V on the die's `vdda` pin and 41.3 V/V on the board's ground, against 1.40 V/V in the bench (extracted front end, decks of the review of the drawn front end, finding D2). The front end now has a filtered bias output `vpd` of its own, an RC filter from `vdd_pin` (`photodiode_filter`), and every bench returns the photodiode's cathode to `vpd` through its bond wire, and through the package's 0.2 Ω and 1 nH in the `supply` and `frontend` benches. The filter lies outside the signal loop, so its resistor sets the pole. With ideal parts in the supply deck, 45 Ω and 120 pF gave 2.74 V/V at ss at 276 MHz, near the package resonance, and 180 Ω and 120 pF gave 1.02, 0.56 and 0.43 V/V at ss, tt and ff. On the kit's parts (w 2 l 2.4 segments of res_high_po, 590 Ω at tt with their heads, and the supply filter's units of a 5 by 5 µm MOS gate under a 5 by 5 µm MIM, about 251 fF at tt) the `supply` bench gave the figures below at ss (schematic front end).
+
+| Segments in parallel | Units | Ripple gain at ss | Drop at the 10 m one level, ss | `vpd` − `pd` there, ss |
+|---|---|---|---|---|
+| 1 | 200 | 0.995 V/V at 359 MHz | 218.4 mV | 0.629 V |
+| 2 | 240 | 0.968 V/V at 432 MHz | 109.2 mV | 0.738 V |
+| 2 | 320 | 0.941 V/V at 385 MHz | 109.2 mV | 0.738 V |
+| 2 | 400 | 0.955 V/V at 320 MHz | 109.2 mV | 0.738 V |
+| 3 | 320 | 0.960 V/V at 432 MHz | 72.8 mV | 0.775 V |
+| 3 | 480 | 0.917 V/V at 376 MHz | 72.8 mV | 0.775 V |
+| 4 | 480 | 0.917 V/V at 422 MHz | 54.6 mV | 0.793 V |
+
+Over time constants from 21 to 35 ns the gain moved by less than 0.08 V/V, and not with the time constant, while the same runs gave 1.29 V/V at ss with the photodiode on the die's `vssa`. The rest therefore comes through the paths that the bench already had, and smaller time constants were not tried. The filter was therefore chosen for its drop and area: three segments (197 Ω at tt) and 320 units (80 pF), a pole at 10 MHz, 27 times the photodiode's capacitance so that its signal current returns through `vpd` almost unchanged. With it the `supply` bench gave 0.55, 0.96 and 0.35 V/V at tt, ss and ff on the schematic front end.
+
 **Filter resistor four times too large.** The first cut took four res_high_po segments of w 2 by l 2.4 µm for 37 Ω, but each segment is 590 Ω at tt with its heads, so the filter had 147 Ω and dropped 190 mV at tt. It now has 14 segments (42 Ω, 88 mV at tt).
 
 **Photocurrent in idle.** With `en` low the TIA's series switches, the pedestal's switch and the DAC's enable switch are all open, so nothing sank the photocurrent. At 10 m the light charged `pd` until the bench pad's pd2nw diode and the pfet drains on `pd` and `tia_out` conducted into the substrate beside the input. With the one level of 320 µA held on the photodiode, `pd` sat at 2.60 V and `tia_out` at 2.54 V at tt, and the DAC's enable switch (`xdacen`) held 2.60 V from gate to drain (`wake` bench, tt, schematic). An nfet from `pd` to `vss` with its gate on `enb` (`xclamp`) now sinks the photocurrent while `en` is low. In a deck of the front end and bias alone at ss, with the same light and pad and the clamp's gate held at the supply, 1, 2 and 4 µm of clamp left `pd` at 1.29 V, 205 mV and 88 mV (schematic). The clamp is 4 µm, drawn as two 2 µm fingers on one drain. Awake at the 50 m point it adds 2.3 fF and at most 82 pA to `pd` (the same deck at ff, 85 °C and 1.71 V), and the `tia` bench at ss gives 58.2 dBΩ and 859.35 MHz with it, against 859.76 MHz without it.
@@ -526,11 +540,15 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 No diode ratio brings the tt adaptation at 10 m back within one code, so that row stays open with the others of the adaptation. Shorter shunts were not tried on the layout, because the drawn `n2` line is placed on the heads of the 25 µm shunts.
 
+**Bias feed beside a wide spine.** The photodiode filter's feed from `vdd_pin` runs along the block's bottom edge under the supply filter, where the first cut ended 0.2 µm below the 7.5 µm met2 spine of the pin decoupling. Both DRC decks flagged the wide-metal spacing of 0.28 µm (KLayout m2.3ab once, Magic met2.3b three times), while LVS matched. The feed now ends 0.35 µm below the spine, 0.65 µm wide on met1 and met2 in parallel, about 26 Ω over its 272 µm at the kit's nominal 0.125 Ω/sq. Because extraction holds capacitance only, that resistance is left out of every simulation, and it adds to the filter's 197 Ω in silicon.
+
 ## Benches
 
 **Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV. The TIA's shunts added devices, which changed the kit's draws for every sample. In the sign-off run after that change sample 6 found code 47, whose step to code 48 is 14.3 mV at the slicer input, and kept 13.6 mV against the 12 mV limit, while the other 29 samples stayed at or below 8.7 mV (`offset`, tt, schematic with mismatch). The row is open. A trim that keeps the largest code read as a one leaves up to a whole step, so the cure is a DAC whose carries cannot step that far under mismatch, or a trim that ends on the nearer of the two codes.
 
 **Search state lost between runs.** Vectors made with `let` belong to the plot of the analysis that was current, so the first wake deck lost its supply level and band after the first transient. Both decks now keep their state in the first operating-point plot (`op1`), carry each run's result back in a shell variable, and drop the run's plot before the next one.
+
+**Sweep plot lost behind new operating points.** The `supply` deck went back to its first sweep with `setplot ac1`, and it reads the photodiode's reverse bias at the 10 m one level in two more operating points before the sweeps. ngspice then found no plot named `ac1`, so the worst-frequency loop read nothing and the transient frequency could not be evaluated. The deck now keeps the name of its first sweep's plot from `$curplot`, and it takes the logic level again in the plot of each operating point that uses it.
 
 **Decision read as a failed measure.** The first offset deck took a `q` level below zero as the mark of a failed measure, but a decided zero sits a few microvolts below ground. The mark is now -10 V.
 
