@@ -84,6 +84,13 @@ def test_missing_port_fails():
         idle_terminals.node_range(idle_terminals.parse_nodes(text))
 
 
+def test_missing_bias_pin_fails():
+    print("reading nodes without the photodiode bias pin vpd")
+    text = "\n".join(line for line in NODES.splitlines() if not line.startswith("vpd "))
+    with pytest.raises(ValueError, match="vpd"):
+        idle_terminals.node_range(idle_terminals.parse_nodes(text))
+
+
 def test_no_front_end_device_fails():
     print("reading a listing of bias devices alone")
     with pytest.raises(ValueError, match="no front-end device"):

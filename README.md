@@ -21,17 +21,25 @@ The lane has two supplies, each with its own ground pin, so that the switching c
 | `vdda`, `vssa` | `bias`, `rc_timer`, `rx_frontend`, `ctle`, `postamp`, `adapt_filter`, `power_detector`, `adapt_comparator` |
 | `vddd`, `vssd` | `slicer`, `clock_buffer`, `demux` |
 
-Inside `rx_frontend` the TIA, its replica and the input DAC run from a filtered node. It is fed through 42 Ω of res_high_po (14 segments) and decoupled by 181 pF of MOS capacitors with MIM capacitors drawn over them, a pole at 21 MHz. The `vdda` pin itself carries 200 pF of the same units behind 3.3 Ω, which keeps the pad's upper ESD diode, the CTLE and the postamplifier quiet above that pole without letting the bond wire ring. Both sit in the drawn front end, 1520 units of 5 by 5 µm and 194 resistor segments, about 0.06 mm² when each unit takes 6 by 6.2 µm with its taps. The filter drops 88 mV at tt and 77 mV at ss at the 50 m point.
+Inside `rx_frontend` the TIA, its replica and the input DAC run from a filtered node. It is fed through 42 Ω of res_high_po (14 segments) and decoupled by 181 pF of MOS capacitors with MIM capacitors drawn over them, a pole at 21 MHz. The `vdda` pin itself carries 200 pF of the same units behind 3.3 Ω, which keeps the pad's upper ESD diode, the CTLE and the postamplifier quiet above that pole without letting the bond wire ring. Both sit in the drawn front end, 1520 units of 5 by 5 µm and 194 resistor segments, about 0.06 mm² when each unit takes 6 by 6.2 µm with its taps. The filter drops 85 mV at tt and 73 mV at ss at the 50 m point (`supply`, extracted front end).
 
-The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four pins, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. The bench returns the photodiode to the die's analog ground, as a photodiode biased from the receiver's own decoupled supply is. Returned to the board's ground, it sees the bounce of the `vssa` bond wire through its 3 pF, and the bench prints that case as `ripple_gain_board_return_vv`.
+The photodiode is biased from the front end's output `vpd`, and its cathode must be connected to that pin alone. `vpd` is fed from the `vdda` pin through 197 Ω of res_high_po (three segments, 230 Ω at ss) and decoupled by 80 pF of the same MOS and MIM units (320 of them), a pole at 10 MHz, drawn as its own part of 0.015 mm² at the right edge of the front end. The photocurrent is its only load, so the pin drops 8 mV at tt at the 50 m point and 63 mV at tt and 73 mV at ss at the 10 m one level of 320 µA. The photodiode then keeps a reverse bias (`vpd` − `pd`) of 0.87 V at tt, 0.77 V at ss and 0.83 V at ss and −20 °C. Returned to any other supply, the photodiode's 3 pF couple that supply's ripple into `pd`, as the table shows.
 
-| Figure (`supply`, schematic) | Limit | tt | ss | ff |
+The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four supply pins and to `vpd`, where the bench photodiode returns, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. It also prints the largest gain with the photodiode returned to the die's `vssa`, the board's ground or the board's `vdda` instead of `vpd`, and the photodiode's reverse bias at the 10 m one level, without a limit.
+
+| Figure (`supply`, extracted front end) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Largest ripple gain, 10 MHz to 1.25 GHz | ≤ 2 V/V | 1.03 V/V at 207 MHz | 1.37 V/V at 248 MHz | 0.77 V/V at 193 MHz |
-| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.013 % | 0.033 % | 0.015 % |
-| Largest ripple gain, photodiode returned to the board | | 38.1 V/V | 49.7 V/V | 21.4 V/V |
+| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.55 V/V at 306 MHz | 1.08 V/V at 442 MHz | 0.34 V/V at 237 MHz |
+| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.009 % | 0.026 % | 0.018 % |
+| Largest ripple gain, photodiode on the die's `vssa` | | 1.02 V/V | 1.39 V/V | 0.75 V/V |
+| Largest ripple gain, photodiode on the board's ground | | 31.3 V/V | 41.4 V/V | 17.5 V/V |
+| Largest ripple gain, photodiode on the board's `vdda` | | 33.2 V/V | 51.8 V/V | 17.3 V/V |
+| Drop from the `vdda` pin to `vpd`, 50 m point and 10 m one level | | 8.2, 63.0 mV | 9.5, 72.8 mV | 7.0, 53.5 mV |
+| `vpd` − `pd`, 50 m point and 10 m one level | | 0.93, 0.87 V | 0.85, 0.77 V | 1.01, 0.95 V |
 
-Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On this revision it compared 160 PRBS7 bits through 50 m without error, with a 151.8 mV eye at the slicer input against the model's 157.0 mV and the 154.1 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1227 CPU seconds).
+At ss and −20 °C the same bench gives 1.12 V/V at 328 MHz on `vpd` and 0.83 V of reverse bias at the 10 m one level (`--at temp=-20`).
+
+Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the photodiode to `vpd` through a 1 nH bond wire. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On the revision before `vpd`, with the photodiode returned to `vssa`, it compared 160 PRBS7 bits through 50 m without error, with a 151.8 mV eye at the slicer input against the model's 157.0 mV and the 154.1 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1227 CPU seconds).
 
 ## Results
 
@@ -66,7 +74,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.48 mV | | | `offset`, extracted front end with mismatch |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
-| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
+| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.55 V/V | 1.08 V/V | 0.34 V/V | `supply`, extracted front end, package model |
 | Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.3 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.28 % | 0.50 % | 1.36 % | `bias`, schematic |
@@ -133,20 +141,22 @@ The TIA sits at the top of the left column with the DAC under it, the supply fil
 
 `signoff/rx_frontend.toml` is the block's configuration of kind analog. DRC (KLayout's kit deck and Magic's full rules), LVS (Magic and netgen) and the capacitance extraction run on the block, and its own row holds the bandwidth of the extracted block into 3.15 pF at every corner. `make extracted` extracts the block with Magic and merges parallel devices of the same nets and size into one instance with `m` (`tools/merge_parallel.py`), which keeps every wiring capacitor. Both configurations simulate that netlist, and signoff checks that it matches the schematic and holds Magic's capacitance. Unmerged, the 3920 devices made the `tia` bench several times slower (design notes, Layout). The estimated wire loads are gone from the schematic, so a run with `--schematic` sees no wiring.
 
-The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also steps the photocurrent in transient at 20 and 4 ps against its operating points, and lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages.
+The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd` and its cathode on `vpd` through the package, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also steps the photocurrent in transient at 20 and 4 ps against its operating points, and lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages.
 
 | Figure (`frontend`, extracted front end) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 747.3 MHz | 691.3 MHz | 606.1 MHz |
-| Transimpedance at 10 MHz | | 56.6 dBΩ | 58.0 dBΩ | 54.8 dBΩ |
-| Peaking | | 0.04 dB | 0.97 dB | 0.02 dB |
-| Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.0004 % | 0.0004 % | 0.0002 % |
+| −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 755.5 MHz | 696.2 MHz | 622.4 MHz |
+| Transimpedance at 10 MHz | | 56.4 dBΩ | 57.8 dBΩ | 54.7 dBΩ |
+| Peaking | | 0.18 dB | 1.08 dB | 0.15 dB |
+| Photocurrent step against its operating points, worst of 20 and 4 ps | | 0.028 % | 0.058 % | 0.011 % |
+
+These figures come from `signoff run signoff/rx_frontend.toml -j 1` on this revision, which ended SIGNOFF PASS with the planted layout fault failing LVS, and whose bench took 791 s for its three corners. With the photodiode's 3 pF returned to `vpd` through a second 1 nH and 0.2 Ω, the bandwidth is 5 to 16 MHz higher and the peaking at ss 0.11 dB higher than with it returned to `vssa` on the revision before.
 
 | Figure of the layout (`signoff run signoff/rx_frontend.toml --only drc,lvs,pex`, `tools/net_wiring.py`) | Value |
 |---|---|
-| Area | 96,941 µm² (373.6 × 259.5 µm) |
+| Area | 112,122 µm² (432.1 × 259.5 µm) |
 | DRC errors (KLayout, Magic), LVS | 0, 0, match |
-| Wiring capacitance, all nets (signoff's `wiring_fF`) | 16.5 pF, of which 7.3 pF on the filtered `vdd` |
+| Wiring capacitance, all nets (signoff's `wiring_fF`) | 19.7 pF, of which 7.3 pF on the filtered `vdd` and 3.1 pF on `vpd` |
 | `pd` | 52.5 fF |
 | `n1`, `n2`, `tia_out` of the main TIA | 63.0, 50.5, 60.3 fF |
 | `rep_in`, `rep_out` | 57.9, 68.6 fF |
