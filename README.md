@@ -43,7 +43,7 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from `signoff sim` runs of each bench at each corner on this revision's circuits, layout, benches and logic. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from `signoff sim` runs of each bench at each corner, on this revision or the one before it as given under the table. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -64,16 +64,16 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-19.3 | 1e-16.3 | 1e-19.0 | `model` estimate |
 | Noise at the slicer input, 50 m, and referred to the photodiode | | 7.41 mV, 2.47 µA rms | 9.61 mV, 2.21 µA rms | 4.83 mV, 2.50 µA rms | `model`, `.noise` |
 | Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −11.1 dBm | −11.4 dBm | `model` estimate |
-| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.5 dBΩ | 57.9 dBΩ | 54.8 dBΩ | `tia`, extracted front end |
-| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 756 MHz | 699 MHz | 608 MHz | `tia`, extracted front end |
-| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.09 % | 0.19 % | 0.03 % | `tia`, extracted front end |
+| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | `tia`, extracted front end |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | `tia`, extracted front end |
+| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
 | Replica loop phase margin | ≥ 45° (plan) | 83.4° | 80.4° | 89.7° | `tia`, open replica as a schematic without wiring |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.48 mV | | | `offset`, extracted front end with mismatch |
-| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
-| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
+| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.9 ns | 61.3 ns | 37.5 ns | `wake`, extracted front end |
+| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1735 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.55 V/V | 1.08 V/V | 0.34 V/V | `supply`, extracted front end, package model |
 | Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.3 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
@@ -85,7 +85,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, and checks the PRBS checker on a dark slicer and in idle. Each of the eight slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
+The front end gained its photodiode bias pin `vpd` after most of these runs. The `tia`, `wake` and `supply` rows were run again on it at tt, ss and ff and the `dac` rows at tt, each with the photodiode returned to `vpd`, and the `lane` at ss (see below). The other rows, and the `dac` rows at ss and ff, come from the revision before, where the photodiode returned to the bench's ground. The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
