@@ -48,9 +48,9 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 136.7 mV | 154.1 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m, trained code | | 133.5 mV | 157.0 mV | 85.3 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 2.33 % | 1.87 % | 0.77 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 136.7 mV | 145.2 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m, trained code | | 133.5 mV | 148.8 mV | 85.3 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 2.33 % | 2.45 % | 0.77 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, extracted front end |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.1 UI | 21.4 UI | `lane`, extracted front end |
 | Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.4 pJ/bit | 10.7 pJ/bit | 15.6 pJ/bit | `lane`, extracted front end |
@@ -85,7 +85,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, and checks the PRBS checker on a dark slicer and in idle. Each of the eight slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The front end gained its photodiode bias pin `vpd` after most of these runs. The `tia`, `wake` and `supply` rows were run again on it at tt, ss and ff and the `dac` rows at tt, each with the photodiode returned to `vpd`, and the `lane` at ss (see below). The other rows, and the `dac` rows at ss and ff, come from the revision before, where the photodiode returned to the bench's ground. The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
+The front end gained its photodiode bias pin `vpd` after most of these runs. The `tia`, `wake` and `supply` rows were run again on it at tt, ss and ff and the `dac` rows at tt, each with the photodiode returned to `vpd`, and the `lane` at ss, whose run compared 160 of 575 simulated bits without error in 1066 CPU seconds on one core, against 154.1 mV of eye and 157.0 mV from the model on the revision before. The other rows, and the `dac` rows at ss and ff, come from the revision before, where the photodiode returned to the bench's ground. The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 

@@ -77,7 +77,7 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 | 3 | 480 | 0.917 V/V at 376 MHz | 72.8 mV | 0.775 V |
 | 4 | 480 | 0.917 V/V at 422 MHz | 54.6 mV | 0.793 V |
 
-Over time constants from 21 to 35 ns the gain moved by less than 0.08 V/V, and not with the time constant, while the same runs gave 1.29 V/V at ss with the photodiode on the die's `vssa`. The rest therefore comes through the paths that the bench already had, and smaller time constants were not tried. The filter was therefore chosen for its drop and area: three segments (197 Ω at tt) and 320 units (80 pF), a pole at 10 MHz, 27 times the photodiode's capacitance so that its signal current returns through `vpd` almost unchanged. With it the `supply` bench gave 0.55, 0.96 and 0.35 V/V at tt, ss and ff on the schematic front end. Drawn and extracted, it gives 0.55, 1.08 and 0.34 V/V at tt, ss and ff, and 1.12 V/V at ss and −20 °C, where the photodiode keeps 0.83 V of reverse bias at the 10 m one level (0.77 V at ss, 85 °C). In idle under that light the `wake` bench reads `vpd` at 1.737, 1.637 and 1.836 V at tt, ss and ff, while the clamp holds `pd` at 66, 93 and 48 mV. The filter's MOS units then hold `vpd` from gate to body, and the largest voltage across any front-end device stays the supply itself (1.80, 1.71 and 1.89 V). The device listing holds MOS devices only, so the bias segments (at most 73 mV across them) and the MIM units (at `vpd`, below the supply) were read from the node listing.
+Over time constants from 21 to 35 ns the gain moved by less than 0.08 V/V, and not with the time constant, while the same runs gave 1.29 V/V at ss with the photodiode on the die's `vssa`. The rest therefore comes through the paths that the bench already had, and smaller time constants were not tried. The filter was therefore chosen for its drop and area: three segments (197 Ω at tt) and 320 units (80 pF), a pole at 10 MHz, 27 times the photodiode's capacitance so that its signal current returns through `vpd` almost unchanged. With it the `supply` bench gave 0.55, 0.96 and 0.35 V/V at tt, ss and ff on the schematic front end. Drawn and extracted, it gives 0.55, 1.08 and 0.34 V/V at tt, ss and ff, and 1.12 V/V at ss and −20 °C, where the photodiode keeps 0.83 V of reverse bias at the 10 m one level (0.77 V at ss, 85 °C). In idle under that light the `wake` bench reads `vpd` at 1.737, 1.637 and 1.836 V at tt, ss and ff, while the clamp holds `pd` at 66, 93 and 48 mV. The filter's MOS units then hold `vpd` from gate to body, and the largest voltage across any front-end device stays the supply itself (1.80, 1.71 and 1.89 V). The device listing holds MOS devices only, so the bias segments (at most 73 mV across them) and the MIM units (at `vpd`, below the supply) were read from the node listing. The `tia` bench gives 57.7 dBΩ and 705 MHz at ss with the photodiode on `vpd` through its bond wire, against 57.9 dBΩ and 699 MHz with it on the bench's ground, and the `wake` bench 61.3 ns against 60.5 ns (extracted front end). The `lane` at ss still compared 160 bits without error, but its eye fell from 154.1 to 145.2 mV and the model's at the trained code 15 from 157.0 to 148.8 mV, while the model's optimum stayed at code 8 with 155.6 mV. The second 1 nH in series with the photodiode was not separated from the rest of the change in a run of its own.
 
 **Filter resistor four times too large.** The first cut took four res_high_po segments of w 2 by l 2.4 µm for 37 Ω, but each segment is 590 Ω at tt with its heads, so the filter had 147 Ω and dropped 190 mV at tt. It now has 14 segments (42 Ω, 88 mV at tt).
 
