@@ -63,7 +63,7 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **Supply ripple at the slicer.** With one `vdd` for every block, 1 V of ripple on it gave 39 V/V at the slicer input at 625 MHz at tt and the 50 m point, because the replica cancels supply ripple only below its 64 MHz output filter. The lane now has `vdda` and `vssa` for the analog blocks and `vddd` and `vssd` for the clocked ones, and the front end runs from a filtered node of its own. The `supply` bench (package model on every pin, ripple on the board's `vdda`) gave 46.2 V/V at 883 MHz at tt and 68.6 V/V at 701 MHz at ss with the front end as it was, and it then showed three more paths. With 37 Ω and 120 pF in the front end the largest gain was 2.2 V/V at tt, with 45 Ω and 181 pF it was 1.8 V/V at tt, and with 42 Ω and 181 pF it was 3.09 V/V at 639 MHz at ss. At ss most of the rest came through the pad's upper ESD diode, whose 75 fF couples the unfiltered pin into `pd`. A trial deck with that diode's cathode held quiet gave 1.33 V/V, and no filter inside the front end reaches that path. Trial decks with an ideal capacitor at the pin showed that 200 pF behind 1 Ω rings with the bond wire (2.85 V/V at ss), while behind 3 Ω it gave 1.68 V/V at 254 MHz. The pin now carries 200 pF of kit MOS and MIM units behind 3.3 Ω of res_high_po, drawn in the front end, and the `supply` bench gave 1.12, 1.58 and 0.76 V/V at tt, ss and ff with the filter alone, and gives 1.03, 1.37 and 0.77 V/V on the merged blocks (schematic). The `tia` bench at ss gives 805.5 MHz against 859.8 MHz before the filter, 561.3 MHz against 624.3 MHz at ss and −20 °C, and 571.5 MHz at ff with high R and C, all schematic. The `wake` bench at ss gives 40.6 ns against 39.9 ns.
 
-**Photodiode returned to the board ground.** When the photodiode's 3 pF returns to the board's ground, the ripple current through the on-chip decoupling moves the die's `vssa` against it through the 1 nH bond wire, and that bounce enters `pd` as signal. With the front-end filter alone the `supply` bench then gave 14.8 V/V at tt and 13.2 V/V at ss, and the pin decoupling, which draws more ripple current through `vssa`, raises it to 37.7, 58.3 and 23.8 V/V at tt, ss and ff. The bench therefore returns the photodiode to the die's analog ground, and the module must bias and return its photodiode there too. The bench prints the board-ground case as `ripple_gain_board_return_vv`.
+**Photodiode returned to the board ground.** When the photodiode's 3 pF returns to the board's ground, the ripple current through the on-chip decoupling moves the die's `vssa` against it through the 1 nH bond wire, and that bounce enters `pd` as signal. With the front-end filter alone the `supply` bench then gave 14.8 V/V at tt and 13.2 V/V at ss, and the pin decoupling, which draws more ripple current through `vssa`, raises it to 37.7, 58.3 and 23.8 V/V at tt, ss and ff. The bench therefore returned the photodiode to the die's analog ground, a pin that the front end did not have (see the next note), and printed the board-ground case as `ripple_gain_board_return_vv`.
 
 **Photodiode returned to a pin the front end did not have.** The `supply` bench returned the photodiode's 3 pF to the die's `vssa` through 1 mΩ, but `rx_frontend` had no pin for it. The photocurrent flows into `pd` at about 0.8 V, so the photodiode's other end must sit at a positive supply on the board. Returned to the board's `vdda`, the ripple gain at ss was 52.2 V/V (49.4 V/V at 625 MHz), 47.5 V/V on the die's `vdda` pin and 41.3 V/V on the board's ground, against 1.40 V/V in the bench (extracted front end, decks of the review of the drawn front end, finding D2). The front end now has a filtered bias output `vpd` of its own, an RC filter from `vdd_pin` (`photodiode_filter`), and every bench returns the photodiode's cathode to `vpd` through its bond wire, and through the package's 0.2 Ω and 1 nH in the `supply` and `frontend` benches. The filter lies outside the signal loop, so its resistor sets the pole. With ideal parts in the supply deck, 45 Ω and 120 pF gave 2.74 V/V at ss at 276 MHz, near the package resonance, and 180 Ω and 120 pF gave 1.02, 0.56 and 0.43 V/V at ss, tt and ff. On the kit's parts (w 2 l 2.4 segments of res_high_po, 590 Ω at tt with their heads, and the supply filter's units of a 5 by 5 µm MOS gate under a 5 by 5 µm MIM, about 251 fF at tt) the `supply` bench gave the figures below at ss (schematic front end).
 
@@ -549,6 +549,8 @@ No diode ratio brings the tt adaptation at 10 m back within one code, so that ro
 **Search state lost between runs.** Vectors made with `let` belong to the plot of the analysis that was current, so the first wake deck lost its supply level and band after the first transient. Both decks now keep their state in the first operating-point plot (`op1`), carry each run's result back in a shell variable, and drop the run's plot before the next one.
 
 **Sweep plot lost behind new operating points.** The `supply` deck went back to its first sweep with `setplot ac1`, and it reads the photodiode's reverse bias at the 10 m one level in two more operating points before the sweeps. ngspice then found no plot named `ac1`, so the worst-frequency loop read nothing and the transient frequency could not be evaluated. The deck now keeps the name of its first sweep's plot from `$curplot`, and it takes the logic level again in the plot of each operating point that uses it.
+
+**Bias pin floating in the wake bench's test.** The stand-in front end of `tests/test_wake_bench.py` had no path to `vpd`, so the photodiode's cathode floated behind its bond wire once the bench returned it there. The transient's high `pd` level then came out at 0.4005 V against the stand-in's known 0.4 V, outside the test's 0.1 %. The stand-in now ties `vpd` to its supply through 100 Ω.
 
 **Decision read as a failed measure.** The first offset deck took a `q` level below zero as the mark of a failed measure, but a decided zero sits a few microvolts below ground. The mark is now -10 V.
 
