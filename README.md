@@ -39,7 +39,7 @@ The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high 
 
 At ss and −20 °C the same bench gives 1.12 V/V at 328 MHz on `vpd` and 0.83 V of reverse bias at the 10 m one level (`--at temp=-20`).
 
-Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the photodiode to `vpd` through a 1 nH bond wire. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On the revision before `vpd`, with the photodiode returned to `vssa`, it compared 160 PRBS7 bits through 50 m without error, with a 151.8 mV eye at the slicer input against the model's 157.0 mV and the 154.1 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1227 CPU seconds).
+Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the photodiode to `vpd` through a 1 nH bond wire. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On this revision, with the photodiode on `vpd`, it compared 160 PRBS7 bits through 50 m without error, with a 143.7 mV eye at the slicer input against the model's 148.8 mV and the 145.2 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1102 CPU seconds on one core). On the revision before, with the photodiode returned to `vssa`, it gave 151.8 mV against 157.0 and 154.1 mV.
 
 ## Results
 

@@ -521,7 +521,7 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`. It then plays each lane's recorded postamplifier outputs, with their common mode, through copies of the postamplifier's output loads into the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's own top level), at the two codes around the lane's flip. A bench source adds 0 or ±20 mV of DC at the postamplifier output, and each sample is a fixed seed of the kit's mismatch on those blocks. The played-back chain used to start at the CTLE outputs and cost about 3 CPU hours a sample. A deck of the adaptation path alone over two decisions took 330 to 390 s in the traces above, so a sample of six decks should take about 35 CPU minutes. The new playback has not been run, and none of the 30 samples was run, because no lane has yet decided across a flip at codes 13 to 15.
 
-**Lane through the package.** `make lane_package` ran the `lane` bench at ss with the transistor lane fed through 1 nH and 0.2 Ω on `vdda`, `vssa`, `vddd` and `vssd`, the photodiode returned to `vssa`, and the front end's supply filter and pin decoupling in place (schematic, one core). The logic trained on the model to code 15 and DAC 69, and the lane compared 160 of 279 simulated PRBS7 bits through 50 m with no error. The eye at the slicer input was 166.1 mV against the model's 178.2 mV at that code (7.3 %), the latency 21.9 UI and the energy 10.6 pJ/bit (9.1 from `vdda`, 1.5 from `vddd`). The run took 522 CPU seconds. No lane with ideal supplies was run with the filtered front end, so this run does not separate what the package costs the eye from what the filter costs it. On the merged blocks (unary DAC, idle clamp, drawn TIA, regular bias and CTLE tails, the postamplifier's band limit) and with the lane's 400 bits of settling, `make lane_package` compared 160 of 575 bits with no error and a 175.4 mV eye against the model's 177.1 mV, where the `lane` bench on ideal supplies gives 177.3 mV at ss, so the package costs the eye about 2 mV (816 CPU seconds, schematic).
+**Lane through the package.** `make lane_package` ran the `lane` bench at ss with the transistor lane fed through 1 nH and 0.2 Ω on `vdda`, `vssa`, `vddd` and `vssd`, the photodiode returned to `vssa`, and the front end's supply filter and pin decoupling in place (schematic, one core). The logic trained on the model to code 15 and DAC 69, and the lane compared 160 of 279 simulated PRBS7 bits through 50 m with no error. The eye at the slicer input was 166.1 mV against the model's 178.2 mV at that code (7.3 %), the latency 21.9 UI and the energy 10.6 pJ/bit (9.1 from `vdda`, 1.5 from `vddd`). The run took 522 CPU seconds. No lane with ideal supplies was run with the filtered front end, so this run does not separate what the package costs the eye from what the filter costs it. On the merged blocks (unary DAC, idle clamp, drawn TIA, regular bias and CTLE tails, the postamplifier's band limit) and with the lane's 400 bits of settling, `make lane_package` compared 160 of 575 bits with no error and a 175.4 mV eye against the model's 177.1 mV, where the `lane` bench on ideal supplies gives 177.3 mV at ss, so the package costs the eye about 2 mV (816 CPU seconds, schematic). With the photodiode on `vpd` and the front end extracted, it compared 160 of 575 bits with no error and a 143.7 mV eye against the model's 148.8 mV, where the `lane` bench on ideal supplies gives 145.2 mV at ss (1102 CPU seconds).
 
 ## Layout
 
