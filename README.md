@@ -21,28 +21,36 @@ The lane has two supplies, each with its own ground pin, so that the switching c
 | `vdda`, `vssa` | `bias`, `rc_timer`, `rx_frontend`, `ctle`, `postamp`, `adapt_filter`, `power_detector`, `adapt_comparator` |
 | `vddd`, `vssd` | `slicer`, `clock_buffer`, `demux` |
 
-Inside `rx_frontend` the TIA, its replica and the input DAC run from a filtered node. It is fed through 42 Ω of res_high_po (14 segments) and decoupled by 181 pF of MOS capacitors with MIM capacitors drawn over them, a pole at 21 MHz. The `vdda` pin itself carries 200 pF of the same units behind 3.3 Ω, which keeps the pad's upper ESD diode, the CTLE and the postamplifier quiet above that pole without letting the bond wire ring. Both sit in the drawn front end, 1520 units of 5 by 5 µm and 194 resistor segments, about 0.06 mm² when each unit takes 6 by 6.2 µm with its taps. The filter drops 88 mV at tt and 77 mV at ss at the 50 m point.
+Inside `rx_frontend` the TIA, its replica and the input DAC run from a filtered node. It is fed through 42 Ω of res_high_po (14 segments) and decoupled by 181 pF of MOS capacitors with MIM capacitors drawn over them, a pole at 21 MHz. The `vdda` pin itself carries 200 pF of the same units behind 3.3 Ω, which keeps the pad's upper ESD diode, the CTLE and the postamplifier quiet above that pole without letting the bond wire ring. Both sit in the drawn front end, 1520 units of 5 by 5 µm and 194 resistor segments, about 0.06 mm² when each unit takes 6 by 6.2 µm with its taps. The filter drops 85 mV at tt and 73 mV at ss at the 50 m point (`supply`, extracted front end).
 
-The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four pins, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. The bench returns the photodiode to the die's analog ground, as a photodiode biased from the receiver's own decoupled supply is. Returned to the board's ground, it sees the bounce of the `vssa` bond wire through its 3 pF, and the bench prints that case as `ripple_gain_board_return_vv`.
+The photodiode is biased from the front end's output `vpd`, and its cathode must be connected to that pin alone. `vpd` is fed from the `vdda` pin through 197 Ω of res_high_po (three segments, 230 Ω at ss) and decoupled by 80 pF of the same MOS and MIM units (320 of them), a pole at 10 MHz, drawn as its own part of 0.015 mm² at the right edge of the front end. The photocurrent is its only load, so the pin drops 8 mV at tt at the 50 m point and 63 mV at tt and 73 mV at ss at the 10 m one level of 320 µA. The photodiode then keeps a reverse bias (`vpd` − `pd`) of 0.87 V at tt, 0.77 V at ss and 0.83 V at ss and −20 °C. Returned to any other supply, the photodiode's 3 pF couple that supply's ripple into `pd`, as the table shows.
 
-| Figure (`supply`, schematic) | Limit | tt | ss | ff |
+The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four supply pins and to `vpd`, where the bench photodiode returns, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. It also prints the largest gain with the photodiode returned to the die's `vssa`, the board's ground or the board's `vdda` instead of `vpd`, and the photodiode's reverse bias at the 10 m one level, without a limit.
+
+| Figure (`supply`, extracted front end) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Largest ripple gain, 10 MHz to 1.25 GHz | ≤ 2 V/V | 1.03 V/V at 207 MHz | 1.37 V/V at 248 MHz | 0.77 V/V at 193 MHz |
-| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.013 % | 0.033 % | 0.015 % |
-| Largest ripple gain, photodiode returned to the board | | 38.1 V/V | 49.7 V/V | 21.4 V/V |
+| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.55 V/V at 306 MHz | 1.08 V/V at 442 MHz | 0.34 V/V at 237 MHz |
+| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.009 % | 0.026 % | 0.018 % |
+| Largest ripple gain, photodiode on the die's `vssa` | | 1.02 V/V | 1.39 V/V | 0.75 V/V |
+| Largest ripple gain, photodiode on the board's ground | | 31.3 V/V | 41.4 V/V | 17.5 V/V |
+| Largest ripple gain, photodiode on the board's `vdda` | | 33.2 V/V | 51.8 V/V | 17.3 V/V |
+| Drop from the `vdda` pin to `vpd`, 50 m point and 10 m one level | | 8.2, 63.0 mV | 9.5, 72.8 mV | 7.0, 53.5 mV |
+| `vpd` − `pd`, 50 m point and 10 m one level | | 0.93, 0.87 V | 0.85, 0.77 V | 1.01, 0.95 V |
 
-Every other bench feeds `vdda` and `vddd` from two ideal sources. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On this revision it compared 160 PRBS7 bits through 50 m without error, with a 151.8 mV eye at the slicer input against the model's 157.0 mV and the 154.1 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1227 CPU seconds).
+At ss and −20 °C the same bench gives 1.12 V/V at 328 MHz on `vpd` and 0.83 V of reverse bias at the 10 m one level (`--at temp=-20`).
+
+Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the photodiode to `vpd` through a 1 nH bond wire. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On this revision, with the photodiode on `vpd`, it compared 160 PRBS7 bits through 50 m without error, with a 143.7 mV eye at the slicer input against the model's 148.8 mV and the 145.2 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1102 CPU seconds on one core). On the revision before, with the photodiode returned to `vssa`, it gave 151.8 mV against 157.0 and 154.1 mV.
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from `signoff sim` runs of each bench at each corner on this revision's circuits, layout, benches and logic. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from `signoff sim` runs of each bench at each corner, on this revision or the one before it as given under the table. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 136.7 mV | 154.1 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m, trained code | | 133.5 mV | 157.0 mV | 85.3 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 2.34 % | 1.87 % | 0.77 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 136.7 mV | 145.2 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m, trained code | | 133.5 mV | 148.8 mV | 85.3 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 2.33 % | 2.45 % | 0.77 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, extracted front end |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.1 UI | 21.4 UI | `lane`, extracted front end |
 | Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.4 pJ/bit | 10.7 pJ/bit | 15.6 pJ/bit | `lane`, extracted front end |
@@ -56,18 +64,18 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-19.3 | 1e-16.3 | 1e-19.0 | `model` estimate |
 | Noise at the slicer input, 50 m, and referred to the photodiode | | 7.41 mV, 2.47 µA rms | 9.61 mV, 2.21 µA rms | 4.83 mV, 2.50 µA rms | `model`, `.noise` |
 | Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −11.1 dBm | −11.4 dBm | `model` estimate |
-| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.5 dBΩ | 57.9 dBΩ | 54.8 dBΩ | `tia`, extracted front end |
-| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 756 MHz | 699 MHz | 608 MHz | `tia`, extracted front end |
-| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.09 % | 0.19 % | 0.03 % | `tia`, extracted front end |
+| TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | `tia`, extracted front end |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | `tia`, extracted front end |
+| Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
 | Replica loop phase margin | ≥ 45° (plan) | 83.4° | 80.4° | 89.7° | `tia`, open replica as a schematic without wiring |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.48 mV | | | `offset`, extracted front end with mismatch |
-| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
-| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
-| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 418.7 µA | 558.8 µA | `dac`, extracted front end |
+| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.9 ns | 61.3 ns | 37.5 ns | `wake`, extracted front end |
+| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1735 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
+| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.55 V/V | 1.08 V/V | 0.34 V/V | `supply`, extracted front end, package model |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.3 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
 | Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.09 dB | 0.09 dB | 0.02 dB | `swing`, extracted front end |
@@ -77,7 +85,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The bias loop's degeneration (design notes, Bias loop without a direct DC solution) came after most of these runs. After it, the `bias` and `detector` benches were run at tt, ss and ff, the `dac` bench at tt, ss and ff, the `model` bench at tt and ss, and the `lane`, `tia`, `swing`, `review_s3`, `wake` and `supply` benches at tt. Their rows in the table moved by less than the last digit shown, except the DAC's top code (0.4 to 0.5 µA lower), its reference change and the model agreement at tt (2.334 to 2.336 %), which the table gives from those runs. The other cells come from the runs before it. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
+The front end gained its photodiode bias pin `vpd`, and the bias loop its degeneration (design notes, Bias loop without a direct DC solution), after most of these runs. The `tia`, `wake` and `supply` rows were run again with the photodiode returned to `vpd` at tt, ss and ff, the `dac` rows at tt, and the `lane` at ss (160 of 575 simulated bits compared without error, 1066 CPU seconds on one core). The other cells come from the revisions before, as the design notes give them. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
@@ -120,7 +128,7 @@ The single `conb_1` tie cell is padded by one site on each side at every legalis
 
 ![Layout of rx_frontend](doc/img/rx_frontend_layout.png)
 
-`rx_frontend` is drawn by one gdstk script, `layout/rx_frontend.py`, and `make layout` writes `build/layout/rx_frontend.gds` (never committed). The script draws its own devices from the recipes that passed the kit's DRC and LVS, and places four parts, one function each, that follow the subcircuits of `ip/rx_frontend.spice`.
+`rx_frontend` is drawn by one gdstk script, `layout/rx_frontend.py`, and `make layout` writes `build/layout/rx_frontend.gds` (never committed). The script draws its own devices from the recipes that passed the kit's DRC and LVS, and places five parts, one function each, that follow the subcircuits of `ip/rx_frontend.spice`.
 
 | Part | Size | Contents |
 |---|---|---|
@@ -128,25 +136,28 @@ The single `conb_1` tie cell is padded by one site on each side at every legalis
 | `input_dac` | 92.1 × 98.7 µm | The 18 × 20 unit array with the bits, the seven unary cells, the reference and the pedestal sink placed common-centroid and a ring of dummies, the switches and the enable switch above it, the pedestal in its n ring and the decoder. |
 | `frontend_switches` | 10.7 × 7.9 µm | The enable inverter and the idle clamp, between the DAC and the TIA. |
 | `supply_filter` | 249.5 × 259.5 µm | 1520 MOS units of 5 by 5 µm under as many MIM units, the 14 filter segments and the 180 damping segments, on a met3 ground sheet. |
+| `photodiode_filter` | 58.5 × 251.5 µm | 320 of the same units and the three bias segments under them, on a met3 ground sheet. |
 
-The TIA sits at the top of the left column with the DAC under it, and the supply filter fills the right. `pd` enters on the left edge and runs as a 4 µm met3 bar to the first stage and R_F, the clamp and the DAC. `tia_out` and `rep_out` leave on the top edge, and `dac0` to `dac7`, `ib_dac`, `en`, `vdd_pin` and `vss` on the bottom edge. The filtered node `vdd` runs on a 5 µm met4 trunk between the column and the supply filter, and `vss` on a 5 µm met2 trunk beside it.
+The TIA sits at the top of the left column with the DAC under it, the supply filter fills the middle, and the photodiode filter stands at the right edge. `pd` enters on the left edge and runs as a 4 µm met3 bar to the first stage and R_F, the clamp and the DAC. `tia_out` and `rep_out` leave on the top edge, and `dac0` to `dac7`, `ib_dac`, `en`, `vdd_pin` and `vss` on the bottom edge. The filtered node `vdd` runs on a 5 µm met4 trunk between the column and the supply filter, and `vss` on a 5 µm met2 trunk beside it. `vpd` leaves on the top edge at the right, on the 7.5 µm met2 spine of its array. The photodiode filter is fed from `vdd_pin` by a 0.65 µm line of met1 and met2 along the bottom edge under the supply filter, which adds about 26 Ω by the kit's nominal sheet resistance to the 197 Ω of the bias segments. That resistance is not in the extracted netlist, which holds capacitance only.
 
 `signoff/rx_frontend.toml` is the block's configuration of kind analog. DRC (KLayout's kit deck and Magic's full rules), LVS (Magic and netgen) and the capacitance extraction run on the block, and its own row holds the bandwidth of the extracted block into 3.15 pF at every corner. `make extracted` extracts the block with Magic and merges parallel devices of the same nets and size into one instance with `m` (`tools/merge_parallel.py`), which keeps every wiring capacitor. Both configurations simulate that netlist, and signoff checks that it matches the schematic and holds Magic's capacitance. Unmerged, the 3920 devices made the `tia` bench several times slower (design notes, Layout). The estimated wire loads are gone from the schematic, so a run with `--schematic` sees no wiring.
 
-The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd`, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages. No row reads the photocurrent step, so `make frontend_step` runs it on the same circuit outside the sign-off, at 20 and 4 ps against its operating points.
+The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω on `vdda` and `vssa`), with the bench photodiode, its bond wire and the pad ESD at `pd` and its cathode on `vpd` through the package, the bias block on `ib_dac`, the logic's 1 kΩ drivers on `en` and the DAC code, and the CTLE at code 8 on both outputs, both included as schematics. It also lists the idle front end under 50 m and 10 m light for the post script that reads every device's terminal voltages. No row reads the photocurrent step, so `make frontend_step` runs it on the same circuit outside the sign-off, at 20 and 4 ps against its operating points.
 
 | Figure (`frontend`, extracted front end) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 747.3 MHz | 691.3 MHz | 606.1 MHz |
-| Transimpedance at 10 MHz | | 56.6 dBΩ | 58.0 dBΩ | 54.8 dBΩ |
-| Peaking | | 0.04 dB | 0.97 dB | 0.02 dB |
-| Photocurrent step against its operating points, worst of 20 and 4 ps (`make frontend_step` at tt, the `frontend` bench before at ss and ff) | | 0.0002 % | 0.0004 % | 0.0002 % |
+| −3 dB bandwidth of `tia_out` against `rep_out` into 3.15 pF (own row, every corner) | ≥ 550 MHz | 755.5 MHz | 696.2 MHz | 622.4 MHz |
+| Transimpedance at 10 MHz | | 56.4 dBΩ | 57.8 dBΩ | 54.7 dBΩ |
+| Peaking | | 0.18 dB | 1.08 dB | 0.15 dB |
+| Photocurrent step against its operating points, worst of 20 and 4 ps (the `frontend` bench before the step moved to `make frontend_step`) | | 0.028 % | 0.058 % | 0.011 % |
+
+These figures come from `signoff run signoff/rx_frontend.toml -j 1` on this revision, which ended SIGNOFF PASS with the planted layout fault failing LVS, and whose bench took 791 s for its three corners. With the photodiode's 3 pF returned to `vpd` through a second 1 nH and 0.2 Ω, the bandwidth is 5 to 16 MHz higher and the peaking at ss 0.11 dB higher than with it returned to `vssa` on the revision before.
 
 | Figure of the layout (`signoff run signoff/rx_frontend.toml --only drc,lvs,pex`, `tools/net_wiring.py`) | Value |
 |---|---|
-| Area | 96,941 µm² (373.6 × 259.5 µm) |
+| Area | 112,122 µm² (432.1 × 259.5 µm) |
 | DRC errors (KLayout, Magic), LVS | 0, 0, match |
-| Wiring capacitance, all nets (signoff's `wiring_fF`) | 16.5 pF, of which 7.3 pF on the filtered `vdd` |
+| Wiring capacitance, all nets (signoff's `wiring_fF`) | 19.7 pF, of which 7.3 pF on the filtered `vdd` and 3.1 pF on `vpd` |
 | `pd` | 52.5 fF |
 | `n1`, `n2`, `tia_out` of the main TIA | 63.0, 50.5, 60.3 fF |
 | `rep_in`, `rep_out` | 57.9, 68.6 fF |

@@ -63,7 +63,21 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **Supply ripple at the slicer.** With one `vdd` for every block, 1 V of ripple on it gave 39 V/V at the slicer input at 625 MHz at tt and the 50 m point, because the replica cancels supply ripple only below its 64 MHz output filter. The lane now has `vdda` and `vssa` for the analog blocks and `vddd` and `vssd` for the clocked ones, and the front end runs from a filtered node of its own. The `supply` bench (package model on every pin, ripple on the board's `vdda`) gave 46.2 V/V at 883 MHz at tt and 68.6 V/V at 701 MHz at ss with the front end as it was, and it then showed three more paths. With 37 Ω and 120 pF in the front end the largest gain was 2.2 V/V at tt, with 45 Ω and 181 pF it was 1.8 V/V at tt, and with 42 Ω and 181 pF it was 3.09 V/V at 639 MHz at ss. At ss most of the rest came through the pad's upper ESD diode, whose 75 fF couples the unfiltered pin into `pd`. A trial deck with that diode's cathode held quiet gave 1.33 V/V, and no filter inside the front end reaches that path. Trial decks with an ideal capacitor at the pin showed that 200 pF behind 1 Ω rings with the bond wire (2.85 V/V at ss), while behind 3 Ω it gave 1.68 V/V at 254 MHz. The pin now carries 200 pF of kit MOS and MIM units behind 3.3 Ω of res_high_po, drawn in the front end, and the `supply` bench gave 1.12, 1.58 and 0.76 V/V at tt, ss and ff with the filter alone, and gives 1.03, 1.37 and 0.77 V/V on the merged blocks (schematic). The `tia` bench at ss gives 805.5 MHz against 859.8 MHz before the filter, 561.3 MHz against 624.3 MHz at ss and −20 °C, and 571.5 MHz at ff with high R and C, all schematic. The `wake` bench at ss gives 40.6 ns against 39.9 ns.
 
-**Photodiode returned to the board ground.** When the photodiode's 3 pF returns to the board's ground, the ripple current through the on-chip decoupling moves the die's `vssa` against it through the 1 nH bond wire, and that bounce enters `pd` as signal. With the front-end filter alone the `supply` bench then gave 14.8 V/V at tt and 13.2 V/V at ss, and the pin decoupling, which draws more ripple current through `vssa`, raises it to 37.7, 58.3 and 23.8 V/V at tt, ss and ff. The bench therefore returns the photodiode to the die's analog ground, and the module must bias and return its photodiode there too. The bench prints the board-ground case as `ripple_gain_board_return_vv`.
+**Photodiode returned to the board ground.** When the photodiode's 3 pF returns to the board's ground, the ripple current through the on-chip decoupling moves the die's `vssa` against it through the 1 nH bond wire, and that bounce enters `pd` as signal. With the front-end filter alone the `supply` bench then gave 14.8 V/V at tt and 13.2 V/V at ss, and the pin decoupling, which draws more ripple current through `vssa`, raises it to 37.7, 58.3 and 23.8 V/V at tt, ss and ff. The bench therefore returned the photodiode to the die's analog ground, a pin that the front end did not have (see the next note), and printed the board-ground case as `ripple_gain_board_return_vv`.
+
+**Photodiode returned to a pin the front end did not have.** The `supply` bench returned the photodiode's 3 pF to the die's `vssa` through 1 mΩ, but `rx_frontend` had no pin for it. The photocurrent flows into `pd` at about 0.8 V, so the photodiode's other end must sit at a positive supply on the board. Returned to the board's `vdda`, the ripple gain at ss was 52.2 V/V (49.4 V/V at 625 MHz), 47.5 V/V on the die's `vdda` pin and 41.3 V/V on the board's ground, against 1.40 V/V in the bench (extracted front end, decks of the review of the drawn front end, finding D2). The front end now has a filtered bias output `vpd` of its own, an RC filter from `vdd_pin` (`photodiode_filter`), and every bench returns the photodiode's cathode to `vpd` through its bond wire, and through the package's 0.2 Ω and 1 nH in the `supply` and `frontend` benches. The filter lies outside the signal loop, so its resistor sets the pole. With ideal parts in the supply deck, 45 Ω and 120 pF gave 2.74 V/V at ss at 276 MHz, near the package resonance, and 180 Ω and 120 pF gave 1.02, 0.56 and 0.43 V/V at ss, tt and ff. On the kit's parts (w 2 l 2.4 segments of res_high_po, 590 Ω at tt with their heads, and the supply filter's units of a 5 by 5 µm MOS gate under a 5 by 5 µm MIM, about 251 fF at tt) the `supply` bench gave the figures below at ss (schematic front end).
+
+| Segments in parallel | Units | Ripple gain at ss | Drop at the 10 m one level, ss | `vpd` − `pd` there, ss |
+|---|---|---|---|---|
+| 1 | 200 | 0.995 V/V at 359 MHz | 218.4 mV | 0.629 V |
+| 2 | 240 | 0.968 V/V at 432 MHz | 109.2 mV | 0.738 V |
+| 2 | 320 | 0.941 V/V at 385 MHz | 109.2 mV | 0.738 V |
+| 2 | 400 | 0.955 V/V at 320 MHz | 109.2 mV | 0.738 V |
+| 3 | 320 | 0.960 V/V at 432 MHz | 72.8 mV | 0.775 V |
+| 3 | 480 | 0.917 V/V at 376 MHz | 72.8 mV | 0.775 V |
+| 4 | 480 | 0.917 V/V at 422 MHz | 54.6 mV | 0.793 V |
+
+Over time constants from 21 to 35 ns the gain moved by less than 0.08 V/V, and not with the time constant, while the same runs gave 1.29 V/V at ss with the photodiode on the die's `vssa`. The rest therefore comes through the paths that the bench already had, and smaller time constants were not tried. The filter was therefore chosen for its drop and area: three segments (197 Ω at tt) and 320 units (80 pF), a pole at 10 MHz, 27 times the photodiode's capacitance so that its signal current returns through `vpd` almost unchanged. With it the `supply` bench gave 0.55, 0.96 and 0.35 V/V at tt, ss and ff on the schematic front end. Drawn and extracted, it gives 0.55, 1.08 and 0.34 V/V at tt, ss and ff, and 1.12 V/V at ss and −20 °C, where the photodiode keeps 0.83 V of reverse bias at the 10 m one level (0.77 V at ss, 85 °C). In idle under that light the `wake` bench reads `vpd` at 1.737, 1.637 and 1.836 V at tt, ss and ff, while the clamp holds `pd` at 66, 93 and 48 mV. The filter's MOS units then hold `vpd` from gate to body, and the largest voltage across any front-end device stays the supply itself (1.80, 1.71 and 1.89 V). The device listing holds MOS devices only, so the bias segments (at most 73 mV across them) and the MIM units (at `vpd`, below the supply) were read from the node listing. The `tia` bench gives 57.7 dBΩ and 705 MHz at ss with the photodiode on `vpd` through its bond wire, against 57.9 dBΩ and 699 MHz with it on the bench's ground, and the `wake` bench 61.3 ns against 60.5 ns (extracted front end). The `lane` at ss still compared 160 bits without error, but its eye fell from 154.1 to 145.2 mV and the model's at the trained code 15 from 157.0 to 148.8 mV, while the model's optimum stayed at code 8 with 155.6 mV. The second 1 nH in series with the photodiode was not separated from the rest of the change in a run of its own.
 
 **Filter resistor four times too large.** The first cut took four res_high_po segments of w 2 by l 2.4 µm for 37 Ω, but each segment is 590 Ω at tt with its heads, so the filter had 147 Ω and dropped 190 mV at tt. It now has 14 segments (42 Ω, 88 mV at tt).
 
@@ -525,7 +539,7 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 **Mismatch flip run not made.** `make review_r4_r5` first runs the lanes of `make review_r10`. It then plays each lane's recorded postamplifier outputs, with their common mode, through copies of the postamplifier's output loads into the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's own top level), at the two codes around the lane's flip. A bench source adds 0 or ±20 mV of DC at the postamplifier output, and each sample is a fixed seed of the kit's mismatch on those blocks. The played-back chain used to start at the CTLE outputs and cost about 3 CPU hours a sample. A deck of the adaptation path alone over two decisions took 330 to 390 s in the traces above, so a sample of six decks should take about 35 CPU minutes. The new playback has not been run, and none of the 30 samples was run, because no lane has yet decided across a flip at codes 13 to 15.
 
-**Lane through the package.** `make lane_package` ran the `lane` bench at ss with the transistor lane fed through 1 nH and 0.2 Ω on `vdda`, `vssa`, `vddd` and `vssd`, the photodiode returned to `vssa`, and the front end's supply filter and pin decoupling in place (schematic, one core). The logic trained on the model to code 15 and DAC 69, and the lane compared 160 of 279 simulated PRBS7 bits through 50 m with no error. The eye at the slicer input was 166.1 mV against the model's 178.2 mV at that code (7.3 %), the latency 21.9 UI and the energy 10.6 pJ/bit (9.1 from `vdda`, 1.5 from `vddd`). The run took 522 CPU seconds. No lane with ideal supplies was run with the filtered front end, so this run does not separate what the package costs the eye from what the filter costs it. On the merged blocks (unary DAC, idle clamp, drawn TIA, regular bias and CTLE tails, the postamplifier's band limit) and with the lane's 400 bits of settling, `make lane_package` compared 160 of 575 bits with no error and a 175.4 mV eye against the model's 177.1 mV, where the `lane` bench on ideal supplies gives 177.3 mV at ss, so the package costs the eye about 2 mV (816 CPU seconds, schematic).
+**Lane through the package.** `make lane_package` ran the `lane` bench at ss with the transistor lane fed through 1 nH and 0.2 Ω on `vdda`, `vssa`, `vddd` and `vssd`, the photodiode returned to `vssa`, and the front end's supply filter and pin decoupling in place (schematic, one core). The logic trained on the model to code 15 and DAC 69, and the lane compared 160 of 279 simulated PRBS7 bits through 50 m with no error. The eye at the slicer input was 166.1 mV against the model's 178.2 mV at that code (7.3 %), the latency 21.9 UI and the energy 10.6 pJ/bit (9.1 from `vdda`, 1.5 from `vddd`). The run took 522 CPU seconds. No lane with ideal supplies was run with the filtered front end, so this run does not separate what the package costs the eye from what the filter costs it. On the merged blocks (unary DAC, idle clamp, drawn TIA, regular bias and CTLE tails, the postamplifier's band limit) and with the lane's 400 bits of settling, `make lane_package` compared 160 of 575 bits with no error and a 175.4 mV eye against the model's 177.1 mV, where the `lane` bench on ideal supplies gives 177.3 mV at ss, so the package costs the eye about 2 mV (816 CPU seconds, schematic). With the photodiode on `vpd` and the front end extracted, it compared 160 of 575 bits with no error and a 143.7 mV eye against the model's 148.8 mV, where the `lane` bench on ideal supplies gives 145.2 mV at ss (1102 CPU seconds).
 
 ## Layout
 
@@ -544,11 +558,17 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 No diode ratio brings the tt adaptation at 10 m back within one code, so that row stays open with the others of the adaptation. Shorter shunts were not tried on the layout, because the drawn `n2` line is placed on the heads of the 25 µm shunts.
 
+**Bias feed beside a wide spine.** The photodiode filter's feed from `vdd_pin` runs along the block's bottom edge under the supply filter, where the first cut ended 0.2 µm below the 7.5 µm met2 spine of the pin decoupling. Both DRC decks flagged the wide-metal spacing of 0.28 µm (KLayout m2.3ab once, Magic met2.3b three times), while LVS matched. The feed now ends 0.35 µm below the spine, 0.65 µm wide on met1 and met2 in parallel, about 26 Ω over its 272 µm at the kit's nominal 0.125 Ω/sq. Because extraction holds capacitance only, that resistance is left out of every simulation, and it adds to the filter's 197 Ω in silicon.
+
 ## Benches
 
 **Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV. The TIA's shunts added devices, which changed the kit's draws for every sample. In the sign-off run after that change sample 6 found code 47, whose step to code 48 is 14.3 mV at the slicer input, and kept 13.6 mV against the 12 mV limit, while the other 29 samples stayed at or below 8.7 mV (`offset`, tt, schematic with mismatch). The row is open. A trim that keeps the largest code read as a one leaves up to a whole step, so the cure is a DAC whose carries cannot step that far under mismatch, or a trim that ends on the nearer of the two codes.
 
 **Search state lost between runs.** Vectors made with `let` belong to the plot of the analysis that was current, so the first wake deck lost its supply level and band after the first transient. Both decks now keep their state in the first operating-point plot (`op1`), carry each run's result back in a shell variable, and drop the run's plot before the next one.
+
+**Sweep plot lost behind new operating points.** The `supply` deck went back to its first sweep with `setplot ac1`, and it reads the photodiode's reverse bias at the 10 m one level in two more operating points before the sweeps. ngspice then found no plot named `ac1`, so the worst-frequency loop read nothing and the transient frequency could not be evaluated. The deck now keeps the name of its first sweep's plot from `$curplot`, and it takes the logic level again in the plot of each operating point that uses it.
+
+**Bias pin floating in the wake bench's test.** The stand-in front end of `tests/test_wake_bench.py` had no path to `vpd`, so the photodiode's cathode floated behind its bond wire once the bench returned it there. The transient's high `pd` level then came out at 0.4005 V against the stand-in's known 0.4 V, outside the test's 0.1 %. The stand-in now ties `vpd` to its supply through 100 Ω.
 
 **Decision read as a failed measure.** The first offset deck took a `q` level below zero as the mark of a failed measure, but a decided zero sits a few microvolts below ground. The mark is now -10 V.
 
