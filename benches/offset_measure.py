@@ -4,10 +4,17 @@ import math
 import pathlib
 
 CODES = 256
-WINDOW_BITS = 256
-ONES_HIGH = 192
-ONES_LOW = 64
 PATTERN_BITS = 127
+
+# Probe windows of dc_calibration
+WORD_BITS = 16
+SETTLE_WORDS = 6
+COUNT_WORDS = 16
+PROBE_BITS = WORD_BITS * (SETTLE_WORDS + COUNT_WORDS)
+WINDOW_BITS = WORD_BITS * COUNT_WORDS
+ONES_HIGH = WINDOW_BITS * 3 // 4
+ONES_LOW = WINDOW_BITS // 4
+SEARCH_STEPS = 8
 
 
 class MeasureError(ValueError):
@@ -61,11 +68,12 @@ def read_levels(path):
                       for length, row in levels.items()}
 
 
-def window(levels):
-    """The 256 bits that the logic counts, from the pattern's first bit on."""
-    if not levels:
-        raise MeasureError("no levels")
-    return [levels[index % len(levels)] for index in range(WINDOW_BITS)]
+def window(levels, phase, probe):
+    """Bits that the logic counts in one probe, for a calibration that starts on bit phase."""
+    if len(levels) != PATTERN_BITS:
+        raise MeasureError(f"{len(levels)} levels, expected {PATTERN_BITS}")
+    start = phase + probe * PROBE_BITS + SETTLE_WORDS * WORD_BITS
+    return [levels[(start + index) % PATTERN_BITS] for index in range(WINDOW_BITS)]
 
 
 def ones(bits, shift):
@@ -73,63 +81,68 @@ def ones(bits, shift):
     return sum(1 for value in bits if value + shift > 0)
 
 
-def search(counts, threshold):
-    """Largest code whose count reaches the threshold, by the logic's successive approximation."""
-    result = 0
-    for bit in range(7, -1, -1):
-        trial = result | (1 << bit)
-        if count_at(counts, trial) >= threshold:
-            result = trial
-    return result
+class Unprobed(MeasureError):
+    def __init__(self, code):
+        super().__init__(f"code {code} was not probed")
+        self.code = code
 
 
-def count_at(counts, code):
-    if code not in counts:
-        raise MeasureError(f"code {code} was not probed")
-    return counts[code]
+def calibrate(count):
+    """DAC code that dc_calibration sets, with count(code, probe) the ones of that probe.
 
-
-def crossing(counts, threshold):
-    """Crossing in eighths of a code, X = 8 c + F, interpolated between c and c + 1."""
-    code = search(counts, threshold)
-    if code == CODES - 1:
-        return 8 * code, code, 0
-    above = count_at(counts, code) - threshold
-    drop = count_at(counts, code) - count_at(counts, code + 1)
-    if counts[code + 1] >= threshold or drop <= 0:
-        # a count that does not fall past the found code puts the crossing at its far end
-        eighths = 8
-    else:
-        eighths = (16 * above + drop) // (2 * drop)
-    eighths = max(0, min(8, eighths))
-    return 8 * code + eighths, code, eighths
-
-
-def calibrate(counts):
-    """DAC code that the logic sets from the two crossings, or MeasureError if it fails."""
-    for threshold in (ONES_HIGH, ONES_LOW):
-        if not (count_at(counts, 0) >= threshold and count_at(counts, CODES - 1) < threshold):
-            raise MeasureError(f"the ones count does not cross {threshold} within the DAC range "
-                               f"({counts[0]} at code 0, {counts[CODES - 1]} at code {CODES - 1})")
-    high, code_high, eighths_high = crossing(counts, ONES_HIGH)
-    low, code_low, eighths_low = crossing(counts, ONES_LOW)
-    return {"code": (high + low + 8) // 16, "x_high": high, "x_low": low,
-            "search_high": code_high, "search_low": code_low}
-
-
-def exact_centre(bits):
-    """Shift at the midpoint of the two crossings of an unquantised calibration."""
-    return -0.5 * sum(drops(bits))
-
-
-def drops(bits):
-    """Level of the T-th highest bit for the high and the low threshold.
-
-    The count reaches T while that bit stays above the slicer, so the crossing
-    of T sits where the shift equals minus this level.
+    Probe 0 is code 0, probe 1 code 255, and probes 2 to 17 are the two searches. Each
+    search keeps the counts of its own probes, as the logic's registers do, and the
+    refused count carries from the high search into the low one.
     """
-    ordered = sorted(bits, reverse=True)
-    return ordered[ONES_HIGH - 1], ordered[ONES_LOW - 1]
+    bottom = count(0, 0)
+    top = count(CODES - 1, 1)
+    for threshold in (ONES_HIGH, ONES_LOW):
+        if not (bottom >= threshold and top < threshold):
+            raise MeasureError(f"the ones count does not cross {threshold} within the DAC range "
+                               f"({bottom} at code 0, {top} at code {CODES - 1})")
+
+    # Search each level and grade its crossing in eighths
+    probe, refused = 2, 0
+    found = {}
+    for threshold in (ONES_HIGH, ONES_LOW):
+        result, kept = 0, bottom
+        for bit in range(SEARCH_STEPS - 1, -1, -1):
+            trial = result | (1 << bit)
+            value = count(trial, probe)
+            probe += 1
+            if value >= threshold:
+                result, kept = trial, value
+            else:
+                refused = value
+        graded = result != CODES - 1 and kept >= threshold and refused < threshold
+        eighths = 0
+        if graded:
+            step = kept - refused
+            eighths = sum(1 for j in range(1, 9) if (2 * j - 1) * step <= 16 * (kept - threshold))
+        found[threshold] = (8 * result + eighths, result, eighths)
+
+    high, low = found[ONES_HIGH], found[ONES_LOW]
+    return {"code": (high[0] + low[0] + 8) >> 4, "x_high": high[0], "x_low": low[0],
+            "search_high": high[1], "search_low": low[1]}
+
+
+def exact_centre(levels):
+    """Shift halfway between the 75 % and 25 % ones densities of one pattern period."""
+    high, low = drops(levels)
+    return -0.5 * (high + low)
+
+
+def drops(levels):
+    """Levels at which one period's ones density falls to 75 % and to 25 %.
+
+    The density reaches a fraction while the level of that rank stays above the
+    slicer, so its crossing sits where the shift equals minus this level.
+    """
+    ordered = sorted(levels, reverse=True)
+    count = len(ordered)
+    if count < 4:
+        raise MeasureError("too few levels")
+    return ordered[math.ceil(0.75 * count) - 1], ordered[math.ceil(0.25 * count) - 1]
 
 
 def read_sweep(path):
@@ -223,8 +236,31 @@ class Photocurrent:
         return (values[high] - values[high - 1]) / (self.currents[high] - self.currents[high - 1])
 
 
-def residual(probes, photocurrent, threshold_a, levels_a):
-    """Offset at the slicer input after the calibration, against the exact centre.
+def counter(shifts, levels, phase):
+    """count(code, probe) for the logic's windows at one phase."""
+    def count(code, probe):
+        if code not in shifts:
+            raise Unprobed(code)
+        return ones(window(levels, phase, probe), shifts[code])
+    return count
+
+
+def codes_visited(shifts, levels):
+    """Every code that the calibration probes or settles on at any phase of the pattern."""
+    visited = set()
+    for phase in range(PATTERN_BITS):
+        base = counter(shifts, levels, phase)
+
+        def count(code, probe):
+            visited.add(code)
+            return base(code, probe)
+        code = calibrate(count)["code"]
+        visited.update({code, min(CODES - 1, code + 1), max(0, code - 1)})
+    return visited
+
+
+def residuals(probes, photocurrent, threshold_a, levels_a):
+    """Offset at the slicer input after the calibration at every phase, against the exact centre.
 
     probes[c] is the slicer input at the average photocurrent with DAC code c,
     photocurrent maps a slicer input to the photocurrent that gives it at one
@@ -233,19 +269,27 @@ def residual(probes, photocurrent, threshold_a, levels_a):
     Each bit and the DAC add their currents at pd, so the search runs in
     photocurrent and the chain's compression over the DAC range does not bend it.
     """
-    bits = window(levels_a)
     shifts = {code: photocurrent(value) - threshold_a for code, value in probes.items()}
-    counts = {code: ones(bits, shift) for code, shift in shifts.items()}
-    result = calibrate(counts)
-    centre = exact_centre(bits)
-    code = result["code"]
-    if code not in shifts:
-        raise MeasureError(f"the calibrated code {code} was not probed")
+    centre = exact_centre(levels_a)
     gain = photocurrent.slope(photocurrent.at(threshold_a))
-    neighbour = code + 1 if code + 1 in shifts else code - 1
-    if neighbour not in shifts:
-        raise MeasureError(f"no probe next to code {code}")
-    step = abs(shifts[code] - shifts[neighbour])
-    result.update({"residual_v": (shifts[code] - centre) * gain, "centre_a": centre,
-                   "step_v": step * gain, "gain_v_per_a": gain, "counts": counts})
-    return result
+    results = []
+    for phase in range(PATTERN_BITS):
+        result = calibrate(counter(shifts, levels_a, phase))
+        code = result["code"]
+        if code not in shifts:
+            raise Unprobed(code)
+        neighbour = code + 1 if code + 1 in shifts else code - 1
+        if neighbour not in shifts:
+            raise MeasureError(f"no probe next to code {code}")
+        step = abs(shifts[code] - shifts[neighbour])
+        result.update({"phase": phase, "residual_v": (shifts[code] - centre) * gain, "centre_a": centre,
+                       "step_v": step * gain, "gain_v_per_a": gain})
+        results.append(result)
+    return results
+
+
+def worst_phase(results):
+    """The phase whose residual has the largest magnitude, the first of equals."""
+    if not results:
+        raise MeasureError("no phases")
+    return max(results, key=lambda result: abs(result["residual_v"]))
