@@ -15,8 +15,9 @@ from model.blocks import Measurements  # noqa: E402
 from model.chain import Chain  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
-# CTLE code and postamplifier gain of each length in the offset bench
-SETTINGS = {50: (8, 1), 10: (8, 0)}
+# CTLE code and postamplifier gain of each length while the logic calibrates
+# The code is CAL_CODE of ctle_adaptation, and the gain is the one chosen for the length.
+SETTINGS = {50: (0, 1), 10: (0, 0)}
 DEFAULT_OUT = ROOT / "benches" / "offset_levels.txt"
 
 
