@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import kit  # noqa: E402
 import noise  # noqa: E402
 
+CASES = ROOT / "tests" / "cases"
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 
@@ -157,3 +159,36 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
                                                                 rel=0.01))]
     rows = noise.read_spectrum(tmp_path / "spectrum.txt")
     assert noise.transimpedance(rows) == pytest.approx(750, rel=1e-3)
+
+
+def test_extracted_front_end_groups_by_net():
+    print("grouping the devices of a cut-down extracted front end")
+    groups = noise.frontend_groups((CASES / "noise_frontend_extracted.spice").read_text())
+    assert groups == {
+        "x382": "R_F", "x26": "TIA inverters", "x0": "input DAC", "x83": "pedestal",
+        "x2624": "replica and filter", "x2049": "replica and filter", "x1303": "idle clamp",
+        "x85": "TIA enable", "x1": "supply filter", "x23": "dummies",
+    }
+
+
+def test_extracted_device_names_take_their_group(monkeypatch):
+    monkeypatch.setattr(noise, "frontend_devices", {"x382": "R_F", "x0": "input DAC"})
+    assert noise.group_of("r.xlane.xfrontend.x382.rbody") == "R_F"
+    assert noise.group_of("m.xlane.xfrontend.x0.msky130_fd_pr__nfet_01v8") == "input DAC"
+    assert noise.group_of("m.xlane.xctle.xtailm.msky130_fd_pr__nfet_01v8_lvt") == "CTLE tails"
+    with pytest.raises(noise.NoiseError, match="not a device"):
+        noise.group_of("m.xlane.xfrontend.x999.msky130_fd_pr__nfet_01v8")
+
+
+def test_extracted_netlist_without_front_end_fails():
+    with pytest.raises(noise.NoiseError, match="no rx_frontend devices"):
+        noise.frontend_groups(".subckt other a b\nX1 a b sky130_fd_pr__res_high_po w=1 l=1\n.ends\n")
+
+
+def test_missing_extracted_front_end_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make extracted"):
+        kit.cells(tmp_path / "rx_frontend_merged.spice")
+    (tmp_path / "rx_frontend_merged.spice").write_text(".subckt rx_frontend\n.ends\n")
+    text = kit.cells(tmp_path / "rx_frontend_merged.spice")
+    assert "ip/rx_frontend.spice" not in text and "rx_lane.spice" not in text
+    assert str(tmp_path / "rx_frontend_merged.spice") in text and "ip/ctle.spice" in text

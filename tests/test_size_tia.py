@@ -81,9 +81,17 @@ def test_margin_grows_as_gain_falls():
 
 def test_front_end_opens_once():
     print("checking that R_F is opened at the front end's own line")
-    opened = size_tia.open_frontend(size_tia.FRONTEND.read_text())
+    opened = size_tia.open_frontend((ROOT / "ip" / "rx_frontend.spice").read_text())
     assert ".subckt rx_frontend pd tia_out rf_end " in opened
     assert "\nxrf pd rf_end " in opened
+
+
+def test_extracted_front_end_opens_at_its_numbered_resistor():
+    print("checking that R_F of the extracted netlist is opened")
+    opened = size_tia.open_frontend((CASES / "size_tia_extracted.spice").read_text())
+    assert ".subckt rx_frontend pd tia_out rf_end rep_out " in opened
+    assert "\nX382 pd rf_end vss sky130_fd_pr__res_high_po w=2 l=3.6\n" in opened
+    assert "\nX26 tia_out xtia_xmain_n2 " in opened
 
 
 def test_front_end_without_feedback_fails():

@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 
@@ -19,6 +20,19 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+
+
+EXTRACTED_FRONTEND = ROOT / "build" / "extracted" / "rx_frontend_merged.spice"
+
+
+def cells(frontend=EXTRACTED_FRONTEND):
+    """Include lines of every block, with the front end as its merged extracted netlist."""
+    frontend = pathlib.Path(frontend)
+    if not frontend.is_file():
+        raise FileNotFoundError(f"{frontend} is missing; make extracted writes it")
+    blocks = sorted(path for path in (ROOT / "ip").glob("*.spice")
+                    if path.name not in ("rx_lane.spice", "rx_frontend.spice"))
+    return "".join(f".include {path}\n" for path in blocks + [frontend])
 
 
 def header(corner):

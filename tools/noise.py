@@ -114,8 +114,81 @@ def instance(device):
     return ".".join(fields)
 
 
+# Front-end groups of the extracted netlist by the nets that a device touches, first match wins
+FRONTEND_NETS = (
+    ("dummies", lambda nets: nets == {"vss"}),
+    ("idle clamp", lambda nets: {"pd", "enb"} <= nets),
+    ("pedestal", lambda nets: any(net.startswith("xdac_ped") for net in nets)),
+    ("input DAC", lambda nets: any(net.startswith("xdac_") or net == "ib_dac" for net in nets)),
+    ("replica and filter", lambda nets: any(net.startswith(("xtia_rep_", "xtia_xreplica_")) or net == "rep_out"
+                                            for net in nets)),
+    ("TIA inverters", lambda nets: any(net.startswith("xtia_xmain_") or net == "tia_out" for net in nets)),
+    ("supply filter", lambda nets: nets <= {"vdd", "vss"}
+     or any(net.startswith("xsupply") or net == "vdd_pin" for net in nets)),
+    ("TIA enable", lambda nets: nets <= {"en", "enb", "vdd", "vss"}),
+)
+FRONTEND_PATH = re.compile(r"^xlane\.xfrontend\.(x\d+)\b")
+frontend_devices = {}
+
+
+def frontend_groups(text):
+    """Group of every device of the extracted front end, keyed by its lower-case name."""
+    groups, devices = {}, {}
+    inside = False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "rx_frontend"
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].startswith("x"):
+            continue
+        model = next((index for index, word in enumerate(words) if word.startswith("sky130_")), None)
+        if model is None or model < 2:
+            raise NoiseError(f"unparsed front-end device {line.strip()!r}")
+        devices[words[0]] = (words[model], words[1:model])
+    if not devices:
+        raise NoiseError("no rx_frontend devices in the extracted netlist")
+
+    # Follow resistor strings through their unnamed nets to the named nets at their ends
+    strings = {}
+    for name, (model, nets) in devices.items():
+        if model == "sky130_fd_pr__res_high_po":
+            for net in nets[:2]:
+                strings.setdefault(net, []).append(name)
+    for name, (model, nets) in devices.items():
+        if model == "sky130_fd_pr__res_high_po" and set(nets[:2]) == {"pd", "tia_out"}:
+            groups[name] = "R_F"
+            continue
+        named = {net for net in nets if not net.startswith("net_")}
+        if model == "sky130_fd_pr__res_high_po":
+            waiting, seen = [net for net in nets[:2] if net.startswith("net_")], set()
+            while waiting:
+                net = waiting.pop()
+                if net in seen:
+                    continue
+                seen.add(net)
+                for other in strings.get(net, []):
+                    for end in devices[other][1][:2]:
+                        if end.startswith("net_"):
+                            waiting.append(end)
+                        else:
+                            named.add(end)
+        groups[name] = next((group for group, rule in FRONTEND_NETS if rule(named)), "front end, other")
+    return groups
+
+
 def group_of(device):
     path = instance(device)
+    match = FRONTEND_PATH.match(path)
+    if match and frontend_devices:
+        if match[1] not in frontend_devices:
+            raise NoiseError(f"{device} is not a device of the extracted front end")
+        return frontend_devices[match[1]]
     for name, pattern in GROUPS:
         if re.search(pattern, path):
             return name
@@ -222,8 +295,9 @@ def run_corner(corner, work, top, code=CTLE_CODE):
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     cells = folder / "cells.spice"
-    blocks = sorted(path for path in (ROOT / "ip").glob("*.spice") if path.name != "rx_lane.spice")
-    cells.write_text("".join(f".include {path}\n" for path in blocks))
+    cells.write_text(kit.cells())
+    frontend_devices.clear()
+    frontend_devices.update(frontend_groups(kit.EXTRACTED_FRONTEND.read_text()))
     setting = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells)}
     vdd = kit.CORNERS[corner]["vdd"]
 

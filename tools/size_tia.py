@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FRONTEND = ROOT / "ip" / "rx_frontend.spice"
+FRONTEND = kit.EXTRACTED_FRONTEND
 CROSSED = ROOT / "tools" / "crossed.toml"
 
 # Amplifying inverter currents at tt and the trip point
@@ -84,9 +84,12 @@ def corner_header(name):
 
 def open_frontend(text):
     # Move the tia_out end of R_F to a new port, rf_end, where the probes go.
+    # R_F is the one res_high_po from pd to tia_out, xrf in the schematic and a numbered
+    # device in the extracted netlist.
     text, ports = re.subn(r"^\.subckt rx_frontend pd tia_out ", ".subckt rx_frontend pd tia_out rf_end ",
                           text, flags=re.M)
-    text, resistors = re.subn(r"^xrf pd tia_out ", "xrf pd rf_end ", text, flags=re.M)
+    text, resistors = re.subn(r"^(x\S*) pd tia_out (\S+ sky130_fd_pr__res_high_po )", r"\1 pd rf_end \2",
+                              text, flags=re.M | re.I)
     if ports != 1 or resistors != 1:
         raise ValueError("the front end has no single rx_frontend header and R_F line")
     return text
@@ -207,7 +210,10 @@ def main():
         stage_sizes(args.tables)
         dac_unit(args.tables)
 
-    frontend_text = pathlib.Path(args.frontend).read_text()
+    frontend = pathlib.Path(args.frontend)
+    if not frontend.is_file():
+        raise SystemExit(f"size_tia: {frontend} is missing; make extracted writes it")
+    frontend_text = frontend.read_text()
     for corner in args.corners:
         loop_margin(corner, args.out, frontend_text)
 

@@ -122,8 +122,7 @@ def run_corner(corner, work):
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     cells = folder / "cells.spice"
-    blocks = sorted(path for path in (ROOT / "ip").glob("*.spice") if path.name != "rx_lane.spice")
-    cells.write_text("".join(f".include {path}\n" for path in blocks))
+    cells.write_text(kit.cells())
     setting = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells)}
 
     # Start the front end at the 50 m point
