@@ -1,9 +1,7 @@
 """CITRAL front-end layout"""
 
 import argparse
-import math
 import pathlib
-import sys
 
 import gdstk
 
@@ -284,15 +282,6 @@ def strap(layout, strips, layer, y0, y1, pick):
     for strip in chosen:
         layout.via(Box(strip.x0, y0, strip.x1, y1), "met1", layer)
     return layout.rect(layer, Box(x0, y0, x1, y1))
-
-
-def wire(layout, layer, points, width):
-    """Manhattan wire of one width through the given points."""
-    half = width / 2
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        if xa != xb and ya != yb:
-            raise ValueError(f"{layer} wire bends off the grid from {(xa, ya)} to {(xb, yb)}")
-        layout.rect(layer, Box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
 
 
 # trial cell
