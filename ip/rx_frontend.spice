@@ -90,8 +90,8 @@ xpedm pd pedg peds vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xdecoder dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 s0 s1 s2 s3 s4 t1 t2 t3 t4 t5 t6 t7 vdd vss dac_decoder
 
 * input DAC switches
-* Each switch is about 1 um per 16 uA of its bit, and every unit keeps at least 0.66 V of
-* drain at the top code at ss.
+* Each switch is about 1 um per 16 uA of its bit, and every unit keeps at least 0.625 V of
+* drain at ss and -20 C with code 255 and 200 uA of light.
 xdacen pd en dsum vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
 * series enable, 106 mV at the top code (458 uA) at ss and 85 C
 xdacs0 dsum s0 dm0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
