@@ -785,7 +785,7 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
               for name, source in (("analog", "vsupa"), ("digital", "vsupd"))}
     lane_measure.plot_eye(timebase[window], vdiff[window], UI, start + delay + eye["centre_s"] - UI,
                           str(folder.parent.parent / "eye_50m.png"),
-                          f"Slicer input, 50 m, {setting['SIGNOFF_CORNER']}, schematic")
+                          f"Slicer input, 50 m, {setting['SIGNOFF_CORNER']}, extracted front end")
     return {
         "errors": comparison["errors"],
         "bits": comparison["bits"],
