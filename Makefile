@@ -31,6 +31,8 @@ layout: venv
 	$(PYTHON) layout/rx_frontend.py
 
 # extract the front end and merge its parallel devices
+# The regions' configuration is used because it names no extracted netlist. Through one that
+# does, signoff extract copies that netlist instead of extracting, and the merge then fails.
 extracted: layout
 	signoff extract tests/cases/layout/regions.toml rx_frontend
 	$(PYTHON) tools/merge_parallel.py build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
