@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff check lane model model_half lane_half lane_package logic slips gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
+.PHONY: all venv rtl layout extracted antenna antenna_fault layout_plot layout_trial layout_regions test signoff check lane model offset_corners offset_step offset_split model_half lane_half lane_package logic slips gmid noise start crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
 
 all: rtl
 
@@ -36,6 +36,23 @@ layout: venv
 extracted: layout
 	signoff extract tests/cases/layout/regions.toml rx_frontend
 	$(PYTHON) tools/merge_parallel.py build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
+	$(PYTHON) tools/open_replica.py build/extracted/rx_frontend_merged.spice build/extracted/rx_frontend_open_replica.spice
+
+# Magic's antenna rules on the drawn front end, which signoff does not run
+antenna: layout
+	$(PYTHON) tools/antenna.py build/layout/rx_frontend.gds --work build/antenna
+
+# the antenna check on a copy of the layout without the DAC's met3 hop, which it must fail on metal2
+antenna_fault: venv
+	rm -rf build/antenna_fault
+	mkdir -p build/antenna_fault/layout
+	cp layout/rx_frontend.py build/antenna_fault/layout/
+	cd build/antenna_fault && patch -p1 --quiet < ../../tests/faults/antenna_met3_hop.patch
+	$(PYTHON) build/antenna_fault/layout/rx_frontend.py --out build/antenna_fault/rx_frontend.gds
+	status=0; $(PYTHON) tools/antenna.py build/antenna_fault/rx_frontend.gds --work build/antenna_fault/magic \
+	  > build/antenna_fault/antenna.txt || status=$$?; cat build/antenna_fault/antenna.txt; \
+	test $$status -eq 1 && grep -q "violation on metal2" build/antenna_fault/antenna.txt \
+	  && echo "antenna_fault: caught" || { echo "antenna_fault: not caught (exit $$status)"; exit 1; }
 
 # picture of the layout, with the klayout module of the kit's Python
 layout_plot: layout
@@ -61,7 +78,7 @@ signoff: venv rtl extracted
 	signoff run signoff/citral.toml || status=1; \
 	exit $$status
 
-check: test signoff
+check: test antenna signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -71,6 +88,18 @@ lane: venv rtl extracted
 
 model: venv rtl extracted
 	signoff sim signoff/citral.toml model --corner tt
+
+# offset bench at ss and ff, 30 mismatch samples each, recorded in the design notes
+offset_corners: venv rtl extracted
+	signoff sim signoff/citral.toml offset --corner ss,ff -j 2 --out build/offset_corners
+
+# offset bench at tt with every slicer bisection repeated at a 5 ps step
+offset_step: venv rtl extracted
+	OFFSET_CHECK_STEP=5p signoff sim signoff/citral.toml offset --corner tt -j 2 --out build/offset_step
+
+# offset bench at tt on two samples, with the slicer's threshold also bisected on the whole chain
+offset_split: venv rtl extracted
+	OFFSET_CHECK_CHAIN=1 signoff sim signoff/citral.toml offset --corner tt --samples 2 -j 2 --out build/offset_split
 
 # model and training at 625 Mb/s, and the transistor lane there, at tt
 model_half: venv rtl extracted
