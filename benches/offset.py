@@ -21,7 +21,7 @@ SWEEP_A = {50: 75e-6, 10: 200e-6}
 SWEEP_STEP_A = {50: 2.5e-6, 10: 5e-6}
 
 # bisection of the slicer threshold around the nearest code's operating point, in slicer volts
-BRACKET_V = 40e-3
+BRACKET_V = 60e-3
 RESOLUTION_V = 0.04e-3
 BISECTIONS = 18
 MAX_STEP = os.environ.get("OFFSET_MAX_STEP", "10p")
