@@ -54,23 +54,29 @@ cpost_p ctle_outp 0 30f
 cpost_m ctle_outm 0 30f
 
 * Open replica for its loop gain
-* A standalone replica_core is opened between its amplifier output and its
-* feedback resistor. Two AC runs (voltage, then current injection) give the
-* loop gain by the method of Tian.
-* A drawn front end is one flat extracted subcircuit without replica_core, so the schematic
-* file is included here, and signoff leaves rx_frontend itself out of it. The wrapper keeps
-* its subcircuits local, because a second global tia_stage breaks its parameters on the
-* schematic. The open replica is always the schematic one, without wiring.
-.subckt open_replica rep_in rep_fb rep_amp rep_out en enb vdd vss
-.include $ROOT/ip/rx_frontend.spice
-xcore rep_in rep_fb rep_amp rep_out en enb vdd vss replica_core
-.ends open_replica
-vrep_en rep_en 0 {vdd}
-vrep_enb rep_enb 0 0
-xopen open_in open_fb open_amp open_out rep_en rep_enb vdda 0 open_replica
+* tools/open_replica.py copies the extracted front end and ends the last segment of the
+* replica's R_F on loop_fb instead of the replica amplifier's output, which it brings out.
+* The copy has its own photodiode, reference, CTLE load and supply source, so that the
+* figures of xdut and power_mw stay its own. Two AC runs (voltage, then current injection)
+* give the loop gain by the method of Tian.
+.include $ROOT/build/extracted/rx_frontend_open_replica.spice
+vopen_supply open_vdda 0 {vdd}
+iopen 0 open_diode dc 41.7u
+copen open_diode 0 3p
+lopen open_diode open_pd 1n
+xopen_esdn 0 open_pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2
+xopen_esdp open_pd open_vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2
+xopen_bias rstb open_ib_dac open_ib_ctle open_ib_post open_ib_filt open_ib_det1 open_ib_det2 open_ib_timer open_vdda 0 bias
+xopen open_pd open_tia open_rep dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en open_ib_dac open_vdda 0 open_fb open_amp rx_frontend_open_replica
+xopen_load_post open_ib_post open_ib_post 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xopen_load_filt open_ib_filt open_ib_filt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xopen_load_det1 open_ib_det1 open_ib_det1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xopen_load_det2 open_ib_det2 open_ib_det2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xopen_ctle open_tia open_rep open_ctlep open_ctlem code0 code1 code2 code3 en open_ib_ctle open_vdda 0 ctle
+copen_post_p open_ctlep 0 30f
+copen_post_m open_ctlem 0 30f
 vprobe open_fb open_amp dc 0 ac 1
 iprobe 0 open_fb dc 0 ac 0
-cload_open open_out 0 30f
 
 .control
 set num_threads=1
