@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 import time
 
@@ -462,6 +463,8 @@ def main():
             print(f"threshold_chain_difference_{length}m_mv = {difference:.4f}")
     print(f"slicer_threshold_mv = {results[LENGTHS[0]]['threshold_v'] * 1e3:.4f}")
     print(f"offset_mv = {worst(results) * 1e3:.4f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_seconds = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     say(f"done in {time.time() - started:.1f} s")
     return 0
 
