@@ -408,7 +408,7 @@ def measure(setting, folder, length, point, levels):
             wanted = offset_measure.codes_visited(shifts, levels_a)
         except offset_measure.Unprobed as error:
             wanted = set(probes) | {error.code}
-    else:
+    if wanted - set(probes):
         raise BenchError(f"{length} m: codes still missing after four rounds of probes")
 
     # Take the worst phase
