@@ -393,22 +393,21 @@ def measure(setting, folder, length, point, levels):
                                      bracket_a, MAX_STEP)
 
     # Probe the codes that the calibration visits until none is missing
-    shifts = {code: current - threshold_a for code, current in estimate(probes, photocurrent).items()}
-    wanted = offset_measure.codes_visited(shifts, levels_a)
+    # Codes not probed yet take their shift from a straight line through the probed ones.
+    def missing():
+        shifts = {code: current - threshold_a for code, current in estimate(probes, photocurrent).items()}
+        shifts.update({code: photocurrent(value) - threshold_a for code, value in probes.items()})
+        return sorted(offset_measure.codes_visited(shifts, levels_a) - set(probes))
+
     for round_number in range(1, 5):
-        missing = sorted(wanted - set(probes))
-        if not missing:
+        codes = missing()
+        if not codes:
             break
-        say(f"{length} m: probing {len(missing)} codes, round {round_number}")
+        say(f"{length} m: probing {len(codes)} codes, round {round_number}")
         log = spice(preamble(setting, title, lane=False) + chain(point["code"], point["gain"])
-                    + probe_control(average, missing), work, f"probes_{round_number}")
+                    + probe_control(average, codes), work, f"probes_{round_number}")
         probes.update(offset_measure.read_probes(log))
-        shifts = {code: photocurrent(value) - threshold_a for code, value in probes.items()}
-        try:
-            wanted = offset_measure.codes_visited(shifts, levels_a)
-        except offset_measure.Unprobed as error:
-            wanted = set(probes) | {error.code}
-    if wanted - set(probes):
+    if missing():
         raise BenchError(f"{length} m: codes still missing after four rounds of probes")
 
     # Take the worst phase
