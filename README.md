@@ -59,11 +59,11 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.5 dBΩ | 57.9 dBΩ | 54.8 dBΩ | `tia`, extracted front end |
 | TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 756 MHz | 699 MHz | 608 MHz | `tia`, extracted front end |
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.09 % | 0.19 % | 0.03 % | `tia`, extracted front end |
-| Replica loop phase margin | ≥ 45° (plan) | 83.4° | 80.4° | 89.7° | `tia`, open replica as a schematic without wiring |
+| Replica loop phase margin | ≥ 45° (plan) | 76.3° | 73.6° | not rerun | `tia`, open extracted replica |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
-| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 4.48 mV | | | `offset`, extracted front end with mismatch |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.26 mV | 7.48 mV | | `offset`, extracted front end with mismatch |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |
@@ -77,13 +77,13 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, and checks the PRBS checker on a dark slicer and in idle. Each of the eight slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The offset run takes the logic's interpolating rule at 50 and 10 m with the model's PRBS7 levels. Its mean, sigma and worst sample are in the design notes. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
+The `tia`, `ctle`, `bias`, `dac`, `wake`, `supply` and `swing` runs at ss and ff above come from `signoff sim` of the bench at that corner, although the specification holds several of these rows at ss alone. The `offset` run applies the logic's calibration at 50 and 10 m to the model's PRBS7 levels at the calibration's CTLE code 0, probe by probe over the logic's counting windows, at every phase of the pattern, and keeps the worst phase. Its mean, sigma and worst sample at tt, ss and ff are in the design notes (Calibration windows and code), and the ss and ff runs are the `signoff sim` runs of `make offset_corners`, one corner at a time. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 178 s of wall time on average with its two lengths side by side on the shared machine. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs the two lengths of a sample side by side.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. In the runs above the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 73 to 120 CPU seconds (46 CPU minutes for the 30 samples at tt, against 122 when each sample bisected the whole chain in transient). The `tia` bench, which holds a second, opened copy of the extracted front end for the replica's loop gain, took 780 CPU seconds at tt. The `lane` and `model` benches run up to four independent ngspice runs at a time, each with one thread, and the `offset` bench runs one at a time.
 
 `.ci/run` in a fresh clone of revision 32324d4, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` (open: the four adaptation rows of `signoff/pending`) after 83.9 minutes and 495 CPU minutes. The unit tests (510 passed) took 2.9 minutes, the front end's extraction 0.7 and its configuration 6.0, the benches of `signoff/citral.toml` 61 and its three faults 12.7. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit, as were all 47 figures of the run on the revision before (19237d7), and the flow's rows gave the figures of the logic layout below. The earlier run on c7031a6, before the flow bench and the logic bench's new cases, took 39.3 minutes and 203 CPU minutes. In both runs of this session the `offset` samples filled the first 27 minutes of the benches, the `lane` bench took 1449 to 1851 CPU seconds a corner beside the `model` benches, and the `dac` bench at ff and −20 °C ran 24 minutes and ended last. The time stays above the plan's 30 minutes (listed in `signoff/pending`).
 
@@ -123,7 +123,7 @@ The single `conb_1` tie cell is padded by one site on each side at every legalis
 
 | Part | Size | Contents |
 |---|---|---|
-| `tia_core` | 90.7 × 72.4 µm | Main TIA (three stages of eight fingers, pfets over nfets, one column a stage), R_F and the two shunts standing at its input, and the replica in the same orientation beside it with its resistor string under its 33 MIM units. Each amplifier has its own p ring and n ring. |
+| `tia_core` | 90.7 × 73.3 µm | Main TIA (three stages of eight fingers, pfets over nfets, one column a stage), R_F and the two shunts standing at its input, and the replica in the same orientation beside it with its resistor string under its 33 MIM units. Each amplifier has its own p ring and n ring. |
 | `input_dac` | 92.1 × 98.7 µm | The 18 × 20 unit array with the bits, the seven unary cells, the reference and the pedestal sink placed common-centroid and a ring of dummies, the switches and the enable switch above it, the pedestal in its n ring and the decoder. |
 | `frontend_switches` | 10.7 × 7.9 µm | The enable inverter and the idle clamp, between the DAC and the TIA. |
 | `supply_filter` | 249.5 × 259.5 µm | 1520 MOS units of 5 by 5 µm under as many MIM units, the 14 filter segments and the 180 damping segments, on a met3 ground sheet. |
@@ -153,9 +153,11 @@ The `frontend` bench feeds the block through the package model (1 nH and 0.2 Ω 
 
 Every bench that lists the front end simulates that netlist. It is flat and keeps the schematic's port order and net names, and signoff rewrites a probe such as `v(xdut.xdac.dsum)` to the flat `xdut.xdac_dsum`. Its devices are numbered anew, so no bench reads a front-end device by name. The `dac` bench probes `dsum`, `dm0` to `dm4`, `du7`, `s0` to `s4`, `t1` to `t7`, `peds`, `pedds` and `pedg` inside `input_dac`, and the `supply` bench probes `vdd`. The layout fault is caught by LVS and reruns no bench, so these nets carry no label in the top cell.
 
-The `dac` bench reads the currents of the enable switch (`xdacen`) and the pedestal source (`xpedm`) from sense copies in the bench. Each copy is the same kit device with the same sizes, held at the front end's nets by unity-gain sources that draw nothing, and `tests/test_dac_bench.py` checks both the sizes and the currents against the devices on the schematic. The `tia` bench opens a standalone `replica_core` for its loop gain. It includes `ip/rx_frontend.spice` inside a wrapper subcircuit, because the extracted netlist defines no `replica_core`, and signoff inlines that file without `rx_frontend` itself. That open replica stays a schematic without wiring, so its loop gain and phase margin leave out the 15 to 19 fF that the drawn replica carries on each stage output. The idle listings of the `wake` and `frontend` benches pick the front-end devices and nets by the instance name, which extraction keeps.
+The `dac` bench reads the currents of the enable switch (`xdacen`) and the pedestal source (`xpedm`) from sense copies in the bench. Each copy is the same kit device with the same sizes, held at the front end's nets by unity-gain sources that draw nothing, and `tests/test_dac_bench.py` checks both the sizes and the currents against the devices on the schematic. The `tia` bench opens the extracted replica for its loop gain. `make extracted` also writes `build/extracted/rx_frontend_open_replica.spice` (`tools/open_replica.py`), a copy of the merged netlist in which the last segment of the replica's R_F ends on a new port instead of the replica amplifier's output, which becomes a port too. The bench places that copy beside `xdut` with its own photodiode, reference, CTLE load and supply source, and injects a voltage and then a current between the two ports, so the loop gain includes every wiring capacitor of the drawn replica. The idle listings of the `wake` and `frontend` benches pick the front-end devices and nets by the instance name, which extraction keeps.
 
 The recipes behind the drawing were first tried in a trial cell, which `make layout_trial` draws and takes through DRC and LVS (`tests/cases/layout/`): a four-finger nfet and a two-finger lvt nfet in a p ring, a two-finger pfet contacted at both gate ends in an n ring, a folded string of three resistors, two resistors in parallel under one implant, a 2 by 2 array of 5 by 5 µm MIMs on shared plates, a 20 by 20 µm MIM, and a 20 µm wide decoupling gate. `make layout_regions` takes each part and the whole block through DRC and LVS alone. `make layout_plot` draws the picture above.
+
+signoff runs no antenna rules on a drawn block, so `make antenna`, which `make check` runs, takes `build/layout/rx_frontend.gds` through Magic's `antennacheck` with the kit's technology file (`tools/antenna.py`). It fails on any violation, and when Magic is missing, stops early, prints a line of the check that it cannot read or marks feedback without printing a violation. The drawn front end has no violation (113 CPU seconds, most of it the extraction). Without the met3 hop beside the gates of the DAC's three smallest switches, their metal2 tracks give antenna ratios of 521, 701 and 782 against the kit's 400, and `make antenna_fault` checks that the check fails on them. The case stands in `signoff/pending` until signoff runs these rules itself.
 
 The planted layout fault, `tests/faults/rf_via_missing.patch`, leaves out the via stack from R_F's output head to the TIA output line, a slip of one line in the script. LVS finds the open end of R_F.
 
@@ -166,13 +168,14 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | Command | What it does |
 |---|---|
 | `make lane` | Measures on transistors at tt the blocks that the lane's codes and clock depend on, runs the model at 50 m, trains the logic there on PRBS7, and runs the transistor lane with PRBS7 through 50 m. It prints the figures and writes the eye plot into the run folder. |
-| `make check` | Runs the unit tests, draws and extracts the front end, then runs `signoff run` on `signoff/rx_frontend.toml` and `signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
+| `make check` | Runs the unit tests, draws the front end and runs Magic's antenna rules on it (`make antenna`), extracts it, then runs `signoff run` on `signoff/rx_frontend.toml` and `signoff/citral.toml`, then prints `signoff/pending`. This is what CI runs. |
+| `make antenna_fault` | Removes the met3 hop of the DAC's three smallest switch tracks in a copy of the layout script (`tests/faults/antenna_met3_hop.patch`), draws the copy and requires the antenna check to fail on metal2. Not run by CI. |
 | `make model` | The model bench alone at tt (block measurements, model and training). |
 | `make logic` | The logic's self-checking bench in Icarus. |
 | `make slips` | Plants each logic slip of `tests/slips/` in a copy of the logic under `build/slips/` and runs that copy's logic bench, then prints each slip's failures and whether the bench caught it. Not run by CI. |
 | `make flow` | The logic through the stock OpenROAD flow on sky130hd into `build/flow/`, with four threads (`FLOW_THREADS`). The `flow` bench runs the same script in its own folder and reads the router's violations and the final slacks at both corners. |
 | `make gmid` | The gm/ID tables of the kit devices at tt, ss and ff, into `build/gmid/`. |
-| `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode. |
+| `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode, with the merged extracted front end, so `make extracted` must have run. `make start` and `python3 tools/size_tia.py` take the same netlist. |
 | `make start` | The front end's start after `en` at the 50 m operating point. |
 | `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |

@@ -175,6 +175,20 @@ The offset took about 16 µA of reach at ss, where the top code is shortest, and
 
 **ib_dac coupled to the unary drains in the drawn DAC.** The first drawing joined the unit gates of every row with a met3 line beside the met3 drain tracks. Its extraction gave 20 to 26 fF from `ib_dac` to each unary cell's drain and 513 fF of wiring on `ib_dac` (`signoff extract` of `input_dac` alone, capacitance only). That adds to the units' own gate-drain overlap through which a code step kicks `ib_dac` (see Charge at a code step). The gates are now joined in met1 beside their contact bars, with met3 only over dummy units, and the extraction gives 9 to 13 fF to each unary drain and 402 fF on `ib_dac`, against 580 µm² of unit gate area on that node. The `dac` bench was not run on the extracted region.
 
+**Replica loop on a schematic without wiring.** Once the front end was drawn, the `tia` bench opened a schematic `replica_core` for the replica's loop gain, which left out the 15 to 19 fF of wiring on each drawn stage output, and gave 83.4° at tt and 80.4° at ss. The extracted netlist is flat, so `make extracted` now also writes a copy of it (`tools/open_replica.py`) in which the last of the four segments of the replica's R_F ends on a new port, and the replica amplifier's output becomes a port too. The tool follows the string from `xtia_rep_in` through its unnamed nets and fails unless it finds exactly four segments. The bench places the copy beside `xdut` with its own photodiode at the 50 m average, its own reference, CTLE load and supply source, and takes the loop gain by Tian's voltage and current injection between the two ports. It gives 76.3° at tt and 73.6° at ss (`tia`, extracted replica, `signoff sim` at each corner; the ss run was stopped after its AC runs, once the loop and the transimpedance rows were printed), and the bench's other figures at tt are those that the README gives (56.5 dBΩ, 756 MHz, 0.09 % and 0.03 mV), because the copy shares only ideal sources with `xdut`. The copy doubles the circuit in the bench's transients, so the `tia` bench at tt took 780 CPU seconds on a machine loaded with seven to nine other runs, against 233 before on a machine shared with seven (see Extracted decoupling too slow to simulate). The bench without the copy was not rerun under the same load.
+
+**Noise, start and sizing tools without wiring.** `tools/noise.py`, `tools/start.py` and `tools/size_tia.py` included `ip/rx_frontend.spice`, which lost its wire estimates when the block was drawn, so `make noise` left out the 50 to 63 fF on each stage output. They now include the merged extracted netlist of `make extracted` and stop with a message when it is missing. The noise tool groups the extracted devices, which carry only numbers, by the nets that they touch, and follows a resistor string through its unnamed nets to the named nets at its ends. The schematic's hierarchy had also put the whole TIA under "other". At tt and the 50 m point (`tools/noise.py --corner tt`, before on the schematic front end without wiring, after on the extracted front end) the figures moved as follows.
+
+| Figure at tt | Schematic without wiring | Extracted |
+|---|---|---|
+| Slicer input, 1 MHz to 20 GHz | 6.35 mV rms | 6.11 mV rms |
+| Slicer input, 10 MHz to 1 GHz | 4.73 mV rms | 4.81 mV rms |
+| At the photodiode, 10 MHz to 1 GHz | 1.251 µA rms (39.7 pA/√Hz) | 1.268 µA rms (40.3 pA/√Hz) |
+| Photodiode density at 1 GHz | 52.7 pA/√Hz | 54.1 pA/√Hz |
+| Largest group at the photodiode | "other" (the TIA), 0.966 µA rms | TIA inverters, 0.966 µA rms |
+
+The wiring lowers the noise far above the band, where it rolls off the chain, and raises the noise gain near 1 GHz, so the in-band figures grow by about 1.5 %. The chain's transimpedance at 1 MHz stays 2.996 kΩ. The `model` bench takes its noise from its own `.noise` runs on the extracted netlist, so its figures in the README do not move. `make start` and `tools/size_tia.py` were not rerun.
+
 ## CTLE
 
 **Tail in triode at ss.** With a 100 µm input pair and a 150 µm tail, the sources sat at 0.16 V at ss and the tail's resistance shunted the degeneration, so the DC gain rose from 0.75 at tt to 1.22 at ss. The input pair was widened to gm/ID 18 and the tail and enable switch were widened, which leaves the tail 0.18 V of drain against 0.11 V of saturation at ss.
@@ -526,6 +540,10 @@ The 10 m rows at ss are listed with these two attempts, the gain alone and the w
 
 No diode ratio brings the tt adaptation at 10 m back within one code, so that row stays open with the others of the adaptation. Shorter shunts were not tried on the layout, because the drawn `n2` line is placed on the heads of the 25 µm shunts.
 
+**Antenna rules not run.** signoff runs no antenna rules on a drawn block, and nothing else did, so a track that leaves a gate on a long stretch of metal would pass CI. `make antenna`, which `make check` runs, now takes the block through Magic's `antennacheck` with the kit's technology file (`tools/antenna.py`). Two things about the command were found on the way. It prints a violation only after `antennacheck debug`, and otherwise only marks feedback areas, so a first run without it read 0 violations on a layout that had three. The violations go to stderr and the markers to stdout, so both are read from one pipe. The block is checked as drawn, with its parts placed, and the tool requires the check's start and end markers, counts Magic's feedback areas after the check and fails when a check leaves feedback but prints no violation, and fails when Magic extracted no transistor. On the drawn front end it finds no violation (`make antenna`, 2149 transistors). Without the met3 hop beside the gates of the DAC's three smallest switches (`tests/faults/antenna_met3_hop.patch` on a copy of the layout script, `make antenna_fault`), it finds three on metal2 in `input_dac`, with ratios of 521.5, 701.2 and 781.5 against 400. One check takes about 2.3 CPU minutes, most of it the extraction of the supply filter.
+
+**Layout picture.** The pin labels of the picture printed over each other (the eight DAC bits, `tia_out` over `rep_out`), the parts carried no names, and the committed picture (800 by 556 pixels) was not what `make layout_plot` wrote (900 pixels wide). The script now clears the layout's own texts, writes the four part names in the margins beside their parts and one label for the DAC bits, staggers the bottom pins over three rows, and writes 800 by 524 pixels, which is the committed picture.
+
 ## Benches
 
 **Residual offset at the DAC's major carries.** The offset bench trims as the logic does, keeping the largest DAC code that the slicer still calls a one, so the residual at the slicer input lies between zero and the next DAC step. An ordinary step is 3.6 mV at tt, but at tt without mismatch the step from code 31 to 32 is 11.4 mV, from 63 to 64 is 12.7 mV and from 127 to 128 is 13.3 mV. The binary branches do not add up, most likely for the cause of the DAC gain error above (each branch is one device of its own width, in its own model width bin). At 50 m the trim codes of the 30 samples lie between 23 and 90 at tt, around the 63 to 64 carry, and sample 27 landed in a 14.9 mV step and kept 11.98 mV against the 12 mV limit. Branches built from equal unit devices would remove the systematic part of these steps. The DAC is now built from equal unit devices (see Front end and bias), and the worst of the 30 samples is 6.8 mV. The TIA's shunts added devices, which changed the kit's draws for every sample. In the sign-off run after that change sample 6 found code 47, whose step to code 48 is 14.3 mV at the slicer input, and kept 13.6 mV against the 12 mV limit, while the other 29 samples stayed at or below 8.7 mV (`offset`, tt, schematic with mismatch). The row is open. A trim that keeps the largest code read as a one leaves up to a whole step, so the cure is a DAC whose carries cannot step that far under mismatch, or a trim that ends on the nearer of the two codes.
@@ -548,7 +566,7 @@ No diode ratio brings the tt adaptation at 10 m back within one code, so that ro
 
 **Idle listing cut to the saved vectors.** The wake deck's `save` of the vectors that the transients measure also applied to the idle operating point, so the first idle node listing held seven vectors and the post script rejected it for missing front-end ports. The deck now clears the saves before the idle operating point and sets them again before the transients. Its device listing cuts names to 21 characters, so the replica's stage devices share one name, and the script keeps the devices in the order listed instead of by name.
 
-**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths take the levels at CTLE code 8. The logic holds the CTLE at code 0 while it calibrates, where the 50 m levels spread wider, and that case was not run. With the unary DAC bits the 30 samples gave a mean of 2.04 mV, a sigma of 1.00 mV and a worst of 4.04 mV (sample 26, at 50 m) on the front end before the supply filter, the idle clamp and the drawn TIA were merged. On the merged blocks, with the postamplifier's band limit, they give a mean of 1.74 mV, a sigma of 0.85 mV and a worst of 3.66 mV (sample 9, at 50 m), and no 10 m sample exceeds 2.35 mV (`offset`, tt, schematic with mismatch, `signoff sim` with 30 samples). With the front end extracted from its layout and the diode loads at 0.34 they give a mean of 2.19 mV, a sigma of 1.17 mV and a worst of 4.48 mV (sample 26), `offset`, tt, with mismatch, `signoff sim` with 30 samples.
+**Offset bench kept a whole step.** The bench trimmed by keeping the largest code that the slicer still called a one, as a noise-free slicer at DC shows the logic, so a sample could keep up to a whole DAC step. The bench now applies the calibration's own rule. It counts the ones of a 256-bit PRBS7 window at each code the search visits, finds each 25 % and 75 % crossing by successive approximation, interpolates it in eighths from the counts of the two codes around it and sets the DAC halfway. It does so at 50 m (high gain) and 10 m (low gain), with the model's slicer levels from `tools/offset_levels.py`, and reports each sample's offset against the centre of an exact, unquantised calibration of that sample. Both lengths took the levels at CTLE code 8 and counted one fixed window, which the note on calibration windows and code replaces. With the unary DAC bits the 30 samples gave a mean of 2.04 mV, a sigma of 1.00 mV and a worst of 4.04 mV (sample 26, at 50 m) on the front end before the supply filter, the idle clamp and the drawn TIA were merged. On the merged blocks, with the postamplifier's band limit, they give a mean of 1.74 mV, a sigma of 0.85 mV and a worst of 3.66 mV (sample 9, at 50 m), and no 10 m sample exceeds 2.35 mV (`offset`, tt, schematic with mismatch, `signoff sim` with 30 samples). With the front end extracted from its layout and the diode loads at 0.34 they give a mean of 2.19 mV, a sigma of 1.17 mV and a worst of 4.48 mV (sample 26), `offset`, tt, with mismatch, `signoff sim` with 30 samples.
 
 **Levels added at the slicer input.** The first version of the rule added the model's slicer levels to the slicer input at each DAC code. At 10 m the chain's DC slope falls from 2.67 to 2.14 mV a code over the DAC range, so the code halfway between the crossings sat 2.5 mV from the levels' centre without mismatch (`offset`, tt). Bits and the DAC add their currents at `pd`, so the bench now refers the levels to the photodiode by the model's DC gain and maps each code's slicer input back to photocurrent through a photocurrent sweep at one code. The 10 m offset without mismatch fell to 0.26 mV.
 
@@ -560,7 +578,31 @@ No diode ratio brings the tt adaptation at 10 m back within one code, so that ro
 
 **Difference probe in a transient measure.** The first `frontend` deck averaged `v(tia_out,rep_out)` in a transient `meas`, which ngspice does not accept there, so both levels kept their start value and the step error read 5840 % (`frontend`, tt, schematic). The deck now forms the difference as a vector first, and the error is 0.0001 %.
 
-**Offset sample timed out in CI.** With the front end extracted, one `offset` sample took 180 to 265 s of wall time in `.ci/run`, where the other benches shared the machine, and sample 30 ran past the bench's 5 minutes, which voided the row. The bench now has 15 minutes, three times the longest sample seen.
+**Offset sample timed out in CI.** With the front end extracted, one `offset` sample took 180 to 265 s of wall time in `.ci/run`, where the other benches shared the machine, and sample 30 ran past the bench's 5 minutes, which voided the row. The bench now has 15 minutes, three times the longest sample seen. With the slicer bisected alone and the lengths one after the other, a sample takes up to 120 CPU seconds, and the bench has 10 minutes, three times twice that, because a sample's wall time in CI ran to about twice its CPU time.
+
+**Offset bench cost.** The bench bisected the slicer's threshold in 15 transients of the whole chain at a 5 ps step, ran the two lengths of a sample side by side, and every operating point and sweep point of the chain needed gmin stepping (107 of 107 and 127 of 127 in one sample, about 290 Newton iterations each), so its 30 samples took 122 CPU minutes. What the chain adds around the slicer is DC, so each length now runs three decks, one after the other:
+
+| Deck | Circuit | Analyses |
+|---|---|---|
+| `chain` | the whole data path with the extracted front end | the code nearest a zero slicer input, the gain from `tia_out` to the slicer there, a sweep of the photocurrent at that code, and the DAC's ends |
+| `threshold_10p` | bias, CTLE, postamplifier, clock buffer and slicer, with `tia_out` and `rep_out` held by sources at the chain's levels | bisection of `tia_out` in transient at a 10 ps maximum step, over ±60 mV at the slicer input, to 0.04 mV |
+| `probes_1` | the whole data path | the slicer input at every code that the calibration visits at any phase (a second deck only when a code is missing) |
+
+The kit draws its mismatch in the order of the instances, so every deck places the shared blocks first and in one order, and the bench fails when the threshold deck reads the slicer input at the chain's levels more than 0.05 mV from the chain. On two samples at tt the whole chain bisected in photocurrent at 10 ps gave the same threshold within 0.018 mV (`make offset_split`). A sample now takes 73 to 120 CPU seconds, of which the chain deck takes about two thirds, and the 30 samples at tt took 2775 CPU seconds (46 CPU minutes against 122 before, counted from the decks of the tt run in the next note without its 5 ps bisections, on a machine loaded with seven to nine other runs). Every DC point of the chain still needs gmin stepping, which the bias block's loops cause: per sample and length 74 points in the chain deck at 50 m and 94 at 10 m (an operating point, eight search points, two at the nearest code and the next, the sweep and the DAC's ends), one more for each probed code, and the operating point of each transient in the threshold deck (about 14).
+
+**Bisection step.** With `make offset_step` every sample also bisects its threshold at a 5 ps maximum step. Over the 30 samples at tt the two steps differ by at most 0.54 mV (sample 12), against thresholds from −35.4 to +22.5 mV, and within the bisection's 0.04 mV in 11 samples, while 10 samples moved by more than 0.1 mV. The bench bisects at 10 ps, and 5 ps would cost about 7 CPU seconds more a sample.
+
+**Calibration windows and code.** The bench took the levels at CTLE code 8 and counted 256 bits from the first bit of the pattern, while the logic calibrates at code 0 (`CAL_CODE` of `ctle_adaptation`) and counts words 6 to 21 of each 22-word probe. A probe is 352 bits, so its window of 256 bits moves 98 bits of PRBS7 from one probe to the next, and each window holds two periods and the two bits at its start. `benches/offset_levels.txt` now holds the levels at code 0 (from the block measurements of a `model` run at tt), and the bench runs the logic's sequence probe by probe: code 0, code 255, then eight probes of each search, each count over its own window, and each search's interpolation from the counts of its own probes, as `dc_calibration` keeps them in its registers. The phase at which a calibration starts is not fixed, so the bench runs all 127 phases and reports the worst, against the centre of one period's 75 % and 25 % densities. At 50 m the levels at code 0 cluster by their neighbours. At tt the phase moved a crossing by an eighth of a code but the calibrated code in none of the samples, and at ss it moved the 10 m code by one step in four samples, where the bench keeps the worse phase. Over the 30 fixed-seed samples of each corner (`offset`, extracted front end with mismatch, `signoff sim` at tt and `make offset_corners` at ss and ff):
+
+| Corner | Mean | Sigma | Worst sample | Worst at 10 m |
+|---|---|---|---|---|
+| tt | 2.22 mV | 1.24 mV | 5.26 mV (sample 29, 50 m) | 2.00 mV (sample 19) |
+| ss | 2.51 mV | 1.76 mV | 7.48 mV (sample 8, 50 m) | 2.29 mV (sample 14) |
+| ff | not run | | | |
+
+The split into decks changed the order of the instances, so the kit drew new mismatch for every sample. On the earlier draws, at code 8 with one window, the tt samples gave a mean of 2.19 mV, a sigma of 1.17 mV and a worst of 4.48 mV. The tt run bisected the first samples over ±40 mV, and sample 19's threshold of −35.4 mV came close to that bracket, so the bench now bisects over ±60 mV, which samples 25 to 30 at tt and every sample at ss and ff used.
+
+**Probes one code a round.** In the ss run, sample 24 stopped with codes still missing after four rounds of probes. The straight line through the first probes had put a code of a search on the wrong side, and each later round found only the next missing code. Each round now takes every code without a probe from a line through all the probed codes and probes every code that the searches then visit. The ss figures above take sample 24 from a run of the changed bench alone on that sample's header and netlist, which probed in one round a length.
 
 ## Corners
 
