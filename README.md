@@ -63,7 +63,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
-| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.26 mV | 7.48 mV | | `offset`, extracted front end with mismatch |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.26 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.2 ns | 60.5 ns | 36.9 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz (own row) | ≤ 2 V/V | 1.03 V/V | 1.40 V/V | 0.76 V/V | `supply`, extracted front end, package model |

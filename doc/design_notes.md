@@ -588,17 +588,17 @@ No diode ratio brings the tt adaptation at 10 m back within one code, so that ro
 | `threshold_10p` | bias, CTLE, postamplifier, clock buffer and slicer, with `tia_out` and `rep_out` held by sources at the chain's levels | bisection of `tia_out` in transient at a 10 ps maximum step, over ±60 mV at the slicer input, to 0.04 mV |
 | `probes_1` | the whole data path | the slicer input at every code that the calibration visits at any phase (a second deck only when a code is missing) |
 
-The kit draws its mismatch in the order of the instances, so every deck places the shared blocks first and in one order, and the bench fails when the threshold deck reads the slicer input at the chain's levels more than 0.05 mV from the chain. On two samples at tt the whole chain bisected in photocurrent at 10 ps gave the same threshold within 0.018 mV (`make offset_split`). A sample now takes 73 to 120 CPU seconds, of which the chain deck takes about two thirds, and the 30 samples at tt took 2775 CPU seconds (46 CPU minutes against 122 before, counted from the decks of the tt run in the next note without its 5 ps bisections, on a machine loaded with seven to nine other runs). Every DC point of the chain still needs gmin stepping, which the bias block's loops cause: per sample and length 74 points in the chain deck at 50 m and 94 at 10 m (an operating point, eight search points, two at the nearest code and the next, the sweep and the DAC's ends), one more for each probed code, and the operating point of each transient in the threshold deck (about 14).
+The kit draws its mismatch in the order of the instances, so every deck places the shared blocks first and in one order, and the bench fails when the threshold deck reads the slicer input at the chain's levels more than 0.05 mV from the chain. On two samples at tt the whole chain bisected in photocurrent at 10 ps gave the same threshold within 0.018 mV (`make offset_split`). A sample now takes 73 to 120 CPU seconds, of which the chain deck takes about two thirds, and the 30 samples at tt took 2775 CPU seconds (46 CPU minutes against 122 before, counted from the decks of the tt run in the next note without its 5 ps bisections, on a machine loaded with seven to nine other runs). The ss and ff runs took 2236 and 2704 CPU seconds. Every DC point of the chain still needs gmin stepping, which the bias block's loops cause: per sample and length 74 points in the chain deck at 50 m and 94 at 10 m (an operating point, eight search points, two at the nearest code and the next, the sweep and the DAC's ends), one more for each probed code, and the operating point of each transient in the threshold deck (about 14).
 
 **Bisection step.** With `make offset_step` every sample also bisects its threshold at a 5 ps maximum step. Over the 30 samples at tt the two steps differ by at most 0.54 mV (sample 12), against thresholds from −35.4 to +22.5 mV, and within the bisection's 0.04 mV in 11 samples, while 10 samples moved by more than 0.1 mV. The bench bisects at 10 ps, and 5 ps would cost about 7 CPU seconds more a sample.
 
-**Calibration windows and code.** The bench took the levels at CTLE code 8 and counted 256 bits from the first bit of the pattern, while the logic calibrates at code 0 (`CAL_CODE` of `ctle_adaptation`) and counts words 6 to 21 of each 22-word probe. A probe is 352 bits, so its window of 256 bits moves 98 bits of PRBS7 from one probe to the next, and each window holds two periods and the two bits at its start. `benches/offset_levels.txt` now holds the levels at code 0 (from the block measurements of a `model` run at tt), and the bench runs the logic's sequence probe by probe: code 0, code 255, then eight probes of each search, each count over its own window, and each search's interpolation from the counts of its own probes, as `dc_calibration` keeps them in its registers. The phase at which a calibration starts is not fixed, so the bench runs all 127 phases and reports the worst, against the centre of one period's 75 % and 25 % densities. At 50 m the levels at code 0 cluster by their neighbours. At tt the phase moved a crossing by an eighth of a code but the calibrated code in none of the samples, and at ss it moved the 10 m code by one step in four samples, where the bench keeps the worse phase. Over the 30 fixed-seed samples of each corner (`offset`, extracted front end with mismatch, `signoff sim` at tt and `make offset_corners` at ss and ff):
+**Calibration windows and code.** The bench took the levels at CTLE code 8 and counted 256 bits from the first bit of the pattern, while the logic calibrates at code 0 (`CAL_CODE` of `ctle_adaptation`) and counts words 6 to 21 of each 22-word probe. A probe is 352 bits, so its window of 256 bits moves 98 bits of PRBS7 from one probe to the next, and each window holds two periods and the two bits at its start. `benches/offset_levels.txt` now holds the levels at code 0 (from the block measurements of a `model` run at tt), and the bench runs the logic's sequence probe by probe: code 0, code 255, then eight probes of each search, each count over its own window, and each search's interpolation from the counts of its own probes, as `dc_calibration` keeps them in its registers. The phase at which a calibration starts is not fixed, so the bench runs all 127 phases and reports the worst, against the centre of one period's 75 % and 25 % densities. At 50 m the levels at code 0 cluster by their neighbours. At tt the phase moved a crossing by an eighth of a code but the calibrated code in none of the samples, and at ss and ff it moved the 10 m code by one step in four and five samples, where the bench keeps the worse phase. Over the 30 fixed-seed samples of each corner (`offset`, extracted front end with mismatch, `signoff sim` at tt and `make offset_corners` at ss and ff):
 
 | Corner | Mean | Sigma | Worst sample | Worst at 10 m |
 |---|---|---|---|---|
 | tt | 2.22 mV | 1.24 mV | 5.26 mV (sample 29, 50 m) | 2.00 mV (sample 19) |
 | ss | 2.51 mV | 1.76 mV | 7.48 mV (sample 8, 50 m) | 2.29 mV (sample 14) |
-| ff | not run | | | |
+| ff | 1.96 mV | 0.77 mV | 3.87 mV (sample 10, 50 m) | 1.44 mV (sample 24) |
 
 The split into decks changed the order of the instances, so the kit drew new mismatch for every sample. On the earlier draws, at code 8 with one window, the tt samples gave a mean of 2.19 mV, a sigma of 1.17 mV and a worst of 4.48 mV. The tt run bisected the first samples over ±40 mV, and sample 19's threshold of −35.4 mV came close to that bracket, so the bench now bisects over ±60 mV, which samples 25 to 30 at tt and every sample at ss and ff used.
 
