@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl layout extracted layout_plot layout_trial layout_regions test signoff signoff_frontend signoff_citral check lane model model_half lane_half lane_package logic slips gmid noise start frontend_step crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
+.PHONY: all venv rtl layout extracted antenna antenna_fault layout_plot layout_trial layout_regions test signoff signoff_frontend signoff_citral check lane model offset_corners offset_step offset_split model_half lane_half lane_package logic slips gmid noise start frontend_step crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
 
 all: rtl
 
@@ -31,9 +31,29 @@ layout: venv
 	$(PYTHON) layout/rx_frontend.py
 
 # extract the front end and merge its parallel devices
+# The regions' configuration is used because it names no extracted netlist. Through one that
+# does, signoff extract copies that netlist instead of extracting, and the merge then fails.
 extracted: layout
 	signoff extract tests/cases/layout/regions.toml rx_frontend
 	$(PYTHON) tools/merge_parallel.py build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
+	$(PYTHON) tools/open_replica.py build/extracted/rx_frontend_merged.spice build/extracted/rx_frontend_open_replica.spice
+
+# Magic's antenna rules on the drawn front end, which signoff does not run
+# Under make check the layout is drawn once beforehand, so it is not redrawn while the sign-off reads it.
+antenna: $(if $(SIGNOFF_NEEDS),layout)
+	$(PYTHON) tools/antenna.py build/layout/rx_frontend.gds --work build/antenna
+
+# the antenna check on a copy of the layout without the DAC's met3 hop, which it must fail on metal2
+antenna_fault: venv
+	rm -rf build/antenna_fault
+	mkdir -p build/antenna_fault/layout
+	cp layout/rx_frontend.py build/antenna_fault/layout/
+	cd build/antenna_fault && patch -p1 --quiet < ../../tests/faults/antenna_met3_hop.patch
+	$(PYTHON) build/antenna_fault/layout/rx_frontend.py --out build/antenna_fault/rx_frontend.gds
+	status=0; $(PYTHON) tools/antenna.py build/antenna_fault/rx_frontend.gds --work build/antenna_fault/magic \
+	  > build/antenna_fault/antenna.txt || status=$$?; cat build/antenna_fault/antenna.txt; \
+	test $$status -eq 1 && grep -q "violation on metal2" build/antenna_fault/antenna.txt \
+	  && echo "antenna_fault: caught" || { echo "antenna_fault: not caught (exit $$status)"; exit 1; }
 
 # picture of the layout, with the klayout module of the kit's Python
 layout_plot: layout
@@ -65,13 +85,13 @@ signoff_citral: $(SIGNOFF_NEEDS)
 signoff: venv rtl extracted
 	$(MAKE) --no-print-directory -k -j 2 --output-sync=target SIGNOFF_NEEDS= signoff_frontend signoff_citral
 
-# Run the unit tests and both sign-offs side by side, each into its own log under build/check,
+# Run the unit tests, the antenna check and both sign-offs side by side, each into its own log under build/check,
 # and print each log when its part ends. The tests get two workers because the slice's
 # sign-off already runs eight benches at once. Every part runs even when another fails.
-CHECK_PARTS := test signoff_frontend signoff_citral
+CHECK_PARTS := test antenna signoff_frontend signoff_citral
 check: venv rtl extracted
 	@status=0; \
-	$(MAKE) --no-print-directory -k -j 3 --output-sync=target TEST_JOBS=2 SIGNOFF_NEEDS= $(CHECK_PARTS:%=check_%) || status=1; \
+	$(MAKE) --no-print-directory -k -j 4 --output-sync=target TEST_JOBS=2 SIGNOFF_NEEDS= $(CHECK_PARTS:%=check_%) || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
@@ -91,6 +111,18 @@ lane: venv rtl extracted
 
 model: venv rtl extracted
 	signoff sim signoff/citral.toml model --corner tt
+
+# offset bench at ss and ff, 30 mismatch samples each, recorded in the design notes
+offset_corners: venv rtl extracted
+	signoff sim signoff/citral.toml offset --corner ss,ff -j 2 --out build/offset_corners
+
+# offset bench at tt with every slicer bisection repeated at a 5 ps step
+offset_step: venv rtl extracted
+	OFFSET_CHECK_STEP=5p signoff sim signoff/citral.toml offset --corner tt -j 2 --out build/offset_step
+
+# offset bench at tt on two samples, with the slicer's threshold also bisected on the whole chain
+offset_split: venv rtl extracted
+	OFFSET_CHECK_CHAIN=1 signoff sim signoff/citral.toml offset --corner tt --samples 2 -j 2 --out build/offset_split
 
 # model and training at 625 Mb/s, and the transistor lane there, at tt
 model_half: venv rtl extracted

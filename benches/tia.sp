@@ -1,4 +1,4 @@
-CITRAL TIA transimpedance, bandwidth and replica stability
+CITRAL TIA transimpedance, bandwidth, step and replica offset
 
 * Supply the analog blocks
 * The CTLE draws through its own meter, so power_mw stays the front end and bias alone.
@@ -55,25 +55,6 @@ xctle tia_out rep_out ctle_outp ctle_outm code0 code1 code2 code3 en ib_ctle vdd
 cpost_p ctle_outp 0 30f
 cpost_m ctle_outm 0 30f
 
-* Open replica for its loop gain
-* A standalone replica_core is opened between its amplifier output and its
-* feedback resistor. Two AC runs (voltage, then current injection) give the
-* loop gain by the method of Tian.
-* A drawn front end is one flat extracted subcircuit without replica_core, so the schematic
-* file is included here, and signoff leaves rx_frontend itself out of it. The wrapper keeps
-* its subcircuits local, because a second global tia_stage breaks its parameters on the
-* schematic. The open replica is always the schematic one, without wiring.
-.subckt open_replica rep_in rep_fb rep_amp rep_out en enb vdd vss
-.include $ROOT/ip/rx_frontend.spice
-xcore rep_in rep_fb rep_amp rep_out en enb vdd vss replica_core
-.ends open_replica
-vrep_en rep_en 0 {vdd}
-vrep_enb rep_enb 0 0
-xopen open_in open_fb open_amp open_out rep_en rep_enb vdda 0 open_replica
-vprobe open_fb open_amp dc 0 ac 1
-iprobe 0 open_fb dc 0 ac 0
-cload_open open_out 0 30f
-
 .control
 set num_threads=1
 
@@ -110,37 +91,6 @@ if zt_10meg > -1000
   echo peaking_db = $&peaking
 else
   echo error: transimpedance at 10 MHz not found
-end
-
-* Inject a voltage into the open replica loop
-* The plots are op1, ac1, ac2, ac3 and tran1 in this order.
-ac dec 100 1meg 20g
-let open_v1 = v(open_fb)
-let open_i1 = i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-
-* Inject a current into the open replica loop
-ac dec 100 1meg 20g
-let open_v2 = v(open_fb)
-let open_i2 = i(vprobe)
-let loop = -1/(1-1/(2*(ac2.open_i1*open_v2-ac2.open_v1*open_i2)+ac2.open_v1+open_i2))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let loop_dc = -1000
-meas ac loop_dc find loop_db at=1meg
-let crossing_deg = -1000
-meas ac crossing_deg find loop_deg when loop_db=0 fall=1
-if loop_dc > 0
-  if crossing_deg > -1000
-    let margin = 180 + crossing_deg
-    echo replica_loop_gain_db = $&loop_dc
-    echo replica_pm_deg = $&margin
-  else
-    echo error: replica loop gain never crosses 0 dB
-  end
-else
-  echo error: replica loop gain under 0 dB at 1 MHz
 end
 
 * Start the front end in the dark and watch rep_out
