@@ -67,7 +67,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | `tia`, extracted front end |
 | TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | `tia`, extracted front end |
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
-| Replica loop phase margin | ≥ 45° (plan) | 76.3° | 73.6° | not rerun | `tia`, open extracted replica |
+| Replica loop phase margin | ≥ 45° (plan) | 76.3° | 73.6° | 83.8° | `replica`, extracted front end with the replica loop opened |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
@@ -165,7 +165,7 @@ These figures come from `signoff run signoff/rx_frontend.toml -j 1` on this revi
 
 Every bench that lists the front end simulates that netlist. It is flat and keeps the schematic's port order and net names, and signoff rewrites a probe such as `v(xdut.xdac.dsum)` to the flat `xdut.xdac_dsum`. Its devices are numbered anew, so no bench reads a front-end device by name. The `dac` bench probes `dsum`, `dm0` to `dm4`, `du7`, `s0` to `s4`, `t1` to `t7`, `peds`, `pedds` and `pedg` inside `input_dac`, and the `supply` bench probes `vdd`. The layout fault is caught by LVS and reruns no bench, so these nets carry no label in the top cell.
 
-The `dac` bench reads the currents of the enable switch (`xdacen`) and the pedestal source (`xpedm`) from sense copies in the bench. Each copy is the same kit device with the same sizes, held at the front end's nets by unity-gain sources that draw nothing, and `tests/test_dac_bench.py` checks both the sizes and the currents against the devices on the schematic. The `tia` bench opens the extracted replica for its loop gain. `make extracted` also writes `build/extracted/rx_frontend_open_replica.spice` (`tools/open_replica.py`), a copy of the merged netlist in which the last segment of the replica's R_F ends on a new port instead of the replica amplifier's output, which becomes a port too. The bench places that copy beside `xdut` with its own photodiode, reference, CTLE load and supply source, and injects a voltage and then a current between the two ports, so the loop gain includes every wiring capacitor of the drawn replica. The idle listings of the `wake` and `frontend` benches pick the front-end devices and nets by the instance name, which extraction keeps.
+The `dac` bench reads the currents of the enable switch (`xdacen`) and the pedestal source (`xpedm`) from sense copies in the bench. Each copy is the same kit device with the same sizes, held at the front end's nets by unity-gain sources that draw nothing, and `tests/test_dac_bench.py` checks both the sizes and the currents against the devices on the schematic. The `replica` bench opens the extracted replica for its loop gain. `make extracted` also writes `build/extracted/rx_frontend_open_replica.spice` (`tools/open_replica.py`), a copy of the merged netlist in which the last segment of the replica's R_F ends on a new port instead of the replica amplifier's output, which becomes a port too. The bench drives that copy as the `tia` bench drives the front end, with the photodiode on `vpd`, the bias block and the CTLE load, and injects a voltage and then a current between the two ports, so the loop gain includes every wiring capacitor of the drawn replica. It runs apart from the `tia` bench, whose transients would otherwise carry a second front end (780 against 222 CPU seconds at tt). The idle listings of the `wake` and `frontend` benches pick the front-end devices and nets by the instance name, which extraction keeps.
 
 The recipes behind the drawing were first tried in a trial cell, which `make layout_trial` draws and takes through DRC and LVS (`tests/cases/layout/`): a four-finger nfet and a two-finger lvt nfet in a p ring, a two-finger pfet contacted at both gate ends in an n ring, a folded string of three resistors, two resistors in parallel under one implant, a 2 by 2 array of 5 by 5 µm MIMs on shared plates, a 20 by 20 µm MIM, and a 20 µm wide decoupling gate. `make layout_regions` takes each part and the whole block through DRC and LVS alone. `make layout_plot` draws the picture above.
 
