@@ -650,6 +650,8 @@ The split into decks changed the order of the instances, so the kit drew new mis
 
 **Transient that no row read.** The `frontend` bench stepped the photocurrent at 20 and 4 ps (215 of its 255 CPU s at tt), and no row of the front end's configuration read the result. The step now runs as `make frontend_step`, on a deck that `tools/frontend_step.py` writes from the bench's own circuit, so the two cannot drift apart. The other transients of the sign-off's benches each feed a row.
 
+**Open replica doubling the tia bench.** The opened copy of the extracted front end first sat in the `tia` bench beside `xdut`, so the bench's dark and step transients simulated two front ends, and the bench took 780 CPU seconds at tt. The copy now has its own deck bench, `replica`, with its operating point and the two AC injections alone. `signoff sim` gives 76.31°, 73.63° and 83.79° of phase margin at tt, ss and ff in about 3 CPU seconds each, the same margins as the copy in the `tia` bench at tt and ss, and the `tia` bench alone takes 222 CPU seconds at tt (extracted front end with `vpd`).
+
 ## Corners
 
 The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from the run of this revision's blocks, schematic.
@@ -671,5 +673,3 @@ The `tia` rows come from the run with the drawn fingers (see TIA and replica not
 
 **Crossed TIA bandwidth on the drawn front end.** With the extracted front end and the diode loads at 0.34, the `tia` bench through `tools/crossed.toml` gave 486 MHz at ff with high R and C (-20 C, 1.89 V) and 497 MHz at ss at -20 C with high R and C, under the specification's 550 MHz, which it sets at the slow corner, where the same layout gives 699 MHz. The schematic with estimated wiring gave 583 MHz at the first crossing. Diode loads of 0.33 give 534 and 508 MHz and 1.29 dB of peaking at ss, so no diode ratio meets both the crossings and the ss peaking that the adaptation and the error-rate estimate need. The remedy is less wiring on the stage outputs, whose drain strips run beside the source strips of the series switch for the whole finger, or more stage current. The case stays listed in `signoff/pending`. The other crossed corners were not rerun on the drawn front end.
 
-
-**Open replica doubling the tia bench.** The opened copy of the extracted front end first sat in the `tia` bench beside `xdut`, so the bench's dark and step transients simulated two front ends, and the bench took 780 CPU seconds at tt. The copy now has its own deck bench, `replica`, with its operating point and the two AC injections alone. `signoff sim` gives 76.31°, 73.63° and 83.79° of phase margin at tt, ss and ff in about 3 CPU seconds each, the same margins as the copy in the `tia` bench at tt and ss, and the `tia` bench alone takes 222 CPU seconds at tt (extracted front end with `vpd`).
