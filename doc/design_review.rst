@@ -301,7 +301,7 @@ The drawn front end, the repaired logic and the stock flow were reviewed by read
      - The replica's phase margin came from a schematic ``replica_core`` without wiring, 83.4° at tt and 80.4° at ss, while the extracted replica opened at R_F's last segment gives 76.3° and 73.6°.
      - Low
      - ``make extracted`` writes a copy of the merged extracted netlist with the replica loop opened at the last of R_F's four segments (``tools/open_replica.py``, which fails unless it finds exactly four). The ``replica`` bench takes the loop gain of that copy by Tian's voltage and current injections, on its own so that the ``tia`` bench's transients carry one front end.
-     - ``replica`` bench (``replica_pm_deg``, ``replica_loop_gain_db``) at tt, ss and ff. ``tests/test_open_replica.py``, ``tests/test_tia_bench.py`` (the bench's loop formula on a known loop and at half its gain).
+     - ``replica`` bench, own row ``replica_phase_margin`` (at least 45°) at tt, ss and ff. ``tests/test_open_replica.py``, ``tests/test_tia_bench.py`` (the bench's loop formula on a known loop and at half its gain).
    * - D6
      - ``tools/noise.py``, ``tools/start.py`` and ``tools/size_tia.py`` included the front end's schematic, which lost its wire estimates when the block was drawn, so ``make noise`` left out 50 to 63 fF on each stage output.
      - Low
