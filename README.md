@@ -43,57 +43,76 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from `signoff sim` runs of each bench at each corner, on this revision or the one before it as given under the table. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision fd5a1d6 with an empty HOME on 8 cores, unless the text under the table names another run. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 136.7 mV | 145.2 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m, trained code | | 133.5 mV | 148.8 mV | 85.3 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 2.33 % | 2.45 % | 0.77 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 131.5 mV | 145.2 mV | 83.8 mV | `lane`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m, trained code | | 128.1 mV | 148.8 mV | 82.9 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 2.60 % | 2.45 % | 1.07 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, extracted front end |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.1 UI | 21.4 UI | `lane`, extracted front end |
-| Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.4 pJ/bit | 10.7 pJ/bit | 15.6 pJ/bit | `lane`, extracted front end |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 4 | 8 | 2 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.5 pJ/bit | 10.7 pJ/bit | 15.7 pJ/bit | `lane`, extracted front end |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 5 | 8 | 2 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
 | Adapted code from the eye optimum, 50 m | ≤ 1 code | 0 | 7 | 0 | same |
 | Words to settle within one code, 10 m | < 4096 | never | never | never | same |
-| Words to settle within one code, 50 m | < 4096 | 769 | never | 769 | same |
+| Words to settle within one code, 50 m | < 4096 | 833 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
 | Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.37, 1.10 % (trim 5) | 1.22, 2.04 % (trim 1) | 2.14, 2.83 % (trim 12) | `model`, schematic |
 | Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `detector`, schematic sweep and the model's fit |
-| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-19.3 | 1e-16.3 | 1e-19.0 | `model` estimate |
-| Noise at the slicer input, 50 m, and referred to the photodiode | | 7.41 mV, 2.47 µA rms | 9.61 mV, 2.21 µA rms | 4.83 mV, 2.50 µA rms | `model`, `.noise` |
-| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −11.1 dBm | −11.4 dBm | `model` estimate |
+| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-18.6 | 1e-15.2 | 1e-18.6 | `model` estimate |
+| Noise at the slicer input, 50 m, and referred to the photodiode | | 7.32 mV, 2.44 µA rms | 9.53 mV, 2.20 µA rms | 4.77 mV, 2.47 µA rms | `model`, `.noise` |
+| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −10.9 dBm | −11.3 dBm | `model` estimate |
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | `tia`, extracted front end |
 | TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | `tia`, extracted front end |
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
-| Replica loop phase margin | ≥ 45° (plan) | 76.3° | 73.6° | 83.8° | `replica`, extracted front end with the replica loop opened |
+| Replica loop phase margin (own row) | ≥ 45° | 76.3° | 73.6° | 83.8° | `replica`, extracted front end with the replica loop opened |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
-| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.26 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.99 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners`) |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.9 ns | 61.3 ns | 37.5 ns | `wake`, extracted front end |
-| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1735 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
+| Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.55 V/V | 1.08 V/V | 0.34 V/V | `supply`, extracted front end, package model |
-| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.4 µA | 419.1 µA | 559.3 µA | `dac`, extracted front end |
+| Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 418.7 µA | 558.8 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
-| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.09 dB | 0.09 dB | 0.02 dB | `swing`, extracted front end |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.04 dB | 0.08 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The front end gained its photodiode bias pin `vpd`, and the bias loop its degeneration (design notes, Bias loop without a direct DC solution), after most of these runs. The `tia`, `wake` and `supply` rows were run again with the photodiode returned to `vpd` at tt, ss and ff, the `dac` rows at tt, and the `lane` at ss (160 of 575 simulated bits compared without error, 1066 CPU seconds on one core). The other cells come from the revisions before, as the design notes give them. The `offset` run applies the logic's calibration at 50 and 10 m to the model's PRBS7 levels at the calibration's CTLE code 0, probe by probe over the logic's counting windows, at every phase of the pattern, and keeps the worst phase. Its mean, sigma and worst sample at tt, ss and ff are in the design notes (Calibration windows and code), and the ss and ff runs are the `signoff sim` runs of `make offset_corners`, one corner at a time. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin (see Supplies).
+The figures of the table were compared with the runs before this revision. Most moved by less than the last digit shown. The photodiode's return through its bond wire to `vpd` lowered the eye at tt and ss by 5 and 9 mV and moved the error-rate estimate at ss from 1e-16.3 to 1e-15.2, and the 10 m adaptation at tt from 4 to 5 codes and the 50 m settling at tt from 769 to 833 words. The bias loop's degeneration lowered the DAC's top code by 0.4 to 0.5 µA. The `offset` run applies the logic's calibration at 50 and 10 m to the model's PRBS7 levels at the calibration's CTLE code 0, probe by probe over the logic's counting windows, at every phase of the pattern, and keeps the worst phase. Its mean, sigma and worst sample are in the design notes (Calibration windows and code). Its ss and ff figures come from the `signoff sim` runs of `make offset_corners` on the revision before the photodiode bias pin and the bias loop's degeneration were merged, and were not repeated. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin on the revision with the photodiode bias pin (see Supplies).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. The `lane` and `model` benches run their ngspice jobs one at a time, so no bench of the sign-off starts more than one process beside the others that `signoff` runs, and so does the `offset` bench. With the runs one at a time and the bias loop's fix (design notes, Bias loop without a direct DC solution), `signoff sim` gave the `lane` bench 971 CPU seconds at tt and the `model` bench 568 and 608 at tt and ss, against 1053, 639 and 539 on revision 97becff with its runs also one at a time (extracted front end, on the shared machine, where the same deck varied by up to a fifth between runs). In the runs of the tables above, with up to four runs at a time, the `lane` bench took 1097, 1040 and 1369 CPU seconds at tt, ss and ff and the `model` bench 517, 563 and 909, against 748, 717 and 889 and 348, 348 and 583 with the schematic front end. The `dac` bench brackets each threshold on a coarse sweep and reads it on the fine grid only there, and took 96, 73 and 134 CPU seconds at tt, ss and ff for both temperatures, against 374 and about 1340 at tt and ff with the whole fine sweeps, with the same thresholds as a whole fine sweep of the same circuit. The `detector` bench, which holds the detector fit row and its planted fault, took 27 to 32 CPU seconds a corner. `review_s3`, which has no front end, took 160, 170 and 144 in its last runs, and one `offset` sample 73 to 120 CPU seconds (46 CPU minutes for the 30 samples at tt, against 122 when each sample bisected the whole chain in transient).
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. Every bench runs one ngspice process at a time, so `signoff` keeps eight processes on the eight cores. The table gives each bench's time in the `.ci/run` on revision fd5a1d6, the CPU seconds that command benches print and the wall seconds of each deck bench's single ngspice process, all with seven other benches beside them.
 
-`.ci/run` in a fresh clone of revision 32324d4, with an empty HOME and 8 cores, ended SIGNOFF PASS for `signoff/rx_frontend.toml` and SIGNOFF OPEN for `signoff/citral.toml` (open: the four adaptation rows of `signoff/pending`) after 83.9 minutes and 495 CPU minutes. The unit tests (510 passed) took 2.9 minutes, the front end's extraction 0.7 and its configuration 6.0, the benches of `signoff/citral.toml` 61 and its three faults 12.7. The worst-corner figures of the eye, the model agreement, the latency, the TIA, the offset, the error-rate estimate, the wake time, the ripple gain and the DAC's top code were compared with the tables above and were the same to the last digit, as were all 47 figures of the run on the revision before (19237d7), and the flow's rows gave the figures that the logic layout had on that revision, before the extraction at both RC corners. The earlier run on c7031a6, before the flow bench and the logic bench's new cases, took 39.3 minutes and 203 CPU minutes. In both runs of this session the `offset` samples filled the first 27 minutes of the benches, the `lane` bench took 1449 to 1851 CPU seconds a corner beside the `model` benches, and the `dac` bench at ff and −20 °C ran 24 minutes and ended last. The time stays above the plan's 30 minutes (listed in `signoff/pending`).
+| Bench | Runs | Seconds, tt / ss / ff | All runs |
+|---|---|---|---|
+| `lane` | 3 | 1354 / 1223 / 1527 CPU | 4103 |
+| `offset` | 30 samples at tt | 94 to 156 CPU a sample | 3738 |
+| `model` | 3 | 647 / 656 / 1123 CPU | 2426 |
+| `flow` | 1, three threads | 752 wall | 1324 |
+| `wake` | 3 | 464 / 393 / 449 wall | 1307 |
+| `tia` | 3 | 388 / 444 / 402 wall | 1234 |
+| `review_s3` | 3 | 375 / 347 / 333 CPU | 1054 |
+| `dac` | 6 (−20 and 85 °C) | 63 / 69 / 146 wall | 278 |
+| `supply` | 3 | 95 / 80 / 77 wall | 251 |
+| `swing` | 3 | 68 / 81 / 64 CPU | 213 |
+| `detector` | 3 | 48 / 61 / 69 CPU | 178 |
+| `logic` | 1 | 157 CPU | 157 |
+| `replica`, `bias`, `ctle` | 7 | under 6 wall each | 14 |
+| Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 202 CPU for the logic bench | about 240 |
+
+The same benches alone on the shared machine took less: the `lane` bench 971 CPU seconds at tt and 1081 at ff, the `model` bench 568, 608 and 727 at tt, ss and ff, the `tia` bench 222 at tt, and one `offset` sample 73 to 120. Before this revision the `lane` bench took 1449 to 1851 CPU seconds a corner in `.ci/run`, because the `lane` and `model` benches each ran up to four ngspice processes in their slot, the `offset` bench took 122 CPU minutes and the `dac` bench at ff and −20 °C 24 minutes, and the detector fault reran the whole `model` bench at three corners.
+
+`.ci/run` in a fresh clone of revision fd5a1d6, with an empty HOME and 8 cores, took 43.6 minutes and 289 CPU minutes and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (597 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off and ended within its first 8 minutes. The slice's sign-off took 41 minutes: `signoff` starts the benches in the order of the locked rows, so the 30 `offset` samples held the eight slots for the first 9 minutes, the three lanes then ran 28 minutes side by side, and the faults 3.5 minutes after them. On revision 32324d4, before this work, the run took 83.9 minutes and 495 CPU minutes. The time stays above the plan's 30 minutes and the limit of 40, and the CPU time above 250 minutes (listed in `signoff/pending`).
 
 ### Logic layout
 
