@@ -27,10 +27,10 @@ The photodiode is biased from the front end's output `vpd`, and its cathode must
 
 The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four supply pins and to `vpd`, where the bench photodiode returns, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. It also prints the largest gain with the photodiode returned to the die's `vssa`, the board's ground or the board's `vdda` instead of `vpd`, and the photodiode's reverse bias at the 10 m one level, without a limit.
 
-| Figure (`supply`, extracted front end) | Limit | tt | ss | ff |
+| Figure (`supply`, extracted front end, `.ci/run` on fd5a1d6) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.55 V/V at 306 MHz | 1.08 V/V at 442 MHz | 0.34 V/V at 237 MHz |
-| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.009 % | 0.026 % | 0.018 % |
+| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.55 V/V at 299 MHz | 1.08 V/V at 442 MHz | 0.34 V/V at 237 MHz |
+| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.020 % | 0.021 % | 0.052 % |
 | Largest ripple gain, photodiode on the die's `vssa` | | 1.02 V/V | 1.39 V/V | 0.75 V/V |
 | Largest ripple gain, photodiode on the board's ground | | 31.3 V/V | 41.4 V/V | 17.5 V/V |
 | Largest ripple gain, photodiode on the board's `vdda` | | 33.2 V/V | 51.8 V/V | 17.3 V/V |

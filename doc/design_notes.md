@@ -652,7 +652,7 @@ The split into decks changed the order of the instances, so the kit drew new mis
 
 **Open replica doubling the tia bench.** The opened copy of the extracted front end first sat in the `tia` bench beside `xdut`, so the bench's dark and step transients simulated two front ends, and the bench took 780 CPU seconds at tt. The copy now has its own deck bench, `replica`, with its operating point and the two AC injections alone. `signoff sim` gives 76.31°, 73.63° and 83.79° of phase margin at tt, ss and ff in about 3 CPU seconds each, the same margins as the copy in the `tia` bench at tt and ss, and the `tia` bench alone takes 222 CPU seconds at tt (extracted front end with `vpd`).
 
-**Stock flow run out of order under make check.** Once `make check` ran its parts side by side with `make -j 4 -k`, the `flow` bench failed in `.ci/run` at the floorplan ("No rule to make target 2_1_floorplan.sdc"), because the flags of the calling make reached the stock flow's own make through `MAKEFLAGS` and ran its stages side by side. `flow/run.sh` now unsets `MAKEFLAGS`, `MFLAGS` and `MAKELEVEL` before it starts the flow. `signoff sim` of the `flow` bench with those flags set in its environment then ran every stage in order.
+**Stock flow run out of order under make check.** Once `make check` ran its parts side by side with `make -j 4 -k`, the `flow` bench failed in `.ci/run` at the floorplan ("No rule to make target 2_1_floorplan.sdc"), because the flags of the calling make reached the stock flow's own make through `MAKEFLAGS` and ran its stages side by side. `flow/run.sh` now unsets `MAKEFLAGS`, `MFLAGS` and `MAKELEVEL` before it starts the flow. In the `.ci/run` on revision fd5a1d6 the flow then ran every stage in order under `make check` (0 violations, 0.47 ns of setup and 0.08 ns of hold slack).
 
 ## Corners
 
