@@ -111,16 +111,16 @@ def test_missing_final_report_fails(tmp_path):
 
 def test_spef_capacitance_is_summed_over_nets():
     print("summing a SPEF of three nets, 0.1645 pF in all", flush=True)
-    assert flow.wire_capacitance_pf(read("spef_known.spef")) == pytest.approx(0.1645, abs=1e-9)
+    assert flow.wire_capacitance_pf(read("spef_known.txt")) == pytest.approx(0.1645, abs=1e-9)
 
 
 def test_spef_in_femtofarads_is_scaled():
-    text = read("spef_known.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = read("spef_known.txt").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     assert flow.wire_capacitance_pf(text) == pytest.approx(0.1645e-3, abs=1e-12)
 
 
 def test_spef_without_unit_or_nets_fails():
-    text = read("spef_known.spef")
+    text = read("spef_known.txt")
     with pytest.raises(ValueError, match="no unit"):
         flow.wire_capacitance_pf(text.replace("*C_UNIT 1 PF\n", ""))
     with pytest.raises(ValueError, match="no nets"):
@@ -128,7 +128,7 @@ def test_spef_without_unit_or_nets_fails():
 
 
 def test_garbled_spef_fails():
-    text = read("spef_known.spef")
+    text = read("spef_known.txt")
     with pytest.raises(ValueError, match="unreadable net capacitance"):
         flow.wire_capacitance_pf(text.replace("*D_NET *2 0.0375", "*D_NET *2 0.0.375"))
     with pytest.raises(ValueError, match="unreadable capacitance unit"):
