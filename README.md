@@ -209,6 +209,9 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make noise` | The chain's `.noise` broken down by contributor and referred to the photodiode, with the merged extracted front end, so `make extracted` must have run. `make start` and `python3 tools/size_tia.py` take the same netlist. |
 | `make start` | The front end's start after `en` at the 50 m operating point. |
 | `make frontend_step` | Writes the `frontend` bench's circuit with a 25 µA photocurrent step in place of its analyses (`tools/frontend_step.py`) and runs it at `CORNER` (default tt) through `tools/frontend_step.toml`, at 20 and 4 ps against its two operating points. It prints `step_error_pct`. Not run by CI. |
+| `make offset_corners` | The `offset` bench with its 30 samples at ss and ff, two corners side by side. Not run by CI. |
+| `make offset_step` | The `offset` bench at tt with every slicer bisection repeated at a 5 ps step beside the 10 ps one. Not run by CI. |
+| `make offset_split` | The `offset` bench at tt on two samples, with the slicer's threshold also bisected on the whole chain in transient. Not run by CI. |
 | `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
 | `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
