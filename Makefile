@@ -6,8 +6,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 RTL := $(sort $(wildcard rtl/*.sv))
+comma := ,
 
-.PHONY: all venv rtl layout extracted antenna antenna_fault layout_plot layout_trial layout_regions test signoff signoff_frontend signoff_citral check lane model offset_corners offset_step offset_split model_half lane_half lane_package logic slips gmid noise start frontend_step crossed review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
+.PHONY: all venv rtl layout extracted antenna antenna_fault layout_plot layout_trial layout_regions test signoff signoff_frontend signoff_citral check lane model offset_corners offset_step offset_split model_half lane_half lane_package logic slips gmid noise start frontend_step crossed crossed_lanes review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
 
 all: rtl
 
@@ -168,10 +169,21 @@ frontend_step: venv extracted
 	$(PYTHON) tools/frontend_step.py
 	signoff sim tools/frontend_step.toml frontend_step --corner $(CORNER) --out build/frontend_step/run
 
-# crossed corners of the short benches, recorded in the design notes
+# crossed corners of the short benches, the front end, the demultiplexer's timing and the
+# lanes, recorded in the design notes
+CROSSED_CORNERS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc,fs_cold,sf_hot
+CROSSED_JOBS ?= 8
 crossed: venv rtl extracted
-	signoff sim tools/crossed.toml tia ctle bias dac wake swing review_s3 \
-	  --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --out build/crossed
+	signoff sim tools/crossed.toml tia replica ctle bias dac wake swing supply detector review_s3 offset \
+	  --corner $(CROSSED_CORNERS) --samples 4 -j $(CROSSED_JOBS) --out build/crossed/benches
+	signoff sim tools/crossed_frontend.toml frontend --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) \
+	  --out build/crossed/frontend
+	$(PYTHON) tools/demux_timing.py $(foreach corner,$(subst $(comma), ,$(CROSSED_CORNERS)),--corner $(corner)) \
+	  --out build/crossed/demux
+
+crossed_lanes: venv rtl extracted
+	signoff sim tools/crossed.toml model lane --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) \
+	  --out build/crossed/lanes
 
 # filter trim over ten fixed-seed mismatch samples at tt, recorded in the design notes
 trim_mismatch: venv

@@ -6,7 +6,6 @@ import math
 import pathlib
 import resource
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -43,15 +42,6 @@ def search(ramps):
     return code
 
 
-def add_crossed_corners():
-    """The crossings of make crossed, as extra corners of the kit's headers."""
-    with open(ROOT / "tools" / "crossed.toml", "rb") as handle:
-        crossed = tomllib.load(handle)
-    for corner in crossed.get("corner", []):
-        kit.CORNERS.setdefault(corner["name"], {name: corner[name] for name in
-                                                ("process", "vdd", "temp", "res", "cap")})
-
-
 def setting_for(corner, work):
     work.mkdir(parents=True, exist_ok=True)
     header = work / "header.spice"
@@ -64,7 +54,7 @@ def setting_for(corner, work):
 
 
 def main():
-    add_crossed_corners()
+    kit.add_crossed_corners()
     parser = argparse.ArgumentParser(description="rc_timer ramps, the trim found and the filter poles there")
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--out", default="build/trim")

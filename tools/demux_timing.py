@@ -124,6 +124,7 @@ def measure(corner, folder):
 
 
 def main():
+    kit.add_crossed_corners()
     parser = argparse.ArgumentParser(description="byte0 to byte7 against the word_clk edge before them")
     parser.add_argument("--corner", action="append", choices=sorted(kit.CORNERS))
     parser.add_argument("--out", default="build/demux_timing")

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -23,6 +24,22 @@ set ngbehavior=hsa
 
 
 EXTRACTED_FRONTEND = ROOT / "build" / "extracted" / "rx_frontend_merged.spice"
+CROSSED_CORNERS = ROOT / "tools" / "crossed_corners.toml"
+
+
+def add_crossed_corners(path=CROSSED_CORNERS):
+    """Add the crossings of make crossed to CORNERS, and return their names."""
+    with open(path, "rb") as handle:
+        crossed = tomllib.load(handle)
+    names = []
+    for corner in crossed.get("corner", []):
+        setting = {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+                   "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical")}
+        if corner["name"] in CORNERS and CORNERS[corner["name"]] != setting:
+            raise ValueError(f"crossed corner {corner['name']} differs from the corner of that name")
+        CORNERS[corner["name"]] = setting
+        names.append(corner["name"])
+    return names
 
 
 def cells(frontend=EXTRACTED_FRONTEND):

@@ -6,14 +6,12 @@ import csv
 import pathlib
 import re
 import sys
-import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FRONTEND = kit.EXTRACTED_FRONTEND
-CROSSED = ROOT / "tools" / "crossed.toml"
 
 # Amplifying inverter currents at tt and the trip point
 AMPLIFIER_UA = (560, 370, 370)
@@ -75,10 +73,7 @@ def dac_unit(folder):
 
 def corner_header(name):
     if name not in kit.CORNERS:
-        crossed = {corner["name"]: corner for corner in tomllib.loads(CROSSED.read_text())["corner"]}
-        if name not in crossed:
-            raise KeyError(f"unknown corner {name}")
-        kit.CORNERS[name] = {key: crossed[name][key] for key in ("process", "vdd", "temp", "res", "cap")}
+        kit.add_crossed_corners()
     return kit.header(name)
 
 
