@@ -335,7 +335,7 @@ The drawn front end, the repaired logic and the stock flow were reviewed by read
    * - D12
      - ``byte_in`` had equal minimum and maximum input delays (3.2 ns), so the demultiplexer's clock-to-output spread over the corners was not budgeted.
      - Low
-     - ``tools/demux_timing.py`` runs ``clock_buffer``, slicer and ``demux`` as wired in the lane, and the SDC takes 3.215 and 3.271 ns from its ss and ff runs, rounded outward.
+     - ``tools/demux_timing.py`` runs ``clock_buffer``, slicer and ``demux`` as wired in the lane, and the SDC takes 3.212 and 3.299 ns from its ss, ff and crossed-corner runs, rounded outward.
      - ``tests/test_demux_timing.py``. ``flow`` bench.
    * - D13
      - 14 of 74 comment lines in ``rtl/*.sv`` were labels, five lines of ``ctle_adaptation.sv`` told design history, and names such as ``cal_pending``, ``CAL_FIRST`` and ``differ`` were abbreviated.

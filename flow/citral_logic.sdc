@@ -24,9 +24,10 @@ set analog_outputs [get_ports {dac[*] code[*] gain rc_trim[*] rc_start half det_
 
 # Demultiplexer bytes
 # byte_in changes this long after every word_clk edge at the port, the earliest and latest change of
-# the demultiplexer's parallel register at ff and ss in tools/demux_timing.py, rounded outward.
-set byte_delay_min 3.215
-set byte_delay_max 3.271
+# the demultiplexer's parallel register in tools/demux_timing.py, rounded outward. The window is taken
+# over ff, ss and the crossed corners of make crossed, because ss at -20 C and sf at 85 C change last.
+set byte_delay_min 3.212
+set byte_delay_max 3.299
 set_input_delay $byte_delay_max -max -clock word_clk $demux_inputs
 set_input_delay $byte_delay_min -min -clock word_clk $demux_inputs
 set_input_delay $byte_delay_max -max -clock word_clk -clock_fall -add_delay $demux_inputs

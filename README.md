@@ -133,13 +133,13 @@ The worst setup path at slow ends in the adaptation's reversal ages, and at fast
 
 | Ports | Counted from | Input delay, max and min | Output delay, max and min |
 |---|---|---|---|
-| `byte_in` | each edge of `word_clk` at the port | 3.271 ns and 3.215 ns | |
+| `byte_in` | each edge of `word_clk` at the port | 3.299 ns and 3.212 ns | |
 | `reg_addr`, `reg_wdata`, `reg_we`, `adapt_cmp` | mean clock at the registers | 6.4 ns and 0.5 ns | |
 | `reg_rdata`, `word`, `locked` and the flags | mean clock at the registers | | 6.4 ns and 0 ns |
 | `dac`, `code`, `gain`, `rc_trim`, `rc_start`, `half`, `det_swap`, `int_rst`, `cmp_strobe`, `en` | mean clock at the registers | | 6.4 ns and 0 ns |
 | `rstb`, `idle`, `rc_done` | no clock | at most 6.4 ns to the first register, no hold check | |
 
-The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes about 3.2 ns after both edges of `word_clk` at the logic's pins. `tools/demux_timing.py` runs the slicer, `clock_buffer` and `demux` as the lane wires them, with 10 fF on each byte and on `word_clk`, and gives the earliest and latest byte change after each edge: 3.223 to 3.270 ns at ff and 3.215 to 3.269 ns at ss (schematic, 200 PRBS7 bits, fixed 2 ps step). The input delays are that window rounded outward to the picosecond. Most of its 56 ps come from the unequal halves of `word_clk`. The host and the analog blocks each get half the word period. `idle` and `rc_done` meet two-flop synchronizers and `rstb` the reset synchronizer, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
+The demultiplexer loads its parallel register on the falling byte-clock edge, half a byte after each `word_clk` edge, so `byte_in` changes about 3.2 ns after both edges of `word_clk` at the logic's pins. `tools/demux_timing.py` runs the slicer, `clock_buffer` and `demux` as the lane wires them, with 10 fF on each byte and on `word_clk`, and gives the earliest and latest byte change after each edge: 3.223 to 3.270 ns at ff and 3.215 to 3.269 ns at ss (schematic, 200 PRBS7 bits, fixed 2 ps step). At the crossed corners of `make crossed` the bytes change later, up to 3.299 ns at ss and −20 °C and 3.298 ns at sf and 85 °C, and as early as 3.213 ns at ss and −20 °C. The input delays are the window over all of them rounded outward to the picosecond. Most of its 87 ps come from the unequal halves of `word_clk`. The host and the analog blocks each get half the word period. `idle` and `rc_done` meet two-flop synchronizers and `rstb` the reset synchronizer, so only their wire delay is bounded. The flow lists them as inputs without an input delay, and the first flops of `idle` and `rc_done` as unconstrained endpoints, although the path delay bound times them.
 
 The single `conb_1` tie cell is padded by one site on each side at every legalisation, because beside some cells its npc layer breaks the npc.2 spacing rule. On an earlier revision two runs of the `flow` bench on three threads took 695 and 791 s of wall time and 1560 and 1735 CPU seconds, most of it in detailed routing, and gave the same figures.
 
@@ -212,7 +212,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make offset_corners` | The `offset` bench with its 30 samples at ss and ff, two corners side by side. Not run by CI. |
 | `make offset_step` | The `offset` bench at tt with every slicer bisection repeated at a 5 ps step beside the 10 ps one. Not run by CI. |
 | `make offset_split` | The `offset` bench at tt on two samples, with the slicer's threshold also bisected on the whole chain in transient. Not run by CI. |
-| `make crossed` | The short benches at the crossed corners (ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C). Not run by CI. |
+| `make crossed` | Every short bench of the slice (`offset` on 4 samples), the front end's bench and the demultiplexer's timing at the crossed corners of `tools/crossed_corners.toml`: ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C, fs at −20 °C and sf at 85 °C. `make crossed_lanes` runs the `model` and `lane` benches there. The results are in the design notes (Corners). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
 | `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
 | `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |

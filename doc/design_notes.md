@@ -656,22 +656,48 @@ The split into decks changed the order of the instances, so the kit drew new mis
 
 ## Corners
 
-The short benches were run once outside CI at the crossings of the specification's ranges (`make crossed`): ss at 1.71 V and −20 °C, ff at 1.71 V and 85 °C, ss with low R and C, and ff with high R and C. The locked corners stay as they are. Each result below is from the run of this revision's blocks, schematic.
+Every bench of the slice and the front end's own bench were run once outside CI at the crossings of the specification's supply and temperature ranges with the kit's corners (`tools/crossed_corners.toml`, `make crossed` and `make crossed_lanes`). The locked corners stay as they are. Slow and cold is ss at 1.71 V and −20 °C with high R and C, fast and hot at low supply is ff at 1.71 V and 85 °C with low R and C, and the passives cross the transistors in ss at 85 °C with low R and C and ff at 1.89 V and −20 °C with high R and C. The two skewed corners, fs at 1.71 V and −20 °C and sf at 1.71 V and 85 °C, both with typical R and C, are there because the inverter stages trip where the nfet and the pfet currents meet, so every DC level that the TIA hands on moves with the skew.
 
-| Bench | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C |
-|---|---|---|---|---|
-| `tia` transimpedance, bandwidth, peaking | 57.3 dBΩ, 637 MHz, 1.5 dB | 55.4 dBΩ, 686 MHz, 0 dB | 55.6 dBΩ, 974 MHz, 1.1 dB | 57.7 dBΩ, 583 MHz, 0 dB |
-| `tia` replica phase margin, step error | 79.1°, 0.003 % | 85.5°, 0.003 % | 73.4°, 0.003 % | 87.7°, 0.002 % |
-| `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
-| `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
-| `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
-| `wake` settling | 43.1 ns | 29.1 ns | 29.6 ns | 41.2 ns |
-| `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
-| `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
+Each bench ran alone at one corner (`signoff sim tools/crossed.toml BENCH --corner CORNER -j 1`) on revision a22acdb, with the front end extracted and every other block a schematic, and the `offset` bench on 4 of its 30 samples. The `lane` compared 160 PRBS7 bits through 50 m after 400 bits of settling, so its runs prove no low error rate.
 
-The `tia` rows come from the run with the drawn fingers (see TIA and replica not written as drawn), and the other rows from the runs before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
+| Row | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C | fs, −20 °C | sf, 85 °C |
+|---|---|---|---|---|---|---|
+| Bit errors of 160, eye height at 50 m | 0, 92.3 mV | 0, 72.1 mV | 0, 135.4 mV | 0, 118.0 mV | 0, 121.7 mV | 0, 115.0 mV |
+| Model against transistor eye | 6.26 % | 1.77 % | 6.64 % | 0.43 % | 3.56 % | 0.93 % |
+| Latency, energy per bit | 22.6 UI, 7.9 pJ | 21.6 UI, 15.5 pJ | 22.0 UI, 13.8 pJ | 21.5 UI, 12.3 pJ | 21.8 UI, 9.7 pJ | 21.8 UI, 12.2 pJ |
+| Error-rate estimate at 50 m (`model`) | 1e-15.0 | 1e-16.3 | 1e-20.6 | 1e-25.5 | 1e-15.8 | 1e-19.2 |
+| Adapted code from the optimum, 10 and 50 m | 3, 1 | 2, 0 | 9, 1 | 2, 0 | 13, 9 | 6, 0 |
+| Filter poles from 0.2 and 0.5 Rb at the trim found | 2.93, **6.61 %** (trim 1) | 0.12, 1.24 % (11) | 2.31, 3.60 % (12) | 3.12, 2.22 % (1) | 4.68, **14.52 %** (5) | 0.60, 2.16 % (5) |
+| TIA transimpedance, bandwidth (`tia`) | 56.7 dBΩ, **502.5 MHz** | 54.8 dBΩ, 581.2 MHz | 55.0 dBΩ, 784.2 MHz | 57.2 dBΩ, **502.9 MHz** | 56.2 dBΩ, 778.4 MHz | 56.3 dBΩ, 620.9 MHz |
+| TIA step error, replica phase margin | 0.107 %, 78.6° | 0.083 %, 84.6° | 0.104 %, 71.9° | 0.103 %, 85.9° | 0.057 %, 71.7° | 0.151 %, 80.6° |
+| Front-end bandwidth (`frontend`) | **497.8 MHz** | 576.9 MHz | 775.1 MHz | **500.6 MHz** | 768.5 MHz | 613.2 MHz |
+| CTLE peaking at code 0 and code 15 (`ctle`, input at 0.85 V) | 1.21, 9.48 dB | 0.75, 8.26 dB | 1.28, 7.88 dB | 0.78, 10.45 dB | 1.27, 8.56 dB | 0.78, 9.72 dB |
+| Wake, supply over the highest idle `pd` | 53.2 ns, 1643 mV | 43.3 ns, 1637 mV | 51.5 ns, 1617 mV | 45.4 ns, 1842 mV | 44.8 ns, 1648 mV | 51.7 ns, 1632 mV |
+| Ripple gain, transient against AC | 1.13 V/V, 0.004 % | 0.33 V/V, 0.046 % | 0.71 V/V, 0.041 % | 0.43 V/V, 0.046 % | 0.82 V/V, 0.045 % | 0.54 V/V, 0.033 % |
+| DAC top code, glitch, reference change | 418.7 µA, 0.97, 0.49 % | 549.6 µA, 0.97, 1.26 % | 579.2 µA, 0.97, 1.42 % | 401.7 µA, 0.97, 0.55 % | 492.0 µA, 0.97, 0.09 % | 452.0 µA, 0.97, 0.40 % |
+| Postamplifier compression at 10 m | 0.26 dB | 0.01 dB | 0.05 dB | 0.07 dB | 0.15 dB | 0.06 dB |
+| Detector square-law fit | 0.010 dB | 0.100 dB | 0.107 dB | 0.087 dB | 0.331 dB | 0.120 dB |
+| `review_s3` decisions, plate margin | 1, 1, 276 mV | 1, 1, 109 mV | 1, 1, 96 mV | 1, 1, 233 mV | 1, 1, 185 mV | 1, 1, 114 mV |
+| Offset after trim, worst of 4 samples | 4.06 mV | 1.71 mV | 3.70 mV | 3.11 mV | 3.94 mV | 2.09 mV |
+| `byte_in` change after each `word_clk` edge | 3.213 to 3.299 ns | 3.235 to 3.270 ns | 3.215 to 3.269 ns | 3.223 to 3.270 ns | 3.229 to 3.263 ns | 3.227 to 3.298 ns |
+
+Bold figures miss a row. The lane carries data at every crossing, and every row of the transistor lane, the supply, the DAC, the wake, the offset and the comparator holds. Each idle listing of the `wake` and `frontend` benches keeps every terminal within the supply, whose highest value is the corner's own supply. The adaptation's code errors miss at every corner, as they do at tt, ss and ff, and are open under their own rows in `signoff/pending`. The cases that failed at a crossing are given below.
+
+**Demultiplexer window at the crossings.** The SDC took the `byte_in` window from ff and ss alone (3.215 to 3.271 ns). At ss and −20 °C the bytes change up to 3.299 ns after the edge and as early as 3.213 ns, and at sf and 85 °C up to 3.298 ns, so the logic's flow was timed with a window 28 ps short. The SDC now takes 3.212 to 3.299 ns, the window over all eight corners rounded outward (`tools/demux_timing.py`, schematic, 200 PRBS7 bits a corner, 20 minutes on one thread for the six crossings).
+
+**Crossed TIA bandwidth on the drawn front end (open).** At ss and −20 °C with high R and C, and at ff with high R and C at −20 °C and 1.89 V, the extracted TIA gives 502.5 and 502.9 MHz (`tia`), under the 550 MHz that the specification holds at the slow corner, where the same layout gives 705 MHz. The two crossings miss for opposite reasons. The main loop tool (`python3 tools/size_tia.py --loop-only --corners ...` on the merged extracted netlist, whose closed-loop figures equal those of the `tia` bench) gives a loop that crosses at 231 MHz with 58.6° and peaks by 1.5 dB at ss and −20 °C, where the inverters run in weak inversion and their own poles set the bandwidth. At ff with high R the loop gain is 17.6 dB against 19.6 dB at tt, and the loop crosses at 287 MHz with 83°, so it is overdamped and the loop gain against the high R_F sets the bandwidth. The changes below were tried with the loop tool on copies of the merged extracted netlist (bandwidth and peaking).
+
+| Change | tt | ss | ss, −20 °C | ff, high R and C | ff |
+|---|---|---|---|---|---|
+| As drawn (diode loads 0.34, shunts of l 25) | 766 MHz, 0.16 dB | 705 MHz, 1.06 dB | 503 MHz, 1.54 dB | 503 MHz, 0.18 dB | 627 MHz, 0.14 dB |
+| Half the wiring on `n1`, `n2` and `tia_out` | 759 MHz, 0.16 dB | 716 MHz, 0.59 dB | 516 MHz, 0.93 dB | 484 MHz, 0.18 dB | 603 MHz, 0.14 dB |
+| No wiring on those nets | 744 MHz, 0.16 dB | 721 MHz, 0.18 dB | 525 MHz, 0.38 dB | 465 MHz, 0.18 dB | 579 MHz, 0.14 dB |
+| Diode loads 0.30 | 931 MHz, 1.14 dB | 806 MHz, 2.87 dB | 551 MHz, 2.89 dB | 712 MHz, 0.18 dB | 862 MHz, 0.13 dB |
+| Diode loads 0.31, 30 % of the wiring | 903 MHz, 0.20 dB | 812 MHz, 1.40 dB | 566 MHz, 1.43 dB | 622 MHz, 0.18 dB | 766 MHz, 0.13 dB |
+| Shunts of l 10 (3.4 kΩ), diode loads 0.25 | 892 MHz, 0.31 dB | 780 MHz, 1.30 dB | 418 MHz, 0.16 dB | 757 MHz, 0.18 dB | 848 MHz, 0.13 dB |
+| Low-threshold nfets in the inverters and their loads | 760 MHz, 0.16 dB | 786 MHz, 0.96 dB | 704 MHz, 2.36 dB | 437 MHz, 0.18 dB | 550 MHz, 0.14 dB |
+| The same with shunts of l 10 and diode loads 0.27 | 857 MHz, 0.16 dB | 838 MHz, 0.93 dB | 667 MHz, 0.76 dB | 579 MHz, 0.18 dB | 677 MHz, 0.14 dB |
+
+Less wiring lowers the peaking but hardly raises the bandwidth, and at ff with high R it narrows the overdamped loop further. A narrower diode load raises the loop gain at every corner alike, so it meets both crossings only with 2.9 dB of peaking at ss, or with 1.4 dB if 70 % of the stage-output wiring is also taken out of the drawing, where 1.9 dB of peaking at ss sent the trained 50 m code to its end stop before (see Extracted TIA peaking). Stronger shunts flatten the ss peaking but take most of their gain from the weak cold stages. Low-threshold nfets, which the specification allows where speed needs it, lower the inverters' trip point and give the pfets more gate drive, which takes the cold stages out of deep weak inversion, and with 3.4 kΩ shunts and loads of 0.27 every corner and crossing gives 579 MHz or more with 0.93 dB of peaking at ss and 0.5 mW more at tt. That version is not adopted, because it lowers `tia_out` by 50 to 65 mV (0.753 V at ss and −20 °C, about 0.80 V at tt, ss and ff), and at that level the CTLE's tails leave saturation (see CTLE input level at the crossings). It needs the CTLE's input range first, then a redrawn amplifier (the low-threshold implant over the amplifier and load fingers, shunts of l 10) and every row rerun on it. The case stays listed in `signoff/pending` with the best figure.
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
-
-**Crossed TIA bandwidth on the drawn front end.** With the extracted front end and the diode loads at 0.34, the `tia` bench through `tools/crossed.toml` gave 486 MHz at ff with high R and C (-20 C, 1.89 V) and 497 MHz at ss at -20 C with high R and C, under the specification's 550 MHz, which it sets at the slow corner, where the same layout gives 699 MHz. The schematic with estimated wiring gave 583 MHz at the first crossing. Diode loads of 0.33 give 534 and 508 MHz and 1.29 dB of peaking at ss, so no diode ratio meets both the crossings and the ss peaking that the adaptation and the error-rate estimate need. The remedy is less wiring on the stage outputs, whose drain strips run beside the source strips of the series switch for the whole finger, or more stage current. The case stays listed in `signoff/pending`. The other crossed corners were not rerun on the drawn front end.
-
