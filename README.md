@@ -116,11 +116,11 @@ The same benches alone on the shared machine took less: the `lane` bench 971 CPU
 
 ### Logic layout
 
-The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`). The `flow` bench then extracts the routed layout twice with OpenRCX, with the kit's maximum and minimum RC rules (`rules.openrcx.sky130A.max.calibre` and `min.calibre`), and times slow with the maximum wiring and fast with the minimum, each with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on revision b52344e (run folder `build/sim_flow`, 2 threads on a shared machine, 1600 s of wall time and 1192 CPU seconds).
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts at `$FLOW_HOME`, with the configuration, the SDC and the run script in `flow/`. The flow sizes and repairs at two Liberty corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`). The `flow` bench then extracts the routed layout twice with OpenRCX, with the kit's maximum and minimum RC rules (`rules.openrcx.sky130A.max.calibre` and `min.calibre`), and times slow with the maximum wiring and fast with the minimum, each with a 5 % derate on cells and wires, early and late. The figures below come from `signoff sim signoff/citral.toml flow` on revision c078f95, with the `byte_in` window of the crossed corners (run folder `build/sim_flow`, 354 s of wall time and 742 CPU seconds on a shared machine).
 
 | Row | Limit | Result |
 |---|---|---|
-| Setup slack, slow and fast | ≥ 0 | 0.47 ns, 3.31 ns |
+| Setup slack, slow and fast | ≥ 0 | 0.47 ns, 3.28 ns |
 | Hold slack, slow and fast | ≥ 0 | 0.30 ns, 0.08 ns |
 | Detailed router violations | 0 | 0 |
 | Wiring capacitance, maximum and minimum RC | | 13.11 pF, 10.67 pF |
