@@ -69,8 +69,8 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
 | Replica loop phase margin (own row) | ≥ 45° | 76.3° | 73.6° | 83.8° | `replica`, extracted front end with the replica loop opened |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
-| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.13 dB | 1.44 dB | 0.63 dB | `ctle`, schematic |
-| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.42 dB | 9.84 dB | 8.00 dB | `ctle`, schematic |
+| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.10 dB | 1.58 dB | 0.57 dB | `ctle`, extracted front end |
+| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 10.74 dB | 11.42 dB | 9.12 dB | `ctle`, extracted front end |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.99 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners`) |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.9 ns | 61.3 ns | 37.5 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
@@ -86,6 +86,8 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
 The figures of the table were compared with the runs before this revision. Most moved by less than the last digit shown. The photodiode's return through its bond wire to `vpd` lowered the eye at tt and ss by 5 and 9 mV and moved the error-rate estimate at ss from 1e-16.3 to 1e-15.2, and the 10 m adaptation at tt from 4 to 5 codes and the 50 m settling at tt from 769 to 833 words. The bias loop's degeneration lowered the DAC's top code by 0.4 to 0.5 µA. The `offset` run applies the logic's calibration at 50 and 10 m to the model's PRBS7 levels at the calibration's CTLE code 0, probe by probe over the logic's counting windows, at every phase of the pattern, and keeps the worst phase. Its mean, sigma and worst sample are in the design notes (Calibration windows and code). Its ss and ff figures come from the `signoff sim` runs of `make offset_corners` on the revision before the photodiode bias pin and the bias loop's degeneration were merged, and were not repeated. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin on the revision with the photodiode bias pin (see Supplies).
+
+The two CTLE peaking rows come from one `signoff sim` run of the `ctle` bench at each corner, after the bench moved onto the front end's output levels and the CTLE got wider tails and a larger bank (design notes, CTLE). The rows of the other benches that the CTLE feeds were not rerun at all three corners, and the design notes give the runs that were made.
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 

@@ -241,6 +241,37 @@ The wiring lowers the noise far above the band, where it rolls off the chain, an
 | regular, 600 µm | 72 mV | −0.13 dB | 7.31 dB | 3.6 GHz |
 | regular, 800 µm | 85 mV | −0.76 dB | 6.37 dB | 2.6 GHz |
 
+**Bench driven by ideal sources.** The `ctle` bench fed both inputs from ideal 0.85 V sources through 50 Ω and both references from ideal 20 µA sources. On the chip the CTLE sits on `tia_out` and `rep_out` of the front end and takes `ib_ctle` from the bias block, whose constant-gm current follows the corner. The bench now drives the extracted front end at the 50 m point (DAC code 53, 41.7 µA) with the bench photodiode, bond wires, pad ESD and `vpd` return of the `tia` bench, takes `ib_ctle` and `ib_post` from the bias block, and injects the AC signal as photocurrent. The peaking and the DC gain are taken from the ratio of the differential output to the CTLE's own input, `rep_out` minus `tia_out`, at 625 MHz against 10 MHz, so the TIA's response stays out of them. The bench also prints `tia_out_v`, `rep_out_v` and `input_cm_v`. Each of its 17 operating points needs gmin stepping at tt, ss and ff, as other decks with the bias block do (see DC points that still need gmin stepping), and ngspice took 3 to 12 s a corner on a shared machine. With the ideal sources, moving the common mode to 0.79 V at ss and −20 °C gave 6.95 dB at code 15. On the chip the bias block gives 15 µA there, the tails carry 0.68 mA instead of 1 mA, and the same CTLE gave 9.11 dB. The worst corner on the chip is ss with low R and C instead, where the bias block gives 28.4 µA and code 15 gave 6.33 dB.
+
+**Tail drain resistance at low R and C.** The operating points of the new bench confirm that the tails shunt the degeneration. Each tail's drain conductance sits in parallel with half of the 1.6 kΩ degeneration resistor, so its resistance sets how much of the resistor and the bank the pair sees. At ss with low R and C the 1.44 mA tails keep only 173 mV of drain against 121 mV of saturation, and their resistance of 613 Ω is below the resistor's half of about 725 Ω. The same mechanism makes the DC gain rise as the input common mode falls. With `tia_out` and `rep_out` held by sources and the bias block in place, the DC gain at ss is 0.82 at 0.847 V, 0.97 at 0.80 V and 1.34 at 0.75 V. Not all of the shortfall is headroom, though. Raising `tia_out` at ss with low R and C from 0.864 to 0.95 V, which leaves the tails 242 mV, gave only 7.78 dB, and ff at 85 °C with low R and C, where the tails keep 305 mV, gives 7.79 dB. The low resistor and MIM corner alone holds code 15 under 8 dB.
+
+| Tail of the previous CTLE | ss | ss, −20 °C | ss, low R and C |
+|---|---|---|---|
+| `ib_ctle` | 19.0 µA | 15.0 µA | 28.4 µA |
+| Tail current | 0.99 mA | 0.68 mA | 1.44 mA |
+| Drain voltage against Vdsat | 187 against 106 mV | 121 against 68 mV | 173 against 121 mV |
+| Drain conductance | 0.84 mS | 1.03 mS | 1.63 mS |
+
+**Wider tails on fingers, and a larger bank.** The tails are now 60 fingers of 6 µm at L 0.25 µm on shared drains, mirrored from one 6 µm finger (ratio 60), instead of one 270 µm stripe at ratio 54. At 2.8 µA/µm they run at gm/ID 16 at ss against 15 before, which lowers Vdsat at ss with low R and C from 121 to 109 mV and the drain conductance from 1.63 to 1.40 mS. A wider single stripe would have added drain junction on the degeneration node and raised code 0 peaking at ss, while the shared drains hold that junction near the old stripe's. Wider tails still cost code 0 peaking. At 464 µm (4 µm fingers, gm/ID 17) code 15 at ss with low R and C reached 7.52 dB without any other change, but code 0 at ss rose to 2.38 dB. Tails of L 0.5 µm at the same width lost more to their larger Vdsat than they gained in output resistance (5.47 against 6.39 dB at code 15 at ss with low R and C, both 300 µm on 5 µm fingers), and at the same density their width raised code 0 at ss to 4 dB. The bank was scaled by 1.3, with the switches widened in proportion so that their Ron·C stays above 6 GHz at ss, because the low R and C corners put the bank's zero highest. On their own, the new tails gave 6.78 dB and the larger bank 7.55 dB at ss with low R and C. The trial figures of this paragraph come from the bench's circuit with `tia_out` and `rep_out` held by sources at the bench's levels and the bias block in place, which reproduces the bench within 0.01 dB. The input pair, the loads, the degeneration and the enable switches are unchanged, so the TIA sees the same load.
+
+The table gives the `ctle` bench before and after the change, each run once with `signoff sim` at the corner (`tools/crossed.toml` for the crossings), with the extracted front end and the other blocks as schematics. The first column gives `tia_out` at the 50 m point, which the change does not move.
+
+| Corner, `tia_out` | Code 0, before / after | Code 15, before / after | DC gain, before / after | Output common mode, before / after | Power, before / after |
+|---|---|---|---|---|---|
+| tt, 0.864 V | 1.14 / 1.10 dB | 9.41 / 10.74 dB | 0.705 / 0.708 | 1.276 / 1.274 V | 3.56 / 3.57 mW |
+| ss, 0.847 V | 1.51 / 1.58 dB | 9.89 / 11.42 dB | 0.824 / 0.789 | 1.101 / 1.122 V | 3.38 / 3.26 mW |
+| ff, 0.887 V | 0.61 / 0.57 dB | 7.88 / 9.12 dB | 0.634 / 0.654 | 1.421 / 1.386 V | 3.95 / 4.24 mW |
+| ss, −20 °C, 0.791 V | 1.35 / 1.43 dB | 9.11 / 10.54 dB | 0.879 / 0.857 | 1.310 / 1.311 V | 2.32 / 2.31 mW |
+| ff, 85 °C, 1.71 V, 0.880 V | 0.63 / 0.62 dB | 7.79 / 9.12 dB | 0.656 / 0.659 | 1.071 / 1.066 V | 4.67 / 4.70 mW |
+| ss, low R and C, 0.864 V | 0.86 / 0.94 dB | 6.33 / 8.05 dB | 0.936 / 0.876 | 1.043 / 1.057 V | 4.91 / 4.80 mW |
+| ff, high R and C, 0.867 V | 0.95 / 0.91 dB | 10.82 / 11.94 dB | 0.622 / 0.641 | 1.472 / 1.439 V | 2.66 / 2.87 mW |
+
+The codes stay monotonic at every corner, and the DC gain moves by at most 0.011 dB over the codes. The output common mode still leaves the 1.2 to 1.35 V window at ss, ff and three crossings, because it follows the bias block's current (see Output common mode). The old deck with ideal sources at 0.79 V and −20 °C gives 8.59 dB at code 15 against 6.95 dB.
+
+**Input level reach.** A TIA with low-threshold nfets would put `tia_out` about 50 to 65 mV lower. With `tia_out` and `rep_out` held by sources at a chosen level and the bias block in place, code 15 at ss and −20 °C keeps 7 dB down to 0.732 V of `tia_out`, against 0.751 V before, and gives 8.45 dB at 0.75 V. At 0.80 V it gives 10.14, 10.34 and 8.80 dB at tt, ss and ff, but only 5.67 dB at ss with low R and C (3.89 dB before), where the tails are left with 126 mV of drain at 1.3 mA. That crossing would need less tail current from the bias block or more input level, which the CTLE alone cannot give.
+
+**Other benches after the change.** The runs below were made once each with `signoff sim` on the changed CTLE, with the extracted front end. The `wake` bench settles in 60.1 ns at ss (61.3 ns before, on a copy with the previous CTLE) and 52.7 ns at ss and −20 °C. The `swing` bench gives 0.11 dB of compression at tt and 0.08 dB at ss (0.04 and 0.08 dB before), because the top code now peaks more. The `supply` bench gives 1.21 V/V at 452 MHz at ss (1.08 V/V before), and 0.03 % between transient and AC. The `tia` bench at ss gives 57.7 dBΩ and 705.8 MHz, as before. `python3 tools/noise.py --corner tt` gives 1.237 µA rms at the photodiode from 10 MHz to 1 GHz against 1.274 µA before, with the tails at 0.594 against 0.651 µA, while the slicer input rises from 4.78 to 5.21 mV rms over the same band because code 8 peaks more. The `model`, `lane` and `offset` benches were not run, so the error-rate estimate and the adaptation codes with the larger bank are not known yet. With every bank switch at 0.42 µm the `ctle` bench at ss gives 6.85 dB at code 15 and fails `ctle_peaking_high`, only 0.15 dB under the limit, against 6.42 dB with the previous CTLE.
+
 ## Postamplifier, slicer and clock buffer
 
 **Slicer memory.** The first slicer repeated its last decision for inputs of 1 mV and below, because its NAND latch loaded the two sense nodes unequally and a narrow precharge left about 20 mV on them. A wider precharge, a sense-node equalizer and equal inverter buffers fixed it.
@@ -662,14 +693,14 @@ The short benches were run once outside CI at the crossings of the specification
 |---|---|---|---|---|
 | `tia` transimpedance, bandwidth, peaking | 57.3 dBΩ, 637 MHz, 1.5 dB | 55.4 dBΩ, 686 MHz, 0 dB | 55.6 dBΩ, 974 MHz, 1.1 dB | 57.7 dBΩ, 583 MHz, 0 dB |
 | `tia` replica phase margin, step error | 79.1°, 0.003 % | 85.5°, 0.003 % | 73.4°, 0.003 % | 87.7°, 0.002 % |
-| `ctle` peaking at code 0 and code 15 | 1.01, 9.33 dB | 0.59, 7.98 dB | 1.09, 7.70 dB | 0.56, 10.02 dB |
+| `ctle` peaking at code 0 and code 15 | 1.43, 10.54 dB | 0.62, 9.12 dB | 0.94, 8.05 dB | 0.91, 11.94 dB |
 | `bias` DAC reference change | 0.19 % | 0.51 % | 1.80 % | 2.84 % |
 | `dac` top threshold, lowest of −20 and 85 °C | 355.8 µA | 454.8 µA | 460.2 µA | 360.0 µA |
 | `wake` settling | 43.1 ns | 29.1 ns | 29.6 ns | 41.2 ns |
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
-The `tia` rows come from the run with the drawn fingers (see TIA and replica not written as drawn), and the other rows from the runs before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
+The `tia` rows come from the run with the drawn fingers (see TIA and replica not written as drawn), the `ctle` row from the bench with the extracted front end and the bias block (see Wider tails on fingers, and a larger bank), and the other rows from the runs before them. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
