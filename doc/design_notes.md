@@ -241,6 +241,37 @@ The wiring lowers the noise far above the band, where it rolls off the chain, an
 | regular, 600 µm | 72 mV | −0.13 dB | 7.31 dB | 3.6 GHz |
 | regular, 800 µm | 85 mV | −0.76 dB | 6.37 dB | 2.6 GHz |
 
+**Bench driven by ideal sources.** The `ctle` bench fed both inputs from ideal 0.85 V sources through 50 Ω and both references from ideal 20 µA sources. On the chip the CTLE sits on `tia_out` and `rep_out` of the front end and takes `ib_ctle` from the bias block, whose constant-gm current follows the corner. The bench now drives the extracted front end at the 50 m point (DAC code 53, 41.7 µA) with the bench photodiode, bond wires, pad ESD and `vpd` return of the `tia` bench, takes `ib_ctle` and `ib_post` from the bias block, and injects the AC signal as photocurrent. The peaking and the DC gain are taken from the ratio of the differential output to the CTLE's own input, `rep_out` minus `tia_out`, at 625 MHz against 10 MHz, so the TIA's response stays out of them. The bench also prints `tia_out_v`, `rep_out_v` and `input_cm_v`. Each of its 17 operating points needs gmin stepping at tt, ss and ff, as other decks with the bias block do (see DC points that still need gmin stepping), and ngspice took 3 to 12 s a corner on a shared machine. With the ideal sources, moving the common mode to 0.79 V at ss and −20 °C gave 6.95 dB at code 15. On the chip the bias block gives 15 µA there, the tails carry 0.68 mA instead of 1 mA, and the same CTLE gave 9.11 dB. The worst corner on the chip is ss with low R and C instead, where the bias block gives 28.4 µA and code 15 gave 6.33 dB.
+
+**Tail drain resistance at low R and C.** The operating points of the new bench confirm that the tails shunt the degeneration. Each tail's drain conductance sits in parallel with half of the 1.6 kΩ degeneration resistor, so its resistance sets how much of the resistor and the bank the pair sees. At ss with low R and C the 1.44 mA tails keep only 173 mV of drain against 121 mV of saturation, and their resistance of 613 Ω is below the resistor's half of about 725 Ω. The same mechanism makes the DC gain rise as the input common mode falls. With `tia_out` and `rep_out` held by sources and the bias block in place, the DC gain at ss is 0.82 at 0.847 V, 0.97 at 0.80 V and 1.34 at 0.75 V. Not all of the shortfall is headroom, though. Raising `tia_out` at ss with low R and C from 0.864 to 0.95 V, which leaves the tails 242 mV, gave only 7.78 dB, and ff at 85 °C with low R and C, where the tails keep 305 mV, gives 7.79 dB. The low resistor and MIM corner alone holds code 15 under 8 dB.
+
+| Tail of the previous CTLE | ss | ss, −20 °C | ss, low R and C |
+|---|---|---|---|
+| `ib_ctle` | 19.0 µA | 15.0 µA | 28.4 µA |
+| Tail current | 0.99 mA | 0.68 mA | 1.44 mA |
+| Drain voltage against Vdsat | 187 against 106 mV | 121 against 68 mV | 173 against 121 mV |
+| Drain conductance | 0.84 mS | 1.03 mS | 1.63 mS |
+
+**Wider tails on fingers, and a larger bank.** The tails are now 60 fingers of 6 µm at L 0.25 µm on shared drains, mirrored from one 6 µm finger (ratio 60), instead of one 270 µm stripe at ratio 54. At 2.8 µA/µm they run at gm/ID 16 at ss against 15 before, which lowers Vdsat at ss with low R and C from 121 to 109 mV and the drain conductance from 1.63 to 1.40 mS. A wider single stripe would have added drain junction on the degeneration node and raised code 0 peaking at ss, while the shared drains hold that junction near the old stripe's. Wider tails still cost code 0 peaking. At 464 µm (4 µm fingers, gm/ID 17) code 15 at ss with low R and C reached 7.52 dB without any other change, but code 0 at ss rose to 2.38 dB. Tails of L 0.5 µm at the same width lost more to their larger Vdsat than they gained in output resistance (5.47 against 6.39 dB at code 15 at ss with low R and C, both 300 µm on 5 µm fingers), and at the same density their width raised code 0 at ss to 4 dB. The bank was scaled by 1.3, with the switches widened in proportion so that their Ron·C stays above 6 GHz at ss, because the low R and C corners put the bank's zero highest. On their own, the new tails gave 6.78 dB and the larger bank 7.55 dB at ss with low R and C. The trial figures of this paragraph come from the bench's circuit with `tia_out` and `rep_out` held by sources at the bench's levels and the bias block in place, which reproduces the bench within 0.01 dB. The input pair, the loads, the degeneration and the enable switches are unchanged, so the TIA sees the same load.
+
+The table gives the `ctle` bench before and after the change, each run once with `signoff sim` at the corner (`tools/crossed.toml` for the crossings), with the extracted front end and the other blocks as schematics. The first column gives `tia_out` at the 50 m point, which the change does not move.
+
+| Corner, `tia_out` | Code 0, before / after | Code 15, before / after | DC gain, before / after | Output common mode, before / after | Power, before / after |
+|---|---|---|---|---|---|
+| tt, 0.864 V | 1.14 / 1.10 dB | 9.41 / 10.74 dB | 0.705 / 0.708 | 1.276 / 1.274 V | 3.56 / 3.57 mW |
+| ss, 0.847 V | 1.51 / 1.58 dB | 9.89 / 11.42 dB | 0.824 / 0.789 | 1.101 / 1.122 V | 3.38 / 3.26 mW |
+| ff, 0.887 V | 0.61 / 0.57 dB | 7.88 / 9.12 dB | 0.634 / 0.654 | 1.421 / 1.386 V | 3.95 / 4.24 mW |
+| ss, −20 °C, 0.791 V | 1.35 / 1.43 dB | 9.11 / 10.54 dB | 0.879 / 0.857 | 1.310 / 1.311 V | 2.32 / 2.31 mW |
+| ff, 85 °C, 1.71 V, 0.880 V | 0.63 / 0.62 dB | 7.79 / 9.12 dB | 0.656 / 0.659 | 1.071 / 1.066 V | 4.67 / 4.70 mW |
+| ss, low R and C, 0.864 V | 0.86 / 0.94 dB | 6.33 / 8.05 dB | 0.936 / 0.876 | 1.043 / 1.057 V | 4.91 / 4.80 mW |
+| ff, high R and C, 0.867 V | 0.95 / 0.91 dB | 10.82 / 11.94 dB | 0.622 / 0.641 | 1.472 / 1.439 V | 2.66 / 2.87 mW |
+
+The codes stay monotonic at every corner, and the DC gain moves by at most 0.011 dB over the codes. The output common mode still leaves the 1.2 to 1.35 V window at ss, ff and three crossings, because it follows the bias block's current (see Output common mode). The old deck with ideal sources at 0.79 V and −20 °C gives 8.59 dB at code 15 against 6.95 dB.
+
+**Input level reach.** A TIA with low-threshold nfets would put `tia_out` about 50 to 65 mV lower. With `tia_out` and `rep_out` held by sources at a chosen level and the bias block in place, code 15 at ss and −20 °C keeps 7 dB down to 0.732 V of `tia_out`, against 0.751 V before, and gives 8.45 dB at 0.75 V. At 0.80 V it gives 10.14, 10.34 and 8.80 dB at tt, ss and ff, but only 5.67 dB at ss with low R and C (3.89 dB before), where the tails are left with 126 mV of drain at 1.3 mA. That crossing would need less tail current from the bias block or more input level, which the CTLE alone cannot give.
+
+**Other benches after the change.** The runs below were made once each with `signoff sim` on the changed CTLE, with the extracted front end. The `wake` bench settles in 60.1 ns at ss (61.3 ns before, on a copy with the previous CTLE) and 52.7 ns at ss and −20 °C. The `swing` bench gives 0.11 dB of compression at tt and 0.08 dB at ss (0.04 and 0.08 dB before), because the top code now peaks more. The `supply` bench gives 1.21 V/V at 452 MHz at ss (1.08 V/V before), and 0.03 % between transient and AC. The `tia` bench at ss gives 57.7 dBΩ and 705.8 MHz, as before. `python3 tools/noise.py --corner tt` gives 1.237 µA rms at the photodiode from 10 MHz to 1 GHz against 1.274 µA before, with the tails at 0.594 against 0.651 µA, while the slicer input rises from 4.78 to 5.21 mV rms over the same band because code 8 peaks more. The `model`, `lane` and `offset` benches were not run, so the error-rate estimate and the adaptation codes with the larger bank are not known yet. With every bank switch at 0.42 µm the `ctle` bench at ss gives 6.85 dB at code 15 and fails `ctle_peaking_high`, only 0.15 dB under the limit, against 6.42 dB with the previous CTLE.
+
 ## Postamplifier, slicer and clock buffer
 
 **Slicer memory.** The first slicer repeated its last decision for inputs of 1 mV and below, because its NAND latch loaded the two sense nodes unequally and a narrow precharge left about 20 mV on them. A wider precharge, a sense-node equalizer and equal inverter buffers fixed it.
@@ -671,7 +702,8 @@ Each bench ran alone at one corner (`signoff sim tools/crossed.toml BENCH --corn
 | TIA transimpedance, bandwidth (`tia`) | 56.7 dBΩ, **502.5 MHz** | 54.8 dBΩ, 581.2 MHz | 55.0 dBΩ, 784.2 MHz | 57.2 dBΩ, **502.9 MHz** | 56.2 dBΩ, 778.4 MHz | 56.3 dBΩ, 620.9 MHz |
 | TIA step error, replica phase margin | 0.107 %, 78.6° | 0.083 %, 84.6° | 0.104 %, 71.9° | 0.103 %, 85.9° | 0.057 %, 71.7° | 0.151 %, 80.6° |
 | Front-end bandwidth (`frontend`) | **497.8 MHz** | 576.9 MHz | 775.1 MHz | **500.6 MHz** | 768.5 MHz | 613.2 MHz |
-| CTLE peaking at code 0 and code 15 (`ctle`, input at 0.85 V) | 1.21, 9.48 dB | 0.75, 8.26 dB | 1.28, 7.88 dB | 0.78, 10.45 dB | 1.27, 8.56 dB | 0.78, 9.72 dB |
+| CTLE peaking at code 0 and code 15 (`ctle` with ideal 0.85 V inputs and references) | 1.21, 9.48 dB | 0.75, 8.26 dB | 1.28, 7.88 dB | 0.78, 10.45 dB | 1.27, 8.56 dB | 0.78, 9.72 dB |
+| The same on the front end and the bias block, after the CTLE's change | 1.43, 10.54 dB | 0.62, 9.12 dB | 0.94, 8.05 dB | 0.91, 11.94 dB | FS_COLD | SF_HOT |
 | Wake, supply over the highest idle `pd` | 53.2 ns, 1643 mV | 43.3 ns, 1637 mV | 51.5 ns, 1617 mV | 45.4 ns, 1842 mV | 44.8 ns, 1648 mV | 51.7 ns, 1632 mV |
 | Ripple gain, transient against AC | 1.13 V/V, 0.004 % | 0.33 V/V, 0.046 % | 0.71 V/V, 0.041 % | 0.43 V/V, 0.046 % | 0.82 V/V, 0.045 % | 0.54 V/V, 0.033 % |
 | DAC top code, glitch, reference change | 418.7 µA, 0.97, 0.49 % | 549.6 µA, 0.97, 1.26 % | 579.2 µA, 0.97, 1.42 % | 401.7 µA, 0.97, 0.55 % | 492.0 µA, 0.97, 0.09 % | 452.0 µA, 0.97, 0.40 % |
@@ -698,6 +730,6 @@ Bold figures miss a row. The lane carries data at every crossing, and every row 
 | Low-threshold nfets in the inverters and their loads | 760 MHz, 0.16 dB | 786 MHz, 0.96 dB | 704 MHz, 2.36 dB | 437 MHz, 0.18 dB | 550 MHz, 0.14 dB |
 | The same with shunts of l 10 and diode loads 0.27 | 857 MHz, 0.16 dB | 838 MHz, 0.93 dB | 667 MHz, 0.76 dB | 579 MHz, 0.18 dB | 677 MHz, 0.14 dB |
 
-Less wiring lowers the peaking but hardly raises the bandwidth, and at ff with high R it narrows the overdamped loop further. A narrower diode load raises the loop gain at every corner alike, so it meets both crossings only with 2.9 dB of peaking at ss, or with 1.4 dB if 70 % of the stage-output wiring is also taken out of the drawing, where 1.9 dB of peaking at ss sent the trained 50 m code to its end stop before (see Extracted TIA peaking). Stronger shunts flatten the ss peaking but take most of their gain from the weak cold stages. Low-threshold nfets, which the specification allows where speed needs it, lower the inverters' trip point and give the pfets more gate drive, which takes the cold stages out of deep weak inversion, and with 3.4 kΩ shunts and loads of 0.27 every corner and crossing gives 579 MHz or more with 0.93 dB of peaking at ss and 0.5 mW more at tt. That version is not adopted, because it lowers `tia_out` by 50 to 65 mV (0.753 V at ss and −20 °C, about 0.80 V at tt, ss and ff), and at that level the CTLE's tails leave saturation (see CTLE input level at the crossings). It needs the CTLE's input range first, then a redrawn amplifier (the low-threshold implant over the amplifier and load fingers, shunts of l 10) and every row rerun on it. The case stays listed in `signoff/pending` with the best figure.
+Less wiring lowers the peaking but hardly raises the bandwidth, and at ff with high R it narrows the overdamped loop further. A narrower diode load raises the loop gain at every corner alike, so it meets both crossings only with 2.9 dB of peaking at ss, or with 1.4 dB if 70 % of the stage-output wiring is also taken out of the drawing, where 1.9 dB of peaking at ss sent the trained 50 m code to its end stop before (see Extracted TIA peaking). Stronger shunts flatten the ss peaking but take most of their gain from the weak cold stages. Low-threshold nfets, which the specification allows where speed needs it, lower the inverters' trip point and give the pfets more gate drive, which takes the cold stages out of deep weak inversion, and with 3.4 kΩ shunts and loads of 0.27 every corner and crossing gives 579 MHz or more with 0.93 dB of peaking at ss and 0.5 mW more at tt. That version is not adopted, because it lowers `tia_out` by 50 to 65 mV (0.753 V at ss and −20 °C, about 0.80 V at tt, ss and ff), and at that level the CTLE's tails leave saturation. Even after the CTLE's change, code 15 at ss with low R and C falls to 5.67 dB at 0.80 V of `tia_out` (see Input level reach, under CTLE). It needs less CTLE tail current at low R and C or a higher TIA output level first, then a redrawn amplifier (the low-threshold implant over the amplifier and load fingers, shunts of l 10) and every row rerun on it. The case stays listed in `signoff/pending` with the best figure.
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
