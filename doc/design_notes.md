@@ -703,7 +703,7 @@ Each bench ran alone at one corner (`signoff sim tools/crossed.toml BENCH --corn
 | TIA step error, replica phase margin | 0.107 %, 78.6° | 0.083 %, 84.6° | 0.104 %, 71.9° | 0.103 %, 85.9° | 0.057 %, 71.7° | 0.151 %, 80.6° |
 | Front-end bandwidth (`frontend`) | **497.8 MHz** | 576.9 MHz | 775.1 MHz | **500.6 MHz** | 768.5 MHz | 613.2 MHz |
 | CTLE peaking at code 0 and code 15 (`ctle` with ideal 0.85 V inputs and references) | 1.21, 9.48 dB | 0.75, 8.26 dB | 1.28, 7.88 dB | 0.78, 10.45 dB | 1.27, 8.56 dB | 0.78, 9.72 dB |
-| The same on the front end and the bias block, after the CTLE's change | 1.43, 10.54 dB | 0.62, 9.12 dB | 0.94, 8.05 dB | 0.91, 11.94 dB | FS_COLD | SF_HOT |
+| The same on the front end and the bias block, after the CTLE's change | 1.43, 10.54 dB | 0.62, 9.12 dB | 0.94, 8.05 dB | 0.91, 11.94 dB | 1.43, 10.39 dB | 0.72, 10.49 dB |
 | Wake, supply over the highest idle `pd` | 53.2 ns, 1643 mV | 43.3 ns, 1637 mV | 51.5 ns, 1617 mV | 45.4 ns, 1842 mV | 44.8 ns, 1648 mV | 51.7 ns, 1632 mV |
 | Ripple gain, transient against AC | 1.13 V/V, 0.004 % | 0.33 V/V, 0.046 % | 0.71 V/V, 0.041 % | 0.43 V/V, 0.046 % | 0.82 V/V, 0.045 % | 0.54 V/V, 0.033 % |
 | DAC top code, glitch, reference change | 418.7 µA, 0.97, 0.49 % | 549.6 µA, 0.97, 1.26 % | 579.2 µA, 0.97, 1.42 % | 401.7 µA, 0.97, 0.55 % | 492.0 µA, 0.97, 0.09 % | 452.0 µA, 0.97, 0.40 % |
