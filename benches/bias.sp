@@ -9,7 +9,7 @@ xbias rstb dac_out ctle_out post_out filt_out det1_out det2_out timer_out vdda 0
 vdac dac_out dac_load 0
 xdac dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
 vctle ctle_out ctle_load 0
-xctle ctle_load ctle_load ctle_switch 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xctle ctle_load ctle_load ctle_switch 0 sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xctle_switch ctle_switch vdda 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpost post_out post_load 0
 xpost post_load post_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
