@@ -69,8 +69,8 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
 | Replica loop phase margin (own row) | ≥ 45° | 76.3° | 73.6° | 83.8° | `replica`, extracted front end with the replica loop opened |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
-| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.10 dB | 1.58 dB | 0.57 dB | `ctle`, extracted front end |
-| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 10.74 dB | 11.42 dB | 9.12 dB | `ctle`, extracted front end |
+| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.06 dB | 1.54 dB | 0.54 dB | `ctle`, extracted front end |
+| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.86 dB | 10.62 dB | 8.19 dB | `ctle`, extracted front end |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.99 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners`) |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.9 ns | 61.3 ns | 37.5 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |

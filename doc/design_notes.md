@@ -252,25 +252,27 @@ The wiring lowers the noise far above the band, where it rolls off the chain, an
 | Drain voltage against Vdsat | 187 against 106 mV | 121 against 68 mV | 173 against 121 mV |
 | Drain conductance | 0.84 mS | 1.03 mS | 1.63 mS |
 
-**Wider tails on fingers, and a larger bank.** The tails are now 60 fingers of 6 µm at L 0.25 µm on shared drains, mirrored from one 6 µm finger (ratio 60), instead of one 270 µm stripe at ratio 54. At 2.8 µA/µm they run at gm/ID 16 at ss against 15 before, which lowers Vdsat at ss with low R and C from 121 to 109 mV and the drain conductance from 1.63 to 1.40 mS. A wider single stripe would have added drain junction on the degeneration node and raised code 0 peaking at ss, while the shared drains hold that junction near the old stripe's. Wider tails still cost code 0 peaking. At 464 µm (4 µm fingers, gm/ID 17) code 15 at ss with low R and C reached 7.52 dB without any other change, but code 0 at ss rose to 2.38 dB. Tails of L 0.5 µm at the same width lost more to their larger Vdsat than they gained in output resistance (5.47 against 6.39 dB at code 15 at ss with low R and C, both 300 µm on 5 µm fingers), and at the same density their width raised code 0 at ss to 4 dB. The bank was scaled by 1.3, with the switches widened in proportion so that their Ron·C stays above 6 GHz at ss, because the low R and C corners put the bank's zero highest. On their own, the new tails gave 6.78 dB and the larger bank 7.55 dB at ss with low R and C. The trial figures of this paragraph come from the bench's circuit with `tia_out` and `rep_out` held by sources at the bench's levels and the bias block in place, which reproduces the bench within 0.01 dB. The input pair, the loads, the degeneration and the enable switches are unchanged, so the TIA sees the same load.
+**Wider tails on fingers, and a larger bank.** The tails are now 60 fingers of 6 µm at L 0.25 µm on shared drains, mirrored from one 6 µm finger (ratio 60), instead of one 270 µm stripe at ratio 54. At 2.8 µA/µm they run at gm/ID 16 at ss against 15 before, which lowers Vdsat at ss with low R and C from 121 to 109 mV and the drain conductance from 1.63 to 1.40 mS. A wider single stripe would have added drain junction on the degeneration node and raised code 0 peaking at ss, while the shared drains hold that junction near the old stripe's. Wider tails still cost code 0 peaking. At 464 µm (4 µm fingers, gm/ID 17) code 15 at ss with low R and C reached 7.52 dB without any other change, but code 0 at ss rose to 2.38 dB. Tails of L 0.5 µm at the same width lost more to their larger Vdsat than they gained in output resistance (5.47 against 6.39 dB at code 15 at ss with low R and C, both 300 µm on 5 µm fingers), and at the same density their width raised code 0 at ss to 4 dB. The bank was scaled up, with the switches widened in proportion so that their Ron·C stays above 6 GHz at ss, because the low R and C corners put the bank's zero highest. On their own, the new tails gave 6.78 dB and a bank 1.3 times larger 7.55 dB at ss with low R and C, and both together 8.05 dB. That bank, however, cost the error-rate row at ss. The ss lane trains its 50 m code to the end stop, code 15 (see Balance away from the eye optimum), and there the larger bank took the `model` bench's estimate at ss from 1e-15.2 to 1e-10.9, under the row's 1e-12. With the new tails the same bench at ss gave 1e-14.4 with the first bank and 1e-12.9 with a bank 1.1 times larger, which gives 7.22 dB at code 15 at ss with low R and C. The bank is now 1.1 times the first one. The trial figures of this paragraph come from the bench's circuit with `tia_out` and `rep_out` held by sources at the bench's levels and the bias block in place, which reproduces the bench within 0.01 dB. The input pair, the loads, the degeneration and the enable switches are unchanged, so the TIA sees the same load.
 
-The table gives the `ctle` bench before and after the change, each run once with `signoff sim` at the corner (`tools/crossed.toml` for the crossings), with the extracted front end and the other blocks as schematics. The first column gives `tia_out` at the 50 m point, which the change does not move.
+The table gives the `ctle` bench before and after the change with the bank 1.1 times the first, each run once with `signoff sim` at the corner (`tools/crossed.toml` for the crossings), with the extracted front end and the other blocks as schematics. The skewed crossings were run after the change alone. The first column gives `tia_out` at the 50 m point, which the change does not move.
 
 | Corner, `tia_out` | Code 0, before / after | Code 15, before / after | DC gain, before / after | Output common mode, before / after | Power, before / after |
 |---|---|---|---|---|---|
-| tt, 0.864 V | 1.14 / 1.10 dB | 9.41 / 10.74 dB | 0.705 / 0.708 | 1.276 / 1.274 V | 3.56 / 3.57 mW |
-| ss, 0.847 V | 1.51 / 1.58 dB | 9.89 / 11.42 dB | 0.824 / 0.789 | 1.101 / 1.122 V | 3.38 / 3.26 mW |
-| ff, 0.887 V | 0.61 / 0.57 dB | 7.88 / 9.12 dB | 0.634 / 0.654 | 1.421 / 1.386 V | 3.95 / 4.24 mW |
-| ss, −20 °C, 0.791 V | 1.35 / 1.43 dB | 9.11 / 10.54 dB | 0.879 / 0.857 | 1.310 / 1.311 V | 2.32 / 2.31 mW |
-| ff, 85 °C, 1.71 V, 0.880 V | 0.63 / 0.62 dB | 7.79 / 9.12 dB | 0.656 / 0.659 | 1.071 / 1.066 V | 4.67 / 4.70 mW |
-| ss, low R and C, 0.864 V | 0.86 / 0.94 dB | 6.33 / 8.05 dB | 0.936 / 0.876 | 1.043 / 1.057 V | 4.91 / 4.80 mW |
-| ff, high R and C, 0.867 V | 0.95 / 0.91 dB | 10.82 / 11.94 dB | 0.622 / 0.641 | 1.472 / 1.439 V | 2.66 / 2.87 mW |
+| tt, 0.864 V | 1.14 / 1.06 dB | 9.41 / 9.86 dB | 0.705 / 0.708 | 1.276 / 1.274 V | 3.56 / 3.57 mW |
+| ss, 0.847 V | 1.51 / 1.54 dB | 9.89 / 10.62 dB | 0.824 / 0.789 | 1.101 / 1.122 V | 3.38 / 3.26 mW |
+| ff, 0.887 V | 0.61 / 0.54 dB | 7.88 / 8.19 dB | 0.634 / 0.654 | 1.421 / 1.386 V | 3.95 / 4.24 mW |
+| ss, −20 °C, 0.791 V | 1.35 / 1.39 dB | 9.11 / 9.75 dB | 0.879 / 0.857 | 1.310 / 1.311 V | 2.32 / 2.31 mW |
+| ff, 85 °C, 1.71 V, 0.880 V | 0.63 / 0.59 dB | 7.79 / 8.23 dB | 0.656 / 0.659 | 1.071 / 1.066 V | 4.67 / 4.70 mW |
+| ss, low R and C, 0.864 V | 0.86 / 0.91 dB | 6.33 / 7.22 dB | 0.936 / 0.876 | 1.043 / 1.057 V | 4.91 / 4.80 mW |
+| ff, high R and C, 0.867 V | 0.95 / 0.87 dB | 10.82 / 11.12 dB | 0.622 / 0.641 | 1.472 / 1.439 V | 2.66 / 2.87 mW |
+| fs, −20 °C, 0.857 V | 1.39 dB after | 9.54 dB after | 0.734 after | 1.279 V after | 2.83 mW after |
+| sf, 85 °C, 0.803 V | 0.69 dB after | 9.59 dB after | 0.726 after | 1.103 V after | 3.81 mW after |
 
 The codes stay monotonic at every corner, and the DC gain moves by at most 0.011 dB over the codes. The output common mode still leaves the 1.2 to 1.35 V window at ss, ff and three crossings, because it follows the bias block's current (see Output common mode). The old deck with ideal sources at 0.79 V and −20 °C gives 8.59 dB at code 15 against 6.95 dB.
 
-**Input level reach.** A TIA with low-threshold nfets would put `tia_out` about 50 to 65 mV lower. With `tia_out` and `rep_out` held by sources at a chosen level and the bias block in place, code 15 at ss and −20 °C keeps 7 dB down to 0.732 V of `tia_out`, against 0.751 V before, and gives 8.45 dB at 0.75 V. At 0.80 V it gives 10.14, 10.34 and 8.80 dB at tt, ss and ff, but only 5.67 dB at ss with low R and C (3.89 dB before), where the tails are left with 126 mV of drain at 1.3 mA. That crossing would need less tail current from the bias block or more input level, which the CTLE alone cannot give.
+**Input level reach.** A TIA with low-threshold nfets would put `tia_out` about 50 to 65 mV lower. The figures of this paragraph were taken with the bank 1.3 times the first, and the bank of 1.1 reaches less. With `tia_out` and `rep_out` held by sources at a chosen level and the bias block in place, code 15 at ss and −20 °C keeps 7 dB down to 0.732 V of `tia_out`, against 0.751 V before, and gives 8.45 dB at 0.75 V. At 0.80 V it gives 10.14, 10.34 and 8.80 dB at tt, ss and ff, but only 5.67 dB at ss with low R and C (3.89 dB before), where the tails are left with 126 mV of drain at 1.3 mA. That crossing would need less tail current from the bias block or more input level, which the CTLE alone cannot give.
 
-**Other benches after the change.** The runs below were made once each with `signoff sim` on the changed CTLE, with the extracted front end. The `wake` bench settles in 60.1 ns at ss (61.3 ns before, on a copy with the previous CTLE) and 52.7 ns at ss and −20 °C. The `swing` bench gives 0.11 dB of compression at tt and 0.08 dB at ss (0.04 and 0.08 dB before), because the top code now peaks more. The `supply` bench gives 1.21 V/V at 452 MHz at ss (1.08 V/V before), and 0.03 % between transient and AC. The `tia` bench at ss gives 57.7 dBΩ and 705.8 MHz, as before. `python3 tools/noise.py --corner tt` gives 1.237 µA rms at the photodiode from 10 MHz to 1 GHz against 1.274 µA before, with the tails at 0.594 against 0.651 µA, while the slicer input rises from 4.78 to 5.21 mV rms over the same band because code 8 peaks more. The `model`, `lane` and `offset` benches were not run, so the error-rate estimate and the adaptation codes with the larger bank are not known yet. With every bank switch at 0.42 µm the `ctle` bench at ss gives 6.85 dB at code 15 and fails `ctle_peaking_high`, only 0.15 dB under the limit, against 6.42 dB with the previous CTLE.
+**Other benches after the change.** The runs below were made once each with `signoff sim` on the changed CTLE while its bank was 1.3 times the first, with the extracted front end, and were not repeated with the bank of 1.1. The `wake` bench settles in 60.1 ns at ss (61.3 ns before, on a copy with the previous CTLE) and 52.7 ns at ss and −20 °C. The `swing` bench gives 0.11 dB of compression at tt and 0.08 dB at ss (0.04 and 0.08 dB before), because the top code now peaks more. The `supply` bench gives 1.21 V/V at 452 MHz at ss (1.08 V/V before), and 0.03 % between transient and AC. The `tia` bench at ss gives 57.7 dBΩ and 705.8 MHz, as before. `python3 tools/noise.py --corner tt` gives 1.237 µA rms at the photodiode from 10 MHz to 1 GHz against 1.274 µA before, with the tails at 0.594 against 0.651 µA, while the slicer input rises from 4.78 to 5.21 mV rms over the same band because code 8 peaks more. The `model`, `lane` and `offset` benches were not run, so the error-rate estimate and the adaptation codes with the larger bank are not known yet. With every bank switch at 0.42 µm (`tests/faults/ctle_switch_min_width.patch`) the `ctle` bench at ss gives 6.69 dB at code 15 with the bank of 1.1 and fails `ctle_peaking_high`, against 6.42 dB with the previous CTLE.
 
 ## Postamplifier, slicer and clock buffer
 
@@ -703,7 +705,7 @@ Each bench ran alone at one corner (`signoff sim tools/crossed.toml BENCH --corn
 | TIA step error, replica phase margin | 0.107 %, 78.6° | 0.083 %, 84.6° | 0.104 %, 71.9° | 0.103 %, 85.9° | 0.057 %, 71.7° | 0.151 %, 80.6° |
 | Front-end bandwidth (`frontend`) | **497.8 MHz** | 576.9 MHz | 775.1 MHz | **500.6 MHz** | 768.5 MHz | 613.2 MHz |
 | CTLE peaking at code 0 and code 15 (`ctle` with ideal 0.85 V inputs and references) | 1.21, 9.48 dB | 0.75, 8.26 dB | 1.28, 7.88 dB | 0.78, 10.45 dB | 1.27, 8.56 dB | 0.78, 9.72 dB |
-| The same on the front end and the bias block, after the CTLE's change | 1.43, 10.54 dB | 0.62, 9.12 dB | 0.94, 8.05 dB | 0.91, 11.94 dB | 1.43, 10.39 dB | 0.72, 10.49 dB |
+| The same on the front end and the bias block, after the CTLE's change | 1.39, 9.75 dB | 0.59, 8.23 dB | 0.91, 7.22 dB | 0.87, 11.12 dB | 1.39, 9.54 dB | 0.69, 9.59 dB |
 | Wake, supply over the highest idle `pd` | 53.2 ns, 1643 mV | 43.3 ns, 1637 mV | 51.5 ns, 1617 mV | 45.4 ns, 1842 mV | 44.8 ns, 1648 mV | 51.7 ns, 1632 mV |
 | Ripple gain, transient against AC | 1.13 V/V, 0.004 % | 0.33 V/V, 0.046 % | 0.71 V/V, 0.041 % | 0.43 V/V, 0.046 % | 0.82 V/V, 0.045 % | 0.54 V/V, 0.033 % |
 | DAC top code, glitch, reference change | 418.7 µA, 0.97, 0.49 % | 549.6 µA, 0.97, 1.26 % | 579.2 µA, 0.97, 1.42 % | 401.7 µA, 0.97, 0.55 % | 492.0 µA, 0.97, 0.09 % | 452.0 µA, 0.97, 0.40 % |
