@@ -732,6 +732,6 @@ Bold figures miss a row. The lane carries data at every crossing, and every row 
 | Low-threshold nfets in the inverters and their loads | 760 MHz, 0.16 dB | 786 MHz, 0.96 dB | 704 MHz, 2.36 dB | 437 MHz, 0.18 dB | 550 MHz, 0.14 dB |
 | The same with shunts of l 10 and diode loads 0.27 | 857 MHz, 0.16 dB | 838 MHz, 0.93 dB | 667 MHz, 0.76 dB | 579 MHz, 0.18 dB | 677 MHz, 0.14 dB |
 
-Less wiring lowers the peaking but hardly raises the bandwidth, and at ff with high R it narrows the overdamped loop further. A narrower diode load raises the loop gain at every corner alike, so it meets both crossings only with 2.9 dB of peaking at ss, or with 1.4 dB if 70 % of the stage-output wiring is also taken out of the drawing, where 1.9 dB of peaking at ss sent the trained 50 m code to its end stop before (see Extracted TIA peaking). Stronger shunts flatten the ss peaking but take most of their gain from the weak cold stages. Low-threshold nfets, which the specification allows where speed needs it, lower the inverters' trip point and give the pfets more gate drive, which takes the cold stages out of deep weak inversion, and with 3.4 kΩ shunts and loads of 0.27 every corner and crossing gives 579 MHz or more with 0.93 dB of peaking at ss and 0.5 mW more at tt. That version is not adopted, because it lowers `tia_out` by 50 to 65 mV (0.753 V at ss and −20 °C, about 0.80 V at tt, ss and ff), and at that level the CTLE's tails leave saturation. Even after the CTLE's change, code 15 at ss with low R and C falls to 5.67 dB at 0.80 V of `tia_out` (see Input level reach, under CTLE). It needs less CTLE tail current at low R and C or a higher TIA output level first, then a redrawn amplifier (the low-threshold implant over the amplifier and load fingers, shunts of l 10) and every row rerun on it. The case stays listed in `signoff/pending` with the best figure.
+Less wiring lowers the peaking but hardly raises the bandwidth, and at ff with high R it narrows the overdamped loop further. A narrower diode load raises the loop gain at every corner alike, so it meets both crossings only with 2.9 dB of peaking at ss, or with 1.4 dB if 70 % of the stage-output wiring is also taken out of the drawing, where 1.9 dB of peaking at ss sent the trained 50 m code to its end stop before (see Extracted TIA peaking). Stronger shunts flatten the ss peaking but take most of their gain from the weak cold stages. Low-threshold nfets, which the specification allows where speed needs it, lower the inverters' trip point and give the pfets more gate drive, which takes the cold stages out of deep weak inversion, and with 3.4 kΩ shunts and loads of 0.27 every corner and crossing gives 579 MHz or more with 0.93 dB of peaking at ss and 0.5 mW more at tt. That version is not adopted, because it lowers `tia_out` by 50 to 65 mV (0.753 V at ss and −20 °C, about 0.80 V at tt, ss and ff), and at that level the CTLE's tails leave saturation. Even with the CTLE's new tails and a bank 1.3 times the first, code 15 at ss with low R and C falls to 5.67 dB at 0.80 V of `tia_out` (see Input level reach, under CTLE). It needs less CTLE tail current at low R and C or a higher TIA output level first, then a redrawn amplifier (the low-threshold implant over the amplifier and load fingers, shunts of l 10) and every row rerun on it. The case stays listed in `signoff/pending` with the best figure.
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
