@@ -6,28 +6,34 @@ XPsi startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XNsi startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Reference, switched by start
-* The bias block's own 20 uA output, drawn only while start is high. The diode is twice the
-* width of the mirrors below, so they run at half of it.
+* The bias block's own 20 uA output, drawn only while start is high
 XNrs ib start ibs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNrd ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNro ibs startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PMOS reference
-XNpm pg ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
+* The ramp starts once pg has fallen from vdd to the units' gate voltage, and that delay counts in
+* the ramp time. A diode of 20 units at 8 uA took 150 to 260 ns from ff and 85 C to ss and -20 C,
+* because it followed the bias current and the pfet threshold. The diode sets no ratio, so it is
+* now one short device at twice the reference current, which cuts the delay to 33 to 51 ns.
+* Two copies of the reference diode, 40 uA while start is high
+XNpm pg ibs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* 2.2 uA/um at L4 puts pg near the units' own gate voltage
+XPpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Threshold
-* 20 unit pfets into the resistor and one into the capacitor, so the ramp time is 20 R C.
-* The units are 16 um long, because the ratio of one unit to 20 sets the ramp time: units
-* 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1.3 %.
-* 27 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 95 kOhm in
+* 10 unit pfets into the resistor and one into the capacitor, so the ramp time is 10 R C.
+* The units are 16 um long, because the ratio of one unit to the others sets the ramp time:
+* units 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1.3 %. Ten units
+* instead of 20 halve the gate on pg, and the single ramp unit still sets most of the mismatch.
+* 56 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 197 kOhm in
 * all, so the resistance follows the loads over the corners. The filter's poles need fewer codes
 * from ss to ff than five copies of its node would give, because its wide output switches take
 * most of the transistor corner out of them and add junctions that the ramp does not copy. This
 * resistor's length and the parasitic copy below set how far the code moves over the corners,
-* 1 at ss, 5 at tt, 12 at ff.
-XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
+* 1 at ss, 6 at tt, 12 at ff.
+XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10
 XRt1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
@@ -54,7 +60,36 @@ XRt23 r22 r23 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt24 r23 r24 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt25 r24 r25 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt26 r25 r26 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt27 r26 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt27 r26 r27 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt28 r27 r28 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt29 r28 r29 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt30 r29 r30 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt31 r30 r31 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt32 r31 r32 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt33 r32 r33 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt34 r33 r34 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt35 r34 r35 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt36 r35 r36 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt37 r36 r37 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt38 r37 r38 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt39 r38 r39 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt40 r39 r40 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt41 r40 r41 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt42 r41 r42 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt43 r42 r43 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt44 r43 r44 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt45 r44 r45 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt46 r45 r46 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt47 r46 r47 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt48 r47 r48 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt49 r48 r49 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt50 r49 r50 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt51 r50 r51 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt52 r51 r52 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt53 r52 r53 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt54 r53 r54 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt55 r54 r55 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt56 r55 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -65,28 +100,35 @@ XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * and plates for the node's parasitics, five times over less the ramp node's own. The
 * parasitics spread less than MIM over the corners, so their copy is built of five large
 * plates, where small unit plates would move the ramp away from the codes that the poles need at
-* ss and ff. The copy is 4.817 um square to go with the 27 resistor segments above.
+* ss and ff. The copy is 4.73 um square to go with the 56 resistor segments above.
 XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.817 l=4.817 m=5
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=5
 Xt0 ramp rc_trim0 vss timer_trim_bit side=2.332 copies=5
 Xt1 ramp rc_trim1 vss timer_trim_bit side=3.436 copies=5
 Xt2 ramp rc_trim2 vss timer_trim_bit side=4.945 copies=5
 Xt3 ramp rc_trim3 vss timer_trim_bit side=7.181 copies=5
 
 * Comparator
-* 4 um by 1 um inputs, whose offset is a few tenths of a percent of vref
-XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPc2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vref follows the bias current down to 0.69 V at ss and -20 C. A regular pair there leaves its
+* tail 55 mV of drain and raises done 51 to 53 ns after the crossing, against 33 to 34 ns with
+* nfet_lvt, so the inputs are nfet_lvt for the comparator's speed.
+* 10 uA tail, half the reference diode's current
+XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+* 0.6 uA/um at gm/ID 17 to 20 (nfet_lvt L1 table), which leaves the tail 0.13 V at the lowest vref
+XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1.25 uA/um, pfet L1 table, which keeps c2 above the pair's saturation edge at ff and 85 C
+XPc2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Pull c1 up while start is low. Left floating it sits a threshold under vdd, and the second
 * stage then leaks about 0.5 uA at ff.
 XPc1o c1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Second stage
-XPs2 crossed c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNs2 crossed ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A copy of the load against half the tail current, so it trips where the pair balances. With the
+* lvt pair, the short pfet that was here tripped up to 30 ns before the crossing at ff and 85 C.
+XPs2 crossed c1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNs2 crossed ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 XNs2o crossed startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Done, cleared by start
