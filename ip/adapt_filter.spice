@@ -118,8 +118,8 @@ Xlh3 dlp dlm half rc_trim3 vss filter_half_bit side=7.779 w=2
 * Band fixed capacitors
 * Centred on the low-pass pole at the codes found, with the 18 um output switch. The band pole
 * once sat 2 % below the low-pass pole at tt, so a ramp one code high took it out of the 5 % first.
-XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=12.294 l=12.294
-XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=12.294 l=12.294
+XCbfa dbp vss sky130_fd_pr__cap_mim_m3_1 w=12.171 l=12.171
+XCbfb dbm vss sky130_fd_pr__cap_mim_m3_1 w=12.171 l=12.171
 
 * Band trim bank
 Xbt0 dbp dbm rc_trim0 vss filter_trim_bit side=2.978 w=0.5

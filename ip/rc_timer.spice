@@ -27,7 +27,7 @@ XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * The units are 16 um long, because the ratio of one unit to the others sets the ramp time:
 * units 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1.3 %. Ten units
 * instead of 20 halve the gate on pg, and the single ramp unit still sets most of the mismatch.
-* 56 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 197 kOhm in
+* 57 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 201 kOhm in
 * all, so the resistance follows the loads over the corners. The filter's poles need fewer codes
 * from ss to ff than five copies of its node would give, because its wide output switches take
 * most of the transistor corner out of them and add junctions that the ramp does not copy. This
@@ -89,7 +89,8 @@ XRt52 r51 r52 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt53 r52 r53 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt54 r53 r54 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 XRt55 r54 r55 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt56 r55 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt56 r55 r56 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt57 r56 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -100,9 +101,9 @@ XNrst ramp startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * and plates for the node's parasitics, five times over less the ramp node's own. The
 * parasitics spread less than MIM over the corners, so their copy is built of five large
 * plates, where small unit plates would move the ramp away from the codes that the poles need at
-* ss and ff. The copy is 4.73 um square to go with the 56 resistor segments above.
+* ss and ff. The copy is 4.55 um square to go with the 57 resistor segments above.
 XCfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=7.715 l=7.715 m=5
-XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=5
+XCpar ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55 m=5
 Xt0 ramp rc_trim0 vss timer_trim_bit side=2.332 copies=5
 Xt1 ramp rc_trim1 vss timer_trim_bit side=3.436 copies=5
 Xt2 ramp rc_trim2 vss timer_trim_bit side=4.945 copies=5
