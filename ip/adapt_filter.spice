@@ -140,7 +140,7 @@ Xbh3 dbp dbm half rc_trim3 vss filter_half_bit side=11.342 w=6
 * 10 uA into a copy of the detector device at its own density (nfet L0.5, 1 uA/um), so the
 * detector pairs sit at the inversion level where their square law is flattest
 XMvm pbn ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Regular pfets at 0.5 uA/um, gm/ID 11 to 13 (pfet L1 table), need about 1.18 V at ss and
+* Regular pfets at 0.5 uA/um, gm/ID 11 to 15 (pfet L1 table), need about 1.18 V at ss and
 * -20 C and leave XMvm 0.53 V of drain. XMvm then has less drain than the reference diode and
 * gives 6 to 10 % less current, so the output pfet is 17 um against the diode's 16 um.
 XPvd pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

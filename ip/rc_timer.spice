@@ -110,12 +110,12 @@ Xt2 ramp rc_trim2 vss timer_trim_bit side=4.945 copies=5
 Xt3 ramp rc_trim3 vss timer_trim_bit side=7.181 copies=5
 
 * Comparator
-* vref follows the bias current down to 0.69 V at ss and -20 C. A regular pair there leaves its
-* tail 55 mV of drain and raises done 51 to 53 ns after the crossing, against 33 to 34 ns with
+* vref follows the bias current down to 0.70 V at ss and -20 C. A regular pair there leaves its
+* tail 62 mV of drain and raises done 49 to 51 ns after the crossing at -20 C, against 34 ns with
 * nfet_lvt, so the inputs are nfet_lvt for the comparator's speed.
 * 10 uA tail, half the reference diode's current
 XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-* 0.6 uA/um at gm/ID 17 to 20 (nfet_lvt L1 table), which leaves the tail 0.13 V at the lowest vref
+* 0.6 uA/um at gm/ID 17 to 20 (nfet_lvt L1 table), which leaves the tail 0.14 V at the lowest vref
 XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1.25 uA/um, pfet L1 table, which keeps c2 above the pair's saturation edge at ff and 85 C
