@@ -300,6 +300,8 @@ With less of the transistor corner in them, the poles spread less from ss to ff 
 | ss, low R and C | 12 | −2.5 % | +3.5 % | +1.3 % | +0.2 % |
 | ff, high R and C | 1 | +2.9 % | −2.1 % | +1.5 % | −0.6 % |
 
+These figures are of the timer before its delays were cut. The codes found are now 1, 6 and 12 at ss, tt and ff (see Poles high at −20 °C and 1.71 V).
+
 At ss, tt and ff the poles were also measured at all 16 codes (schematic, the deck of `trim_measure.filter_poles`). The code found keeps 1 code of range below it at ss and 3 above it at ff.
 
 | Corner | Low-pass at code −1, +1 | Band at code −1, +1 | Largest step, low-pass and band |
@@ -316,17 +318,17 @@ The ramps at tt, ss and ff were rerun with a maximum step of 1 ns against the be
 
 **Band pole under the detector load.** In a design bench the band pole at a fixed code fell by 19 % once the comparator's swap switches were added between the filter outputs and the detectors, because that load reaches the filter node through the 1 pF coupling capacitor. With the band pair at the low-pass pair's size, that load and the pair's own parasitics were about 80 % of the band node at its target, which left no room for a 4-bit bank and made the band pole follow the trim less than the low-pass pole. The band pair is now three low-pass pairs in parallel at the same current density and degeneration voltage (0.86 mW more), so its node needs three times the MIM capacitance and the two poles follow the trim alike.
 
-**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. The ramp's copy of the filter's node parasitics was built of unit plates, whose larger spread matched the pairs' output resistance. With the cascodes and the narrow loads it put the ramp 0.7 codes high at ff, so that copy became five plates 6.1 µm square (4.817 µm since the timer's resistor grew, see Filter trim range).
+**Small MIM plates spread more.** The kit's MIM carries an edge bias of 0.15 µm that moves by ±0.095 µm at ss and ff, so a 2.4 µm plate changes about 6 % more than a 10 µm plate from tt to ss. Trim bits built of many unit plates widened the spread that the bank had to cover. Every bit above the unit is now one square plate, and `rc_timer` copies the geometry of each plate five times, so the ramp follows the bank at every corner. The ramp's copy of the filter's node parasitics was built of unit plates, whose larger spread matched the pairs' output resistance. With the cascodes and the narrow loads it put the ramp 0.7 codes high at ff, so that copy became five plates 6.1 µm square (4.817 µm when the timer's resistor grew, see Filter trim range, and 4.55 µm since its delays were cut).
 
 **Switch junctions in the bank.** Trim switches of 2 to 16 µm added about 100 fF of junction capacitance to the band node, most of it through the switches that were off. A switch only needs ωRC well under 1 at the pole, and the capacitance lost goes with its square, so the switches are now 0.42 to 6 µm. Each switch sits between the two plates of a bit, at the virtual ground of the differential signal, so one switch serves both sides. The trim capacitors no longer load the common mode, whose pole is now set by the fixed plates alone.
 
 **Filter transient cost.** In the 3-bit filter the trim and half-rate banks were two thirds of its own transient cost (100 bits at tt: 2.92 s with them, 1.01 s without them, no load on the outputs). Neither the filter nor its coupling nodes set the lane's time step: a 30-bit tt lane took 101.9 s with the filter and 89.9 s with the filter replaced by its input and output loads, with 5785 against 5775 time points and 21468 against 21388 iterations. The differential banks need 26 switches for the 4-bit trim and its half-rate copies, where single-ended banks would need 52. Run side by side three times, 100 bits of the filter with the bias start-up and both detectors took 8.0 s before and 7.9 s after on average, and the 30-bit lane 137.9 s before and 139.9 s after, so the fourth bit, the gain select and the wider band pair cost no more time than the old banks.
 
-**Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. Both checks were repeated after the timer took its own reference and the narrow resistor. The reference mirrors and the nodes at 50 ns with `start` low were checked against the operating point on the earlier timer only.
+**Ramp transient checked.** The ramp at trim 6 was run with maximum steps of 5 ns and 1 ns at tt, ss and ff, and the ramp times agreed within 0.02 %. At both steps and every corner, `vref` at 1.5 µs agreed with the operating point with `start` high within 0.01 mV. Both checks were repeated after the timer took its own reference and the narrow resistor. The reference mirrors and the nodes at 50 ns with `start` low were checked against the operating point on the earlier timer only. On the timer with the short diode and the nfet_lvt comparator, a maximum step of 1 ns against 5 ns moved the ramp times by at most 0.07 % at tt, ss and ff, and `vref` 1.5 µs after `start` agreed with the operating point within 0.5 mV (0.843, 0.782 and 0.879 V).
 
-**Timer mismatch.** The ramp time is set by the ratio of one pfet unit to 20, and with units of 0.5 by 1 µm it spread by 15 % (σ, 8 mismatch samples at tt and trim 6), about three trim codes. The units are now 0.5 by 16 µm and the comparator inputs 4 by 1 µm, which gave 0.8 % (12 samples, before the timer's resistor became 23 narrow segments). The larger gates delay the start of the ramp by about 200 ns, which the ramp capacitor's sizing takes in.
+**Timer mismatch.** The ramp time is set by the ratio of one pfet unit to 20, and with units of 0.5 by 1 µm it spread by 15 % (σ, 8 mismatch samples at tt and trim 6), about three trim codes. The units are now 0.5 by 16 µm and the comparator inputs 4 by 1 µm, which gave 0.8 % (12 samples, before the timer's resistor became 23 narrow segments). The larger gates delayed the start of the ramp by about 200 ns, and by more at −20 °C, until the diode became one short device (see Poles high at −20 °C and 1.71 V). The ramp now takes one unit against ten.
 
-**Timer leak while off.** With `start` low the comparator's output node floated a threshold under vdd, and its second stage drew 0.5 µA at ff. A pull-up on that node while `start` is low brings the timer's supply current under 3 nA at every corner.
+**Timer leak while off.** With `start` low the comparator's output node floated a threshold under vdd, and its second stage drew 0.5 µA at ff. A pull-up on that node while `start` is low brings the timer's supply current under 3 nA at tt, ss and ff. At ff, 1.71 V and 85 °C it draws 56 nA with `start` low, against 87 nA before its delays were cut.
 
 **Pole read high at half rate.** Reading the −3 dB point against the response at 20 MHz read a 125 MHz pole 2.5 % high, because the response has already fallen there. The measurement now refers the 20 MHz value to DC through the pole it finds.
 
@@ -336,7 +338,71 @@ The ramps at tt, ss and ff were rerun with a maximum step of 1 ns against the be
 
 **First trim step at ss.** The first step was 6.0 % on the low-pass pole and 6.4 % on the band pole at ss, where the unit plate grows more than the rest of the node, and smaller steps would have left ff outside the range. With the smaller spread of the filter trim range note, the unit plates are smaller, and the largest step is now 5.8 % at ss (table there).
 
-**Band pole off under mismatch.** `make trim_mismatch` draws ten fixed-seed mismatch samples at tt, the timer and the filter in decks of their own (seeds 101 to 110 and 1101 to 1110), runs the search on each timer's ramps, and reads both poles of its filter at the code found (schematic). The search picked code 6 in five samples and code 7 in the other five, because the nominal ramp at tt sat within 15 ns of the point where the search turns from code 6 to 7. At tt the band pole sat about 2 % below the low-pass pole at the same code, so it was 5.2 to 7.2 % low in four of the samples at code 7, against the 5 % of the filter rows. The band pole is now centred on the low-pass pole, and the nominal ramp at tt lands on code 5 with 22 ns (0.9 %) to the turn to code 6 (see Filter trim range). The same run now picks code 5 in nine samples and code 6 in one, and every pole is within 3.9 % (low-pass +3.9 % in seed 102, band at most 2.3 %). The timer's own spread is unchanged, with the ramp at code 5 spreading by 32 ns (1.3 %, σ, over the ten samples). Ramp and reference pfet units twice as wide (1 by 16 µm) gave 41 ns over the same seeds, so the units were left as they were.
+**Band pole off under mismatch.** `make trim_mismatch` draws ten fixed-seed mismatch samples at tt, the timer and the filter in decks of their own (seeds 101 to 110 and 1101 to 1110), runs the search on each timer's ramps, and reads both poles of its filter at the code found (schematic). The search picked code 6 in five samples and code 7 in the other five, because the nominal ramp at tt sat within 15 ns of the point where the search turns from code 6 to 7. At tt the band pole sat about 2 % below the low-pass pole at the same code, so it was 5.2 to 7.2 % low in four of the samples at code 7, against the 5 % of the filter rows. The band pole is now centred on the low-pass pole, and the nominal ramp at tt lands on code 5 with 22 ns (0.9 %) to the turn to code 6 (see Filter trim range). The same run now picks code 5 in nine samples and code 6 in one, and every pole is within 3.9 % (low-pass +3.9 % in seed 102, band at most 2.3 %). The timer's own spread is unchanged, with the ramp at code 5 spreading by 32 ns (1.3 %, σ, over the ten samples). Ramp and reference pfet units twice as wide (1 by 16 µm) gave 41 ns over the same seeds, so the units were left as they were. Since the timer's delays were cut, tt lands on code 6 with 27 ns to the turn to code 5. The same run then picks code 6 in eight samples and code 5 in two, the worst pole is the band pole of seed 108 at code 5, 4.7 % high, and the ramp at code 6 spreads by 35 ns (1.35 %, σ). The timer's new devices move the kit's mismatch sequence, so these are new draws.
+
+**Poles high at −20 °C and 1.71 V.** The `model` bench at the crossed corners of `make crossed` (revision a22acdb, extracted front end, other blocks schematic) read the band pole 6.6 % high at ss, −20 °C, high R and C (trim 1) and 14.5 % high at fs, −20 °C, typical R and C (trim 5, as at tt). The low-pass pole was 2.9 and 4.7 % high there. The deck of `trim_measure.filter_poles` with the inner nodes probed and an operating point saved (schematic, trim 5 at tt and at fs and −20 °C) showed two causes, one in the comparator's input swap and one in the timer.
+
+The swap's straight-phase nfets (W1 L0.15) carry the filter outputs to the detectors at `vbias`. At fs, 1.71 V and −20 °C, `vbias` sits 51 mV higher than at tt, because its diode follows the nfet threshold up in the cold. The swap nfet's own threshold rises with the cold and with its source at `vbias`, while its gate falls with the supply. Its overdrive falls from 0.29 to 0.05 V and its resistance rises from 2.0 to 7.0 kΩ, which cuts the detector's input capacitance off the filter outputs. The drain nodes then carry less load, and the divider of the 1 pF coupling capacitor rises toward the pole.
+
+| Trim 5 | tt | fs, 1.71 V, −20 °C |
+|---|---|---|
+| `vbias` | 0.644 V | 0.695 V |
+| Swap nfet overdrive, resistance | 0.29 V, 1.96 kΩ | 0.05 V, 6.98 kΩ |
+| Band pole at the drains | 638.6 MHz | 681.5 MHz |
+| Band pole at the filter output | 631.9 MHz | 715.8 MHz |
+| Band pole at the detector input | 533.7 MHz | 316.7 MHz |
+| Low-pass pole at the filter output and at the detector input | 255.9, 247.2 MHz | 261.7, 198.8 MHz |
+
+With the four straight-phase nfets replaced by 1.96 kΩ resistors in the same deck, fs at −20 °C reads 641.7 and 261.0 MHz against 632.4 and 257.2 MHz at tt. The filter cannot take this part out. Held at tt's 0.644 V, `vbias` gives 671.5 MHz and cuts the detector pair's current from 10.0 to 5.6 µA, and 0.58 V gives 650.1 MHz with 2.1 µA, because the detector pair's overdrive and the swap's overdrive share about 0.21 V at that corner. Making the filter outputs stiff enough against that load would take several times the band pair's current. With the swap nfets as nfet_lvt of the same size, the same deck puts both poles within 3.9 % at the nine corners with this revision's filter and timer, and fs at −20 °C at −0.8 and +0.6 %. That change belongs to the comparator and is not in the netlists.
+
+The timer added a delay of its own that followed the transistors. The ramp began only once `pg` had fallen from vdd to the units' gate voltage, with 20 diode units and 21 mirror units of 8 µm² gate each at 8 µA, and at −20 °C `vref` followed the bias current down to 0.55 V, below the gate voltage that the comparator's regular input pair needed. At ss and fs at −20 °C the ramp was 112 and 133 ns (4.5 and 5.3 %) longer than at tt for the same R·C, so the search landed a code low and both poles sat high. The diode is now one short device at twice the reference current, ten units instead of 20 feed the resistor, and the comparator has an nfet_lvt input pair on a tail four times as large, with a second stage that copies its load. The table gives the delay from `start` to the ramp's extrapolated start and from the crossing to `done`, at the code found (the ramp deck of `trim_measure.rc_ramps` with the timer's nodes saved, schematic).
+
+| Corner | Start, before | Crossing to done, before | `vref`, before | Start, now | Crossing to done, now | `vref`, now |
+|---|---|---|---|---|---|---|
+| tt | 197 ns | 15 ns | 0.780 V | 40 ns | 23 ns | 0.843 V |
+| ss | 213 ns | 20 ns | 0.798 V | 47 ns | 30 ns | 0.781 V |
+| ff | 175 ns | 9 ns | 0.759 V | 34 ns | 18 ns | 0.878 V |
+| ss, −20 °C, high R and C | 260 ns | 65 ns | 0.591 V | 51 ns | 34 ns | 0.698 V |
+| fs, −20 °C | 244 ns | 101 ns | 0.550 V | 46 ns | 34 ns | 0.717 V |
+| ff, 1.89 V, −20 °C, high R and C | 231 ns | 15 ns | 0.693 V | 44 ns | 21 ns | 0.860 V |
+| ss, 85 °C, low R and C | 154 ns | 18 ns | 0.717 V | 39 ns | 27 ns | 0.713 V |
+| ff, 1.71 V, 85 °C, low R and C | 147 ns | 2 ns | 0.888 V | 33 ns | 16 ns | 0.932 V |
+| sf, 85 °C | 176 ns | 10 ns | 0.808 V | 40 ns | 21 ns | 0.805 V |
+
+The sum of both delays now spans 35 ns over the nine corners, against 197 ns. The timer's resistor (57 segments, 201 kΩ) and its parasitic copy (five plates 4.55 µm square) were then refitted on a linear fit of the poles (1/f against the trim bits, from codes 0, 1, 2, 4, 8 and 15) and of the ramps at all nine corners. Every corner now keeps at least 27 ns of ramp to a code change, where tt kept 21 ns and ff with high R and C 6 ns before. The band's fixed plates went from 12.294 to 12.171 µm square, which puts the band pole on the low-pass pole at tt's new code 6. Results of `python3 benches/trim_study.py` (schematic), before on a22acdb and now:
+
+| Corner | Code, before | Low-pass, band | Half rate | Code, now | Low-pass, band | Half rate |
+|---|---|---|---|---|---|---|
+| tt | 5 | +2.4, +1.1 % | +3.9, +1.4 % | 6 | −1.9, −1.9 % | −0.7, −2.4 % |
+| ss | 1 | −1.2, −2.0 % | −1.0, −3.6 % | 1 | −1.2, −0.8 % | −1.0, −3.0 % |
+| ff | 12 | +2.1, +2.8 % | +3.4, +1.9 % | 12 | +2.2, +3.6 % | +3.4, +2.3 % |
+| ss, −20 °C, high R and C | 1 | +2.9, +6.6 % | +3.6, +2.9 % | 2 | −2.7, +2.0 % | −2.1, −2.1 % |
+| fs, −20 °C | 5 | +4.7, +14.5 % | +5.0, +6.4 % | 6 | −0.1, +10.3 % | +0.4, +2.0 % |
+| ff, 1.89 V, −20 °C, high R and C | 1 | +3.1, −2.2 % | +1.5, −0.7 % | 1 | +3.1, −1.0 % | +1.5, −0.1 % |
+| ss, 85 °C, low R and C | 12 | −2.3, +3.6 % | +1.3, +0.3 % | 12 | −2.3, +4.4 % | +1.3, +0.6 % |
+| ff, 1.71 V, 85 °C, low R and C | 11 | −0.1, +1.2 % | +2.1, −0.3 % | 11 | −0.1, +2.0 % | +2.2, +0.1 % |
+| sf, 85 °C | 5 | −0.6, −2.2 % | +0.9, −1.9 % | 5 | −0.6, −1.2 % | +0.9, −1.5 % |
+
+The band pole at fs and −20 °C still misses by 10.3 %, which is the swap's part. The band pole at ss, 85 °C and low R and C, 4.4 %, also carries the swap's part (4.0 kΩ there), and reads +1.7 % with the nfet_lvt swap. Both half-rate poles are within 3.4 % at every corner.
+
+The `model` bench (`signoff sim`, extracted front end, other blocks schematic, model) on a22acdb and on this revision:
+
+| Corner | Trim | Filter rows | 10 m code error, words | 50 m code error, words | Error-rate estimate, 50 m |
+|---|---|---|---|---|---|
+| tt, before | 5 | 2.37, 1.10 % | 5, never | 0, 833 | 1e-18.6 |
+| tt, now | 6 | 1.90, 1.88 % | 3, never | 1, 3329 | 1e-19.5 |
+| ss, before | 1 | 1.22, 2.04 % | 8, never | 7, never | 1e-15.2 |
+| ss, now | 1 | 1.21, 0.76 % | 8, never | 7, never | 1e-15.2 |
+| ff, before | 12 | 2.14, 2.83 % | 2, never | 0, 769 | 1e-18.6 |
+| ff, now | 12 | 2.15, 3.62 % | 2, never | 0, 769 | 1e-18.6 |
+| ss, −20 °C, high R and C, before | 1 | 2.93, 6.61 % | 3, never | 1, 641 | 1e-15.0 |
+| ss, −20 °C, high R and C, now | 2 | 2.70, 2.00 % | 3, never | 1, 641 | 1e-15.0 |
+| fs, −20 °C, before | 5 | 4.68, 14.52 % | 13, never | 9, never | 1e-15.8 |
+| fs, −20 °C, now | 6 | 0.14, 10.26 % | 10, never | 9, never | 1e-15.8 |
+
+The rows before at tt and at both crossings were run on a22acdb for this note, and those at ss and ff are the README's (revision fd5a1d6). At tt the 50 m training now ends one code below the optimum (code 14 against 15) after 3329 words, where it reached the optimum after 833, and both 50 m rows are still met. At fs and −20 °C the adaptation misses every code and word row before and after, with the balance on code 15 against an optimum of 6 at 50 m. That fits the swap's pole of 317 MHz on the band path at the detector inputs, but it was not traced further.
+
+**Detector bias on regular pfets.** The mirror that sets `vbias` used pfet_lvt. Its pfets are now regular, W16 L1 for the diode and W17 L1 for the output, at 0.5 µA/µm. They need up to 1.18 V at ss and −20 °C, which leaves XMvm 0.53 V of drain against its 0.13 V of saturation. XMvm then has less drain voltage than the reference diode and gives 6 to 10 % less current, so the output is one micrometre wider than the diode. `vbias` moved by −2.5 to +0.3 mV and the detector pair's current by at most 2.4 % at the nine corners (operating points of the deck above, at the code found), and the swap nfet's overdrive by at most 4 mV. The `detector` bench gives 0.026 and 0.113 dB against 0.016 and 0.108 dB on a22acdb at tt and ss. `review_s3` gives, at tt and ss, 20.9 and 13.5 mV for 10 mV of input, a mismatch shift of 2.7 and 3.3 mV and a least cascode margin of 197.8 and 121.1 mV, against 199.1 and 120.6 mV on a22acdb, with all four decisions right.
 
 **Plates too small for the detector mismatch.** The two detectors' standing currents differ by 0.6 to 0.7 uA (1 sigma, 16-sample mismatch runs at tt of the old and the new detector), and with 35 fF plates 3 sigma moved each plate about 250 mV in one word, past the plate cascodes' saturation edge, so the chopping stopped cancelling. The plates are now a 6 by 6 µm MIM with the StrongARM's gate, 155 to 185 fF over the corners with the swap held, which 3 sigma moves 70 to 85 mV a word. Through a decision with 2 uA of mismatch the least cascode margin is 202 mV at tt, 124 mV at ss and 224 mV at ff.
 
@@ -669,7 +735,7 @@ The short benches were run once outside CI at the crossings of the specification
 | `swing` compression at 10 m | 0.48 dB | 0.04 dB | 0.33 dB | 0.10 dB |
 | `review_s3` decision, with mismatch, plate margin | 1, 1, 275 mV | 1, 1, 109 mV | 1, 1, 98 mV | 1, 1, 235 mV |
 
-The `tia` rows come from the run with the drawn fingers (see TIA and replica not written as drawn), and the other rows from the runs before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.5 % (see Filter trim range).
+The `tia` rows come from the run with the drawn fingers (see TIA and replica not written as drawn), and the other rows from the runs before it. Before the shunts the TIA gave 506 MHz at ff with high R and C, where the amplifier's loop gain is lowest, and peaked by 3.6 dB at ss and −20 °C (see TIA peaking cold and narrow at ff with high R). It now meets its rows at every crossing, with 33 MHz to spare at ff with high R and C. The postamplifier's compression and the comparator's mismatch decision, which failed at the crossings before, now hold there. `python3 benches/trim_study.py` at the two crossings of R and C against the transistors now finds a trim that holds both poles within 3.1 % at ff with high R and C and within 4.4 % at ss with low R and C (see Poles high at −20 °C and 1.71 V).
 
 **Codes trained cold, run hot.** `make review_s1` trains the logic on the model at tt and −20 °C, places the bench clock by the model at 85 °C, and runs the transistor lane at 85 °C with the cold codes held (DAC 61, CTLE code 10, trim 6 at 50 m). It compared 160 bits with no error, and the eye was 132.7 mV against the model's 133.0 mV at those codes. The run was made before the last change of the rc_timer's plates and took 1976 CPU seconds.
 
