@@ -123,9 +123,11 @@ XIr1 rstb int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XIr2 rstb int_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The detectors' mismatch current crosses this switch through the reset word and leaves its
 * drop on the plates as the start of the decision. Minimum devices left 40 mV at ss with 3-sigma
-* mismatch, so the switch is a wide lvt pair of about 0.5 kOhm.
+* mismatch, so the switch is a wide lvt nfet of 0.4 to 0.9 kOhm over the corners.
+* The regular pfet stays off at the plates' 0.45 vdd. It is kept for its gate overlap, which takes
+* back the nfet's gate feedthrough onto the plates when the reset opens.
 XRscn plp int_rst pband vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRscp plp rstb pband vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRscp plp rstb pband vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Common-mode sense
 * gm/ID about 6 at 5 uA a side keeps the loop crossover near 60 MHz, under the mirror poles
@@ -136,8 +138,9 @@ XMcr vdd vref scm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * 14 uA, twice the local bias, so that either side of the sense pair can carry one
 * detector's standing current (3.9 to 6.7 uA), which each sink must take
 XMct scm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPcd ccm ccm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPcm nctl ccm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID 10 at ss and -20 C holds ccm at 0.45 V, 0.25 V above the sense pair's saturation edge
+XPcd ccm ccm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPcm nctl ccm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcd nctl nctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Common-mode sinks

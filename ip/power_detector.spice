@@ -21,8 +21,11 @@ XMe1 tsig en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * Reference pair
 * gates at the common mode of inp and inm, so both pairs see the same bias and the same common-mode ripple
-XRm1 inp mid vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRm2 inm mid vss sky130_fd_pr__res_high_po w=0.35 l=200
+* The divider's current crosses the comparator's input switches, which sit at their threshold at
+* -20 C and 1.71 V. With L200 their drop took up to 6 % of a 150 mV input and compressed the
+* square law by up to 0.6 dB at fs. L800 takes a quarter of that current.
+XRm1 inp mid vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRm2 inm mid vss sky130_fd_pr__res_high_po w=0.35 l=800
 XM3 nref mid tref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 nref mid tref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMe2 tref en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,13 +46,27 @@ XMk2 refd ncas nref vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 p
 * square-law current. A mirror between the pair and the output left no headroom against the
 * comparator's cascode source (1.14 to 1.37 V) and, large enough to keep that headroom, lagged
 * the swap by several ns.
-XPr refd refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPs out refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38
+* gm/ID 6 at L2 leaves XPs 0.1 V above its saturation voltage at ss, -20 C and 1.71 V
+XPr refd pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPs out pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38
+
+* Mirror gate shift
+* A regular pfet diode on refd takes 1.44 V at ss and -20 C, which would put refd below the
+* reference cascode's source. The follower holds the mirror gate one nfet gate voltage below refd,
+* so XMk2 and XPr keep at least 0.2 V above their saturation voltages at every corner.
+* gm/ID 20 at ss and -20 C keeps the follower's drop low for XPr at ff and 85 C
+XMf vdd refd pg vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a quarter of the bias reference
+XMfs pg ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The follower adds a pole inside the mirror loop, which left 2 degrees of phase margin. The
+* capacitor bypasses it above that pole and leaves 62 degrees or more at every corner.
+XCc refd pg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Wire estimates
 cwire_inp inp vss 3f
 cwire_inm inm vss 3f
 cwire_refd refd vss 4f
+cwire_pg pg vss 3f
 cwire_out out vss 3f
 
 .ends power_detector
