@@ -46,9 +46,12 @@ XMk2 refd ncas nref vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 p
 * square-law current. A mirror between the pair and the output left no headroom against the
 * comparator's cascode source (1.14 to 1.37 V) and, large enough to keep that headroom, lagged
 * the swap by several ns.
+* XPs is 1.275 times XPr. With XPr's drain near XPs's, that gives the standing current of the
+* earlier lvt mirror, whose diode drain sat 0.5 V lower. A larger copy lifts the plates and takes
+* plate cascode margin.
 * gm/ID 6 at L2 leaves XPs 0.1 V above its saturation voltage at ss, -20 C and 1.71 V
 XPr refd pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPs out pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38
+XPs out pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98
 
 * Mirror gate shift
 * A regular pfet diode on refd takes 1.44 V at ss and -20 C, which would put refd below the
