@@ -213,10 +213,10 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - Every switch comment is taken from the operating point at its worst corner. The DAC's switches are about 1 µm per 16 µA, and the postamplifier's enable switches sit under the tails (40 and 60 µm), with an always-on copy in the reference leg.
      - ``dac`` bench prints the switch drops. ``swing`` bench, row ``postamp_compression_10m``.
    * - C7
-     - ``pfet_01v8_lvt`` stood in the bias block and the pedestal, and ``nfet_01v8_lvt`` in the CTLE's reference and tails for headroom and in the slicer's input pair, where the specification allows low-threshold NMOS only where speed needs it.
+     - ``pfet_01v8_lvt`` stood in the bias block, the pedestal, the detector's output mirror and the comparator's reset switch and common-mode mirror, and ``nfet_01v8_lvt`` in the CTLE's reference and tails for headroom and in the slicer's input pair, where the specification allows low-threshold NMOS only where speed needs it.
      - Medium
-     - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. The adaptation path keeps its low-threshold devices for now.
-     - ``bias``, ``dac``, ``ctle`` and ``swing`` benches at tt, ss and ff, and ``bias`` and ``dac`` at ss and −20 °C (``make crossed``).
+     - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. ``power_detector`` and ``adapt_comparator`` hold regular PMOS, with the detector's mirror gate shifted below its reference drain by a follower. In the adaptation path, only the filter's common-mode mirror still holds ``pfet_01v8_lvt``.
+     - ``bias``, ``dac``, ``ctle`` and ``swing`` benches at tt, ss and ff, and ``bias`` and ``dac`` at ss and −20 °C (``make crossed``). ``detector`` at tt, ss, ff and the six crossings, and ``review_s3`` at tt, ss, ff, ss and −20 °C, and ss with low R and C.
    * - C8
      - ``rc_trim`` and ``dc_calibration`` report done with a pulse one word long, and the sequencer skipped its state logic while idle or in manual mode. The ``idle`` pin, the CTRL idle bit or the CTRL manual bit raised for 40 words so that the sequencer first sees it on the trim's done word, or on either calibration's done word, left the sequencer in that state with ``en`` high, ``locked`` low and no flag, 8192 words after the release. The trim and calibration states had no time-out, and only toggling CTRL enable or the rate recovered them.
      - High
