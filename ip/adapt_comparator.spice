@@ -123,7 +123,7 @@ XIr1 rstb int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XIr2 rstb int_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The detectors' mismatch current crosses this switch through the reset word and leaves its
 * drop on the plates as the start of the decision. Minimum devices left 40 mV at ss with 3-sigma
-* mismatch, so the switch is a wide lvt nfet of 0.4 to 0.9 kOhm over the corners.
+* mismatch, so the switch is a wide lvt nfet of 0.25 to 0.95 kOhm over the corners.
 * The regular pfet stays off at the plates' 0.45 vdd. It is kept for its gate overlap, which takes
 * back the nfet's gate feedthrough onto the plates when the reset opens.
 XRscn plp int_rst pband vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -60,7 +60,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Words to settle within one code, 50 m | < 4096 | 833 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
 | Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.37, 1.10 % (trim 5) | 1.22, 2.04 % (trim 1) | 2.14, 2.83 % (trim 12) | `model`, schematic |
-| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.016 dB | 0.108 dB | 0.037 dB | `detector`, schematic sweep and the model's fit |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.071 dB | 0.144 dB | 0.033 dB | `detector`, schematic sweep and the model's fit |
 | Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-18.6 | 1e-15.2 | 1e-18.6 | `model` estimate |
 | Noise at the slicer input, 50 m, and referred to the photodiode | | 7.32 mV, 2.44 µA rms | 9.53 mV, 2.20 µA rms | 4.77 mV, 2.47 µA rms | `model`, `.noise` |
 | Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −10.9 dBm | −11.3 dBm | `model` estimate |
@@ -80,7 +80,7 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
 | Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.04 dB | 0.08 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
-| Plate cascode margin through that decision (own row) | ≥ 50 mV | 199 mV | 121 mV | 176 mV | `review_s3`, schematic |
+| Plate cascode margin through that decision (own row) | ≥ 50 mV | 197 mV | 116 mV | 175 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.

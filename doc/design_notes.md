@@ -407,6 +407,60 @@ The plates were not changed. With 8 by 8 µm plates in the offset run alone (tt,
 
 **Integration lost to the StrongARM's tail node.** The tail node floated while the strobe was low and crept back up through the input pair for hundreds of ns after each strobe. The pair's gate charge followed it, and a decision integrated only 64 % of the detector difference over the plates' static capacitance. The tail node is now precharged to vdd, which keeps the pair off while the plates integrate. The plate capacitance is now measured with the swap and the strobe running as in the lane (185 fF at tt against 166 fF with both held), and a decision with the detectors reaches 93 % of the detector difference over that capacitance at tt and 85 % at ss. The rest is lost while the detectors' inputs settle after each swap.
 
+**Adaptation path on regular pfets.** The detector's output mirror (`XPr`, `XPs`) and the comparator's reset switch (`XRscp`) and common-mode mirror (`XPcd`, `XPcm`) used `pfet_01v8_lvt`, which the specification does not allow. They are now regular pfets, and the blocks around them were rebuilt as follows.
+
+- A regular pfet diode on `refd` takes 1.44 V at ss, −20 °C and 1.71 V, which would leave `refd` at 0.27 V, below the reference cascode's source at 0.72 V. With the lvt diode that cascode (`XMk2`) was already in triode there and at ss with low R and C and at sf. The mirror gate `pg` is now driven from `refd` by an nfet follower (`XMf`, with `XMfs` from the bias reference), so `refd` sits one gate voltage above the gate. The follower put a second pole into the mirror loop, which left 2° of phase margin. A 14 by 14 µm MIM between `refd` and `pg` bypasses it, and the loop broken at `XPr`'s gate crosses at 53 to 87 MHz with at least 62° of phase margin at every corner below.
+- `XPs` is 1.275 times `XPr` instead of 1.3 times. With both drains near the same voltage, that keeps the standing current within 7 % of the lvt mirror's. At 1.3 times the standing current rose by up to 10 %, which lifted the plates, and the least plate cascode margin at ss with low R and C fell to 74 mV against 87 mV now.
+- With the regular output device and the reference divider unchanged, the square-law fit at fs and −20 °C went from 0.33 to 0.61 dB. The divider's current crosses the comparator's input switches, whose nfet sits at its threshold at −20 °C and 1.71 V (Vgs 0.95 V against 0.98 V at fs), and their drop took 3.6 % of a 15 mV input and 5.6 % of a 150 mV input. The lvt device's larger output conductance had hidden part of that compression. Each divider resistor now has an L600 segment on the `mid` side, which takes three quarters of the current. The input side keeps its L200 segment, because a single L800 resistor hung four times the parasitic capacitance on the detector input and pulled the filter poles at tt down by 4.7 % (low-pass) and 2.4 % (band).
+- The reset switch's pfet cannot conduct at the plates' 0.45 vdd with a regular threshold (Vsg 0.67 to 0.78 V against a threshold of 1.09 to 1.24 V at tt, ss, sf and ss at −20 °C). It stays, same size, for its gate overlap, which takes back the nfet's feedthrough when the reset opens. The switch is 0.25 to 0.95 kΩ over the corners instead of 0.25 to 0.75 kΩ, with 1 µA between the plates.
+- `XPcd` and `XPcm` are W4 L1 at gm/ID 10 to 11 at ss and −20 °C, which holds `ccm` at 0.46 V there, 0.27 V above the sense pair's saturation edge. At W2 it held 0.39 V. The common-mode loop broken at the sinks' gates keeps at least 65° of phase margin (69° or more with the lvt mirror). The lower `ccm` takes a little current from the sense side, and the plates sit about 9 mV higher at ss with low R and C.
+
+Saturation margins (Vds less Vdsat) of the changed devices and their neighbours, the worst of 0 and 150 mV at the detector input, before and after, from operating points of the detector sweep's deck (schematic, int_rst high):
+
+| Corner | `XMk2` | `XPr` | `XPs` | `XMf` | `XMfs` | `XPcd` | `XPcm` | `XMcp` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 75 / 312 mV | diode / 328 mV | 178 / 234 mV | 1298 mV | 216 mV | 455 / 986 mV | 782 / 887 mV | 818 / 390 mV |
+| ss | 40 / 307 | diode / 260 | 182 / 233 | 1189 | 199 | 425 / 893 | 720 / 823 | 750 / 380 |
+| ff | 124 / 333 | diode / 378 | 174 / 239 | 1391 | 237 | 466 / 1059 | 836 / 950 | 890 / 409 |
+| ss, −20 °C, 1.71 V | −66 / 213 | diode / 419 | 93 / 112 | 1368 | 132 | 632 / 1073 | 727 / 789 | 651 / 272 |
+| ff, 85 °C, 1.71 V | 94 / 247 | diode / 253 | 130 / 222 | 1206 | 119 | 254 / 879 | 663 / 808 | 838 / 351 |
+| ss, 85 °C, low R and C | −22 / 262 | diode / 250 | 125 / 173 | 1213 | 120 | 433 / 901 | 685 / 790 | 709 / 343 |
+| ff, −20 °C, high R and C | 202 / 397 | diode / 386 | 219 / 285 | 1370 | 292 | 459 / 1054 | 864 / 974 | 919 / 432 |
+| fs, −20 °C | 68 / 253 | diode / 348 | 93 / 171 | 1338 | 157 | 391 / 1021 | 635 / 751 | 825 / 307 |
+| sf, 85 °C | −28 / 222 | diode / 327 | 123 / 160 | 1234 | 109 | 491 / 930 | 761 / 852 | 675 / 323 |
+
+At ss and −20 °C every changed device stays inside the 1.8 V rating: `XPr` and `XPs` have 1.44 V of Vsg, `XMf` 1.44 V of Vds, and the MIM holds 0.74 V.
+
+The `detector` bench (schematic, each corner run alone) before and after:
+
+| Corner | Square-law fit | Coefficient | Standing current |
+|---|---|---|---|
+| tt | 0.016 / 0.071 dB | 107.4 / 112.7 µA/V² | 5.16 / 4.87 µA |
+| ss | 0.108 / 0.144 dB | 81.7 / 86.4 µA/V² | 4.01 / 3.78 µA |
+| ff | 0.037 / 0.033 dB | 141.1 / 147.5 µA/V² | 6.84 / 6.45 µA |
+| ss, −20 °C, 1.71 V | 0.010 / 0.055 dB | 125.4 / 139.0 µA/V² | 4.21 / 4.27 µA |
+| ff, 85 °C, 1.71 V | 0.100 / 0.008 dB | 80.4 / 85.9 µA/V² | 5.59 / 5.26 µA |
+| ss, 85 °C, low R and C | 0.107 / 0.004 dB | 76.0 / 82.9 µA/V² | 4.76 / 4.61 µA |
+| ff, −20 °C, high R and C | 0.087 / 0.109 dB | 145.3 / 150.1 µA/V² | 5.90 / 5.49 µA |
+| fs, −20 °C | 0.331 / 0.227 dB | 126.4 / 141.4 µA/V² | 5.27 / 5.11 µA |
+| sf, 85 °C | 0.120 / 0.009 dB | 80.3 / 86.2 µA/V² | 4.50 / 4.36 µA |
+
+The `review_s3` bench (schematic) before and after:
+
+| Corner | Decisions, mismatch decisions | 10 mV input integrates | Largest mismatch shift | Least cascode margin with mismatch | Plate capacitance | Square law |
+|---|---|---|---|---|---|---|
+| tt | 1, 1 / 1, 1 | 20.9 / 22.1 mV | 2.7 / 4.2 mV | 199 / 197 mV | 183.6 / 175.1 fF | 0.016 / 0.071 dB |
+| ss | 1, 1 / 1, 1 | 13.5 / 14.1 mV | 3.3 / 5.6 mV | 121 / 116 mV | 200.2 / 193.6 fF | 0.108 / 0.144 dB |
+| ff | 1, 1 / 1, 1 | 30.6 / 32.8 mV | 6.9 / 7.6 mV | 176 / 175 mV | 172.0 / 161.1 fF | 0.037 / 0.033 dB |
+| ss, −20 °C, 1.71 V | 1, 1 / 1, 1 | 19.0 / 20.8 mV | 4.1 / 6.4 mV | 276 / 261 mV | 215.4 / 199.3 fF | 0.010 / 0.055 dB |
+| ss, 85 °C, low R and C | 1, 1 / 1, 1 | 13.7 / 15.3 mV | 4.3 / 5.2 mV | 96 / 87 mV | 184.1 / 170.8 fF | 0.107 / 0.004 dB |
+
+The detectors now shunt less of what reaches their outputs. In a deck of the mismatch decisions at ss and −20 °C, about 7 % of the bench's 2 µA of injected mismatch flows back into the two detectors, against 14 % with the lvt mirror. The plates therefore swing further with the mismatch, and the plate capacitance, which the bench measures with currents injected at the same nodes, reads 3 to 8 % lower. That accounts for about 9 % more mismatch at the plates, but the largest mismatch shift grew by 11 to 70 %, and the rest was not traced. On intermediate versions at ss and −20 °C, a 20 µm bypass capacitor took the shift from 6.4 to 5.7 mV and twice the follower current from 6.6 to 6.0 mV. Neither was kept. In a 16-seed mismatch run at tt the two detectors' standing currents differ by 0.55 µA (σ) against 0.74 µA with the lvt mirror, but the seeds draw different samples once devices are added.
+
+The `model` bench at tt (schematic blocks, model) gives the same training results as before: 10 m settles on codes 8 and 9 against an optimum of 4 (5 codes, 12289 words, as before), and 50 m on code 15 at the optimum after 769 to 833 words. The 10 m balance moved from code 9 to 10. The error-rate estimate at 50 m stays 1e-18.6. The measured comparator offset is 4.25 mV against 2.75 mV, because the changed devices move the kit's mismatch sequence, and the detector's fit is 0.071 dB. The filter poles at trim 5 moved from 2.37 and 1.10 % to 1.81 and 1.86 %. The `model` bench was not run at ss and ff, so the filter pole rows there were not rechecked. The fault `detector_pair_regular_vt` applies unchanged and fails `detector_fit_model` at tt, ss and ff (1.33, 1.55 and 0.81 dB).
+
+Two older points stand, and neither was changed here. The pair cascode's bias source `XPk` is in triode at eight of the nine corners (Vds 0.27 V against 0.38 V at ss and −20 °C), and the common-mode tail `XMct` runs at a Vds of 30 to 50 mV in the sweep's operating point. The input switches that sit at their threshold at −20 °C also form a lower pole with the detector input there. The response from the filter output to the detector input falls to 0.76 at 312.5 MHz at fs and −20 °C and to 0.86 at ss and −20 °C, against 0.97 at tt (−3 dB at 376, 562 and 1334 MHz), and the model's measurements are taken at tt, ss and ff only.
+
 ## Logic
 
 **Keywords as names.** ``byte``, ``table`` and ``checker`` are SystemVerilog keywords, so the port is ``byte_in``, the bench argument ``table_name`` and the PRBS checker instance ``prbs``.
