@@ -215,8 +215,8 @@ The corners work was reviewed by reading every block, bench, the logic and the m
    * - C7
      - ``pfet_01v8_lvt`` stood in the bias block, the pedestal, the detector's output mirror and the comparator's reset switch and common-mode mirror, and ``nfet_01v8_lvt`` in the CTLE's reference and tails for headroom and in the slicer's input pair, where the specification allows low-threshold NMOS only where speed needs it.
      - Medium
-     - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. ``power_detector`` and ``adapt_comparator`` hold regular PMOS, with the detector's mirror gate shifted below its reference drain by a follower. In the adaptation path, only the filter's common-mode mirror still holds ``pfet_01v8_lvt``.
-     - ``bias``, ``dac``, ``ctle`` and ``swing`` benches at tt, ss and ff, and ``bias`` and ``dac`` at ss and −20 °C (``make crossed``). ``detector`` at tt, ss, ff and the six crossings, and ``review_s3`` at tt, ss, ff, ss and −20 °C, and ss with low R and C.
+     - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. ``power_detector`` and ``adapt_comparator`` hold regular PMOS, with the detector's mirror gate shifted below its reference drain by a follower. The filter's common-mode mirror is on regular PMOS too, so no block holds ``pfet_01v8_lvt``. The adaptation path still holds low-threshold NMOS where its comments give headroom rather than speed as the reason (the detector's cascode bias diodes, the comparator's common-mode sense and reset switch, the timer's comparator pair), which stays open in ``signoff/pending``. The comparator's input swap is low-threshold for the pole it sets in the band path.
+     - ``bias``, ``dac``, ``ctle`` and ``swing`` benches at tt, ss and ff, and ``bias`` and ``dac`` at ss and −20 °C (``make crossed``). ``grep pfet_01v8_lvt ip/*.spice`` finds nothing. ``detector`` at tt, ss, ff and the six crossings, and ``review_s3`` at tt, ss, ff, ss and −20 °C, and ss with low R and C.
    * - C8
      - ``rc_trim`` and ``dc_calibration`` report done with a pulse one word long, and the sequencer skipped its state logic while idle or in manual mode. The ``idle`` pin, the CTRL idle bit or the CTRL manual bit raised for 40 words so that the sequencer first sees it on the trim's done word, or on either calibration's done word, left the sequencer in that state with ``en`` high, ``locked`` low and no flag, 8192 words after the release. The trim and calibration states had no time-out, and only toggling CTRL enable or the rate recovered them.
      - High
