@@ -837,6 +837,17 @@ Each bench ran alone at one corner (`signoff sim tools/crossed.toml BENCH --corn
 
 Bold figures miss a row. The lane carries data at every crossing, and every row of the transistor lane, the supply, the DAC, the wake, the offset and the comparator holds. Each idle listing of the `wake` and `frontend` benches keeps every terminal within the supply, whose highest value is the corner's own supply. The adaptation's code errors miss at every corner, as they do at tt, ss and ff, and are open under their own rows in `signoff/pending`. The cases that failed at a crossing are given below.
 
+**Mended at the crossings.** Three blocks were changed for what these runs found, and the cases were run again on revision 888d649 (each `signoff sim` once, or `python3 benches/trim_study.py` for the trim and poles, schematic blocks with the extracted front end).
+
+| Case | Cause | Fix | Before | After |
+|---|---|---|---|---|
+| CTLE code 15 at ss with low R and C | The `ctle` bench drove the CTLE from ideal 0.85 V sources and ideal 20 µA references. On the front end and the bias block the tails carry 1.44 mA there, leave 173 mV of drain, and shunt the degeneration. | The bench drives the CTLE from the front end and the bias block. Tails on 60 fingers of 6 µm, bank 1.1 times larger (see CTLE). | 6.33 dB | 7.22 dB |
+| Band pole at fs and −20 °C | The comparator's input swap nfets kept 45 mV of overdrive and cut the detector load off the filter. The timer's start and comparator delays followed the corner too. | Low-threshold swap nfets, and a timer with short delays (see Poles high at −20 °C and 1.71 V). | 14.52 % (trim 5) | 1.42 % (trim 6, `model`) |
+| Band pole at ss and −20 °C | The same | The same | 6.61 % (trim 1) | 2.21 % (trim 2, `model`) |
+| `byte_in` window | The SDC took ff and ss alone | The window over all eight corners | 3.215 to 3.271 ns | 3.212 to 3.299 ns |
+
+Before the detector's input divider changed (see Adaptation path on regular pfets), `trim_study` put both poles within 3.9 % at full rate and 3.6 % at half rate at tt, ss, ff and the six crossings. With every change in place, the `model` bench gives 1.77 and 1.34 % at tt, 0.63 and 1.63 % at ss, 1.50 and 4.10 % at ff, 2.09 and 2.21 % at ss and −20 °C and 1.30 and 1.42 % at fs and −20 °C. It gives an error-rate estimate of 1e-22.7 at fs and −20 °C and 1e-13.5 at ss and −20 °C, the `review_s3` rows hold at fs and −20 °C (174.5 mV of plate margin) and at ss with low R and C (86.7 mV), and the CTLE rows hold at all nine corners (see CTLE). The lanes, the TIA and the other benches were not run again at the crossings after these changes. `signoff` can set a row's supply, temperature and parameters but not its R and C corner or its process, so these cases stay as rows of `tools/crossed.toml` through `make crossed` and `make crossed_lanes`, not in CI.
+
 **Demultiplexer window at the crossings.** The SDC took the `byte_in` window from ff and ss alone (3.215 to 3.271 ns). At ss and −20 °C the bytes change up to 3.299 ns after the edge and as early as 3.213 ns, and at sf and 85 °C up to 3.298 ns, so the logic's flow was timed with a window 28 ps short. The SDC now takes 3.212 to 3.299 ns, the window over all eight corners rounded outward (`tools/demux_timing.py`, schematic, 200 PRBS7 bits a corner, 20 minutes on one thread for the six crossings).
 
 **Crossed TIA bandwidth on the drawn front end (open).** At ss and −20 °C with high R and C, and at ff with high R and C at −20 °C and 1.89 V, the extracted TIA gives 502.5 and 502.9 MHz (`tia`), under the 550 MHz that the specification holds at the slow corner, where the same layout gives 705 MHz. The two crossings miss for opposite reasons. The main loop tool (`python3 tools/size_tia.py --loop-only --corners ...` on the merged extracted netlist, whose closed-loop figures equal those of the `tia` bench) gives a loop that crosses at 231 MHz with 58.6° and peaks by 1.5 dB at ss and −20 °C, where the inverters run in weak inversion and their own poles set the bandwidth. At ff with high R the loop gain is 17.6 dB against 19.6 dB at tt, and the loop crosses at 287 MHz with 83°, so it is overdamped and the loop gain against the high R_F sets the bandwidth. The changes below were tried with the loop tool on copies of the merged extracted netlist (bandwidth and peaking).
