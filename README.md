@@ -27,43 +27,43 @@ The photodiode is biased from the front end's output `vpd`, and its cathode must
 
 The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four supply pins and to `vpd`, where the bench photodiode returns, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. It also prints the largest gain with the photodiode returned to the die's `vssa`, the board's ground or the board's `vdda` instead of `vpd`, and the photodiode's reverse bias at the 10 m one level, without a limit.
 
-| Figure (`supply`, extracted front end, `.ci/run` on fd5a1d6) | Limit | tt | ss | ff |
+| Figure (`supply`, extracted front end, `.ci/run` on 888d649) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.55 V/V at 299 MHz | 1.08 V/V at 442 MHz | 0.34 V/V at 237 MHz |
-| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.020 % | 0.021 % | 0.052 % |
-| Largest ripple gain, photodiode on the die's `vssa` | | 1.02 V/V | 1.39 V/V | 0.75 V/V |
-| Largest ripple gain, photodiode on the board's ground | | 31.3 V/V | 41.4 V/V | 17.5 V/V |
-| Largest ripple gain, photodiode on the board's `vdda` | | 33.2 V/V | 51.8 V/V | 17.3 V/V |
+| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.57 V/V at 313 MHz | 1.11 V/V at 442 MHz | 0.35 V/V at 237 MHz |
+| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.003 % | 0.016 % | 0.048 % |
+| Largest ripple gain, photodiode on the die's `vssa` | | 1.04 V/V | 1.39 V/V | 0.79 V/V |
+| Largest ripple gain, photodiode on the board's ground | | 32.7 V/V | 42.6 V/V | 18.6 V/V |
+| Largest ripple gain, photodiode on the board's `vdda` | | 34.7 V/V | 53.3 V/V | 18.3 V/V |
 | Drop from the `vdda` pin to `vpd`, 50 m point and 10 m one level | | 8.2, 63.0 mV | 9.5, 72.8 mV | 7.0, 53.5 mV |
 | `vpd` − `pd`, 50 m point and 10 m one level | | 0.93, 0.87 V | 0.85, 0.77 V | 1.01, 0.95 V |
 
-At ss and −20 °C the same bench gives 1.12 V/V at 328 MHz on `vpd` and 0.83 V of reverse bias at the 10 m one level (`--at temp=-20`).
+At ss and −20 °C the same bench gives 1.12 V/V at 328 MHz on `vpd` and 0.83 V of reverse bias at the 10 m one level (`--at temp=-20`). Those two figures and the rows of the revision before were taken before the CTLE's tails and bank changed, and the drops and reverse biases did not move beyond the last digit shown.
 
 Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the photodiode to `vpd` through a 1 nH bond wire. `make lane_package` runs the transistor lane at ss with the package model on all four pins. On this revision, with the photodiode on `vpd`, it compared 160 PRBS7 bits through 50 m without error, with a 143.7 mV eye at the slicer input against the model's 148.8 mV and the 145.2 mV of the same lane on ideal supplies (extracted front end, 575 bits simulated, 1102 CPU seconds on one core). On the revision before, with the photodiode returned to `vssa`, it gave 151.8 mV against 157.0 and 154.1 mV.
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision fd5a1d6 with an empty HOME on 8 cores, unless the text under the table names another run. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 888d649 with an empty HOME on 8 cores, unless the text under the table names another run. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 131.5 mV | 145.2 mV | 83.8 mV | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m, trained code | | 128.1 mV | 148.8 mV | 82.9 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 2.60 % | 2.45 % | 1.07 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 132.0 mV | 138.2 mV | 87.6 mV | `lane`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m, trained code | | 128.6 mV | 140.9 mV | 86.5 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 2.57 % | 1.99 % | 1.22 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, extracted front end |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.1 UI | 21.4 UI | `lane`, extracted front end |
-| Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.5 pJ/bit | 10.7 pJ/bit | 15.7 pJ/bit | `lane`, extracted front end |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 5 | 8 | 2 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
-| Adapted code from the eye optimum, 50 m | ≤ 1 code | 0 | 7 | 0 | same |
-| Words to settle within one code, 10 m | < 4096 | never | never | never | same |
-| Words to settle within one code, 50 m | < 4096 | 833 | never | 769 | same |
+| Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.5 pJ/bit | 10.7 pJ/bit | 15.9 pJ/bit | `lane`, extracted front end |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 2 | 5 | 1 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Adapted code from the eye optimum, 50 m | ≤ 1 code | 2 | 8 | 0 | same |
+| Words to settle within one code, 10 m | < 4096 | never | never | 2881 | same |
+| Words to settle within one code, 50 m | < 4096 | never | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
-| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 1.90, 1.88 % (trim 6) | 1.21, 0.76 % (trim 1) | 2.15, 3.62 % (trim 12) | `model`, schematic |
-| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.071 dB | 0.144 dB | 0.033 dB | `detector`, schematic sweep and the model's fit |
-| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-18.6 | 1e-15.2 | 1e-18.6 | `model` estimate |
-| Noise at the slicer input, 50 m, and referred to the photodiode | | 7.32 mV, 2.44 µA rms | 9.53 mV, 2.20 µA rms | 4.77 mV, 2.47 µA rms | `model`, `.noise` |
-| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −10.9 dBm | −11.3 dBm | `model` estimate |
+| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 1.77, 1.34 % (trim 6) | 0.63, 1.63 % (trim 1) | 1.50, 4.10 % (trim 12) | `model`, schematic |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.073 dB | 0.140 dB | 0.038 dB | `detector`, schematic sweep and the model's fit |
+| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-20.3 | 1e-13.9 | 1e-18.5 | `model` estimate |
+| Noise at the slicer input, 50 m, trained code | | 6.98 mV rms (code 12) | 9.52 mV rms (code 14) | 4.98 mV rms (code 15) | `model`, `.noise` |
+| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.6 dBm | −10.6 dBm | −11.3 dBm | `model` estimate |
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | `tia`, extracted front end |
 | TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | `tia`, extracted front end |
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
@@ -71,52 +71,50 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.06 dB | 1.54 dB | 0.54 dB | `ctle`, extracted front end |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.86 dB | 10.62 dB | 8.19 dB | `ctle`, extracted front end |
-| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.99 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners`) |
-| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 47.9 ns | 61.3 ns | 37.5 ns | `wake`, extracted front end |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.64 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners` on an earlier revision) |
+| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 48.2 ns | 60.3 ns | 38.2 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
-| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.55 V/V | 1.08 V/V | 0.34 V/V | `supply`, extracted front end, package model |
+| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.57 V/V | 1.11 V/V | 0.35 V/V | `supply`, extracted front end, package model |
 | Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 418.7 µA | 558.8 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
-| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.04 dB | 0.08 dB | 0.02 dB | `swing`, extracted front end |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.06 dB | 0.00 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
-| Plate cascode margin through that decision (own row) | ≥ 50 mV | 197 mV | 116 mV | 175 mV | `review_s3`, schematic |
+| Plate cascode margin through that decision (own row) | ≥ 50 mV | 195 mV | 116 mV | 175 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
-
-The filter pole row comes from `signoff sim` of the `model` bench at each corner on revision 7f24e73, which cut the timer's delays and moved the band's fixed plates. That bench's other figures on that revision, with the adaptation at tt now one code off at 50 m after 3329 words, are in the design notes (Poles high at −20 °C and 1.71 V) and not in this table.
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
 
-The figures of the table were compared with the runs before this revision. Most moved by less than the last digit shown. The photodiode's return through its bond wire to `vpd` lowered the eye at tt and ss by 5 and 9 mV and moved the error-rate estimate at ss from 1e-16.3 to 1e-15.2, and the 10 m adaptation at tt from 4 to 5 codes and the 50 m settling at tt from 769 to 833 words. The bias loop's degeneration lowered the DAC's top code by 0.4 to 0.5 µA. The `offset` run applies the logic's calibration at 50 and 10 m to the model's PRBS7 levels at the calibration's CTLE code 0, probe by probe over the logic's counting windows, at every phase of the pattern, and keeps the worst phase. Its mean, sigma and worst sample are in the design notes (Calibration windows and code). Its ss and ff figures come from the `signoff sim` runs of `make offset_corners` on the revision before the photodiode bias pin and the bias loop's degeneration were merged, and were not repeated. `make lane_package` ran the transistor lane at ss with the package model on every supply and ground pin on the revision with the photodiode bias pin (see Supplies).
+The figures of the table were compared with the `.ci/run` on revision fd5a1d6. Four block changes moved them, each made for a case that the crossed corners found (design notes, Corners): the CTLE's wider tails and a bank 1.1 times larger, the timer's shorter delays with the filter's recentred band plates, the detector and comparator on regular PMOS, and the comparator's input swap on low-threshold nfets. The CTLE's code 15 now peaks 10.62 dB at ss against 9.84 dB, and the ss lane still trains its 50 m code near the end stop (code 14, optimum 7), so the error-rate estimate at ss fell from 1e-15.2 to 1e-13.9 and the ss eye from 145.2 to 138.2 mV. The tt filter trim moved from 5 to 6, and the swap's higher pole moved the tt balance at 50 m from the end stop (code 15, which was also the optimum) to code 13 against an optimum of 14, so the 50 m adaptation at tt went from 0 codes in 833 words to 2 codes, never settled. The 10 m adaptation improved at every corner (5, 8 and 2 codes to 2, 5 and 1), and ff now settles at 10 m in 2881 words. The TIA, replica, DAC and bias rows did not move beyond the last digit shown. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
 
-The two CTLE peaking rows come from one `signoff sim` run of the `ctle` bench at each corner, after the bench moved onto the front end's output levels and the CTLE got wider tails and a larger bank (design notes, CTLE). The rows of the other benches that the CTLE feeds were not rerun at all three corners, and the design notes give the runs that were made.
+The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks. The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
+
+Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them. The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz), which stays open in `signoff/pending`. The figures and the cases mended are in the design notes (Corners).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. Every bench runs one ngspice process at a time, so `signoff` keeps eight processes on the eight cores. The table gives each bench's time in the `.ci/run` on revision fd5a1d6, the CPU seconds that command benches print and the wall seconds of each deck bench's single ngspice process, all with seven other benches beside them.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. Every bench runs one ngspice process at a time, so `signoff` keeps eight processes on the eight cores. The table gives each bench's time in the `.ci/run` on revision 888d649, the CPU seconds that command benches print and, for each deck bench's single ngspice process, the wall seconds from its deck to its last log line, all with seven other benches beside them.
 
 | Bench | Runs | Seconds, tt / ss / ff | All runs |
 |---|---|---|---|
-| `lane` | 3 | 1354 / 1223 / 1527 CPU | 4103 |
-| `offset` | 30 samples at tt | 94 to 156 CPU a sample | 3738 |
-| `model` | 3 | 647 / 656 / 1123 CPU | 2426 |
-| `flow` | 1, three threads | 752 wall | 1324 |
-| `wake` | 3 | 464 / 393 / 449 wall | 1307 |
-| `tia` | 3 | 388 / 444 / 402 wall | 1234 |
-| `review_s3` | 3 | 375 / 347 / 333 CPU | 1054 |
-| `dac` | 6 (−20 and 85 °C) | 63 / 69 / 146 wall | 278 |
-| `supply` | 3 | 95 / 80 / 77 wall | 251 |
-| `swing` | 3 | 68 / 81 / 64 CPU | 213 |
-| `detector` | 3 | 48 / 61 / 69 CPU | 178 |
-| `logic` | 1 | 157 CPU | 157 |
-| `replica`, `bias`, `ctle` | 7 | under 6 wall each | 14 |
-| Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 202 CPU for the logic bench | about 240 |
+| `lane` | 3 | 643 / 524 / 554 CPU | 1722 |
+| `offset` | 30 samples at tt | 37 to 51 CPU a sample | 1308 |
+| `model` | 3 | 416 / 297 / 310 CPU | 1023 |
+| `flow` | 1, three threads | 382 wall | 677 CPU |
+| `review_s3` | 3 | 139 / 139 / 135 CPU | 413 |
+| `wake` | 3 | 151 / 115 / 169 wall | 435 |
+| `tia` | 3 | 141 / 144 / 147 wall | 432 |
+| `dac` | 6 (−20 and 85 °C) | 35 / 32 / 58 wall | 125 |
+| `supply` | 3 | 33 / 26 / 32 wall | 91 |
+| `swing` | 3 | 31 / 26 / 23 CPU | 80 |
+| `detector` | 3 | 21 / 23 / 22 CPU | 66 |
+| `logic` | 1 | 63 CPU | 63 |
+| `replica`, `bias`, `ctle` | 7 | under 5 wall each | 12 |
+| Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 126 wall for all | |
 
-The same benches alone on the shared machine took less: the `lane` bench 971 CPU seconds at tt and 1081 at ff, the `model` bench 568, 608 and 727 at tt, ss and ff, the `tia` bench 222 at tt, and one `offset` sample 73 to 120. Before this revision the `lane` bench took 1449 to 1851 CPU seconds a corner in `.ci/run`, because the `lane` and `model` benches each ran up to four ngspice processes in their slot, the `offset` bench took 122 CPU minutes and the `dac` bench at ff and −20 °C 24 minutes, and the detector fault reran the whole `model` bench at three corners.
-
-`.ci/run` in a fresh clone of revision fd5a1d6, with an empty HOME and 8 cores, took 43.6 minutes and 289 CPU minutes and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (597 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off and ended within its first 8 minutes. The slice's sign-off took 41 minutes: `signoff` starts the benches in the order of the locked rows, so the 30 `offset` samples held the eight slots for the first 9 minutes, the three lanes then ran 28 minutes side by side, and the faults 3.5 minutes after them. On revision 32324d4, before this work, the run took 83.9 minutes and 495 CPU minutes. The time stays above the plan's 30 minutes and the limit of 40, and the CPU time above 250 minutes (listed in `signoff/pending`).
+`.ci/run` in a fresh clone of revision 888d649, with an empty HOME and 8 cores, took 18.3 minutes of wall time and 116.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (600 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 927 s and its faults 126 s. That is within the plan's 30 minutes and the limits of 40 minutes and 250 CPU minutes. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 37 to 51 here and a lane 1223 to 1527 against 524 to 643. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
 
 ### Logic layout
 
