@@ -261,7 +261,7 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - The package model added 51 % at tt and 64 % at ss to a lane, and the plan's new runs brought the estimate to about 520 CPU minutes.
      - Medium
      - The package model runs in the ``supply`` bench and one lane at ss (``make lane_package``), the ``offset`` samples run their two lengths side by side, and a fault reruns only a short bench.
-     - CPU seconds of every command bench in the sign-off report. Pending ``cpu_budget`` while ``.ci/run`` takes more than 30 minutes.
+     - CPU seconds of every command bench in the sign-off report. ``.ci/run`` on revision 888d649 took 18.3 minutes and 116.7 CPU minutes.
 
 Review of the drawn front end
 -----------------------------
