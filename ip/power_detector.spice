@@ -21,11 +21,12 @@ XMe1 tsig en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * Reference pair
 * gates at the common mode of inp and inm, so both pairs see the same bias and the same common-mode ripple
-* The divider's current crosses the comparator's input switches, which sit at their threshold at
-* -20 C and 1.71 V. With L200 alone their drop took up to 6 % of a 150 mV input and compressed
-* the square law by up to 0.6 dB at fs. An L600 segment on the mid side takes three quarters of
-* that current away. The input side keeps the L200 segment, because the resistor's parasitic
-* capacitance at the input loads the filter poles, which one L800 device pulled down by 5 %.
+* The divider's current crosses the comparator's input switches. As regular nfets at fs, -20 C
+* and 1.71 V they sat at their threshold, and with L200 alone their drop compressed the square
+* law by 0.6 dB. On the present low-threshold switches L200 alone gives 0.16 dB there, and the
+* L600 segment on the mid side, which takes three quarters of that current away, gives 0.10 dB.
+* The input side keeps the L200 segment, because the resistor's parasitic capacitance at the
+* input loads the filter poles, which one L800 device pulled down by 5 %.
 XRm1 inp mp vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRm1b mp mid vss sky130_fd_pr__res_high_po w=0.35 l=600
 XRm2 inm mm vss sky130_fd_pr__res_high_po w=0.35 l=200

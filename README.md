@@ -87,9 +87,9 @@ The logic bench also raises the time-out without light, flags a calibration that
 
 The figures of the table were compared with the `.ci/run` on revision fd5a1d6. Four block changes moved them, each made for a case that the crossed corners found (design notes, Corners): the CTLE's wider tails and a bank 1.1 times larger, the timer's shorter delays with the filter's recentred band plates, the detector and comparator on regular PMOS, and the comparator's input swap on low-threshold nfets. The CTLE's code 15 now peaks 10.62 dB at ss against 9.84 dB, and the ss lane still trains its 50 m code near the end stop (code 14, optimum 7), so the error-rate estimate at ss fell from 1e-15.2 to 1e-13.9 and the ss eye from 145.2 to 138.2 mV. The tt filter trim moved from 5 to 6, and the swap's higher pole moved the tt balance at 50 m from the end stop (code 15, which was also the optimum) to code 13 against an optimum of 14, so the 50 m adaptation at tt went from 0 codes in 833 words to 2 codes, never settled. The 10 m adaptation improved at every corner (5, 8 and 2 codes to 2, 5 and 1), and ff now settles at 10 m in 2881 words. The TIA, replica, DAC and bias rows did not move beyond the last digit shown. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
 
-The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks. The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
+The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks (schematic CTLE and postamplifier on the extracted front end). The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
 
-Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them. The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz), which stays open in `signoff/pending`. The figures and the cases mended are in the design notes (Corners).
+Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them (revision a22acdb, extracted front end). The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz, `tia` bench, extracted front end, revision a22acdb), which stays open in `signoff/pending`. The figures and the cases mended are in the design notes (Corners).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
@@ -114,7 +114,7 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 | `replica`, `bias`, `ctle` | 7 | under 5 wall each | 12 |
 | Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 126 wall for all | |
 
-`.ci/run` in a fresh clone of revision 888d649, with an empty HOME and 8 cores, took 18.3 minutes of wall time and 116.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (600 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 927 s and its faults 126 s. That is within the plan's 30 minutes and the limits of 40 minutes and 250 CPU minutes. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 37 to 51 here and a lane 1223 to 1527 against 524 to 643. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
+`.ci/run` in a fresh clone of revision 888d649, with an empty HOME and 8 cores, took 18.3 minutes of wall time and 116.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (600 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 927 s and its faults 126 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 37 to 51 here and a lane 1223 to 1527 against 524 to 643. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
 
 ### Logic layout
 

@@ -386,7 +386,7 @@ The swap's straight-phase nfets (W1 L0.15) carry the filter outputs to the detec
 | Band pole at the detector input | 533.7 MHz | 316.7 MHz |
 | Low-pass pole at the filter output and at the detector input | 255.9, 247.2 MHz | 261.7, 198.8 MHz |
 
-With the four straight-phase nfets replaced by 1.96 kΩ resistors in the same deck, fs at −20 °C reads 641.7 and 261.0 MHz against 632.4 and 257.2 MHz at tt. The filter cannot take this part out. Held at tt's 0.644 V, `vbias` gives 671.5 MHz and cuts the detector pair's current from 10.0 to 5.6 µA, and 0.58 V gives 650.1 MHz with 2.1 µA, because the detector pair's overdrive and the swap's overdrive share about 0.21 V at that corner. Making the filter outputs stiff enough against that load would take several times the band pair's current. With the swap nfets as nfet_lvt of the same size, the same deck puts both poles within 3.9 % at the nine corners with this revision's filter and timer, and fs at −20 °C at −0.8 and +0.6 %. That change belongs to the comparator and is not in the netlists.
+With the four straight-phase nfets replaced by 1.96 kΩ resistors in the same deck, fs at −20 °C reads 641.7 and 261.0 MHz against 632.4 and 257.2 MHz at tt. The filter cannot take this part out. Held at tt's 0.644 V, `vbias` gives 671.5 MHz and cuts the detector pair's current from 10.0 to 5.6 µA, and 0.58 V gives 650.1 MHz with 2.1 µA, because the detector pair's overdrive and the swap's overdrive share about 0.21 V at that corner. Making the filter outputs stiff enough against that load would take several times the band pair's current. With the swap nfets as nfet_lvt of the same size, the same deck puts both poles within 3.9 % at the nine corners with this revision's filter and timer, and fs at −20 °C at −0.8 and +0.6 %. The comparator's eight input swap nfets, both phases so that the chopping stays symmetric, are now `nfet_01v8_lvt` of the same size. With them `benches/trim_study.py` put both poles within 3.9 % at full rate and 3.6 % at half rate at the nine corners (fs at −20 °C at −0.8 and +0.6 %), and `review_s3` kept its decisions and 197.4 and 121.0 mV of plate margin at tt and ss (schematic, before the detector's divider changed). The `model` bench figures with every change in place are under Corners.
 
 The timer added a delay of its own that followed the transistors. The ramp began only once `pg` had fallen from vdd to the units' gate voltage, with 20 diode units and 21 mirror units of 8 µm² gate each at 8 µA, and at −20 °C `vref` followed the bias current down to 0.55 V, below the gate voltage that the comparator's regular input pair needed. At ss and fs at −20 °C the ramp was 112 and 133 ns (4.5 and 5.3 %) longer than at tt for the same R·C, so the search landed a code low and both poles sat high. The diode is now one short device at twice the reference current, ten units instead of 20 feed the resistor, and the comparator has an nfet_lvt input pair on a tail four times as large, with a second stage that copies its load. The table gives the delay from `start` to the ramp's extrapolated start and from the crossing to `done`, at the code found (the ramp deck of `trim_measure.rc_ramps` with the timer's nodes saved, schematic).
 
