@@ -114,7 +114,7 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 | `replica`, `bias`, `ctle` | 7 | under 5 wall each | 12 |
 | Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 126 wall for all | |
 
-`.ci/run` in a fresh clone of revision 888d649, with an empty HOME and 8 cores, took 18.3 minutes of wall time and 116.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (600 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 927 s and its faults 126 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 37 to 51 here and a lane 1223 to 1527 against 524 to 643. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
+`.ci/run` in a fresh clone of revision 888d649, with an empty HOME and 8 cores, took 18.3 minutes of wall time and 116.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (600 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 927 s and its faults 126 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. A second `.ci/run` on revision 6de7aea, cloned beside the project's shared folder so that the lock was compared (LOCK PASS in both configurations), gave the same figures in 18.4 minutes and 114.6 CPU minutes. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 37 to 51 here and a lane 1223 to 1527 against 524 to 643. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
 
 ### Logic layout
 
