@@ -361,7 +361,7 @@ The drawn front end, the repaired logic and the stock flow were reviewed by read
 Crossed corners
 ---------------
 
-Every bench was run once outside CI at six crossings of the specification's supply and temperature ranges with the kit's corners (``tools/crossed_corners.toml``): ss at 1.71 V and −20 °C with high R and C, ff at 1.71 V and 85 °C with low R and C, ss at 85 °C with low R and C, ff at 1.89 V and −20 °C with high R and C, fs at 1.71 V and −20 °C, and sf at 1.71 V and 85 °C. Cases X1 to X5 are what failed there, or what the runs showed on the way. The figures are in the design notes (Corners).
+Every bench was run once outside CI at six crossings of the specification's supply and temperature ranges with the kit's corners (``tools/crossed_corners.toml``): ss at 1.71 V and −20 °C with high R and C, ff at 1.71 V and 85 °C with low R and C, ss at 85 °C with low R and C, ff at 1.89 V and −20 °C with high R and C, fs at 1.71 V and −20 °C, and sf at 1.71 V and 85 °C. Cases X1 to X5 are what failed there, or what the runs showed on the way, and X6 what two of their mends cost. The figures are in the design notes (Corners).
 
 .. list-table::
    :header-rows: 1
@@ -375,8 +375,8 @@ Every bench was run once outside CI at six crossings of the specification's supp
    * - X1
      - The ``ctle`` bench drove the CTLE from ideal 0.85 V inputs and ideal 20 µA references. On the front end and the bias block, code 15 gave 6.33 dB at ss with low R and C, where the tails carry 1.44 mA with 173 mV of drain and shunt the degeneration.
      - Medium
-     - The bench drives the CTLE from the front end and the bias block. Tails on 60 fingers of 6 µm and a bank 1.1 times larger give 7.22 dB there. A bank 1.3 times larger gave 8.05 dB, but took the ss error-rate estimate at the trained end-stop code to 1e-10.9.
-     - ``ctle`` bench at the nine corners (``make crossed``), rows ``ctle_peaking_low`` and ``ctle_peaking_high``, fault ``ctle_switch_min_width``.
+     - The bench drives the CTLE from the front end and the bias block. Tails on 60 fingers of 6 µm give 6.78 dB there. Banks 1.1 and 1.3 times larger gave 7.22 and 8.05 dB, but cost the 50 m adaptation at tt (X6) and the ss error-rate estimate.
+     - ``ctle`` bench at the nine corners (``make crossed``), rows ``ctle_peaking_low`` and ``ctle_peaking_high``, fault ``ctle_switch_min_width``, pending ``crossed_ctle_peaking``.
    * - X2
      - The band pole read 14.5 % high at fs and −20 °C and 6.6 % at ss and −20 °C, against the own row's 5 %. The comparator's regular swap nfets kept 45 mV of overdrive and cut the detector load off the filter, and the timer's delays followed the corner.
      - Medium
@@ -397,3 +397,8 @@ Every bench was run once outside CI at six crossings of the specification's supp
      - Medium
      - Regular PMOS in all of them. Low-threshold NMOS kept for headroom in the adaptation path stays open.
      - ``detector`` and ``review_s3`` at tt, ss, ff and the crossings, pending ``adaptation_path_lvt_nmos``.
+   * - X6
+     - The low-threshold swap and the larger CTLE bank left the 50 m adaptation at tt 2 codes off, never settled.
+     - Medium
+     - First bank again, G_high 1 % higher, G_low 0.9 % lower: 0 codes, 833 words.
+     - Rows ``adapt_code_50m_tt``, ``adapt_words_50m_tt``.

@@ -59,19 +59,24 @@ XRbr vdd dbp vss sky130_fd_pr__res_high_po w=0.35 l=2.51 m=8
 * The upper resistors and the band loads are 0.35 um wide. The kit widens the poly by 11 nm at
 * ss and narrows it at ff, which offsets part of the sheet resistance's spread, so these spread
 * 1.30 times from ff to ss against 1.37 at 1 um.
-* Both gains are 1.310, the sinc2 gain over the band path times 1.03. The swap switches and the
-* detector gates take 6 to 8 % of the path powers, more of the band path's, so the gain was
-* lowered by 0.9 % to keep the balance on the eye optimum at tt at both lengths.
-* G_high (gain=1)
-XRhup vdd thp vss sky130_fd_pr__res_high_po w=0.35 l=2.585
-XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.764
-XRhum vdd thm vss sky130_fd_pr__res_high_po w=0.35 l=2.585
-XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.764
-* G_low (gain=0)
-XRlup vdd tlp vss sky130_fd_pr__res_high_po w=0.35 l=2.585
-XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.764
-XRlum vdd tlm vss sky130_fd_pr__res_high_po w=0.35 l=2.585
-XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.764
+* Each gain is its string's tap share of the drain signal times the drain gain. The sinc2 gain
+* over the band path times 1.03 is 1.310. The swap switches and the detector gates take part of
+* the path powers, more of the band path's, so each gain is set on the logic's training at tt at
+* its own length (python3 tools/gain_scan.py), and the model bench reads them at the detector
+* inputs as 1.301 and 1.277 at tt.
+* G_high (gain=1, 50 m)
+* puts the 50 m balance at tt on the eye optimum, code 15; 1 % lower trained tt two codes low
+XRhup vdd thp vss sky130_fd_pr__res_high_po w=0.35 l=2.621
+XRhlp thp dlp vss sky130_fd_pr__res_high_po w=1 l=0.655
+XRhum vdd thm vss sky130_fd_pr__res_high_po w=0.35 l=2.621
+XRhlm thm dlm vss sky130_fd_pr__res_high_po w=1 l=0.655
+* G_low (gain=0, 10 m)
+* 1.9 % under G_high: trains ff at 10 m within one code and tt two codes high; 0.35 % lower
+* trained ff two codes low, and 0.4 % higher trained tt three codes high
+XRlup vdd tlp vss sky130_fd_pr__res_high_po w=0.35 l=2.553
+XRllp tlp dlp vss sky130_fd_pr__res_high_po w=1 l=0.861
+XRlum vdd tlm vss sky130_fd_pr__res_high_po w=0.35 l=2.553
+XRllm tlm dlm vss sky130_fd_pr__res_high_po w=1 l=0.861
 
 * Gain select
 XPgi gainb gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

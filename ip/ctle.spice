@@ -39,30 +39,30 @@ xenm tailm en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58
 * Switch the peaking bank
 * Each bit is two mirrored branches, a MIM from one source to a switch that closes on the other source.
 * The branches give the bit twice the MIM value between the sources and keep both sides equally loaded.
-* MIM sides give binary areas with the 0.15 um edge growth of the model (10.9, 21.8, 43.7, 87.3 um2)
-* Low R and C put the bank's zero highest. These areas, 1.1 times the first bank, keep 7.2 dB at code 15
-* at ss with low R and C. A bank of 1.3 times gave 8 dB there, but the ss lane trains to code 15, where
-* it took the ss error-rate estimate from 1e-15.2 to 1e-10.9.
-* switches keep Ron*C above 6 GHz at ss (about 145 Ohm on bit 3 at ss), and narrower ones lose the top codes
-xcap0p srcp bank0p sky130_fd_pr__cap_mim_m3_1 w=3.153 l=3.153
-xsw0p bank0p code0 srcm vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xcap0m srcm bank0m sky130_fd_pr__cap_mim_m3_1 w=3.153 l=3.153
-xsw0m bank0m code0 srcp vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
+* MIM sides give binary areas with the 0.15 um edge growth of the model (9.9, 19.8, 39.7, 79.4 um2)
+* Low R and C put the bank's zero highest, and code 15 gives 6.8 dB at ss, 85 C, low R and C. A bank
+* 1.1 times larger gave 7.2 dB there, but its larger step moved the 50 m eye optimum a code down at tt
+* and ss, away from the codes where the adaptation settles.
+* switches keep Ron*C above 6 GHz at ss (159 Ohm on bit 3 at ss), and narrower ones lose the top codes
+xcap0p srcp bank0p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsw0p bank0p code0 srcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap0m srcm bank0m sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsw0m bank0m code0 srcp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-xcap1p srcp bank1p sky130_fd_pr__cap_mim_m3_1 w=4.523 l=4.523
-xsw1p bank1p code1 srcm vss sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-xcap1m srcm bank1m sky130_fd_pr__cap_mim_m3_1 w=4.523 l=4.523
-xsw1m bank1m code1 srcp vss sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+xcap1p srcp bank1p sky130_fd_pr__cap_mim_m3_1 w=4.305 l=4.305
+xsw1p bank1p code1 srcm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcap1m srcm bank1m sky130_fd_pr__cap_mim_m3_1 w=4.305 l=4.305
+xsw1m bank1m code1 srcp vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-xcap2p srcp bank2p sky130_fd_pr__cap_mim_m3_1 w=6.457 l=6.457
-xsw2p bank2p code2 srcm vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-xcap2m srcm bank2m sky130_fd_pr__cap_mim_m3_1 w=6.457 l=6.457
-xsw2m bank2m code2 srcp vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xcap2p srcp bank2p sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
+xsw2p bank2p code2 srcm vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xcap2m srcm bank2m sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
+xsw2m bank2m code2 srcp vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
-xcap3p srcp bank3p sky130_fd_pr__cap_mim_m3_1 w=9.195 l=9.195
-xsw3p bank3p code3 srcm vss sky130_fd_pr__nfet_01v8 w=7.39 l=0.15 ad=2.143 as=2.143 pd=15.36 ps=15.36
-xcap3m srcm bank3m sky130_fd_pr__cap_mim_m3_1 w=9.195 l=9.195
-xsw3m bank3m code3 srcp vss sky130_fd_pr__nfet_01v8 w=7.39 l=0.15 ad=2.143 as=2.143 pd=15.36 ps=15.36
+xcap3p srcp bank3p sky130_fd_pr__cap_mim_m3_1 w=8.76 l=8.76
+xsw3p bank3p code3 srcm vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xcap3m srcm bank3m sky130_fd_pr__cap_mim_m3_1 w=8.76 l=8.76
+xsw3m bank3m code3 srcp vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * Add the wire loads
 cwire_outp outp vss 10f

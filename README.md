@@ -43,34 +43,34 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 888d649 with an empty HOME on 8 cores, unless the text under the table names another run. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 888d649 with an empty HOME on 8 cores, unless the text under the table names another run. The rows that the last two block changes moved (the eyes, the adaptation, the filter poles, the error-rate estimate, the noise, the sensitivity and the CTLE peaking) come from one `signoff sim` run of the `model`, `lane` and `ctle` benches at each corner on the blocks of the revision that made those changes. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through 50 m | 0 | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 132.0 mV | 138.2 mV | 87.6 mV | `lane`, transistor lane, extracted front end |
-| Eye height at the slicer input, 50 m, trained code | | 128.6 mV | 140.9 mV | 86.5 mV | `lane`, model |
-| Model against transistor eye | ≤ 20 % | 2.57 % | 1.99 % | 1.22 % | `lane` |
+| Eye height at the slicer input, 50 m | ≥ 60 mV at ss | 132.2 mV | 139.0 mV | 86.0 mV | `lane`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m, trained code | | 128.8 mV | 141.9 mV | 85.6 mV | `lane`, model |
+| Model against transistor eye | ≤ 20 % | 2.59 % | 2.11 % | 0.54 % | `lane` |
 | Sampling instant minus model eye centre | ≤ 0.1 UI (plan) | 0.002 UI | 0.002 UI | 0.002 UI | `lane`, extracted front end |
 | Latency, first photocurrent edge to word register | ≤ 56 UI | 21.6 UI | 22.1 UI | 21.4 UI | `lane`, extracted front end |
 | Energy per bit (stretch), `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.5 pJ/bit | 10.7 pJ/bit | 15.9 pJ/bit | `lane`, extracted front end |
-| Adapted code from the eye optimum, 10 m | ≤ 1 code | 2 | 5 | 1 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
-| Adapted code from the eye optimum, 50 m | ≤ 1 code | 2 | 8 | 0 | same |
-| Words to settle within one code, 10 m | < 4096 | never | never | 2881 | same |
-| Words to settle within one code, 50 m | < 4096 | never | never | 769 | same |
+| Adapted code from the eye optimum, 10 m | ≤ 1 code | 2 | 4 | 1 | `model`, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
+| Adapted code from the eye optimum, 50 m (at tt also own row) | ≤ 1 code | 0 | 7 | 0 | same |
+| Words to settle within one code, 10 m | < 4096 | never | never | 1857 | same |
+| Words to settle within one code, 50 m (at tt also own row) | < 4096 | 833 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
-| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 1.77, 1.34 % (trim 6) | 0.63, 1.63 % (trim 1) | 1.50, 4.10 % (trim 12) | `model`, schematic |
+| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.03, 1.34 % (trim 6) | 0.93, 1.63 % (trim 1) | 1.25, 4.10 % (trim 12) | `model`, schematic |
 | Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.073 dB | 0.140 dB | 0.038 dB | `detector`, schematic sweep and the model's fit |
-| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-20.3 | 1e-13.9 | 1e-18.5 | `model` estimate |
-| Noise at the slicer input, 50 m, trained code | | 6.98 mV rms (code 12) | 9.52 mV rms (code 14) | 4.98 mV rms (code 15) | `model`, `.noise` |
-| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.6 dBm | −10.6 dBm | −11.3 dBm | `model` estimate |
+| Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-18.8 | 1e-14.4 | 1e-19.1 | `model` estimate |
+| Noise at the slicer input, 50 m, trained code | | 7.30 mV rms (code 15) | 9.40 mV rms (code 15) | 4.84 mV rms (code 15) | `model`, `.noise` |
+| Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −10.7 dBm | −11.4 dBm | `model` estimate |
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | `tia`, extracted front end |
 | TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | `tia`, extracted front end |
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
 | Replica loop phase margin (own row) | ≥ 45° | 76.3° | 73.6° | 83.8° | `replica`, extracted front end with the replica loop opened |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
-| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.06 dB | 1.54 dB | 0.54 dB | `ctle`, extracted front end |
-| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.86 dB | 10.62 dB | 8.19 dB | `ctle`, extracted front end |
+| CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.05 dB | 1.51 dB | 0.53 dB | `ctle`, extracted front end |
+| CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.37 dB | 10.17 dB | 7.68 dB | `ctle`, extracted front end |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.64 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners` on an earlier revision) |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 48.2 ns | 60.3 ns | 38.2 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
@@ -83,13 +83,13 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 195 mV | 116 mV | 175 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
-The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 8 codes at ss, 4 at tt and 2 at ff. The attempts at those rows were made on earlier blocks and are recorded in the design notes.
+The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 4 codes from it at ss and 2 at tt. At 50 m it meets both adaptation rows at tt and ff, and the rows `adapt_code_50m_tt` and `adapt_words_50m_tt` of `signoff/citral.toml` hold the tt case. The attempts at the rows that miss are recorded in the design notes.
 
-The figures of the table were compared with the `.ci/run` on revision fd5a1d6. Four block changes moved them, each made for a case that the crossed corners found (design notes, Corners): the CTLE's wider tails and a bank 1.1 times larger, the timer's shorter delays with the filter's recentred band plates, the detector and comparator on regular PMOS, and the comparator's input swap on low-threshold nfets. The CTLE's code 15 now peaks 10.62 dB at ss against 9.84 dB, and the ss lane still trains its 50 m code near the end stop (code 14, optimum 7), so the error-rate estimate at ss fell from 1e-15.2 to 1e-13.9 and the ss eye from 145.2 to 138.2 mV. The tt filter trim moved from 5 to 6, and the swap's higher pole moved the tt balance at 50 m from the end stop (code 15, which was also the optimum) to code 13 against an optimum of 14, so the 50 m adaptation at tt went from 0 codes in 833 words to 2 codes, never settled. The 10 m adaptation improved at every corner (5, 8 and 2 codes to 2, 5 and 1), and ff now settles at 10 m in 2881 words. The TIA, replica, DAC and bias rows did not move beyond the last digit shown. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
+The figures of the table were compared with the `.ci/run` on revision 888d649. Two block changes moved them (design notes, 50 m adaptation at tt lost to two mends): the CTLE's bank is the first one again, with its tails on fingers kept, and the filter's two low-pass gains were set apart, G_high 1.0 % higher for 50 m and G_low 0.9 % lower for 10 m. The 50 m adaptation went from 2 codes, never settled, to 0 codes in 833 words at tt and from 8 to 7 codes at ss. The 10 m adaptation went from 5 to 4 codes at ss and settles at ff in 1857 words instead of 2881. The 50 m eye optimum at ss is code 8 again, so the error-rate estimate at ss rose from 1e-13.9 to 1e-14.4. At tt the 50 m code now trains to 15 instead of 12, where the estimate is 1e-18.8 against 1e-20.3. The CTLE's code 15 peaks 10.17 dB at ss against 10.62 dB. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
 
 The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks (schematic CTLE and postamplifier on the extracted front end). The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
 
-Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them (revision a22acdb, extracted front end). The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz, `tia` bench, extracted front end, revision a22acdb), which stays open in `signoff/pending`. The figures and the cases mended are in the design notes (Corners).
+Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them (revision a22acdb, extracted front end). The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz, `tia` bench, extracted front end, revision a22acdb), which stays open in `signoff/pending`. CTLE code 15 gives 6.78 dB at ss with low R and C (`ctle` bench on the present CTLE), under 7 dB, and stays listed there too (`crossed_ctle_peaking`). The figures and the cases mended are in the design notes (Corners).
 
 At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
 
@@ -222,6 +222,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, started from its operating point with `rstb` high, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
 | `python3 tools/offset_levels.py DIR` | Writes `benches/offset_levels.txt`, the PRBS7 slicer levels at 50 and 10 m that the `offset` bench counts, from the block measurements of a `model` run at tt (its `measure_trim*` folder, DIR). Not run by CI. |
 | `python3 tools/balance_trace.py` | The adaptation path alone (bias, filter, detectors and comparator) fed with the model's postamplifier output or a lane's recorded one, with the filter powers, the detector currents and the plates of each decision against the model. With `--predict` it only puts a lane's recorded postamplifier output through the model's filter and detector. Not run by CI. |
+| `python3 tools/gain_scan.py MEASURE CORNER --gain G --scales ...` | Scales the measured low-pass response of one gain setting in a copy of a `model` bench's block measurements, reruns the model and the logic's four training runs at that gain's length, and prints the optimum, the balance and the worst code error and settle count at each scale. It sized the filter's G_high and G_low. Not run by CI. |
 | `make review_r4_r5` | The same lanes, then the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's top level) fed with the lane's recorded postamplifier outputs through copies of the postamplifier's loads, with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
 | `python3 tools/demux_timing.py` | The slicer, `clock_buffer` and `demux` as the lane wires them, at ff and ss, with the earliest and latest byte change after each `word_clk` edge and the window of `byte_in` that the SDC takes. Not run by CI. |
 | `python3 tools/bias_loop.py` | The bias block's threshold-referenced loop opened at the gate of `xctn2`, with its unity-gain frequency, phase margin and gain margin at tt, ss and ff at −20 and 85 °C, and its start from `rstb` against the operating point at two time steps. Not run by CI. |

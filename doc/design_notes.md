@@ -252,27 +252,27 @@ The wiring lowers the noise far above the band, where it rolls off the chain, an
 | Drain voltage against Vdsat | 187 against 106 mV | 121 against 68 mV | 173 against 121 mV |
 | Drain conductance | 0.84 mS | 1.03 mS | 1.63 mS |
 
-**Wider tails on fingers, and a larger bank.** The tails are now 60 fingers of 6 µm at L 0.25 µm on shared drains, mirrored from one 6 µm finger (ratio 60), instead of one 270 µm stripe at ratio 54. At 2.8 µA/µm they run at gm/ID 16 at ss against 15 before, which lowers Vdsat at ss with low R and C from 121 to 109 mV and the drain conductance from 1.63 to 1.40 mS. A wider single stripe would have added drain junction on the degeneration node and raised code 0 peaking at ss, while the shared drains hold that junction near the old stripe's. Wider tails still cost code 0 peaking. At 464 µm (4 µm fingers, gm/ID 17) code 15 at ss with low R and C reached 7.52 dB without any other change, but code 0 at ss rose to 2.38 dB. Tails of L 0.5 µm at the same width lost more to their larger Vdsat than they gained in output resistance (5.47 against 6.39 dB at code 15 at ss with low R and C, both 300 µm on 5 µm fingers), and at the same density their width raised code 0 at ss to 4 dB. The bank was scaled up, with the switches widened in proportion so that their Ron·C stays above 6 GHz at ss, because the low R and C corners put the bank's zero highest. On their own, the new tails gave 6.78 dB and a bank 1.3 times larger 7.55 dB at ss with low R and C, and both together 8.05 dB. That bank, however, cost the error-rate row at ss. The ss lane trains its 50 m code to the end stop, code 15 (see Balance away from the eye optimum), and there the larger bank took the `model` bench's estimate at ss from 1e-15.2 to 1e-10.9, under the row's 1e-12. With the new tails the same bench at ss gave 1e-14.4 with the first bank and 1e-12.9 with a bank 1.1 times larger, which gives 7.22 dB at code 15 at ss with low R and C. The bank is now 1.1 times the first one. The trial figures of this paragraph come from the bench's circuit with `tia_out` and `rep_out` held by sources at the bench's levels and the bias block in place, which reproduces the bench within 0.01 dB. The input pair, the loads, the degeneration and the enable switches are unchanged, so the TIA sees the same load.
+**Wider tails on fingers, and larger banks tried.** The tails are now 60 fingers of 6 µm at L 0.25 µm on shared drains, mirrored from one 6 µm finger (ratio 60), instead of one 270 µm stripe at ratio 54. At 2.8 µA/µm they run at gm/ID 16 at ss against 15 before, which lowers Vdsat at ss with low R and C from 121 to 109 mV and the drain conductance from 1.63 to 1.40 mS. A wider single stripe would have added drain junction on the degeneration node and raised code 0 peaking at ss, while the shared drains hold that junction near the old stripe's. Wider tails still cost code 0 peaking. At 464 µm (4 µm fingers, gm/ID 17) code 15 at ss with low R and C reached 7.52 dB without any other change, but code 0 at ss rose to 2.38 dB. Tails of L 0.5 µm at the same width lost more to their larger Vdsat than they gained in output resistance (5.47 against 6.39 dB at code 15 at ss with low R and C, both 300 µm on 5 µm fingers), and at the same density their width raised code 0 at ss to 4 dB. Larger banks were tried, with the switches widened in proportion so that their Ron·C stays above 6 GHz at ss, because the low R and C corners put the bank's zero highest. On their own, the new tails gave 6.78 dB and a bank 1.3 times larger 7.55 dB at ss with low R and C, and both together 8.05 dB. That bank, however, cost the error-rate row at ss. The ss lane trains its 50 m code to the end stop, code 15 (see Balance away from the eye optimum), and there the larger bank took the `model` bench's estimate at ss from 1e-15.2 to 1e-10.9, under the row's 1e-12. With the new tails the same bench at ss gave 1e-14.4 with the first bank and 1e-12.9 with a bank 1.1 times larger, which gives 7.22 dB at code 15 at ss with low R and C. That bank was kept for a while, but its larger step moved the 50 m eye optimum a code down at tt and ss, away from where the adaptation settles (see 50 m adaptation at tt lost to two mends, under Corners). The bank is the first one again, with the tails on fingers, and code 15 gives 6.78 dB at ss with low R and C, which stays listed in `signoff/pending` as `crossed_ctle_peaking`. The trial figures of this paragraph come from the bench's circuit with `tia_out` and `rep_out` held by sources at the bench's levels and the bias block in place, which reproduces the bench within 0.01 dB. The input pair, the loads, the degeneration and the enable switches are unchanged, so the TIA sees the same load.
 
-The table gives the `ctle` bench before and after the change with the bank 1.1 times the first, each run once with `signoff sim` at the corner (`tools/crossed.toml` for the crossings), with the extracted front end and the other blocks as schematics. The skewed crossings were run after the change alone. The first column gives `tia_out` at the 50 m point, which the change does not move.
+The table gives the `ctle` bench before the change (one 270 µm tail stripe) and now (tails on fingers, the first bank), each run once with `signoff sim` at the corner (`tools/crossed.toml` for the crossings), with the extracted front end and the other blocks as schematics. The skewed crossings were run on the present CTLE alone. The first column gives `tia_out` at the 50 m point, which the change does not move.
 
-| Corner, `tia_out` | Code 0, before / after | Code 15, before / after | DC gain, before / after | Output common mode, before / after | Power, before / after |
+| Corner, `tia_out` | Code 0, before / now | Code 15, before / now | DC gain, before / now | Output common mode, before / now | Power, before / now |
 |---|---|---|---|---|---|
-| tt, 0.864 V | 1.14 / 1.06 dB | 9.41 / 9.86 dB | 0.705 / 0.708 | 1.276 / 1.274 V | 3.56 / 3.57 mW |
-| ss, 0.847 V | 1.51 / 1.54 dB | 9.89 / 10.62 dB | 0.824 / 0.789 | 1.101 / 1.122 V | 3.38 / 3.26 mW |
-| ff, 0.887 V | 0.61 / 0.54 dB | 7.88 / 8.19 dB | 0.634 / 0.654 | 1.421 / 1.386 V | 3.95 / 4.24 mW |
-| ss, −20 °C, 0.791 V | 1.35 / 1.39 dB | 9.11 / 9.75 dB | 0.879 / 0.857 | 1.310 / 1.311 V | 2.32 / 2.31 mW |
-| ff, 85 °C, 1.71 V, 0.880 V | 0.63 / 0.59 dB | 7.79 / 8.23 dB | 0.656 / 0.659 | 1.071 / 1.066 V | 4.67 / 4.70 mW |
-| ss, low R and C, 0.864 V | 0.86 / 0.91 dB | 6.33 / 7.22 dB | 0.936 / 0.876 | 1.043 / 1.057 V | 4.91 / 4.80 mW |
-| ff, high R and C, 0.867 V | 0.95 / 0.87 dB | 10.82 / 11.12 dB | 0.622 / 0.641 | 1.472 / 1.439 V | 2.66 / 2.87 mW |
-| fs, −20 °C, 0.857 V | 1.39 dB after | 9.54 dB after | 0.734 after | 1.279 V after | 2.83 mW after |
-| sf, 85 °C, 0.803 V | 0.69 dB after | 9.59 dB after | 0.726 after | 1.103 V after | 3.81 mW after |
+| tt, 0.864 V | 1.14 / 1.05 dB | 9.41 / 9.37 dB | 0.705 / 0.708 | 1.276 / 1.274 V | 3.56 / 3.57 mW |
+| ss, 0.847 V | 1.51 / 1.51 dB | 9.89 / 10.17 dB | 0.824 / 0.789 | 1.101 / 1.122 V | 3.38 / 3.26 mW |
+| ff, 0.887 V | 0.61 / 0.53 dB | 7.88 / 7.68 dB | 0.634 / 0.654 | 1.421 / 1.386 V | 3.95 / 4.24 mW |
+| ss, −20 °C, 0.791 V | 1.35 / 1.37 dB | 9.11 / 9.31 dB | 0.879 / 0.857 | 1.310 / 1.311 V | 2.32 / 2.31 mW |
+| ff, 85 °C, 1.71 V, 0.880 V | 0.63 / 0.58 dB | 7.79 / 7.74 dB | 0.656 / 0.659 | 1.071 / 1.066 V | 4.67 / 4.70 mW |
+| ss, low R and C, 0.864 V | 0.86 / 0.90 dB | 6.33 / **6.78** dB | 0.936 / 0.876 | 1.043 / 1.057 V | 4.91 / 4.80 mW |
+| ff, high R and C, 0.867 V | 0.95 / 0.85 dB | 10.82 / 10.65 dB | 0.622 / 0.641 | 1.472 / 1.439 V | 2.66 / 2.87 mW |
+| fs, −20 °C, 0.860 V | 1.37 dB now | 9.08 dB now | 0.734 now | 1.279 V now | 2.83 mW now |
+| sf, 85 °C, 0.805 V | 0.68 dB now | 9.10 dB now | 0.726 now | 1.103 V now | 3.81 mW now |
 
 The codes stay monotonic at every corner, and the DC gain moves by at most 0.011 dB over the codes. The output common mode still leaves the 1.2 to 1.35 V window at ss, ff and three crossings, because it follows the bias block's current (see Output common mode). The old deck with ideal sources at 0.79 V and −20 °C gives 8.59 dB at code 15 against 6.95 dB.
 
-**Input level reach.** A TIA with low-threshold nfets would put `tia_out` about 50 to 65 mV lower. The figures of this paragraph were taken with the bank 1.3 times the first, and the bank of 1.1 reaches less. With `tia_out` and `rep_out` held by sources at a chosen level and the bias block in place, code 15 at ss and −20 °C keeps 7 dB down to 0.732 V of `tia_out`, against 0.751 V before, and gives 8.45 dB at 0.75 V. At 0.80 V it gives 10.14, 10.34 and 8.80 dB at tt, ss and ff, but only 5.67 dB at ss with low R and C (3.89 dB before), where the tails are left with 126 mV of drain at 1.3 mA. That crossing would need less tail current from the bias block or more input level, which the CTLE alone cannot give.
+**Input level reach.** A TIA with low-threshold nfets would put `tia_out` about 50 to 65 mV lower. The figures of this paragraph were taken with the bank 1.3 times the first, and the first bank reaches less. With `tia_out` and `rep_out` held by sources at a chosen level and the bias block in place, code 15 at ss and −20 °C keeps 7 dB down to 0.732 V of `tia_out`, against 0.751 V before, and gives 8.45 dB at 0.75 V. At 0.80 V it gives 10.14, 10.34 and 8.80 dB at tt, ss and ff, but only 5.67 dB at ss with low R and C (3.89 dB before), where the tails are left with 126 mV of drain at 1.3 mA. That crossing would need less tail current from the bias block or more input level, which the CTLE alone cannot give.
 
-**Other benches after the change.** The runs below were made once each with `signoff sim` on the changed CTLE while its bank was 1.3 times the first, with the extracted front end, and were not repeated with the bank of 1.1. The `wake` bench settles in 60.1 ns at ss (61.3 ns before, on a copy with the previous CTLE) and 52.7 ns at ss and −20 °C. The `swing` bench gives 0.11 dB of compression at tt and 0.08 dB at ss (0.04 and 0.08 dB before), because the top code now peaks more. The `supply` bench gives 1.21 V/V at 452 MHz at ss (1.08 V/V before), and 0.03 % between transient and AC. The `tia` bench at ss gives 57.7 dBΩ and 705.8 MHz, as before. `python3 tools/noise.py --corner tt` gives 1.237 µA rms at the photodiode from 10 MHz to 1 GHz against 1.274 µA before, with the tails at 0.594 against 0.651 µA, while the slicer input rises from 4.78 to 5.21 mV rms over the same band because code 8 peaks more. The `model`, `lane` and `offset` benches were not run, so the error-rate estimate and the adaptation codes with the larger bank are not known yet. With every bank switch at 0.42 µm (`tests/faults/ctle_switch_min_width.patch`) the `ctle` bench at ss gives 6.69 dB at code 15 with the bank of 1.1 and fails `ctle_peaking_high`, against 6.42 dB with the previous CTLE.
+**Other benches after the change.** The runs below were made once each with `signoff sim` on the changed CTLE while its bank was 1.3 times the first, with the extracted front end, and were not repeated with the first bank. The `wake` bench settles in 60.1 ns at ss (61.3 ns before, on a copy with the previous CTLE) and 52.7 ns at ss and −20 °C. The `swing` bench gives 0.11 dB of compression at tt and 0.08 dB at ss (0.04 and 0.08 dB before), because the top code now peaks more. The `supply` bench gives 1.21 V/V at 452 MHz at ss (1.08 V/V before), and 0.03 % between transient and AC. The `tia` bench at ss gives 57.7 dBΩ and 705.8 MHz, as before. `python3 tools/noise.py --corner tt` gives 1.237 µA rms at the photodiode from 10 MHz to 1 GHz against 1.274 µA before, with the tails at 0.594 against 0.651 µA, while the slicer input rises from 4.78 to 5.21 mV rms over the same band because code 8 peaks more. The `model`, `lane` and `offset` benches were not run, so the error-rate estimate and the adaptation codes with the larger bank are not known yet. With every bank switch at 0.42 µm (`tests/faults/ctle_switch_min_width.patch`) the `ctle` bench at ss gives 6.59 dB at code 15 with the tails on fingers and the first bank and fails `ctle_peaking_high`, against 6.42 dB with the single tail stripe.
 
 ## Postamplifier, slicer and clock buffer
 
@@ -418,7 +418,7 @@ The sum of both delays now spans 35 ns over the nine corners, against 197 ns. Th
 
 The band pole at fs and −20 °C still misses by 10.3 %, which is the swap's part. The band pole at ss, 85 °C and low R and C, 4.4 %, also carries the swap's part (4.0 kΩ there), and reads +1.7 % with the nfet_lvt swap. Both half-rate poles are within 3.4 % at every corner.
 
-The `model` bench (`signoff sim`, extracted front end, other blocks schematic, model) on a22acdb and on this revision:
+The `model` bench (`signoff sim`, extracted front end, other blocks schematic, model) on a22acdb and on revision 7f24e73:
 
 | Corner | Trim | Filter rows | 10 m code error, words | 50 m code error, words | Error-rate estimate, 50 m |
 |---|---|---|---|---|---|
@@ -433,7 +433,7 @@ The `model` bench (`signoff sim`, extracted front end, other blocks schematic, m
 | fs, −20 °C, before | 5 | 4.68, 14.52 % | 13, never | 9, never | 1e-15.8 |
 | fs, −20 °C, now | 6 | 0.14, 10.26 % | 10, never | 9, never | 1e-15.8 |
 
-The rows before at tt and at both crossings were run on a22acdb for this note, and those at ss and ff are the README's (revision fd5a1d6). At tt the 50 m training now ends one code below the optimum (code 14 against 15) after 3329 words, where it reached the optimum after 833, and both 50 m rows are still met. At fs and −20 °C the adaptation misses every code and word row before and after, with the balance on code 15 against an optimum of 6 at 50 m. That fits the swap's pole of 317 MHz on the band path at the detector inputs, but it was not traced further.
+The rows before at tt and at both crossings were run on a22acdb for this note, and those at ss and ff are the README's (revision fd5a1d6). On 7f24e73 the 50 m training at tt ended one code below the optimum (code 14 against 15) after 3329 words, where it had reached the optimum after 833, and both 50 m rows were still met; two later changes lost them (see 50 m adaptation at tt lost to two mends, under Corners). At fs and −20 °C the adaptation misses every code and word row before and after, with the balance on code 15 against an optimum of 6 at 50 m. That fits the swap's pole of 317 MHz on the band path at the detector inputs, but it was not traced further.
 
 **Detector bias on regular pfets.** The mirror that sets `vbias` used pfet_lvt. Its pfets are now regular, W16 L1 for the diode and W17 L1 for the output, at 0.5 µA/µm. They need up to 1.18 V at ss and −20 °C, which leaves XMvm 0.53 V of drain against its 0.13 V of saturation. XMvm then has less drain voltage than the reference diode and gives 6 to 10 % less current, so the output is one micrometre wider than the diode. `vbias` moved by −2.5 to +0.3 mV and the detector pair's current by at most 2.4 % at the nine corners (operating points of the deck above, at the code found), and the swap nfet's overdrive by at most 4 mV. The `detector` bench gives 0.026 and 0.113 dB against 0.016 and 0.108 dB on a22acdb at tt and ss. `review_s3` gives, at tt and ss, 20.9 and 13.5 mV for 10 mV of input, a mismatch shift of 2.7 and 3.3 mV and a least cascode margin of 197.8 and 121.1 mV, against 199.1 and 120.6 mV on a22acdb, with all four decisions right.
 
@@ -825,7 +825,7 @@ Each bench ran alone at one corner (`signoff sim tools/crossed.toml BENCH --corn
 | TIA step error, replica phase margin | 0.107 %, 78.6° | 0.083 %, 84.6° | 0.104 %, 71.9° | 0.103 %, 85.9° | 0.057 %, 71.7° | 0.151 %, 80.6° |
 | Front-end bandwidth (`frontend`) | **497.8 MHz** | 576.9 MHz | 775.1 MHz | **500.6 MHz** | 768.5 MHz | 613.2 MHz |
 | CTLE peaking at code 0 and code 15 (`ctle` with ideal 0.85 V inputs and references) | 1.21, 9.48 dB | 0.75, 8.26 dB | 1.28, 7.88 dB | 0.78, 10.45 dB | 1.27, 8.56 dB | 0.78, 9.72 dB |
-| The same on the front end and the bias block, after the CTLE's change | 1.39, 9.75 dB | 0.59, 8.23 dB | 0.91, 7.22 dB | 0.87, 11.12 dB | 1.39, 9.54 dB | 0.69, 9.59 dB |
+| The same on the front end and the bias block, tails on fingers and the first bank | 1.37, 9.31 dB | 0.58, 7.74 dB | 0.90, **6.78 dB** | 0.85, 10.65 dB | 1.37, 9.08 dB | 0.68, 9.10 dB |
 | Wake, supply over the highest idle `pd` | 53.2 ns, 1643 mV | 43.3 ns, 1637 mV | 51.5 ns, 1617 mV | 45.4 ns, 1842 mV | 44.8 ns, 1648 mV | 51.7 ns, 1632 mV |
 | Ripple gain, transient against AC | 1.13 V/V, 0.004 % | 0.33 V/V, 0.046 % | 0.71 V/V, 0.041 % | 0.43 V/V, 0.046 % | 0.82 V/V, 0.045 % | 0.54 V/V, 0.033 % |
 | DAC top code, glitch, reference change | 418.7 µA, 0.97, 0.49 % | 549.6 µA, 0.97, 1.26 % | 579.2 µA, 0.97, 1.42 % | 401.7 µA, 0.97, 0.55 % | 492.0 µA, 0.97, 0.09 % | 452.0 µA, 0.97, 0.40 % |
@@ -841,12 +841,38 @@ Bold figures miss a row. The lane carries data at every crossing, and every row 
 
 | Case | Cause | Fix | Before | After |
 |---|---|---|---|---|
-| CTLE code 15 at ss with low R and C | The `ctle` bench drove the CTLE from ideal 0.85 V sources and ideal 20 µA references. On the front end and the bias block the tails carry 1.44 mA there, leave 173 mV of drain, and shunt the degeneration. | The bench drives the CTLE from the front end and the bias block. Tails on 60 fingers of 6 µm, bank 1.1 times larger (see CTLE). | 6.33 dB | 7.22 dB |
+| CTLE code 15 at ss with low R and C | The `ctle` bench drove the CTLE from ideal 0.85 V sources and ideal 20 µA references. On the front end and the bias block the tails carry 1.44 mA there, leave 173 mV of drain, and shunt the degeneration. | The bench drives the CTLE from the front end and the bias block. Tails on 60 fingers of 6 µm, bank 1.1 times larger (see CTLE). | 6.33 dB | 7.22 dB; 6.78 dB since the bank is the first one again (listed) |
 | Band pole at fs and −20 °C | The comparator's input swap nfets kept 45 mV of overdrive and cut the detector load off the filter. The timer's start and comparator delays followed the corner too. | Low-threshold swap nfets, and a timer with short delays (see Poles high at −20 °C and 1.71 V). | 14.52 % (trim 5) | 1.42 % (trim 6, `model`) |
 | Band pole at ss and −20 °C | The same | The same | 6.61 % (trim 1) | 2.21 % (trim 2, `model`) |
 | `byte_in` window | The SDC took ff and ss alone | The window over all eight corners | 3.215 to 3.271 ns | 3.212 to 3.299 ns |
 
-Before the detector's input divider changed (see Adaptation path on regular pfets), `trim_study` put both poles within 3.9 % at full rate and 3.6 % at half rate at tt, ss, ff and the six crossings. With every change in place, the `model` bench gives 1.77 and 1.34 % at tt, 0.63 and 1.63 % at ss, 1.50 and 4.10 % at ff, 2.09 and 2.21 % at ss and −20 °C and 1.30 and 1.42 % at fs and −20 °C. It gives an error-rate estimate of 1e-22.7 at fs and −20 °C and 1e-13.5 at ss and −20 °C, the `review_s3` rows hold at fs and −20 °C (174.5 mV of plate margin) and at ss with low R and C (86.7 mV), and the CTLE rows hold at all nine corners (see CTLE). The lanes, the TIA and the other benches were not run again at the crossings after these changes. `signoff` can set a row's supply, temperature and parameters but not its R and C corner or its process, so these cases stay as rows of `tools/crossed.toml` through `make crossed` and `make crossed_lanes`, not in CI.
+Before the detector's input divider changed (see Adaptation path on regular pfets), `trim_study` put both poles within 3.9 % at full rate and 3.6 % at half rate at tt, ss, ff and the six crossings. With every change in place, the `model` bench gives 1.77 and 1.34 % at tt, 0.63 and 1.63 % at ss, 1.50 and 4.10 % at ff, 2.09 and 2.21 % at ss and −20 °C and 1.30 and 1.42 % at fs and −20 °C. It gives an error-rate estimate of 1e-22.7 at fs and −20 °C and 1e-13.5 at ss and −20 °C, the `review_s3` rows hold at fs and −20 °C (174.5 mV of plate margin) and at ss with low R and C (86.7 mV), and the CTLE rows hold at all nine corners (see CTLE). The lanes, the TIA and the other benches were not run again at the crossings after these changes. The bank 1.1 times larger and the swap on low-threshold nfets then cost the 50 m adaptation at tt (next note); the bank is the first one again, and the crossings were not run again on that revision except with the `ctle` bench (see CTLE). `signoff` can set a row's supply, temperature and parameters but not its R and C corner or its process, so these cases stay as rows of `tools/crossed.toml` through `make crossed` and `make crossed_lanes`, not in CI.
+
+**50 m adaptation at tt lost to two mends.** On revision 888d649 the `model` bench at tt trained the 50 m code to 12 and 13 against an eye optimum of 14 (2 codes, never settled), where revision fd5a1d6 had reached the optimum in 833 words, and at ss the 50 m figure grew from 7 to 8 codes. The specification's adaptation rows stand pending, so CI printed the miss and went on. The rows `adapt_code_50m_tt` and `adapt_words_50m_tt` of `signoff/citral.toml` now hold the case at tt. The `model` bench at tt (`signoff sim`, extracted front end, other blocks schematic, model and logic in Icarus, worst of PRBS7 and seeds 11 to 13) with each change undone in turn:
+
+| Blocks at tt | 50 m optimum, balance, trained codes | 50 m code error, words | 10 m code error |
+|---|---|---|---|
+| 888d649 | 14, 13, 12 to 13 | 2, never | 2 |
+| Input swap on regular nfets | 14, 14, 12 to 13 | 2, never | 3 |
+| CTLE tails and bank as on fd5a1d6 | 15, 14, 13 to 14 | 2, never | 3 |
+| Both undone | 15, 15, 14 to 15 | 1, 3329 | 3 |
+| Tails on fingers with the first bank | 15, 15, 13 to 14 | 2, never | 3 |
+
+The low-threshold swap cuts less of the band path's power at the detector inputs than the regular one did, which moved the balance a code down at both lengths. The bank 1.1 times larger steps the peaking further a code, which moved the 50 m eye optimum a code down at tt (15 to 14) and at ss (8 to 7) and the 10 m balance a code down. The loop settles a code or two under the balance code. The filter's two low-pass gains were both set for the regular swap: G_high, which the 50 m setting (gain 1) selects, and G_low for 10 m (gain 0).
+
+- Attempt 1, both changes undone (row 4): 50 m at tt met, but 10 m at tt went from 2 to 3 codes, a listed figure worse by a half. Not kept.
+- Attempt 2, G_high 1 % higher on the blocks of 888d649 (`signoff sim` at tt and ss): 50 m at tt 1 code in 705 words, but ss stays at 8 codes, because its optimum sits at code 7 and its balance on the end stop, and the ss error-rate estimate fell from 1e-13.9 to 1e-12.9. Not kept.
+- Attempt 3, kept: the first bank again with the tails on fingers, which puts the ss optimum back on code 8, and both gains moved by shifting resistance between the upper and lower resistor of each string with the sum kept, so the poles stay put. `python3 tools/gain_scan.py` on the block measurements of the row-5 runs at tt, ss and ff (the measured low-pass response of one gain scaled, the model and the logic's training rerun) held the 50 m case at tt within one code from 0.4 % to at least 2 % above the old gain (1 code in 1857 words at 0.4 %, 2 codes at the old gain), and the 10 m cases at tt and ff at 2 and 1 codes from 1 % to 0.75 % below it; 1.25 % below trained ff two codes low and 0.5 % below trained tt three codes high. G_high is now 1.0 % higher and G_low 0.9 % lower (upper resistors l 2.621 and 2.553 µm, lower ones l 0.655 and 0.861 µm), which the `model` bench reads as 1.301 and 1.277 at tt against 1.289.
+
+The `model` bench (`signoff sim`, each corner once) before on 888d649 (`.ci/run`) and now:
+
+| Corner | 10 m code error, words | 50 m optimum, balance, code error, words | Error-rate estimate, 50 m | Filter poles |
+|---|---|---|---|---|
+| tt | 2, never / 2, never | 14, 13, 2, never / 15, 15, 0, 833 | 1e-20.3 / 1e-18.8 | 1.77, 1.34 / 2.03, 1.34 % |
+| ss | 5, never / 4, never | 7, 15, 8, never / 8, 15, 7, never | 1e-13.9 / 1e-14.4 | 0.63, 1.63 / 0.93, 1.63 % |
+| ff | 1, 2881 / 1, 1857 | 15, 15, 0, 769 / 15, 15, 0, 769 | 1e-18.5 / 1e-19.1 | 1.50, 4.10 / 1.25, 4.10 % |
+
+The tt estimate fell because the 50 m code now trains to 15 instead of 12, within the row's 1e-12 by seven decades. The 10 m window for G_low is narrow: a string ratio about 0.4 % from its drawn value loses the tt or the ff case at 10 m. The string's two resistors differ in width (0.35 and 1 µm), and their mismatch was not run. The transistor lane (`lane`, each corner once) compared 160 PRBS7 bits through 50 m without error at tt, ss and ff with eyes of 132.2, 139.0 and 86.0 mV at codes 15, 15 and 15. The crossings were not run again with these gains. CTLE code 15 at ss with low R and C, 6.78 dB with the first bank, stays listed as `crossed_ctle_peaking`.
 
 **Demultiplexer window at the crossings.** The SDC took the `byte_in` window from ff and ss alone (3.215 to 3.271 ns). At ss and −20 °C the bytes change up to 3.299 ns after the edge and as early as 3.213 ns, and at sf and 85 °C up to 3.298 ns, so the logic's flow was timed with a window 28 ps short. The SDC now takes 3.212 to 3.299 ns, the window over all eight corners rounded outward (`tools/demux_timing.py`, schematic, 200 PRBS7 bits a corner, 20 minutes on one thread for the six crossings).
 
