@@ -43,7 +43,7 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 888d649 with an empty HOME on 8 cores, unless the text under the table names another run. The rows that the last two block changes moved (the eyes, the adaptation, the filter poles, the error-rate estimate, the noise, the sensitivity and the CTLE peaking) come from one `signoff sim` run of the `model`, `lane` and `ctle` benches at each corner on the blocks of the revision that made those changes. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 888d649 with an empty HOME on 8 cores, unless the text under the table names another run. The rows that the last two block changes moved (the eyes, the adaptation, the filter poles, the error-rate estimate, the noise, the sensitivity and the CTLE peaking) come from one `signoff sim` run of the `model`, `lane` and `ctle` benches at each corner on the blocks of revision f0d35ee. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

@@ -864,7 +864,7 @@ The low-threshold swap cuts less of the band path's power at the detector inputs
 - Attempt 2, G_high 1 % higher on the blocks of 888d649 (`signoff sim` at tt and ss): 50 m at tt 1 code in 705 words, but ss stays at 8 codes, because its optimum sits at code 7 and its balance on the end stop, and the ss error-rate estimate fell from 1e-13.9 to 1e-12.9. Not kept.
 - Attempt 3, kept: the first bank again with the tails on fingers, which puts the ss optimum back on code 8, and both gains moved by shifting resistance between the upper and lower resistor of each string with the sum kept, so the poles stay put. `python3 tools/gain_scan.py` on the block measurements of the row-5 runs at tt, ss and ff (the measured low-pass response of one gain scaled, the model and the logic's training rerun) held the 50 m case at tt within one code from 0.4 % to at least 2 % above the old gain (1 code in 1857 words at 0.4 %, 2 codes at the old gain), and the 10 m cases at tt and ff at 2 and 1 codes from 1 % to 0.75 % below it; 1.25 % below trained ff two codes low and 0.5 % below trained tt three codes high. G_high is now 1.0 % higher and G_low 0.9 % lower (upper resistors l 2.621 and 2.553 µm, lower ones l 0.655 and 0.861 µm), which the `model` bench reads as 1.301 and 1.277 at tt against 1.289.
 
-The `model` bench (`signoff sim`, each corner once) before on 888d649 (`.ci/run`) and now:
+The `model` bench before on 888d649 (`.ci/run`) and now on f0d35ee (`signoff sim`, each corner once):
 
 | Corner | 10 m code error, words | 50 m optimum, balance, code error, words | Error-rate estimate, 50 m | Filter poles |
 |---|---|---|---|---|
