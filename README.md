@@ -27,13 +27,13 @@ The photodiode is biased from the front end's output `vpd`, and its cathode must
 
 The `supply` bench feeds the chain at the 50 m point (DAC 53, CTLE code 8, high gain, slicer clock held low) through the package model, 1 nH and 0.2 Ω from the board to each of the four supply pins and to `vpd`, where the bench photodiode returns, and puts the ripple on the board's `vdda` source. It prints the largest gain to the differential slicer input from 10 MHz to 1.25 GHz, then applies a 10 mV tone at that frequency in transient, at 20 ps and 5 ps steps, and compares it with the AC gain. It also prints the largest gain with the photodiode returned to the die's `vssa`, the board's ground or the board's `vdda` instead of `vpd`, and the photodiode's reverse bias at the 10 m one level, without a limit.
 
-| Figure (`supply`, extracted front end, `.ci/run` on 888d649) | Limit | tt | ss | ff |
+| Figure (`supply`, extracted front end, `.ci/run` on 6f2ca4f) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.57 V/V at 313 MHz | 1.11 V/V at 442 MHz | 0.35 V/V at 237 MHz |
-| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.003 % | 0.016 % | 0.048 % |
-| Largest ripple gain, photodiode on the die's `vssa` | | 1.04 V/V | 1.39 V/V | 0.79 V/V |
-| Largest ripple gain, photodiode on the board's ground | | 32.7 V/V | 42.6 V/V | 18.6 V/V |
-| Largest ripple gain, photodiode on the board's `vdda` | | 34.7 V/V | 53.3 V/V | 18.3 V/V |
+| Largest ripple gain, 10 MHz to 1.25 GHz, photodiode on `vpd` | ≤ 2 V/V | 0.55 V/V at 299 MHz | 1.06 V/V at 442 MHz | 0.34 V/V at 232 MHz |
+| Transient tone against the AC gain, worst of 20 and 5 ps | ≤ 5 % | 0.050 % | 0.017 % | 0.042 % |
+| Largest ripple gain, photodiode on the die's `vssa` | | 1.02 V/V | 1.34 V/V | 0.78 V/V |
+| Largest ripple gain, photodiode on the board's ground | | 31.1 V/V | 40.6 V/V | 17.7 V/V |
+| Largest ripple gain, photodiode on the board's `vdda` | | 33.0 V/V | 50.7 V/V | 17.4 V/V |
 | Drop from the `vdda` pin to `vpd`, 50 m point and 10 m one level | | 8.2, 63.0 mV | 9.5, 72.8 mV | 7.0, 53.5 mV |
 | `vpd` − `pd`, 50 m point and 10 m one level | | 0.93, 0.87 V | 0.85, 0.77 V | 1.01, 0.95 V |
 
@@ -43,7 +43,7 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 888d649 with an empty HOME on 8 cores, unless the text under the table names another run. The rows that the last two block changes moved (the eyes, the adaptation, the filter poles, the error-rate estimate, the noise, the sensitivity and the CTLE peaking) come from one `signoff sim` run of the `model`, `lane` and `ctle` benches at each corner on the blocks of revision f0d35ee. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 6f2ca4f with an empty HOME on 8 cores, unless the text under the table names another run. One `signoff sim` run of the `model`, `lane` and `ctle` benches at each corner on revision f0d35ee, whose blocks are the same, gave the same figures. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -72,20 +72,20 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.05 dB | 1.51 dB | 0.53 dB | `ctle`, extracted front end |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.37 dB | 10.17 dB | 7.68 dB | `ctle`, extracted front end |
 | Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.64 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners` on an earlier revision) |
-| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 48.2 ns | 60.3 ns | 38.2 ns | `wake`, extracted front end |
+| Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 48.3 ns | 60.3 ns | 38.2 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
-| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.57 V/V | 1.11 V/V | 0.35 V/V | `supply`, extracted front end, package model |
+| Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.55 V/V | 1.06 V/V | 0.34 V/V | `supply`, extracted front end, package model |
 | Input DAC threshold at its top code, lowest of −20 and 85 °C (own row) | ≥ 350 µA | 477.0 µA | 418.7 µA | 558.8 µA | `dac`, extracted front end |
 | Input DAC glitch on the code steps 95 to 96, 127 to 128 and 159 to 160, worst of −20 and 85 °C (own row) | ≤ 1 cell | 0.97 cell | 0.97 cell | 0.97 cell | `dac`, extracted front end |
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
-| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.06 dB | 0.00 dB | 0.02 dB | `swing`, extracted front end |
+| Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.05 dB | 0.03 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
 | Plate cascode margin through that decision (own row) | ≥ 50 mV | 195 mV | 116 mV | 175 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 4 codes from it at ss and 2 at tt. At 50 m it meets both adaptation rows at tt and ff, and the rows `adapt_code_50m_tt` and `adapt_words_50m_tt` of `signoff/citral.toml` hold the tt case. The attempts at the rows that miss are recorded in the design notes.
 
-The figures of the table were compared with the `.ci/run` on revision 888d649. Two block changes moved them (design notes, 50 m adaptation at tt lost to two mends): the CTLE's bank is the first one again, with its tails on fingers kept, and the filter's two low-pass gains were set apart, G_high 1.0 % higher for 50 m and G_low 0.9 % lower for 10 m. The 50 m adaptation went from 2 codes, never settled, to 0 codes in 833 words at tt and from 8 to 7 codes at ss. The 10 m adaptation went from 5 to 4 codes at ss and settles at ff in 1857 words instead of 2881. The 50 m eye optimum at ss is code 8 again, so the error-rate estimate at ss rose from 1e-13.9 to 1e-14.4. At tt the 50 m code now trains to 15 instead of 12, where the estimate is 1e-18.8 against 1e-20.3. The CTLE's code 15 peaks 10.17 dB at ss against 10.62 dB. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
+The figures of the table were compared with the `.ci/run` on revision 888d649. Two block changes moved them (design notes, 50 m adaptation at tt lost to two mends): the CTLE's bank is the first one again, with its tails on fingers kept, and the filter's two low-pass gains were set apart, G_high 1.0 % higher for 50 m and G_low 0.9 % lower for 10 m. The 50 m adaptation went from 2 codes, never settled, to 0 codes in 833 words at tt and from 8 to 7 codes at ss. The 10 m adaptation went from 5 to 4 codes at ss and settles at ff in 1857 words instead of 2881. The 50 m eye optimum at ss is code 8 again, so the error-rate estimate at ss rose from 1e-13.9 to 1e-14.4. At tt the 50 m code now trains to 15 instead of 12, where the estimate is 1e-18.8 against 1e-20.3. The CTLE's code 15 peaks 10.17 dB at ss against 10.62 dB. Code 8, at which the `supply` bench holds the CTLE, peaks less with the first bank, so the ripple gain at ss fell from 1.11 to 1.06 V/V, and the postamplifier's compression moved by at most 0.03 dB. The TIA, replica, DAC, bias, detector and `review_s3` rows did not move beyond the last digit shown. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
 
 The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks (schematic CTLE and postamplifier on the extracted front end). The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
 
@@ -95,26 +95,26 @@ At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_hal
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. Every bench runs one ngspice process at a time, so `signoff` keeps eight processes on the eight cores. The table gives each bench's time in the `.ci/run` on revision 888d649, the CPU seconds that command benches print and, for each deck bench's single ngspice process, the wall seconds from its deck to its last log line, all with seven other benches beside them.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. Every bench runs one ngspice process at a time, so `signoff` keeps eight processes on the eight cores. The table gives each bench's time in the `.ci/run` on revision 6f2ca4f, the CPU seconds that command benches print and, for each deck bench's single ngspice process, the wall seconds from its deck to its last log line, all with seven other benches beside them.
 
 | Bench | Runs | Seconds, tt / ss / ff | All runs |
 |---|---|---|---|
-| `lane` | 3 | 643 / 524 / 554 CPU | 1722 |
-| `offset` | 30 samples at tt | 37 to 51 CPU a sample | 1308 |
-| `model` | 3 | 416 / 297 / 310 CPU | 1023 |
-| `flow` | 1, three threads | 382 wall | 677 CPU |
-| `review_s3` | 3 | 139 / 139 / 135 CPU | 413 |
-| `wake` | 3 | 151 / 115 / 169 wall | 435 |
-| `tia` | 3 | 141 / 144 / 147 wall | 432 |
-| `dac` | 6 (−20 and 85 °C) | 35 / 32 / 58 wall | 125 |
-| `supply` | 3 | 33 / 26 / 32 wall | 91 |
-| `swing` | 3 | 31 / 26 / 23 CPU | 80 |
-| `detector` | 3 | 21 / 23 / 22 CPU | 66 |
-| `logic` | 1 | 63 CPU | 63 |
-| `replica`, `bias`, `ctle` | 7 | under 5 wall each | 12 |
-| Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 126 wall for all | |
+| `lane` | 3 | 583 / 537 / 647 CPU | 1768 |
+| `offset` | 30 samples at tt | 36 to 57 CPU a sample | 1378 |
+| `model` | 3 | 366 / 335 / 463 CPU | 1165 |
+| `flow` | 1, three threads | 409 wall | 713 CPU |
+| `review_s3` | 3 | 122 / 127 / 128 CPU | 377 |
+| `wake` | 3 | 145 / 141 / 145 wall | 431 |
+| `tia` | 3 | 150 / 151 / 138 wall | 439 |
+| `dac` | 6 (−20 and 85 °C) | 23 and 23 / 14 and 22 / 36 and 21 wall | 139 |
+| `supply` | 3 | 24 / 25 / 27 wall | 76 |
+| `swing` | 3 | 22 / 22 / 20 CPU | 64 |
+| `detector` | 3 | 21 / 24 / 22 CPU | 67 |
+| `logic` | 1 | 75 CPU | 75 |
+| `replica`, `bias`, `ctle` | 7 | under 10 wall each | 15 |
+| Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 128 wall for all | |
 
-`.ci/run` in a fresh clone of revision 888d649, with an empty HOME and 8 cores, took 18.3 minutes of wall time and 116.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 43 other rows met and its three faults caught. The unit tests (600 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 927 s and its faults 126 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. A second `.ci/run` on revision 6de7aea, cloned beside the project's shared folder so that the lock was compared (LOCK PASS in both configurations), gave the same figures in 18.4 minutes and 114.6 CPU minutes. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 37 to 51 here and a lane 1223 to 1527 against 524 to 643. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
+`.ci/run` in a fresh clone of revision 6f2ca4f beside the project's shared folder, with an empty HOME and 8 cores, took 18.8 minutes of wall time and 122.4 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. The lock compared equal (LOCK PASS in both configurations). `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 45 other rows met and its three faults caught. The unit tests (608 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 955 s and its faults 128 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. The `.ci/run` on revision 888d649 took 18.3 minutes and 116.7 CPU minutes. Of the 342 CPU seconds more, the `model` bench took 142, most of them at ff (463 against 310), and the `offset` samples 70; why the `model` run at ff took longer was not traced. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 36 to 57 here and a lane 1223 to 1527 against 537 to 647. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
 
 ### Logic layout
 
