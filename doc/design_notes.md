@@ -872,7 +872,7 @@ The `model` bench before on 888d649 (`.ci/run`) and now on f0d35ee (`signoff sim
 | ss | 5, never / 4, never | 7, 15, 8, never / 8, 15, 7, never | 1e-13.9 / 1e-14.4 | 0.63, 1.63 / 0.93, 1.63 % |
 | ff | 1, 2881 / 1, 1857 | 15, 15, 0, 769 / 15, 15, 0, 769 | 1e-18.5 / 1e-19.1 | 1.50, 4.10 / 1.25, 4.10 % |
 
-The tt estimate fell because the 50 m code now trains to 15 instead of 12, within the row's 1e-12 by seven decades. The 10 m window for G_low is narrow: a string ratio about 0.4 % from its drawn value loses the tt or the ff case at 10 m. The string's two resistors differ in width (0.35 and 1 µm), and their mismatch was not run. The transistor lane (`lane`, each corner once) compared 160 PRBS7 bits through 50 m without error at tt, ss and ff with eyes of 132.2, 139.0 and 86.0 mV at codes 15, 15 and 15. The crossings were not run again with these gains. CTLE code 15 at ss with low R and C, 6.78 dB with the first bank, stays listed as `crossed_ctle_peaking`.
+The estimate is taken at the trained code, at tt now 15 instead of 12; the row-5 blocks trained to code 13 there and gave 1e-20.7, so the top code costs about two decades and leaves almost seven to the row's 1e-12. The 10 m window for G_low is narrow: a string ratio 0.35 % below or 0.4 % above its drawn value loses the ff or the tt case at 10 m. The string's two resistors differ in width (0.35 and 1 µm), and their mismatch was not run. The transistor lane (`lane`, each corner once) compared 160 PRBS7 bits through 50 m without error at tt, ss and ff with eyes of 132.2, 139.0 and 86.0 mV at codes 15, 15 and 15. The crossings were not run again with these gains. CTLE code 15 at ss with low R and C, 6.78 dB with the first bank, stays listed as `crossed_ctle_peaking`.
 
 **Demultiplexer window at the crossings.** The SDC took the `byte_in` window from ff and ss alone (3.215 to 3.271 ns). At ss and −20 °C the bytes change up to 3.299 ns after the edge and as early as 3.213 ns, and at sf and 85 °C up to 3.298 ns, so the logic's flow was timed with a window 28 ps short. The SDC now takes 3.212 to 3.299 ns, the window over all eight corners rounded outward (`tools/demux_timing.py`, schematic, 200 PRBS7 bits a corner, 20 minutes on one thread for the six crossings).
 
