@@ -59,11 +59,10 @@ XRbr vdd dbp vss sky130_fd_pr__res_high_po w=0.35 l=2.51 m=8
 * The upper resistors and the band loads are 0.35 um wide. The kit widens the poly by 11 nm at
 * ss and narrows it at ff, which offsets part of the sheet resistance's spread, so these spread
 * 1.30 times from ff to ss against 1.37 at 1 um.
-* Each gain is its string's tap share of the drain signal times the drain gain. The sinc2 gain
-* over the band path times 1.03 is 1.310. The swap switches and the detector gates take part of
-* the path powers, more of the band path's, so each gain is set on the logic's training at tt at
-* its own length (python3 tools/gain_scan.py), and the model bench reads them at the detector
-* inputs as 1.301 and 1.277 at tt.
+* The sinc2 gain over the band path times 1.03 is 1.310. The swap switches and the detector gates
+* take part of the path powers, more of the band path's, so each gain is set on the logic's
+* training at tt at its own length (python3 tools/gain_scan.py); the model bench reads them at the
+* detector inputs as 1.301 and 1.277 at tt.
 * G_high (gain=1, 50 m)
 * puts the 50 m balance at tt on the eye optimum, code 15; 1 % lower trained tt two codes low
 XRhup vdd thp vss sky130_fd_pr__res_high_po w=0.35 l=2.621
