@@ -114,7 +114,7 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 | `replica`, `bias`, `ctle` | 7 | under 10 wall each | 15 |
 | Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 128 wall for all | |
 
-`.ci/run` in a fresh clone of revision 6f2ca4f beside the project's shared folder, with an empty HOME and 8 cores, took 18.8 minutes of wall time and 122.4 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. The lock compared equal (LOCK PASS in both configurations). `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 45 other rows met and its three faults caught. The unit tests (608 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 955 s and its faults 128 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. The `.ci/run` on revision 888d649 took 18.3 minutes and 116.7 CPU minutes. Of the 342 CPU seconds more, the `model` bench took 142, most of them at ff (463 against 310), and the `offset` samples 70; why the `model` run at ff took longer was not traced. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 36 to 57 here and a lane 1223 to 1527 against 537 to 647. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
+`.ci/run` in a fresh clone of revision 6f2ca4f beside the project's shared folder, with an empty HOME and 8 cores, took 18.8 minutes of wall time and 122.4 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. The lock compared equal (LOCK PASS in both configurations). `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 45 other rows met and its three faults caught. The unit tests (608 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 955 s and its faults 128 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. A second `.ci/run` in a fresh clone of revision 5ea4da1, whose only block change is a comment, gave the same figures and verdicts in 17.7 minutes and 115.5 CPU minutes. The `.ci/run` on revision 888d649 took 18.3 minutes and 116.7 CPU minutes. Of the 342 CPU seconds more, the `model` bench took 142, most of them at ff (463 against 310), and the `offset` samples 70; why the `model` run at ff took longer was not traced. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 36 to 57 here and a lane 1223 to 1527 against 537 to 647. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
 
 ### Logic layout
 
