@@ -226,6 +226,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make review_r4_r5` | The same lanes, then the adaptation path alone (the references, filter, timer, comparator and detectors, cut from the lane's top level) fed with the lane's recorded postamplifier outputs through copies of the postamplifier's loads, with fixed-seed mismatch samples, at the two codes around the flip, with 0 and ±20 mV of DC at the postamplifier output. `SAMPLES` sets how many of the 30 samples run. Not run by CI. |
 | `python3 tools/demux_timing.py` | The slicer, `clock_buffer` and `demux` as the lane wires them, at ff and ss, with the earliest and latest byte change after each `word_clk` edge and the window of `byte_in` that the SDC takes. Not run by CI. |
 | `python3 tools/bias_loop.py` | The bias block's threshold-referenced loop opened at the gate of `xctn2`, with its unity-gain frequency, phase margin and gain margin at tt, ss and ff at −20 and 85 °C, and its start from `rstb` against the operating point at two time steps. Not run by CI. |
+| `python3 tools/direct_op.py [CASE] --corner C [--temp T] [--nodeset NODE=V]` | Solves cut-down decks (a lone switch, a cascode, the postamplifier's second stage, the CTLE alone) by Newton iteration alone, with gmin, source and transient stepping off, and prints the iterations or the last two iterates of every node that has not settled. It exits non-zero when a case has no direct solution (design notes, DC points that still need gmin stepping). Not run by CI. |
 
 `.ci/run` installs what is missing (Magic has no Debian package and must be there), builds the Python environment from `requirements.txt`, compiles and synthesises the logic, and runs `make check`.
 
@@ -239,7 +240,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |
 | `flow/` | The logic's OpenROAD flow configuration, its SDC, its post-tree repair and tie-cell padding, its run script, the extraction at each RC corner and the final timing script |
-| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the demultiplexer's output timing, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, the writer of the front-end step deck, and the configurations of the crossed corners, the long review runs and the front-end step |
+| `tools/` | Kit header, gm/ID and inverter delay tables, TIA sizing, noise and start checks, the balance trace, the training wrapper, the generator of the offset bench's levels, the demultiplexer's output timing, the merging of the extracted front end's parallel devices, its wiring by net and its layout picture, the writer of the front-end step deck, the direct operating point check, and the configurations of the crossed corners, the long review runs and the front-end step |
 | `tests/` | Unit tests, test inputs written by the project (`tests/cases/`), the planted faults (`tests/faults/`) and the planted logic slips (`tests/slips/`) |
 | `signoff/` | The sign-off configuration, the drawn front end's configuration, the locked limits and the pending list |
 | `doc/` | The design review table, the design notes and the plots |
