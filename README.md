@@ -196,6 +196,8 @@ The planted layout fault, `tests/faults/rf_via_missing.patch`, leaves out the vi
 
 ## Using it
 
+The [CITRAL datasheet](doc/datasheet.md) is the guide for integrating the slice, with its pins, registers, bring-up and results at 1.25 Gb/s and 625 Mb/s.
+
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with `venv`. `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of the specification and holds every figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
