@@ -2,7 +2,6 @@
 
 import pathlib
 import re
-import shutil
 import sys
 
 import pytest
@@ -16,7 +15,6 @@ import kit  # noqa: E402
 RUNS = ROOT / "build" / "tests" / "bias_convergence"
 POINTS = [("tt", 27), ("tt", -20), ("tt", 85), ("ss", 85), ("ss", -20), ("ff", -20), ("ff", 85)]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def direct_deck(corner, temperature, cell):

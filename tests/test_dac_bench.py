@@ -3,7 +3,6 @@
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -76,7 +75,6 @@ vreplica rep_out 0 0.9
     return figures, result.stdout
 
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 @pytest.mark.parametrize("slope", [-1000.0, 1000.0])

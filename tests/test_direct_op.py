@@ -1,7 +1,6 @@
 """Direct operating point check tests"""
 
 import pathlib
-import shutil
 import sys
 
 import pytest
@@ -31,7 +30,6 @@ doAnalyses: Too many iterations without convergence
 op simulation(s) aborted
 """
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def test_a_direct_solution_is_read():
@@ -75,7 +73,6 @@ def test_a_missing_or_garbled_log_fails():
         direct_op.read_direct("DC solution failed -\nTotal iterations = 101\n")
 
 
-@needs_ngspice
 def test_the_lone_switch_cycles_at_ff_and_not_at_tt():
     print("solving the lone switch at tt and at ff")
     assert direct_op.check("switch", "tt", None)["direct"]
@@ -86,7 +83,6 @@ def test_the_lone_switch_cycles_at_ff_and_not_at_tt():
     assert sorted((last, previous)) == pytest.approx([-1.00448, 0.393266], abs=1e-3)
 
 
-@needs_ngspice
 def test_a_nodeset_at_the_start_value_ends_the_cycle():
     print("solving the lone switch at ff with its drain set to 0 V for the first iterations")
     assert direct_op.check("switch", "ff", None, [("drain", "0")])["direct"]

@@ -3,7 +3,6 @@
 import math
 import pathlib
 import re
-import shutil
 import sys
 
 import pytest
@@ -17,7 +16,6 @@ BENCH = ROOT / "benches" / "frontend.sp"
 RUNS = ROOT / "build" / "tests" / "frontend_bench"
 FEEDBACK = 1e3
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def sweep_section(text):

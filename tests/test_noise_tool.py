@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -127,7 +126,6 @@ def test_garbled_spectrum_fails(tmp_path, text):
         noise.read_spectrum(path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_two_resistors_on_ngspice(tmp_path):
     # Two resistors shunt a current source, so each one's input-referred noise
     # over the band is its own 4kT/R, and the gain is their parallel value.
