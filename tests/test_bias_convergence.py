@@ -16,7 +16,6 @@ RUNS = ROOT / "build" / "tests" / "bias_convergence"
 POINTS = [("tt", 27), ("tt", -20), ("tt", 85), ("ss", 85), ("ss", -20), ("ff", -20), ("ff", 85)]
 
 
-
 def direct_deck(corner, temperature, cell):
     """The bias bench's loads with gmin and source stepping off, its operating point and a sweep of ib_dac."""
     return "\n".join([

@@ -75,8 +75,6 @@ vreplica rep_out 0 0.9
     return figures, result.stdout
 
 
-
-
 @pytest.mark.parametrize("slope", [-1000.0, 1000.0])
 def test_known_range_in_both_polarities(tmp_path, slope):
     figures, _ = run_stand_in(tmp_path, 2e-6, 64e-6, slope)

@@ -31,7 +31,6 @@ op simulation(s) aborted
 """
 
 
-
 def test_a_direct_solution_is_read():
     print("reading a log of a direct solution")
     result = direct_op.read_direct(CONVERGED)

@@ -17,7 +17,6 @@ RUNS = ROOT / "build" / "tests" / "frontend_bench"
 FEEDBACK = 1e3
 
 
-
 def sweep_section(text):
     """The bench's operating point and transimpedance sweep, without the idle listings."""
     start = text.index(".control")

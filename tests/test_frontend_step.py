@@ -56,8 +56,6 @@ vrep rep_out vssa 0
     return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
 
 
-
-
 @pytest.mark.parametrize("lag_s", [20e-9, 15e-9])
 def test_a_lagging_step_reads_its_error(lag_s):
     print(f"stepping a stand-in with a {lag_s * 1e9:.0f} ns lag")

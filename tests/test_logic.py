@@ -189,7 +189,6 @@ def test_settle_figures_of_a_run_that_stops_outside_the_band():
     assert train.settle_figures(trace, 15, -1, 12288)["settle_words"] == 12289
 
 
-
 def _window_bounds(table, offset_na):
     """Least and most ones of a 256-bit PRBS7 window at every DAC code, as the stand-in decides at code 0."""
     state, pattern = 0x7F, []
