@@ -125,25 +125,28 @@ XIr1 rstb int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XIr2 rstb int_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The detectors' mismatch current crosses this switch through the reset word and leaves its
 * drop on the plates as the start of the decision. Minimum devices left 40 mV at ss with 3-sigma
-* mismatch, so the switch is a wide lvt nfet of 0.25 to 0.95 kOhm over the corners.
-* The regular pfet stays off at the plates' 0.45 vdd. It is kept for its gate overlap, which takes
-* back the nfet's gate feedthrough onto the plates when the reset opens.
-XRscn plp int_rst pband vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRscp plp rstb pband vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mismatch, so the switch is a W8 nfet of 0.13 to 1.23 kOhm over the corners.
+* The pfet stays off at the plates' level. It is as wide as the nfet for its gate overlap, which
+* takes back the nfet's gate feedthrough onto the plates when the reset opens.
+XRscn plp int_rst pband vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRscp plp rstb pband vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Common-mode sense
-* gm/ID about 6 at 5 uA a side keeps the loop crossover near 60 MHz, under the mirror poles
-* nfet_lvt leaves the tail in saturation with the plates at 0.8 V
-XMcp ccm plp scm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMcb ccm pband scm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMcr vdd vref scm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Weak inversion with the tail in triode at every corner, so the plates settle where the sense
+* side carries the sinks' current (0.73 to 0.80 V), not on vref. Short devices keep each plate's
+* gate load at 2.5 fF. W4 L1 devices added 18 fF a plate and cut the integrated voltage by 10 %.
+XMcp ccm plp scm vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcb ccm pband scm vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcr vdd vref scm vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 14 uA, twice the local bias, so that either side of the sense pair can carry one
 * detector's standing current (3.9 to 6.7 uA), which each sink must take
 XMct scm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/ID 10 at ss and -20 C holds ccm at 0.45 V, 0.25 V above the sense pair's saturation edge
-XPcd ccm ccm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPcm nctl ccm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcd nctl nctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Short mirror devices keep the ccm pole above the loop crossover (40 to 90 MHz, 65 degrees or
+* more). ccm sits at 0.45 V at ss and -20 C, 0.36 V above the sense pair's saturation edge.
+XPcd ccm ccm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPcm nctl ccm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the sinks take two thirds of the sense current, which holds the crossover under the ccm pole
+XMcd nctl nctl vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Common-mode sinks
 * Each sink is swapped between the plates with the detectors, so sink mismatch is chopped too.
@@ -157,8 +160,10 @@ XMklp plp ncas nlp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMkband pband ncas nband vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * StrongARM
-* nfet_lvt W20 L2 input pair, 40 um2 a side for about 2 mV of offset (1 sigma), because one
-* code integrates to only a few mV. Speed is no concern once per 410 ns.
+* W20 L2 input pair, 40 um2 a side for about 2 mV of offset (1 sigma), because one code
+* integrates to only a few mV. It is nfet_lvt to decide within the strobe word. A regular pair,
+* which the strobe leaves at about 0.6 V of gate, stayed undecided through the 12.8 ns word at ss
+* and -20 C, where this one decides in 9 ns.
 XSi1 x1 pband sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSi2 x2 plp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSt sa strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

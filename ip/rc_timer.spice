@@ -27,70 +27,70 @@ XPpo pg start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * The units are 16 um long, because the ratio of one unit to the others sets the ramp time:
 * units 1 um long gave 10 % (sigma) of ramp time from mismatch, these about 1.3 %. Ten units
 * instead of 20 halve the gate on pg, and the single ramp unit still sets most of the mismatch.
-* 57 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 201 kOhm in
+* 57 segments of the filter loads' narrow unit (0.35 um wide, heads a fifth of it), 200 kOhm in
 * all, so the resistance follows the loads over the corners. The filter's poles need fewer codes
 * from ss to ff than five copies of its node would give, because its wide output switches take
 * most of the transistor corner out of them and add junctions that the ramp does not copy. This
 * resistor's length and the parasitic copy below set how far the code moves over the corners,
 * 1 at ss, 6 at tt, 12 at ff.
 XPref vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10
-XRt1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt10 r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt11 r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt12 r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt13 r12 r13 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt14 r13 r14 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt15 r14 r15 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt16 r15 r16 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt17 r16 r17 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt18 r17 r18 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt19 r18 r19 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt20 r19 r20 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt21 r20 r21 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt22 r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt23 r22 r23 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt24 r23 r24 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt25 r24 r25 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt26 r25 r26 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt27 r26 r27 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt28 r27 r28 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt29 r28 r29 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt30 r29 r30 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt31 r30 r31 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt32 r31 r32 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt33 r32 r33 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt34 r33 r34 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt35 r34 r35 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt36 r35 r36 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt37 r36 r37 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt38 r37 r38 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt39 r38 r39 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt40 r39 r40 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt41 r40 r41 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt42 r41 r42 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt43 r42 r43 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt44 r43 r44 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt45 r44 r45 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt46 r45 r46 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt47 r46 r47 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt48 r47 r48 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt49 r48 r49 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt50 r49 r50 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt51 r50 r51 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt52 r51 r52 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt53 r52 r53 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt54 r53 r54 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt55 r54 r55 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt56 r55 r56 vss sky130_fd_pr__res_high_po w=0.35 l=2.576
-XRt57 r56 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.576
+XRt1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt10 r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt11 r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt12 r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt13 r12 r13 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt14 r13 r14 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt15 r14 r15 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt16 r15 r16 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt17 r16 r17 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt18 r17 r18 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt19 r18 r19 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt20 r19 r20 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt21 r20 r21 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt22 r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt23 r22 r23 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt24 r23 r24 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt25 r24 r25 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt26 r25 r26 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt27 r26 r27 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt28 r27 r28 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt29 r28 r29 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt30 r29 r30 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt31 r30 r31 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt32 r31 r32 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt33 r32 r33 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt34 r33 r34 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt35 r34 r35 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt36 r35 r36 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt37 r36 r37 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt38 r37 r38 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt39 r38 r39 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt40 r39 r40 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt41 r40 r41 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt42 r41 r42 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt43 r42 r43 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt44 r43 r44 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt45 r44 r45 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt46 r45 r46 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt47 r46 r47 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt48 r47 r48 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt49 r48 r49 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt50 r49 r50 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt51 r50 r51 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt52 r51 r52 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt53 r52 r53 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt54 r53 r54 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt55 r54 r55 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt56 r55 r56 vss sky130_fd_pr__res_high_po w=0.35 l=2.560
+XRt57 r56 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.560
 
 * Ramp
 XPramp ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -110,14 +110,14 @@ Xt2 ramp rc_trim2 vss timer_trim_bit side=4.945 copies=5
 Xt3 ramp rc_trim3 vss timer_trim_bit side=7.181 copies=5
 
 * Comparator
-* vref follows the bias current down to 0.70 V at ss and -20 C. A regular pair there leaves its
-* tail 62 mV of drain and raises done 49 to 51 ns after the crossing at -20 C, against 34 ns with
-* nfet_lvt, so the inputs are nfet_lvt for the comparator's speed.
+* vref follows the bias current down to 0.70 V at ss and -20 C, where the tail runs 40 mV into
+* triode. The pair raises done 11 to 21 ns later than an nfet_lvt pair at the codes found, which
+* keeps every code, and the resistor segments are 0.6 % shorter to take back the mean.
 * 10 uA tail, half the reference diode's current
 XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-* 0.6 uA/um at gm/ID 17 to 20 (nfet_lvt L1 table), which leaves the tail 0.14 V at the lowest vref
-XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the size of the nfet_lvt pair it replaced, so the ramp keeps its gate load
+XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1.25 uA/um, pfet L1 table, which keeps c2 above the pair's saturation edge at ff and 85 C
 XPc2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -126,8 +126,8 @@ XPc1 c1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XPc1o c1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Second stage
-* A copy of the load against half the tail current, so it trips where the pair balances. With the
-* lvt pair, the short pfet that was here tripped up to 30 ns before the crossing at ff and 85 C.
+* A copy of the load against half the tail current, so it trips where the pair balances. A short
+* pfet here once tripped up to 30 ns before the crossing at ff and 85 C.
 XPs2 crossed c1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNs2 crossed ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 XNs2o crossed startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
