@@ -215,7 +215,7 @@ The corners work was reviewed by reading every block, bench, the logic and the m
    * - C7
      - ``pfet_01v8_lvt`` stood in the bias block, the pedestal, the detector's output mirror and the comparator's reset switch and common-mode mirror, and ``nfet_01v8_lvt`` in the CTLE's reference and tails for headroom and in the slicer's input pair, where the specification allows low-threshold NMOS only where speed needs it.
      - Medium
-     - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. ``power_detector`` and ``adapt_comparator`` hold regular PMOS, with the detector's mirror gate shifted below its reference drain by a follower. The filter's common-mode mirror is on regular PMOS too, so no block holds ``pfet_01v8_lvt``. The adaptation path still holds low-threshold NMOS where its comments give headroom rather than speed as the reason (the detector's cascode bias diodes, the comparator's common-mode sense and reset switch, the timer's comparator pair), which stays open in ``signoff/pending``. The comparator's input swap is low-threshold for the pole it sets in the band path.
+     - ``bias``, ``rx_frontend``, ``ctle``, ``postamp``, ``slicer``, ``clock_buffer`` and ``demux`` hold regular devices, apart from the CTLE's input pair and both postamplifier pairs, whose speed reason stands beside them. ``power_detector`` and ``adapt_comparator`` hold regular PMOS, with the detector's mirror gate shifted below its reference drain by a follower. The filter's common-mode mirror is on regular PMOS too, so no block holds ``pfet_01v8_lvt``. The adaptation path still held low-threshold NMOS where its comments gave headroom rather than speed as the reason, which C15 takes up.
      - ``bias``, ``dac``, ``ctle`` and ``swing`` benches at tt, ss and ff, and ``bias`` and ``dac`` at ss and −20 °C (``make crossed``). ``grep pfet_01v8_lvt ip/*.spice`` finds nothing. ``detector`` at tt, ss, ff and the six crossings, and ``review_s3`` at tt, ss, ff, ss and −20 °C, and ss with low R and C.
    * - C8
      - ``rc_trim`` and ``dc_calibration`` report done with a pulse one word long, and the sequencer skipped its state logic while idle or in manual mode. The ``idle`` pin, the CTRL idle bit or the CTRL manual bit raised for 40 words so that the sequencer first sees it on the trim's done word, or on either calibration's done word, left the sequencer in that state with ``en`` high, ``locked`` low and no flag, 8192 words after the release. The trim and calibration states had no time-out, and only toggling CTRL enable or the rate recovered them.
@@ -237,6 +237,11 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - Low
      - A search starts 1024 words after the last one started, and the logic README gives the held ``det_swap`` words, the eightfold drift and the gain of the first calibration.
      - Logic bench directed case ``retry_period`` (six searches exactly 1024 words apart) and case ``no_light_timeout``.
+   * - C15
+     - Low-threshold devices in the adaptation path. ``nfet_01v8_lvt`` stood for headroom in the detector's cascode bias diodes and pair cascodes, the comparator's common-mode sense and reset switch, and the timer's comparator pair, and the sense pair's comment claimed a tail in saturation that ran at 26 to 46 mV of drain. The StrongARM's comment said that speed was no concern.
+     - Medium
+     - Those devices are regular. The detector's diodes set the pair drains one regular gate voltage up, the sense devices are short and in weak inversion with short mirror devices and sinks at two thirds of the sense current (65 to 71° of phase margin), the reset switch is a W8 pair, and the timer's resistor segments are 0.6 % shorter to take back the regular pair's delay. The StrongARM input, the detector's pairs and the input swap keep nfet_lvt, each with its speed reason and the run beside it.
+     - ``detector`` and ``review_s3`` at tt, ss and ff, ``model`` at tt, ss and ff, the ramp deck of ``trim_measure.rc_ramps`` at the nine corners of ``make crossed``, and the fault ``detector_pair_regular_vt``. The runs and the attempts are in the design notes (Low-threshold nfets in the adaptation path).
    * - P5
      - With regular PMOS the bias block's temperature-flat branch stacked a PMOS diode of 1.15 to 1.27 V on 0.67 V of NMOS gate voltage, ``ib_dac`` fell 16 to 29 % and the DAC's top threshold fell to 301 µA at ss and 254 µA cold.
      - High

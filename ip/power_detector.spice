@@ -16,7 +16,8 @@ XPcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * common-source current is square-law within 0.25 dB from 20 to 150 mV at every corner. L2 keeps
 * velocity saturation out of the square law and sets 8 um2 of gate for matching.
 * The bias stays that low for the comparator's input swap, whose nfets set a pole in the band
-* path. A regular pair needs about 0.2 V more, which leaves the swap 0.1 V of overdrive at tt.
+* path. A regular pair needs 0.11 V more at fs and -20 C, which takes the swap from 2.6 to
+* 7.6 kOhm there, the state in which the regular swap read the band pole 10 % high.
 XM1 nsig inp tsig vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 nsig inm tsig vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMe1 tsig en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,7 +40,7 @@ XMe2 tref en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * Pair cascode bias
 * Two regular diodes at 2 to 5 uA hold ncas near 1.4 V. XMd1 runs at the cascodes' current density,
-* so the pair drains sit one XMd2 gate voltage up, 0.58 to 0.64 V over the corners.
+* so the pair drains sit one XMd2 gate voltage up, 0.60 to 0.66 V over the corners.
 XPk ncas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd1 ncas ncas nstack vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd2 nstack nstack vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

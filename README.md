@@ -87,6 +87,8 @@ The logic bench also raises the time-out without light, flags a calibration that
 
 The figures of the table were compared with the `.ci/run` on revision 888d649. Two block changes moved them (design notes, 50 m adaptation at tt lost to two mends): the CTLE's bank is the first one again, with its tails on fingers kept, and the filter's two low-pass gains were set apart, G_high 1.0 % higher for 50 m and G_low 0.9 % lower for 10 m. The 50 m adaptation went from 2 codes, never settled, to 0 codes in 833 words at tt and from 8 to 7 codes at ss. The 10 m adaptation went from 5 to 4 codes at ss and settles at ff in 1857 words instead of 2881. The 50 m eye optimum at ss is code 8 again, so the error-rate estimate at ss rose from 1e-13.9 to 1e-14.4. At tt the 50 m code now trains to 15 instead of 12, where the estimate is 1e-18.8 against 1e-20.3. The CTLE's code 15 peaks 10.17 dB at ss against 10.62 dB. Code 8, at which the `supply` bench holds the CTLE, peaks less with the first bank, so the ripple gain at ss fell from 1.11 to 1.06 V/V, and the postamplifier's compression moved by at most 0.03 dB. The TIA, replica, DAC, bias, detector and `review_s3` rows did not move beyond the last digit shown. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
 
+Revision fa6c00b moved the adaptation path's headroom nfets to regular devices (design notes, Low-threshold nfets in the adaptation path). One `signoff sim` of the `detector`, `review_s3` and `model` benches at each corner on it gives the same `model` figures as the table, a square-law fit of 0.078, 0.147 and 0.042 dB, and a plate cascode margin of 202, 126 and 191 mV at tt, ss and ff. The lane and the other benches were not run again on that revision.
+
 The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks (schematic CTLE and postamplifier on the extracted front end). The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
 
 Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them (revision a22acdb, extracted front end). The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz, `tia` bench, extracted front end, revision a22acdb), which stays open in `signoff/pending`. CTLE code 15 gives 6.78 dB at ss with low R and C (`ctle` bench on the present CTLE), under 7 dB, and stays listed there too (`crossed_ctle_peaking`). The figures and the cases mended are in the design notes (Corners).

@@ -560,6 +560,62 @@ The `model` bench at tt (schematic blocks, model) gives the same training result
 
 Two older points stand, and neither was changed here. The pair cascode's bias source `XPk` is in triode at eight of the nine corners (Vds 0.27 V against 0.38 V at ss and −20 °C), and the common-mode tail `XMct` runs at a Vds of 30 to 50 mV in the sweep's operating point. The input switches that sit at their threshold at −20 °C also form a lower pole with the detector input there. The response from the filter output to the detector input falls to 0.76 at 312.5 MHz at fs and −20 °C and to 0.86 at ss and −20 °C, against 0.97 at tt (−3 dB at 376, 562 and 1334 MHz), and the model's measurements are taken at tt, ss and ff only.
 
+**Low-threshold nfets in the adaptation path.** The specification allows low-threshold NMOS only where speed needs it, and the adaptation path kept `nfet_01v8_lvt` in five places whose comments gave headroom, or a delay that no run showed, as the reason: the detector's cascode bias diodes (`XMd1`, `XMd2`), its pair cascodes (`XMk1`, `XMk2`), the comparator's common-mode sense (`XMcp`, `XMcb`, `XMcr`) and reset switch (`XRscn`), and the timer's comparator pair (`XNc1`, `XNc2`). The sense pair's comment also claimed that it left its tail in saturation, but the tail `XMct` ran at 26 to 46 mV of drain at every corner. All of them are now regular devices. The detector's signal and reference pairs, the comparator's input swap and the StrongARM's input pair keep nfet_lvt, each for a speed reason that a run below shows.
+
+Operating points come from the detector sweep's deck with `int_rst` high at tt, ss, ff, ss and −20 °C (1.71 V, high R and C) and ff and 85 °C (1.71 V, low R and C), and from the timer with its ramp tied to `vref` at tt and the two crossings, schematic, on revision a9b846d before and fa6c00b after. The common-mode loop was broken at the sinks' gates in the same deck (an AC source behind 1 F, the DC path through 1 MH, and the sinks' gate load put back on `nctl`).
+
+- Detector. Two regular diodes (`XMd1` W2 L0.5 at the cascodes' current density, `XMd2` W8 L1) hold `ncas` at 1.35 to 1.48 V against 1.36 to 1.45 V with the lvt diodes, and the regular cascodes (same size) put the pair drains at 0.60 to 0.66 V instead of 0.72 to 0.76 V. The least saturation margin of `XMk1` and `XMk2` over 0 and 150 mV of input went from 214 to 300 mV at ss and −20 °C and from 223 to 358 mV at ff and 85 °C. The signal pair keeps 442 and 351 mV there (526 and 486 mV before).
+- Comparator. Regular sense devices of the lvt size cannot carry the sinks' current at the plates' level, and at the same current density wider devices run at a gm/ID near 20 instead of 8, which raises the loop gain. The table gives the attempts, at tt, ss, ff, ss and −20 °C, ff and 85 °C.
+
+| Sense devices (`XMcp`, `XMcb` / `XMcr`) and the rest | Phase margin | Plates against the lvt sense | Kept |
+|---|---|---|---|
+| nfet_lvt W0.5 L1 / W1 L1 (before) | 62.4 to 67.7° | 0.694 to 0.763 V | |
+| Regular W4 L1 / W8 L1, reset switch regular W4 | 39.5 to 47.7° | −35 to +14 mV | no, phase margin |
+| The same with `XMcd` W4, so the sinks take half the sense current | 61.1 to 67.0° | +19 to +66 mV | no, plates high |
+| `XMcr` W4 L1 and a W8 reset pair as well | 63.3 to 68.7° | +2 to +37 mV | no, 18 fF more gate on each plate |
+| Regular W2 L0.25 / W2 L0.25, `XMcd` W4 | 60.4 to 68.2° | +40 to +73 mV | no, plates high |
+| The same with `XMcr` W1 L0.25 | 61.9 to 69.1° | +27 to +55 mV | no, plates high |
+| The same with `vref` at 0.43 vdd | 62.3 to 69.4° | 2 to 9 mV under the row above | no, `vref` hardly moves the plates |
+| Regular W2 L0.25 / W2 L0.25, `XMcd` W2 | 39.5 to 50.4° | −19 to +24 mV | no, phase margin |
+| The same with `XPcd` and `XPcm` W2 L0.5 | 54.7 to 62.1° | −20 to +23 mV | no, phase margin |
+| The same with `XMcd` W3, a W8 reset pair | 65.0 to 70.6° | +12 to +52 mV | yes |
+
+With the W4 L1 sense devices, `review_s3` at tt read 201.9 fF of plate capacitance against 174.9 fF and 19.4 mV integrated for 10 mV of input against 22.5 mV, so the kept sense devices are short (2.5 fF of gate a plate). Because the tail runs in triode, the plates settle where the sense side carries the sinks' current, and moving `vref` down by about 35 mV moved them by 2 to 9 mV. The mirror's shorter devices put the `ccm` pole higher, and with the sinks at two thirds of the sense current the loop crosses at 40 to 89 MHz (25 to 53 MHz before). The reset switch is a W8 regular nfet, 0.13 to 1.23 kΩ over the five corners against 0.23 to 0.75 kΩ, and its pfet is W8 as well, so that their overlaps still cancel. At W4 the regular nfet gave up to 1.34 kΩ.
+
+| Corner | Plates | `XKlp` margin | `XMcp` margin | `XMct` drain | Reset switch | Loop crossover, phase margin |
+|---|---|---|---|---|---|---|
+| tt | 0.735 / 0.768 V | 307 / 275 mV | 392 / 497 mV | 40 / 50 mV | 0.39 / 0.32 kΩ | 36.3 MHz, 65.1° / 60.2 MHz, 67.6° |
+| ss | 0.722 / 0.734 V | 222 / 210 mV | 381 / 502 mV | 36 / 45 mV | 0.72 / 0.56 kΩ | 25.1 MHz, 67.7° / 40.2 MHz, 70.3° |
+| ff | 0.748 / 0.800 V | 371 / 320 mV | 413 / 504 mV | 45 / 58 mV | 0.23 / 0.13 kΩ | 52.6 MHz, 62.4° / 89.2 MHz, 65.0° |
+| ss, −20 °C | 0.763 / 0.788 V | 356 / 332 mV | 273 / 358 mV | 26 / 28 mV | 0.75 / 1.23 kΩ | 33.0 MHz, 67.2° / 52.4 MHz, 70.6° |
+| ff, 85 °C, 1.71 V | 0.694 / 0.727 V | 224 / 192 mV | 354 / 491 mV | 46 / 57 mV | 0.41 / 0.36 kΩ | 36.8 MHz, 64.1° / 59.3 MHz, 67.1° |
+
+- Timer. The regular pair keeps the lvt pair's size, so the ramp keeps its gate load. In the ramp deck of `trim_measure.rc_ramps` at the nine corners of `make crossed` (schematic, with the search of `benches/trim_study.py` on the ramps), it raised `done` 11 to 21 ns later at the codes found (most at ss and −20 °C and at fs and −20 °C) and found the same code at every corner, but tt kept only 15 ns of ramp to a code change against 27 ns. The timer's resistor segments are now 0.6 % shorter (l 2.560 instead of 2.576 µm), which takes back the mean of that delay. The codes stay 6, 1, 12, 2, 11, 12, 1, 6 and 5 at tt, ss, ff, ss and −20 °C, ff and 85 °C, ss with low R and C, ff with high R and C, fs and −20 °C and sf and 85 °C, and the least ramp to a code change is 26 ns at tt (30 and 32 ns at ff and at ff and 85 °C). At the crossing at ss and −20 °C the tail runs 39 mV into triode (44 mV above saturation with the lvt pair), and it keeps 46 mV at tt and 83 mV at ff and 85 °C (149 and 196 mV). The ramps show what that costs, and the codes hold.
+
+The pairs that keep nfet_lvt were checked the same way.
+
+- StrongARM input (`XSi1`, `XSi2`). Its comment said that speed was no concern, but the pair must decide inside the one strobe word. With regular devices of the same size on the blocks of fa6c00b, `review_s3` decided wrong at ss and at ss and −20 °C (decision and mismatch rows 0) and its offset samples grew to 6.7 and 13.2 mV. In the first decision of that bench's deck at ss and −20 °C the strobe left the plates at 0.61 V, and the regular pair stayed undecided through the 12.8 ns word, where the lvt pair decides 9.0 ns after the strobe.
+- Detector pairs (`XM1` to `XM4`). They run at the filter's detector bias, 0.61 to 0.67 V, which the input swap needs for its overdrive. Regular pairs with the bias diode `XMvd` at W2 L1 (W10 L0.5 drawn) carry about the same 10 µA at fs and −20 °C with `vbias` at 0.807 V against 0.693 V, and the swap's nfet there falls from 0.18 to 0.05 V of overdrive and rises from 2.6 to 7.6 kΩ. That is the state in which the regular swap read the band pole 10 to 14 % high (see Poles high at −20 °C and 1.71 V). The fault `detector_pair_regular_vt` is the regular pair at the present bias.
+- Input swap (`XTa*n`, `XTb*n`). Their pole in the band path is the speed reason recorded under Poles high at −20 °C and 1.71 V.
+
+The `detector`, `review_s3` and `model` benches (`signoff sim signoff/citral.toml BENCH --corner C -j 1`, each corner once) before on a9b846d and now on the blocks of fa6c00b, whose later revisions change only comments. `detector` and `review_s3` are schematic, and `model` has the extracted front end with every other block a schematic.
+
+| Corner | Square-law fit (`detector`) | Decisions, mismatch decisions | 10 mV input integrates | Least cascode margin with mismatch | Plate capacitance | Comparator offset |
+|---|---|---|---|---|---|---|
+| tt | 0.073 / 0.078 dB | 1, 1 / 1, 1 | 22.5 / 21.6 mV | 195.2 / 201.7 mV | 174.9 / 181.2 fF | 4.25 / 2.74 mV |
+| ss | 0.140 / 0.147 dB | 1, 1 / 1, 1 | 14.7 / 14.1 mV | 116.4 / 125.7 mV | 193.6 / 201.2 fF | 4.25 / 2.75 mV |
+| ff | 0.038 / 0.042 dB | 1, 1 / 1, 1 | 33.3 / 32.2 mV | 174.7 / 191.3 mV | 160.8 / 165.9 fF | 4.24 / 2.74 mV |
+
+The wider reset pair adds 5 to 8 fF to each plate, which takes 3 to 4 % off the integrated voltage. The offset is the worst of three fixed-seed samples (the `model` bench gives the same), and the samples are new draws, because the changed devices move the kit's mismatch sequence. The `model` bench gives the same training as before at every corner, with the worst of PRBS7 and seeds 11 to 13:
+
+| Corner | Trim, filter poles | 10 m code error, words | 50 m optimum, balance, code error, words | Error-rate estimate, 50 m |
+|---|---|---|---|---|
+| tt | 6, 2.04 and 1.35 % | 2, never | 15, 15, 0, 833 | 1e-18.8 |
+| ss | 1, 0.95 and 1.63 % | 4, never | 8, 15, 7, never | 1e-14.4 |
+| ff | 12, 1.25 and 4.09 % | 1, 1857 | 15, 15, 0, 769 | 1e-19.1 |
+
+These equal the figures before the change (see 50 m adaptation at tt lost to two mends), and every settled, time-out and locked flag is met at each corner. The timer finds the same codes, so the filter poles do not move. The fault `detector_pair_regular_vt`, refreshed on the new comment lines, fails `detector_fit_model` at tt, ss and ff with 2.01, 3.09 and 0.94 dB (1.33, 1.55 and 0.81 dB in the note above). The crossings of `make crossed` were not rerun with the benches, only with the ramp deck and the operating points above.
+
 ## Logic
 
 **Keywords as names.** ``byte``, ``table`` and ``checker`` are SystemVerilog keywords, so the port is ``byte_in``, the bench argument ``table_name`` and the PRBS checker instance ``prbs``.
