@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """CITRAL model and lane bench"""
 
+import dataclasses
 import json
 import pathlib
 import resource
@@ -14,10 +15,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import adapt_measure  # noqa: E402
+import lane_deck  # noqa: E402
 import lane_measure  # noqa: E402
 import runner  # noqa: E402
 import train  # noqa: E402
 import trim_measure  # noqa: E402
+from lane_deck import (ADAPT_CODE, FIRST_TRIM, LANE_PORTS, control_sources, dac_for,  # noqa: E402
+                       photodiode, supplies)
 from runner import BenchError, environment, preamble, say, spice  # noqa: E402
 from model import channel, plots  # noqa: E402
 from model import corner as model_corner  # noqa: E402
@@ -27,12 +31,10 @@ BIT_RATE = 1.25e9
 UI = 1.0 / BIT_RATE
 HALF = 0
 CODES = range(16)
-ADAPT_CODE = 8
-FIRST_TRIM = 5
 # Compare from 320 ns after rstb. The lane raises en with rstb, where the chip waits 64 words,
 # and at ss the DAC reference and the pedestal mirror need about 280 ns from rstb to settle
 # within 1 mV, because the bias slews about 5 pF of DAC unit gates with 20 uA.
-SETTLE_BITS = 400
+SETTLE_S = 320e-9
 CLOCK_EDGE = 50e-12
 MAX_STEP = "20p"
 CLOCK_START = 1e-9
@@ -56,27 +58,43 @@ NOISE_POINTS = {1: (41.7e-6, 50), 0: (200e-6, 10)}
 OFFSET_SPAN_V = 15e-3
 OFFSET_BITS = 30
 TRAINING_RUNS = (("prbs7", 1), ("random", 11), ("random", 12), ("random", 13))
-# The transistor lane runs PRBS7 through 50 m with the codes of the first training run there, so
-# the lane benches train that run alone and leave the noise, the 10 m model and the poles to the
-# model bench. Eyes, tables and codes are the same either way.
 LANE_LENGTH = 50
+
+
+@dataclasses.dataclass(frozen=True)
+class Mode:
+    """What one mode of the bench models, trains and runs.
+
+    full adds the noise, the error-rate budgets and the plots, which leave the eyes, tables and
+    codes unchanged. The lane holds the codes of the first training run at its length.
+    """
+    full: bool = False
+    half: bool = False
+    lengths: tuple = (LANE_LENGTH,)
+    runs: int = 1
+    poles: bool = False
+    lane: int | None = LANE_LENGTH
+    package: bool = False
+
+
+MODES = {
+    "model": Mode(full=True, lengths=LENGTHS, runs=len(TRAINING_RUNS), poles=True, lane=None),
+    "model_half": Mode(full=True, half=True, lengths=LENGTHS, runs=len(TRAINING_RUNS), poles=True, lane=None),
+    "lane": Mode(),
+    "lane_package": Mode(package=True),
+    "lane_half": Mode(half=True, lengths=LENGTHS, runs=len(TRAINING_RUNS), poles=True),
+    "lane10": Mode(lengths=(10,), lane=10),
+    "cold_hot": Mode(),
+}
+
 PLATE_DEVICES = {
     "source_lp": "m.xlane.xcompare.xklp.msky130_fd_pr__pfet_01v8",
     "sink_lp": "m.xlane.xcompare.xmklp.msky130_fd_pr__nfet_01v8",
     "source_band": "m.xlane.xcompare.xkband.msky130_fd_pr__pfet_01v8",
     "sink_band": "m.xlane.xcompare.xmkband.msky130_fd_pr__nfet_01v8",
 }
-LANE_PORTS = ("pd vpd clk_in rstb en dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 "
-              "gain rc_trim0 rc_trim1 rc_trim2 rc_trim3 rc_start rc_done half det_swap int_rst strobe adapt_cmp "
-              "byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 word_clk vdda 0 vddd 0")
-
 # the logic's inputs on the demultiplexer outputs and word_clk
 OUTPUT_LOADS = "\n".join([f"cbyte{bit} byte{bit} 0 10f" for bit in range(8)] + ["cword word_clk 0 10f"])
-
-def supplies(vdd):
-    """The analog and the digital supply, each from its own source."""
-    return f"vsupa vdda 0 dc {vdd}\nvsupd vddd 0 dc {vdd}"
-
 
 def package_supplies(vdd):
     """Both supplies and both grounds from the board through 1 nH and 0.2 Ohm a pin."""
@@ -86,24 +104,8 @@ def package_supplies(vdd):
     return "\n".join(lines)
 
 
-def control_sources(vdd, levels):
-    """Logic outputs into the lane, each through the 1 kOhm of a logic driver."""
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"v_{name} {name}_drive 0 dc {vdd if level else 0}")
-        lines.append(f"r_{name} {name}_drive {name} 1k")
-    return "\n".join(lines)
-
-
 def code_levels(dac, code, gain, en=1):
-    levels = {f"dac{bit}": (dac >> bit) & 1 for bit in range(8)}
-    levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
-    # hold the integrator in reset, as the logic does once the code has settled
-    levels.update({"gain": gain, "en": en, "half": HALF, "det_swap": 0, "int_rst": 1, "strobe": 0})
-    # hold the timer off and the filter at its trim code at tt
-    levels.update({f"rc_trim{bit}": (FIRST_TRIM >> bit) & 1 for bit in range(4)})
-    levels["rc_start"] = 0
-    return levels
+    return lane_deck.code_levels(dac, code, gain, HALF, en)
 
 
 def use_half_rate():
@@ -112,19 +114,6 @@ def use_half_rate():
     BIT_RATE = 625e6
     UI = 1.0 / BIT_RATE
     HALF = 1
-
-
-def photodiode(source, ground="0"):
-    """Bench photodiode: 1 nH bond wires to the pad, with its ESD, and to vpd."""
-    source = source.replace("iphoto 0 pd_die", "iphoto pd_return pd_die", 1)
-    return "\n".join([
-        source,
-        "cphotodiode pd_die pd_return 3p",
-        "lbond pd_die pd 1n",
-        "lbond_vpd pd_return vpd 1n",
-        f"xesdn {ground} pd sky130_fd_pr__diode_pw2nd_05v5_esd area=65 perim=32.2",
-        "xesdp pd vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=65 perim=32.2",
-    ])
 
 
 def pwl_source(path):
@@ -140,10 +129,6 @@ def pwl_source(path):
     if len(pairs) < 2:
         raise BenchError(f"photocurrent file {path} holds no waveform")
     return "\n".join(["iphoto 0 pd_die pwl("] + pairs + ["+ )"])
-
-
-def dac_for(current_a):
-    return max(0, min(255, round((current_a * 1e6 + 64) / 2)))
 
 
 # block responses
@@ -596,9 +581,9 @@ def remeasure_filter(setting, work, measure, trim):
 
 # training
 
-def train_all(model_dir, work):
-    """Train on PRBS7 and on three seeded random runs at each length, keeping the worst."""
-    cases = [(length, data, seed) for length in LENGTHS for data, seed in TRAINING_RUNS]
+def train_runs(model_dir, work, lengths, runs):
+    """Train on each run at each length, one at a time, keeping the first run and the worst."""
+    cases = [(length, data, seed) for length in lengths for data, seed in runs]
 
     def run(case):
         length, data, seed = case
@@ -607,34 +592,23 @@ def train_all(model_dir, work):
 
     results = in_order(*[lambda case=case: run(case) for case in cases])
     trained = {}
-    for length in LENGTHS:
-        runs = []
+    for length in lengths:
+        kept = []
         for (case_length, data, seed), result in zip(cases, results):
             if case_length != length:
                 continue
             say(f"{length} m {data} seed {seed}: code {result['code']} (optimum {result['optimum']}), "
-                f"settled {int(result['settled'])} after {result['settle_words']} words, "
+                f"dac {result['dac']}, settled {int(result['settled'])} after {result['settle_words']} words, "
                 f"locked {int(result['locked'])}, time-out {int(result['adapt_timeout'])}")
-            runs.append(result)
-        trained[length] = {"runs": runs, "first": runs[0]}
-        trained[length].update(lane_measure.worst_training(runs))
+            kept.append(result)
+        trained[length] = {"runs": kept, "first": kept[0]}
+        trained[length].update(lane_measure.worst_training(kept))
     return trained
 
 
-def train_lane(model_dir, work):
-    """Train on PRBS7 at the lane's length, the one run whose codes the lane holds."""
-    data, seed = TRAINING_RUNS[0]
-    result = train.train(str(model_dir / f"tables_{LANE_LENGTH}m.txt"),
-                         str(work / f"train_{LANE_LENGTH}m_{data}_{seed}"), data=data, seed=seed)
-    say(f"{LANE_LENGTH} m {data} seed {seed}: code {result['code']} (optimum {result['optimum']}), "
-        f"dac {result['dac']}, settled {int(result['settled'])} after {result['settle_words']} words, "
-        f"locked {int(result['locked'])}, time-out {int(result['adapt_timeout'])}")
-    return {LANE_LENGTH: result}
-
-
-def find_trim(model_dir, work):
+def find_trim(model_dir, work, length):
     """The trim that the logic's sequencer sets from the timer ramps."""
-    result = train.train(str(model_dir / "tables_50m.txt"), str(work / "trim"), data="prbs7", seed=1,
+    result = train.train(str(model_dir / f"tables_{length}m.txt"), str(work / "trim"), data="prbs7", seed=1,
                          stop_after_trim=True)
     trim = int(result["rc_trim"])
     if not 0 <= trim < 16:
@@ -652,17 +626,34 @@ def pole_errors(setting, work, trim):
             "pole_lp_error_pct": lp_error, "pole_band_error_pct": band_error}
 
 
+def code_figures(result, trained, lengths):
+    """Eye optimum, balance, the first run's codes and the worst code error at each length."""
+    figures = {}
+    for length in lengths:
+        try:
+            record = result["lengths"][str(length)]
+            summary = trained[length]
+            first = summary["first"]
+            figures.update({
+                f"optimum_code_{length}m": int(record["optimum_code"]),
+                f"balance_code_{length}m": int(record["balance_code"]),
+                f"trained_code_{length}m": int(first["code"]),
+                f"trained_dac_{length}m": int(first["dac"]),
+                f"code_error_{length}m": int(summary["code_error"]),
+            })
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"no codes at {length} m: {error!r}") from None
+    return figures
+
+
 def model_figures(result, trained):
     """Figures of the model and the training at the trained 50 m operating point."""
-    figures = {}
+    figures = code_figures(result, trained, LENGTHS)
     for length in LENGTHS:
         record = result["lengths"][str(length)]
         summary = trained[length]
-        for key in ("code_error", "settle_words", "settled", "adapt_timeout", "locked"):
+        for key in ("settle_words", "settled", "adapt_timeout", "locked"):
             figures[f"{key}_{length}m"] = summary[key]
-        figures[f"optimum_code_{length}m"] = record["optimum_code"]
-        figures[f"balance_code_{length}m"] = record["balance_code"]
-        figures[f"trained_code_{length}m"] = summary["first"]["code"]
         figures[f"lowpass_gain_{length}m"] = record["lowpass_gain"]
         figures[f"lowpass_gain_for_optimum_{length}m"] = record["lowpass_gain_for_optimum"]
     code = trained[50]["first"]["code"]
@@ -683,15 +674,16 @@ def model_figures(result, trained):
 
 # transistor lane
 
-# transistor lane
+def settle_bits():
+    return round(SETTLE_S * BIT_RATE)
 
-def lane_run(setting, work, trained, result, scalars, package=False):
+
+def lane_run(setting, work, trained, result, scalars, package=False, length=LANE_LENGTH):
     vdd = float(setting["SIGNOFF_VDD"])
-    length = LANE_LENGTH
     codes = trained[length]
     phase = model_corner.clock_phase_s(result, length, codes["code"], codes["gain"])
     start = 20e-9
-    total_bits = SETTLE_BITS + COMPARED_BITS + 48
+    total_bits = settle_bits() + COMPARED_BITS + 48
     bits = prbs.prbs7(total_bits)
     folder = work / "runs" / "lane"
     folder.mkdir(parents=True, exist_ok=True)
@@ -726,19 +718,22 @@ def lane_run(setting, work, trained, result, scalars, package=False):
             "run",
             f"wrdata lane.txt {save}",
             ".endc", ".end", ""]
-    say(f"transistor lane: {total_bits} bits, clock phase {clock_delay * 1e12:.0f} ps")
+    say(f"transistor lane: {total_bits} bits through {length} m at {BIT_RATE / 1e6:.0f} Mb/s, "
+        f"dac {codes['dac']}, code {codes['code']}, gain {codes['gain']}, trim {codes['rc_trim']}, "
+        f"clock phase {clock_delay * 1e12:.0f} ps")
     spice("\n".join(deck), folder, "lane")
     vectors = lane_measure.read_vectors(folder / "lane.txt")
-    return measure_lane(vectors, bits, start, vdd, scalars["clock_delay_s"], result, codes, setting, folder)
+    return measure_lane(vectors, bits, start, vdd, scalars["clock_delay_s"], result, codes, setting, folder,
+                        length)
 
 
-def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, folder):
+def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, folder, length=LANE_LENGTH):
     timebase = vectors["time"]
     byte_signals = [vectors[f"v(byte{bit})"] for bit in range(8)]
     received, captures = lane_measure.bits_from_demux(timebase, byte_signals, vectors["v(word_clk)"], vdd)
 
     # compare after settling
-    settle_time = start + SETTLE_BITS * UI
+    settle_time = start + settle_bits() * UI
     skip = 8 * sum(1 for capture_s, _ in captures if capture_s < settle_time + 16 * UI)
     comparison = lane_measure.compare(received, prbs.prbs7(127), skip)
     say(f"compared {comparison['bits']} bits, {comparison['errors']} errors")
@@ -749,11 +744,9 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
     delay = lane_measure.chain_delay(timebase[window], vdiff[window], start, UI, bits)
     eye = lane_measure.eye_height(timebase[window], vdiff[window], start + delay, UI, bits)
     lane_eye_mv = eye["height_v"] * 1e3
-    model_eye = model_corner.eye_at(result, 50, codes["code"], codes["gain"])
-    if lane_eye_mv <= 0:
-        eye_error = 1000.0
-    else:
-        eye_error = abs(model_eye["eye_mv"] - lane_eye_mv) / lane_eye_mv * 100
+    model_eye = model_corner.eye_at(result, length, codes["code"], codes["gain"])
+    eye_error = lane_measure.eye_error_pct(model_eye["eye_mv"], lane_eye_mv)
+    say(f"eye {lane_eye_mv:.1f} mV against the model's {model_eye['eye_mv']:.1f} mV ({eye_error:.2f} %)")
 
     # sampling instant against the model's eye centre, both from the photodiode edge of a bit
     clock_edges = lane_measure.crossings(timebase, vectors["v(clk_in)"], vdd / 2, rising=True)
@@ -773,8 +766,9 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
                                                    settle_time, timebase[-1])
               for name, source in (("analog", "vsupa"), ("digital", "vsupd"))}
     lane_measure.plot_eye(timebase[window], vdiff[window], UI, start + delay + eye["centre_s"] - UI,
-                          str(folder.parent.parent / "eye_50m.png"),
-                          f"Slicer input, 50 m, {setting['SIGNOFF_CORNER']}, extracted front end")
+                          str(folder.parent.parent / f"eye_{length}m.png"),
+                          f"Slicer input, {length} m, {BIT_RATE / 1e6:.0f} Mb/s, {setting['SIGNOFF_CORNER']}, "
+                          "extracted front end")
     return {
         "errors": comparison["errors"],
         "bits": comparison["bits"],
@@ -793,34 +787,35 @@ def measure_lane(vectors, bits, start, vdd, aperture, result, codes, setting, fo
 
 # entry point
 
-def model_pass(measure, work, name, run_name, setting, full=True):
+def model_pass(measure, work, name, run_name, setting, mode):
     model_dir = work / name
     say(f"running the model on {measure.name}")
-    if full:
+    if mode.full:
         result = model_corner.run(str(measure), str(model_dir), setting["SIGNOFF_CORNER"], run_name)
     else:
         result = model_corner.run(str(measure), str(model_dir), setting["SIGNOFF_CORNER"], run_name,
-                                  make_plots=False, lengths=(LANE_LENGTH,), budgets=False)
+                                  make_plots=False, lengths=mode.lengths, budgets=False)
     return model_dir, result
 
 
-def train_at(setting, work, run_name, full=True):
+def train_at(setting, work, run_name, mode):
     """Measure the blocks, trim, run the model and train the logic at one corner.
 
-    Without full, only what the transistor lane holds or compares is made.
+    Without mode.full, only what the mode's lengths, training runs and lane need is made.
     """
     # Pass 1 at the middle trim, for the timer ramps and the tables of the trim
-    measure, scalars = stage("block measurements", lambda: measure_blocks(setting, work, FIRST_TRIM, noise=full))
+    measure, scalars = stage("block measurements",
+                             lambda: measure_blocks(setting, work, FIRST_TRIM, noise=mode.full))
     model_dir, result = stage("model", lambda: model_pass(measure, work, f"model_trim{FIRST_TRIM}",
-                                                          run_name, setting, full))
-    trim = stage("trim", lambda: find_trim(model_dir, work))
+                                                          run_name, setting, mode))
+    trim = stage("trim", lambda: find_trim(model_dir, work, max(mode.lengths)))
     say(f"the logic trimmed the filter to rc_trim {trim}")
 
     # Pass 2 at the trim found
     if trim != FIRST_TRIM:
         measure = stage("filter at the trim", lambda: remeasure_filter(setting, work, measure, trim))
         model_dir, result = stage("model at the trim", lambda: model_pass(measure, work, f"model_trim{trim}",
-                                                                          run_name, setting, full))
+                                                                          run_name, setting, mode))
     figures = {"rc_trim": trim}
     measured = {
         "slicer_offset_mv": abs(scalars["slicer_offset_v"]) * 1e3,
@@ -830,27 +825,22 @@ def train_at(setting, work, run_name, full=True):
         "slicer_aperture_ps": scalars["slicer_aperture_s"] * 1e12,
     }
 
-    # Train the lane's one run only
-    if not full:
-        codes = stage("training", lambda: train_lane(model_dir, work))
-        record = result["lengths"][str(LANE_LENGTH)]
-        figures[f"optimum_code_{LANE_LENGTH}m"] = record["optimum_code"]
-        figures[f"balance_code_{LANE_LENGTH}m"] = record["balance_code"]
-        figures[f"trained_code_{LANE_LENGTH}m"] = codes[LANE_LENGTH]["code"]
-        figures[f"trained_dac_{LANE_LENGTH}m"] = codes[LANE_LENGTH]["dac"]
-        figures.update(measured)
-        return figures, codes, result, scalars
-
-    # Train every run at both lengths and measure the poles
-    trained, poles = stage("training and poles", lambda: in_order(
-        lambda: train_all(model_dir, work), lambda: pole_errors(setting, work, trim)))
-    figures.update(poles)
-    figures.update(model_figures(result, trained))
+    # Train the mode's runs at its lengths, with the poles where it asks
+    runs = TRAINING_RUNS[:mode.runs]
+    jobs = [lambda: train_runs(model_dir, work, mode.lengths, runs)]
+    if mode.poles:
+        jobs.append(lambda: pole_errors(setting, work, trim))
+    done = stage("training and poles" if mode.poles else "training", lambda: in_order(*jobs))
+    trained = done[0]
+    if mode.poles:
+        figures.update(done[1])
+    figures.update(model_figures(result, trained) if mode.full else code_figures(result, trained, mode.lengths))
     figures.update(measured)
-    traces = {f"{length} m": trained[length]["first"]["trace"] for length in LENGTHS}
-    plots.training_png(model_dir / "training.png", traces,
-                       f"CTLE code in training on the model, PRBS7, {setting['SIGNOFF_CORNER']}")
-    codes = {length: trained[length]["first"] for length in LENGTHS}
+    codes = {length: trained[length]["first"] for length in mode.lengths}
+    if mode.full:
+        traces = {f"{length} m": trained[length]["first"]["trace"] for length in mode.lengths}
+        plots.training_png(model_dir / "training.png", traces,
+                           f"CTLE code in training on the model, PRBS7, {setting['SIGNOFF_CORNER']}")
     return figures, codes, result, scalars
 
 
@@ -871,40 +861,40 @@ def cold_hot(setting, work, run_name):
     """Train at -20 C, then run the lane at 85 C with every code and the trim held."""
     cold = at_temperature(setting, work / "cold", -20)
     hot = at_temperature(setting, work / "hot", 85)
-    _, codes, _, _ = train_at(cold, work / "cold", run_name + ", trained at -20 C", full=False)
+    _, codes, _, _ = train_at(cold, work / "cold", run_name + ", trained at -20 C", MODES["lane"])
     held = codes[LANE_LENGTH]
     say(f"codes trained at -20 C: {LANE_LENGTH} m dac {held['dac']} code {held['code']} trim {held['rc_trim']}")
 
     # place the bench clock by the model at 85 C, then hold the cold codes
-    _, _, result, scalars = train_at(hot, work / "hot", run_name + ", model at 85 C", full=False)
+    _, _, result, scalars = train_at(hot, work / "hot", run_name + ", model at 85 C", MODES["lane"])
     return lane_run(hot, work / "hot", codes, result, scalars)
 
 
 def main():
     runner.PREFIX = "lane"
-    mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("model", "lane", "model_half", "lane_half", "cold_hot", "lane_package"):
-        print("usage: lane.py model|lane|model_half|lane_half|cold_hot|lane_package", file=sys.stderr)
+    name = sys.argv[1] if len(sys.argv) > 1 else ""
+    if name not in MODES:
+        print(f"usage: lane.py {'|'.join(MODES)}", file=sys.stderr)
         return 2
+    mode = MODES[name]
     started = time.time()
     try:
         setting = environment()
         work = pathlib.Path(setting["SIGNOFF_DIR"])
-        run_name = f"the {mode} bench at {setting['SIGNOFF_CORNER']}"
-        if mode.endswith("_half"):
+        run_name = f"the {name} bench at {setting['SIGNOFF_CORNER']}"
+        if mode.half:
             use_half_rate()
             say("half rate: 625 Mb/s, bench clock at 625 MHz, half set")
 
-        if mode == "cold_hot":
+        if name == "cold_hot":
             figures = cold_hot(setting, work, run_name)
         else:
-            figures, codes, result, scalars = train_at(setting, work, run_name, full=mode.startswith("model"))
-        if mode.startswith("lane"):
-            package = mode == "lane_package"
-            if package:
-                say("package: 1 nH and 0.2 Ohm on vdda, vssa, vddd and vssd in the transistor lane")
-            figures.update(stage("transistor lane",
-                                 lambda: lane_run(setting, work, codes, result, scalars, package)))
+            figures, codes, result, scalars = train_at(setting, work, run_name, mode)
+            if mode.lane:
+                if mode.package:
+                    say("package: 1 nH and 0.2 Ohm on vdda, vssa, vddd and vssd in the transistor lane")
+                figures.update(stage("transistor lane", lambda: lane_run(setting, work, codes, result, scalars,
+                                                                         mode.package, mode.lane)))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime

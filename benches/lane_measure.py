@@ -199,6 +199,19 @@ def eye_height(time, vdiff, bit_start_s, ui_s, sent_bits, phases=64):
     return {"height_v": height_v, "centre_s": float(centre_s), "heights": heights}
 
 
+def eye_error_pct(model_mv, lane_mv):
+    """Model eye against the transistor eye, in percent of the transistor eye.
+
+    A closed transistor eye reads 1000 %, so that no agreement row can pass on it.
+    """
+    model_mv, lane_mv = float(model_mv), float(lane_mv)
+    if not (math.isfinite(model_mv) and math.isfinite(lane_mv)):
+        raise ValueError("eye height is not a finite number")
+    if lane_mv <= 0:
+        return 1000.0
+    return abs(model_mv - lane_mv) / lane_mv * 100
+
+
 def sample_error_ui(sample_time_s, centre_s, ui_s):
     """Sampling instant minus eye centre in UI, wrapped to (-0.5, 0.5]."""
     if ui_s <= 0:

@@ -5,6 +5,7 @@ import pathlib
 
 import numpy
 
+import lane_deck
 from runner import BenchError, preamble, say, spice
 
 TRIMS = range(16)
@@ -178,23 +179,20 @@ def rc_ramps(setting, folder):
 
 def filter_poles(setting, folder, trim, half=0):
     """Poles of both filter paths in the lane, driven by the postamplifier and loaded by the detectors."""
-    import lane
-
     vdd = float(setting["SIGNOFF_VDD"])
     folder = pathlib.Path(folder)
     average = 41.7e-6
-    levels = lane.code_levels(lane.dac_for(average), lane.ADAPT_CODE, 1)
+    levels = lane_deck.code_levels(lane_deck.dac_for(average), lane_deck.ADAPT_CODE, 1, half)
     levels.update({f"rc_trim{bit}": (trim >> bit) & 1 for bit in range(4)})
-    levels["half"] = half
     deck = [preamble(setting, "CITRAL filter poles"),
-            lane.photodiode(f"iphoto 0 pd_die dc {average} ac 1"),
-            lane.supplies(vdd),
+            lane_deck.photodiode(f"iphoto 0 pd_die dc {average} ac 1"),
+            lane_deck.supplies(vdd),
             f"vrstb rstb 0 dc {vdd}",
             "vclock clock_drive 0 dc 0",
             "rclock clock_drive clk_in 50",
             "rcmp adapt_cmp 0 100k",
-            lane.control_sources(vdd, levels),
-            f"xlane {lane.LANE_PORTS} rx_lane",
+            lane_deck.control_sources(vdd, levels),
+            f"xlane {lane_deck.LANE_PORTS} rx_lane",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
