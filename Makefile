@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 RTL := $(sort $(wildcard rtl/*.sv))
 comma := ,
 
-.PHONY: all venv rtl layout extracted antenna antenna_fault layout_plot layout_trial layout_regions test signoff signoff_frontend signoff_citral check lane model offset_corners offset_step offset_split model_half lane_half lane_package logic slips gmid noise start frontend_step crossed crossed_lanes review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
+.PHONY: all venv rtl layout extracted antenna antenna_fault layout_plot layout_trial layout_regions test signoff signoff_frontend signoff_citral check lane model offset_corners offset_step offset_split model_half lane_half lane10 lane_package logic slips gmid noise start frontend_step crossed crossed_lanes review_s1 review_r10 review_r4_r5 trim_mismatch plots flow clean
 
 all: rtl
 
@@ -130,7 +130,11 @@ model_half: venv rtl extracted
 	signoff sim tools/review.toml model_half --corner tt --out build/model_half
 
 lane_half: venv rtl extracted
-	signoff sim tools/review.toml lane_half --corner tt --out build/lane_half
+	signoff sim signoff/citral.toml lane_half --corner tt -j 1 --out build/lane_half
+
+# transistor lane through 10 m at the codes trained there, tt and then ss
+lane10: venv rtl extracted
+	signoff sim tools/review.toml lane10 --corner tt,ss -j 1 --out build/lane10
 
 # transistor lane at ss with the package model on every supply and ground pin
 lane_package: venv rtl extracted

@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had not 
      - A bring-up at half speed trims the filter for 625 Mb/s and keeps that trim after a change to full speed, so the code settles about four codes low at 50 m.
      - Medium
      - The rate is selected before the trim starts, the expected count scales with it, and the trim repeats at every rate change.
-     - Logic bench case that starts at half speed and changes to full, with the trim repeated at the scaled count. The half-rate lane is not built (pending ``half_rate``).
+     - Logic bench case that starts at half speed and changes to full, with the trim repeated at the scaled count. ``lane_half`` bench, stretch row ``prbs_half_rate`` at tt, which trims, trains and runs the transistor lane at 625 Mb/s.
 
 Review of the first lane
 ------------------------
@@ -171,7 +171,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
 Review of the corners work
 --------------------------
 
-The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it, and the later C cases its findings on the logic, whose failing cases come from the logic bench (RTL in Icarus) before each fix. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
+The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it, C8 to C11 its findings on the logic, whose failing cases come from the logic bench (RTL in Icarus) before each fix, and C17 a finding on the model's 10 m eye. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,11 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - Low
      - A search starts 1024 words after the last one started, and the logic README gives the held ``det_swap`` words, the eightfold drift and the gain of the first calibration.
      - Logic bench directed case ``retry_period`` (six searches exactly 1024 words apart) and case ``no_light_timeout``.
+   * - C17
+     - The model's 10 m eye comes from small-signal responses taken at the 50 m operating point, while at 10 m and ss the CTLE input swings by about ±98 mV and its slope at the one level is 1.46 times the mid-scale slope. No transistor eye at 10 m had been compared with the model's.
+     - Low
+     - ``make lane10`` runs the transistor lane at 1.25 Gb/s through 10 m with the codes that the logic trained on the model there, and compares its eye with the model's at those codes.
+     - ``make lane10`` (``tools/review.toml``, not in CI), revision e5e5d40, extracted front end: 0 errors of 160 bits at tt and ss, eyes of 242.7 and 320.6 mV against the model's 235.7 and 299.3 mV (2.89 and 6.62 %).
    * - P5
      - With regular PMOS the bias block's temperature-flat branch stacked a PMOS diode of 1.15 to 1.27 V on 0.67 V of NMOS gate voltage, ``ib_dac`` fell 16 to 29 % and the DAC's top threshold fell to 301 µA at ss and 254 µA cold.
      - High

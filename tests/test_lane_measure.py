@@ -467,3 +467,22 @@ def test_worst_training_in_both_orders(order):
     assert worst == {"code_error": 2, "settle_words": 3900, "settled": 0, "locked": 0, "adapt_timeout": 1}
     with pytest.raises(ValueError):
         lane_measure.worst_training([])
+
+
+@pytest.mark.parametrize("model_mv, lane_mv, expected", [
+    (150.4, 152.4, 1.3123),
+    (100.0, 50.0, 100.0),
+    (50.0, 100.0, 50.0),
+])
+def test_eye_error_known_answers(model_mv, lane_mv, expected):
+    print(f"model eye {model_mv} mV against lane eye {lane_mv} mV", flush=True)
+    assert lane_measure.eye_error_pct(model_mv, lane_mv) == pytest.approx(expected, rel=1e-3)
+
+
+def test_eye_error_of_a_closed_or_garbled_eye():
+    print("a closed transistor eye reads 1000 %, a missing one fails", flush=True)
+    assert lane_measure.eye_error_pct(120.0, 0.0) == 1000.0
+    assert lane_measure.eye_error_pct(120.0, -5.0) == 1000.0
+    for model_mv, lane_mv in ((float("nan"), 100.0), (100.0, float("inf")), (None, 100.0)):
+        with pytest.raises((ValueError, TypeError)):
+            lane_measure.eye_error_pct(model_mv, lane_mv)

@@ -91,7 +91,22 @@ The CTLE peaking rows are judged at ss alone, so their tt and ff figures come fr
 
 Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them (revision a22acdb, extracted front end). The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz, `tia` bench, extracted front end, revision a22acdb), which stays open in `signoff/pending`. CTLE code 15 gives 6.78 dB at ss with low R and C (`ctle` bench on the present CTLE), under 7 dB, and stays listed there too (`crossed_ctle_peaking`). The figures and the cases mended are in the design notes (Corners).
 
-At 625 Mb/s the model and the logic run as `make model_half`, and `make lane_half` ran the transistor lane there at tt with 0 errors of 160 bits and a 152.4 mV eye. Those runs were made on earlier blocks and are not repeated, and the `lane_half` bench is not part of the sign-off yet.
+At 625 Mb/s the `lane_half` bench of the sign-off runs the lane at tt, where the specification sets its stretch row (`prbs_half_rate`). It measures the blocks with `half` set and the bench clock at 625 MHz, runs the model at both lengths, trains the logic on its 625 Mb/s tables over PRBS7 and seeds 11 to 13, and runs the transistor lane through 50 m at the codes of the PRBS7 run. It compares from 320 ns after `rstb`, as at full rate, which is 200 bits at half rate, so the lane simulates 375 bits. The table gives one `signoff sim signoff/citral.toml lane_half --corner tt -j 1` on revision e5e5d40, which took 748 CPU seconds on one core beside other runs. It was not run inside a whole `signoff run`, so its share of the sign-off's time is not measured.
+
+| Figure at 625 Mb/s, tt | Value | Source |
+|---|---|---|
+| Bit errors, PRBS7 through 50 m (stretch row, at most 0) | 0 of 168 | `lane_half`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m | 147.6 mV | `lane_half`, transistor lane, extracted front end |
+| Eye height at the slicer input, 50 m, trained code | 142.6 mV | `lane_half`, model |
+| Model against transistor eye | 3.39 % | `lane_half` |
+| Latency, first photocurrent edge to word register | 21.1 UI | `lane_half`, extracted front end |
+| Energy per bit, `vdda` and `vddd` | 23.4 pJ/bit | `lane_half`, extracted front end |
+| Filter poles from 0.2 and 0.5 Rb (trim 6) | 1.35, 1.73 % | `lane_half`, schematic filter |
+| Eye optimum, balance and PRBS7 trained code, 10 m | 7, 6, 5 | `lane_half`, model and logic in Icarus |
+| Eye optimum, balance and PRBS7 trained code, 50 m | 4, 12, 10 | same |
+| Adapted code from the eye optimum, worst of four runs, 10 and 50 m | 2, 7 | same |
+
+No row of the specification binds the adapted code at 625 Mb/s, so the bench prints it without a limit. The model's 50 m eye moves by 0.28 mV over all 16 codes at this rate, and the worst trained code (11) gives 0.14 mV less than the optimum code (design notes, Half-rate code away from the eye optimum). The energy per bit is about twice that at full rate, because the analog blocks draw the same current for half the bits. `make model_half` runs the model bench at 625 Mb/s with the noise and the error-rate budgets, which the sign-off's bench leaves out, and was not run on this revision.
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
@@ -216,8 +231,9 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | `make offset_split` | The `offset` bench at tt on two samples, with the slicer's threshold also bisected on the whole chain in transient. Not run by CI. |
 | `make crossed` | Every short bench of the slice (`offset` on 4 samples), the front end's bench and the demultiplexer's timing at the crossed corners of `tools/crossed_corners.toml`: ss at −20 °C, ff at 85 °C and 1.71 V, ss with low R and C, ff with high R and C, fs at −20 °C and sf at 85 °C. `make crossed_lanes` runs the `model` and `lane` benches there. The results are in the design notes (Corners). Not run by CI. |
 | `make review_s1` | A lane trained at −20 °C and run at 85 °C with every code held. Not run by CI. |
-| `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate and the logic trained on its tables. Not run by CI. |
-| `make lane_half` | The same, then the transistor lane at 625 Mb/s through 50 m with PRBS7 at tt. Not run by CI. |
+| `make model_half` | The `model` bench at 625 Mb/s at tt: block measurements with `half` set, the model at half rate with its noise budgets and the logic trained on its tables. Not run by CI. |
+| `make lane_half` | The sign-off's `lane_half` bench alone at tt: the blocks, the model and the training at 625 Mb/s at both lengths, then the transistor lane at 625 Mb/s through 50 m with PRBS7. |
+| `make lane10` | The transistor lane at 1.25 Gb/s through 10 m with the codes that the logic trained on the model at 10 m, at tt and then ss. It prints the errors, the eye at the slicer input and the model's eye at those codes. Not run by CI. |
 | `make lane_package` | The `lane` bench at ss, with the transistor lane fed through the package model (1 nH and 0.2 Ω from the board to `vdda`, `vssa`, `vddd` and `vssd`). Not run by CI. |
 | `make review_r10` | The whole transistor lane at tt through 50 m at the model's balance code and its two neighbours, started from its operating point with `rstb` high, with the adaptation path run by the logic's waveforms. It prints the plate difference and the decision at each code against the model's sign. It reads the model run in `MODEL_RUN` (default `build/run_model_tt/spec/model/tt`, made first if missing). Not run by CI. |
 | `python3 tools/offset_levels.py DIR` | Writes `benches/offset_levels.txt`, the PRBS7 slicer levels at 50 and 10 m that the `offset` bench counts, from the block measurements of a `model` run at tt (its `measure_trim*` folder, DIR). Not run by CI. |

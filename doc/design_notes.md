@@ -59,7 +59,7 @@ The 10 m eye at ss changes by under 0.1 % from code 2 to code 6, and the 50 m ey
 
 **Out-of-band noise.** About half of the noise power at the slicer input lies above 1 GHz, where the CTLE peaking and the 1.5 GHz postamplifier pass the TIA's rising noise. A 40 fF MIM across the postamplifier's first-stage outputs cuts the slicer noise by a further 18 % at tt for a 2 % smaller model eye, but it also moves the spectrum balance by about one code. It was left out while the error-rate estimate had margin, and it is fitted since the estimate at ss fell under the target (see Error-rate estimate short at ss, under Postamplifier, slicer and clock buffer).
 
-**CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m.
+**CTLE input range at 10 m (open).** The larger transimpedance swings the CTLE input by ±98 mV at 10 m and ss. There the CTLE's DC slope at the 320 µA one level is 1.46 times its mid-scale slope, against 1.21 before, because the tail nears triode. The postamplifier's compression with that waveform is covered under Postamplifier compression at 10 m. The transistor lane at 10 m against the model's eye is under Model and lane (Model's 10 m eye against the transistor lane).
 
 **Supply ripple at the slicer.** With one `vdd` for every block, 1 V of ripple on it gave 39 V/V at the slicer input at 625 MHz at tt and the 50 m point, because the replica cancels supply ripple only below its 64 MHz output filter. The lane now has `vdda` and `vssa` for the analog blocks and `vddd` and `vssd` for the clocked ones, and the front end runs from a filtered node of its own. The `supply` bench (package model on every pin, ripple on the board's `vdda`) gave 46.2 V/V at 883 MHz at tt and 68.6 V/V at 701 MHz at ss with the front end as it was, and it then showed three more paths. With 37 Ω and 120 pF in the front end the largest gain was 2.2 V/V at tt, with 45 Ω and 181 pF it was 1.8 V/V at tt, and with 42 Ω and 181 pF it was 3.09 V/V at 639 MHz at ss. At ss most of the rest came through the pad's upper ESD diode, whose 75 fF couples the unfiltered pin into `pd`. A trial deck with that diode's cathode held quiet gave 1.33 V/V, and no filter inside the front end reaches that path. Trial decks with an ideal capacitor at the pin showed that 200 pF behind 1 Ω rings with the bond wire (2.85 V/V at ss), while behind 3 Ω it gave 1.68 V/V at 254 MHz. The pin now carries 200 pF of kit MOS and MIM units behind 3.3 Ω of res_high_po, drawn in the front end, and the `supply` bench gave 1.12, 1.58 and 0.76 V/V at tt, ss and ff with the filter alone, and gives 1.03, 1.37 and 0.77 V/V on the merged blocks (schematic). The `tia` bench at ss gives 805.5 MHz against 859.8 MHz before the filter, 561.3 MHz against 624.3 MHz at ss and −20 °C, and 571.5 MHz at ff with high R and C, all schematic. The `wake` bench at ss gives 40.6 ns against 39.9 ns.
 
@@ -671,7 +671,20 @@ With the postamplifier's lower low gain, the trimmed filter and the comparator's
 
 **Lane bench repeating the model bench.** The `lane` bench measured every block, ran the model at both lengths and trained all eight runs before its transient, although the lane holds only the codes of the PRBS7 training run at 50 m and compares its eye with the model's at that code. It now leaves the chain's `.noise` runs, the 10 m model, the random-data training runs and the filter poles to the `model` bench, and the model skips its noise budgets when no noise was measured. On one core of this machine, loaded by other runs, the `lane` bench at tt took 838 CPU seconds against 1042 before, of which the two noise runs had taken 203 (`signoff sim`, schematic). The logic tables, the codes, the lane's waveform file and every figure of the lane were the same to the last digit at tt, and at ss and ff against the last CI run.
 
-**Half rate on the model.** `make model_half` measures the blocks at 625 Mb/s with `half` set and the bench clock at 625 MHz, runs the model there and trains the logic on its 625 Mb/s tables (tt, schematic blocks, model). The logic trims to code 5 at half rate as at full rate, and the poles are 127.5 MHz (2.0 %) and 318.0 MHz (1.7 %). The balance sits three codes above the eye optimum at both lengths (trained code 7 against an optimum of 4 at 10 m, and 10 against 7 at 50 m), because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the slower signal needs less peaking for its best eye than the power balance asks for. The model eye at the trained 50 m code is 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter. `make lane_half` then ran the transistor lane at 625 Mb/s through 50 m with those codes (tt, schematic): it compared 160 PRBS7 bits of 279 simulated with no error, with an eye of 152.4 mV against the model's 150.4 mV (1.3 %), a latency of 20.9 UI and 26.4 pJ/bit, in 1445 CPU seconds. A run of 160 bits proves no low error rate. The `lane_half` bench is not part of the sign-off yet. Both half-rate runs were made before the postamplifier's low gain, the filter's trim range and the comparator's swap window were changed, and were not repeated after.
+**Model's 10 m eye against the transistor lane.** The model builds its 10 m eye from the chain's small-signal responses at the 50 m operating point, while at 10 m and ss the CTLE input swings by about ±98 mV and its slope at the one level is 1.46 times its mid-scale slope (see CTLE input range at 10 m). `make lane10` runs the transistor lane at 1.25 Gb/s through 10 m, at low gain, with the DAC and CTLE codes that the logic trained on the model's 10 m tables (PRBS7 run), and compares the eye at the slicer input with the model's eye at those codes. The table gives `signoff sim tools/review.toml lane10` at tt and at ss, one after the other, on revision e5e5d40 (extracted front end, other blocks schematic). Each lane simulated 575 bits, and a run of 160 bits proves no low error rate.
+
+| Corner | rc_trim | DAC, CTLE code (eye optimum) | Errors | Eye, transistor | Eye, model | Model against transistor | CPU seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 124, 6 (4) | 0 of 160 | 242.7 mV | 235.7 mV | 2.89 % | 574 |
+| ss | 1 | 135, 7 (3) | 0 of 160 | 320.6 mV | 299.3 mV | 6.62 % | 575 |
+
+The transistor eye is the larger at both corners, and by more at ss, where the CTLE's slope rises towards the one level. Both are within the specification's 20 % for the model's agreement, which the `lane` bench judges at 50 m. ff was not run.
+
+**Half rate on the model.** `make model_half` measures the blocks at 625 Mb/s with `half` set and the bench clock at 625 MHz, runs the model there and trains the logic on its 625 Mb/s tables (tt, schematic blocks, model). The logic trims to code 5 at half rate as at full rate, and the poles are 127.5 MHz (2.0 %) and 318.0 MHz (1.7 %). The balance sits three codes above the eye optimum at both lengths (trained code 7 against an optimum of 4 at 10 m, and 10 against 7 at 50 m), because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the slower signal needs less peaking for its best eye than the power balance asks for. The model eye at the trained 50 m code is 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter. `make lane_half` then ran the transistor lane at 625 Mb/s through 50 m with those codes (tt, schematic): it compared 160 PRBS7 bits of 279 simulated with no error, with an eye of 152.4 mV against the model's 150.4 mV (1.3 %), a latency of 20.9 UI and 26.4 pJ/bit, in 1445 CPU seconds. A run of 160 bits proves no low error rate. Both half-rate runs were made before the postamplifier's low gain, the filter's trim range and the comparator's swap window were changed. The next two notes give the half-rate lane on the present blocks, and `make model_half` was not run again.
+
+**Half rate on the extracted front end.** The `lane_half` bench now runs in the sign-off at tt, where the specification sets its stretch row (`prbs_half_rate`). It models and trains both lengths over the four training runs, without the noise runs, and compares from 320 ns after `rstb` at either rate, which is 200 bits of settling at half rate and keeps the lane at 375 bits. On revision e5e5d40 (`signoff sim signoff/citral.toml lane_half --corner tt -j 1`, extracted front end, other blocks schematic) the logic trims to code 6, and the poles are 123.3 MHz (1.35 %) and 307.1 MHz (1.73 %). The lane compared 168 PRBS7 bits of 375 simulated without error, with an eye of 147.6 mV against the model's 142.6 mV (3.39 %), a latency of 21.1 UI and 23.4 pJ/bit, in 748 CPU seconds on one core. A run of 168 bits proves no low error rate.
+
+**Half-rate code away from the eye optimum (not fixed).** In the same run the balance sits one code below the eye optimum at 10 m (6 against 7) and eight codes above it at 50 m (12 against 4). The trained code misses the optimum by 2 codes at 10 m (code 5 in all four runs) and by 7 at 50 m (codes 10 and 11), and never settles within one code of it. The filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the power balance moves differently with the code than the slower eye does. At this rate the eye hardly depends on the code. The model's 50 m eye spans 142.45 to 142.73 mV over all 16 codes and its 10 m eye 236.25 to 236.35 mV, so the optimum is the middle of the codes that tie within 0.1 mV, and code 11 at 50 m gives 0.14 mV less than the optimum code. No row of the specification binds the code at half rate, so the bench prints the code figures without a limit, and the filter's half-rate gains were not retuned.
 
 **Noise plots named by count.** Selecting each noise spectrum by its plot number failed, because ngspice numbers plots over the whole run. The chain deck now steps back one plot after each noise run. A noise run also stores nothing under a `save` list, so the deck lifts the list before the noise runs.
 
