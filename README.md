@@ -106,7 +106,7 @@ At 625 Mb/s the `lane_half` bench of the sign-off runs the lane at tt, where the
 | Eye optimum, balance and PRBS7 trained code, 50 m | 4, 12, 10 | same |
 | Adapted code from the eye optimum, worst of four runs, 10 and 50 m | 2, 7 | same |
 
-No row of the specification binds the adapted code at 625 Mb/s, so the bench prints it without a limit. The model's 50 m eye moves by 0.28 mV over all 16 codes at this rate, and the worst trained code (11) gives 0.14 mV less than the optimum code (design notes, Half-rate code away from the eye optimum). The energy per bit is about twice that at full rate, because the analog blocks draw the same current for half the bits. `make model_half` runs the model bench at 625 Mb/s with the noise and the error-rate budgets, which the sign-off's bench leaves out, and was not run on this revision.
+No row of the specification binds the adapted code at 625 Mb/s, so the bench prints it without a limit. The model's 50 m eye moves by 0.28 mV over all 16 codes at this rate, and the worst trained code (11) gives 0.14 mV less than the optimum code (design notes, Half-rate code away from the eye optimum). The energy per bit is about twice that at full rate, because the analog blocks draw the same current for half the bits. `make model_half` runs the model bench at 625 Mb/s with the noise and the error-rate budgets, which the sign-off's bench leaves out. On revision e5e5d40 it gave the same trim, poles and codes, and an error-rate estimate of 1e-29.8 at the trained 50 m code with 6.34 mV rms of noise at the slicer input (model, 327 CPU seconds).
 
 The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
 
@@ -250,7 +250,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside the device, and the lane top level `rx_lane.spice` |
-| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements, the detector fit bench (`detector.py`), the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) the logic bench (`logic.py`) and the flow bench (`flow.py`) |
+| `benches/` | The decks (`tia`, `ctle`, `bias`, `dac`, `wake`, `supply` with its measurement, and the drawn front end's `frontend`), the lane and model bench (`lane.py`) with its measurements and its deck parts (`lane_deck.py`), the detector fit bench (`detector.py`), the `swing`, `offset`, `review_s3` and `review_balance` benches, the offset bench's PRBS7 levels (`offset_levels.txt`) the logic bench (`logic.py`) and the flow bench (`flow.py`) |
 | `layout/` | The front end's gdstk script, with its trial cell and its parts |
 | `model/` | The peak-distortion model of the lane, fed by the block responses at the corner |
 | `rtl/` | The logic, with its bench in `rtl/bench/` |

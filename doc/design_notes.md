@@ -680,9 +680,9 @@ With the postamplifier's lower low gain, the trimmed filter and the comparator's
 
 The transistor eye is the larger at both corners, and by more at ss, where the CTLE's slope rises towards the one level. Both are within the specification's 20 % for the model's agreement, which the `lane` bench judges at 50 m. ff was not run.
 
-**Half rate on the model.** `make model_half` measures the blocks at 625 Mb/s with `half` set and the bench clock at 625 MHz, runs the model there and trains the logic on its 625 Mb/s tables (tt, schematic blocks, model). The logic trims to code 5 at half rate as at full rate, and the poles are 127.5 MHz (2.0 %) and 318.0 MHz (1.7 %). The balance sits three codes above the eye optimum at both lengths (trained code 7 against an optimum of 4 at 10 m, and 10 against 7 at 50 m), because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the slower signal needs less peaking for its best eye than the power balance asks for. The model eye at the trained 50 m code is 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter. `make lane_half` then ran the transistor lane at 625 Mb/s through 50 m with those codes (tt, schematic): it compared 160 PRBS7 bits of 279 simulated with no error, with an eye of 152.4 mV against the model's 150.4 mV (1.3 %), a latency of 20.9 UI and 26.4 pJ/bit, in 1445 CPU seconds. A run of 160 bits proves no low error rate. Both half-rate runs were made before the postamplifier's low gain, the filter's trim range and the comparator's swap window were changed. The next two notes give the half-rate lane on the present blocks, and `make model_half` was not run again.
+**Half rate on the model.** `make model_half` measures the blocks at 625 Mb/s with `half` set and the bench clock at 625 MHz, runs the model there and trains the logic on its 625 Mb/s tables (tt, schematic blocks, model). The logic trims to code 5 at half rate as at full rate, and the poles are 127.5 MHz (2.0 %) and 318.0 MHz (1.7 %). The balance sits three codes above the eye optimum at both lengths (trained code 7 against an optimum of 4 at 10 m, and 10 against 7 at 50 m), because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the slower signal needs less peaking for its best eye than the power balance asks for. The model eye at the trained 50 m code is 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter. `make lane_half` then ran the transistor lane at 625 Mb/s through 50 m with those codes (tt, schematic): it compared 160 PRBS7 bits of 279 simulated with no error, with an eye of 152.4 mV against the model's 150.4 mV (1.3 %), a latency of 20.9 UI and 26.4 pJ/bit, in 1445 CPU seconds. A run of 160 bits proves no low error rate. Both half-rate runs were made before the postamplifier's low gain, the filter's trim range and the comparator's swap window were changed. The next two notes give the half-rate runs on the present blocks.
 
-**Half rate on the extracted front end.** The `lane_half` bench now runs in the sign-off at tt, where the specification sets its stretch row (`prbs_half_rate`). It models and trains both lengths over the four training runs, without the noise runs, and compares from 320 ns after `rstb` at either rate, which is 200 bits of settling at half rate and keeps the lane at 375 bits. On revision e5e5d40 (`signoff sim signoff/citral.toml lane_half --corner tt -j 1`, extracted front end, other blocks schematic) the logic trims to code 6, and the poles are 123.3 MHz (1.35 %) and 307.1 MHz (1.73 %). The lane compared 168 PRBS7 bits of 375 simulated without error, with an eye of 147.6 mV against the model's 142.6 mV (3.39 %), a latency of 21.1 UI and 23.4 pJ/bit, in 748 CPU seconds on one core. A run of 168 bits proves no low error rate.
+**Half rate on the extracted front end.** The `lane_half` bench now runs in the sign-off at tt, where the specification sets its stretch row (`prbs_half_rate`). It models and trains both lengths over the four training runs, without the noise runs, and compares from 320 ns after `rstb` at either rate, which is 200 bits of settling at half rate and keeps the lane at 375 bits. On revision e5e5d40 (`signoff sim signoff/citral.toml lane_half --corner tt -j 1`, extracted front end, other blocks schematic) the logic trims to code 6, and the poles are 123.3 MHz (1.35 %) and 307.1 MHz (1.73 %). The lane compared 168 PRBS7 bits of 375 simulated without error, with an eye of 147.6 mV against the model's 142.6 mV (3.39 %), a latency of 21.1 UI and 23.4 pJ/bit, in 748 CPU seconds on one core. A run of 168 bits proves no low error rate. `make model_half` on the same revision gave the same trim, poles and codes, and an error-rate estimate of 1e-29.8 at the trained 50 m code with 6.34 mV rms of noise at the slicer input (model, 327 CPU seconds).
 
 **Half-rate code away from the eye optimum (not fixed).** In the same run the balance sits one code below the eye optimum at 10 m (6 against 7) and eight codes above it at 50 m (12 against 4). The trained code misses the optimum by 2 codes at 10 m (code 5 in all four runs) and by 7 at 50 m (codes 10 and 11), and never settles within one code of it. The filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth, so the power balance moves differently with the code than the slower eye does. At this rate the eye hardly depends on the code. The model's 50 m eye spans 142.45 to 142.73 mV over all 16 codes and its 10 m eye 236.25 to 236.35 mV, so the optimum is the middle of the codes that tie within 0.1 mV, and code 11 at 50 m gives 0.14 mV less than the optimum code. No row of the specification binds the code at half rate, so the bench prints the code figures without a limit, and the filter's half-rate gains were not retuned.
 
