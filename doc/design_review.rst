@@ -171,7 +171,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
 Review of the corners work
 --------------------------
 
-The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it, C8 to C11 its findings on the logic, whose failing cases come from the logic bench (RTL in Icarus) before each fix, and C17 a finding on the model's 10 m eye. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
+The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it, C8 to C11 its findings on the logic, whose failing cases come from the logic bench (RTL in Icarus) before each fix, C15 a finding on the adaptation path's low-threshold devices, and C17 one on the model's 10 m eye. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
 
 .. list-table::
    :header-rows: 1
