@@ -278,6 +278,14 @@ The channel is the project's own length-dependent low-pass, 2 dB at 10 m and 6 d
 
 ![Transistor eye at the slicer input, 50 m, ss](img/eye_50m_ss.png)
 
+The next three eyes come from `make lane10` at tt and ss and from the `lane_half` bench at tt, each a `signoff sim` run on revision e5e5d40 with the extracted front end and every other block a schematic, at the codes that the logic trained on the model there. At 10 m the trained code lies two codes above the eye optimum at tt and four above it at ss, so long runs settle well inside the transitions' overshoot.
+
+![Transistor eye at the slicer input, 10 m, tt](img/eye_10m_tt.png)
+
+![Transistor eye at the slicer input, 10 m, ss](img/eye_10m_ss.png)
+
+![Transistor eye at the slicer input, 50 m, 625 Mb/s, tt](img/eye_50m_half_tt.png)
+
 ![Bathtub at 50 m, tt, model estimate](img/bathtub_50m_tt.png)
 
 ![CTLE code in training on the model, PRBS7, tt](img/training_tt.png)
