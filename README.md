@@ -91,7 +91,7 @@ Revision fa6c00b moved the adaptation path's headroom nfets to regular devices (
 
 The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks (schematic CTLE and postamplifier on the extracted front end). The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
 
-Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`). The transistor lane compared 160 bits without error at each of them (revision a22acdb, extracted front end). The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.5 and 502.9 MHz, `tia` bench, extracted front end, revision a22acdb), which stays open in `signoff/pending`. CTLE code 15 gives 6.78 dB at ss with low R and C (`ctle` bench on the present CTLE), under 7 dB, and stays listed there too (`crossed_ctle_peaking`). The figures and the cases mended are in the design notes (Corners).
+Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`), on the present blocks (revision a9b846d for the front end and data path, 89a9048 for the adaptation benches, extracted front end). The transistor lane compared 160 bits without error at each of them, with eyes from 72.6 to 126.2 mV. The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.4 and 502.5 MHz, `tia` bench), and CTLE code 15 gives 6.78 dB at ss with low R and C (`ctle` bench), under 7 dB. Both stay listed in `signoff/pending` (`crossed_tia_bandwidth`, `crossed_ctle_peaking`). The adaptation misses at the crossings as it does at tt, ss and ff. The figures and the cases mended are in the design notes (Corners).
 
 At 625 Mb/s the `lane_half` bench of the sign-off runs the lane at tt, where the specification sets its stretch row (`prbs_half_rate`). It measures the blocks with `half` set and the bench clock at 625 MHz, runs the model at both lengths, trains the logic on its 625 Mb/s tables over PRBS7 and seeds 11 to 13, and runs the transistor lane through 50 m at the codes of the PRBS7 run. It compares from 320 ns after `rstb`, as at full rate, which is 200 bits at half rate, so the lane simulates 375 bits. The table gives one `signoff sim signoff/citral.toml lane_half --corner tt -j 1` on revision e5e5d40, which took 748 CPU seconds on one core beside other runs. It was not run inside a whole `signoff run`, so its share of the sign-off's time is not measured.
 

@@ -893,31 +893,30 @@ The split into decks changed the order of the instances, so the kit drew new mis
 
 Every bench of the slice and the front end's own bench were run once outside CI at the crossings of the specification's supply and temperature ranges with the kit's corners (`tools/crossed_corners.toml`, `make crossed` and `make crossed_lanes`). The locked corners stay as they are. Slow and cold is ss at 1.71 V and −20 °C with high R and C, fast and hot at low supply is ff at 1.71 V and 85 °C with low R and C, and the passives cross the transistors in ss at 85 °C with low R and C and ff at 1.89 V and −20 °C with high R and C. The two skewed corners, fs at 1.71 V and −20 °C and sf at 1.71 V and 85 °C, both with typical R and C, are there because the inverter stages trip where the nfet and the pfet currents meet, so every DC level that the TIA hands on moves with the skew.
 
-Each bench ran alone at one corner (`signoff sim tools/crossed.toml BENCH --corner CORNER -j 1`) on revision a22acdb, with the front end extracted and every other block a schematic, and the `offset` bench on 4 of its 30 samples. The `lane` compared 160 PRBS7 bits through 50 m after 400 bits of settling, so its runs prove no low error rate.
+The table gives the last run of every bench at the six crossings, on the present blocks, with the front end extracted and every other block a schematic. The front-end and data-path benches ran on revision a9b846d (`signoff sim tools/crossed.toml BENCH --corner ...` three at a time, `make crossed` without its adaptation benches, and the `lane` of `make crossed_lanes`), whose data path is the present one. The `detector`, `review_s3` and `model` benches ran on revision 89a9048, after the adaptation path's headroom nfets became regular. Each ngspice run had one thread, the `offset` and `wake` benches ran 4 of their mismatch samples besides the nominal run, and the `lane` compared 160 PRBS7 bits through 50 m after 400 bits of settling, so its runs prove no low error rate. The benches took 9761 CPU seconds, the lanes 3495 and the adaptation benches about 3000. The `byte_in` window comes from the run on revision 888d649, whose demultiplexer, clock buffer and slicer are the present ones.
 
 | Row | ss, −20 °C | ff, 85 °C, 1.71 V | ss, low R and C | ff, high R and C | fs, −20 °C | sf, 85 °C |
 |---|---|---|---|---|---|---|
-| Bit errors of 160, eye height at 50 m | 0, 92.3 mV | 0, 72.1 mV | 0, 135.4 mV | 0, 118.0 mV | 0, 121.7 mV | 0, 115.0 mV |
-| Model against transistor eye | 6.26 % | 1.77 % | 6.64 % | 0.43 % | 3.56 % | 0.93 % |
-| Latency, energy per bit | 22.6 UI, 7.9 pJ | 21.6 UI, 15.5 pJ | 22.0 UI, 13.8 pJ | 21.5 UI, 12.3 pJ | 21.8 UI, 9.7 pJ | 21.8 UI, 12.2 pJ |
-| Error-rate estimate at 50 m (`model`) | 1e-15.0 | 1e-16.3 | 1e-20.6 | 1e-25.5 | 1e-15.8 | 1e-19.2 |
-| Adapted code from the optimum, 10 and 50 m | 3, 1 | 2, 0 | 9, 1 | 2, 0 | 13, 9 | 6, 0 |
-| Filter poles from 0.2 and 0.5 Rb at the trim found | 2.93, **6.61 %** (trim 1) | 0.12, 1.24 % (11) | 2.31, 3.60 % (12) | 3.12, 2.22 % (1) | 4.68, **14.52 %** (5) | 0.60, 2.16 % (5) |
-| TIA transimpedance, bandwidth (`tia`) | 56.7 dBΩ, **502.5 MHz** | 54.8 dBΩ, 581.2 MHz | 55.0 dBΩ, 784.2 MHz | 57.2 dBΩ, **502.9 MHz** | 56.2 dBΩ, 778.4 MHz | 56.3 dBΩ, 620.9 MHz |
+| Bit errors of 160, eye height at 50 m | 0, 91.2 mV | 0, 72.6 mV | 0, 125.9 mV | 0, 122.3 mV | 0, 126.2 mV | 0, 116.1 mV |
+| Model against transistor eye | 5.36 % | 1.86 % | 5.83 % | 0.48 % | 3.46 % | 0.94 % |
+| Latency, energy per bit | 22.6 UI, 7.9 pJ | 21.6 UI, 15.5 pJ | 22.0 UI, 13.7 pJ | 21.5 UI, 12.5 pJ | 21.8 UI, 9.7 pJ | 21.8 UI, 12.3 pJ |
+| Error-rate estimate at 50 m (`model`) | 1e-14.7 | 1e-16.4 | 1e-18.8 | 1e-26.3 | 1e-21.0 | 1e-19.3 |
+| Adapted code from the optimum, 10 and 50 m | 1, **2** | **2**, 0 | **4**, **2** | **3**, 0 | **2**, **6** | **4**, 0 |
+| Filter poles from 0.2 and 0.5 Rb at the trim found | 2.37, 2.21 % (trim 2) | 0.74, 2.04 % (11) | 3.09, 2.14 % (12) | 3.11, 0.20 % (1) | 1.55, 1.42 % (6) | 0.85, 0.58 % (5) |
+| TIA transimpedance, bandwidth (`tia`) | 56.7 dBΩ, **502.4 MHz** | 54.8 dBΩ, 580.5 MHz | 55.0 dBΩ, 785.0 MHz | 57.2 dBΩ, **502.5 MHz** | 56.2 dBΩ, 777.6 MHz | 56.3 dBΩ, 620.0 MHz |
 | TIA step error, replica phase margin | 0.107 %, 78.6° | 0.083 %, 84.6° | 0.104 %, 71.9° | 0.103 %, 85.9° | 0.057 %, 71.7° | 0.151 %, 80.6° |
-| Front-end bandwidth (`frontend`) | **497.8 MHz** | 576.9 MHz | 775.1 MHz | **500.6 MHz** | 768.5 MHz | 613.2 MHz |
-| CTLE peaking at code 0 and code 15 (`ctle` with ideal 0.85 V inputs and references) | 1.21, 9.48 dB | 0.75, 8.26 dB | 1.28, 7.88 dB | 0.78, 10.45 dB | 1.27, 8.56 dB | 0.78, 9.72 dB |
-| The same on the front end and the bias block, tails on fingers and the first bank | 1.37, 9.31 dB | 0.58, 7.74 dB | 0.90, **6.78 dB** | 0.85, 10.65 dB | 1.37, 9.08 dB | 0.68, 9.10 dB |
-| Wake, supply over the highest idle `pd` | 53.2 ns, 1643 mV | 43.3 ns, 1637 mV | 51.5 ns, 1617 mV | 45.4 ns, 1842 mV | 44.8 ns, 1648 mV | 51.7 ns, 1632 mV |
-| Ripple gain, transient against AC | 1.13 V/V, 0.004 % | 0.33 V/V, 0.046 % | 0.71 V/V, 0.041 % | 0.43 V/V, 0.046 % | 0.82 V/V, 0.045 % | 0.54 V/V, 0.033 % |
+| Front-end bandwidth (`frontend`) | **497.8 MHz** | 577.8 MHz | 776.0 MHz | **502.4 MHz** | 767.9 MHz | 613.3 MHz |
+| CTLE peaking at code 0 and code 15 (`ctle`, on the front end and the bias block) | 1.37, 9.31 dB | 0.58, 7.74 dB | 0.90, **6.78 dB** | 0.85, 10.65 dB | 1.37, 9.08 dB | 0.68, 9.10 dB |
+| Wake, supply over the highest idle `pd` | 52.8 ns, 1644 mV | 43.7 ns, 1637 mV | 50.5 ns, 1617 mV | 49.8 ns, 1842 mV | 44.8 ns, 1648 mV | 52.1 ns, 1632 mV |
+| Ripple gain, transient against AC | 1.12 V/V, 0.007 % | 0.33 V/V, 0.048 % | 0.67 V/V, 0.065 % | 0.44 V/V, 0.017 % | 0.81 V/V, 0.019 % | 0.54 V/V, 0.009 % |
 | DAC top code, glitch, reference change | 418.7 µA, 0.97, 0.49 % | 549.6 µA, 0.97, 1.26 % | 579.2 µA, 0.97, 1.42 % | 401.7 µA, 0.97, 0.55 % | 492.0 µA, 0.97, 0.09 % | 452.0 µA, 0.97, 0.40 % |
-| Postamplifier compression at 10 m | 0.26 dB | 0.01 dB | 0.05 dB | 0.07 dB | 0.15 dB | 0.06 dB |
-| Detector square-law fit | 0.010 dB | 0.100 dB | 0.107 dB | 0.087 dB | 0.331 dB | 0.120 dB |
-| `review_s3` decisions, plate margin | 1, 1, 276 mV | 1, 1, 109 mV | 1, 1, 96 mV | 1, 1, 233 mV | 1, 1, 185 mV | 1, 1, 114 mV |
-| Offset after trim, worst of 4 samples | 4.06 mV | 1.71 mV | 3.70 mV | 3.11 mV | 3.94 mV | 2.09 mV |
+| Postamplifier compression at 10 m | 0.26 dB | 0.01 dB | 0.12 dB | 0.07 dB | 0.15 dB | 0.06 dB |
+| Detector square-law fit | 0.021 dB | 0.002 dB | 0.010 dB | 0.124 dB | 0.109 dB | 0.018 dB |
+| `review_s3` decisions, plate margin | 1, 1, 262.5 mV | 1, 1, 113.3 mV | 1, 1, 80.3 mV | 1, 1, 259.8 mV | 1, 1, 174.5 mV | 1, 1, 122.8 mV |
+| Offset after trim, worst of 4 samples | 5.08 mV | 1.86 mV | 3.91 mV | 2.88 mV | 4.00 mV | 3.43 mV |
 | `byte_in` change after each `word_clk` edge | 3.213 to 3.299 ns | 3.235 to 3.270 ns | 3.215 to 3.269 ns | 3.223 to 3.270 ns | 3.229 to 3.263 ns | 3.227 to 3.298 ns |
 
-Bold figures miss a row. The lane carries data at every crossing, and every row of the transistor lane, the supply, the DAC, the wake, the offset and the comparator holds. Each idle listing of the `wake` and `frontend` benches keeps every terminal within the supply, whose highest value is the corner's own supply. The adaptation's code errors miss at every corner, as they do at tt, ss and ff, and are open under their own rows in `signoff/pending`. The cases that failed at a crossing are given below.
+Bold figures miss a row. The lane carries data at every crossing, and every row of the transistor lane, the supply, the DAC, the wake, the offset, the filter poles, the error-rate estimate and the comparator holds. Each nominal idle listing of the `wake` and `frontend` benches keeps every terminal within the supply, whose highest value is the corner's own supply, and the worst of the four mismatch samples of the `wake` bench at ff with high R and C put one node 0.7 mV above its 1.89 V. Three rows miss at the crossings. The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (see Crossed TIA bandwidth on the drawn front end), and CTLE code 15 misses 7 dB at ss with low R and C (see Wider tails on fingers, and larger banks tried, under CTLE). Both stay listed in `signoff/pending` with these figures. The adaptation's code errors miss at most crossings, as they do at tt, ss and ff, and stand open under their own rows. The 50 m figure at fs and −20 °C, 6 codes (optimum 6, balance 13), is the largest at a crossing, and it was 9 codes on revision a22acdb. Between revision a22acdb and these runs the CTLE's tails, the filter's gains and the adaptation path changed. The TIA, front-end, DAC and ripple figures moved by at most 2 MHz, 0.04 V/V or the last digit shown, the eyes by up to 9.5 mV (ss with low R and C), the wake by up to 4.4 ns (ff with high R and C) and the worst offset by up to 1.3 mV. The adaptation's codes, estimates and detector fits moved with the path, as the table shows.
 
 **Mended at the crossings.** Three blocks were changed for what these runs found, and the cases were run again on revision 888d649 (each `signoff sim` once, or `python3 benches/trim_study.py` for the trim and poles, schematic blocks with the extracted front end).
 
@@ -928,7 +927,7 @@ Bold figures miss a row. The lane carries data at every crossing, and every row 
 | Band pole at ss and −20 °C | The same | The same | 6.61 % (trim 1) | 2.21 % (trim 2, `model`) |
 | `byte_in` window | The SDC took ff and ss alone | The window over all eight corners | 3.215 to 3.271 ns | 3.212 to 3.299 ns |
 
-Before the detector's input divider changed (see Adaptation path on regular pfets), `trim_study` put both poles within 3.9 % at full rate and 3.6 % at half rate at tt, ss, ff and the six crossings. With every change in place, the `model` bench gives 1.77 and 1.34 % at tt, 0.63 and 1.63 % at ss, 1.50 and 4.10 % at ff, 2.09 and 2.21 % at ss and −20 °C and 1.30 and 1.42 % at fs and −20 °C. It gives an error-rate estimate of 1e-22.7 at fs and −20 °C and 1e-13.5 at ss and −20 °C, the `review_s3` rows hold at fs and −20 °C (174.5 mV of plate margin) and at ss with low R and C (86.7 mV), and the CTLE rows hold at all nine corners (see CTLE). The lanes, the TIA and the other benches were not run again at the crossings after these changes. The bank 1.1 times larger and the swap on low-threshold nfets then cost the 50 m adaptation at tt (next note); the bank is the first one again, and the crossings were not run again on that revision except with the `ctle` bench (see CTLE). `signoff` can set a row's supply, temperature and parameters but not its R and C corner or its process, so these cases stay as rows of `tools/crossed.toml` through `make crossed` and `make crossed_lanes`, not in CI.
+Before the detector's input divider changed (see Adaptation path on regular pfets), `trim_study` put both poles within 3.9 % at full rate and 3.6 % at half rate at tt, ss, ff and the six crossings. On revision 888d649, with the fixes of the table in place, the `model` bench gave 2.09 and 2.21 % at ss and −20 °C and 1.30 and 1.42 % at fs and −20 °C. The bank 1.1 times larger and the swap on low-threshold nfets then cost the 50 m adaptation at tt (next note), and the bank is the first one again. The figures of the present blocks at the crossings are those of the table above. `signoff` can set a row's supply, temperature and parameters but not its R and C corner or its process, so these cases stay as rows of `tools/crossed.toml` through `make crossed` and `make crossed_lanes`, not in CI.
 
 **50 m adaptation at tt lost to two mends.** On revision 888d649 the `model` bench at tt trained the 50 m code to 12 and 13 against an eye optimum of 14 (2 codes, never settled), where revision fd5a1d6 had reached the optimum in 833 words, and at ss the 50 m figure grew from 7 to 8 codes. The specification's adaptation rows stand pending, so CI printed the miss and went on. The rows `adapt_code_50m_tt` and `adapt_words_50m_tt` of `signoff/citral.toml` now hold the case at tt. The `model` bench at tt (`signoff sim`, extracted front end, other blocks schematic, model and logic in Icarus, worst of PRBS7 and seeds 11 to 13) with each change undone in turn:
 
@@ -954,7 +953,7 @@ The `model` bench before on 888d649 (`.ci/run`) and now on f0d35ee (`signoff sim
 | ss | 5, never / 4, never | 7, 15, 8, never / 8, 15, 7, never | 1e-13.9 / 1e-14.4 | 0.63, 1.63 / 0.93, 1.63 % |
 | ff | 1, 2881 / 1, 1857 | 15, 15, 0, 769 / 15, 15, 0, 769 | 1e-18.5 / 1e-19.1 | 1.50, 4.10 / 1.25, 4.10 % |
 
-The estimate is taken at the trained code, at tt now 15 instead of 12; the row-5 blocks trained to code 13 there and gave 1e-20.7, so the top code costs about two decades and leaves almost seven to the row's 1e-12. The 10 m window for G_low is narrow: a string ratio 0.35 % below or 0.4 % above its drawn value loses the ff or the tt case at 10 m. The string's two resistors differ in width (0.35 and 1 µm), and their mismatch was not run. The transistor lane (`lane`, each corner once) compared 160 PRBS7 bits through 50 m without error at tt, ss and ff with eyes of 132.2, 139.0 and 86.0 mV at codes 15, 15 and 15. The crossings were not run again with these gains. CTLE code 15 at ss with low R and C, 6.78 dB with the first bank, stays listed as `crossed_ctle_peaking`.
+The estimate is taken at the trained code, at tt now 15 instead of 12; the row-5 blocks trained to code 13 there and gave 1e-20.7, so the top code costs about two decades and leaves almost seven to the row's 1e-12. The 10 m window for G_low is narrow: a string ratio 0.35 % below or 0.4 % above its drawn value loses the ff or the tt case at 10 m. The string's two resistors differ in width (0.35 and 1 µm), and their mismatch was not run. The transistor lane (`lane`, each corner once) compared 160 PRBS7 bits through 50 m without error at tt, ss and ff with eyes of 132.2, 139.0 and 86.0 mV at codes 15, 15 and 15. The crossings were run again on these blocks (see the table at the head of Corners). CTLE code 15 at ss with low R and C, 6.78 dB with the first bank, stays listed as `crossed_ctle_peaking`.
 
 **Demultiplexer window at the crossings.** The SDC took the `byte_in` window from ff and ss alone (3.215 to 3.271 ns). At ss and −20 °C the bytes change up to 3.299 ns after the edge and as early as 3.213 ns, and at sf and 85 °C up to 3.298 ns, so the logic's flow was timed with a window 28 ps short. The SDC now takes 3.212 to 3.299 ns, the window over all eight corners rounded outward (`tools/demux_timing.py`, schematic, 200 PRBS7 bits a corner, 20 minutes on one thread for the six crossings).
 
