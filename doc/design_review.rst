@@ -398,7 +398,7 @@ Every bench was run once outside CI at six crossings of the specification's supp
      - The SDC takes the window over all eight corners, 3.212 to 3.299 ns.
      - ``tools/demux_timing.py`` at the crossings, ``flow`` bench (0.47 ns of setup and 0.08 ns of hold slack).
    * - X4
-     - The extracted TIA gives 502.5 MHz at ss and −20 °C and 502.9 MHz at ff with high R and C, against 550 MHz.
+     - The extracted TIA gives 502.4 MHz at ss and −20 °C and 502.5 MHz at ff with high R and C, against 550 MHz.
      - Low
      - None yet. Less wiring, narrower loads and stronger shunts each fail one of the crossings or peak at ss. Low-threshold inverters meet every corner but lower ``tia_out`` below the CTLE's input range. The lane carries data at both crossings.
      - Pending ``crossed_tia_bandwidth``, ``tia`` and ``frontend`` benches through ``make crossed``.

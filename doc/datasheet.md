@@ -246,7 +246,7 @@ The specification's stretch rows are printed and gate nothing. The energy comes 
 
 ### Outside the sign-off corners
 
-Every bench of the slice was also run at six crossings of the supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`, revision a22acdb, extracted front end). The transistor lane compared 160 bits without error at each of them. The TIA bandwidth falls to 502.5 MHz at ss and −20 °C and 502.9 MHz at ff with high R and C (`tia` bench), under 550 MHz. CTLE code 15 peaks 6.78 dB at ss with low R and C (`ctle` bench through the crossed corners, on the present CTLE), under 7 dB. Both stay open in the sign-off's pending list, and the design notes (Corners) give every figure.
+Every bench of the slice was also run at six crossings of the supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`, revisions a9b846d and 89a9048, extracted front end). The transistor lane compared 160 bits without error at each of them. The TIA bandwidth falls to 502.4 MHz at ss and −20 °C and 502.5 MHz at ff with high R and C (`tia` bench), under 550 MHz. CTLE code 15 peaks 6.78 dB at ss with low R and C (`ctle` bench), under 7 dB. Both stay open in the sign-off's pending list, and the design notes (Corners) give every figure.
 
 ## Error rate
 

@@ -957,7 +957,7 @@ The estimate is taken at the trained code, at tt now 15 instead of 12; the row-5
 
 **Demultiplexer window at the crossings.** The SDC took the `byte_in` window from ff and ss alone (3.215 to 3.271 ns). At ss and −20 °C the bytes change up to 3.299 ns after the edge and as early as 3.213 ns, and at sf and 85 °C up to 3.298 ns, so the logic's flow was timed with a window 28 ps short. The SDC now takes 3.212 to 3.299 ns, the window over all eight corners rounded outward (`tools/demux_timing.py`, schematic, 200 PRBS7 bits a corner, 20 minutes on one thread for the six crossings).
 
-**Crossed TIA bandwidth on the drawn front end (open).** At ss and −20 °C with high R and C, and at ff with high R and C at −20 °C and 1.89 V, the extracted TIA gives 502.5 and 502.9 MHz (`tia`), under the 550 MHz that the specification holds at the slow corner, where the same layout gives 705 MHz. The two crossings miss for opposite reasons. The main loop tool (`python3 tools/size_tia.py --loop-only --corners ...` on the merged extracted netlist, whose closed-loop figures equal those of the `tia` bench) gives a loop that crosses at 231 MHz with 58.6° and peaks by 1.5 dB at ss and −20 °C, where the inverters run in weak inversion and their own poles set the bandwidth. At ff with high R the loop gain is 17.6 dB against 19.6 dB at tt, and the loop crosses at 287 MHz with 83°, so it is overdamped and the loop gain against the high R_F sets the bandwidth. The changes below were tried with the loop tool on copies of the merged extracted netlist (bandwidth and peaking).
+**Crossed TIA bandwidth on the drawn front end (open).** At ss and −20 °C with high R and C, and at ff with high R and C at −20 °C and 1.89 V, the extracted TIA gives 502.4 and 502.5 MHz (`tia`, revision a9b846d; 502.5 and 502.9 MHz on a22acdb), under the 550 MHz that the specification holds at the slow corner, where the same layout gives 705 MHz. The two crossings miss for opposite reasons. The main loop tool (`python3 tools/size_tia.py --loop-only --corners ...` on the merged extracted netlist, whose closed-loop figures equal those of the `tia` bench) gives a loop that crosses at 231 MHz with 58.6° and peaks by 1.5 dB at ss and −20 °C, where the inverters run in weak inversion and their own poles set the bandwidth. At ff with high R the loop gain is 17.6 dB against 19.6 dB at tt, and the loop crosses at 287 MHz with 83°, so it is overdamped and the loop gain against the high R_F sets the bandwidth. The changes below were tried with the loop tool on copies of the merged extracted netlist (bandwidth and peaking).
 
 | Change | tt | ss | ss, −20 °C | ff, high R and C | ff |
 |---|---|---|---|---|---|
