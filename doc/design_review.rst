@@ -171,7 +171,7 @@ The first lane was reviewed by reading every block, bench, the logic and the mod
 Review of the corners work
 --------------------------
 
-The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it, C8 to C11 its findings on the logic, whose failing cases come from the logic bench (RTL in Icarus) before each fix, C15 a finding on the adaptation path's low-threshold devices, and C17 one on the model's 10 m eye. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
+The corners work was reviewed by reading every block, bench, the logic and the model, and by short operating-point and AC decks of the chain at tt, ss and ff. Cases C1 to C7 are its findings on the front end and the blocks around it, C8 to C11 its findings on the logic, whose failing cases come from the logic bench (RTL in Icarus) before each fix, C15 a finding on the adaptation path's low-threshold devices, C17 one on the model's 10 m eye, and C18 one on the DAC's reach at ff. A reading of the changed plan with trial decks added the plan changes P5 to P9. The failing cases give figures of the blocks before each fix, and the benches in the last column hold the fixed blocks. Their figures on this revision are in the README's results, from ``signoff sim`` of each bench at each corner (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,11 @@ The corners work was reviewed by reading every block, bench, the logic and the m
      - Low
      - ``make lane10`` runs the transistor lane at 1.25 Gb/s through 10 m with the codes that the logic trained on the model there, and compares its eye with the model's at those codes.
      - ``make lane10`` (``tools/review.toml``, not in CI), revision e5e5d40, extracted front end: 0 errors of 160 bits at tt and ss, eyes of 242.7 and 320.6 mV against the model's 235.7 and 299.3 mV (2.89 and 6.62 %).
+   * - C18
+     - At ff one of 30 mismatch samples (sample 13) does not calibrate at 50 m. Its offsets put the 50 m average at DAC code 9, and at code 0 the slicer decides 177 ones of 256, under the 75 % crossing, so the calibration flags a failure.
+     - High
+     - None yet. The 64 µA pedestal leaves about 44 codes under the 50 m average at ff, about 2.7 sigma of the samples' spread. A larger pedestal costs top-code reach, noise and ``pd`` capacitance in the drawn DAC.
+     - ``make offset_corners`` on revision 89a9048 (extracted front end, 30 samples at ss and ff), pending ``dac_reach_ff``. The sign-off's ``offset`` bench runs at tt alone.
    * - P5
      - With regular PMOS the bias block's temperature-flat branch stacked a PMOS diode of 1.15 to 1.27 V on 0.67 V of NMOS gate voltage, ``ib_dac`` fell 16 to 29 % and the DAC's top threshold fell to 301 µA at ss and 254 µA cold.
      - High

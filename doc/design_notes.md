@@ -875,6 +875,8 @@ The kit draws its mismatch in the order of the instances, so every deck places t
 
 The split into decks changed the order of the instances, so the kit drew new mismatch for every sample. On the earlier draws, at code 8 with one window, the tt samples gave a mean of 2.19 mV, a sigma of 1.17 mV and a worst of 4.48 mV. The tt run bisected the first samples over ±40 mV, and sample 19's threshold of −35.4 mV came close to that bracket, so the bench now bisects over ±60 mV, which samples 25 to 30 at tt and every sample at ss and ff used.
 
+**DAC reach short of one ff sample at 50 m.** `make offset_corners` on revision 89a9048 (`offset`, extracted front end with mismatch, 30 fixed-seed samples at ss and at ff, 2382 CPU seconds) gave at ss a mean of 2.51 mV, a sigma of 1.59 mV and a worst of 5.90 mV (sample 13, 50 m), and at ss no 10 m sample above 2.44 mV (sample 4). At ff 29 samples gave a mean of 1.73 mV, a sigma of 0.99 mV and a worst of 3.68 mV (sample 20, 50 m), but sample 13 did not calibrate at 50 m. Its ones count at DAC code 0 was 177 of 256, under the 192 of the 75 % crossing, so the logic would flag the calibration as failed and the row has no figure for that sample. The DAC code that puts the slicer input at the 50 m average was 9, against 19 to 79 for the other ff samples (mean 44), because the offsets of the replica, the CTLE, the postamplifier and the slicer add up to 42 mV between `rep_out` and `tia_out` in that sample. At ff the transimpedance is lowest, so each millivolt of offset takes the most DAC current, and the 64 µA pedestal leaves about 44 codes under the 50 m average, of which the 75 % crossing takes about 6. The spread of the code over the 30 ff samples is about 14 codes (one sigma), so the reach covers about 2.7 sigma. A larger pedestal would give the reach, at the cost of top-code reach (the `dac_top` row has 401.7 µA at ff with high R and C against 350), of the pedestal's noise and of its drain capacitance on `pd`, and it changes the drawn DAC. It was not tried, and the case stands in `signoff/pending` as `dac_reach_ff`. The same draw is the worst sample at ss. The samples are new draws, because the adaptation path's regular nfets moved the kit's mismatch sequence.
+
 **Probes one code a round.** In the ss run, sample 24 stopped with codes still missing after four rounds of probes. The straight line through the first probes had put a code of a search on the wrong side, and each later round found only the next missing code. Each round now takes every code without a probe from a line through all the probed codes and probes every code that the searches then visit. The ss figures above take sample 24 from a run of the changed bench alone on that sample's header and netlist, which probed in one round a length.
 
 **Runs side by side in a bench slot.** `signoff run` starts eight benches at once, and the `lane` and `model` benches each ran up to four ngspice processes inside their slot, so the lanes took 1449 to 1851 CPU s a corner in `.ci/run` against 817 to 940 alone. Both benches now run their ngspice jobs and training runs one at a time, in the same order, and a failed run stops the bench. `signoff sim` gave the `lane` bench 971 CPU s at tt and the `model` bench 568 and 608 at tt and ss, against 1053, 639 and 539 with the earlier revision also run one process at a time, on a shared machine where one deck varied by up to a fifth between runs. `review_balance.py` now defaults to one run at a time as well (`REVIEW_JOBS`). The `offset` bench still runs the two lengths of a sample side by side.
