@@ -43,7 +43,7 @@ Every other bench feeds `vdda` and `vddd` from two ideal sources and returns the
 
 ## Results
 
-Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision 6f2ca4f with an empty HOME on 8 cores, unless the text under the table names another run. One `signoff sim` run of the `model`, `lane` and `ctle` benches at each corner on revision f0d35ee, whose blocks are the same, gave the same figures. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
+Every figure below comes from a simulation of the blocks in `ip/` with the front end extracted from its layout (capacitance only, see Drawn front end) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The Source column says where the front end is extracted. The figures come from the `signoff run` of both configurations in `.ci/run`, in a fresh clone of revision a3c74bd with an empty HOME on 8 cores, unless the text under the table names another run. The `lane` bench compares 160 PRBS7 bits through 50 m after 400 bits of settling from `rstb` at each corner, and a run of 160 bits proves no low error rate. The error-rate estimates are the model's, with the chain's `.noise` weighted by the slicer's aperture, 5 ps rms of clock jitter and the threshold halfway between the 25 % and 75 % levels, where the calibration puts it, without the specification's 12 mV of offset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -59,19 +59,19 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Words to settle within one code, 10 m | < 4096 | never | never | 1857 | same |
 | Words to settle within one code, 50 m (at tt also own row) | < 4096 | 833 | never | 769 | same |
 | Settled, no time-out, locked, both lengths (own rows) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | same |
-| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.03, 1.34 % (trim 6) | 0.93, 1.63 % (trim 1) | 1.25, 4.10 % (trim 12) | `model`, schematic |
-| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.073 dB | 0.140 dB | 0.038 dB | `detector`, schematic sweep and the model's fit |
+| Filter poles from 0.2 and 0.5 Rb at the trim found (own rows) | ≤ 5 % | 2.04, 1.35 % (trim 6) | 0.95, 1.63 % (trim 1) | 1.25, 4.09 % (trim 12) | `model`, schematic |
+| Detector square-law fit, 14 dB range (own row) | ≤ 0.4 dB | 0.078 dB | 0.147 dB | 0.042 dB | `detector`, schematic sweep and the model's fit |
 | Error-rate estimate, 50 m, trained code (own row) | ≤ 1e-12 | 1e-18.8 | 1e-14.4 | 1e-19.1 | `model` estimate |
 | Noise at the slicer input, 50 m, trained code | | 7.30 mV rms (code 15) | 9.40 mV rms (code 15) | 4.84 mV rms (code 15) | `model`, `.noise` |
 | Sensitivity at an estimated 1e-12, 50 m (average is −10.2 dBm) | | −11.4 dBm | −10.7 dBm | −11.4 dBm | `model` estimate |
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | `tia`, extracted front end |
-| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | `tia`, extracted front end |
+| TIA bandwidth into 3.15 pF | ≥ 550 MHz at ss | 764 MHz | 705 MHz | 626 MHz | `tia`, extracted front end |
 | Photocurrent step against its operating points (own row) | ≤ 5 % | 0.10 % | 0.22 % | 0.03 % | `tia`, extracted front end |
 | Replica loop phase margin (own row) | ≥ 45° | 76.3° | 73.6° | 83.8° | `replica`, extracted front end with the replica loop opened |
 | Replica output minus TIA output in the dark | | 0.03 mV | 0.03 mV | 0.02 mV | `tia`, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.05 dB | 1.51 dB | 0.53 dB | `ctle`, extracted front end |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.37 dB | 10.17 dB | 7.68 dB | `ctle`, extracted front end |
-| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.64 mV | 7.48 mV | 3.87 mV | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners` on an earlier revision) |
+| Offset at the slicer input after trim, worst of 30 mismatch samples, 50 and 10 m | ≤ 12 mV | 5.64 mV | 5.90 mV | 3.68 mV in 29 samples, sample 13 does not calibrate at 50 m | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners` on revision 89a9048) |
 | Wake from idle, CTLE output within 5 mV, codes held | ≤ 100 ns at ss | 48.3 ns | 60.3 ns | 38.2 ns | `wake`, extracted front end |
 | Supply over the highest `pd` in idle, 10 and 50 m light (own row) | ≥ 0 | 1734 mV | 1617 mV | 1842 mV | `wake`, extracted front end |
 | Ripple gain from the board's `vdda` to the slicer input, 10 MHz to 1.25 GHz, photodiode on `vpd` (own row) | ≤ 2 V/V | 0.55 V/V | 1.06 V/V | 0.34 V/V | `supply`, extracted front end, package model |
@@ -80,20 +80,18 @@ Every figure below comes from a simulation of the blocks in `ip/` with the front
 | Input DAC reference change, −20 to 85 °C (own row) | ≤ 5 % | 0.29 % | 0.49 % | 1.37 % | `bias`, schematic |
 | Postamplifier compression with the 10 m waveform, top code, low gain (own row) | ≤ 1 dB | 0.05 dB | 0.03 dB | 0.02 dB | `swing`, extracted front end |
 | One transistor decision on the logic's waveforms, without and with 2 µA of detector mismatch (own rows) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | `review_s3`, schematic |
-| Plate cascode margin through that decision (own row) | ≥ 50 mV | 195 mV | 116 mV | 175 mV | `review_s3`, schematic |
+| Plate cascode margin through that decision (own row) | ≥ 50 mV | 202 mV | 126 mV | 191 mV | `review_s3`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, RTL in Icarus |
 
 The logic bench also raises the time-out without light, flags a calibration that cannot succeed, holds the codes through idle, and lands the calibration on the code that the interpolating rule gives on a table graded on either side of each crossing. It brings the lane up with a stand-in comparator that is wrong on one decision in three and checks every code step against its own vote count, pauses the sequencer by pin, CTRL idle and CTRL manual in every state and on each done word, reads the registers while the codes move, times the searches without light, returns to the search when the light goes during the adaptation, drives the code into both end stops, and checks the PRBS checker on a dark slicer and in idle. Each of the ten slips of `tests/slips/` fails it (table in the logic's README), and every synthesised flop has a reset driven by the reset except the 8 that the logic's README lists. The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. On the extracted front end the adaptation settles 7 codes from the optimum at 50 m and ss, where the eye optimum is code 8 and the balance sits on the end stop, and at 10 m 4 codes from it at ss and 2 at tt. At 50 m it meets both adaptation rows at tt and ff, and the rows `adapt_code_50m_tt` and `adapt_words_50m_tt` of `signoff/citral.toml` hold the tt case. The attempts at the rows that miss are recorded in the design notes.
 
-The figures of the table were compared with the `.ci/run` on revision 888d649. Two block changes moved them (design notes, 50 m adaptation at tt lost to two mends): the CTLE's bank is the first one again, with its tails on fingers kept, and the filter's two low-pass gains were set apart, G_high 1.0 % higher for 50 m and G_low 0.9 % lower for 10 m. The 50 m adaptation went from 2 codes, never settled, to 0 codes in 833 words at tt and from 8 to 7 codes at ss. The 10 m adaptation went from 5 to 4 codes at ss and settles at ff in 1857 words instead of 2881. The 50 m eye optimum at ss is code 8 again, so the error-rate estimate at ss rose from 1e-13.9 to 1e-14.4. At tt the 50 m code now trains to 15 instead of 12, where the estimate is 1e-18.8 against 1e-20.3. The CTLE's code 15 peaks 10.17 dB at ss against 10.62 dB. Code 8, at which the `supply` bench holds the CTLE, peaks less with the first bank, so the ripple gain at ss fell from 1.11 to 1.06 V/V, and the postamplifier's compression moved by at most 0.03 dB. The TIA, replica, DAC, bias, detector and `review_s3` rows did not move beyond the last digit shown. The offset figures at ss and ff come from `make offset_corners` on an earlier revision and were not repeated.
-
-Revision fa6c00b moved the adaptation path's headroom nfets to regular devices (design notes, Low-threshold nfets in the adaptation path). One `signoff sim` of the `detector`, `review_s3` and `model` benches at each corner on it gives the same `model` figures as the table, a square-law fit of 0.078, 0.147 and 0.042 dB, and a plate cascode margin of 202, 126 and 191 mV at tt, ss and ff. The lane and the other benches were not run again on that revision.
+The figures of the table were compared with the `.ci/run` on revision 5ea4da1. Since then the adaptation path's headroom nfets became regular devices (design notes, Low-threshold nfets in the adaptation path), which moved the filter poles by up to 0.02 %, the detector fit by up to 0.007 dB and the plate cascode margin by 7 to 16 mV, and left every adaptation figure and code as it was. The TIA bandwidth reads 764 and 626 MHz at tt and ff against the 766 and 627 MHz given before, and no block of the `tia` bench changed in between. The ss and ff offsets come from `make offset_corners` on revision 89a9048, whose samples are new draws because the adaptation path's devices moved the kit's mismatch sequence. At ff one sample does not calibrate at 50 m, because the DAC cannot reach the 75 % crossing (design notes, DAC reach short of one ff sample at 50 m), so that row is not met at ff and stands in `signoff/pending` as `dac_reach_ff`. The earlier comparison with revision 888d649, which the CTLE's first bank and the filter's two low-pass gains moved, is in the design notes (50 m adaptation at tt lost to two mends).
 
 The CTLE peaking rows are judged at ss alone, so their tt and ff figures come from one `signoff sim` run of the `ctle` bench at each corner on the same blocks (schematic CTLE and postamplifier on the extracted front end). The bench now drives the CTLE from the front end's outputs and the bias block (design notes, CTLE).
 
 Every bench of the slice was also run once at six crossings of the specification's supply and temperature ranges with the kit's corners (`make crossed`, `make crossed_lanes`), on the present blocks (revision a9b846d for the front end and data path, 89a9048 for the adaptation benches, extracted front end). The transistor lane compared 160 bits without error at each of them, with eyes from 72.6 to 126.2 mV. The TIA misses 550 MHz at ss and −20 °C and at ff with high R and C (502.4 and 502.5 MHz, `tia` bench), and CTLE code 15 gives 6.78 dB at ss with low R and C (`ctle` bench), under 7 dB. Both stay listed in `signoff/pending` (`crossed_tia_bandwidth`, `crossed_ctle_peaking`). The adaptation misses at the crossings as it does at tt, ss and ff. The figures and the cases mended are in the design notes (Corners).
 
-At 625 Mb/s the `lane_half` bench of the sign-off runs the lane at tt, where the specification sets its stretch row (`prbs_half_rate`). It measures the blocks with `half` set and the bench clock at 625 MHz, runs the model at both lengths, trains the logic on its 625 Mb/s tables over PRBS7 and seeds 11 to 13, and runs the transistor lane through 50 m at the codes of the PRBS7 run. It compares from 320 ns after `rstb`, as at full rate, which is 200 bits at half rate, so the lane simulates 375 bits. The table gives one `signoff sim signoff/citral.toml lane_half --corner tt -j 1` on revision e5e5d40, which took 748 CPU seconds on one core beside other runs. It was not run inside a whole `signoff run`, so its share of the sign-off's time is not measured.
+At 625 Mb/s the `lane_half` bench of the sign-off runs the lane at tt, where the specification sets its stretch row (`prbs_half_rate`). It measures the blocks with `half` set and the bench clock at 625 MHz, runs the model at both lengths, trains the logic on its 625 Mb/s tables over PRBS7 and seeds 11 to 13, and runs the transistor lane through 50 m at the codes of the PRBS7 run. It compares from 320 ns after `rstb`, as at full rate, which is 200 bits at half rate, so the lane simulates 375 bits. The table gives the bench in the `.ci/run` on revision a3c74bd, where it took 657 CPU seconds. A `signoff sim` of it alone on revision e5e5d40 gave the same figures.
 
 | Figure at 625 Mb/s, tt | Value | Source |
 |---|---|---|
@@ -110,28 +108,29 @@ At 625 Mb/s the `lane_half` bench of the sign-off runs the lane at tt, where the
 
 No row of the specification binds the adapted code at 625 Mb/s, so the bench prints it without a limit. The model's 50 m eye moves by 0.28 mV over all 16 codes at this rate, and the worst trained code (11) gives 0.14 mV less than the optimum code (design notes, Half-rate code away from the eye optimum). The energy per bit is about twice that at full rate, because the analog blocks draw the same current for half the bits. `make model_half` runs the model bench at 625 Mb/s with the noise and the error-rate budgets, which the sign-off's bench leaves out. On revision e5e5d40 it gave the same trim, poles and codes, and an error-rate estimate of 1e-29.8 at the trained 50 m code with 6.34 mV rms of noise at the slicer input (model, 327 CPU seconds).
 
-The plots in `doc/img/` were written by a `signoff run` of an earlier revision: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`).
+The plots in `doc/img/` come from the `.ci/run` on revision a3c74bd: the transistor eye at 50 m at tt and ss (`eye_50m_tt.png`, `eye_50m_ss.png`) and at 625 Mb/s at tt (`eye_50m_half_tt.png`), and from the model at tt the bathtub at 50 m (`bathtub_50m_tt.png`), the CTLE code in training (`training_tt.png`) and the loss of the fibre with source (`channel_loss.png`). The transistor eyes at 10 m at tt and ss (`eye_10m_tt.png`, `eye_10m_ss.png`) come from `make lane10` on revision e5e5d40. Each was reduced to 32 colours.
 
-Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. Every bench runs one ngspice process at a time, so `signoff` keeps eight processes on the eight cores. The table gives each bench's time in the `.ci/run` on revision 6f2ca4f, the CPU seconds that command benches print and, for each deck bench's single ngspice process, the wall seconds from its deck to its last log line, all with seven other benches beside them.
+Every command bench prints its CPU seconds, and the `model` and `lane` benches also log those of each ngspice run and of each step. Every bench runs one ngspice process at a time, so `signoff` keeps eight processes on the eight cores. The table gives each bench's time in the `.ci/run` on revision a3c74bd, the CPU seconds that command benches print and, for each deck bench's single ngspice process, the wall seconds from its deck to its last log line, all with seven other benches beside them.
 
 | Bench | Runs | Seconds, tt / ss / ff | All runs |
 |---|---|---|---|
-| `lane` | 3 | 583 / 537 / 647 CPU | 1768 |
-| `offset` | 30 samples at tt | 36 to 57 CPU a sample | 1378 |
-| `model` | 3 | 366 / 335 / 463 CPU | 1165 |
-| `flow` | 1, three threads | 409 wall | 713 CPU |
-| `review_s3` | 3 | 122 / 127 / 128 CPU | 377 |
-| `wake` | 3 | 145 / 141 / 145 wall | 431 |
-| `tia` | 3 | 150 / 151 / 138 wall | 439 |
-| `dac` | 6 (−20 and 85 °C) | 23 and 23 / 14 and 22 / 36 and 21 wall | 139 |
-| `supply` | 3 | 24 / 25 / 27 wall | 76 |
-| `swing` | 3 | 22 / 22 / 20 CPU | 64 |
-| `detector` | 3 | 21 / 24 / 22 CPU | 67 |
-| `logic` | 1 | 75 CPU | 75 |
-| `replica`, `bias`, `ctle` | 7 | under 10 wall each | 15 |
-| Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 128 wall for all | |
+| `lane` | 3 | 540 / 505 / 626 CPU | 1671 |
+| `offset` | 30 samples at tt | 31 to 42 CPU a sample | 1098 |
+| `model` | 3 | 267 / 258 / 372 CPU | 897 |
+| `lane_half` | 1 (tt) | 657 CPU | 657 |
+| `flow` | 1, three threads | 592 CPU | 592 |
+| `review_s3` | 3 | 120 / 119 / 113 CPU | 352 |
+| `wake` | 3 | 118 / 105 / 127 wall | 349 |
+| `tia` | 3 | 106 / 126 / 106 wall | 338 |
+| `dac` | 6 (−20 and 85 °C) | 19 and 15 / 11 and 16 / 31 and 15 wall | 106 |
+| `supply` | 3 | 24 / 22 / 24 wall | 70 |
+| `swing` | 3 | 21 / 22 / 19 CPU | 62 |
+| `detector` | 3 | 18 / 19 / 18 CPU | 55 |
+| `logic` | 1 | 55 CPU | 55 |
+| `replica`, `bias`, `ctle` | 7 | under 10 wall each | 11 |
+| Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 112 wall for all | |
 
-`.ci/run` in a fresh clone of revision 6f2ca4f beside the project's shared folder, with an empty HOME and 8 cores, took 18.8 minutes of wall time and 122.4 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. The lock compared equal (LOCK PASS in both configurations). `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 45 other rows met and its three faults caught. The unit tests (608 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 955 s and its faults 128 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. A second `.ci/run` in a fresh clone of revision 5ea4da1, whose only block change is a comment, gave the same figures and verdicts in 17.7 minutes and 115.5 CPU minutes. The `.ci/run` on revision 888d649 took 18.3 minutes and 116.7 CPU minutes. Of the 342 CPU seconds more, the `model` bench took 142, most of them at ff (463 against 310), and the `offset` samples 70; why the `model` run at ff took longer was not traced. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 36 to 57 here and a lane 1223 to 1527 against 537 to 647. The benches' decks changed little in between, so most of that difference is the machine, and the two runs do not show how much the blocks changed it.
+`.ci/run` in a fresh clone of revision a3c74bd beside the project's shared folder, with an empty HOME and 8 cores, took 18.9 minutes of wall time and 113.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. The lock compared equal (LOCK PASS in both configurations). `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 45 other rows met, the stretch row `prbs_half_rate` met and its three faults caught. The unit tests (628 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 988 s and its faults 112 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. The `lane_half` bench added 657 CPU seconds against the `.ci/run` on revision 6f2ca4f (18.8 minutes, 122.4 CPU minutes), whose `model`, `lane` and `offset` benches took 268, 97 and 280 CPU seconds more than here, although their decks changed only in the adaptation path's devices, so one run's CPU time varies by several percent with the machine's load. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 31 to 42 here and a lane 1223 to 1527 against 505 to 626.
 
 ### Logic layout
 

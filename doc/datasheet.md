@@ -12,7 +12,7 @@ CITRAL is a 1.25 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V for 10 to 50
                   CTLE adaptation, PRBS checker, registers
 ```
 
-The slice has no clock recovery. You supply the bit clock and set its phase so that the slicer decides at the eye centre. The benches take that phase from the model at each corner, and the transistor lane then samples within 0.002 UI of the model's eye centre at tt, ss and ff (`lane` bench, extracted front end, `.ci/run` on revision 6f2ca4f).
+The slice has no clock recovery. You supply the bit clock and set its phase so that the slicer decides at the eye centre. The benches take that phase from the model at each corner, and the transistor lane then samples within 0.002 UI of the model's eye centre at tt, ss and ff (`lane` bench, extracted front end, `.ci/run` on revision a3c74bd).
 
 ## Analog pins
 
@@ -41,13 +41,13 @@ The lane's top level is the subcircuit `rx_lane`. Every control input is a CMOS 
 | `vdda`, `vssa` | supply | 1.8 V ±5 % | `bias`, `rc_timer`, `rx_frontend`, `ctle`, `postamp`, `adapt_filter`, `power_detector`, `adapt_comparator` |
 | `vddd`, `vssd` | supply | 1.8 V ±5 % | `slicer`, `clock_buffer`, `demux` |
 
-The `vpd` drops and the DAC thresholds come from the `supply` and `dac` benches in the `.ci/run` on revision 6f2ca4f, with the front end extracted. The clock pin's load is the estimate in the `clock_buffer` schematic. The byte window is the logic flow's input delay, taken from `tools/demux_timing.py` and the crossed corners on the schematic (CITRAL README, Logic layout).
+The `vpd` drops and the DAC thresholds come from the `supply` and `dac` benches in the `.ci/run` on revision a3c74bd, with the front end extracted. The clock pin's load is the estimate in the `clock_buffer` schematic. The byte window is the logic flow's input delay, taken from `tools/demux_timing.py` and the crossed corners on the schematic (CITRAL README, Logic layout).
 
 ### Supplies
 
 The two supplies have their own grounds, so the switching current of the slicer, clock buffer and demultiplexer never flows through the front end's supply. Inside the front end the TIA, its replica and the input DAC run from a filtered node, 42 Ω and 181 pF behind the `vdda` pin. The benches that include the package feed every supply pin and `vpd` from the board through 1 nH and 0.2 Ω each. They are the `supply` bench, the front end's own bench and `make lane_package`. Every other bench feeds `vdda` and `vddd` from ideal sources and returns the photodiode to `vpd` through a 1 nH bond wire.
 
-Ripple on the board's `vdda` reaches the slicer input with a gain of at most 0.55 V/V at tt and 1.06 V/V at ss from 10 MHz to 1.25 GHz, against the project's limit of 2 V/V (`supply` bench, extracted front end, `.ci/run` on 6f2ca4f). With the photodiode returned to the board's ground instead of `vpd`, the same bench gives 31.1 V/V at tt and 40.6 V/V at ss. Through the package at ss, `make lane_package` compared 160 PRBS7 bits through 50 m without error, with a 143.7 mV eye against 145.2 mV on ideal supplies (575 bits simulated, extracted front end, recorded on revision 0ab2bcd).
+Ripple on the board's `vdda` reaches the slicer input with a gain of at most 0.55 V/V at tt and 1.06 V/V at ss from 10 MHz to 1.25 GHz, against the project's limit of 2 V/V (`supply` bench, extracted front end, `.ci/run` on a3c74bd). With the photodiode returned to the board's ground instead of `vpd`, the same bench gives 31.1 V/V at tt and 40.6 V/V at ss. Through the package at ss, `make lane_package` compared 160 PRBS7 bits through 50 m without error, with a 143.7 mV eye against 145.2 mV on ideal supplies (575 bits simulated, extracted front end, recorded on revision 0ab2bcd).
 
 ## Logic ports
 
@@ -150,7 +150,7 @@ Bring-up starts when `rstb` rises. The bias block then starts and the clock buff
 | First DAC calibration, at the gain in force | 3 | about 400 | about 5,120 ns | about 10,240 ns |
 | Second DAC calibration, at the chosen gain | 4 | about 400 | about 5,120 ns | about 10,240 ns |
 | CTLE adaptation, one decision | 6 | 32 | 409.6 ns | 819.2 ns |
-| CTLE adaptation, 50 m at tt on the model (`.ci/run` on 6f2ca4f) | 6 | 833 | 10,662.4 ns | |
+| CTLE adaptation, 50 m at tt on the model (`.ci/run` on a3c74bd) | 6 | 833 | 10,662.4 ns | |
 | Locked, light monitored | 7 | | | |
 
 The filter trim is a successive approximation on the ramp time of `rc_timer`. For each trial code the logic raises `rc_start` and counts word periods until `rc_done`, against an expected count of 200 at full rate and 100 at half rate, so the target ramp stays 2560 ns at both rates. It ends by comparing the code found with the code above it.
@@ -179,7 +179,7 @@ A later calibration that finds light clears `no_light` and `cal_failed`. A recei
 
 ### Idle and wake
 
-While idle is high (the `idle` port or the CTRL idle bit), `en` and `locked` are low, every counter is paused and the codes, the gain, the trim and the rate stay in their registers. `en` falls two words after the port rises because of the synchronizer. When idle falls, `en` rises with the held codes, and a probe, ramp or decision that was interrupted restarts from its first word. The wake row of the results gives the time until the CTLE output is within 5 mV of its final value. With 10 or 50 m light in idle, the clamp holds `pd` 1734 mV or more below the supply at tt and 1617 mV or more at ss (`wake` bench, extracted front end, `.ci/run` on 6f2ca4f).
+While idle is high (the `idle` port or the CTRL idle bit), `en` and `locked` are low, every counter is paused and the codes, the gain, the trim and the rate stay in their registers. `en` falls two words after the port rises because of the synchronizer. When idle falls, `en` rises with the held codes, and a probe, ramp or decision that was interrupted restarts from its first word. The wake row of the results gives the time until the CTLE output is within 5 mV of its final value. With 10 or 50 m light in idle, the clamp holds `pd` 1734 mV or more below the supply at tt and 1617 mV or more at ss (`wake` bench, extracted front end, `.ci/run` on a3c74bd).
 
 ## Rates
 
@@ -196,22 +196,22 @@ The slice runs at 1.25 Gb/s after reset. To run at 625 Mb/s, set CTRL half and h
 
 The half-rate banks are copies of the trim plates and one fixed plate behind switches driven by `half`, on both the low-pass and the band node, so the same trim bits scale both poles. The logic repeats the trim after every rate change, and the design notes give both poles at both rates at the codes found (Filter trim range). The `model_half` and `lane_half` runs (`use_half_rate` in `benches/lane.py`) set the bench clock to 625 MHz and hold `half` high.
 
-At half rate on the model, `make model_half` at tt trimmed to code 5 as at full rate, with the poles at 127.5 MHz (2.0 % from their targets) and 318.0 MHz (1.7 %) (schematic blocks, recorded on revision 4376f8f). The adaptation trained three codes above the eye optimum at both lengths there, code 7 against 4 at 10 m and 10 against 7 at 50 m, because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth. The model's eye at the trained 50 m code was 150.4 mV, with an error-rate estimate of 1e-21.8 for 7.87 mV rms of noise and 5 ps rms of clock jitter. These runs were made before the postamplifier's low gain, the filter's trim range and the comparator's swap window changed, and were not repeated.
+At half rate the adaptation trains away from the eye optimum, because the filter poles halve with the rate while the TIA, CTLE and postamplifier keep their bandwidth. In the `lane_half` bench at tt (`signoff sim` on revision e5e5d40, model on the extracted front end's measurements, logic in Icarus) the code trained 2 codes from the optimum at 10 m (optimum 7, balance 6) and 7 codes from it at 50 m (optimum 4, balance 12). The model's 50 m eye moves by only 0.28 mV over all 16 codes at this rate, so the trained code costs 0.14 mV of eye, and no row of the specification binds the code at half rate. `make model_half` on the same revision gave an error-rate estimate of 1e-29.8 at the trained 50 m code with 6.34 mV rms of noise at the slicer input and 5 ps rms of clock jitter (model).
 
 ## Results
 
 Every figure comes from a simulation of the blocks with the front end extracted from its layout (capacitance only) and every other block a schematic with junction areas and estimated wire loads, or from the model fed by those simulations at the same corner. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R and C) and ff (1.89 V, −20 °C, low R and C).
 
-The figures below come from the `signoff run` of both configurations in the `.ci/run` on revision 6f2ca4f, except where the Source column names another run.
+The figures below come from the `signoff run` of both configurations in the `.ci/run` on revision a3c74bd, except where the Source column names another run.
 
 | Row | Limit | tt | ss | ff | Verdict | Source |
 |---|---|---|---|---|---|---|
 | TIA transimpedance into 3.15 pF | ≥ 54 dBΩ at ss | 56.4 dBΩ | 57.7 dBΩ | 54.6 dBΩ | met | `tia`, extracted front end |
-| TIA −3 dB bandwidth into 3.15 pF | ≥ 550 MHz at ss | 766 MHz | 705 MHz | 627 MHz | met | `tia`, extracted front end |
+| TIA −3 dB bandwidth into 3.15 pF | ≥ 550 MHz at ss | 764 MHz | 705 MHz | 626 MHz | met | `tia`, extracted front end |
 | Eye height at the slicer input, 50 m, differential | ≥ 60 mV at ss | 132.2 mV | 139.0 mV | 86.0 mV | met | `lane`, transistor lane, extracted front end |
 | CTLE peaking at 625 MHz, code 0 | ≤ 2 dB at ss | 1.05 dB | 1.51 dB | 0.53 dB | met | `ctle`, extracted front end (tt and ff from `signoff sim` on revision f0d35ee) |
 | CTLE peaking at 625 MHz, code 15 | ≥ 7 dB at ss | 9.37 dB | 10.17 dB | 7.68 dB | met | same |
-| Offset at the slicer input after trim, worst of 30 mismatch samples | ≤ 12 mV | 5.64 mV | 7.48 mV | 3.87 mV | met | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners`, recorded on revision 4719dfb) |
+| Offset at the slicer input after trim, worst of 30 mismatch samples | ≤ 12 mV | 5.64 mV | 5.90 mV | 3.68 mV in 29 samples, sample 13 does not calibrate at 50 m | not met at ff | `offset`, extracted front end with mismatch (ss and ff from `make offset_corners` on revision 89a9048) |
 | Adapted code from the eye optimum, 10 m | ≤ 1 code | 2 | 4 | 1 | not met at tt and ss | `model`, model on the extracted front end's measurements, logic in Icarus, worst of PRBS7 and seeds 11 to 13 |
 | Adapted code from the eye optimum, 50 m | ≤ 1 code | 0 | 7 | 0 | not met at ss | same |
 | Words to settle within one code, 10 m | < 4096 | never (12289) | never (12289) | 1857 | not met at tt and ss | same |
@@ -229,7 +229,7 @@ The figures below come from the `signoff run` of both configurations in the `.ci
 
 A "never" means that the code did not stay within one code of the optimum in the training's 12288 words, and the figure is that bound plus one. At 50 m and ss the eye optimum is code 8 while the power balance sits on the end stop at code 15. At 10 m the balance sits above the optimum at tt and ss. The attempts at these rows are recorded in the design notes (Balance away from the eye optimum, and 50 m adaptation at tt lost to two mends), and the rows stay open in the sign-off's pending list.
 
-The logic's routed layout has one result, timed at the flow's slow and fast Liberty corners with a 5 % derate. The figures come from `signoff sim signoff/citral.toml flow` on revision c078f95, and the `.ci/run` on 6f2ca4f met the same rows.
+The logic's routed layout has one result, timed at the flow's slow and fast Liberty corners with a 5 % derate. The figures come from `signoff sim signoff/citral.toml flow` on revision c078f95, and the `.ci/run` on a3c74bd met the same rows with the same worst slacks (0.47 ns of setup, 0.08 ns of hold).
 
 | Row | Limit | Result | Verdict | Source |
 |---|---|---|---|---|
@@ -237,12 +237,12 @@ The logic's routed layout has one result, timed at the flow's slow and fast Libe
 | Setup slack, slow and fast | ≥ 0 ns | 0.47 ns, 3.28 ns | met | same |
 | Hold slack, slow and fast | ≥ 0 ns | 0.30 ns, 0.08 ns | met | same |
 
-The specification's stretch rows are printed and gate nothing. The energy comes from the `.ci/run` on 6f2ca4f. The transistor lane at 625 Mb/s is not yet measured in the sign-off, and its last recorded figure comes from `make lane_half` at tt (recorded on revision eb4ea02, design notes, Half rate on the model).
+The specification's stretch rows are printed and gate nothing. Both come from the `.ci/run` on a3c74bd, the 625 Mb/s lane from its `lane_half` bench at tt.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Energy per bit, `vdda` and `vddd` | ≤ 30 pJ/bit at tt | 12.5 pJ/bit | 10.7 pJ/bit | 15.9 pJ/bit | `lane`, extracted front end |
-| Bit errors at 625 Mb/s, PRBS7 through 50 m | 0 at tt | not yet measured in the sign-off. Last recorded 0 errors of 160 (279 simulated), eye 152.4 mV | | | `make lane_half`, schematic front end, before the front end was drawn |
+| Bit errors at 625 Mb/s, PRBS7 through 50 m | 0 at tt | 0 of 168 (375 bits simulated), eye 147.6 mV against the model's 142.6 mV | | | `lane_half`, transistor lane, extracted front end |
 
 ### Outside the sign-off corners
 
@@ -250,7 +250,7 @@ Every bench of the slice was also run at six crossings of the supply and tempera
 
 ## Error rate
 
-A run of 160 bits proves no low error rate, and ngspice's devices are silent in transient, so the error rate is the model's estimate. The model weights the chain's `.noise` by the slicer's aperture, adds 5 ps rms of clock jitter, and places the threshold halfway between the 25 % and 75 % levels, where the calibration puts it. It does not include the specification's 12 mV of offset. The figures come from the `model` bench in the `.ci/run` on revision 6f2ca4f, at the trained 50 m code (code 15 at every corner).
+A run of 160 bits proves no low error rate, and ngspice's devices are silent in transient, so the error rate is the model's estimate. The model weights the chain's `.noise` by the slicer's aperture, adds 5 ps rms of clock jitter, and places the threshold halfway between the 25 % and 75 % levels, where the calibration puts it. It does not include the specification's 12 mV of offset. The figures come from the `model` bench in the `.ci/run` on revision a3c74bd, at the trained 50 m code (code 15 at every corner).
 
 | Figure at 50 m | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -258,17 +258,25 @@ A run of 160 bits proves no low error rate, and ngspice's devices are silent in 
 | Noise at the slicer input | | 7.30 mV rms | 9.40 mV rms | 4.84 mV rms | `model`, `.noise` |
 | Average optical power at an estimated 1e-12 (the 50 m input is −10.2 dBm) | | −11.4 dBm | −10.7 dBm | −11.4 dBm | `model` estimate |
 
-The transistor lane compared 160 PRBS7 bits after 400 bits of settling at each corner, 575 bits simulated in all.
+The transistor lane compared 160 PRBS7 bits after 400 bits of settling at each corner, 575 bits simulated in all, and 168 bits after 200 bits of settling at 625 Mb/s, 375 simulated.
 
 ## Energy and latency
 
-The `lane` bench integrates the current of both supplies from the end of the settling bits to the end of the run. The stretch table above gives the energy per bit of `vdda` and `vddd` together. The bench also prints each supply's share, but the record of the `.ci/run` on 6f2ca4f gives only their sum. The last recorded split is 9.1 pJ/bit from `vdda` and 1.5 pJ/bit from `vddd` of 10.6 pJ/bit at ss (`make lane_package`, schematic, recorded on revision 3937f00), on blocks that have changed since.
+The `lane` bench integrates the current of both supplies from the end of the settling bits to the end of the run. The stretch table above gives the energy per bit of `vdda` and `vddd` together. The bench also prints each supply's share.
 
-The latency row of the results counts from a word's first photocurrent edge to the word register. At 625 Mb/s it was 20.9 UI in the `make lane_half` run above. The DAC calibration's wait of 6 words covers the lane's latency from a DAC change to the word register.
+| Energy per bit (`lane`, extracted front end, `.ci/run` on a3c74bd) | tt | ss | ff | 625 Mb/s, tt |
+|---|---|---|---|---|
+| `vdda` | 10.9 pJ/bit | 9.2 pJ/bit | 14.2 pJ/bit | 21.9 pJ/bit |
+| `vddd` | 1.6 pJ/bit | 1.5 pJ/bit | 1.7 pJ/bit | 1.6 pJ/bit |
+| Both | 12.5 pJ/bit | 10.7 pJ/bit | 15.9 pJ/bit | 23.4 pJ/bit |
+
+At 625 Mb/s the analog blocks draw the same current for half the bits, so their energy per bit doubles.
+
+The latency row of the results counts from a word's first photocurrent edge to the word register. At 625 Mb/s it is 21.1 UI (`lane_half`, `.ci/run` on a3c74bd). The DAC calibration's wait of 6 words covers the lane's latency from a DAC change to the word register.
 
 ## Plots
 
-The plots were written by a `signoff run` on the blocks of revision c085f56, before the front end was drawn, so they show schematic blocks and their figures differ from the tables above. The layout picture comes from `make layout_plot` on revision 03381c8.
+The channel loss, the 50 m eyes at tt and ss, the bathtub and the training trace come from the `.ci/run` on revision a3c74bd (transistor lane or model, extracted front end), and the half-rate eye from its `lane_half` bench. The layout picture comes from `make layout_plot` on revision 03381c8.
 
 ![Loss of the fibre with source at 10 and 50 m](img/channel_loss.png)
 
@@ -278,11 +286,13 @@ The channel is the project's own length-dependent low-pass, 2 dB at 10 m and 6 d
 
 ![Transistor eye at the slicer input, 50 m, ss](img/eye_50m_ss.png)
 
-The next three eyes come from `make lane10` at tt and ss and from the `lane_half` bench at tt, each a `signoff sim` run on revision e5e5d40 with the extracted front end and every other block a schematic, at the codes that the logic trained on the model there. At 10 m the trained code lies two codes above the eye optimum at tt and four above it at ss, so long runs settle well inside the transitions' overshoot.
+The next two eyes come from `make lane10` at tt and ss, each a `signoff sim` run on revision e5e5d40 with the extracted front end and every other block a schematic, at the codes that the logic trained on the model at 10 m. At 10 m the trained code lies two codes above the eye optimum at tt and four above it at ss, so long runs settle well inside the transitions' overshoot.
 
 ![Transistor eye at the slicer input, 10 m, tt](img/eye_10m_tt.png)
 
 ![Transistor eye at the slicer input, 10 m, ss](img/eye_10m_ss.png)
+
+The last eye is the `lane_half` bench's at 625 Mb/s, from the `.ci/run` on a3c74bd.
 
 ![Transistor eye at the slicer input, 50 m, 625 Mb/s, tt](img/eye_50m_half_tt.png)
 
@@ -292,4 +302,4 @@ The next three eyes come from `make lane10` at tt and ss and from the `lane_half
 
 ![Layout of rx_frontend](img/rx_frontend_layout.png)
 
-The drawn front end is 432.1 by 259.5 µm and holds the TIA, its replica, the input DAC and both supply filters. Its configuration passed DRC and LVS in the `.ci/run` on revision 6f2ca4f.
+The drawn front end is 432.1 by 259.5 µm and holds the TIA, its replica, the input DAC and both supply filters. Its configuration passed DRC and LVS in the `.ci/run` on revision a3c74bd.
