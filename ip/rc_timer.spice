@@ -115,7 +115,7 @@ Xt3 ramp rc_trim3 vss timer_trim_bit side=7.181 copies=5
 * keeps every code, and the resistor segments are 0.6 % shorter to take back the mean.
 * 10 uA tail, half the reference diode's current
 XNtail tail ibs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-* the size of the nfet_lvt pair it replaced, so the ramp keeps its gate load
+* W8 L1, whose gate load on the ramp is part of the capacitance that the ramp times
 XNc1 c1 ramp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNc2 c2 vref tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1.25 uA/um, pfet L1 table, which keeps c2 above the pair's saturation edge at ff and 85 C
