@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import bias_loop  # noqa: E402
+import direct_op  # noqa: E402
 import kit  # noqa: E402
 
 RUNS = ROOT / "build" / "tests" / "bias_convergence"
@@ -26,8 +27,7 @@ def direct_deck(corner, temperature, cell):
 
 
 def converged_directly(log):
-    fallback = ("gmin stepping", "source stepping", "Transient op started", "singular matrix")
-    return all(mark not in log for mark in fallback) and re.search(r"^dac_op = \S+", log, re.M) is not None
+    return all(mark not in log for mark in direct_op.FALLBACKS) and re.search(r"^dac_op = \S+", log, re.M) is not None
 
 
 @pytest.mark.parametrize("corner, temperature", POINTS)

@@ -4,7 +4,6 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -107,20 +106,10 @@ def read_direct(log):
     return {"direct": direct, "iterations": int(iterations[0]), "unsettled": unsettled}
 
 
-def run(text, folder):
-    """Run a deck that may fail, and return its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return log
-
-
 def check(case, corner, temperature, nodesets=()):
     tag = f"{case}_{corner}_{temperature:g}" if temperature is not None else f"{case}_{corner}"
-    log = run(deck(case, corner, temperature, nodesets), RUNS / (tag + ("_nodeset" if nodesets else "")))
+    log = kit.run(deck(case, corner, temperature, nodesets), RUNS / (tag + ("_nodeset" if nodesets else "")),
+                  check=False)
     result = read_direct(log)
     where = f"{case} at {corner}" + (f", {temperature:g} C" if temperature is not None else "") + (" with nodesets" if nodesets else "")
     if result["direct"]:

@@ -85,8 +85,12 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, folder, name="run", timeout_steps=None):
-    """Run one deck in its own folder with one thread, and return its log."""
+def run(deck_text, folder, name="run", timeout_steps=None, check=True):
+    """Run one deck in its own folder with one thread, and return its log.
+
+    With check off, a deck that ngspice aborts still returns its log, for a caller that reads
+    the failure itself.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -96,6 +100,6 @@ def run(deck_text, folder, name="run", timeout_steps=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in result.stdout and "simulation(s) aborted" in log:
+    if check and (result.returncode != 0 or "Error" in result.stdout and "simulation(s) aborted" in log):
         raise RuntimeError(f"ngspice failed in {folder}/{name}.log")
     return log
