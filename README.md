@@ -130,7 +130,7 @@ Every command bench prints its CPU seconds, and the `model` and `lane` benches a
 | `replica`, `bias`, `ctle` | 7 | under 10 wall each | 11 |
 | Faults (`det_swap_per_decision`, `detector_pair_regular_vt`, `ctle_switch_min_width`) | 7 | 112 wall for all | |
 
-`.ci/run` in a fresh clone of revision a3c74bd beside the project's shared folder, with an empty HOME and 8 cores, took 18.9 minutes of wall time and 113.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. The lock compared equal (LOCK PASS in both configurations). `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 45 other rows met, the stretch row `prbs_half_rate` met and its three faults caught. The unit tests (628 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 988 s and its faults 112 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. The `lane_half` bench added 657 CPU seconds against the `.ci/run` on revision 6f2ca4f (18.8 minutes, 122.4 CPU minutes), whose `model`, `lane` and `offset` benches took 268, 97 and 280 CPU seconds more than here, although their decks changed only in the adaptation path's devices, so one run's CPU time varies by several percent with the machine's load. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 31 to 42 here and a lane 1223 to 1527 against 505 to 626.
+`.ci/run` in a fresh clone of revision a3c74bd beside the project's shared folder, with an empty HOME and 8 cores, took 18.9 minutes of wall time and 113.7 CPU minutes (user and system time of every process, from `/usr/bin/time -v`) and exited 0. The lock compared equal (LOCK PASS in both configurations). `signoff/rx_frontend.toml` ended SIGNOFF PASS and `signoff/citral.toml` SIGNOFF OPEN, with only the four adaptation rows of `signoff/pending` failing, all 45 other rows met, the stretch row `prbs_half_rate` met and its three faults caught. The unit tests (628 passed, two workers), the antenna check and the front end's configuration ran beside the slice's sign-off. The slice's spec rows took 988 s and its faults 112 s. The plan aims at about 30 minutes and 150 CPU minutes on 8 cores, never over 40 minutes and 250 CPU minutes, and this run is within both. A second `.ci/run` in a fresh clone of revision d8e3a4d, whose changes after a3c74bd are documents, a comment and the direct operating point tool, gave the same verdicts and figures in 18.7 minutes and 113.4 CPU minutes. The `lane_half` bench added 657 CPU seconds against the `.ci/run` on revision 6f2ca4f (18.8 minutes, 122.4 CPU minutes), whose `model`, `lane` and `offset` benches took 268, 97 and 280 CPU seconds more than here, although their decks changed only in the adaptation path's devices, so one run's CPU time varies by several percent with the machine's load. The `.ci/run` on revision fd5a1d6 took 43.6 minutes and 289 CPU minutes on another machine of the same size, where one `offset` sample took 94 to 156 CPU seconds against 31 to 42 here and a lane 1223 to 1527 against 505 to 626.
 
 ### Logic layout
 
